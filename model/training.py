@@ -1,0 +1,131 @@
+"""Training the real logic on the UI-level simulator: cocotb drives rx_digital in Icarus."""
+
+import os
+import pickle
+import tempfile
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+from cocotb_tools.check_results import get_results
+from cocotb_tools.runner import get_runner
+
+ROOT = Path(__file__).resolve().parent.parent
+SOURCES = ("updown_counter", "lms_tap", "train_seq", "prbs7_check", "rx_regs", "rx_demux16", "rx_digital")
+STATES = ("CAL", "COARSE", "FINE", "CHECK", "TRACK", "FAIL")
+REASONS = ("", "cal_timeout", "range_h2", "range_h3", "range_h4", "range_dc", "range_lev", "check_timeout",
+           "check_errors")
+CODE_NAMES = ("h2", "h3", "h4", "dc", "lev")
+
+
+class HarnessError(RuntimeError):
+    pass
+
+
+def unpack_codes(value):
+    """Five 6-bit codes of one detector from its 30-bit port, h2 in the low bits."""
+    value = int(value)
+    if not 0 <= value < 1 << 30:
+        raise ValueError(f"code word {value} is wider than 30 bits")
+    return {name: (value >> (6 * index)) & 63 for index, name in enumerate(CODE_NAMES)}
+
+
+def pack_codes(codes):
+    return sum(int(codes[name]) << (6 * index) for index, name in enumerate(CODE_NAMES))
+
+
+@dataclass
+class Training:
+    codes_a: dict
+    codes_b: dict
+    trace: dict
+    trained: bool
+    failed: bool
+    reason: str
+    detector: str
+    state: str
+    words: int
+    track_range: bool
+    link: object = None
+    state_names: tuple = field(default=STATES)
+
+    def first(self, column, value=True):
+        """Clk250 cycle of the first traced word where a trace column reaches a value, or None."""
+        hits = np.nonzero(self.trace[column] == value)[0]
+        return int(self.trace["cycle"][hits[0]]) if len(hits) else None
+
+
+def build_root():
+    base = os.environ.get("SIGNOFF_DIR")
+    root = Path(base) / "logic_runs" if base else ROOT / "build" / "logic_runs"
+    root.mkdir(parents=True, exist_ok=True)
+    return root
+
+
+def run_cosim(testcase, job, name="run"):
+    """Build rx_digital in a folder of its own and run one cocotb test on it; the job goes by pickle."""
+    folder = Path(tempfile.mkdtemp(prefix=f"{name}_", dir=build_root()))
+    (folder / "job.pkl").write_bytes(pickle.dumps(job))
+    runner = get_runner("icarus")
+    sources = [ROOT / "rtl" / f"{module}.sv" for module in SOURCES]
+    missing = [str(source) for source in sources if not source.exists()]
+    if missing:
+        raise HarnessError(f"RTL missing: {', '.join(missing)}")
+    try:
+        runner.build(sources=sources, hdl_toplevel="rx_digital", build_dir=folder, always=True,
+                     log_file=folder / "build.log")
+        results = runner.test(test_module="model.cosim", testcase=testcase, hdl_toplevel="rx_digital",
+                              build_dir=folder, test_dir=folder, results_xml="results.xml",
+                              extra_env={"PYTHONPATH": os.pathsep.join([str(ROOT), os.environ.get("PYTHONPATH", "")]),
+                                         "TRAINING_JOB": str(folder / "job.pkl"),
+                                         "TRAINING_RESULT": str(folder / "result.pkl")},
+                              log_file=folder / "sim.log")
+    except (SystemExit, Exception) as error:
+        raise HarnessError(f"{testcase}: Icarus build or run failed ({error}); see {folder}") from error
+    tests, failures = get_results(Path(results))
+    if tests != 1 or failures:
+        raise HarnessError(f"{testcase}: the cocotb test failed; see {folder / 'sim.log'}")
+    result = folder / "result.pkl"
+    if not result.exists():
+        raise HarnessError(f"{testcase}: no result was written; see {folder / 'sim.log'}")
+    return pickle.loads(result.read_bytes())
+
+
+def train(link, groups, writes=(), trace_every=1, stop=None, reads=(), resets=(), name="training"):
+    """Run rx_digital on the link for `groups` clk250 cycles after reset.
+
+    writes are (cycle, address, value) register writes, reads are (cycle, address) register
+    addresses whose contents land in the trace's rdata column, and resets are (cycle, cycles)
+    spans with rst_n held low.
+    """
+    if int(groups) != groups or groups < 1:
+        raise ValueError("groups must be a positive whole number")
+    if int(trace_every) != trace_every or trace_every < 1:
+        raise ValueError("trace_every must be a positive whole number")
+    if stop not in (None, "trained"):
+        raise ValueError(f"unknown stop condition {stop!r}")
+    for cycle, address, value in writes:
+        if not (0 <= cycle < groups and 0 <= address < 64 and 0 <= value < 1 << 16):
+            raise ValueError(f"register write {(cycle, address, value)} is out of range")
+    for cycle, address in reads:
+        if not (0 <= cycle < groups and 0 <= address < 64):
+            raise ValueError(f"register read {(cycle, address)} is out of range")
+    for cycle, length in resets:
+        if not (0 <= cycle < groups and length >= 1):
+            raise ValueError(f"reset span {(cycle, length)} is out of range")
+    job = {"link": link, "groups": int(groups), "writes": list(writes), "reads": list(reads),
+           "resets": list(resets), "trace_every": int(trace_every), "stop": stop}
+    result = run_cosim("training_run", job, name)
+    trace = {key: np.asarray(value) for key, value in result["trace"].items()}
+    return Training(codes_a=unpack_codes(result["code_a"]), codes_b=unpack_codes(result["code_b"]), trace=trace,
+                    trained=bool(result["trained"]), failed=bool(result["failed"]),
+                    reason=REASONS[result["reason"]] if result["failed"] or result["track_range"] else "",
+                    detector="ab"[result["detector"]] if result["failed"] or result["track_range"] else "",
+                    state=STATES[result["state"]], words=int(result["words"]),
+                    track_range=bool(result["track_range"]), link=result["link"])
+
+
+def reset_unknowns(link, cycles=200, name="reset"):
+    """Unknown (x or z) output bits over `cycles` clk250 cycles after reset is released."""
+    result = run_cosim("reset_run", {"link": link, "cycles": int(cycles)}, name)
+    return int(result["unknowns"]), int(result["samples"])
