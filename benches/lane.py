@@ -12,7 +12,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from model import channel, lane, measure, prbs, spice, stateye  # noqa: E402
-from model.pulse import summer_pulse  # noqa: E402
+from model.pulse import detector_pulses  # noqa: E402
 
 DEMUX_LATENCY = 8e-9
 QUIET_CODES = {"h2": 32, "h3": 32, "h4": 32, "dc": 32, "lev": 32}
@@ -56,11 +56,7 @@ def main():
     figure("tap_full_scale_mv", 0.5 * abs(node.taps.weights[-1] - node.taps.weights[0]) * 1e3)
 
     # model: pulse responses, sampling phase and taps
-    pulse_a = summer_pulse(front.freq, front.response_a, front.impedance, channel.differential_abcd, measure.UI, measure.DATA_EDGE)
-    pulse_b = summer_pulse(front.freq, front.response_b, front.impedance, channel.differential_abcd, measure.UI, measure.DATA_EDGE)
-    # the summer's signal at the sampling instant, where the slicers take their charge
-    pulse_a = stateye.Pulse(pulse_a.time, node.sampling_ratio * pulse_a.volts, pulse_a.ui)
-    pulse_b = stateye.Pulse(pulse_b.time, node.sampling_ratio * pulse_b.volts, pulse_b.ui)
+    pulse_a, pulse_b = detector_pulses(front, node, channel.differential_abcd, measure.UI, measure.DATA_EDGE)
     figure("sampling_ratio", node.sampling_ratio)
     instant, worst_eye, _ = stateye.pick_phase(pulse_a, {tap: node.taps for tap in stateye.TAPS})
     cursor = float(pulse_a.at(instant))

@@ -25,6 +25,10 @@ DIELECTRIC_HIGH = 1e12
 
 VARIANT_LOSS_DB = {"short": 7.0, "nominal": NOMINAL_LOSS_DB, "long": 24.0}
 
+# h2 of the over-range channel against the tap full scale; at least 1.5 is needed
+OVERRANGE_RATIO = 1.7
+ECHO_DELAY_UI = 2
+
 
 @dataclass(frozen=True)
 class Trace:
@@ -161,6 +165,35 @@ def differential_abcd(freq, trace=None):
     if not np.all(np.isfinite(abcd)):
         raise ValueError("channel ABCD overflows at the highest frequency asked for")
     return abcd
+
+
+def echo_abcd(freq, gain, delay, trace=None):
+    """Differential ABCD of the trace with a second path whose copy of the signal arrives `delay` later.
+
+    Every entry is divided by 1 + gain exp(-j w delay), which multiplies the voltage transfer
+    into any load by that factor and leaves the impedance seen from either end unchanged.
+    """
+    if not (math.isfinite(gain) and math.isfinite(delay)) or delay <= 0:
+        raise ValueError("an echo needs a finite gain and a positive delay")
+    freq = _frequencies(freq)
+    factor = 1 + gain * np.exp(-2j * np.pi * freq * delay)
+    if np.any(np.abs(factor) < 1e-6):
+        raise ValueError("the echo cancels the signal at some frequency")
+    return differential_abcd(freq, trace) / factor[:, np.newaxis, np.newaxis]
+
+
+def overrange_gain(cursor, h2, full_scale, ratio=OVERRANGE_RATIO):
+    """Echo gain, 2 UI after the cursor, that lifts h2 at the summer to `ratio` times the tap full scale.
+
+    More loss alone raises h1 and h-1 rather than h2, so the over-range channel is the
+    nominal trace with an echo. The echo adds gain times the cursor to h2.
+    """
+    if not (cursor > 0 and full_scale > 0):
+        raise ValueError("the echo is sized from a positive cursor and full scale")
+    gain = (ratio * full_scale - h2) / cursor
+    if gain <= 0:
+        raise ValueError("h2 already exceeds the wanted multiple of the full scale")
+    return gain
 
 
 def solve_length(loss=NOMINAL_LOSS_DB, trace=None, freq=LOSS_FREQUENCY):

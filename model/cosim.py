@@ -18,6 +18,8 @@ RESET_CYCLES = 4
 GROUP_DELAY = 3
 
 OUTPUTS = ("code_a", "code_b", "cal", "word", "word_clk", "reg_rdata", "trained", "failed")
+COUNTER_ADDRESSES = {"a": 0x10, "b": 0x18}
+COUNTER_NAMES = ("h2", "h3", "h4", "dc", "m", "z")
 
 
 def load_job():
@@ -59,7 +61,8 @@ async def training_run(dut):
     reset_span = {cycle: length for cycle, length in job["resets"]}
     await start(dut)
 
-    columns = ("cycle", "state", "codes_a", "codes_b", "cal", "trained", "failed", "rdata", "dout", "eout")
+    columns = ("cycle", "state", "codes_a", "codes_b", "cal", "trained", "failed", "rdata", "word", "word_clk",
+               "dout", "eout")
     trace = {column: [] for column in columns}
     pending = deque()
     presented = (0, 0)
@@ -74,13 +77,14 @@ async def training_run(dut):
         trained, failed = int(dut.trained.value), int(dut.failed.value)
         state = int(dut.sequencer.state.value)
         rdata = int(dut.reg_rdata.value)
+        word, word_clk = int(dut.word.value), int(dut.word_clk.value)
 
         link.before_group(cycle)
         pending.append(link.group(unpack_codes(code_a), unpack_codes(code_b), cal))
         if len(pending) > GROUP_DELAY:
             presented = pending.popleft()
         if cycle % job["trace_every"] == 0:
-            for column, value in zip(columns, (cycle, state, code_a, code_b, cal, trained, failed, rdata) + presented):
+            for column, value in zip(columns, (cycle, state, code_a, code_b, cal, trained, failed, rdata, word, word_clk) + presented):
                 trace[column].append(value)
         words = cycle + 1
 
@@ -105,9 +109,18 @@ async def training_run(dut):
         if job["stop"] == "trained" and (trained or failed):
             break
 
+    # every counter read back through the register port
     await FallingEdge(dut.clk250)
+    dut.reg_we.value = 0
+    counters = {}
+    for detector, base in COUNTER_ADDRESSES.items():
+        for offset, name in enumerate(COUNTER_NAMES):
+            dut.reg_addr.value = base + offset
+            await Timer(1, unit="ns")
+            counters[(detector, name)] = int(dut.reg_rdata.value)
+
     await ReadOnly()
-    save_result({"trace": trace, "code_a": int(dut.code_a.value), "code_b": int(dut.code_b.value),
+    save_result({"trace": trace, "counters": counters, "code_a": int(dut.code_a.value), "code_b": int(dut.code_b.value),
                  "trained": int(dut.trained.value), "failed": int(dut.failed.value),
                  "reason": int(dut.sequencer.reason.value), "detector": int(dut.sequencer.fail_detector.value),
                  "track_range": int(dut.sequencer.track_range.value), "state": int(dut.sequencer.state.value),

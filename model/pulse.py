@@ -46,3 +46,12 @@ def summer_pulse(front_freq, front_response, front_impedance, channel_abcd, ui, 
     time, drive = waves.trapezoid(GRID_STEP, GRID_COUNT, ui, edge, EMF_VOLTS, start=PULSE_START)
     volts = np.fft.irfft(np.fft.rfft(drive) * transfer, n=GRID_COUNT)
     return Pulse(time - PULSE_START, volts, ui)
+
+
+def detector_pulses(front, node, channel_abcd, ui, edge):
+    """Pulse responses at both summer outputs at the sampling instant, where the slicers take their charge."""
+    pulses = []
+    for response in (front.response_a, front.response_b):
+        pulse = summer_pulse(front.freq, response, front.impedance, channel_abcd, ui, edge)
+        pulses.append(Pulse(pulse.time, node.sampling_ratio * pulse.volts, pulse.ui))
+    return pulses

@@ -46,6 +46,7 @@ class Training:
     state: str
     words: int
     track_range: bool
+    counters: dict
     link: object = None
     state_names: tuple = field(default=STATES)
 
@@ -75,7 +76,7 @@ def run_cosim(testcase, job, name="run"):
         runner.build(sources=sources, hdl_toplevel="rx_digital", build_dir=folder, always=True,
                      log_file=folder / "build.log")
         results = runner.test(test_module="model.cosim", testcase=testcase, hdl_toplevel="rx_digital",
-                              build_dir=folder, test_dir=folder, results_xml="results.xml",
+                              build_dir=folder, test_dir=folder, results_xml=str(folder / "results.xml"),
                               extra_env={"PYTHONPATH": os.pathsep.join([str(ROOT), os.environ.get("PYTHONPATH", "")]),
                                          "TRAINING_JOB": str(folder / "job.pkl"),
                                          "TRAINING_RESULT": str(folder / "result.pkl")},
@@ -122,7 +123,7 @@ def train(link, groups, writes=(), trace_every=1, stop=None, reads=(), resets=()
                     reason=REASONS[result["reason"]] if result["failed"] or result["track_range"] else "",
                     detector="ab"[result["detector"]] if result["failed"] or result["track_range"] else "",
                     state=STATES[result["state"]], words=int(result["words"]),
-                    track_range=bool(result["track_range"]), link=result["link"])
+                    track_range=bool(result["track_range"]), counters=result["counters"], link=result["link"])
 
 
 def reset_unknowns(link, cycles=200, name="reset"):

@@ -144,3 +144,34 @@ class Link:
             error |= flag << position
         self.groups += 1
         return data, error
+
+
+class SteppedLink(Link):
+    """A link whose pulse response at one lag steps by some volts in both detectors at one clk250 cycle."""
+
+    def __init__(self, a, b, cycle, lag, volts, **options):
+        super().__init__(a, b, **options)
+        if lag not in LAGS or not np.isfinite(volts):
+            raise ValueError("a step needs a lag from -2 to 24 and a finite size")
+        self.step = (int(cycle), int(lag), float(volts))
+
+    def before_group(self, index):
+        cycle, lag, volts = self.step
+        if index == cycle:
+            for view in self.views:
+                view.cursors = view.cursors.copy()
+                view.cursors[list(LAGS).index(lag)] += volts
+
+
+def measured_view(node, pulse, instant, offset=0.0, transfer=True):
+    """A detector as measured: the pulse at its instant, node's tap table and thresholds.
+
+    offset moves the data slicer's threshold, as a slicer offset would.
+    """
+    lags, values = pulse.cursors(instant)
+    if not np.array_equal(lags, LAGS):
+        raise ValueError("the pulse's cursors must run from h[-2] to h[24]")
+    weights = np.asarray(node.taps.weights, dtype=float)
+    levels = np.array([node.level_threshold(code) for code in range(CODES)])
+    return DetectorView(values, weights, weights.copy(), levels, node.data_threshold + offset,
+                        node.compress_at_instant if transfer else None)

@@ -108,6 +108,8 @@ module rx_digital (
     assign decisions = {data_word, previous_word[7:4]};
 
     logic [29:0] codes [2];
+    logic        quiet_taps;
+    assign quiet_taps = cal && !force_codes;
 
     for (genvar detector = 0; detector < 2; detector++) begin : detectors
         logic [3:0] data, errors, adapted;
@@ -119,6 +121,7 @@ module rx_digital (
         logic [6:0] level_code;
         logic [5:0] level;
         logic [4:0] tap_railed;
+        logic [17:0] tap_codes;
 
         for (genvar sample = 0; sample < 4; sample++) begin : samples
             localparam int BIT = 2 * sample + detector;
@@ -170,7 +173,11 @@ module rx_digital (
                           : {1'b0, code[ZERO]} + {1'b0, code[LEVEL]};
         assign level = !level_code[6] ? level_code[5:0] : level_sign ? 6'd0 : 6'd63;
 
-        assign codes[detector] = {level, code[DC], code[H4], code[H3], code[H2]};
+        // In CAL the taps present code 32, their near-zero code. Loaded tap codes would feed
+        // the slicer's own decisions back and can hold it toggling two ones in four, a tie
+        // that stops the DC loop.
+        assign tap_codes = quiet_taps ? {3{6'd32}} : {code[H4], code[H3], code[H2]};
+        assign codes[detector] = {level, code[DC], tap_codes};
         assign railed[5 * detector +: 5] = tap_railed;
         for (genvar index = 0; index < 6; index++) begin : read_back
             assign counters[6 * detector + index] = count[index];
@@ -188,7 +195,7 @@ module rx_digital (
         end
     end
 
-    assign status = {3'd0, level_sign, check_locked, track_range, fail_detector, reason, failed, trained, state};
+    assign status = {2'd0, cal_zero, level_sign, check_locked, track_range, fail_detector, reason, failed, trained, state};
 
     rx_demux16 deserialiser (.clk(clk250), .rst_n(reset_n), .data(data_word), .word, .word_clk);
 

@@ -1,0 +1,348 @@
+#!/usr/bin/env python3
+"""Logic bench: rx_digital in Icarus trains against the UI-level model of the blocks measured at tt."""
+
+import argparse
+import pickle
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from model import channel, logic_checks, measure, spice, stateye, training, uisim  # noqa: E402
+from model.pulse import detector_pulses  # noqa: E402
+
+QUIET_CODES = {"h2": 32, "h3": 32, "h4": 32, "dc": 32, "lev": 32}
+NOISE_RMS = 1e-3
+TRAINING_WORDS = 12000
+STATE = {name: index for index, name in enumerate(training.STATES)}
+CONTROL, COUNTERS = 0x00, {"a": 0x10, "b": 0x18}
+COUNTER_NAMES = ("h2", "h3", "h4", "dc", "m", "z")
+WORKERS = 2
+
+
+def figure(name, value):
+    if not np.isfinite(value):
+        raise spice.SimulationError(f"figure {name} is not finite")
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+class Model:
+    """Both detectors of the model at tt, on the nominal and the over-range channel."""
+
+    def __init__(self, front, node):
+        self.node = node
+        self.taps = node.taps
+        self.full_scale = 0.5 * abs(node.taps.weights[-1] - node.taps.weights[0])
+
+        # Once trained, the DC loop centres the signal on the error slicer's zero, which
+        # CAL can set only to one dLev step, so the DC code may stand that far off.
+        level_step = logic_checks.level_step([node.level_threshold(code) for code in range(64)])
+        self.dc_tolerance = int(np.ceil(abs(level_step) / (2 * self.full_scale / 63)))
+        pulses = detector_pulses(front, node, channel.differential_abcd, measure.UI, measure.DATA_EDGE)
+        self.instant, _, _ = stateye.pick_phase(pulses[0], {tap: node.taps for tap in stateye.TAPS})
+        skew = front.clock_delay_b - front.clock_delay_a
+        self.instants = (self.instant, self.instant + skew)
+        self.pulses = pulses
+
+        # over-range channel: an echo 2 UI after the cursor
+        lags, values = pulses[0].cursors(self.instant)
+        self.cursor = float(values[list(lags).index(0)])
+        self.h2 = float(values[list(lags).index(2)])
+        self.echo_gain = channel.overrange_gain(self.cursor, self.h2, self.full_scale)
+        delay = channel.ECHO_DELAY_UI * measure.UI
+        self.overrange_pulses = detector_pulses(
+            front, node, lambda freq: channel.echo_abcd(freq, self.echo_gain, delay), measure.UI, measure.DATA_EDGE)
+
+    def views(self, offset=0.0, overrange=False):
+        pulses = self.overrange_pulses if overrange else self.pulses
+        return [uisim.measured_view(self.node, pulse, instant, offset) for pulse, instant in zip(pulses, self.instants)]
+
+    def link(self, seed_name, offset=0.0, overrange=False):
+        return uisim.Link(*self.views(offset, overrange), noise_rms=NOISE_RMS, seed_name=seed_name)
+
+
+class Case:
+    """One bench case: its checks, listed plainly, and its figures."""
+
+    def __init__(self, name):
+        self.name = name
+        self.checks = []
+        self.figures = {}
+
+    def check(self, what, passed):
+        self.checks.append((what, bool(passed)))
+
+    def figure(self, name, value):
+        self.figures[f"{self.name}_{name}"] = float(value)
+
+    @property
+    def failures(self):
+        return sum(1 for _, passed in self.checks if not passed)
+
+
+def expected(model, views, detector):
+    """Zero-forced codes, data level in dLev codes and the error slicer's zero for one detector."""
+    view = views["ab".index(detector)]
+    codes, chosen = logic_checks.zero_forced(view, model.taps)
+    dc_weight = model.taps.weights[codes["dc"]]
+    level = logic_checks.data_level(view, chosen, dc_weight)
+    step = logic_checks.level_step(view.level_thresholds)
+    return codes, level / abs(step), logic_checks.zero_code(view.level_thresholds, view.data_threshold)
+
+
+def check_trained_codes(case, model, views, result, tolerance_dc):
+    for detector in "ab":
+        codes, level_codes, zero = expected(model, views, detector)
+        for tap in logic_checks.TAPS:
+            trained = result.codes_a[tap] if detector == "a" else result.codes_b[tap]
+            case.figure(f"{tap}_{detector}", trained)
+            case.figure(f"{tap}_{detector}_zero_forced", codes[tap])
+            case.check(f"{tap} of {detector.upper()} within 2 of the zero-forced code", abs(trained - codes[tap]) <= 2)
+        dc = result.counters[(detector, "dc")] >> 4
+        m = result.counters[(detector, "m")] >> 4
+        z = result.counters[(detector, "z")] >> 4
+        case.figure(f"dc_{detector}", dc)
+        case.figure(f"dc_{detector}_ideal", codes["dc"])
+        case.check(f"dc of {detector.upper()} within {tolerance_dc} of the code that cancels the slicer offset",
+                   abs(dc - codes["dc"]) <= tolerance_dc)
+        case.figure(f"m_{detector}", m)
+        case.figure(f"m_{detector}_model", level_codes)
+        case.check(f"m of {detector.upper()} within one code of the model's data level", abs(m - level_codes) <= 1)
+        case.figure(f"z_{detector}", z)
+        case.figure(f"z_{detector}_model", zero)
+        case.check(f"z of {detector.upper()} within one code of the error slicer's zero", abs(z - zero) <= 1)
+
+
+def nominal(model):
+    case = Case("nominal")
+    views = model.views()
+    result = training.train(uisim.Link(*views, noise_rms=NOISE_RMS, seed_name="logic nominal"), TRAINING_WORDS,
+                            stop="trained", name="nominal")
+    case.figure("words_to_trained", result.words)
+    case.check("nominal channel trained through CHECK", result.trained and not result.failed)
+    check_trained_codes(case, model, views, result, model.dc_tolerance)
+    case.figure("word_errors", logic_checks.word_errors(result.trace))
+    case.check("word changes as word_clk falls and holds two consecutive data words",
+               logic_checks.word_errors(result.trace) == 0)
+    return case
+
+
+def offset(model, millivolts):
+    case = Case(f"offset_{'plus' if millivolts > 0 else 'minus'}_{abs(millivolts)}mv")
+    views = model.views(offset=millivolts * 1e-3)
+    result = training.train(uisim.Link(*views, noise_rms=NOISE_RMS, seed_name=f"logic offset {millivolts} mV"),
+                            TRAINING_WORDS, stop="trained", name=case.name)
+    last_cal = logic_checks.last_in_state(result.trace, STATE["CAL"])
+    case.check("CAL ends without a time-out", result.reason != "cal_timeout" and last_cal is not None)
+    for detector, view in zip("ab", views):
+        ideal = model.taps.nearest(view.data_threshold)[0]
+        after_cal = logic_checks.state_codes(result.trace, int(result.trace["cycle"][last_cal]), detector)["dc"]
+        case.figure(f"dc_{detector}_after_cal", after_cal)
+        case.figure(f"dc_{detector}_ideal", ideal)
+        case.check(f"CAL trims the DC code of {detector.upper()} to within one of {ideal}", abs(after_cal - ideal) <= 1)
+    case.check("trained", result.trained and not result.failed)
+    check_trained_codes(case, model, views, result, model.dc_tolerance)
+    return case
+
+
+def overrange(model):
+    case = Case("overrange")
+    views = model.views(overrange=True)
+    h2 = views[0].cursors[list(uisim.LAGS).index(2)]
+    case.figure("echo_gain", model.echo_gain)
+    case.figure("h2_mv", h2 * 1e3)
+    case.figure("full_scale_mv", model.full_scale * 1e3)
+    case.figure("h2_over_full_scale", h2 / model.full_scale)
+    case.check("h2 at the summer is at least 1.5 times the tap full scale", h2 >= 1.5 * model.full_scale)
+    result = training.train(uisim.Link(*views, noise_rms=NOISE_RMS, seed_name="logic over-range"), TRAINING_WORDS,
+                            stop="trained", name="overrange")
+    case.figure("words_to_failed", result.words)
+    case.flagged = result.failed and result.reason == "range_h2"
+    case.check(f"training fails with range on h2 (reason '{result.reason}', state {result.state})", case.flagged)
+    return case
+
+
+def cal_timeout(model):
+    """A slicer offset past the DC DAC's reach, so CAL can never trim it."""
+    case = Case("cal_timeout")
+    beyond = 1.5 * model.full_scale
+    case.figure("offset_mv", beyond * 1e3)
+    result = training.train(model.link("logic cal time-out", offset=beyond), 2000, stop="trained", name="cal_timeout")
+    failed_at = result.first("failed", 1)
+    case.check(f"training fails with cal_timeout (reason '{result.reason}')", result.failed and result.reason == "cal_timeout")
+    case.figure("failed_at_word", failed_at if failed_at is not None else -1)
+    case.check("failure comes within ten words after the 1024-word time-out",
+               failed_at is not None and 1024 <= failed_at <= 1034)
+    case.check("cal is released once training has failed", result.trace["cal"][-1] == 0)
+    return case
+
+
+FORCE_ON, LOAD_START, READ_START, FORCE_OFF, FORCED_WORDS = 40, 42, 60, 400, 700
+LOADED = {"a": {"h2": 40, "h3": 36, "h4": 30, "dc": 28, "m": 15, "z": 31},
+          "b": {"h2": 41, "h3": 35, "h4": 29, "dc": 35, "m": 14, "z": 30}}
+
+
+def forced(model):
+    """Force set during CAL, every counter loaded and read back, then force released."""
+    case = Case("forced")
+    writes = [(FORCE_ON, CONTROL, 1)]
+    reads = []
+    for detector, base in COUNTERS.items():
+        for offset, name in enumerate(COUNTER_NAMES):
+            writes.append((LOAD_START + len(writes) - 1, base + offset, LOADED[detector][name] << 4 | 5))
+            reads.append((READ_START + len(reads), base + offset))
+    writes.append((FORCE_OFF, CONTROL, 0))
+    result = training.train(model.link("logic forced"), FORCED_WORDS, writes=writes, reads=reads, name="forced")
+    trace = result.trace
+
+    for (cycle, address), (_, _, value) in zip(reads, writes[1:-1]):
+        # the register read in cycle n is traced after the next rising edge
+        index = int(np.searchsorted(trace["cycle"], cycle + 1))
+        case.check(f"counter at 0x{address:02x} reads back {value}", trace["rdata"][index] == value)
+
+    held = (trace["cycle"] > READ_START) & (trace["cycle"] <= FORCE_OFF)
+    for detector in "ab":
+        codes = trace[f"codes_{detector}"][held]
+        case.check(f"codes of {detector.upper()} hold while forced", len(np.unique(codes)) == 1)
+        got = training.unpack_codes(codes[0])
+        want = LOADED[detector]
+        case.check(f"codes of {detector.upper()} are the loaded ones, with z as the dLev code in CAL",
+                   all(got[tap] == want[tap] for tap in ("h2", "h3", "h4", "dc")) and got["lev"] == want["z"])
+    case.check("sequencer holds CAL while forced", np.all(trace["state"][held] == STATE["CAL"]))
+    after = trace["cycle"] > FORCE_OFF + 4
+    case.check("codes adapt again once force is released", len(np.unique(trace["codes_a"][after])) > 1)
+    return case
+
+
+RESET_AT, RESET_CYCLES = 2500, 4
+
+
+def reset_midway(model):
+    case = Case("reset_midway")
+    result = training.train(model.link("logic reset midway"), TRAINING_WORDS, resets=[(RESET_AT, RESET_CYCLES)],
+                            stop="trained", name="reset_midway")
+    trace = result.trace
+    before = logic_checks.state_codes(trace, RESET_AT, "a")
+    state_before = int(trace["state"][RESET_AT])
+    case.figure("state_before_reset", state_before)
+    case.check("reset comes in the middle of training", state_before in (STATE["COARSE"], STATE["FINE"]))
+    during = slice(RESET_AT + 1, RESET_AT + RESET_CYCLES + 1)
+    case.check("reset returns every code to 32 at once", all(
+        set(training.unpack_codes(word).values()) == {32} for word in np.concatenate(
+            [trace["codes_a"][during], trace["codes_b"][during]])))
+    case.check("reset returns the sequencer to CAL", np.all(trace["state"][during] == STATE["CAL"]))
+    case.check("codes had moved before the reset", before != QUIET_CODES)
+    case.check("training completes after the reset", result.trained and not result.failed)
+    case.figure("words_to_trained", result.words)
+    return case
+
+
+STEP_AT, STEP_WORDS, STEP_MV = 6000, 9000, 10.0
+
+
+def track_step(model):
+    """h2 of both detectors rises by a few mV once trained, and TRACK must follow it."""
+    case = Case("track_step")
+    views = model.views()
+    link = uisim.SteppedLink(*views, cycle=STEP_AT, lag=2, volts=STEP_MV * 1e-3, noise_rms=NOISE_RMS,
+                             seed_name="logic track step")
+    result = training.train(link, STEP_WORDS, trace_every=1, name="track_step")
+    trained_at = result.first("trained", 1)
+    case.check("trained before the step", trained_at is not None and trained_at < STEP_AT)
+    stepped = model.views()
+    for view in stepped:
+        view.cursors[list(uisim.LAGS).index(2)] += STEP_MV * 1e-3
+    for index, detector in enumerate("ab"):
+        old = logic_checks.zero_forced(views[index], model.taps)[0]["h2"]
+        new = logic_checks.zero_forced(stepped[index], model.taps)[0]["h2"]
+        before = logic_checks.state_codes(result.trace, STEP_AT, detector)["h2"]
+        after = (result.codes_a if detector == "a" else result.codes_b)["h2"]
+        case.figure(f"h2_{detector}_before", before)
+        case.figure(f"h2_{detector}_after", after)
+        case.figure(f"h2_{detector}_zero_forced_after", new)
+        case.check(f"h2 of {detector.upper()} follows the step to within 2 of {new}", abs(after - new) <= 2)
+        case.check(f"h2 of {detector.upper()} moves the way of the step", (after - before) * (new - old) > 0)
+    case.check("still in TRACK after the step", result.state == "TRACK" and not result.failed)
+    return case
+
+
+def reset_test(model):
+    case = Case("reset")
+    unknowns, samples = training.reset_unknowns(model.link("logic reset test"), cycles=200)
+    case.figure("output_bits_read", samples)
+    case.unknowns = unknowns
+    case.check("no output bit is x or z for 200 cycles after reset", unknowns == 0 and samples > 0)
+    return case
+
+
+def synthesis(_model):
+    """Yosys reads rx_digital through slang and synthesises it with no latch."""
+    case = Case("synthesis")
+    root = Path(__file__).resolve().parent.parent
+    sources = " ".join(f"rtl/{module}.sv" for module in training.SOURCES)
+    script = (f"read_slang {sources} --top rx_digital; synth -top rx_digital; "
+              "select -assert-none t:$dlatch t:$_DLATCH_* t:$sr t:$_SR_*; check -assert; stat")
+    done = subprocess.run(["yosys", "-q", "-p", script], cwd=root, capture_output=True, text=True, timeout=600)
+    case.check("yosys synthesises rx_digital with no latch, warning or error", done.returncode == 0)
+    if done.returncode != 0:
+        print(done.stdout[-2000:] + done.stderr[-2000:], file=sys.stderr)
+    return case
+
+
+CASES = (nominal, lambda model: offset(model, 20), lambda model: offset(model, -20), overrange, cal_timeout, forced,
+         reset_midway, track_step, reset_test, synthesis)
+
+
+def measure_blocks(args):
+    if args.measurement:
+        return pickle.loads(Path(args.measurement).read_bytes())
+    corner = spice.Corner.from_environment()
+    front = measure.frontend(corner, QUIET_CODES)
+    node = measure.summing_node(corner, front, QUIET_CODES)
+    if args.save_measurement:
+        Path(args.save_measurement).write_bytes(pickle.dumps((front, node)))
+    return front, node
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--measurement", help="development only: a measurement saved earlier, in place of the decks")
+    parser.add_argument("--save-measurement", help="development only: keep the measurement in this file")
+    parser.add_argument("--cases", type=int, nargs="*", help="development only: run these cases (0 is the first)")
+    args = parser.parse_args()
+    model = Model(*measure_blocks(args))
+    figure("sampling_instant_ps", model.instant * 1e12)
+    figure("cursor_mv", model.cursor * 1e3)
+    figure("tap_full_scale_mv", model.full_scale * 1e3)
+    figure("dc_tolerance_codes", model.dc_tolerance)
+
+    chosen = CASES if args.cases is None else [CASES[index] for index in args.cases]
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        cases = list(pool.map(lambda run: run(model), chosen))
+
+    failures = 0
+    for case in cases:
+        for name, value in case.figures.items():
+            figure(name, value)
+        for what, passed in case.checks:
+            print(f"{case.name}: {'pass' if passed else 'FAIL'}: {what}", flush=True)
+        failures += case.failures
+    by_name = {case.name: case for case in cases}
+    if "overrange" in by_name:
+        figure("overrange_flagged", int(by_name["overrange"].flagged))
+    if "reset" in by_name:
+        figure("reset_unknowns", by_name["reset"].unknowns)
+    figure("failures", failures)
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (spice.SimulationError, training.HarnessError, ValueError) as error:
+        print(f"logic bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
