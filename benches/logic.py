@@ -2,6 +2,7 @@
 """Logic bench: rx_digital in Icarus trains against the UI-level model of the blocks measured at tt."""
 
 import argparse
+import os
 import pickle
 import subprocess
 import sys
@@ -123,8 +124,10 @@ def nominal(model):
     result = training.train(uisim.Link(*views, noise_rms=NOISE_RMS, seed_name="logic nominal"), TRAINING_WORDS,
                             stop="trained", name="nominal")
     case.figure("words_to_trained", result.words)
+    case.figure("cal_words", logic_checks.last_in_state(result.trace, STATE["CAL"]) + 1)
     case.check("nominal channel trained through CHECK", result.trained and not result.failed)
     check_trained_codes(case, model, views, result, model.dc_tolerance)
+    case.result = result
     case.figure("word_errors", logic_checks.word_errors(result.trace))
     case.check("word changes as word_clk falls and holds two consecutive data words",
                logic_checks.word_errors(result.trace) == 0)
@@ -297,6 +300,19 @@ CASES = (nominal, lambda model: offset(model, 20), lambda model: offset(model, -
          reset_midway, track_step, reset_test, synthesis)
 
 
+def write_trace(result, path, every=256):
+    """The nominal run's codes every few hundred words, for the documentation."""
+    lines = ["cycle,state," + ",".join(f"{tap}_{detector}" for detector in "ab" for tap in training.CODE_NAMES)]
+    states = np.asarray(result.trace["state"])
+    changes = np.nonzero(np.diff(states))[0]
+    rows = sorted(set(range(0, result.words, every)) | set(changes) | set(changes + 1) | {result.words - 1})
+    for row in rows:
+        codes = [training.unpack_codes(result.trace[f"codes_{detector}"][row]) for detector in "ab"]
+        values = [str(code[tap]) for code in codes for tap in training.CODE_NAMES]
+        lines.append(f"{result.trace['cycle'][row]},{training.STATES[result.trace['state'][row]]}," + ",".join(values))
+    path.write_text("\n".join(lines) + "\n")
+
+
 def measure_blocks(args):
     if args.measurement:
         return pickle.loads(Path(args.measurement).read_bytes())
@@ -332,6 +348,10 @@ def main():
             print(f"{case.name}: {'pass' if passed else 'FAIL'}: {what}", flush=True)
         failures += case.failures
     by_name = {case.name: case for case in cases}
+    if "nominal" in by_name:
+        folder = Path(os.environ.get("SIGNOFF_DIR") or "build/logic")
+        folder.mkdir(parents=True, exist_ok=True)
+        write_trace(by_name["nominal"].result, folder / "nominal_trace.csv")
     if "overrange" in by_name:
         figure("overrange_flagged", int(by_name["overrange"].flagged))
     if "reset" in by_name:
