@@ -201,3 +201,15 @@ Error thresholds read at the clock edge
   instant, 30 ps later and inside the slicers' dip: 121.0 against 113.3 mV at
   code 16. The thresholds are now read at the sampling instant. Recomputed on
   the same run's saved waveforms, the check finds no disagreement.
+
+Logic
+-----
+
+Calibration stalled with loaded tap codes
+  In the logic bench's force case, codes were loaded during CAL (h2 40, h3 36,
+  h4 30 on detector A) and force was released. No counter moved in the next
+  300 words. In CAL the summer carries only the DACs, and the tap signs still
+  follow the slicer's own decisions, so the slicer settled into a pattern of
+  two ones in every four. That vote is a tie, which holds the DC counter, and
+  CAL would have run into its time-out. The tap outputs now present code 32 in
+  CAL unless force is set.

@@ -147,4 +147,47 @@ These cases were found by reading the plan and the specification.
      - word changes with the falling edge of word_clk and is captured on its
        rising edge. The logic bench must capture that way and the flow must
        constrain the output skew
-     - comes with the logic and its bench, which are not built yet
+     - ``logic`` bench, nominal case: every word change is checked against
+       ``word_clk`` and against the two data words before it. The output
+       constraint comes with the OpenROAD flow, which is not built yet
+
+Review of the parts not yet built
+---------------------------------
+
+These rows cover the logic and the model's over-range channel.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 25 33
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R11
+     - The DC DAC lowers y as its code rises, so an update of c_dc minus mu
+       sign(sum e) pushes a 4 mV offset to a rail in COARSE
+     - high
+     - c_dc plus mu sign(sum e), and in CAL the DC code rises while the data
+       slicer reads mostly ones
+     - ``logic`` bench, cases with +20 and -20 mV of data slicer offset: the
+       DC code after CAL within one code of the ideal, and trained DC codes
+   * - R12
+     - The dLev DAC also lowers the threshold as its code rises, so z + s m
+       puts the threshold at -s L and m runs to a rail
+     - high
+     - dLev code z - s m clamped to 0 to 63, and CAL lowers z while the error
+       slicer reads mostly ones
+     - ``logic`` bench checks m within one code of the model's data level and
+       z within one code of the error slicer's zero. The fault ``dlev_sign``
+       plants z + s m and the bench fails
+   * - R13
+     - More loss does not lift h2 past the DAC range, so the over-range row
+       would pass with a range detector that never fires
+     - high
+     - over-range channel of the nominal trace with an echo 2 UI after the
+       cursor, h2 at the summer at least 1.5 times the measured full scale
+     - ``logic`` bench prints h2 against the full scale (1.70 times at tt)
+       and sets ``overrange_flagged`` only when training fails with range on
+       h2, while the nominal case must train

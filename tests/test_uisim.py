@@ -136,3 +136,34 @@ def test_garbled_views_fail():
         uisim.Link(view(), view(), seed_name="")
     with pytest.raises(ValueError):
         uisim.Link(view(), view(), seed_name="cal").group(QUIET, QUIET, 2)
+
+
+def test_stepped_link_changes_both_detectors_at_its_cycle():
+    link = uisim.SteppedLink(view(), view(), cycle=5, lag=0, volts=-2 * H0, noise_rms=0, seed_name="step")
+    data = []
+    for index in range(8):
+        link.before_group(index)
+        data.append(link.group(QUIET, QUIET, 0)[0])
+    sent = prbs.prbs7(64)
+    packed = [int(sum(int(bit) << position for position, bit in enumerate(sent[8 * group:8 * group + 8])))
+              for group in range(8)]
+    assert data[:5] == packed[:5]
+    assert data[5:] == [255 - word for word in packed[5:]]
+
+
+def test_measured_view_takes_the_node_and_moves_the_data_threshold():
+    from types import SimpleNamespace
+    from model.stateye import Pulse, TapTable
+
+    time = np.arange(0, 20e-9, 5e-12)
+    pulse = Pulse(time, H0 * np.exp(-((time - 5e-9) / 300e-12) ** 2), 500e-12)
+    node = SimpleNamespace(taps=TapTable(np.arange(64), np.arange(32, -32, -1) * STEP),
+                           level_threshold=lambda code: 0.25 - code * 0.008, data_threshold=0.004,
+                           compress_at_instant=lambda volts: volts)
+    detector = uisim.measured_view(node, pulse, 5e-9, offset=0.02)
+    assert detector.data_threshold == pytest.approx(0.024)
+    assert detector.cursors[2] == pytest.approx(H0)
+    assert detector.cursors[3] == pytest.approx(H0 * np.exp(-(500 / 300) ** 2))
+    assert detector.level_thresholds[10] == pytest.approx(0.17)
+    assert detector.tap_weights[0] == pytest.approx(32 * STEP)
+    assert uisim.measured_view(node, pulse, 5e-9, transfer=False).transfer is None

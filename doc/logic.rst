@@ -1,0 +1,377 @@
+Receiver logic
+==============
+
+``rx_digital`` is the receiver's digital part, in SystemVerilog in ``rtl/``. It
+runs on one clock, ``clk250`` from the divider. Every clk250 cycle it takes one
+8-bit word of data decisions (``dout``) and one of error decisions (``eout``)
+from the demuxes, moves the adapted counters of both detectors once, and sends
+back 30 code bits per detector and ``cal``. The data words also go to a PRBS7
+checker and are paired into 16-bit words at 125 MHz.
+
+We capture ``dout`` and ``eout`` on the falling edge of clk250, half a cycle
+after the demux outputs change, and everything else runs on the rising edge.
+Bit 0 of a word is the earliest, and detector A owns the even bits. The code
+outputs leave from flops, so they are settled long before ``lda`` (and ``ldb``
+half a period later) loads them into the DAC code registers.
+
+The modules are ``updown_counter`` (10-bit saturating, step 8 or 1),
+``lms_tap`` (one adapted coefficient with its counter), ``train_seq``,
+``prbs7_check``, ``rx_regs``, ``rx_demux16`` and the top, ``rx_digital``.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Width
+     - Direction
+     - Meaning
+   * - ``clk250``
+     - 1
+     - in
+     - logic clock, 250 MHz
+   * - ``rst_n``
+     - 1
+     - in
+     - reset, asserted asynchronously and released through a two-flop
+       synchroniser
+   * - ``dout``, ``eout``
+     - 8, 8
+     - in
+     - data and error decisions, bit 0 earliest, A on even bits
+   * - ``code_a``, ``code_b``
+     - 30, 30
+     - out
+     - h2 (bits 5 to 0), h3, h4, dc and dLev (bits 29 to 24) codes
+   * - ``cal``
+     - 1
+     - out
+     - summer calibration steering, high in CAL
+   * - ``word``, ``word_clk``
+     - 16, 1
+     - out
+     - deserialised data, bit 0 earliest. ``word`` changes as ``word_clk``
+       falls and is captured on its rising edge
+   * - ``reg_addr``, ``reg_wdata``, ``reg_we``, ``reg_rdata``
+     - 6, 16, 1, 16
+     - in, in, in, out
+     - register port, written on the rising edge of clk250, read
+       combinationally
+   * - ``trained``, ``failed``
+     - 1, 1
+     - out
+     - sequencer status
+
+Adaptation
+----------
+
+Each detector has six counters: h2, h3, h4, dc, the data level m and the
+error slicer's zero z. The six MSBs of a counter are its code, so one DAC
+step is 16 counts. Counters start at 512 (code 32, near zero) except m, which
+starts at 256.
+
+Every DAC whose sign input is high lowers the summer output, or the error
+threshold, as its code rises. A tap's sign follows its decision, and the DC
+and dLev DACs have theirs tied high. With that polarity the updates are, once
+a word and over the detector's four samples of the word,
+
+.. code-block:: text
+
+   c_n  <- c_n  + mu * sign( sum e[k] * d[k-n] )     n = 2, 3, 4
+   m    <- m    + mu * sign( sum e[k] * s )
+   c_dc <- c_dc + mu * sign( sum e[k] )
+
+with decisions taken as +1 and -1, mu = 8 in CAL and COARSE and 1 afterwards,
+and a tie holding the counter. A tap reaches into the previous word where
+k - n is negative (for example h4 of detector A's bit 0 uses bit 4 of the
+previous word). Only samples with d[k] = s adapt. The level sign s alternates
+every 64 words and the first word after each change is discarded. The dLev
+code is z - s m, clamped to 0 to 63, so the error threshold sits at +L for
+s = +1 and at -L for s = -1.
+
+Note that the error bits of the first four words after a change of s still
+come from the old threshold (one cycle in the code register, one to the DAC
+load and two in the demux), and only the first is discarded. The other three
+of each 64 push m up a little. In the bench m stays within one code of the
+model's data level.
+
+Once trained, the DC loop centres the signal on the error slicer's zero
+rather than on the data slicer's threshold, so the DC code inherits z's
+resolution of one dLev step (about 7.5 mV at tt, 3 DC codes). CAL trims the DC
+code to within one code of the data slicer's threshold, and mission mode can
+move it by up to that step.
+
+Registers
+---------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Address
+     - Name
+     - Access
+     - Reset
+     - Contents
+   * - 0x00
+     - CONTROL
+     - read, write
+     - 0
+     - bit 0 force: holds every counter and code, the sign s and the
+       sequencer
+   * - 0x01
+     - STATUS
+     - read
+     -
+     - bits 2 to 0 state, 3 trained, 4 failed, 8 to 5 reason, 9 failing
+       detector (1 for B), 10 range seen in TRACK, 11 PRBS checker locked,
+       12 s (1 for +1), 13 CAL on the error slicer
+   * - 0x02
+     - CAL_TIMEOUT
+     - read, write
+     - 1024
+     - words CAL may take
+   * - 0x03
+     - COARSE_WORDS
+     - read, write
+     - 1024
+     - words in COARSE
+   * - 0x04
+     - FINE_WORDS
+     - read, write
+     - 2048
+     - words in FINE
+   * - 0x05
+     - CHECK_TIMEOUT
+     - read, write
+     - 2048
+     - words CHECK may take
+   * - 0x06
+     - CHECK_ERRORS
+     - read
+     - 0
+     - bit errors the PRBS7 checker counted since it locked, saturating
+   * - 0x10 to 0x15
+     - A counters
+     - read, write
+     - 512, 512, 512, 512, 256, 512
+     - h2, h3, h4, dc, m and z of detector A, 10 bits. A write loads the
+       counter
+   * - 0x18 to 0x1d
+     - B counters
+     - read, write
+     - as A
+     - the same for detector B
+
+The reason field reads 1 for ``cal_timeout``, 2 to 6 for a counter at a rail
+(``range_h2``, ``range_h3``, ``range_h4``, ``range_dc``, ``range_lev``), 7 for
+``check_timeout`` and 8 for ``check_errors``.
+
+Training sequence
+-----------------
+
+After reset the sequencer runs these states. A word counter restarts at each
+state change, and the time-outs come from the registers.
+
+.. list-table::
+   :header-rows: 1
+
+   * - State
+     - Code
+     - Action
+     - Leaves when
+     - Fails when
+   * - CAL
+     - 0
+     - ``cal`` is high and the tap DACs present code 32. The DC code rises
+       while the data slicer reads mostly ones and falls while it reads
+       mostly zeros, then z falls while the error slicer reads mostly ones
+       and rises otherwise, all with step 8
+     - the DC counters of both detectors have reversed 8 times, and then
+       both z counters
+     - CAL_TIMEOUT words
+   * - COARSE
+     - 1
+     - every counter but z adapts with step 8
+     - COARSE_WORDS words
+     - a counter sits at a rail for 64 updates (range)
+   * - FINE
+     - 2
+     - step 1
+     - FINE_WORDS words
+     - range
+   * - CHECK
+     - 3
+     - step 1, the PRBS7 checker locks after 16 clean words and counts errors
+     - 1024 clean words after lock, then ``trained`` is asserted
+     - any error after lock, CHECK_TIMEOUT words, or range
+   * - TRACK
+     - 4
+     - step 1, and stays there
+     - never
+     - a range sets the status bit and the reason, and the codes keep
+       running
+   * - FAIL
+     - 5
+     - ``failed`` is asserted, the codes hold
+     - reset
+     -
+
+The tap DACs present code 32 in CAL because their signs follow the slicer's
+own decisions. With trained tap codes loaded, the slicer can settle into a
+pattern of two ones in four, a tie that the DC loop never leaves.
+
+This is the nominal run of the logic bench (the example named below), both
+detectors' codes at a few words:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Word
+     - State
+     - A: h2, h3, h4, dc, dLev
+     - B: h2, h3, h4, dc, dLev
+   * - 0
+     - CAL
+     - 32, 32, 32, 32, 32
+     - 32, 32, 32, 32, 32
+   * - 144
+     - CAL
+     - 32, 32, 32, 33, 31
+     - 32, 32, 32, 31, 33
+   * - 256
+     - COARSE
+     - 24, 27, 28, 28, 50
+     - 25, 29, 30, 35, 49
+   * - 1169
+     - COARSE
+     - 27, 30, 31, 30, 15
+     - 26, 30, 31, 31, 16
+   * - 2048
+     - FINE
+     - 25, 29, 31, 31, 49
+     - 25, 29, 31, 31, 49
+   * - 3219
+     - CHECK
+     - 26, 30, 30, 32, 15
+     - 25, 29, 31, 32, 14
+   * - 4260
+     - TRACK
+     - 25, 29, 30, 31, 15
+     - 25, 29, 31, 31, 15
+
+CAL ends after 145 words. In COARSE the dLev code alternates between z - m
+(about 15) and z + m (about 49) with s, and the taps step by half a code a
+word, so they wander by two or three codes. FINE settles them, and ``trained``
+is asserted after 4261 words.
+
+Training harness
+----------------
+
+``model/training.py`` trains the real RTL on the model. cocotb (pinned in
+``requirements.txt``) runs ``rx_digital`` in Icarus, and ``model/uisim.py``
+gives it each word from the UI-level simulator of both detectors. Each call
+builds the RTL in a folder of its own under ``$SIGNOFF_DIR/logic_runs`` (or
+``build/logic_runs``) and runs one Icarus process.
+
+The simulator works on one detector's summer output at its sampling instant.
+For bit k,
+
+.. code-block:: text
+
+   y[k] = transfer( sum_j h[j] a[k-j] ) + sum_{n=2,3,4} w(c_n) d[k-n] + w(c_dc) + noise
+
+where h[-2] to h[24] is the pulse response at the detector's instant, a the
+symbols sent, d the receiver's own decisions as +1 and -1, and w the measured
+tap weight per code. Then d[k] = y[k] > data threshold and e[k] = y[k] >
+the error threshold of the dLev code. In CAL the signal term is left out.
+A wrong decision feeds back as it would in the circuit.
+
+Codes read just after a rising clk250 edge are loaded by ``lda`` one ckA
+period before the next rising edge, so the harness applies them to the group
+of 8 bits sampled in the next cycle, both detectors at once. That group
+reaches the logic two cycles later. This delay of two cycles is an estimate
+from the demux's latch ranks, not a measurement.
+
+Logic bench
+-----------
+
+The bench ``logic`` (``benches/logic.py``) runs once, at tt. It measures the
+blocks through ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST`` as the lane bench
+does, builds both detectors' pulse responses on the nominal channel, and picks
+the sampling phase. The over-range channel adds to the nominal trace an echo
+that arrives 2 UI after the cursor, sized so that h2 at the summer is 1.7 times
+the measured tap full scale (review R13 needs at least 1.5). Noise is 1 mV rms
+from named seeds, and every case is limited by its word count.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - What it checks
+   * - nominal
+     - trains through CHECK, h2 to h4 within 2 of the zero-forced codes, DC
+       within one dLev step, m within one code of the model's data level, z
+       within one code of the error slicer's zero, and ``word`` against
+       ``word_clk``
+   * - offset, +20 and -20 mV
+     - the data slicer offset is trimmed in CAL to within one DC code, and
+       training then passes the nominal checks
+   * - overrange
+     - fails with the reason ``range_h2``
+   * - cal_timeout
+     - a slicer offset of 1.5 full scales fails with ``cal_timeout`` at the
+       1024-word time-out, and ``cal`` drops
+   * - forced
+     - force set in CAL, all twelve counters loaded and read back, the codes
+       hold until force is released and then adapt
+   * - reset_midway
+     - reset in FINE returns every code to 32 and the state to CAL at once,
+       and training completes afterwards
+   * - track_step
+     - h2 of both detectors rises by 10 mV in TRACK, and the h2 codes follow
+       to within 2 of the new zero-forced code
+   * - reset
+     - no output bit is x or z in the 200 cycles after reset is released
+   * - synthesis
+     - Yosys reads the RTL through slang and synthesises it with no latch
+       and no problem in its own check
+
+Results of ``signoff sim signoff/lane.toml logic --corner tt`` on commit
+cdcf165, with the model built from schematic measurements at tt: all 82
+checks passed (``failures`` 0), ``overrange_flagged`` 1 and
+``reset_unknowns`` 0. The bench took 684 CPU seconds (user and system),
+nearly all of it in the measurement decks.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - cursor, tap full scale
+     - 130.6 mV, 81.2 mV
+   * - nominal h2, h3, h4 of A (zero-forced)
+     - 25, 29, 30 (24, 28, 30)
+   * - nominal m of A and B (model)
+     - 17, 17 (17.5, 17.5)
+   * - words to ``trained``, nominal
+     - 4261
+   * - DC code of A after CAL, +20 mV (ideal)
+     - 23 (24)
+   * - DC code of A trained, +20 mV (ideal)
+     - 27 (24)
+   * - over-range h2 against full scale
+     - 138.0 mV, 1.70 times
+   * - words to ``failed``, over-range
+     - 1417
+   * - h2 of A before and after the 10 mV step (new zero-forced)
+     - 26, 29 (28)
+
+These are runs of a few thousand words on the model with 1 mV rms noise. They
+show that the loops converge and the sequencer reports what it should, and
+they say nothing about the error rate of the lane.
+
+The fault ``dlev_sign`` (``tests/faults/dlev_sign.patch``) puts back the dLev
+code of review R12, z + s m. Run on a copy with the patch applied, the bench
+reports 26 failed checks and no range flag on the over-range channel.

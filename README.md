@@ -69,6 +69,8 @@ The eye at both summer outputs at tt is in [doc/eye_tt.png](doc/eye_tt.png)
 named above), and the channel's loss in [doc/channel_loss.png](doc/channel_loss.png)
 (`python3 -m model.channel --plot`). How the lane bench measures the blocks,
 sets the codes and checks the bits is described in [doc/lane.rst](doc/lane.rst).
+The receiver's logic, its registers, the training sequence and the logic
+bench that trains it on the model are described in [doc/logic.rst](doc/logic.rst).
 Design failures met on the way are in [doc/design_notes.rst](doc/design_notes.rst)
 and the review findings with their tests in [doc/design_review.rst](doc/design_review.rst).
 
