@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Logic bench: rx_digital in Icarus trains against the UI-level model of the blocks measured at tt."""
+"""Logic bench, where rx_digital in Icarus trains against the UI-level model of the blocks measured at tt."""
 
 import argparse
 import os
@@ -49,7 +49,7 @@ class Model:
         self.instants = (self.instant, self.instant + skew)
         self.pulses = pulses
 
-        # over-range channel: an echo 2 UI after the cursor
+        # over-range channel
         lags, values = pulses[0].cursors(self.instant)
         self.cursor = float(values[list(lags).index(0)])
         self.h2 = float(values[list(lags).index(2)])
@@ -67,7 +67,7 @@ class Model:
 
 
 class Case:
-    """One bench case: its checks, listed plainly, and its figures."""
+    """One bench case, with its checks listed plainly and its figures."""
 
     def __init__(self, name):
         self.name = name

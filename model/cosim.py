@@ -1,4 +1,4 @@
-"""cocotb side of the training harness: rx_digital in Icarus against the UI-level simulator."""
+"""The cocotb side of the training harness, which runs rx_digital in Icarus against the UI-level simulator."""
 
 import os
 import pickle
@@ -129,7 +129,7 @@ async def training_run(dut):
 
 @cocotb.test()
 async def reset_run(dut):
-    """Reset held and released with the link running; every output bit is read at every falling edge."""
+    """Reset held and released with the link running, and every output bit read at every falling edge."""
     from .training import unpack_codes
 
     job = load_job()

@@ -1,4 +1,4 @@
-"""Training the real logic on the UI-level simulator: cocotb drives rx_digital in Icarus."""
+"""Training the real logic on the UI-level simulator, with cocotb driving rx_digital in Icarus."""
 
 import os
 import pickle
@@ -64,7 +64,7 @@ def build_root():
 
 
 def run_cosim(testcase, job, name="run"):
-    """Build rx_digital in a folder of its own and run one cocotb test on it; the job goes by pickle."""
+    """Build rx_digital in a folder of its own and run one cocotb test on it, passing the job by pickle."""
     folder = Path(tempfile.mkdtemp(prefix=f"{name}_", dir=build_root()))
     (folder / "job.pkl").write_bytes(pickle.dumps(job))
     runner = get_runner("icarus")

@@ -52,7 +52,7 @@ class DetectorView:
             raise ValueError("transfer must be callable or None")
 
     def front(self, symbols):
-        """Summer signal from the pattern alone: each row of symbols holds a[k+2] down to a[k-24]."""
+        """Summer signal from the pattern alone, where each row of symbols holds a[k+2] down to a[k-24]."""
         linear = np.asarray(symbols, dtype=float) @ self.cursors
         return np.asarray(self.transfer(linear), dtype=float) if self.transfer is not None else linear
 
@@ -70,7 +70,7 @@ def check_codes(codes, what):
 
 
 class Link:
-    """PRBS7 through both detectors: A decides the even bits and B the odd bits, 8 bits a group."""
+    """PRBS7 through both detectors, 8 bits a group, with A deciding the even bits and B the odd bits."""
 
     def __init__(self, a, b, noise_rms=1e-3, seed_name="link"):
         for view in (a, b):
@@ -164,7 +164,7 @@ class SteppedLink(Link):
 
 
 def measured_view(node, pulse, instant, offset=0.0, transfer=True):
-    """A detector as measured: the pulse at its instant, node's tap table and thresholds.
+    """A detector as measured, from the pulse at its instant and the node's tap table and thresholds.
 
     offset moves the data slicer's threshold, as a slicer offset would.
     """

@@ -1,4 +1,4 @@
-// One adapted coefficient: delayed sign-sign LMS on a 10-bit counter.
+// One adapted coefficient, by delayed sign-sign LMS on a 10-bit counter.
 // Each word carries up to four samples of one detector. A sample votes up when
 // its error agrees with its regressor and down when they differ, and the counter
 // moves once a word by the sign of the vote (a tie holds). The tap also reports

@@ -1,4 +1,4 @@
-// Receiver logic on clk250: adapts both detectors' codes, trains and deserialises.
+// Receiver logic on clk250. It adapts both detectors' codes, trains and deserialises.
 // Data and error bits are captured on the falling edge of clk250 and every
 // counter moves once a word on the rising edge. Detector A owns the even bits and
 // B the odd bits, and each tap correlates a detector's errors with the decisions
@@ -87,7 +87,7 @@ module rx_digital (
         .error(check_error), .errors(check_errors)
     );
 
-    // level sign: s alternates every 64 words and the first word after a change is not used
+    // level sign s, and the word discarded after it changes
     logic       level_sign, discard;
     logic [5:0] sign_words;
     always_ff @(posedge clk250 or negedge reset_n) begin
@@ -142,7 +142,7 @@ module rx_digital (
             );
         end
 
-        // In CAL the data slicer reads the DC DAC alone: the code rises on mostly ones.
+        // In CAL the data slicer reads the DC DAC alone, and the code rises on mostly ones.
         assign dc_enable    = adapt || (cal && !cal_zero && !force_codes);
         assign dc_error     = cal ? data : errors;
         assign dc_regressor = 4'b1111;
@@ -159,7 +159,7 @@ module rx_digital (
             .code(code[LEVEL]), .reversed(), .railed(tap_railed[LEVEL])
         );
 
-        // error slicer zero z: the code falls while the error slicer reads mostly ones
+        // error slicer zero z, falling on mostly ones in CAL
         assign zero_enable = cal && cal_zero && !force_codes;
         lms_tap #(.INITIAL(10'd512)) zero (
             .clk(clk250), .rst_n(reset_n), .enable(zero_enable), .coarse, .error(errors), .regressor(4'b0000),

@@ -1,4 +1,4 @@
-// Register block on clk250: control, time-outs, status and every counter
+// Register block on clk250 with control, time-outs, status and every counter
 `timescale 1ns / 1ps
 
 module rx_regs (
@@ -24,7 +24,7 @@ module rx_regs (
                            FINE_WORDS = 6'h04, CHECK_TIMEOUT = 6'h05, CHECK_ERRORS = 6'h06,
                            COUNTERS_A = 6'h10, COUNTERS_B = 6'h18;
 
-    // counter addresses: h2, h3, h4, dc, m, z from 0x10 for A and 0x18 for B
+    // h2, h3, h4, dc, m and z from 0x10 for A and from 0x18 for B
     function automatic int counter_index(logic [5:0] address);
         if (address >= COUNTERS_A && address < COUNTERS_A + 6'd6)
             return int'(address - COUNTERS_A);

@@ -1,4 +1,4 @@
-// Training sequencer: CAL, COARSE, FINE, CHECK, then TRACK, or FAIL with a reason.
+// Training sequencer that runs CAL, COARSE, FINE, CHECK and TRACK, or stops in FAIL with a reason.
 // CAL first trims each detector's DC code on the data slicer and then its error
 // slicer zero, each until its counter has reversed direction eight times. COARSE
 // and FINE run for a set number of words, CHECK waits for the PRBS checker to lock
