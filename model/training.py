@@ -118,6 +118,9 @@ def train(link, groups, writes=(), trace_every=1, stop=None, reads=(), resets=()
            "resets": list(resets), "trace_every": int(trace_every), "stop": stop}
     result = run_cosim("training_run", job, name)
     trace = {key: np.asarray(value) for key, value in result["trace"].items()}
+    for detector in "ab":
+        for index, code in enumerate(CODE_NAMES):
+            trace[f"{code}_{detector}"] = (trace[f"codes_{detector}"] >> (6 * index)) & 63
     return Training(codes_a=unpack_codes(result["code_a"]), codes_b=unpack_codes(result["code_b"]), trace=trace,
                     trained=bool(result["trained"]), failed=bool(result["failed"]),
                     reason=REASONS[result["reason"]] if result["failed"] or result["track_range"] else "",

@@ -98,6 +98,7 @@ def test_harness_runs_the_logic_from_reset():
     assert np.all(result.trace["cal"] == 1)
     assert training.unpack_codes(result.trace["codes_a"][0]) == {"h2": 32, "h3": 32, "h4": 32, "dc": 32, "lev": 32}
     assert len(result.link.decisions) == 8 * 64
+    assert np.array_equal(result.trace["lev_b"], result.trace["codes_b"] >> 24)
     assert result.counters[("a", "m")] == 256
 
 
