@@ -373,5 +373,6 @@ show that the loops converge and the sequencer reports what it should, and
 they say nothing about the error rate of the lane.
 
 The fault ``dlev_sign`` (``tests/faults/dlev_sign.patch``) puts back the dLev
-code of review R12, z + s m. Run on a copy with the patch applied, the bench
-reports 26 failed checks and no range flag on the over-range channel.
+code of review R12, z + s m. We ran the same command on a copy of commit
+cdcf165 with the patch applied. The bench reported 26 failed checks
+(``failures`` 26) and ``overrange_flagged`` 0, in 692 CPU seconds.
