@@ -103,8 +103,11 @@ def common_mode(vdd):
     return 5 * vdd / 6
 
 
-def data_pwl(name, node, times, levels, cm, edge=DATA_EDGE):
-    """Differential source through 50 ohm per side: levels are differential EMF volts after each time."""
+def data_pwl(name, node, times, levels, cm, edge=DATA_EDGE, ac=False):
+    """Differential source through 50 ohm per side: levels are differential EMF volts after each time.
+
+    With ac, the source also carries 1 V of differential EMF for a small-signal analysis.
+    """
     points_p, points_n = [(0.0, cm + levels[0] / 2)], [(0.0, cm - levels[0] / 2)]
     for index in range(1, len(levels)):
         if levels[index] == levels[index - 1]:
@@ -115,7 +118,8 @@ def data_pwl(name, node, times, levels, cm, edge=DATA_EDGE):
     lines = []
     for side, points in (("p", points_p), ("n", points_n)):
         text = " ".join(f"{time:.6e} {volts:.5f}" for time, volts in points)
-        lines.append(f"v{name}{side} {node}{side}_source 0 pwl({text})\nr{name}{side} {node}{side}_source {node}{side} {SOURCE_OHMS:g}")
+        small = f"ac {0.5 if side == 'p' else -0.5} " if ac else ""
+        lines.append(f"v{name}{side} {node}{side}_source 0 {small}pwl({text})\nr{name}{side} {node}{side}_source {node}{side} {SOURCE_OHMS:g}")
     return "\n".join(lines) + "\n"
 
 
@@ -256,32 +260,46 @@ RAMP_CYCLES = 40
 LEVEL_CODES = (16, 40)
 
 
+# short deck at the ramp's ends: the tap's span, a narrow phase sweep and a short threshold ramp
+SHORT_TAP_CODES = (0, 63)
+SHORT_PHASE_STEPS = np.arange(-49e-12, 50e-12, 7e-12)
+SHORT_FINE_CYCLES = 12
+AC_POINTS = "dec 20 1e6 40e9"
+
+
 class Schedule:
     """Times of one summing-node deck, tied to the rising edges of the bench's ckp.
 
     The taps deck sweeps the h2 code and then the input step's phase; the thresholds deck
     runs a fine ramp through the data slicer's threshold and two ramps through the error slicer's.
+    The short deck does a little of each: codes 0 and 63, a narrow phase sweep and a short fine ramp.
     """
 
     def __init__(self, kind, phase_centre=0.0, first_edge=2e-9):
         self.kind = kind
         self.first_edge = first_edge
         self.start = first_edge + 2 * HALF_RATE
-        if kind == "taps":
-            self.tap_codes = TAP_CODES
-            self.phase_steps = phase_centre + PHASE_STEPS
+        self.tap_codes, self.phase_steps, self.fine_cycles = (), (), 0
+        self.fine_start = self.ramp_start = None
+        if kind in ("taps", "short"):
+            self.tap_codes = TAP_CODES if kind == "taps" else SHORT_TAP_CODES
+            self.phase_steps = phase_centre + (PHASE_STEPS if kind == "taps" else SHORT_PHASE_STEPS)
             self.phase_start = self.start + 2 * HALF_RATE * (len(self.tap_codes) + 1)
             self.stop = self.phase_start + HALF_RATE * (len(self.phase_steps) + 2)
+        if kind == "short":
+            self.fine_cycles = SHORT_FINE_CYCLES
+            self.fine_start = self.stop
+            self.stop = self.fine_start + HALF_RATE * (self.fine_cycles + 2)
         elif kind == "thresholds":
-            self.tap_codes, self.phase_steps = (), ()
+            self.fine_cycles = FINE_CYCLES
             self.fine_start = self.start
             self.ramp_start = self.fine_start + HALF_RATE * (FINE_CYCLES + 4)
             self.stop = self.ramp_start + HALF_RATE * (2 * RAMP_CYCLES + 6)
-        else:
+        elif kind != "taps":
             raise ValueError(f"unknown summing-node deck {kind}")
 
 
-def summing_deck(corner, schedule, codes, drive_volts, fine_volts, ramp_volts):
+def summing_deck(corner, schedule, codes, drive_volts, fine_volts, ramp_volts, fine_centre=0.0):
     vdd, cm = corner.vdd, common_mode(corner.vdd)
     edges = clock_edges(schedule.first_edge, schedule.stop)
     deck = corner.preamble(f"summing node: {schedule.kind}")
@@ -291,21 +309,20 @@ def summing_deck(corner, schedule, codes, drive_volts, fine_volts, ramp_volts):
 
     # input
     times, levels = [0.0], [0.0]
-    if schedule.kind == "taps":
-        sign = 1.0
-        for index, step in enumerate(schedule.phase_steps):
-            times.append(schedule.phase_start + index * HALF_RATE + step)
-            levels.append(sign * drive_volts)
-            sign = -sign
-    else:
-        for cycle in range(FINE_CYCLES + 1):
-            times.append(schedule.fine_start + (cycle - 0.5) * HALF_RATE)
-            levels.append(fine_volts * (2 * cycle / FINE_CYCLES - 1))
+    sign = 1.0
+    for index, step in enumerate(schedule.phase_steps):
+        times.append(schedule.phase_start + index * HALF_RATE + step)
+        levels.append(sign * drive_volts)
+        sign = -sign
+    for cycle in range(schedule.fine_cycles + 1 if schedule.fine_cycles else 0):
+        times.append(schedule.fine_start + (cycle - 0.5) * HALF_RATE)
+        levels.append(fine_centre + fine_volts * (2 * cycle / schedule.fine_cycles - 1))
+    if schedule.ramp_start is not None:
         for cycle in range(2 * RAMP_CYCLES + 1):
             share = cycle / RAMP_CYCLES if cycle <= RAMP_CYCLES else 2 - cycle / RAMP_CYCLES
             times.append(schedule.ramp_start + (cycle - 0.5) * HALF_RATE)
             levels.append(ramp_volts * (2 * share - 1))
-    deck += data_pwl("in", "rx", times, levels, cm, edge=DATA_EDGE)
+    deck += data_pwl("in", "rx", times, levels, cm, edge=DATA_EDGE, ac=schedule.kind == "short")
     deck += """xpad rxp rxn vdd vss rx_pad
 xterm rxp rxn vcm vdd vss rx_term
 xbias nb vdd vss bias
@@ -317,7 +334,7 @@ xclock ckp ckn cka ckab ckb ckbb vdd vss clkbuf
     # code register clock 0.3 ns after a sampling edge, every other cycle
     loads = [schedule.start - 2 * HALF_RATE + 0.3e-9]
     loads += [schedule.start + slot * 2 * HALF_RATE + 0.3e-9 for slot in range(len(schedule.tap_codes) + 1)]
-    if schedule.kind == "thresholds":
+    if schedule.ramp_start is not None:
         loads.append(schedule.ramp_start + (RAMP_CYCLES + 0.3) * HALF_RATE)
     load_edges = [time for start in loads for time in (start, start + HALF_RATE / 2)]
     deck += clock_pwl("load", "ld", vdd, load_edges)
@@ -334,7 +351,7 @@ xclock ckp ckn cka ckab ckb ckbb vdd vss clkbuf
     # dLev code, switched between the two level ramps
     for bit in range(CODE_BITS):
         first, second = (vdd * ((code >> bit) & 1) for code in LEVEL_CODES)
-        switch = schedule.ramp_start + (RAMP_CYCLES - 0.5) * HALF_RATE if schedule.kind == "thresholds" else schedule.stop
+        switch = schedule.stop if schedule.ramp_start is None else schedule.ramp_start + (RAMP_CYCLES - 0.5) * HALF_RATE
         deck += f"vlev_{bit} lev_{bit}_source 0 pwl({logic_points([(0.0, first), (switch, second)])})\n"
         deck += f"rlev_{bit} lev_{bit}_source lev_{bit} 200\n"
 
@@ -365,11 +382,25 @@ xwire_eqa eqa vss cparasitic c=21f
     start_codes = dict(codes, h2=schedule.tap_codes[0] if schedule.tap_codes else 32, lev=LEVEL_CODES[0])
     deck += register_start("xa", start_codes)
     vectors = ["v(ckp_source)", "v(cka)", "v(sumpa)", "v(sumna)", "v(dqa)", "v(eqa)"]
+    small_signal = ""
+    if schedule.kind == "short":
+        # The clocks are low at time zero, as in the front-end deck once its clocks stop.
+        deck += register_start("xa", start_codes).replace(".ic ", ".nodeset ")
+        small_signal = f"""ac {AC_POINTS}
+let pad = v(rxp) - v(rxn)
+let current = (v(rxp_source) - v(rxp) - v(rxn_source) + v(rxn)) / {2 * SOURCE_OHMS:g}
+let summer = v(sumpa) - v(sumna)
+let response_re = real(summer / pad)
+let response_im = imag(summer / pad)
+let impedance_re = real(pad / current)
+let impedance_im = imag(pad / current)
+wrdata ac.txt response_re response_im impedance_re impedance_im
+"""
     deck += f""".control
 set num_threads=1
 option klu
 {OPERATING_POINT}
-tran 10p {schedule.stop:.4e} 0 20p
+{small_signal}tran 10p {schedule.stop:.4e} 0 20p
 wrdata {schedule.kind}.txt {' '.join(vectors)}
 .endc
 .end

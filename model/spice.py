@@ -35,6 +35,18 @@ class Corner:
         return cls(environ["SIGNOFF_CORNER"], float(environ["SIGNOFF_VDD"]), float(environ["SIGNOFF_TEMP"]),
                    Path(environ["SIGNOFF_HEADER"]), Path(environ["SIGNOFF_NETLIST"]), Path(environ["SIGNOFF_DIR"]))
 
+    def moved(self, temp, vdd, folder):
+        """The same process at another temperature and supply, through a header of its own in `folder`."""
+        text = self.header.read_text()
+        text, temps = re.subn(r"(?im)^\.temp\s+\S+[ \t]*$", f".temp {temp:g}", text)
+        text, supplies = re.subn(r"(?im)^\.param\s+vdd\s*=\s*\S+[ \t]*$", f".param vdd={vdd:g}", text)
+        if temps != 1 or supplies != 1:
+            raise SimulationError(f"{self.header} does not set .temp and vdd exactly once each")
+        folder = Path(folder)
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "header.spice").write_text(text)
+        return Corner(self.name, float(vdd), float(temp), folder / "header.spice", self.netlist, folder)
+
     def preamble(self, title):
         """Title, corner models and cells, and the two assembly levels."""
         return "\n".join([f"* {title}", f".include {self.header}", f".include {self.netlist}",

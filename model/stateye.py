@@ -3,6 +3,7 @@
 from dataclasses import dataclass
 
 import numpy as np
+from scipy import special
 
 TAPS = (2, 3, 4)
 PRE_CURSORS = 2
@@ -142,3 +143,200 @@ def inner_eye(samples, bits):
     if len(ones) == 0 or len(zeros) == 0:
         raise ValueError("an eye needs both ones and zeros")
     return float(ones.min() - zeros.max())
+
+
+# statistical eye
+
+BER_TARGET = 1e-12
+NOISE_RMS = 1e-3
+JITTER_RMS = 8e-12
+JITTER_SIGMAS = 8
+JITTER_POINTS = 65
+NOISE_SIGMAS = 12
+GRID_STEP = 20e-6
+CODE_COUNT = 64
+
+
+@dataclass
+class Detector:
+    """What the statistical eye needs of one detector: its pulse at the summer and its measured DACs.
+
+    tap_weights and dc_weights are what a DAC adds at the summer for a decision of 1 (sign high),
+    per code; transfer is the front end's static curve at the sampling instant, or None when linear.
+    """
+
+    pulse: Pulse
+    instant: float
+    tap_weights: np.ndarray
+    dc_weights: np.ndarray
+    data_threshold: float
+    transfer: object = None
+
+    def __post_init__(self):
+        for name in ("tap_weights", "dc_weights"):
+            values = np.asarray(getattr(self, name), dtype=float)
+            if values.shape != (CODE_COUNT,) or not np.all(np.isfinite(values)):
+                raise ValueError(f"{name} needs {CODE_COUNT} finite weights")
+            setattr(self, name, values)
+        if not (np.isfinite(self.instant) and np.isfinite(self.data_threshold)):
+            raise ValueError("sampling instant and data threshold must be finite")
+
+
+@dataclass
+class Eye:
+    height: float       # twice the smaller margin of the two contours about the data threshold
+    ones: float         # ones' lower contour, above the threshold
+    zeros: float        # zeros' upper contour, above the threshold (negative in an open eye)
+    ber: float
+
+
+def check_codes(codes):
+    for tap in ("h2", "h3", "h4", "dc"):
+        code = codes.get(tap)
+        if not isinstance(code, (int, np.integer)) or not 0 <= code < CODE_COUNT:
+            raise ValueError(f"code {tap} = {code!r} is not an integer from 0 to 63")
+
+
+def jitter_grid(jitter_rms, points=JITTER_POINTS, sigmas=JITTER_SIGMAS):
+    """Phase offsets and their Gaussian weights; no jitter gives the one offset zero."""
+    if not jitter_rms >= 0:
+        raise ValueError("jitter must not be negative")
+    if jitter_rms == 0:
+        return np.zeros(1), np.ones(1)
+    offsets = np.linspace(-sigmas, sigmas, points) * jitter_rms
+    weights = np.exp(-0.5 * (offsets / jitter_rms) ** 2)
+    return offsets, weights / weights.sum()
+
+
+def two_level_sum(values, step):
+    """Distribution of sum(c a) over independent a = +1/-1, on a grid centred on zero."""
+    span = float(np.sum(np.abs(values))) + 4 * step
+    half = int(np.ceil(span / step))
+    pdf = np.zeros(2 * half + 1)
+    pdf[half] = 1.0
+    for value in values:
+        bins = value / step
+        low = int(np.floor(bins))
+        share = bins - low
+        moved = np.zeros_like(pdf)
+        for shift, weight in ((low, 1 - share), (low + 1, share)):
+            if weight:
+                moved += 0.5 * weight * (np.roll(pdf, shift) + np.roll(pdf, -shift))
+        pdf = moved
+    return (np.arange(len(pdf)) - half) * step, pdf
+
+
+def summer_distribution(detector, offset, codes, step=GRID_STEP):
+    """Summer voltage less the data threshold, for a +1 and a -1 cursor, at one phase offset.
+
+    The taps' decisions are taken as correct, so each of h2..h4 meets its own symbol together with its
+    DAC. Every other cursor (pre-cursors, h1, h5 on) is a free +1/-1 symbol.
+    Returns a list per cursor sign of (values, probabilities).
+    """
+    lags, values = detector.pulse.cursors(detector.instant + offset)
+    lags = list(lags)
+    main = values[lags.index(0)]
+    fed_back = np.array([values[lags.index(tap)] for tap in TAPS])
+    weights = np.array([detector.tap_weights[codes[f"h{tap}"]] for tap in TAPS])
+    rest = np.array([value for lag, value in zip(lags, values) if lag != 0 and lag not in TAPS])
+    spread, pdf = two_level_sum(rest, step)
+    keep = pdf > 0
+    spread, pdf = spread[keep], pdf[keep]
+    constant = detector.dc_weights[codes["dc"]] - detector.data_threshold
+    transfer = detector.transfer or (lambda volts: volts)
+    combos = np.array(np.meshgrid(*[[1.0, -1.0]] * len(TAPS), indexing="ij")).reshape(len(TAPS), -1).T
+    result = []
+    for sign in (1.0, -1.0):
+        parts, chances = [], []
+        for symbols in combos:
+            front = spread + sign * main + fed_back @ symbols
+            parts.append(np.asarray(transfer(front), dtype=float) + weights @ symbols + constant)
+            chances.append(pdf / len(combos))
+        result.append((np.concatenate(parts), np.concatenate(chances)))
+    return result
+
+
+def gaussian_kernel(noise_rms, step):
+    half = int(np.ceil(NOISE_SIGMAS * noise_rms / step))
+    edges = (np.arange(-half, half + 2) - 0.5) * step / noise_rms
+    return np.diff(special.ndtr(edges))
+
+
+def statistical_eye(detector, codes, noise_rms=NOISE_RMS, jitter_rms=JITTER_RMS, ber=BER_TARGET, step=GRID_STEP):
+    """Eye height at the target error rate, from the ISI, noise and sampling-jitter distributions."""
+    check_codes(codes)
+    if not 0 < ber < 0.5:
+        raise ValueError("the target error rate must lie between 0 and 0.5")
+    if not noise_rms > 0:
+        raise ValueError("noise must be positive")
+    offsets, chances = jitter_grid(jitter_rms)
+    spreads = [summer_distribution(detector, offset, codes, step) for offset in offsets]
+    values = np.concatenate([part[0] for spread in spreads for part in spread])
+    low, high = values.min() - (NOISE_SIGMAS + 2) * noise_rms, values.max() + (NOISE_SIGMAS + 2) * noise_rms
+    grid = np.arange(np.floor(low / step), np.ceil(high / step) + 1) * step
+    kernel = gaussian_kernel(noise_rms, step)
+    contours = []
+    for sign_index in range(2):
+        pdf = np.zeros(len(grid))
+        for spread, chance in zip(spreads, chances):
+            where, probability = spread[sign_index]
+            position = (where - grid[0]) / step
+            index = np.floor(position).astype(int)
+            share = position - index
+            pdf += chance * np.bincount(index, probability * (1 - share), len(grid))
+            pdf += chance * np.bincount(index + 1, probability * share, len(grid))[: len(grid)]
+        pdf = np.convolve(pdf, kernel, mode="same")
+        if sign_index == 0:
+            contours.append(crossing_level(grid, np.cumsum(pdf), ber))
+        else:
+            contours.append(crossing_level(grid[::-1], np.cumsum(pdf[::-1]), ber))
+    ones, zeros = contours
+    return Eye(2 * min(ones, -zeros), ones, zeros, ber)
+
+
+def crossing_level(levels, cumulative, ber):
+    """Level at which a cumulative probability, running along `levels`, first reaches the target."""
+    above = np.nonzero(cumulative >= ber)[0]
+    if not len(above) or above[0] == 0:
+        raise ValueError("the target error rate lies outside the distribution's grid")
+    index = above[0]
+    low, high = np.log(max(cumulative[index - 1], 1e-300)), np.log(cumulative[index])
+    share = (np.log(ber) - low) / (high - low) if high > low else 1.0
+    return float(levels[index - 1] + share * (levels[index] - levels[index - 1]))
+
+
+def error_rate(detector, codes, instant, noise_rms=NOISE_RMS, step=GRID_STEP):
+    """Error rate at the data threshold at one sampling instant, noise included, no jitter."""
+    moved = Detector(detector.pulse, instant, detector.tap_weights, detector.dc_weights, detector.data_threshold,
+                     detector.transfer)
+    ones, zeros = summer_distribution(moved, 0.0, codes, step)
+    wrong_one = np.sum(ones[1] * special.ndtr(-ones[0] / noise_rms))
+    wrong_zero = np.sum(zeros[1] * special.ndtr(zeros[0] / noise_rms))
+    return 0.5 * (wrong_one + wrong_zero)
+
+
+def bathtub(detector, codes, phases, noise_rms=NOISE_RMS, jitter_rms=JITTER_RMS, step=GRID_STEP):
+    """Error rate against the sampling phase (offsets from the detector's instant), jitter included.
+
+    Noisy rates are worked out once on the jitter grid's spacing and then averaged with its weights.
+    """
+    check_codes(codes)
+    phases = np.asarray(phases, dtype=float)
+    if phases.ndim != 1 or not len(phases) or not np.all(np.isfinite(phases)):
+        raise ValueError("phases must be a list of finite offsets")
+    offsets, chances = jitter_grid(jitter_rms)
+    spacing = offsets[1] - offsets[0] if len(offsets) > 1 else 1e-12
+    lattice = np.arange(phases.min() + offsets[0], phases.max() + offsets[-1] + 1.5 * spacing, spacing)
+    rates = np.array([error_rate(detector, codes, detector.instant + phase, noise_rms, step) for phase in lattice])
+    return np.array([np.sum(chances * np.interp(phase + offsets, lattice, rates)) for phase in phases])
+
+
+def worst(eyes):
+    """Name and height of the smallest of several eyes, given as name: height."""
+    if not eyes:
+        raise ValueError("no eye to choose from")
+    heights = {name: float(height) for name, height in eyes.items()}
+    if not all(np.isfinite(height) for height in heights.values()):
+        raise ValueError("an eye height is not finite")
+    name = min(heights, key=heights.get)
+    return name, heights[name]
