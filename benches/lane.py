@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Lane bench: measure the blocks, set the taps from the model, run PRBS7 through the transistor lane."""
+"""Model and lane benches: measure the blocks, train the logic on the model, run PRBS7 through the transistor lane."""
 
 import argparse
 import json
@@ -11,11 +11,12 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from model import channel, lane, measure, prbs, spice, stateye  # noqa: E402
-from model.pulse import summer_pulse  # noqa: E402
+from model import channel, lane, measure, prbs, ramp, spice, stateye, training  # noqa: E402
+from model.lanemodel import LaneModel  # noqa: E402
 
 DEMUX_LATENCY = 8e-9
-QUIET_CODES = {"h2": 32, "h3": 32, "h4": 32, "dc": 32, "lev": 32}
+TRAINING_GROUPS = 16384
+BATHTUB_PHASES = np.arange(-300e-12, 301e-12, 5e-12)
 
 
 def figure(name, value):
@@ -24,20 +25,97 @@ def figure(name, value):
     print(f"{name} = {value:.6g}", flush=True)
 
 
-def train(node, pulse, instant, data_level):
-    """Codes of one detector from the model: zero-forced h2..h4, DC trim and the error level."""
+def zero_forced(node, pulse, instant, data_level):
+    """Codes of one detector by zero-forcing on the model's pulse, printed only as a cross-check."""
     cursors = pulse.cursors(instant)
     chosen = stateye.zero_force(cursors, {tap: node.taps for tap in stateye.TAPS})
     dc_code, dc_weight = node.taps.nearest(node.data_threshold)
     level_code = node.level_code(data_level + dc_weight)
-    codes = {"h2": chosen[2][0], "h3": chosen[3][0], "h4": chosen[4][0], "dc": dc_code, "lev": level_code}
-    return codes, chosen, dc_weight
+    return {"h2": chosen[2][0], "h3": chosen[3][0], "h4": chosen[4][0], "dc": dc_code, "lev": level_code}
+
+
+def trace_codes(trace, column, cycle):
+    return training.unpack_codes(trace[column][np.searchsorted(trace["cycle"], cycle)])
+
+
+def trained_codes(result, cycle=None):
+    """Codes of both detectors when training ends, or at a given cycle of the trace."""
+    if cycle is None:
+        return {"a": result.codes_a, "b": result.codes_b}
+    return {"a": trace_codes(result.trace, "codes_a", cycle), "b": trace_codes(result.trace, "codes_b", cycle)}
+
+
+def check_training(result, before=None):
+    """Fail the bench unless the logic trained, and by `before` where one is given."""
+    done = result.first("trained", 1)
+    if result.failed or not result.trained or done is None or (before is not None and done >= before):
+        reason = result.reason or "not trained in time"
+        raise spice.SimulationError(f"training on the model failed in {result.state}: {reason} {result.detector}".strip())
+    return done
+
+
+def save_model(path, corner, result, lane_model, codes, eyes):
+    """Training trace and bathtubs, for the plots."""
+    columns = {}
+    for name in ("a", "b"):
+        unpacked = [training.unpack_codes(value) for value in result.trace[f"codes_{name}"]]
+        for tap in training.CODE_NAMES:
+            columns[f"{tap}_{name}"] = np.array([codes_of[tap] for codes_of in unpacked])
+    tubs = {f"bathtub_{name}": stateye.bathtub(lane_model.detector(name), codes[name], BATHTUB_PHASES) for name in ("a", "b")}
+    np.savez_compressed(path, corner=corner.name, cycle=result.trace["cycle"], state=result.trace["state"],
+                        trained=result.trace["trained"], states=np.array(training.STATES), phases=BATHTUB_PHASES,
+                        eye_a=eyes["a"].height, eye_b=eyes["b"].height, **columns, **tubs)
+
+
+def ramp_model(corner, front, node, lane_model):
+    """Short decks at the range's ends and the lower supply, around the corner's full measurement."""
+    own = measure.own_point(corner, front, node)
+    wanted = [point for point in ramp.ramp_points(corner.temp, corner.vdd) if point != (own.temp, round(own.vdd, 3))]
+
+    def short(point):
+        temp, vdd = point
+        label = f"{temp:+.0f}C_{vdd * 1e3:.0f}mV"
+        return measure.short_point(corner.moved(temp, vdd, corner.folder / f"ramp_{label}"), front, node, label)
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        points = list(pool.map(short, wanted))
+    return ramp.RampModel(lane_model, points + [own], own, node.sampling_ratio)
+
+
+def run_ramp(corner, folder, model, lane_model):
+    """Train, then ramp while adapting. Returns the training, its codes at the ramp's start and the least eye."""
+    profile = ramp.Profile(corner.temp, corner.vdd, ramp.RAMP_START)
+    link = ramp.RampLink(model, profile, stateye.NOISE_RMS, seed_name=f"model_ramp-{corner.name}")
+    result = training.train(link, profile.groups, name="ramp")
+    figure("words_to_train", check_training(result, before=profile.start))
+    if result.failed or result.track_range:
+        raise spice.SimulationError(f"the logic flagged {result.reason} on detector {result.detector} during the ramp")
+    codes = trained_codes(result, profile.start - 1)
+
+    rows = []
+    for cycle in ramp.eye_cycles(profile):
+        temp, vdd = profile.at(cycle - cycle % ramp.UPDATE_GROUPS)
+        eyes = model.at(temp, vdd).eyes(trained_codes(result, cycle))
+        rows.append((cycle, temp, vdd, model.offset(temp, vdd).delay, eyes["a"].height, eyes["b"].height))
+    rows = np.array(rows)
+    least = int(np.argmin(np.minimum(rows[:, 4], rows[:, 5])))
+    figure("least_eye_cycle", rows[least, 0])
+    figure("least_eye_temp_c", rows[least, 1])
+    figure("least_eye_vdd_v", rows[least, 2])
+    for (temp, vdd) in ramp.ramp_points(corner.temp, corner.vdd):
+        name = f"drift_{'cold' if temp == ramp.COLD else 'hot' if temp == ramp.HOT else 'own'}_{vdd * 1e3:.0f}mv_ps"
+        figure(name, model.offset(temp, vdd).delay * 1e12)
+    figure("clock_drift_ps", (rows[:, 3].max() - rows[:, 3].min()) * 1e12)
+    np.savez_compressed(folder / "ramp.npz", cycle=rows[:, 0], temp=rows[:, 1], vdd=rows[:, 2], shift=rows[:, 3],
+                        eye_a=rows[:, 4], eye_b=rows[:, 5])
+    return result, codes, ramp.least_eye(rows[:, 4], rows[:, 5])
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--bits", type=int, help="override the run length (whole words)")
     parser.add_argument("--model-only", action="store_true", help="stop before the transistor lane")
+    parser.add_argument("--ramp", action="store_true", help="model only, through the temperature ramp and supply step")
     args = parser.parse_args()
 
     corner = spice.Corner.from_environment()
@@ -46,8 +124,8 @@ def main():
     channel.write_spice(folder / "channel.sp")
 
     # blocks at this corner
-    front = measure.frontend(corner, QUIET_CODES)
-    node = measure.summing_node(corner, front, QUIET_CODES)
+    front = measure.frontend(corner, measure.QUIET_CODES)
+    node = measure.summing_node(corner, front, measure.QUIET_CODES)
     figure("clock_delay_ps", front.clock_delay_a * 1e12)
     figure("clock_skew_ps", (front.clock_delay_b - front.clock_delay_a) * 1e12)
     figure("summer_cm_v", front.summer_cm)
@@ -55,28 +133,47 @@ def main():
     figure("slicer_threshold_mv", node.data_threshold * 1e3)
     figure("tap_full_scale_mv", 0.5 * abs(node.taps.weights[-1] - node.taps.weights[0]) * 1e3)
 
-    # model: pulse responses, sampling phase and taps
-    pulse_a = summer_pulse(front.freq, front.response_a, front.impedance, channel.differential_abcd, measure.UI, measure.DATA_EDGE)
-    pulse_b = summer_pulse(front.freq, front.response_b, front.impedance, channel.differential_abcd, measure.UI, measure.DATA_EDGE)
-    # the summer's signal at the sampling instant, where the slicers take their charge
-    pulse_a = stateye.Pulse(pulse_a.time, node.sampling_ratio * pulse_a.volts, pulse_a.ui)
-    pulse_b = stateye.Pulse(pulse_b.time, node.sampling_ratio * pulse_b.volts, pulse_b.ui)
-    figure("sampling_ratio", node.sampling_ratio)
-    instant, worst_eye, _ = stateye.pick_phase(pulse_a, {tap: node.taps for tap in stateye.TAPS})
+    # model: pulse responses and sampling phase
+    lane_model = LaneModel.from_blocks(front, node)
+    pulse_a, pulse_b = lane_model.pulses["a"], lane_model.pulses["b"]
+    instant = lane_model.instants["a"]
     cursor = float(pulse_a.at(instant))
-    codes_a, chosen_a, dc_a = train(node, pulse_a, instant, cursor)
-    skew = front.clock_delay_b - front.clock_delay_a
-    codes_b, chosen_b, dc_b = train(node, pulse_b, instant + skew, float(pulse_b.at(instant + skew)))
+    figure("sampling_ratio", node.sampling_ratio)
     figure("sampling_instant_ps", instant * 1e12)
     figure("cursor_mv", cursor * 1e3)
-    figure("model_worst_case_eye_mv", worst_eye * 1e3)
-    for tap, code in codes_a.items():
-        figure(f"code_a_{tap}", code)
-    for tap, code in codes_b.items():
-        figure(f"code_b_{tap}", code)
+    figure("model_worst_case_eye_mv", stateye.peak_distortion_eye(pulse_a, instant, {tap: node.taps for tap in stateye.TAPS})[0] * 1e3)
+    for name, pulse in (("a", pulse_a), ("b", pulse_b)):
+        when = lane_model.instants[name]
+        for tap, code in zero_forced(node, pulse, when, float(pulse.at(when))).items():
+            figure(f"zero_forced_{name}_{tap}", code)
 
-    if args.model_only:
+    # the real logic trained on the model, and the statistical eye with its codes
+    if args.ramp:
+        model = ramp_model(corner, front, node, lane_model)
+        result, codes, least = run_ramp(corner, folder, model, lane_model)
+    else:
+        result = training.train(lane_model.link(f"model-{corner.name}"), TRAINING_GROUPS, stop="trained", name="model")
+        figure("words_to_train", check_training(result))
+        codes = trained_codes(result)
+    for name in ("a", "b"):
+        for tap, code in codes[name].items():
+            figure(f"code_{name}_{tap}", code)
+    eyes = lane_model.eyes(codes)
+    figure("stat_eye_a_mv", eyes["a"].height * 1e3)
+    figure("stat_eye_b_mv", eyes["b"].height * 1e3)
+    if args.ramp:
+        figure("corner_eye_mv", stateye.worst({name: eye.height for name, eye in eyes.items()})[1] * 1e3)
+        figure("eye_height_mv", least * 1e3)
         return 0
+    save_model(folder / "model.npz", corner, result, lane_model, codes, eyes)
+    if args.model_only:
+        figure("eye_height_mv", stateye.worst({name: eye.height for name, eye in eyes.items()})[1] * 1e3)
+        return 0
+    codes_a, codes_b = codes["a"], codes["b"]
+    chosen_a = {tap: (codes_a[f"h{tap}"], float(node.taps.weights[codes_a[f"h{tap}"]])) for tap in stateye.TAPS}
+    chosen_b = {tap: (codes_b[f"h{tap}"], float(node.taps.weights[codes_b[f"h{tap}"]])) for tap in stateye.TAPS}
+    dc_a, dc_b = float(node.taps.weights[codes_a["dc"]]), float(node.taps.weights[codes_b["dc"]])
+    figure("stat_eye_mv", stateye.worst({name: eye.height for name, eye in eyes.items()})[1] * 1e3)
 
     # transistor lane, in parallel runs that take the pattern up one after another
     peak = pulse_a.time[int(np.argmax(pulse_a.volts))]
@@ -150,6 +247,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (spice.SimulationError, ValueError) as error:
+    except (spice.SimulationError, training.HarnessError, ValueError) as error:
         print(f"lane bench failed: {error}", file=sys.stderr)
         sys.exit(1)

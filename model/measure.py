@@ -16,6 +16,7 @@ DATA_EDGE = 30e-12
 EMF_VOLTS = 0.8
 CODE_BITS = 6
 TAP_NAMES = ("h2", "h3", "h4", "dc", "lev")
+QUIET_CODES = {"h2": 32, "h3": 32, "h4": 32, "dc": 32, "lev": 32}
 STEP_START = 1e-9
 STEP_DT = 2e-12
 STEP_COUNT = 8192
@@ -226,6 +227,7 @@ class SummingNode:
     clock_to_q: float
     sampling_ratio: float   # summer signal at the sampling instant over its value just before the edge
     transfer: tuple         # static summer voltage: linear prediction and measured, from static_transfer
+    deck_clock_delay: float  # bench ckp to cka in the taps deck, whose clock buffer drives one detector
 
     def compress(self, volts):
         """The summer's measured static transfer, from the small-signal prediction to the voltage it reaches."""
@@ -260,10 +262,12 @@ RAMP_CYCLES = 40
 LEVEL_CODES = (16, 40)
 
 
-# short deck at the ramp's ends: the tap's span, a narrow phase sweep and a short threshold ramp
-SHORT_TAP_CODES = (0, 63)
-SHORT_PHASE_STEPS = np.arange(-49e-12, 50e-12, 7e-12)
-SHORT_FINE_CYCLES = 12
+# short deck at the ramp's ends: one tap code, a short threshold ramp and a narrow phase
+# sweep, with the front end from a small-signal analysis ahead of the transient
+SHORT_TAP_CODES = (0,)
+SHORT_PHASE_STEPS = np.arange(-45e-12, 46e-12, 10e-12)
+SHORT_FINE_CYCLES = 8
+SHORT_FINE_VOLTS = 8e-3
 AC_POINTS = "dec 20 1e6 40e9"
 
 
@@ -272,7 +276,8 @@ class Schedule:
 
     The taps deck sweeps the h2 code and then the input step's phase; the thresholds deck
     runs a fine ramp through the data slicer's threshold and two ramps through the error slicer's.
-    The short deck does a little of each: codes 0 and 63, a narrow phase sweep and a short fine ramp.
+    The short deck reads one tap code, a short fine ramp and a narrow phase sweep. The small deck
+    has no transient.
     """
 
     def __init__(self, kind, phase_centre=0.0, first_edge=2e-9):
@@ -285,16 +290,21 @@ class Schedule:
             self.tap_codes = TAP_CODES if kind == "taps" else SHORT_TAP_CODES
             self.phase_steps = phase_centre + (PHASE_STEPS if kind == "taps" else SHORT_PHASE_STEPS)
             self.phase_start = self.start + 2 * HALF_RATE * (len(self.tap_codes) + 1)
-            self.stop = self.phase_start + HALF_RATE * (len(self.phase_steps) + 2)
         if kind == "short":
+            # The fine ramp goes ahead of the phase sweep, whose large steps leave a tail of
+            # several millivolts through the CTLE's low zero for a few nanoseconds.
             self.fine_cycles = SHORT_FINE_CYCLES
-            self.fine_start = self.stop
-            self.stop = self.fine_start + HALF_RATE * (self.fine_cycles + 2)
+            self.fine_start = self.phase_start
+            self.phase_start = self.fine_start + HALF_RATE * (self.fine_cycles + 2)
+        if kind in ("taps", "short"):
+            self.stop = self.phase_start + HALF_RATE * (len(self.phase_steps) + 2)
         elif kind == "thresholds":
             self.fine_cycles = FINE_CYCLES
             self.fine_start = self.start
             self.ramp_start = self.fine_start + HALF_RATE * (FINE_CYCLES + 4)
             self.stop = self.ramp_start + HALF_RATE * (2 * RAMP_CYCLES + 6)
+        elif kind == "small":
+            self.stop = self.start
         elif kind != "taps":
             raise ValueError(f"unknown summing-node deck {kind}")
 
@@ -322,7 +332,7 @@ def summing_deck(corner, schedule, codes, drive_volts, fine_volts, ramp_volts, f
             share = cycle / RAMP_CYCLES if cycle <= RAMP_CYCLES else 2 - cycle / RAMP_CYCLES
             times.append(schedule.ramp_start + (cycle - 0.5) * HALF_RATE)
             levels.append(ramp_volts * (2 * share - 1))
-    deck += data_pwl("in", "rx", times, levels, cm, edge=DATA_EDGE, ac=schedule.kind == "short")
+    deck += data_pwl("in", "rx", times, levels, cm, edge=DATA_EDGE, ac=schedule.kind in ("short", "small"))
     deck += """xpad rxp rxn vdd vss rx_pad
 xterm rxp rxn vcm vdd vss rx_term
 xbias nb vdd vss bias
@@ -383,7 +393,7 @@ xwire_eqa eqa vss cparasitic c=21f
     deck += register_start("xa", start_codes)
     vectors = ["v(ckp_source)", "v(cka)", "v(sumpa)", "v(sumna)", "v(dqa)", "v(eqa)"]
     small_signal = ""
-    if schedule.kind == "short":
+    if schedule.kind in ("short", "small"):
         # The clocks are low at time zero, as in the front-end deck once its clocks stop.
         deck += register_start("xa", start_codes).replace(".ic ", ".nodeset ")
         small_signal = f"""ac {AC_POINTS}
@@ -396,13 +406,12 @@ let impedance_re = real(pad / current)
 let impedance_im = imag(pad / current)
 wrdata ac.txt response_re response_im impedance_re impedance_im
 """
+    transient = "" if schedule.kind == "small" else f"tran 10p {schedule.stop:.4e} 0 20p\nwrdata {schedule.kind}.txt {' '.join(vectors)}\n"
     deck += f""".control
 set num_threads=1
 option klu
 {OPERATING_POINT}
-{small_signal}tran 10p {schedule.stop:.4e} 0 20p
-wrdata {schedule.kind}.txt {' '.join(vectors)}
-.endc
+{small_signal}{transient}.endc
 .end
 """
     return deck, vectors
@@ -473,25 +482,20 @@ def superpose(codes, weights):
     return table
 
 
-def summing_from_waves(taps_run, thresholds_run, taps, thresholds, vdd):
-    run = ramps = Clocked(*thresholds_run, vdd)
-
-    # data slicer threshold from the fine ramp, up through zero
-    edges = [run.edge(thresholds.fine_start + cycle * HALF_RATE) for cycle in range(1, FINE_CYCLES + 1)]
+def fine_threshold(run, schedule):
+    """Data slicer threshold from the fine ramp, up through zero."""
+    edges = [run.edge(schedule.fine_start + cycle * HALF_RATE) for cycle in range(1, schedule.fine_cycles + 1)]
     bits = np.array([run.decision("v(dqa)", edge) for edge in edges])
     values = run.level(edges)
     change = first_change(bits, 0, 1, "data slicer on the fine ramp")
-    data_threshold = 0.5 * (values[change - 1] + values[change])
+    return 0.5 * (values[change - 1] + values[change])
 
-    # static transfer from the first level ramp, read 50 ps before each edge, clear of the slicers' dip
-    edges = [run.edge(thresholds.ramp_start + cycle * HALF_RATE) for cycle in range(1, RAMP_CYCLES + 1)]
-    transfer = static_transfer(run.level([edge - DIP_CLEARANCE for edge in edges]))
 
-    # sampling instant: where the summer's crossing of the threshold stops reaching the decision
-    run = Clocked(*taps_run, vdd)
+def phase_sweep(run, schedule, data_threshold):
+    """Sampling offset: where the summer's crossing of the threshold stops reaching the decision."""
     lags, fresh = [], []
-    for index, step in enumerate(taps.phase_steps):
-        bench = taps.phase_start + index * HALF_RATE
+    for index, step in enumerate(schedule.phase_steps):
+        bench = schedule.phase_start + index * HALF_RATE
         edge = run.edge(bench)
         rising = index % 2 == 0
         window = (run.time > edge - 0.45 * HALF_RATE) & (run.time < edge + 0.45 * HALF_RATE)
@@ -500,7 +504,30 @@ def summing_from_waves(taps_run, thresholds_run, taps, thresholds, vdd):
             continue
         lags.append(found[0] - edge)
         fresh.append(run.decision("v(dqa)", edge) == (1 if rising else 0))
-    sampling_offset = sampling_boundary(lags, fresh)
+    return sampling_boundary(lags, fresh)
+
+
+def slot_weights(run, schedule, shift):
+    """Half the summer's step as the h2 sign flips in each code slot, read `shift` after the slicer edges."""
+    weights = []
+    for slot in range(len(schedule.tap_codes)):
+        before = run.edge(schedule.start + slot * 2 * HALF_RATE + HALF_RATE) + shift
+        after = run.edge(schedule.start + (slot + 1) * 2 * HALF_RATE) + shift
+        low, high = run.level([before, after])
+        weights.append(0.5 * (high - low))
+    return weights
+
+
+def summing_from_waves(taps_run, thresholds_run, taps, thresholds, vdd):
+    run = ramps = Clocked(*thresholds_run, vdd)
+    data_threshold = fine_threshold(run, thresholds)
+
+    # static transfer from the first level ramp, read 50 ps before each edge, clear of the slicers' dip
+    edges = [run.edge(thresholds.ramp_start + cycle * HALF_RATE) for cycle in range(1, RAMP_CYCLES + 1)]
+    transfer = static_transfer(run.level([edge - DIP_CLEARANCE for edge in edges]))
+
+    run = Clocked(*taps_run, vdd)
+    sampling_offset = phase_sweep(run, taps, data_threshold)
 
     # error thresholds on the two level ramps, read at the sampling instant as the lane reads the summer
     level_thresholds = []
@@ -511,14 +538,7 @@ def summing_from_waves(taps_run, thresholds_run, taps, thresholds, vdd):
         change = first_change(bits, half, 1 - half, f"error slicer at dLev code {code}")
         level_thresholds.append(0.5 * (values[change - 1] + values[change]))
 
-    # tap weight of each measured code at the sampling instant
-    weights = []
-    for slot in range(len(taps.tap_codes)):
-        before = run.edge(taps.start + slot * 2 * HALF_RATE + HALF_RATE) + sampling_offset
-        after = run.edge(taps.start + (slot + 1) * 2 * HALF_RATE) + sampling_offset
-        low, high = run.level([before, after])
-        weights.append(0.5 * (high - low))
-    table = TapTable(np.arange(2 ** CODE_BITS), superpose(taps.tap_codes, weights))
+    table = TapTable(np.arange(2 ** CODE_BITS), superpose(taps.tap_codes, slot_weights(run, taps, sampling_offset)))
 
     # The slicers' input pairs take charge from the summer as they turn on, so any static
     # signal dips at the sampling instant. The ratio comes from the largest tap swing (codes 0
@@ -529,9 +549,69 @@ def summing_from_waves(taps_run, thresholds_run, taps, thresholds, vdd):
     delays = [later[0] - edge for edge in run.clock if len(later := outputs[(outputs > edge) & (outputs < edge + HALF_RATE / 2)])]
     if not delays:
         raise spice.SimulationError("no data slicer output edge to time")
+    deck_delay = clock_delay(run.time, run.wave["v(ckp_source)"], run.wave["v(cka)"], vdd, taps.stop)
     return SummingNode(table, float(sampling_offset), float(data_threshold), LEVEL_CODES,
                        tuple(float(value) for value in level_thresholds), float(np.median(delays)),
-                       float(sampling_ratio), transfer)
+                       float(sampling_ratio), transfer, deck_delay)
+
+
+@dataclass
+class ShortPoint:
+    """One short summing-node deck at a temperature and supply of the ramp."""
+
+    temp: float
+    vdd: float
+    freq: np.ndarray
+    response: np.ndarray      # pad to detector A's summer, small signal
+    impedance: np.ndarray
+    clock_delay: float        # bench ckp to cka in this deck
+    sampling_offset: float
+    data_threshold: float
+    tap_weight: float         # h2 weight of code 0 at the sampling instant
+
+
+def short_deck(corner, front, node, kind="short"):
+    """Deck and schedule of a short measurement, centred on what the corner's full measurement found."""
+    dc_gain = abs(front.response_a[0]) * abs(front.impedance[0]) / (abs(front.impedance[0]) + 2 * SOURCE_OHMS)
+    centre = front.clock_delay_a - front.summer_delay + node.sampling_offset + (node.deck_clock_delay - front.clock_delay_a)
+    schedule = Schedule(kind, phase_centre=centre)
+    deck, vectors = summing_deck(corner, schedule, QUIET_CODES, 0.1 / dc_gain, SHORT_FINE_VOLTS / dc_gain, 0.0,
+                                 fine_centre=node.data_threshold / dc_gain)
+    return deck, vectors, schedule
+
+
+def read_small_signal(folder):
+    freq, small = spice.read_wrdata(folder / "ac.txt", ["response_re", "response_im", "impedance_re", "impedance_im"])
+    impedance = small["impedance_re"] + 1j * small["impedance_im"]
+    if not np.all(np.abs(impedance) > 1.0):
+        raise spice.SimulationError("the small-signal input impedance collapsed")
+    return freq, small["response_re"] + 1j * small["response_im"], impedance
+
+
+def short_point(corner, front, node, label):
+    """Short measurement at the corner's own process, at the temperature and supply that `corner` carries."""
+    deck, vectors, schedule = short_deck(corner, front, node)
+    folder = corner.folder / f"short_{label}"
+    run_deck(deck, folder, "short")
+    return short_from_waves(spice.read_wrdata(folder / "short.txt", vectors), read_small_signal(folder), schedule, corner)
+
+
+def own_point(corner, front, node):
+    """The corner's own point: its small-signal front end, and the rest from the full measurement's decks."""
+    deck, _, _ = short_deck(corner, front, node, kind="small")
+    folder = corner.folder / "short_own"
+    run_deck(deck, folder, "small")
+    return ShortPoint(corner.temp, corner.vdd, *read_small_signal(folder), node.deck_clock_delay, node.sampling_offset,
+                      node.data_threshold, float(node.taps.weights[0]))
+
+
+def short_from_waves(tran, small, schedule, corner):
+    run = Clocked(*tran, corner.vdd)
+    data_threshold = fine_threshold(run, schedule)
+    sampling_offset = phase_sweep(run, schedule, data_threshold)
+    weight = slot_weights(run, schedule, sampling_offset)[0]
+    delay = clock_delay(run.time, run.wave["v(ckp_source)"], run.wave["v(cka)"], corner.vdd, schedule.stop)
+    return ShortPoint(corner.temp, corner.vdd, *small, delay, float(sampling_offset), float(data_threshold), float(weight))
 
 
 DIP_CLEARANCE = 50e-12

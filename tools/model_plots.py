@@ -1,0 +1,70 @@
+#!/usr/bin/env python3
+"""Training trace and bathtub from the model.npz that the model bench saves in its run folder."""
+
+import argparse
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+TAPS = ("h2", "h3", "h4", "dc", "lev")
+FLOOR = 1e-40
+
+
+def load(path):
+    path = Path(path)
+    if not path.exists():
+        raise SystemExit(f"{path} does not exist; run the model bench first")
+    return np.load(path)
+
+
+def training(data, out, title):
+    figure, axes = plt.subplots(2, 1, sharex=True, figsize=(7, 5), height_ratios=(3, 1))
+    cycle = data["cycle"]
+    for tap in TAPS:
+        for detector, style in (("a", "-"), ("b", ":")):
+            axes[0].step(cycle, data[f"{tap}_{detector}"], style, where="post", label=f"{tap} {detector.upper()}")
+    axes[0].set_ylabel("code")
+    axes[0].set_ylim(-2, 65)
+    axes[0].legend(ncol=5, fontsize=7, loc="upper right")
+    axes[0].set_title(title)
+    states = list(data["states"])
+    axes[1].step(cycle, data["state"], where="post", color="k")
+    axes[1].set_yticks(range(len(states)), states, fontsize=7)
+    axes[1].set_xlabel("clk250 cycle (8 bits each)")
+    figure.tight_layout()
+    figure.savefig(out, dpi=90)
+
+
+def bathtub(data, out, title):
+    figure, axis = plt.subplots(figsize=(6, 4))
+    phases = data["phases"] * 1e12
+    for detector in ("a", "b"):
+        rates = np.maximum(data[f"bathtub_{detector}"], FLOOR)
+        axis.semilogy(phases, rates, label=f"detector {detector.upper()}")
+    axis.axhline(1e-12, color="grey", linestyle="--", linewidth=0.8)
+    axis.set_ylim(FLOOR, 1)
+    axis.set_xlabel("sampling phase from the model's instant (ps)")
+    axis.set_ylabel("bit error rate (estimate)")
+    axis.set_title(title)
+    axis.legend()
+    figure.tight_layout()
+    figure.savefig(out, dpi=90)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("kind", choices=("training", "bathtub"))
+    parser.add_argument("npz")
+    parser.add_argument("out")
+    parser.add_argument("--title", default="")
+    args = parser.parse_args()
+    data = load(args.npz)
+    (training if args.kind == "training" else bathtub)(data, args.out, args.title)
+
+
+if __name__ == "__main__":
+    main()
