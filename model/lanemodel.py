@@ -5,7 +5,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from . import channel, measure, stateye, uisim
-from .pulse import summer_pulse
+from .pulse import detector_pulses, summer_pulse
 
 DETECTORS = ("a", "b")
 
@@ -31,8 +31,7 @@ class LaneModel:
 
         Both detectors take A's summing-node measurement. B samples later by the measured clock skew.
         """
-        pulses = {"a": scaled_pulse(front.freq, front.response_a, front.impedance, node.sampling_ratio),
-                  "b": scaled_pulse(front.freq, front.response_b, front.impedance, node.sampling_ratio)}
+        pulses = dict(zip(DETECTORS, detector_pulses(front, node, channel.differential_abcd, measure.UI, measure.DATA_EDGE)))
         instant = stateye.pick_phase(pulses["a"], {tap: node.taps for tap in stateye.TAPS})[0]
         instants = {"a": instant, "b": instant + front.clock_delay_b - front.clock_delay_a}
         levels = np.array([node.level_threshold(code) for code in range(stateye.CODE_COUNT)])
