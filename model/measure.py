@@ -319,6 +319,10 @@ def summing_deck(corner, schedule, codes, drive_volts, fine_volts, ramp_volts, f
 
     # input
     times, levels = [0.0], [0.0]
+    if schedule.kind == "short":
+        # from below the threshold, so that the sweep's first rising step crosses it
+        times.append(schedule.phase_start - HALF_RATE)
+        levels.append(-drive_volts)
     sign = 1.0
     for index, step in enumerate(schedule.phase_steps):
         times.append(schedule.phase_start + index * HALF_RATE + step)
@@ -332,6 +336,8 @@ def summing_deck(corner, schedule, codes, drive_volts, fine_volts, ramp_volts, f
             share = cycle / RAMP_CYCLES if cycle <= RAMP_CYCLES else 2 - cycle / RAMP_CYCLES
             times.append(schedule.ramp_start + (cycle - 0.5) * HALF_RATE)
             levels.append(ramp_volts * (2 * share - 1))
+    order = np.argsort(times, kind="stable")
+    times, levels = [times[index] for index in order], [levels[index] for index in order]
     deck += data_pwl("in", "rx", times, levels, cm, edge=DATA_EDGE, ac=schedule.kind in ("short", "small"))
     deck += """xpad rxp rxn vdd vss rx_pad
 xterm rxp rxn vcm vdd vss rx_term

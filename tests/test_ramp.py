@@ -3,7 +3,8 @@
 import numpy as np
 import pytest
 
-from model import ramp, stateye
+from model import measure, ramp, stateye
+from model.spice import Corner
 from model.lanemodel import LaneModel, scaled_pulse
 from model.measure import ShortPoint
 
@@ -109,3 +110,23 @@ def test_ramp_model_moves_by_the_short_decks_against_the_corner():
     assert np.abs(expected).max() > 0.01
     with pytest.raises(ValueError):
         ramp.RampModel(base_model(), [point(-40, 1.2, weight=0.01), own], own, 1.0)
+
+
+def pwl_times(deck, source):
+    line = next(line for line in deck.splitlines() if line.startswith(f"{source} "))
+    values = [float(value) for value in line.split("pwl(")[1].rstrip(")").split()]
+    return np.array(values[0::2])
+
+
+def test_summing_decks_drive_rising_times_and_the_short_one_adds_a_small_signal(tmp_path):
+    corner = Corner("tt", 1.2, 27.0, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
+    for kind in ("taps", "thresholds", "short", "small"):
+        schedule = measure.Schedule(kind, phase_centre=60e-12)
+        deck, _ = measure.summing_deck(corner, schedule, measure.QUIET_CODES, 0.3, 0.06, 0.9, fine_centre=-0.004)
+        for source in ("vinp", "vinn", "vckp", "vload"):
+            assert np.all(np.diff(pwl_times(deck, source)) > 0), (kind, source)
+        assert ("ac 0.5 pwl(" in deck) == (kind in ("short", "small"))
+        assert ("\ntran " in deck) == (kind != "small")
+    short = measure.Schedule("short")
+    assert short.fine_start < short.phase_start < short.stop
+    assert short.stop < 0.5 * measure.Schedule("taps").stop

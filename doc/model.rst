@@ -1,0 +1,146 @@
+Model
+=====
+
+The model is how we train the real logic and estimate the lane's error rate
+without simulating millions of bits on transistors. It is built at each
+corner from the same block measurements that the lane bench makes
+(``model/measure.py``, described in the lane bench notes), so a change to a
+circuit in ``spice/`` reaches the model through its own measurements. The
+bench ``model`` trains ``rx_digital`` on it and prints the statistical eye
+with the codes the logic found. The bench ``model_ramp`` does the same and
+then keeps the logic adapting through a temperature ramp and a supply step.
+The lane bench trains in the same way and then runs the transistor lane with
+those codes.
+
+Pulse responses and sampling phase
+----------------------------------
+
+Each detector's pulse response h(t) at its summer output is the channel from
+``model/channel.py`` cascaded with the front-end response and input impedance
+measured on transistors, for one symbol of 0.8 V EMF and 30 ps edges, and
+scaled by the summer's sampling dip r (see the lane bench notes). Detector A
+samples at the instant that maximises the worst-case eye with zero-forced,
+quantised h2 to h4 (``stateye.pick_phase``). Detector B samples later by the
+measured skew between ``cka`` and ``ckb``. The cursors h[-2] to h[24] are the
+pulse sampled one UI apart around the instant.
+
+Both detectors take detector A's summing-node measurement: the tap table w(c)
+(what a DAC adds at the summer for a decision of 1, per code), the data
+slicer's threshold T, the error thresholds per dLev code, and the summer's
+static curve C at the sampling instant. The DC DAC is the same cell as the
+taps, so it uses the same table with its sign tied high.
+
+Training on the model
+---------------------
+
+``model/uisim.py`` gives the logic 8 data and 8 error decisions each clk250
+cycle. Detector A takes the even bits of PRBS7 and B the odd bits. The summer
+voltage of bit k is
+
+.. math::
+
+   y_k = r\,C\!\left(\tfrac{1}{r}\sum_{j=-2}^{24} h_j a_{k-j}\right)
+         + \sum_{n=2}^{4} w(c_n)\,\hat a_{k-n} + w(c_{dc}) + n_k
+
+where a is the symbol sent (+1 or -1), the hat marks the detector's own past
+decision, so a wrong decision feeds back as it would in the circuit, and n is
+Gaussian noise of 1 mV rms from a generator seeded by a readable name
+(``model-tt``, ``model_ramp-ss``). The data decision is y > T and the error
+decision is y above the error threshold of the dLev code. In calibration the
+pair carries no signal and only the DAC terms and noise remain.
+``model/training.py`` runs ``rx_digital`` in Icarus under cocotb against this
+link through CAL, COARSE, FINE and CHECK. The model bench stops once
+``trained`` is asserted and fails if ``failed`` is asserted or training has
+not ended in 16,384 cycles.
+
+Statistical eye
+---------------
+
+``stateye.statistical_eye`` computes the eye height at a bit error rate of
+1e-12 for each detector with its trained codes. Decision feedback is taken as
+correct, so each of h2 to h4 meets its own symbol together with its DAC and
+leaves the residual h_n + w(c_n). Every other cursor (h[-2], h[-1], h1 and
+h5 on) is an independent +1 or -1 symbol, and their sum forms the ISI
+distribution on a 20 uV grid. For each cursor sign and each of the eight
+feedback patterns the distribution is shifted, passed through C, and the DC
+weight less T is added. Noise is Gaussian with 1 mV rms. Sampling jitter is
+Gaussian with 8 ps rms and moves the sampling instant, so the distribution is
+worked out at 65 phase offsets over plus and minus 8 sigma and weighted by the
+Gaussian. The tap weights do not move with the jitter.
+
+The ones' contour is the level below which a one falls with probability
+1e-12, and the zeros' contour the level a zero exceeds with that probability.
+Both are read relative to the data threshold, and the eye height is twice the
+smaller of the two margins, so a residual offset after the DC trim closes the
+eye on one side. For a single cursor h0 with no ISI and no jitter this gives
+2(h0 - 7.03 mV). The bench prints the smaller eye of the two detectors as
+``eye_height_mv``. ``stateye.bathtub`` gives the error rate at the threshold
+against the sampling phase, with the same noise and jitter, for the plots.
+
+A rate from the model is an estimate. It assumes the noise and jitter above,
+Gaussian to 1e-12, and no other impairment. The transistor lane runs a few
+hundred bits and proves no low error rate.
+
+Temperature ramp and supply step
+--------------------------------
+
+The bench clock stays fixed, and there is no CDR, so the sampling instant
+moves with the clock path's delay as temperature and supply change. The
+``model_ramp`` bench makes the corner's full measurement and then short
+decks at -40 and 125 C at both supplies of the step (1.20 and 1.14 V at tt and
+ss, 1.26 and 1.20 V at ff), each through the corner's own models with its own
+``.temp`` and supply. A short deck is the summing-node deck with an AC
+analysis of the front end, one tap code (0) read at the sampling instant, an
+8-cycle ramp through the data slicer's threshold, and a 10-step phase sweep.
+It costs about a minute at tt, against about 11 minutes for the full set.
+The corner's own point gets only the AC analysis, since its transient
+figures are in the full set already.
+
+At each temperature and supply the model moves the full measurement by what
+the short decks changed against the corner's own point:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Moved by
+   * - pulse responses (both detectors)
+     - the change of the pulse computed from the short decks' AC responses
+   * - sampling instants (both detectors)
+     - the change of the delay from ckp to ``cka`` plus the slicer's
+       sampling offset
+   * - tap table, error thresholds
+     - the ratio of the code-0 weight, about the table's middle and about the
+       data threshold
+   * - data threshold
+     - the change of the threshold on the short ramp
+
+Between the points the changes are interpolated linearly in temperature at
+each supply and then linearly in supply. The summer's static curve and its
+sampling dip stay as the corner measured them.
+
+After training at the corner's own temperature and supply, the link moves in
+2,048 cycles to -40 C at the higher supply, ramps to 125 C in 4,096 cycles,
+drops to the lower supply at once, holds for 1,024 cycles and ramps back to
+-40 C in 4,096 cycles, while the logic keeps adapting in TRACK. The views move
+every 16 cycles. The statistical eye is worked out every 128 cycles, and
+every 8 cycles for 256 cycles after the step, with the codes the logic held
+then. The bench prints the least of these as ``eye_height_mv``, and the
+sampling-instant shift at each end of the range as ``drift_*_ps`` and
+``clock_drift_ps``. It fails if the logic has not trained when the ramp starts
+or flags a range error on the way.
+
+Results
+-------
+
+RESULTS_TABLE
+
+Faults
+------
+
+``tests/faults/h2_sign_swapped.patch`` swaps the sign pair of the h2 DAC in
+the summing node, so h2 adds to its post-cursor instead of cancelling it.
+Signoff applies it to a copy and reruns the ``model_eye`` row at every
+corner.
+
+FAULT_RESULT
