@@ -201,3 +201,32 @@ Error thresholds read at the clock edge
   instant, 30 ps later and inside the slicers' dip: 121.0 against 113.3 mV at
   code 16. The thresholds are now read at the sampling instant. Recomputed on
   the same run's saved waveforms, the check finds no disagreement.
+
+Model and ramp
+--------------
+
+Short deck drove its input out of order
+  The first short deck for the ramp put its fine threshold ramp after the
+  phase sweep in time but listed it first, so the input source's PWL times
+  ran backwards and the summer never followed the ramp (a flat 3.4 mV at
+  125 C, tt). The inputs of every summing-node deck are now sorted by time,
+  and a unit test checks that the sources of every deck kind rise in time.
+
+Phase sweep tail on the threshold ramp
+  With the fine ramp placed after the phase sweep, the sweep's 100 mV steps
+  left a tail of several millivolts through the CTLE's low zero, and the
+  ramp's first decision was already a one. The short deck now runs the fine
+  ramp first and the sweep after it.
+
+Sweep started on the wrong side
+  In the short deck the sweep followed the threshold ramp, which ends above
+  the threshold, so its first rising step crossed nothing and only 9 of the
+  10 steps gave a lag (125 C, tt). The sweep now starts from a level below
+  the threshold.
+
+Tap weight from a DC sweep lost the bias
+  A DC sweep of the h2 sign, meant to read the tap weight cheaply, left the
+  bias in its zero-current state at the second point (singular matrix at the
+  bias reference, summer output 1 nV). The short deck reads code 0 at the
+  sampling instant from a sign flip in the transient instead, as the full
+  taps deck does.

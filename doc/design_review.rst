@@ -71,8 +71,10 @@ First review
      - the lane bench measures the delay from ckp to each slicer's sampling
        instant and places the bench clock with it
      - lane bench prints ``clock_delay_ps``, ``sampling_offset_ps`` and
-       ``lane_clock_delay_ps`` at every corner. The ramp with the drift comes
-       with the model bench, which is not built yet
+       ``lane_clock_delay_ps`` at every corner. The ``model_ramp`` bench moves
+       the sampling instant by the drift measured in short decks at -40 and
+       125 C and both supplies, prints it as ``drift_*_ps`` and
+       ``clock_drift_ps``, and holds row ``model_eye_ramp``
    * - R7
      - model_error_pct compared a statistical eye at 1e-12 with a noiseless
        transistor eye over 127 bits

@@ -123,8 +123,8 @@ After training at the corner's own temperature and supply, the link moves in
 2,048 cycles to -40 C at the higher supply, ramps to 125 C in 4,096 cycles,
 drops to the lower supply at once, holds for 1,024 cycles and ramps back to
 -40 C in 4,096 cycles, while the logic keeps adapting in TRACK. The views move
-every 16 cycles. The statistical eye is worked out every 128 cycles, and
-every 8 cycles for 256 cycles after the step, with the codes the logic held
+every 16 cycles. The statistical eye is worked out every 256 cycles, and
+every 16 cycles for 256 cycles after the step, with the codes the logic held
 then. The bench prints the least of these as ``eye_height_mv``, and the
 sampling-instant shift at each end of the range as ``drift_*_ps`` and
 ``clock_drift_ps``. It fails if the logic has not trained when the ramp starts

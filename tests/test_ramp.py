@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from model import measure, ramp, stateye
-from model.spice import Corner
+from model.spice import Corner, SimulationError
 from model.lanemodel import LaneModel, scaled_pulse
 from model.measure import ShortPoint
 
@@ -130,3 +130,19 @@ def test_summing_decks_drive_rising_times_and_the_short_one_adds_a_small_signal(
     short = measure.Schedule("short")
     assert short.fine_start < short.phase_start < short.stop
     assert short.stop < 0.5 * measure.Schedule("taps").stop
+
+
+def test_small_signal_reads_response_and_impedance_and_refuses_a_short(tmp_path):
+    freq = np.array([1e6, 1e9, 1e10])
+    rows = np.column_stack([freq, [0.3, 0.35, 0.01], freq, [0.0, -0.1, 0.0], freq, [100.0, 80.0, 20.0], freq, [0.0, -5.0, -30.0]])
+    np.savetxt(tmp_path / "ac.txt", rows)
+    read_freq, response, impedance = measure.read_small_signal(tmp_path)
+    assert read_freq == pytest.approx(freq)
+    assert response[1] == pytest.approx(0.35 - 0.1j)
+    assert impedance[2] == pytest.approx(20 - 30j)
+    rows[0, 5] = 0.0
+    np.savetxt(tmp_path / "ac.txt", rows)
+    with pytest.raises(SimulationError):
+        measure.read_small_signal(tmp_path)
+    with pytest.raises(SimulationError):
+        measure.read_small_signal(tmp_path / "missing")

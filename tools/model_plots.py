@@ -11,7 +11,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 TAPS = ("h2", "h3", "h4", "dc", "lev")
-FLOOR = 1e-40
+FLOOR = 1e-20
 
 
 def load(path):
@@ -22,21 +22,22 @@ def load(path):
 
 
 def training(data, out, title):
-    figure, axes = plt.subplots(2, 1, sharex=True, figsize=(7, 5), height_ratios=(3, 1))
+    figure, axes = plt.subplots(3, 1, sharex=True, figsize=(7, 6), height_ratios=(3, 2, 1))
     cycle = data["cycle"]
-    for tap in TAPS:
-        for detector, style in (("a", "-"), ("b", ":")):
-            axes[0].step(cycle, data[f"{tap}_{detector}"], style, where="post", label=f"{tap} {detector.upper()}")
-    axes[0].set_ylabel("code")
-    axes[0].set_ylim(-2, 65)
-    axes[0].legend(ncol=5, fontsize=7, loc="upper right")
+    for axis, taps in ((axes[0], TAPS[:4]), (axes[1], TAPS[4:])):
+        for tap in taps:
+            for detector, style in (("a", "-"), ("b", ":")):
+                axis.step(cycle, data[f"{tap}_{detector}"], style, where="post", linewidth=0.8,
+                          label=f"{tap} {detector.upper()}")
+        axis.set_ylabel("code")
+        axis.legend(ncol=4, fontsize=7, loc="upper right")
     axes[0].set_title(title)
     states = list(data["states"])
-    axes[1].step(cycle, data["state"], where="post", color="k")
-    axes[1].set_yticks(range(len(states)), states, fontsize=7)
-    axes[1].set_xlabel("clk250 cycle (8 bits each)")
+    axes[2].step(cycle, data["state"], where="post", color="k")
+    axes[2].set_yticks(range(len(states)), states, fontsize=7)
+    axes[2].set_xlabel("clk250 cycle (8 bits each)")
     figure.tight_layout()
-    figure.savefig(out, dpi=90)
+    figure.savefig(out, dpi=80)
 
 
 def bathtub(data, out, title):
@@ -52,7 +53,7 @@ def bathtub(data, out, title):
     axis.set_title(title)
     axis.legend()
     figure.tight_layout()
-    figure.savefig(out, dpi=90)
+    figure.savefig(out, dpi=80)
 
 
 def main():

@@ -68,7 +68,9 @@ The eye at both summer outputs at tt is in [doc/eye_tt.png](doc/eye_tt.png)
 (drawn by `tools/eye_plot.py` from the lane bench's waveforms of the run
 named above), and the channel's loss in [doc/channel_loss.png](doc/channel_loss.png)
 (`python3 -m model.channel --plot`). How the lane bench measures the blocks,
-sets the codes and checks the bits is described in [doc/lane.rst](doc/lane.rst).
+sets the codes and checks the bits is described in [doc/lane.rst](doc/lane.rst),
+and how the model is built, trains the logic and estimates the eye at 1e-12
+in [doc/model.rst](doc/model.rst).
 Design failures met on the way are in [doc/design_notes.rst](doc/design_notes.rst)
 and the review findings with their tests in [doc/design_review.rst](doc/design_review.rst).
 
@@ -89,7 +91,7 @@ installed:
 | `make test` | unit tests, then `signoff run signoff/lane.toml` over every bench and corner; this is what `.ci/run` calls. It took 56 minutes on 8 cores in the run named in the results (ended SIGNOFF OPEN) |
 | `make bench BENCH=ctle CORNER=ss` | one block bench at one corner |
 | `make tables` | rebuilds the gm/ID and FO4 tables |
-| `make plots` | redraws `doc/channel_loss.png` and, after `make test`, `doc/eye_tt.png` from the tt lane of that run |
+| `make plots` | redraws `doc/channel_loss.png` and, after `make test`, `doc/eye_tt.png`, `doc/training_tt.png` and `doc/bathtub_ss.png` from that run's lane and model benches |
 | `make results` | copies the specification table of the last `signoff run` into this README |
 
 `signoff` is the sign-off tool this project needs. It runs the benches of
