@@ -9,9 +9,11 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
+from PIL import Image  # noqa: E402
 
 TAPS = ("h2", "h3", "h4", "dc", "lev")
 FLOOR = 1e-20
+STRIDE = 4
 
 
 def load(path):
@@ -23,21 +25,28 @@ def load(path):
 
 def training(data, out, title):
     figure, axes = plt.subplots(3, 1, sharex=True, figsize=(7, 6), height_ratios=(3, 2, 1))
-    cycle = data["cycle"]
+    # every fourth cycle keeps the file small and still shows each code's dither
+    cycle = data["cycle"][::STRIDE]
     for axis, taps in ((axes[0], TAPS[:4]), (axes[1], TAPS[4:])):
         for tap in taps:
             for detector, style in (("a", "-"), ("b", ":")):
-                axis.step(cycle, data[f"{tap}_{detector}"], style, where="post", linewidth=0.8,
+                axis.step(cycle, data[f"{tap}_{detector}"][::STRIDE], style, where="post", linewidth=0.8,
                           label=f"{tap} {detector.upper()}")
         axis.set_ylabel("code")
         axis.legend(ncol=4, fontsize=7, loc="upper right")
     axes[0].set_title(title)
     states = list(data["states"])
-    axes[2].step(cycle, data["state"], where="post", color="k")
+    axes[2].step(cycle, data["state"][::STRIDE], where="post", color="k")
     axes[2].set_yticks(range(len(states)), states, fontsize=7)
     axes[2].set_xlabel("clk250 cycle (8 bits each)")
+    save(figure, out)
+
+
+def save(figure, out):
+    """PNG with a palette of 64 colours, a third of the size of the full-colour one."""
     figure.tight_layout()
     figure.savefig(out, dpi=80)
+    Image.open(out).convert("RGB").quantize(64).save(out, optimize=True)
 
 
 def bathtub(data, out, title):
@@ -52,8 +61,7 @@ def bathtub(data, out, title):
     axis.set_ylabel("bit error rate (estimate)")
     axis.set_title(title)
     axis.legend()
-    figure.tight_layout()
-    figure.savefig(out, dpi=80)
+    save(figure, out)
 
 
 def main():
