@@ -133,7 +133,79 @@ or flags a range error on the way.
 Results
 -------
 
-RESULTS_TABLE
+The table gives the model bench's figures from ``signoff sim signoff/lane.toml
+model --corner CORNER`` on the schematic netlists, at tt and ss on commit
+648eeff and at ff on commit 2cc1efd. Codes are h2, h3, h4, DC and dLev as the
+logic held them when ``trained`` was asserted. The eyes are estimates from
+the model at 1e-12 with 1 mV rms noise and 8 ps rms jitter.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Cycles to train
+     - Codes A
+     - Codes B
+     - Eye A (mV)
+     - Eye B (mV)
+     - CPU (s)
+   * - tt
+     - 4,257
+     - 25 29 30 29 14
+     - 25 28 30 31 15
+     - 174.8
+     - 186.0
+     - 637
+   * - ss
+     - 4,261
+     - 25 28 30 31 14
+     - 26 28 29 39 17
+     - 177.7
+     - 142.8
+     - 644
+   * - ff
+     - 4,245
+     - 26 30 31 29 13
+     - 26 30 31 32 14
+     - 177.6
+     - 195.2
+     - 721
+
+Every corner meets the specification's 20 mV with a wide margin. Note that
+at ss detector B's DC code settled at 39 in CAL and stayed there, 8 codes
+above A's, which costs B about 35 mV of its eye. The CPU time is that of the
+whole bench, and about 95% of it is the block measurement. Training takes
+about 10 CPU seconds.
+
+``doc/training_tt.png`` shows the codes of both detectors against clk250
+cycles in the tt run, and ``doc/bathtub_ss.png`` the bathtub of both
+detectors with their trained codes in the ss run. Both are drawn by
+``make plots`` from the ``model.npz`` that the bench saves in its run folder.
+
+The ramp was run at ss only (``signoff sim signoff/lane.toml model_ramp
+--corner ss``, commit 2cc1efd, 1,069 CPU seconds, against a budget of 15
+minutes). Its figures:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - least eye while adapting (``eye_height_mv``)
+     - 154.2 mV, at 125 C and 1.20 V, the end of the hot ramp
+   * - eye at the corner before the ramp
+     - 157.3 mV (detector B)
+   * - sampling-instant shift against the corner (125 C, 1.14 V)
+     - -9.6 ps at -40 C and 1.20 V, -15.7 ps at 125 C and 1.20 V, +2.7 ps at
+       -40 C and 1.14 V
+   * - greatest minus least shift over the ramp (``clock_drift_ps``)
+     - 18.4 ps
+   * - cycles to train
+     - 4,257
+
+The eye before the ramp differs from the ss model bench's 142.8 mV because
+the ramp's link has its own seed name, and in this run detector B's DC code
+settled at 29. The ramp at tt and ff was not run.
 
 Faults
 ------
@@ -143,4 +215,10 @@ the summing node, so h2 adds to its post-cursor instead of cancelling it.
 Signoff applies it to a copy and reruns the ``model_eye`` row at every
 corner.
 
-FAULT_RESULT
+With the patch applied to a copy of the project,
+``signoff sim signoff/lane.toml model --corner tt`` (commit 2cc1efd, 698 CPU
+seconds) stopped with a non-zero exit because training failed in CAL
+(``cal_timeout`` on detector A), so the row had no value. The model takes the h2
+table for every DAC, so the swapped sign reaches the DC trim too and CAL
+fails before the taps adapt. The tap full scale it printed was unchanged
+(81.1 mV), since the swap flips only the sign.
