@@ -15,8 +15,7 @@ cwirein in 0 29f ; as cwireip
 
 * summer and taps, h2 steps from 31 to 32, h3 at 63 flips its sign at the end
 vcal cal 0 {vdd*calv}
-vcalb calb 0 {vdd*(1-calv)}
-xsum ip in sump sumn cal calb nb vdd 0 summer
+xsum ip in sump sumn cal nb vdd 0 summer
 xh2 sump sumn c0 c1 c2 c3 c4 c5 ld hi 0 nb vdd 0 tap_dac
 xh3 sump sumn hi hi hi hi hi hi ld s3p s3n nb vdd 0 tap_dac
 xh4 sump sumn 0 0 0 0 0 hi ld hi 0 nb vdd 0 tap_dac

@@ -21,8 +21,7 @@ vmetern in xn 0
 
 * summer and taps, h2 swept, h3, h4 and dc at code 32
 vcal cal 0 {vdd*calv}
-vcalb calb 0 {vdd*(1-calv)}
-xsum xp xn sump sumn cal calb nb vddsum 0 summer
+xsum xp xn sump sumn cal nb vddsum 0 summer
 xh2 sump sumn c0 c1 c2 c3 c4 c5 ld sgn sgnb nb vddsum 0 tap_dac
 xh3 sump sumn 0 0 0 0 0 hi ld hi 0 nb vddsum 0 tap_dac
 xh4 sump sumn 0 0 0 0 0 hi ld hi 0 nb vddsum 0 tap_dac

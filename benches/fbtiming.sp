@@ -26,7 +26,7 @@ cip ip 0 25f ; 5 fF plus 100 um from the CTLE
 cin in 0 25f ; 5 fF plus 100 um
 
 * detector A summing node, mission mode
-xsum ip in sump sumn 0 vdd nb vdd 0 summer
+xsum ip in sump sumn 0 nb vdd 0 summer
 csump sump 0 17f ; 5 fF plus 60 um along the summer, four DACs and two slicers
 csumn sumn 0 17f ; 5 fF plus 60 um
 
@@ -62,8 +62,8 @@ cld ld 0 30f ; four DAC registers plus 80 um
 
 * thresholds
 xthreshold thp thn thd vdd 0 dlev_dac
-cthp thp 0 10f ; 5 fF plus 25 um
-cthn thn 0 10f ; 5 fF plus 25 um
+cthp thp 0 15f ; 5 fF plus 50 um
+cthn thn 0 15f ; 5 fF plus 50 um
 cthd thd 0 15f ; 5 fF plus 50 um
 
 * detector A slicers

@@ -9,7 +9,7 @@ xbias nb vdd 0 bias
 vcmin cmin 0 {0.83*vdd}
 rinp cmin ip 300
 rinn cmin in 300
-xsum ip in sump sumn vdd 0 nb vdd 0 summer
+xsum ip in sump sumn vdd nb vdd 0 summer
 csump sump 0 17f ; 5 fF plus 60 um along the summer, four DACs and two slicers
 csumn sumn 0 17f ; 5 fF plus 60 um
 
@@ -32,8 +32,8 @@ cld ld 0 30f ; four DAC registers plus 80 um
 
 * thresholds at the dLev network's common mode; the error slicer is load only
 xthreshold thp thn thd vdd 0 dlev_dac
-cthp thp 0 10f ; 5 fF plus 25 um
-cthn thn 0 10f ; 5 fF plus 25 um
+cthp thp 0 15f ; 5 fF plus 50 um
+cthn thn 0 15f ; 5 fF plus 50 um
 cthd thd 0 15f ; 5 fF plus 50 um
 
 * known differential for the fine search, 20 kohm against the 310 ohm loads

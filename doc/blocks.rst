@@ -1,9 +1,11 @@
 Blocks and ports
 ================
 
-Every analog block is one subcircuit in ``spice/``. The two assembly levels,
-``spice/detector.sp`` and ``spice/rx_afe.sp``, only wire blocks together and are
-included by the decks rather than listed as cells. Supplies are always the last
+Every analog block is one subcircuit in ``spice/``. The assembly levels in
+``spice/detector.sp`` (``summing``, ``detector``) and ``spice/rx_afe.sp``
+(``rx_afe``, ``front_end``, ``clocks``) only wire blocks together and carry the
+wire loads of the nets they route. They are included by the decks rather than
+listed as cells. Supplies are always the last
 two ports (``vdd vss``). Buses are written out bit by bit with bit 0 first
 (``dout0`` is the earliest bit).
 
@@ -45,10 +47,12 @@ latch, the h4 flip-flop (two latches) and three guard delays.
      - Ports
      - Notes
    * - summer
-     - ``inp inn outp outn cal calb nb vdd vss``
+     - ``inp inn outp outn cal nb vdd vss``
      - input pair on the CTLE output, rppd loads; ``outp``/``outn`` are the
        summing node that the tap DACs also drive. With ``cal`` high the pair
-       current is split evenly between the loads
+       current is split evenly between the loads. The summer makes its own
+       ``calb``, and cross-coupled cmim capacitors cancel the pair's
+       gate-drain feedthrough while it is off
    * - tap_dac
      - ``outp outn c0 c1 c2 c3 c4 c5 ld sgn sgnb nb vdd vss``
      - 6-bit offset-binary current steering into ``outp``/``outn``, with a
@@ -103,3 +107,84 @@ Each detector takes 30 code bits, named ``a_h2_0`` to ``a_h2_5``, ``a_h3_*``,
 ``a_h4_*``, ``a_dc_*`` and ``a_lev_*`` for detector A (``b_*`` for B). The
 codes are static in the lane bench, tied to ``vdd`` or ``vss`` as the logic's
 registers would hold them.
+
+Wire loads
+----------
+
+Every net that runs between blocks carries an estimated wire load of 5 fF plus
+0.2 fF/um of route, as the kit's ``cparasitic`` element in the assembly level
+that routes it. The lane and the model's measurement decks use the same levels,
+so they see the same loads, and a drawn block drops exactly its own.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Nets
+     - Level
+     - Route
+     - Load
+   * - ``rxp``, ``rxn``
+     - ``front_end``
+     - 100 um
+     - 25 fF
+   * - ``cp``, ``cn`` (CTLE to both summers)
+     - ``front_end``
+     - 120 um
+     - 29 fF
+   * - ``ckp``, ``ckn``
+     - ``clocks``
+     - 100 um
+     - 25 fF
+   * - ``cka``, ``ckab``, ``ckb``, ``ckbb``
+     - ``clocks``
+     - 200 um
+     - 45 fF
+   * - ``ck500``, ``ck500b``, ``ck250``, ``ck250b``
+     - ``rx_afe``
+     - 100 um
+     - 25 fF
+   * - ``lda``, ``ldb``
+     - ``rx_afe``
+     - 150 um
+     - 35 fF
+   * - ``dqa``, ``dqb``, ``eqa``, ``eqb``
+     - ``rx_afe``
+     - 80 um
+     - 21 fF
+   * - ``dout*``, ``eout*``, ``clk250``
+     - ``rx_afe``
+     - 100 um
+     - 25 fF
+   * - sign nets ``s2p`` to ``s4n``, ``d3``, ``d4``
+     - ``detector``
+     - 25 um
+     - 10 fF
+   * - ``m4``
+     - ``detector``
+     - 15 um
+     - 8 fF
+   * - ``sump``, ``sumn``
+     - ``summing``
+     - 60 um
+     - 17 fF
+   * - ``thp``, ``thn``, ``thd``
+     - ``summing``
+     - 50 um
+     - 15 fF
+   * - ``dqb``, ``eqb`` (slicer complements)
+     - ``summing``
+     - 25 um
+     - 10 fF
+
+The summing node's own loads (``sump``, ``sumn``) sit in ``summing``, which is
+what the drawn summing node will replace. Note that the threshold and
+slicer-complement loads sit there too, since the dLev network and the slicers
+are still inside ``summing``, and they must stay when the drawn block comes in.
+The lane deck also loads the outputs with the logic's inputs (2 fF a flop, and
+25 fF of clock root on ``clk250``).
+
+``tests/test_wire_loads.py`` flattens ``rx_afe`` and lists every net with no
+load. Only these may go without one: the code and ``cal`` inputs, which the
+logic's registers hold static through a run, the bias line ``nb``, which the
+bias block decouples with 1 pF, and nets that touch a single block (``vcm`` and
+the unused latch complements ``d3b``, ``m4b``, ``d4b``).

@@ -201,3 +201,32 @@ Error thresholds read at the clock edge
   instant, 30 ps later and inside the slicers' dip: 121.0 against 113.3 mV at
   code 16. The thresholds are now read at the sampling instant. Recomputed on
   the same run's saved waveforms, the check finds no disagreement.
+
+Calibration and wire loads
+--------------------------
+
+Series switch left on in calibration
+  The summer took ``cal`` and ``calb`` as two inputs, while the logic drives
+  ``cal`` alone. With ``calb`` tied high, the series switch stayed on in
+  calibration and the pair kept part of its current, so the slicers saw live
+  data while the DC tap was trimmed. The summer now makes ``calb`` from
+  ``cal`` with its own inverter, and ``cal`` is the only calibration input of
+  the summer, ``summing``, the detector and ``rx_afe``.
+
+Gate-drain feedthrough in calibration
+  With the pair switched off, the first run of the ``cal_feedthrough`` bench
+  (``signoff sim signoff/lane.toml cal_feedthrough --corner tt``) still gave
+  28 mV of feedthrough (20 LSB) with the pads driven straight from the source,
+  and 3.1 mV (2.2 LSB) through the channel. It was capacitive: the summer's
+  output moved only on the CTLE's edges, and holding the pair's source node at
+  VDD in calibration changed nothing. The edges couple through the gate-drain
+  capacitance of the 32 um input devices. Cross-coupled 15 fF cmim capacitors
+  from each input to the opposite output now cancel it. 10, 15, 17 and 19 fF
+  gave 7.8, 1.4, 4.8 and 8.4 mV without the channel at tt, so 15 fF was kept.
+  Through the channel the bench now gives 0.15, 0.52 and 0.16 LSB at tt, ss
+  and ff. The h2 settling time in ``fbtiming`` at tt moved from 674 to 672 ps.
+
+Code-step row not judged by signoff sim at tt
+  ``signoff sim ... codestep --corner tt`` reported the ``code_step`` row as
+  not measured, because 0.00045 mV looked to it like a figure printed without
+  its prefix. The bench now lists ``code_step_glitch_mv`` in ``as_printed``.

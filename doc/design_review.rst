@@ -148,3 +148,40 @@ These cases were found by reading the plan and the specification.
        rising edge. The logic bench must capture that way and the flow must
        constrain the output skew
      - comes with the logic and its bench, which are not built yet
+
+Review after the first lane landed
+----------------------------------
+
+These cases were found by reading the landed netlists, the lane's figures and
+the plan for the parts not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 25 33
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R15
+     - The logic drives ``cal`` alone, but the summer's series switch took
+       ``calb``. Left tied high, the pair keeps part of its current in
+       calibration and the slicers see live data while the DC tap is trimmed
+     - medium
+     - the summer makes ``calb`` from ``cal`` with its own inverter
+     - ``cal_feedthrough`` bench (the summer in calibration with the lane's
+       input through channel and front end), our own row
+       ``cal_feedthrough`` under one DC-tap LSB at every corner
+   * - R16
+     - The lane deck carried wire loads on six nets only, while the block
+       benches gave the summing node, sign nets, clocks, load and threshold
+       nets 10 to 25 fF each
+     - medium
+     - every estimated wire load sits in the assembly level that routes the
+       net, so the lane and the measurement decks carry it and a drawn block
+       drops exactly its own
+     - ``tests/test_wire_loads.py`` lists the nets of ``rx_afe`` with no
+       load and fails on any that is not exempt, and checks that no deck
+       loads a net twice; the lane bench at every corner
+

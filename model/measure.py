@@ -70,11 +70,18 @@ def run_deck(deck, folder, name, minutes=30):
                          minutes=minutes)
 
 
+LOGIC_INPUT = "2f"
+LOGIC_CLOCK_INPUT = "25f"
+
+
 def rx_afe_instance(codes_a, codes_b, cal=False):
-    pins = " ".join(f"dout{index}" for index in range(8)) + " " + " ".join(f"eout{index}" for index in range(8))
-    calibration = "vdd vss" if cal else "vss vdd"
-    return (f"xafe rxp rxn ckp ckn {calibration}\n+ {tied_codes('a', codes_a)}\n+ {tied_codes('b', codes_b)}\n"
-            f"+ {pins} clk250 vdd vss rx_afe\n")
+    outputs = [f"dout{index}" for index in range(8)] + [f"eout{index}" for index in range(8)]
+    calibration = "vdd" if cal else "vss"
+    text = (f"xafe rxp rxn ckp ckn {calibration}\n+ {tied_codes('a', codes_a)}\n+ {tied_codes('b', codes_b)}\n"
+            f"+ {' '.join(outputs)} clk250 vdd vss rx_afe\n")
+    text += "* the logic's flops and clock root\n"
+    text += "".join(f"c{net} {net} vss {LOGIC_INPUT}\n" for net in outputs)
+    return text + f"cclk250 clk250 vss {LOGIC_CLOCK_INPUT}\n"
 
 
 def clock_pwl(name, node, vdd, edges, rising_first=True):
@@ -306,13 +313,8 @@ def summing_deck(corner, schedule, codes, drive_volts, fine_volts, ramp_volts):
             times.append(schedule.ramp_start + (cycle - 0.5) * HALF_RATE)
             levels.append(ramp_volts * (2 * share - 1))
     deck += data_pwl("in", "rx", times, levels, cm, edge=DATA_EDGE)
-    deck += """xpad rxp rxn vdd vss rx_pad
-xterm rxp rxn vcm vdd vss rx_term
-xbias nb vdd vss bias
-xctle rxp rxn cp cn nb vdd vss ctle
-xwire_cp cp vss cparasitic c=29f
-xwire_cn cn vss cparasitic c=29f
-xclock ckp ckn cka ckab ckb ckbb vdd vss clkbuf
+    deck += """xfront rxp rxn cp cn nb vdd vss front_end
+xclocks ckp ckn cka ckab ckb ckbb vdd vss clocks
 """
     # code register clock 0.3 ns after a sampling edge, every other cycle
     loads = [schedule.start - 2 * HALF_RATE + 0.3e-9]
@@ -321,6 +323,7 @@ xclock ckp ckn cka ckab ckb ckbb vdd vss clkbuf
         loads.append(schedule.ramp_start + (RAMP_CYCLES + 0.3) * HALF_RATE)
     load_edges = [time for start in loads for time in (start, start + HALF_RATE / 2)]
     deck += clock_pwl("load", "ld", vdd, load_edges)
+    deck += "xwire_ld ld vss cparasitic c=35f\n"  # lda's route in rx_afe
 
     # h2 code, set 0.7 ns ahead of its load edge; 32 outside the sweep
     for bit in range(CODE_BITS):
@@ -345,11 +348,13 @@ xclock ckp ckn cka ckab ckb ckbb vdd vss clkbuf
         steps += [(rise, vdd), (rise + HALF_RATE, 0.0)]
     deck += f"vsign2 sign2_source 0 pwl({logic_points(steps)})\nrsign2 sign2_source sign2 50\n"
     deck += "xguard2 sign2 s2p s2n vdd vss guard\nxguard3 vss s3p s3n vdd vss guard\nxguard4 vss s4p s4n vdd vss guard\n"
+    # the detector level's sign-net loads, since the guards are placed here
+    deck += "".join(f"xwire_{net} {net} vss cparasitic c=10f\n" for net in ("s2p", "s2n", "s3p", "s3n", "s4p", "s4n"))
 
     fixed = lambda tap: " ".join("vdd" if bit else "vss" for bit in code_bits(codes[tap]))
     h2 = " ".join(f"h2_{bit}" for bit in range(CODE_BITS))
     level = " ".join(f"lev_{bit}" for bit in range(CODE_BITS))
-    deck += f"""xa cp cn vss vdd nb cka s2p s2n s3p s3n s4p s4n
+    deck += f"""xa cp cn vss nb cka s2p s2n s3p s3n s4p s4n
 + {h2}
 + {fixed('h3')}
 + {fixed('h4')}
@@ -357,7 +362,7 @@ xclock ckp ckn cka ckab ckb ckbb vdd vss clkbuf
 + {level}
 + ld dqa dqba eqa eqba sumpa sumna vdd vss summing
 * detector B's summer loads the CTLE as in the lane
-xb cp cn sumpb sumnb vss vdd nb vdd vss summer
+xb cp cn sumpb sumnb vss nb vdd vss summer
 * slicer outputs carry a guard, two latches and a demux input in the lane
 xwire_dqa dqa vss cparasitic c=21f
 xwire_eqa eqa vss cparasitic c=21f

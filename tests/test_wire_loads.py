@@ -1,0 +1,225 @@
+"""Estimated wire loads in the netlist that the lane simulates, and in the measurement decks."""
+
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from model import lane, measure, spice
+
+ROOT = Path(__file__).resolve().parent.parent
+ASSEMBLIES = ("rx_afe", "front_end", "clocks", "detector", "summing")
+WIRE = "cparasitic"
+RAILS = {"vdd", "vss", "0"}
+
+# Nets that need no estimated load, with the reason.
+STATIC = "static input from the logic's registers, held through a run"
+BIAS = "DC bias line; the bias block's own 1 pF at nb swamps a route estimate"
+OWN = "touches one block only, so it is that block's own node"
+
+
+def logical_lines(text):
+    """SPICE lines with comments dropped and continuations joined."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split(";")[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise ValueError("a continuation line with nothing to continue")
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def instance(line):
+    """Name, nodes and subcircuit of an x line; parameters are dropped."""
+    tokens = [token for token in line.split() if "=" not in token]
+    if len(tokens) < 3:
+        raise ValueError(f"instance line too short: {line}")
+    return tokens[0].lower(), [node.lower() for node in tokens[1:-1]], tokens[-1].lower()
+
+
+def subcircuits(texts):
+    """Ports and body lines of every subcircuit in the texts."""
+    found, current = {}, None
+    for text in texts:
+        for line in logical_lines(text):
+            words = line.lower().split()
+            if words[0] == ".subckt":
+                current = words[1]
+                found[current] = ([word for word in words[2:] if "=" not in word], [])
+            elif words[0] == ".ends":
+                current = None
+            elif current is not None:
+                found[current][1].append(line)
+    return found
+
+
+def spice_subcircuits():
+    return subcircuits(path.read_text() for path in sorted((ROOT / "spice").glob("*.sp")))
+
+
+def flatten(lines, cells, top_ports=()):
+    """Every net below the given top-level lines: the blocks it touches and its wire loads.
+
+    Assembly levels are walked through; any other subcircuit or device is a block whose
+    inner nodes are its own. Returns {net: (set of block instances, load count, is a top port)}.
+    """
+    touches, loads = {}, {}
+
+    def walk(body, names, prefix):
+        for line in body:
+            kind = line[0].lower()
+            if kind == "." or kind in "vi":
+                continue
+            if kind in "rcl":
+                nodes = [node.lower() for node in line.split()[1:3]]
+                path = prefix + line.split()[0].lower()
+            elif kind == "x":
+                name, nodes, cell = instance(line)
+                path = prefix + name
+                if cell in ASSEMBLIES:
+                    ports, inner = cells[cell]
+                    if len(ports) != len(nodes):
+                        raise ValueError(f"{path}: {len(nodes)} nodes for {len(ports)} ports of {cell}")
+                    mapping = dict(zip(ports, (names(node) for node in nodes)))
+                    walk(inner, lambda node, mapping=mapping, path=path: mapping.get(node, f"{path}.{node}"), path + ".")
+                    continue
+                if cell == WIRE:
+                    if len(nodes) != 2 or nodes[1] not in RAILS:
+                        raise ValueError(f"{path}: a wire load goes from its net to a rail")
+                    loads[names(nodes[0])] = loads.get(names(nodes[0]), 0) + 1
+                    continue
+            else:
+                raise ValueError(f"unknown element: {line}")
+            for node in nodes:
+                touches.setdefault(names(node), set()).add(path)
+
+    walk(lines, lambda node: node, "")
+    nets = set(touches) | set(loads) | set(top_ports)
+    return {net: (touches.get(net, set()), loads.get(net, 0), net in top_ports) for net in nets if net not in RAILS}
+
+
+def lane_nets():
+    cells = spice_subcircuits()
+    ports, body = cells["rx_afe"]
+    return flatten(body, cells, top_ports=ports)
+
+
+def exemption(net, blocks, is_port):
+    leaf = net.rsplit(".", 1)[-1]
+    if is_port and (net == "cal" or net[:2] in ("a_", "b_")):
+        return STATIC
+    if leaf == "nb":
+        return BIAS
+    if len(blocks) == 1 and not is_port:
+        return OWN
+    return None
+
+
+def unloaded(nets):
+    """Nets with no estimated load, each with its exemption (None where it needs a load)."""
+    return {net: exemption(net, blocks, is_port) for net, (blocks, count, is_port) in sorted(nets.items()) if count == 0}
+
+
+def test_every_routed_net_of_the_lane_carries_a_load():
+    missing = unloaded(lane_nets())
+    for net, reason in missing.items():
+        print(f"{net:24s} {reason}")
+    assert not [net for net, reason in missing.items() if reason is None]
+
+
+def test_the_exempt_nets_are_exactly_these():
+    missing = unloaded(lane_nets())
+    codes = {f"{side}_{tap}_{bit}" for side in "ab" for tap in ("h2", "h3", "h4", "dc", "lev") for bit in range(6)}
+    own = {f"xdet{side}.{net}" for side in "ab" for net in ("d3b", "m4b", "d4b")} | {"xfront.vcm"}
+    assert {net for net, reason in missing.items() if reason == STATIC} == codes | {"cal"}
+    assert {net for net, reason in missing.items() if reason == OWN} == own
+    assert {net for net, reason in missing.items() if reason == BIAS} == {"nb"}
+
+
+def test_summing_node_loads_sit_in_the_summing_level():
+    cells = spice_subcircuits()
+    loaded = {instance(line)[1][0] for line in cells["summing"][1] if line.lower().startswith("x") and instance(line)[2] == WIRE}
+    assert {"sump", "sumn"} <= loaded
+
+
+def test_no_net_is_loaded_twice():
+    for net, (_, count, _) in lane_nets().items():
+        assert count <= 1, net
+
+
+def test_a_bare_net_is_found_and_a_double_load_counted():
+    cells = subcircuits([""".subckt clocks a b vdd vss
+xbuf a b vdd vss inverter
+xwire_b b vss cparasitic c=10f
+.ends
+"""])
+    nets = flatten(["xc in out vdd vss clocks", "xload out vss cparasitic c=5f", "xnext out vdd vss inverter"], cells, top_ports=["in"])
+    assert nets["out"][1] == 2 and nets["in"][1] == 0
+    assert unloaded(nets) == {"in": None}
+
+
+def test_garbled_netlists_are_refused():
+    cells = subcircuits([".subckt clocks a b vdd vss\n.ends\n"])
+    with pytest.raises(ValueError):
+        flatten(["xc in vdd vss clocks"], cells)
+    with pytest.raises(ValueError):
+        flatten(["xload out mid vss cparasitic c=5f"], cells)
+    with pytest.raises(ValueError):
+        logical_lines("+ orphan continuation\n")
+
+
+# measurement decks
+
+def deck_nets(deck):
+    """The top-level lines of a deck, below the spice/ files it includes."""
+    top, inside = [], False
+    for line in logical_lines(deck):
+        word = line.split()[0].lower()
+        if word == ".control":
+            inside = True
+        elif word == ".endc":
+            inside = False
+        elif not inside and not word.startswith("."):
+            top.append(line)
+    return flatten(top, spice_subcircuits())
+
+
+@pytest.fixture
+def corner(tmp_path):
+    return spice.Corner("tt", 1.2, 27.0, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
+
+
+CODES = {"h2": 32, "h3": 32, "h4": 32, "dc": 32, "lev": 16}
+
+
+def test_summing_decks_load_each_net_once_as_the_lane_does(corner):
+    for kind in ("taps", "thresholds"):
+        deck, _ = measure.summing_deck(corner, measure.Schedule(kind), CODES, 0.3, 0.06, 0.9)
+        nets = deck_nets(deck)
+        assert all(count <= 1 for _, count, _ in nets.values())
+        for net in ("rxp", "rxn", "cp", "cn", "ckp", "cka", "ckab", "ld", "s2p", "s4n", "sumpa", "sumna", "xa.thp"):
+            assert nets[net][1] == 1, net
+
+
+def test_lane_and_frontend_decks_load_each_net_once(corner):
+    front, _ = measure.frontend_deck(corner, CODES, 9e-9, 0.05, 8e-9)
+    plan = lane.Plan(np.array([0, 1] * 20), 4e-9, 0.1e-9, 0.1e-9)
+    whole, _ = lane.lane_deck(corner, plan, CODES, CODES)
+    for deck in (front, whole):
+        nets = deck_nets(deck)
+        assert all(count <= 1 for _, count, _ in nets.values())
+        assert nets["xafe.xdeta.sump"][1] == 1 and nets["xafe.cka"][1] == 1
+
+
+def test_a_dropped_summing_node_load_is_caught():
+    cells = spice_subcircuits()
+    ports, body = cells["summing"]
+    cells["summing"] = (ports, [line for line in body if not line.lower().startswith("xwire_sump ")])
+    nets = flatten(cells["rx_afe"][1], cells, top_ports=cells["rx_afe"][0])
+    missing = unloaded(nets)
+    assert missing["xdeta.sump"] is None and missing["xdetb.sump"] is None
