@@ -1,5 +1,6 @@
 * offset bench
-.param code=32 vx=0
+.param code=32
+.csparam supply={vdd}
 
 * supplies
 vsupply vdd 0 {vdd}
@@ -25,8 +26,10 @@ vdc3 dc3 0 {vdd*(floor(code/8)-2*floor(code/16))}
 vdc4 dc4 0 {vdd*(floor(code/16)-2*floor(code/32))}
 vdc5 dc5 0 {vdd*(floor(code/32)-2*floor(code/64))}
 
-* registers load once, before the first clock
-vld ldsource 0 pwl(0 0 0.1n 0 0.14n {vdd})
+* registers load before the first clock, then at 7.1, 7.9, 8.7 and 9.5 ns for
+* the code reads that follow the search
+vld ldsource 0 pwl(0 0 0.1n 0 0.14n {vdd} 6.9n {vdd} 6.94n 0 7.1n 0 7.14n {vdd} 7.4n {vdd} 7.44n 0
++ 7.9n 0 7.94n {vdd} 8.2n {vdd} 8.24n 0 8.7n 0 8.74n {vdd} 9.0n {vdd} 9.04n 0 9.5n 0 9.54n {vdd})
 rld ldsource ld 50
 cld ld 0 30f ; four DAC registers plus 80 um
 
@@ -36,14 +39,17 @@ cthp thp 0 15f ; 5 fF plus 50 um
 cthn thn 0 15f ; 5 fF plus 50 um
 cthd thd 0 15f ; 5 fF plus 50 um
 
-* known differential for the fine search, 20 kohm against the 310 ohm loads
-vxp xp 0 {0.75*vdd+vx/2}
-vxn xn 0 {0.75*vdd-vx/2}
-rxp xp sump 20k
-rxn xn sumn 20k
+* known differential for the search, 10 kohm against the 310 ohm loads, so
+* plus and minus 1.04 V reach about 32 mV at the summer
+vxp xp 0 {0.75*vdd}
+vxn xn 0 {0.75*vdd}
+rxp xp sump 10k
+rxn xn sumn 10k
 
-* slicers, clocked at 1 GHz through 50 ohm with 40 ps edges
-vclock cksource 0 pulse(0 {vdd} 0.5n 40p 40p 460p 1n)
+* slicers, clocked at 1 GHz through 50 ohm with 40 ps edges, seven decisions
+vclock cksource 0 pwl(0 0 0.5n 0 0.54n {vdd} 1.0n {vdd} 1.04n 0 1.5n 0 1.54n {vdd} 2.0n {vdd} 2.04n 0
++ 2.5n 0 2.54n {vdd} 3.0n {vdd} 3.04n 0 3.5n 0 3.54n {vdd} 4.0n {vdd} 4.04n 0 4.5n 0 4.54n {vdd}
++ 5.0n {vdd} 5.04n 0 5.5n 0 5.54n {vdd} 6.0n {vdd} 6.04n 0 6.5n 0 6.54n {vdd} 7.0n {vdd} 7.04n 0)
 rclock cksource ck 50
 cck ck 0 15f ; 5 fF plus 50 um
 xdata sump sumn thd thd ck dq dqb vdd 0 slicer
@@ -89,138 +95,173 @@ ceqb eqb 0 10f ; 5 fF plus 25 um
 
 * Gear integration and a 20 ps largest step: with the trapezoidal rule a few
 * mismatch samples at ff stopped with a collapsed timestep just after a clock
-* edge, and with Gear and 50 ps one sample at tt still did.
+* edge, and with Gear and 50 ps one sample at tt did.
 .option noinit method=gear
 .control
 set num_threads=1
+option klu
 
-* Codes count down the summer voltage, so low codes give ones. The search keeps
-* lo on the ones side and hi on the zeros side; code 64 stands for the far end.
-* Each step counts the data decisions of 4 clocks (2 while the search is
-* still more than 8 codes wide) and averages the summer voltage 20 ps before
-* their sampling edges.
 * Vectors made after an analysis belong to its plot and vanish with the next
 * one, so every vector the search carries is made here first.
-let cycles = 2
-let half = 0
-let c = 0
-let ones = 0
-let vsum = 0
-let n = 0
-let tdec = 0
-let tsum = 0
-let xlo = -0.6
-let xhi = 0.6
-let xm = 0
-let slo = 0
-let shi = 0
-let ups = 0
-let downs = 0
+let half = supply/2
+let middle = 0.75*supply
+let decisions = 7
+let span = 1.04
+let lo = -span
+let hi = span
+let x = 0
+let level = vector(7)
+let answer = vector(7)
+let summer = vector(7)
 let k = 0
+let q = 0
+let vp = 0
+let vn = 0
+let next = 0
+let untrimmed = vector(2)
 let vos = 0
-let below = 0
-let above = 0
-let trim_code = 0
+let ones_low = 1
+let zeros_high = -1
+let resolution_mv = 0
+compose weight values 1 2 4 8 16 32
+let known = vector(64)*0
+let known_value = vector(64)*0
+let reads = 0
+let code = 32
+let step = 0.003
+let low = 0
+let bit = 0
+let bracketed = 0
+let trim_code = -1
 let residual_mv = 999
 let offset_mv = 999
-let stop = 0
-let summv = 0*vector(65)
-let seen = 0*vector(65)
-let lo = 0
-let hi = 64
-let checked = 0
-let inrange = 1
-while (hi - lo gt 1) | (checked eq 0)
-  if hi - lo gt 1
-    let c = floor((lo + hi)/2)
+let above = 0
+let below = 0
+let when = 0
+
+* untrimmed summer at code 32, nothing injected
+op
+let untrimmed[0] = v(sump) - v(sumn)
+let known[32] = 1
+let known_value[32] = untrimmed[0]
+
+* Successive approximation on the injected differential inside one run: the
+* run stops just before each falling clock edge, reads the decision and sets
+* the next level, since a reset and a new operating point for every step cost
+* most of the bench's time. A one means the summer is above the threshold.
+stop when time > 0.98n
+tran 5p 10.1n 0 20p
+while k lt decisions
+  let q = v(dq)[length(v(dq)) - 1]
+  let level[k] = x
+  if q gt half
+    let answer[k] = 1
+    let hi = x
   else
-    let c = lo
-    let checked = 1
+    let answer[k] = 0
+    let lo = x
   end
-  if seen[c] eq 0
-    let cycles = 2
-    if hi - lo le 8
-      let cycles = 4
-    end
-    let stop = 0.5n + cycles*1n
-    alterparam code = $&c
-    reset
-    tran 5p $&stop 0 20p
-    let half = v(vdd)[0]/2
-    let ones = 0
-    let vsum = 0
-    let n = 0
-    while n lt cycles
-      let tdec = 1.48n + n*1n
-      let tsum = 0.5n + n*1n
-      meas tran qv find v(dq) at=$&tdec
-      meas tran sv find v(sump) at=$&tsum
-      meas tran nv find v(sumn) at=$&tsum
-      if qv gt half
-        let ones = ones + 1
-      end
-      let vsum = vsum + (sv - nv)/cycles
-      let n = n + 1
-    end
-    let summv[c] = vsum
-    let seen[c] = 1 + (ones gt cycles/2)
+  let x = (lo + hi)/2
+  if k eq decisions - 1
+    let x = 0
   end
-  if hi - lo gt 1
-    if seen[c] eq 2
-      let lo = c
-    else
-      let hi = c
-    end
-  else
-    if seen[lo] ne 2
-      let inrange = 0
-    end
+  let vp = middle + x/2
+  let vn = middle - x/2
+  alter vxp dc = $&vp
+  alter vxn dc = $&vn
+  let k = k + 1
+  if k lt decisions
+    delete all
+    let next = 0.98e-9 + k*1e-9
+    stop when time > $&next
+    resume
   end
 end
-if hi eq 64
-  let inrange = 0
+
+* threshold: between the lowest summer that gave a one and the highest that
+* gave a zero, each read 20 ps before its sampling edge
+let k = 0
+while k lt decisions
+  let when = 0.5e-9 + k*1e-9
+  meas tran sk find v(sump) at=$&when
+  meas tran nk find v(sumn) at=$&when
+  let summer[k] = sk - nk
+  if answer[k] eq 1
+    if (summer[k] lt ones_low) | (ones_low eq 1)
+      let ones_low = summer[k]
+    end
+  else
+    if (summer[k] gt zeros_high) | (zeros_high eq -1)
+      let zeros_high = summer[k]
+    end
+  end
+  let k = k + 1
 end
-
-let trim_code = lo
-
-* Fine search at the trim code: the injected differential that makes the data
-* slicer change its second decision (the first, made from the operating point,
-* sits about 0.3 mV off), five halvings of 1.2 V, 0.6 mV at the summer. The
-* residual is the larger distance from that offset to the summer voltage at the
-* two codes the trim dithers between, and code 32 (read first) gives the
-* untrimmed offset.
+let inrange = (ones_low lt 1) & (zeros_high gt -1)
 if inrange
-  alterparam code = $&lo
-  while k lt 5
-    let xm = (xlo + xhi)/2
-    alterparam vx = $&xm
-    reset
-    tran 5p 2.5n 0 20p
-    meas tran qv find v(dq) at=2.48n
-    meas tran sv find v(sump) at=1.5n
-    meas tran nv find v(sumn) at=1.5n
-    if qv gt half
-      let xhi = xm
-      let shi = sv - nv
-      let ups = ups + 1
-    else
-      let xlo = xm
-      let slo = sv - nv
-      let downs = downs + 1
-    end
-    let k = k + 1
+  let vos = (ones_low + zeros_high)/2
+  let resolution_mv = 1000*(ones_low - zeros_high)
+end
+
+* Summer at the codes either side of the threshold, read with the clock
+* stopped. Codes count down the summer voltage, so the trim dithers between
+* the last code above the threshold (lo) and the next. The first guess uses
+* a 3 mV step, later ones the step seen so far. Each read loads its code on the
+* next ld edge and reads the summer 0.6 ns after it.
+let code = 32 + floor((untrimmed[0] - vos)/step + 0.5)
+while (reads lt 4) & (bracketed eq 0) & inrange
+  if (code lt 0) | (code gt 63)
+    let inrange = 0
+    break
   end
-  if (ups gt 0) & (downs gt 0)
-    let vos = (slo + shi)/2
-    let below = abs(vos - summv[lo])
-    let above = abs(vos - summv[lo + 1])
-    let residual_mv = 1000*below
-    if above gt below
-      let residual_mv = 1000*above
+  let bit = 0
+  while bit lt 6
+    let level_now = supply*(floor(code/weight[bit]) - 2*floor(code/(2*weight[bit])))
+    alter vdc$&bit dc = $&level_now
+    let bit = bit + 1
+  end
+  delete all
+  let next = 7.7e-9 + reads*0.8e-9
+  stop when time > $&next
+  resume
+  let known[code] = 1
+  let known_value[code] = v(sump)[length(v(sump)) - 1] - v(sumn)[length(v(sumn)) - 1]
+  let reads = reads + 1
+  if code ne 32
+    let step = (untrimmed[0] - known_value[code])/(code - 32)
+  end
+  let low = floor(code + (known_value[code] - vos)/step)
+  if (low ge 0) & (low lt 63)
+    if known[low] & known[low + 1]
+      if (known_value[low] ge vos) & (known_value[low + 1] lt vos)
+        let bracketed = 1
+        let trim_code = low
+      end
     end
-    let offset_mv = 1000*(vos - summv[32])
+  end
+  if bracketed eq 0
+    let code = low
+    if known[low]
+      let code = low + 1
+    end
   end
 end
 
-print trim_code offset_mv residual_mv
+* The residual is the larger distance from the threshold to the two codes the
+* trim dithers between, and the untrimmed offset is its distance from code 32.
+if bracketed
+  let above = abs(vos - known_value[trim_code])
+  let below = abs(vos - known_value[trim_code + 1])
+  let residual_mv = 1000*above
+  if below gt above
+    let residual_mv = 1000*below
+  end
+  let offset_mv = 1000*(vos - untrimmed[0])
+end
+
+print level answer summer
+echo "resolution_mv = $&resolution_mv"
+echo "trim_code = $&trim_code"
+echo "offset_mv = $&offset_mv"
+echo "residual_mv = $&residual_mv"
 .endc
