@@ -165,9 +165,10 @@ while n lt 127
   let n = n + 1
 end
 
-* results, worst over the four start states
-* A scan that runs off the end of the record counts in missed_edges, and a
-* word that is missing counts as a word error.
+* Results for the divider start state that the run's parameters set; the rows
+* take each of the four states in a run of its own. A scan that runs off the
+* end of the record counts in missed_edges, and a word that is missing counts
+* as a word error.
 let word_errors = 0
 let words_checked = 0
 let missed_edges = 0
@@ -186,267 +187,255 @@ let bits = vector(480)*0
 let fall_index = vector(30)*0
 let fall_time = vector(30)*0
 let word_index = vector(2)*0
-compose start_halves values 0 1 1 0
-compose start_quarters values 0 0 1 1
 
-let state = 0
-while state lt 4
-  let start_half_now = start_halves[state]
-  let start_quarter_now = start_quarters[state]
-  alterparam start_half = $&start_half_now
-  alterparam start_quarter = $&start_quarter_now
-  reset
-  save clk250 lda ldb cka ckb ckp ckn da
+save clk250 lda ldb cka ckb ckp ckn da
 + dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7
 + eout0 eout1 eout2 eout3 eout4 eout5 eout6 eout7 vclock#branch vlogic#branch
-  tran 5p 35n 0 50p
-  linearize
-  let dt = time[1] - time[0]
-  let last = length(time) - 1
+tran 5p 33n 0 50p
+linearize
+let dt = time[1] - time[0]
+let last = length(time) - 1
 
-  * falling clk250 edges after settling, 4 ns apart
-  let clock = v(clk250)
-  let j = floor((settle - time[0])/dt)
-  while clock[j] lt half and j lt last
-    let j = j + 1
+* falling clk250 edges after settling, 4 ns apart
+let clock = v(clk250)
+let j = floor((settle - time[0])/dt)
+while clock[j] lt half and j lt last
+  let j = j + 1
+end
+while clock[j] gt half and j lt last
+  let j = j + 1
+end
+if j ge last
+  let missed_edges = missed_edges + 1
+end
+let fall_index = vector(30)*0 + j
+let words = 0
+while j lt last - 20
+  let fall_index[words] = j
+  let fall_time[words] = time[j-1] + dt*(clock[j-1] - half)/(clock[j-1] - clock[j])
+  let words = words + 1
+  let j = j + floor(4e-9/dt + 0.5)
+  if j gt last - 20
+    break
+  end
+  while clock[j] lt half and j gt 0
+    let j = j - 1
   end
   while clock[j] gt half and j lt last
     let j = j + 1
   end
-  if j ge last
-    let missed_edges = missed_edges + 1
-  end
-  let fall_index = vector(30)*0 + j
-  let words = 0
-  while j lt last - 20
-    let fall_index[words] = j
-    let fall_time[words] = time[j-1] + dt*(clock[j-1] - half)/(clock[j-1] - clock[j])
-    let words = words + 1
-    let j = j + floor(4e-9/dt + 0.5)
-    if j gt last - 20
-      break
-    end
-    while clock[j] lt half and j gt 0
-      let j = j - 1
-    end
-    while clock[j] gt half and j lt last
-      let j = j + 1
-    end
-  end
-  if words lt words_expected
-    let word_errors = word_errors + 2*(words_expected - words)
-  end
+end
+if words lt words_expected
+  let word_errors = word_errors + 2*(words_expected - words)
+end
 
-  * sample every output at each edge and time each change in between
-  let timed = 0
+* sample every output at each edge and time each change in between
+let timed = 0
+foreach side 0 1
+  let i = 0
+  while i lt 8
+    if $side eq 0
+      let x = v(dout$&i)
+    else
+      let x = v(eout$&i)
+    end
+    let w = 0
+    while w lt words
+      let k = fall_index[w]
+      let bits[240*$side + 8*w + i] = x[k] gt half
+      if w gt 0
+        let changed = abs(bits[240*$side + 8*w + i] - bits[240*$side + 8*w - 8 + i])
+        if changed gt 0
+          let low = fall_index[w-1]
+          let high = k
+          let above = x[low] gt half
+          while high - low gt 1
+            let middle = floor((low + high)/2)
+            let same = 1 - abs((x[middle] gt half) - above)
+            if same gt 0
+              let low = middle
+            else
+              let high = middle
+            end
+          end
+          let change = time[low] + dt*(x[low] - half)/(x[low] - x[high])
+          let timed = timed + 1
+          if fall_time[w] - change lt setup
+            let setup = fall_time[w] - change
+          end
+          if change - fall_time[w-1] lt hold
+            let hold = change - fall_time[w-1]
+          end
+        end
+      end
+      let w = w + 1
+    end
+    let i = i + 1
+  end
+end
+if timed eq 0
+  let setup = 0
+  let hold = 0
+end
+
+* A word must be 8 consecutive PRBS bits that start on an A bit, 8 bits on
+* from the word before.
+let w = 0
+while w lt words
   foreach side 0 1
-    let i = 0
-    while i lt 8
-      if $side eq 0
-        let x = v(dout$&i)
-      else
-        let x = v(eout$&i)
-      end
-      let w = 0
-      while w lt words
-        let k = fall_index[w]
-        let bits[240*$side + 8*w + i] = x[k] gt half
-        if w gt 0
-          let changed = abs(bits[240*$side + 8*w + i] - bits[240*$side + 8*w - 8 + i])
-          if changed gt 0
-            let low = fall_index[w-1]
-            let high = k
-            let above = x[low] gt half
-            while high - low gt 1
-              let middle = floor((low + high)/2)
-              let same = 1 - abs((x[middle] gt half) - above)
-              if same gt 0
-                let low = middle
-              else
-                let high = middle
-              end
-            end
-            let change = time[low] + dt*(x[low] - half)/(x[low] - x[high])
-            let timed = timed + 1
-            if fall_time[w] - change lt setup
-              let setup = fall_time[w] - change
-            end
-            if change - fall_time[w-1] lt hold
-              let hold = change - fall_time[w-1]
-            end
-          end
-        end
-        let w = w + 1
-      end
-      let i = i + 1
-    end
-  end
-  if timed eq 0
-    let setup = 0
-    let hold = 0
-  end
-
-  * A word must be 8 consecutive PRBS bits that start on an A bit, 8 bits on
-  * from the word before.
-  let w = 0
-  while w lt words
-    foreach side 0 1
-      let base = 240*$side + 8*w
-      let code = bits[base] + 2*bits[base+1] + 4*bits[base+2] + 8*bits[base+3] + 16*bits[base+4] + 32*bits[base+5] + 64*bits[base+6]
-      let start = position[code]
-      let bad = 0
-      if start lt 0
+    let base = 240*$side + 8*w
+    let code = bits[base] + 2*bits[base+1] + 4*bits[base+2] + 8*bits[base+3] + 16*bits[base+4] + 32*bits[base+5] + 64*bits[base+6]
+    let start = position[code]
+    let bad = 0
+    if start lt 0
+      let bad = 1
+    else
+      if abs(bits[base+7] - prbs[start+7]) gt 0
         let bad = 1
-      else
-        if abs(bits[base+7] - prbs[start+7]) gt 0
-          let bad = 1
-        end
-        let expected = 2*floor((fall_time[w] - latency)/1e-9)
-        let index = start + 127*floor((expected - start)/127 + 0.5)
-        if index - 2*floor(index/2) gt 0
-          let bad = 1
-        end
-        if w gt 0
-          if abs(index - word_index[$side] - 8) gt 0
-            let bad = 1
-          end
-        end
-        let word_index[$side] = index
       end
-      let word_errors = word_errors + bad
-      let words_checked = words_checked + 1
+      let expected = 2*floor((fall_time[w] - latency)/1e-9)
+      let index = start + 127*floor((expected - start)/127 + 0.5)
+      if index - 2*floor(index/2) gt 0
+        let bad = 1
+      end
+      if w gt 0
+        if abs(index - word_index[$side] - 8) gt 0
+          let bad = 1
+        end
+      end
+      let word_index[$side] = index
     end
-    if abs(word_index[0] - word_index[1]) gt abs(index_offset)
-      let index_offset = word_index[0] - word_index[1]
-    end
-    let w = w + 1
+    let word_errors = word_errors + bad
+    let words_checked = words_checked + 1
   end
+  if abs(word_index[0] - word_index[1]) gt abs(index_offset)
+    let index_offset = word_index[0] - word_index[1]
+  end
+  let w = w + 1
+end
 
-  * code loads against clk250
-  let x = v(lda)
-  let j = fall_index[0]
+* code loads against clk250
+let x = v(lda)
+let j = fall_index[0]
+while x[j] gt half and j lt last
+  let j = j + 1
+end
+while x[j] lt half and j lt last
+  let j = j + 1
+end
+let lda_rise = time[j-1] + dt*(half - x[j-1])/(x[j] - x[j-1])
+let lda_index = j
+let x = v(clk250)
+while x[j] gt half and j lt last
+  let j = j + 1
+end
+while x[j] lt half and j lt last
+  let j = j + 1
+end
+let lead_now = time[j-1] + dt*(half - x[j-1])/(x[j] - x[j-1]) - lda_rise
+if j ge last
+  let missed_edges = missed_edges + 1
+end
+if lead_now lt ld_lead
+  let ld_lead = lead_now
+end
+let x = v(ldb)
+let j = lda_index
+while x[j] gt half and j lt last
+  let j = j + 1
+end
+while x[j] lt half and j lt last
+  let j = j + 1
+end
+let delay_now = time[j-1] + dt*(half - x[j-1])/(x[j] - x[j-1]) - lda_rise
+if j ge last
+  let missed_edges = missed_edges + 1
+end
+if delay_now lt ldb_delay
+  let ldb_delay = delay_now
+end
+
+* clock path delay and A to B skew over 8 edge pairs, at the clkbuf pins
+* Each pair also gives its own skew, which the clock loads' data pattern moves
+* by a few ps.
+let j = fall_index[0]
+let sum_a = 0
+let sum_b = 0
+let e = 0
+while e lt 8
+  let x = v(ckp)
   while x[j] gt half and j lt last
     let j = j + 1
   end
   while x[j] lt half and j lt last
     let j = j + 1
   end
-  let lda_rise = time[j-1] + dt*(half - x[j-1])/(x[j] - x[j-1])
-  let lda_index = j
-  let x = v(clk250)
-  while x[j] gt half and j lt last
-    let j = j + 1
-  end
-  while x[j] lt half and j lt last
-    let j = j + 1
-  end
-  let lead_now = time[j-1] + dt*(half - x[j-1])/(x[j] - x[j-1]) - lda_rise
-  if j ge last
-    let missed_edges = missed_edges + 1
-  end
-  if lead_now lt ld_lead
-    let ld_lead = lead_now
-  end
-  let x = v(ldb)
-  let j = lda_index
-  while x[j] gt half and j lt last
-    let j = j + 1
-  end
-  while x[j] lt half and j lt last
-    let j = j + 1
-  end
-  let delay_now = time[j-1] + dt*(half - x[j-1])/(x[j] - x[j-1]) - lda_rise
-  if j ge last
-    let missed_edges = missed_edges + 1
-  end
-  if delay_now lt ldb_delay
-    let ldb_delay = delay_now
-  end
-
-  * clock path delay and A to B skew over 8 edge pairs, at the clkbuf pins
-  * Each pair also gives its own skew, which the clock loads' data pattern moves
-  * by a few ps.
-  let j = fall_index[0]
-  let sum_a = 0
-  let sum_b = 0
-  let e = 0
-  while e lt 8
-    let x = v(ckp)
-    while x[j] gt half and j lt last
-      let j = j + 1
-    end
-    while x[j] lt half and j lt last
-      let j = j + 1
-    end
-    let ckp_rise = time[j-1] + dt*(half - x[j-1])/(x[j] - x[j-1])
-    let x = v(cka)
-    while x[j] lt half and j lt last
-      let j = j + 1
-    end
-    let delay_a = time[j-1] + dt*(half - x[j-1])/(x[j] - x[j-1]) - ckp_rise
-    let x = v(ckn)
-    while x[j] gt half and j lt last
-      let j = j + 1
-    end
-    while x[j] lt half and j lt last
-      let j = j + 1
-    end
-    let ckn_rise = time[j-1] + dt*(half - x[j-1])/(x[j] - x[j-1])
-    let x = v(ckb)
-    while x[j] lt half and j lt last
-      let j = j + 1
-    end
-    let delay_b = time[j-1] + dt*(half - x[j-1])/(x[j] - x[j-1]) - ckn_rise
-    if j ge last
-      let missed_edges = missed_edges + 1
-    end
-    let sum_a = sum_a + delay_a
-    let sum_b = sum_b + delay_b
-    if abs(delay_b - delay_a) gt abs(edge_skew)
-      let edge_skew = delay_b - delay_a
-    end
-    let e = e + 1
-  end
-  if sum_a/8 gt clock_delay
-    let clock_delay = sum_a/8
-  end
-  if abs(sum_b - sum_a)/8 gt abs(ab_skew)
-    let ab_skew = (sum_b - sum_a)/8
-  end
-
-  * decision delay after the cka edge
-  let x = v(da)
-  let j = fall_index[0]
-  let above = x[j] gt half
-  while 1 - abs((x[j] gt half) - above) gt 0 and j lt last
-    let j = j + 1
-  end
-  if j ge last
-    let missed_edges = missed_edges + 1
-  end
-  let da_change = time[j-1] + dt*(x[j-1] - half)/(x[j-1] - x[j])
+  let ckp_rise = time[j-1] + dt*(half - x[j-1])/(x[j] - x[j-1])
   let x = v(cka)
-  while x[j] gt half and j gt 0
-    let j = j - 1
+  while x[j] lt half and j lt last
+    let j = j + 1
   end
-  let cka_rise = time[j] + dt*(half - x[j])/(x[j+1] - x[j])
-  if da_change - cka_rise lt source_delay
-    let source_delay = da_change - cka_rise
+  let delay_a = time[j-1] + dt*(half - x[j-1])/(x[j] - x[j-1]) - ckp_rise
+  let x = v(ckn)
+  while x[j] gt half and j lt last
+    let j = j + 1
   end
+  while x[j] lt half and j lt last
+    let j = j + 1
+  end
+  let ckn_rise = time[j-1] + dt*(half - x[j-1])/(x[j] - x[j-1])
+  let x = v(ckb)
+  while x[j] lt half and j lt last
+    let j = j + 1
+  end
+  let delay_b = time[j-1] + dt*(half - x[j-1])/(x[j] - x[j-1]) - ckn_rise
+  if j ge last
+    let missed_edges = missed_edges + 1
+  end
+  let sum_a = sum_a + delay_a
+  let sum_b = sum_b + delay_b
+  if abs(delay_b - delay_a) gt abs(edge_skew)
+    let edge_skew = delay_b - delay_a
+  end
+  let e = e + 1
+end
+if sum_a/8 gt clock_delay
+  let clock_delay = sum_a/8
+end
+if abs(sum_b - sum_a)/8 gt abs(ab_skew)
+  let ab_skew = (sum_b - sum_a)/8
+end
 
-  * supply current over whole words
-  let first = fall_index[0]
-  let final = fall_index[words-1]
-  let logic_now = -mean(vlogic#branch[first,final])
-  let clock_now = -mean(vclock#branch[first,final])
-  if logic_now gt supply_current
-    let supply_current = logic_now
-  end
-  if clock_now gt clock_current
-    let clock_current = clock_now
-  end
-  destroy all
-  let state = state + 1
+* decision delay after the cka edge
+let x = v(da)
+let j = fall_index[0]
+let above = x[j] gt half
+while 1 - abs((x[j] gt half) - above) gt 0 and j lt last
+  let j = j + 1
+end
+if j ge last
+  let missed_edges = missed_edges + 1
+end
+let da_change = time[j-1] + dt*(x[j-1] - half)/(x[j-1] - x[j])
+let x = v(cka)
+while x[j] gt half and j gt 0
+  let j = j - 1
+end
+let cka_rise = time[j] + dt*(half - x[j])/(x[j+1] - x[j])
+if da_change - cka_rise lt source_delay
+  let source_delay = da_change - cka_rise
+end
+
+* supply current over whole words
+let first = fall_index[0]
+let final = fall_index[words-1]
+let logic_now = -mean(vlogic#branch[first,final])
+let clock_now = -mean(vclock#branch[first,final])
+if logic_now gt supply_current
+  let supply_current = logic_now
+end
+if clock_now gt clock_current
+  let clock_current = clock_now
 end
 
 let setup_ps = setup*1e12
