@@ -78,15 +78,20 @@ after the measured clock delay and sampling offset, falls on the model's
 instant for the even bits. Codes are tied to ``vdd`` or ``vss``.
 
 The 32 checked words are shared by two runs that the bench starts side by
-side, one thread each. Each run holds 40 settling bits, the channel's delay,
-an 8 ns allowance for the demux and its 16 words of 8 bits, in whole words.
-The second run starts its pattern 128 bits further on than the first, so the
-checked bits of the two follow on through the pattern: each detector meets
-every one of PRBS7's 127 positions (the bench prints
-``pattern_positions_a`` and ``_b`` and fails if either is short of 127; the
-second review's case S2). The clocks start as the eighth bit reaches the
-slicers, so that the channel's delay is not simulated with every clocked
-node switching; 32 clocked bits still come before the first checked one.
+side, one thread each. Each run holds 24 settling bits, so that every checked
+bit has the model's whole cursor span of pattern bits behind it, up to 6 more
+bits before the first whole word (a word starts on an even bit), its 16 words
+of 8 bits, and then the channel's delay and an 8 ns allowance for the demux,
+so that the last checked bit reaches a word. With the 11 ns of the nominal
+channel that is 196 bits a run, where it was 216. The second run starts its
+pattern 128 bits further on than the first, so the checked bits of the two
+follow on through the pattern: each detector meets every one of PRBS7's 127
+positions (the bench prints ``pattern_positions_a`` and ``_b`` and fails if
+either is short of 127; the second review's case S2). The clocks start as the
+sixteenth bit reaches the slicers, so that the channel's delay is not
+simulated with every clocked node switching. The 8 clocked bits before the
+first checked one are twice the DFE's reach, so every tap already follows a
+real decision.
 
 Every run's operating point goes straight to source stepping. gmin stepping
 fails on this netlist after about 2000 iterations, one to four minutes,

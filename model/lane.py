@@ -7,13 +7,16 @@ import numpy as np
 from . import measure, prbs, spice, stateye, waves
 from .measure import HALF_RATE, UI
 
-SETTLING_BITS = 40
+# The first checked bit has its whole cursor span of real pattern bits behind it, as
+# in the model's eye. The clocks start 8 bits before it, twice the DFE's reach, so
+# every tap already follows a real decision.
+SETTLING_BITS = stateye.POST_CURSORS
 CHECKED_WORDS = 32          # in all; PRBS7's 127 bits twice over, so each detector meets every position
 SEGMENTS = 2                # runs in parallel, each carrying its share of the checked words
 SEGMENT_WORDS = CHECKED_WORDS // SEGMENTS
 WORD_BITS = 8
 SOURCE_START = 2e-9
-CLOCK_START_BITS = 8        # the clocks start as the eighth bit reaches the slicers: 32 clocked bits before the first checked one
+CLOCK_START_BITS = SETTLING_BITS - 8
 MARGIN_MV = 10.0
 
 
@@ -71,10 +74,15 @@ wrdata lane.txt {' '.join(vectors)}
 
 
 def bit_count(channel_delay, demux_latency, words=SEGMENT_WORDS):
-    """Settling bits, the checked words and the latency of one run, rounded up to whole words."""
+    """Bits of one run: settling, the checked words and the time the last of them takes to reach a word.
+
+    demux_latency runs from a bit's sampling edge to the clk250 edge that captures it. A
+    word can start up to 6 bits after the settling bits, since it starts on an even bit.
+    """
+    if channel_delay <= 0 or demux_latency <= 0:
+        raise ValueError("channel delay and demux latency must be positive")
     latency = int(np.ceil((channel_delay + demux_latency) / UI))
-    total = SETTLING_BITS + words * WORD_BITS + latency + WORD_BITS
-    return int(np.ceil(total / WORD_BITS) * WORD_BITS)
+    return SETTLING_BITS + WORD_BITS - 2 + words * WORD_BITS + latency
 
 
 def capture_words(time, wave, vdd, least_words=SEGMENT_WORDS):

@@ -198,10 +198,18 @@ def test_align_refuses_a_short_run():
 
 
 def test_bit_count_covers_settling_words_and_latency():
-    count = lane.bit_count(4e-9, 16e-9)
-    assert count % 8 == 0
-    assert count >= 40 + lane.SEGMENT_WORDS * 8 + 40
+    # 11 ns of channel and 8 ns of demux are 38 bits
+    assert lane.bit_count(11e-9, 8e-9) == lane.SETTLING_BITS + 6 + lane.SEGMENT_WORDS * 8 + 38
+    assert lane.bit_count(11e-9, 16e-9) - lane.bit_count(11e-9, 8e-9) == 16
     assert lane.SEGMENTS * lane.SEGMENT_WORDS * 8 >= 2 * prbs.PERIOD
+    with pytest.raises(ValueError):
+        lane.bit_count(-11e-9, 8e-9)
+
+
+def test_settling_covers_the_model_cursor_span_and_the_taps():
+    assert lane.SETTLING_BITS >= stateye.POST_CURSORS
+    assert lane.SETTLING_BITS - lane.CLOCK_START_BITS >= 2 * max(stateye.TAPS)
+    assert lane.CLOCK_START_BITS % 2 == 0
 
 
 def test_superpose_builds_every_code_from_its_bits():
