@@ -4,7 +4,7 @@ CORNER ?= tt
 EYE_TITLE ?= Lane at tt, schematic, PRBS7 at 2 Gb/s
 EYE ?= $(wildcard build/signoff/lane/spec/lane/tt/lane/segment_*/eye.npz)
 
-.PHONY: setup tables lane bench test unit signoff plots results clean
+.PHONY: setup tables lane bench test unit signoff plots results crossed clean
 
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -36,6 +36,23 @@ plots:
 
 results:
 	$(PYTHON) tools/results.py build/signoff/lane/report.json README.md
+
+# Crossed corners, outside CI, e.g. make -j3 crossed. Every bench runs to its
+# end and its log is kept, failures too; the summary lists every row judged.
+# The offset bench takes 3 mismatch samples here.
+CROSSED_CORNERS ?= ss_cold ff_hot_low ss_bcs ff_wcs
+CROSSED_BENCHES ?= term ctle dac codestep offset demux fbtiming cal_feedthrough
+CROSSED_RUNS = $(foreach bench,$(CROSSED_BENCHES),$(foreach corner,$(CROSSED_CORNERS),build/crossed/$(bench).$(corner).log))
+
+crossed: $(CROSSED_RUNS)
+	grep -h -e "^row " -e "exit status" $(CROSSED_RUNS) | tee build/crossed/summary.txt
+
+build/crossed/%.log:
+	mkdir -p build/crossed
+	/usr/bin/time -f "CPU seconds %U user %S sys" -o build/crossed/$*.time \
+	  signoff sim corners/crossed.toml $(word 1,$(subst ., ,$*)) --corner $(word 2,$(subst ., ,$*)) \
+	  $(if $(filter offset.%,$*),--samples 3) -j 1 --out build/crossed/$* > $@.partial 2>&1; \
+	  echo "$*: exit status $$?" >> $@.partial; cat build/crossed/$*.time >> $@.partial; mv $@.partial $@
 
 clean:
 	rm -rf build
