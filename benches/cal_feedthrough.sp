@@ -46,8 +46,8 @@ xb cp cn sumpb sumnb cal nb vdd 0 summer
 * kicking it and only the input can move it.
 vck ck 0 0
 
-* taps at the codes of the tt lane, with fixed signs
-vhi hi 0 {vdd}
+* taps at the codes that the tt lane trained (h2 24, h3 28, h4 30, dLev 14),
+* with fixed signs
 vs2p s2p 0 {vdd}
 vs2n s2n 0 0
 vs3p s3p 0 0
@@ -57,26 +57,26 @@ vs4n s4n 0 0
 vh2_0 h2_0 0 0
 vh2_1 h2_1 0 0
 vh2_2 h2_2 0 0
-vh2_3 h2_3 0 0
-vh2_4 h2_4 0 0
-vh2_5 h2_5 0 {vdd}
+vh2_3 h2_3 0 {vdd}
+vh2_4 h2_4 0 {vdd}
+vh2_5 h2_5 0 0
 vh3_0 h3_0 0 0
 vh3_1 h3_1 0 0
-vh3_2 h3_2 0 0
-vh3_3 h3_3 0 0
-vh3_4 h3_4 0 0
-vh3_5 h3_5 0 {vdd}
+vh3_2 h3_2 0 {vdd}
+vh3_3 h3_3 0 {vdd}
+vh3_4 h3_4 0 {vdd}
+vh3_5 h3_5 0 0
 vh4_0 h4_0 0 0
-vh4_1 h4_1 0 0
-vh4_2 h4_2 0 0
-vh4_3 h4_3 0 0
-vh4_4 h4_4 0 0
-vh4_5 h4_5 0 {vdd}
+vh4_1 h4_1 0 {vdd}
+vh4_2 h4_2 0 {vdd}
+vh4_3 h4_3 0 {vdd}
+vh4_4 h4_4 0 {vdd}
+vh4_5 h4_5 0 0
 vlev_0 lev_0 0 0
-vlev_1 lev_1 0 0
-vlev_2 lev_2 0 0
-vlev_3 lev_3 0 0
-vlev_4 lev_4 0 {vdd}
+vlev_1 lev_1 0 {vdd}
+vlev_2 lev_2 0 {vdd}
+vlev_3 lev_3 0 {vdd}
+vlev_4 lev_4 0 0
 vlev_5 lev_5 0 0
 
 * DC tap at code 32, then 33 from a register load at 34.3 ns, with the input still
@@ -93,15 +93,15 @@ xwire_ld ld 0 cparasitic c=35f ; lda's route in rx_afe
 
 * registers power up holding their first codes
 .ic v(xa.xh2.q0)=0 v(xa.xh2.qb0)={vdd} v(xa.xh2.q1)=0 v(xa.xh2.qb1)={vdd} v(xa.xh2.q2)=0 v(xa.xh2.qb2)={vdd}
-.ic v(xa.xh2.q3)=0 v(xa.xh2.qb3)={vdd} v(xa.xh2.q4)=0 v(xa.xh2.qb4)={vdd} v(xa.xh2.q5)={vdd} v(xa.xh2.qb5)=0
-.ic v(xa.xh3.q0)=0 v(xa.xh3.qb0)={vdd} v(xa.xh3.q1)=0 v(xa.xh3.qb1)={vdd} v(xa.xh3.q2)=0 v(xa.xh3.qb2)={vdd}
-.ic v(xa.xh3.q3)=0 v(xa.xh3.qb3)={vdd} v(xa.xh3.q4)=0 v(xa.xh3.qb4)={vdd} v(xa.xh3.q5)={vdd} v(xa.xh3.qb5)=0
-.ic v(xa.xh4.q0)=0 v(xa.xh4.qb0)={vdd} v(xa.xh4.q1)=0 v(xa.xh4.qb1)={vdd} v(xa.xh4.q2)=0 v(xa.xh4.qb2)={vdd}
-.ic v(xa.xh4.q3)=0 v(xa.xh4.qb3)={vdd} v(xa.xh4.q4)=0 v(xa.xh4.qb4)={vdd} v(xa.xh4.q5)={vdd} v(xa.xh4.qb5)=0
+.ic v(xa.xh2.q3)={vdd} v(xa.xh2.qb3)=0 v(xa.xh2.q4)={vdd} v(xa.xh2.qb4)=0 v(xa.xh2.q5)=0 v(xa.xh2.qb5)={vdd}
+.ic v(xa.xh3.q0)=0 v(xa.xh3.qb0)={vdd} v(xa.xh3.q1)=0 v(xa.xh3.qb1)={vdd} v(xa.xh3.q2)={vdd} v(xa.xh3.qb2)=0
+.ic v(xa.xh3.q3)={vdd} v(xa.xh3.qb3)=0 v(xa.xh3.q4)={vdd} v(xa.xh3.qb4)=0 v(xa.xh3.q5)=0 v(xa.xh3.qb5)={vdd}
+.ic v(xa.xh4.q0)=0 v(xa.xh4.qb0)={vdd} v(xa.xh4.q1)={vdd} v(xa.xh4.qb1)=0 v(xa.xh4.q2)={vdd} v(xa.xh4.qb2)=0
+.ic v(xa.xh4.q3)={vdd} v(xa.xh4.qb3)=0 v(xa.xh4.q4)={vdd} v(xa.xh4.qb4)=0 v(xa.xh4.q5)=0 v(xa.xh4.qb5)={vdd}
 .ic v(xa.xdc.q0)=0 v(xa.xdc.qb0)={vdd} v(xa.xdc.q1)=0 v(xa.xdc.qb1)={vdd} v(xa.xdc.q2)=0 v(xa.xdc.qb2)={vdd}
 .ic v(xa.xdc.q3)=0 v(xa.xdc.qb3)={vdd} v(xa.xdc.q4)=0 v(xa.xdc.qb4)={vdd} v(xa.xdc.q5)={vdd} v(xa.xdc.qb5)=0
-.ic v(xa.xlevel.q0)=0 v(xa.xlevel.qb0)={vdd} v(xa.xlevel.q1)=0 v(xa.xlevel.qb1)={vdd} v(xa.xlevel.q2)=0 v(xa.xlevel.qb2)={vdd}
-.ic v(xa.xlevel.q3)=0 v(xa.xlevel.qb3)={vdd} v(xa.xlevel.q4)={vdd} v(xa.xlevel.qb4)=0 v(xa.xlevel.q5)=0 v(xa.xlevel.qb5)={vdd}
+.ic v(xa.xlevel.q0)=0 v(xa.xlevel.qb0)={vdd} v(xa.xlevel.q1)={vdd} v(xa.xlevel.qb1)=0 v(xa.xlevel.q2)={vdd} v(xa.xlevel.qb2)=0
+.ic v(xa.xlevel.q3)={vdd} v(xa.xlevel.qb3)=0 v(xa.xlevel.q4)=0 v(xa.xlevel.qb4)={vdd} v(xa.xlevel.q5)=0 v(xa.xlevel.qb5)={vdd}
 
 .control
 set num_threads=1

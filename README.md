@@ -91,6 +91,7 @@ installed:
 | `make tables` | rebuilds the gm/ID and FO4 tables |
 | `make plots` | redraws `doc/channel_loss.png` and, after `make test`, `doc/eye_tt.png` from the tt lane of that run |
 | `make results` | copies the specification table of the last `signoff run` into this README |
+| `make -j3 crossed` | runs each block bench at the crossed corners of `corners/crossed.toml`, outside CI; the figures are in [doc/crossed_corners.rst](doc/crossed_corners.rst) |
 
 `signoff` is the sign-off tool this project needs. It runs the benches of
 `signoff/lane.toml` with the PDK's corner models and holds each figure to the
