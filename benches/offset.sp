@@ -40,7 +40,7 @@ cthn thn 0 15f ; 5 fF plus 50 um
 cthd thd 0 15f ; 5 fF plus 50 um
 
 * known differential for the search, 10 kohm against the 310 ohm loads, so
-* plus and minus 1.04 V reach about 32 mV at the summer
+* plus and minus 1.56 V reach about 48 mV at the summer
 vxp xp 0 {0.75*vdd}
 vxn xn 0 {0.75*vdd}
 rxp xp sump 10k
@@ -106,7 +106,7 @@ option klu
 let half = supply/2
 let middle = 0.75*supply
 let decisions = 7
-let span = 1.04
+let span = 1.56
 let lo = -span
 let hi = span
 let x = 0
