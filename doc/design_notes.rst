@@ -230,3 +230,32 @@ Code-step row not judged by signoff sim at tt
   ``signoff sim ... codestep --corner tt`` reported the ``code_step`` row as
   not measured, because 0.00045 mV looked to it like a figure printed without
   its prefix. The bench now lists ``code_step_glitch_mv`` in ``as_printed``.
+
+CI cost
+-------
+
+Offset sample spent its time on resets
+  A sample took 75 s at tt (``signoff sim ... offset --corner tt --samples 2``
+  on commit 8b9aac5 took 149 CPU seconds). It ran eleven transients of 2.5 to
+  4.5 ns, each after an ``alterparam``, a ``reset`` and a new operating point.
+  A reset costs about 1.9 s here, mostly parameter expansion of the mismatch
+  models, and a nanosecond of clocked transient about 1.7 s. The slicer's
+  regeneration was not the cost: a 1.5 ns run took 117 time points. The
+  bench now runs once. It stops the transient just before each falling clock
+  edge, reads the decision and moves the injected differential by successive
+  approximation (seven decisions over 96 mV, 0.75 mV at the summer), and then
+  reads the summer at the codes either side of the threshold with the clock
+  stopped. The 30 samples at tt took 566 CPU seconds, about 19 s a sample on
+  a loaded machine. On the same two samples the old and new benches agree on
+  the trim code and the untrimmed offset (13.9 mV), and the residuals differ
+  by 0.3 mV, inside the old search's 0.6 mV resolution. The first run at tt
+  showed untrimmed offsets up to 24 mV, so the search spans 48 mV.
+
+Demux bench ran alone at the end
+  The demux bench took 779 CPU seconds at tt, its four divider start states
+  one after another in one run, and in the whole sign-off run it was the last
+  bench still going. Each start state is now a run of its own, set through the
+  rows' ``at`` parameters, so the four can run side by side, and each run stops
+  2 ns earlier. At tt the four runs took 823 CPU seconds and 414 s of wall time
+  on three cores.
+

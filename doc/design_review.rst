@@ -164,6 +164,16 @@ the plan for the parts not built yet.
      - Severity
      - Fix
      - Covered by
+   * - R14
+     - Six measurement sets a corner for the ramp, rerun by the model fault at
+       every corner, bring CI to about 800 CPU minutes
+     - medium
+     - the ramp is a bench of its own and the model fault aims at the model
+       bench; an offset sample searches its threshold in one run; the demux
+       start states run side by side; the lane's settling is the model's
+       cursor span
+     - ``.ci/run`` prints its time. The ramp bench comes with the model,
+       which is not built yet
    * - R15
      - The logic drives ``cal`` alone, but the summer's series switch took
        ``calb``. Left tied high, the pair keeps part of its current in
