@@ -245,11 +245,11 @@ Offset sample spent its time on resets
   edge, reads the decision and moves the injected differential by successive
   approximation (seven decisions over 96 mV, 0.75 mV at the summer), and then
   reads the summer at the codes either side of the threshold with the clock
-  stopped. The 30 samples at tt took 566 CPU seconds, about 19 s a sample on
-  a loaded machine. On the same two samples the old and new benches agree on
-  the trim code and the untrimmed offset (13.9 mV), and the residuals differ
-  by 0.3 mV, inside the old search's 0.6 mV resolution. The first run at tt
-  showed untrimmed offsets up to 24 mV, so the search spans 48 mV.
+  stopped. On the first two tt samples the old and new benches give the same
+  trim codes (27 and 29), and untrimmed offsets and residuals within 0.3 mV
+  of each other, inside the old search's 0.6 mV resolution. The first 30
+  samples at tt showed untrimmed offsets up to 24 mV, so the search now spans
+  48 mV.
 
 Demux bench ran alone at the end
   The demux bench took 779 CPU seconds at tt, its four divider start states
