@@ -202,6 +202,63 @@ Error thresholds read at the clock edge
   code 16. The thresholds are now read at the sampling instant. Recomputed on
   the same run's saved waveforms, the check finds no disagreement.
 
+Calibration and wire loads
+--------------------------
+
+Series switch left on in calibration
+  The summer took ``cal`` and ``calb`` as two inputs, while the logic drives
+  ``cal`` alone. With ``calb`` tied high, the series switch stayed on in
+  calibration and the pair kept part of its current, so the slicers saw live
+  data while the DC tap was trimmed. The summer now makes ``calb`` from
+  ``cal`` with its own inverter, and ``cal`` is the only calibration input of
+  the summer, ``summing``, the detector and ``rx_afe``.
+
+Gate-drain feedthrough in calibration
+  With the pair switched off, the first run of the ``cal_feedthrough`` bench
+  (``signoff sim signoff/lane.toml cal_feedthrough --corner tt``) still gave
+  28 mV of feedthrough (20 LSB) with the pads driven straight from the source,
+  and 3.1 mV (2.2 LSB) through the channel. It was capacitive: the summer's
+  output moved only on the CTLE's edges, and holding the pair's source node at
+  VDD in calibration changed nothing. The edges couple through the gate-drain
+  capacitance of the 32 um input devices. Cross-coupled 15 fF cmim capacitors
+  from each input to the opposite output now cancel it. 10, 15, 17 and 19 fF
+  gave 7.8, 1.4, 4.8 and 8.4 mV without the channel at tt, so 15 fF was kept.
+  Through the channel the bench now gives 0.15, 0.52 and 0.16 LSB at tt, ss
+  and ff. The h2 settling time in ``fbtiming`` at tt moved from 674 to 672 ps.
+
+Code-step row not judged by signoff sim at tt
+  ``signoff sim ... codestep --corner tt`` reported the ``code_step`` row as
+  not measured, because 0.00045 mV looked to it like a figure printed without
+  its prefix. The bench now lists ``code_step_glitch_mv`` in ``as_printed``.
+
+CI cost
+-------
+
+Offset sample spent its time on resets
+  A sample took 75 s at tt (``signoff sim ... offset --corner tt --samples 2``
+  on commit 8b9aac5 took 149 CPU seconds). It ran eleven transients of 2.5 to
+  4.5 ns, each after an ``alterparam``, a ``reset`` and a new operating point.
+  A reset costs about 1.9 s here, mostly parameter expansion of the mismatch
+  models, and a nanosecond of clocked transient about 1.7 s. The slicer's
+  regeneration was not the cost: a 1.5 ns run took 117 time points. The
+  bench now runs once. It stops the transient just before each falling clock
+  edge, reads the decision and moves the injected differential by successive
+  approximation (seven decisions over 96 mV, 0.75 mV at the summer), and then
+  reads the summer at the codes either side of the threshold with the clock
+  stopped. On the first two tt samples the old and new benches give the same
+  trim codes (27 and 29), and untrimmed offsets and residuals within 0.3 mV
+  of each other, inside the old search's 0.6 mV resolution. The first 30
+  samples at tt showed untrimmed offsets up to 24 mV, so the search now spans
+  48 mV.
+
+Demux bench ran alone at the end
+  The demux bench took 779 CPU seconds at tt, its four divider start states
+  one after another in one run, and in the whole sign-off run it was the last
+  bench still going. Each start state is now a run of its own, set through the
+  rows' ``at`` parameters, so the four can run side by side, and each run stops
+  2 ns earlier. At tt the four runs took 823 CPU seconds and 414 s of wall time
+  on three cores.
+
 Model and ramp
 --------------
 
