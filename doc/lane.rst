@@ -43,10 +43,12 @@ Model and codes
 the receiver's own pad, which is in Z) with the measured H(f) and Z(f) to
 get the response at each summer output to one +1 symbol (0.8 V of EMF for one
 UI, 30 ps edges). ``model/stateye.py`` picks the sampling instant that
-maximises the worst-case eye with zero-forced, quantised h2 to h4 and sets the
-codes: h2 to h4 nearest minus their cursors, the DC tap nearest the data
-slicer's threshold, and the dLev code nearest the data level. These codes
-stand in for the ones that the logic will train on the model.
+maximises the worst-case eye with zero-forced, quantised h2 to h4. The codes
+that the lane runs with are the ones the real logic trains on the model at
+the same corner (see the model notes). The zero-forced codes (h2 to h4
+nearest minus their cursors, the DC tap nearest the data slicer's threshold,
+the dLev code nearest the data level) are printed as ``zero_forced_*``
+figures for comparison only.
 
 The pulse comes from a run with the clocks stopped, but the slicers' input
 pairs take charge from the summer as they turn on, so the summer's signal
@@ -139,5 +141,8 @@ Figures
        before the edge, from the taps deck
    * - ``pattern_positions_a``, ``pattern_positions_b``
      - PRBS7 positions that each detector's checked bits cover (127 needed)
+   * - ``code_a_*``, ``code_b_*``, ``words_to_train``, ``stat_eye_mv``
+     - codes trained on the model, the cycles it took, and the model's
+       statistical eye at 1e-12 with those codes
    * - ``segments``, ``bits_simulated``, ``word_offset_bits_0`` and ``_1``
      - parallel runs, bits simulated in all, and each run's word alignment
