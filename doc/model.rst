@@ -177,6 +177,12 @@ above A's, which costs B about 35 mV of its eye. The CPU time is that of the
 whole bench, and about 95% of it is the block measurement. Training takes
 about 10 CPU seconds.
 
+The lane bench at tt (``signoff sim signoff/lane.toml lane --corner tt``,
+commit 648eeff, 2,706 CPU seconds) trained the same codes and ran the
+transistor lane with them: no bit errors over 272 checked bits, a transistor
+eye of 242.4 mV, and the deterministic model eye within 5.1% of it. A run of
+this length proves no low error rate.
+
 ``doc/training_tt.png`` shows the codes of both detectors against clk250
 cycles in the tt run, and ``doc/bathtub_ss.png`` the bathtub of both
 detectors with their trained codes in the ss run. Both are drawn by
