@@ -134,8 +134,10 @@ Results
 -------
 
 The table gives the model bench's figures from ``signoff sim signoff/lane.toml
-model --corner CORNER`` on the schematic netlists, at tt and ss on commit
-648eeff and at ff on commit 2cc1efd. Codes are h2, h3, h4, DC and dLev as the
+model --corner CORNER`` on the schematic netlists, at ss on commit 648eeff
+and at ff on commit 2cc1efd. The tt run was made on the tree just before
+commit f016e9f, and the lane bench on commit 648eeff printed the same codes,
+cycles and eyes. Codes are h2, h3, h4, DC and dLev as the
 logic held them when ``trained`` was asserted. The eyes are estimates from
 the model at 1e-12 with 1 mV rms noise and 8 ps rms jitter.
 
