@@ -185,6 +185,12 @@ transistor lane with them: no bit errors over 272 checked bits, a transistor
 eye of 242.4 mV, and the deterministic model eye within 5.1% of it. A run of
 this length proves no low error rate.
 
+After the netlist repairs were merged (estimated wire loads in the level
+that routes each net, the summer's own cal inverter), the model bench at tt
+on commit 9ecc8b6 trained in 4,261 cycles to codes 25 29 30 32 15 (A) and
+25 28 30 35 16 (B), with eyes of 193.8 and 183.4 mV (762 CPU seconds). The ss
+and ff model runs, the ramp and the lane above were made before that merge.
+
 ``doc/training_tt.png`` shows the codes of both detectors against clk250
 cycles in the tt run, and ``doc/bathtub_ss.png`` the bathtub of both
 detectors with their trained codes in the ss run. Both are drawn by
