@@ -71,8 +71,10 @@ First review
      - the lane bench measures the delay from ckp to each slicer's sampling
        instant and places the bench clock with it
      - lane bench prints ``clock_delay_ps``, ``sampling_offset_ps`` and
-       ``lane_clock_delay_ps`` at every corner. The ramp with the drift comes
-       with the model bench, which is not built yet
+       ``lane_clock_delay_ps`` at every corner. The ``model_ramp`` bench moves
+       the sampling instant by the drift measured in short decks at -40 and
+       125 C and both supplies, prints it as ``drift_*_ps`` and
+       ``clock_drift_ps``, and holds row ``model_eye_ramp``
    * - R7
      - model_error_pct compared a statistical eye at 1e-12 with a noiseless
        transistor eye over 127 bits
@@ -151,10 +153,11 @@ These cases were found by reading the plan and the specification.
        ``word_clk`` and against the two data words before it. The output
        constraint comes with the OpenROAD flow, which is not built yet
 
-Review of the parts not yet built
----------------------------------
+Review after the first lane landed
+----------------------------------
 
-These rows cover the logic and the model's over-range channel.
+These cases were found by reading the landed netlists, the lane's figures and
+the plan for the parts not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -191,3 +194,34 @@ These rows cover the logic and the model's over-range channel.
      - ``logic`` bench prints h2 against the full scale (1.70 times at tt)
        and sets ``overrange_flagged`` only when training fails with range on
        h2, while the nominal case must train
+   * - R14
+     - Six measurement sets a corner for the ramp, rerun by the model fault at
+       every corner, bring CI to about 800 CPU minutes
+     - medium
+     - the ramp is a bench of its own and the model fault aims at the model
+       bench; an offset sample searches its threshold in one run; the demux
+       start states run side by side; the lane's settling is the model's
+       cursor span
+     - ``.ci/run`` prints its time. The ramp bench comes with the model,
+       which is not built yet
+   * - R15
+     - The logic drives ``cal`` alone, but the summer's series switch took
+       ``calb``. Left tied high, the pair keeps part of its current in
+       calibration and the slicers see live data while the DC tap is trimmed
+     - medium
+     - the summer makes ``calb`` from ``cal`` with its own inverter
+     - ``cal_feedthrough`` bench (the summer in calibration with the lane's
+       input through channel and front end), our own row
+       ``cal_feedthrough`` under one DC-tap LSB at every corner
+   * - R16
+     - The lane deck carried wire loads on six nets only, while the block
+       benches gave the summing node, sign nets, clocks, load and threshold
+       nets 10 to 25 fF each
+     - medium
+     - every estimated wire load sits in the assembly level that routes the
+       net, so the lane and the measurement decks carry it and a drawn block
+       drops exactly its own
+     - ``tests/test_wire_loads.py`` lists the nets of ``rx_afe`` with no
+       load and fails on any that is not exempt, and checks that no deck
+       loads a net twice; the lane bench at every corner
+

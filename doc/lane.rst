@@ -43,10 +43,12 @@ Model and codes
 the receiver's own pad, which is in Z) with the measured H(f) and Z(f) to
 get the response at each summer output to one +1 symbol (0.8 V of EMF for one
 UI, 30 ps edges). ``model/stateye.py`` picks the sampling instant that
-maximises the worst-case eye with zero-forced, quantised h2 to h4 and sets the
-codes: h2 to h4 nearest minus their cursors, the DC tap nearest the data
-slicer's threshold, and the dLev code nearest the data level. These codes
-stand in for the ones that the logic will train on the model.
+maximises the worst-case eye with zero-forced, quantised h2 to h4. The codes
+that the lane runs with are the ones the real logic trains on the model at
+the same corner (see the model notes). The zero-forced codes (h2 to h4
+nearest minus their cursors, the DC tap nearest the data slicer's threshold,
+the dLev code nearest the data level) are printed as ``zero_forced_*``
+figures for comparison only.
 
 The pulse comes from a run with the clocks stopped, but the slicers' input
 pairs take charge from the summer as they turn on, so the summer's signal
@@ -78,15 +80,20 @@ after the measured clock delay and sampling offset, falls on the model's
 instant for the even bits. Codes are tied to ``vdd`` or ``vss``.
 
 The 32 checked words are shared by two runs that the bench starts side by
-side, one thread each. Each run holds 40 settling bits, the channel's delay,
-an 8 ns allowance for the demux and its 16 words of 8 bits, in whole words.
-The second run starts its pattern 128 bits further on than the first, so the
-checked bits of the two follow on through the pattern: each detector meets
-every one of PRBS7's 127 positions (the bench prints
-``pattern_positions_a`` and ``_b`` and fails if either is short of 127; the
-second review's case S2). The clocks start as the eighth bit reaches the
-slicers, so that the channel's delay is not simulated with every clocked
-node switching; 32 clocked bits still come before the first checked one.
+side, one thread each. Each run holds 24 settling bits, so that every checked
+bit has the model's whole cursor span of pattern bits behind it, up to 6 more
+bits before the first whole word (a word starts on an even bit), its 16 words
+of 8 bits, and then the channel's delay and an 8 ns allowance for the demux,
+so that the last checked bit reaches a word. With the 11 ns of the nominal
+channel that is 196 bits a run, where it was 216. The second run starts its
+pattern 128 bits further on than the first, so the checked bits of the two
+follow on through the pattern: each detector meets every one of PRBS7's 127
+positions (the bench prints ``pattern_positions_a`` and ``_b`` and fails if
+either is short of 127; the second review's case S2). The clocks start as the
+sixteenth bit reaches the slicers, so that the channel's delay is not
+simulated with every clocked node switching. The 8 clocked bits before the
+first checked one are twice the DFE's reach, so every tap already follows a
+real decision.
 
 Every run's operating point goes straight to source stepping. gmin stepping
 fails on this netlist after about 2000 iterations, one to four minutes,
@@ -134,5 +141,8 @@ Figures
        before the edge, from the taps deck
    * - ``pattern_positions_a``, ``pattern_positions_b``
      - PRBS7 positions that each detector's checked bits cover (127 needed)
+   * - ``code_a_*``, ``code_b_*``, ``words_to_train``, ``stat_eye_mv``
+     - codes trained on the model, the cycles it took, and the model's
+       statistical eye at 1e-12 with those codes
    * - ``segments``, ``bits_simulated``, ``word_offset_bits_0`` and ``_1``
      - parallel runs, bits simulated in all, and each run's word alignment

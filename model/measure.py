@@ -16,6 +16,7 @@ DATA_EDGE = 30e-12
 EMF_VOLTS = 0.8
 CODE_BITS = 6
 TAP_NAMES = ("h2", "h3", "h4", "dc", "lev")
+QUIET_CODES = {"h2": 32, "h3": 32, "h4": 32, "dc": 32, "lev": 32}
 STEP_START = 1e-9
 STEP_DT = 2e-12
 STEP_COUNT = 8192
@@ -70,11 +71,18 @@ def run_deck(deck, folder, name, minutes=30):
                          minutes=minutes)
 
 
+LOGIC_INPUT = "2f"
+LOGIC_CLOCK_INPUT = "25f"
+
+
 def rx_afe_instance(codes_a, codes_b, cal=False):
-    pins = " ".join(f"dout{index}" for index in range(8)) + " " + " ".join(f"eout{index}" for index in range(8))
-    calibration = "vdd vss" if cal else "vss vdd"
-    return (f"xafe rxp rxn ckp ckn {calibration}\n+ {tied_codes('a', codes_a)}\n+ {tied_codes('b', codes_b)}\n"
-            f"+ {pins} clk250 vdd vss rx_afe\n")
+    outputs = [f"dout{index}" for index in range(8)] + [f"eout{index}" for index in range(8)]
+    calibration = "vdd" if cal else "vss"
+    text = (f"xafe rxp rxn ckp ckn {calibration}\n+ {tied_codes('a', codes_a)}\n+ {tied_codes('b', codes_b)}\n"
+            f"+ {' '.join(outputs)} clk250 vdd vss rx_afe\n")
+    text += "* the logic's flops and clock root\n"
+    text += "".join(f"c{net} {net} vss {LOGIC_INPUT}\n" for net in outputs)
+    return text + f"cclk250 clk250 vss {LOGIC_CLOCK_INPUT}\n"
 
 
 def clock_pwl(name, node, vdd, edges, rising_first=True):
@@ -103,8 +111,11 @@ def common_mode(vdd):
     return 5 * vdd / 6
 
 
-def data_pwl(name, node, times, levels, cm, edge=DATA_EDGE):
-    """Differential source through 50 ohm per side: levels are differential EMF volts after each time."""
+def data_pwl(name, node, times, levels, cm, edge=DATA_EDGE, ac=False):
+    """Differential source through 50 ohm per side: levels are differential EMF volts after each time.
+
+    With ac, the source also carries 1 V of differential EMF for a small-signal analysis.
+    """
     points_p, points_n = [(0.0, cm + levels[0] / 2)], [(0.0, cm - levels[0] / 2)]
     for index in range(1, len(levels)):
         if levels[index] == levels[index - 1]:
@@ -115,7 +126,8 @@ def data_pwl(name, node, times, levels, cm, edge=DATA_EDGE):
     lines = []
     for side, points in (("p", points_p), ("n", points_n)):
         text = " ".join(f"{time:.6e} {volts:.5f}" for time, volts in points)
-        lines.append(f"v{name}{side} {node}{side}_source 0 pwl({text})\nr{name}{side} {node}{side}_source {node}{side} {SOURCE_OHMS:g}")
+        small = f"ac {0.5 if side == 'p' else -0.5} " if ac else ""
+        lines.append(f"v{name}{side} {node}{side}_source 0 {small}pwl({text})\nr{name}{side} {node}{side}_source {node}{side} {SOURCE_OHMS:g}")
     return "\n".join(lines) + "\n"
 
 
@@ -222,6 +234,7 @@ class SummingNode:
     clock_to_q: float
     sampling_ratio: float   # summer signal at the sampling instant over its value just before the edge
     transfer: tuple         # static summer voltage: linear prediction and measured, from static_transfer
+    deck_clock_delay: float  # bench ckp to cka in the taps deck, whose clock buffer drives one detector
 
     def compress(self, volts):
         """The summer's measured static transfer, from the small-signal prediction to the voltage it reaches."""
@@ -256,32 +269,54 @@ RAMP_CYCLES = 40
 LEVEL_CODES = (16, 40)
 
 
+# short deck at the ramp's ends: one tap code, a short threshold ramp and a narrow phase
+# sweep, with the front end from a small-signal analysis ahead of the transient
+SHORT_TAP_CODES = (0,)
+SHORT_PHASE_STEPS = np.arange(-45e-12, 46e-12, 10e-12)
+SHORT_FINE_CYCLES = 8
+SHORT_FINE_VOLTS = 8e-3
+AC_POINTS = "dec 20 1e6 40e9"
+
+
 class Schedule:
     """Times of one summing-node deck, tied to the rising edges of the bench's ckp.
 
     The taps deck sweeps the h2 code and then the input step's phase; the thresholds deck
     runs a fine ramp through the data slicer's threshold and two ramps through the error slicer's.
+    The short deck reads one tap code, a short fine ramp and a narrow phase sweep. The small deck
+    has no transient.
     """
 
     def __init__(self, kind, phase_centre=0.0, first_edge=2e-9):
         self.kind = kind
         self.first_edge = first_edge
         self.start = first_edge + 2 * HALF_RATE
-        if kind == "taps":
-            self.tap_codes = TAP_CODES
-            self.phase_steps = phase_centre + PHASE_STEPS
+        self.tap_codes, self.phase_steps, self.fine_cycles = (), (), 0
+        self.fine_start = self.ramp_start = None
+        if kind in ("taps", "short"):
+            self.tap_codes = TAP_CODES if kind == "taps" else SHORT_TAP_CODES
+            self.phase_steps = phase_centre + (PHASE_STEPS if kind == "taps" else SHORT_PHASE_STEPS)
             self.phase_start = self.start + 2 * HALF_RATE * (len(self.tap_codes) + 1)
+        if kind == "short":
+            # The fine ramp goes ahead of the phase sweep, whose large steps leave a tail of
+            # several millivolts through the CTLE's low zero for a few nanoseconds.
+            self.fine_cycles = SHORT_FINE_CYCLES
+            self.fine_start = self.phase_start
+            self.phase_start = self.fine_start + HALF_RATE * (self.fine_cycles + 2)
+        if kind in ("taps", "short"):
             self.stop = self.phase_start + HALF_RATE * (len(self.phase_steps) + 2)
         elif kind == "thresholds":
-            self.tap_codes, self.phase_steps = (), ()
+            self.fine_cycles = FINE_CYCLES
             self.fine_start = self.start
             self.ramp_start = self.fine_start + HALF_RATE * (FINE_CYCLES + 4)
             self.stop = self.ramp_start + HALF_RATE * (2 * RAMP_CYCLES + 6)
-        else:
+        elif kind == "small":
+            self.stop = self.start
+        elif kind != "taps":
             raise ValueError(f"unknown summing-node deck {kind}")
 
 
-def summing_deck(corner, schedule, codes, drive_volts, fine_volts, ramp_volts):
+def summing_deck(corner, schedule, codes, drive_volts, fine_volts, ramp_volts, fine_centre=0.0):
     vdd, cm = corner.vdd, common_mode(corner.vdd)
     edges = clock_edges(schedule.first_edge, schedule.stop)
     deck = corner.preamble(f"summing node: {schedule.kind}")
@@ -291,36 +326,37 @@ def summing_deck(corner, schedule, codes, drive_volts, fine_volts, ramp_volts):
 
     # input
     times, levels = [0.0], [0.0]
-    if schedule.kind == "taps":
-        sign = 1.0
-        for index, step in enumerate(schedule.phase_steps):
-            times.append(schedule.phase_start + index * HALF_RATE + step)
-            levels.append(sign * drive_volts)
-            sign = -sign
-    else:
-        for cycle in range(FINE_CYCLES + 1):
-            times.append(schedule.fine_start + (cycle - 0.5) * HALF_RATE)
-            levels.append(fine_volts * (2 * cycle / FINE_CYCLES - 1))
+    if schedule.kind == "short":
+        # from below the threshold, so that the sweep's first rising step crosses it
+        times.append(schedule.phase_start - HALF_RATE)
+        levels.append(-drive_volts)
+    sign = 1.0
+    for index, step in enumerate(schedule.phase_steps):
+        times.append(schedule.phase_start + index * HALF_RATE + step)
+        levels.append(sign * drive_volts)
+        sign = -sign
+    for cycle in range(schedule.fine_cycles + 1 if schedule.fine_cycles else 0):
+        times.append(schedule.fine_start + (cycle - 0.5) * HALF_RATE)
+        levels.append(fine_centre + fine_volts * (2 * cycle / schedule.fine_cycles - 1))
+    if schedule.ramp_start is not None:
         for cycle in range(2 * RAMP_CYCLES + 1):
             share = cycle / RAMP_CYCLES if cycle <= RAMP_CYCLES else 2 - cycle / RAMP_CYCLES
             times.append(schedule.ramp_start + (cycle - 0.5) * HALF_RATE)
             levels.append(ramp_volts * (2 * share - 1))
-    deck += data_pwl("in", "rx", times, levels, cm, edge=DATA_EDGE)
-    deck += """xpad rxp rxn vdd vss rx_pad
-xterm rxp rxn vcm vdd vss rx_term
-xbias nb vdd vss bias
-xctle rxp rxn cp cn nb vdd vss ctle
-xwire_cp cp vss cparasitic c=29f
-xwire_cn cn vss cparasitic c=29f
-xclock ckp ckn cka ckab ckb ckbb vdd vss clkbuf
+    order = np.argsort(times, kind="stable")
+    times, levels = [times[index] for index in order], [levels[index] for index in order]
+    deck += data_pwl("in", "rx", times, levels, cm, edge=DATA_EDGE, ac=schedule.kind in ("short", "small"))
+    deck += """xfront rxp rxn cp cn nb vdd vss front_end
+xclocks ckp ckn cka ckab ckb ckbb vdd vss clocks
 """
     # code register clock 0.3 ns after a sampling edge, every other cycle
     loads = [schedule.start - 2 * HALF_RATE + 0.3e-9]
     loads += [schedule.start + slot * 2 * HALF_RATE + 0.3e-9 for slot in range(len(schedule.tap_codes) + 1)]
-    if schedule.kind == "thresholds":
+    if schedule.ramp_start is not None:
         loads.append(schedule.ramp_start + (RAMP_CYCLES + 0.3) * HALF_RATE)
     load_edges = [time for start in loads for time in (start, start + HALF_RATE / 2)]
     deck += clock_pwl("load", "ld", vdd, load_edges)
+    deck += "xwire_ld ld vss cparasitic c=35f\n"  # lda's route in rx_afe
 
     # h2 code, set 0.7 ns ahead of its load edge; 32 outside the sweep
     for bit in range(CODE_BITS):
@@ -334,7 +370,7 @@ xclock ckp ckn cka ckab ckb ckbb vdd vss clkbuf
     # dLev code, switched between the two level ramps
     for bit in range(CODE_BITS):
         first, second = (vdd * ((code >> bit) & 1) for code in LEVEL_CODES)
-        switch = schedule.ramp_start + (RAMP_CYCLES - 0.5) * HALF_RATE if schedule.kind == "thresholds" else schedule.stop
+        switch = schedule.stop if schedule.ramp_start is None else schedule.ramp_start + (RAMP_CYCLES - 0.5) * HALF_RATE
         deck += f"vlev_{bit} lev_{bit}_source 0 pwl({logic_points([(0.0, first), (switch, second)])})\n"
         deck += f"rlev_{bit} lev_{bit}_source lev_{bit} 200\n"
 
@@ -345,11 +381,13 @@ xclock ckp ckn cka ckab ckb ckbb vdd vss clkbuf
         steps += [(rise, vdd), (rise + HALF_RATE, 0.0)]
     deck += f"vsign2 sign2_source 0 pwl({logic_points(steps)})\nrsign2 sign2_source sign2 50\n"
     deck += "xguard2 sign2 s2p s2n vdd vss guard\nxguard3 vss s3p s3n vdd vss guard\nxguard4 vss s4p s4n vdd vss guard\n"
+    # the detector level's sign-net loads, since the guards are placed here
+    deck += "".join(f"xwire_{net} {net} vss cparasitic c=10f\n" for net in ("s2p", "s2n", "s3p", "s3n", "s4p", "s4n"))
 
     fixed = lambda tap: " ".join("vdd" if bit else "vss" for bit in code_bits(codes[tap]))
     h2 = " ".join(f"h2_{bit}" for bit in range(CODE_BITS))
     level = " ".join(f"lev_{bit}" for bit in range(CODE_BITS))
-    deck += f"""xa cp cn vss vdd nb cka s2p s2n s3p s3n s4p s4n
+    deck += f"""xa cp cn vss nb cka s2p s2n s3p s3n s4p s4n
 + {h2}
 + {fixed('h3')}
 + {fixed('h4')}
@@ -357,7 +395,7 @@ xclock ckp ckn cka ckab ckb ckbb vdd vss clkbuf
 + {level}
 + ld dqa dqba eqa eqba sumpa sumna vdd vss summing
 * detector B's summer loads the CTLE as in the lane
-xb cp cn sumpb sumnb vss vdd nb vdd vss summer
+xb cp cn sumpb sumnb vss nb vdd vss summer
 * slicer outputs carry a guard, two latches and a demux input in the lane
 xwire_dqa dqa vss cparasitic c=21f
 xwire_eqa eqa vss cparasitic c=21f
@@ -365,13 +403,26 @@ xwire_eqa eqa vss cparasitic c=21f
     start_codes = dict(codes, h2=schedule.tap_codes[0] if schedule.tap_codes else 32, lev=LEVEL_CODES[0])
     deck += register_start("xa", start_codes)
     vectors = ["v(ckp_source)", "v(cka)", "v(sumpa)", "v(sumna)", "v(dqa)", "v(eqa)"]
+    small_signal = ""
+    if schedule.kind in ("short", "small"):
+        # The clocks are low at time zero, as in the front-end deck once its clocks stop.
+        deck += register_start("xa", start_codes).replace(".ic ", ".nodeset ")
+        small_signal = f"""ac {AC_POINTS}
+let pad = v(rxp) - v(rxn)
+let current = (v(rxp_source) - v(rxp) - v(rxn_source) + v(rxn)) / {2 * SOURCE_OHMS:g}
+let summer = v(sumpa) - v(sumna)
+let response_re = real(summer / pad)
+let response_im = imag(summer / pad)
+let impedance_re = real(pad / current)
+let impedance_im = imag(pad / current)
+wrdata ac.txt response_re response_im impedance_re impedance_im
+"""
+    transient = "" if schedule.kind == "small" else f"tran 10p {schedule.stop:.4e} 0 20p\nwrdata {schedule.kind}.txt {' '.join(vectors)}\n"
     deck += f""".control
 set num_threads=1
 option klu
 {OPERATING_POINT}
-tran 10p {schedule.stop:.4e} 0 20p
-wrdata {schedule.kind}.txt {' '.join(vectors)}
-.endc
+{small_signal}{transient}.endc
 .end
 """
     return deck, vectors
@@ -442,25 +493,20 @@ def superpose(codes, weights):
     return table
 
 
-def summing_from_waves(taps_run, thresholds_run, taps, thresholds, vdd):
-    run = ramps = Clocked(*thresholds_run, vdd)
-
-    # data slicer threshold from the fine ramp, up through zero
-    edges = [run.edge(thresholds.fine_start + cycle * HALF_RATE) for cycle in range(1, FINE_CYCLES + 1)]
+def fine_threshold(run, schedule):
+    """Data slicer threshold from the fine ramp, up through zero."""
+    edges = [run.edge(schedule.fine_start + cycle * HALF_RATE) for cycle in range(1, schedule.fine_cycles + 1)]
     bits = np.array([run.decision("v(dqa)", edge) for edge in edges])
     values = run.level(edges)
     change = first_change(bits, 0, 1, "data slicer on the fine ramp")
-    data_threshold = 0.5 * (values[change - 1] + values[change])
+    return 0.5 * (values[change - 1] + values[change])
 
-    # static transfer from the first level ramp, read 50 ps before each edge, clear of the slicers' dip
-    edges = [run.edge(thresholds.ramp_start + cycle * HALF_RATE) for cycle in range(1, RAMP_CYCLES + 1)]
-    transfer = static_transfer(run.level([edge - DIP_CLEARANCE for edge in edges]))
 
-    # sampling instant: where the summer's crossing of the threshold stops reaching the decision
-    run = Clocked(*taps_run, vdd)
+def phase_sweep(run, schedule, data_threshold):
+    """Sampling offset: where the summer's crossing of the threshold stops reaching the decision."""
     lags, fresh = [], []
-    for index, step in enumerate(taps.phase_steps):
-        bench = taps.phase_start + index * HALF_RATE
+    for index, step in enumerate(schedule.phase_steps):
+        bench = schedule.phase_start + index * HALF_RATE
         edge = run.edge(bench)
         rising = index % 2 == 0
         window = (run.time > edge - 0.45 * HALF_RATE) & (run.time < edge + 0.45 * HALF_RATE)
@@ -469,7 +515,30 @@ def summing_from_waves(taps_run, thresholds_run, taps, thresholds, vdd):
             continue
         lags.append(found[0] - edge)
         fresh.append(run.decision("v(dqa)", edge) == (1 if rising else 0))
-    sampling_offset = sampling_boundary(lags, fresh)
+    return sampling_boundary(lags, fresh)
+
+
+def slot_weights(run, schedule, shift):
+    """Half the summer's step as the h2 sign flips in each code slot, read `shift` after the slicer edges."""
+    weights = []
+    for slot in range(len(schedule.tap_codes)):
+        before = run.edge(schedule.start + slot * 2 * HALF_RATE + HALF_RATE) + shift
+        after = run.edge(schedule.start + (slot + 1) * 2 * HALF_RATE) + shift
+        low, high = run.level([before, after])
+        weights.append(0.5 * (high - low))
+    return weights
+
+
+def summing_from_waves(taps_run, thresholds_run, taps, thresholds, vdd):
+    run = ramps = Clocked(*thresholds_run, vdd)
+    data_threshold = fine_threshold(run, thresholds)
+
+    # static transfer from the first level ramp, read 50 ps before each edge, clear of the slicers' dip
+    edges = [run.edge(thresholds.ramp_start + cycle * HALF_RATE) for cycle in range(1, RAMP_CYCLES + 1)]
+    transfer = static_transfer(run.level([edge - DIP_CLEARANCE for edge in edges]))
+
+    run = Clocked(*taps_run, vdd)
+    sampling_offset = phase_sweep(run, taps, data_threshold)
 
     # error thresholds on the two level ramps, read at the sampling instant as the lane reads the summer
     level_thresholds = []
@@ -480,14 +549,7 @@ def summing_from_waves(taps_run, thresholds_run, taps, thresholds, vdd):
         change = first_change(bits, half, 1 - half, f"error slicer at dLev code {code}")
         level_thresholds.append(0.5 * (values[change - 1] + values[change]))
 
-    # tap weight of each measured code at the sampling instant
-    weights = []
-    for slot in range(len(taps.tap_codes)):
-        before = run.edge(taps.start + slot * 2 * HALF_RATE + HALF_RATE) + sampling_offset
-        after = run.edge(taps.start + (slot + 1) * 2 * HALF_RATE) + sampling_offset
-        low, high = run.level([before, after])
-        weights.append(0.5 * (high - low))
-    table = TapTable(np.arange(2 ** CODE_BITS), superpose(taps.tap_codes, weights))
+    table = TapTable(np.arange(2 ** CODE_BITS), superpose(taps.tap_codes, slot_weights(run, taps, sampling_offset)))
 
     # The slicers' input pairs take charge from the summer as they turn on, so any static
     # signal dips at the sampling instant. The ratio comes from the largest tap swing (codes 0
@@ -498,9 +560,69 @@ def summing_from_waves(taps_run, thresholds_run, taps, thresholds, vdd):
     delays = [later[0] - edge for edge in run.clock if len(later := outputs[(outputs > edge) & (outputs < edge + HALF_RATE / 2)])]
     if not delays:
         raise spice.SimulationError("no data slicer output edge to time")
+    deck_delay = clock_delay(run.time, run.wave["v(ckp_source)"], run.wave["v(cka)"], vdd, taps.stop)
     return SummingNode(table, float(sampling_offset), float(data_threshold), LEVEL_CODES,
                        tuple(float(value) for value in level_thresholds), float(np.median(delays)),
-                       float(sampling_ratio), transfer)
+                       float(sampling_ratio), transfer, deck_delay)
+
+
+@dataclass
+class ShortPoint:
+    """One short summing-node deck at a temperature and supply of the ramp."""
+
+    temp: float
+    vdd: float
+    freq: np.ndarray
+    response: np.ndarray      # pad to detector A's summer, small signal
+    impedance: np.ndarray
+    clock_delay: float        # bench ckp to cka in this deck
+    sampling_offset: float
+    data_threshold: float
+    tap_weight: float         # h2 weight of code 0 at the sampling instant
+
+
+def short_deck(corner, front, node, kind="short"):
+    """Deck and schedule of a short measurement, centred on what the corner's full measurement found."""
+    dc_gain = abs(front.response_a[0]) * abs(front.impedance[0]) / (abs(front.impedance[0]) + 2 * SOURCE_OHMS)
+    centre = front.clock_delay_a - front.summer_delay + node.sampling_offset + (node.deck_clock_delay - front.clock_delay_a)
+    schedule = Schedule(kind, phase_centre=centre)
+    deck, vectors = summing_deck(corner, schedule, QUIET_CODES, 0.1 / dc_gain, SHORT_FINE_VOLTS / dc_gain, 0.0,
+                                 fine_centre=node.data_threshold / dc_gain)
+    return deck, vectors, schedule
+
+
+def read_small_signal(folder):
+    freq, small = spice.read_wrdata(folder / "ac.txt", ["response_re", "response_im", "impedance_re", "impedance_im"])
+    impedance = small["impedance_re"] + 1j * small["impedance_im"]
+    if not np.all(np.abs(impedance) > 1.0):
+        raise spice.SimulationError("the small-signal input impedance collapsed")
+    return freq, small["response_re"] + 1j * small["response_im"], impedance
+
+
+def short_point(corner, front, node, label):
+    """Short measurement at the corner's own process, at the temperature and supply that `corner` carries."""
+    deck, vectors, schedule = short_deck(corner, front, node)
+    folder = corner.folder / f"short_{label}"
+    run_deck(deck, folder, "short")
+    return short_from_waves(spice.read_wrdata(folder / "short.txt", vectors), read_small_signal(folder), schedule, corner)
+
+
+def own_point(corner, front, node):
+    """The corner's own point: its small-signal front end, and the rest from the full measurement's decks."""
+    deck, _, _ = short_deck(corner, front, node, kind="small")
+    folder = corner.folder / "short_own"
+    run_deck(deck, folder, "small")
+    return ShortPoint(corner.temp, corner.vdd, *read_small_signal(folder), node.deck_clock_delay, node.sampling_offset,
+                      node.data_threshold, float(node.taps.weights[0]))
+
+
+def short_from_waves(tran, small, schedule, corner):
+    run = Clocked(*tran, corner.vdd)
+    data_threshold = fine_threshold(run, schedule)
+    sampling_offset = phase_sweep(run, schedule, data_threshold)
+    weight = slot_weights(run, schedule, sampling_offset)[0]
+    delay = clock_delay(run.time, run.wave["v(ckp_source)"], run.wave["v(cka)"], corner.vdd, schedule.stop)
+    return ShortPoint(corner.temp, corner.vdd, *small, delay, float(sampling_offset), float(data_threshold), float(weight))
 
 
 DIP_CLEARANCE = 50e-12

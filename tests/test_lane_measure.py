@@ -198,10 +198,18 @@ def test_align_refuses_a_short_run():
 
 
 def test_bit_count_covers_settling_words_and_latency():
-    count = lane.bit_count(4e-9, 16e-9)
-    assert count % 8 == 0
-    assert count >= 40 + lane.SEGMENT_WORDS * 8 + 40
+    # 11 ns of channel and 8 ns of demux are 38 bits
+    assert lane.bit_count(11e-9, 8e-9) == lane.SETTLING_BITS + 6 + lane.SEGMENT_WORDS * 8 + 38
+    assert lane.bit_count(11e-9, 16e-9) - lane.bit_count(11e-9, 8e-9) == 16
     assert lane.SEGMENTS * lane.SEGMENT_WORDS * 8 >= 2 * prbs.PERIOD
+    with pytest.raises(ValueError):
+        lane.bit_count(-11e-9, 8e-9)
+
+
+def test_settling_covers_the_model_cursor_span_and_the_taps():
+    assert lane.SETTLING_BITS >= stateye.POST_CURSORS
+    assert lane.SETTLING_BITS - lane.CLOCK_START_BITS >= 2 * max(stateye.TAPS)
+    assert lane.CLOCK_START_BITS % 2 == 0
 
 
 def test_superpose_builds_every_code_from_its_bits():
@@ -309,7 +317,7 @@ def test_static_transfer_finds_the_small_signal_line_and_keeps_the_compression()
     assert np.interp(0.0, linear, measured) == pytest.approx(0.0, abs=1e-4)
     assert linear[-1] == pytest.approx(0.015 * (39 - 19.4), rel=0.02)
     assert measured[-1] < 0.8 * linear[-1]
-    node = measure.SummingNode(None, 0.0, 0.0, (16, 40), (0.1, -0.05), 0.0, 0.9, (linear, measured))
+    node = measure.SummingNode(None, 0.0, 0.0, (16, 40), (0.1, -0.05), 0.0, 0.9, (linear, measured), 90e-12)
     assert node.compress(0.1) == pytest.approx(0.25 * np.tanh(0.1 / 0.25), rel=0.02)
     assert node.compress_at_instant(0.09) == pytest.approx(0.9 * node.compress(0.1))
     with pytest.raises(spice.SimulationError):

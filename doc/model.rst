@@ -1,0 +1,238 @@
+Model
+=====
+
+The model is how we train the real logic and estimate the lane's error rate
+without simulating millions of bits on transistors. It is built at each
+corner from the same block measurements that the lane bench makes
+(``model/measure.py``, described in the lane bench notes), so a change to a
+circuit in ``spice/`` reaches the model through its own measurements. The
+bench ``model`` trains ``rx_digital`` on it and prints the statistical eye
+with the codes the logic found. The bench ``model_ramp`` does the same and
+then keeps the logic adapting through a temperature ramp and a supply step.
+The lane bench trains in the same way and then runs the transistor lane with
+those codes.
+
+Pulse responses and sampling phase
+----------------------------------
+
+Each detector's pulse response h(t) at its summer output is the channel from
+``model/channel.py`` cascaded with the front-end response and input impedance
+measured on transistors, for one symbol of 0.8 V EMF and 30 ps edges, and
+scaled by the summer's sampling dip r (see the lane bench notes). Detector A
+samples at the instant that maximises the worst-case eye with zero-forced,
+quantised h2 to h4 (``stateye.pick_phase``). Detector B samples later by the
+measured skew between ``cka`` and ``ckb``. The cursors h[-2] to h[24] are the
+pulse sampled one UI apart around the instant.
+
+Both detectors take detector A's summing-node measurement: the tap table w(c)
+(what a DAC adds at the summer for a decision of 1, per code), the data
+slicer's threshold T, the error thresholds per dLev code, and the summer's
+static curve C at the sampling instant. The DC DAC is the same cell as the
+taps, so it uses the same table with its sign tied high.
+
+Training on the model
+---------------------
+
+``model/uisim.py`` gives the logic 8 data and 8 error decisions each clk250
+cycle. Detector A takes the even bits of PRBS7 and B the odd bits. The summer
+voltage of bit k is
+
+.. math::
+
+   y_k = r\,C\!\left(\tfrac{1}{r}\sum_{j=-2}^{24} h_j a_{k-j}\right)
+         + \sum_{n=2}^{4} w(c_n)\,\hat a_{k-n} + w(c_{dc}) + n_k
+
+where a is the symbol sent (+1 or -1), the hat marks the detector's own past
+decision, so a wrong decision feeds back as it would in the circuit, and n is
+Gaussian noise of 1 mV rms from a generator seeded by a readable name
+(``model-tt``, ``model_ramp-ss``). The data decision is y > T and the error
+decision is y above the error threshold of the dLev code. In calibration the
+pair carries no signal and only the DAC terms and noise remain.
+``model/training.py`` runs ``rx_digital`` in Icarus under cocotb against this
+link through CAL, COARSE, FINE and CHECK. The model bench stops once
+``trained`` is asserted and fails if ``failed`` is asserted or training has
+not ended in 16,384 cycles.
+
+Statistical eye
+---------------
+
+``stateye.statistical_eye`` computes the eye height at a bit error rate of
+1e-12 for each detector with its trained codes. Decision feedback is taken as
+correct, so each of h2 to h4 meets its own symbol together with its DAC and
+leaves the residual h_n + w(c_n). Every other cursor (h[-2], h[-1], h1 and
+h5 on) is an independent +1 or -1 symbol, and their sum forms the ISI
+distribution on a 20 uV grid. For each cursor sign and each of the eight
+feedback patterns the distribution is shifted, passed through C, and the DC
+weight less T is added. Noise is Gaussian with 1 mV rms. Sampling jitter is
+Gaussian with 8 ps rms and moves the sampling instant, so the distribution is
+worked out at 65 phase offsets over plus and minus 8 sigma and weighted by the
+Gaussian. The tap weights do not move with the jitter.
+
+The ones' contour is the level below which a one falls with probability
+1e-12, and the zeros' contour the level a zero exceeds with that probability.
+Both are read relative to the data threshold, and the eye height is twice the
+smaller of the two margins, so a residual offset after the DC trim closes the
+eye on one side. For a single cursor h0 with no ISI and no jitter this gives
+2(h0 - 7.03 mV). The bench prints the smaller eye of the two detectors as
+``eye_height_mv``. ``stateye.bathtub`` gives the error rate at the threshold
+against the sampling phase, with the same noise and jitter, for the plots.
+
+A rate from the model is an estimate. It assumes the noise and jitter above,
+Gaussian to 1e-12, and no other impairment. The transistor lane runs a few
+hundred bits and proves no low error rate.
+
+Temperature ramp and supply step
+--------------------------------
+
+The bench clock stays fixed, and there is no CDR, so the sampling instant
+moves with the clock path's delay as temperature and supply change. The
+``model_ramp`` bench makes the corner's full measurement and then short
+decks at -40 and 125 C at both supplies of the step (1.20 and 1.14 V at tt and
+ss, 1.26 and 1.20 V at ff), each through the corner's own models with its own
+``.temp`` and supply. A short deck is the summing-node deck with an AC
+analysis of the front end, one tap code (0) read at the sampling instant, an
+8-cycle ramp through the data slicer's threshold, and a 10-step phase sweep.
+It costs about a minute at tt, against about 11 minutes for the full set.
+The corner's own point gets only the AC analysis, since its transient
+figures are in the full set already.
+
+At each temperature and supply the model moves the full measurement by what
+the short decks changed against the corner's own point:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Moved by
+   * - pulse responses (both detectors)
+     - the change of the pulse computed from the short decks' AC responses
+   * - sampling instants (both detectors)
+     - the change of the delay from ckp to ``cka`` plus the slicer's
+       sampling offset
+   * - tap table, error thresholds
+     - the ratio of the code-0 weight, about the table's middle and about the
+       data threshold
+   * - data threshold
+     - the change of the threshold on the short ramp
+
+Between the points the changes are interpolated linearly in temperature at
+each supply and then linearly in supply. The summer's static curve and its
+sampling dip stay as the corner measured them.
+
+After training at the corner's own temperature and supply, the link moves in
+2,048 cycles to -40 C at the higher supply, ramps to 125 C in 4,096 cycles,
+drops to the lower supply at once, holds for 1,024 cycles and ramps back to
+-40 C in 4,096 cycles, while the logic keeps adapting in TRACK. The views move
+every 16 cycles. The statistical eye is worked out every 256 cycles, and
+every 16 cycles for 256 cycles after the step, with the codes the logic held
+then. The bench prints the least of these as ``eye_height_mv``, and the
+sampling-instant shift at each end of the range as ``drift_*_ps`` and
+``clock_drift_ps``. It fails if the logic has not trained when the ramp starts
+or flags a range error on the way.
+
+Results
+-------
+
+The table gives the model bench's figures from ``signoff sim signoff/lane.toml
+model --corner CORNER`` on the schematic netlists, at ss on commit 648eeff
+and at ff on commit 2cc1efd. The tt run was made on the tree just before
+commit f016e9f, and the lane bench on commit 648eeff printed the same codes,
+cycles and eyes. Codes are h2, h3, h4, DC and dLev as the
+logic held them when ``trained`` was asserted. The eyes are estimates from
+the model at 1e-12 with 1 mV rms noise and 8 ps rms jitter.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Cycles to train
+     - Codes A
+     - Codes B
+     - Eye A (mV)
+     - Eye B (mV)
+     - CPU (s)
+   * - tt
+     - 4,257
+     - 25 29 30 29 14
+     - 25 28 30 31 15
+     - 174.8
+     - 186.0
+     - 637
+   * - ss
+     - 4,261
+     - 25 28 30 31 14
+     - 26 28 29 39 17
+     - 177.7
+     - 142.8
+     - 644
+   * - ff
+     - 4,245
+     - 26 30 31 29 13
+     - 26 30 31 32 14
+     - 177.6
+     - 195.2
+     - 721
+
+Every corner meets the specification's 20 mV with a wide margin. Note that
+at ss detector B's DC code settled at 39 in CAL and stayed there, 8 codes
+above A's, which costs B about 35 mV of its eye. The CPU time is that of the
+whole bench, and about 95% of it is the block measurement. Training takes
+about 10 CPU seconds.
+
+The lane bench at tt (``signoff sim signoff/lane.toml lane --corner tt``,
+commit 648eeff, 2,706 CPU seconds) trained the same codes and ran the
+transistor lane with them: no bit errors over 272 checked bits, a transistor
+eye of 242.4 mV, and the deterministic model eye within 5.1% of it. A run of
+this length proves no low error rate.
+
+After the netlist repairs were merged (estimated wire loads in the level
+that routes each net, the summer's own cal inverter), the model bench at tt
+on commit 9ecc8b6 trained in 4,261 cycles to codes 25 29 30 32 15 (A) and
+25 28 30 35 16 (B), with eyes of 193.8 and 183.4 mV (762 CPU seconds). The ss
+and ff model runs, the ramp and the lane above were made before that merge.
+
+``doc/training_tt.png`` shows the codes of both detectors against clk250
+cycles in the tt run, and ``doc/bathtub_ss.png`` the bathtub of both
+detectors with their trained codes in the ss run. Both are drawn by
+``make plots`` from the ``model.npz`` that the bench saves in its run folder.
+
+The ramp was run at ss only (``signoff sim signoff/lane.toml model_ramp
+--corner ss``, commit 2cc1efd, 1,069 CPU seconds, against a budget of 15
+minutes). Its figures:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - least eye while adapting (``eye_height_mv``)
+     - 154.2 mV, at 125 C and 1.20 V, the end of the hot ramp
+   * - eye at the corner before the ramp
+     - 157.3 mV (detector B)
+   * - sampling-instant shift against the corner (125 C, 1.14 V)
+     - -9.6 ps at -40 C and 1.20 V, -15.7 ps at 125 C and 1.20 V, +2.7 ps at
+       -40 C and 1.14 V
+   * - greatest minus least shift over the ramp (``clock_drift_ps``)
+     - 18.4 ps
+   * - cycles to train
+     - 4,257
+
+The eye before the ramp differs from the ss model bench's 142.8 mV because
+the ramp's link has its own seed name, and in this run detector B's DC code
+settled at 29. The ramp at tt and ff was not run.
+
+Faults
+------
+
+``tests/faults/h2_sign_swapped.patch`` swaps the sign pair of the h2 DAC in
+the summing node, so h2 adds to its post-cursor instead of cancelling it.
+Signoff applies it to a copy and reruns the ``model_eye`` row at every
+corner.
+
+With the patch applied to a copy of the project,
+``signoff sim signoff/lane.toml model --corner tt`` (commit 2cc1efd, 698 CPU
+seconds) stopped with a non-zero exit because training failed in CAL
+(``cal_timeout`` on detector A), so the row had no value. The model takes the h2
+table for every DAC, so the swapped sign reaches the DC trim too and CAL
+fails before the taps adapt. The tap full scale it printed was unchanged
+(81.1 mV), since the swap flips only the sign.
