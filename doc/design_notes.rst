@@ -207,11 +207,12 @@ Calibration and wire loads
 
 Series switch left on in calibration
   The summer took ``cal`` and ``calb`` as two inputs, while the logic drives
-  ``cal`` alone. With ``calb`` tied high, the series switch stayed on in
-  calibration and the pair kept part of its current, so the slicers saw live
-  data while the DC tap was trimmed. The summer now makes ``calb`` from
-  ``cal`` with its own inverter, and ``cal`` is the only calibration input of
-  the summer, ``summing``, the detector and ``rx_afe``.
+  ``cal`` alone, so ``calb`` would have been tied high. The review (R15)
+  showed that the series switch then stays on in calibration and the pair
+  keeps part of its current, so the slicers see live data while the DC tap is
+  trimmed. The summer now makes ``calb`` from ``cal`` with its own inverter,
+  and ``cal`` is the only calibration input of the summer, ``summing``, the
+  detector and ``rx_afe``.
 
 Gate-drain feedthrough in calibration
   With the pair switched off, the first run of the ``cal_feedthrough`` bench
