@@ -26,10 +26,10 @@ vdc3 dc3 0 {vdd*(floor(code/8)-2*floor(code/16))}
 vdc4 dc4 0 {vdd*(floor(code/16)-2*floor(code/32))}
 vdc5 dc5 0 {vdd*(floor(code/32)-2*floor(code/64))}
 
-* registers load before the first clock, then at 7.1, 7.9, 8.7 and 9.5 ns for
+* registers load before the first clock, then at 7.3, 8.2, 9.1 and 10.0 ns for
 * the code reads that follow the search
-vld ldsource 0 pwl(0 0 0.1n 0 0.14n {vdd} 6.9n {vdd} 6.94n 0 7.1n 0 7.14n {vdd} 7.4n {vdd} 7.44n 0
-+ 7.9n 0 7.94n {vdd} 8.2n {vdd} 8.24n 0 8.7n 0 8.74n {vdd} 9.0n {vdd} 9.04n 0 9.5n 0 9.54n {vdd})
+vld ldsource 0 pwl(0 0 0.1n 0 0.14n {vdd} 6.9n {vdd} 6.94n 0 7.3n 0 7.34n {vdd} 7.6n {vdd} 7.64n 0
++ 8.2n 0 8.24n {vdd} 8.5n {vdd} 8.54n 0 9.1n 0 9.14n {vdd} 9.4n {vdd} 9.44n 0 10.0n 0 10.04n {vdd})
 rld ldsource ld 50
 cld ld 0 30f ; four DAC registers plus 80 um
 
@@ -150,7 +150,7 @@ let known_value[32] = untrimmed[0]
 * the next level, since a reset and a new operating point for every step cost
 * most of the bench's time. A one means the summer is above the threshold.
 stop when time > 0.98n
-tran 5p 10.1n 0 20p
+tran 5p 10.6n 0 20p
 while k lt decisions
   let q = v(dq)[length(v(dq)) - 1]
   let level[k] = x
@@ -207,7 +207,8 @@ end
 * stopped. Codes count down the summer voltage, so the trim dithers between
 * the last code above the threshold (lo) and the next. The first guess uses
 * a 3 mV step, later ones the step seen so far. Each read loads its code on the
-* next ld edge and reads the summer 0.6 ns after it.
+* next ld edge, at least 0.3 ns after its pins change, and reads the summer
+* 0.6 ns after the load.
 let code = 32 + floor((untrimmed[0] - vos)/step + 0.5)
 while (reads lt 4) & (bracketed eq 0) & inrange
   if (code lt 0) | (code gt 63)
@@ -221,7 +222,7 @@ while (reads lt 4) & (bracketed eq 0) & inrange
     let bit = bit + 1
   end
   delete all
-  let next = 7.7e-9 + reads*0.8e-9
+  let next = 7.9e-9 + reads*0.9e-9
   stop when time > $&next
   resume
   let known[code] = 1
@@ -230,13 +231,20 @@ while (reads lt 4) & (bracketed eq 0) & inrange
   if code ne 32
     let step = (untrimmed[0] - known_value[code])/(code - 32)
   end
+  * a code that did not load leaves a step far from the DAC's 3 mV
+  if (step lt 0.001) | (step gt 0.006)
+    let inrange = 0
+    break
+  end
   let low = floor(code + (known_value[code] - vos)/step)
-  if (low ge 0) & (low lt 63)
-    if known[low] & known[low + 1]
-      if (known_value[low] ge vos) & (known_value[low + 1] lt vos)
-        let bracketed = 1
-        let trim_code = low
-      end
+  if (low lt 0) | (low gt 62)
+    let inrange = 0
+    break
+  end
+  if known[low] & known[low + 1]
+    if (known_value[low] ge vos) & (known_value[low + 1] lt vos)
+      let bracketed = 1
+      let trim_code = low
     end
   end
   if bracketed eq 0
