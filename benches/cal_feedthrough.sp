@@ -79,7 +79,9 @@ vlev_3 lev_3 0 {vdd}
 vlev_4 lev_4 0 0
 vlev_5 lev_5 0 0
 
-* DC tap at code 32, then 33 from a register load at 34.3 ns, with the input still
+* DC tap at code 32, then 33 from a register load at 34.3 ns, with the input
+* still. A first load at 1 ns puts every register on its pins, since at ff one
+* did not keep the state that .ic gave it.
 vdc0 dc0_source 0 pwl(0 0 33.8n 0 33.83n {vdd})
 rdc0 dc0_source dc_0 200
 vdc_1 dc_1 0 0
@@ -87,7 +89,7 @@ vdc_2 dc_2 0 0
 vdc_3 dc_3 0 0
 vdc_4 dc_4 0 0
 vdc_5 dc_5 0 {vdd}
-vld ld_source 0 pwl(0 0 34.28n 0 34.32n {vdd})
+vld ld_source 0 pwl(0 0 0.98n 0 1.02n {vdd} 1.98n {vdd} 2.02n 0 34.28n 0 34.32n {vdd})
 rld ld_source ld 50
 xwire_ld ld 0 cparasitic c=35f ; lda's route in rx_afe
 

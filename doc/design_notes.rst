@@ -227,6 +227,13 @@ Gate-drain feedthrough in calibration
   Through the channel the bench now gives 0.15, 0.52 and 0.16 LSB at tt, ss
   and ff. The h2 settling time in ``fbtiming`` at tt moved from 674 to 672 ps.
 
+Register lost its start state at ff
+  With the taps at the tt lane's codes, ``cal_feedthrough`` at ff read an
+  LSB of 17 mV: one code register had not kept the state that ``.ic`` gave
+  it through the transient operating point, so the 32 to 33 load also put
+  that register right. The bench now loads every register from its pins at
+  1 ns, long before the input moves, and reads 1.50 mV at ff.
+
 Code-step row not judged by signoff sim at tt
   ``signoff sim ... codestep --corner tt`` reported the ``code_step`` row as
   not measured, because 0.00045 mV looked to it like a figure printed without
