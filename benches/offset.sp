@@ -26,10 +26,10 @@ vdc3 dc3 0 {vdd*(floor(code/8)-2*floor(code/16))}
 vdc4 dc4 0 {vdd*(floor(code/16)-2*floor(code/32))}
 vdc5 dc5 0 {vdd*(floor(code/32)-2*floor(code/64))}
 
-* registers load before the first clock, then at 7.3, 8.2, 9.1 and 10.0 ns for
-* the code reads that follow the search
-vld ldsource 0 pwl(0 0 0.1n 0 0.14n {vdd} 6.9n {vdd} 6.94n 0 7.3n 0 7.34n {vdd} 7.6n {vdd} 7.64n 0
-+ 8.2n 0 8.24n {vdd} 8.5n {vdd} 8.54n 0 9.1n 0 9.14n {vdd} 9.4n {vdd} 9.44n 0 10.0n 0 10.04n {vdd})
+* registers load before the first clock, then at 7.3, 8.8, 10.3 and 11.8 ns
+* for the code reads that follow the search
+vld ldsource 0 pwl(0 0 0.1n 0 0.14n {vdd} 6.9n {vdd} 6.94n 0 7.3n 0 7.34n {vdd} 7.9n {vdd} 7.94n 0
++ 8.8n 0 8.84n {vdd} 9.4n {vdd} 9.44n 0 10.3n 0 10.34n {vdd} 10.9n {vdd} 10.94n 0 11.8n 0 11.84n {vdd})
 rld ldsource ld 50
 cld ld 0 30f ; four DAC registers plus 80 um
 
@@ -150,7 +150,7 @@ let known_value[32] = untrimmed[0]
 * the next level, since a reset and a new operating point for every step cost
 * most of the bench's time. A one means the summer is above the threshold.
 stop when time > 0.98n
-tran 5p 10.6n 0 20p
+tran 5p 13.0n 0 20p
 while k lt decisions
   let q = v(dq)[length(v(dq)) - 1]
   let level[k] = x
@@ -208,7 +208,8 @@ end
 * the last code above the threshold (lo) and the next. The first guess uses
 * a 3 mV step, later ones the step seen so far. Each read loads its code on the
 * next ld edge, at least 0.3 ns after its pins change, and reads the summer
-* 0.6 ns after the load.
+* 1.2 ns after the load: at ss and 125 C the register takes 0.35 ns and the
+* summer read 0.6 ns after the load was still 1 mV off.
 let code = 32 + floor((untrimmed[0] - vos)/step + 0.5)
 while (reads lt 4) & (bracketed eq 0) & inrange
   if (code lt 0) | (code gt 63)
@@ -222,7 +223,7 @@ while (reads lt 4) & (bracketed eq 0) & inrange
     let bit = bit + 1
   end
   delete all
-  let next = 7.9e-9 + reads*0.9e-9
+  let next = 8.5e-9 + reads*1.5e-9
   stop when time > $&next
   resume
   let known[code] = 1
