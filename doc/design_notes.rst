@@ -219,11 +219,12 @@ Calibration and wire loads
 
 Series switch left on in calibration
   The summer took ``cal`` and ``calb`` as two inputs, while the logic drives
-  ``cal`` alone. With ``calb`` tied high, the series switch stayed on in
-  calibration and the pair kept part of its current, so the slicers saw live
-  data while the DC tap was trimmed. The summer now makes ``calb`` from
-  ``cal`` with its own inverter, and ``cal`` is the only calibration input of
-  the summer, ``summing``, the detector and ``rx_afe``.
+  ``cal`` alone, so ``calb`` would have been tied high. The review (R15)
+  showed that the series switch then stays on in calibration and the pair
+  keeps part of its current, so the slicers see live data while the DC tap is
+  trimmed. The summer now makes ``calb`` from ``cal`` with its own inverter,
+  and ``cal`` is the only calibration input of the summer, ``summing``, the
+  detector and ``rx_afe``.
 
 Gate-drain feedthrough in calibration
   With the pair switched off, the first run of the ``cal_feedthrough`` bench
@@ -237,6 +238,13 @@ Gate-drain feedthrough in calibration
   gave 7.8, 1.4, 4.8 and 8.4 mV without the channel at tt, so 15 fF was kept.
   Through the channel the bench now gives 0.15, 0.52 and 0.16 LSB at tt, ss
   and ff. The h2 settling time in ``fbtiming`` at tt moved from 674 to 672 ps.
+
+Register lost its start state at ff
+  With the taps at the tt lane's codes, ``cal_feedthrough`` at ff read an
+  LSB of 17 mV: one code register had not kept the state that ``.ic`` gave
+  it through the transient operating point, so the 32 to 33 load also put
+  that register right. The bench now loads every register from its pins at
+  1 ns, long before the input moves, and reads 1.50 mV at ff.
 
 Code-step row not judged by signoff sim at tt
   ``signoff sim ... codestep --corner tt`` reported the ``code_step`` row as
