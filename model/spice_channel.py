@@ -265,6 +265,7 @@ def subcircuit(trace, ladder, rx_cap=False):
         "* channel",
         f"* board trace {trace.length:.4f} m, {channel.loss_db(trace):.2f} dB at 1 GHz with both end caps, "
         f"{n}-section ladder per side, {ladder.delay * 1e9:.4f} ns in the T lines",
+        "* written by model/spice_channel.py (python3 -m model.channel --spice FILE); do not edit",
         ".subckt channel txp txn rxp rxn",
     ]
     for side, start, end in (("p", "txp", "rxp"), ("n", "txn", "rxn")):

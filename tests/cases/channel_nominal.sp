@@ -1,5 +1,6 @@
 * channel
 * board trace 1.6258 m, 14.00 dB at 1 GHz with both end caps, 16-section ladder per side, 10.4888 ns in the T lines
+* written by model/spice_channel.py (python3 -m model.channel --spice FILE); do not edit
 .subckt channel txp txn rxp rxn
 
 * p side
