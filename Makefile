@@ -1,5 +1,10 @@
 # needle-eye receiver slice
 PYTHON ?= python3
+
+# one BLAS thread a process, since benches and tests run side by side
+export OPENBLAS_NUM_THREADS = 1
+export OMP_NUM_THREADS = 1
+
 CORNER ?= tt
 EYE_TITLE ?= Lane at tt, schematic, PRBS7 at 2 Gb/s
 EYE ?= $(wildcard build/signoff/lane/spec/lane/tt/lane/segment_*/eye.npz)
