@@ -1,6 +1,7 @@
 * offset bench
-.param code=32
+.param code=32 robust_op=0
 .csparam supply={vdd}
+.csparam robust={robust_op}
 
 * supplies
 vsupply vdd 0 {vdd}
@@ -93,6 +94,23 @@ ceqb eqb 0 10f ; 5 fF plus 25 um
 .nodeset v(xdc.xf5.m)={vdd*(1-(floor(code/32)-2*floor(code/64)))} v(xdc.xf5.s)={vdd*(floor(code/32)-2*floor(code/64))} v(xdc.xf5.sb)={vdd*(1-(floor(code/32)-2*floor(code/64)))} v(xdc.q5)={vdd*(floor(code/32)-2*floor(code/64))} v(xdc.qb5)={vdd*(1-(floor(code/32)-2*floor(code/64)))}
 .nodeset v(dq)=0 v(dqb)={vdd} v(eq)=0 v(eqb)={vdd}
 
+* At ss and -40 C the operating point fails from the nodesets alone, and gmin
+* and source stepping lose the register states. There the bench holds q and qb
+* of every register by .ic and finds the operating point by optran, which
+* costs about a third more time.
+.if (robust_op > 0)
+.ic v(xh2.q0)=0 v(xh2.qb0)={vdd} v(xh2.q1)=0 v(xh2.qb1)={vdd} v(xh2.q2)=0
+.ic v(xh2.qb2)={vdd} v(xh2.q3)=0 v(xh2.qb3)={vdd} v(xh2.q4)=0 v(xh2.qb4)={vdd}
+.ic v(xh2.q5)={vdd} v(xh2.qb5)=0 v(xh3.q0)=0 v(xh3.qb0)={vdd} v(xh3.q1)=0
+.ic v(xh3.qb1)={vdd} v(xh3.q2)=0 v(xh3.qb2)={vdd} v(xh3.q3)=0 v(xh3.qb3)={vdd}
+.ic v(xh3.q4)=0 v(xh3.qb4)={vdd} v(xh3.q5)={vdd} v(xh3.qb5)=0 v(xh4.q0)=0
+.ic v(xh4.qb0)={vdd} v(xh4.q1)=0 v(xh4.qb1)={vdd} v(xh4.q2)=0 v(xh4.qb2)={vdd}
+.ic v(xh4.q3)=0 v(xh4.qb3)={vdd} v(xh4.q4)=0 v(xh4.qb4)={vdd} v(xh4.q5)={vdd}
+.ic v(xh4.qb5)=0 v(xdc.q0)={vdd*(floor(code/1)-2*floor(code/2))} v(xdc.qb0)={vdd*(1-(floor(code/1)-2*floor(code/2)))} v(xdc.q1)={vdd*(floor(code/2)-2*floor(code/4))} v(xdc.qb1)={vdd*(1-(floor(code/2)-2*floor(code/4)))}
+.ic v(xdc.q2)={vdd*(floor(code/4)-2*floor(code/8))} v(xdc.qb2)={vdd*(1-(floor(code/4)-2*floor(code/8)))} v(xdc.q3)={vdd*(floor(code/8)-2*floor(code/16))} v(xdc.qb3)={vdd*(1-(floor(code/8)-2*floor(code/16)))} v(xdc.q4)={vdd*(floor(code/16)-2*floor(code/32))}
+.ic v(xdc.qb4)={vdd*(1-(floor(code/16)-2*floor(code/32)))} v(xdc.q5)={vdd*(floor(code/32)-2*floor(code/64))} v(xdc.qb5)={vdd*(1-(floor(code/32)-2*floor(code/64)))}
+.endif
+
 * Gear integration and a 20 ps largest step: with the trapezoidal rule a few
 * mismatch samples at ff stopped with a collapsed timestep just after a clock
 * edge, and with Gear and 50 ps one sample at tt did.
@@ -100,6 +118,9 @@ ceqb eqb 0 10f ; 5 fF plus 25 um
 .control
 set num_threads=1
 option klu
+if robust > 0
+  optran 0 0 0 10n 1u 0
+end
 
 * Vectors made after an analysis belong to its plot and vanish with the next
 * one, so every vector the search carries is made here first.
