@@ -267,3 +267,22 @@ Demux bench ran alone at the end
   2 ns earlier. At tt the four runs took 823 CPU seconds and 414 s of wall time
   on three cores.
 
+Crossed corners
+---------------
+
+Offset operating point lost at ss and -40 C
+  In ``make crossed`` the offset bench gave no value at ``ss_cold``: from the
+  nodesets alone Newton's method failed, gmin and source stepping then lost
+  the code registers' states, and the first load kicked the summer by 50 mV.
+  At the crossed corners the bench now holds q and qb of every register by
+  ``.ic`` and finds the operating point by ``optran`` (parameter
+  ``robust_op``). The locked corners keep the nodesets, since ``optran`` costs
+  about a third more time a sample and gives the same residual to 0.1 uV at
+  tt (sample 9).
+
+Code-step operating point at ff, 1.14 V and 125 C
+  At ``ff_hot_low`` the codestep bench's ``optran`` stopped with "timestep too
+  small". By hand, the same deck with a plain operating point from the
+  registers' ``.ic`` ran through and gave 0.031 mV. The bench is not changed
+  yet, and the case stands in ``signoff/pending``.
+
