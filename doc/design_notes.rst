@@ -257,7 +257,9 @@ Offset sample spent its time on resets
   trim codes (27 and 29), and untrimmed offsets and residuals within 0.3 mV
   of each other, inside the old search's 0.6 mV resolution. The first 30
   samples at tt showed untrimmed offsets up to 24 mV, so the search now spans
-  48 mV.
+  48 mV. With the code reads waiting 1.2 ns, 30 samples took 648 CPU seconds
+  at tt, 636 at ss and 687 at ff, 21 to 23 s a sample on a machine loaded by
+  other runs, against the 15 s that the plan's budget allows.
 
 Demux bench ran alone at the end
   The demux bench took 779 CPU seconds at tt, its four divider start states
