@@ -39,9 +39,14 @@ results:
 
 # Crossed corners, outside CI, e.g. make -j3 crossed. Every bench runs to its
 # end and its log is kept, failures too; the summary lists every row judged.
-# The offset bench takes 3 mismatch samples here.
+# The offset bench takes 3 mismatch samples here, and the dac bench runs at the
+# corner's own temperature only, since these corners already set it.
 CROSSED_CORNERS ?= ss_cold ff_hot_low ss_bcs ff_wcs
 CROSSED_BENCHES ?= term ctle dac codestep offset demux fbtiming cal_feedthrough
+CROSSED_TEMP_ss_cold = -40
+CROSSED_TEMP_ff_hot_low = 125
+CROSSED_TEMP_ss_bcs = 27
+CROSSED_TEMP_ff_wcs = 27
 CROSSED_RUNS = $(foreach bench,$(CROSSED_BENCHES),$(foreach corner,$(CROSSED_CORNERS),build/crossed/$(bench).$(corner).log))
 
 crossed: $(CROSSED_RUNS)
@@ -51,7 +56,7 @@ build/crossed/%.log:
 	mkdir -p build/crossed
 	/usr/bin/time -f "CPU seconds %U user %S sys" -o build/crossed/$*.time \
 	  signoff sim corners/crossed.toml $(word 1,$(subst ., ,$*)) --corner $(word 2,$(subst ., ,$*)) \
-	  $(if $(filter offset.%,$*),--samples 3) -j 1 --out build/crossed/$* > $@.partial 2>&1; \
+	  $(if $(filter offset.%,$*),--samples 3) $(if $(filter dac.%,$*),--at temp=$(CROSSED_TEMP_$(word 2,$(subst ., ,$*)))) -j 1 --out build/crossed/$* > $@.partial 2>&1; \
 	  echo "$*: exit status $$?" >> $@.partial; cat build/crossed/$*.time >> $@.partial; mv $@.partial $@
 
 clean:
