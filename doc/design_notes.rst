@@ -269,7 +269,9 @@ Offset sample spent its time on resets
   trim codes (27 and 29), and untrimmed offsets and residuals within 0.3 mV
   of each other, inside the old search's 0.6 mV resolution. The first 30
   samples at tt showed untrimmed offsets up to 24 mV, so the search now spans
-  48 mV.
+  48 mV. With the code reads waiting 1.2 ns, 30 samples took 648 CPU seconds
+  at tt, 636 at ss and 687 at ff, 21 to 23 s a sample on a machine loaded by
+  other runs, against the 15 s that the plan's budget allows.
 
 Demux bench ran alone at the end
   The demux bench took 779 CPU seconds at tt, its four divider start states
@@ -307,3 +309,23 @@ Tap weight from a DC sweep lost the bias
   bias reference, summer output 1 nV). The short deck reads code 0 at the
   sampling instant from a sign flip in the transient instead, as the full
   taps deck does.
+
+Crossed corners
+---------------
+
+Offset operating point lost at ss and -40 C
+  In ``make crossed`` the offset bench gave no value at ``ss_cold``: from the
+  nodesets alone Newton's method failed, gmin and source stepping then lost
+  the code registers' states, and the first load kicked the summer by 50 mV.
+  At the crossed corners the bench now holds q and qb of every register by
+  ``.ic`` and finds the operating point by ``optran`` (parameter
+  ``robust_op``). The locked corners keep the nodesets, since ``optran`` costs
+  about a third more time a sample and gives the same residual to 0.1 uV at
+  tt (sample 9).
+
+Code-step operating point at ff, 1.14 V and 125 C
+  At ``ff_hot_low`` the codestep bench's ``optran`` stopped with "timestep too
+  small". By hand, the same deck with a plain operating point from the
+  registers' ``.ic`` ran through and gave 0.031 mV. The bench is not changed
+  yet, and the case stands in ``signoff/pending``.
+
