@@ -1,6 +1,7 @@
 * codestep bench
-.param calv=0
+.param calv=0 robust_op=0
 .csparam supply={vdd}
+.csparam robust={robust_op}
 
 vsupply vdd 0 {vdd}
 
@@ -73,7 +74,12 @@ xguard3 d3 s3p s3n vdd 0 guard
 
 .control
 set num_threads=1
-optran 0 0 0 10n 1u 0
+* At ff, 1.14 V and 125 C optran stops with a collapsed step, while the plain
+* operating point from the registers' .ic converges, so the crossed corners
+* (robust_op) skip optran.
+if robust = 0
+  optran 0 0 0 10n 1u 0
+end
 tran 2p 19n 0 20p
 let summer = 1000*(v(sump)-v(sumn))
 let half = supply/2

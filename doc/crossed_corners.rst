@@ -92,7 +92,7 @@ Results
    * - ``code_step`` (mV)
      - at most 1
      - 0.014
-     - no value
+     - 0.031
      - 0.017
      - 0.0009
    * - ``offset`` (mV, 3 samples)
@@ -150,11 +150,14 @@ Results
      - 0.04
      - 0.31
 
-Every row is met where it has a value. The one miss is a bench failure, not a
-block failure: at ``ff_hot_low`` the codestep bench's transient operating point
-(``optran``) stopped with "timestep too small", so ``code_step`` has no value
-there. The same deck run by hand with a plain operating point from the
-registers' ``.ic`` gave 0.031 mV. The case stands in ``signoff/pending``.
+Every row is met. At ``ff_hot_low`` the codestep bench first gave no value,
+because its transient operating point (``optran``) stopped with "timestep too
+small". That was a bench failure, not a block failure. At the crossed corners
+the bench now takes the plain operating point from the registers' ``.ic``
+(``robust_op``), and ``signoff sim corners/crossed.toml codestep --corner
+ff_hot_low`` gave 0.031 mV. The other crossed corners' code-step figures come
+from the earlier runs with ``optran`` and were not run again. At tt the bench
+still uses ``optran`` and gives 0.00056 mV, as before.
 
 The tightest figures are the CTLE boost at ``ff_hot_low`` (12.24 dB against
 12) and the h2 settling at ``ss_cold`` (853 ps against 1000). The lane itself

@@ -325,7 +325,7 @@ Offset operating point lost at ss and -40 C
 
 Code-step operating point at ff, 1.14 V and 125 C
   At ``ff_hot_low`` the codestep bench's ``optran`` stopped with "timestep too
-  small". By hand, the same deck with a plain operating point from the
-  registers' ``.ic`` ran through and gave 0.031 mV. The bench is not changed
-  yet, and the case stands in ``signoff/pending``.
+  small". The same deck with a plain operating point from the registers'
+  ``.ic`` runs through, so at the crossed corners (``robust_op``) the bench now
+  skips ``optran`` and gives 0.031 mV there. The locked corners keep ``optran``.
 
