@@ -69,8 +69,9 @@ class Model:
 class Case:
     """One bench case, with its checks listed plainly and its figures."""
 
-    def __init__(self, name):
+    def __init__(self, name, listed_miss=""):
         self.name = name
+        self.listed_miss = listed_miss
         self.checks = []
         self.figures = {}
 
@@ -149,6 +150,57 @@ def offset(model, millivolts):
         case.check(f"CAL trims the DC code of {detector.upper()} to within one of {ideal}", abs(after_cal - ideal) <= 1)
     case.check("trained", result.trained and not result.failed)
     check_trained_codes(case, model, views, result, model.dc_tolerance)
+    return case
+
+
+CAL_SEEDS = ("logic cal 1", "logic cal 2", "logic cal 3", "logic cal 4")
+CAL_WORDS = 600
+CENTRE_CODE = 32
+# The taps sit at code 32 in CAL with their signs on the slicers' own decisions. The ss
+# model weighs code 32 at -0.6 LSB, so we run CAL at that weight and at its mirror too.
+# At +0.6 LSB the feedback is positive and holds the slicer in a band about 5 mV wide,
+# which the finer step does not undo.
+SS_CENTRE_LSB = -0.6
+CENTRE_MISS = "a positive code-32 weight latches the slicer in CAL; the trim can end at the band's edge"
+
+
+def cal_seeds(model, centre_lsb=None):
+    """CAL over several noise seeds, with the taps' code-32 weight as measured or set in LSBs."""
+    lsb = 2 * model.full_scale / 63
+    if centre_lsb is None:
+        case = Case("cal_seeds")
+        centre = model.taps.weights[CENTRE_CODE]
+    else:
+        case = Case(f"cal_seeds_centre_{'plus' if centre_lsb > 0 else 'minus'}_{abs(centre_lsb):g}lsb",
+                    CENTRE_MISS if centre_lsb > 0 else "")
+        centre = centre_lsb * lsb
+    case.figure("centre_weight_mv", centre * 1e3)
+
+    for seed in CAL_SEEDS:
+        views = model.views()
+        for view in views:
+            view.tap_weights = view.tap_weights.copy()
+            view.tap_weights[CENTRE_CODE] = centre
+        result = training.train(uisim.Link(*views, noise_rms=NOISE_RMS, seed_name=seed), CAL_WORDS, name=case.name)
+        last_cal = logic_checks.last_in_state(result.trace, STATE["CAL"])
+        ended = last_cal is not None and last_cal + 1 < len(result.trace["cycle"])
+        case.check(f"{seed}: CAL ends within {CAL_WORDS} words", ended)
+        if not ended:
+            continue
+        case.figure(f"{seed.replace(' ', '_')}_cal_words", last_cal + 1)
+
+        # DC holds through CAL's zero search, and z holds after CAL
+        for detector, view in zip("ab", views):
+            ideal = model.taps.nearest(view.data_threshold)[0]
+            zero = logic_checks.zero_code(view.level_thresholds, view.data_threshold)
+            dc = logic_checks.state_codes(result.trace, int(result.trace["cycle"][last_cal]), detector)["dc"]
+            z = result.counters[(detector, "z")] >> 4
+            label = f"{seed.replace(' ', '_')}_{detector}"
+            case.figure(f"{label}_dc", dc)
+            case.figure(f"{label}_z", z)
+            case.check(f"{seed}: CAL trims the DC code of {detector.upper()} to within one of {ideal} (got {dc})",
+                       abs(dc - ideal) <= 1)
+            case.check(f"{seed}: CAL sets z of {detector.upper()} to within one of {zero} (got {z})", abs(z - zero) <= 1)
     return case
 
 
@@ -297,7 +349,8 @@ def synthesis(_model):
 
 
 CASES = (nominal, lambda model: offset(model, 20), lambda model: offset(model, -20), overrange, cal_timeout, forced,
-         reset_midway, track_step, reset_test, synthesis)
+         reset_midway, track_step, reset_test, synthesis, cal_seeds, lambda model: cal_seeds(model, SS_CENTRE_LSB),
+         lambda model: cal_seeds(model, -SS_CENTRE_LSB))
 
 
 def write_trace(result, path, every=256):
@@ -340,13 +393,18 @@ def main():
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         cases = list(pool.map(lambda run: run(model), chosen))
 
-    failures = 0
+    failures = misses = 0
     for case in cases:
         for name, value in case.figures.items():
             figure(name, value)
         for what, passed in case.checks:
-            print(f"{case.name}: {'pass' if passed else 'FAIL'}: {what}", flush=True)
-        failures += case.failures
+            verdict = "pass" if passed else "MISS (listed)" if case.listed_miss else "FAIL"
+            print(f"{case.name}: {verdict}: {what}", flush=True)
+        if case.listed_miss and case.failures:
+            print(f"{case.name}: listed miss: {case.listed_miss}", flush=True)
+            misses += case.failures
+        else:
+            failures += case.failures
     by_name = {case.name: case for case in cases}
     if "nominal" in by_name:
         folder = Path(os.environ.get("SIGNOFF_DIR") or "build/logic")
@@ -356,6 +414,7 @@ def main():
         figure("overrange_flagged", int(by_name["overrange"].flagged))
     if "reset" in by_name:
         figure("reset_unknowns", by_name["reset"].unknowns)
+    figure("listed_misses", misses)
     figure("failures", failures)
     return 0
 

@@ -64,7 +64,7 @@ module rx_digital (
     logic [11:0] counter_load;
     logic [9:0]  load_value;
     logic [2:0]  state;
-    logic        cal_zero, adapt, coarse, check_enable, check_locked, check_error;
+    logic        cal_zero, cal_fine, adapt, coarse, check_enable, check_locked, check_error;
     logic [3:0]  reason;
     logic        fail_detector, track_range;
     logic [1:0]  dc_reversed, zero_reversed;
@@ -79,7 +79,7 @@ module rx_digital (
     train_seq sequencer (
         .clk(clk250), .rst_n(reset_n), .force_codes, .cal_timeout, .coarse_words, .fine_words,
         .check_timeout, .dc_reversed, .zero_reversed, .railed, .check_locked, .check_error, .state, .cal,
-        .cal_zero, .adapt, .coarse, .check_enable, .trained, .failed, .reason, .fail_detector, .track_range
+        .cal_zero, .cal_fine, .adapt, .coarse, .check_enable, .trained, .failed, .reason, .fail_detector, .track_range
     );
 
     prbs7_check pattern_check (
@@ -195,7 +195,7 @@ module rx_digital (
         end
     end
 
-    assign status = {2'd0, cal_zero, level_sign, check_locked, track_range, fail_detector, reason, failed, trained, state};
+    assign status = {1'b0, cal_fine, cal_zero, level_sign, check_locked, track_range, fail_detector, reason, failed, trained, state};
 
     rx_demux16 deserialiser (.clk(clk250), .rst_n(reset_n), .data(data_word), .word, .word_clk);
 

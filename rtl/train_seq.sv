@@ -1,8 +1,9 @@
 // Training sequencer that runs CAL, COARSE, FINE, CHECK and TRACK, or stops in FAIL with a reason.
 // CAL first trims each detector's DC code on the data slicer and then its error
-// slicer zero, each until its counter has reversed direction eight times. COARSE
-// and FINE run for a set number of words, CHECK waits for the PRBS checker to lock
-// and then needs 1024 clean words. Force pauses the sequencer with the codes.
+// slicer zero. Each trim steps by half a code until its counters have reversed four
+// times, then by a sixteenth until they have reversed eight more times. COARSE and
+// FINE run for a set number of words, CHECK waits for the PRBS checker to lock and
+// then needs 1024 clean words. Force pauses the sequencer with the codes.
 `timescale 1ns / 1ps
 
 module train_seq (
@@ -21,6 +22,7 @@ module train_seq (
     output logic [2:0]  state,
     output logic        cal,
     output logic        cal_zero,
+    output logic        cal_fine,
     output logic        adapt,
     output logic        coarse,
     output logic        check_enable,
@@ -36,6 +38,7 @@ module train_seq (
     localparam logic [3:0] NONE = 4'd0, CAL_TIMEOUT = 4'd1, RANGE_H2 = 4'd2, CHECK_TIMEOUT = 4'd7,
                            CHECK_ERRORS = 4'd8;
 
+    localparam int COARSE_REVERSALS = 4;
     localparam int REVERSALS = 8;
     localparam logic [10:0] CLEAN_WORDS = 11'd1024;
 
@@ -45,7 +48,7 @@ module train_seq (
     logic        any_railed;
     logic [3:0]  railed_reason;
     logic        railed_detector;
-    logic        calibrated;
+    logic        bracketed, calibrated;
 
     // first railed counter, h2 of A first
     always_comb begin
@@ -60,12 +63,14 @@ module train_seq (
         end
     end
 
+    assign bracketed  = reversals_a >= 4'(COARSE_REVERSALS) && reversals_b >= 4'(COARSE_REVERSALS);
     assign calibrated = reversals_a >= 4'(REVERSALS) && reversals_b >= 4'(REVERSALS);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             state         <= CAL;
             cal_zero      <= 1'b0;
+            cal_fine      <= 1'b0;
             words         <= '0;
             reversals_a   <= '0;
             reversals_b   <= '0;
@@ -85,14 +90,16 @@ module train_seq (
                         state  <= FAIL;
                         failed <= 1'b1;
                         reason <= CAL_TIMEOUT;
-                    end else if (calibrated) begin
+                    end else if (cal_fine ? calibrated : bracketed) begin
                         reversals_a <= '0;
                         reversals_b <= '0;
-                        if (cal_zero) begin
+                        if (cal_fine && cal_zero) begin
                             state <= COARSE;
                             words <= '0;
                         end
-                        cal_zero <= !cal_zero;
+                        if (cal_fine)
+                            cal_zero <= !cal_zero;
+                        cal_fine <= !cal_fine;
                     end else begin
                         if ((cal_zero ? zero_reversed[0] : dc_reversed[0]) && reversals_a < 4'(REVERSALS))
                             reversals_a <= reversals_a + 4'd1;
@@ -147,7 +154,7 @@ module train_seq (
 
     assign cal          = state == CAL;
     assign adapt        = !force_codes && (state == COARSE || state == FINE || state == CHECK || state == TRACK);
-    assign coarse       = state == COARSE || state == CAL;
+    assign coarse       = state == COARSE || (state == CAL && !cal_fine);
     assign check_enable = state == CHECK || state == TRACK;
 
 endmodule
