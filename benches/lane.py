@@ -45,12 +45,15 @@ def trained_codes(result, cycle=None):
     return {"a": trace_codes(result.trace, "codes_a", cycle), "b": trace_codes(result.trace, "codes_b", cycle)}
 
 
-def check_training(result, before=None):
-    """Fail the bench unless the logic trained, and by `before` where one is given."""
-    done = result.first("trained", 1)
-    if result.failed or not result.trained or done is None or (before is not None and done >= before):
-        reason = result.reason or "not trained in time"
-        raise spice.SimulationError(f"training on the model failed in {result.state}: {reason} {result.detector}".strip())
+def report_training(result, before=None):
+    """Print whether the logic trained, and why not. The bench goes on with the codes the logic left."""
+    done = training.outcome(result, before)
+    figure("trained", int(done.trained))
+    figure("training_reason", done.code)
+    if done.trained:
+        figure("words_to_train", done.words)
+    else:
+        print(f"training on the model {done.reason}; the eye is taken with the codes the logic left", file=sys.stderr)
     return done
 
 
@@ -87,9 +90,10 @@ def run_ramp(corner, folder, model, lane_model):
     profile = ramp.Profile(corner.temp, corner.vdd, ramp.RAMP_START)
     link = ramp.RampLink(model, profile, stateye.NOISE_RMS, seed_name=f"model_ramp-{corner.name}")
     result = training.train(link, profile.groups, name="ramp")
-    figure("words_to_train", check_training(result, before=profile.start))
-    if result.failed or result.track_range:
-        raise spice.SimulationError(f"the logic flagged {result.reason} on detector {result.detector} during the ramp")
+    report_training(result, before=profile.start)
+    figure("range_flagged", int(result.track_range))
+    if result.track_range:
+        print(f"the logic flagged {result.reason} on detector {result.detector.upper()} during the ramp", file=sys.stderr)
     codes = trained_codes(result, profile.start - 1)
 
     rows = []
@@ -132,6 +136,7 @@ def main():
     figure("sampling_offset_ps", node.sampling_offset * 1e12)
     figure("slicer_threshold_mv", node.data_threshold * 1e3)
     figure("tap_full_scale_mv", 0.5 * abs(node.taps.weights[-1] - node.taps.weights[0]) * 1e3)
+    figure("tap_centre_lsb", node.taps.weights[32] / (abs(node.taps.weights[-1] - node.taps.weights[0]) / 63))
 
     # model: pulse responses and sampling phase
     lane_model = LaneModel.from_blocks(front, node)
@@ -153,7 +158,7 @@ def main():
         result, codes, least = run_ramp(corner, folder, model, lane_model)
     else:
         result = training.train(lane_model.link(f"model-{corner.name}"), TRAINING_GROUPS, stop="trained", name="model")
-        figure("words_to_train", check_training(result))
+        report_training(result)
         codes = trained_codes(result)
     for name in ("a", "b"):
         for tap, code in codes[name].items():

@@ -56,6 +56,43 @@ class Training:
         return int(self.trace["cycle"][hits[0]]) if len(hits) else None
 
 
+@dataclass
+class Outcome:
+    trained: bool
+    words: object   # clk250 cycle at which trained was first asserted, or None
+    code: int       # the logic's reason field, 0 where it reports none
+    reason: str     # what went wrong, in words, or "" when trained
+
+
+def outcome(result, before=None):
+    """Whether the logic trained, by cycle `before` where one is given, and if not, why not.
+
+    A training that fails is a result of the design, so this raises only on a result that
+    cannot be read.
+    """
+    if "trained" not in result.trace or "cycle" not in result.trace:
+        raise ValueError("the training trace needs its cycle and trained columns")
+    if result.state not in STATES or result.reason not in REASONS:
+        raise ValueError(f"unknown state {result.state!r} or reason {result.reason!r}")
+    if before is not None and (int(before) != before or before < 1):
+        raise ValueError("before must be a positive whole number of cycles")
+    done = result.first("trained", 1)
+    code = REASONS.index(result.reason) if result.failed else 0
+    if result.failed:
+        # the logic names a detector for a range failure only
+        where = f" on detector {result.detector.upper()}" if result.reason.startswith("range") else ""
+        states = [STATES[state] for state in np.asarray(result.trace.get("state", [])) if STATES[state] != "FAIL"]
+        stage = f" in {states[-1]}" if states else ""
+        reason = f"failed{stage} with {result.reason or 'no reason'}{where}"
+    elif done is None or not result.trained:
+        reason = f"not trained after {result.words} words, still in {result.state}"
+    elif before is not None and done >= before:
+        reason = f"trained only at cycle {done}, not before cycle {before}"
+    else:
+        return Outcome(True, done, 0, "")
+    return Outcome(False, done, code, reason)
+
+
 def build_root():
     base = os.environ.get("SIGNOFF_DIR")
     root = Path(base) / "logic_runs" if base else ROOT / "build" / "logic_runs"
