@@ -214,6 +214,31 @@ Calibration stalled with loaded tap codes
   CAL would have run into its time-out. The tap outputs now present code 32 in
   CAL unless force is set.
 
+Error slicer zero stopped anywhere in its limit cycle
+  In the ss model run, detector B trained to a DC code of 39 against A's 31
+  and lost about 35 mV of eye, while the ramp run at ss, with its own seed,
+  left B at 29. We traced it in the harness on the ss measurement. CAL itself
+  put both DC codes within one of the ideal 32. The spread came from z. CAL
+  stepped z by half a dLev code a word, and the loop from a code to the vote
+  that moves it again is about five words long, so z swung over five codes
+  (29 to 34, about 34 mV). CAL stopped on the eighth reversal wherever the
+  swing happened to be. In mission mode the DC loop centres the signal on the
+  error slicer's zero, so an off z dragged the DC code with it (z of 34 gave a
+  DC code of 39). The taps' weight at code 32 (-0.6 LSB at ss) was not the
+  cause. CAL now steps by half a code until both counters have reversed four
+  times and then by a sixteenth of a code for eight more reversals, so each
+  trim ends on the code boundary it dithers across. Over six seeds on the ss
+  measurement z now ends at 31 or 32 and the trained DC codes lie between 31
+  and 34. Over the four of those seeds that we also ran before the change, the
+  worse detector's eye rose from 142.2 to at least 166.5 mV. CAL takes 180 to
+  250 words instead of about 145.
+
+Positive feedback in calibration
+  With the taps' code-32 weight set to +0.6 LSB (the mirror of what the model
+  measures), the slicer's own decisions hold it in a band about 5 mV wide, and
+  the finer step ends the trim at either edge. This stays a listed miss of the
+  logic bench, since the measured weight is negative at tt and ss.
+
 Calibration and wire loads
 --------------------------
 
@@ -299,3 +324,12 @@ Tap weight from a DC sweep lost the bias
   bias reference, summer output 1 nV). The short deck reads code 0 at the
   sampling instant from a sign flip in the transient instead, as the full
   taps deck does.
+
+Failed training crashed the model bench
+  The model, ramp and lane benches stopped with a non-zero exit when training
+  failed, so the h2 sign fault counted as a crash and not as a failing eye.
+  A failed training is a result of the design. The benches now print
+  ``trained`` and the logic's reason code (``training_reason``), write the
+  reason in words on stderr, and go on with the codes the logic left. Rows on
+  ``trained`` (and on ``range_flagged`` for the ramp) keep the failure from
+  passing unseen.

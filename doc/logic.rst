@@ -83,8 +83,9 @@ a word and over the detector's four samples of the word,
    m    <- m    + mu * sign( sum e[k] * s )
    c_dc <- c_dc + mu * sign( sum e[k] )
 
-with decisions taken as +1 and -1, mu = 8 in CAL and COARSE and 1 afterwards,
-and a tie holding the counter. A tap reaches into the previous word where
+with decisions taken as +1 and -1, mu = 8 in COARSE and 1 afterwards, and a
+tie holding the counter. CAL uses both steps, as described under the training
+sequence. A tap reaches into the previous word where
 k - n is negative (for example h4 of detector A's bit 0 uses bit 4 of the
 previous word). Only samples with d[k] = s adapt. The level sign s alternates
 every 64 words and the first word after each change is discarded. The dLev
@@ -99,9 +100,10 @@ model's data level.
 
 Once trained, the DC loop centres the signal on the error slicer's zero
 rather than on the data slicer's threshold, so the DC code inherits z's
-resolution of one dLev step (about 7.5 mV at tt, 3 DC codes). CAL trims the DC
-code to within one code of the data slicer's threshold, and mission mode can
-move it by up to that step.
+resolution of one dLev step (about 7 mV, 3 DC codes). CAL trims the DC code to
+within one code of the data slicer's threshold and sets z to one of the two
+codes either side of the error slicer's zero, so mission mode can move the DC
+code by up to that step.
 
 Registers
 ---------
@@ -126,7 +128,7 @@ Registers
      -
      - bits 2 to 0 state, 3 trained, 4 failed, 8 to 5 reason, 9 failing
        detector (1 for B), 10 range seen in TRACK, 11 PRBS checker locked,
-       12 s (1 for +1), 13 CAL on the error slicer
+       12 s (1 for +1), 13 CAL on the error slicer, 14 CAL on the fine step
    * - 0x02
      - CAL_TIMEOUT
      - read, write
@@ -187,9 +189,9 @@ state change, and the time-outs come from the registers.
      - ``cal`` is high and the tap DACs present code 32. The DC code rises
        while the data slicer reads mostly ones and falls while it reads
        mostly zeros, then z falls while the error slicer reads mostly ones
-       and rises otherwise, all with step 8
-     - the DC counters of both detectors have reversed 8 times, and then
-       both z counters
+       and rises otherwise. Each trim starts with step 8 and ends with step 1
+     - the DC counters of both detectors have reversed 4 times with step 8
+       and then 8 times with step 1, and then the z counters likewise
      - CAL_TIMEOUT words
    * - COARSE
      - 1
@@ -222,6 +224,13 @@ The tap DACs present code 32 in CAL because their signs follow the slicer's
 own decisions. With trained tap codes loaded, the slicer can settle into a
 pattern of two ones in four, a tie that the DC loop never leaves.
 
+The loop from a counter to the vote that moves it again is about five words
+long (one word to the code register, one to the DAC load, two in the demux
+and one to capture). With step 8 alone a trim swings about 2.5 codes either
+side of its target, and CAL could stop anywhere in that swing. The final step
+of 1 shrinks the swing to a third of a code, so each trim ends on one of the
+two codes either side of its boundary.
+
 This is the nominal run of the logic bench (the example named below), both
 detectors' codes at a few words:
 
@@ -236,35 +245,36 @@ detectors' codes at a few words:
      - CAL
      - 32, 32, 32, 32, 32
      - 32, 32, 32, 32, 32
-   * - 144
+   * - 195
      - CAL
-     - 32, 32, 32, 33, 31
-     - 32, 32, 32, 31, 33
+     - 32, 32, 32, 32, 32
+     - 32, 32, 32, 32, 31
    * - 256
      - COARSE
-     - 24, 27, 28, 28, 50
-     - 25, 29, 30, 35, 49
-   * - 1169
+     - 26, 28, 32, 32, 47
+     - 25, 29, 31, 30, 48
+   * - 1220
      - COARSE
-     - 27, 30, 31, 30, 15
-     - 26, 30, 31, 31, 16
+     - 24, 28, 30, 33, 50
+     - 25, 29, 32, 33, 48
    * - 2048
      - FINE
-     - 25, 29, 31, 31, 49
-     - 25, 29, 31, 31, 49
-   * - 3219
+     - 25, 29, 30, 32, 48
+     - 26, 29, 31, 32, 48
+   * - 3270
      - CHECK
-     - 26, 30, 30, 32, 15
-     - 25, 29, 31, 32, 14
-   * - 4260
+     - 25, 29, 31, 32, 48
+     - 26, 29, 30, 33, 48
+   * - 4311
      - TRACK
-     - 25, 29, 30, 31, 15
-     - 25, 29, 31, 31, 15
+     - 26, 29, 31, 32, 48
+     - 25, 29, 31, 32, 48
 
-CAL ends after 145 words. In COARSE the dLev code alternates between z - m
-(about 15) and z + m (about 49) with s, and the taps step by half a code a
-word, so they wander by two or three codes. FINE settles them, and ``trained``
-is asserted after 4261 words.
+CAL ends after 196 words. The dLev codes in the table are z + m (about 48),
+taken while s is -1, and z - m (about 14) follows in the other half of each
+128 words. In COARSE the taps step by half a code a word, so they wander by
+two or three codes. FINE settles them, and ``trained`` is asserted after
+4312 words.
 
 Training harness
 ----------------
@@ -337,11 +347,20 @@ from named seeds, and every case is limited by its word count.
    * - synthesis
      - Yosys reads the RTL through slang and synthesises it with no latch
        and no problem in its own check
+   * - cal_seeds
+     - over four named noise seeds, CAL ends within 600 words with each DC
+       code within one of the code that cancels the slicer offset and each
+       z within one of the error slicer's zero
+   * - cal_seeds, code 32 at -0.6 and +0.6 LSB
+     - the same with the taps' code-32 weight set to the ss model's -0.6 LSB
+       and to its mirror. The mirror is a listed miss, printed as
+       ``listed_misses`` and not counted in ``failures``
 
 Results of ``signoff sim signoff/lane.toml logic --corner tt`` on commit
-cdcf165, with the model built from schematic measurements at tt: all 82
-checks passed (``failures`` 0), ``overrange_flagged`` 1 and
-``reset_unknowns`` 0. The bench took 684 CPU seconds (user and system),
+321791f, with the model built from schematic measurements at tt: 140 of 142
+checks passed and the other two are the listed misses of the mirrored code-32
+weight (``failures`` 0, ``listed_misses`` 2), ``overrange_flagged`` 1 and
+``reset_unknowns`` 0. The bench took 854 CPU seconds (user and system),
 nearly all of it in the measurement decks.
 
 .. list-table::
@@ -350,23 +369,30 @@ nearly all of it in the measurement decks.
    * - Figure
      - Value
    * - cursor, tap full scale
-     - 130.6 mV, 81.2 mV
+     - 133.4 mV, 82.8 mV
    * - nominal h2, h3, h4 of A (zero-forced)
-     - 25, 29, 30 (24, 28, 30)
+     - 26, 29, 31 (24, 28, 30)
    * - nominal m of A and B (model)
-     - 17, 17 (17.5, 17.5)
-   * - words to ``trained``, nominal
-     - 4261
+     - 17, 17 (16.5, 16.5)
+   * - words in CAL, words to ``trained``, nominal
+     - 196, 4312
    * - DC code of A after CAL, +20 mV (ideal)
-     - 23 (24)
+     - 25 (25)
    * - DC code of A trained, +20 mV (ideal)
-     - 27 (24)
+     - 23 (25)
    * - over-range h2 against full scale
-     - 138.0 mV, 1.70 times
+     - 140.7 mV, 1.70 times
    * - words to ``failed``, over-range
      - 1417
    * - h2 of A before and after the 10 mV step (new zero-forced)
-     - 26, 29 (28)
+     - 26, 28 (28)
+   * - cal_seeds, measured code-32 weight (-1.51 mV): DC and z of both
+       detectors, four seeds (ideal)
+     - 32 and 31 in every run (32, 31), CAL 177 to 238 words
+   * - cal_seeds at -0.6 LSB (-1.58 mV)
+     - 32 and 31 in every run, CAL 176 to 233 words
+   * - cal_seeds at +0.6 LSB (+1.58 mV), listed miss
+     - DC 33 or 34, z 32 or 33, CAL 369 to 481 words
 
 These are runs of a few thousand words on the model with 1 mV rms noise. They
 show that the loops converge and the sequencer reports what it should, and
@@ -375,4 +401,5 @@ they say nothing about the error rate of the lane.
 The fault ``dlev_sign`` (``tests/faults/dlev_sign.patch``) puts back the dLev
 code of review R12, z + s m. We ran the same command on a copy of commit
 cdcf165 with the patch applied. The bench reported 26 failed checks
-(``failures`` 26) and ``overrange_flagged`` 0, in 692 CPU seconds.
+(``failures`` 26) and ``overrange_flagged`` 0, in 692 CPU seconds. That run
+predates the finer step in CAL and was not repeated.

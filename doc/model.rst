@@ -50,8 +50,15 @@ decision is y above the error threshold of the dLev code. In calibration the
 pair carries no signal and only the DAC terms and noise remain.
 ``model/training.py`` runs ``rx_digital`` in Icarus under cocotb against this
 link through CAL, COARSE, FINE and CHECK. The model bench stops once
-``trained`` is asserted and fails if ``failed`` is asserted or training has
-not ended in 16,384 cycles.
+``trained`` or ``failed`` is asserted, or after 16,384 cycles.
+
+A training that fails is a result of the design, not of the bench. The bench
+prints ``trained`` (1 or 0) and ``training_reason``, the logic's reason code
+from the STATUS register (0 when it reports none), writes the reason in words
+on stderr, and goes on to the eye with the codes the logic left. The row on
+``trained`` then fails alongside whatever the eye row shows. Only a
+simulation or harness that fails stops the bench with a non-zero exit. The
+ramp and lane benches treat training the same way.
 
 Statistical eye
 ---------------
@@ -127,8 +134,9 @@ every 16 cycles. The statistical eye is worked out every 256 cycles, and
 every 16 cycles for 256 cycles after the step, with the codes the logic held
 then. The bench prints the least of these as ``eye_height_mv``, and the
 sampling-instant shift at each end of the range as ``drift_*_ps`` and
-``clock_drift_ps``. It fails if the logic has not trained when the ramp starts
-or flags a range error on the way.
+``clock_drift_ps``. It prints ``trained`` as 0 if the logic has not trained
+when the ramp starts, and ``range_flagged`` as 1 if the logic flags a range
+error on the way, and each has a row of its own.
 
 Results
 -------
@@ -174,8 +182,11 @@ the model at 1e-12 with 1 mV rms noise and 8 ps rms jitter.
      - 721
 
 Every corner meets the specification's 20 mV with a wide margin. Note that
-at ss detector B's DC code settled at 39 in CAL and stayed there, 8 codes
-above A's, which costs B about 35 mV of its eye. The CPU time is that of the
+at ss detector B's DC code trained to 39, 8 codes above A's, which cost B
+about 35 mV of its eye. CAL had left B's error slicer zero two codes off, and
+the DC loop follows that zero in mission mode. CAL now ends each trim with a
+finer step (see the logic notes), and the ss row below the table was made
+after that change. The CPU time is that of the
 whole bench, and about 95% of it is the block measurement. Training takes
 about 10 CPU seconds.
 
