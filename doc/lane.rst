@@ -144,5 +144,9 @@ Figures
    * - ``code_a_*``, ``code_b_*``, ``words_to_train``, ``stat_eye_mv``
      - codes trained on the model, the cycles it took, and the model's
        statistical eye at 1e-12 with those codes
+   * - ``trained``, ``training_reason``
+     - 1 if the logic trained on the model, and the logic's reason code if it
+       failed. The lane then runs with the codes the logic left, and its rows
+       judge them
    * - ``segments``, ``bits_simulated``, ``word_offset_bits_0`` and ``_1``
      - parallel runs, bits simulated in all, and each run's word alignment

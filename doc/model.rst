@@ -185,8 +185,11 @@ Every corner meets the specification's 20 mV with a wide margin. Note that
 at ss detector B's DC code trained to 39, 8 codes above A's, which cost B
 about 35 mV of its eye. CAL had left B's error slicer zero two codes off, and
 the DC loop follows that zero in mission mode. CAL now ends each trim with a
-finer step (see the logic notes), and the ss row below the table was made
-after that change. The CPU time is that of the
+finer step (see the logic notes). With that change the model bench at ss
+(commit 321791f, 704 CPU seconds) trained in 4,348 cycles to codes 25 28 29
+34 49 (A) and 25 28 30 33 50 (B), with eyes of 178.0 and 177.8 mV. The taps'
+weight at code 32 in that run was -0.59 LSB (``tap_centre_lsb``). The tt and
+ff model runs, the ramp and the lane were not repeated after the change. The CPU time is that of the
 whole bench, and about 95% of it is the block measurement. Training takes
 about 10 CPU seconds.
 
@@ -240,10 +243,15 @@ the summing node, so h2 adds to its post-cursor instead of cancelling it.
 Signoff applies it to a copy and reruns the ``model_eye`` row at every
 corner.
 
-With the patch applied to a copy of the project,
-``signoff sim signoff/lane.toml model --corner tt`` (commit 2cc1efd, 698 CPU
-seconds) stopped with a non-zero exit because training failed in CAL
-(``cal_timeout`` on detector A), so the row had no value. The model takes the h2
-table for every DAC, so the swapped sign reaches the DC trim too and CAL
-fails before the taps adapt. The tap full scale it printed was unchanged
-(81.1 mV), since the swap flips only the sign.
+With the patch applied to a copy of commit 321791f,
+``signoff sim signoff/lane.toml model --corner tt`` (685 CPU seconds) trained
+to ``failed`` with ``cal_timeout`` (``trained`` 0, ``training_reason`` 1). The
+model takes the h2 table for every DAC, so the swapped sign reaches the DC
+trim too. The taps' weight at code 32 reads +0.59 LSB, the DC counters ran to
+63 in CAL, and the bench took the eye with the codes the logic left (32 for
+the taps and 63 for DC). It printed an ``eye_height_mv`` of -21.9 mV, so the
+``model_eye`` row was missed with a value, and ``model_trained`` was missed
+too. The tap full scale
+it printed was unchanged (83.4 mV), since the swap flips only the sign.
+Before the benches printed a failed training as a result, the same fault
+stopped the bench with a non-zero exit and the row had no value.
