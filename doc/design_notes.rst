@@ -306,6 +306,14 @@ Demux bench ran alone at the end
   2 ns earlier. At tt the four runs took 823 CPU seconds and 414 s of wall time
   on three cores.
 
+BLAS threads spun against the benches
+  NumPy's OpenBLAS starts a thread per core. With the benches running side by
+  side, those threads spin for their turn, and one fit of the channel ladder
+  took 219 CPU seconds (110 s of wall time) where one thread takes 2.2 s. The
+  lane bench fits the channel three times, and the unit tests took 200 s
+  instead of 34. The benches, the Makefile and ``.ci/run`` now set
+  ``OPENBLAS_NUM_THREADS`` and ``OMP_NUM_THREADS`` to 1.
+
 Model and ramp
 --------------
 
