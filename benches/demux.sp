@@ -139,9 +139,11 @@ ceout7 eout7 0 27f
 
 .control
 set num_threads=1
+option klu
 let half = supply/2
 let settle = 12e-9
-let words_expected = 5
+* Three words take every bit position, and the clock delay below reads 8 more edge pairs.
+let words_expected = 3
 * The first bit of a word was sampled about 9.2 ns before the falling clk250
 * edge that captures it. The estimate only has to pick the right PRBS period.
 let latency = 9.2e-9
@@ -191,7 +193,7 @@ let word_index = vector(2)*0
 save clk250 lda ldb cka ckb ckp ckn da
 + dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7
 + eout0 eout1 eout2 eout3 eout4 eout5 eout6 eout7 vclock#branch vlogic#branch
-tran 5p 33n 0 50p
+tran 5p 26n 0 50p
 linearize
 let dt = time[1] - time[0]
 let last = length(time) - 1
