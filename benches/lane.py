@@ -29,7 +29,7 @@ def zero_forced(node, pulse, instant, data_level):
     """Codes of one detector by zero-forcing on the model's pulse, printed only as a cross-check."""
     cursors = pulse.cursors(instant)
     chosen = stateye.zero_force(cursors, {tap: node.taps for tap in stateye.TAPS})
-    dc_code, dc_weight = node.taps.nearest(node.data_threshold)
+    dc_code, dc_weight = node.dc_taps.nearest(node.data_threshold)
     level_code = node.level_code(data_level + dc_weight)
     return {"h2": chosen[2][0], "h3": chosen[3][0], "h4": chosen[4][0], "dc": dc_code, "lev": level_code}
 
@@ -126,6 +126,7 @@ def main():
     # blocks at this corner
     front = measure.frontend(corner, measure.QUIET_CODES)
     node = measure.summing_node(corner, front, measure.QUIET_CODES)
+    measure.save_blocks(folder / "blocks.npz", front, node)
     figure("clock_delay_ps", front.clock_delay_a * 1e12)
     figure("clock_skew_ps", (front.clock_delay_b - front.clock_delay_a) * 1e12)
     figure("summer_cm_v", front.summer_cm)
@@ -172,7 +173,7 @@ def main():
     codes_a, codes_b = codes["a"], codes["b"]
     chosen_a = {tap: (codes_a[f"h{tap}"], float(node.taps.weights[codes_a[f"h{tap}"]])) for tap in stateye.TAPS}
     chosen_b = {tap: (codes_b[f"h{tap}"], float(node.taps.weights[codes_b[f"h{tap}"]])) for tap in stateye.TAPS}
-    dc_a, dc_b = float(node.taps.weights[codes_a["dc"]]), float(node.taps.weights[codes_b["dc"]])
+    dc_a, dc_b = float(node.dc_taps.weights[codes_a["dc"]]), float(node.dc_taps.weights[codes_b["dc"]])
     figure("stat_eye_mv", stateye.worst({name: eye.height for name, eye in eyes.items()})[1] * 1e3)
 
     # transistor lane, in parallel runs that take the pattern up one after another

@@ -24,6 +24,7 @@ class LaneModel:
     level_thresholds: np.ndarray
     data_threshold: float
     transfer: object        # the summer's static curve at the sampling instant
+    dc_weights: np.ndarray  # the DC DAC's own table
 
     @classmethod
     def from_blocks(cls, front, node):
@@ -35,20 +36,20 @@ class LaneModel:
         instant = stateye.pick_phase(pulses["a"], {tap: node.taps for tap in stateye.TAPS})[0]
         instants = {"a": instant, "b": instant + front.clock_delay_b - front.clock_delay_a}
         levels = np.array([node.level_threshold(code) for code in range(stateye.CODE_COUNT)])
-        return cls(pulses, instants, np.array(node.taps.weights), levels, node.data_threshold, node.compress_at_instant)
-
+        return cls(pulses, instants, np.array(node.taps.weights), levels, node.data_threshold, node.compress_at_instant,
+                   np.array(node.dc_taps.weights))
     def cursors(self, name):
         return self.pulses[name].cursors(self.instants[name])[1]
 
     def view(self, name):
-        return uisim.DetectorView(self.cursors(name), self.tap_weights, self.tap_weights, self.level_thresholds,
+        return uisim.DetectorView(self.cursors(name), self.tap_weights, self.dc_weights, self.level_thresholds,
                                   self.data_threshold, self.transfer)
 
     def link(self, seed_name):
         return uisim.Link(self.view("a"), self.view("b"), noise_rms=stateye.NOISE_RMS, seed_name=seed_name)
 
     def detector(self, name):
-        return stateye.Detector(self.pulses[name], self.instants[name], self.tap_weights, self.tap_weights,
+        return stateye.Detector(self.pulses[name], self.instants[name], self.tap_weights, self.dc_weights,
                                 self.data_threshold, self.transfer)
 
     def eyes(self, codes):

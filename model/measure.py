@@ -20,6 +20,11 @@ QUIET_CODES = {"h2": 32, "h3": 32, "h4": 32, "dc": 32, "lev": 32}
 STEP_START = 1e-9
 STEP_DT = 2e-12
 STEP_COUNT = 8192
+# The step is simulated for 5 ns and held at its last value out to the FFT's 16 ns record.
+# At tt the summer is within 0.07% of its final value 4 ns after the step, and the held
+# record moves the response below 20 GHz by about 1e-4 of its peak.
+STEP_WINDOW = 5e-9
+SETTLED_SHARE = 0.01
 
 
 def code_bits(code):
@@ -154,7 +159,7 @@ def frontend_deck(corner, codes, step_time, step_volts, clocks_stop):
     deck += data_pwl("in", "rx", [0.0, step_time], [-step_volts / 2, step_volts / 2], cm)
     deck += rx_afe_instance(codes, codes)
     deck += register_start("xafe.xdeta.xnode", codes) + register_start("xafe.xdetb.xnode", codes)
-    stop = step_time + STEP_DT * STEP_COUNT
+    stop = step_time + STEP_WINDOW
     vectors = ["v(rxp)", "v(rxn)", "v(rxp_source)", "v(rxn_source)", "v(xafe.xdeta.sump)", "v(xafe.xdeta.sumn)",
                "v(xafe.xdetb.sump)", "v(xafe.xdetb.sumn)", "v(ckp_source)", "v(ckn_source)", "v(xafe.cka)", "v(xafe.ckb)"]
     deck += f""".control
@@ -186,7 +191,10 @@ def frontend_from_waves(time, wave, step_time, vdd, clocks_stop):
     current = ((wave["v(rxp_source)"] - wave["v(rxp)"]) - (wave["v(rxn_source)"] - wave["v(rxn)"])) / (2 * SOURCE_OHMS)
     summer_a = wave["v(xafe.xdeta.sump)"] - wave["v(xafe.xdeta.sumn)"]
     summer_b = wave["v(xafe.xdetb.sump)"] - wave["v(xafe.xdetb.sumn)"]
-    grid = lambda values: waves.uniform(time, values, start, STEP_DT, STEP_COUNT)[1]
+    if time[-1] < step_time + 0.99 * STEP_WINDOW:
+        raise spice.SimulationError(f"the front-end record ends {(time[-1] - step_time) * 1e9:.2f} ns after the step")
+    settled_check(time, summer_a, step_time)
+    grid = lambda values: held(time, values, start)
     spectrum = lambda values: np.fft.rfft(np.diff(grid(values), prepend=grid(values)[0]))
     pad_spectrum = spectrum(pad)
     freq = np.fft.rfftfreq(STEP_COUNT, STEP_DT)
@@ -204,6 +212,23 @@ def frontend_from_waves(time, wave, step_time, vdd, clocks_stop):
         raise spice.SimulationError("the summer output never crossed half its step")
     return FrontEnd(freq, spectrum(summer_a) / pad_spectrum, spectrum(summer_b) / pad_spectrum,
                     pad_spectrum / spectrum(current), delay_a, delay_b, float(cm), float(crossing[0] - step_time))
+
+
+def held(time, values, start):
+    """Values on the FFT grid, held at the last simulated value past the end of the record."""
+    grid = start + STEP_DT * np.arange(STEP_COUNT)
+    if start < time[0]:
+        raise spice.SimulationError("the front-end record starts after the FFT window")
+    return np.interp(grid, time, values)
+
+
+def settled_check(time, summer, step_time):
+    """The summer must move less than SETTLED_SHARE of its step over the record's last nanosecond."""
+    before = np.interp(step_time - 0.2e-9, time, summer)
+    final = summer[-1]
+    late = summer[time > time[-1] - 1e-9]
+    if abs(final - before) < 1e-6 or np.ptp(late) > SETTLED_SHARE * abs(final - before):
+        raise spice.SimulationError("the summer has not settled by the end of the front-end step")
 
 
 def clock_delay(time, source, buffered, vdd, stop):
@@ -235,6 +260,7 @@ class SummingNode:
     sampling_ratio: float   # summer signal at the sampling instant over its value just before the edge
     transfer: tuple         # static summer voltage: linear prediction and measured, from static_transfer
     deck_clock_delay: float  # bench ckp to cka in the taps deck, whose clock buffer drives one detector
+    dc_taps: TapTable       # h2's table shape on the DC DAC's own measured span and polarity
 
     def compress(self, volts):
         """The summer's measured static transfer, from the small-signal prediction to the voltage it reaches."""
@@ -260,9 +286,19 @@ class SummingNode:
 
 
 TAP_CODES = (0, 1, 2, 4, 8, 16, 32, 63)
-PHASE_STEPS = np.arange(-150e-12, 150e-12, 6e-12)
-FINE_CYCLES = 40
+# The DC DAC's own span, with its sign tied high as in the detector
+DC_CODES = (0, 63)
+# The phase sweep is fine where the sampling boundary has been found (6 to 12 ps past the
+# centre at tt and ss) and coarse out to +-150 ps, so a boundary that moves is still bracketed.
+PHASE_STEPS = np.concatenate([np.arange(-150e-12, -40e-12, 30e-12), np.arange(-36e-12, 61e-12, 6e-12),
+                              np.arange(90e-12, 151e-12, 30e-12)])
+# 1 mV steps of the fine ramp at the summer, over +-8 mV around a data threshold that sits near -1.4 mV
+FINE_CYCLES = 16
+FINE_VOLTS = 0.008
 RAMP_CYCLES = 40
+# The falling level ramp starts 14 steps below its top, still well above the error
+# threshold at the second dLev code (-69 mV at tt), and keeps the rising ramp's levels.
+RAMP_SKIP = 14
 # dLev codes of the two error-threshold ramps: about +110 and -55 mV at ss, inside the
 # summer's +-175 mV there, and either side of the codes the data level needs (12 to 15).
 # Codes 40 and 56 put the second threshold past the ss summer's swing.
@@ -291,12 +327,13 @@ class Schedule:
         self.kind = kind
         self.first_edge = first_edge
         self.start = first_edge + 2 * HALF_RATE
-        self.tap_codes, self.phase_steps, self.fine_cycles = (), (), 0
+        self.tap_codes, self.dc_codes, self.phase_steps, self.fine_cycles = (), (), (), 0
         self.fine_start = self.ramp_start = None
         if kind in ("taps", "short"):
             self.tap_codes = TAP_CODES if kind == "taps" else SHORT_TAP_CODES
+            self.dc_codes = DC_CODES if kind == "taps" else ()
             self.phase_steps = phase_centre + (PHASE_STEPS if kind == "taps" else SHORT_PHASE_STEPS)
-            self.phase_start = self.start + 2 * HALF_RATE * (len(self.tap_codes) + 1)
+            self.phase_start = self.start + 2 * HALF_RATE * (self.code_slots + 1)
         if kind == "short":
             # The fine ramp goes ahead of the phase sweep, whose large steps leave a tail of
             # several millivolts through the CTLE's low zero for a few nanoseconds.
@@ -309,11 +346,19 @@ class Schedule:
             self.fine_cycles = FINE_CYCLES
             self.fine_start = self.start
             self.ramp_start = self.fine_start + HALF_RATE * (FINE_CYCLES + 4)
-            self.stop = self.ramp_start + HALF_RATE * (2 * RAMP_CYCLES + 6)
+            self.stop = self.ramp_start + HALF_RATE * (2 * RAMP_CYCLES - RAMP_SKIP + 6)
         elif kind == "small":
             self.stop = self.start
         elif kind != "taps":
             raise ValueError(f"unknown summing-node deck {kind}")
+
+    @property
+    def code_slots(self):
+        return len(self.tap_codes) + len(self.dc_codes)
+
+    def slot_end(self, slot):
+        """Bench ckp edge that ends a code slot, the slicer edge after which reads its settled level."""
+        return self.start + (slot + 1) * 2 * HALF_RATE
 
 
 def summing_deck(corner, schedule, codes, drive_volts, fine_volts, ramp_volts, fine_centre=0.0):
@@ -339,8 +384,8 @@ def summing_deck(corner, schedule, codes, drive_volts, fine_volts, ramp_volts, f
         times.append(schedule.fine_start + (cycle - 0.5) * HALF_RATE)
         levels.append(fine_centre + fine_volts * (2 * cycle / schedule.fine_cycles - 1))
     if schedule.ramp_start is not None:
-        for cycle in range(2 * RAMP_CYCLES + 1):
-            share = cycle / RAMP_CYCLES if cycle <= RAMP_CYCLES else 2 - cycle / RAMP_CYCLES
+        for cycle in range(2 * RAMP_CYCLES - RAMP_SKIP + 1):
+            share = cycle / RAMP_CYCLES if cycle <= RAMP_CYCLES else 2 - (cycle + RAMP_SKIP) / RAMP_CYCLES
             times.append(schedule.ramp_start + (cycle - 0.5) * HALF_RATE)
             levels.append(ramp_volts * (2 * share - 1))
     order = np.argsort(times, kind="stable")
@@ -351,7 +396,7 @@ xclocks ckp ckn cka ckab ckb ckbb vdd vss clocks
 """
     # code register clock 0.3 ns after a sampling edge, every other cycle
     loads = [schedule.start - 2 * HALF_RATE + 0.3e-9]
-    loads += [schedule.start + slot * 2 * HALF_RATE + 0.3e-9 for slot in range(len(schedule.tap_codes) + 1)]
+    loads += [schedule.start + slot * 2 * HALF_RATE + 0.3e-9 for slot in range(schedule.code_slots + 1)]
     if schedule.ramp_start is not None:
         loads.append(schedule.ramp_start + (RAMP_CYCLES + 0.3) * HALF_RATE)
     load_edges = [time for start in loads for time in (start, start + HALF_RATE / 2)]
@@ -366,6 +411,15 @@ xclocks ckp ckn cka ckab ckb ckbb vdd vss clocks
                   for slot, code in enumerate(schedule.tap_codes)]
         steps.append((schedule.start + len(schedule.tap_codes) * 2 * HALF_RATE - 0.7e-9, rest))
         deck += f"vh2_{bit} h2_{bit}_source 0 pwl({logic_points(steps)})\nrh2_{bit} h2_{bit}_source h2_{bit} 200\n"
+
+    # DC code, stepped through its own slots after h2's and back to its held code
+    for bit in range(CODE_BITS):
+        held_level = vdd * ((codes["dc"] >> bit) & 1)
+        steps = [(0.0, held_level)]
+        steps += [(schedule.start + (len(schedule.tap_codes) + slot) * 2 * HALF_RATE - 0.7e-9, vdd * ((code >> bit) & 1))
+                  for slot, code in enumerate(schedule.dc_codes)]
+        steps.append((schedule.start + schedule.code_slots * 2 * HALF_RATE - 0.7e-9, held_level))
+        deck += f"vdc_{bit} dc_{bit}_source 0 pwl({logic_points(steps)})\nrdc_{bit} dc_{bit}_source dc_{bit} 200\n"
 
     # dLev code, switched between the two level ramps
     for bit in range(CODE_BITS):
@@ -386,12 +440,13 @@ xclocks ckp ckn cka ckab ckb ckbb vdd vss clocks
 
     fixed = lambda tap: " ".join("vdd" if bit else "vss" for bit in code_bits(codes[tap]))
     h2 = " ".join(f"h2_{bit}" for bit in range(CODE_BITS))
+    dc = " ".join(f"dc_{bit}" for bit in range(CODE_BITS))
     level = " ".join(f"lev_{bit}" for bit in range(CODE_BITS))
     deck += f"""xa cp cn vss nb cka s2p s2n s3p s3n s4p s4n
 + {h2}
 + {fixed('h3')}
 + {fixed('h4')}
-+ {fixed('dc')}
++ {dc}
 + {level}
 + ld dqa dqba eqa eqba sumpa sumna vdd vss summing
 * detector B's summer loads the CTLE as in the lane
@@ -448,7 +503,7 @@ def summing_node(corner, front, codes):
     schedules = [Schedule("taps", phase_centre=centre), Schedule("thresholds")]
     jobs = []
     for schedule in schedules:
-        deck, vectors = summing_deck(corner, schedule, codes, 0.1 / dc_gain, 0.02 / dc_gain, 0.3 / dc_gain)
+        deck, vectors = summing_deck(corner, schedule, codes, 0.1 / dc_gain, FINE_VOLTS / dc_gain, 0.3 / dc_gain)
         jobs.append((deck, vectors, corner.folder / f"summing_{schedule.kind}", schedule.kind))
     with ThreadPoolExecutor(max_workers=2) as pool:
         list(pool.map(lambda job: run_deck(job[0], job[2], job[3]), jobs))
@@ -543,13 +598,15 @@ def summing_from_waves(taps_run, thresholds_run, taps, thresholds, vdd):
     # error thresholds on the two level ramps, read at the sampling instant as the lane reads the summer
     level_thresholds = []
     for half, code in enumerate(LEVEL_CODES):
-        edges = [ramps.edge(thresholds.ramp_start + (half * RAMP_CYCLES + cycle) * HALF_RATE) for cycle in range(1, RAMP_CYCLES + 1)]
+        edges = [ramps.edge(thresholds.ramp_start + (half * RAMP_CYCLES + cycle) * HALF_RATE)
+                 for cycle in range(1, RAMP_CYCLES + 1 - half * RAMP_SKIP)]
         bits = np.array([ramps.decision("v(eqa)", edge) for edge in edges])
         values = ramps.level(np.asarray(edges) + sampling_offset)
         change = first_change(bits, half, 1 - half, f"error slicer at dLev code {code}")
         level_thresholds.append(0.5 * (values[change - 1] + values[change]))
 
     table = TapTable(np.arange(2 ** CODE_BITS), superpose(taps.tap_codes, slot_weights(run, taps, sampling_offset)))
+    dc_table = TapTable(table.codes, dc_weights(table.weights, dc_span(run, taps, sampling_offset)))
 
     # The slicers' input pairs take charge from the summer as they turn on, so any static
     # signal dips at the sampling instant. The ratio comes from the largest tap swing (codes 0
@@ -563,7 +620,27 @@ def summing_from_waves(taps_run, thresholds_run, taps, thresholds, vdd):
     deck_delay = clock_delay(run.time, run.wave["v(ckp_source)"], run.wave["v(cka)"], vdd, taps.stop)
     return SummingNode(table, float(sampling_offset), float(data_threshold), LEVEL_CODES,
                        tuple(float(value) for value in level_thresholds), float(np.median(delays)),
-                       float(sampling_ratio), transfer, deck_delay)
+                       float(sampling_ratio), transfer, deck_delay, dc_table)
+
+
+def save_blocks(path, front, node):
+    """Every field of one corner's front end and summing node, for comparing two measurements."""
+    fields = {f"front_{name}": value for name, value in vars(front).items()}
+    fields.update({f"node_{name}": value for name, value in vars(node).items() if name not in ("taps", "transfer", "dc_taps")})
+    np.savez_compressed(path, **fields, node_taps=node.taps.weights, node_dc_taps=node.dc_taps.weights,
+                        node_transfer=np.array(node.transfer))
+
+
+def load_blocks(path):
+    """FrontEnd and SummingNode back from save_blocks."""
+    data = np.load(path)
+    front = FrontEnd(**{name: data[f"front_{name}"] for name in FrontEnd.__dataclass_fields__})
+    codes = np.arange(2 ** CODE_BITS)
+    plain = {name: data[f"node_{name}"] for name in SummingNode.__dataclass_fields__ if name not in ("taps", "transfer", "dc_taps")}
+    plain = {name: tuple(value.tolist()) if value.ndim else float(value) for name, value in plain.items()}
+    node = SummingNode(taps=TapTable(codes, data["node_taps"]), transfer=tuple(map(tuple, data["node_transfer"])),
+                       dc_taps=TapTable(codes, data["node_dc_taps"]), **plain)
+    return front, node
 
 
 @dataclass
@@ -626,6 +703,30 @@ def short_from_waves(tran, small, schedule, corner):
 
 
 DIP_CLEARANCE = 50e-12
+
+
+def dc_span(run, taps, shift):
+    """Summer level at DC code 63 less that at code 0, read `shift` after the slicer edge ending each slot."""
+    if taps.dc_codes != DC_CODES:
+        raise ValueError("the deck did not step the DC code through 0 and 63")
+    slots = [len(taps.tap_codes) + index for index in range(len(taps.dc_codes))]
+    low, high = run.level([run.edge(taps.slot_end(slot)) + shift for slot in slots])
+    return float(high - low)
+
+
+def dc_weights(h2_weights, span):
+    """h2's weight per code, scaled about zero so that codes 0 to 63 cover the DC DAC's measured span.
+
+    The DC DAC is a copy of the tap DAC with its sign tied high, so only its span and polarity
+    are read. A span far from h2's means a wiring or bias fault, which must not reach the model.
+    """
+    h2_weights = np.asarray(h2_weights, dtype=float)
+    h2_span = h2_weights[-1] - h2_weights[0]
+    if not np.isfinite(span) or abs(h2_span) < 1e-3:
+        raise spice.SimulationError("the h2 table has no span to scale the DC DAC from")
+    if not 0.5 < abs(span / h2_span) < 2:
+        raise spice.SimulationError(f"the DC DAC spans {span * 1e3:.1f} mV against h2's {h2_span * 1e3:.1f} mV")
+    return h2_weights * span / h2_span
 
 
 def sampling_dip(run, taps, sampling_offset):

@@ -101,13 +101,14 @@ class RampModel:
         """The lane at another temperature and supply, with the bench clock where the corner had it."""
         base, moved = self.base, self.offset(temp, vdd)
         middle = 0.5 * (base.tap_weights[0] + base.tap_weights[-1])
+        dc_middle = 0.5 * (base.dc_weights[0] + base.dc_weights[-1])
         threshold = base.data_threshold + moved.threshold
         return LaneModel(
             {name: replace(base.pulses[name], volts=base.pulses[name].volts + moved.pulse[name]) for name in DETECTORS},
             {name: base.instants[name] + moved.delay for name in DETECTORS},
             middle + moved.tap_scale * (base.tap_weights - middle),
             threshold + moved.tap_scale * (base.level_thresholds - base.data_threshold),
-            threshold, base.transfer)
+            threshold, base.transfer, dc_middle + moved.tap_scale * (base.dc_weights - dc_middle))
 
 
 class Profile:

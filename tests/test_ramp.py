@@ -80,7 +80,7 @@ def base_model():
     time = np.arange(-3e-9, 15e-9, 2e-12)
     pulse = stateye.Pulse(time, 0.1 * np.clip(1 - np.abs(time) / 0.4e-9, 0, None), UI)
     weights = np.linspace(0.08, -0.08, 64)
-    return LaneModel({"a": pulse, "b": pulse}, {"a": 0.0, "b": 0.0}, weights, np.linspace(0.15, -0.15, 64), 0.002, None)
+    return LaneModel({"a": pulse, "b": pulse}, {"a": 0.0, "b": 0.0}, weights, np.linspace(0.15, -0.15, 64), 0.002, None, weights)
 
 
 def point(temp, vdd, gain=1.0, delay=80e-12, threshold=0.002, weight=0.08):
@@ -129,7 +129,7 @@ def test_summing_decks_drive_rising_times_and_the_short_one_adds_a_small_signal(
         assert ("\ntran " in deck) == (kind != "small")
     short = measure.Schedule("short")
     assert short.fine_start < short.phase_start < short.stop
-    assert short.stop < 0.5 * measure.Schedule("taps").stop
+    assert short.stop < 0.6 * measure.Schedule("taps").stop
 
 
 def test_small_signal_reads_response_and_impedance_and_refuses_a_short(tmp_path):

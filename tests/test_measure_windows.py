@@ -1,0 +1,114 @@
+"""Known-answer tests of the shortened front-end record and the DC DAC read."""
+
+import numpy as np
+import pytest
+
+from model import measure, spice
+from model.spice import Corner
+
+VDD = 1.2
+
+
+def settling_step(time, step_time, span, tau):
+    after = np.clip(time - step_time, 0, None)
+    return np.where(time > step_time, span * (1 - np.exp(-after / tau)), 0.0)
+
+
+def test_held_record_keeps_the_last_value_past_its_end():
+    time = np.arange(8e-9, 14e-9, 10e-12)
+    values = settling_step(time, 9e-9, 0.2, 0.3e-9)
+    grid = measure.held(time, values, 8e-9)
+    assert len(grid) == measure.STEP_COUNT
+    assert grid[-1] == pytest.approx(values[-1])
+    assert grid[500] == pytest.approx(np.interp(9e-9, time, values))
+
+
+def test_held_record_refuses_a_late_start():
+    time = np.arange(8.5e-9, 14e-9, 10e-12)
+    with pytest.raises(spice.SimulationError):
+        measure.held(time, np.zeros_like(time), 8e-9)
+
+
+def test_settled_check_passes_a_fast_step_and_fails_a_slow_one():
+    time = np.arange(8e-9, 14e-9, 10e-12)
+    measure.settled_check(time, settling_step(time, 9e-9, -0.2, 0.3e-9), 9e-9)
+    with pytest.raises(spice.SimulationError):
+        measure.settled_check(time, settling_step(time, 9e-9, 0.2, 3e-9), 9e-9)
+    with pytest.raises(spice.SimulationError):
+        measure.settled_check(time, np.zeros_like(time), 9e-9)
+
+
+def test_dc_weights_take_the_measured_span_and_sign():
+    h2 = np.linspace(-0.09, 0.09, 64)
+    assert measure.dc_weights(h2, 0.12)[-1] == pytest.approx(0.06)
+    assert measure.dc_weights(h2, 0.18)[0] == pytest.approx(-0.09)
+    swapped = measure.dc_weights(h2, -0.18)
+    assert swapped[0] == pytest.approx(0.09) and swapped[-1] == pytest.approx(-0.09)
+
+
+def test_dc_weights_refuse_a_dead_or_garbled_span():
+    h2 = np.linspace(-0.09, 0.09, 64)
+    for span in (0.0, 0.01, 1.0, np.nan):
+        with pytest.raises(spice.SimulationError):
+            measure.dc_weights(h2, span)
+    with pytest.raises(spice.SimulationError):
+        measure.dc_weights(np.zeros(64), 0.18)
+
+
+class SlotRun:
+    """Slicer edges 80 ps after each bench edge and a summer level that steps once per code slot."""
+
+    def __init__(self, schedule, levels):
+        self.schedule, self.levels = schedule, levels
+
+    def edge(self, bench_edge):
+        return bench_edge + 80e-12
+
+    def level(self, instants):
+        slots = np.floor((np.asarray(instants) - self.schedule.start - 0.4e-9) / (2 * measure.HALF_RATE)).astype(int)
+        return np.array([self.levels.get(slot, 0.0) for slot in slots])
+
+
+def test_dc_span_reads_the_two_dc_slots_in_order():
+    taps = measure.Schedule("taps")
+    first = len(taps.tap_codes)
+    assert measure.dc_span(SlotRun(taps, {first: -0.07, first + 1: 0.11}), taps, 20e-12) == pytest.approx(0.18)
+    assert measure.dc_span(SlotRun(taps, {first: 0.11, first + 1: -0.07}), taps, 20e-12) == pytest.approx(-0.18)
+    with pytest.raises(ValueError):
+        measure.dc_span(SlotRun(taps, {}), measure.Schedule("short"), 20e-12)
+
+
+def pwl_steps(deck, source):
+    line = next(line for line in deck.splitlines() if line.startswith(f"{source} "))
+    values = [float(value) for value in line.split("pwl(")[1].rstrip(")").split()]
+    return np.array(values[0::2]), np.array(values[1::2])
+
+
+def test_taps_deck_steps_the_dc_code_after_h2_and_before_the_sweep(tmp_path):
+    corner = Corner("tt", VDD, 27.0, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
+    taps = measure.Schedule("taps")
+    deck, _ = measure.summing_deck(corner, taps, measure.QUIET_CODES, 0.3, 0.06, 0.9)
+    first = taps.start + len(taps.tap_codes) * 2 * measure.HALF_RATE
+    times, volts = pwl_steps(deck, "vdc_5")
+    assert volts[0] == VDD and volts[-1] == VDD
+    assert np.all(times[volts < VDD / 2] > first - 1e-9) and np.all(times < taps.phase_start)
+    times, volts = pwl_steps(deck, "vdc_0")
+    assert volts[0] == 0 and VDD in volts and volts[-1] == 0
+    for kind in ("thresholds", "short"):
+        deck, _ = measure.summing_deck(corner, measure.Schedule(kind), measure.QUIET_CODES, 0.3, 0.06, 0.9)
+        assert len(pwl_steps(deck, "vdc_5")[0]) == 1
+
+
+def test_block_comparison_reads_the_largest_change_in_band():
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("compare_blocks", measure.spice.ROOT / "tools/compare_blocks.py")
+    compare = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(compare)
+    freq = np.array([0.0, 10e9, 30e9])
+    assert compare.change([1.0, 2.0, 4.0], [1.0, 2.1, 9.0], freq) == pytest.approx(0.05)
+    assert compare.change([1.0, 2.0, 4.0], [1.0, 2.1, 9.0]) == pytest.approx(1.25)
+    assert compare.change(-0.002, -0.001) == pytest.approx(0.5)
+    with pytest.raises(ValueError):
+        compare.change([1.0, 2.0], [1.0, 2.0, 3.0])
+    with pytest.raises(ValueError):
+        compare.change([1.0, 2.0], [1.0, np.nan])

@@ -1,0 +1,68 @@
+#!/usr/bin/env python3
+"""Compare two block measurements of one corner, field by field, and the model eye they give at the same codes."""
+
+import argparse
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from model import measure, stateye, training  # noqa: E402
+from model.lanemodel import LaneModel  # noqa: E402
+
+BAND = 20e9
+
+
+def change(old, new, freq=None):
+    """Largest difference relative to the old value's largest magnitude, inside the band for spectra."""
+    old, new = np.asarray(old), np.asarray(new)
+    if old.shape != new.shape:
+        raise ValueError(f"shapes differ: {old.shape} and {new.shape}")
+    if freq is not None:
+        old, new = old[freq < BAND], new[freq < BAND]
+    scale = np.max(np.abs(old))
+    if not np.all(np.isfinite(new)) or not np.all(np.isfinite(old)):
+        raise ValueError("a field is not finite")
+    return float(np.max(np.abs(new - old)) / scale) if scale > 0 else float(np.max(np.abs(new - old)))
+
+
+def trained_codes(path):
+    """Final codes of both detectors from a model bench's model.npz."""
+    data = np.load(path)
+    return {name: {tap: int(data[f"{tap}_{name}"][-1]) for tap in training.CODE_NAMES} for name in ("a", "b")}
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("old")
+    parser.add_argument("new")
+    parser.add_argument("--codes", required=True, help="model.npz whose final trained codes both models use")
+    args = parser.parse_args()
+    (old_front, old_node), (new_front, new_node) = measure.load_blocks(args.old), measure.load_blocks(args.new)
+
+    rows = []
+    for name in measure.FrontEnd.__dataclass_fields__:
+        if name != "freq":
+            rows.append((f"front.{name}", change(getattr(old_front, name), getattr(new_front, name),
+                                                 old_front.freq if np.ndim(getattr(old_front, name)) else None)))
+    for name in measure.SummingNode.__dataclass_fields__:
+        old, new = getattr(old_node, name), getattr(new_node, name)
+        if isinstance(old, stateye.TapTable):
+            old, new = old.weights, new.weights
+        rows.append((f"node.{name}", change(old, new)))
+
+    codes = trained_codes(args.codes)
+    old_eyes = LaneModel.from_blocks(old_front, old_node).eyes(codes)
+    new_eyes = LaneModel.from_blocks(new_front, new_node).eyes(codes)
+    for name in ("a", "b"):
+        rows.append((f"stat_eye_{name}", (new_eyes[name].height - old_eyes[name].height) / old_eyes[name].height))
+        print(f"stat_eye_{name}_mv old {old_eyes[name].height * 1e3:.3f} new {new_eyes[name].height * 1e3:.3f}")
+    for name, value in rows:
+        print(f"{name:28s} {value * 100:9.4f} %")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
