@@ -202,6 +202,90 @@ Error thresholds read at the clock edge
   code 16. The thresholds are now read at the sampling instant. Recomputed on
   the same run's saved waveforms, the check finds no disagreement.
 
+CI cost
+-------
+
+Block measurements run 14 times a CI
+  The model, model_ramp and lane benches each measure the blocks at every
+  corner, and so do the logic bench and the faults, which made the
+  measurement set about 14 runs of roughly 620 CPU seconds in a whole
+  sign-off run. Most of it was simulated time that no figure used. The
+  front-end step ran 16.4 ns of the whole ``rx_afe`` after the step, while
+  the summer is within 0.07% of its final value 4 ns after it. The phase
+  sweep took 50 steps over 300 ps, while the sampling boundary lies 6 to
+  12 ps past the sweep's centre at tt and at ss. The fine ramp took 40 cycles
+  over 40 mV for a data threshold near -1.4 mV, and the falling
+  error-threshold ramp started 300 mV above a threshold near -60 mV. The
+  step is now simulated for 5 ns and held, the sweep is fine only from 36 ps
+  before the centre to 60 ps after it (24 steps), the fine ramp takes 16
+  cycles on the same 1 mV levels, and the falling ramp starts 14 steps
+  lower. The taps deck now runs 52 ns (74 ns before, without the DC slots
+  below) and the thresholds deck 96 ns (was 134 ns). The model bench
+  (``signoff sim signoff/lane.toml model``, user plus system time) fell from
+  740 (685 in a second run) to 567 CPU seconds at tt and from 715 to 525 at
+  ss. The model_ramp bench took 821 CPU seconds at ss, against 1,069 before
+  the merge, and its three short decks are unchanged.
+
+  ``tools/compare_blocks.py`` compares every field of the two measurements
+  and the statistical eye they give with the same trained codes. We ran the
+  model bench on the schematic at tt and ss on commit 534b95c and again on
+  commit 648d311. The table gives the relative change of the main fields
+  (spectra below 20 GHz, tables against their largest value). The tap table,
+  the error thresholds, the bench clock delays and the summer's delay and
+  common mode moved by less than 0.1%. The eye changes include the DC DAC's
+  own table (below).
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Field or figure
+       - tt
+       - ss
+     * - H(f), pad to either summer
+       - 0.010%
+       - 0.005%
+     * - sampling offset
+       - 0.40% (0.12 ps)
+       - 0.31% (0.13 ps)
+     * - data threshold
+       - 0.55% (0.008 mV)
+       - 4.7% (0.064 mV)
+     * - slicer clock to output
+       - 2.2%
+       - 4.4%
+     * - static transfer
+       - 0.22%
+       - 0.52%
+     * - deck clock delay
+       - 0.15%
+       - 0.26%
+     * - DC DAC table against h2's
+       - 1.7%
+       - 3.2%
+     * - statistical eye A, B
+       - -0.04%, -0.21%
+       - +0.22%, +0.41%
+
+  The new tt run trained to DC code 38 on detector A (32 before) and its
+  model eye fell from 183.4 to 162.1 mV. With those codes the old
+  measurement gives 163.8 mV, so the drop comes from where training
+  stopped and not from the measurement.
+
+DC trim took h2's table
+  The model used h2's table for the DC DAC, so a slip in h2's sign wiring
+  would have reached the DC trim as well. The taps deck now loads the DC code
+  with 0 and 63 after the h2 slots and reads the summer at the sampling
+  instant. h2's table is scaled to that span and polarity. The DC span is
+  1.7% wider than h2's at tt and 3.2% narrower at ss, and a span outside half
+  to twice h2's stops the bench.
+
+Demux bench at 823 CPU seconds a corner
+  Each of the four start states simulated 33 ns for five words. With KLU
+  and three words (26 ns), which still give every bit position of both
+  demuxes and the eight clock edge pairs after the first word, the bench
+  took 578 CPU seconds at tt (823 before the merge) and met its rows. The transient is nearly all
+  of it (140 of 144 s in one start state, 1,552 time points).
+
 Logic
 -----
 

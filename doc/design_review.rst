@@ -201,9 +201,13 @@ the plan for the parts not built yet.
      - the ramp is a bench of its own and the model fault aims at the model
        bench; an offset sample searches its threshold in one run; the demux
        start states run side by side; the lane's settling is the model's
-       cursor span
-     - ``.ci/run`` prints its time. The ramp bench comes with the model,
-       which is not built yet
+       cursor span; the block measurements simulate only the windows their
+       figures read, and the demux reads three words a start state
+     - ``.ci/run`` prints its time. ``signoff sim`` on the schematic, CPU
+       seconds (user plus system) before and after the cut: model 740 to 567
+       at tt and 715 to 525 at ss, model_ramp 1,069 to 821 at ss, demux 823
+       to 578 at tt. The lane (2,706 at tt before the cut) loses the same
+       share of its block measurement
    * - R15
      - The logic drives ``cal`` alone, but the summer's series switch took
        ``calb``. Left tied high, the pair keeps part of its current in

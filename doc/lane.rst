@@ -14,10 +14,13 @@ Measurements
 Front end
   ``rx_afe`` runs with its bench clocks for 8 ns, so the divider loads every
   code register, and then with both clocks low. A 50 mV differential step
-  behind 50 ohm per side is applied at the pads. The step responses at the
-  pads and at both summer outputs give the front-end response from pad to
-  each summer, H(f), and the input impedance Z(f), both by the ratio of the
-  spectra of their derivatives. The same run gives the delay from each bench
+  behind 50 ohm per side is applied at the pads and simulated for 5 ns, by
+  which time the summer is within 0.07% of its final value at tt. The bench
+  holds each waveform at its last value out to a 16 ns record and fails if the
+  summer still moves by 1% of its step in the last nanosecond. The step
+  responses at the pads and at both summer outputs give the front-end
+  response from pad to each summer, H(f), and the input impedance Z(f), both
+  by the ratio of the spectra of their derivatives. The same run gives the delay from each bench
   clock edge to ``cka`` and ``ckb`` at the slicers, and the summer common mode.
 
 Summing node
@@ -28,13 +31,19 @@ Summing node
   the h2 sign 0.1 ns after the sampling edge between two samples, so each tap
   weight is read at the sampling instant one period after the flip. The other
   codes follow from the bits' weights, and code 63 must agree with their sum
-  to 2% of full scale. The same deck then steps the input at phases 6 ps
-  apart around the sampling edge. The lag of the summer's crossing behind the
+  to 2% of full scale. The deck then loads the DC code with 0 and 63 (its sign
+  is tied high) and reads the summer at the sampling instant. Their
+  difference is the DC DAC's own span, and the model scales h2's table to
+  that span and polarity. Last, the deck steps the input at phases around the
+  sampling edge, 6 ps apart from 36 ps before the expected instant to 60 ps
+  after it and 30 ps apart out to 150 ps either side. The lag of the summer's crossing behind the
   slicer clock at which decisions stop taking the new level is the slicer's
   sampling offset. The second deck ramps the input slowly through the data
-  slicer's threshold (1 mV a cycle) and through the error slicer's threshold
-  at dLev codes 16 and 40, which lie inside the summer's swing at ss and
-  either side of the codes the data level needs.
+  slicer's threshold (1 mV a cycle over 16 cycles) and through the error
+  slicer's threshold at dLev codes 16 and 40, which lie inside the summer's
+  swing at ss and either side of the codes the data level needs. The rising
+  ramp at code 16 spans 40 steps and also gives the static transfer. The
+  falling ramp at code 40 starts 14 steps below the top, on the same levels.
 
 Model and codes
 ---------------

@@ -28,7 +28,9 @@ Both detectors take detector A's summing-node measurement: the tap table w(c)
 (what a DAC adds at the summer for a decision of 1, per code), the data
 slicer's threshold T, the error thresholds per dLev code, and the summer's
 static curve C at the sampling instant. The DC DAC is the same cell as the
-taps, so it uses the same table with its sign tied high.
+taps with its sign tied high. We read its span between codes 0 and 63 in the
+taps deck and scale h2's table to it, so a DC DAC wired or biased apart from
+h2 reaches the model's DC trim (at tt the DC span is 1.7% wider than h2's).
 
 Training on the model
 ---------------------
