@@ -278,6 +278,9 @@ DC trim took h2's table
   instant. h2's table is scaled to that span and polarity. The DC span is
   1.7% wider than h2's at tt and 3.2% narrower at ss, and a span outside half
   to twice h2's stops the bench.
+  With the h2 sign fault (``tests/faults/h2_sign_swapped.patch``) applied to
+  a copy, the model bench at tt still fails, as training ends in FAIL with
+  ``range_h2`` on detector A (535 CPU seconds).
 
 Demux bench at 823 CPU seconds a corner
   Each of the four start states simulated 33 ns for five words. With KLU
