@@ -206,8 +206,7 @@ the plan for the parts not built yet.
      - ``.ci/run`` prints its time. ``signoff sim`` on the schematic, CPU
        seconds (user plus system) before and after the cut: model 740 to 567
        at tt and 715 to 525 at ss, model_ramp 1,069 to 821 at ss, demux 823
-       to 578 at tt. The lane (2,706 at tt before the cut) loses the same
-       share of its block measurement
+       to 578 at tt, lane 2,706 to 2,218 at tt
    * - R15
      - The logic drives ``cal`` alone, but the summer's series switch took
        ``calb``. Left tied high, the pair keeps part of its current in
