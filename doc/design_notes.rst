@@ -225,7 +225,7 @@ Block measurements run 14 times a CI
   740 (685 in a second run) to 567 CPU seconds at tt and from 715 to 525 at
   ss. The model_ramp bench took 821 CPU seconds at ss, against 1,069 before
   the merge, and its three short decks are unchanged. The lane bench at tt
-  on commit 3945b34 took 2,218 CPU seconds (2,706 before the merge, with
+  on commit 648d311 took 2,218 CPU seconds (2,706 before the merge, with
   longer settling) and met every lane row: no bit errors over 288 checked
   bits, a transistor eye of 244.0 mV, 7.10 pJ/bit and the model within 0.54%
   of the transistor eye. The lane itself was not cut further and is still
