@@ -42,6 +42,7 @@ class Model:
     def __init__(self, front, node):
         self.node = node
         self.taps = node.taps
+        self.dc_taps = node.dc_taps
         self.full_scale = 0.5 * abs(node.taps.weights[-1] - node.taps.weights[0])
 
         # Once trained, the DC loop centres the signal on the error slicer's zero, which
@@ -95,7 +96,7 @@ def expected(model, views, detector):
     """Zero-forced codes, data level in dLev codes and the error slicer's zero for one detector."""
     view = views["ab".index(detector)]
     codes, chosen = logic_checks.zero_forced(view, model.taps)
-    dc_weight = model.taps.weights[codes["dc"]]
+    dc_weight = model.dc_taps.weights[codes["dc"]]
     level = logic_checks.data_level(view, chosen, dc_weight)
     step = logic_checks.level_step(view.level_thresholds)
     return codes, level / abs(step), logic_checks.zero_code(view.level_thresholds, view.data_threshold)
@@ -148,7 +149,7 @@ def offset(model, millivolts):
     last_cal = logic_checks.last_in_state(result.trace, STATE["CAL"])
     case.check("CAL ends without a time-out", result.reason != "cal_timeout" and last_cal is not None)
     for detector, view in zip("ab", views):
-        ideal = model.taps.nearest(view.data_threshold)[0]
+        ideal = model.dc_taps.nearest(view.data_threshold)[0]
         after_cal = logic_checks.state_codes(result.trace, int(result.trace["cycle"][last_cal]), detector)["dc"]
         case.figure(f"dc_{detector}_after_cal", after_cal)
         case.figure(f"dc_{detector}_ideal", ideal)
@@ -196,7 +197,7 @@ def cal_seeds(model, centre_lsb=None):
 
         # DC holds through CAL's zero search, and z holds after CAL
         for detector, view in zip("ab", views):
-            ideal = model.taps.nearest(view.data_threshold)[0]
+            ideal = model.dc_taps.nearest(view.data_threshold)[0]
             zero = logic_checks.zero_code(view.level_thresholds, view.data_threshold)
             dc = logic_checks.state_codes(result.trace, int(result.trace["cycle"][last_cal]), detector)["dc"]
             z = result.counters[(detector, "z")] >> 4

@@ -13,7 +13,7 @@ def zero_forced(view, taps):
     cursors = (np.arange(-2, 25), view.cursors)
     chosen = stateye.zero_force(cursors, {tap: taps for tap in stateye.TAPS})
     codes = {f"h{tap}": chosen[tap][0] for tap in stateye.TAPS}
-    codes["dc"] = taps.nearest(view.data_threshold)[0]
+    codes["dc"] = int(np.argmin(np.abs(view.dc_weights - view.data_threshold)))
     return codes, chosen
 
 

@@ -164,7 +164,7 @@ class SteppedLink(Link):
 
 
 def measured_view(node, pulse, instant, offset=0.0, transfer=True):
-    """A detector as measured, from the pulse at its instant and the node's tap table and thresholds.
+    """A detector as measured, from the pulse at its instant and the node's tap tables and thresholds.
 
     offset moves the data slicer's threshold, as a slicer offset would.
     """
@@ -172,6 +172,7 @@ def measured_view(node, pulse, instant, offset=0.0, transfer=True):
     if not np.array_equal(lags, LAGS):
         raise ValueError("the pulse's cursors must run from h[-2] to h[24]")
     weights = np.asarray(node.taps.weights, dtype=float)
+    dc_weights = np.asarray(node.dc_taps.weights, dtype=float)
     levels = np.array([node.level_threshold(code) for code in range(CODES)])
-    return DetectorView(values, weights, weights.copy(), levels, node.data_threshold + offset,
+    return DetectorView(values, weights, dc_weights, levels, node.data_threshold + offset,
                         node.compress_at_instant if transfer else None)

@@ -158,6 +158,7 @@ def test_measured_view_takes_the_node_and_moves_the_data_threshold():
     time = np.arange(0, 20e-9, 5e-12)
     pulse = Pulse(time, H0 * np.exp(-((time - 5e-9) / 300e-12) ** 2), 500e-12)
     node = SimpleNamespace(taps=TapTable(np.arange(64), np.arange(32, -32, -1) * STEP),
+                           dc_taps=TapTable(np.arange(64), np.arange(32, -32, -1) * 1.1 * STEP),
                            level_threshold=lambda code: 0.25 - code * 0.008, data_threshold=0.004,
                            compress_at_instant=lambda volts: volts)
     detector = uisim.measured_view(node, pulse, 5e-9, offset=0.02)
@@ -166,4 +167,5 @@ def test_measured_view_takes_the_node_and_moves_the_data_threshold():
     assert detector.cursors[3] == pytest.approx(H0 * np.exp(-(500 / 300) ** 2))
     assert detector.level_thresholds[10] == pytest.approx(0.17)
     assert detector.tap_weights[0] == pytest.approx(32 * STEP)
+    assert detector.dc_weights[0] == pytest.approx(32 * 1.1 * STEP)
     assert uisim.measured_view(node, pulse, 5e-9, transfer=False).transfer is None
