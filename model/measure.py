@@ -60,7 +60,8 @@ def register_start(path, codes):
 # solution to every printed digit (lane deck at ff). The registers start from .ic.
 # Where source stepping alone fails, the deck is run again with ngspice's default order.
 OPERATING_POINT = "option gminsteps=0"
-OPERATING_POINT_FAILURES = ("stepping failed", "Transient solution failed", "DC solution failed", "iteration limit reached")
+OPERATING_POINT_FAILURES = ("stepping failed", "Transient solution failed", "DC solution failed", "iteration limit reached",
+                            "operating point failed")
 
 
 def run_deck(deck, folder, name, minutes=30):
@@ -309,8 +310,10 @@ LEVEL_CODES = (16, 40)
 # sweep, with the front end from a small-signal analysis ahead of the transient
 SHORT_TAP_CODES = (0,)
 SHORT_PHASE_STEPS = np.arange(-45e-12, 46e-12, 10e-12)
-SHORT_FINE_CYCLES = 8
-SHORT_FINE_VOLTS = 8e-3
+# At ff and 125 C the data threshold sat below the start of a +-8 mV ramp, so the
+# ramp spans +-12 mV in 2.7 mV steps and the deck stays under 60% of the taps deck.
+SHORT_FINE_CYCLES = 9
+SHORT_FINE_VOLTS = 12e-3
 AC_POINTS = "dec 20 1e6 40e9"
 
 
