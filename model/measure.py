@@ -476,10 +476,14 @@ let impedance_im = imag(pad / current)
 wrdata ac.txt response_re response_im impedance_re impedance_im
 """
     transient = "" if schedule.kind == "small" else f"tran 10p {schedule.stop:.4e} 0 20p\nwrdata {schedule.kind}.txt {' '.join(vectors)}\n"
+    # The small-signal operating point failed under KLU at ff, -40 C and 1.20 V (NaN on
+    # the slicers' tail nodes, floating with the clock low). 1 Tohm to ground at every
+    # node fixes it and moves the response by 2 ppm.
+    shunt = "option rshunt=1e12\n" if small_signal else ""
     deck += f""".control
 set num_threads=1
 option klu
-{OPERATING_POINT}
+{shunt}{OPERATING_POINT}
 {small_signal}{transient}.endc
 .end
 """
