@@ -435,6 +435,18 @@ Tap weight from a DC sweep lost the bias
   sampling instant from a sign flip in the transient instead, as the full
   taps deck does.
 
+Ramp's short deck at ff
+  In the whole run on commit 4152de7 the ``model_ramp`` bench stopped at ff.
+  At 125 C the data slicer's threshold lay below the start of the short
+  deck's +-8 mV fine ramp, so the ramp's first decision was already a one.
+  The ramp now spans +-12 mV in 2.7 mV steps. Run again at ff, the same
+  bench then stopped at -40 C and 1.20 V, where the small-signal operating
+  point had failed under KLU in the first run too (NaN on the slicers' tail
+  nodes, which float with the clock low). ngspice had gone on to the
+  transient without an error line, so ``spice.run`` now treats "operating
+  point failed" as an error, and the short and small decks shunt every node
+  by 1 Tohm, which moves the response by 2 ppm (the same deck without KLU).
+
 Failed training crashed the model bench
   The model, ramp and lane benches stopped with a non-zero exit when training
   failed, so the h2 sign fault counted as a crash and not as a failing eye.

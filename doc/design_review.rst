@@ -203,7 +203,8 @@ the plan for the parts not built yet.
        start states run side by side; the lane's settling is the model's
        cursor span; the block measurements simulate only the windows their
        figures read, and the demux reads three words a start state
-     - ``.ci/run`` prints its time. ``signoff sim`` on the schematic, CPU
+     - ``.ci/run`` prints its time. The whole run on commit 4152de7 took 57
+       minutes on 8 cores, over the 45 aimed at. ``signoff sim`` on the schematic, CPU
        seconds (user plus system) before and after the cut: model 740 to 567
        at tt and 715 to 525 at ss, model_ramp 1,069 to 821 at ss, demux 823
        to 578 at tt, lane 2,706 to 2,218 at tt

@@ -207,10 +207,43 @@ on commit 9ecc8b6 trained in 4,261 cycles to codes 25 29 30 32 15 (A) and
 25 28 30 35 16 (B), with eyes of 193.8 and 183.4 mV (762 CPU seconds). The ss
 and ff model runs, the ramp and the lane above were made before that merge.
 
+The whole sign-off run on commit 4152de7 (``.ci/run``, schematic) gave these
+model figures, estimates at 1e-12 with 1 mV rms noise and 8 ps rms jitter:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Cycles to train
+     - Model eye, worse detector (mV)
+     - Least eye through the ramp (mV)
+     - Clock drift through the ramp (ps)
+   * - tt
+     - 4,360
+     - 180.3
+     - 115.0, at 125 C and 1.14 V
+     - 15.1
+   * - ss
+     - 4,321
+     - 170.9
+     - 166.4, at 125 C and 1.14 V
+     - 21.4
+   * - ff
+     - 4,340
+     - 184.3
+     - no value
+     - no value
+
+At ff the ramp bench stopped in its short deck at 125 C, where the data
+slicer's threshold lay below the start of the +-8 mV fine ramp. Commit
+a9ff60c widens that ramp to +-12 mV, and the ramp was run again on it with
+``signoff sim signoff/lane.toml model_ramp`` at each corner (results below).
+
 ``doc/training_tt.png`` shows the codes of both detectors against clk250
-cycles in the tt run, and ``doc/bathtub_ss.png`` the bathtub of both
-detectors with their trained codes in the ss run. Both are drawn by
-``make plots`` from the ``model.npz`` that the bench saves in its run folder.
+cycles in the tt model run of that whole run, and ``doc/bathtub_ss.png`` the
+bathtub of both detectors with their trained codes in its ss model run. Both
+are drawn by ``make plots`` from the ``model.npz`` that the bench saves in its
+run folder.
 
 The ramp was run at ss only (``signoff sim signoff/lane.toml model_ramp
 --corner ss``, commit 2cc1efd, 1,069 CPU seconds, against a budget of 15
