@@ -236,8 +236,12 @@ model figures, estimates at 1e-12 with 1 mV rms noise and 8 ps rms jitter:
 
 At ff the ramp bench stopped in its short deck at 125 C, where the data
 slicer's threshold lay below the start of the +-8 mV fine ramp. Commit
-a9ff60c widens that ramp to +-12 mV, and the ramp was run again on it with
-``signoff sim signoff/lane.toml model_ramp`` at each corner (results below).
+a9ff60c widens that ramp to +-12 mV, and commit cce2311 shunts every node of
+the short decks by 1 Tohm, because their AC operating point failed under KLU
+at ff, -40 C and 1.20 V. Run alone with ``signoff sim signoff/lane.toml
+model_ramp``, the least eye through the ramp was 114.2 mV at tt (869 CPU
+seconds) and 166.4 mV at ss (819) on a9ff60c, and 98.1 mV at ff (728), at
+125 C and 1.20 V, on cce2311. Every ramp row was met in those runs.
 
 ``doc/training_tt.png`` shows the codes of both detectors against clk250
 cycles in the tt model run of that whole run, and ``doc/bathtub_ss.png`` the

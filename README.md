@@ -81,10 +81,13 @@ bench stopped in a short deck of the ramp, because at 125 C the data slicer's
 threshold lay below the start of the deck's +-8 mV fine ramp, so the three
 ramp rows have no value at ff and the table shows them as not measured. At tt
 and ss the ramp's least eye was 114.95 and 166.36 mV. Commit a9ff60c widens
-that ramp to +-12 mV and treats a failed AC operating point as an error. The
-bench was run again on that commit with `signoff sim` at each corner (figures
-in [doc/model.rst](doc/model.rst)); the whole run was not repeated. The
-faults were all caught in that run (3 of 3).
+that ramp to +-12 mV and treats a failed AC operating point as an error, and
+commit cce2311 shunts the short decks' nodes by 1 Tohm, since their AC
+operating point failed under KLU at ff, -40 C and 1.20 V. The bench alone was
+run again with `signoff sim`: least eye 114.2 mV at tt and 166.4 mV at ss on
+a9ff60c, and 98.1 mV at ff (at 125 C and 1.20 V) on cce2311, every ramp row
+met. The whole run was not repeated after those commits. The faults were all
+caught in the run named above (3 of 3).
 
 The eye at both summer outputs at tt is in [doc/eye_tt.png](doc/eye_tt.png)
 (drawn by `tools/eye_plot.py` from the lane bench's waveforms of the run
