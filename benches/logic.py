@@ -21,7 +21,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from model import channel, logic_checks, measure, spice, stateye, training, uisim  # noqa: E402
 from model.pulse import detector_pulses  # noqa: E402
 
-QUIET_CODES = {"h2": 32, "h3": 32, "h4": 32, "dc": 32, "lev": 32}
 NOISE_RMS = 1e-3
 TRAINING_WORDS = 12000
 STATE = {name: index for index, name in enumerate(training.STATES)}
@@ -296,7 +295,7 @@ def reset_midway(model):
         set(training.unpack_codes(word).values()) == {32} for word in np.concatenate(
             [trace["codes_a"][during], trace["codes_b"][during]])))
     case.check("reset returns the sequencer to CAL", np.all(trace["state"][during] == STATE["CAL"]))
-    case.check("codes had moved before the reset", before != QUIET_CODES)
+    case.check("codes had moved before the reset", before != measure.QUIET_CODES)
     case.check("training completes after the reset", result.trained and not result.failed)
     case.figure("words_to_trained", result.words)
     return case
@@ -376,8 +375,8 @@ def measure_blocks(args):
     if args.measurement:
         return pickle.loads(Path(args.measurement).read_bytes())
     corner = spice.Corner.from_environment()
-    front = measure.frontend(corner, QUIET_CODES)
-    node = measure.summing_node(corner, front, QUIET_CODES)
+    front = measure.frontend(corner, measure.QUIET_CODES)
+    node = measure.summing_node(corner, front, measure.QUIET_CODES)
     if args.save_measurement:
         Path(args.save_measurement).write_bytes(pickle.dumps((front, node)))
     return front, node
