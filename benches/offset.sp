@@ -27,10 +27,19 @@ vdc3 dc3 0 {vdd*(floor(code/8)-2*floor(code/16))}
 vdc4 dc4 0 {vdd*(floor(code/16)-2*floor(code/32))}
 vdc5 dc5 0 {vdd*(floor(code/32)-2*floor(code/64))}
 
-* registers load before the first clock, then at 7.3, 8.8, 10.3 and 11.8 ns
-* for the code reads that follow the search
-vld ldsource 0 pwl(0 0 0.1n 0 0.14n {vdd} 6.9n {vdd} 6.94n 0 7.3n 0 7.34n {vdd} 7.9n {vdd} 7.94n 0
-+ 8.8n 0 8.84n {vdd} 9.4n {vdd} 9.44n 0 10.3n 0 10.34n {vdd} 10.9n {vdd} 10.94n 0 11.8n 0 11.84n {vdd})
+* Registers load before the first clock, then once for each code read after
+* the search. A read's pins change as ld falls, ld rises 0.2 ns later, and the
+* summer is read 1 ns after that. At ss and 125 C the register takes 0.35 ns.
+* Reads 0.8 and 3 ns after the load gave the same residual within 1 uV on
+* sample 1, while 0.6 ns picked the wrong code.
+.param first_read=7.04n settle=1n read_step={0.24n+settle}
+.csparam first_read={first_read}
+.csparam read_step={read_step}
+vld ldsource 0 pwl(0 0 0.1n 0 0.14n {vdd}
++ {first_read} {vdd} {first_read+40p} 0 {first_read+200p} 0 {first_read+240p} {vdd}
++ {first_read+read_step} {vdd} {first_read+read_step+40p} 0 {first_read+read_step+200p} 0 {first_read+read_step+240p} {vdd}
++ {first_read+2*read_step} {vdd} {first_read+2*read_step+40p} 0 {first_read+2*read_step+200p} 0 {first_read+2*read_step+240p} {vdd}
++ {first_read+3*read_step} {vdd} {first_read+3*read_step+40p} 0 {first_read+3*read_step+200p} 0 {first_read+3*read_step+240p} {vdd})
 rld ldsource ld 50
 cld ld 0 30f ; four DAC registers plus 80 um
 
@@ -113,7 +122,9 @@ ceqb eqb 0 10f ; 5 fF plus 25 um
 
 * Gear integration and a 20 ps largest step: with the trapezoidal rule a few
 * mismatch samples at ff stopped with a collapsed timestep just after a clock
-* edge, and with Gear and 50 ps one sample at tt did.
+* edge, and with Gear and 50 ps one sample at tt did. With 30 or 40 ps the
+* slicer's threshold moves enough to flip a decision near it (ss sample 2),
+* while 10, 15 and 20 ps agree.
 .option noinit method=gear
 .control
 set num_threads=1
@@ -167,11 +178,15 @@ let known[32] = 1
 let known_value[32] = untrimmed[0]
 
 * Successive approximation on the injected differential inside one run: the
-* run stops just before each falling clock edge, reads the decision and sets
-* the next level, since a reset and a new operating point for every step cost
-* most of the bench's time. A one means the summer is above the threshold.
-stop when time > 0.98n
-tran 5p 13.0n 0 20p
+* run stops as each falling clock edge ends, reads the decision from the SR
+* latch and sets the next level, since a reset and a new operating point for
+* every step cost most of the bench's time. The stop lands on the edge's own
+* breakpoint, where the time step restarts small anyway. A one means the
+* summer is above the threshold.
+let tstop = first_read + 4*read_step + 0.1e-9
+set tstop = $&tstop
+stop when time > 1.04n
+tran 5p $tstop 0 20p
 while k lt decisions
   let q = v(dq)[length(v(dq)) - 1]
   let level[k] = x
@@ -193,7 +208,7 @@ while k lt decisions
   let k = k + 1
   if k lt decisions
     delete all
-    let next = 0.98e-9 + k*1e-9
+    let next = 1.04e-9 + k*1e-9
     stop when time > $&next
     resume
   end
@@ -227,10 +242,9 @@ end
 * Summer at the codes either side of the threshold, read with the clock
 * stopped. Codes count down the summer voltage, so the trim dithers between
 * the last code above the threshold (lo) and the next. The first guess uses
-* a 3 mV step, later ones the step seen so far. Each read loads its code on the
-* next ld edge, at least 0.3 ns after its pins change, and reads the summer
-* 1.2 ns after the load: at ss and 125 C the register takes 0.35 ns and the
-* summer read 0.6 ns after the load was still 1 mV off.
+* a 3 mV step, later ones the step seen so far. Each read sets its pins as ld
+* falls, loads them 0.2 ns later and reads the summer a settling time after
+* that.
 let code = 32 + floor((untrimmed[0] - vos)/step + 0.5)
 while (reads lt 4) & (bracketed eq 0) & inrange
   if (code lt 0) | (code gt 63)
@@ -244,7 +258,7 @@ while (reads lt 4) & (bracketed eq 0) & inrange
     let bit = bit + 1
   end
   delete all
-  let next = 8.5e-9 + reads*1.5e-9
+  let next = first_read + (reads + 1)*read_step
   stop when time > $&next
   resume
   let known[code] = 1
