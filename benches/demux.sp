@@ -141,7 +141,9 @@ ceout7 eout7 0 27f
 set num_threads=1
 option klu
 let half = supply/2
-let settle = 12e-9
+* Words are read from the first falling clk250 edge after 10.5 ns, so even the
+* earliest word has all its bits sampled after the first cka edge.
+let settle = 10.5e-9
 * Three words take every bit position, and the clock delay below reads 8 more edge pairs.
 let words_expected = 3
 * The first bit of a word was sampled about 9.2 ns before the falling clk250
@@ -193,7 +195,7 @@ let word_index = vector(2)*0
 save clk250 lda ldb cka ckb ckp ckn da
 + dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7
 + eout0 eout1 eout2 eout3 eout4 eout5 eout6 eout7 vclock#branch vlogic#branch
-tran 5p 26n 0 50p
+tran 5p 23n 0 50p
 linearize
 let dt = time[1] - time[0]
 let last = length(time) - 1
@@ -359,8 +361,9 @@ end
 
 * clock path delay and A to B skew over 8 edge pairs, at the clkbuf pins
 * Each pair also gives its own skew, which the clock loads' data pattern moves
-* by a few ps.
-let j = fall_index[0]
+* by a few ps. The pairs start at the end of settling, so they fit in the run
+* whichever divider state puts the first word late.
+let j = floor((settle - time[0])/dt)
 let sum_a = 0
 let sum_b = 0
 let e = 0
