@@ -406,6 +406,50 @@ BLAS threads spun against the benches
   instead of 34. The benches, the Makefile and ``.ci/run`` now set
   ``OPENBLAS_NUM_THREADS`` and ``OMP_NUM_THREADS`` to 1.
 
+Offset sample still above 15 CPU seconds
+  With ``rusage`` in a copy of the ss deck (sample 1), parsing and parameter
+  expansion of the mismatch models took about 3 s, the operating point 0.3 s
+  and the transient 18 s: 725 time points and 2,538 Newton iterations, nine
+  tenths of it device evaluation at about 6.5 ms an iteration. About 400 of
+  the bench's 580 transistors are the four DACs' code registers, which sit
+  still through the search. Every breakpoint restarts the time step at a
+  tenth of its distance to the next one, so a decision cycle (two clock edges
+  and a stop) and a code read each cost about 240 iterations. The stops sat
+  20 ps before the falling clock edge, and each added a restart of its own.
+  They now land on the edge's own breakpoint and read the decision from the
+  SR latch, and a code read loads 0.2 ns after its pins change and reads the
+  summer 1 ns after the load (0.3 and 1.2 ns before). Reads 0.8 ns and 3 ns
+  after the load agreed within 1 uV at ss, while 0.6 ns picked the wrong
+  code. A 30 or 40 ps largest step cut another tenth but moved the slicer's
+  threshold enough to flip a decision in ss sample 2, where 10, 15 and 20 ps
+  agree, so the step stays at 20 ps. The search keeps seven decisions over
+  +-48 mV, because untrimmed offsets reached 25 mV at ss. Run side by side
+  with the old deck, the new one takes 9 to 11% fewer Newton iterations (ss
+  samples 2 and 23, ff samples 1 and 4, tt sample 10) and gives the same
+  residual within 3 uV, except ss sample 23. There the first decision sat in
+  the slicer's metastable band, the old deck read q 0.48 ns after the edge
+  before the latch had settled, and the threshold moved by two steps of the
+  search (1.5 mV), so that sample's residual went from 3.25 to 1.57 mV. The
+  ss worst of 30 samples is now 2.69 mV (sample 6, spread 1.24 to 2.69 mV)
+  against 3.25 mV (1.25 to 3.25 mV) in the whole run on commit 4152de7. The
+  CPU time on a machine shared with other runs was 635 s for 30 samples at
+  ss and 107 and 111 s for 5 at tt and ff, 21 to 22 s a sample, no better than
+  the whole run's 20 to 26 s, so the plan's 15 s is still not met.
+
+Demux and DAC benches
+  The demux bench spends its time on clock and data edges rather than on
+  simulated time alone (1,552 points and 8,500 iterations in 26 ns, state
+  0 0 at tt). Its words are now read from the first falling clk250 edge after
+  10.5 ns (was 12 ns), which still puts every bit of the earliest word after
+  the first cka edge, and the clock-delay pairs start at the end of settling,
+  so the run is 23 ns. Every start state still checks three words in each
+  demux (four in state 1 0 at tt). ``signoff sim`` took 497, 400 and 555
+  CPU seconds at tt, ss and ff on the shared machine, against 601, 461 and
+  601 in the whole run on commit 4152de7, with every demux row met. The DAC sweep was left as it is. At ss a period
+  of 0.6 ns a code took 96 against 107 CPU seconds for both sweeps and broke
+  the least step (0.35 against 2.44 mV), because the register and the bias
+  need most of the 0.8 ns to settle.
+
 Model and ramp
 --------------
 

@@ -207,7 +207,12 @@ the plan for the parts not built yet.
        minutes on 8 cores, over the 45 aimed at. ``signoff sim`` on the schematic, CPU
        seconds (user plus system) before and after the cut: model 740 to 567
        at tt and 715 to 525 at ss, model_ramp 1,069 to 821 at ss, demux 823
-       to 578 at tt, lane 2,706 to 2,218 at tt
+       to 578 at tt, lane 2,706 to 2,218 at tt. Offset and demux after the
+       later cut, ``signoff sim`` on a shared machine: offset 635 CPU seconds
+       for 30 samples at ss and 107 and 111 for 5 at tt and ff (21 to 22 s a
+       sample, over the 15 s planned), demux 497 at tt, 400 at ss and 555 at
+       ff (601, 461 and 601 in the whole run on 4152de7), dac not cut (548 to 564 a corner
+       with its temperature runs)
    * - R15
      - The logic drives ``cal`` alone, but the summer's series switch took
        ``calb``. Left tied high, the pair keeps part of its current in
