@@ -66,15 +66,15 @@ OPERATING_POINT_FAILURES = ("stepping failed", "Transient solution failed", "DC 
 
 def run_deck(deck, folder, name, minutes=30):
     try:
-        return spice.run(deck, folder, name, minutes=minutes)
+        return spice.shared_run(deck, folder, name, minutes=minutes)
     except spice.SimulationError as error:
         if OPERATING_POINT not in deck:
             raise
         log = (folder / f"{name}.log").read_text() if (folder / f"{name}.log").exists() else ""
         if not any(failure in log for failure in OPERATING_POINT_FAILURES):
             raise error
-        return spice.run(deck.replace(OPERATING_POINT, "* operating point in ngspice's default order"), folder, name,
-                         minutes=minutes)
+        return spice.shared_run(deck.replace(OPERATING_POINT, "* operating point in ngspice's default order"), folder, name,
+                                minutes=minutes)
 
 
 LOGIC_INPUT = "2f"
