@@ -24,7 +24,7 @@ Front end
   clock edge to ``cka`` and ``ckb`` at the slicers, and the summer common mode.
 
 Summing node
-  Two decks run side by side, each with the pads, termination, bias, CTLE,
+  Four decks run three at a time, each with the pads, termination, bias, CTLE,
   clock buffer, detector A's summing node (summer, five tap DACs, dLev network,
   data and error slicers) and detector B's summer as the second CTLE load.
   The first deck loads the h2 code with 0, 1, 2, 4, 8, 16, 32 and 63 and flips
@@ -38,12 +38,20 @@ Summing node
   sampling edge, 6 ps apart from 36 ps before the expected instant to 60 ps
   after it and 30 ps apart out to 150 ps either side. The lag of the summer's crossing behind the
   slicer clock at which decisions stop taking the new level is the slicer's
-  sampling offset. The second deck ramps the input slowly through the data
-  slicer's threshold (1 mV a cycle over 16 cycles) and through the error
-  slicer's threshold at dLev codes 16 and 40, which lie inside the summer's
-  swing at ss and either side of the codes the data level needs. The rising
-  ramp at code 16 spans 40 steps and also gives the static transfer. The
-  falling ramp at code 40 starts 14 steps below the top, on the same levels.
+  sampling offset. The fine deck ramps the input slowly through the data
+  slicer's threshold (1 mV a cycle over 16 cycles). The rising and falling
+  decks ramp it through the error slicer's threshold at dLev codes 16 and 40,
+  which lie inside the summer's swing at ss and either side of the codes the
+  data level needs. The rising ramp at code 16 spans 40 steps and also gives
+  the static transfer. The falling ramp at code 40 starts 14 steps below the
+  top, on the same levels. Each ramp deck holds its first level from the
+  operating point for 4 ns before the first read, and the dLev code is tied
+  for the whole deck. The taps deck runs 52 ns, the rising deck 48 ns, and
+  the fine and falling decks 24 and 34 ns one after the other.
+
+  A deck whose text is the same, includes and all, is simulated once for all
+  the benches of a run (see the shared measurement notes in the design
+  notes).
 
 Model and codes
 ---------------
@@ -65,8 +73,8 @@ dips at the sampling instant. The taps deck reads that dip as the ratio r of
 the tap swing between codes 0 and 63 at the sampling instant to the same
 swing 50 ps before the edge (0.91 at tt, 0.96 at ss, 0.92 at ff in the
 schematic lane runs of ``signoff sim`` on commit 7171b40), and the
-pulse is scaled by it. The thresholds deck's first error-threshold ramp,
-read 50 ps before each edge, gives the front end's static transfer C against
+pulse is scaled by it. The rising error-threshold ramp, read 50 ps before
+each edge, gives the front end's static transfer C against
 the line of its slope at zero. The model's summer sample of bit k is then
 
 .. math::

@@ -320,10 +320,10 @@ AC_POINTS = "dec 20 1e6 40e9"
 class Schedule:
     """Times of one summing-node deck, tied to the rising edges of the bench's ckp.
 
-    The taps deck sweeps the h2 code and then the input step's phase; the thresholds deck
-    runs a fine ramp through the data slicer's threshold and two ramps through the error slicer's.
-    The short deck reads one tap code, a short fine ramp and a narrow phase sweep. The small deck
-    has no transient.
+    The taps deck sweeps the h2 code and then the input step's phase. The fine deck ramps
+    slowly through the data slicer's threshold, and the rising and falling decks ramp through
+    the error slicer's threshold at the two dLev codes. The short deck reads one tap code, a
+    short fine ramp and a narrow phase sweep. The small deck has no transient.
     """
 
     def __init__(self, kind, phase_centre=0.0, first_edge=2e-9):
@@ -332,6 +332,8 @@ class Schedule:
         self.start = first_edge + 2 * HALF_RATE
         self.tap_codes, self.dc_codes, self.phase_steps, self.fine_cycles = (), (), (), 0
         self.fine_start = self.ramp_start = None
+        self.ramp_shares = ()
+        self.level_code = LEVEL_CODES[1] if kind == "falling" else LEVEL_CODES[0]
         if kind in ("taps", "short"):
             self.tap_codes = TAP_CODES if kind == "taps" else SHORT_TAP_CODES
             self.dc_codes = DC_CODES if kind == "taps" else ()
@@ -345,11 +347,17 @@ class Schedule:
             self.phase_start = self.fine_start + HALF_RATE * (self.fine_cycles + 2)
         if kind in ("taps", "short"):
             self.stop = self.phase_start + HALF_RATE * (len(self.phase_steps) + 2)
-        elif kind == "thresholds":
+        elif kind == "fine":
             self.fine_cycles = FINE_CYCLES
             self.fine_start = self.start
-            self.ramp_start = self.fine_start + HALF_RATE * (FINE_CYCLES + 4)
-            self.stop = self.ramp_start + HALF_RATE * (2 * RAMP_CYCLES - RAMP_SKIP + 6)
+            self.stop = self.fine_start + HALF_RATE * (FINE_CYCLES + 4)
+        elif kind in ("rising", "falling"):
+            # Share of the ramp's span at each cycle; the first is held from time zero to settle.
+            cycles = range(RAMP_CYCLES + 1) if kind == "rising" else range(RAMP_SKIP, RAMP_CYCLES + 1)
+            self.ramp_shares = tuple(cycle / RAMP_CYCLES if kind == "rising" else 1 - cycle / RAMP_CYCLES
+                                     for cycle in cycles)
+            self.ramp_start = self.start
+            self.stop = self.ramp_start + HALF_RATE * (len(self.ramp_shares) + 3)
         elif kind == "small":
             self.stop = self.start
         elif kind != "taps":
@@ -373,7 +381,7 @@ def summing_deck(corner, schedule, codes, drive_volts, fine_volts, ramp_volts, f
     deck += clock_pwl("ckn", "ckn", vdd, [edge + HALF_RATE / 2 for edge in edges])
 
     # input
-    times, levels = [0.0], [0.0]
+    times, levels = [0.0], [ramp_volts * (2 * schedule.ramp_shares[0] - 1) if schedule.ramp_shares else 0.0]
     if schedule.kind == "short":
         # from below the threshold, so that the sweep's first rising step crosses it
         times.append(schedule.phase_start - HALF_RATE)
@@ -386,11 +394,9 @@ def summing_deck(corner, schedule, codes, drive_volts, fine_volts, ramp_volts, f
     for cycle in range(schedule.fine_cycles + 1 if schedule.fine_cycles else 0):
         times.append(schedule.fine_start + (cycle - 0.5) * HALF_RATE)
         levels.append(fine_centre + fine_volts * (2 * cycle / schedule.fine_cycles - 1))
-    if schedule.ramp_start is not None:
-        for cycle in range(2 * RAMP_CYCLES - RAMP_SKIP + 1):
-            share = cycle / RAMP_CYCLES if cycle <= RAMP_CYCLES else 2 - (cycle + RAMP_SKIP) / RAMP_CYCLES
-            times.append(schedule.ramp_start + (cycle - 0.5) * HALF_RATE)
-            levels.append(ramp_volts * (2 * share - 1))
+    for cycle, share in enumerate(schedule.ramp_shares):
+        times.append(schedule.ramp_start + (cycle - 0.5) * HALF_RATE)
+        levels.append(ramp_volts * (2 * share - 1))
     order = np.argsort(times, kind="stable")
     times, levels = [times[index] for index in order], [levels[index] for index in order]
     deck += data_pwl("in", "rx", times, levels, cm, edge=DATA_EDGE, ac=schedule.kind in ("short", "small"))
@@ -400,8 +406,6 @@ xclocks ckp ckn cka ckab ckb ckbb vdd vss clocks
     # code register clock 0.3 ns after a sampling edge, every other cycle
     loads = [schedule.start - 2 * HALF_RATE + 0.3e-9]
     loads += [schedule.start + slot * 2 * HALF_RATE + 0.3e-9 for slot in range(schedule.code_slots + 1)]
-    if schedule.ramp_start is not None:
-        loads.append(schedule.ramp_start + (RAMP_CYCLES + 0.3) * HALF_RATE)
     load_edges = [time for start in loads for time in (start, start + HALF_RATE / 2)]
     deck += clock_pwl("load", "ld", vdd, load_edges)
     deck += "xwire_ld ld vss cparasitic c=35f\n"  # lda's route in rx_afe
@@ -424,11 +428,9 @@ xclocks ckp ckn cka ckab ckb ckbb vdd vss clocks
         steps.append((schedule.start + schedule.code_slots * 2 * HALF_RATE - 0.7e-9, held_level))
         deck += f"vdc_{bit} dc_{bit}_source 0 pwl({logic_points(steps)})\nrdc_{bit} dc_{bit}_source dc_{bit} 200\n"
 
-    # dLev code, switched between the two level ramps
+    # dLev code, held
     for bit in range(CODE_BITS):
-        first, second = (vdd * ((code >> bit) & 1) for code in LEVEL_CODES)
-        switch = schedule.stop if schedule.ramp_start is None else schedule.ramp_start + (RAMP_CYCLES - 0.5) * HALF_RATE
-        deck += f"vlev_{bit} lev_{bit}_source 0 pwl({logic_points([(0.0, first), (switch, second)])})\n"
+        deck += f"vlev_{bit} lev_{bit}_source 0 {vdd * ((schedule.level_code >> bit) & 1):.4f}\n"
         deck += f"rlev_{bit} lev_{bit}_source lev_{bit} 200\n"
 
     # h2 sign: high for the second sample of each slot, switched 0.1 ns after the edge
@@ -458,7 +460,7 @@ xb cp cn sumpb sumnb vss nb vdd vss summer
 xwire_dqa dqa vss cparasitic c=21f
 xwire_eqa eqa vss cparasitic c=21f
 """
-    start_codes = dict(codes, h2=schedule.tap_codes[0] if schedule.tap_codes else 32, lev=LEVEL_CODES[0])
+    start_codes = dict(codes, h2=schedule.tap_codes[0] if schedule.tap_codes else 32, lev=schedule.level_code)
     deck += register_start("xa", start_codes)
     vectors = ["v(ckp_source)", "v(cka)", "v(sumpa)", "v(sumna)", "v(dqa)", "v(eqa)"]
     small_signal = ""
@@ -501,21 +503,27 @@ def logic_points(steps, edge=DATA_EDGE):
     return " ".join(text)
 
 
+SUMMING_DECKS = ("taps", "rising", "fine", "falling")
+# Three at a time, so the fine and falling decks (24 and 34 ns) run one after the other
+# beside the taps and rising decks (52 and 48 ns).
+SUMMING_WORKERS = 3
+
+
 def summing_node(corner, front, codes):
-    """Tap weights, sampling instant and slicer thresholds from two decks run side by side."""
+    """Tap weights, sampling instant and slicer thresholds from four decks run side by side."""
     dc_gain = abs(front.response_a[0]) * abs(front.impedance[0]) / (abs(front.impedance[0]) + 2 * SOURCE_OHMS)
     if not dc_gain > 0.01:
         raise spice.SimulationError(f"front-end DC gain {dc_gain:.3g} is too small to drive the slicers")
     centre = front.clock_delay_a - front.summer_delay
-    schedules = [Schedule("taps", phase_centre=centre), Schedule("thresholds")]
+    schedules = {kind: Schedule(kind, phase_centre=centre) for kind in SUMMING_DECKS}
     jobs = []
-    for schedule in schedules:
+    for schedule in schedules.values():
         deck, vectors = summing_deck(corner, schedule, codes, 0.1 / dc_gain, FINE_VOLTS / dc_gain, 0.3 / dc_gain)
         jobs.append((deck, vectors, corner.folder / f"summing_{schedule.kind}", schedule.kind))
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with ThreadPoolExecutor(max_workers=SUMMING_WORKERS) as pool:
         list(pool.map(lambda job: run_deck(job[0], job[2], job[3]), jobs))
-    waves_read = [spice.read_wrdata(folder / f"{kind}.txt", vectors) for _, vectors, folder, kind in jobs]
-    return summing_from_waves(waves_read[0], waves_read[1], schedules[0], schedules[1], corner.vdd)
+    runs = {kind: spice.read_wrdata(folder / f"{kind}.txt", vectors) for _, vectors, folder, kind in jobs}
+    return summing_from_waves(runs, schedules, corner.vdd)
 
 
 class Clocked:
@@ -591,26 +599,39 @@ def slot_weights(run, schedule, shift):
     return weights
 
 
-def summing_from_waves(taps_run, thresholds_run, taps, thresholds, vdd):
-    run = ramps = Clocked(*thresholds_run, vdd)
-    data_threshold = fine_threshold(run, thresholds)
+def ramp_edges(run, schedule):
+    """Slicer edges that read each level of a ramp after its first."""
+    return [run.edge(schedule.ramp_start + cycle * HALF_RATE) for cycle in range(1, len(schedule.ramp_shares))]
 
-    # static transfer from the first level ramp, read 50 ps before each edge, clear of the slicers' dip
-    edges = [run.edge(thresholds.ramp_start + cycle * HALF_RATE) for cycle in range(1, RAMP_CYCLES + 1)]
-    transfer = static_transfer(run.level([edge - DIP_CLEARANCE for edge in edges]))
 
-    run = Clocked(*taps_run, vdd)
+def ramp_threshold(run, schedule, sampling_offset):
+    """Error slicer threshold where its decisions change along a level ramp, read at the sampling instant."""
+    edges = ramp_edges(run, schedule)
+    bits = np.array([run.decision("v(eqa)", edge) for edge in edges])
+    values = run.level(np.asarray(edges) + sampling_offset)
+    start = 0 if schedule.kind == "rising" else 1
+    change = first_change(bits, start, 1 - start, f"error slicer at dLev code {schedule.level_code}")
+    return 0.5 * (values[change - 1] + values[change])
+
+
+def summing_from_waves(runs, schedules, vdd):
+    """SummingNode from the waveforms of the taps, fine, rising and falling decks, keyed by kind."""
+    missing = [kind for kind in SUMMING_DECKS if kind not in runs or kind not in schedules]
+    if missing:
+        raise spice.SimulationError(f"summing-node decks {', '.join(missing)} gave no waveforms")
+    taps = schedules["taps"]
+    data_threshold = fine_threshold(Clocked(*runs["fine"], vdd), schedules["fine"])
+
+    # static transfer from the rising ramp, read 50 ps before each edge, clear of the slicers' dip
+    rising = Clocked(*runs["rising"], vdd)
+    transfer = static_transfer(rising.level([edge - DIP_CLEARANCE for edge in ramp_edges(rising, schedules["rising"])]))
+
+    run = Clocked(*runs["taps"], vdd)
     sampling_offset = phase_sweep(run, taps, data_threshold)
 
     # error thresholds on the two level ramps, read at the sampling instant as the lane reads the summer
-    level_thresholds = []
-    for half, code in enumerate(LEVEL_CODES):
-        edges = [ramps.edge(thresholds.ramp_start + (half * RAMP_CYCLES + cycle) * HALF_RATE)
-                 for cycle in range(1, RAMP_CYCLES + 1 - half * RAMP_SKIP)]
-        bits = np.array([ramps.decision("v(eqa)", edge) for edge in edges])
-        values = ramps.level(np.asarray(edges) + sampling_offset)
-        change = first_change(bits, half, 1 - half, f"error slicer at dLev code {code}")
-        level_thresholds.append(0.5 * (values[change - 1] + values[change]))
+    level_thresholds = [ramp_threshold(rising, schedules["rising"], sampling_offset),
+                        ramp_threshold(Clocked(*runs["falling"], vdd), schedules["falling"], sampling_offset)]
 
     table = TapTable(np.arange(2 ** CODE_BITS), superpose(taps.tap_codes, slot_weights(run, taps, sampling_offset)))
     dc_table = TapTable(table.codes, dc_weights(table.weights, dc_span(run, taps, sampling_offset)))

@@ -94,7 +94,7 @@ def test_taps_deck_steps_the_dc_code_after_h2_and_before_the_sweep(tmp_path):
     assert np.all(times[volts < VDD / 2] > first - 1e-9) and np.all(times < taps.phase_start)
     times, volts = pwl_steps(deck, "vdc_0")
     assert volts[0] == 0 and VDD in volts and volts[-1] == 0
-    for kind in ("thresholds", "short"):
+    for kind in ("fine", "rising", "falling", "short"):
         deck, _ = measure.summing_deck(corner, measure.Schedule(kind), measure.QUIET_CODES, 0.3, 0.06, 0.9)
         assert len(pwl_steps(deck, "vdc_5")[0]) == 1
 
@@ -112,3 +112,65 @@ def test_block_comparison_reads_the_largest_change_in_band():
         compare.change([1.0, 2.0], [1.0, 2.0, 3.0])
     with pytest.raises(ValueError):
         compare.change([1.0, 2.0], [1.0, np.nan])
+
+
+def test_threshold_decks_are_no_longer_than_the_taps_deck_and_hold_their_first_level(tmp_path):
+    corner = Corner("tt", VDD, 27.0, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
+    taps = measure.Schedule("taps")
+    for kind in ("fine", "rising", "falling"):
+        assert measure.Schedule(kind).stop <= taps.stop, kind
+    rising, falling = measure.Schedule("rising"), measure.Schedule("falling")
+    assert rising.ramp_shares[0] == 0 and rising.ramp_shares[-1] == 1 and len(rising.ramp_shares) == 41
+    assert falling.ramp_shares[1] == pytest.approx(0.625) and falling.ramp_shares[-1] == 0
+    assert len(falling.ramp_shares) == 27
+    for schedule, code in ((rising, 16), (falling, 40)):
+        deck, _ = measure.summing_deck(corner, schedule, measure.QUIET_CODES, 0.3, 0.06, 0.9)
+        times, volts = pwl_steps(deck, "vinp")
+        cm = measure.common_mode(VDD)
+        assert 2 * (volts[0] - cm) == pytest.approx(0.9 * (2 * schedule.ramp_shares[0] - 1), abs=1e-4)
+        assert times[1] > schedule.ramp_start - measure.HALF_RATE
+        assert f"vlev_3 lev_3_source 0 {VDD * ((code >> 3) & 1):.4f}" in deck
+        assert f"v(xa.xlevel.q4)={'{vdd}' if code & 16 else 0}" in deck
+
+
+class RampRun:
+    """Slicer edges 60 ps after the bench's, a summer that steps with the ramp, an error slicer at `threshold`."""
+
+    def __init__(self, schedule, span, threshold):
+        self.clock = schedule.ramp_start + np.arange(-3, len(schedule.ramp_shares) + 3) * measure.HALF_RATE + 60e-12
+        self.levels = span * (2 * np.asarray(schedule.ramp_shares) - 1)
+        self.schedule, self.threshold = schedule, threshold
+
+    edge = measure.Clocked.edge
+
+    def level_at(self, instant):
+        cycle = int(np.floor((instant - self.schedule.ramp_start) / measure.HALF_RATE + 0.5))
+        return self.levels[min(max(cycle, 0), len(self.levels) - 1)]
+
+    def level(self, instants):
+        return np.array([self.level_at(instant) for instant in instants])
+
+    def decision(self, node, edge):
+        assert node == "v(eqa)"
+        return int(self.level_at(edge + 20e-12) > self.threshold)
+
+
+@pytest.mark.parametrize("kind, threshold", [("rising", 0.104), ("rising", -0.052), ("falling", -0.069),
+                                             ("falling", 0.031)])
+def test_ramp_threshold_lands_within_half_a_step_on_either_ramp(kind, threshold):
+    schedule = measure.Schedule(kind)
+    found = measure.ramp_threshold(RampRun(schedule, 0.3, threshold), schedule, 20e-12)
+    assert abs(found - threshold) <= 0.3 / measure.RAMP_CYCLES + 1e-9
+
+
+def test_ramp_threshold_refuses_a_ramp_that_never_crosses_or_starts_past_it():
+    for kind, threshold in (("rising", 0.5), ("rising", -0.5), ("falling", -0.5), ("falling", 0.5)):
+        schedule = measure.Schedule(kind)
+        with pytest.raises(spice.SimulationError):
+            measure.ramp_threshold(RampRun(schedule, 0.3, threshold), schedule, 20e-12)
+
+
+def test_summing_node_needs_every_deck():
+    schedules = {kind: measure.Schedule(kind) for kind in measure.SUMMING_DECKS}
+    with pytest.raises(spice.SimulationError, match="falling"):
+        measure.summing_from_waves({kind: None for kind in ("taps", "fine", "rising")}, schedules, VDD)

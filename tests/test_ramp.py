@@ -120,7 +120,7 @@ def pwl_times(deck, source):
 
 def test_summing_decks_drive_rising_times_and_the_short_one_adds_a_small_signal(tmp_path):
     corner = Corner("tt", 1.2, 27.0, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
-    for kind in ("taps", "thresholds", "short", "small"):
+    for kind in measure.SUMMING_DECKS + ("short", "small"):
         schedule = measure.Schedule(kind, phase_centre=60e-12)
         deck, _ = measure.summing_deck(corner, schedule, measure.QUIET_CODES, 0.3, 0.06, 0.9, fine_centre=-0.004)
         for source in ("vinp", "vinn", "vckp", "vload"):

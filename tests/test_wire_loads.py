@@ -198,7 +198,7 @@ CODES = {"h2": 32, "h3": 32, "h4": 32, "dc": 32, "lev": 16}
 
 
 def test_summing_decks_load_each_net_once_as_the_lane_does(corner):
-    for kind in ("taps", "thresholds"):
+    for kind in measure.SUMMING_DECKS:
         deck, _ = measure.summing_deck(corner, measure.Schedule(kind), CODES, 0.3, 0.06, 0.9)
         nets = deck_nets(deck)
         assert all(count <= 1 for _, count, _ in nets.values())
