@@ -29,7 +29,9 @@ lane: setup
 unit:
 	$(PYTHON) -m pytest -q tests
 
+# A sign-off run starts from an empty measurement store, so each shared deck is simulated in it.
 signoff:
+	rm -rf build/measurements
 	signoff run signoff/lane.toml | tee build/signoff.log
 	tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
 

@@ -406,6 +406,77 @@ BLAS threads spun against the benches
   instead of 34. The benches, the Makefile and ``.ci/run`` now set
   ``OPENBLAS_NUM_THREADS`` and ``OMP_NUM_THREADS`` to 1.
 
+Block measurements ran ten times in the spec phase
+  The lane, model and model_ramp benches measure the blocks at every corner,
+  and the logic bench at tt, on decks that differ only in the comment line
+  that names the bench in the cells file. The faults' rerun of the model
+  bench made the fault phase about twice the bench's wall time, and the
+  96 ns thresholds deck, run beside the 52 ns taps deck, set that time.
+
+  A measurement deck is now simulated once for all the benches of a run.
+  ``spice.shared_run`` keys a deck by the SHA-256 of its text with every
+  include read in and comment lines dropped, the start-up file, and the
+  path, size and modification time of ngspice, the OSDI models and every
+  library named (and the files those name). The outputs are renamed into
+  ``build/measurements/KEY`` only after the deck succeeded, so a failed run
+  leaves nothing to read. A bench that needs the same deck waits on the key's
+  lock, then copies the outputs into its own run folder beside its own copy
+  of the deck and log. Note that the kit's model files all carry a 1970
+  modification time, so their sizes are what tells a changed kit apart.
+
+  The thresholds deck is now three: the fine ramp (24 ns), the rising ramp at
+  dLev code 16 (48 ns) and the falling ramp at code 40 (34 ns). Each holds
+  its first level from the operating point, and the dLev code is tied for
+  the whole deck. They run three at a time with the taps deck, the fine and
+  falling decks one after the other. Four at a time would save another
+  6 ns of simulated time but needs a fourth core.
+
+  The front-end deck took 145 s alone at tt: 15 s to read and expand the
+  netlist, 18 s of operating point and 118 s of transient (847 time points,
+  3.4 Newton iterations each, 90% of it in device evaluation). Its time
+  points are set by the 20 ps step limit. A 40 ps limit saved 13% and moved
+  H(f) by up to 12% of its peak below 20 GHz, so the deck was left as it was.
+
+  With ``signoff sim signoff/lane.toml model`` on the schematic (user plus
+  system time, on a machine shared with other runs):
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Run
+       - tt
+       - ss
+     * - commit d814436, two decks
+       - 573 CPU s, 7:18
+       - 501 CPU s, 5:57
+     * - four decks, first run
+       - 569 CPU s, 4:54
+       - 470 CPU s, 4:04
+     * - second run, decks read from the store
+       - 19 CPU s, 0:18
+       -
+
+  The summing-node decks took 2:37 of wall time at tt and 2:17 at ss, where
+  the two decks had taken about 5:30 at tt. Run after the model bench, the
+  model_ramp bench at ss read all five decks from the store and ran only its
+  own small-signal deck and three short decks, in 467 CPU seconds and 6:04
+  (821 CPU seconds before, with its own measurement). The logic bench at tt
+  read all five of the model bench's decks too.
+
+  The front end, tap tables, data threshold, sampling offset and ratio, and
+  clock delays came out the same to every digit at tt and ss, since the fine
+  deck is the first 24 ns of the old deck. The error thresholds moved by
+  -0.06 and -0.09 mV at tt and by -0.16 and -0.06 mV at ss. The static
+  transfer's lowest level moved by 14.3 mV at tt and 26.3 mV at ss, and the
+  next few by 5 mV or less. The old rising ramp began 1.5 ns after a step of
+  about 300 mV at the summer from the end of the fine ramp, and its first
+  reads had not settled. With the same trained codes the statistical eyes
+  moved by less than 0.05%. Training itself ended on codes at most one step
+  apart (detector A h2 25, h3 29, h4 31, lev 14 at tt against 26, 28, 30,
+  15), so the printed model eye moved from 180.3 to 184.1 mV at tt and from
+  170.9 to 167.2 mV at ss. Since the same codes give the same eye to 0.05%,
+  we put that 2% on where the sign-sign loops stopped.
+
 Model and ramp
 --------------
 

@@ -202,12 +202,19 @@ the plan for the parts not built yet.
        bench; an offset sample searches its threshold in one run; the demux
        start states run side by side; the lane's settling is the model's
        cursor span; the block measurements simulate only the windows their
-       figures read, and the demux reads three words a start state
+       figures read, and the demux reads three words a start state; a
+       measurement deck runs once a run and the other benches read its
+       outputs; the thresholds deck is three decks run beside the taps deck
      - ``.ci/run`` prints its time. The whole run on commit 4152de7 took 57
        minutes on 8 cores, over the 45 aimed at. ``signoff sim`` on the schematic, CPU
        seconds (user plus system) before and after the cut: model 740 to 567
        at tt and 715 to 525 at ss, model_ramp 1,069 to 821 at ss, demux 823
-       to 578 at tt, lane 2,706 to 2,218 at tt
+       to 578 at tt, lane 2,706 to 2,218 at tt. With the split decks the
+       model bench took 569 CPU seconds and 4:54 of wall time at tt (573 and
+       7:18 before) and 470 and 4:04 at ss (501 and 5:57), and a second run at
+       tt read every deck from the store in 19 CPU seconds. Unit tests cover
+       the store's key, its lock and a failed deck. The whole run was not
+       repeated
    * - R15
      - The logic drives ``cal`` alone, but the summer's series switch took
        ``calb``. Left tied high, the pair keeps part of its current in

@@ -50,8 +50,8 @@ Summing node
   the fine and falling decks 24 and 34 ns one after the other.
 
   A deck whose text is the same, includes and all, is simulated once for all
-  the benches of a run (see the shared measurement notes in the design
-  notes).
+  the benches of a run, and the others read its outputs (design notes, CI
+  cost).
 
 Model and codes
 ---------------
