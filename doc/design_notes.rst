@@ -460,8 +460,8 @@ Block measurements ran ten times in the spec phase
   the two decks had taken about 5:30 at tt. Run after the model bench, the
   model_ramp bench at ss read all five decks from the store and ran only its
   own small-signal deck and three short decks, in 467 CPU seconds and 6:04
-  (821 CPU seconds before, with its own measurement). The logic bench at tt
-  read all five of the model bench's decks too.
+  (821 CPU seconds on commit 648d311, with its own measurement). The logic
+  bench at tt read all five of the model bench's decks too.
 
   The front end, tap tables, data threshold, sampling offset and ratio, and
   clock delays came out the same to every digit at tt and ss, since the fine
