@@ -331,6 +331,21 @@ Positive feedback in calibration
   the finer step ends the trim at either edge. This stays a listed miss of the
   logic bench, since the measured weight is negative at tt and ss.
 
+Over-range flag rested on an unsettled transfer point
+  On the block measurement of commit d814436 the logic bench's over-range
+  case (h2 at 1.7 times the tap full scale at tt) failed training on
+  range_h2 at word 1,417. Since the thresholds deck was split, the static
+  transfer's lowest point is read after 4 ns at its level and lies 14.3 mV
+  higher (-203.1 against -217.4 mV at tt). The old point was read 1.5 ns
+  after a 300 mV step at the summer and still carried the step's overshoot.
+  On the settled transfer h2 of both detectors reaches code 63 at cycle 311
+  and holds it through FINE and CHECK, and both h2 counters end at 1023, but
+  no counter stays at its rail for 64 updates in a row, so training ends in
+  TRACK with no range flag. Swapping only the transfer between the two
+  measurements moves the outcome both ways. The case stays in and fails, and
+  the logic_bench and logic_overrange rows are pending until the range
+  detector catches a code held at its limit.
+
 Calibration and wire loads
 --------------------------
 

@@ -193,7 +193,9 @@ the plan for the parts not built yet.
        cursor, h2 at the summer at least 1.5 times the measured full scale
      - ``logic`` bench prints h2 against the full scale (1.70 times at tt)
        and sets ``overrange_flagged`` only when training fails with range on
-       h2, while the nominal case must train
+       h2, while the nominal case must train. On the settled static transfer
+       the flag stays 0 (h2 holds code 63 but no counter rests 64 updates at
+       its rail), and the row is pending
    * - R14
      - Six measurement sets a corner for the ramp, rerun by the model fault at
        every corner, bring CI to about 800 CPU minutes
