@@ -490,7 +490,8 @@ Block measurements ran ten times in the spec phase
   apart (detector A h2 25, h3 29, h4 31, lev 14 at tt against 26, 28, 30,
   15), so the printed model eye moved from 180.3 to 184.1 mV at tt and from
   170.9 to 167.2 mV at ss. Since the same codes give the same eye to 0.05%,
-  we put that 2% on where the sign-sign loops stopped.
+  we put that 2% on where the sign-sign loops stopped. The settled transfer
+  did change one outcome, the logic bench's over-range case (see Logic).
 
 Model and ramp
 --------------
