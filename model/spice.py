@@ -166,7 +166,7 @@ def stored(entry):
     return files if files and files[-1] == LOG else None
 
 
-def shared_run(deck, folder, name, minutes=30, store=STORE, runner=None):
+def shared_run(deck, folder, name, minutes=30, store=None, runner=None):
     """Run a deck once for every bench that needs the same text, and copy its outputs into `folder`.
 
     A store entry is keyed by deck_key and renamed into place only after the deck succeeded,
@@ -177,7 +177,7 @@ def shared_run(deck, folder, name, minutes=30, store=STORE, runner=None):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     key = deck_key(deck, folder)
-    store = Path(store)
+    store = Path(store or STORE)
     store.mkdir(parents=True, exist_ok=True)
     entry = store / key
     with open(store / f"{key}.lock", "w") as lock:
