@@ -331,6 +331,23 @@ Positive feedback in calibration
   the finer step ends the trim at either edge. This stays a listed miss of the
   logic bench, since the measured weight is negative at tt and ss.
 
+Over-range flag rested on an unsettled transfer point
+  On the block measurement of commit d814436 the logic bench's over-range
+  case (h2 at 1.7 times the tap full scale at tt) failed training on
+  range_h2 at word 1,417. Since the thresholds deck was split, the static
+  transfer's lowest point is read after 4 ns at its level and lies 14.3 mV
+  higher (-203.1 against -217.4 mV at tt). The old point was read 1.5 ns
+  after a 300 mV step at the summer and still carried the step's overshoot.
+  On the settled transfer h2 of both detectors reaches code 63 at cycle 311
+  and holds it through FINE and CHECK, and both h2 counters end at 1023, but
+  no counter stays at its rail for 64 updates in a row, so training ends in
+  TRACK with no range flag. Swapping only the transfer between the two
+  measurements moves the outcome both ways. Sign-sign LMS at a rail steps
+  the counter off it and back, so a run of updates at the counter's rail was
+  the wrong test. The range run now counts updates with the tap's code at 0
+  or 63, which holds while the counter dithers in its top or bottom 16
+  counts.
+
 Calibration and wire loads
 --------------------------
 
@@ -449,6 +466,59 @@ Demux and DAC benches
   of 0.6 ns a code took 96 against 107 CPU seconds for both sweeps and broke
   the least step (0.35 against 2.44 mV), because the register and the bias
   need most of the 0.8 ns to settle.
+Thresholds deck set the model bench's wall time
+  The lane, model and model_ramp benches measure the blocks at every corner,
+  and the logic bench at tt. The faults' rerun of the model bench made the
+  fault phase about twice the bench's wall time, and the 96 ns thresholds
+  deck, run beside the 52 ns taps deck, set that time.
+
+  The thresholds deck is now three: the fine ramp (24 ns), the rising ramp at
+  dLev code 16 (48 ns) and the falling ramp at code 40 (34 ns). Each holds
+  its first level from the operating point, and the dLev code is tied for
+  the whole deck. They run three at a time with the taps deck, the fine and
+  falling decks one after the other. Four at a time would save another
+  6 ns of simulated time but needs a fourth core.
+
+  The front-end deck took 145 s alone at tt: 15 s to read and expand the
+  netlist, 18 s of operating point and 118 s of transient (847 time points,
+  3.4 Newton iterations each, 90% of it in device evaluation). Its time
+  points are set by the 20 ps step limit. A 40 ps limit saved 13% and moved
+  H(f) by up to 12% of its peak below 20 GHz, so the deck was left as it was.
+
+  With ``signoff sim signoff/lane.toml model`` on the schematic (user plus
+  system time, on a machine shared with other runs):
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Run
+       - tt
+       - ss
+     * - commit d814436, two decks
+       - 573 CPU s, 7:18
+       - 501 CPU s, 5:57
+     * - four decks, first run
+       - 569 CPU s, 4:54
+       - 470 CPU s, 4:04
+
+  The summing-node decks took 2:37 of wall time at tt and 2:17 at ss, where
+  the two decks had taken about 5:30 at tt.
+  Each bench still measures its own blocks, since benches share no results.
+
+  The front end, tap tables, data threshold, sampling offset and ratio, and
+  clock delays came out the same to every digit at tt and ss, since the fine
+  deck is the first 24 ns of the old deck. The error thresholds moved by
+  -0.06 and -0.09 mV at tt and by -0.16 and -0.06 mV at ss. The static
+  transfer's lowest level moved by 14.3 mV at tt and 26.3 mV at ss, and the
+  next few by 5 mV or less. The old rising ramp began 1.5 ns after a step of
+  about 300 mV at the summer from the end of the fine ramp, and its first
+  reads had not settled. With the same trained codes the statistical eyes
+  moved by less than 0.05%. Training itself ended on codes at most one step
+  apart (detector A h2 25, h3 29, h4 31, lev 14 at tt against 26, 28, 30,
+  15), so the printed model eye moved from 180.3 to 184.1 mV at tt and from
+  170.9 to 167.2 mV at ss. Since the same codes give the same eye to 0.05%,
+  we put that 2% on where the sign-sign loops stopped. The settled transfer
+  did change one outcome, the logic bench's over-range case (see Logic).
 
 Model and ramp
 --------------

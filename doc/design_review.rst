@@ -193,7 +193,9 @@ the plan for the parts not built yet.
        cursor, h2 at the summer at least 1.5 times the measured full scale
      - ``logic`` bench prints h2 against the full scale (1.70 times at tt)
        and sets ``overrange_flagged`` only when training fails with range on
-       h2, while the nominal case must train
+       h2, while the nominal case must train. On the settled static transfer
+       the flag stays 0 (h2 holds code 63 but no counter rests 64 updates at
+       its rail), and the row is pending
    * - R14
      - Six measurement sets a corner for the ramp, rerun by the model fault at
        every corner, bring CI to about 800 CPU minutes
@@ -202,7 +204,8 @@ the plan for the parts not built yet.
        bench; an offset sample searches its threshold in one run; the demux
        start states run side by side; the lane's settling is the model's
        cursor span; the block measurements simulate only the windows their
-       figures read, and the demux reads three words a start state
+       figures read, and the demux reads three words a start state; the
+       thresholds deck is three decks run beside the taps deck
      - ``.ci/run`` prints its time. The whole run on commit 4152de7 took 57
        minutes on 8 cores, over the 45 aimed at. ``signoff sim`` on the schematic, CPU
        seconds (user plus system) before and after the cut: model 740 to 567
@@ -212,7 +215,9 @@ the plan for the parts not built yet.
        for 30 samples at ss and 107 and 111 for 5 at tt and ff (21 to 22 s a
        sample, over the 15 s planned), demux 497 at tt, 400 at ss and 555 at
        ff (601, 461 and 601 in the whole run on 4152de7), dac not cut (548 to 564 a corner
-       with its temperature runs)
+       with its temperature runs). With the split decks the model bench took
+       569 CPU seconds and 4:54 of wall time at tt (573 and 7:18 before) and
+       470 and 4:04 at ss (501 and 5:57)
    * - R15
      - The logic drives ``cal`` alone, but the summer's series switch took
        ``calb``. Left tied high, the pair keeps part of its current in

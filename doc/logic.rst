@@ -166,7 +166,7 @@ Registers
      - as A
      - the same for detector B
 
-The reason field reads 1 for ``cal_timeout``, 2 to 6 for a counter at a rail
+The reason field reads 1 for ``cal_timeout``, 2 to 6 for a tap whose code stays at 0 or 63
 (``range_h2``, ``range_h3``, ``range_h4``, ``range_dc``, ``range_lev``), 7 for
 ``check_timeout`` and 8 for ``check_errors``.
 
@@ -197,7 +197,7 @@ state change, and the time-outs come from the registers.
      - 1
      - every counter but z adapts with step 8
      - COARSE_WORDS words
-     - a counter sits at a rail for 64 updates (range)
+     - a tap's code stays at 0 or 63 for 64 updates (range)
    * - FINE
      - 2
      - step 1

@@ -2,7 +2,8 @@
 // Each word carries up to four samples of one detector. A sample votes up when
 // its error agrees with its regressor and down when they differ, and the counter
 // moves once a word by the sign of the vote (a tie holds). The tap also reports
-// direction reversals for calibration and a run of 64 updates at a rail.
+// direction reversals for calibration and a run of 64 updates with its code at
+// either end of the range.
 `timescale 1ns / 1ps
 
 module lms_tap #(
@@ -27,7 +28,7 @@ module lms_tap #(
 
     logic [3:0] agree, differ;
     logic [2:0] votes_up, votes_down;
-    logic       up, down, at_rail;
+    logic       up, down, at_end;
     logic       moved, last_up;
     logic [6:0] rail_run;
 
@@ -40,10 +41,14 @@ module lms_tap #(
     assign down = enable && (votes_down > votes_up);
 
     updown_counter #(.WIDTH(10), .INITIAL(INITIAL)) counter (
-        .clk, .rst_n, .up, .down, .coarse, .load, .load_value, .count, .at_rail
+        .clk, .rst_n, .up, .down, .coarse, .load, .load_value, .count, .at_rail()
     );
 
     assign code = count[9:4];
+
+    // Sign-sign LMS dithers a counter a few counts off its rail, so the range
+    // run follows the code, which stays at 0 or 63 while the counter dithers.
+    assign at_end = (code == '0) || (code == '1);
 
     // reversals
     always_ff @(posedge clk or negedge rst_n) begin
@@ -62,11 +67,11 @@ module lms_tap #(
         end
     end
 
-    // run of updates at a rail
+    // run of updates at the range's end
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n)
             rail_run <= '0;
-        else if (load || !at_rail)
+        else if (load || !at_end)
             rail_run <= '0;
         else if (enable && rail_run != 7'(RAIL_UPDATES))
             rail_run <= rail_run + 7'd1;
