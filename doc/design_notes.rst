@@ -473,9 +473,14 @@ Thresholds deck set the model bench's wall time
   deck, run beside the 52 ns taps deck, set that time.
 
   The thresholds deck is now three: the fine ramp (24 ns), the rising ramp at
-  dLev code 16 (48 ns) and the falling ramp at code 40 (34 ns). Each holds
-  its first level from the operating point, and the dLev code is tied for
-  the whole deck. They run three at a time with the taps deck, the fine and
+  dLev code 16 (48 ns) and the falling ramp at code 40 (34 ns). Each steps
+  to its first level at 0.5 ns, before the clocks start, and holds it for
+  4.5 ns before the first read, and the dLev code is tied for the whole
+  deck. Our first version held the first level from the operating point,
+  and in the whole run on commit 4c623be the falling deck's operating point
+  failed at ff (source stepping and the default order both stopped at the
+  pad diode), so the model and lane benches gave no value there. With the
+  input at zero for the operating point it converges. They run three at a time with the taps deck, the fine and
   falling decks one after the other. Four at a time would save another
   6 ns of simulated time but needs a fourth core.
 

@@ -44,14 +44,11 @@ Summing node
   which lie inside the summer's swing at ss and either side of the codes the
   data level needs. The rising ramp at code 16 spans 40 steps and also gives
   the static transfer. The falling ramp at code 40 starts 14 steps below the
-  top, on the same levels. Each ramp deck holds its first level from the
-  operating point for 4 ns before the first read, and the dLev code is tied
+  top, on the same levels. Each ramp deck finds its operating point with the
+  input at zero, steps to its first level at 0.5 ns and holds it for 4.5 ns
+  before the first read, and the dLev code is tied
   for the whole deck. The taps deck runs 52 ns, the rising deck 48 ns, and
   the fine and falling decks 24 and 34 ns one after the other.
-
-  A deck whose text is the same, includes and all, is simulated once for all
-  the benches of a run, and the others read its outputs (design notes, CI
-  cost).
 
 Model and codes
 ---------------

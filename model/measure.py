@@ -297,6 +297,7 @@ PHASE_STEPS = np.concatenate([np.arange(-150e-12, -40e-12, 30e-12), np.arange(-3
 FINE_CYCLES = 16
 FINE_VOLTS = 0.008
 RAMP_CYCLES = 40
+RAMP_STEP_TIME = 0.5e-9
 # The falling level ramp starts 14 steps below its top, still well above the error
 # threshold at the second dLev code (-69 mV at tt), and keeps the rising ramp's levels.
 RAMP_SKIP = 14
@@ -352,7 +353,7 @@ class Schedule:
             self.fine_start = self.start
             self.stop = self.fine_start + HALF_RATE * (FINE_CYCLES + 4)
         elif kind in ("rising", "falling"):
-            # Share of the ramp's span at each cycle; the first is held from time zero to settle.
+            # Share of the ramp's span at each cycle; the first is reached before the clocks start.
             cycles = range(RAMP_CYCLES + 1) if kind == "rising" else range(RAMP_SKIP, RAMP_CYCLES + 1)
             self.ramp_shares = tuple(cycle / RAMP_CYCLES if kind == "rising" else 1 - cycle / RAMP_CYCLES
                                      for cycle in cycles)
@@ -381,7 +382,13 @@ def summing_deck(corner, schedule, codes, drive_volts, fine_volts, ramp_volts, f
     deck += clock_pwl("ckn", "ckn", vdd, [edge + HALF_RATE / 2 for edge in edges])
 
     # input
-    times, levels = [0.0], [ramp_volts * (2 * schedule.ramp_shares[0] - 1) if schedule.ramp_shares else 0.0]
+    times, levels = [0.0], [0.0]
+    if schedule.ramp_shares:
+        # The operating point is found with the input at zero: held at its first level from
+        # time zero, the falling deck's operating point failed at ff. The step comes 4.5 ns
+        # ahead of the first read.
+        times.append(RAMP_STEP_TIME)
+        levels.append(ramp_volts * (2 * schedule.ramp_shares[0] - 1))
     if schedule.kind == "short":
         # from below the threshold, so that the sweep's first rising step crosses it
         times.append(schedule.phase_start - HALF_RATE)
@@ -479,13 +486,13 @@ wrdata ac.txt response_re response_im impedance_re impedance_im
 """
     transient = "" if schedule.kind == "small" else f"tran 10p {schedule.stop:.4e} 0 20p\nwrdata {schedule.kind}.txt {' '.join(vectors)}\n"
     # The small-signal operating point failed under KLU at ff, -40 C and 1.20 V (NaN on
-    # the slicers' tail nodes, floating with the clock low). 1 Tohm to ground at every
-    # node fixes it and moves the response by 2 ppm.
-    shunt = "option rshunt=1e12\n" if small_signal else ""
+    # the slicers' tail nodes, floating with the clock low), and 1 Tohm to ground at every
+    # node fixed it, moving the response by 2 ppm. At tt, -40 C and 1.14 V it failed under
+    # KLU with the shunt as well, so these decks use ngspice's own sparse solver.
+    solver = "option rshunt=1e12\n" if small_signal else "option klu\n"
     deck += f""".control
 set num_threads=1
-option klu
-{shunt}{OPERATING_POINT}
+{solver}{OPERATING_POINT}
 {small_signal}{transient}.endc
 .end
 """

@@ -114,7 +114,7 @@ def test_block_comparison_reads_the_largest_change_in_band():
         compare.change([1.0, 2.0], [1.0, np.nan])
 
 
-def test_threshold_decks_are_no_longer_than_the_taps_deck_and_hold_their_first_level(tmp_path):
+def test_threshold_decks_are_no_longer_than_the_taps_deck_and_settle_at_their_first_level(tmp_path):
     corner = Corner("tt", VDD, 27.0, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
     taps = measure.Schedule("taps")
     for kind in ("fine", "rising", "falling"):
@@ -127,8 +127,11 @@ def test_threshold_decks_are_no_longer_than_the_taps_deck_and_hold_their_first_l
         deck, _ = measure.summing_deck(corner, schedule, measure.QUIET_CODES, 0.3, 0.06, 0.9)
         times, volts = pwl_steps(deck, "vinp")
         cm = measure.common_mode(VDD)
-        assert 2 * (volts[0] - cm) == pytest.approx(0.9 * (2 * schedule.ramp_shares[0] - 1), abs=1e-4)
-        assert times[1] > schedule.ramp_start - measure.HALF_RATE
+        assert volts[0] == pytest.approx(cm, abs=1e-4)
+        assert times[1] == pytest.approx(measure.RAMP_STEP_TIME - measure.DATA_EDGE / 2)
+        assert 2 * (volts[2] - cm) == pytest.approx(0.9 * (2 * schedule.ramp_shares[0] - 1), abs=1e-4)
+        assert times[3] > schedule.ramp_start - measure.HALF_RATE
+        assert schedule.ramp_start + measure.HALF_RATE - times[2] >= 4e-9
         assert f"vlev_3 lev_3_source 0 {VDD * ((code >> 3) & 1):.4f}" in deck
         assert f"v(xa.xlevel.q4)={'{vdd}' if code & 16 else 0}" in deck
 
