@@ -565,6 +565,10 @@ Ramp's short deck at ff
   transient without an error line, so ``spice.run`` now treats "operating
   point failed" as an error, and the short and small decks shunt every node
   by 1 Tohm, which moves the response by 2 ppm (the same deck without KLU).
+  In the whole run on commit 4c623be the tt short deck at -40 C and 1.14 V
+  failed the same way with the shunt in place. KLU was the common factor:
+  the same deck converged with ngspice's own sparse solver and no NaN, so
+  the short and small decks now use it.
 
 Failed training crashed the model bench
   The model, ramp and lane benches stopped with a non-zero exit when training
