@@ -522,7 +522,14 @@ Thresholds deck set the model bench's wall time
   apart (detector A h2 25, h3 29, h4 31, lev 14 at tt against 26, 28, 30,
   15), so the printed model eye moved from 180.3 to 184.1 mV at tt and from
   170.9 to 167.2 mV at ss. Since the same codes give the same eye to 0.05%,
-  we put that 2% on where the sign-sign loops stopped. The settled transfer
+  we put that 2% on where the sign-sign loops stopped. With the ramp decks stepping
+  to their first level at 0.5 ns (the operating point fix above), the model
+  bench at tt trained the DC codes to 36 on both detectors against 32 and 34
+  before, and printed 167.0 mV (``signoff sim`` on commit ed1cab1, 634 CPU
+  seconds). Every block figure the bench prints (clock delay, data
+  threshold, tap full scale, sampling ratio and instant, cursor) is the
+  same to the printed digits in both versions, so a sign-sign loop that
+  ends a few codes elsewhere can move the model eye by about 10%. The settled transfer
   did change one outcome, the logic bench's over-range case (see Logic).
 
 Model and ramp
