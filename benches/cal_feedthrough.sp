@@ -34,12 +34,12 @@ xchannel txp txn rxp rxn channel
 xfront rxp rxn cp cn nb vdd 0 front_end
 vcal cal 0 {vdd}
 xa cp cn cal nb ck s2p s2n s3p s3n s4p s4n
-+ h2_0 h2_1 h2_2 h2_3 h2_4 h2_5
-+ h3_0 h3_1 h3_2 h3_3 h3_4 h3_5
-+ h4_0 h4_1 h4_2 h4_3 h4_4 h4_5
-+ dc_0 dc_1 dc_2 dc_3 dc_4 dc_5
-+ lev_0 lev_1 lev_2 lev_3 lev_4 lev_5
-+ ld dq dqb eq eqb sump sumn vdd 0 summing
++ h2_q0 h2_q1 h2_q2 h2_q3 h2_q4 h2_q5 h2_qb0 h2_qb1 h2_qb2 h2_qb3 h2_qb4 h2_qb5
++ h3_q0 h3_q1 h3_q2 h3_q3 h3_q4 h3_q5 h3_qb0 h3_qb1 h3_qb2 h3_qb3 h3_qb4 h3_qb5
++ h4_q0 h4_q1 h4_q2 h4_q3 h4_q4 h4_q5 h4_qb0 h4_qb1 h4_qb2 h4_qb3 h4_qb4 h4_qb5
++ dc_q0 dc_q1 dc_q2 dc_q3 dc_q4 dc_q5 dc_qb0 dc_qb1 dc_qb2 dc_qb3 dc_qb4 dc_qb5
++ lev_q0 lev_q1 lev_q2 lev_q3 lev_q4 lev_q5 lev_qb0 lev_qb1 lev_qb2 lev_qb3 lev_qb4 lev_qb5
++ dq dqb eq eqb sump sumn vdd 0 summing_core
 xb cp cn sumpb sumnb cal nb vdd 0 summer
 
 * Slicer clocks are held low, so the slicers load the summing node without
@@ -54,33 +54,17 @@ vs3p s3p 0 0
 vs3n s3n 0 {vdd}
 vs4p s4p 0 {vdd}
 vs4n s4n 0 0
-vh2_0 h2_0 0 0
-vh2_1 h2_1 0 0
-vh2_2 h2_2 0 0
-vh2_3 h2_3 0 {vdd}
-vh2_4 h2_4 0 {vdd}
-vh2_5 h2_5 0 0
-vh3_0 h3_0 0 0
-vh3_1 h3_1 0 0
-vh3_2 h3_2 0 {vdd}
-vh3_3 h3_3 0 {vdd}
-vh3_4 h3_4 0 {vdd}
-vh3_5 h3_5 0 0
-vh4_0 h4_0 0 0
-vh4_1 h4_1 0 {vdd}
-vh4_2 h4_2 0 {vdd}
-vh4_3 h4_3 0 {vdd}
-vh4_4 h4_4 0 {vdd}
-vh4_5 h4_5 0 0
-vlev_0 lev_0 0 0
-vlev_1 lev_1 0 {vdd}
-vlev_2 lev_2 0 {vdd}
-vlev_3 lev_3 0 {vdd}
-vlev_4 lev_4 0 0
-vlev_5 lev_5 0 0
+
+* Only the DC code is loaded, so the other DACs' switches are held from sources
+* as their loaded registers would hold them.
+.include $ROOT/benches/held_code.sp
+xh2_code h2_q0 h2_q1 h2_q2 h2_q3 h2_q4 h2_q5 h2_qb0 h2_qb1 h2_qb2 h2_qb3 h2_qb4 h2_qb5 0 held_code value=24
+xh3_code h3_q0 h3_q1 h3_q2 h3_q3 h3_q4 h3_q5 h3_qb0 h3_qb1 h3_qb2 h3_qb3 h3_qb4 h3_qb5 0 held_code value=28
+xh4_code h4_q0 h4_q1 h4_q2 h4_q3 h4_q4 h4_q5 h4_qb0 h4_qb1 h4_qb2 h4_qb3 h4_qb4 h4_qb5 0 held_code value=30
+xlev_code lev_q0 lev_q1 lev_q2 lev_q3 lev_q4 lev_q5 lev_qb0 lev_qb1 lev_qb2 lev_qb3 lev_qb4 lev_qb5 0 held_code value=14
 
 * DC tap at code 32, then 33 from a register load at 34.3 ns, with the input
-* still. A first load at 1 ns puts every register on its pins, since at ff one
+* still. A first load at 1 ns puts the register on its pins, since at ff a register
 * did not keep the state that .ic gave it.
 vdc0 dc0_source 0 pwl(0 0 33.8n 0 33.83n {vdd})
 rdc0 dc0_source dc_0 200
@@ -89,21 +73,14 @@ vdc_2 dc_2 0 0
 vdc_3 dc_3 0 0
 vdc_4 dc_4 0 0
 vdc_5 dc_5 0 {vdd}
+xdc_register dc_0 dc_1 dc_2 dc_3 dc_4 dc_5 ld dc_q0 dc_q1 dc_q2 dc_q3 dc_q4 dc_q5 dc_qb0 dc_qb1 dc_qb2 dc_qb3 dc_qb4 dc_qb5 vdd 0 code_register
 vld ld_source 0 pwl(0 0 0.98n 0 1.02n {vdd} 1.98n {vdd} 2.02n 0 34.28n 0 34.32n {vdd})
 rld ld_source ld 50
 xwire_ld ld 0 cparasitic c=35f ; lda's route in rx_afe
 
-* registers power up holding their first codes
-.ic v(xa.xh2.q0)=0 v(xa.xh2.qb0)={vdd} v(xa.xh2.q1)=0 v(xa.xh2.qb1)={vdd} v(xa.xh2.q2)=0 v(xa.xh2.qb2)={vdd}
-.ic v(xa.xh2.q3)={vdd} v(xa.xh2.qb3)=0 v(xa.xh2.q4)={vdd} v(xa.xh2.qb4)=0 v(xa.xh2.q5)=0 v(xa.xh2.qb5)={vdd}
-.ic v(xa.xh3.q0)=0 v(xa.xh3.qb0)={vdd} v(xa.xh3.q1)=0 v(xa.xh3.qb1)={vdd} v(xa.xh3.q2)={vdd} v(xa.xh3.qb2)=0
-.ic v(xa.xh3.q3)={vdd} v(xa.xh3.qb3)=0 v(xa.xh3.q4)={vdd} v(xa.xh3.qb4)=0 v(xa.xh3.q5)=0 v(xa.xh3.qb5)={vdd}
-.ic v(xa.xh4.q0)=0 v(xa.xh4.qb0)={vdd} v(xa.xh4.q1)={vdd} v(xa.xh4.qb1)=0 v(xa.xh4.q2)={vdd} v(xa.xh4.qb2)=0
-.ic v(xa.xh4.q3)={vdd} v(xa.xh4.qb3)=0 v(xa.xh4.q4)={vdd} v(xa.xh4.qb4)=0 v(xa.xh4.q5)=0 v(xa.xh4.qb5)={vdd}
-.ic v(xa.xdc.q0)=0 v(xa.xdc.qb0)={vdd} v(xa.xdc.q1)=0 v(xa.xdc.qb1)={vdd} v(xa.xdc.q2)=0 v(xa.xdc.qb2)={vdd}
-.ic v(xa.xdc.q3)=0 v(xa.xdc.qb3)={vdd} v(xa.xdc.q4)=0 v(xa.xdc.qb4)={vdd} v(xa.xdc.q5)={vdd} v(xa.xdc.qb5)=0
-.ic v(xa.xlevel.q0)=0 v(xa.xlevel.qb0)={vdd} v(xa.xlevel.q1)={vdd} v(xa.xlevel.qb1)=0 v(xa.xlevel.q2)={vdd} v(xa.xlevel.qb2)=0
-.ic v(xa.xlevel.q3)={vdd} v(xa.xlevel.qb3)=0 v(xa.xlevel.q4)=0 v(xa.xlevel.qb4)={vdd} v(xa.xlevel.q5)=0 v(xa.xlevel.qb5)={vdd}
+* the DC register powers up holding code 32
+.ic v(dc_q0)=0 v(dc_qb0)={vdd} v(dc_q1)=0 v(dc_qb1)={vdd} v(dc_q2)=0 v(dc_qb2)={vdd}
+.ic v(dc_q3)=0 v(dc_qb3)={vdd} v(dc_q4)=0 v(dc_qb4)={vdd} v(dc_q5)={vdd} v(dc_qb5)=0
 
 .control
 set num_threads=1

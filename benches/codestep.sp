@@ -17,10 +17,14 @@ cwirein in 0 29f ; as cwireip
 * summer and taps, h2 steps from 31 to 32, h3 at 63 flips its sign at the end
 vcal cal 0 {vdd*calv}
 xsum ip in sump sumn cal nb vdd 0 summer
-xh2 sump sumn c0 c1 c2 c3 c4 c5 ld hi 0 nb vdd 0 tap_dac
-xh3 sump sumn hi hi hi hi hi hi ld s3p s3n nb vdd 0 tap_dac
-xh4 sump sumn 0 0 0 0 0 hi ld hi 0 nb vdd 0 tap_dac
-xdc sump sumn 0 0 0 0 0 hi ld hi 0 nb vdd 0 tap_dac
+xh2_register c0 c1 c2 c3 c4 c5 ld h2_q0 h2_q1 h2_q2 h2_q3 h2_q4 h2_q5 h2_qb0 h2_qb1 h2_qb2 h2_qb3 h2_qb4 h2_qb5 vdd 0 code_register
+xh2 sump sumn h2_q0 h2_q1 h2_q2 h2_q3 h2_q4 h2_q5 h2_qb0 h2_qb1 h2_qb2 h2_qb3 h2_qb4 h2_qb5 hi 0 nb 0 tap_dac
+xh3_register hi hi hi hi hi hi ld h3_q0 h3_q1 h3_q2 h3_q3 h3_q4 h3_q5 h3_qb0 h3_qb1 h3_qb2 h3_qb3 h3_qb4 h3_qb5 vdd 0 code_register
+xh3 sump sumn h3_q0 h3_q1 h3_q2 h3_q3 h3_q4 h3_q5 h3_qb0 h3_qb1 h3_qb2 h3_qb3 h3_qb4 h3_qb5 s3p s3n nb 0 tap_dac
+xh4_register 0 0 0 0 0 hi ld h4_q0 h4_q1 h4_q2 h4_q3 h4_q4 h4_q5 h4_qb0 h4_qb1 h4_qb2 h4_qb3 h4_qb4 h4_qb5 vdd 0 code_register
+xh4 sump sumn h4_q0 h4_q1 h4_q2 h4_q3 h4_q4 h4_q5 h4_qb0 h4_qb1 h4_qb2 h4_qb3 h4_qb4 h4_qb5 hi 0 nb 0 tap_dac
+xdc_register 0 0 0 0 0 hi ld dc_q0 dc_q1 dc_q2 dc_q3 dc_q4 dc_q5 dc_qb0 dc_qb1 dc_qb2 dc_qb3 dc_qb4 dc_qb5 vdd 0 code_register
+xdc sump sumn dc_q0 dc_q1 dc_q2 dc_q3 dc_q4 dc_q5 dc_qb0 dc_qb1 dc_qb2 dc_qb3 dc_qb4 dc_qb5 hi 0 nb 0 tap_dac
 csump sump 0 17f ; 5 fF plus 60 um along the summer, four DACs and two slicers
 csumn sumn 0 17f ; as csump
 
@@ -29,7 +33,8 @@ xdata sump sumn thd thd cka dq dqb vdd 0 slicer
 xerror sump sumn thp thn cka eq eqb vdd 0 slicer
 
 * dLev network at code 16, then 48 from the load at 17.6 ns
-xlevel thp thn 0 0 0 0 hi l5 ld hi 0 nb vdd 0 tap_dac
+xlev_register 0 0 0 0 hi l5 ld lev_q0 lev_q1 lev_q2 lev_q3 lev_q4 lev_q5 lev_qb0 lev_qb1 lev_qb2 lev_qb3 lev_qb4 lev_qb5 vdd 0 code_register
+xlevel thp thn lev_q0 lev_q1 lev_q2 lev_q3 lev_q4 lev_q5 lev_qb0 lev_qb1 lev_qb2 lev_qb3 lev_qb4 lev_qb5 hi 0 nb 0 tap_dac
 xthreshold thp thn thd vdd 0 dlev_dac
 cthp thp 0 15f ; 5 fF plus 50 um
 cthn thn 0 15f ; as cthp
@@ -66,11 +71,11 @@ rd3 d3source d3 50
 xguard3 d3 s3p s3n vdd 0 guard
 
 * registers power up holding their first codes
-.ic v(xh2.q0)={vdd} v(xh2.qb0)=0 v(xh2.q1)={vdd} v(xh2.qb1)=0 v(xh2.q2)={vdd} v(xh2.qb2)=0 v(xh2.q3)={vdd} v(xh2.qb3)=0 v(xh2.q4)={vdd} v(xh2.qb4)=0 v(xh2.q5)=0 v(xh2.qb5)={vdd}
-.ic v(xh3.q0)={vdd} v(xh3.qb0)=0 v(xh3.q1)={vdd} v(xh3.qb1)=0 v(xh3.q2)={vdd} v(xh3.qb2)=0 v(xh3.q3)={vdd} v(xh3.qb3)=0 v(xh3.q4)={vdd} v(xh3.qb4)=0 v(xh3.q5)={vdd} v(xh3.qb5)=0
-.ic v(xh4.q0)=0 v(xh4.qb0)={vdd} v(xh4.q1)=0 v(xh4.qb1)={vdd} v(xh4.q2)=0 v(xh4.qb2)={vdd} v(xh4.q3)=0 v(xh4.qb3)={vdd} v(xh4.q4)=0 v(xh4.qb4)={vdd} v(xh4.q5)={vdd} v(xh4.qb5)=0
-.ic v(xdc.q0)=0 v(xdc.qb0)={vdd} v(xdc.q1)=0 v(xdc.qb1)={vdd} v(xdc.q2)=0 v(xdc.qb2)={vdd} v(xdc.q3)=0 v(xdc.qb3)={vdd} v(xdc.q4)=0 v(xdc.qb4)={vdd} v(xdc.q5)={vdd} v(xdc.qb5)=0
-.ic v(xlevel.q0)=0 v(xlevel.qb0)={vdd} v(xlevel.q1)=0 v(xlevel.qb1)={vdd} v(xlevel.q2)=0 v(xlevel.qb2)={vdd} v(xlevel.q3)=0 v(xlevel.qb3)={vdd} v(xlevel.q4)={vdd} v(xlevel.qb4)=0 v(xlevel.q5)=0 v(xlevel.qb5)={vdd}
+.ic v(h2_q0)={vdd} v(h2_qb0)=0 v(h2_q1)={vdd} v(h2_qb1)=0 v(h2_q2)={vdd} v(h2_qb2)=0 v(h2_q3)={vdd} v(h2_qb3)=0 v(h2_q4)={vdd} v(h2_qb4)=0 v(h2_q5)=0 v(h2_qb5)={vdd}
+.ic v(h3_q0)={vdd} v(h3_qb0)=0 v(h3_q1)={vdd} v(h3_qb1)=0 v(h3_q2)={vdd} v(h3_qb2)=0 v(h3_q3)={vdd} v(h3_qb3)=0 v(h3_q4)={vdd} v(h3_qb4)=0 v(h3_q5)={vdd} v(h3_qb5)=0
+.ic v(h4_q0)=0 v(h4_qb0)={vdd} v(h4_q1)=0 v(h4_qb1)={vdd} v(h4_q2)=0 v(h4_qb2)={vdd} v(h4_q3)=0 v(h4_qb3)={vdd} v(h4_q4)=0 v(h4_qb4)={vdd} v(h4_q5)={vdd} v(h4_qb5)=0
+.ic v(dc_q0)=0 v(dc_qb0)={vdd} v(dc_q1)=0 v(dc_qb1)={vdd} v(dc_q2)=0 v(dc_qb2)={vdd} v(dc_q3)=0 v(dc_qb3)={vdd} v(dc_q4)=0 v(dc_qb4)={vdd} v(dc_q5)={vdd} v(dc_qb5)=0
+.ic v(lev_q0)=0 v(lev_qb0)={vdd} v(lev_q1)=0 v(lev_qb1)={vdd} v(lev_q2)=0 v(lev_qb2)={vdd} v(lev_q3)=0 v(lev_qb3)={vdd} v(lev_q4)={vdd} v(lev_qb4)=0 v(lev_q5)=0 v(lev_qb5)={vdd}
 
 .control
 set num_threads=1
@@ -86,7 +91,7 @@ let half = supply/2
 
 * register delay at the load that takes 32
 meas tran load_edge when v(ld)=$&half rise=3
-meas tran bit_edge when v(xh2.q5)=$&half rise=1
+meas tran bit_edge when v(h2_q5)=$&half rise=1
 let ld_to_q_ps = 1e12*(bit_edge - load_edge)
 set ld_to_q = $&ld_to_q_ps
 

@@ -19,13 +19,18 @@ cwirein in 0 29f ; as cwireip
 vmeterp ip xp 0
 vmetern in xn 0
 
-* summer and taps, h2 swept, h3, h4 and dc at code 32
+* summer and taps, h2 swept through its register, h3, h4 and dc held at code 32
 vcal cal 0 {vdd*calv}
 xsum xp xn sump sumn cal nb vddsum 0 summer
-xh2 sump sumn c0 c1 c2 c3 c4 c5 ld sgn sgnb nb vddsum 0 tap_dac
-xh3 sump sumn 0 0 0 0 0 hi ld hi 0 nb vddsum 0 tap_dac
-xh4 sump sumn 0 0 0 0 0 hi ld hi 0 nb vddsum 0 tap_dac
-xdc sump sumn 0 0 0 0 0 hi ld hi 0 nb vddsum 0 tap_dac
+xh2_register c0 c1 c2 c3 c4 c5 ld h2_q0 h2_q1 h2_q2 h2_q3 h2_q4 h2_q5 h2_qb0 h2_qb1 h2_qb2 h2_qb3 h2_qb4 h2_qb5 vddsum 0 code_register
+xh2 sump sumn h2_q0 h2_q1 h2_q2 h2_q3 h2_q4 h2_q5 h2_qb0 h2_qb1 h2_qb2 h2_qb3 h2_qb4 h2_qb5 sgn sgnb nb 0 tap_dac
+xh3 sump sumn h3_q0 h3_q1 h3_q2 h3_q3 h3_q4 h3_q5 h3_qb0 h3_qb1 h3_qb2 h3_qb3 h3_qb4 h3_qb5 hi 0 nb 0 tap_dac
+xh4 sump sumn h4_q0 h4_q1 h4_q2 h4_q3 h4_q4 h4_q5 h4_qb0 h4_qb1 h4_qb2 h4_qb3 h4_qb4 h4_qb5 hi 0 nb 0 tap_dac
+xdc sump sumn dc_q0 dc_q1 dc_q2 dc_q3 dc_q4 dc_q5 dc_qb0 dc_qb1 dc_qb2 dc_qb3 dc_qb4 dc_qb5 hi 0 nb 0 tap_dac
+.include $ROOT/benches/held_code.sp
+xh3_code h3_q0 h3_q1 h3_q2 h3_q3 h3_q4 h3_q5 h3_qb0 h3_qb1 h3_qb2 h3_qb3 h3_qb4 h3_qb5 0 held_code value=32
+xh4_code h4_q0 h4_q1 h4_q2 h4_q3 h4_q4 h4_q5 h4_qb0 h4_qb1 h4_qb2 h4_qb3 h4_qb4 h4_qb5 0 held_code value=32
+xdc_code dc_q0 dc_q1 dc_q2 dc_q3 dc_q4 dc_q5 dc_qb0 dc_qb1 dc_qb2 dc_qb3 dc_qb4 dc_qb5 0 held_code value=32
 csump sump 0 31f ; two slicer inputs of 7 fF, 5 fF plus 60 um
 csumn sumn 0 31f ; as csump
 
@@ -47,11 +52,9 @@ vsgnb sgnbsource 0 {vdd*(1-sign)}
 rsgn sgnsource sgn 50
 rsgnb sgnbsource sgnb 50
 
-* registers power up holding their first codes
-.ic v(xh2.q0)=0 v(xh2.qb0)={vdd} v(xh2.q1)=0 v(xh2.qb1)={vdd} v(xh2.q2)=0 v(xh2.qb2)={vdd} v(xh2.q3)=0 v(xh2.qb3)={vdd} v(xh2.q4)=0 v(xh2.qb4)={vdd} v(xh2.q5)=0 v(xh2.qb5)={vdd}
-.ic v(xh3.q0)=0 v(xh3.qb0)={vdd} v(xh3.q1)=0 v(xh3.qb1)={vdd} v(xh3.q2)=0 v(xh3.qb2)={vdd} v(xh3.q3)=0 v(xh3.qb3)={vdd} v(xh3.q4)=0 v(xh3.qb4)={vdd} v(xh3.q5)={vdd} v(xh3.qb5)=0
-.ic v(xh4.q0)=0 v(xh4.qb0)={vdd} v(xh4.q1)=0 v(xh4.qb1)={vdd} v(xh4.q2)=0 v(xh4.qb2)={vdd} v(xh4.q3)=0 v(xh4.qb3)={vdd} v(xh4.q4)=0 v(xh4.qb4)={vdd} v(xh4.q5)={vdd} v(xh4.qb5)=0
-.ic v(xdc.q0)=0 v(xdc.qb0)={vdd} v(xdc.q1)=0 v(xdc.qb1)={vdd} v(xdc.q2)=0 v(xdc.qb2)={vdd} v(xdc.q3)=0 v(xdc.qb3)={vdd} v(xdc.q4)=0 v(xdc.qb4)={vdd} v(xdc.q5)={vdd} v(xdc.qb5)=0
+* h2's register powers up holding code 0
+.ic v(h2_q0)=0 v(h2_qb0)={vdd} v(h2_q1)=0 v(h2_qb1)={vdd} v(h2_q2)=0 v(h2_qb2)={vdd}
+.ic v(h2_q3)=0 v(h2_qb3)={vdd} v(h2_q4)=0 v(h2_qb4)={vdd} v(h2_q5)=0 v(h2_qb5)={vdd}
 
 .control
 set num_threads=1

@@ -33,7 +33,7 @@ cck500b ck500b 0 25f ; 5 fF plus 100 um
 cck250 ck250 0 25f   ; 5 fF plus 100 um
 cck250b ck250b 0 25f ; 5 fF plus 100 um
 cclk250 clk250 0 50f ; logic clock input and wire
-clda lda 0 67f ; five tap_dac ld pins at 6.4 fF (charge per edge), plus 5 fF and 150 um
+clda lda 0 67f ; five code_register ld pins at 6.4 fF (charge per edge), plus 5 fF and 150 um
 cldb ldb 0 67f ; as clda, for detector B
 
 * slicers as clock load, inputs held

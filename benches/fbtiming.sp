@@ -34,31 +34,18 @@ csumn sumn 0 17f ; 5 fF plus 60 um
 * h2's sign is reversed against the detector, so the tap opposes each new
 * decision and the data slicer decides on 25 to 40 mV, as at the inner eye.
 * With the detector's sign it would see 200 mV and answer sooner.
-xh2 sump sumn h2b0 h2b1 h2b2 h2b3 h2b4 h2b5 ld s2n s2p nb vdd 0 tap_dac
-xh3 sump sumn h3b0 h3b1 h3b2 h3b3 h3b4 h3b5 ld s3p s3n nb vdd 0 tap_dac
-xh4 sump sumn h4b0 h4b1 h4b2 h4b3 h4b4 h4b5 ld s4p s4n nb vdd 0 tap_dac
-xdc sump sumn 0 0 0 0 0 vdd ld vdd 0 nb vdd 0 tap_dac
-vh2b0 h2b0 0 {vdd*(floor(c2/1)-2*floor(c2/2))}
-vh2b1 h2b1 0 {vdd*(floor(c2/2)-2*floor(c2/4))}
-vh2b2 h2b2 0 {vdd*(floor(c2/4)-2*floor(c2/8))}
-vh2b3 h2b3 0 {vdd*(floor(c2/8)-2*floor(c2/16))}
-vh2b4 h2b4 0 {vdd*(floor(c2/16)-2*floor(c2/32))}
-vh2b5 h2b5 0 {vdd*(floor(c2/32)-2*floor(c2/64))}
-vh3b0 h3b0 0 {vdd*(floor(c3/1)-2*floor(c3/2))}
-vh3b1 h3b1 0 {vdd*(floor(c3/2)-2*floor(c3/4))}
-vh3b2 h3b2 0 {vdd*(floor(c3/4)-2*floor(c3/8))}
-vh3b3 h3b3 0 {vdd*(floor(c3/8)-2*floor(c3/16))}
-vh3b4 h3b4 0 {vdd*(floor(c3/16)-2*floor(c3/32))}
-vh3b5 h3b5 0 {vdd*(floor(c3/32)-2*floor(c3/64))}
-vh4b0 h4b0 0 {vdd*(floor(c4/1)-2*floor(c4/2))}
-vh4b1 h4b1 0 {vdd*(floor(c4/2)-2*floor(c4/4))}
-vh4b2 h4b2 0 {vdd*(floor(c4/4)-2*floor(c4/8))}
-vh4b3 h4b3 0 {vdd*(floor(c4/8)-2*floor(c4/16))}
-vh4b4 h4b4 0 {vdd*(floor(c4/16)-2*floor(c4/32))}
-vh4b5 h4b5 0 {vdd*(floor(c4/32)-2*floor(c4/64))}
-vld ldsource 0 pwl(0 0 0.1n 0 0.14n {vdd})
-rld ldsource ld 50
-cld ld 0 30f ; four DAC registers plus 80 um
+xh2 sump sumn h2_q0 h2_q1 h2_q2 h2_q3 h2_q4 h2_q5 h2_qb0 h2_qb1 h2_qb2 h2_qb3 h2_qb4 h2_qb5 s2n s2p nb 0 tap_dac
+xh3 sump sumn h3_q0 h3_q1 h3_q2 h3_q3 h3_q4 h3_q5 h3_qb0 h3_qb1 h3_qb2 h3_qb3 h3_qb4 h3_qb5 s3p s3n nb 0 tap_dac
+xh4 sump sumn h4_q0 h4_q1 h4_q2 h4_q3 h4_q4 h4_q5 h4_qb0 h4_qb1 h4_qb2 h4_qb3 h4_qb4 h4_qb5 s4p s4n nb 0 tap_dac
+xdc sump sumn dc_q0 dc_q1 dc_q2 dc_q3 dc_q4 dc_q5 dc_qb0 dc_qb1 dc_qb2 dc_qb3 dc_qb4 dc_qb5 vdd 0 nb 0 tap_dac
+
+* Codes change only between runs, so no register is loaded and the DACs'
+* switches are held from sources as a loaded register would hold them.
+.include $ROOT/benches/held_code.sp
+xh2_code h2_q0 h2_q1 h2_q2 h2_q3 h2_q4 h2_q5 h2_qb0 h2_qb1 h2_qb2 h2_qb3 h2_qb4 h2_qb5 0 held_code value={c2}
+xh3_code h3_q0 h3_q1 h3_q2 h3_q3 h3_q4 h3_q5 h3_qb0 h3_qb1 h3_qb2 h3_qb3 h3_qb4 h3_qb5 0 held_code value={c3}
+xh4_code h4_q0 h4_q1 h4_q2 h4_q3 h4_q4 h4_q5 h4_qb0 h4_qb1 h4_qb2 h4_qb3 h4_qb4 h4_qb5 0 held_code value={c4}
+xdc_code dc_q0 dc_q1 dc_q2 dc_q3 dc_q4 dc_q5 dc_qb0 dc_qb1 dc_qb2 dc_qb3 dc_qb4 dc_qb5 0 held_code value=32
 
 * thresholds
 xthreshold thp thn thd vdd 0 dlev_dac
@@ -158,36 +145,8 @@ xprobe ap an thd thd cka dap dapb vdd 0 slicer
 cdap dap 0 55f ; as dq with its guard and flip-flop
 cdapb dapb 0 10f
 
-* registers, latches and guards start in the states the first decisions give
+* latches and guards start in the states the first decisions give
 .nodeset v(nb)=0.42 v(sump)={0.7*vdd} v(sumn)={0.7*vdd}
-.nodeset v(xh2.lb)={vdd} v(xh2.lp)=0
-.nodeset v(xh2.xf0.m)={vdd*(1-(floor(c2/1)-2*floor(c2/2)))} v(xh2.xf0.s)={vdd*(floor(c2/1)-2*floor(c2/2))} v(xh2.xf0.sb)={vdd*(1-(floor(c2/1)-2*floor(c2/2)))} v(xh2.q0)={vdd*(floor(c2/1)-2*floor(c2/2))} v(xh2.qb0)={vdd*(1-(floor(c2/1)-2*floor(c2/2)))}
-.nodeset v(xh2.xf1.m)={vdd*(1-(floor(c2/2)-2*floor(c2/4)))} v(xh2.xf1.s)={vdd*(floor(c2/2)-2*floor(c2/4))} v(xh2.xf1.sb)={vdd*(1-(floor(c2/2)-2*floor(c2/4)))} v(xh2.q1)={vdd*(floor(c2/2)-2*floor(c2/4))} v(xh2.qb1)={vdd*(1-(floor(c2/2)-2*floor(c2/4)))}
-.nodeset v(xh2.xf2.m)={vdd*(1-(floor(c2/4)-2*floor(c2/8)))} v(xh2.xf2.s)={vdd*(floor(c2/4)-2*floor(c2/8))} v(xh2.xf2.sb)={vdd*(1-(floor(c2/4)-2*floor(c2/8)))} v(xh2.q2)={vdd*(floor(c2/4)-2*floor(c2/8))} v(xh2.qb2)={vdd*(1-(floor(c2/4)-2*floor(c2/8)))}
-.nodeset v(xh2.xf3.m)={vdd*(1-(floor(c2/8)-2*floor(c2/16)))} v(xh2.xf3.s)={vdd*(floor(c2/8)-2*floor(c2/16))} v(xh2.xf3.sb)={vdd*(1-(floor(c2/8)-2*floor(c2/16)))} v(xh2.q3)={vdd*(floor(c2/8)-2*floor(c2/16))} v(xh2.qb3)={vdd*(1-(floor(c2/8)-2*floor(c2/16)))}
-.nodeset v(xh2.xf4.m)={vdd*(1-(floor(c2/16)-2*floor(c2/32)))} v(xh2.xf4.s)={vdd*(floor(c2/16)-2*floor(c2/32))} v(xh2.xf4.sb)={vdd*(1-(floor(c2/16)-2*floor(c2/32)))} v(xh2.q4)={vdd*(floor(c2/16)-2*floor(c2/32))} v(xh2.qb4)={vdd*(1-(floor(c2/16)-2*floor(c2/32)))}
-.nodeset v(xh2.xf5.m)={vdd*(1-(floor(c2/32)-2*floor(c2/64)))} v(xh2.xf5.s)={vdd*(floor(c2/32)-2*floor(c2/64))} v(xh2.xf5.sb)={vdd*(1-(floor(c2/32)-2*floor(c2/64)))} v(xh2.q5)={vdd*(floor(c2/32)-2*floor(c2/64))} v(xh2.qb5)={vdd*(1-(floor(c2/32)-2*floor(c2/64)))}
-.nodeset v(xh3.lb)={vdd} v(xh3.lp)=0
-.nodeset v(xh3.xf0.m)={vdd*(1-(floor(c3/1)-2*floor(c3/2)))} v(xh3.xf0.s)={vdd*(floor(c3/1)-2*floor(c3/2))} v(xh3.xf0.sb)={vdd*(1-(floor(c3/1)-2*floor(c3/2)))} v(xh3.q0)={vdd*(floor(c3/1)-2*floor(c3/2))} v(xh3.qb0)={vdd*(1-(floor(c3/1)-2*floor(c3/2)))}
-.nodeset v(xh3.xf1.m)={vdd*(1-(floor(c3/2)-2*floor(c3/4)))} v(xh3.xf1.s)={vdd*(floor(c3/2)-2*floor(c3/4))} v(xh3.xf1.sb)={vdd*(1-(floor(c3/2)-2*floor(c3/4)))} v(xh3.q1)={vdd*(floor(c3/2)-2*floor(c3/4))} v(xh3.qb1)={vdd*(1-(floor(c3/2)-2*floor(c3/4)))}
-.nodeset v(xh3.xf2.m)={vdd*(1-(floor(c3/4)-2*floor(c3/8)))} v(xh3.xf2.s)={vdd*(floor(c3/4)-2*floor(c3/8))} v(xh3.xf2.sb)={vdd*(1-(floor(c3/4)-2*floor(c3/8)))} v(xh3.q2)={vdd*(floor(c3/4)-2*floor(c3/8))} v(xh3.qb2)={vdd*(1-(floor(c3/4)-2*floor(c3/8)))}
-.nodeset v(xh3.xf3.m)={vdd*(1-(floor(c3/8)-2*floor(c3/16)))} v(xh3.xf3.s)={vdd*(floor(c3/8)-2*floor(c3/16))} v(xh3.xf3.sb)={vdd*(1-(floor(c3/8)-2*floor(c3/16)))} v(xh3.q3)={vdd*(floor(c3/8)-2*floor(c3/16))} v(xh3.qb3)={vdd*(1-(floor(c3/8)-2*floor(c3/16)))}
-.nodeset v(xh3.xf4.m)={vdd*(1-(floor(c3/16)-2*floor(c3/32)))} v(xh3.xf4.s)={vdd*(floor(c3/16)-2*floor(c3/32))} v(xh3.xf4.sb)={vdd*(1-(floor(c3/16)-2*floor(c3/32)))} v(xh3.q4)={vdd*(floor(c3/16)-2*floor(c3/32))} v(xh3.qb4)={vdd*(1-(floor(c3/16)-2*floor(c3/32)))}
-.nodeset v(xh3.xf5.m)={vdd*(1-(floor(c3/32)-2*floor(c3/64)))} v(xh3.xf5.s)={vdd*(floor(c3/32)-2*floor(c3/64))} v(xh3.xf5.sb)={vdd*(1-(floor(c3/32)-2*floor(c3/64)))} v(xh3.q5)={vdd*(floor(c3/32)-2*floor(c3/64))} v(xh3.qb5)={vdd*(1-(floor(c3/32)-2*floor(c3/64)))}
-.nodeset v(xh4.lb)={vdd} v(xh4.lp)=0
-.nodeset v(xh4.xf0.m)={vdd*(1-(floor(c4/1)-2*floor(c4/2)))} v(xh4.xf0.s)={vdd*(floor(c4/1)-2*floor(c4/2))} v(xh4.xf0.sb)={vdd*(1-(floor(c4/1)-2*floor(c4/2)))} v(xh4.q0)={vdd*(floor(c4/1)-2*floor(c4/2))} v(xh4.qb0)={vdd*(1-(floor(c4/1)-2*floor(c4/2)))}
-.nodeset v(xh4.xf1.m)={vdd*(1-(floor(c4/2)-2*floor(c4/4)))} v(xh4.xf1.s)={vdd*(floor(c4/2)-2*floor(c4/4))} v(xh4.xf1.sb)={vdd*(1-(floor(c4/2)-2*floor(c4/4)))} v(xh4.q1)={vdd*(floor(c4/2)-2*floor(c4/4))} v(xh4.qb1)={vdd*(1-(floor(c4/2)-2*floor(c4/4)))}
-.nodeset v(xh4.xf2.m)={vdd*(1-(floor(c4/4)-2*floor(c4/8)))} v(xh4.xf2.s)={vdd*(floor(c4/4)-2*floor(c4/8))} v(xh4.xf2.sb)={vdd*(1-(floor(c4/4)-2*floor(c4/8)))} v(xh4.q2)={vdd*(floor(c4/4)-2*floor(c4/8))} v(xh4.qb2)={vdd*(1-(floor(c4/4)-2*floor(c4/8)))}
-.nodeset v(xh4.xf3.m)={vdd*(1-(floor(c4/8)-2*floor(c4/16)))} v(xh4.xf3.s)={vdd*(floor(c4/8)-2*floor(c4/16))} v(xh4.xf3.sb)={vdd*(1-(floor(c4/8)-2*floor(c4/16)))} v(xh4.q3)={vdd*(floor(c4/8)-2*floor(c4/16))} v(xh4.qb3)={vdd*(1-(floor(c4/8)-2*floor(c4/16)))}
-.nodeset v(xh4.xf4.m)={vdd*(1-(floor(c4/16)-2*floor(c4/32)))} v(xh4.xf4.s)={vdd*(floor(c4/16)-2*floor(c4/32))} v(xh4.xf4.sb)={vdd*(1-(floor(c4/16)-2*floor(c4/32)))} v(xh4.q4)={vdd*(floor(c4/16)-2*floor(c4/32))} v(xh4.qb4)={vdd*(1-(floor(c4/16)-2*floor(c4/32)))}
-.nodeset v(xh4.xf5.m)={vdd*(1-(floor(c4/32)-2*floor(c4/64)))} v(xh4.xf5.s)={vdd*(floor(c4/32)-2*floor(c4/64))} v(xh4.xf5.sb)={vdd*(1-(floor(c4/32)-2*floor(c4/64)))} v(xh4.q5)={vdd*(floor(c4/32)-2*floor(c4/64))} v(xh4.qb5)={vdd*(1-(floor(c4/32)-2*floor(c4/64)))}
-.nodeset v(xdc.lb)={vdd} v(xdc.lp)=0
-.nodeset v(xdc.xf0.m)={vdd*(1-(floor(32/1)-2*floor(32/2)))} v(xdc.xf0.s)={vdd*(floor(32/1)-2*floor(32/2))} v(xdc.xf0.sb)={vdd*(1-(floor(32/1)-2*floor(32/2)))} v(xdc.q0)={vdd*(floor(32/1)-2*floor(32/2))} v(xdc.qb0)={vdd*(1-(floor(32/1)-2*floor(32/2)))}
-.nodeset v(xdc.xf1.m)={vdd*(1-(floor(32/2)-2*floor(32/4)))} v(xdc.xf1.s)={vdd*(floor(32/2)-2*floor(32/4))} v(xdc.xf1.sb)={vdd*(1-(floor(32/2)-2*floor(32/4)))} v(xdc.q1)={vdd*(floor(32/2)-2*floor(32/4))} v(xdc.qb1)={vdd*(1-(floor(32/2)-2*floor(32/4)))}
-.nodeset v(xdc.xf2.m)={vdd*(1-(floor(32/4)-2*floor(32/8)))} v(xdc.xf2.s)={vdd*(floor(32/4)-2*floor(32/8))} v(xdc.xf2.sb)={vdd*(1-(floor(32/4)-2*floor(32/8)))} v(xdc.q2)={vdd*(floor(32/4)-2*floor(32/8))} v(xdc.qb2)={vdd*(1-(floor(32/4)-2*floor(32/8)))}
-.nodeset v(xdc.xf3.m)={vdd*(1-(floor(32/8)-2*floor(32/16)))} v(xdc.xf3.s)={vdd*(floor(32/8)-2*floor(32/16))} v(xdc.xf3.sb)={vdd*(1-(floor(32/8)-2*floor(32/16)))} v(xdc.q3)={vdd*(floor(32/8)-2*floor(32/16))} v(xdc.qb3)={vdd*(1-(floor(32/8)-2*floor(32/16)))}
-.nodeset v(xdc.xf4.m)={vdd*(1-(floor(32/16)-2*floor(32/32)))} v(xdc.xf4.s)={vdd*(floor(32/16)-2*floor(32/32))} v(xdc.xf4.sb)={vdd*(1-(floor(32/16)-2*floor(32/32)))} v(xdc.q4)={vdd*(floor(32/16)-2*floor(32/32))} v(xdc.qb4)={vdd*(1-(floor(32/16)-2*floor(32/32)))}
-.nodeset v(xdc.xf5.m)={vdd*(1-(floor(32/32)-2*floor(32/64)))} v(xdc.xf5.s)={vdd*(floor(32/32)-2*floor(32/64))} v(xdc.xf5.sb)={vdd*(1-(floor(32/32)-2*floor(32/64)))} v(xdc.q5)={vdd*(floor(32/32)-2*floor(32/64))} v(xdc.qb5)={vdd*(1-(floor(32/32)-2*floor(32/64)))}
 .nodeset v(dq)=0 v(dqb)={vdd} v(eq)=0 v(eqb)={vdd} v(db)=0 v(dbb)={vdd} v(dap)=0 v(dapb)={vdd}
 .nodeset v(xlatch3.store)={vdd} v(xmaster4.store)={vdd} v(xslave4.store)={vdd} v(d3)=0 v(m4)=0 v(d4)=0
 .nodeset v(xguard2.a)={vdd} v(xguard2.t)=0 v(s2p)=0 v(s2n)={vdd}

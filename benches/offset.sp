@@ -16,32 +16,26 @@ csump sump 0 17f ; 5 fF plus 60 um along the summer, four DACs and two slicers
 csumn sumn 0 17f ; 5 fF plus 60 um
 
 * h2, h3 and h4 at code 32 with a fixed sign, DC tap under search
-xh2 sump sumn 0 0 0 0 0 vdd ld vdd 0 nb vdd 0 tap_dac
-xh3 sump sumn 0 0 0 0 0 vdd ld 0 vdd nb vdd 0 tap_dac
-xh4 sump sumn 0 0 0 0 0 vdd ld vdd 0 nb vdd 0 tap_dac
-xdc sump sumn dc0 dc1 dc2 dc3 dc4 dc5 ld vdd 0 nb vdd 0 tap_dac
-vdc0 dc0 0 {vdd*(floor(code/1)-2*floor(code/2))}
-vdc1 dc1 0 {vdd*(floor(code/2)-2*floor(code/4))}
-vdc2 dc2 0 {vdd*(floor(code/4)-2*floor(code/8))}
-vdc3 dc3 0 {vdd*(floor(code/8)-2*floor(code/16))}
-vdc4 dc4 0 {vdd*(floor(code/16)-2*floor(code/32))}
-vdc5 dc5 0 {vdd*(floor(code/32)-2*floor(code/64))}
+* No register is loaded here, so every DAC's switches are held from sources as a
+* loaded register would hold them.
+.include $ROOT/benches/held_code.sp
+xh2 sump sumn h2_q0 h2_q1 h2_q2 h2_q3 h2_q4 h2_q5 h2_qb0 h2_qb1 h2_qb2 h2_qb3 h2_qb4 h2_qb5 vdd 0 nb 0 tap_dac
+xh3 sump sumn h3_q0 h3_q1 h3_q2 h3_q3 h3_q4 h3_q5 h3_qb0 h3_qb1 h3_qb2 h3_qb3 h3_qb4 h3_qb5 0 vdd nb 0 tap_dac
+xh4 sump sumn h4_q0 h4_q1 h4_q2 h4_q3 h4_q4 h4_q5 h4_qb0 h4_qb1 h4_qb2 h4_qb3 h4_qb4 h4_qb5 vdd 0 nb 0 tap_dac
+xdc sump sumn dc_q0 dc_q1 dc_q2 dc_q3 dc_q4 dc_q5 dc_qb0 dc_qb1 dc_qb2 dc_qb3 dc_qb4 dc_qb5 vdd 0 nb 0 tap_dac
+xh2_code h2_q0 h2_q1 h2_q2 h2_q3 h2_q4 h2_q5 h2_qb0 h2_qb1 h2_qb2 h2_qb3 h2_qb4 h2_qb5 0 held_code value=32
+xh3_code h3_q0 h3_q1 h3_q2 h3_q3 h3_q4 h3_q5 h3_qb0 h3_qb1 h3_qb2 h3_qb3 h3_qb4 h3_qb5 0 held_code value=32
+xh4_code h4_q0 h4_q1 h4_q2 h4_q3 h4_q4 h4_q5 h4_qb0 h4_qb1 h4_qb2 h4_qb3 h4_qb4 h4_qb5 0 held_code value=32
+xdc_code dc_q0 dc_q1 dc_q2 dc_q3 dc_q4 dc_q5 dc_qb0 dc_qb1 dc_qb2 dc_qb3 dc_qb4 dc_qb5 0 held_code value={code}
 
-* Registers load before the first clock, then once for each code read after
-* the search. A read's pins change as ld falls, ld rises 0.2 ns later, and the
-* summer is read 1 ns after that. At ss and 125 C the register takes 0.35 ns.
-* Reads 0.8 and 3 ns after the load gave the same residual within 1 uV on
-* sample 1, while 0.6 ns picked the wrong code.
+* Each code read after the search changes the DC DAC's switches 0.2 ns into its
+* slot, with 40 ps edges, and reads the summer 1 ns after that. The settling time
+* comes from runs with the register in place, where reads 0.8 and 3 ns after the
+* load gave the same residual within 1 uV on sample 1 and 0.6 ns picked the wrong
+* code.
 .param first_read=7.04n settle=1n read_step={0.24n+settle}
 .csparam first_read={first_read}
 .csparam read_step={read_step}
-vld ldsource 0 pwl(0 0 0.1n 0 0.14n {vdd}
-+ {first_read} {vdd} {first_read+40p} 0 {first_read+200p} 0 {first_read+240p} {vdd}
-+ {first_read+read_step} {vdd} {first_read+read_step+40p} 0 {first_read+read_step+200p} 0 {first_read+read_step+240p} {vdd}
-+ {first_read+2*read_step} {vdd} {first_read+2*read_step+40p} 0 {first_read+2*read_step+200p} 0 {first_read+2*read_step+240p} {vdd}
-+ {first_read+3*read_step} {vdd} {first_read+3*read_step+40p} 0 {first_read+3*read_step+200p} 0 {first_read+3*read_step+240p} {vdd})
-rld ldsource ld 50
-cld ld 0 30f ; four DAC registers plus 80 um
 
 * thresholds at the dLev network's common mode; the error slicer is load only
 xthreshold thp thn thd vdd 0 dlev_dac
@@ -69,56 +63,9 @@ cdqb dqb 0 10f ; 5 fF plus 25 um
 ceq eq 0 30f ; demux input, 9 fF, plus 80 um
 ceqb eqb 0 10f ; 5 fF plus 25 um
 
-* Every register starts in the state its code gives, and the bias at its working
-* point. Without these the operating point needs thousands of source-stepping
-* iterations after every reset.
+* the bias at its working point and the slicers in a settled state
 .nodeset v(nb)=0.42 v(sump)={0.7*vdd} v(sumn)={0.7*vdd}
-.nodeset v(xh2.lb)={vdd} v(xh2.lp)=0
-.nodeset v(xh2.xf0.m)={vdd} v(xh2.xf0.s)=0 v(xh2.xf0.sb)={vdd} v(xh2.q0)=0 v(xh2.qb0)={vdd}
-.nodeset v(xh2.xf1.m)={vdd} v(xh2.xf1.s)=0 v(xh2.xf1.sb)={vdd} v(xh2.q1)=0 v(xh2.qb1)={vdd}
-.nodeset v(xh2.xf2.m)={vdd} v(xh2.xf2.s)=0 v(xh2.xf2.sb)={vdd} v(xh2.q2)=0 v(xh2.qb2)={vdd}
-.nodeset v(xh2.xf3.m)={vdd} v(xh2.xf3.s)=0 v(xh2.xf3.sb)={vdd} v(xh2.q3)=0 v(xh2.qb3)={vdd}
-.nodeset v(xh2.xf4.m)={vdd} v(xh2.xf4.s)=0 v(xh2.xf4.sb)={vdd} v(xh2.q4)=0 v(xh2.qb4)={vdd}
-.nodeset v(xh2.xf5.m)=0 v(xh2.xf5.s)={vdd} v(xh2.xf5.sb)=0 v(xh2.q5)={vdd} v(xh2.qb5)=0
-.nodeset v(xh3.lb)={vdd} v(xh3.lp)=0
-.nodeset v(xh3.xf0.m)={vdd} v(xh3.xf0.s)=0 v(xh3.xf0.sb)={vdd} v(xh3.q0)=0 v(xh3.qb0)={vdd}
-.nodeset v(xh3.xf1.m)={vdd} v(xh3.xf1.s)=0 v(xh3.xf1.sb)={vdd} v(xh3.q1)=0 v(xh3.qb1)={vdd}
-.nodeset v(xh3.xf2.m)={vdd} v(xh3.xf2.s)=0 v(xh3.xf2.sb)={vdd} v(xh3.q2)=0 v(xh3.qb2)={vdd}
-.nodeset v(xh3.xf3.m)={vdd} v(xh3.xf3.s)=0 v(xh3.xf3.sb)={vdd} v(xh3.q3)=0 v(xh3.qb3)={vdd}
-.nodeset v(xh3.xf4.m)={vdd} v(xh3.xf4.s)=0 v(xh3.xf4.sb)={vdd} v(xh3.q4)=0 v(xh3.qb4)={vdd}
-.nodeset v(xh3.xf5.m)=0 v(xh3.xf5.s)={vdd} v(xh3.xf5.sb)=0 v(xh3.q5)={vdd} v(xh3.qb5)=0
-.nodeset v(xh4.lb)={vdd} v(xh4.lp)=0
-.nodeset v(xh4.xf0.m)={vdd} v(xh4.xf0.s)=0 v(xh4.xf0.sb)={vdd} v(xh4.q0)=0 v(xh4.qb0)={vdd}
-.nodeset v(xh4.xf1.m)={vdd} v(xh4.xf1.s)=0 v(xh4.xf1.sb)={vdd} v(xh4.q1)=0 v(xh4.qb1)={vdd}
-.nodeset v(xh4.xf2.m)={vdd} v(xh4.xf2.s)=0 v(xh4.xf2.sb)={vdd} v(xh4.q2)=0 v(xh4.qb2)={vdd}
-.nodeset v(xh4.xf3.m)={vdd} v(xh4.xf3.s)=0 v(xh4.xf3.sb)={vdd} v(xh4.q3)=0 v(xh4.qb3)={vdd}
-.nodeset v(xh4.xf4.m)={vdd} v(xh4.xf4.s)=0 v(xh4.xf4.sb)={vdd} v(xh4.q4)=0 v(xh4.qb4)={vdd}
-.nodeset v(xh4.xf5.m)=0 v(xh4.xf5.s)={vdd} v(xh4.xf5.sb)=0 v(xh4.q5)={vdd} v(xh4.qb5)=0
-.nodeset v(xdc.lb)={vdd} v(xdc.lp)=0
-.nodeset v(xdc.xf0.m)={vdd*(1-(floor(code/1)-2*floor(code/2)))} v(xdc.xf0.s)={vdd*(floor(code/1)-2*floor(code/2))} v(xdc.xf0.sb)={vdd*(1-(floor(code/1)-2*floor(code/2)))} v(xdc.q0)={vdd*(floor(code/1)-2*floor(code/2))} v(xdc.qb0)={vdd*(1-(floor(code/1)-2*floor(code/2)))}
-.nodeset v(xdc.xf1.m)={vdd*(1-(floor(code/2)-2*floor(code/4)))} v(xdc.xf1.s)={vdd*(floor(code/2)-2*floor(code/4))} v(xdc.xf1.sb)={vdd*(1-(floor(code/2)-2*floor(code/4)))} v(xdc.q1)={vdd*(floor(code/2)-2*floor(code/4))} v(xdc.qb1)={vdd*(1-(floor(code/2)-2*floor(code/4)))}
-.nodeset v(xdc.xf2.m)={vdd*(1-(floor(code/4)-2*floor(code/8)))} v(xdc.xf2.s)={vdd*(floor(code/4)-2*floor(code/8))} v(xdc.xf2.sb)={vdd*(1-(floor(code/4)-2*floor(code/8)))} v(xdc.q2)={vdd*(floor(code/4)-2*floor(code/8))} v(xdc.qb2)={vdd*(1-(floor(code/4)-2*floor(code/8)))}
-.nodeset v(xdc.xf3.m)={vdd*(1-(floor(code/8)-2*floor(code/16)))} v(xdc.xf3.s)={vdd*(floor(code/8)-2*floor(code/16))} v(xdc.xf3.sb)={vdd*(1-(floor(code/8)-2*floor(code/16)))} v(xdc.q3)={vdd*(floor(code/8)-2*floor(code/16))} v(xdc.qb3)={vdd*(1-(floor(code/8)-2*floor(code/16)))}
-.nodeset v(xdc.xf4.m)={vdd*(1-(floor(code/16)-2*floor(code/32)))} v(xdc.xf4.s)={vdd*(floor(code/16)-2*floor(code/32))} v(xdc.xf4.sb)={vdd*(1-(floor(code/16)-2*floor(code/32)))} v(xdc.q4)={vdd*(floor(code/16)-2*floor(code/32))} v(xdc.qb4)={vdd*(1-(floor(code/16)-2*floor(code/32)))}
-.nodeset v(xdc.xf5.m)={vdd*(1-(floor(code/32)-2*floor(code/64)))} v(xdc.xf5.s)={vdd*(floor(code/32)-2*floor(code/64))} v(xdc.xf5.sb)={vdd*(1-(floor(code/32)-2*floor(code/64)))} v(xdc.q5)={vdd*(floor(code/32)-2*floor(code/64))} v(xdc.qb5)={vdd*(1-(floor(code/32)-2*floor(code/64)))}
 .nodeset v(dq)=0 v(dqb)={vdd} v(eq)=0 v(eqb)={vdd}
-
-* At ss and -40 C the operating point fails from the nodesets alone, and gmin
-* and source stepping lose the register states. There the bench holds q and qb
-* of every register by .ic and finds the operating point by optran, which
-* costs about a third more time.
-.if (robust_op > 0)
-.ic v(xh2.q0)=0 v(xh2.qb0)={vdd} v(xh2.q1)=0 v(xh2.qb1)={vdd} v(xh2.q2)=0
-.ic v(xh2.qb2)={vdd} v(xh2.q3)=0 v(xh2.qb3)={vdd} v(xh2.q4)=0 v(xh2.qb4)={vdd}
-.ic v(xh2.q5)={vdd} v(xh2.qb5)=0 v(xh3.q0)=0 v(xh3.qb0)={vdd} v(xh3.q1)=0
-.ic v(xh3.qb1)={vdd} v(xh3.q2)=0 v(xh3.qb2)={vdd} v(xh3.q3)=0 v(xh3.qb3)={vdd}
-.ic v(xh3.q4)=0 v(xh3.qb4)={vdd} v(xh3.q5)={vdd} v(xh3.qb5)=0 v(xh4.q0)=0
-.ic v(xh4.qb0)={vdd} v(xh4.q1)=0 v(xh4.qb1)={vdd} v(xh4.q2)=0 v(xh4.qb2)={vdd}
-.ic v(xh4.q3)=0 v(xh4.qb3)={vdd} v(xh4.q4)=0 v(xh4.qb4)={vdd} v(xh4.q5)={vdd}
-.ic v(xh4.qb5)=0 v(xdc.q0)={vdd*(floor(code/1)-2*floor(code/2))} v(xdc.qb0)={vdd*(1-(floor(code/1)-2*floor(code/2)))} v(xdc.q1)={vdd*(floor(code/2)-2*floor(code/4))} v(xdc.qb1)={vdd*(1-(floor(code/2)-2*floor(code/4)))}
-.ic v(xdc.q2)={vdd*(floor(code/4)-2*floor(code/8))} v(xdc.qb2)={vdd*(1-(floor(code/4)-2*floor(code/8)))} v(xdc.q3)={vdd*(floor(code/8)-2*floor(code/16))} v(xdc.qb3)={vdd*(1-(floor(code/8)-2*floor(code/16)))} v(xdc.q4)={vdd*(floor(code/16)-2*floor(code/32))}
-.ic v(xdc.qb4)={vdd*(1-(floor(code/16)-2*floor(code/32)))} v(xdc.q5)={vdd*(floor(code/32)-2*floor(code/64))} v(xdc.qb5)={vdd*(1-(floor(code/32)-2*floor(code/64)))}
-.endif
 
 * Gear integration and a 20 ps largest step: with the trapezoidal rule a few
 * mismatch samples at ff stopped with a collapsed timestep just after a clock
@@ -129,6 +76,7 @@ ceqb eqb 0 10f ; 5 fF plus 25 um
 .control
 set num_threads=1
 option klu
+* the crossed corners' operating point
 if robust > 0
   optran 0 0 0 10n 1u 0
 end
@@ -160,6 +108,7 @@ let known = vector(64)*0
 let known_value = vector(64)*0
 let reads = 0
 let code = 32
+let pin_level = supply*(floor(code/weight) - 2*floor(code/(2*weight)))
 let step = 0.003
 let low = 0
 let bit = 0
@@ -242,19 +191,29 @@ end
 * Summer at the codes either side of the threshold, read with the clock
 * stopped. Codes count down the summer voltage, so the trim dithers between
 * the last code above the threshold (lo) and the next. The first guess uses
-* a 3 mV step, later ones the step seen so far. Each read sets its pins as ld
-* falls, loads them 0.2 ns later and reads the summer a settling time after
-* that.
+* a 3 mV step, later ones the step seen so far. Each read changes the DC
+* DAC's switches and reads the summer a settling time later.
 let code = 32 + floor((untrimmed[0] - vos)/step + 0.5)
 while (reads lt 4) & (bracketed eq 0) & inrange
   if (code lt 0) | (code gt 63)
     let inrange = 0
     break
   end
+  let edge = first_read + reads*read_step + 0.2e-9
+  set edge = $&edge
   let bit = 0
   while bit lt 6
     let level_now = supply*(floor(code/weight[bit]) - 2*floor(code/(2*weight[bit])))
-    alter vdc$&bit dc = $&level_now
+    let inverse_now = supply - level_now
+    let level_was = pin_level[bit]
+    let inverse_was = supply - level_was
+    set now = $&level_now
+    set was = $&level_was
+    alter v.xdc_code.vq$&bit pulse = [ $was $now $edge 40p 40p 1 2 ]
+    set now = $&inverse_now
+    set was = $&inverse_was
+    alter v.xdc_code.vqb$&bit pulse = [ $was $now $edge 40p 40p 1 2 ]
+    let pin_level[bit] = level_now
     let bit = bit + 1
   end
   delete all

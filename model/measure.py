@@ -41,16 +41,13 @@ def tied_codes(detector, codes):
     return " ".join(nets)
 
 
-REGISTER_INSTANCES = {"h2": "xh2", "h3": "xh3", "h4": "xh4", "dc": "xdc", "lev": "xlevel"}
-
-
 def register_start(path, codes):
     """.ic lines that start each code register of one summing node holding its code."""
     values = []
-    for tap, instance in REGISTER_INSTANCES.items():
+    for tap in TAP_NAMES:
         for bit, value in enumerate(code_bits(codes[tap])):
-            values.append(f"v({path}.{instance}.q{bit})={'{vdd}' if value else 0}")
-            values.append(f"v({path}.{instance}.qb{bit})={0 if value else '{vdd}'}")
+            values.append(f"v({path}.{tap}_q{bit})={'{vdd}' if value else 0}")
+            values.append(f"v({path}.{tap}_qb{bit})={0 if value else '{vdd}'}")
     return "".join(f".ic {' '.join(values[index:index + 12])}\n" for index in range(0, len(values), 12))
 
 

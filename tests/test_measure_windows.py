@@ -130,7 +130,7 @@ def test_threshold_decks_are_no_longer_than_the_taps_deck_and_hold_their_first_l
         assert 2 * (volts[0] - cm) == pytest.approx(0.9 * (2 * schedule.ramp_shares[0] - 1), abs=1e-4)
         assert times[1] > schedule.ramp_start - measure.HALF_RATE
         assert f"vlev_3 lev_3_source 0 {VDD * ((code >> 3) & 1):.4f}" in deck
-        assert f"v(xa.xlevel.q4)={'{vdd}' if code & 16 else 0}" in deck
+        assert f"v(xa.lev_q4)={'{vdd}' if code & 16 else 0}" in deck
 
 
 class RampRun:

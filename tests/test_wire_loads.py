@@ -8,12 +8,12 @@ import pytest
 from model import lane, measure, spice
 
 ROOT = Path(__file__).resolve().parent.parent
-ASSEMBLIES = ("rx_afe", "front_end", "clocks", "detector", "summing")
+ASSEMBLIES = ("rx_afe", "front_end", "clocks", "detector", "summing", "summing_core")
 WIRE = "cparasitic"
 RAILS = {"vdd", "vss", "0"}
 
 # Nets that need no estimated load, with the reason.
-STATIC = "static input from the logic's registers, held through a run"
+STATIC = "static code, which the logic's registers and the code registers hold through a run"
 BIAS = "DC bias line; the bias block's own 1 pF at nb swamps a route estimate"
 OWN = "touches one block only, so it is that block's own node"
 
@@ -109,9 +109,15 @@ def lane_nets():
     return flatten(body, cells, top_ports=ports)
 
 
+TAPS = ("h2", "h3", "h4", "dc", "lev")
+REGISTER_OUTPUTS = {f"{tap}_{name}{bit}" for tap in TAPS for name in ("q", "qb") for bit in range(6)}
+
+
 def exemption(net, blocks, is_port):
     leaf = net.rsplit(".", 1)[-1]
     if is_port and (net == "cal" or net[:2] in ("a_", "b_")):
+        return STATIC
+    if leaf in REGISTER_OUTPUTS and not is_port:
         return STATIC
     if leaf == "nb":
         return BIAS
@@ -134,16 +140,17 @@ def test_every_routed_net_of_the_lane_carries_a_load():
 
 def test_the_exempt_nets_are_exactly_these():
     missing = unloaded(lane_nets())
-    codes = {f"{side}_{tap}_{bit}" for side in "ab" for tap in ("h2", "h3", "h4", "dc", "lev") for bit in range(6)}
+    codes = {f"{side}_{tap}_{bit}" for side in "ab" for tap in TAPS for bit in range(6)}
+    switches = {f"xdet{side}.xnode.{net}" for side in "ab" for net in REGISTER_OUTPUTS}
     own = {f"xdet{side}.{net}" for side in "ab" for net in ("d3b", "m4b", "d4b")} | {"xfront.vcm"}
-    assert {net for net, reason in missing.items() if reason == STATIC} == codes | {"cal"}
+    assert {net for net, reason in missing.items() if reason == STATIC} == codes | switches | {"cal"}
     assert {net for net, reason in missing.items() if reason == OWN} == own
     assert {net for net, reason in missing.items() if reason == BIAS} == {"nb"}
 
 
 def test_summing_node_loads_sit_in_the_summing_level():
     cells = spice_subcircuits()
-    loaded = {instance(line)[1][0] for line in cells["summing"][1] if line.lower().startswith("x") and instance(line)[2] == WIRE}
+    loaded = {instance(line)[1][0] for line in cells["summing_core"][1] if line.lower().startswith("x") and instance(line)[2] == WIRE}
     assert {"sump", "sumn"} <= loaded
 
 
@@ -202,7 +209,7 @@ def test_summing_decks_load_each_net_once_as_the_lane_does(corner):
         deck, _ = measure.summing_deck(corner, measure.Schedule(kind), CODES, 0.3, 0.06, 0.9)
         nets = deck_nets(deck)
         assert all(count <= 1 for _, count, _ in nets.values())
-        for net in ("rxp", "rxn", "cp", "cn", "ckp", "cka", "ckab", "ld", "s2p", "s4n", "sumpa", "sumna", "xa.thp"):
+        for net in ("rxp", "rxn", "cp", "cn", "ckp", "cka", "ckab", "ld", "s2p", "s4n", "sumpa", "sumna", "xa.xcore.thp"):
             assert nets[net][1] == 1, net
 
 
@@ -218,8 +225,8 @@ def test_lane_and_frontend_decks_load_each_net_once(corner):
 
 def test_a_dropped_summing_node_load_is_caught():
     cells = spice_subcircuits()
-    ports, body = cells["summing"]
-    cells["summing"] = (ports, [line for line in body if not line.lower().startswith("xwire_sump ")])
+    ports, body = cells["summing_core"]
+    cells["summing_core"] = (ports, [line for line in body if not line.lower().startswith("xwire_sump ")])
     nets = flatten(cells["rx_afe"][1], cells, top_ports=cells["rx_afe"][0])
     missing = unloaded(nets)
     assert missing["xdeta.sump"] is None and missing["xdetb.sump"] is None
