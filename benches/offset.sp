@@ -111,6 +111,7 @@ let code = 32
 let pin_level = supply*(floor(code/weight) - 2*floor(code/(2*weight)))
 let step = 0.003
 let low = 0
+let pair = 0
 let bit = 0
 let bracketed = 0
 let trim_code = -1
@@ -236,11 +237,17 @@ while (reads lt 4) & (bracketed eq 0) & inrange
     let inrange = 0
     break
   end
-  if known[low] & known[low + 1]
-    if (known_value[low] ge vos) & (known_value[low + 1] lt vos)
-      let bracketed = 1
-      let trim_code = low
+  * Any two adjacent codes read so far may bracket the threshold. An uneven
+  * step can put low one code past a pair that was read earlier.
+  let pair = 0
+  while pair lt 63
+    if known[pair] & known[pair + 1]
+      if (known_value[pair] ge vos) & (known_value[pair + 1] lt vos)
+        let bracketed = 1
+        let trim_code = pair
+      end
     end
+    let pair = pair + 1
   end
   if bracketed eq 0
     let code = low
