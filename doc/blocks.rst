@@ -2,7 +2,7 @@ Blocks and ports
 ================
 
 Every analog block is one subcircuit in ``spice/``. The assembly levels in
-``spice/detector.sp`` (``summing``, ``detector``) and ``spice/rx_afe.sp``
+``spice/detector.sp`` (``summing_core``, ``summing``, ``detector``) and ``spice/rx_afe.sp``
 (``rx_afe``, ``front_end``, ``clocks``) only wire blocks together and carry the
 wire loads of the nets they route. They are included by the decks rather than
 listed as cells. Supplies are always the last
@@ -37,8 +37,18 @@ Detector
 --------
 
 A detector contains one summer, four tap DACs (h2, h3, h4, dc), the dLev
-network with its own tap DAC, a data slicer, an error slicer, the h3 retiming
-latch, the h4 flip-flop (two latches) and three guard delays.
+network with its own tap DAC, five code registers, a data slicer, an error
+slicer, the h3 retiming latch, the h4 flip-flop (two latches) and three guard
+delays. ``summing_core`` holds the summer, the five DACs, the dLev network and
+the slicers, and takes each DAC's switch drive (``h2_q0`` to ``h2_qb5`` and so
+on). ``summing`` puts a code register in front of each DAC. The split lets a
+block bench hold a DAC still without simulating its register, and the drawn
+summing node will replace part of ``summing_core`` while the registers stay
+schematic. The offset, fbtiming and cal_feedthrough benches and the dac
+bench's idle DACs drive the switch gates from ``benches/held_code.sp``, a
+source for each pin through the register driver's output resistance, and so
+cost about a third to a half of the CPU time they took with the registers. Benches
+that load a code keep the register.
 
 .. list-table::
    :header-rows: 1
@@ -54,10 +64,18 @@ latch, the h4 flip-flop (two latches) and three guard delays.
        ``calb``, and cross-coupled cmim capacitors cancel the pair's
        gate-drain feedthrough while it is off
    * - tap_dac
-     - ``outp outn c0 c1 c2 c3 c4 c5 ld sgn sgnb nb vdd vss``
-     - 6-bit offset-binary current steering into ``outp``/``outn``, with a
-       cross-coupled sign switch and a 6-bit code register loaded on the rising
-       edge of ``ld``. Code 32 is near zero
+     - ``outp outn q0 ... q5 qb0 ... qb5 sgn sgnb nb vss``
+     - 6-bit offset-binary current steering into ``outp``/``outn`` with a
+       cross-coupled sign switch. Bit n's current flows in ``ia`` while ``qn``
+       is high and in ``ib`` while ``qbn`` is, and the sign switch takes ``ia``
+       to ``outp`` while ``sgn`` is high. Code 32 is near zero. All devices are NMOS, so
+       there is no ``vdd`` pin
+   * - code_register
+     - ``c0 ... c5 ld q0 ... q5 qb0 ... qb5 vdd vss``
+     - load-clock buffer and six master-slave flops that take the code pins on
+       the rising edge of ``ld`` and drive one DAC's switch gates, with a
+       strong pull-up and a weak pull-down so that both switches of a bit
+       conduct while it changes
    * - dlev_dac
      - ``thp thn thd vdd vss``
      - rppd pair that a tap_dac drives to set the error slicer's threshold
@@ -164,27 +182,29 @@ so they see the same loads, and a drawn block drops exactly its own.
      - 15 um
      - 8 fF
    * - ``sump``, ``sumn``
-     - ``summing``
+     - ``summing_core``
      - 60 um
      - 17 fF
    * - ``thp``, ``thn``, ``thd``
-     - ``summing``
+     - ``summing_core``
      - 50 um
      - 15 fF
    * - ``dqb``, ``eqb`` (slicer complements)
-     - ``summing``
+     - ``summing_core``
      - 25 um
      - 10 fF
 
-The summing node's own loads (``sump``, ``sumn``) sit in ``summing``, which is
-what the drawn summing node will replace. Note that the threshold and
+The summing node's own loads (``sump``, ``sumn``) sit in ``summing_core``, part
+of which the drawn summing node will replace. Note that the threshold and
 slicer-complement loads sit there too, since the dLev network and the slicers
-are still inside ``summing``, and they must stay when the drawn block comes in.
+are still inside ``summing_core``, and they must stay when the drawn block comes in.
 The lane deck also loads the outputs with the logic's inputs (2 fF a flop, and
 25 fF of clock root on ``clk250``).
 
 ``tests/test_wire_loads.py`` flattens ``rx_afe`` and lists every net with no
 load. Only these may go without one: the code and ``cal`` inputs, which the
-logic's registers hold static through a run, the bias line ``nb``, which the
+logic's registers hold static through a run, the code registers' outputs to
+their DACs (``h2_q0`` and the like in ``summing``), which change only when a code
+does, the bias line ``nb``, which the
 bias block decouples with 1 pF, and nets that touch a single block (``vcm`` and
 the unused latch complements ``d3b``, ``m4b``, ``d4b``).

@@ -520,6 +520,109 @@ Thresholds deck set the model bench's wall time
   we put that 2% on where the sign-sign loops stopped. The settled transfer
   did change one outcome, the logic bench's over-range case (see Logic).
 
+Idle code registers in the block benches
+  Each tap DAC carried its own code register, about 100 of its 124
+  transistors, so a bench that held a code still spent most of every Newton
+  iteration on registers that never moved (about 400 of the offset bench's
+  580 transistors). The register is now a leaf of its own
+  (``code_register``), and ``summing`` puts one in front of each DAC in
+  ``summing_core``. The flattened lane has the same devices, sizes and
+  connections as before the split (compared by a device count and a hash of
+  the connections). The offset, fbtiming and cal_feedthrough benches and the
+  idle DACs of the dac bench now drive the DAC's switch gates from
+  ``benches/held_code.sp``, a source for each pin through the register
+  driver's output resistance at tt (1.30 kohm high and 2.81 kohm low for
+  bits 0 to 3, down to 337 and 700 ohm for bit 5). The codestep bench, the
+  dac bench's swept h2, the cal_feedthrough bench's DC DAC, the model's
+  measurement decks and the lane keep their registers, since they load
+  codes. The offset bench's DC DAC changes code during the search, so each
+  read alters its pin sources into 40 ps edges 0.2 ns into the slot and
+  reads the summer 1 ns after that, with the clock stopped.
+
+  The kit draws each device's mismatch in netlist order, so a sample number
+  gives other draws once the registers are gone, and single offset samples
+  cannot be compared across the change. The same decks without mismatch (tt
+  and ss models, run by hand) give trim code 31 and a residual of 3.08107 mV
+  at tt against 3.08102 mV before, and code 30 and 2.22418 against
+  2.22448 mV at ss. With ``signoff sim`` on the shared machine (user plus
+  system time, old deck from commit 4c623be in a clean copy):
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Bench
+       - Corner
+       - CPU s before
+       - CPU s after
+       - Figures before and after
+     * - offset, 5 samples
+       - tt
+       - 112.5
+       - 34.3
+       - worst residual 2.659 and 3.099 mV (other draws)
+     * - offset, 5 samples
+       - ss
+       - 112.2
+       - 34.4
+       - worst residual 2.480 and 2.065 mV (other draws)
+     * - dac, three temperatures
+       - tt
+       - 452.8
+       - 207.6
+       - full scale 92.756 and 92.760 mV, least step 2.7166 and 2.7171 mV
+     * - dac, three temperatures
+       - ss
+       - 427.4
+       - 167.6
+       - full scale 87.026 and 87.028 mV, least step 2.3334 and 2.3371 mV
+     * - fbtiming
+       - tt
+       - 135.3
+       - 65.7
+       - guard 156.87 and 156.88 ps, h2 settling 671.61 and 671.48 ps
+     * - fbtiming
+       - ss
+       - 142.4
+       - 60.5
+       - guard 214.75 and 214.71 ps, h2 settling 888.66 and 888.47 ps
+     * - cal_feedthrough
+       - tt
+       - 58.2
+       - 30.0
+       - 0.14089 and 0.13739 LSB
+     * - cal_feedthrough
+       - ss
+       - 59.8
+       - 30.1
+       - 0.51771 and 0.51771 LSB
+     * - codestep
+       - tt
+       - 55.1
+       - 55.2
+       - every figure the same
+     * - codestep
+       - ss
+       - 56.2
+       - 53.2
+       - every figure the same
+
+  An offset sample now takes about 7 CPU seconds, inside the plan's 15. Every
+  other figure that these benches print moved by at most 0.37 ps in fbtiming,
+  0.03 mV on its 174 mV tap steps and 0.006 mV in the dac bench, with two
+  exceptions. The dac bench's ``supply_ma`` moved by up to 1% (2.318 to
+  2.330 mA at tt, 2.008 to 1.987 mA at ss and -40 C), because its meter fed
+  four registers before and feeds one now. The tt feedthrough's peak over
+  19.5 ns fell by 10 uV (0.196 to 0.191 mV).
+
+Offset search stopped beside its bracket
+  After the registers left the offset bench, tt sample 5 ended with no trim
+  code. It read codes 36, 35 and 37, and the threshold lay between 35 and
+  36, but the 35 to 36 step (3.2 mV) was larger than the step it had
+  estimated from the others (2.8 mV). Each read only checked the pair at its
+  own estimate, which pointed at 36 and 37, so the search ran out of reads.
+  It now takes any two adjacent codes read so far that straddle the
+  threshold, and the sample gives code 35 and 3.10 mV.
+
 Model and ramp
 --------------
 

@@ -51,7 +51,7 @@ First review
      - A code dithering between 31 and 32 flips all six bits, and with 30 ps
        of skew the DAC passes through code 0 or 63
      - high
-     - 6-bit code register in every tap DAC, loaded on a sampling-clock edge
+     - 6-bit code register for every tap DAC, loaded on a sampling-clock edge
        from the shared divider
      - ``codestep`` bench (31 to 32 step with 30 ps of bit skew), our own row
        ``code_step`` on ``code_step_glitch_mv``

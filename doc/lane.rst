@@ -25,8 +25,9 @@ Front end
 
 Summing node
   Four decks run three at a time, each with the pads, termination, bias, CTLE,
-  clock buffer, detector A's summing node (summer, five tap DACs, dLev network,
-  data and error slicers) and detector B's summer as the second CTLE load.
+  clock buffer, detector A's summing node (summer, five tap DACs with their
+  code registers, dLev network, data and error slicers) and detector B's
+  summer as the second CTLE load.
   The first deck loads the h2 code with 0, 1, 2, 4, 8, 16, 32 and 63 and flips
   the h2 sign 0.1 ns after the sampling edge between two samples, so each tap
   weight is read at the sampling instant one period after the flip. The other
