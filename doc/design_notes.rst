@@ -537,7 +537,10 @@ Idle code registers in the block benches
   measurement decks and the lane keep their registers, since they load
   codes. The offset bench's DC DAC changes code during the search, so each
   read alters its pin sources into 40 ps edges 0.2 ns into the slot and
-  reads the summer 1 ns after that, with the clock stopped.
+  reads the summer 1 ns after that, with the clock stopped. Its ``.ic`` on
+  the register outputs at the crossed corners went with the registers, and
+  ``robust_op`` still finds the operating point there by ``optran``. The
+  crossed corners were not run again after the change.
 
   The kit draws each device's mismatch in netlist order, so a sample number
   gives other draws once the registers are gone, and single offset samples
@@ -613,6 +616,23 @@ Idle code registers in the block benches
   2.330 mA at tt, 2.008 to 1.987 mA at ss and -40 C), because its meter fed
   four registers before and feeds one now. The tt feedthrough's peak over
   19.5 ns fell by 10 uV (0.196 to 0.191 mV).
+
+  The lane itself did not move. A 40-bit lane deck (``model.lane.lane_deck``)
+  with fixed codes (detector A h2 25, h3 29, h4 31, dc 32, dLev 14, and B the
+  same but dc 34 and dLev 16), written from each tree and run by hand at tt,
+  gave the same waveform at every saved node to the last digit (137 CPU
+  seconds each). ``signoff sim signoff/lane.toml model --corner tt`` took
+  607 CPU seconds against 629 for commit 4c623be in a clean copy, which gave
+  the same figures as the model bench of a whole run on that commit. The
+  block measurements agree within 3 ppm (``tools/compare_blocks.py``), and at
+  the same codes the statistical eyes agree to 0.0002%. We put the 3 ppm
+  on the order in which the flattened netlist now lists the devices of the
+  summing decks. Still, training ended with detector A's h2 at 26 and dc at
+  33 against 25 and 32, so ``stat_eye_a_mv`` went from 192.785 to 183.347 mV
+  and ``eye_height_mv`` from 184.137 to 183.347 mV. Besides these, only
+  ``tap_centre_lsb`` (-0.573469 to -0.57347) and ``stat_eye_b_mv`` (184.137
+  to 184.138) moved, in their last printed digit, and the other 31 of the 37
+  figures came out the same.
 
 Offset search stopped beside its bracket
   After the registers left the offset bench, tt sample 5 ended with no trim
