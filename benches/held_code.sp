@@ -1,11 +1,11 @@
 * held_code
-* A code register's q and qb pins, for block benches that never load the DAC. Each
+* A loaded code register's q and qb pins, for block benches that leave it out. Each
 * pin is a source through the register driver's output resistance, found by
 * pushing 2 uA into each output of a loaded code_register at tt, 1.20 V and 27 C:
 * 1.30 kohm high and 2.81 kohm low for bits 0 to 3 (wn = 0.5u), 663 and 1480 ohm for
-* bit 4 and 337 and 700 ohm for bit 5. They are 1.4 times these at ss and 125 C and
-* 0.7 times at ff and -40 C. A held gate draws no current, so the value only sets
-* how fast a kick on the gate dies away.
+* bit 4 and 337 and 700 ohm for bit 5. They are about 1.4 times these at ss and
+* 0.7 to 0.8 times at ff. A held gate draws no current, so the value only sets how
+* fast a kick on the gate dies away.
 * The sources are pulses with both levels equal, so that a bench can alter one into
 * a code change with a real edge. A pin keeps the resistance of its starting level.
 .subckt held_code q0 q1 q2 q3 q4 q5 qb0 qb1 qb2 qb3 qb4 qb5 vss value=32

@@ -230,3 +230,22 @@ def test_a_dropped_summing_node_load_is_caught():
     nets = flatten(cells["rx_afe"][1], cells, top_ports=cells["rx_afe"][0])
     missing = unloaded(nets)
     assert missing["xdeta.sump"] is None and missing["xdetb.sump"] is None
+
+
+# register start states
+
+def test_register_start_names_the_register_outputs_of_the_summing_level():
+    ports, body = spice_subcircuits()["summing"]
+    nets = {node for line in body if line.lower().startswith("x") for node in instance(line)[1]}
+    lines = measure.register_start("xa", {"h2": 1, "h3": 62, "h4": 32, "dc": 31, "lev": 0})
+    named = [item.split(")")[0] for item in lines.split("v(xa.")[1:]]
+    assert len(named) == 60 and set(named) <= nets
+    assert "v(xa.h2_q0)={vdd} v(xa.h2_qb0)=0" in lines and "v(xa.h3_q0)=0 v(xa.h3_qb0)={vdd}" in lines
+    assert "v(xa.dc_q5)=0 v(xa.dc_qb5)={vdd}" in lines and "v(xa.h4_q5)={vdd} v(xa.h4_qb5)=0" in lines
+
+
+def test_register_start_refuses_a_code_out_of_range():
+    with pytest.raises(ValueError):
+        measure.register_start("xa", {"h2": 64, "h3": 32, "h4": 32, "dc": 32, "lev": 32})
+    with pytest.raises(KeyError):
+        measure.register_start("xa", {"h2": 32, "h3": 32, "h4": 32, "dc": 32})
