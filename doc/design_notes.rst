@@ -609,6 +609,12 @@ Idle code registers in the block benches
        - 53.2
        - every figure the same
 
+  At ff, run once after the change, five offset samples took 39.6 CPU
+  seconds (worst residual 3.22 mV), dac 194.6, fbtiming 76.7 and
+  cal_feedthrough 26.6, with every row met. With the summer fault of
+  ``tests/faults/cal_select_swapped.patch`` applied to a copy, the cheaper
+  cal_feedthrough bench still fails its row at tt (110 LSB).
+
   An offset sample now takes about 7 CPU seconds, inside the plan's 15. Every
   other figure that these benches print moved by at most 0.37 ps in fbtiming,
   0.03 mV on its 174 mV tap steps and 0.006 mV in the dac bench, with two
