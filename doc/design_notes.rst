@@ -609,12 +609,6 @@ Idle code registers in the block benches
        - 53.2
        - every figure the same
 
-  At ff, run once after the change, five offset samples took 39.6 CPU
-  seconds (worst residual 3.22 mV), dac 194.6, fbtiming 76.7 and
-  cal_feedthrough 26.6, with every row met. With the summer fault of
-  ``tests/faults/cal_select_swapped.patch`` applied to a copy, the cheaper
-  cal_feedthrough bench still fails its row at tt (110 LSB).
-
   An offset sample now takes about 7 CPU seconds, inside the plan's 15. Every
   other figure that these benches print moved by at most 0.37 ps in fbtiming,
   0.03 mV on its 174 mV tap steps and 0.006 mV in the dac bench, with two
@@ -622,6 +616,12 @@ Idle code registers in the block benches
   2.330 mA at tt, 2.008 to 1.987 mA at ss and -40 C), because its meter fed
   four registers before and feeds one now. The tt feedthrough's peak over
   19.5 ns fell by 10 uV (0.196 to 0.191 mV).
+
+  At ff, run once after the change, five offset samples took 39.6 CPU
+  seconds (worst residual 3.22 mV), dac 194.6, fbtiming 76.7 and
+  cal_feedthrough 26.6, with every row met. With the summer fault of
+  ``tests/faults/cal_select_swapped.patch`` applied to a copy, the cheaper
+  cal_feedthrough bench still fails its row at tt (110 LSB).
 
   The lane itself did not move. A 40-bit lane deck (``model.lane.lane_deck``)
   with fixed codes (detector A h2 25, h3 29, h4 31, dc 32, dLev 14, and B the
