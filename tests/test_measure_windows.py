@@ -133,7 +133,7 @@ def test_threshold_decks_are_no_longer_than_the_taps_deck_and_settle_at_their_fi
         assert times[3] > schedule.ramp_start - measure.HALF_RATE
         assert schedule.ramp_start + measure.HALF_RATE - times[2] >= 4e-9
         assert f"vlev_3 lev_3_source 0 {VDD * ((code >> 3) & 1):.4f}" in deck
-        assert f"v(xa.xlevel.q4)={'{vdd}' if code & 16 else 0}" in deck
+        assert f"v(xa.lev_q4)={'{vdd}' if code & 16 else 0}" in deck
 
 
 class RampRun:
