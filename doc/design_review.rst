@@ -194,8 +194,10 @@ the plan for the parts not built yet.
      - ``logic`` bench prints h2 against the full scale (1.70 times at tt)
        and sets ``overrange_flagged`` only when training fails with range on
        h2, while the nominal case must train. On the settled static transfer
-       the flag stays 0 (h2 holds code 63 but no counter rests 64 updates at
-       its rail), and the row is pending
+       h2 held code 63 while its counter dithered off the rail, and the flag
+       stayed 0, so the range run now counts updates with the code at 0 or
+       63. ``signoff sim signoff/lane.toml logic`` on commit 4c623be:
+       failures 0, ``overrange_flagged`` 1
    * - R14
      - Six measurement sets a corner for the ramp, rerun by the model fault at
        every corner, bring CI to about 800 CPU minutes
