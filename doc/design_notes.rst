@@ -638,7 +638,12 @@ Idle code registers in the block benches
   and ``eye_height_mv`` from 184.137 to 183.347 mV. Besides these, only
   ``tap_centre_lsb`` (-0.573469 to -0.57347) and ``stat_eye_b_mv`` (184.137
   to 184.138) moved, in their last printed digit, and the other 31 of the 37
-  figures came out the same.
+  figures came out the same. ``signoff sim signoff/lane.toml lane --corner
+  tt`` after the split trained to the same codes as the model bench and met
+  every lane row: no bit errors in 288 bits checked, eye height 238.854 mV,
+  7.104 pJ/bit, model error 0.26% and no eout mismatch (2,457 CPU seconds,
+  21 minutes on a machine loaded by other runs). The lane bench was not run
+  on commit 4c623be, so these figures have no same-day reference.
 
 Offset search stopped beside its bracket
   After the registers left the offset bench, tt sample 5 ended with no trim
