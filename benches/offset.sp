@@ -224,13 +224,13 @@ while (reads lt 4) & (bracketed eq 0) & inrange
   let known[code] = 1
   let known_value[code] = v(sump)[length(v(sump)) - 1] - v(sumn)[length(v(sumn)) - 1]
   let reads = reads + 1
+  * One code's step can be far from the DAC's 3 mV at the major carry (31 to 32),
+  * so an estimate outside 1 to 6 mV keeps the step used so far.
   if code ne 32
-    let step = (untrimmed[0] - known_value[code])/(code - 32)
-  end
-  * a code that did not load leaves a step far from the DAC's 3 mV
-  if (step lt 0.001) | (step gt 0.006)
-    let inrange = 0
-    break
+    let estimate = (untrimmed[0] - known_value[code])/(code - 32)
+    if (estimate ge 0.001) & (estimate le 0.006)
+      let step = estimate
+    end
   end
   let low = floor(code + (known_value[code] - vos)/step)
   if (low lt 0) | (low gt 62)

@@ -666,6 +666,15 @@ Offset search stopped beside its bracket
   It now takes any two adjacent codes read so far that straddle the
   threshold, and the sample gives code 35 and 3.10 mV.
 
+Offset search gave up at the major carry
+  In the whole run on commit f59d31c, ff sample 27 ended with no trim code
+  (999 mV). Its first read, code 31, put the step from code 32 at 0.76 mV,
+  since the DC DAC's mismatch leaves the 31 to 32 carry 0.75 LSB short. The
+  search treated a step outside 1 to 6 mV as a code that had not loaded and
+  stopped, a test that belonged to the bench's register. It now keeps the
+  step used so far when one estimate falls outside that band, and the same
+  deck gives code 30 and a residual of 1.99 mV.
+
 Model and ramp
 --------------
 
