@@ -286,6 +286,12 @@ def reset_midway(model):
     result = training.train(model.link("logic reset midway"), TRAINING_WORDS, resets=[(RESET_AT, RESET_CYCLES)],
                             stop="trained", name="reset_midway")
     trace = result.trace
+
+    # A training that fails before the reset ends the trace early.
+    reached = len(trace["cycle"]) > RESET_AT + RESET_CYCLES and trace["cycle"][RESET_AT + RESET_CYCLES] == RESET_AT + RESET_CYCLES
+    case.check("training runs on to the reset", reached)
+    if not reached:
+        return case
     before = logic_checks.state_codes(trace, RESET_AT, "a")
     state_before = int(trace["state"][RESET_AT])
     case.figure("state_before_reset", state_before)

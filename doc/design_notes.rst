@@ -675,6 +675,20 @@ Offset search gave up at the major carry
   step used so far when one estimate falls outside that band, and the same
   deck gives code 30 and a residual of 1.99 mV.
 
+Lane run stopped at the pad diode at ff
+  In the same whole run the second lane run at ff stopped 75 ns in with
+  "timestep too small" at the pad's ESD diode. The deck run by hand on
+  ngspice's sparse solver stopped at the same instant, and with gear
+  integration it ran through at the same cost (51.0 against 50.4 s for the
+  first 8 ns at tt). The lane decks now use gear integration.
+
+Summing-node operating point with the h2 fault at ff
+  In the same run the planted fault h2_sign_swapped gave no model eye at ff,
+  because the rising deck's operating point came out NaN under KLU in both
+  orders, and a crash is no catch. A deck whose operating point fails in
+  both orders now runs a third time on ngspice's sparse solver. It is not
+  the first choice because it costs about 30% more on the lane deck.
+
 Model and ramp
 --------------
 

@@ -61,9 +61,13 @@ def lane_deck(corner, plan, codes_a, codes_b):
                 "v(xafe.xdeta.sump)", "v(xafe.xdeta.sumn)", "v(xafe.xdetb.sump)", "v(xafe.xdetb.sumn)",
                 "v(xafe.dqa)", "v(xafe.dqb)", "v(xafe.eqa)", "v(xafe.eqb)"]
                + [f"v(dout{index})" for index in range(WORD_BITS)] + [f"v(eout{index})" for index in range(WORD_BITS)])
+    # Trapezoidal integration stopped with "timestep too small" at the pad's ESD diode 75 ns
+    # into a run at ff, on KLU and on the sparse solver alike; gear integration runs through
+    # at the same cost.
     deck += f""".control
 set num_threads=1
-option klu
+{measure.SOLVER}
+option method=gear
 {measure.OPERATING_POINT}
 tran 10p {stop:.4e} 0 20p
 wrdata lane.txt {' '.join(vectors)}

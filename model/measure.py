@@ -55,23 +55,35 @@ def register_start(path, codes):
 # stepping fails after about 2000 iterations (one to four minutes) before source stepping
 # takes over; alone, source stepping needs about 150 iterations and reaches the same
 # solution to every printed digit (lane deck at ff). The registers start from .ic.
-# Where source stepping alone fails, the deck is run again with ngspice's default order.
+# Where source stepping alone fails, the deck is run again with ngspice's default order,
+# and then with ngspice's own sparse solver in place of KLU: KLU has left NaN in the
+# operating point of a summing-node deck at ff, where the sparse solver converges. The
+# sparse solver is kept as a fallback only, because it costs about 30% more on the lane.
 OPERATING_POINT = "option gminsteps=0"
+SOLVER = "option klu"
 OPERATING_POINT_FAILURES = ("stepping failed", "Transient solution failed", "DC solution failed", "iteration limit reached",
                             "operating point failed")
 
 
+def fallbacks(deck):
+    """The deck as first run, then in ngspice's default order, then on the sparse solver."""
+    decks = [deck]
+    if OPERATING_POINT in deck:
+        decks.append(deck.replace(OPERATING_POINT, "* operating point in ngspice's default order"))
+    if SOLVER in deck:
+        decks.append(deck.replace(SOLVER, "* ngspice's sparse solver"))
+    return decks
+
+
 def run_deck(deck, folder, name, minutes=30):
-    try:
-        return spice.run(deck, folder, name, minutes=minutes)
-    except spice.SimulationError as error:
-        if OPERATING_POINT not in deck:
-            raise
-        log = (folder / f"{name}.log").read_text() if (folder / f"{name}.log").exists() else ""
-        if not any(failure in log for failure in OPERATING_POINT_FAILURES):
-            raise error
-        return spice.run(deck.replace(OPERATING_POINT, "* operating point in ngspice's default order"), folder, name,
-                         minutes=minutes)
+    decks = fallbacks(deck)
+    for index, attempt in enumerate(decks):
+        try:
+            return spice.run(attempt, folder, name, minutes=minutes)
+        except spice.SimulationError:
+            log = (folder / f"{name}.log").read_text() if (folder / f"{name}.log").exists() else ""
+            if index == len(decks) - 1 or not any(failure in log for failure in OPERATING_POINT_FAILURES):
+                raise
 
 
 LOGIC_INPUT = "2f"
@@ -162,7 +174,7 @@ def frontend_deck(corner, codes, step_time, step_volts, clocks_stop):
                "v(xafe.xdetb.sump)", "v(xafe.xdetb.sumn)", "v(ckp_source)", "v(ckn_source)", "v(xafe.cka)", "v(xafe.ckb)"]
     deck += f""".control
 set num_threads=1
-option klu
+{SOLVER}
 {OPERATING_POINT}
 tran 10p {stop:.4e} 0 20p
 wrdata frontend.txt {' '.join(vectors)}
@@ -486,7 +498,7 @@ wrdata ac.txt response_re response_im impedance_re impedance_im
     # the slicers' tail nodes, floating with the clock low), and 1 Tohm to ground at every
     # node fixed it, moving the response by 2 ppm. At tt, -40 C and 1.14 V it failed under
     # KLU with the shunt as well, so these decks use ngspice's own sparse solver.
-    solver = "option rshunt=1e12\n" if small_signal else "option klu\n"
+    solver = "option rshunt=1e12\n" if small_signal else f"{SOLVER}\n"
     deck += f""".control
 set num_threads=1
 {solver}{OPERATING_POINT}

@@ -270,6 +270,33 @@ def test_other_failures_are_not_retried(tmp_path, monkeypatch):
         measure.run_deck(f"* deck\n{measure.OPERATING_POINT}\n", tmp_path, "deck")
 
 
+def test_a_failed_operating_point_falls_back_to_the_sparse_solver_last(tmp_path, monkeypatch):
+    calls = []
+
+    def fake_run(deck, folder, name, minutes=30):
+        calls.append(deck)
+        if len(calls) < 3:
+            (folder / f"{name}.log").write_text("Warning: source stepping failed\n")
+            raise spice.SimulationError("operating point")
+        return "ok"
+
+    monkeypatch.setattr(spice, "run", fake_run)
+    deck = f"* deck\n{measure.SOLVER}\n{measure.OPERATING_POINT}\n"
+    assert measure.run_deck(deck, tmp_path, "deck") == "ok"
+    assert [measure.SOLVER in call for call in calls] == [True, True, False]
+    assert [measure.OPERATING_POINT in call for call in calls] == [True, False, True]
+
+
+def test_the_last_fallback_failing_fails_the_deck(tmp_path, monkeypatch):
+    def fake_run(deck, folder, name, minutes=30):
+        (folder / f"{name}.log").write_text("Warning: source stepping failed\n")
+        raise spice.SimulationError("operating point")
+
+    monkeypatch.setattr(spice, "run", fake_run)
+    with pytest.raises(spice.SimulationError):
+        measure.run_deck(f"* deck\n{measure.SOLVER}\n{measure.OPERATING_POINT}\n", tmp_path, "deck")
+
+
 # parallel runs of the lane
 
 def test_segments_take_the_pattern_up_one_after_another():
