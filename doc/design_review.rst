@@ -208,18 +208,19 @@ the plan for the parts not built yet.
        cursor span; the block measurements simulate only the windows their
        figures read, and the demux reads three words a start state; the
        thresholds deck is three decks run beside the taps deck
-     - ``.ci/run`` prints its time. The whole run on commit 4152de7 took 57
-       minutes on 8 cores, over the 45 aimed at. ``signoff sim`` on the schematic, CPU
-       seconds (user plus system) before and after the cut: model 740 to 567
-       at tt and 715 to 525 at ss, model_ramp 1,069 to 821 at ss, demux 823
-       to 578 at tt, lane 2,706 to 2,218 at tt. Offset and demux after the
-       later cut, ``signoff sim`` on a shared machine: offset 635 CPU seconds
-       for 30 samples at ss and 107 and 111 for 5 at tt and ff (21 to 22 s a
-       sample, over the 15 s planned), demux 497 at tt, 400 at ss and 555 at
-       ff (601, 461 and 601 in the whole run on 4152de7), dac not cut (548 to 564 a corner
-       with its temperature runs). With the split decks the model bench took
-       569 CPU seconds and 4:54 of wall time at tt (573 and 7:18 before) and
-       470 and 4:04 at ss (501 and 5:57)
+     - ``.ci/run`` prints its time. The whole run on commit d7d2a4c (clean
+       clone, empty HOME) took 49 minutes on 8 cores, over the 45 aimed at,
+       against 57 on commit 4152de7: spec phase 2,300 s, faults 605 s. The
+       lane sets the spec phase's length, since its measurement and two
+       runs take about 38 minutes under load. CPU seconds a bench (user
+       plus system, sampled from /proc every 2 s), tt, ss and ff: lane
+       2,756, 2,466 and 3,027; model 573, 530 and 602; model_ramp 1,031,
+       921 and 967; offset 154, 153 and 169 for 30 samples (about 5 s a
+       sample, against 20 to 26 before the registers left the bench); demux
+       467, 405 and 516; dac 178, 166 and 166; fbtiming 63, 59 and 68;
+       codestep 46, 48 and 50; cal_feedthrough 25 a corner; logic 592 once.
+       Faults: h2_sign_swapped 574, 517 and 620 (model), dlev_sign 582,
+       cal_select_swapped 72
    * - R15
      - The logic drives ``cal`` alone, but the summer's series switch took
        ``calb``. Left tied high, the pair keeps part of its current in
