@@ -260,16 +260,6 @@ def test_operating_point_falls_back_to_stepping(tmp_path, monkeypatch):
     assert len(calls) == 2 and measure.OPERATING_POINT not in calls[1]
 
 
-def test_other_failures_are_not_retried(tmp_path, monkeypatch):
-    def fake_run(deck, folder, name, minutes=30):
-        (folder / f"{name}.log").write_text("Error: no such vector\n")
-        raise spice.SimulationError("broken")
-
-    monkeypatch.setattr(spice, "run", fake_run)
-    with pytest.raises(spice.SimulationError):
-        measure.run_deck(f"* deck\n{measure.OPERATING_POINT}\n", tmp_path, "deck")
-
-
 def test_a_failed_operating_point_falls_back_to_the_sparse_solver_last(tmp_path, monkeypatch):
     calls = []
 
@@ -287,14 +277,20 @@ def test_a_failed_operating_point_falls_back_to_the_sparse_solver_last(tmp_path,
     assert [measure.OPERATING_POINT in call for call in calls] == [True, False, True]
 
 
-def test_the_last_fallback_failing_fails_the_deck(tmp_path, monkeypatch):
+@pytest.mark.parametrize("log, attempts", [("Error: no such vector\n", 1), ("Warning: source stepping failed\n", 3)])
+def test_a_deck_that_keeps_failing_fails_after_its_last_fallback(tmp_path, monkeypatch, log, attempts):
+    # other failures are not retried; an operating point that never converges runs out of fallbacks
+    calls = []
+
     def fake_run(deck, folder, name, minutes=30):
-        (folder / f"{name}.log").write_text("Warning: source stepping failed\n")
-        raise spice.SimulationError("operating point")
+        calls.append(deck)
+        (folder / f"{name}.log").write_text(log)
+        raise spice.SimulationError("broken")
 
     monkeypatch.setattr(spice, "run", fake_run)
     with pytest.raises(spice.SimulationError):
         measure.run_deck(f"* deck\n{measure.SOLVER}\n{measure.OPERATING_POINT}\n", tmp_path, "deck")
+    assert len(calls) == attempts
 
 
 # parallel runs of the lane
