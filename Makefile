@@ -26,8 +26,9 @@ bench:
 lane: setup
 	signoff sim signoff/lane.toml lane --corner $(CORNER)
 
+# four workers, since the channel fits take most of the unit tests' time
 unit:
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -n 4 tests
 
 signoff:
 	signoff run signoff/lane.toml | tee build/signoff.log

@@ -12,8 +12,10 @@ Measurements
 ------------
 
 Front end
-  ``rx_afe`` runs with its bench clocks for 8 ns, so the divider loads every
-  code register, and then with both clocks low. A 50 mV differential step
+  ``rx_afe`` runs with its bench clocks for 4 ns, with every code register
+  started from ``.ic`` holding its code, and then with both clocks low. The
+  buffered clocks follow from the first edge (95.4 to 96.0 ps over the first
+  seven edges at tt), so the delay is read on the edges at 2, 3 and 4 ns. A 50 mV differential step
   behind 50 ohm per side is applied at the pads and simulated for 5 ns, by
   which time the summer is within 0.07% of its final value at tt. The bench
   holds each waveform at its last value out to a 16 ns record and fails if the
@@ -25,9 +27,18 @@ Front end
 
 Summing node
   Four decks run three at a time, each with the pads, termination, bias, CTLE,
-  clock buffer, detector A's summing node (summer, five tap DACs with their
-  code registers, dLev network, data and error slicers) and detector B's
-  summer as the second CTLE load.
+  clock buffer, detector A's summing node (summer, five tap DACs, dLev
+  network, data and error slicers) and detector B's summer as the second CTLE
+  load. Only the codes that a deck steps go through code registers with their
+  load clock: h2 and DC in the taps deck, and h2 in the short deck of the
+  ramp. Every other DAC has its switch gates held through the registers'
+  output resistance (``benches/held_code.sp``), which leaves out about 60% of
+  a deck's transistors. A loaded register that holds its code moves the
+  summing node far less than the 0.04 mV that the code step bench reads at a
+  31 to 32 step. At tt the tap table moved by 0.57% of full scale and the
+  model eye at the same codes by 0.8% when the held registers went out of
+  these decks (model bench at tt, schematic). The lane itself keeps all ten
+  registers.
   The first deck loads the h2 code with 0, 1, 2, 4, 8, 16, 32 and 63 and flips
   the h2 sign 0.1 ns after the sampling edge between two samples, so each tap
   weight is read at the sampling instant one period after the flip. The other

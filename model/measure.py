@@ -41,13 +41,17 @@ def tied_codes(detector, codes):
     return " ".join(nets)
 
 
-def register_start(path, codes):
-    """.ic lines that start each code register of one summing node holding its code."""
+def register_start(path, codes, taps=TAP_NAMES):
+    """.ic lines that start each code register of one summing node holding its code.
+
+    An empty path names the register outputs at the top level of a deck.
+    """
+    prefix = f"{path}." if path else ""
     values = []
-    for tap in TAP_NAMES:
+    for tap in taps:
         for bit, value in enumerate(code_bits(codes[tap])):
-            values.append(f"v({path}.{tap}_q{bit})={'{vdd}' if value else 0}")
-            values.append(f"v({path}.{tap}_qb{bit})={0 if value else '{vdd}'}")
+            values.append(f"v({prefix}{tap}_q{bit})={'{vdd}' if value else 0}")
+            values.append(f"v({prefix}{tap}_qb{bit})={0 if value else '{vdd}'}")
     return "".join(f".ic {' '.join(values[index:index + 12])}\n" for index in range(0, len(values), 12))
 
 
@@ -185,9 +189,9 @@ wrdata frontend.txt {' '.join(vectors)}
 
 
 def frontend(corner, codes, step_volts=0.05):
-    """Step at the pad with the clocks stopped after the code registers have loaded."""
-    clocks_stop = 8e-9
-    step_time = 9e-9
+    """Step at the pad with the clocks stopped. The registers start from .ic holding their codes."""
+    clocks_stop = 5e-9
+    step_time = 6e-9
     deck, vectors = frontend_deck(corner, codes, step_time, step_volts, clocks_stop)
     folder = corner.folder / "frontend"
     run_deck(deck, folder, "frontend")
@@ -212,8 +216,9 @@ def frontend_from_waves(time, wave, step_time, vdd, clocks_stop):
         raise spice.SimulationError("front-end step left no signal at the pad")
     settled = time < step_time - 0.2e-9
     cm = 0.5 * (wave["v(xafe.xdeta.sump)"] + wave["v(xafe.xdeta.sumn)"])[settled][-1]
-    delay_a = clock_delay(time, wave["v(ckp_source)"], wave["v(xafe.cka)"], vdd, clocks_stop)
-    delay_b = clock_delay(time, wave["v(ckn_source)"], wave["v(xafe.ckb)"], vdd, clocks_stop)
+    # the buffered clocks follow from the first edge: 95.4 to 96.0 ps over edges 1 to 7 ns at tt
+    delay_a = clock_delay(time, wave["v(ckp_source)"], wave["v(xafe.cka)"], vdd, clocks_stop, after=1.5e-9)
+    delay_b = clock_delay(time, wave["v(ckn_source)"], wave["v(xafe.ckb)"], vdd, clocks_stop, after=1.5e-9)
     after = time > step_time
     final = summer_a[after][-1]
     before = summer_a[settled][-1]
@@ -241,11 +246,14 @@ def settled_check(time, summer, step_time):
         raise spice.SimulationError("the summer has not settled by the end of the front-end step")
 
 
-def clock_delay(time, source, buffered, vdd, stop):
-    """Mean delay from each rising 50% edge of the bench source to the next rising edge at the slicers."""
+def clock_delay(time, source, buffered, vdd, stop, after=3e-9):
+    """Mean delay from each rising 50% edge of the bench source to the next rising edge at the slicers.
+
+    Edges from `after` to half a period before the clocks stop are read.
+    """
     starts = waves.crossings(time, source, vdd / 2, "rise")
     ends = waves.crossings(time, buffered, vdd / 2, "rise")
-    starts = starts[(starts > 3e-9) & (starts < stop - 1e-9)]
+    starts = starts[(starts > after) & (starts < stop - HALF_RATE / 2)]
     delays = []
     for start in starts:
         later = ends[ends > start]
@@ -386,6 +394,7 @@ def summing_deck(corner, schedule, codes, drive_volts, fine_volts, ramp_volts, f
     vdd, cm = corner.vdd, common_mode(corner.vdd)
     edges = clock_edges(schedule.first_edge, schedule.stop)
     deck = corner.preamble(f"summing node: {schedule.kind}")
+    deck += f".include {spice.ROOT / 'benches/held_code.sp'}\n"
     deck += supply_lines(vdd)
     deck += clock_pwl("ckp", "ckp", vdd, edges)
     deck += clock_pwl("ckn", "ckn", vdd, [edge + HALF_RATE / 2 for edge in edges])
@@ -419,35 +428,48 @@ def summing_deck(corner, schedule, codes, drive_volts, fine_volts, ramp_volts, f
     deck += """xfront rxp rxn cp cn nb vdd vss front_end
 xclocks ckp ckn cka ckab ckb ckbb vdd vss clocks
 """
-    # code register clock 0.3 ns after a sampling edge, every other cycle
-    loads = [schedule.start - 2 * HALF_RATE + 0.3e-9]
-    loads += [schedule.start + slot * 2 * HALF_RATE + 0.3e-9 for slot in range(schedule.code_slots + 1)]
-    load_edges = [time for start in loads for time in (start, start + HALF_RATE / 2)]
-    deck += clock_pwl("load", "ld", vdd, load_edges)
-    deck += "xwire_ld ld vss cparasitic c=35f\n"  # lda's route in rx_afe
+    # Only the codes a deck steps go through code registers. The others are held at the
+    # DAC switch gates through the registers' output resistance, which leaves out two thirds
+    # of the deck's transistors; a held register's load kick is far below the 0.04 mV that
+    # the code step bench reads at a 31 to 32 step.
+    stepped = {"h2": tuple(schedule.tap_codes), "dc": tuple(schedule.dc_codes)}
+    stepped = {tap: slot_codes for tap, slot_codes in stepped.items() if slot_codes}
+    held = dict(codes, h2=32, lev=schedule.level_code)
+    if stepped:
+        # register clock 0.3 ns after a sampling edge, every other cycle
+        loads = [schedule.start - 2 * HALF_RATE + 0.3e-9]
+        loads += [schedule.start + slot * 2 * HALF_RATE + 0.3e-9 for slot in range(schedule.code_slots + 1)]
+        load_edges = [time for start in loads for time in (start, start + HALF_RATE / 2)]
+        deck += clock_pwl("load", "ld", vdd, load_edges)
+        deck += "xwire_ld ld vss cparasitic c=35f\n"  # lda's route in rx_afe
 
     # h2 code, set 0.7 ns ahead of its load edge; 32 outside the sweep
-    for bit in range(CODE_BITS):
-        rest = vdd * ((32 >> bit) & 1)
-        steps = [(0.0, vdd * ((schedule.tap_codes[0] >> bit) & 1) if schedule.tap_codes else rest)]
-        steps += [(schedule.start + slot * 2 * HALF_RATE - 0.7e-9, vdd * ((code >> bit) & 1))
-                  for slot, code in enumerate(schedule.tap_codes)]
-        steps.append((schedule.start + len(schedule.tap_codes) * 2 * HALF_RATE - 0.7e-9, rest))
-        deck += f"vh2_{bit} h2_{bit}_source 0 pwl({logic_points(steps)})\nrh2_{bit} h2_{bit}_source h2_{bit} 200\n"
+    if "h2" in stepped:
+        for bit in range(CODE_BITS):
+            rest = vdd * ((32 >> bit) & 1)
+            steps = [(0.0, vdd * ((schedule.tap_codes[0] >> bit) & 1))]
+            steps += [(schedule.start + slot * 2 * HALF_RATE - 0.7e-9, vdd * ((code >> bit) & 1))
+                      for slot, code in enumerate(schedule.tap_codes)]
+            steps.append((schedule.start + len(schedule.tap_codes) * 2 * HALF_RATE - 0.7e-9, rest))
+            deck += f"vh2_{bit} h2_{bit}_source 0 pwl({logic_points(steps)})\nrh2_{bit} h2_{bit}_source h2_{bit} 200\n"
 
     # DC code, stepped through its own slots after h2's and back to its held code
-    for bit in range(CODE_BITS):
-        held_level = vdd * ((codes["dc"] >> bit) & 1)
-        steps = [(0.0, held_level)]
-        steps += [(schedule.start + (len(schedule.tap_codes) + slot) * 2 * HALF_RATE - 0.7e-9, vdd * ((code >> bit) & 1))
-                  for slot, code in enumerate(schedule.dc_codes)]
-        steps.append((schedule.start + schedule.code_slots * 2 * HALF_RATE - 0.7e-9, held_level))
-        deck += f"vdc_{bit} dc_{bit}_source 0 pwl({logic_points(steps)})\nrdc_{bit} dc_{bit}_source dc_{bit} 200\n"
+    if "dc" in stepped:
+        for bit in range(CODE_BITS):
+            held_level = vdd * ((codes["dc"] >> bit) & 1)
+            steps = [(0.0, held_level)]
+            steps += [(schedule.start + (len(schedule.tap_codes) + slot) * 2 * HALF_RATE - 0.7e-9, vdd * ((code >> bit) & 1))
+                      for slot, code in enumerate(schedule.dc_codes)]
+            steps.append((schedule.start + schedule.code_slots * 2 * HALF_RATE - 0.7e-9, held_level))
+            deck += f"vdc_{bit} dc_{bit}_source 0 pwl({logic_points(steps)})\nrdc_{bit} dc_{bit}_source dc_{bit} 200\n"
 
-    # dLev code, held
-    for bit in range(CODE_BITS):
-        deck += f"vlev_{bit} lev_{bit}_source 0 {vdd * ((schedule.level_code >> bit) & 1):.4f}\n"
-        deck += f"rlev_{bit} lev_{bit}_source lev_{bit} 200\n"
+    for tap in TAP_NAMES:
+        outputs = " ".join([f"{tap}_q{bit}" for bit in range(CODE_BITS)] + [f"{tap}_qb{bit}" for bit in range(CODE_BITS)])
+        if tap in stepped:
+            inputs = " ".join(f"{tap}_{bit}" for bit in range(CODE_BITS))
+            deck += f"x{tap}_register {inputs} ld {outputs} vdd vss code_register\n"
+        else:
+            deck += f"x{tap}_code {outputs} vss held_code value={held[tap]}\n"
 
     # h2 sign: high for the second sample of each slot, switched 0.1 ns after the edge
     steps = [(0.0, 0.0)]
@@ -459,30 +481,24 @@ xclocks ckp ckn cka ckab ckb ckbb vdd vss clocks
     # the detector level's sign-net loads, since the guards are placed here
     deck += "".join(f"xwire_{net} {net} vss cparasitic c=10f\n" for net in ("s2p", "s2n", "s3p", "s3n", "s4p", "s4n"))
 
-    fixed = lambda tap: " ".join("vdd" if bit else "vss" for bit in code_bits(codes[tap]))
-    h2 = " ".join(f"h2_{bit}" for bit in range(CODE_BITS))
-    dc = " ".join(f"dc_{bit}" for bit in range(CODE_BITS))
-    level = " ".join(f"lev_{bit}" for bit in range(CODE_BITS))
-    deck += f"""xa cp cn vss nb cka s2p s2n s3p s3n s4p s4n
-+ {h2}
-+ {fixed('h3')}
-+ {fixed('h4')}
-+ {dc}
-+ {level}
-+ ld dqa dqba eqa eqba sumpa sumna vdd vss summing
+    deck += "xa cp cn vss nb cka s2p s2n s3p s3n s4p s4n\n"
+    for tap in TAP_NAMES:
+        deck += "+ " + " ".join([f"{tap}_q{bit}" for bit in range(CODE_BITS)] + [f"{tap}_qb{bit}" for bit in range(CODE_BITS)]) + "\n"
+    deck += """+ dqa dqba eqa eqba sumpa sumna vdd vss summing_core
 * detector B's summer loads the CTLE as in the lane
 xb cp cn sumpb sumnb vss nb vdd vss summer
 * slicer outputs carry a guard, two latches and a demux input in the lane
 xwire_dqa dqa vss cparasitic c=21f
 xwire_eqa eqa vss cparasitic c=21f
 """
-    start_codes = dict(codes, h2=schedule.tap_codes[0] if schedule.tap_codes else 32, lev=schedule.level_code)
-    deck += register_start("xa", start_codes)
+    start_codes = {tap: slot_codes[0] for tap, slot_codes in stepped.items()}
+    start = register_start("", dict(held, **start_codes), taps=tuple(stepped))
+    deck += start
     vectors = ["v(ckp_source)", "v(cka)", "v(sumpa)", "v(sumna)", "v(dqa)", "v(eqa)"]
     small_signal = ""
     if schedule.kind in ("short", "small"):
         # The clocks are low at time zero, as in the front-end deck once its clocks stop.
-        deck += register_start("xa", start_codes).replace(".ic ", ".nodeset ")
+        deck += start.replace(".ic ", ".nodeset ")
         small_signal = f"""ac {AC_POINTS}
 let pad = v(rxp) - v(rxn)
 let current = (v(rxp_source) - v(rxp) - v(rxn_source) + v(rxn)) / {2 * SOURCE_OHMS:g}

@@ -135,6 +135,18 @@ def test_clock_delay_known_answer():
     assert delay == pytest.approx(120e-12, abs=2e-12)
 
 
+def test_clock_delay_reads_the_front_end_window_and_needs_three_edges():
+    time = np.arange(0, 12e-9, 1e-12)
+    source = np.where(time < 5e-9, clock(time, 0.0), 0.0)
+    buffered = np.where(time < 5.1e-9, clock(time, 0.1e-9), 0.0)
+    # a slow first edge, before the window, must not reach the mean
+    buffered = np.where((time > 1e-9) & (time < 1.2e-9), 0.0, buffered)
+    delay = measure.clock_delay(time, source, buffered, 1.2, 5e-9, after=1.5e-9)
+    assert delay == pytest.approx(100e-12, abs=2e-12)
+    with pytest.raises(spice.SimulationError):
+        measure.clock_delay(time, source, buffered, 1.2, 5e-9, after=2.5e-9)
+
+
 def test_clock_delay_refuses_a_missing_clock():
     time = np.arange(0, 20e-9, 1e-12)
     with pytest.raises(spice.SimulationError):

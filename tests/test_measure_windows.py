@@ -95,8 +95,29 @@ def test_taps_deck_steps_the_dc_code_after_h2_and_before_the_sweep(tmp_path):
     times, volts = pwl_steps(deck, "vdc_0")
     assert volts[0] == 0 and VDD in volts and volts[-1] == 0
     for kind in ("fine", "rising", "falling", "short"):
-        deck, _ = measure.summing_deck(corner, measure.Schedule(kind), measure.QUIET_CODES, 0.3, 0.06, 0.9)
-        assert len(pwl_steps(deck, "vdc_5")[0]) == 1
+        deck, _ = measure.summing_deck(corner, measure.Schedule(kind), dict(measure.QUIET_CODES, dc=27), 0.3, 0.06, 0.9)
+        assert "vdc_5" not in deck and "xdc_register" not in deck
+        assert "\nxdc_code dc_q0 dc_q1 dc_q2 dc_q3 dc_q4 dc_q5 dc_qb0 " in deck and " held_code value=27\n" in deck
+
+
+def test_only_the_stepped_codes_go_through_registers(tmp_path):
+    corner = Corner("tt", VDD, 27.0, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
+    codes = {"h2": 5, "h3": 60, "h4": 3, "dc": 27, "lev": 9}
+    registers = {"taps": {"h2", "dc"}, "short": {"h2"}, "fine": set(), "rising": set(), "falling": set()}
+    for kind, expected in registers.items():
+        schedule = measure.Schedule(kind)
+        deck, _ = measure.summing_deck(corner, schedule, codes, 0.3, 0.06, 0.9)
+        found = {tap for tap in measure.TAP_NAMES if f"\nx{tap}_register " in deck}
+        assert found == expected, kind
+        held = {tap for tap in measure.TAP_NAMES if f"\nx{tap}_code " in deck}
+        assert held == set(measure.TAP_NAMES) - expected, kind
+        assert f"xh3_code h3_q0" in deck and "held_code value=60\n" in deck
+        assert f" held_code value={schedule.level_code}\n" in deck
+        assert ("vload ld_source" in deck) == bool(expected), kind
+        if "h2" not in expected:
+            assert "xh2_code h2_q0 h2_q1 h2_q2 h2_q3 h2_q4 h2_q5 h2_qb0 h2_qb1 h2_qb2 h2_qb3 h2_qb4 h2_qb5 vss held_code value=32\n" in deck
+        started = {line.split("(")[1].split("_q")[0] for line in deck.split() if line.startswith("v(") and "_q" in line}
+        assert started == expected, kind
 
 
 def test_block_comparison_reads_the_largest_change_in_band():
@@ -132,8 +153,8 @@ def test_threshold_decks_are_no_longer_than_the_taps_deck_and_settle_at_their_fi
         assert 2 * (volts[2] - cm) == pytest.approx(0.9 * (2 * schedule.ramp_shares[0] - 1), abs=1e-4)
         assert times[3] > schedule.ramp_start - measure.HALF_RATE
         assert schedule.ramp_start + measure.HALF_RATE - times[2] >= 4e-9
-        assert f"vlev_3 lev_3_source 0 {VDD * ((code >> 3) & 1):.4f}" in deck
-        assert f"v(xa.lev_q4)={'{vdd}' if code & 16 else 0}" in deck
+        assert f"\nxlev_code lev_q0 lev_q1 lev_q2 lev_q3 lev_q4 lev_q5 lev_qb0 lev_qb1 lev_qb2 lev_qb3 lev_qb4 lev_qb5 vss held_code value={code}\n" in deck
+        assert ".ic " not in deck
 
 
 class RampRun:

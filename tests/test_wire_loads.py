@@ -209,8 +209,10 @@ def test_summing_decks_load_each_net_once_as_the_lane_does(corner):
         deck, _ = measure.summing_deck(corner, measure.Schedule(kind), CODES, 0.3, 0.06, 0.9)
         nets = deck_nets(deck)
         assert all(count <= 1 for _, count, _ in nets.values())
-        for net in ("rxp", "rxn", "cp", "cn", "ckp", "cka", "ckab", "ld", "s2p", "s4n", "sumpa", "sumna", "xa.xcore.thp"):
+        for net in ("rxp", "rxn", "cp", "cn", "ckp", "cka", "ckab", "s2p", "s4n", "sumpa", "sumna", "xa.thp"):
             assert nets[net][1] == 1, net
+        if kind == "taps":
+            assert nets["ld"][1] == 1
 
 
 def test_lane_and_frontend_decks_load_each_net_once(corner):
