@@ -1,6 +1,6 @@
 * detector
 
-* summer, DACs, dLev network and slicers of one detector
+* summing node, dLev network and slicers of one detector
 * The code registers sit one level up in summing, so that a block bench can hold
 * a DAC's switches without its register.
 .subckt summing_core inp inn cal nb ck s2p s2n s3p s3n s4p s4n
@@ -10,19 +10,16 @@
 + dc_q0 dc_q1 dc_q2 dc_q3 dc_q4 dc_q5 dc_qb0 dc_qb1 dc_qb2 dc_qb3 dc_qb4 dc_qb5
 + lev_q0 lev_q1 lev_q2 lev_q3 lev_q4 lev_q5 lev_qb0 lev_qb1 lev_qb2 lev_qb3 lev_qb4 lev_qb5
 + dq dqb eq eqb sump sumn vdd vss
-xsum inp inn sump sumn cal nb vdd vss summer
+xnode inp inn cal nb s2p s2n s3p s3n s4p s4n
++ h2_q0 h2_q1 h2_q2 h2_q3 h2_q4 h2_q5 h2_qb0 h2_qb1 h2_qb2 h2_qb3 h2_qb4 h2_qb5
++ h3_q0 h3_q1 h3_q2 h3_q3 h3_q4 h3_q5 h3_qb0 h3_qb1 h3_qb2 h3_qb3 h3_qb4 h3_qb5
++ h4_q0 h4_q1 h4_q2 h4_q3 h4_q4 h4_q5 h4_qb0 h4_qb1 h4_qb2 h4_qb3 h4_qb4 h4_qb5
++ dc_q0 dc_q1 dc_q2 dc_q3 dc_q4 dc_q5 dc_qb0 dc_qb1 dc_qb2 dc_qb3 dc_qb4 dc_qb5
++ sump sumn vdd vss summing_node
 
-* summing node, 5 fF plus 60 um along the summer, four DACs and two slicers
-xwire_sump sump vss cparasitic c=17f
-xwire_sumn sumn vss cparasitic c=17f
-
-* feedback taps
-xh2 sump sumn h2_q0 h2_q1 h2_q2 h2_q3 h2_q4 h2_q5 h2_qb0 h2_qb1 h2_qb2 h2_qb3 h2_qb4 h2_qb5 s2p s2n nb vss tap_dac
-xh3 sump sumn h3_q0 h3_q1 h3_q2 h3_q3 h3_q4 h3_q5 h3_qb0 h3_qb1 h3_qb2 h3_qb3 h3_qb4 h3_qb5 s3p s3n nb vss tap_dac
-xh4 sump sumn h4_q0 h4_q1 h4_q2 h4_q3 h4_q4 h4_q5 h4_qb0 h4_qb1 h4_qb2 h4_qb3 h4_qb4 h4_qb5 s4p s4n nb vss tap_dac
-
-* DC trim, static sign
-xdc sump sumn dc_q0 dc_q1 dc_q2 dc_q3 dc_q4 dc_q5 dc_qb0 dc_qb1 dc_qb2 dc_qb3 dc_qb4 dc_qb5 vdd vss nb vss tap_dac
+* summing node route to the two slicers, 20 um
+xwire_sump sump vss cparasitic c=4f
+xwire_sumn sumn vss cparasitic c=4f
 
 * error threshold
 xlevel thp thn lev_q0 lev_q1 lev_q2 lev_q3 lev_q4 lev_q5 lev_qb0 lev_qb1 lev_qb2 lev_qb3 lev_qb4 lev_qb5 vdd vss nb vss tap_dac

@@ -8,7 +8,7 @@ import pytest
 from model import lane, measure, spice
 
 ROOT = Path(__file__).resolve().parent.parent
-ASSEMBLIES = ("rx_afe", "front_end", "clocks", "detector", "summing", "summing_core")
+ASSEMBLIES = ("rx_afe", "front_end", "clocks", "detector", "summing", "summing_core", "summing_node")
 WIRE = "cparasitic"
 RAILS = {"vdd", "vss", "0"}
 
@@ -103,6 +103,27 @@ def flatten(lines, cells, top_ports=()):
     return {net: (touches.get(net, set()), loads.get(net, 0), net in top_ports) for net in nets if net not in RAILS}
 
 
+def load_levels(lines, cells):
+    """The levels that put an estimated load on each net, with the load's capacitance in fF."""
+    found = {}
+
+    def walk(body, names, prefix):
+        for line in body:
+            if line[0].lower() != "x":
+                continue
+            name, nodes, cell = instance(line)
+            if cell in ASSEMBLIES:
+                ports, inner = cells[cell]
+                mapping = dict(zip(ports, (names(node) for node in nodes)))
+                walk(inner, lambda node, mapping=mapping, path=prefix + name: mapping.get(node, f"{path}.{node}"), prefix + name + ".")
+            elif cell == WIRE:
+                value = float(line.lower().split("c=")[1].split()[0].rstrip("f"))
+                found.setdefault(names(nodes[0]), []).append((prefix, value))
+
+    walk(lines, lambda node: node, "")
+    return found
+
+
 def lane_nets():
     cells = spice_subcircuits()
     ports, body = cells["rx_afe"]
@@ -154,9 +175,24 @@ def test_summing_node_loads_sit_in_the_summing_level():
     assert {"sump", "sumn"} <= loaded
 
 
+# The summing node is the drawn block. Its output nets carry one estimate inside it and
+# one for the route to the slicers outside it, since the drawn block drops its own.
+SPLIT = {f"xdet{side}.{net}" for side in "ab" for net in ("sump", "sumn")}
+
+
 def test_no_net_is_loaded_twice():
     for net, (_, count, _) in lane_nets().items():
-        assert count <= 1, net
+        assert count <= (2 if net in SPLIT else 1), net
+
+
+def test_the_summing_node_carries_its_own_wires_and_the_slicer_route_apart():
+    cells = spice_subcircuits()
+    levels = load_levels(cells["rx_afe"][1], cells)
+    for side in "ab":
+        for net in ("sump", "sumn"):
+            found = sorted(levels[f"xdet{side}.{net}"])
+            assert found == [(f"xdet{side}.xnode.xcore.", 4.0), (f"xdet{side}.xnode.xcore.xnode.", 13.0)], found
+    assert {net for net, places in levels.items() if len(places) > 1} == SPLIT
 
 
 def test_a_bare_net_is_found_and_a_double_load_counted():
@@ -208,8 +244,9 @@ def test_summing_decks_load_each_net_once_as_the_lane_does(corner):
     for kind in measure.SUMMING_DECKS:
         deck, _ = measure.summing_deck(corner, measure.Schedule(kind), CODES, 0.3, 0.06, 0.9)
         nets = deck_nets(deck)
-        assert all(count <= 1 for _, count, _ in nets.values())
-        for net in ("rxp", "rxn", "cp", "cn", "ckp", "cka", "ckab", "s2p", "s4n", "sumpa", "sumna", "xa.thp"):
+        assert all(count <= (2 if net in ("sumpa", "sumna") else 1) for net, (_, count, _) in nets.items())
+        assert nets["sumpa"][1] == 2 and nets["sumna"][1] == 2
+        for net in ("rxp", "rxn", "cp", "cn", "ckp", "cka", "ckab", "s2p", "s4n", "xa.thp"):
             assert nets[net][1] == 1, net
         if kind == "taps":
             assert nets["ld"][1] == 1
@@ -221,14 +258,17 @@ def test_lane_and_frontend_decks_load_each_net_once(corner):
     whole, _ = lane.lane_deck(corner, plan, CODES, CODES)
     for deck in (front, whole):
         nets = deck_nets(deck)
-        assert all(count <= 1 for _, count, _ in nets.values())
-        assert nets["xafe.xdeta.sump"][1] == 1 and nets["xafe.cka"][1] == 1
+        split = {f"xafe.{net}" for net in SPLIT}
+        assert all(count <= (2 if net in split else 1) for net, (_, count, _) in nets.items())
+        assert nets["xafe.xdeta.sump"][1] == 2 and nets["xafe.cka"][1] == 1
 
 
 def test_a_dropped_summing_node_load_is_caught():
     cells = spice_subcircuits()
     ports, body = cells["summing_core"]
     cells["summing_core"] = (ports, [line for line in body if not line.lower().startswith("xwire_sump ")])
+    ports, body = cells["summing_node"]
+    cells["summing_node"] = (ports, [line for line in body if not line.lower().startswith("xwire_sump ")])
     nets = flatten(cells["rx_afe"][1], cells, top_ports=cells["rx_afe"][0])
     missing = unloaded(nets)
     assert missing["xdeta.sump"] is None and missing["xdetb.sump"] is None
