@@ -216,9 +216,11 @@ def frontend_from_waves(time, wave, step_time, vdd, clocks_stop):
         raise spice.SimulationError("front-end step left no signal at the pad")
     settled = time < step_time - 0.2e-9
     cm = 0.5 * (wave["v(xafe.xdeta.sump)"] + wave["v(xafe.xdeta.sumn)"])[settled][-1]
-    # the buffered clocks follow from the first edge: 95.4 to 96.0 ps over edges 1 to 7 ns at tt
-    delay_a = clock_delay(time, wave["v(ckp_source)"], wave["v(xafe.cka)"], vdd, clocks_stop, after=1.5e-9)
-    delay_b = clock_delay(time, wave["v(ckn_source)"], wave["v(xafe.ckb)"], vdd, clocks_stop, after=1.5e-9)
+    # The buffered clocks follow from the first edge (95.4 to 96.0 ps over edges 1 to 7 ns
+    # at tt), so every edge after the first is read, ckn's half a period later than ckp's.
+    window = dict(after=1.25e-9, before=clocks_stop - HALF_RATE / 4)
+    delay_a = clock_delay(time, wave["v(ckp_source)"], wave["v(xafe.cka)"], vdd, clocks_stop, **window)
+    delay_b = clock_delay(time, wave["v(ckn_source)"], wave["v(xafe.ckb)"], vdd, clocks_stop, **window)
     after = time > step_time
     final = summer_a[after][-1]
     before = summer_a[settled][-1]
@@ -246,14 +248,15 @@ def settled_check(time, summer, step_time):
         raise spice.SimulationError("the summer has not settled by the end of the front-end step")
 
 
-def clock_delay(time, source, buffered, vdd, stop, after=3e-9):
+def clock_delay(time, source, buffered, vdd, stop, after=3e-9, before=None):
     """Mean delay from each rising 50% edge of the bench source to the next rising edge at the slicers.
 
-    Edges from `after` to half a period before the clocks stop are read.
+    Source edges between `after` and `before` (1 ns ahead of `stop` unless given) are read.
     """
+    before = stop - 1e-9 if before is None else before
     starts = waves.crossings(time, source, vdd / 2, "rise")
     ends = waves.crossings(time, buffered, vdd / 2, "rise")
-    starts = starts[(starts > after) & (starts < stop - HALF_RATE / 2)]
+    starts = starts[(starts > after) & (starts < before)]
     delays = []
     for start in starts:
         later = ends[ends > start]

@@ -135,16 +135,42 @@ def test_clock_delay_known_answer():
     assert delay == pytest.approx(120e-12, abs=2e-12)
 
 
-def test_clock_delay_reads_the_front_end_window_and_needs_three_edges():
+def test_front_end_clock_delay_reads_both_clocks_from_a_short_run():
+    vectors = ["v(rxp)", "v(rxn)", "v(rxp_source)", "v(rxn_source)", "v(xafe.xdeta.sump)", "v(xafe.xdeta.sumn)",
+               "v(xafe.xdetb.sump)", "v(xafe.xdetb.sumn)", "v(ckp_source)", "v(ckn_source)", "v(xafe.cka)", "v(xafe.ckb)"]
+    time = np.arange(0, 11e-9, 1e-12)
+    edges = measure.clock_edges(1e-9, 5e-9)
+    assert len(edges) == 8 and edges[0] == pytest.approx(1e-9) and edges[-1] == pytest.approx(4.5e-9)
+
+    def clocked(shift, delay):
+        high = np.zeros_like(time, dtype=bool)
+        for rise, fall in zip(edges[0::2], edges[1::2]):
+            high |= (time >= rise + shift + delay) & (time < fall + shift + delay)
+        return np.where(high, 1.2, 0.0)
+
+    step = np.where(time > 6e-9, 0.025, -0.025)
+    settle = np.where(time > 6e-9, 1 - np.exp(-(time - 6e-9) / 0.2e-9), 0.0)
+    summer = -0.01 + 0.02 * settle
+    wave = {"v(rxp)": 0.5 + step / 2, "v(rxn)": 0.5 - step / 2, "v(rxp_source)": 0.5 + step, "v(rxn_source)": 0.5 - step,
+            "v(xafe.xdeta.sump)": 0.8 + summer / 2, "v(xafe.xdeta.sumn)": 0.8 - summer / 2,
+            "v(xafe.xdetb.sump)": 0.8 + summer / 2, "v(xafe.xdetb.sumn)": 0.8 - summer / 2,
+            "v(ckp_source)": clocked(0.0, 0.0), "v(ckn_source)": clocked(0.5e-9, 0.0),
+            "v(xafe.cka)": clocked(0.0, 95e-12), "v(xafe.ckb)": clocked(0.5e-9, 130e-12)}
+    front = measure.frontend_from_waves(time, wave, 6e-9, 1.2, 5e-9)
+    assert front.clock_delay_a == pytest.approx(95e-12, abs=2e-12)
+    assert front.clock_delay_b == pytest.approx(130e-12, abs=2e-12)
+
+
+def test_clock_delay_reads_its_window_and_needs_three_edges():
     time = np.arange(0, 12e-9, 1e-12)
     source = np.where(time < 5e-9, clock(time, 0.0), 0.0)
     buffered = np.where(time < 5.1e-9, clock(time, 0.1e-9), 0.0)
     # a slow first edge, before the window, must not reach the mean
     buffered = np.where((time > 1e-9) & (time < 1.2e-9), 0.0, buffered)
-    delay = measure.clock_delay(time, source, buffered, 1.2, 5e-9, after=1.5e-9)
+    delay = measure.clock_delay(time, source, buffered, 1.2, 5e-9, after=1.25e-9, before=4.75e-9)
     assert delay == pytest.approx(100e-12, abs=2e-12)
     with pytest.raises(spice.SimulationError):
-        measure.clock_delay(time, source, buffered, 1.2, 5e-9, after=2.5e-9)
+        measure.clock_delay(time, source, buffered, 1.2, 5e-9, after=2.5e-9, before=4.75e-9)
 
 
 def test_clock_delay_refuses_a_missing_clock():
