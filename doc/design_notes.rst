@@ -689,6 +689,30 @@ Summing-node operating point with the h2 fault at ff
   both orders now runs a third time on ngspice's sparse solver. It is not
   the first choice because it costs about 30% more on the lane deck.
 
+Measurement decks carried registers that never load
+  The whole run on commit d7d2a4c took 49 minutes, and its 13 sets of block
+  measurements (three benches at three corners, the logic bench, and the h2
+  fault at three corners) cost about a third of its CPU time. Of a summing
+  deck's 830 transistors about 500 were code registers, and only the h2 and
+  DC registers of the taps deck and the h2 register of the short deck ever
+  load a new code. The measurement decks now hold every other DAC's switch
+  gates through ``benches/held_code.sp``. Run alone at tt, a set of
+  measurements went from 503 to about 235 CPU seconds (front end 88, taps
+  52, rising 44, falling 28 and fine 23). The tap table moved by 0.57% of
+  full scale and the model eye at the same codes by 0.8% (model bench at tt,
+  schematic, compared by ``tools/compare_blocks.py``). The front-end deck
+  also stops its clocks after 4 ns instead of 8 (115 to 88 CPU seconds), since
+  its registers start from ``.ic`` holding their codes.
+
+Front-end clock window missed the last ckn edge
+  With the clocks stopped at 5 ns the front-end deck read edges between 1.5
+  and 4.5 ns, and ckn's rising edges fall at 1.5, 2.5, 3.5 and 4.5 ns. At tt
+  rounding let the 4.5 ns edge in, at ss and ff it did not, so the model,
+  ramp and lane benches stopped there with too few clock edges (whole run on
+  commit 7e8fb81, stopped after 18 minutes). The window now runs from
+  1.25 ns to a quarter period before the clocks stop, and a test builds both
+  clocks of the short front-end run.
+
 Model and ramp
 --------------
 
