@@ -16,17 +16,18 @@ cwirein in 0 29f ; as cwireip
 
 * summer and taps, h2 steps from 31 to 32, h3 at 63 flips its sign at the end
 vcal cal 0 {vdd*calv}
-xsum ip in sump sumn cal nb vdd 0 summer
+xnode ip in cal nb hi 0 s3p s3n hi 0
++ h2_q0 h2_q1 h2_q2 h2_q3 h2_q4 h2_q5 h2_qb0 h2_qb1 h2_qb2 h2_qb3 h2_qb4 h2_qb5
++ h3_q0 h3_q1 h3_q2 h3_q3 h3_q4 h3_q5 h3_qb0 h3_qb1 h3_qb2 h3_qb3 h3_qb4 h3_qb5
++ h4_q0 h4_q1 h4_q2 h4_q3 h4_q4 h4_q5 h4_qb0 h4_qb1 h4_qb2 h4_qb3 h4_qb4 h4_qb5
++ dc_q0 dc_q1 dc_q2 dc_q3 dc_q4 dc_q5 dc_qb0 dc_qb1 dc_qb2 dc_qb3 dc_qb4 dc_qb5
++ sump sumn vdd 0 summing_node
 xh2_register c0 c1 c2 c3 c4 c5 ld h2_q0 h2_q1 h2_q2 h2_q3 h2_q4 h2_q5 h2_qb0 h2_qb1 h2_qb2 h2_qb3 h2_qb4 h2_qb5 vdd 0 code_register
-xh2 sump sumn h2_q0 h2_q1 h2_q2 h2_q3 h2_q4 h2_q5 h2_qb0 h2_qb1 h2_qb2 h2_qb3 h2_qb4 h2_qb5 hi 0 nb 0 tap_dac
 xh3_register hi hi hi hi hi hi ld h3_q0 h3_q1 h3_q2 h3_q3 h3_q4 h3_q5 h3_qb0 h3_qb1 h3_qb2 h3_qb3 h3_qb4 h3_qb5 vdd 0 code_register
-xh3 sump sumn h3_q0 h3_q1 h3_q2 h3_q3 h3_q4 h3_q5 h3_qb0 h3_qb1 h3_qb2 h3_qb3 h3_qb4 h3_qb5 s3p s3n nb 0 tap_dac
 xh4_register 0 0 0 0 0 hi ld h4_q0 h4_q1 h4_q2 h4_q3 h4_q4 h4_q5 h4_qb0 h4_qb1 h4_qb2 h4_qb3 h4_qb4 h4_qb5 vdd 0 code_register
-xh4 sump sumn h4_q0 h4_q1 h4_q2 h4_q3 h4_q4 h4_q5 h4_qb0 h4_qb1 h4_qb2 h4_qb3 h4_qb4 h4_qb5 hi 0 nb 0 tap_dac
 xdc_register 0 0 0 0 0 hi ld dc_q0 dc_q1 dc_q2 dc_q3 dc_q4 dc_q5 dc_qb0 dc_qb1 dc_qb2 dc_qb3 dc_qb4 dc_qb5 vdd 0 code_register
-xdc sump sumn dc_q0 dc_q1 dc_q2 dc_q3 dc_q4 dc_q5 dc_qb0 dc_qb1 dc_qb2 dc_qb3 dc_qb4 dc_qb5 hi 0 nb 0 tap_dac
-csump sump 0 17f ; 5 fF plus 60 um along the summer, four DACs and two slicers
-csumn sumn 0 17f ; as csump
+csump sump 0 4f ; 20 um to the two slicers, outside the summing node
+csumn sumn 0 4f ; as csump
 
 * data and error slicers on cka
 xdata sump sumn thd thd cka dq dqb vdd 0 slicer

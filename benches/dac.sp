@@ -21,18 +21,19 @@ vmetern in xn 0
 
 * summer and taps, h2 swept through its register, h3, h4 and dc held at code 32
 vcal cal 0 {vdd*calv}
-xsum xp xn sump sumn cal nb vddsum 0 summer
+xnode xp xn cal nb sgn sgnb hi 0 hi 0
++ h2_q0 h2_q1 h2_q2 h2_q3 h2_q4 h2_q5 h2_qb0 h2_qb1 h2_qb2 h2_qb3 h2_qb4 h2_qb5
++ h3_q0 h3_q1 h3_q2 h3_q3 h3_q4 h3_q5 h3_qb0 h3_qb1 h3_qb2 h3_qb3 h3_qb4 h3_qb5
++ h4_q0 h4_q1 h4_q2 h4_q3 h4_q4 h4_q5 h4_qb0 h4_qb1 h4_qb2 h4_qb3 h4_qb4 h4_qb5
++ dc_q0 dc_q1 dc_q2 dc_q3 dc_q4 dc_q5 dc_qb0 dc_qb1 dc_qb2 dc_qb3 dc_qb4 dc_qb5
++ sump sumn vddsum 0 summing_node
 xh2_register c0 c1 c2 c3 c4 c5 ld h2_q0 h2_q1 h2_q2 h2_q3 h2_q4 h2_q5 h2_qb0 h2_qb1 h2_qb2 h2_qb3 h2_qb4 h2_qb5 vddsum 0 code_register
-xh2 sump sumn h2_q0 h2_q1 h2_q2 h2_q3 h2_q4 h2_q5 h2_qb0 h2_qb1 h2_qb2 h2_qb3 h2_qb4 h2_qb5 sgn sgnb nb 0 tap_dac
-xh3 sump sumn h3_q0 h3_q1 h3_q2 h3_q3 h3_q4 h3_q5 h3_qb0 h3_qb1 h3_qb2 h3_qb3 h3_qb4 h3_qb5 hi 0 nb 0 tap_dac
-xh4 sump sumn h4_q0 h4_q1 h4_q2 h4_q3 h4_q4 h4_q5 h4_qb0 h4_qb1 h4_qb2 h4_qb3 h4_qb4 h4_qb5 hi 0 nb 0 tap_dac
-xdc sump sumn dc_q0 dc_q1 dc_q2 dc_q3 dc_q4 dc_q5 dc_qb0 dc_qb1 dc_qb2 dc_qb3 dc_qb4 dc_qb5 hi 0 nb 0 tap_dac
 .include $ROOT/benches/held_code.sp
 xh3_code h3_q0 h3_q1 h3_q2 h3_q3 h3_q4 h3_q5 h3_qb0 h3_qb1 h3_qb2 h3_qb3 h3_qb4 h3_qb5 0 held_code value=32
 xh4_code h4_q0 h4_q1 h4_q2 h4_q3 h4_q4 h4_q5 h4_qb0 h4_qb1 h4_qb2 h4_qb3 h4_qb4 h4_qb5 0 held_code value=32
 xdc_code dc_q0 dc_q1 dc_q2 dc_q3 dc_q4 dc_q5 dc_qb0 dc_qb1 dc_qb2 dc_qb3 dc_qb4 dc_qb5 0 held_code value=32
-csump sump 0 31f ; two slicer inputs of 7 fF, 5 fF plus 60 um
-csumn sumn 0 31f ; as csump
+csump sump 0 18f ; two slicer inputs of 7 fF, plus 20 um to them outside the summing node
+csumn sumn 0 18f ; as csump
 
 * codes count up once a period, one sweep for each sign
 vhi hi 0 {vdd}

@@ -26,18 +26,19 @@ cip ip 0 25f ; 5 fF plus 100 um from the CTLE
 cin in 0 25f ; 5 fF plus 100 um
 
 * detector A summing node, mission mode
-xsum ip in sump sumn 0 nb vdd 0 summer
-csump sump 0 17f ; 5 fF plus 60 um along the summer, four DACs and two slicers
-csumn sumn 0 17f ; 5 fF plus 60 um
+xnode ip in 0 nb s2n s2p s3p s3n s4p s4n
++ h2_q0 h2_q1 h2_q2 h2_q3 h2_q4 h2_q5 h2_qb0 h2_qb1 h2_qb2 h2_qb3 h2_qb4 h2_qb5
++ h3_q0 h3_q1 h3_q2 h3_q3 h3_q4 h3_q5 h3_qb0 h3_qb1 h3_qb2 h3_qb3 h3_qb4 h3_qb5
++ h4_q0 h4_q1 h4_q2 h4_q3 h4_q4 h4_q5 h4_qb0 h4_qb1 h4_qb2 h4_qb3 h4_qb4 h4_qb5
++ dc_q0 dc_q1 dc_q2 dc_q3 dc_q4 dc_q5 dc_qb0 dc_qb1 dc_qb2 dc_qb3 dc_qb4 dc_qb5
++ sump sumn vdd 0 summing_node
+csump sump 0 4f ; 20 um to the two slicers, outside the summing node
+csumn sumn 0 4f ; as csump
 
 * taps; the one under test sits at code 63, the others at code 32
 * h2's sign is reversed against the detector, so the tap opposes each new
 * decision and the data slicer decides on 25 to 40 mV, as at the inner eye.
 * With the detector's sign it would see 200 mV and answer sooner.
-xh2 sump sumn h2_q0 h2_q1 h2_q2 h2_q3 h2_q4 h2_q5 h2_qb0 h2_qb1 h2_qb2 h2_qb3 h2_qb4 h2_qb5 s2n s2p nb 0 tap_dac
-xh3 sump sumn h3_q0 h3_q1 h3_q2 h3_q3 h3_q4 h3_q5 h3_qb0 h3_qb1 h3_qb2 h3_qb3 h3_qb4 h3_qb5 s3p s3n nb 0 tap_dac
-xh4 sump sumn h4_q0 h4_q1 h4_q2 h4_q3 h4_q4 h4_q5 h4_qb0 h4_qb1 h4_qb2 h4_qb3 h4_qb4 h4_qb5 s4p s4n nb 0 tap_dac
-xdc sump sumn dc_q0 dc_q1 dc_q2 dc_q3 dc_q4 dc_q5 dc_qb0 dc_qb1 dc_qb2 dc_qb3 dc_qb4 dc_qb5 vdd 0 nb 0 tap_dac
 
 * Codes change only between runs, so no register is loaded and the DACs'
 * switches are held from sources as a loaded register would hold them.

@@ -11,18 +11,19 @@ xbias nb vdd 0 bias
 vcmin cmin 0 {0.83*vdd}
 rinp cmin ip 300
 rinn cmin in 300
-xsum ip in sump sumn vdd nb vdd 0 summer
-csump sump 0 17f ; 5 fF plus 60 um along the summer, four DACs and two slicers
-csumn sumn 0 17f ; 5 fF plus 60 um
+xnode ip in vdd nb vdd 0 0 vdd vdd 0
++ h2_q0 h2_q1 h2_q2 h2_q3 h2_q4 h2_q5 h2_qb0 h2_qb1 h2_qb2 h2_qb3 h2_qb4 h2_qb5
++ h3_q0 h3_q1 h3_q2 h3_q3 h3_q4 h3_q5 h3_qb0 h3_qb1 h3_qb2 h3_qb3 h3_qb4 h3_qb5
++ h4_q0 h4_q1 h4_q2 h4_q3 h4_q4 h4_q5 h4_qb0 h4_qb1 h4_qb2 h4_qb3 h4_qb4 h4_qb5
++ dc_q0 dc_q1 dc_q2 dc_q3 dc_q4 dc_q5 dc_qb0 dc_qb1 dc_qb2 dc_qb3 dc_qb4 dc_qb5
++ sump sumn vdd 0 summing_node
+csump sump 0 4f ; 20 um to the two slicers, outside the summing node
+csumn sumn 0 4f ; as csump
 
 * h2, h3 and h4 at code 32 with a fixed sign, DC tap under search
 * No register is loaded here, so every DAC's switches are held from sources as a
 * loaded register would hold them.
 .include $ROOT/benches/held_code.sp
-xh2 sump sumn h2_q0 h2_q1 h2_q2 h2_q3 h2_q4 h2_q5 h2_qb0 h2_qb1 h2_qb2 h2_qb3 h2_qb4 h2_qb5 vdd 0 nb 0 tap_dac
-xh3 sump sumn h3_q0 h3_q1 h3_q2 h3_q3 h3_q4 h3_q5 h3_qb0 h3_qb1 h3_qb2 h3_qb3 h3_qb4 h3_qb5 0 vdd nb 0 tap_dac
-xh4 sump sumn h4_q0 h4_q1 h4_q2 h4_q3 h4_q4 h4_q5 h4_qb0 h4_qb1 h4_qb2 h4_qb3 h4_qb4 h4_qb5 vdd 0 nb 0 tap_dac
-xdc sump sumn dc_q0 dc_q1 dc_q2 dc_q3 dc_q4 dc_q5 dc_qb0 dc_qb1 dc_qb2 dc_qb3 dc_qb4 dc_qb5 vdd 0 nb 0 tap_dac
 xh2_code h2_q0 h2_q1 h2_q2 h2_q3 h2_q4 h2_q5 h2_qb0 h2_qb1 h2_qb2 h2_qb3 h2_qb4 h2_qb5 0 held_code value=32
 xh3_code h3_q0 h3_q1 h3_q2 h3_q3 h3_q4 h3_q5 h3_qb0 h3_qb1 h3_qb2 h3_qb3 h3_qb4 h3_qb5 0 held_code value=32
 xh4_code h4_q0 h4_q1 h4_q2 h4_q3 h4_q4 h4_q5 h4_qb0 h4_qb1 h4_qb2 h4_qb3 h4_qb4 h4_qb5 0 held_code value=32

@@ -63,11 +63,13 @@ def lane_deck(corner, plan, codes_a, codes_b):
                + [f"v(dout{index})" for index in range(WORD_BITS)] + [f"v(eout{index})" for index in range(WORD_BITS)])
     # Trapezoidal integration stopped with "timestep too small" at the pad's ESD diode 75 ns
     # into a run at ff, on KLU and on the sparse solver alike; gear integration runs through
-    # at the same cost.
+    # at the same cost. Twice the default truncation-error factor takes 16% fewer Newton
+    # iterations, and moved the summer at the sampling instants by 1.6 mV at most (tt).
     deck += f""".control
 set num_threads=1
 {measure.SOLVER}
 option method=gear
+option trtol=14
 {measure.OPERATING_POINT}
 tran 10p {stop:.4e} 0 20p
 wrdata lane.txt {' '.join(vectors)}
