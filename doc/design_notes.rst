@@ -713,6 +713,35 @@ Front-end clock window missed the last ckn edge
   1.25 ns to a quarter period before the clocks stop, and a test builds both
   clocks of the short front-end run.
 
+Block benches errored on the new summing node
+  The whole run on commit 6124bcd listed summing_node among the cells of the
+  offset, dac, codestep and fbtiming benches while their decks still placed
+  the summer and the four DACs one by one, and signoff refused those rows
+  because a listed cell must be instantiated by the deck. The same run found
+  that the h2 fault's patch no longer applied, since h2's line had moved
+  into spice/summing_node.sp. The block benches now place one summing_node
+  and add only the 4 fF route to the slicers (the dac bench 18 fF with the
+  slicer inputs), so each summing node carries the same capacitance as
+  before, and at tt every figure of the four benches came out as in the
+  whole run on d7d2a4c to the last printed digit (offset samples 1 to 3,
+  dac full scale 92.7596 mV, guard 156.885 ps, code step 0.00056436 mV).
+  The h2 fault now crosses the sign pair where summing_core connects the
+  summing node.
+
+Lane runs set the critical path
+  With the measurements cheaper, the whole run on commit 6124bcd spent 30 of
+  its 34 spec-phase minutes waiting for the six lane runs, each about 1,070
+  CPU seconds alone at tt (33,406 Newton iterations over 9,049 time points,
+  11% of them rejected). Looser tolerances were tried on the tt deck of the
+  whole run on d7d2a4c, each run to its end by hand: trtol 14 (twice the
+  default) took 28,184 iterations and 284 rejected points, reltol 2e-3 took
+  27,757, abstol 1e-10 with vntol 1e-5 took 32,416, and tmax 40 ps took
+  34,404. With trtol 14 the summer moved by 0.35 mV rms over the clocked
+  part of the run and by at most 1.6 mV at the sampling instants, and the
+  clock edges by at most 0.8 ps. The lane decks now use trtol 14. The
+  model's agreement with the lane (0.35 to 1.8% in the run on d7d2a4c) and
+  the eye rows keep any larger change in view.
+
 Model and ramp
 --------------
 
