@@ -11,7 +11,7 @@ EYE ?= $(wildcard build/signoff/lane/spec/lane/tt/lane/segment_*/eye.npz)
 MODEL_TT ?= build/signoff/lane/spec/model/tt/lane/model.npz
 MODEL_SS ?= build/signoff/lane/spec/model/ss/lane/model.npz
 
-.PHONY: setup tables lane bench test unit signoff plots results crossed clean
+.PHONY: setup tables lane bench test unit signoff plots results crossed layout layout-picture clean
 
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -43,6 +43,13 @@ plots:
 	$(PYTHON) tools/eye_plot.py --title "$(EYE_TITLE)" $(EYE) doc/eye_tt.png
 	$(PYTHON) tools/model_plots.py training $(MODEL_TT) doc/training_tt.png --title "Training on the model at tt"
 	$(PYTHON) tools/model_plots.py bathtub $(MODEL_SS) doc/bathtub_ss.png --title "Statistical bathtub at ss, trained codes"
+
+# the drawn summing node and its picture
+layout:
+	$(PYTHON) layout/summing_node.py build/layout/summing_node.gds
+
+layout-picture: layout
+	klayout -zz -rd gds=build/layout/summing_node.gds -rd png=doc/summing_node_layout.png -rd width=900 -r layout/picture.py
 
 results:
 	$(PYTHON) tools/results.py build/signoff/lane/report.json README.md

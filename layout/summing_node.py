@@ -1,0 +1,367 @@
+"""Detector A's summing node: the summer and its h2, h3, h4 and DC DACs, drawn from the kit's PCells."""
+
+import json
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import gdstk
+
+ROOT = Path(__file__).resolve().parent.parent
+BUILD = ROOT / "build" / "layout"
+
+ACTIV, GATPOLY, CONT, PSD = (1, 0), (5, 0), (6, 0), (14, 0)
+METAL1, VIA1, METAL2, VIA2, METAL3 = (8, 0), (19, 0), (10, 0), (29, 0), (30, 0)
+VIA3, METAL4, VIA4, METAL5 = (49, 0), (50, 0), (66, 0), (67, 0)
+TOPVIA1, TOPMETAL1, NWELL = (125, 0), (126, 0), (31, 0)
+TEXT = {METAL1: 25, METAL2: 25, METAL3: 25}
+
+# kit devices, as sized in the summer and tap_dac schematics
+DEVICES = {
+    "unit": ("nmos", {"w": "2u", "l": "1u", "ng": "1"}),
+    "half": ("nmos", {"w": "1u", "l": "1u", "ng": "1"}),
+    "steer0": ("nmos", {"w": "0.3u", "l": "0.13u", "ng": "1"}),
+    "steer1": ("nmos", {"w": "0.6u", "l": "0.13u", "ng": "1"}),
+    "steer2": ("nmos", {"w": "1.2u", "l": "0.13u", "ng": "1"}),
+    "steer3": ("nmos", {"w": "2.4u", "l": "0.13u", "ng": "1"}),
+    "steer4": ("nmos", {"w": "4.8u", "l": "0.13u", "ng": "2"}),
+    "steer5": ("nmos", {"w": "9.6u", "l": "0.13u", "ng": "2"}),
+    "sign": ("nmos", {"w": "10u", "l": "0.13u", "ng": "2"}),
+    "pair": ("nmos", {"w": "32u", "l": "0.13u", "ng": "4"}),
+    "mission": ("nmos", {"w": "80u", "l": "0.13u", "ng": "16"}),
+    "split": ("nmos", {"w": "5u", "l": "0.3u", "ng": "1"}),
+    "invn": ("nmos", {"w": "2u", "l": "0.13u", "ng": "1"}),
+    "invp": ("pmos", {"w": "4u", "l": "0.13u", "ng": "1"}),
+    "load": ("rppd", {"w": "4u", "l": "4.5u"}),
+    "neutral": ("cmim", {"w": "3.15u", "l": "3.15u"}),
+}
+
+TAPS = ("h2", "h3", "h4", "dc")
+SIGNS = {"h2": ("s2p", "s2n"), "h3": ("s3p", "s3n"), "h4": ("s4p", "s4n"), "dc": ("vdd", "vss")}
+DAC_UNITS = {"s5": 16, "s4": 8, "s3": 4, "s2": 2, "s1": 1, "s0": 1, "ia": 1, "ib": 1}
+HALF_UNITS = {"s0", "ia", "ib"}
+DAC_TRACKS = ("s5", "s4", "s3", "ia", "nb", "ib", "s2", "s1", "s0")
+TAIL_TRACKS = ("nb", "tail")
+SUMMER_TRACKS = ("vss", "src", "tail", "nb", "sump", "sumn")
+
+PITCH = 2.0
+TRACK = 0.6
+VIA = 0.19
+
+
+# common-centroid order
+
+def centroid_rows(counts, columns):
+    """Two rows of unit names in which each slot and its point mirror form a pair.
+
+    An item with an even count fills whole pairs, so its centroid is the array's centre.
+    Items with odd counts are paired with each other, in the order given, from the centre out.
+    """
+    if sum(counts.values()) != 2 * columns:
+        raise ValueError(f"{sum(counts.values())} units for {2 * columns} slots")
+    odd = [name for name, count in counts.items() if count % 2]
+    if len(odd) % 2:
+        raise ValueError("an odd number of items with odd counts cannot be paired")
+
+    slots = sorted(((row, column) for row in range(2) for column in range(columns)
+                    if (row, column) < (1 - row, columns - 1 - column)),
+                   key=lambda slot: (abs(slot[1] - (columns - 1) / 2), slot))
+    pairs = [(odd[index], odd[index + 1]) for index in range(0, len(odd), 2)]
+    even = sorted(((count // 2, name) for name, count in counts.items() if count >= 2), reverse=True)
+
+    # spread the even items over the remaining pairs by the lowest set bit of the pair's rank
+    remaining = len(slots) - len(pairs)
+    ranks = {name: 0 for _, name in even}
+    order = []
+    for rank in range(1, remaining + 1):
+        level = (rank & -rank).bit_length() - 1
+        candidates = [name for need, name in even if ranks[name] < need]
+        if not candidates:
+            raise ValueError("the even items do not fill the array")
+        name = candidates[min(level, len(candidates) - 1)]
+        ranks[name] += 1
+        order.append((name, name))
+    if any(ranks[name] != need for need, name in even):
+        raise ValueError("the even items do not fill the array")
+
+    rows = [[None] * columns for _ in range(2)]
+    for (row, column), (first, second) in zip(slots, pairs + order):
+        rows[row][column] = first
+        rows[1 - row][columns - 1 - column] = second
+    return rows
+
+
+def centroid_error(rows):
+    """Largest distance, in slots, between the array's centre and the centroid of an item with an even count."""
+    columns = len(rows[0])
+    found = {}
+    for row, names in enumerate(rows):
+        if len(names) != columns:
+            raise ValueError("rows of unequal length")
+        for column, name in enumerate(names):
+            found.setdefault(name, []).append((row, column))
+    worst = 0.0
+    for slots in found.values():
+        if len(slots) % 2:
+            continue
+        row = sum(slot[0] for slot in slots) / len(slots) - 0.5
+        column = sum(slot[1] for slot in slots) / len(slots) - (columns - 1) / 2
+        worst = max(worst, abs(row), abs(column))
+    return worst
+
+
+# drawing helpers
+
+def box(cell, layer, x0, y0, x1, y1):
+    cell.add(gdstk.rectangle((min(x0, x1), min(y0, y1)), (max(x0, x1), max(y0, y1)), layer=layer[0], datatype=layer[1]))
+
+
+def label(cell, layer, text, x, y):
+    cell.add(gdstk.Label(text, (x, y), layer=layer[0], texttype=TEXT[layer]))
+
+
+def via(cell, x, y, bottom, top):
+    """A via stack from metal bottom to metal top (1 to 5) centred on (x, y)."""
+    metals = [METAL1, METAL2, METAL3, METAL4, METAL5]
+    cuts = [VIA1, VIA2, VIA3, VIA4]
+    for level in range(bottom, top):
+        box(cell, cuts[level - 1], x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
+    for level in range(bottom, top + 1):
+        half = 0.15 if level == 1 else 0.2
+        box(cell, metals[level - 1], x - half, y - half, x + half, y + half)
+
+
+def contact(cell, x, y):
+    box(cell, CONT, x - 0.08, y - 0.08, x + 0.08, y + 0.08)
+
+
+def poly_contact(cell, x, y):
+    contact(cell, x, y)
+    box(cell, GATPOLY, x - 0.15, y - 0.15, x + 0.15, y + 0.15)
+    box(cell, METAL1, x - 0.18, y - 0.13, x + 0.18, y + 0.13)
+
+
+def substrate_tie(cell, x0, x1, y0, y1):
+    box(cell, ACTIV, x0, y0, x1, y1)
+    box(cell, PSD, x0 - 0.03, y0 - 0.03, x1 + 0.03, y1 + 0.03)
+    box(cell, METAL1, x0, y0, x1, y1)
+    x = x0 + 0.2
+    while x + 0.2 <= x1:
+        contact(cell, x, (y0 + y1) / 2)
+        x += 0.36
+
+
+class Device:
+    """A kit device cell with the places its wiring needs, all relative to its origin."""
+
+    def __init__(self, cell):
+        self.cell = cell
+        self.stripes = sorted((polygon.bounding_box() for polygon in cell.get_polygons(layer=8, datatype=0)), key=lambda b: (b[0][0], b[0][1]))
+        self.gates = sorted((polygon.bounding_box() for polygon in cell.get_polygons(layer=5, datatype=0)), key=lambda b: b[0][0])
+        actives = [polygon.bounding_box() for polygon in cell.get_polygons(layer=1, datatype=0)] or [cell.bounding_box()]
+        self.width = max(b[1][0] for b in actives)
+        self.height = max(b[1][1] for b in actives)
+
+    def place(self, cell, x, y):
+        cell.add(gdstk.Reference(self.cell, (x, y)))
+
+
+# unit arrays
+
+class Block:
+    """One channel of horizontal Metal2 tracks with a row of units on either side, each row
+    ringed by dummies, and a band of switches above the channel to the right of the array."""
+
+    def __init__(self, top, devices, x0, y0, rows, tracks, band_height=0.0):
+        self.top, self.devices, self.x0 = top, devices, x0
+        self.tracks = tracks
+        self.columns = len(rows[0])
+        self.channel = (len(tracks) - 1) / 2 * TRACK + 0.4
+        self.outer = self.channel + 6.37
+        self.yc = y0 + self.outer
+        self.right = x0 + (self.columns + 2) * PITCH
+        self.band = self.right + 1.0
+        self.band_top = max(self.outer, self.channel + 0.48 + band_height + 0.49)
+        self.rows = rows
+
+    def y(self, side, distance):
+        return self.yc + side * distance
+
+    def track(self, net):
+        return self.yc + (self.tracks.index(net) - (len(self.tracks) - 1) / 2) * TRACK
+
+    def draw(self, extent):
+        """Draws the array; extent is the right end of the tracks and of the lower rail."""
+        cell, unit = self.top, self.devices["unit"]
+        channel, x0 = self.channel, self.x0
+        for side, names in ((-1, self.rows[0]), (1, self.rows[1])):
+            active = channel + 0.48
+            rail = (channel + 2.88, channel + 3.48)
+            right_end = extent if side < 0 else self.right + 0.5
+            substrate_tie(cell, x0 - 2.0, right_end, *sorted((self.y(side, rail[0]), self.y(side, rail[1]))))
+
+            for column in range(self.columns + 2):
+                x = x0 + column * PITCH
+                name = names[column - 1] if 1 <= column <= self.columns else None
+                device = self.devices["half" if name in HALF_UNITS else "unit"]
+                near, far = self.y(side, active), self.y(side, active + device.height)
+                device.place(cell, x, min(near, far))
+                drain, source = (device.stripes[1], device.stripes[0]) if side < 0 else device.stripes[:2]
+                box(cell, METAL1, x + source[0][0], far, x + source[1][0], self.y(side, rail[0] + 0.1))
+                middle = x + (drain[0][0] + drain[1][0]) / 2
+                if name is None:
+                    # dummy: both stripes and the gate to the rail
+                    box(cell, METAL1, x + drain[0][0], self.y(side, channel - 0.03), x + drain[1][0], self.y(side, rail[0] + 0.1))
+                    gate = device.gates[0]
+                    box(cell, GATPOLY, x + gate[0][0], self.y(side, channel - 0.08), x + gate[1][0], self.y(side, channel + 0.31))
+                    centre = x + (gate[0][0] + gate[1][0]) / 2
+                    contact(cell, centre, self.y(side, channel + 0.1))
+                    box(cell, METAL1, min(centre - 0.15, middle), self.y(side, channel - 0.03), max(centre + 0.15, middle), self.y(side, channel + 0.25))
+                else:
+                    y = self.track(name)
+                    box(cell, METAL1, x + drain[0][0], near, x + drain[1][0], y)
+                    via(cell, middle, y, 1, 2)
+
+            # gate bar of the active units, tied to nb in the centre column
+            first, last = x0 + PITCH, x0 + self.columns * PITCH
+            gate = unit.gates[0]
+            box(cell, GATPOLY, first + gate[0][0], self.y(side, channel), last + gate[1][0], self.y(side, channel + 0.31))
+            centre = x0 + (self.columns + 1) // 2 * PITCH + (gate[0][0] + gate[1][0]) / 2
+            contact(cell, centre, self.y(side, channel + 0.155))
+            box(cell, METAL1, centre - 0.15, self.y(side, channel + 0.28), centre + 0.15, self.track("nb"))
+            via(cell, centre, self.track("nb"), 1, 2)
+
+            # dummy row beyond the rail
+            row = (channel + 3.88, channel + 5.88)
+            for column in range(self.columns + 2):
+                x = x0 + column * PITCH
+                unit.place(cell, x, min(self.y(side, row[0]), self.y(side, row[1])))
+                for stripe in unit.stripes[:2]:
+                    box(cell, METAL1, x + stripe[0][0], self.y(side, row[0] + 0.01), x + stripe[1][0], self.y(side, rail[1] - 0.1))
+            box(cell, GATPOLY, x0 - 1.6, self.y(side, row[1] + 0.17), self.right - PITCH + gate[1][0], self.y(side, row[1] + 0.48))
+            contact(cell, x0 - 1.25, self.y(side, row[1] + 0.325))
+
+        # vss strap joining both rails and the dummy bars
+        box(cell, METAL1, x0 - 1.6, self.y(-1, self.outer), x0 - 0.9, self.y(1, self.outer))
+
+        # tracks
+        for net in self.tracks:
+            start = x0 - 4.0 if net == "nb" else x0 + 0.5
+            box(cell, METAL2, start, self.track(net) - 0.15, extent, self.track(net) + 0.15)
+
+
+def band_device(block, device, x, nets, lines, gate_contact=True):
+    """A switch in the band above the channel. nets gives each stripe's direction (down to a
+    track, up to a line) and net. Returns the gate contact's position."""
+    cell, top = block.top, block.yc + block.channel + 0.48
+    device.place(cell, x, top)
+    for stripe, (direction, net) in zip(device.stripes, nets):
+        middle = x + (stripe[0][0] + stripe[1][0]) / 2
+        if direction == "down":
+            y = block.track(net)
+            box(cell, METAL1, x + stripe[0][0], top + 0.01, x + stripe[1][0], y)
+        else:
+            y = lines[net]
+            box(cell, METAL1, x + stripe[0][0], top + device.height - 0.01, x + stripe[1][0], y)
+        via(cell, middle, y, 1, 2)
+
+    if not gate_contact:
+        return None
+    bar = top + device.height + 0.17
+    left, right = x + device.gates[0][0][0], x + device.gates[-1][1][0]
+    box(cell, GATPOLY, left, bar, right, bar + 0.31)
+    poly_contact(cell, (left + right) / 2, bar + 0.155)
+    return (left + right) / 2, bar + 0.155
+
+
+def gate_to_line(block, pad, net, lines):
+    x, y = pad
+    box(block.top, METAL1, x - 0.15, y, x + 0.15, lines[net])
+    via(block.top, x, lines[net], 1, 2)
+
+
+def dac(top, devices, tap, x0, y0, rows):
+    """One tap DAC: its unit array, steering pairs and sign switch. Returns the block and its output lines."""
+    band_height = devices["sign"].height
+    block = Block(top, devices, x0, y0, rows, DAC_TRACKS, band_height)
+    lines = {}
+    outputs = ("sump", "sumn", "vdd", "vss") if tap == "dc" else ("sump", "sumn")
+    for index, net in enumerate(outputs):
+        lines[net] = block.yc + block.band_top + 0.5 + index * TRACK
+
+    # steering pairs, LSB first
+    x = block.band
+    for bit in range(6):
+        device = devices[f"steer{bit}"]
+        for side, drain in (("q", "ia"), ("qb", "ib")):
+            nets = [("down", f"s{bit}" if index % 2 == 0 else drain) for index in range(len(device.stripes))]
+            pad = band_device(block, device, x, nets, lines)
+            label(top, METAL1, f"{tap}_{side}{bit}", *pad)
+            x += device.width + 1.0
+
+    # sign switch, g1 and g2 on sgn, g3 and g4 on sgnb
+    sign = devices["sign"]
+    for gate, pair in zip(SIGNS[tap], ((("ia", "sump"), ("ib", "sumn")), (("ia", "sumn"), ("ib", "sump")))):
+        start = x
+        for source, output in pair:
+            band_device(block, sign, x, [("down", source), ("up", output), ("down", source)], lines, gate_contact=False)
+            x += sign.width + 0.6
+        pad = join_gates(block, sign, start, x - 0.6)
+        if tap == "dc":
+            gate_to_line(block, pad, gate, lines)
+        else:
+            label(top, METAL1, gate, *pad)
+        x += 1.5
+    return block, lines, x
+
+
+def join_gates(block, device, start, end):
+    """One poly bar over both switches of a sign pair, contacted beyond the right one."""
+    bar = block.yc + block.channel + 0.48 + device.height + 0.17
+    box(block.top, GATPOLY, start + device.gates[0][0][0], bar, end + 0.65, bar + 0.31)
+    poly_contact(block.top, end + 0.5, bar + 0.155)
+    return end + 0.5, bar + 0.155
+
+
+def build_devices():
+    BUILD.mkdir(parents=True, exist_ok=True)
+    spec = BUILD / "devices.json"
+    gds = BUILD / "devices.gds"
+    spec.write_text(json.dumps(DEVICES))
+    environment = dict(os.environ)
+    environment["KLAYOUT_PATH"] = f"{os.environ['PDK_ROOT']}/ihp-sg13g2/libs.tech/klayout"
+    subprocess.run(["klayout", "-zz", "-t", "-rd", f"spec={spec}", "-rd", f"out={gds}", "-r", str(ROOT / "layout" / "devices.py")],
+                   check=True, env=environment)
+    library = gdstk.read_gds(str(gds))
+    cells = {cell.name: cell for cell in library.cells}
+    return {name: Device(cells[name]) for name in DEVICES}
+
+
+def main(out):
+    devices = build_devices()
+    library = gdstk.Library("summing_node")
+    top = gdstk.Cell("summing_node")
+    for device in devices.values():
+        library.add(device.cell)
+        for dependency in device.cell.dependencies(True):
+            if dependency not in library.cells:
+                library.add(dependency)
+    library.add(top)
+
+    dac_rows = centroid_rows(DAC_UNITS, 17)
+    if centroid_error(dac_rows):
+        raise SystemExit("DAC array is not common-centroid")
+    y = 0.0
+    for tap in TAPS:
+        block, lines, right = dac(top, devices, tap, 0.0, y, dac_rows)
+        block.draw(right)
+        for net, line in lines.items():
+            box(top, METAL2, block.band, line - 0.15, right, line + 0.15)
+        y += 2 * block.band_top + 1.0
+
+    library.write_gds(str(out))
+
+
+if __name__ == "__main__":
+    main(Path(sys.argv[1]) if len(sys.argv) > 1 else BUILD / "summing_node.gds")
