@@ -35,6 +35,7 @@ DEVICES = {
     "invp": ("pmos", {"w": "4u", "l": "0.13u", "ng": "1"}),
     "load": ("rppd", {"w": "4u", "l": "4.5u"}),
     "neutral": ("cmim", {"w": "3.15u", "l": "3.15u"}),
+    "ntap": ("ntap1", {"w": "1u", "l": "1u"}),
 }
 
 TAPS = ("h2", "h3", "h4", "dc")
@@ -128,8 +129,8 @@ def via(cell, x, y, bottom, top):
     for level in range(bottom, top):
         box(cell, cuts[level - 1], x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
     for level in range(bottom, top + 1):
-        half = 0.15 if level == 1 else 0.2
-        box(cell, metals[level - 1], x - half, y - half, x + half, y + half)
+        width, height = (0.3, 0.32) if level == 1 else (0.5, 0.3)
+        box(cell, metals[level - 1], x - width / 2, y - height / 2, x + width / 2, y + height / 2)
 
 
 def contact(cell, x, y):
@@ -157,7 +158,8 @@ class Device:
 
     def __init__(self, cell):
         self.cell = cell
-        self.stripes = sorted((polygon.bounding_box() for polygon in cell.get_polygons(layer=8, datatype=0)), key=lambda b: (b[0][0], b[0][1]))
+        # some PCells draw a stripe twice
+        self.stripes = sorted({tuple(map(tuple, polygon.bounding_box())) for polygon in cell.get_polygons(layer=8, datatype=0)})
         self.gates = sorted((polygon.bounding_box() for polygon in cell.get_polygons(layer=5, datatype=0)), key=lambda b: b[0][0])
         actives = [polygon.bounding_box() for polygon in cell.get_polygons(layer=1, datatype=0)] or [cell.bounding_box()]
         self.width = max(b[1][0] for b in actives)
@@ -191,8 +193,8 @@ class Block:
     def track(self, net):
         return self.yc + (self.tracks.index(net) - (len(self.tracks) - 1) / 2) * TRACK
 
-    def draw(self, extent):
-        """Draws the array; extent is the right end of the tracks and of the lower rail."""
+    def draw(self, extent, tracks_end=None):
+        """Draws the array; extent is the right end of the lower rail, and of the tracks unless given apart."""
         cell, unit = self.top, self.devices["unit"]
         channel, x0 = self.channel, self.x0
         for side, names in ((-1, self.rows[0]), (1, self.rows[1])):
@@ -248,7 +250,7 @@ class Block:
         # tracks
         for net in self.tracks:
             start = x0 - 4.0 if net == "nb" else x0 + 0.5
-            box(cell, METAL2, start, self.track(net) - 0.15, extent, self.track(net) + 0.15)
+            box(cell, METAL2, start, self.track(net) - 0.15, tracks_end or extent, self.track(net) + 0.15)
 
 
 def band_device(block, device, x, nets, lines, gate_contact=True):
@@ -270,9 +272,14 @@ def band_device(block, device, x, nets, lines, gate_contact=True):
         return None
     bar = top + device.height + 0.17
     left, right = x + device.gates[0][0][0], x + device.gates[-1][1][0]
+    pad = (left + right) / 2
+    if any(direction == "up" for direction, _ in nets):
+        # an up stripe crosses the bar, so the contact goes beyond the last finger
+        pad = x + device.width + 0.4
+        right = pad + 0.15
     box(cell, GATPOLY, left, bar, right, bar + 0.31)
-    poly_contact(cell, (left + right) / 2, bar + 0.155)
-    return (left + right) / 2, bar + 0.155
+    poly_contact(cell, pad, bar + 0.155)
+    return pad, bar + 0.155
 
 
 def gate_to_line(block, pad, net, lines):
@@ -324,6 +331,86 @@ def join_gates(block, device, start, end):
     return end + 0.5, bar + 0.155
 
 
+def load(block, device, x, output, lines):
+    """An rppd load standing in the band: its lower head to a track, its upper head to vdd."""
+    cell, bottom = block.top, block.yc + block.channel + 0.48
+    device.place(cell, x, bottom + 0.61)
+    heads = sorted(device.stripes, key=lambda b: b[0][1])
+    middle = x + (heads[0][0][0] + heads[0][1][0]) / 2
+    box(cell, METAL1, middle - 0.15, bottom + 0.61 + heads[0][0][1] + 0.01, middle + 0.15, block.track(output))
+    via(cell, middle, block.track(output), 1, 2)
+    box(cell, METAL1, middle - 0.15, bottom + 0.61 + heads[1][1][1] - 0.01, middle + 0.15, lines["vdd"])
+    via(cell, middle, lines["vdd"], 1, 2)
+
+
+def summer(top, devices, x0, y0, rows):
+    """The summer: the upper half of its tail array, with the pair, loads, calibration steering
+    and calb inverter in the band. Returns the block, its lines and the band's right end."""
+    block = Block(top, devices, x0, y0, rows, SUMMER_TRACKS, devices["pair"].height)
+    lines = {net: block.yc + block.band_top + 0.5 + index * TRACK for index, net in enumerate(("inp", "inn", "cal", "calb", "vdd"))}
+    x = block.band
+
+    def switch(key, nets, gate, gap=1.0):
+        nonlocal x
+        device = devices[key]
+        pad = band_device(block, device, x, nets, lines)
+        gate_to_line(block, pad, gate, lines)
+        x += device.width + gap
+
+    def fingers(source, drain, count):
+        return [("down", source if index % 2 == 0 else drain) for index in range(count + 1)]
+
+    # mirror-symmetric about the mission switch
+    switch("split", fingers("tail", "sump", 1), "cal")
+    load(block, devices["load"], x, "sump", lines)
+    x += devices["load"].width + 1.0
+    switch("pair", fingers("src", "sumn", 4), "inp")
+    switch("mission", fingers("tail", "src", 16), "calb")
+    switch("pair", fingers("src", "sump", 4), "inn")
+    load(block, devices["load"], x, "sumn", lines)
+    x += devices["load"].width + 1.0
+    switch("split", fingers("tail", "sumn", 1), "cal")
+
+    # calb inverter, the pmos in its own well with a tap to vdd
+    switch("invn", [("down", "vss"), ("up", "calb")], "cal", gap=1.5)
+    invp = devices["invp"]
+    switch("invp", [("up", "vdd"), ("up", "calb")], "cal", gap=0.0)
+    tap = devices["ntap"]
+    bottom = block.yc + block.channel + 0.48
+    tap.place(top, x + 0.8, bottom + 1.0)
+    box(top, NWELL, x - invp.width - 0.31, bottom - 0.31, x + 2.04, bottom + invp.height + 0.31)
+    box(top, METAL1, x + 1.15, bottom + 1.9, x + 1.45, lines["vdd"])
+    via(top, x + 1.3, lines["vdd"], 1, 2)
+    for net in ("inp", "inn"):
+        label(top, METAL2, net, block.band + 0.5, lines[net])
+    label(top, METAL2, "cal", block.band + 0.5, lines["cal"])
+    return block, lines, x + 3.0
+
+
+def neutralisation(top, devices, x, y, line, outward):
+    """A cmim with its bottom plate on the bus below it and its top plate, through a via
+    stack beside it, on a Metal2 line. outward is -1 for a stack on the left, 1 on the right."""
+    cmim = devices["neutral"]
+    plate = cmim.cell.bounding_box()
+    size = plate[1][0] - plate[0][0]
+    origin = x - size / 2 - plate[0][0]
+    cmim.place(top, origin, y)
+    middle = y + (plate[0][1] + plate[1][1]) / 2
+    box(top, VIA4, x - VIA / 2, middle - VIA / 2, x + VIA / 2, middle + VIA / 2)
+    box(top, METAL4, x - 0.3, middle - 0.3, x + 0.3, middle + 0.3)
+    box(top, VIA3, x - VIA / 2, middle - VIA / 2, x + VIA / 2, middle + VIA / 2)
+    box(top, METAL3, x - 0.3, middle - 0.3, x + 0.3, middle + 0.3)
+
+    stack = x + outward * (size / 2 + 1.1)
+    box(top, METAL5, stack - 0.5, middle - 0.5, stack + 0.5, middle + 0.5)
+    box(top, TOPVIA1, stack - 0.21, middle - 0.21, stack + 0.21, middle + 0.21)
+    box(top, TOPMETAL1, stack - 0.82, middle - 0.82, x, middle + 0.82)
+    box(top, TOPMETAL1, stack + 0.82, middle - 0.82, x, middle + 0.82)
+    via(top, stack, middle, 4, 5)
+    box(top, METAL4, stack - 0.2, middle, stack + 0.2, line)
+    via(top, stack, line, 2, 4)
+
+
 def build_devices():
     BUILD.mkdir(parents=True, exist_ok=True)
     spec = BUILD / "devices.json"
@@ -350,15 +437,58 @@ def main(out):
     library.add(top)
 
     dac_rows = centroid_rows(DAC_UNITS, 17)
-    if centroid_error(dac_rows):
-        raise SystemExit("DAC array is not common-centroid")
-    y = 0.0
+    tail_rows = centroid_rows({"tail": 50}, 25)
+    if centroid_error(dac_rows) or centroid_error(tail_rows):
+        raise SystemExit("a unit array is not common-centroid")
+
+    # DACs from the bottom up, then the tail in two halves, the summer band on the upper one
+    placed, y = [], 0.0
     for tap in TAPS:
         block, lines, right = dac(top, devices, tap, 0.0, y, dac_rows)
-        block.draw(right)
+        placed.append((block, lines, right))
+        y = lines[list(lines)[-1]] + 1.5
+    tail = Block(top, devices, 0.0, y, tail_rows, TAIL_TRACKS)
+    y = tail.yc + tail.outer + 1.0
+    block, lines, right = summer(top, devices, 0.0, y, tail_rows)
+    placed.append((block, lines, right))
+
+    # output, supply and bias buses
+    buses = {"sump": 0.0, "vdd": 1.8, "vss": 3.6, "sumn": 5.4}
+    origin = max(right for _, _, right in placed) + 2.0
+    buses = {net: origin + offset for net, offset in buses.items()}
+    ceiling = lines["vdd"] + 8.0
+    for net, x in buses.items():
+        box(top, METAL3, x - 0.3, 0.0, x + 0.3, ceiling)
+        label(top, METAL3, net, x, 1.0)
+    nb = -3.7
+    box(top, METAL3, nb - 0.3, 0.0, nb + 0.3, block.track("nb") + 0.5)
+    label(top, METAL3, "nb", nb, 1.0)
+
+    cmim = devices["neutral"].cell.bounding_box()
+    stacks = {"inp": buses["sump"] - (cmim[1][0] - cmim[0][0]) / 2 - 1.1, "inn": buses["sumn"] + (cmim[1][0] - cmim[0][0]) / 2 + 1.1}
+    for block, lines, right in placed:
+        block.draw(max(buses.values()) + 0.3)
         for net, line in lines.items():
-            box(top, METAL2, block.band, line - 0.15, right, line + 0.15)
-        y += 2 * block.band_top + 1.0
+            end = buses.get(net, stacks.get(net, right))
+            box(top, METAL2, block.band, line - 0.15, max(end, right) + 0.3, line + 0.15)
+            if net in buses:
+                via(top, end, line, 2, 3)
+        via(top, buses["vss"], block.yc - block.channel - 3.18, 1, 3)
+        via(top, nb, block.track("nb"), 2, 3)
+    for net in ("sump", "sumn", "vss"):
+        via(top, buses[net], block.track(net), 2, 3)
+    tail.draw(max(buses.values()) + 0.3, tail.right + 0.7)
+    via(top, nb, tail.track("nb"), 2, 3)
+    via(top, buses["vss"], tail.yc - tail.channel - 3.18, 1, 3)
+    jumper = tail.right + 0.4
+    box(top, METAL3, jumper - 0.2, tail.track("tail"), jumper + 0.2, block.track("tail"))
+    via(top, jumper, tail.track("tail"), 2, 3)
+    via(top, jumper, block.track("tail"), 2, 3)
+
+    # neutralisation over the output buses
+    height = lines["vdd"] + 3.5
+    neutralisation(top, devices, buses["sump"], height, lines["inp"], -1)
+    neutralisation(top, devices, buses["sumn"], height, lines["inn"], 1)
 
     library.write_gds(str(out))
 

@@ -10,10 +10,6 @@
 + sump sumn vdd vss
 xsum inp inn sump sumn cal nb vdd vss summer
 
-* summing node wires, 5 fF plus 40 um along the summer and the four DACs
-xwire_sump sump vss cparasitic c=13f
-xwire_sumn sumn vss cparasitic c=13f
-
 * feedback taps
 xh2 sump sumn h2_q0 h2_q1 h2_q2 h2_q3 h2_q4 h2_q5 h2_qb0 h2_qb1 h2_qb2 h2_qb3 h2_qb4 h2_qb5 s2p s2n nb vss tap_dac
 xh3 sump sumn h3_q0 h3_q1 h3_q2 h3_q3 h3_q4 h3_q5 h3_qb0 h3_qb1 h3_qb2 h3_qb3 h3_qb4 h3_qb5 s3p s3n nb vss tap_dac
