@@ -44,7 +44,7 @@ DAC_UNITS = {"s5": 16, "s4": 8, "s3": 4, "s2": 2, "s1": 1, "s0": 1, "ia": 1, "ib
 HALF_UNITS = {"s0", "ia", "ib"}
 DAC_TRACKS = ("s5", "s4", "s3", "ia", "nb", "ib", "s2", "s1", "s0")
 TAIL_TRACKS = ("nb", "tail")
-SUMMER_TRACKS = ("vss", "src", "tail", "nb", "sump", "sumn")
+SUMMER_TRACKS = ("sump", "tail", "nb", "vss", "src", "sumn")
 
 PITCH = 2.0
 TRACK = 0.6
@@ -186,6 +186,7 @@ class Block:
         self.band = self.right + 1.0
         self.band_top = max(self.outer, self.channel + 0.48 + band_height + 0.49)
         self.rows = rows
+        self.line_start = {}
 
     def y(self, side, distance):
         return self.yc + side * distance
@@ -193,8 +194,8 @@ class Block:
     def track(self, net):
         return self.yc + (self.tracks.index(net) - (len(self.tracks) - 1) / 2) * TRACK
 
-    def draw(self, extent, tracks_end=None):
-        """Draws the array; extent is the right end of the lower rail, and of the tracks unless given apart."""
+    def draw(self, extent, ends):
+        """Draws the array; extent is the right end of the lower rail, ends that of each track."""
         cell, unit = self.top, self.devices["unit"]
         channel, x0 = self.channel, self.x0
         for side, names in ((-1, self.rows[0]), (1, self.rows[1])):
@@ -249,8 +250,8 @@ class Block:
 
         # tracks
         for net in self.tracks:
-            start = x0 - 4.0 if net == "nb" else x0 + 0.5
-            box(cell, METAL2, start, self.track(net) - 0.15, tracks_end or extent, self.track(net) + 0.15)
+            start = x0 - 4.0 if net == "nb" else x0 + 0.5 if net in self.rows[0] + self.rows[1] else self.band - 0.5
+            box(cell, METAL2, start, self.track(net) - 0.15, ends[net], self.track(net) + 0.15)
 
 
 def band_device(block, device, x, nets, lines, gate_contact=True):
@@ -293,9 +294,14 @@ def dac(top, devices, tap, x0, y0, rows):
     band_height = devices["sign"].height
     block = Block(top, devices, x0, y0, rows, DAC_TRACKS, band_height)
     lines = {}
-    outputs = ("sump", "sumn", "vdd", "vss") if tap == "dc" else ("sump", "sumn")
+    # The outputs sit two tracks apart to keep their coupling down, and change places from
+    # one tap to the next, since the upper line sees more of the block above.
+    outputs = ("sump", None, "sumn") if tap in ("h2", "h4") else ("sumn", None, "sump")
+    if tap == "dc":
+        outputs = ("sumn", "vdd", "sump", "vss")
     for index, net in enumerate(outputs):
-        lines[net] = block.yc + block.band_top + 0.5 + index * TRACK
+        if net:
+            lines[net] = block.yc + block.band_top + 0.5 + index * TRACK
 
     # steering pairs, LSB first
     x = block.band
@@ -311,6 +317,7 @@ def dac(top, devices, tap, x0, y0, rows):
     sign = devices["sign"]
     for gate, pair in zip(SIGNS[tap], ((("ia", "sump"), ("ib", "sumn")), (("ia", "sumn"), ("ib", "sump")))):
         start = x
+        block.line_start = block.line_start or {net: x - 0.5 for net in lines}
         for source, output in pair:
             band_device(block, sign, x, [("down", source), ("up", output), ("down", source)], lines, gate_contact=False)
             x += sign.width + 0.6
@@ -387,28 +394,28 @@ def summer(top, devices, x0, y0, rows):
     return block, lines, x + 3.0
 
 
-def neutralisation(top, devices, x, y, line, outward):
-    """A cmim with its bottom plate on the bus below it and its top plate, through a via
-    stack beside it, on a Metal2 line. outward is -1 for a stack on the left, 1 on the right."""
+def neutralisation(top, devices, x, centre, y, line, outward):
+    """A cmim centred at (centre, y) with its bottom plate on the bus at x below it, and its top
+    plate on a Metal2 line through a via stack beside it, on the side outward (-1 or 1).
+    Returns the stack's x."""
     cmim = devices["neutral"]
     plate = cmim.cell.bounding_box()
     size = plate[1][0] - plate[0][0]
-    origin = x - size / 2 - plate[0][0]
-    cmim.place(top, origin, y)
+    cmim.place(top, centre - size / 2 - plate[0][0], y)
     middle = y + (plate[0][1] + plate[1][1]) / 2
     box(top, VIA4, x - VIA / 2, middle - VIA / 2, x + VIA / 2, middle + VIA / 2)
     box(top, METAL4, x - 0.3, middle - 0.3, x + 0.3, middle + 0.3)
     box(top, VIA3, x - VIA / 2, middle - VIA / 2, x + VIA / 2, middle + VIA / 2)
     box(top, METAL3, x - 0.3, middle - 0.3, x + 0.3, middle + 0.3)
 
-    stack = x + outward * (size / 2 + 1.1)
+    stack = centre + outward * (size / 2 + 1.1)
     box(top, METAL5, stack - 0.5, middle - 0.5, stack + 0.5, middle + 0.5)
     box(top, TOPVIA1, stack - 0.21, middle - 0.21, stack + 0.21, middle + 0.21)
-    box(top, TOPMETAL1, stack - 0.82, middle - 0.82, x, middle + 0.82)
-    box(top, TOPMETAL1, stack + 0.82, middle - 0.82, x, middle + 0.82)
+    box(top, TOPMETAL1, min(stack - 0.82, centre), middle - 0.82, max(stack + 0.82, centre), middle + 0.82)
     via(top, stack, middle, 4, 5)
     box(top, METAL4, stack - 0.2, middle, stack + 0.2, line)
     via(top, stack, line, 2, 4)
+    return stack
 
 
 def build_devices():
@@ -453,7 +460,8 @@ def main(out):
     placed.append((block, lines, right))
 
     # output, supply and bias buses
-    buses = {"sump": 0.0, "vdd": 1.8, "vss": 3.6, "sumn": 5.4}
+    # each output under its own cmim, with vss between them
+    buses = {"vdd": 0.0, "sump": 5.5, "vss": 7.4, "sumn": 9.3}
     origin = max(right for _, _, right in placed) + 2.0
     buses = {net: origin + offset for net, offset in buses.items()}
     ceiling = lines["vdd"] + 8.0
@@ -464,31 +472,27 @@ def main(out):
     box(top, METAL3, nb - 0.3, 0.0, nb + 0.3, block.track("nb") + 0.5)
     label(top, METAL3, "nb", nb, 1.0)
 
-    cmim = devices["neutral"].cell.bounding_box()
-    stacks = {"inp": buses["sump"] - (cmim[1][0] - cmim[0][0]) / 2 - 1.1, "inn": buses["sumn"] + (cmim[1][0] - cmim[0][0]) / 2 + 1.1}
+    height = lines["vdd"] + 3.5
+    stacks = {"inp": neutralisation(top, devices, buses["sump"], buses["sump"] - 1.0, height, lines["inp"], -1),
+              "inn": neutralisation(top, devices, buses["sumn"], buses["sumn"] + 1.0, height, lines["inn"], 1)}
     for block, lines, right in placed:
-        block.draw(max(buses.values()) + 0.3)
+        block.draw(max(buses.values()) + 0.3, {net: buses.get(net, right) + 0.3 for net in block.tracks})
         for net, line in lines.items():
             end = buses.get(net, stacks.get(net, right))
-            box(top, METAL2, block.band, line - 0.15, max(end, right) + 0.3, line + 0.15)
+            box(top, METAL2, block.line_start.get(net, block.band), line - 0.15, max(end, right) + 0.3, line + 0.15)
             if net in buses:
                 via(top, end, line, 2, 3)
         via(top, buses["vss"], block.yc - block.channel - 3.18, 1, 3)
         via(top, nb, block.track("nb"), 2, 3)
     for net in ("sump", "sumn", "vss"):
         via(top, buses[net], block.track(net), 2, 3)
-    tail.draw(max(buses.values()) + 0.3, tail.right + 0.7)
+    tail.draw(max(buses.values()) + 0.3, {net: tail.right + 0.7 for net in tail.tracks})
     via(top, nb, tail.track("nb"), 2, 3)
     via(top, buses["vss"], tail.yc - tail.channel - 3.18, 1, 3)
     jumper = tail.right + 0.4
     box(top, METAL3, jumper - 0.2, tail.track("tail"), jumper + 0.2, block.track("tail"))
     via(top, jumper, tail.track("tail"), 2, 3)
     via(top, jumper, block.track("tail"), 2, 3)
-
-    # neutralisation over the output buses
-    height = lines["vdd"] + 3.5
-    neutralisation(top, devices, buses["sump"], height, lines["inp"], -1)
-    neutralisation(top, devices, buses["sumn"], height, lines["inn"], 1)
 
     library.write_gds(str(out))
 
