@@ -62,12 +62,12 @@ def centroid_rows(counts, columns):
     if sum(counts.values()) != 2 * columns:
         raise ValueError(f"{sum(counts.values())} units for {2 * columns} slots")
     odd = [name for name, count in counts.items() if count % 2]
-    if len(odd) % 2:
-        raise ValueError("an odd number of items with odd counts cannot be paired")
 
+    # half the slots, from the centre out, with the side taken first swapping at each step
+    centre = (columns - 1) / 2
     slots = sorted(((row, column) for row in range(2) for column in range(columns)
                     if (row, column) < (1 - row, columns - 1 - column)),
-                   key=lambda slot: (abs(slot[1] - (columns - 1) / 2), slot))
+                   key=lambda slot: (abs(slot[1] - centre), (slot[1] - centre) * (-1) ** int(abs(slot[1] - centre) + 0.5)))
     pairs = [(odd[index], odd[index + 1]) for index in range(0, len(odd), 2)]
     even = sorted(((count // 2, name) for name, count in counts.items() if count >= 2), reverse=True)
 
@@ -78,13 +78,9 @@ def centroid_rows(counts, columns):
     for rank in range(1, remaining + 1):
         level = (rank & -rank).bit_length() - 1
         candidates = [name for need, name in even if ranks[name] < need]
-        if not candidates:
-            raise ValueError("the even items do not fill the array")
         name = candidates[min(level, len(candidates) - 1)]
         ranks[name] += 1
         order.append((name, name))
-    if any(ranks[name] != need for need, name in even):
-        raise ValueError("the even items do not fill the array")
 
     rows = [[None] * columns for _ in range(2)]
     for (row, column), (first, second) in zip(slots, pairs + order):
@@ -96,6 +92,8 @@ def centroid_rows(counts, columns):
 def centroid_error(rows):
     """Largest distance, in slots, between the array's centre and the centroid of an item with an even count."""
     columns = len(rows[0])
+    if not columns:
+        raise ValueError("empty rows")
     found = {}
     for row, names in enumerate(rows):
         if len(names) != columns:

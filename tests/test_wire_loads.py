@@ -175,24 +175,20 @@ def test_summing_node_loads_sit_in_the_summing_level():
     assert {"sump", "sumn"} <= loaded
 
 
-# The summing node is the drawn block. Its output nets carry one estimate inside it and
-# one for the route to the slicers outside it, since the drawn block drops its own.
-SPLIT = {f"xdet{side}.{net}" for side in "ab" for net in ("sump", "sumn")}
-
-
 def test_no_net_is_loaded_twice():
     for net, (_, count, _) in lane_nets().items():
-        assert count <= (2 if net in SPLIT else 1), net
+        assert count <= 1, net
 
 
-def test_the_summing_node_carries_its_own_wires_and_the_slicer_route_apart():
+# The summing node is the drawn block, so its extracted netlist carries its own wiring and
+# its schematic has no estimate. Only the route to the slicers stays, one level up.
+def test_the_drawn_summing_node_carries_no_estimate_of_its_own():
     cells = spice_subcircuits()
+    assert not [line for line in cells["summing_node"][1] if line.lower().startswith("x") and instance(line)[2] == WIRE]
     levels = load_levels(cells["rx_afe"][1], cells)
     for side in "ab":
         for net in ("sump", "sumn"):
-            found = sorted(levels[f"xdet{side}.{net}"])
-            assert found == [(f"xdet{side}.xnode.xcore.", 4.0), (f"xdet{side}.xnode.xcore.xnode.", 13.0)], found
-    assert {net for net, places in levels.items() if len(places) > 1} == SPLIT
+            assert levels[f"xdet{side}.{net}"] == [(f"xdet{side}.xnode.xcore.", 4.0)]
 
 
 def test_a_bare_net_is_found_and_a_double_load_counted():
@@ -244,8 +240,8 @@ def test_summing_decks_load_each_net_once_as_the_lane_does(corner):
     for kind in measure.SUMMING_DECKS:
         deck, _ = measure.summing_deck(corner, measure.Schedule(kind), CODES, 0.3, 0.06, 0.9)
         nets = deck_nets(deck)
-        assert all(count <= (2 if net in ("sumpa", "sumna") else 1) for net, (_, count, _) in nets.items())
-        assert nets["sumpa"][1] == 2 and nets["sumna"][1] == 2
+        assert all(count <= 1 for net, (_, count, _) in nets.items())
+        assert nets["sumpa"][1] == 1 and nets["sumna"][1] == 1
         for net in ("rxp", "rxn", "cp", "cn", "ckp", "cka", "ckab", "s2p", "s4n", "xa.thp"):
             assert nets[net][1] == 1, net
         if kind == "taps":
@@ -258,17 +254,14 @@ def test_lane_and_frontend_decks_load_each_net_once(corner):
     whole, _ = lane.lane_deck(corner, plan, CODES, CODES)
     for deck in (front, whole):
         nets = deck_nets(deck)
-        split = {f"xafe.{net}" for net in SPLIT}
-        assert all(count <= (2 if net in split else 1) for net, (_, count, _) in nets.items())
-        assert nets["xafe.xdeta.sump"][1] == 2 and nets["xafe.cka"][1] == 1
+        assert all(count <= 1 for net, (_, count, _) in nets.items())
+        assert nets["xafe.xdeta.sump"][1] == 1 and nets["xafe.cka"][1] == 1
 
 
 def test_a_dropped_summing_node_load_is_caught():
     cells = spice_subcircuits()
     ports, body = cells["summing_core"]
     cells["summing_core"] = (ports, [line for line in body if not line.lower().startswith("xwire_sump ")])
-    ports, body = cells["summing_node"]
-    cells["summing_node"] = (ports, [line for line in body if not line.lower().startswith("xwire_sump ")])
     nets = flatten(cells["rx_afe"][1], cells, top_ports=cells["rx_afe"][0])
     missing = unloaded(nets)
     assert missing["xdeta.sump"] is None and missing["xdetb.sump"] is None
