@@ -40,6 +40,8 @@ DEVICES = {
 
 TAPS = ("h2", "h3", "h4", "dc")
 SIGNS = {"h2": ("s2p", "s2n"), "h3": ("s3p", "s3n"), "h4": ("s4p", "s4n"), "dc": ("vdd", "vss")}
+# source and output of g1 and g2 (on sgn), then of g3 and g4 (on sgnb)
+SIGN_SWITCH = ((("ia", "sump"), ("ib", "sumn")), (("ia", "sumn"), ("ib", "sump")))
 DAC_UNITS = {"s5": 16, "s4": 8, "s3": 4, "s2": 2, "s1": 1, "s0": 1, "ia": 1, "ib": 1}
 HALF_UNITS = {"s0", "ia", "ib"}
 DAC_TRACKS = ("s5", "s4", "s3", "ia", "nb", "ib", "s2", "s1", "s0")
@@ -313,7 +315,7 @@ def dac(top, devices, tap, x0, y0, rows):
 
     # sign switch, g1 and g2 on sgn, g3 and g4 on sgnb
     sign = devices["sign"]
-    for gate, pair in zip(SIGNS[tap], ((("ia", "sump"), ("ib", "sumn")), (("ia", "sumn"), ("ib", "sump")))):
+    for gate, pair in zip(SIGNS[tap], SIGN_SWITCH):
         start = x
         block.line_start = block.line_start or {net: x - 0.5 for net in lines}
         for source, output in pair:
