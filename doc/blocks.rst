@@ -181,10 +181,10 @@ so they see the same loads, and a drawn block drops exactly its own.
      - ``detector``
      - 15 um
      - 8 fF
-   * - ``sump``, ``sumn``
+   * - ``sump``, ``sumn`` (route to the slicers)
      - ``summing_core``
-     - 60 um
-     - 17 fF
+     - 20 um
+     - 4 fF
    * - ``thp``, ``thn``, ``thd``
      - ``summing_core``
      - 50 um
@@ -194,10 +194,11 @@ so they see the same loads, and a drawn block drops exactly its own.
      - 25 um
      - 10 fF
 
-The summing node's own loads (``sump``, ``sumn``) sit in ``summing_core``, part
-of which the drawn summing node will replace. Note that the threshold and
-slicer-complement loads sit there too, since the dLev network and the slicers
-are still inside ``summing_core``, and they must stay when the drawn block comes in.
+The summing node is drawn, so its own wiring comes from extraction and its
+schematic carries no estimate (see below). Only the route from the drawn block
+to the two slicers stays in ``summing_core``, with the threshold and
+slicer-complement loads, since the dLev network and the slicers are still
+schematic there.
 The lane deck also loads the outputs with the logic's inputs (2 fF a flop, and
 25 fF of clock root on ``clk250``).
 
@@ -208,3 +209,77 @@ their DACs (``h2_q0`` and the like in ``summing``), which change only when a cod
 does, the bias line ``nb``, which the
 bias block decouples with 1 pF, and nets that touch a single block (``vcm`` and
 the unused latch complements ``d3b``, ``m4b``, ``d4b``).
+
+Drawn summing node
+------------------
+
+``summing_node`` is detector A's summer with the current sources, steering
+pairs and sign switches of its h2, h3, h4 and dc DACs. It is the one block that
+is drawn. ``layout/summing_node.py`` places the kit's PCells (``SG13_dev``,
+made by ``layout/devices.py`` in KLayout) with gdstk, and ``make layout`` writes
+``build/layout/summing_node.gds``. Its ports carry exactly the schematic's names,
+as labels on metal in the top cell.
+
+.. image:: summing_node_layout.png
+   :width: 600
+
+The block is a stack of six unit arrays, bottom to top the h2, h3, h4 and dc
+DACs and the two halves of the summer's tail. Every array has the same shape.
+Two rows of units (nmos, w = 2 um, l = 1 um) face a channel of horizontal
+Metal2 tracks, one per drain net, with the source rail (a substrate tie under
+Metal1) on the far side of each row and a row of dummies beyond it. A dummy
+column closes each end of a row, and with the dummy rows it makes a ring around
+the active units. Every dummy has its gate, source and drain on vss. The
+active gates of a row are joined by a poly bar along the channel, contacted to
+the ``nb`` track in the centre column. To keep the drains of the two rows apart,
+the lower row reaches the channel from its right stripe and the upper row from
+its left.
+
+Each DAC array holds 17 columns by 2 rows: 31 units for bits 1 to 5, and the
+half units of bit 0 and of the two keep-alive sources (w = 1 um), which sit in
+unit-sized slots. The order is common-centroid. Every slot is paired with its
+point mirror about the array's centre, and both hold the same bit, so every bit
+with an even count has its centroid exactly at the centre. The four single
+units are paired with each other: bit 1 and bit 0 share the centre column, and
+the two keep-alive sources mirror each other. The tail's 100 units fill two
+arrays of 25 columns in the same way.
+
+The switches of each DAC stand in a band to the right of its array, above the
+channel, so that their stripes drop straight onto the tracks: the twelve
+steering devices in bit order, then the sign switch. The sign switch's g1 and
+g2 share one poly bar (``sgn``) and g3 and g4 another (``sgnb``), and their
+drains rise to two output lines above the band. The summer's band sits on the
+upper tail array in mirror order around the mission switch: split switch, load,
+pair device, mission switch, pair device, load, split switch, then the calb
+inverter with its pmos in its own well. Its gates and the loads' upper heads
+rise to the ``inp``, ``inn``, ``cal``, ``calb`` and ``vdd`` lines.
+
+Four vertical Metal3 buses on the right carry ``vdd``, ``sump``, ``vss`` and
+``sumn``, with vss between the two outputs. ``nb`` has its own bus on the
+left. The neutralisation cmims sit at the top, each over its own output bus,
+and reach ``inp`` and ``inn`` through a via stack on their outer sides.
+The output lines of a DAC sit two tracks apart and swap places from one tap to
+the next, because the upper line sees more of the block above. Output tracks
+and lines run only where they are used.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Run
+   * - area (bounding box)
+     - 14,779 um2
+     - ``signoff run signoff/summer.toml --only drc,lvs`` (``summing_node.area_um2``)
+   * - wiring capacitance on ``sump``, ``sumn``
+     - 58.6 fF, 55.6 fF
+     - sum of the capacitors on each net in ``build/extracted/summing_node.spice``
+       from ``signoff extract signoff/summer.toml`` on commit 2cd54ae, capacitance only
+   * - of which between ``sump`` and ``sumn``
+     - 6.6 fF
+     - same run
+
+The schematic estimate that the extracted wiring replaces was 13 fF a side.
+signoff/summer.toml judges DRC, LVS and extraction of this block, and a planted
+slip in the script (``tests/faults/h3_sign_outputs_crossed.patch``, two outputs
+of the h3 sign switch crossed) must fail its LVS.

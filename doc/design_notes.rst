@@ -762,3 +762,35 @@ Code-step operating point at ff, 1.14 V and 125 C
   ``.ic`` runs through, so at the crossed corners (``robust_op``) the bench now
   skips ``optran`` and gives 0.031 mV there. The locked corners keep ``optran``.
 
+Drawn summing node
+------------------
+
+The pmos PCell draws each stripe twice
+  The script maps nets onto a device's Metal1 stripes in x order. The pmos
+  PCell draws every stripe twice, so the calb inverter's drain net landed on the
+  duplicate of its source stripe and LVS found ``calb`` merged into ``vdd``.
+  The stripes are now taken once each.
+
+Gate contacts too close to the stripes
+  A square Metal1 pad on a poly contact just above the active ended 0.145 um
+  from the stripe ends (M1.b, 0.18 um). The pad is now 0.36 by 0.26 um, wider
+  than tall, which keeps the minimum area and clears the stripes by 0.195 um.
+
+Via pads on neighbouring lines
+  Square 0.4 um Metal2 pads on lines 0.6 um apart left 0.2 um between them
+  (M2.b, 0.21 um). Pads from Metal2 up are now 0.5 by 0.3 um, long along the
+  line.
+
+A tail array tied to vss only through the substrate
+  The lower tail array's rail stopped at the array, and LVS reported that its
+  sources reached vss only through the substrate. Every array's lower rail now
+  runs to the vss bus and is tied to it there.
+
+Outputs loaded with 104 fF
+  The first complete layout ran every track and output line over the whole
+  block width, with ``sump`` and ``sumn`` on neighbouring tracks. Extraction
+  gave 104 and 101 fF, 50 fF of it between the two outputs, against the
+  13 fF a side that the schematic had assumed. The tracks and lines now run
+  only where they are used, the outputs are two tracks apart, a DAC's output
+  lines swap places from tap to tap, and the vss bus runs between the output
+  buses. That gives 58.6 and 55.6 fF, 6.6 fF of it between the outputs.
