@@ -187,6 +187,14 @@ class Block:
         self.band_top = max(self.outer, self.channel + 0.48 + band_height + 0.49)
         self.rows = rows
         self.line_start = {}
+        self.taps = {net: [] for net in tracks}
+
+    def tap(self, net, x):
+        """A via onto a track; each track runs only over its own vias."""
+        y = self.track(net)
+        via(self.top, x, y, 1, 2)
+        self.taps[net].append(x)
+        return y
 
     def y(self, side, distance):
         return self.yc + side * distance
@@ -195,7 +203,8 @@ class Block:
         return self.yc + (self.tracks.index(net) - (len(self.tracks) - 1) / 2) * TRACK
 
     def draw(self, extent, ends):
-        """Draws the array; extent is the right end of the lower rail, ends that of each track."""
+        """Draws the array; extent is the right end of the lower rail, and ends gives the
+        tracks that run on to a bus."""
         cell, unit = self.top, self.devices["unit"]
         channel, x0 = self.channel, self.x0
         for side, names in ((-1, self.rows[0]), (1, self.rows[1])):
@@ -222,9 +231,8 @@ class Block:
                     contact(cell, centre, self.y(side, channel + 0.1))
                     box(cell, METAL1, min(centre - 0.15, middle), self.y(side, channel - 0.03), max(centre + 0.15, middle), self.y(side, channel + 0.25))
                 else:
-                    y = self.track(name)
+                    y = self.tap(name, middle)
                     box(cell, METAL1, x + drain[0][0], near, x + drain[1][0], y)
-                    via(cell, middle, y, 1, 2)
 
             # gate bar of the active units, tied to nb in the centre column
             first, last = x0 + PITCH, x0 + self.columns * PITCH
@@ -232,8 +240,7 @@ class Block:
             box(cell, GATPOLY, first + gate[0][0], self.y(side, channel), last + gate[1][0], self.y(side, channel + 0.31))
             centre = x0 + (self.columns + 1) // 2 * PITCH + (gate[0][0] + gate[1][0]) / 2
             contact(cell, centre, self.y(side, channel + 0.155))
-            box(cell, METAL1, centre - 0.15, self.y(side, channel + 0.28), centre + 0.15, self.track("nb"))
-            via(cell, centre, self.track("nb"), 1, 2)
+            box(cell, METAL1, centre - 0.15, self.y(side, channel + 0.28), centre + 0.15, self.tap("nb", centre))
 
             # dummy row beyond the rail
             row = (channel + 3.88, channel + 5.88)
@@ -250,8 +257,9 @@ class Block:
 
         # tracks
         for net in self.tracks:
-            start = x0 - 4.0 if net == "nb" else x0 + 0.5 if net in self.rows[0] + self.rows[1] else self.band - 0.5
-            box(cell, METAL2, start, self.track(net) - 0.15, ends[net], self.track(net) + 0.15)
+            start = x0 - 4.0 if net == "nb" else min(self.taps[net]) - 0.35
+            end = max(self.taps[net] + [ends.get(net, start)]) + 0.35
+            box(cell, METAL2, start, self.track(net) - 0.15, end, self.track(net) + 0.15)
 
 
 def band_device(block, device, x, nets, lines, gate_contact=True):
@@ -262,12 +270,12 @@ def band_device(block, device, x, nets, lines, gate_contact=True):
     for stripe, (direction, net) in zip(device.stripes, nets):
         middle = x + (stripe[0][0] + stripe[1][0]) / 2
         if direction == "down":
-            y = block.track(net)
+            y = block.tap(net, middle)
             box(cell, METAL1, x + stripe[0][0], top + 0.01, x + stripe[1][0], y)
         else:
             y = lines[net]
             box(cell, METAL1, x + stripe[0][0], top + device.height - 0.01, x + stripe[1][0], y)
-        via(cell, middle, y, 1, 2)
+            via(cell, middle, y, 1, 2)
 
     if not gate_contact:
         return None
@@ -475,8 +483,9 @@ def main(out):
     height = lines["vdd"] + 3.5
     stacks = {"inp": neutralisation(top, devices, buses["sump"], buses["sump"] - 1.0, height, lines["inp"], -1),
               "inn": neutralisation(top, devices, buses["sumn"], buses["sumn"] + 1.0, height, lines["inn"], 1)}
+    jumper = tail.right + 0.4
     for block, lines, right in placed:
-        block.draw(max(buses.values()) + 0.3, {net: buses.get(net, right) + 0.3 for net in block.tracks})
+        block.draw(max(buses.values()) + 0.3, dict(buses, tail=jumper))
         for net, line in lines.items():
             end = buses.get(net, stacks.get(net, right))
             box(top, METAL2, block.line_start.get(net, block.band), line - 0.15, max(end, right) + 0.3, line + 0.15)
@@ -486,10 +495,9 @@ def main(out):
         via(top, nb, block.track("nb"), 2, 3)
     for net in ("sump", "sumn", "vss"):
         via(top, buses[net], block.track(net), 2, 3)
-    tail.draw(max(buses.values()) + 0.3, {net: tail.right + 0.7 for net in tail.tracks})
+    tail.draw(max(buses.values()) + 0.3, {"tail": jumper})
     via(top, nb, tail.track("nb"), 2, 3)
     via(top, buses["vss"], tail.yc - tail.channel - 3.18, 1, 3)
-    jumper = tail.right + 0.4
     box(top, METAL3, jumper - 0.2, tail.track("tail"), jumper + 0.2, block.track("tail"))
     via(top, jumper, tail.track("tail"), 2, 3)
     via(top, jumper, block.track("tail"), 2, 3)
