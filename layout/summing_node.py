@@ -46,7 +46,7 @@ DAC_UNITS = {"s5": 16, "s4": 8, "s3": 4, "s2": 2, "s1": 1, "s0": 1, "ia": 1, "ib
 HALF_UNITS = {"s0", "ia", "ib"}
 DAC_TRACKS = ("s5", "s4", "s3", "ia", "nb", "ib", "s2", "s1", "s0")
 TAIL_TRACKS = ("nb", "tail")
-SUMMER_TRACKS = ("sump", "tail", "nb", "vss", "src", "sumn")
+SUMMER_TRACKS = ("tail", "src", "nb", "sump", "vss", "sumn")
 
 PITCH = 2.0
 TRACK = 0.6
@@ -256,6 +256,9 @@ class Block:
         box(cell, METAL1, x0 - 1.6, self.y(-1, self.outer), x0 - 0.9, self.y(1, self.outer))
 
         # tracks
+        # the two outputs run over the same span
+        if "sump" in self.tracks:
+            self.taps["sump"] = self.taps["sumn"] = self.taps["sump"] + self.taps["sumn"]
         for net in self.tracks:
             start = x0 - 4.0 if net == "nb" else min(self.taps[net]) - 0.35
             end = max(self.taps[net] + [ends.get(net, start)]) + 0.35
@@ -302,9 +305,10 @@ def dac(top, devices, tap, x0, y0, rows):
     band_height = devices["sign"].height
     block = Block(top, devices, x0, y0, rows, DAC_TRACKS, band_height)
     lines = {}
-    # The outputs sit two tracks apart to keep their coupling down, and change places from
-    # one tap to the next, since the upper line sees more of the block above.
-    outputs = ("sump", None, "sumn") if tap in ("h2", "h4") else ("sumn", None, "sump")
+    # The outputs sit two tracks apart to keep their coupling down. The upper line sees more
+    # of the block above, so the h taps put sumn there and the dc tap sump, which makes up
+    # for the summer's sump stripes that cross its whole channel.
+    outputs = ("sump", None, "sumn")
     if tap == "dc":
         outputs = ("sumn", "vdd", "sump", "vss")
     for index, net in enumerate(outputs):
