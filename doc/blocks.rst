@@ -258,9 +258,12 @@ Four vertical Metal3 buses on the right carry ``vdd``, ``sump``, ``vss`` and
 ``sumn``, with vss between the two outputs. ``nb`` has its own bus on the
 left. The neutralisation cmims sit at the top, each over its own output bus,
 and reach ``inp`` and ``inn`` through a via stack on their outer sides.
-The output lines of a DAC sit two tracks apart and swap places from one tap to
-the next, because the upper line sees more of the block above. Output tracks
-and lines run only where they are used.
+Every track and line runs only over its own vias, so a DAC's bit nodes are
+short. The output lines of a DAC sit two tracks apart. The upper one sees more
+of the block above, so the h taps put ``sumn`` there and the dc tap ``sump``,
+which makes up for the summer's ``sump`` stripes that cross more of its channel.
+In the summer's channel the two outputs have ``vss`` between them and run over
+the same span.
 
 .. list-table::
    :header-rows: 1
@@ -272,11 +275,11 @@ and lines run only where they are used.
      - 14,779 um2
      - ``signoff run signoff/summer.toml --only drc,lvs`` (``summing_node.area_um2``)
    * - wiring capacitance on ``sump``, ``sumn``
-     - 58.6 fF, 55.6 fF
+     - 56.2 fF, 53.6 fF
      - sum of the capacitors on each net in ``build/extracted/summing_node.spice``
-       from ``signoff extract signoff/summer.toml`` on commit 2cd54ae, capacitance only
+       from ``signoff extract signoff/summer.toml`` on commit ecbffab, capacitance only
    * - of which between ``sump`` and ``sumn``
-     - 6.6 fF
+     - 8.1 fF
      - same run
 
 The schematic estimate that the extracted wiring replaces was 13 fF a side.

@@ -791,6 +791,6 @@ Outputs loaded with 104 fF
   block width, with ``sump`` and ``sumn`` on neighbouring tracks. Extraction
   gave 104 and 101 fF, 50 fF of it between the two outputs, against the
   13 fF a side that the schematic had assumed. The tracks and lines now run
-  only where they are used, the outputs are two tracks apart, a DAC's output
-  lines swap places from tap to tap, and the vss bus runs between the output
-  buses. That gives 58.6 and 55.6 fF, 6.6 fF of it between the outputs.
+  only over their own vias, the outputs are two tracks apart with vss or an
+  empty track between them, and the vss bus runs between the output buses.
+  That gives 56.2 and 53.6 fF, 8.1 fF of it between the outputs.

@@ -186,14 +186,21 @@ class Block:
         self.band = self.right + 1.0
         self.band_top = max(self.outer, self.channel + 0.48 + band_height + 0.49)
         self.rows = rows
-        self.line_start = {}
         self.taps = {net: [] for net in tracks}
+        self.lines, self.line_taps = {}, {}
 
     def tap(self, net, x):
         """A via onto a track; each track runs only over its own vias."""
         y = self.track(net)
         via(self.top, x, y, 1, 2)
         self.taps[net].append(x)
+        return y
+
+    def line_via(self, net, x):
+        """A via onto a line above the band; lines too run only over their own vias."""
+        y = self.lines[net]
+        via(self.top, x, y, 1, 2)
+        self.line_taps.setdefault(net, []).append(x)
         return y
 
     def y(self, side, distance):
@@ -255,8 +262,7 @@ class Block:
         # vss strap joining both rails and the dummy bars
         box(cell, METAL1, x0 - 1.6, self.y(-1, self.outer), x0 - 0.9, self.y(1, self.outer))
 
-        # tracks
-        # the two outputs run over the same span
+        # tracks, the two outputs over the same span
         if "sump" in self.tracks:
             self.taps["sump"] = self.taps["sumn"] = self.taps["sump"] + self.taps["sumn"]
         for net in self.tracks:
@@ -265,7 +271,7 @@ class Block:
             box(cell, METAL2, start, self.track(net) - 0.15, end, self.track(net) + 0.15)
 
 
-def band_device(block, device, x, nets, lines, gate_contact=True):
+def band_device(block, device, x, nets, gate_contact=True):
     """A switch in the band above the channel. nets gives each stripe's direction (down to a
     track, up to a line) and net. Returns the gate contact's position."""
     cell, top = block.top, block.yc + block.channel + 0.48
@@ -276,9 +282,8 @@ def band_device(block, device, x, nets, lines, gate_contact=True):
             y = block.tap(net, middle)
             box(cell, METAL1, x + stripe[0][0], top + 0.01, x + stripe[1][0], y)
         else:
-            y = lines[net]
+            y = block.line_via(net, middle)
             box(cell, METAL1, x + stripe[0][0], top + device.height - 0.01, x + stripe[1][0], y)
-            via(cell, middle, y, 1, 2)
 
     if not gate_contact:
         return None
@@ -294,17 +299,16 @@ def band_device(block, device, x, nets, lines, gate_contact=True):
     return pad, bar + 0.155
 
 
-def gate_to_line(block, pad, net, lines):
+def gate_to_line(block, pad, net):
     x, y = pad
-    box(block.top, METAL1, x - 0.15, y, x + 0.15, lines[net])
-    via(block.top, x, lines[net], 1, 2)
+    box(block.top, METAL1, x - 0.15, y, x + 0.15, block.line_via(net, x))
+    return x
 
 
 def dac(top, devices, tap, x0, y0, rows):
-    """One tap DAC: its unit array, steering pairs and sign switch. Returns the block and its output lines."""
+    """One tap DAC: its unit array, steering pairs and sign switch. Returns the block and its band's right end."""
     band_height = devices["sign"].height
     block = Block(top, devices, x0, y0, rows, DAC_TRACKS, band_height)
-    lines = {}
     # The outputs sit two tracks apart to keep their coupling down. The upper line sees more
     # of the block above, so the h taps put sumn there and the dc tap sump, which makes up
     # for the summer's sump stripes that cross its whole channel.
@@ -313,7 +317,7 @@ def dac(top, devices, tap, x0, y0, rows):
         outputs = ("sumn", "vdd", "sump", "vss")
     for index, net in enumerate(outputs):
         if net:
-            lines[net] = block.yc + block.band_top + 0.5 + index * TRACK
+            block.lines[net] = block.yc + block.band_top + 0.5 + index * TRACK
 
     # steering pairs, LSB first
     x = block.band
@@ -321,7 +325,7 @@ def dac(top, devices, tap, x0, y0, rows):
         device = devices[f"steer{bit}"]
         for side, drain in (("q", "ia"), ("qb", "ib")):
             nets = [("down", f"s{bit}" if index % 2 == 0 else drain) for index in range(len(device.stripes))]
-            pad = band_device(block, device, x, nets, lines)
+            pad = band_device(block, device, x, nets)
             label(top, METAL1, f"{tap}_{side}{bit}", *pad)
             x += device.width + 1.0
 
@@ -329,17 +333,16 @@ def dac(top, devices, tap, x0, y0, rows):
     sign = devices["sign"]
     for gate, pair in zip(SIGNS[tap], SIGN_SWITCH):
         start = x
-        block.line_start = block.line_start or {net: x - 0.5 for net in lines}
         for source, output in pair:
-            band_device(block, sign, x, [("down", source), ("up", output), ("down", source)], lines, gate_contact=False)
+            band_device(block, sign, x, [("down", source), ("up", output), ("down", source)], gate_contact=False)
             x += sign.width + 0.6
         pad = join_gates(block, sign, start, x - 0.6)
         if tap == "dc":
-            gate_to_line(block, pad, gate, lines)
+            gate_to_line(block, pad, gate)
         else:
             label(top, METAL1, gate, *pad)
         x += 1.5
-    return block, lines, x
+    return block, x
 
 
 def join_gates(block, device, start, end):
@@ -350,7 +353,7 @@ def join_gates(block, device, start, end):
     return end + 0.5, bar + 0.155
 
 
-def load(block, device, x, output, lines):
+def load(block, device, x, output):
     """An rppd load standing in the band: its lower head to a track, its upper head to vdd."""
     cell, bottom = block.top, block.yc + block.channel + 0.48
     device.place(cell, x, bottom + 0.61)
@@ -358,22 +361,24 @@ def load(block, device, x, output, lines):
     middle = x + (heads[0][0][0] + heads[0][1][0]) / 2
     box(cell, METAL1, middle - 0.15, bottom + 0.61 + heads[0][0][1] + 0.01, middle + 0.15, block.track(output))
     via(cell, middle, block.track(output), 1, 2)
-    box(cell, METAL1, middle - 0.15, bottom + 0.61 + heads[1][1][1] - 0.01, middle + 0.15, lines["vdd"])
-    via(cell, middle, lines["vdd"], 1, 2)
+    box(cell, METAL1, middle - 0.15, bottom + 0.61 + heads[1][1][1] - 0.01, middle + 0.15, block.line_via("vdd", middle))
 
 
 def summer(top, devices, x0, y0, rows):
     """The summer: the upper half of its tail array, with the pair, loads, calibration steering
-    and calb inverter in the band. Returns the block, its lines and the band's right end."""
+    and calb inverter in the band. Returns the block and the band's right end."""
     block = Block(top, devices, x0, y0, rows, SUMMER_TRACKS, devices["pair"].height)
-    lines = {net: block.yc + block.band_top + 0.5 + index * TRACK for index, net in enumerate(("inp", "inn", "cal", "calb", "vdd"))}
+    block.lines = {net: block.yc + block.band_top + 0.5 + index * TRACK for index, net in enumerate(("inp", "inn", "cal", "calb", "vdd"))}
     x = block.band
 
     def switch(key, nets, gate, gap=1.0):
         nonlocal x
         device = devices[key]
-        pad = band_device(block, device, x, nets, lines)
-        gate_to_line(block, pad, gate, lines)
+        pad = band_device(block, device, x, nets)
+        if gate in ("inp", "inn", "cal"):
+            label(top, METAL2, gate, gate_to_line(block, pad, gate), block.lines[gate])
+        else:
+            gate_to_line(block, pad, gate)
         x += device.width + gap
 
     def fingers(source, drain, count):
@@ -381,12 +386,12 @@ def summer(top, devices, x0, y0, rows):
 
     # mirror-symmetric about the mission switch
     switch("split", fingers("tail", "sump", 1), "cal")
-    load(block, devices["load"], x, "sump", lines)
+    load(block, devices["load"], x, "sump")
     x += devices["load"].width + 1.0
     switch("pair", fingers("src", "sumn", 4), "inp")
     switch("mission", fingers("tail", "src", 16), "calb")
     switch("pair", fingers("src", "sump", 4), "inn")
-    load(block, devices["load"], x, "sumn", lines)
+    load(block, devices["load"], x, "sumn")
     x += devices["load"].width + 1.0
     switch("split", fingers("tail", "sumn", 1), "cal")
 
@@ -398,12 +403,8 @@ def summer(top, devices, x0, y0, rows):
     bottom = block.yc + block.channel + 0.48
     tap.place(top, x + 0.8, bottom + 1.0)
     box(top, NWELL, x - invp.width - 0.31, bottom - 0.31, x + 2.04, bottom + invp.height + 0.31)
-    box(top, METAL1, x + 1.15, bottom + 1.9, x + 1.45, lines["vdd"])
-    via(top, x + 1.3, lines["vdd"], 1, 2)
-    for net in ("inp", "inn"):
-        label(top, METAL2, net, block.band + 0.5, lines[net])
-    label(top, METAL2, "cal", block.band + 0.5, lines["cal"])
-    return block, lines, x + 3.0
+    box(top, METAL1, x + 1.15, bottom + 1.9, x + 1.45, block.line_via("vdd", x + 1.3))
+    return block, x + 3.0
 
 
 def neutralisation(top, devices, x, centre, y, line, outward):
@@ -463,18 +464,19 @@ def main(out):
     # DACs from the bottom up, then the tail in two halves, the summer band on the upper one
     placed, y = [], 0.0
     for tap in TAPS:
-        block, lines, right = dac(top, devices, tap, 0.0, y, dac_rows)
-        placed.append((block, lines, right))
-        y = lines[list(lines)[-1]] + 1.5
+        block, right = dac(top, devices, tap, 0.0, y, dac_rows)
+        placed.append((block, right))
+        y = max(block.lines.values()) + 1.5
     tail = Block(top, devices, 0.0, y, tail_rows, TAIL_TRACKS)
     y = tail.yc + tail.outer + 1.0
-    block, lines, right = summer(top, devices, 0.0, y, tail_rows)
-    placed.append((block, lines, right))
+    block, right = summer(top, devices, 0.0, y, tail_rows)
+    placed.append((block, right))
+    lines = block.lines
 
     # output, supply and bias buses
     # each output under its own cmim, with vss between them
     buses = {"vdd": 0.0, "sump": 5.5, "vss": 7.4, "sumn": 9.3}
-    origin = max(right for _, _, right in placed) + 2.0
+    origin = max(right for _, right in placed) + 2.0
     buses = {net: origin + offset for net, offset in buses.items()}
     ceiling = lines["vdd"] + 8.0
     for net, x in buses.items():
@@ -488,13 +490,13 @@ def main(out):
     stacks = {"inp": neutralisation(top, devices, buses["sump"], buses["sump"] - 1.0, height, lines["inp"], -1),
               "inn": neutralisation(top, devices, buses["sumn"], buses["sumn"] + 1.0, height, lines["inn"], 1)}
     jumper = tail.right + 0.4
-    for block, lines, right in placed:
+    for block, _ in placed:
         block.draw(max(buses.values()) + 0.3, dict(buses, tail=jumper))
-        for net, line in lines.items():
-            end = buses.get(net, stacks.get(net, right))
-            box(top, METAL2, block.line_start.get(net, block.band), line - 0.15, max(end, right) + 0.3, line + 0.15)
+        for net, line in block.lines.items():
+            taps = block.line_taps[net] + [buses.get(net, stacks.get(net, block.line_taps[net][0]))]
+            box(top, METAL2, min(taps) - 0.35, line - 0.15, max(taps) + 0.35, line + 0.15)
             if net in buses:
-                via(top, end, line, 2, 3)
+                via(top, buses[net], line, 2, 3)
         via(top, buses["vss"], block.yc - block.channel - 3.18, 1, 3)
         via(top, nb, block.track("nb"), 2, 3)
     for net in ("sump", "sumn", "vss"):
