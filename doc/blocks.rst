@@ -275,11 +275,14 @@ the same span.
      - 14,779 um2
      - ``signoff run signoff/summer.toml --only drc,lvs`` (``summing_node.area_um2``)
    * - wiring capacitance on ``sump``, ``sumn``
-     - 56.2 fF, 53.6 fF
+     - 54.2 fF, 52.2 fF
      - sum of the capacitors on each net in ``build/extracted/summing_node.spice``
-       from ``signoff extract signoff/summer.toml`` on commit ecbffab, capacitance only
+       from ``signoff extract signoff/summer.toml`` on commit 5542fdc, capacitance only
    * - of which between ``sump`` and ``sumn``
-     - 8.1 fF
+     - 7.7 fF
+     - same run
+   * - wiring capacitance on ``inp``, ``inn``
+     - 8.3 fF, 9.8 fF
      - same run
 
 The schematic estimate that the extracted wiring replaces was 13 fF a side.

@@ -793,4 +793,19 @@ Outputs loaded with 104 fF
   13 fF a side that the schematic had assumed. The tracks and lines now run
   only over their own vias, the outputs are two tracks apart with vss or an
   empty track between them, and the vss bus runs between the output buses.
-  That gives 56.2 and 53.6 fF, 8.1 fF of it between the outputs.
+  That gives 54.2 and 52.2 fF, 7.7 fF of it between the outputs (extraction
+  on commit 5542fdc).
+
+DAC steps after a carry at ss
+  To see the DAC on the drawn block before the dac bench takes it, we ran a
+  copy of that bench with ``summing_node`` in place of the summer and its four
+  DACs (``signoff sim`` on the extracted block, one corner at a time). With
+  every track over the whole block width, the step after a carry (codes 16,
+  4 and 32) came out at -0.42 mV at ss, against 2.44 mV for the schematic
+  through the same deck. Removing every wiring capacitor from the extracted
+  netlist gave 2.46 mV back, and removing only those on h2's bit and steering
+  nodes gave 2.11 mV, so the wiring on the bit nodes slows their settling
+  within the bench's 0.8 ns a code. With each track running only over its own
+  vias those nodes fell from 16-35 fF to 5-27 fF. On commit 5542fdc the
+  smallest step is 0.77, 2.25 and 2.79 mV at ss, tt and ff, and the full scale
+  86.8, 92.7 and 98.0 mV.
