@@ -97,7 +97,9 @@ Design failures met on the way are in [doc/design_notes.rst](doc/design_notes.rs
 and the review findings with their tests in [doc/design_review.rst](doc/design_review.rst).
 
 All figures above are from schematic simulation in ngspice with estimated wire
-loads; nothing is extracted from a layout yet. A lane run of a few hundred
+loads. Detector A's summing node is drawn (see [doc/blocks.rst](doc/blocks.rst))
+and passes DRC and LVS in `signoff/summer.toml`, but the lane does not simulate
+its extracted netlist yet. A lane run of a few hundred
 bits proves no low error rate: the row counts bits simulated and checked, and
 no bit error rate is claimed from it. What is not met or not built yet is
 listed in `signoff/pending`, with the reason.
@@ -112,6 +114,8 @@ Yosys (with read_slang) and `signoff` installed:
 | `make lane` | installs the Python packages and runs the transistor lane at tt (`CORNER=ss` or `ff` for the others) |
 | `make test` | unit tests, then `signoff run signoff/lane.toml` over every bench and corner; this is what `.ci/run` calls. It took 49 minutes on 8 cores in the run named in the results |
 | `make bench BENCH=ctle CORNER=ss` | one block bench at one corner |
+| `make layout` | draws the summing node from the PDK's PCells into `build/layout/summing_node.gds` (needs gdstk and KLayout) |
+| `make layout-picture` | redraws `doc/summing_node_layout.png` from that GDS |
 | `make tables` | rebuilds the gm/ID and FO4 tables |
 | `make plots` | redraws `doc/channel_loss.png` and, after `make test`, `doc/eye_tt.png`, `doc/training_tt.png` and `doc/bathtub_ss.png` from that run's lane and model benches |
 | `make results` | copies the specification table of the last `signoff run` into this README |
