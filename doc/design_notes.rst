@@ -815,3 +815,50 @@ Code-step operating point at ff, 1.14 V and 125 C
   ``.ic`` runs through, so at the crossed corners (``robust_op``) the bench now
   skips ``optran`` and gives 0.031 mV there. The locked corners keep ``optran``.
 
+Drawn summing node
+------------------
+
+The pmos PCell draws each stripe twice
+  The script maps nets onto a device's Metal1 stripes in x order. The pmos
+  PCell draws every stripe twice, so the calb inverter's drain net landed on the
+  duplicate of its source stripe and LVS found ``calb`` merged into ``vdd``.
+  The stripes are now taken once each.
+
+Gate contacts too close to the stripes
+  A square Metal1 pad on a poly contact just above the active ended 0.145 um
+  from the stripe ends (M1.b, 0.18 um). The pad is now 0.36 by 0.26 um, wider
+  than tall, which keeps the minimum area and clears the stripes by 0.195 um.
+
+Via pads on neighbouring lines
+  Square 0.4 um Metal2 pads on lines 0.6 um apart left 0.2 um between them
+  (M2.b, 0.21 um). Pads from Metal2 up are now 0.5 by 0.3 um, long along the
+  line.
+
+A tail array tied to vss only through the substrate
+  The lower tail array's rail stopped at the array, and LVS reported that its
+  sources reached vss only through the substrate. Every array's lower rail now
+  runs to the vss bus and is tied to it there.
+
+Outputs loaded with 104 fF
+  The first complete layout ran every track and output line over the whole
+  block width, with ``sump`` and ``sumn`` on neighbouring tracks. Extraction
+  gave 104 and 101 fF, 50 fF of it between the two outputs, against the
+  13 fF a side that the schematic had assumed. The tracks and lines now run
+  only over their own vias, the outputs are two tracks apart with vss or an
+  empty track between them, and the vss bus runs between the output buses.
+  That gives 54.2 and 52.2 fF, 7.7 fF of it between the outputs (extraction
+  on commit 5542fdc).
+
+DAC steps after a carry at ss
+  To see the DAC on the drawn block before the dac bench takes it, we ran a
+  copy of that bench with ``summing_node`` in place of the summer and its four
+  DACs (``signoff sim`` on the extracted block, one corner at a time). With
+  every track over the whole block width, the step after a carry (codes 16,
+  4 and 32) came out at -0.42 mV at ss, against 2.44 mV for the schematic
+  through the same deck. Removing every wiring capacitor from the extracted
+  netlist gave 2.46 mV back, and removing only those on h2's bit and steering
+  nodes gave 2.11 mV, so the wiring on the bit nodes slows their settling
+  within the bench's 0.8 ns a code. With each track running only over its own
+  vias those nodes fell from 16-35 fF to 5-27 fF. On commit 5542fdc the
+  smallest step is 0.77, 2.25 and 2.79 mV at ss, tt and ff, and the full scale
+  86.8, 92.7 and 98.0 mV.
