@@ -11,7 +11,7 @@ EYE ?= $(wildcard build/signoff/lane/spec/lane/tt/lane/segment_*/eye.npz)
 MODEL_TT ?= build/signoff/lane/spec/model/tt/lane/model.npz
 MODEL_SS ?= build/signoff/lane/spec/model/ss/lane/model.npz
 
-.PHONY: setup tables lane bench test unit signoff plots results crossed layout layout-picture clean
+.PHONY: setup tables lane bench test unit signoff plots results crossed layout extracted layout-picture clean
 
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -20,18 +20,22 @@ tables:
 	$(PYTHON) tools/gmid.py
 
 # one bench at one corner while designing, e.g. make bench BENCH=ctle CORNER=ss
-bench:
+bench: extracted
 	signoff sim signoff/lane.toml $(BENCH) --corner $(CORNER)
 
-lane: setup
+lane: setup extracted
 	signoff sim signoff/lane.toml lane --corner $(CORNER)
 
 # four workers, since the channel fits take most of the unit tests' time
 unit:
 	$(PYTHON) -m pytest -q -n 4 tests
 
-signoff:
-	signoff run signoff/lane.toml | tee build/signoff.log
+# The drawn block's configuration is short, so it runs beside the lane's.
+signoff: extracted
+	signoff run signoff/summer.toml > build/signoff_summer.log 2>&1 & summer=$$!; \
+	  signoff run signoff/lane.toml | tee build/signoff.log; \
+	  wait $$summer; echo "== signoff/summer.toml"; cat build/signoff_summer.log
+	tail -n 1 build/signoff_summer.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
 	tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
 
 test: unit
@@ -47,6 +51,12 @@ plots:
 # the drawn summing node and its picture
 layout:
 	$(PYTHON) layout/summing_node.py build/layout/summing_node.gds
+
+# Magic's extraction through signoff, then each group of parallel units as one device with
+# m and the shorted dummies out, which both configurations simulate
+extracted: layout
+	signoff extract signoff/summer.toml summing_node -D merged= --to build/extracted/magic
+	$(PYTHON) tools/merge_parallel.py build/extracted/magic/summing_node.spice build/extracted/summing_node_merged.spice
 
 layout-picture: layout
 	klayout -zz -rd gds=build/layout/summing_node.gds -rd png=doc/summing_node_layout.png -rd width=900 -r layout/picture.py

@@ -286,6 +286,18 @@ the same span.
      - same run
 
 The schematic estimate that the extracted wiring replaces was 13 fF a side.
+
+Magic's extraction lists every unit and every finger as a device of its own,
+644 in all against the schematic's 91, and 284 of them are dummies with all four
+terminals on vss. In the lane that would add about 1,100 PSP devices to 2,712,
+and each costs the same in every Newton iteration. ``make extracted`` therefore
+runs ``signoff extract`` and then ``tools/merge_parallel.py``, which joins the
+devices that share model, size, gate, bulk and the pair of source and drain
+nets into one device with ``m`` and the group's mean junction areas, and drops
+the dummies, which carry no current and no charge. Every capacitor is kept. The
+merged netlist holds 104 devices, and both configurations simulate it through
+their ``extracted`` key, so signoff's LVS and extraction checks judge it
+against the schematic and Magic's capacitance.
 signoff/summer.toml judges DRC, LVS and extraction of this block, and a planted
 slip in the script (``tests/faults/h3_sign_outputs_crossed.patch``, two outputs
 of the h3 sign switch crossed) must fail its LVS.
