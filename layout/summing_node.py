@@ -175,11 +175,11 @@ class Block:
     """One channel of horizontal Metal2 tracks with a row of units on either side, each row
     ringed by dummies, and a band of switches above the channel to the right of the array."""
 
-    def __init__(self, top, devices, x0, y0, rows, tracks, band_height=0.0):
+    def __init__(self, top, devices, x0, y0, rows, tracks, band_height=0.0, pitch=TRACK):
         self.top, self.devices, self.x0 = top, devices, x0
-        self.tracks = tracks
+        self.tracks, self.pitch = tracks, pitch
         self.columns = len(rows[0])
-        self.channel = (len(tracks) - 1) / 2 * TRACK + 0.4
+        self.channel = (len(tracks) - 1) / 2 * pitch + 0.4
         self.outer = self.channel + 6.37
         self.yc = y0 + self.outer
         self.right = x0 + (self.columns + 2) * PITCH
@@ -207,7 +207,7 @@ class Block:
         return self.yc + side * distance
 
     def track(self, net):
-        return self.yc + (self.tracks.index(net) - (len(self.tracks) - 1) / 2) * TRACK
+        return self.yc + (self.tracks.index(net) - (len(self.tracks) - 1) / 2) * self.pitch
 
     def draw(self, extent, ends):
         """Draws the array; extent is the right end of the lower rail, and ends gives the
@@ -308,7 +308,8 @@ def gate_to_line(block, pad, net):
 def dac(top, devices, tap, x0, y0, rows):
     """One tap DAC: its unit array, steering pairs and sign switch. Returns the block and its band's right end."""
     band_height = devices["sign"].height
-    block = Block(top, devices, x0, y0, rows, DAC_TRACKS, band_height)
+    # Bit nodes move against each other at a carry, so their tracks are spaced wider.
+    block = Block(top, devices, x0, y0, rows, DAC_TRACKS, band_height, pitch=0.9)
     # The outputs sit two tracks apart to keep their coupling down. The upper line sees more
     # of the block above, so the h taps put sumn there and the dc tap sump, which makes up
     # for the summer's sump stripes that cross its whole channel.
