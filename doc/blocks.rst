@@ -259,7 +259,8 @@ Four vertical Metal3 buses on the right carry ``vdd``, ``sump``, ``vss`` and
 left. The neutralisation cmims sit at the top, each over its own output bus,
 and reach ``inp`` and ``inn`` through a via stack on their outer sides.
 Every track and line runs only over its own vias, so a DAC's bit nodes are
-short. The output lines of a DAC sit two tracks apart. The upper one sees more
+short, and a DAC's tracks are 0.9 um apart (0.6 um elsewhere) because its bit
+nodes move against each other at a carry. The output lines of a DAC sit two tracks apart. The upper one sees more
 of the block above, so the h taps put ``sumn`` there and the dc tap ``sump``,
 which makes up for the summer's ``sump`` stripes that cross more of its channel.
 In the summer's channel the two outputs have ``vss`` between them and run over
@@ -272,12 +273,12 @@ the same span.
      - Value
      - Run
    * - area (bounding box)
-     - 14,779 um2
+     - 15,855 um2
      - ``signoff run signoff/summer.toml --only drc,lvs`` (``summing_node.area_um2``)
    * - wiring capacitance on ``sump``, ``sumn``
-     - 54.2 fF, 52.2 fF
+     - 54.8 fF, 52.9 fF
      - sum of the capacitors on each net in ``build/extracted/summing_node.spice``
-       from ``signoff extract signoff/summer.toml`` on commit 5542fdc, capacitance only
+       from ``signoff extract signoff/summer.toml`` on commit 4aafa7f, capacitance only
    * - of which between ``sump`` and ``sumn``
      - 7.7 fF
      - same run

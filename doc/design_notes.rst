@@ -793,8 +793,8 @@ Outputs loaded with 104 fF
   13 fF a side that the schematic had assumed. The tracks and lines now run
   only over their own vias, the outputs are two tracks apart with vss or an
   empty track between them, and the vss bus runs between the output buses.
-  That gives 54.2 and 52.2 fF, 7.7 fF of it between the outputs (extraction
-  on commit 5542fdc).
+  That gives 54.8 and 52.9 fF, 7.7 fF of it between the outputs (extraction
+  on commit 4aafa7f).
 
 DAC steps after a carry at ss
   To see the DAC on the drawn block before the dac bench takes it, we ran a
@@ -806,6 +806,9 @@ DAC steps after a carry at ss
   netlist gave 2.46 mV back, and removing only those on h2's bit and steering
   nodes gave 2.11 mV, so the wiring on the bit nodes slows their settling
   within the bench's 0.8 ns a code. With each track running only over its own
-  vias those nodes fell from 16-35 fF to 5-27 fF. On commit 5542fdc the
-  smallest step is 0.77, 2.25 and 2.79 mV at ss, tt and ff, and the full scale
-  86.8, 92.7 and 98.0 mV.
+  vias those nodes fell from 16-35 fF to 5-27 fF, and the step at ss rose to
+  0.77 mV. Much of what was left coupled neighbouring bit tracks (9.4 fF
+  between bits 4 and 5), which move against each other at a carry, so the DAC
+  tracks went from 0.6 to 0.9 um apart. On commit 4aafa7f the smallest step
+  is 1.36, 2.55 and 2.92 mV at ss, tt and ff, and the full scale 86.9, 92.7
+  and 98.0 mV.
