@@ -312,7 +312,7 @@ def dac(top, devices, tap, x0, y0, rows):
     block = Block(top, devices, x0, y0, rows, DAC_TRACKS, band_height, pitch=0.9)
     # The outputs sit two tracks apart to keep their coupling down. The upper line sees more
     # of the block above, so the h taps put sumn there and the dc tap sump, which makes up
-    # for the summer's sump stripes that cross its whole channel.
+    # for the summer's sump stripes that cross more of its channel.
     outputs = ("sump", None, "sumn")
     if tap == "dc":
         outputs = ("sumn", "vdd", "sump", "vss")
@@ -360,8 +360,7 @@ def load(block, device, x, output):
     device.place(cell, x, bottom + 0.61)
     heads = sorted(device.stripes, key=lambda b: b[0][1])
     middle = x + (heads[0][0][0] + heads[0][1][0]) / 2
-    box(cell, METAL1, middle - 0.15, bottom + 0.61 + heads[0][0][1] + 0.01, middle + 0.15, block.track(output))
-    via(cell, middle, block.track(output), 1, 2)
+    box(cell, METAL1, middle - 0.15, bottom + 0.61 + heads[0][0][1] + 0.01, middle + 0.15, block.tap(output, middle))
     box(cell, METAL1, middle - 0.15, bottom + 0.61 + heads[1][1][1] - 0.01, middle + 0.15, block.line_via("vdd", middle))
 
 
