@@ -25,6 +25,10 @@ STEP_COUNT = 8192
 # record moves the response below 20 GHz by about 1e-4 of its peak.
 STEP_WINDOW = 5e-9
 SETTLED_SHARE = 0.01
+# ckn's last edge falls as the clocks stop, and its kick on detector B's summer (2 mV at
+# ss) has died away 0.5 ns later. A record that started on that edge put 9% of error into
+# detector B's response at ss.
+CLOCK_SETTLE = 0.5e-9
 
 
 def code_bits(code):
@@ -191,7 +195,7 @@ wrdata frontend.txt {' '.join(vectors)}
 def frontend(corner, codes, step_volts=0.05):
     """Step at the pad with the clocks stopped. The registers start from .ic holding their codes."""
     clocks_stop = 5e-9
-    step_time = 6e-9
+    step_time = clocks_stop + STEP_START + CLOCK_SETTLE
     deck, vectors = frontend_deck(corner, codes, step_time, step_volts, clocks_stop)
     folder = corner.folder / "frontend"
     run_deck(deck, folder, "frontend")
@@ -201,6 +205,8 @@ def frontend(corner, codes, step_volts=0.05):
 
 def frontend_from_waves(time, wave, step_time, vdd, clocks_stop):
     start = step_time - STEP_START
+    if start < clocks_stop + CLOCK_SETTLE:
+        raise spice.SimulationError("the front-end record starts before the last clock edge's kick has settled")
     pad = wave["v(rxp)"] - wave["v(rxn)"]
     current = ((wave["v(rxp_source)"] - wave["v(rxp)"]) - (wave["v(rxn_source)"] - wave["v(rxn)"])) / (2 * SOURCE_OHMS)
     summer_a = wave["v(xafe.xdeta.sump)"] - wave["v(xafe.xdeta.sumn)"]
