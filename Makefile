@@ -62,7 +62,7 @@ layout-picture: layout
 	klayout -zz -rd gds=build/layout/summing_node.gds -rd png=doc/summing_node_layout.png -rd width=900 -r layout/picture.py
 
 results:
-	$(PYTHON) tools/results.py build/signoff/lane/report.json README.md
+	$(PYTHON) tools/results.py README.md build/signoff/lane/report.json build/signoff/summer/report.json
 
 # Crossed corners, outside CI, e.g. make -j3 crossed. Every bench runs to its
 # end and its log is kept, failures too; the summary lists every row judged.

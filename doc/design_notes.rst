@@ -742,6 +742,19 @@ Lane runs set the critical path
   model's agreement with the lane (0.35 to 1.8% in the run on d7d2a4c) and
   the eye rows keep any larger change in view.
 
+Front-end record started on ckn's last edge
+  In the whole run on commit 468060c the model's agreement with the lane at
+  ss went from 1.7% to 7.7%, with the same codes within three steps. Detector
+  B's front-end response had moved by 9.4% against detector A's, which is the
+  same summer on the same input. The step's record began 1 ns ahead of the
+  step, and that was the instant of ckn's last falling edge, so its kick on
+  detector B's summer (2 mV at ss) sat at the start of the record and went
+  into the spectrum. The deck had done the same with the clocks stopped at
+  8 ns, with a smaller error (3.9% between B and A at ss in the run on
+  d7d2a4c). The step now comes 1.5 ns after the clocks stop, so the record
+  begins 0.5 ns after the last edge, and the bench refuses a record that
+  starts earlier. Run by hand at ss, B and A then agree to 0.011%.
+
 Model and ramp
 --------------
 
