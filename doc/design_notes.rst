@@ -878,3 +878,28 @@ DAC steps after a carry at ss
   tracks went from 0.6 to 0.9 um apart. On commit 4aafa7f the smallest step
   is 1.36, 2.55 and 2.92 mV at ss, tt and ff, and the full scale 86.9, 92.7
   and 98.0 mV.
+
+Extraction four times the schematic's devices
+  Magic's extraction of the drawn block lists every unit source and every
+  finger as a device of its own: 644 nmos and pmos devices against the
+  schematic's 91, 284 of them dummies with all four terminals on vss. In the
+  lane, with the block in both detectors, that adds about 1,100 PSP devices to
+  2,712, and each costs the same in every Newton iteration, which would have
+  taken the whole CI run past its budget. ``tools/merge_parallel.py`` now joins
+  devices with the same model, size, gate, bulk and pair of source and drain
+  nets into one device with ``m`` and the group's mean junction areas, and
+  drops the shorted dummies. All 1,161 capacitors stay. The merged netlist
+  holds 104 devices, and both configurations simulate it through their
+  ``extracted`` key, where signoff's LVS and extraction checks pass on it. The
+  dac bench at ss gave a full scale of 86.8504 mV on the merged netlist and
+  86.851 mV on Magic's own (smallest step 0.868 and 0.893 mV), in 63 CPU
+  seconds against about 230.
+
+A layout fault cannot reach a simulated row
+  ``signoff extract`` writes no netlist for a layout that LVS refuses, so a
+  slip that is only in the drawing is caught by LVS and never reaches a
+  bench. The cal select fault of the lane is therefore planted in the
+  summer's schematic and in the drawing alike, as a designer who drew the
+  slipped schematic faithfully would have it. LVS then matches and the lane's
+  cal_feedthrough bench sees 109.8 LSB at tt (0.040 LSB without the fault, on
+  the extracted block, run by hand).

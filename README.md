@@ -112,24 +112,26 @@ Yosys (with read_slang) and `signoff` installed:
 | Command | What it does |
 |---|---|
 | `make lane` | installs the Python packages and runs the transistor lane at tt (`CORNER=ss` or `ff` for the others) |
-| `make test` | unit tests, then `signoff run signoff/lane.toml` over every bench and corner; this is what `.ci/run` calls. It took 49 minutes on 8 cores in the run named in the results |
+| `make test` | unit tests, then the drawn summing node and its extraction, then `signoff run signoff/summer.toml` beside `signoff run signoff/lane.toml` over every bench and corner; this is what `.ci/run` calls, and it prints its time |
 | `make bench BENCH=ctle CORNER=ss` | one block bench at one corner |
 | `make layout` | draws the summing node from the PDK's PCells into `build/layout/summing_node.gds` (needs gdstk and KLayout) |
 | `make layout-picture` | redraws `doc/summing_node_layout.png` from that GDS |
+| `make extracted` | extracts the drawn summing node through `signoff extract` and merges its parallel devices into `build/extracted/summing_node_merged.spice`, which both configurations simulate |
 | `make tables` | rebuilds the gm/ID and FO4 tables |
 | `make plots` | redraws `doc/channel_loss.png` and, after `make test`, `doc/eye_tt.png`, `doc/training_tt.png` and `doc/bathtub_ss.png` from that run's lane and model benches |
-| `make results` | copies the specification table of the last `signoff run` into this README |
+| `make results` | copies the specification tables of the last run of both configurations into this README |
 | `make -j3 crossed` | runs each block bench at the crossed corners of `corners/crossed.toml`, outside CI; the figures are in [doc/crossed_corners.rst](doc/crossed_corners.rst) |
 
 `signoff` is the sign-off tool this project needs. It runs the benches of
 `signoff/lane.toml` with the PDK's corner models and holds each figure to the
-limits in `signoff/lane.limits.toml`. Only a run whose last line is
-`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every miss is on the pending
-list.
+limits in `signoff/lane.limits.toml`, and judges the drawn summing node's DRC,
+LVS, extraction and DAC row in `signoff/summer.toml` against
+`signoff/summer.limits.toml`. Only a run whose last line is `SIGNOFF PASS` is
+signed off. `SIGNOFF OPEN` means every miss is on the pending list.
 
 The bench source is 800 mVppd into a matched 100 ohm load (1.6 Vppd EMF behind
 50 ohm per side), DC-coupled at the receiver's termination common mode, with
 30 ps edges. The channel is our own coupled RLGC board-trace model
 (`model/channel.py`, see [doc/channel.rst](doc/channel.rst)).
 
-Python packages come from PyPI as pinned in `requirements.txt`.
+Python packages come from PyPI as pinned in `requirements.txt`. The layout script also calls KLayout for the PDK's PCells.
