@@ -6,7 +6,7 @@ export OPENBLAS_NUM_THREADS = 1
 export OMP_NUM_THREADS = 1
 
 CORNER ?= tt
-EYE_TITLE ?= Lane at tt, schematic, PRBS7 at 2 Gb/s
+EYE_TITLE ?= Lane at tt, schematic with the extracted summing node, PRBS7 at 2 Gb/s
 EYE ?= $(wildcard build/signoff/lane/spec/lane/tt/lane/segment_*/eye.npz)
 MODEL_TT ?= build/signoff/lane/spec/model/tt/lane/model.npz
 MODEL_SS ?= build/signoff/lane/spec/model/ss/lane/model.npz

@@ -208,19 +208,22 @@ the plan for the parts not built yet.
        cursor span; the block measurements simulate only the windows their
        figures read, and the demux reads three words a start state; the
        thresholds deck is three decks run beside the taps deck
-     - ``.ci/run`` prints its time. The whole run on commit d7d2a4c (clean
-       clone, empty HOME) took 49 minutes on 8 cores, over the 45 aimed at,
-       against 57 on commit 4152de7: spec phase 2,300 s, faults 605 s. The
-       lane sets the spec phase's length, since its measurement and two
-       runs take about 38 minutes under load. CPU seconds a bench (user
-       plus system, sampled from /proc every 2 s), tt, ss and ff: lane
-       2,756, 2,466 and 3,027; model 573, 530 and 602; model_ramp 1,031,
-       921 and 967; offset 154, 153 and 169 for 30 samples (about 5 s a
-       sample, against 20 to 26 before the registers left the bench); demux
-       467, 405 and 516; dac 178, 166 and 166; fbtiming 63, 59 and 68;
-       codestep 46, 48 and 50; cal_feedthrough 25 a corner; logic 592 once.
-       Faults: h2_sign_swapped 574, 517 and 620 (model), dlev_sign 582,
-       cal_select_swapped 72
+     - ``.ci/run`` prints its time. The whole run on commit c35940a (clean
+       clone, empty HOME) took 36 minutes on 8 cores, against 49 on commit
+       d7d2a4c and 57 on 4152de7: lane configuration's spec phase 1,755 s,
+       faults 387 s, with the summer's configuration beside it. The
+       measurement decks hold the codes they do not step through the
+       registers' output resistance, the front end runs 4 ns of clocks, and
+       the lane decks run at trtol 14 (design notes, CI cost). The six lane
+       runs set the spec phase. CPU seconds a bench (user plus system,
+       sampled from /proc every 2 s), tt, ss and ff: lane 2,197, 2,035 and
+       2,366; model 333, 301 and 336; model_ramp 574, 510 and 513; offset
+       151, 156 and 173 for 30 samples; demux 495, 440 and 556; dac 195, 182
+       and 191; fbtiming 62, 54 and 60; codestep 51, 50 and 51;
+       cal_feedthrough 25, 24 and 23; logic 349 once; the summer's dac 67,
+       66 and 71. Faults: h2_sign_swapped 287, 262 and 310 (model),
+       dlev_sign 315, cal_select_swapped 56. The whole run used 14,030 CPU
+       seconds
    * - R15
      - The logic drives ``cal`` alone, but the summer's series switch took
        ``calb``. Left tied high, the pair keeps part of its current in
@@ -240,5 +243,8 @@ the plan for the parts not built yet.
        drops exactly its own
      - ``tests/test_wire_loads.py`` lists the nets of ``rx_afe`` with no
        load and fails on any that is not exempt, and checks that no deck
-       loads a net twice; the lane bench at every corner
+       loads a net twice. The drawn summing node carries no estimate of its
+       own, and its extraction (54 fF on each output) replaces the 13 fF it
+       had; the 4 fF route to the slicers stays. The lane bench at every
+       corner, on the extracted summing node
 

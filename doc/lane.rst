@@ -15,7 +15,10 @@ Front end
   ``rx_afe`` runs with its bench clocks for 4 ns, with every code register
   started from ``.ic`` holding its code, and then with both clocks low. The
   buffered clocks follow from the first edge (95.4 to 96.0 ps over the first
-  seven edges at tt), so the delay is read on the edges at 2, 3 and 4 ns. A 50 mV differential step
+  seven edges at tt), so the delay is read on every edge after the first of
+  each clock. The step comes 1.5 ns after the clocks stop, so the record that
+  starts 1 ns ahead of it begins 0.5 ns after ckn's last edge and its kick on
+  detector B's summer has died away. A 50 mV differential step
   behind 50 ohm per side is applied at the pads and simulated for 5 ns, by
   which time the summer is within 0.07% of its final value at tt. The bench
   holds each waveform at its last value out to a 16 ns record and fails if the
@@ -127,6 +130,13 @@ before source stepping takes over; alone, source stepping needs about 150
 iterations and reaches the same solution to every printed digit (lane deck
 at ff, read by comparing both). Where it fails, the deck is run again in
 ngspice's default order.
+
+The lane decks integrate with gear's method, since trapezoidal integration
+stopped at the pad's ESD diode at ff, and with twice ngspice's default
+truncation-error factor (trtol 14). On the tt deck that took 16% fewer Newton
+iterations and moved the summer by 0.35 mV rms, and by 1.6 mV at most at the
+sampling instants, against the default (runs by hand, described in the design
+notes).
 
 The demux outputs are read at every falling edge of ``clk250``, as the logic
 captures them. A level within 30% of mid-rail counts as an error. The bench

@@ -394,6 +394,12 @@ nearly all of it in the measurement decks.
    * - cal_seeds at +0.6 LSB (+1.58 mV), listed miss
      - DC 33 or 34, z 32 or 33, CAL 369 to 481 words
 
+The mirrored case depends on where the trim lands in the 5 mV band that the
+positive feedback holds. It failed 2 to 6 of its 16 checks in earlier runs and
+none in the whole run on commit c35940a (``listed_misses`` 0, with the model
+built from measurements that take the summing node from its extraction), so it
+stays a listed miss of the bench and has no pending row while it passes.
+
 These are runs of a few thousand words on the model with 1 mV rms noise. They
 show that the loops converge and the sequencer reports what it should, and
 they say nothing about the error rate of the lane.
