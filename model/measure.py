@@ -45,6 +45,11 @@ def tied_codes(detector, codes):
     return " ".join(nets)
 
 
+def register_outputs(tap):
+    """q and qb pins of one tap's code register, bit 0 first, as summing_core takes them."""
+    return " ".join([f"{tap}_q{bit}" for bit in range(CODE_BITS)] + [f"{tap}_qb{bit}" for bit in range(CODE_BITS)])
+
+
 def register_start(path, codes, taps=TAP_NAMES):
     """.ic lines that start each code register of one summing node holding its code.
 
@@ -473,7 +478,7 @@ xclocks ckp ckn cka ckab ckb ckbb vdd vss clocks
             deck += f"vdc_{bit} dc_{bit}_source 0 pwl({logic_points(steps)})\nrdc_{bit} dc_{bit}_source dc_{bit} 200\n"
 
     for tap in TAP_NAMES:
-        outputs = " ".join([f"{tap}_q{bit}" for bit in range(CODE_BITS)] + [f"{tap}_qb{bit}" for bit in range(CODE_BITS)])
+        outputs = register_outputs(tap)
         if tap in stepped:
             inputs = " ".join(f"{tap}_{bit}" for bit in range(CODE_BITS))
             deck += f"x{tap}_register {inputs} ld {outputs} vdd vss code_register\n"
@@ -492,7 +497,7 @@ xclocks ckp ckn cka ckab ckb ckbb vdd vss clocks
 
     deck += "xa cp cn vss nb cka s2p s2n s3p s3n s4p s4n\n"
     for tap in TAP_NAMES:
-        deck += "+ " + " ".join([f"{tap}_q{bit}" for bit in range(CODE_BITS)] + [f"{tap}_qb{bit}" for bit in range(CODE_BITS)]) + "\n"
+        deck += f"+ {register_outputs(tap)}\n"
     deck += """+ dqa dqba eqa eqba sumpa sumna vdd vss summing_core
 * detector B's summer loads the CTLE as in the lane
 xb cp cn sumpb sumnb vss nb vdd vss summer
