@@ -316,11 +316,17 @@ def _bench(title, drive, analysis, vectors, output):
     ])
 
 
-def spice_pulse(trace, ui, folder, edge=channel.EDGE, stop=None, step=1e-12):
-    """Differential voltage at the rx pins of the SPICE channel for one 1 V symbol starting at t = 0."""
+def spice_pulse(trace, ui, folder, edge=channel.EDGE, stop=None, step=1e-12, netlist=None):
+    """Differential voltage at the rx pins of the SPICE channel for one 1 V symbol starting at t = 0.
+
+    The channel is a fresh fit of `trace` with both end caps, or the subcircuit text `netlist` as it is.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    write_spice(folder / "channel.sp", trace, rx_cap=True)
+    if netlist is None:
+        write_spice(folder / "channel.sp", trace, rx_cap=True)
+    else:
+        (folder / "channel.sp").write_text(netlist)
     stop = stop or PULSE_START + trace.delay() + 40 * ui
     corners = [0, PULSE_START, PULSE_START + edge, PULSE_START + ui, PULSE_START + ui + edge]
     drive = "\n".join(
