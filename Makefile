@@ -53,7 +53,9 @@ layout:
 	$(PYTHON) layout/summing_node.py build/layout/summing_node.gds
 
 # Magic's extraction through signoff, then each group of parallel units as one device with
-# m and the shorted dummies out, which both configurations simulate
+# m and the shorted dummies out, which both configurations simulate. The merge compares every
+# net's junction area and perimeter with Magic's (the dummies' own net less theirs), and fails
+# and writes nothing when any differs.
 extracted: layout
 	signoff extract signoff/summer.toml summing_node -D merged= --to build/extracted/magic
 	$(PYTHON) tools/merge_parallel.py build/extracted/magic/summing_node.spice build/extracted/summing_node_merged.spice

@@ -1,7 +1,14 @@
 * dac bench
-.param period=0.8n start={2*period} calv=1 sign=1
-.csparam period={period}
-.csparam start={start}
+* The drawn summing node is the bench's one cell. Its fixtures are schematic and
+* included by the deck itself, so that a configuration lists only summing_node:
+* the bias block (spice/bias.sp), which sets nb and follows the loads' rppd, and the
+* code drive of its four DACs, sources through the code register driver's output
+* resistance as in benches/held_code.sp (h2 stepped through every code, h3, h4 and
+* dc held at code 32).
+.include $ROOT/spice/bias.sp
+.include $ROOT/benches/held_code.sp
+.param sign=1
+.csparam supply={vdd}
 
 * supplies, the summer and its DACs metered apart
 vsupply vdd 0 {vdd}
@@ -19,79 +26,82 @@ cwirein in 0 29f ; as cwireip
 vmeterp ip xp 0
 vmetern in xn 0
 
-* summer and taps, h2 swept through its register, h3, h4 and dc held at code 32
-vcal cal 0 {vdd*calv}
+* summer and taps in calibration (cal high) while the codes are swept
+vcal cal 0 {vdd}
 xnode xp xn cal nb sgn sgnb hi 0 hi 0
 + h2_q0 h2_q1 h2_q2 h2_q3 h2_q4 h2_q5 h2_qb0 h2_qb1 h2_qb2 h2_qb3 h2_qb4 h2_qb5
 + h3_q0 h3_q1 h3_q2 h3_q3 h3_q4 h3_q5 h3_qb0 h3_qb1 h3_qb2 h3_qb3 h3_qb4 h3_qb5
 + h4_q0 h4_q1 h4_q2 h4_q3 h4_q4 h4_q5 h4_qb0 h4_qb1 h4_qb2 h4_qb3 h4_qb4 h4_qb5
 + dc_q0 dc_q1 dc_q2 dc_q3 dc_q4 dc_q5 dc_qb0 dc_qb1 dc_qb2 dc_qb3 dc_qb4 dc_qb5
 + sump sumn vddsum 0 summing_node
-xh2_register c0 c1 c2 c3 c4 c5 ld h2_q0 h2_q1 h2_q2 h2_q3 h2_q4 h2_q5 h2_qb0 h2_qb1 h2_qb2 h2_qb3 h2_qb4 h2_qb5 vddsum 0 code_register
-.include $ROOT/benches/held_code.sp
 xh3_code h3_q0 h3_q1 h3_q2 h3_q3 h3_q4 h3_q5 h3_qb0 h3_qb1 h3_qb2 h3_qb3 h3_qb4 h3_qb5 0 held_code value=32
 xh4_code h4_q0 h4_q1 h4_q2 h4_q3 h4_q4 h4_q5 h4_qb0 h4_qb1 h4_qb2 h4_qb3 h4_qb4 h4_qb5 0 held_code value=32
 xdc_code dc_q0 dc_q1 dc_q2 dc_q3 dc_q4 dc_q5 dc_qb0 dc_qb1 dc_qb2 dc_qb3 dc_qb4 dc_qb5 0 held_code value=32
 csump sump 0 18f ; two slicer inputs of 7 fF, plus 20 um to them outside the summing node
 csumn sumn 0 18f ; as csump
 
-* codes count up once a period, one sweep for each sign
-vhi hi 0 {vdd}
-vc0 c0 0 pulse(0 {vdd} {start+period} 30p 30p {period-30p} {2*period})
-vc1 c1 0 pulse(0 {vdd} {start+2*period} 30p 30p {2*period-30p} {4*period})
-vc2 c2 0 pulse(0 {vdd} {start+4*period} 30p 30p {4*period-30p} {8*period})
-vc3 c3 0 pulse(0 {vdd} {start+8*period} 30p 30p {8*period-30p} {16*period})
-vc4 c4 0 pulse(0 {vdd} {start+16*period} 30p 30p {16*period-30p} {32*period})
-vc5 c5 0 pulse(0 {vdd} {start+32*period} 30p 30p {32*period-30p} {64*period})
+* h2's code: vcode holds the code as a voltage (0 to 63), which the dc sweep steps,
+* and each switch gate is its bit at vdd or 0 through the register driver's
+* output resistance for code 0 (held_code.sp), the code of the ac run. The gates
+* draw no current, so the operating points do not depend on the resistances.
+vcode code 0 dc 0
+bh2q0 h2_q0_source 0 v={vdd}*(floor((v(code)+0.5)/1)-2*floor((v(code)+0.5)/2))
+bh2q1 h2_q1_source 0 v={vdd}*(floor((v(code)+0.5)/2)-2*floor((v(code)+0.5)/4))
+bh2q2 h2_q2_source 0 v={vdd}*(floor((v(code)+0.5)/4)-2*floor((v(code)+0.5)/8))
+bh2q3 h2_q3_source 0 v={vdd}*(floor((v(code)+0.5)/8)-2*floor((v(code)+0.5)/16))
+bh2q4 h2_q4_source 0 v={vdd}*(floor((v(code)+0.5)/16)-2*floor((v(code)+0.5)/32))
+bh2q5 h2_q5_source 0 v={vdd}*(floor((v(code)+0.5)/32)-2*floor((v(code)+0.5)/64))
+bh2qb0 h2_qb0_source 0 v={vdd}-v(h2_q0_source)
+bh2qb1 h2_qb1_source 0 v={vdd}-v(h2_q1_source)
+bh2qb2 h2_qb2_source 0 v={vdd}-v(h2_q2_source)
+bh2qb3 h2_qb3_source 0 v={vdd}-v(h2_q3_source)
+bh2qb4 h2_qb4_source 0 v={vdd}-v(h2_q4_source)
+bh2qb5 h2_qb5_source 0 v={vdd}-v(h2_q5_source)
+rh2q0 h2_q0_source h2_q0 2805
+rh2q1 h2_q1_source h2_q1 2805
+rh2q2 h2_q2_source h2_q2 2805
+rh2q3 h2_q3_source h2_q3 2805
+rh2q4 h2_q4_source h2_q4 1480
+rh2q5 h2_q5_source h2_q5 700
+rh2qb0 h2_qb0_source h2_qb0 1296
+rh2qb1 h2_qb1_source h2_qb1 1296
+rh2qb2 h2_qb2_source h2_qb2 1296
+rh2qb3 h2_qb3_source h2_qb3 1296
+rh2qb4 h2_qb4_source h2_qb4 663
+rh2qb5 h2_qb5_source h2_qb5 337
 
-* register load half a period after each code change
-vld ldsource 0 pulse(0 {vdd} {period/2} 40p 40p {period/2-40p} {period})
-rld ldsource ld 50
-cld ld 0 35f ; five DAC registers plus 100 um
+* h2's sign through the 50 ohm of its driver
+vhi hi 0 {vdd}
 vsgn sgnsource 0 {vdd*sign}
 vsgnb sgnbsource 0 {vdd*(1-sign)}
 rsgn sgnsource sgn 50
 rsgnb sgnbsource sgnb 50
 
-* h2's register powers up holding code 0
-.ic v(h2_q0)=0 v(h2_qb0)={vdd} v(h2_q1)=0 v(h2_qb1)={vdd} v(h2_q2)=0 v(h2_qb2)={vdd}
-.ic v(h2_q3)=0 v(h2_qb3)={vdd} v(h2_q4)=0 v(h2_qb4)={vdd} v(h2_q5)=0 v(h2_qb5)={vdd}
-
 .control
 set num_threads=1
 
-* one sweep for each sign, each code read just before the next load edge
+* A dc sweep of all 64 codes for each sign, every code at its operating point.
 let read = vector(128)
 let summer_cm_v = 0
 let supply_ma = 0
-let first = start
-let span = period
-let stop = first + 65*span
-set stop = $&stop
 let sweep = 0
 while sweep < 2
   if sweep eq 1
-    alterparam sign=0
-    reset
+    alter vsgn dc=0
+    alter vsgnb dc=$&supply
   end
-  optran 0 0 0 10n 1u 0
-  tran 5p $stop 0 50p
+  dc vcode 0 63 1
   let summer = 1000*(v(sump)-v(sumn))
-  let common = (v(sump)+v(sumn))/2
-  let current = 1000*i(vmeter)
-  linearize summer common current
-  let step = 5e-12
   let k = 0
   while k < 64
-    let index = floor((first + (k+1.5)*span - 20e-12)/step + 0.5)
-    let read[64*sweep + k] = summer[index]
-    if sweep eq 0
-      if k eq 32
-        let summer_cm_v[0] = common[index]
-        let supply_ma[0] = current[index]
-      end
-    end
+    let read[64*sweep + k] = summer[k]
     let k = k + 1
+  end
+  if sweep eq 0
+    let common = (v(sump)+v(sumn))/2
+    let current = 1000*i(vmeter)
+    let summer_cm_v[0] = common[32]
+    let supply_ma[0] = current[32]
   end
   let sweep = sweep + 1
 end
@@ -130,10 +140,9 @@ echo "lsb_mv = $&lsb_mv"
 echo "summer_cm_v = $&summer_cm_v"
 echo "supply_ma = $&supply_ma"
 
-* mission mode, small-signal gain and input capacitance
-alterparam calv=0
-reset
-optran 0 0 0 10n 1u 0
+* mission mode (cal low), small-signal gain and input capacitance, with h2 at code 0
+* and its sign low, as the sweep leaves them
+alter vcal dc=0
 ac dec 20 1meg 10g
 let gain = abs((v(sump)-v(sumn))/(v(xp)-v(xn)))
 let admittance = i(vmeterp)/v(xp)

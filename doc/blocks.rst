@@ -44,11 +44,11 @@ the slicers, and takes each DAC's switch drive (``h2_q0`` to ``h2_qb5`` and so
 on). ``summing`` puts a code register in front of each DAC. The split lets a
 block bench hold a DAC still without simulating its register, and the drawn
 summing node will replace part of ``summing_core`` while the registers stay
-schematic. The offset, fbtiming and cal_feedthrough benches and the dac
-bench's idle DACs drive the switch gates from ``benches/held_code.sp``, a
-source for each pin through the register driver's output resistance, and so
-cost about a third to a half of the CPU time they took with the registers. Benches
-that load a code keep the register.
+schematic. The offset, fbtiming, cal_feedthrough and dac benches drive the
+switch gates from ``benches/held_code.sp``, a source for each pin through the
+register driver's output resistance, and so cost about a third to a half of the
+CPU time they took with the registers. The dac bench steps h2's sources through
+every code in a dc sweep. Benches that load a code keep the register.
 
 .. list-table::
    :header-rows: 1
@@ -295,10 +295,29 @@ and each costs the same in every Newton iteration. ``make extracted`` therefore
 runs ``signoff extract`` and then ``tools/merge_parallel.py``, which joins the
 devices that share model, size, gate, bulk and the pair of source and drain
 nets into one device with ``m`` and the group's mean junction areas, and drops
-the dummies, which carry no current and no charge. Every capacitor is kept. The
+the dummies, which carry no current and no charge. Magic lists the fingers of
+one device both ways round, so a device listed source for drain against its
+group has its ``ad`` and ``as`` (and ``pd`` and ``ps``) swapped before they are
+added. The merge then sums each net's junction area and perimeter over drains
+and sources in what it writes and in Magic's netlist, and fails, writing
+nothing, when any net differs; only ``vss``, the net of the dropped dummies,
+may lose exactly their share. Every capacitor is kept. The
 merged netlist holds 104 devices, and both configurations simulate it through
 their ``extracted`` key, so signoff's LVS and extraction checks judge it
 against the schematic and Magic's capacitance.
 signoff/summer.toml judges DRC, LVS and extraction of this block, and a planted
 slip in the script (``tests/faults/h3_sign_outputs_crossed.patch``, two outputs
 of the h3 sign switch crossed) must fail its LVS.
+
+It also judges one row on the extracted block, the DAC full scale, from
+``benches/dac.sp``. The bench lists ``summing_node`` as its only cell, so
+signoff judges the row on the extraction. Around the block it holds schematic
+fixtures that the deck includes itself: the bias block (``spice/bias.sp``,
+which sets ``nb`` and follows the loads' rppd; its 16 kit devices are the ones
+signoff notes as in no layout) and the code drive of the four DACs, a source
+for each switch gate through the code register driver's output resistance as in
+``benches/held_code.sp`` (h2 stepped through all 64 codes for each sign in a dc
+sweep, h3, h4 and dc held at code 32). The lane's configuration runs the same
+deck with the same single cell for its rows ``dac_full_scale``,
+``dac_monotonic`` and ``dac_full_scale_temps``; there ``bias`` is a schematic
+cell of the configuration, so signoff reports those rows on the schematic.

@@ -903,3 +903,132 @@ A layout fault cannot reach a simulated row
   slipped schematic faithfully would have it. LVS then matches and the lane's
   cal_feedthrough bench sees 109.8 LSB at tt (0.040 LSB without the fault, on
   the extracted block, run by hand).
+
+Extraction merge and the dac bench
+----------------------------------
+
+Junction area moved between nets by the merge (review R17)
+  Magic lists the fingers of one device both ways round, drain for source.
+  ``tools/merge_parallel.py`` added each device's ``ad`` and ``pd`` to its
+  group's drain and its ``as`` and ``ps`` to the group's source whichever way
+  round the device was listed, so unequal junctions moved between nets.
+  ``sump`` and ``sumn`` carried 30.2 um2 and 181 um each after the merge,
+  against 23.0 um2 and 130 um in Magic's netlist. The DAC steering nodes
+  (``xh2_ia`` and the like, 11.0 against 11.4 um2), the bit-4 and bit-5 source
+  nets (``xh2_s5``, 16.0 against 17.4 um2), the summer's source and tail lost
+  the difference. The unit test asserted the mean of the listed ``as`` values,
+  which was the same fault. The merge now swaps a reversed device's ``ad`` and
+  ``as``, and ``pd`` and ``ps``, before adding them. It then sums each net's
+  junction area and perimeter over drains and sources in what it is about to
+  write and in Magic's netlist, and exits non-zero without writing when any net
+  differs. ``vss``, the net of the dropped dummies, must lose exactly their
+  share. This runs in every ``make extracted``, the faults' builds too. Its test
+  lists unequal junctions both ways round and checks every net, and checks that
+  a missing or garbled extraction and a merge that moves junctions both fail.
+
+  Figures at ss before and after the fix, each from ``signoff sim
+  signoff/lane.toml BENCH --corner ss -j 1`` on commit 2e0d1ff with the dac
+  deck of that commit and ``-D merged=`` naming the netlist merged before or
+  after the fix. The "before" figures equal those of the whole run on c35940a.
+  The edges are slightly faster with 7 um2 less junction on each output. The
+  fault bore on no row's verdict.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Bench, figure at ss
+       - Before
+       - After
+     * - fbtiming ``h2_settle_ps``, ``h3_settle_ps``, ``h4_settle_ps``
+       - 935.5, 764.58, 795.67 ps
+       - 934.84, 762.81, 793.89 ps
+     * - fbtiming ``aperture_guard_ps`` (the guard row)
+       - 219.57 ps
+       - 218.62 ps
+     * - dac ``full_scale_mv``, ``min_step_mv``
+       - 86.883, 1.4442 mV
+       - 86.883, 1.4637 mV
+     * - dac at -40 C ``full_scale_mv``, ``min_step_mv``
+       - 86.846, 1.8681 mV
+       - 86.847, 1.8888 mV
+     * - dac ``summer_cin_ff``
+       - 62.593 fF
+       - 62.578 fF
+     * - codestep ``code_step_glitch_mv``
+       - 0.1567 mV
+       - 0.156 mV
+     * - codestep ``sign_settle_ps``
+       - 435.67 ps
+       - 436.66 ps
+
+The dac bench read settling as well as the DAC
+  The dac bench ran two 52 ns transients, one code every 0.8 ns through the h2
+  code register, and read each code 0.78 ns after its load. It cost 38 to 44
+  CPU seconds a run here and ran 12 times in a CI run. The plan calls it a dc sweep
+  of all codes, both signs, and its transient read some settling as well. At ss
+  code 16 read 1.2 mV short after the carry from 15, which made the smallest
+  step 1.46 mV. The bias line, kicked at every load, also left the codes near
+  63 about 0.6 mV short. Rerun with 3.2 ns a code, the same deck gave 87.168 mV
+  full scale and a 2.563 mV smallest step at ss (92.827 and 2.758 mV at tt).
+  The deck is now a ``dc`` sweep of h2's code (0 to 63) for each sign, with
+  h2's switch gates driven by sources through the register driver's output
+  resistance. The sweep agrees with the settled transient within 0.015 mV on
+  every voltage figure and 0.05% on the gain and input capacitance. h2's register is gone from ``vddsum``, so
+  ``supply_ma`` now meters only the summer and its DACs. With the register on a
+  meter of its own, the 3.2 ns deck gave 2.33822 mA at tt against 2.33815 mA
+  from the sweep. The figures and the CPU seconds of each run (ngspice's user
+  plus system time, rerunning the run folders of ``signoff sim
+  signoff/lane.toml dac --corner tt`` and ``--corner ss``, -j 1, on commit
+  2e0d1ff with the merge fixed) are:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Figure
+       - tt, transient
+       - tt, dc sweep
+       - ss, transient
+       - ss, dc sweep
+     * - ``full_scale_mv``
+       - 92.672
+       - 92.837
+       - 86.883
+       - 87.183
+     * - ``min_step_mv``
+       - 2.5545
+       - 2.7675
+       - 1.4637
+       - 2.5720
+     * - ``lsb_mv``
+       - 1.4710
+       - 1.4736
+       - 1.3791
+       - 1.3839
+     * - ``summer_cm_v``
+       - 0.83847
+       - 0.83861
+       - 0.80644
+       - 0.80691
+     * - ``supply_ma``
+       - 2.3304
+       - 2.3382
+       - 1.9441
+       - 1.9409
+     * - ``summer_gain``
+       - 1.5168
+       - 1.5160
+       - 1.3298
+       - 1.3300
+     * - ``summer_cin_ff``
+       - 65.034
+       - 65.034
+       - 62.578
+       - 62.577
+     * - CPU seconds
+       - 43.9
+       - 9.6
+       - 38.4
+       - 7.0
+
+  How fast h2 settles after a code change is still judged by the fbtiming and
+  codestep benches.

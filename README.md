@@ -90,9 +90,13 @@ is not built yet. The lane checked 288 bits at tt and ff and 272 at ss (394
 simulated a corner) with no error, which proves no low error rate. The model
 and ramp eyes are estimates at 1e-12 with 1 mV rms noise and 8 ps rms jitter.
 The drawn summing node passes DRC, LVS and extraction, and its area is
-15,855 um2. Its DAC row is met at every corner (86.9 mV at ss), but signoff
-counts it as a schematic figure because the bench also holds the schematic bias
-block and code register, so it stands in `signoff/pending`. All four planted
+15,855 um2. Its DAC row was met at every corner (86.9 mV at ss), but signoff
+counted it as a schematic figure because the bench also held the schematic bias
+block and code register, so it stood in `signoff/pending`. The bench now holds
+the drawn block alone, with its fixtures included by the deck (see below), and
+`signoff run signoff/summer.toml` passes with the row met on the extraction at
+tt, ss and ff (87.18 mV at ss, a dc sweep in place of that run's transient; see
+[doc/design_notes.rst](doc/design_notes.rst)). All four planted
 faults were caught, three in the lane's configuration (387 s) and the layout
 fault in the summer's. The whole `.ci/run` took 36 minutes on 8 cores with an
 empty HOME (see the review row R14 in
@@ -112,7 +116,13 @@ and the review findings with their tests in [doc/design_review.rst](doc/design_r
 All figures above are from ngspice. Detector A's summing node is drawn (see
 [doc/blocks.rst](doc/blocks.rst) and [doc/summing_node_layout.png](doc/summing_node_layout.png)),
 and both detectors of the lane, the model's measurements and every block bench
-simulate its extracted netlist (capacitance only, parallel devices merged).
+simulate its extracted netlist (capacitance only, parallel devices merged, each
+net's junction area and perimeter checked against Magic's). The dac bench of
+`signoff/summer.toml` (and the same deck in `signoff/lane.toml`) lists the drawn
+block as its only cell. Its fixtures are schematic and included by the deck
+itself: the bias block (`spice/bias.sp`, the 16 kit devices that signoff notes
+as in no layout) and the code drive of the four DACs (sources through the code
+register driver's output resistance, as in `benches/held_code.sp`).
 Every other block is simulated from its schematic with estimated wire loads.
 A lane run of a few hundred
 bits proves no low error rate: the row counts bits simulated and checked, and
@@ -131,7 +141,7 @@ Yosys (with read_slang) and `signoff` installed:
 | `make bench BENCH=ctle CORNER=ss` | one block bench at one corner |
 | `make layout` | draws the summing node from the PDK's PCells into `build/layout/summing_node.gds` (needs gdstk and KLayout) |
 | `make layout-picture` | redraws `doc/summing_node_layout.png` from that GDS |
-| `make extracted` | extracts the drawn summing node through `signoff extract` and merges its parallel devices into `build/extracted/summing_node_merged.spice`, which both configurations simulate |
+| `make extracted` | extracts the drawn summing node through `signoff extract` and merges its parallel devices into `build/extracted/summing_node_merged.spice`, which both configurations simulate; the merge fails if any net's junction area or perimeter differs from Magic's |
 | `make tables` | rebuilds the gm/ID and FO4 tables |
 | `make plots` | redraws `doc/channel_loss.png` and, after `make test`, `doc/eye_tt.png`, `doc/training_tt.png` and `doc/bathtub_ss.png` from that run's lane and model benches |
 | `make results` | copies the specification tables of the last run of both configurations into this README |
