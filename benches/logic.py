@@ -6,6 +6,7 @@ import os
 import pickle
 import subprocess
 import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -63,6 +64,17 @@ class Model:
         self.overrange_pulses = detector_pulses(
             front, node, lambda freq: channel.echo_abcd(freq, self.echo_gain, delay), measure.UI, measure.DATA_EDGE)
 
+        self.nominal_lock = threading.Lock()
+        self.nominal_run = None
+
+    def nominal(self, case):
+        """The nominal training, run once and shared by the cases that start from its codes."""
+        with self.nominal_lock:
+            if self.nominal_run is None:
+                link = uisim.Link(*self.views(), noise_rms=NOISE_RMS, seed_name="logic nominal")
+                self.nominal_run = case.train(link, TRAINING_WORDS, stop="trained", name="nominal")
+            return self.nominal_run
+
     def views(self, offset=0.0, overrange=False):
         pulses = self.overrange_pulses if overrange else self.pulses
         return [uisim.measured_view(self.node, pulse, instant, offset) for pulse, instant in zip(pulses, self.instants)]
@@ -79,12 +91,20 @@ class Case:
         self.listed_miss = listed_miss
         self.checks = []
         self.figures = {}
+        self.stale_level_updates = 0
+        self.level_updates = 0
 
     def check(self, what, passed):
         self.checks.append((what, bool(passed)))
 
     def figure(self, name, value):
         self.figures[f"{self.name}_{name}"] = float(value)
+
+    def train(self, link, groups, **options):
+        result = training.train(link, groups, **options)
+        self.stale_level_updates += result.stale_level_updates
+        self.level_updates += result.level_updates
+        return result
 
     @property
     def failures(self):
@@ -127,8 +147,7 @@ def check_trained_codes(case, model, views, result, tolerance_dc):
 def nominal(model):
     case = Case("nominal")
     views = model.views()
-    result = training.train(uisim.Link(*views, noise_rms=NOISE_RMS, seed_name="logic nominal"), TRAINING_WORDS,
-                            stop="trained", name="nominal")
+    result = model.nominal(case)
     case.figure("words_to_trained", result.words)
     case.figure("cal_words", logic_checks.last_in_state(result.trace, STATE["CAL"]) + 1)
     case.check("nominal channel trained through CHECK", result.trained and not result.failed)
@@ -143,8 +162,8 @@ def nominal(model):
 def offset(model, millivolts):
     case = Case(f"offset_{'plus' if millivolts > 0 else 'minus'}_{abs(millivolts)}mv")
     views = model.views(offset=millivolts * 1e-3)
-    result = training.train(uisim.Link(*views, noise_rms=NOISE_RMS, seed_name=f"logic offset {millivolts} mV"),
-                            TRAINING_WORDS, stop="trained", name=case.name)
+    result = case.train(uisim.Link(*views, noise_rms=NOISE_RMS, seed_name=f"logic offset {millivolts} mV"),
+                        TRAINING_WORDS, stop="trained", name=case.name)
     last_cal = logic_checks.last_in_state(result.trace, STATE["CAL"])
     case.check("CAL ends without a time-out", result.reason != "cal_timeout" and last_cal is not None)
     for detector, view in zip("ab", views):
@@ -186,7 +205,7 @@ def cal_seeds(model, centre_lsb=None):
         for view in views:
             view.tap_weights = view.tap_weights.copy()
             view.tap_weights[CENTRE_CODE] = centre
-        result = training.train(uisim.Link(*views, noise_rms=NOISE_RMS, seed_name=seed), CAL_WORDS, name=case.name)
+        result = case.train(uisim.Link(*views, noise_rms=NOISE_RMS, seed_name=seed), CAL_WORDS, name=case.name)
         last_cal = logic_checks.last_in_state(result.trace, STATE["CAL"])
         ended = last_cal is not None and last_cal + 1 < len(result.trace["cycle"])
         case.check(f"{seed}: CAL ends within {CAL_WORDS} words", ended)
@@ -218,8 +237,8 @@ def overrange(model):
     case.figure("full_scale_mv", model.full_scale * 1e3)
     case.figure("h2_over_full_scale", h2 / model.full_scale)
     case.check("h2 at the summer is at least 1.5 times the tap full scale", h2 >= 1.5 * model.full_scale)
-    result = training.train(uisim.Link(*views, noise_rms=NOISE_RMS, seed_name="logic over-range"), TRAINING_WORDS,
-                            stop="trained", name="overrange")
+    result = case.train(uisim.Link(*views, noise_rms=NOISE_RMS, seed_name="logic over-range"), TRAINING_WORDS,
+                        stop="trained", name="overrange")
     case.figure("words_to_failed", result.words)
     case.flagged = result.failed and result.reason == "range_h2"
     case.check(f"training fails with range on h2 (reason '{result.reason}', state {result.state})", case.flagged)
@@ -231,7 +250,7 @@ def cal_timeout(model):
     case = Case("cal_timeout")
     beyond = 1.5 * model.full_scale
     case.figure("offset_mv", beyond * 1e3)
-    result = training.train(model.link("logic cal time-out", offset=beyond), 2000, stop="trained", name="cal_timeout")
+    result = case.train(model.link("logic cal time-out", offset=beyond), 2000, stop="trained", name="cal_timeout")
     failed_at = result.first("failed", 1)
     case.check(f"training fails with cal_timeout (reason '{result.reason}')", result.failed and result.reason == "cal_timeout")
     case.figure("failed_at_word", failed_at if failed_at is not None else -1)
@@ -242,39 +261,104 @@ def cal_timeout(model):
 
 
 FORCE_ON, LOAD_START, READ_START, FORCE_OFF, FORCED_WORDS = 40, 42, 60, 400, 700
+STATUS, CHECK_ERRORS = 0x01, 0x06
+LOCKED_BIT, SIGN_BIT = 11, 12
 LOADED = {"a": {"h2": 40, "h3": 36, "h4": 30, "dc": 28, "m": 15, "z": 31},
           "b": {"h2": 41, "h3": 35, "h4": 29, "dc": 35, "m": 14, "z": 30}}
+
+
+def mission_codes(counters, sign):
+    """Codes that the logic sends in mission mode for loaded counters (10-bit values) and a level sign."""
+    codes = {tap: counters[tap] >> 4 for tap in ("h2", "h3", "h4", "dc")}
+    codes["lev"] = int(np.clip((counters["z"] >> 4) - sign * (counters["m"] >> 4), 0, 63))
+    return codes
+
+
+def loads(start, counters):
+    """Register writes that load all twelve counters, one a cycle from `start`."""
+    return [(start + index, COUNTERS[detector] + offset, counters[detector][name])
+            for index, (detector, (offset, name)) in enumerate(
+                (detector, item) for detector in "ab" for item in enumerate(COUNTER_NAMES))]
+
+
+def traced(trace, column, cycle):
+    """A register read in cycle n, which is traced after the next rising edge."""
+    return int(trace[column][int(np.searchsorted(trace["cycle"], cycle + 1))])
 
 
 def forced(model):
     """Force set during CAL, every counter loaded and read back, then force released."""
     case = Case("forced")
-    writes = [(FORCE_ON, CONTROL, 1)]
-    reads = []
-    for detector, base in COUNTERS.items():
-        for offset, name in enumerate(COUNTER_NAMES):
-            writes.append((LOAD_START + len(writes) - 1, base + offset, LOADED[detector][name] << 4 | 5))
-            reads.append((READ_START + len(reads), base + offset))
-    writes.append((FORCE_OFF, CONTROL, 0))
-    result = training.train(model.link("logic forced"), FORCED_WORDS, writes=writes, reads=reads, name="forced")
+    counters = {detector: {name: code << 4 | 5 for name, code in LOADED[detector].items()} for detector in "ab"}
+    writes = [(FORCE_ON, CONTROL, 1)] + loads(LOAD_START, counters) + [(FORCE_OFF, CONTROL, 0)]
+    reads = [(READ_START + index, address) for index, (_, address, _) in enumerate(writes[1:-1])]
+    reads.append((READ_START + len(reads), STATUS))
+    result = case.train(model.link("logic forced"), FORCED_WORDS, writes=writes, reads=reads, name="forced")
     trace = result.trace
 
     for (cycle, address), (_, _, value) in zip(reads, writes[1:-1]):
-        # the register read in cycle n is traced after the next rising edge
-        index = int(np.searchsorted(trace["cycle"], cycle + 1))
-        case.check(f"counter at 0x{address:02x} reads back {value}", trace["rdata"][index] == value)
+        case.check(f"counter at 0x{address:02x} reads back {value}", traced(trace, "rdata", cycle) == value)
 
+    sign = 1 if traced(trace, "rdata", reads[-1][0]) >> SIGN_BIT & 1 else -1
     held = (trace["cycle"] > READ_START) & (trace["cycle"] <= FORCE_OFF)
     for detector in "ab":
         codes = trace[f"codes_{detector}"][held]
         case.check(f"codes of {detector.upper()} hold while forced", len(np.unique(codes)) == 1)
-        got = training.unpack_codes(codes[0])
-        want = LOADED[detector]
-        case.check(f"codes of {detector.upper()} are the loaded ones, with z as the dLev code in CAL",
-                   all(got[tap] == want[tap] for tap in ("h2", "h3", "h4", "dc")) and got["lev"] == want["z"])
+        case.check(f"codes of {detector.upper()} are the loaded ones in mission form, dLev z - s m",
+                   training.unpack_codes(codes[0]) == mission_codes(counters[detector], sign))
+    forced_span = (trace["cycle"] > FORCE_ON) & (trace["cycle"] <= FORCE_OFF)
+    case.check("cal is low while forced in CAL", np.all(trace["cal"][forced_span] == 0))
     case.check("sequencer holds CAL while forced", np.all(trace["state"][held] == STATE["CAL"]))
-    after = trace["cycle"] > FORCE_OFF + 4
+    after = trace["cycle"] > FORCE_OFF + 1
+    case.check("release in CAL moves the sequencer to FINE", trace["state"][after][0] == STATE["FINE"])
+    case.check("cal stays low through the release", np.all(trace["cal"][trace["cycle"] > FORCE_ON] == 0))
     case.check("codes adapt again once force is released", len(np.unique(trace["codes_a"][after])) > 1)
+    return case
+
+
+STORED_FORCE, STORED_LOADS, STORED_RELEASE, STORED_WORDS = 2, 3, 1200, 5000
+STORED_TOLERANCE = 1
+
+
+def stored_codes(model):
+    """Force set from reset, the nominal run's trained counters loaded, and the lane run on them."""
+    case = Case("stored_codes")
+    nominal = model.nominal(case)
+    case.check("the nominal run trained, so its codes can be stored", nominal.trained and not nominal.failed)
+    counters = {detector: {name: nominal.counters[(detector, name)] for name in COUNTER_NAMES} for detector in "ab"}
+    writes = [(STORED_FORCE, CONTROL, 1)] + loads(STORED_LOADS, counters) + [(STORED_RELEASE, CONTROL, 0)]
+    reads = [(STORED_RELEASE - 2, STATUS), (STORED_RELEASE - 1, CHECK_ERRORS)]
+    result = case.train(model.link("logic stored codes"), STORED_WORDS, writes=writes, reads=reads, stop="trained",
+                        name="stored_codes")
+    trace = result.trace
+
+    status = traced(trace, "rdata", reads[0][0])
+    errors = traced(trace, "rdata", reads[1][0])
+    case.figure("check_errors_forced", errors)
+    forced_span = (trace["cycle"] > STORED_FORCE) & (trace["cycle"] <= STORED_RELEASE)
+    case.check("cal is low from the edge that sets force", np.all(trace["cal"][forced_span] == 0))
+    case.check("sequencer holds CAL while forced", np.all(trace["state"][forced_span] == STATE["CAL"]))
+    sign = 1 if status >> SIGN_BIT & 1 else -1
+    loaded = trace["cycle"] == STORED_LOADS + 2 * len(COUNTER_NAMES) + 1
+    for detector in "ab":
+        got = training.unpack_codes(trace[f"codes_{detector}"][loaded][0])
+        case.check(f"codes of {detector.upper()} are the stored ones in mission form",
+                   got == mission_codes(counters[detector], sign))
+    case.check("the PRBS checker locks on the stored codes while forced", status >> LOCKED_BIT & 1 == 1)
+    case.check(f"the PRBS checker counts no error while forced (got {errors})", errors == 0)
+
+    # released, the sequencer adapts from the stored codes in FINE and trains
+    after = trace["cycle"] > STORED_RELEASE + 1
+    case.check("release moves the sequencer to FINE", len(trace["state"][after]) > 0
+               and trace["state"][after][0] == STATE["FINE"])
+    case.check("trained after the release", result.trained and not result.failed)
+    case.figure("words_to_trained", result.words)
+    for detector in "ab":
+        stored = mission_codes(counters[detector], 1)
+        got = result.codes_a if detector == "a" else result.codes_b
+        for tap in logic_checks.TAPS + ("dc",):
+            case.check(f"{tap} of {detector.upper()} at trained within {STORED_TOLERANCE} of the stored code",
+                       abs(got[tap] - stored[tap]) <= STORED_TOLERANCE)
     return case
 
 
@@ -283,8 +367,8 @@ RESET_AT, RESET_CYCLES = 2500, 4
 
 def reset_midway(model):
     case = Case("reset_midway")
-    result = training.train(model.link("logic reset midway"), TRAINING_WORDS, resets=[(RESET_AT, RESET_CYCLES)],
-                            stop="trained", name="reset_midway")
+    result = case.train(model.link("logic reset midway"), TRAINING_WORDS, resets=[(RESET_AT, RESET_CYCLES)],
+                        stop="trained", name="reset_midway")
     trace = result.trace
 
     # A training that fails before the reset ends the trace early.
@@ -316,7 +400,7 @@ def track_step(model):
     views = model.views()
     link = uisim.SteppedLink(*views, cycle=STEP_AT, lag=2, volts=STEP_MV * 1e-3, noise_rms=NOISE_RMS,
                              seed_name="logic track step")
-    result = training.train(link, STEP_WORDS, trace_every=1, name="track_step")
+    result = case.train(link, STEP_WORDS, trace_every=1, name="track_step")
     trained_at = result.first("trained", 1)
     case.check("trained before the step", trained_at is not None and trained_at < STEP_AT)
     stepped = model.views()
@@ -326,7 +410,7 @@ def track_step(model):
         old = logic_checks.zero_forced(views[index], model.taps)[0]["h2"]
         new = logic_checks.zero_forced(stepped[index], model.taps)[0]["h2"]
         before = logic_checks.state_codes(result.trace, STEP_AT, detector)["h2"]
-        after = (result.codes_a if detector == "a" else result.codes_b)["h2"]
+        after = logic_checks.state_codes(result.trace, int(result.trace["cycle"][-1]), detector)["h2"]
         case.figure(f"h2_{detector}_before", before)
         case.figure(f"h2_{detector}_after", after)
         case.figure(f"h2_{detector}_zero_forced_after", new)
@@ -359,9 +443,10 @@ def synthesis(_model):
     return case
 
 
+# stored_codes waits for the nominal run, so it comes last
 CASES = (nominal, lambda model: offset(model, 20), lambda model: offset(model, -20), overrange, cal_timeout, forced,
          reset_midway, track_step, reset_test, synthesis, cal_seeds, lambda model: cal_seeds(model, SS_CENTRE_LSB),
-         lambda model: cal_seeds(model, -SS_CENTRE_LSB))
+         lambda model: cal_seeds(model, -SS_CENTRE_LSB), stored_codes)
 
 
 def write_trace(result, path, every=256):
@@ -425,6 +510,8 @@ def main():
         figure("overrange_flagged", int(by_name["overrange"].flagged))
     if "reset" in by_name:
         figure("reset_unknowns", by_name["reset"].unknowns)
+    figure("level_updates", sum(case.level_updates for case in cases))
+    figure("stale_level_updates", sum(case.stale_level_updates for case in cases))
     figure("listed_misses", misses)
     figure("failures", failures)
     return 0

@@ -11,6 +11,7 @@ from cocotb_tools.check_results import get_results
 from cocotb_tools.runner import get_runner
 
 ROOT = Path(__file__).resolve().parent.parent
+RTL = ROOT / "rtl"
 SOURCES = ("updown_counter", "lms_tap", "train_seq", "prbs7_check", "rx_regs", "rx_demux16", "rx_digital")
 STATES = ("CAL", "COARSE", "FINE", "CHECK", "TRACK", "FAIL")
 REASONS = ("", "cal_timeout", "range_h2", "range_h3", "range_h4", "range_dc", "range_lev", "check_timeout",
@@ -34,9 +35,27 @@ def pack_codes(codes):
     return sum(int(codes[name]) << (6 * index) for index, name in enumerate(CODE_NAMES))
 
 
+class CodeRecord:
+    """The codes on code_a and code_b after the rising clk250 edge where trained first rises.
+
+    The lane runs on these, so later edges do not move them. Until trained rises it holds
+    the codes of the latest edge.
+    """
+
+    def __init__(self):
+        self.codes = None
+        self.cycle = None
+
+    def edge(self, cycle, trained, code_a, code_b):
+        if self.cycle is None:
+            self.codes = (int(code_a), int(code_b))
+            if trained:
+                self.cycle = int(cycle)
+
+
 @dataclass
 class Training:
-    codes_a: dict
+    codes_a: dict   # at the edge where trained first rises, or the last edge if it never does
     codes_b: dict
     trace: dict
     trained: bool
@@ -49,6 +68,9 @@ class Training:
     counters: dict
     link: object = None
     state_names: tuple = field(default=STATES)
+    trained_at: object = None    # clk250 cycle where trained first rose, or None
+    stale_level_updates: int = 0
+    level_updates: int = 0
 
     def first(self, column, value=True):
         """Clk250 cycle of the first traced word where a trace column reaches a value, or None."""
@@ -105,7 +127,7 @@ def run_cosim(testcase, job, name="run"):
     folder = Path(tempfile.mkdtemp(prefix=f"{name}_", dir=build_root()))
     (folder / "job.pkl").write_bytes(pickle.dumps(job))
     runner = get_runner("icarus")
-    sources = [ROOT / "rtl" / f"{module}.sv" for module in SOURCES]
+    sources = [RTL / f"{module}.sv" for module in SOURCES]
     missing = [str(source) for source in sources if not source.exists()]
     if missing:
         raise HarnessError(f"RTL missing: {', '.join(missing)}")
@@ -163,7 +185,9 @@ def train(link, groups, writes=(), trace_every=1, stop=None, reads=(), resets=()
                     reason=REASONS[result["reason"]] if result["failed"] or result["track_range"] else "",
                     detector="ab"[result["detector"]] if result["failed"] or result["track_range"] else "",
                     state=STATES[result["state"]], words=int(result["words"]),
-                    track_range=bool(result["track_range"]), counters=result["counters"], link=result["link"])
+                    track_range=bool(result["track_range"]), counters=result["counters"], link=result["link"],
+                    trained_at=result["trained_at"], stale_level_updates=int(result["stale_level_updates"]),
+                    level_updates=int(result["level_updates"]))
 
 
 def reset_unknowns(link, cycles=200, name="reset"):

@@ -86,6 +86,7 @@ class Link:
         self.fronts = {}
         self.decisions = []
         self.errors = []
+        self.signs = []
         self.groups = 0
 
     @property
@@ -120,17 +121,27 @@ class Link:
     def before_group(self, index):
         """Called by the training harness before each group with the running clk250 count."""
 
-    def group(self, codes_a, codes_b, cal):
-        """Next 8 bits of data and error decisions as ints, bit 0 earliest."""
-        codes = [check_codes(codes_a, "codes_a"), check_codes(codes_b, "codes_b")]
+    def group(self, codes_a, codes_b, cal, late=None, signs=(0, 0)):
+        """Next 8 bits of data and error decisions as ints, bit 0 earliest.
+
+        The code registers load in the middle of a group, so bits 4 to 7 take the codes in
+        late (a pair for A and B) where it is given. signs tags the error bits of each half
+        with the sign of the threshold that its dLev codes stand for (0 in CAL), and lands
+        in the signs list, one entry a bit.
+        """
+        early = [check_codes(codes_a, "codes_a"), check_codes(codes_b, "codes_b")]
+        later = early if late is None else [check_codes(late[0], "late codes_a"), check_codes(late[1], "late codes_b")]
         if cal not in (0, 1, True, False):
             raise ValueError(f"cal must be 0 or 1, not {cal!r}")
+        if len(signs) != 2 or any(sign not in (-1, 0, 1) for sign in signs):
+            raise ValueError(f"signs must be two of -1, 0 and 1, not {signs!r}")
         start = WORD_BITS * self.groups
         noise = self.random.normal(0.0, self.noise_rms, WORD_BITS) if self.noise_rms > 0 else np.zeros(WORD_BITS)
         data = error = 0
         for position in range(WORD_BITS):
             index = start + position
-            view, code = self.views[position % 2], codes[position % 2]
+            half = position // (WORD_BITS // 2)
+            view, code = self.views[position % 2], (early, later)[half][position % 2]
             level = 0.0 if cal else float(self.front(position % 2, index))
             for name, lag in TAP_LAGS.items():
                 past = 2 * self.decisions[index - lag] - 1 if index >= lag else self.symbol(index - lag)
@@ -140,6 +151,7 @@ class Link:
             flag = int(level > view.level_thresholds[code["lev"]])
             self.decisions.append(decision)
             self.errors.append(flag)
+            self.signs.append(int(signs[half]))
             data |= decision << position
             error |= flag << position
         self.groups += 1

@@ -87,29 +87,40 @@ module rx_digital (
         .error(check_error), .errors(check_errors)
     );
 
-    // level sign s, and the word discarded after it changes
+    // level sign s, and the words discarded after the threshold moves
+    // A change of s (or of the dLev code's form as CAL ends) reaches the error bits after
+    // four words: one in the code flops, one to the lda or ldb load, and two in the demux,
+    // whose third word back is half old. Every word taken before that is discarded.
+    localparam logic [2:0] STALE_WORDS = 3'd4;
     logic       level_sign, discard;
     logic [5:0] sign_words;
+    logic [2:0] stale_words;
     always_ff @(posedge clk250 or negedge reset_n) begin
         if (!reset_n) begin
             level_sign <= 1'b1;
             sign_words <= '0;
-            discard    <= 1'b1;
         end else if (!force_codes) begin
             sign_words <= sign_words + 6'd1;
-            discard    <= sign_words == 6'd63;
             if (sign_words == 6'd63)
                 level_sign <= !level_sign;
         end
     end
+
+    always_ff @(posedge clk250 or negedge reset_n) begin
+        if (!reset_n)
+            stale_words <= STALE_WORDS;
+        else if (cal || (!force_codes && sign_words == 6'd63))
+            stale_words <= STALE_WORDS;
+        else if (stale_words != '0)
+            stale_words <= stale_words - 3'd1;
+    end
+    assign discard = stale_words != '0;
 
     // decisions of this word after the last four of the word before
     logic [11:0] decisions;
     assign decisions = {data_word, previous_word[7:4]};
 
     logic [29:0] codes [2];
-    logic        quiet_taps;
-    assign quiet_taps = cal && !force_codes;
 
     for (genvar detector = 0; detector < 2; detector++) begin : detectors
         logic [3:0] data, errors, adapted;
@@ -143,7 +154,7 @@ module rx_digital (
         end
 
         // In CAL the data slicer reads the DC DAC alone, and the code rises on mostly ones.
-        assign dc_enable    = adapt || (cal && !cal_zero && !force_codes);
+        assign dc_enable    = adapt || (cal && !cal_zero);
         assign dc_error     = cal ? data : errors;
         assign dc_regressor = 4'b1111;
         lms_tap #(.INITIAL(10'd512)) dc_trim (
@@ -160,7 +171,7 @@ module rx_digital (
         );
 
         // error slicer zero z, falling on mostly ones in CAL
-        assign zero_enable = cal && cal_zero && !force_codes;
+        assign zero_enable = cal && cal_zero;
         lms_tap #(.INITIAL(10'd512)) zero (
             .clk(clk250), .rst_n(reset_n), .enable(zero_enable), .coarse, .error(errors), .regressor(4'b0000),
             .valid(4'b1111), .load(counter_load[6 * detector + ZERO]), .load_value, .count(count[ZERO]),
@@ -176,7 +187,7 @@ module rx_digital (
         // In CAL the taps present code 32, their near-zero code. Loaded tap codes would feed
         // the slicer's own decisions back and can hold it toggling two ones in four, a tie
         // that stops the DC loop.
-        assign tap_codes = quiet_taps ? {3{6'd32}} : {code[H4], code[H3], code[H2]};
+        assign tap_codes = cal ? {3{6'd32}} : {code[H4], code[H3], code[H2]};
         assign codes[detector] = {level, code[DC], tap_codes};
         assign railed[5 * detector +: 5] = tap_railed;
         for (genvar index = 0; index < 6; index++) begin : read_back

@@ -3,7 +3,8 @@
 // slicer zero. Each trim steps by half a code until its counters have reversed four
 // times, then by a sixteenth until they have reversed eight more times. COARSE and
 // FINE run for a set number of words, CHECK waits for the PRBS checker to lock and
-// then needs 1024 clean words. Force pauses the sequencer with the codes.
+// then needs 1024 clean words. Force pauses the sequencer with the codes and keeps the
+// summer in mission mode, and a release in CAL moves on to FINE with the loaded codes.
 `timescale 1ns / 1ps
 
 module train_seq (
@@ -49,6 +50,7 @@ module train_seq (
     logic [3:0]  railed_reason;
     logic        railed_detector;
     logic        bracketed, calibrated;
+    logic        forced;
 
     // first railed counter, h2 of A first
     always_comb begin
@@ -80,7 +82,21 @@ module train_seq (
             reason        <= NONE;
             fail_detector <= 1'b0;
             track_range   <= 1'b0;
-        end else if (!force_codes) begin
+            forced        <= 1'b0;
+        end else if (force_codes) begin
+            forced <= 1'b1;
+        end else if (forced && state == CAL) begin
+            // Codes loaded under force would be trimmed over in CAL, so adaptation resumes
+            // on them in FINE.
+            forced      <= 1'b0;
+            state       <= FINE;
+            words       <= '0;
+            cal_zero    <= 1'b0;
+            cal_fine    <= 1'b0;
+            reversals_a <= '0;
+            reversals_b <= '0;
+        end else begin
+            forced <= 1'b0;
             if (words != 16'hffff)
                 words <= words + 16'd1;
 
@@ -152,9 +168,11 @@ module train_seq (
         end
     end
 
-    assign cal          = state == CAL;
+    // The summer stays in mission mode from the edge that sets force until the edge after
+    // the release, so a receiver can run on stored codes and cal never pulses on release.
+    assign cal          = state == CAL && !force_codes && !forced;
     assign adapt        = !force_codes && (state == COARSE || state == FINE || state == CHECK || state == TRACK);
     assign coarse       = state == COARSE || (state == CAL && !cal_fine);
-    assign check_enable = state == CHECK || state == TRACK;
+    assign check_enable = state == CHECK || state == TRACK || force_codes;
 
 endmodule
