@@ -316,7 +316,7 @@ def forced(model):
     return case
 
 
-STORED_FORCE, STORED_LOADS, STORED_RELEASE, STORED_WORDS = 2, 3, 1200, 5000
+STORED_FORCE, STORED_LOADS, STORED_SETTLED, STORED_RELEASE, STORED_WORDS = 2, 3, 24, 1200, 5000
 STORED_TOLERANCE = 1
 
 
@@ -344,6 +344,11 @@ def stored_codes(model):
         got = training.unpack_codes(trace[f"codes_{detector}"][loaded][0])
         case.check(f"codes of {detector.upper()} are the stored ones in mission form",
                    got == mission_codes(counters[detector], sign))
+    # The checker also locks on a run of zeros, so the decisions are held against the bits sent.
+    span = slice(8 * STORED_SETTLED, 8 * STORED_RELEASE)
+    wrong = int(np.sum(np.asarray(result.link.decisions[span]) != result.link.sent[span]))
+    case.figure("bit_errors_forced", wrong)
+    case.check(f"decisions match the bits sent while forced (got {wrong} wrong)", wrong == 0)
     case.check("the PRBS checker locks on the stored codes while forced", status >> LOCKED_BIT & 1 == 1)
     case.check(f"the PRBS checker counts no error while forced (got {errors})", errors == 0)
 

@@ -74,7 +74,8 @@ get the response at each summer output to one +1 symbol (0.8 V of EMF for one
 UI, 30 ps edges). ``model/stateye.py`` picks the sampling instant that
 maximises the worst-case eye with zero-forced, quantised h2 to h4. The codes
 that the lane runs with are the ones the real logic trains on the model at
-the same corner (see the model notes). The zero-forced codes (h2 to h4
+the same corner (see the model notes), as ``code_a`` and ``code_b`` stand
+just after the clk250 edge on which ``trained`` first rises. The zero-forced codes (h2 to h4
 nearest minus their cursors, the DC tap nearest the data slicer's threshold,
 the dLev code nearest the data level) are printed as ``zero_forced_*``
 figures for comparison only.

@@ -88,15 +88,25 @@ tie holding the counter. CAL uses both steps, as described under the training
 sequence. A tap reaches into the previous word where
 k - n is negative (for example h4 of detector A's bit 0 uses bit 4 of the
 previous word). Only samples with d[k] = s adapt. The level sign s alternates
-every 64 words and the first word after each change is discarded. The dLev
-code is z - s m, clamped to 0 to 63, so the error threshold sits at +L for
-s = +1 and at -L for s = -1.
+every 64 words. The dLev code is z - s m, clamped to 0 to 63, so the error
+threshold sits at +L for s = +1 and at -L for s = -1.
 
-Note that the error bits of the first four words after a change of s still
-come from the old threshold (one cycle in the code register, one to the DAC
-load and two in the demux), and only the first is discarded. The other three
-of each 64 push m up a little. In the bench m stays within one code of the
-model's data level.
+A new threshold needs four words to reach the error bits, so the four words
+after each change of s are discarded, and so are the four after CAL ends,
+where the dLev code changes from z to z - s m. We set the count from the path
+that a code takes. Take s changing on rising clk250 edge n. The code flops
+take the new dLev code on edge n + 1. ``lda`` loads it into the DAC's code
+register on the last cka edge before edge n + 2 (the demux bench's
+``ld_lead_ps`` is 983 ps at tt, one cka period), so A's sample on that very
+edge still sees the old code and the next one the new code (``ldb`` does the
+same half a period later). From its latch ranks, the demux presents after edge
+m the A samples taken on the cka edges 6, 5, 4 and 3 ns before edge m, so the
+first new sample is bit 4 of the word presented after edge n + 3. That word is
+half old, and the word after it is the first clean one. The logic captures a
+word on the falling edge and uses it on the next rising edge, so the updates
+on edges n + 1 to n + 4 would use old error bits, and those four are
+discarded. A copy of the RTL that discards a single word made 1,531 of the
+nominal run's 31,754 counter updates on stale error bits.
 
 Once trained, the DC loop centres the signal on the error slicer's zero
 rather than on the data slicer's threshold, so the DC code inherits z's
@@ -121,7 +131,7 @@ Registers
      - read, write
      - 0
      - bit 0 force: holds every counter and code, the sign s and the
-       sequencer
+       sequencer, and keeps the summer in mission mode (see below)
    * - 0x01
      - STATUS
      - read
@@ -165,6 +175,33 @@ Registers
      - read, write
      - as A
      - the same for detector B
+
+Force lets a receiver start from stored codes. We set it right after reset,
+load all twelve counters, and the lane runs on them. While force is set,
+``cal`` is low whatever the state, the tap DACs get their counters' codes and
+the dLev DAC gets z - s m, and the PRBS7 checker runs, so the STATUS lock bit
+and CHECK_ERRORS show whether the stored codes give a clean link. Register
+writes still load the counters.
+
+.. list-table::
+   :header-rows: 1
+
+   * - State when force is set
+     - While forced
+     - When force is cleared
+   * - CAL
+     - the sequencer and its time-out hold, ``cal`` is low
+     - the sequencer moves to FINE and adapts from the loaded codes, then
+       runs CHECK as usual. ``cal`` stays low through the release
+   * - COARSE, FINE, CHECK, TRACK
+     - the sequencer, its word count and CHECK's clean words hold
+     - the sequencer carries on in the same state
+   * - FAIL
+     - nothing changes
+     - stays in FAIL
+
+A release in CAL skips the rest of CAL because the trims would move the loaded
+DC code and z, so the stored codes must include both.
 
 The reason field reads 1 for ``cal_timeout``, 2 to 6 for a tap whose code stays at 0 or 63
 (``range_h2``, ``range_h3``, ``range_h4``, ``range_dc``, ``range_lev``), 7 for
@@ -219,6 +256,9 @@ state change, and the time-outs come from the registers.
      - ``failed`` is asserted, the codes hold
      - reset
      -
+
+``cal`` is high in CAL unless force is set, and every state holds while force
+is set (see the force table above).
 
 The tap DACs present code 32 in CAL because their signs follow the slicer's
 own decisions. With trained tap codes loaded, the slicer can settle into a
@@ -298,11 +338,27 @@ tap weight per code. Then d[k] = y[k] > data threshold and e[k] = y[k] >
 the error threshold of the dLev code. In CAL the signal term is left out.
 A wrong decision feeds back as it would in the circuit.
 
-Codes read just after a rising clk250 edge are loaded by ``lda`` one ckA
-period before the next rising edge, so the harness applies them to the group
-of 8 bits sampled in the next cycle, both detectors at once. That group
-reaches the logic two cycles later. This delay of two cycles is an estimate
-from the demux's latch ranks, not a measurement.
+The harness follows the code path worked out under Adaptation. Codes read
+just after rising edge n take effect from bit 4 of the group presented after
+edge n + 2 and for the whole group after edge n + 3, so each group takes its
+bits 0 to 3 from one cycle's codes and bits 4 to 7 from the next cycle's.
+``cal`` has no register and applies to whole groups, from the group presented
+two edges after it changes. The demux's share of the delay comes from its
+latch ranks and ``ld_lead_ps``, and the demux bench checks the word order but
+does not print the latency itself.
+
+The link tags every error bit with the sign of the threshold its dLev code
+stood for (0 for a code formed in CAL). The harness reads the counters after
+every edge and counts an update as stale when the word it used holds a tag
+other than the s of that update. The bench prints the sum over its cases as
+``stale_level_updates``, which must be 0. Updates in CAL, register loads and
+resets are left out.
+
+The harness reports the codes as ``code_a`` and ``code_b`` stand just after
+the rising edge on which ``trained`` first rises, which are the codes the
+lane runs with. It reads the counters back through the register port before
+the next falling edge, so no later edge moves them. A run that never trains
+reports the codes of its last edge.
 
 Logic bench
 -----------
@@ -334,8 +390,14 @@ from named seeds, and every case is limited by its word count.
      - a slicer offset of 1.5 full scales fails with ``cal_timeout`` at the
        1024-word time-out, and ``cal`` drops
    * - forced
-     - force set in CAL, all twelve counters loaded and read back, the codes
-       hold until force is released and then adapt
+     - force set in CAL, all twelve counters loaded and read back, ``cal``
+       low and the codes held in mission form until force is released, then
+       FINE and the codes adapt
+   * - stored_codes
+     - force set from reset and the nominal run's trained counters loaded.
+       While forced, the decisions match the bits sent and the PRBS7 checker
+       locks with no error. After the release the logic trains again from FINE,
+       with h2 to h4 and DC within one code of the stored ones
    * - reset_midway
      - reset in FINE returns every code to 32 and the state to CAL at once,
        and training completes afterwards
