@@ -105,8 +105,10 @@ first new sample is bit 4 of the word presented after edge n + 3. That word is
 half old, and the word after it is the first clean one. The logic captures a
 word on the falling edge and uses it on the next rising edge, so the updates
 on edges n + 1 to n + 4 would use old error bits, and those four are
-discarded. A copy of the RTL that discards a single word made 1,531 of the
-nominal run's 31,754 counter updates on stale error bits.
+discarded. With a single word discarded (a copy of the RTL run in the
+nominal case of the logic bench on commit 08f7105, model at tt from the
+schematics and the extracted summing node), 1,531 of the run's 31,754
+counter updates used stale error bits.
 
 Once trained, the DC loop centres the signal on the error slicer's zero
 rather than on the data slicer's threshold, so the DC code inherits z's
@@ -271,8 +273,8 @@ side of its target, and CAL could stop anywhere in that swing. The final step
 of 1 shrinks the swing to a third of a code, so each trim ends on one of the
 two codes either side of its boundary.
 
-This is the nominal run of the logic bench (the example named below), both
-detectors' codes at a few words:
+This is the nominal run of the logic bench (the run named under Logic bench),
+both detectors' codes at a few words:
 
 .. list-table::
    :header-rows: 1
@@ -285,36 +287,36 @@ detectors' codes at a few words:
      - CAL
      - 32, 32, 32, 32, 32
      - 32, 32, 32, 32, 32
-   * - 195
+   * - 184
      - CAL
+     - 32, 32, 32, 32, 33
      - 32, 32, 32, 32, 32
-     - 32, 32, 32, 32, 31
    * - 256
      - COARSE
-     - 26, 28, 32, 32, 47
-     - 25, 29, 31, 30, 48
-   * - 1220
-     - COARSE
-     - 24, 28, 30, 33, 50
-     - 25, 29, 32, 33, 48
+     - 24, 28, 30, 32, 50
+     - 25, 29, 31, 31, 48
+   * - 1210
+     - FINE
+     - 27, 30, 31, 35, 17
+     - 26, 29, 33, 30, 14
    * - 2048
      - FINE
-     - 25, 29, 30, 32, 48
-     - 26, 29, 31, 32, 48
-   * - 3270
+     - 25, 29, 31, 34, 51
+     - 25, 28, 30, 32, 50
+   * - 3259
      - CHECK
-     - 25, 29, 31, 32, 48
-     - 26, 29, 30, 33, 48
-   * - 4311
+     - 25, 29, 30, 35, 15
+     - 25, 29, 30, 31, 15
+   * - 4300
      - TRACK
-     - 26, 29, 31, 32, 48
-     - 25, 29, 31, 32, 48
+     - 26, 28, 31, 35, 51
+     - 25, 28, 30, 31, 50
 
-CAL ends after 196 words. The dLev codes in the table are z + m (about 48),
-taken while s is -1, and z - m (about 14) follows in the other half of each
-128 words. In COARSE the taps step by half a code a word, so they wander by
-two or three codes. FINE settles them, and ``trained`` is asserted after
-4312 words.
+CAL ends after 185 words. The dLev code is z + m (about 50) while s is -1 and
+z - m (about 15) while s is +1, each for 64 words. In COARSE the taps step by
+half a code a word, so they wander by two or three codes. FINE settles them,
+and ``trained`` is asserted on word 4300. The last row holds the codes that
+the harness reports.
 
 Training harness
 ----------------
@@ -342,8 +344,10 @@ The harness follows the code path worked out under Adaptation. Codes read
 just after rising edge n take effect from bit 4 of the group presented after
 edge n + 2 and for the whole group after edge n + 3, so each group takes its
 bits 0 to 3 from one cycle's codes and bits 4 to 7 from the next cycle's.
-``cal`` has no register and applies to whole groups, from the group presented
-two edges after it changes. The demux bench checks the word order but does
+``cal`` leaves the sequencer without a register and reaches the summer within
+the cycle, but the harness applies it to whole groups from the group presented
+two edges after it changes, about a word late. It changes only as CAL ends and
+as force is set. The demux bench checks the word order but does
 not print the latency, so we ran its deck once more at tt (schematic, divider
 started in state 0 0, on commit 399f117) with the PRBS7 index of each word and
 the time of the ``lda`` edge printed. Bit 0 of a word was decided on the cka
@@ -422,12 +426,14 @@ from named seeds, and every case is limited by its word count.
        and to its mirror. The mirror is a listed miss, printed as
        ``listed_misses`` and not counted in ``failures``
 
-Results of ``signoff sim signoff/lane.toml logic --corner tt`` on commit
-321791f, with the model built from schematic measurements at tt: 140 of 142
-checks passed and the other two are the listed misses of the mirrored code-32
-weight (``failures`` 0, ``listed_misses`` 2), ``overrange_flagged`` 1 and
-``reset_unknowns`` 0. The bench took 854 CPU seconds (user and system),
-nearly all of it in the measurement decks.
+Results of ``signoff sim signoff/lane.toml logic -j 2`` (tt) on commit
+e5e3f97, with the model built from the blocks' schematics and the extracted
+summing node at tt: 162 of 164 checks passed and the other two are listed
+misses of the mirrored code-32 weight (``failures`` 0, ``listed_misses`` 2),
+``overrange_flagged`` 1, ``reset_unknowns`` 0 and ``stale_level_updates`` 0
+out of 256,239 counter updates. The bench took 292 CPU seconds (user and
+system of signoff and everything it ran), of which the measurement decks take
+about 225 and the Icarus runs and Yosys the rest.
 
 .. list-table::
    :header-rows: 1
@@ -435,30 +441,33 @@ nearly all of it in the measurement decks.
    * - Figure
      - Value
    * - cursor, tap full scale
-     - 133.4 mV, 82.8 mV
+     - 135.7 mV, 84.8 mV
    * - nominal h2, h3, h4 of A (zero-forced)
-     - 26, 29, 31 (24, 28, 30)
+     - 26, 28, 31 (24, 28, 30)
    * - nominal m of A and B (model)
-     - 17, 17 (16.5, 16.5)
-   * - words in CAL, words to ``trained``, nominal
-     - 196, 4312
+     - 18, 18 (17.6, 17.6)
+   * - words in CAL, word on which ``trained`` rises, nominal
+     - 185, 4300
    * - DC code of A after CAL, +20 mV (ideal)
      - 25 (25)
    * - DC code of A trained, +20 mV (ideal)
-     - 23 (25)
+     - 27 (25)
    * - over-range h2 against full scale
-     - 140.7 mV, 1.70 times
+     - 144.2 mV, 1.70 times
    * - words to ``failed``, over-range
-     - 1417
+     - 522
    * - h2 of A before and after the 10 mV step (new zero-forced)
-     - 26, 28 (28)
-   * - cal_seeds, measured code-32 weight (-1.51 mV): DC and z of both
+     - 25, 28 (28)
+   * - stored_codes: wrong decisions and CHECK_ERRORS while forced, words
+       to ``trained`` after the release at word 1200
+     - 0, 0, 4293
+   * - cal_seeds, measured code-32 weight (-1.59 mV): DC and z of both
        detectors, four seeds (ideal)
-     - 32 and 31 in every run (32, 31), CAL 177 to 238 words
-   * - cal_seeds at -0.6 LSB (-1.58 mV)
-     - 32 and 31 in every run, CAL 176 to 233 words
-   * - cal_seeds at +0.6 LSB (+1.58 mV), listed miss
-     - DC 33 or 34, z 32 or 33, CAL 369 to 481 words
+     - DC 32, z 32 or 33 (32, 32), CAL 196 to 214 words
+   * - cal_seeds at -0.6 LSB (-1.62 mV)
+     - DC 31 or 32, z 31 to 33, CAL 184 to 207 words
+   * - cal_seeds at +0.6 LSB (+1.62 mV), listed miss
+     - DC 32 to 34, z 33 or 34, CAL 432 to 444 words
 
 The mirrored case depends on where the trim lands in the 5 mV band that the
 positive feedback holds. It failed 2 to 6 of its 16 checks in earlier runs and
@@ -472,6 +481,7 @@ they say nothing about the error rate of the lane.
 
 The fault ``dlev_sign`` (``tests/faults/dlev_sign.patch``) puts back the dLev
 code of review R12, z + s m. We ran the same command on a copy of commit
-cdcf165 with the patch applied. The bench reported 26 failed checks
-(``failures`` 26) and ``overrange_flagged`` 0, in 692 CPU seconds. That run
-predates the finer step in CAL and was not repeated.
+e5e3f97 with the patch applied. The bench reported 34 failed checks
+(``failures`` 34, among them training in the nominal and offset cases and
+every check of m) and ``overrange_flagged`` 0, because the over-range channel
+failed on ``range_dc`` rather than ``range_h2``. That run took 277 CPU seconds.

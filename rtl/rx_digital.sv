@@ -88,9 +88,9 @@ module rx_digital (
     );
 
     // level sign s, and the words discarded after the threshold moves
-    // A change of s (or of the dLev code's form as CAL ends) reaches the error bits after
-    // four words: one in the code flops, one to the lda or ldb load, and two in the demux,
-    // whose third word back is half old. Every word taken before that is discarded.
+    // A new threshold, from a change of s or the end of CAL, reaches every error bit of a
+    // word four words later: one in the code flops, one to the lda or ldb load and two in
+    // the demux, where the load lands mid-word. The four words before that are discarded.
     localparam logic [2:0] STALE_WORDS = 3'd4;
     logic       level_sign, discard;
     logic [5:0] sign_words;
