@@ -88,15 +88,27 @@ tie holding the counter. CAL uses both steps, as described under the training
 sequence. A tap reaches into the previous word where
 k - n is negative (for example h4 of detector A's bit 0 uses bit 4 of the
 previous word). Only samples with d[k] = s adapt. The level sign s alternates
-every 64 words and the first word after each change is discarded. The dLev
-code is z - s m, clamped to 0 to 63, so the error threshold sits at +L for
-s = +1 and at -L for s = -1.
+every 64 words. The dLev code is z - s m, clamped to 0 to 63, so the error
+threshold sits at +L for s = +1 and at -L for s = -1.
 
-Note that the error bits of the first four words after a change of s still
-come from the old threshold (one cycle in the code register, one to the DAC
-load and two in the demux), and only the first is discarded. The other three
-of each 64 push m up a little. In the bench m stays within one code of the
-model's data level.
+A new threshold needs four words to reach the error bits, so the four words
+after each change of s are discarded, and so are the four after CAL ends,
+where the dLev code changes from z to z - s m. We set the count from the path
+that a code takes. Take s changing on rising clk250 edge n. The code flops
+take the new dLev code on edge n + 1. ``lda`` loads it into the DAC's code
+register on the last cka edge before edge n + 2 (the demux bench's
+``ld_lead_ps`` is 983 ps at tt, one cka period), so A's sample on that very
+edge still sees the old code and the next one the new code (``ldb`` does the
+same half a period later). From its latch ranks, the demux presents after edge
+m the A samples taken on the cka edges 6, 5, 4 and 3 ns before edge m, so the
+first new sample is bit 4 of the word presented after edge n + 3. That word is
+half old, and the word after it is the first clean one. The logic captures a
+word on the falling edge and uses it on the next rising edge, so the updates
+on edges n + 1 to n + 4 would use old error bits, and those four are
+discarded. With a single word discarded (a copy of the RTL run in the
+nominal case of the logic bench on commit 08f7105, model at tt from the
+schematics and the extracted summing node), 1,531 of the run's 31,754
+counter updates used stale error bits.
 
 Once trained, the DC loop centres the signal on the error slicer's zero
 rather than on the data slicer's threshold, so the DC code inherits z's
@@ -121,7 +133,7 @@ Registers
      - read, write
      - 0
      - bit 0 force: holds every counter and code, the sign s and the
-       sequencer
+       sequencer, and keeps the summer in mission mode (see below)
    * - 0x01
      - STATUS
      - read
@@ -165,6 +177,33 @@ Registers
      - read, write
      - as A
      - the same for detector B
+
+Force lets a receiver start from stored codes. We set it right after reset,
+load all twelve counters, and the lane runs on them. While force is set,
+``cal`` is low whatever the state, the tap DACs get their counters' codes and
+the dLev DAC gets z - s m, and the PRBS7 checker runs, so the STATUS lock bit
+and CHECK_ERRORS show whether the stored codes give a clean link. Register
+writes still load the counters.
+
+.. list-table::
+   :header-rows: 1
+
+   * - State when force is set
+     - While forced
+     - When force is cleared
+   * - CAL
+     - the sequencer and its time-out hold, ``cal`` is low
+     - the sequencer moves to FINE and adapts from the loaded codes, then
+       runs CHECK as usual. ``cal`` stays low through the release
+   * - COARSE, FINE, CHECK, TRACK
+     - the sequencer, its word count and CHECK's clean words hold
+     - the sequencer carries on in the same state
+   * - FAIL
+     - nothing changes
+     - stays in FAIL
+
+A release in CAL skips the rest of CAL because the trims would move the loaded
+DC code and z, so the stored codes must include both.
 
 The reason field reads 1 for ``cal_timeout``, 2 to 6 for a tap whose code stays at 0 or 63
 (``range_h2``, ``range_h3``, ``range_h4``, ``range_dc``, ``range_lev``), 7 for
@@ -220,6 +259,9 @@ state change, and the time-outs come from the registers.
      - reset
      -
 
+``cal`` is high in CAL unless force is set, and every state holds while force
+is set (see the force table above).
+
 The tap DACs present code 32 in CAL because their signs follow the slicer's
 own decisions. With trained tap codes loaded, the slicer can settle into a
 pattern of two ones in four, a tie that the DC loop never leaves.
@@ -231,8 +273,8 @@ side of its target, and CAL could stop anywhere in that swing. The final step
 of 1 shrinks the swing to a third of a code, so each trim ends on one of the
 two codes either side of its boundary.
 
-This is the nominal run of the logic bench (the example named below), both
-detectors' codes at a few words:
+This is the nominal run of the logic bench (the run named under Logic bench),
+both detectors' codes at a few words:
 
 .. list-table::
    :header-rows: 1
@@ -245,36 +287,36 @@ detectors' codes at a few words:
      - CAL
      - 32, 32, 32, 32, 32
      - 32, 32, 32, 32, 32
-   * - 195
+   * - 184
      - CAL
+     - 32, 32, 32, 32, 33
      - 32, 32, 32, 32, 32
-     - 32, 32, 32, 32, 31
    * - 256
      - COARSE
-     - 26, 28, 32, 32, 47
-     - 25, 29, 31, 30, 48
-   * - 1220
-     - COARSE
-     - 24, 28, 30, 33, 50
-     - 25, 29, 32, 33, 48
+     - 24, 28, 30, 32, 50
+     - 25, 29, 31, 31, 48
+   * - 1210
+     - FINE
+     - 27, 30, 31, 35, 17
+     - 26, 29, 33, 30, 14
    * - 2048
      - FINE
-     - 25, 29, 30, 32, 48
-     - 26, 29, 31, 32, 48
-   * - 3270
+     - 25, 29, 31, 34, 51
+     - 25, 28, 30, 32, 50
+   * - 3259
      - CHECK
-     - 25, 29, 31, 32, 48
-     - 26, 29, 30, 33, 48
-   * - 4311
+     - 25, 29, 30, 35, 15
+     - 25, 29, 30, 31, 15
+   * - 4300
      - TRACK
-     - 26, 29, 31, 32, 48
-     - 25, 29, 31, 32, 48
+     - 26, 28, 31, 35, 51
+     - 25, 28, 30, 31, 50
 
-CAL ends after 196 words. The dLev codes in the table are z + m (about 48),
-taken while s is -1, and z - m (about 14) follows in the other half of each
-128 words. In COARSE the taps step by half a code a word, so they wander by
-two or three codes. FINE settles them, and ``trained`` is asserted after
-4312 words.
+CAL ends after 185 words. The dLev code is z + m (about 50) while s is -1 and
+z - m (about 15) while s is +1, each for 64 words. In COARSE the taps step by
+half a code a word, so they wander by two or three codes. FINE settles them,
+and ``trained`` is asserted on word 4300. The last row holds the codes that
+the harness reports.
 
 Training harness
 ----------------
@@ -298,11 +340,33 @@ tap weight per code. Then d[k] = y[k] > data threshold and e[k] = y[k] >
 the error threshold of the dLev code. In CAL the signal term is left out.
 A wrong decision feeds back as it would in the circuit.
 
-Codes read just after a rising clk250 edge are loaded by ``lda`` one ckA
-period before the next rising edge, so the harness applies them to the group
-of 8 bits sampled in the next cycle, both detectors at once. That group
-reaches the logic two cycles later. This delay of two cycles is an estimate
-from the demux's latch ranks, not a measurement.
+The harness follows the code path worked out under Adaptation. Codes read
+just after rising edge n take effect from bit 4 of the group presented after
+edge n + 2 and for the whole group after edge n + 3, so each group takes its
+bits 0 to 3 from one cycle's codes and bits 4 to 7 from the next cycle's.
+``cal`` leaves the sequencer without a register and reaches the summer within
+the cycle, but the harness applies it to whole groups from the group presented
+two edges after it changes, about a word late. It changes only as CAL ends and
+as force is set. The demux bench checks the word order but does
+not print the latency, so we ran its deck once more at tt (schematic, divider
+started in state 0 0, on commit 399f117) with the PRBS7 index of each word and
+the time of the ``lda`` edge printed. Bit 0 of a word was decided on the cka
+edge 8.35 ns before the falling clk250 edge that captures it, and ``lda``
+rose 0.34 ns after the cka edge of bit 2, so bits 4 to 7 are the first to see
+a new code, as worked out above. That run took 114 CPU seconds.
+
+The link tags every error bit with the sign of the threshold its dLev code
+stood for (0 for a code formed in CAL). The harness reads the counters after
+every edge and counts an update as stale when the word it used holds a tag
+other than the s of that update. The bench prints the sum over its cases as
+``stale_level_updates``, which must be 0. Updates in CAL, register loads and
+resets are left out.
+
+The harness reports the codes as ``code_a`` and ``code_b`` stand just after
+the rising edge on which ``trained`` first rises, which are the codes the
+lane runs with. It reads the counters back through the register port before
+the next falling edge, so no later edge moves them. A run that never trains
+reports the codes of its last edge.
 
 Logic bench
 -----------
@@ -334,8 +398,14 @@ from named seeds, and every case is limited by its word count.
      - a slicer offset of 1.5 full scales fails with ``cal_timeout`` at the
        1024-word time-out, and ``cal`` drops
    * - forced
-     - force set in CAL, all twelve counters loaded and read back, the codes
-       hold until force is released and then adapt
+     - force set in CAL, all twelve counters loaded and read back, ``cal``
+       low and the codes held in mission form until force is released, then
+       FINE and the codes adapt
+   * - stored_codes
+     - force set from reset and the nominal run's trained counters loaded.
+       While forced, the decisions match the bits sent and the PRBS7 checker
+       locks with no error. After the release the logic trains again from FINE,
+       with h2 to h4 and DC within one code of the stored ones
    * - reset_midway
      - reset in FINE returns every code to 32 and the state to CAL at once,
        and training completes afterwards
@@ -356,12 +426,14 @@ from named seeds, and every case is limited by its word count.
        and to its mirror. The mirror is a listed miss, printed as
        ``listed_misses`` and not counted in ``failures``
 
-Results of ``signoff sim signoff/lane.toml logic --corner tt`` on commit
-321791f, with the model built from schematic measurements at tt: 140 of 142
-checks passed and the other two are the listed misses of the mirrored code-32
-weight (``failures`` 0, ``listed_misses`` 2), ``overrange_flagged`` 1 and
-``reset_unknowns`` 0. The bench took 854 CPU seconds (user and system),
-nearly all of it in the measurement decks.
+Results of ``signoff sim signoff/lane.toml logic -j 2`` (tt) on commit
+e5e3f97, with the model built from the blocks' schematics and the extracted
+summing node at tt: 162 of 164 checks passed and the other two are listed
+misses of the mirrored code-32 weight (``failures`` 0, ``listed_misses`` 2),
+``overrange_flagged`` 1, ``reset_unknowns`` 0 and ``stale_level_updates`` 0
+out of 256,239 counter updates. The bench took 292 CPU seconds (user and
+system of signoff and everything it ran), of which the measurement decks take
+about 225 and the Icarus runs and Yosys the rest.
 
 .. list-table::
    :header-rows: 1
@@ -369,30 +441,33 @@ nearly all of it in the measurement decks.
    * - Figure
      - Value
    * - cursor, tap full scale
-     - 133.4 mV, 82.8 mV
+     - 135.7 mV, 84.8 mV
    * - nominal h2, h3, h4 of A (zero-forced)
-     - 26, 29, 31 (24, 28, 30)
+     - 26, 28, 31 (24, 28, 30)
    * - nominal m of A and B (model)
-     - 17, 17 (16.5, 16.5)
-   * - words in CAL, words to ``trained``, nominal
-     - 196, 4312
+     - 18, 18 (17.6, 17.6)
+   * - words in CAL, word on which ``trained`` rises, nominal
+     - 185, 4300
    * - DC code of A after CAL, +20 mV (ideal)
      - 25 (25)
    * - DC code of A trained, +20 mV (ideal)
-     - 23 (25)
+     - 27 (25)
    * - over-range h2 against full scale
-     - 140.7 mV, 1.70 times
+     - 144.2 mV, 1.70 times
    * - words to ``failed``, over-range
-     - 1417
+     - 522
    * - h2 of A before and after the 10 mV step (new zero-forced)
-     - 26, 28 (28)
-   * - cal_seeds, measured code-32 weight (-1.51 mV): DC and z of both
+     - 25, 28 (28)
+   * - stored_codes: wrong decisions and CHECK_ERRORS while forced, words
+       to ``trained`` after the release at word 1200
+     - 0, 0, 4293
+   * - cal_seeds, measured code-32 weight (-1.59 mV): DC and z of both
        detectors, four seeds (ideal)
-     - 32 and 31 in every run (32, 31), CAL 177 to 238 words
-   * - cal_seeds at -0.6 LSB (-1.58 mV)
-     - 32 and 31 in every run, CAL 176 to 233 words
-   * - cal_seeds at +0.6 LSB (+1.58 mV), listed miss
-     - DC 33 or 34, z 32 or 33, CAL 369 to 481 words
+     - DC 32, z 32 or 33 (32, 32), CAL 196 to 214 words
+   * - cal_seeds at -0.6 LSB (-1.62 mV)
+     - DC 31 or 32, z 31 to 33, CAL 184 to 207 words
+   * - cal_seeds at +0.6 LSB (+1.62 mV), listed miss
+     - DC 32 to 34, z 33 or 34, CAL 432 to 444 words
 
 The mirrored case depends on where the trim lands in the 5 mV band that the
 positive feedback holds. It failed 2 to 6 of its 16 checks in earlier runs and
@@ -406,6 +481,7 @@ they say nothing about the error rate of the lane.
 
 The fault ``dlev_sign`` (``tests/faults/dlev_sign.patch``) puts back the dLev
 code of review R12, z + s m. We ran the same command on a copy of commit
-cdcf165 with the patch applied. The bench reported 26 failed checks
-(``failures`` 26) and ``overrange_flagged`` 0, in 692 CPU seconds. That run
-predates the finer step in CAL and was not repeated.
+e5e3f97 with the patch applied. The bench reported 34 failed checks
+(``failures`` 34, among them training in the nominal and offset cases and
+every check of m) and ``overrange_flagged`` 0, because the over-range channel
+failed on ``range_dc`` rather than ``range_h2``. That run took 277 CPU seconds.
