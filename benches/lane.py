@@ -77,18 +77,21 @@ def save_model(path, corner, result, lane_model, codes, eyes):
 
 
 def ramp_model(corner, front, node, lane_model):
-    """Short decks at the range's ends and the lower supply, around the corner's full measurement."""
-    own = measure.own_point(corner, front, node)
-    wanted = [point for point in ramp.ramp_points(corner.temp, corner.vdd) if point != (own.temp, round(own.vdd, 3))]
+    """Short decks at the corner's own point, the range's ends and the lower supply, around the corner's full measurement."""
+    own_point = (float(corner.temp), round(corner.vdd, 3))
+    points = [own_point] + [point for point in ramp.ramp_points(corner.temp, corner.vdd) if point != own_point]
 
     def short(point):
+        if point == own_point:
+            return measure.short_point(corner, front, node, "own")
         temp, vdd = point
         label = f"{temp:+.0f}C_{vdd * 1e3:.0f}mV"
         return measure.short_point(corner.moved(temp, vdd, corner.folder / f"ramp_{label}"), front, node, label)
 
     with ThreadPoolExecutor(max_workers=2) as pool:
-        points = list(pool.map(short, wanted))
-    return ramp.RampModel(lane_model, points + [own], own, node.sampling_ratio)
+        shorts = list(pool.map(short, points))
+    figure("own_sampling_offset_ps", shorts[0].sampling_offset * 1e12)
+    return ramp.RampModel(lane_model, shorts, shorts[0], node.sampling_ratio)
 
 
 def run_ramp(corner, folder, model, lane_model):
@@ -112,6 +115,7 @@ def run_ramp(corner, folder, model, lane_model):
     figure("least_eye_cycle", rows[least, 0])
     figure("least_eye_temp_c", rows[least, 1])
     figure("least_eye_vdd_v", rows[least, 2])
+    # each drift is one short deck against the short deck at the corner's own point
     for (temp, vdd) in ramp.ramp_points(corner.temp, corner.vdd):
         name = f"drift_{'cold' if temp == ramp.COLD else 'hot' if temp == ramp.HOT else 'own'}_{vdd * 1e3:.0f}mv_ps"
         figure(name, model.offset(temp, vdd).delay * 1e12)
@@ -144,6 +148,10 @@ def main():
     figure("slicer_threshold_mv", node.data_threshold * 1e3)
     figure("tap_full_scale_mv", 0.5 * abs(node.taps.weights[-1] - node.taps.weights[0]) * 1e3)
     figure("tap_centre_lsb", node.taps.weights[32] / (abs(node.taps.weights[-1] - node.taps.weights[0]) / 63))
+    for code, threshold in zip(node.level_codes, node.level_thresholds):
+        figure(f"level_threshold_{int(code)}_mv", threshold * 1e3)
+    figure(f"level_threshold_{int(node.check_code)}_mv", node.check_threshold * 1e3)
+    figure("level_check_error_mv", node.level_check_error * 1e3)
 
     # model: pulse responses and sampling phase
     lane_model = LaneModel.from_blocks(front, node)

@@ -1,7 +1,9 @@
 """Block measurements at one corner: front-end response, clock delay, tap weights, slicer thresholds."""
 
+import re
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
+from pathlib import Path
 
 import numpy as np
 
@@ -17,7 +19,8 @@ EMF_VOLTS = 0.8
 CODE_BITS = 6
 TAP_NAMES = ("h2", "h3", "h4", "dc", "lev")
 QUIET_CODES = {"h2": 32, "h3": 32, "h4": 32, "dc": 32, "lev": 32}
-STEP_START = 1e-9
+# The record starts 0.3 ns ahead of the step, where the summer has settled after the clocks stopped
+STEP_START = 0.3e-9
 STEP_DT = 2e-12
 STEP_COUNT = 8192
 # The step is simulated for 5 ns and held at its last value out to the FFT's 16 ns record.
@@ -293,6 +296,8 @@ class SummingNode:
     transfer: tuple         # static summer voltage: linear prediction and measured, from static_transfer
     deck_clock_delay: float  # bench ckp to cka in the taps deck, whose clock buffer drives one detector
     dc_taps: TapTable       # h2's table shape on the DC DAC's own measured span and polarity
+    check_code: int         # dLev code between the two of level_codes, measured to check the line
+    check_threshold: float
 
     def compress(self, volts):
         """The summer's measured static transfer, from the small-signal prediction to the voltage it reaches."""
@@ -304,7 +309,7 @@ class SummingNode:
         return self.sampling_ratio * self.compress(np.asarray(volts) / self.sampling_ratio)
 
     def level_code(self, volts):
-        """dLev code whose error threshold comes nearest the wanted level, from the two measured codes."""
+        """dLev code whose error threshold comes nearest the wanted level, on the line through the two bracketing codes."""
         (first, second), (low, high) = self.level_codes, self.level_thresholds
         slope = (high - low) / (second - first)
         if abs(slope) < 1e-4:
@@ -316,26 +321,46 @@ class SummingNode:
         (first, second), (low, high) = self.level_codes, self.level_thresholds
         return low + (code - first) * (high - low) / (second - first)
 
+    @property
+    def level_check_error(self):
+        """Measured error threshold at the check code less the line's."""
+        return self.check_threshold - self.level_threshold(self.check_code)
+
 
 TAP_CODES = (0, 1, 2, 4, 8, 16, 32, 63)
 # The DC DAC's own span, with its sign tied high as in the detector
 DC_CODES = (0, 63)
-# The phase sweep is fine where the sampling boundary has been found (6 to 12 ps past the
-# centre at tt and ss) and coarse out to +-150 ps, so a boundary that moves is still bracketed.
-PHASE_STEPS = np.concatenate([np.arange(-150e-12, -40e-12, 30e-12), np.arange(-36e-12, 61e-12, 6e-12),
+# The phase sweep steps by 10 ps where the sampling boundary has been found (6 to 12 ps
+# past the centre at tt and ss) and by 30 ps out to +-150 ps, so a boundary that moves is
+# still bracketed. The boundary itself is interpolated from the slicer's resolution times.
+PHASE_STEPS = np.concatenate([np.arange(-150e-12, -40e-12, 30e-12), np.arange(-35e-12, 66e-12, 10e-12),
                               np.arange(90e-12, 151e-12, 30e-12)])
 # 1 mV steps of the fine ramp at the summer, over +-8 mV around a data threshold that sits near -1.4 mV
 FINE_CYCLES = 16
 FINE_VOLTS = 0.008
-RAMP_CYCLES = 40
+# 20 mV steps over the summer's whole swing. At tt straight lines between them stay within
+# 0.15 mV of the static curve out to +-150 mV and within 0.5 mV at the knee near +-200 mV.
+TRANSFER_CYCLES = 30
+TRANSFER_VOLTS = 0.3
 RAMP_STEP_TIME = 0.5e-9
-# The falling level ramp starts 14 steps below its top, still well above the error
-# threshold at the second dLev code (-69 mV at tt), and keeps the rising ramp's levels.
-RAMP_SKIP = 14
-# dLev codes of the two error-threshold ramps: about +110 and -55 mV at ss, inside the
-# summer's +-175 mV there, and either side of the codes the data level needs (12 to 15).
-# Codes 40 and 56 put the second threshold past the ss summer's swing.
-LEVEL_CODES = (16, 40)
+# dLev codes whose error thresholds the model interpolates between, either side of the
+# codes training sweeps (about 10 to 54), and the code between them that checks the line
+LEVEL_CODES = (8, 56)
+CHECK_CODE = 32
+# The decks that read no error threshold hold dLev at 16, where the data threshold and the
+# sampling offset have always been measured. The error slicer's kickback depends on how far
+# the summer is from its threshold: with dLev at 32 the data threshold read 1.0 mV higher
+# and the sampling offset 1.5 ps lower at tt.
+IDLE_LEVEL_CODE = 16
+# The thresholds at codes 8 and 56 (+169 and -177 mV at tt) lie at or past the summer's
+# swing at ss (about +-175 mV), so h3 and h4 are held at codes that move the summer by
+# about 116 mV towards the threshold and the input ramps only through the rest. The
+# threshold is read at the summer, so the offset only places the ramp. Each ramp spans
+# +-24 mV in 2 mV steps around where tt put the threshold.
+LEVEL_CYCLES = 24
+LEVEL_VOLTS = 0.024
+LEVEL_DECKS = {"low_code": (LEVEL_CODES[0], 53, 0.050), "check_code": (CHECK_CODE, 32, -0.004),
+               "high_code": (LEVEL_CODES[1], 10, -0.064)}
 
 
 # short deck at the ramp's ends: one tap code, a short threshold ramp and a narrow phase
@@ -352,10 +377,11 @@ AC_POINTS = "dec 20 1e6 40e9"
 class Schedule:
     """Times of one summing-node deck, tied to the rising edges of the bench's ckp.
 
-    The taps deck sweeps the h2 code and then the input step's phase. The fine deck ramps
-    slowly through the data slicer's threshold, and the rising and falling decks ramp through
-    the error slicer's threshold at the two dLev codes. The short deck reads one tap code, a
-    short fine ramp and a narrow phase sweep. The small deck has no transient.
+    The taps deck steps the h2 code and then the DC code. The fine deck ramps slowly
+    through the data slicer's threshold and then sweeps the input step's phase. The
+    transfer deck ramps over the summer's whole swing, and the two level decks ramp
+    through the error slicer's threshold at the bracketing dLev codes. The short deck
+    reads one tap code, a short fine ramp and a narrow phase sweep.
     """
 
     def __init__(self, kind, phase_centre=0.0, first_edge=2e-9):
@@ -363,36 +389,32 @@ class Schedule:
         self.first_edge = first_edge
         self.start = first_edge + 2 * HALF_RATE
         self.tap_codes, self.dc_codes, self.phase_steps, self.fine_cycles = (), (), (), 0
-        self.fine_start = self.ramp_start = None
+        self.fine_start = self.ramp_start = self.phase_start = None
         self.ramp_shares = ()
-        self.level_code = LEVEL_CODES[1] if kind == "falling" else LEVEL_CODES[0]
-        if kind in ("taps", "short"):
-            self.tap_codes = TAP_CODES if kind == "taps" else SHORT_TAP_CODES
-            self.dc_codes = DC_CODES if kind == "taps" else ()
-            self.phase_steps = phase_centre + (PHASE_STEPS if kind == "taps" else SHORT_PHASE_STEPS)
-            self.phase_start = self.start + 2 * HALF_RATE * (self.code_slots + 1)
-        if kind == "short":
+        self.level_code, self.held = IDLE_LEVEL_CODE, {}
+        self.ramp_centre, self.ramp_span = 0.0, TRANSFER_VOLTS
+        if kind == "taps":
+            self.tap_codes, self.dc_codes = TAP_CODES, DC_CODES
+            self.stop = self.slot_end(self.code_slots - 1) + HALF_RATE
+        elif kind in ("fine", "short"):
             # The fine ramp goes ahead of the phase sweep, whose large steps leave a tail of
             # several millivolts through the CTLE's low zero for a few nanoseconds.
-            self.fine_cycles = SHORT_FINE_CYCLES
-            self.fine_start = self.phase_start
+            self.tap_codes = SHORT_TAP_CODES if kind == "short" else ()
+            self.fine_cycles = SHORT_FINE_CYCLES if kind == "short" else FINE_CYCLES
+            self.fine_start = self.start + (2 * HALF_RATE * (self.code_slots + 1) if self.code_slots else 0.0)
             self.phase_start = self.fine_start + HALF_RATE * (self.fine_cycles + 2)
-        if kind in ("taps", "short"):
+            self.phase_steps = phase_centre + (SHORT_PHASE_STEPS if kind == "short" else PHASE_STEPS)
             self.stop = self.phase_start + HALF_RATE * (len(self.phase_steps) + 2)
-        elif kind == "fine":
-            self.fine_cycles = FINE_CYCLES
-            self.fine_start = self.start
-            self.stop = self.fine_start + HALF_RATE * (FINE_CYCLES + 4)
-        elif kind in ("rising", "falling"):
-            # Share of the ramp's span at each cycle; the first is reached before the clocks start.
-            cycles = range(RAMP_CYCLES + 1) if kind == "rising" else range(RAMP_SKIP, RAMP_CYCLES + 1)
-            self.ramp_shares = tuple(cycle / RAMP_CYCLES if kind == "rising" else 1 - cycle / RAMP_CYCLES
-                                     for cycle in cycles)
+        elif kind in ("transfer",) + tuple(LEVEL_DECKS):
+            cycles = TRANSFER_CYCLES if kind == "transfer" else LEVEL_CYCLES
+            # share of the ramp's span at each cycle; the first is reached before the clocks start
+            self.ramp_shares = tuple(cycle / cycles for cycle in range(cycles + 1))
+            if kind in LEVEL_DECKS:
+                self.level_code, offset_code, self.ramp_centre = LEVEL_DECKS[kind]
+                self.held, self.ramp_span = {"h3": offset_code, "h4": offset_code}, LEVEL_VOLTS
             self.ramp_start = self.start
             self.stop = self.ramp_start + HALF_RATE * (len(self.ramp_shares) + 3)
-        elif kind == "small":
-            self.stop = self.start
-        elif kind != "taps":
+        else:
             raise ValueError(f"unknown summing-node deck {kind}")
 
     @property
@@ -404,7 +426,7 @@ class Schedule:
         return self.start + (slot + 1) * 2 * HALF_RATE
 
 
-def summing_deck(corner, schedule, codes, drive_volts, fine_volts, ramp_volts, fine_centre=0.0):
+def summing_deck(corner, schedule, codes, drive_volts, fine_volts, ramp_volts, fine_centre=0.0, ramp_centre=0.0):
     vdd, cm = corner.vdd, common_mode(corner.vdd)
     edges = clock_edges(schedule.first_edge, schedule.stop)
     deck = corner.preamble(f"summing node: {schedule.kind}")
@@ -417,11 +439,11 @@ def summing_deck(corner, schedule, codes, drive_volts, fine_volts, ramp_volts, f
     times, levels = [0.0], [0.0]
     if schedule.ramp_shares:
         # The operating point is found with the input at zero: held at its first level from
-        # time zero, the falling deck's operating point failed at ff. The step comes 4.5 ns
+        # time zero, a falling ramp's operating point failed at ff. The step comes 4.5 ns
         # ahead of the first read.
         times.append(RAMP_STEP_TIME)
-        levels.append(ramp_volts * (2 * schedule.ramp_shares[0] - 1))
-    if schedule.kind == "short":
+        levels.append(ramp_centre + ramp_volts * (2 * schedule.ramp_shares[0] - 1))
+    if len(schedule.phase_steps):
         # from below the threshold, so that the sweep's first rising step crosses it
         times.append(schedule.phase_start - HALF_RATE)
         levels.append(-drive_volts)
@@ -435,55 +457,36 @@ def summing_deck(corner, schedule, codes, drive_volts, fine_volts, ramp_volts, f
         levels.append(fine_centre + fine_volts * (2 * cycle / schedule.fine_cycles - 1))
     for cycle, share in enumerate(schedule.ramp_shares):
         times.append(schedule.ramp_start + (cycle - 0.5) * HALF_RATE)
-        levels.append(ramp_volts * (2 * share - 1))
+        levels.append(ramp_centre + ramp_volts * (2 * share - 1))
     order = np.argsort(times, kind="stable")
     times, levels = [times[index] for index in order], [levels[index] for index in order]
-    deck += data_pwl("in", "rx", times, levels, cm, edge=DATA_EDGE, ac=schedule.kind in ("short", "small"))
+    deck += data_pwl("in", "rx", times, levels, cm, edge=DATA_EDGE, ac=schedule.kind == "short")
     deck += """xfront rxp rxn cp cn nb vdd vss front_end
 xclocks ckp ckn cka ckab ckb ckbb vdd vss clocks
 """
-    # Only the codes a deck steps go through code registers. The others are held at the
-    # DAC switch gates through the registers' output resistance, which leaves out two thirds
-    # of the deck's transistors; a held register's load kick is far below the 0.04 mV that
-    # the code step bench reads at a 31 to 32 step.
-    stepped = {"h2": tuple(schedule.tap_codes), "dc": tuple(schedule.dc_codes)}
-    stepped = {tap: slot_codes for tap, slot_codes in stepped.items() if slot_codes}
-    held = dict(codes, h2=32, lev=schedule.level_code)
-    if stepped:
-        # register clock 0.3 ns after a sampling edge, every other cycle
-        loads = [schedule.start - 2 * HALF_RATE + 0.3e-9]
-        loads += [schedule.start + slot * 2 * HALF_RATE + 0.3e-9 for slot in range(schedule.code_slots + 1)]
-        load_edges = [time for start in loads for time in (start, start + HALF_RATE / 2)]
-        deck += clock_pwl("load", "ld", vdd, load_edges)
-        deck += "xwire_ld ld vss cparasitic c=35f\n"  # lda's route in rx_afe
-
-    # h2 code, set 0.7 ns ahead of its load edge; 32 outside the sweep
-    if "h2" in stepped:
-        for bit in range(CODE_BITS):
-            rest = vdd * ((32 >> bit) & 1)
-            steps = [(0.0, vdd * ((schedule.tap_codes[0] >> bit) & 1))]
-            steps += [(schedule.start + slot * 2 * HALF_RATE - 0.7e-9, vdd * ((code >> bit) & 1))
-                      for slot, code in enumerate(schedule.tap_codes)]
-            steps.append((schedule.start + len(schedule.tap_codes) * 2 * HALF_RATE - 0.7e-9, rest))
-            deck += f"vh2_{bit} h2_{bit}_source 0 pwl({logic_points(steps)})\nrh2_{bit} h2_{bit}_source h2_{bit} 200\n"
-
-    # DC code, stepped through its own slots after h2's and back to its held code
-    if "dc" in stepped:
-        for bit in range(CODE_BITS):
-            held_level = vdd * ((codes["dc"] >> bit) & 1)
-            steps = [(0.0, held_level)]
-            steps += [(schedule.start + (len(schedule.tap_codes) + slot) * 2 * HALF_RATE - 0.7e-9, vdd * ((code >> bit) & 1))
-                      for slot, code in enumerate(schedule.dc_codes)]
-            steps.append((schedule.start + schedule.code_slots * 2 * HALF_RATE - 0.7e-9, held_level))
-            deck += f"vdc_{bit} dc_{bit}_source 0 pwl({logic_points(steps)})\nrdc_{bit} dc_{bit}_source dc_{bit} 200\n"
-
+    # Every code register is left out, and its q and qb pins are driven at the DAC switch
+    # gates through the register's output resistance. That leaves out two thirds of the
+    # deck's transistors, and with the two stepped registers in it the taps deck cost twice
+    # as much for each nanosecond as the others. A stepped code changes with a real edge
+    # 0.35 ns after a sampling edge, where a register loaded from lda would change. A
+    # register's load kick is far below the 0.04 mV that the code step bench reads at a 31
+    # to 32 step.
+    held = dict(codes, h2=32, lev=schedule.level_code, **schedule.held)
+    sequences = {}
+    if schedule.tap_codes:
+        # h2 through its slots, 32 after them
+        changes = [schedule.start + slot * 2 * HALF_RATE + CODE_CHANGE for slot in range(len(schedule.tap_codes) + 1)]
+        sequences["h2"] = list(zip([0.0] + changes[1:], list(schedule.tap_codes) + [32]))
+    if schedule.dc_codes:
+        # DC through its own slots after h2's and back to its held code
+        first = len(schedule.tap_codes)
+        changes = [schedule.start + (first + slot) * 2 * HALF_RATE + CODE_CHANGE for slot in range(len(schedule.dc_codes) + 1)]
+        sequences["dc"] = list(zip([0.0] + changes, [codes["dc"]] + list(schedule.dc_codes) + [codes["dc"]]))
     for tap in TAP_NAMES:
-        outputs = register_outputs(tap)
-        if tap in stepped:
-            inputs = " ".join(f"{tap}_{bit}" for bit in range(CODE_BITS))
-            deck += f"x{tap}_register {inputs} ld {outputs} vdd vss code_register\n"
+        if tap in sequences:
+            deck += stepped_code(tap, sequences[tap], vdd)
         else:
-            deck += f"x{tap}_code {outputs} vss held_code value={held[tap]}\n"
+            deck += f"x{tap}_code {register_outputs(tap)} vss held_code value={held[tap]}\n"
 
     # h2 sign: high for the second sample of each slot, switched 0.1 ns after the edge
     steps = [(0.0, 0.0)]
@@ -505,14 +508,9 @@ xb cp cn sumpb sumnb vss nb vdd vss summer
 xwire_dqa dqa vss cparasitic c=21f
 xwire_eqa eqa vss cparasitic c=21f
 """
-    start_codes = {tap: slot_codes[0] for tap, slot_codes in stepped.items()}
-    start = register_start("", dict(held, **start_codes), taps=tuple(stepped))
-    deck += start
     vectors = ["v(ckp_source)", "v(cka)", "v(sumpa)", "v(sumna)", "v(dqa)", "v(eqa)"]
     small_signal = ""
-    if schedule.kind in ("short", "small"):
-        # The clocks are low at time zero, as in the front-end deck once its clocks stop.
-        deck += start.replace(".ic ", ".nodeset ")
+    if schedule.kind == "short":
         small_signal = f"""ac {AC_POINTS}
 let pad = v(rxp) - v(rxn)
 let current = (v(rxp_source) - v(rxp) - v(rxn_source) + v(rxn)) / {2 * SOURCE_OHMS:g}
@@ -523,7 +521,7 @@ let impedance_re = real(pad / current)
 let impedance_im = imag(pad / current)
 wrdata ac.txt response_re response_im impedance_re impedance_im
 """
-    transient = "" if schedule.kind == "small" else f"tran 10p {schedule.stop:.4e} 0 20p\nwrdata {schedule.kind}.txt {' '.join(vectors)}\n"
+    transient = f"tran 10p {schedule.stop:.4e} 0 20p\nwrdata {schedule.kind}.txt {' '.join(vectors)}\n"
     # The small-signal operating point failed under KLU at ff, -40 C and 1.20 V (NaN on
     # the slicers' tail nodes, floating with the clock low), and 1 Tohm to ground at every
     # node fixed it, moving the response by 2 ppm. At tt, -40 C and 1.14 V it failed under
@@ -538,6 +536,30 @@ set num_threads=1
     return deck, vectors
 
 
+CODE_CHANGE = 0.35e-9
+
+
+def register_ohms(path=spice.ROOT / "benches/held_code.sp"):
+    """Output resistance of each bit's q and qb pins, high and low, as the held-code fixture gives them."""
+    found = re.findall(r"(?m)^rq(\d) q\d_source q\d \{(\d+)\*bit\d\+(\d+)\*\(1-bit\d\)\}", Path(path).read_text())
+    ohms = {int(bit): (float(high), float(low)) for bit, high, low in found}
+    if sorted(ohms) != list(range(CODE_BITS)):
+        raise spice.SimulationError(f"{path} does not give the output resistance of every code bit")
+    return [ohms[bit] for bit in range(CODE_BITS)]
+
+
+def stepped_code(tap, sequence, vdd):
+    """q and qb pins of one tap driven through a code sequence of (time, code), each through the
+    resistance of its starting level as in the held-code fixture."""
+    text = ""
+    for bit, (high, low) in enumerate(register_ohms()):
+        for pin, inverted in ((f"{tap}_q{bit}", False), (f"{tap}_qb{bit}", True)):
+            steps = [(time, vdd * (((code >> bit) & 1) ^ inverted)) for time, code in sequence]
+            ohms = high if steps[0][1] > 0 else low
+            text += f"v{pin} {pin}_source 0 pwl({logic_points(steps)})\nr{pin} {pin}_source {pin} {ohms:g}\n"
+    return text
+
+
 def logic_points(steps, edge=DATA_EDGE):
     """PWL text for a logic source: it starts at the first step's level and ramps to each later one."""
     level = steps[0][1]
@@ -549,14 +571,14 @@ def logic_points(steps, edge=DATA_EDGE):
     return " ".join(text)
 
 
-SUMMING_DECKS = ("taps", "rising", "fine", "falling")
-# Three at a time, so the fine and falling decks (24 and 34 ns) run one after the other
-# beside the taps and rising decks (52 and 48 ns).
+SUMMING_DECKS = ("taps", "fine", "transfer") + tuple(LEVEL_DECKS)
+# Three at a time: the taps deck (its two code registers make it the slowest for each
+# nanosecond) and the transfer deck start first, and the others follow.
 SUMMING_WORKERS = 3
 
 
 def summing_node(corner, front, codes):
-    """Tap weights, sampling instant and slicer thresholds from four decks run side by side."""
+    """Tap weights, sampling instant and slicer thresholds from five decks run side by side."""
     dc_gain = abs(front.response_a[0]) * abs(front.impedance[0]) / (abs(front.impedance[0]) + 2 * SOURCE_OHMS)
     if not dc_gain > 0.01:
         raise spice.SimulationError(f"front-end DC gain {dc_gain:.3g} is too small to drive the slicers")
@@ -564,7 +586,8 @@ def summing_node(corner, front, codes):
     schedules = {kind: Schedule(kind, phase_centre=centre) for kind in SUMMING_DECKS}
     jobs = []
     for schedule in schedules.values():
-        deck, vectors = summing_deck(corner, schedule, codes, 0.1 / dc_gain, FINE_VOLTS / dc_gain, 0.3 / dc_gain)
+        deck, vectors = summing_deck(corner, schedule, codes, 0.1 / dc_gain, FINE_VOLTS / dc_gain, schedule.ramp_span / dc_gain,
+                                     ramp_centre=schedule.ramp_centre / dc_gain)
         jobs.append((deck, vectors, corner.folder / f"summing_{schedule.kind}", schedule.kind))
     with ThreadPoolExecutor(max_workers=SUMMING_WORKERS) as pool:
         list(pool.map(lambda job: run_deck(job[0], job[2], job[3]), jobs))
@@ -590,6 +613,13 @@ class Clocked:
         """The slicer's decision, read just before the next edge: near its threshold it resolves slowly."""
         return waves.logic(self.time, self.wave[node], [edge + 0.8 * HALF_RATE], self.vdd)[0]
 
+    def resolution(self, node, edge):
+        """Time from a slicer edge to its output's change, or NaN where the output held its decision."""
+        window = (self.time > edge) & (self.time < edge + 0.8 * HALF_RATE)
+        found = [waves.crossings(self.time[window], self.wave[node][window], self.vdd / 2, way) for way in ("rise", "fall")]
+        changes = np.concatenate(found)
+        return float(changes.min() - edge) if len(changes) else np.nan
+
     def level(self, instants):
         return waves.sample(self.time, self.summer, np.asarray(instants))
 
@@ -609,18 +639,26 @@ def superpose(codes, weights):
     return table
 
 
+def crossing_level(run, node, edges, shift, what):
+    """Summer level, read `shift` after the edges, halfway between the last 0 and the first 1 of a rising ramp."""
+    bits = np.array([run.decision(node, edge) for edge in edges])
+    values = run.level(np.asarray(edges) + shift)
+    change = first_change(bits, 0, 1, what)
+    return 0.5 * (values[change - 1] + values[change])
+
+
+def fine_edges(run, schedule):
+    return [run.edge(schedule.fine_start + cycle * HALF_RATE) for cycle in range(1, schedule.fine_cycles + 1)]
+
+
 def fine_threshold(run, schedule):
     """Data slicer threshold from the fine ramp, up through zero."""
-    edges = [run.edge(schedule.fine_start + cycle * HALF_RATE) for cycle in range(1, schedule.fine_cycles + 1)]
-    bits = np.array([run.decision("v(dqa)", edge) for edge in edges])
-    values = run.level(edges)
-    change = first_change(bits, 0, 1, "data slicer on the fine ramp")
-    return 0.5 * (values[change - 1] + values[change])
+    return crossing_level(run, "v(dqa)", fine_edges(run, schedule), 0.0, "data slicer on the fine ramp")
 
 
 def phase_sweep(run, schedule, data_threshold):
     """Sampling offset: where the summer's crossing of the threshold stops reaching the decision."""
-    lags, fresh = [], []
+    lags, fresh, delays, rising_steps, edges = [], [], [], [], []
     for index, step in enumerate(schedule.phase_steps):
         bench = schedule.phase_start + index * HALF_RATE
         edge = run.edge(bench)
@@ -631,7 +669,12 @@ def phase_sweep(run, schedule, data_threshold):
             continue
         lags.append(found[0] - edge)
         fresh.append(run.decision("v(dqa)", edge) == (1 if rising else 0))
-    return sampling_boundary(lags, fresh)
+        delays.append(run.resolution("v(dqa)", edge))
+        rising_steps.append(rising)
+        edges.append(edge)
+    edges = np.asarray(edges)
+    margin = lambda steps, offset: np.abs(run.level(edges[steps] + offset) - data_threshold)
+    return sampling_boundary(lags, fresh, delays, rising_steps, margin)
 
 
 def slot_weights(run, schedule, shift):
@@ -651,50 +694,45 @@ def ramp_edges(run, schedule):
 
 
 def ramp_threshold(run, schedule, sampling_offset):
-    """Error slicer threshold where its decisions change along a level ramp, read at the sampling instant."""
-    edges = ramp_edges(run, schedule)
-    bits = np.array([run.decision("v(eqa)", edge) for edge in edges])
-    values = run.level(np.asarray(edges) + sampling_offset)
-    start = 0 if schedule.kind == "rising" else 1
-    change = first_change(bits, start, 1 - start, f"error slicer at dLev code {schedule.level_code}")
-    return 0.5 * (values[change - 1] + values[change])
+    """Error slicer threshold where its decisions change along a rising level ramp, read at the sampling instant."""
+    return crossing_level(run, "v(eqa)", ramp_edges(run, schedule), sampling_offset,
+                          f"error slicer at dLev code {schedule.level_code}")
 
 
 def summing_from_waves(runs, schedules, vdd):
-    """SummingNode from the waveforms of the taps, fine, rising and falling decks, keyed by kind."""
+    """SummingNode from the waveforms of the summing-node decks, keyed by kind."""
     missing = [kind for kind in SUMMING_DECKS if kind not in runs or kind not in schedules]
     if missing:
         raise spice.SimulationError(f"summing-node decks {', '.join(missing)} gave no waveforms")
-    taps = schedules["taps"]
-    data_threshold = fine_threshold(Clocked(*runs["fine"], vdd), schedules["fine"])
 
-    # static transfer from the rising ramp, read 50 ps before each edge, clear of the slicers' dip
-    rising = Clocked(*runs["rising"], vdd)
-    transfer = static_transfer(rising.level([edge - DIP_CLEARANCE for edge in ramp_edges(rising, schedules["rising"])]))
+    fine = Clocked(*runs["fine"], vdd)
+    data_threshold = fine_threshold(fine, schedules["fine"])
+    sampling_offset = phase_sweep(fine, schedules["fine"], data_threshold)
+
+    # static transfer, read 50 ps before each edge, clear of the slicers' dip
+    rising = Clocked(*runs["transfer"], vdd)
+    transfer = static_transfer(rising.level([edge - DIP_CLEARANCE for edge in ramp_edges(rising, schedules["transfer"])]))
+
+    # error thresholds, read at the sampling instant as the lane reads the summer
+    low, check, high = [ramp_threshold(Clocked(*runs[kind], vdd), schedules[kind], sampling_offset) for kind in LEVEL_DECKS]
 
     run = Clocked(*runs["taps"], vdd)
-    sampling_offset = phase_sweep(run, taps, data_threshold)
-
-    # error thresholds on the two level ramps, read at the sampling instant as the lane reads the summer
-    level_thresholds = [ramp_threshold(rising, schedules["rising"], sampling_offset),
-                        ramp_threshold(Clocked(*runs["falling"], vdd), schedules["falling"], sampling_offset)]
-
-    table = TapTable(np.arange(2 ** CODE_BITS), superpose(taps.tap_codes, slot_weights(run, taps, sampling_offset)))
-    dc_table = TapTable(table.codes, dc_weights(table.weights, dc_span(run, taps, sampling_offset)))
+    table = TapTable(np.arange(2 ** CODE_BITS), superpose(TAP_CODES, slot_weights(run, schedules["taps"], sampling_offset)))
+    dc_table = TapTable(table.codes, dc_weights(table.weights, dc_span(run, schedules["taps"], sampling_offset)))
 
     # The slicers' input pairs take charge from the summer as they turn on, so any static
     # signal dips at the sampling instant. The ratio comes from the largest tap swing (codes 0
     # and 63), at the sampling instant against 50 ps before the edge.
-    sampling_ratio = sampling_dip(run, taps, sampling_offset)
+    sampling_ratio = sampling_dip(run, schedules["taps"], sampling_offset)
 
-    outputs = waves.crossings(run.time, run.wave["v(dqa)"], vdd / 2, "rise")
-    delays = [later[0] - edge for edge in run.clock if len(later := outputs[(outputs > edge) & (outputs < edge + HALF_RATE / 2)])]
+    outputs = waves.crossings(fine.time, fine.wave["v(dqa)"], vdd / 2, "rise")
+    delays = [later[0] - edge for edge in fine.clock if len(later := outputs[(outputs > edge) & (outputs < edge + HALF_RATE / 2)])]
     if not delays:
         raise spice.SimulationError("no data slicer output edge to time")
-    deck_delay = clock_delay(run.time, run.wave["v(ckp_source)"], run.wave["v(cka)"], vdd, taps.stop)
+    deck_delay = clock_delay(run.time, run.wave["v(ckp_source)"], run.wave["v(cka)"], vdd, schedules["taps"].stop)
     return SummingNode(table, float(sampling_offset), float(data_threshold), LEVEL_CODES,
-                       tuple(float(value) for value in level_thresholds), float(np.median(delays)),
-                       float(sampling_ratio), transfer, deck_delay, dc_table)
+                       (float(low), float(high)), float(np.median(delays)),
+                       float(sampling_ratio), transfer, deck_delay, dc_table, CHECK_CODE, float(check))
 
 
 def save_blocks(path, front, node):
@@ -705,12 +743,20 @@ def save_blocks(path, front, node):
                         node_transfer=np.array(node.transfer))
 
 
-def load_blocks(path):
-    """FrontEnd and SummingNode back from save_blocks."""
+def load_blocks(path, absent=()):
+    """FrontEnd and SummingNode back from save_blocks.
+
+    Fields named in `absent` may be missing from an older file and come back as NaN.
+    """
     data = np.load(path)
+    names = [f"front_{name}" for name in FrontEnd.__dataclass_fields__] + [f"node_{name}" for name in SummingNode.__dataclass_fields__]
+    missing = [name for name in names if name not in data.files and name.split("_", 1)[1] not in absent]
+    if missing:
+        raise spice.SimulationError(f"{path} lacks {', '.join(missing)}")
+    field = lambda name: data[name] if name in data.files else np.array(np.nan)
     front = FrontEnd(**{name: data[f"front_{name}"] for name in FrontEnd.__dataclass_fields__})
     codes = np.arange(2 ** CODE_BITS)
-    plain = {name: data[f"node_{name}"] for name in SummingNode.__dataclass_fields__ if name not in ("taps", "transfer", "dc_taps")}
+    plain = {name: field(f"node_{name}") for name in SummingNode.__dataclass_fields__ if name not in ("taps", "transfer", "dc_taps")}
     plain = {name: tuple(value.tolist()) if value.ndim else float(value) for name, value in plain.items()}
     node = SummingNode(taps=TapTable(codes, data["node_taps"]), transfer=tuple(map(tuple, data["node_transfer"])),
                        dc_taps=TapTable(codes, data["node_dc_taps"]), **plain)
@@ -732,11 +778,11 @@ class ShortPoint:
     tap_weight: float         # h2 weight of code 0 at the sampling instant
 
 
-def short_deck(corner, front, node, kind="short"):
+def short_deck(corner, front, node):
     """Deck and schedule of a short measurement, centred on what the corner's full measurement found."""
     dc_gain = abs(front.response_a[0]) * abs(front.impedance[0]) / (abs(front.impedance[0]) + 2 * SOURCE_OHMS)
     centre = front.clock_delay_a - front.summer_delay + node.sampling_offset + (node.deck_clock_delay - front.clock_delay_a)
-    schedule = Schedule(kind, phase_centre=centre)
+    schedule = Schedule("short", phase_centre=centre)
     deck, vectors = summing_deck(corner, schedule, QUIET_CODES, 0.1 / dc_gain, SHORT_FINE_VOLTS / dc_gain, 0.0,
                                  fine_centre=node.data_threshold / dc_gain)
     return deck, vectors, schedule
@@ -756,15 +802,6 @@ def short_point(corner, front, node, label):
     folder = corner.folder / f"short_{label}"
     run_deck(deck, folder, "short")
     return short_from_waves(spice.read_wrdata(folder / "short.txt", vectors), read_small_signal(folder), schedule, corner)
-
-
-def own_point(corner, front, node):
-    """The corner's own point: its small-signal front end, and the rest from the full measurement's decks."""
-    deck, _, _ = short_deck(corner, front, node, kind="small")
-    folder = corner.folder / "short_own"
-    run_deck(deck, folder, "small")
-    return ShortPoint(corner.temp, corner.vdd, *read_small_signal(folder), node.deck_clock_delay, node.sampling_offset,
-                      node.data_threshold, float(node.taps.weights[0]))
 
 
 def short_from_waves(tran, small, schedule, corner):
@@ -846,17 +883,58 @@ def static_transfer(levels):
     return tuple(linear.tolist()), tuple(levels.tolist())
 
 
-def sampling_boundary(lags, fresh):
-    """Lag of the summer's crossing behind the clock edge at which decisions stop taking the new level."""
+# Near the boundary the slicer sees little of either level and resolves slowly, as
+# c - tau ln|v| in the summer's distance v from the threshold at the sampling instant,
+# with c for each direction of the slicer's output. The three timed steps nearest the
+# boundary on each side are fitted, and the instant that fits best lies between the
+# last fresh and the first stale lag. At tt tau is about 17 ps. The first stale step
+# repeats the last fresh decision, so its output holds and it carries no time.
+BOUNDARY_NEIGHBOURS = 3
+BOUNDARY_TAU = (3e-12, 80e-12)
+BOUNDARY_RESIDUAL = 3e-12
+BOUNDARY_CANDIDATES = 400
+
+
+def sampling_boundary(lags, fresh, delays, rising, margin):
+    """Lag of the summer's crossing behind the clock edge at which decisions stop taking the new level.
+
+    `delays` holds each step's resolution time (NaN where the output held), `rising` its
+    direction, and margin(steps, offset) the summer's distance from the threshold `offset`
+    after the edges of the given steps (indices into the arguments as passed).
+    """
     lags, fresh = np.asarray(lags, dtype=float), np.asarray(fresh, dtype=bool)
+    delays, rising = np.asarray(delays, dtype=float), np.asarray(rising, dtype=bool)
+    if not len(lags) == len(fresh) == len(delays) == len(rising):
+        raise ValueError("the phase sweep's lags, decisions, delays and directions differ in length")
     if len(lags) < 10 or fresh.all() or not fresh.any():
         raise spice.SimulationError("the phase sweep did not bracket the slicer's sampling instant")
     order = np.argsort(lags)
-    lags, fresh = lags[order], fresh[order]
-    boundary = int(np.argmin(fresh))
-    if fresh[boundary:].any() or not fresh[:boundary].all():
+    boundary = int(np.argmin(fresh[order]))
+    if fresh[order][boundary:].any() or not fresh[order][:boundary].all():
         raise spice.SimulationError("slicer decisions are not monotonic in the phase sweep")
-    return 0.5 * (lags[boundary - 1] + lags[boundary])
+
+    timed = order[np.isfinite(delays[order])]
+    early = timed[fresh[timed]][-BOUNDARY_NEIGHBOURS:]
+    late = timed[~fresh[timed]][:BOUNDARY_NEIGHBOURS]
+    if len(early) < 2 or len(late) < 2:
+        raise spice.SimulationError("too few slicer resolution times either side of the sampling boundary")
+    chosen = np.concatenate([early, late])
+    high = fresh[chosen] == rising[chosen]
+    best = None
+    for candidate in np.linspace(lags[order][boundary - 1], lags[order][boundary], BOUNDARY_CANDIDATES + 2)[1:-1]:
+        distance = np.asarray(margin(chosen, candidate), dtype=float)
+        if not np.all(np.isfinite(distance)) or np.any(distance <= 0):
+            raise spice.SimulationError("the summer's distance from the threshold is not positive near the boundary")
+        columns = np.column_stack([high, ~high, -np.log(distance / 1e-3)]).astype(float)
+        solution = np.linalg.lstsq(columns, delays[chosen], rcond=None)[0]
+        residual = float(np.sqrt(np.mean((columns @ solution - delays[chosen]) ** 2)))
+        if best is None or residual < best[0]:
+            best = (residual, candidate, solution[2])
+    residual, found, tau = best
+    if not BOUNDARY_TAU[0] < tau < BOUNDARY_TAU[1] or residual > BOUNDARY_RESIDUAL:
+        raise spice.SimulationError(f"slicer resolution near the sampling boundary does not follow its regeneration "
+                                    f"(tau {tau * 1e12:.1f} ps, residual {residual * 1e12:.1f} ps)")
+    return float(found)
 
 
 def first_change(bits, start, end, what):

@@ -138,7 +138,8 @@ def test_clock_delay_known_answer():
 def test_front_end_clock_delay_reads_both_clocks_from_a_short_run():
     vectors = ["v(rxp)", "v(rxn)", "v(rxp_source)", "v(rxn_source)", "v(xafe.xdeta.sump)", "v(xafe.xdeta.sumn)",
                "v(xafe.xdetb.sump)", "v(xafe.xdetb.sumn)", "v(ckp_source)", "v(ckn_source)", "v(xafe.cka)", "v(xafe.ckb)"]
-    time = np.arange(0, 11.5e-9, 1e-12)
+    step_time = 5e-9 + measure.STEP_START + measure.CLOCK_SETTLE
+    time = np.arange(0, step_time + measure.STEP_WINDOW, 1e-12)
     edges = measure.clock_edges(1e-9, 5e-9)
     assert len(edges) == 8 and edges[0] == pytest.approx(1e-9) and edges[-1] == pytest.approx(4.5e-9)
 
@@ -148,20 +149,20 @@ def test_front_end_clock_delay_reads_both_clocks_from_a_short_run():
             high |= (time >= rise + shift + delay) & (time < fall + shift + delay)
         return np.where(high, 1.2, 0.0)
 
-    step = np.where(time > 6.5e-9, 0.025, -0.025)
-    settle = np.where(time > 6.5e-9, 1 - np.exp(-(time - 6.5e-9) / 0.2e-9), 0.0)
+    step = np.where(time > step_time, 0.025, -0.025)
+    settle = np.where(time > step_time, 1 - np.exp(-(time - step_time) / 0.2e-9), 0.0)
     summer = -0.01 + 0.02 * settle
     wave = {"v(rxp)": 0.5 + step / 2, "v(rxn)": 0.5 - step / 2, "v(rxp_source)": 0.5 + step, "v(rxn_source)": 0.5 - step,
             "v(xafe.xdeta.sump)": 0.8 + summer / 2, "v(xafe.xdeta.sumn)": 0.8 - summer / 2,
             "v(xafe.xdetb.sump)": 0.8 + summer / 2, "v(xafe.xdetb.sumn)": 0.8 - summer / 2,
             "v(ckp_source)": clocked(0.0, 0.0), "v(ckn_source)": clocked(0.5e-9, 0.0),
             "v(xafe.cka)": clocked(0.0, 95e-12), "v(xafe.ckb)": clocked(0.5e-9, 130e-12)}
-    front = measure.frontend_from_waves(time, wave, 6.5e-9, 1.2, 5e-9)
+    front = measure.frontend_from_waves(time, wave, step_time, 1.2, 5e-9)
     assert front.clock_delay_a == pytest.approx(95e-12, abs=2e-12)
     assert front.clock_delay_b == pytest.approx(130e-12, abs=2e-12)
     # a record that starts on ckn's last edge is refused
     with pytest.raises(spice.SimulationError):
-        measure.frontend_from_waves(time, wave, 6e-9, 1.2, 5e-9)
+        measure.frontend_from_waves(time, wave, step_time - 0.2e-9, 1.2, 5e-9)
 
 
 def test_clock_delay_reads_its_window_and_needs_three_edges():
@@ -272,18 +273,59 @@ def test_superpose_refuses_bits_that_do_not_add_up():
         measure.superpose([0, 1, 2], [0.0, 1.0, 2.0])
 
 
-def test_sampling_boundary_in_both_orders():
-    lags = np.arange(-50, 51, 10) * 1e-12
-    fresh = lags < 5e-12
-    assert measure.sampling_boundary(lags, fresh) == pytest.approx(5e-12)
-    assert measure.sampling_boundary(lags[::-1], fresh[::-1]) == pytest.approx(5e-12)
-    lags10 = np.linspace(-50e-12, 50e-12, 11)
+SLOPE = 5e-3 / 1e-12  # summer volts per second through the threshold
+STEP = 0.1
+
+
+def resolving_sweep(boundary, spacing=10e-12, tau=17e-12):
+    """A phase sweep around `boundary`: each step crosses the threshold at its lag with SLOPE and settles at
+    STEP, and the slicer resolves as c - tau ln|v| in the summer's distance v from it at the boundary."""
+    lags = np.arange(-60e-12, 61e-12, spacing)
+    rising = np.arange(len(lags)) % 2 == 0
+    fresh = lags < boundary
+    margin = lambda steps, offset: np.minimum(np.abs(SLOPE * (offset - lags[steps])), STEP)
+    high = fresh == rising
+    delays = np.where(high, 200e-12, 150e-12) - tau * np.log(margin(np.arange(len(lags)), boundary) / 1e-3)
+    # the first stale step repeats the last fresh decision, so its output holds
+    delays[np.nonzero(~fresh)[0][0]] = np.nan
+    return lags, fresh, delays, rising, margin
+
+
+def reordered(sweep, order):
+    lags, fresh, delays, rising, margin = sweep
+    return lags[order], fresh[order], delays[order], rising[order], lambda steps, offset: margin(order[steps], offset)
+
+
+@pytest.mark.parametrize("boundary", [7.3e-12, 1.2e-12, -4.1e-12])
+def test_sampling_boundary_lands_between_lags_in_both_orders(boundary):
+    sweep = resolving_sweep(boundary)
+    assert measure.sampling_boundary(*sweep) == pytest.approx(boundary, abs=0.1e-12)
+    backwards = np.arange(len(sweep[0]))[::-1]
+    assert measure.sampling_boundary(*reordered(sweep, backwards)) == pytest.approx(boundary, abs=0.1e-12)
+    shuffled = np.random.default_rng(7).permutation(len(sweep[0]))
+    assert measure.sampling_boundary(*reordered(sweep, shuffled)) == pytest.approx(boundary, abs=0.1e-12)
+
+
+def test_sampling_boundary_refuses_a_sweep_that_never_crosses_or_is_garbled():
+    lags, fresh, delays, rising, margin = resolving_sweep(7.3e-12)
+    count = len(lags)
     with pytest.raises(spice.SimulationError):
-        measure.sampling_boundary(lags10, np.ones(11, dtype=bool))
-    mixed = lags10 < 0
+        measure.sampling_boundary(lags, np.ones(count, dtype=bool), delays, rising, margin)
+    with pytest.raises(spice.SimulationError):
+        measure.sampling_boundary(lags, np.zeros(count, dtype=bool), delays, rising, margin)
+    mixed = fresh.copy()
     mixed[-1] = True
     with pytest.raises(spice.SimulationError):
-        measure.sampling_boundary(lags10, mixed)
+        measure.sampling_boundary(lags, mixed, delays, rising, margin)
+    # a slicer that resolves no slower near the boundary gives nothing to interpolate on
+    with pytest.raises(spice.SimulationError):
+        measure.sampling_boundary(lags, fresh, np.where(rising, 150e-12, 200e-12), rising, margin)
+    with pytest.raises(spice.SimulationError):
+        measure.sampling_boundary(lags, fresh, np.full(count, np.nan), rising, margin)
+    with pytest.raises(spice.SimulationError):
+        measure.sampling_boundary(lags, fresh, delays, rising, lambda steps, offset: np.full(len(steps), np.nan))
+    with pytest.raises(ValueError):
+        measure.sampling_boundary(lags, fresh, delays[:-1], rising, margin)
 
 
 def test_operating_point_falls_back_to_stepping(tmp_path, monkeypatch):
@@ -381,7 +423,7 @@ def test_static_transfer_finds_the_small_signal_line_and_keeps_the_compression()
     assert np.interp(0.0, linear, measured) == pytest.approx(0.0, abs=1e-4)
     assert linear[-1] == pytest.approx(0.015 * (39 - 19.4), rel=0.02)
     assert measured[-1] < 0.8 * linear[-1]
-    node = measure.SummingNode(None, 0.0, 0.0, (16, 40), (0.1, -0.05), 0.0, 0.9, (linear, measured), 90e-12, None)
+    node = measure.SummingNode(None, 0.0, 0.0, (8, 56), (0.17, -0.175), 0.0, 0.9, (linear, measured), 90e-12, None, 32, 0.0)
     assert node.compress(0.1) == pytest.approx(0.25 * np.tanh(0.1 / 0.25), rel=0.02)
     assert node.compress_at_instant(0.09) == pytest.approx(0.9 * node.compress(0.1))
     with pytest.raises(spice.SimulationError):

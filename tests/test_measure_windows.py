@@ -84,40 +84,69 @@ def pwl_steps(deck, source):
     return np.array(values[0::2]), np.array(values[1::2])
 
 
-def test_taps_deck_steps_the_dc_code_after_h2_and_before_the_sweep(tmp_path):
+def test_taps_deck_steps_the_dc_code_after_h2_and_no_other_deck_steps_it(tmp_path):
     corner = Corner("tt", VDD, 27.0, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
     taps = measure.Schedule("taps")
     deck, _ = measure.summing_deck(corner, taps, measure.QUIET_CODES, 0.3, 0.06, 0.9)
     first = taps.start + len(taps.tap_codes) * 2 * measure.HALF_RATE
-    times, volts = pwl_steps(deck, "vdc_5")
+    times, volts = pwl_steps(deck, "vdc_q5")
     assert volts[0] == VDD and volts[-1] == VDD
-    assert np.all(times[volts < VDD / 2] > first - 1e-9) and np.all(times < taps.phase_start)
-    times, volts = pwl_steps(deck, "vdc_0")
+    assert np.all(times[volts < VDD / 2] > first - 1e-9) and np.all(times < taps.stop)
+    times, volts = pwl_steps(deck, "vdc_q0")
     assert volts[0] == 0 and VDD in volts and volts[-1] == 0
-    for kind in ("fine", "rising", "falling", "short"):
+    for kind in ("fine", "transfer", "low_code", "check_code", "high_code", "short"):
         deck, _ = measure.summing_deck(corner, measure.Schedule(kind), dict(measure.QUIET_CODES, dc=27), 0.3, 0.06, 0.9)
-        assert "vdc_5" not in deck and "xdc_register" not in deck
+        assert "vdc_q5" not in deck
         assert "\nxdc_code dc_q0 dc_q1 dc_q2 dc_q3 dc_q4 dc_q5 dc_qb0 " in deck and " held_code value=27\n" in deck
 
 
-def test_only_the_stepped_codes_go_through_registers(tmp_path):
+def test_stepped_codes_drive_the_switch_gates_and_the_others_are_held(tmp_path):
     corner = Corner("tt", VDD, 27.0, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
     codes = {"h2": 5, "h3": 60, "h4": 3, "dc": 27, "lev": 9}
-    registers = {"taps": {"h2", "dc"}, "short": {"h2"}, "fine": set(), "rising": set(), "falling": set()}
-    for kind, expected in registers.items():
+    driven = {"taps": {"h2", "dc"}, "short": {"h2"}, "fine": set(), "transfer": set(), "low_code": set(),
+              "check_code": set(), "high_code": set()}
+    for kind, expected in driven.items():
         schedule = measure.Schedule(kind)
         deck, _ = measure.summing_deck(corner, schedule, codes, 0.3, 0.06, 0.9)
-        found = {tap for tap in measure.TAP_NAMES if f"\nx{tap}_register " in deck}
+        assert "code_register" not in deck and "vload" not in deck and ".ic " not in deck, kind
+        found = {tap for tap in measure.TAP_NAMES if f"\nv{tap}_q0 {tap}_q0_source 0 pwl(" in deck}
         assert found == expected, kind
         held = {tap for tap in measure.TAP_NAMES if f"\nx{tap}_code " in deck}
         assert held == set(measure.TAP_NAMES) - expected, kind
-        assert f"xh3_code h3_q0" in deck and "held_code value=60\n" in deck
+        h3 = schedule.held.get("h3", 60)
+        assert f"xh3_code h3_q0" in deck and f" held_code value={h3}\n" in deck
         assert f" held_code value={schedule.level_code}\n" in deck
-        assert ("vload ld_source" in deck) == bool(expected), kind
         if "h2" not in expected:
             assert "xh2_code h2_q0 h2_q1 h2_q2 h2_q3 h2_q4 h2_q5 h2_qb0 h2_qb1 h2_qb2 h2_qb3 h2_qb4 h2_qb5 vss held_code value=32\n" in deck
-        started = {line.split("(")[1].split("_q")[0] for line in deck.split() if line.startswith("v(") and "_q" in line}
-        assert started == expected, kind
+
+
+def test_stepped_code_walks_its_slots_with_the_pins_resistance(tmp_path):
+    corner = Corner("tt", VDD, 27.0, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
+    taps = measure.Schedule("taps")
+    deck, _ = measure.summing_deck(corner, taps, measure.QUIET_CODES, 0.3, 0.06, 0.9)
+    read = lambda time, pin: np.interp(time, *pwl_steps(deck, f"v{pin}")) > VDD / 2
+    for slot, code in enumerate(measure.TAP_CODES):
+        middle = taps.start + slot * 2 * measure.HALF_RATE + measure.HALF_RATE
+        value = sum(int(read(middle, f"h2_q{bit}")) << bit for bit in range(6))
+        inverse = sum(int(read(middle, f"h2_qb{bit}")) << bit for bit in range(6))
+        assert value == code and inverse == 63 - code, slot
+    after = taps.slot_end(len(measure.TAP_CODES) - 1) + measure.HALF_RATE
+    assert sum(int(read(after, f"h2_q{bit}")) << bit for bit in range(6)) == 32
+    for slot, code in enumerate(measure.DC_CODES):
+        middle = taps.start + (len(measure.TAP_CODES) + slot) * 2 * measure.HALF_RATE + measure.HALF_RATE
+        assert sum(int(read(middle, f"dc_q{bit}")) << bit for bit in range(6)) == code
+    assert sum(int(read(taps.stop, f"dc_q{bit}")) << bit for bit in range(6)) == measure.QUIET_CODES["dc"]
+    # h2 starts at code 0, so q0 is low and takes the low resistance, qb0 the high one
+    assert "\nrh2_q0 h2_q0_source h2_q0 2805\n" in deck and "\nrh2_qb0 h2_qb0_source h2_qb0 1296\n" in deck
+    assert "\nrh2_qb5 h2_qb5_source h2_qb5 337\n" in deck
+
+
+def test_register_resistance_is_read_from_the_fixture_and_must_be_whole(tmp_path):
+    assert measure.register_ohms()[5] == (337.0, 700.0)
+    text = (measure.spice.ROOT / "benches/held_code.sp").read_text()
+    (tmp_path / "held.sp").write_text(text.replace("rq5 ", "* rq5 "))
+    with pytest.raises(spice.SimulationError):
+        measure.register_ohms(tmp_path / "held.sp")
 
 
 def test_block_comparison_reads_the_largest_change_in_band():
@@ -135,26 +164,58 @@ def test_block_comparison_reads_the_largest_change_in_band():
         compare.change([1.0, 2.0], [1.0, np.nan])
 
 
-def test_threshold_decks_are_no_longer_than_the_taps_deck_and_settle_at_their_first_level(tmp_path):
+def test_ramp_decks_settle_at_their_first_level_and_hold_their_codes(tmp_path):
     corner = Corner("tt", VDD, 27.0, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
-    taps = measure.Schedule("taps")
-    for kind in ("fine", "rising", "falling"):
-        assert measure.Schedule(kind).stop <= taps.stop, kind
-    rising, falling = measure.Schedule("rising"), measure.Schedule("falling")
-    assert rising.ramp_shares[0] == 0 and rising.ramp_shares[-1] == 1 and len(rising.ramp_shares) == 41
-    assert falling.ramp_shares[1] == pytest.approx(0.625) and falling.ramp_shares[-1] == 0
-    assert len(falling.ramp_shares) == 27
-    for schedule, code in ((rising, 16), (falling, 40)):
-        deck, _ = measure.summing_deck(corner, schedule, measure.QUIET_CODES, 0.3, 0.06, 0.9)
+    transfer = measure.Schedule("transfer")
+    assert transfer.ramp_shares[0] == 0 and transfer.ramp_shares[-1] == 1 and len(transfer.ramp_shares) == measure.TRANSFER_CYCLES + 1
+    assert transfer.level_code == measure.IDLE_LEVEL_CODE and not transfer.held
+    expected = {"low_code": (8, 53), "check_code": (32, 32), "high_code": (56, 10)}
+    assert tuple(measure.LEVEL_DECKS) == ("low_code", "check_code", "high_code")
+    for kind, (code, offset) in expected.items():
+        schedule = measure.Schedule(kind)
+        assert schedule.level_code == code and schedule.held == {"h3": offset, "h4": offset}
+        assert len(schedule.ramp_shares) == measure.LEVEL_CYCLES + 1
+        assert schedule.stop <= measure.Schedule("fine").stop
+    for schedule, centre, span in ((transfer, 0.0, 0.9), (measure.Schedule("high_code"), -0.2, 0.072)):
+        deck, _ = measure.summing_deck(corner, schedule, measure.QUIET_CODES, 0.3, 0.06, span, ramp_centre=centre)
         times, volts = pwl_steps(deck, "vinp")
         cm = measure.common_mode(VDD)
         assert volts[0] == pytest.approx(cm, abs=1e-4)
         assert times[1] == pytest.approx(measure.RAMP_STEP_TIME - measure.DATA_EDGE / 2)
-        assert 2 * (volts[2] - cm) == pytest.approx(0.9 * (2 * schedule.ramp_shares[0] - 1), abs=1e-4)
+        assert 2 * (volts[2] - cm) == pytest.approx(centre - span, abs=1e-4)
+        assert 2 * (volts[-1] - cm) == pytest.approx(centre + span, abs=1e-4)
         assert times[3] > schedule.ramp_start - measure.HALF_RATE
         assert schedule.ramp_start + measure.HALF_RATE - times[2] >= 4e-9
-        assert f"\nxlev_code lev_q0 lev_q1 lev_q2 lev_q3 lev_q4 lev_q5 lev_qb0 lev_qb1 lev_qb2 lev_qb3 lev_qb4 lev_qb5 vss held_code value={code}\n" in deck
+        held = f"\nxlev_code lev_q0 lev_q1 lev_q2 lev_q3 lev_q4 lev_q5 lev_qb0 lev_qb1 lev_qb2 lev_qb3 lev_qb4 lev_qb5 vss held_code value={schedule.level_code}\n"
+        assert held in deck
+        for tap, code in schedule.held.items():
+            assert f"\nx{tap}_code {tap}_q0 " in deck and f"{tap}_qb5 vss held_code value={code}\n" in deck
         assert ".ic " not in deck
+
+
+def test_level_line_runs_through_the_bracketing_codes_and_the_check_reads_against_it():
+    node = measure.SummingNode(None, 27e-12, -0.001, (8, 56), (0.17, -0.175), 200e-12, 0.95, None, 90e-12, None, 32, -0.0100)
+    assert node.level_threshold(8) == pytest.approx(0.17)
+    assert node.level_threshold(56) == pytest.approx(-0.175)
+    assert node.level_threshold(32) == pytest.approx(-0.0025)
+    assert node.level_check_error == pytest.approx(-0.0075)
+    assert node.level_code(-0.136) == 51
+    assert node.level_code(0.5) == 0 and node.level_code(-0.5) == 63
+    flat = measure.SummingNode(None, 27e-12, -0.001, (8, 56), (0.01, 0.01), 200e-12, 0.95, None, 90e-12, None, 32, 0.01)
+    with pytest.raises(spice.SimulationError):
+        flat.level_code(0.0)
+
+
+def test_resolution_times_the_first_output_change_after_the_edge():
+    time = np.arange(0, 3e-9, 1e-12)
+    clock = np.where((time % 1e-9) < 0.5e-9, VDD, 0.0)
+    output = np.where(time < 1.15e-9, 0.0, VDD)
+    wave = {"v(sumpa)": np.zeros_like(time), "v(sumna)": np.zeros_like(time), "v(cka)": clock, "v(dqa)": output}
+    run = measure.Clocked(time, wave, VDD)
+    assert run.resolution("v(dqa)", 1e-9) == pytest.approx(150e-12, abs=2e-12)
+    assert np.isnan(run.resolution("v(dqa)", 2e-9))
+    falling = dict(wave, **{"v(dqa)": VDD - output})
+    assert measure.Clocked(time, falling, VDD).resolution("v(dqa)", 1e-9) == pytest.approx(150e-12, abs=2e-12)
 
 
 class RampRun:
@@ -179,16 +240,16 @@ class RampRun:
         return int(self.level_at(edge + 20e-12) > self.threshold)
 
 
-@pytest.mark.parametrize("kind, threshold", [("rising", 0.104), ("rising", -0.052), ("falling", -0.069),
-                                             ("falling", 0.031)])
-def test_ramp_threshold_lands_within_half_a_step_on_either_ramp(kind, threshold):
+@pytest.mark.parametrize("kind, threshold", [("transfer", 0.104), ("transfer", -0.052), ("low_code", -0.069),
+                                             ("high_code", 0.031)])
+def test_ramp_threshold_lands_within_half_a_step_on_every_ramp(kind, threshold):
     schedule = measure.Schedule(kind)
     found = measure.ramp_threshold(RampRun(schedule, 0.3, threshold), schedule, 20e-12)
-    assert abs(found - threshold) <= 0.3 / measure.RAMP_CYCLES + 1e-9
+    assert abs(found - threshold) <= 0.3 / (len(schedule.ramp_shares) - 1) + 1e-9
 
 
 def test_ramp_threshold_refuses_a_ramp_that_never_crosses_or_starts_past_it():
-    for kind, threshold in (("rising", 0.5), ("rising", -0.5), ("falling", -0.5), ("falling", 0.5)):
+    for kind, threshold in (("transfer", 0.5), ("transfer", -0.5), ("check_code", -0.5), ("check_code", 0.5)):
         schedule = measure.Schedule(kind)
         with pytest.raises(spice.SimulationError):
             measure.ramp_threshold(RampRun(schedule, 0.3, threshold), schedule, 20e-12)
@@ -196,5 +257,6 @@ def test_ramp_threshold_refuses_a_ramp_that_never_crosses_or_starts_past_it():
 
 def test_summing_node_needs_every_deck():
     schedules = {kind: measure.Schedule(kind) for kind in measure.SUMMING_DECKS}
-    with pytest.raises(spice.SimulationError, match="falling"):
-        measure.summing_from_waves({kind: None for kind in ("taps", "fine", "rising")}, schedules, VDD)
+    with pytest.raises(spice.SimulationError, match="high_code"):
+        measure.summing_from_waves({kind: None for kind in ("taps", "fine", "transfer", "low_code", "check_code")},
+                                   schedules, VDD)

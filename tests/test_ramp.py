@@ -120,17 +120,20 @@ def pwl_times(deck, source):
 
 def test_summing_decks_drive_rising_times_and_the_short_one_adds_a_small_signal(tmp_path):
     corner = Corner("tt", 1.2, 27.0, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
-    for kind in measure.SUMMING_DECKS + ("short", "small"):
+    for kind in measure.SUMMING_DECKS + ("short",):
         schedule = measure.Schedule(kind, phase_centre=60e-12)
         deck, _ = measure.summing_deck(corner, schedule, measure.QUIET_CODES, 0.3, 0.06, 0.9, fine_centre=-0.004)
-        sources = ("vinp", "vinn", "vckp") + (("vload",) if schedule.tap_codes else ())
+        sources = ("vinp", "vinn", "vckp") + (("vh2_q0", "vh2_qb5") if schedule.tap_codes else ())
         for source in sources:
             assert np.all(np.diff(pwl_times(deck, source)) > 0), (kind, source)
-        assert ("ac 0.5 pwl(" in deck) == (kind in ("short", "small"))
-        assert ("\ntran " in deck) == (kind != "small")
-    short = measure.Schedule("short")
+        assert ("ac 0.5 pwl(" in deck) == (kind == "short")
+        assert "\ntran " in deck
+    short, fine = measure.Schedule("short"), measure.Schedule("fine")
     assert short.fine_start < short.phase_start < short.stop
-    assert short.stop < 0.6 * measure.Schedule("taps").stop
+    assert fine.fine_start < fine.phase_start < fine.stop
+    assert short.stop < 0.8 * fine.stop
+    with pytest.raises(ValueError):
+        measure.Schedule("small")
 
 
 def test_small_signal_reads_response_and_impedance_and_refuses_a_short(tmp_path):

@@ -13,6 +13,9 @@ from model import measure, stateye, training  # noqa: E402
 from model.lanemodel import LaneModel  # noqa: E402
 
 BAND = 20e9
+# dLev codes that training sweeps
+LEVEL_SPAN = range(8, 57)
+LEVEL_FIELDS = ("level_codes", "level_thresholds", "check_code", "check_threshold")
 
 
 def change(old, new, freq=None):
@@ -34,13 +37,20 @@ def trained_codes(path):
     return {name: {tap: int(data[f"{tap}_{name}"][-1]) for tap in training.CODE_NAMES} for name in ("a", "b")}
 
 
+def level_lines(old_node, new_node, codes=LEVEL_SPAN):
+    """Error threshold of each dLev code on the old and the new line, in volts."""
+    return {code: (old_node.level_threshold(code), new_node.level_threshold(code)) for code in codes}
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("old")
     parser.add_argument("new")
     parser.add_argument("--codes", required=True, help="model.npz whose final trained codes both models use")
     args = parser.parse_args()
-    (old_front, old_node), (new_front, new_node) = measure.load_blocks(args.old), measure.load_blocks(args.new)
+    # a measurement made before the check code was read has no check fields
+    absent = ("check_code", "check_threshold")
+    (old_front, old_node), (new_front, new_node) = measure.load_blocks(args.old, absent), measure.load_blocks(args.new, absent)
 
     rows = []
     for name in measure.FrontEnd.__dataclass_fields__:
@@ -48,10 +58,20 @@ def main():
             rows.append((f"front.{name}", change(getattr(old_front, name), getattr(new_front, name),
                                                  old_front.freq if np.ndim(getattr(old_front, name)) else None)))
     for name in measure.SummingNode.__dataclass_fields__:
+        if name in LEVEL_FIELDS:
+            continue
         old, new = getattr(old_node, name), getattr(new_node, name)
         if isinstance(old, stateye.TapTable):
             old, new = old.weights, new.weights
         rows.append((f"node.{name}", change(old, new)))
+
+    lines = level_lines(old_node, new_node)
+    rows.append(("node.level_line", change([pair[0] for pair in lines.values()], [pair[1] for pair in lines.values()])))
+    for code in (8, 16, 32, 40, 50, 56):
+        print(f"level_threshold_{code}_mv old {lines[code][0] * 1e3:.2f} new {lines[code][1] * 1e3:.2f}")
+    for name, node in (("old", old_node), ("new", new_node)):
+        if np.isfinite(node.check_threshold):
+            print(f"level_check_error_mv {name} {node.level_check_error * 1e3:.2f} at code {int(node.check_code)}")
 
     codes = trained_codes(args.codes)
     old_eyes = LaneModel.from_blocks(old_front, old_node).eyes(codes)
