@@ -16,8 +16,8 @@ Front end
   started from ``.ic`` holding its code, and then with both clocks low. The
   buffered clocks follow from the first edge (95.4 to 96.0 ps over the first
   seven edges at tt), so the delay is read on every edge after the first of
-  each clock. The step comes 1.5 ns after the clocks stop, so the record that
-  starts 1 ns ahead of it begins 0.5 ns after ckn's last edge and its kick on
+  each clock. The step comes 0.8 ns after the clocks stop, so the record that
+  starts 0.3 ns ahead of it begins 0.5 ns after ckn's last edge and its kick on
   detector B's summer has died away. A 50 mV differential step
   behind 50 ohm per side is applied at the pads and simulated for 5 ns, by
   which time the summer is within 0.07% of its final value at tt. The bench
@@ -29,41 +29,71 @@ Front end
   clock edge to ``cka`` and ``ckb`` at the slicers, and the summer common mode.
 
 Summing node
-  Four decks run three at a time, each with the pads, termination, bias, CTLE,
+  Six decks run three at a time, each with the pads, termination, bias, CTLE,
   clock buffer, detector A's summing node (summer, five tap DACs, dLev
   network, data and error slicers) and detector B's summer as the second CTLE
-  load. Only the codes that a deck steps go through code registers with their
-  load clock: h2 and DC in the taps deck, and h2 in the short deck of the
-  ramp. Every other DAC has its switch gates held through the registers'
-  output resistance (``benches/held_code.sp``), which leaves out about 60% of
-  a deck's transistors. A loaded register that holds its code moves the
-  summing node far less than the 0.04 mV that the code step bench reads at a
-  31 to 32 step. At tt the tap table moved by 0.57% of full scale and the
-  model eye at the same codes by 0.8% when the held registers went out of
-  these decks (model bench at tt, schematic). The lane itself keeps all ten
+  load. No deck has a code register. Each DAC's switch gates are driven
+  through the registers' output resistance (``benches/held_code.sp``), held
+  at one code or, for h2 and DC in the taps deck and h2 in the short deck of
+  the ramp, stepped with real edges 0.35 ns after a sampling edge, where a
+  register loaded from ``lda`` would change them. That leaves out about two
+  thirds of a deck's transistors. A register's load kick moves the summing
+  node far less than the 0.04 mV that the code step bench reads at a 31 to 32
+  step, and at tt the tap table moved by 0.19% of full scale when the two
+  stepped registers went out of the taps deck. The lane itself keeps all ten
   registers.
-  The first deck loads the h2 code with 0, 1, 2, 4, 8, 16, 32 and 63 and flips
-  the h2 sign 0.1 ns after the sampling edge between two samples, so each tap
-  weight is read at the sampling instant one period after the flip. The other
-  codes follow from the bits' weights, and code 63 must agree with their sum
-  to 2% of full scale. The deck then loads the DC code with 0 and 63 (its sign
-  is tied high) and reads the summer at the sampling instant. Their
-  difference is the DC DAC's own span, and the model scales h2's table to
-  that span and polarity. Last, the deck steps the input at phases around the
-  sampling edge, 6 ps apart from 36 ps before the expected instant to 60 ps
-  after it and 30 ps apart out to 150 ps either side. The lag of the summer's crossing behind the
-  slicer clock at which decisions stop taking the new level is the slicer's
-  sampling offset. The fine deck ramps the input slowly through the data
-  slicer's threshold (1 mV a cycle over 16 cycles). The rising and falling
-  decks ramp it through the error slicer's threshold at dLev codes 16 and 40,
-  which lie inside the summer's swing at ss and either side of the codes the
-  data level needs. The rising ramp at code 16 spans 40 steps and also gives
-  the static transfer. The falling ramp at code 40 starts 14 steps below the
-  top, on the same levels. Each ramp deck finds its operating point with the
-  input at zero, steps to its first level at 0.5 ns and holds it for 4.5 ns
-  before the first read, and the dLev code is tied
-  for the whole deck. The taps deck runs 52 ns, the rising deck 48 ns, and
-  the fine and falling decks 24 and 34 ns one after the other.
+
+  The taps deck steps the h2 code through 0, 1, 2, 4, 8, 16, 32 and 63 and
+  flips the h2 sign 0.1 ns after the sampling edge between two samples, so
+  each tap weight is read at the sampling instant one period after the flip.
+  The other codes follow from the bits' weights, and code 63 must agree with
+  their sum to 2% of full scale. The deck then steps the DC code through 0
+  and 63 (its sign is tied high) and reads the summer at the sampling
+  instant. Their difference is the DC DAC's own span, and the model scales
+  h2's table to that span and polarity.
+
+  The fine deck ramps the input slowly through the data slicer's threshold
+  (1 mV a cycle over 16 cycles) and then steps it at phases around the
+  sampling edge, 10 ps apart from 35 ps before the expected instant to 65 ps
+  after it and 30 ps apart out to 150 ps either side. Decisions take the new
+  level while the summer crosses the threshold early enough, and the lag of
+  the crossing behind the slicer clock at which they stop is the slicer's
+  sampling offset. It lies between the last step that took the new level and
+  the first that did not, and we place it there from the slicer's resolution
+  times. Near the boundary the slicer sees little of either level and
+  resolves slowly, as c - tau ln|v| in the summer's distance v from the
+  threshold at the sampling instant, with c for each direction of the output.
+  The three timed steps nearest the boundary on each side are fitted, the
+  instant that fits best is the offset, and the bench fails if the fit leaves
+  more than 3 ps rms or tau outside 3 to 80 ps (at tt tau is about 17 ps). The
+  first step past the boundary repeats the decision before it, so its output
+  does not change and it has no time. The sweep follows the fine ramp because
+  its 100 mV steps leave a tail of several millivolts through the CTLE's low
+  zero for a few nanoseconds.
+
+  The transfer deck ramps the input over the summer's whole swing in 30 steps
+  of 20 mV (at the summer, as the small-signal gain predicts), read 50 ps
+  before each edge, and gives the static transfer. Three level decks ramp it
+  through the error slicer's threshold at dLev codes 8 and 56, either side of
+  the codes that training sweeps, and at code 32 between them. The model and
+  the lane's eout check take the line through codes 8 and 56, and the bench
+  prints how far the threshold measured at code 32 lies from that line
+  (``level_check_error_mv``). The thresholds at codes 8 and 56 lie near or
+  past the summer's swing at ss (about +-175 mV), so these decks hold h3 and
+  h4 at codes that move the summer about 116 mV towards the threshold (53 for
+  code 8, 10 for code 56, 32 for the check) and the input ramps only through
+  the rest, 24 steps of 2 mV centred where tt put the threshold. The threshold
+  is read at the summer at the sampling instant, where the lane reads it, so
+  the offset only places the ramp. Each ramp deck finds its operating point
+  with the input at zero, steps to its first level at 0.5 ns and holds it for
+  4.5 ns before the first read, and the dLev code is held for the whole deck.
+  The decks that read no error threshold hold dLev at 16. The error slicer's
+  kickback depends on how far the summer is from its threshold, and with dLev
+  at 32 in the fine deck the data threshold read 1.0 mV higher and the
+  sampling offset 1.5 ps lower at tt.
+
+  The taps deck runs 25 ns, the fine deck 42 ns, the transfer deck 38 ns and
+  each level deck 32 ns.
 
 Model and codes
 ---------------
@@ -85,7 +115,7 @@ dips at the sampling instant. The taps deck reads that dip as the ratio r of
 the tap swing between codes 0 and 63 at the sampling instant to the same
 swing 50 ps before the edge (0.91 at tt, 0.96 at ss, 0.92 at ff in the
 schematic lane runs of ``signoff sim`` on commit 7171b40), and the
-pulse is scaled by it. The rising error-threshold ramp, read 50 ps before
+pulse is scaled by it. The transfer deck's ramp, read 50 ps before
 each edge, gives the front end's static transfer C against
 the line of its slope at zero. The model's summer sample of bit k is then
 

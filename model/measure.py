@@ -338,8 +338,9 @@ PHASE_STEPS = np.concatenate([np.arange(-150e-12, -40e-12, 30e-12), np.arange(-3
 # 1 mV steps of the fine ramp at the summer, over +-8 mV around a data threshold that sits near -1.4 mV
 FINE_CYCLES = 16
 FINE_VOLTS = 0.008
-# 20 mV steps over the summer's whole swing. At tt straight lines between them stay within
-# 0.15 mV of the static curve out to +-150 mV and within 0.5 mV at the knee near +-200 mV.
+# 20 mV steps over the summer's whole swing. At tt the curve through them stays within
+# 0.2 mV of one through 15 mV steps out to +-170 mV of the small-signal prediction, 0.5 mV
+# at +-200 mV and 1.8 mV where the summer saturates beyond.
 TRANSFER_CYCLES = 30
 TRANSFER_VOLTS = 0.3
 RAMP_STEP_TIME = 0.5e-9

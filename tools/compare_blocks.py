@@ -61,6 +61,10 @@ def main():
         if name in LEVEL_FIELDS:
             continue
         old, new = getattr(old_node, name), getattr(new_node, name)
+        if name == "transfer":
+            # two ramps of different steps, compared as curves over the span both cover
+            span = np.linspace(max(old[0][0], new[0][0]), min(old[0][-1], new[0][-1]), 401)
+            old, new = old_node.compress(span), new_node.compress(span)
         if isinstance(old, stateye.TapTable):
             old, new = old.weights, new.weights
         rows.append((f"node.{name}", change(old, new)))
