@@ -82,7 +82,7 @@ Summing node
   past the summer's swing at ss (about +-175 mV), so these decks hold h3 and
   h4 at codes that move the summer about 116 mV towards the threshold (53 for
   code 8, 10 for code 56, 32 for the check) and the input ramps only through
-  the rest, 24 steps of 2 mV centred where tt put the threshold. The threshold
+  the rest, 16 steps of 2 mV centred where tt put the threshold. The threshold
   is read at the summer at the sampling instant, where the lane reads it, so
   the offset only places the ramp. Each ramp deck finds its operating point
   with the input at zero, steps to its first level at 0.5 ns and holds it for
@@ -93,7 +93,7 @@ Summing node
   sampling offset 1.5 ps lower at tt.
 
   The taps deck runs 25 ns, the fine deck 42 ns, the transfer deck 38 ns and
-  each level deck 32 ns.
+  each level deck 24 ns.
 
 Model and codes
 ---------------

@@ -357,9 +357,10 @@ IDLE_LEVEL_CODE = 16
 # swing at ss (about +-175 mV), so h3 and h4 are held at codes that move the summer by
 # about 116 mV towards the threshold and the input ramps only through the rest. The
 # threshold is read at the summer, so the offset only places the ramp. Each ramp spans
-# +-24 mV in 2 mV steps around where tt put the threshold.
-LEVEL_CYCLES = 24
-LEVEL_VOLTS = 0.024
+# +-16 mV in 2 mV steps around where tt put the threshold, and the offset tracks it: at
+# tt and ss every threshold fell in the same step of a +-24 mV ramp.
+LEVEL_CYCLES = 16
+LEVEL_VOLTS = 0.016
 LEVEL_DECKS = {"low_code": (LEVEL_CODES[0], 53, 0.050), "check_code": (CHECK_CODE, 32, -0.004),
                "high_code": (LEVEL_CODES[1], 10, -0.064)}
 
