@@ -365,12 +365,13 @@ LEVEL_DECKS = {"low_code": (LEVEL_CODES[0], 53, 0.050), "check_code": (CHECK_COD
                "high_code": (LEVEL_CODES[1], 10, -0.064)}
 
 
-# short deck at the ramp's ends: one tap code, a short threshold ramp and a narrow phase
-# sweep, with the front end from a small-signal analysis ahead of the transient
+# short deck at every point of the ramp, the corner's own included: one tap code, a short
+# threshold ramp and a narrow phase sweep, with the front end from a small-signal analysis
+# ahead of the transient
 SHORT_TAP_CODES = (0,)
 SHORT_PHASE_STEPS = np.arange(-45e-12, 46e-12, 10e-12)
 # At ff and 125 C the data threshold sat below the start of a +-8 mV ramp, so the
-# ramp spans +-12 mV in 2.7 mV steps and the deck stays under 60% of the taps deck.
+# ramp spans +-12 mV in 2.7 mV steps.
 SHORT_FINE_CYCLES = 9
 SHORT_FINE_VOLTS = 12e-3
 AC_POINTS = "dec 20 1e6 40e9"
@@ -574,8 +575,8 @@ def logic_points(steps, edge=DATA_EDGE):
 
 
 SUMMING_DECKS = ("taps", "fine", "transfer") + tuple(LEVEL_DECKS)
-# Three at a time: the taps deck (its two code registers make it the slowest for each
-# nanosecond) and the transfer deck start first, and the others follow.
+# Three at a time, so the level decks follow the taps and fine decks and run beside the
+# transfer deck.
 SUMMING_WORKERS = 3
 
 
