@@ -27,7 +27,11 @@ pulse sampled one UI apart around the instant.
 Both detectors take detector A's summing-node measurement: the tap table w(c)
 (what a DAC adds at the summer for a decision of 1, per code), the data
 slicer's threshold T, the error thresholds per dLev code, and the summer's
-static curve C at the sampling instant. The DC DAC is the same cell as the
+static curve C at the sampling instant. The error threshold of a dLev code
+lies on the line through the thresholds measured at codes 8 and 56, which
+bracket the codes training sweeps (about 10 to 54). The threshold measured at
+code 32 checks that line, and every model bench prints its distance from it
+as ``level_check_error_mv`` (0.16 mV at tt). The DC DAC is the same cell as the
 taps with its sign tied high. We read its span between codes 0 and 63 in the
 taps deck and scale h2's table to it, so a DC DAC wired or biased apart from
 h2 reaches the model's DC trim (at tt the DC span is 1.7% wider than h2's).
@@ -98,12 +102,21 @@ moves with the clock path's delay as temperature and supply change. The
 ``model_ramp`` bench makes the corner's full measurement and then short
 decks at -40 and 125 C at both supplies of the step (1.20 and 1.14 V at tt and
 ss, 1.26 and 1.20 V at ff), each through the corner's own models with its own
-``.temp`` and supply. A short deck is the summing-node deck with an AC
-analysis of the front end, one tap code (0) read at the sampling instant, an
-8-cycle ramp through the data slicer's threshold, and a 10-step phase sweep.
-It costs about a minute at tt, against about 11 minutes for the full set.
-The corner's own point gets only the AC analysis, since its transient
-figures are in the full set already.
+``.temp`` and supply, and one more at the corner's own temperature and
+supply. A short deck is the summing-node deck with an AC analysis of the
+front end, one tap code (0) read at the sampling instant, a 9-cycle ramp
+through the data slicer's threshold, and a 10-step phase sweep 10 ps apart
+whose boundary is fitted between steps from the slicer's resolution times
+(see the lane bench notes). It costs about 17 CPU seconds at tt, against
+about 200 for the full set.
+
+Every change is taken between two short decks, the point's and the corner's
+own, so both carry the same phase grid, h2 code and ramp. Before, the
+corner's own point took its sampling offset from the full set (a 6 ps grid
+with h2 at code 32) and every other point from the short deck (a 10 ps grid
+with h2 at code 0), and each drift carried up to 8 ps of grid error. The
+bench prints the own point's offset as ``own_sampling_offset_ps`` beside the
+full set's ``sampling_offset_ps`` (28.0 and 26.6 ps at tt).
 
 At each temperature and supply the model moves the full measurement by what
 the short decks changed against the corner's own point:
@@ -134,9 +147,10 @@ drops to the lower supply at once, holds for 1,024 cycles and ramps back to
 -40 C in 4,096 cycles, while the logic keeps adapting in TRACK. The views move
 every 16 cycles. The statistical eye is worked out every 256 cycles, and
 every 16 cycles for 256 cycles after the step, with the codes the logic held
-then. The bench prints the least of these as ``eye_height_mv``, and the
-sampling-instant shift at each end of the range as ``drift_*_ps`` and
-``clock_drift_ps``. It prints ``trained`` as 0 if the logic has not trained
+then. The bench prints the least of these as ``eye_height_mv``, the
+sampling-instant shift at each point as ``drift_*_ps`` (a short deck against
+the short deck at the corner's own point, at every corner), and the spread of
+the shift over the ramp as ``clock_drift_ps``. It prints ``trained`` as 0 if the logic has not trained
 when the ramp starts, and ``range_flagged`` as 1 if the logic flags a range
 error on the way, and each has a row of its own.
 
@@ -274,6 +288,103 @@ The eye before the ramp differs from the ss model bench's 142.8 mV because
 the ramp's link has its own seed name, and in this run detector B's DC code
 settled at 29. The ramp at tt and ff was not run.
 
+The measurement set was then reworked: the phase sweep moved to the fine
+deck and is fitted between steps, the error thresholds are measured at dLev
+codes 8 and 56 with 32 as a check, and no deck has a code register (see the
+lane bench notes). ``signoff sim signoff/lane.toml model`` on the schematic
+netlists gave, at tt on commit 4004ce7 and at ss on commit 5dc8fb7:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Cycles to train
+     - Codes A
+     - Codes B
+     - Eye A (mV)
+     - Eye B (mV)
+     - Thresholds at dLev 8 and 56 (mV)
+     - Check error at 32 (mV)
+     - Sampling offset (ps)
+   * - tt
+     - 4,329
+     - 25 29 31 32 50
+     - 26 29 30 33 50
+     - 200.1
+     - 192.6
+     - 168.9, -177.1
+     - 0.16
+     - 26.6
+   * - ss
+     - 4,319
+     - 25 29 29 30 48
+     - 26 28 30 34 49
+     - 178.4
+     - 178.2
+     - 160.9, -168.4
+     - -0.06
+     - 39.0
+
+The line through codes 16 and 40 that the model took before put code 50 at
+-130.0 mV at tt, and the line through codes 8 and 56 puts it at -133.9 mV.
+The old ramps stepped 15 mV at the summer, so each of the two thresholds
+carried up to 7.5 mV of step error, and the line moved by up to 6.7 mV over
+codes 8 to 56. The level decks step 2 mV, and the threshold at code 32 lies
+within 0.2 mV of the new line at both corners, so the dLev DAC and the error
+slicer are linear over the codes training uses.
+
+``tools/compare_blocks.py`` compared the blocks of the tt run above with those
+of the model bench at tt on commit 2e0d1ff, the set before the rework, with
+both models at the codes that run trained. The front end moved by 0.03% of
+its response at most (its record now starts 0.3 ns ahead of the step, not
+1 ns). The tap table moved by 0.19% of full scale and the DC table by 0.16%,
+the data threshold from -1.390 to -1.388 mV, the sampling dip from 0.947 to
+0.946, and the sampling offset from 25.8 to 26.6 ps, where the old figure was
+the middle of a 6 ps grid step. The static curve through 20 mV steps stays
+within 0.2 mV of the one through 15 mV steps out to 170 mV, 0.5 mV at
+200 mV and 1.8 mV in saturation. The model eyes at the same codes moved by
+0.03% (186.18 to 186.24 mV) and 0.03% (200.72 to 200.77 mV).
+
+CPU seconds of each ngspice run in the model bench at tt, user plus system,
+while three other benches shared the machine:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Before (commit 2e0d1ff)
+     - After (commit 4004ce7)
+   * - front end
+     - 72.9
+     - 67.6
+   * - taps
+     - 64.2 (52 ns, two registers)
+     - 16.2 (25 ns)
+   * - fine and phase sweep
+     - 14.4 (fine ramp only)
+     - 25.9
+   * - rising ramp (dLev 16) or transfer
+     - 34.5
+     - 25.9
+   * - falling ramp (dLev 40)
+     - 19.9
+     - none
+   * - dLev 8, 32 and 56
+     - none
+     - 20.6, 20.6, 19.8
+   * - the set
+     - 206.0
+     - 196.6
+   * - whole bench
+     - 223.3
+     - 212.8
+
+The level decks were then cut from 24 to 16 steps, since the held offset
+tracks the threshold and every threshold fell in the same step of the longer
+ramp at tt and ss. With them the h2 fault's run below spent 170 CPU seconds
+on the set (level decks 11.9, 13.6 and 14.8). The same deck costs up to 20%
+less on an idle machine, so figures from different runs compare only roughly.
+
 Faults
 ------
 
@@ -294,3 +405,10 @@ too. The tap full scale
 it printed was unchanged (83.4 mV), since the swap flips only the sign.
 Before the benches printed a failed training as a result, the same fault
 stopped the bench with a non-zero exit and the row had no value.
+
+With the reworked set, the patch applied to a copy of commit 76b30ff and
+``signoff sim signoff/lane.toml model --corner tt`` (182 CPU seconds) read
+the taps' weight at code 32 as +0.58 LSB, and training failed with
+``range_h2`` (``training_reason`` 2, h2 at code 0 on detector A). The bench
+printed an ``eye_height_mv`` of -49.3 mV, so ``model_eye`` and
+``model_trained`` were both missed.

@@ -194,14 +194,14 @@ def test_ramp_decks_settle_at_their_first_level_and_hold_their_codes(tmp_path):
 
 
 def test_level_line_runs_through_the_bracketing_codes_and_the_check_reads_against_it():
-    node = measure.SummingNode(None, 27e-12, -0.001, (8, 56), (0.17, -0.175), 200e-12, 0.95, None, 90e-12, None, 32, -0.0100)
+    node = measure.SummingNode(None, 27e-12, -0.001, (8, 56), (0.17, -0.175), 200e-12, 0.95, None, 90e-12, None, 32, -0.0100, 20e-12)
     assert node.level_threshold(8) == pytest.approx(0.17)
     assert node.level_threshold(56) == pytest.approx(-0.175)
     assert node.level_threshold(32) == pytest.approx(-0.0025)
     assert node.level_check_error == pytest.approx(-0.0075)
     assert node.level_code(-0.136) == 51
     assert node.level_code(0.5) == 0 and node.level_code(-0.5) == 63
-    flat = measure.SummingNode(None, 27e-12, -0.001, (8, 56), (0.01, 0.01), 200e-12, 0.95, None, 90e-12, None, 32, 0.01)
+    flat = measure.SummingNode(None, 27e-12, -0.001, (8, 56), (0.01, 0.01), 200e-12, 0.95, None, 90e-12, None, 32, 0.01, 20e-12)
     with pytest.raises(spice.SimulationError):
         flat.level_code(0.0)
 

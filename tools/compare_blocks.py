@@ -48,8 +48,8 @@ def main():
     parser.add_argument("new")
     parser.add_argument("--codes", required=True, help="model.npz whose final trained codes both models use")
     args = parser.parse_args()
-    # a measurement made before the check code was read has no check fields
-    absent = ("check_code", "check_threshold")
+    # a measurement made before the check code and the sweep's lag were read lacks them
+    absent = ("check_code", "check_threshold", "sweep_lag")
     (old_front, old_node), (new_front, new_node) = measure.load_blocks(args.old, absent), measure.load_blocks(args.new, absent)
 
     rows = []
