@@ -30,8 +30,10 @@ slicer's threshold T, the error thresholds per dLev code, and the summer's
 static curve C at the sampling instant. The error threshold of a dLev code
 lies on the line through the thresholds measured at codes 8 and 56, which
 bracket the codes training sweeps (about 10 to 54). The threshold measured at
-code 32 checks that line, and every model bench prints its distance from it
-as ``level_check_error_mv`` (0.16 mV at tt). The DC DAC is the same cell as the
+code 32 checks that line. Every bench that measures the blocks prints its
+distance from it as ``level_check_error_mv``, and the row ``level_line``
+holds it within 3 mV at every corner, against the 10 mV that the lane's eout
+check keeps clear of the threshold. The DC DAC is the same cell as the
 taps with its sign tied high. We read its span between codes 0 and 63 in the
 taps deck and scale h2's table to it, so a DC DAC wired or biased apart from
 h2 reaches the model's DC trim (at tt the DC span is 1.7% wider than h2's).
@@ -115,8 +117,9 @@ own, so both carry the same phase grid, h2 code and ramp. Before, the
 corner's own point took its sampling offset from the full set (a 6 ps grid
 with h2 at code 32) and every other point from the short deck (a 10 ps grid
 with h2 at code 0), and each drift carried up to 8 ps of grid error. The
-bench prints the own point's offset as ``own_sampling_offset_ps`` beside the
-full set's ``sampling_offset_ps`` (28.0 and 26.6 ps at tt).
+short deck's sweep is centred on the boundary that the full set found, and
+the bench prints the own point's offset as ``own_sampling_offset_ps`` beside
+the full set's ``sampling_offset_ps``.
 
 At each temperature and supply the model moves the full measurement by what
 the short decks changed against the corner's own point:
@@ -384,6 +387,35 @@ tracks the threshold and every threshold fell in the same step of the longer
 ramp at tt and ss. With them the h2 fault's run below spent 170 CPU seconds
 on the set (level decks 11.9, 13.6 and 14.8). The same deck costs up to 20%
 less on an idle machine, so figures from different runs compare only roughly.
+
+``signoff sim signoff/lane.toml model_ramp --corner ss`` on commit b966c86
+(schematic) ran the reworked set and four short decks, the corner's own
+(125 C, 1.14 V) among them, in 295 CPU seconds: 162 for the set, 85 for the
+short decks (17.6 own, 26.6 at -40 C and 1.20 V, 22.3 at 125 C and 1.20 V,
+18.5 at -40 C and 1.14 V) and 48 for training, the ramp and its eyes. The
+own short deck put the sampling offset at 39.09 ps, where the full set put it
+at 39.04 ps. Every shift below is a short deck against the own short deck.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - least eye while adapting (``eye_height_mv``)
+     - 177.3 mV, at 125 C and 1.14 V
+   * - eye at the corner before the ramp
+     - 182.8 mV (detector A)
+   * - sampling-instant shift against the corner (125 C, 1.14 V)
+     - -18.3 ps at -40 C and 1.20 V, -14.9 ps at 125 C and 1.20 V, +3.6 ps at
+       -40 C and 1.14 V
+   * - greatest minus least shift over the ramp (``clock_drift_ps``)
+     - 21.9 ps
+   * - cycles to train
+     - 4,333
+
+The shift at -40 C and 1.20 V was -9.6 ps on commit 2cc1efd, when the
+corner's own point came from the full set. The ramp was not run at tt or ff
+on the reworked set, and the model bench not at ff.
 
 Faults
 ------

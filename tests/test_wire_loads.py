@@ -244,8 +244,8 @@ def test_summing_decks_load_each_net_once_as_the_lane_does(corner):
         assert nets["sumpa"][1] == 1 and nets["sumna"][1] == 1
         for net in ("rxp", "rxn", "cp", "cn", "ckp", "cka", "ckab", "s2p", "s4n", "xa.thp"):
             assert nets[net][1] == 1, net
-        if kind == "taps":
-            assert nets["ld"][1] == 1
+        # no deck has a code register, so none has a load clock
+        assert "ld" not in nets
 
 
 def test_lane_and_frontend_decks_load_each_net_once(corner):
