@@ -295,7 +295,8 @@ The measurement set was then reworked: the phase sweep moved to the fine
 deck and is fitted between steps, the error thresholds are measured at dLev
 codes 8 and 56 with 32 as a check, and no deck has a code register (see the
 lane bench notes). ``signoff sim signoff/lane.toml model`` on the schematic
-netlists gave, at tt on commit 4004ce7 and at ss on commit 5dc8fb7:
+netlists gave, at tt on commit a49bc2c and at ss on commit 5dc8fb7 (level
+ramps of 24 steps, see below):
 
 .. list-table::
    :header-rows: 1
@@ -312,10 +313,10 @@ netlists gave, at tt on commit 4004ce7 and at ss on commit 5dc8fb7:
    * - tt
      - 4,329
      - 25 29 31 32 50
-     - 26 29 30 33 50
+     - 26 29 31 33 50
      - 200.1
-     - 192.6
-     - 168.9, -177.1
+     - 190.6
+     - 168.9, -177.2
      - 0.16
      - 26.6
    * - ss
@@ -349,44 +350,45 @@ within 0.2 mV of the one through 15 mV steps out to 170 mV, 0.5 mV at
 0.03% (186.18 to 186.24 mV) and 0.03% (200.72 to 200.77 mV).
 
 CPU seconds of each ngspice run in the model bench at tt, user plus system,
-while three other benches shared the machine:
+while other benches shared the machine:
 
 .. list-table::
    :header-rows: 1
 
    * - Deck
      - Before (commit 2e0d1ff)
-     - After (commit 4004ce7)
+     - After (commit a49bc2c)
    * - front end
      - 72.9
-     - 67.6
+     - 58.0
    * - taps
      - 64.2 (52 ns, two registers)
-     - 16.2 (25 ns)
+     - 15.5 (25 ns)
    * - fine and phase sweep
-     - 14.4 (fine ramp only)
-     - 25.9
-   * - rising ramp (dLev 16) or transfer
-     - 34.5
-     - 25.9
-   * - falling ramp (dLev 40)
-     - 19.9
+     - 14.4 (fine ramp only, 24 ns)
+     - 23.7 (42 ns)
+   * - rising ramp at dLev 16, or transfer
+     - 34.5 (48 ns)
+     - 24.5 (38 ns)
+   * - falling ramp at dLev 40
+     - 19.9 (34 ns)
      - none
    * - dLev 8, 32 and 56
      - none
-     - 20.6, 20.6, 19.8
+     - 15.0, 14.1, 13.1 (24 ns each)
    * - the set
      - 206.0
-     - 196.6
+     - 163.9
    * - whole bench
      - 223.3
-     - 212.8
+     - 179.2
 
-The level decks were then cut from 24 to 16 steps, since the held offset
-tracks the threshold and every threshold fell in the same step of the longer
-ramp at tt and ss. With them the h2 fault's run below spent 170 CPU seconds
-on the set (level decks 11.9, 13.6 and 14.8). The same deck costs up to 20%
-less on an idle machine, so figures from different runs compare only roughly.
+The same decks on commit 4004ce7, with level ramps of 24 steps, cost 196.6
+CPU seconds at tt (front end 67.6), so a deck's CPU time moves by up to 15%
+with what else runs on the machine and figures from different runs compare
+only roughly. The level ramps hold 16 steps because the held offset tracks
+the threshold: with 24 steps every threshold fell in the same step at tt and
+ss, and the thresholds read the same to 0.01 mV with 16.
 
 ``signoff sim signoff/lane.toml model_ramp --corner ss`` on commit b966c86
 (schematic) ran the reworked set and four short decks, the corner's own

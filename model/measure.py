@@ -383,9 +383,9 @@ class Schedule:
 
     The taps deck steps the h2 code and then the DC code. The fine deck ramps slowly
     through the data slicer's threshold and then sweeps the input step's phase. The
-    transfer deck ramps over the summer's whole swing, and the two level decks ramp
-    through the error slicer's threshold at the bracketing dLev codes. The short deck
-    reads one tap code, a short fine ramp and a narrow phase sweep.
+    transfer deck ramps over the summer's whole swing, and the three level decks ramp
+    through the error slicer's threshold at the bracketing dLev codes and the check code.
+    The short deck reads one tap code, a short fine ramp and a narrow phase sweep.
     """
 
     def __init__(self, kind, phase_centre=0.0, first_edge=2e-9):

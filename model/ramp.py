@@ -70,7 +70,8 @@ class Offset:
 
 
 class RampModel:
-    """The corner's full measurement, moved by what the short decks see at the other points.
+    """The corner's full measurement, moved by what each point's short deck sees against the short deck
+    at the corner's own point.
 
     Both detectors move by detector A's short measurement, and the summer's static curve and
     sampling dip stay as the corner measured them.

@@ -260,3 +260,16 @@ def test_summing_node_needs_every_deck():
     with pytest.raises(spice.SimulationError, match="high_code"):
         measure.summing_from_waves({kind: None for kind in ("taps", "fine", "transfer", "low_code", "check_code")},
                                    schedules, VDD)
+
+
+def test_block_comparison_reads_both_level_lines_per_code():
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("compare_blocks", measure.spice.ROOT / "tools/compare_blocks.py")
+    compare = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(compare)
+    old = measure.SummingNode(None, 0.0, 0.0, (16, 40), (0.12, -0.06), 0.0, 0.9, None, 90e-12, None, np.nan, np.nan, np.nan)
+    new = measure.SummingNode(None, 0.0, 0.0, (8, 56), (0.17, -0.178), 0.0, 0.9, None, 90e-12, None, 32, -0.004, 2e-11)
+    lines = compare.level_lines(old, new)
+    assert min(lines) == 8 and max(lines) == 56
+    assert lines[16] == pytest.approx((0.12, 0.17 - 8 * 0.348 / 48))
+    assert lines[50] == pytest.approx((-0.06 - 10 * 0.0075, 0.17 - 42 * 0.348 / 48))

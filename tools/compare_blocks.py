@@ -60,6 +60,9 @@ def main():
     for name in measure.SummingNode.__dataclass_fields__:
         if name in LEVEL_FIELDS:
             continue
+        if name in absent and not np.all(np.isfinite([getattr(old_node, name), getattr(new_node, name)])):
+            print(f"node.{name} is in one measurement only")
+            continue
         old, new = getattr(old_node, name), getattr(new_node, name)
         if name == "transfer":
             # two ramps of different steps, compared as curves over the span both cover
