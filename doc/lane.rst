@@ -65,7 +65,10 @@ Summing node
   threshold at the sampling instant, with c for each direction of the output.
   The three timed steps nearest the boundary on each side are fitted, the
   instant that fits best is the offset, and the bench fails if the fit leaves
-  more than 3 ps rms or tau outside 3 to 80 ps (at tt tau is about 17 ps). The
+  more than a quarter of tau rms or tau outside 3 to 80 ps (at tt tau is about
+  17 ps and the fit leaves 0.5 ps). The deck also records the lag of the
+  crossing for a step at the sweep's centre, and the ramp's short decks
+  centre their sweep on the boundary through it. The
   first step past the boundary repeats the decision before it, so its output
   does not change and it has no time. The sweep follows the fine ramp because
   its 100 mV steps leave a tail of several millivolts through the CTLE's low

@@ -295,8 +295,8 @@ The measurement set was then reworked: the phase sweep moved to the fine
 deck and is fitted between steps, the error thresholds are measured at dLev
 codes 8 and 56 with 32 as a check, and no deck has a code register (see the
 lane bench notes). ``signoff sim signoff/lane.toml model`` on the schematic
-netlists gave, at tt on commit a49bc2c and at ss on commit 5dc8fb7 (level
-ramps of 24 steps, see below):
+netlists gave, at tt on commit a49bc2c and at ss on commit 5dc8fb7 (whose
+level ramps held 24 steps, see below):
 
 .. list-table::
    :header-rows: 1
