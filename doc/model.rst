@@ -109,8 +109,8 @@ supply. A short deck is the summing-node deck with an AC analysis of the
 front end, one tap code (0) read at the sampling instant, a 9-cycle ramp
 through the data slicer's threshold, and a 10-step phase sweep 10 ps apart
 whose boundary is fitted between steps from the slicer's resolution times
-(see the lane bench notes). It costs about 17 CPU seconds at tt, against
-about 200 for the full set.
+(see the lane bench notes). At ss one costs 18 to 27 CPU seconds, against
+about 160 for the full set.
 
 Every change is taken between two short decks, the point's and the corner's
 own, so both carry the same phase grid, h2 code and ramp. Before, the
