@@ -120,17 +120,20 @@ def pwl_times(deck, source):
 
 def test_summing_decks_drive_rising_times_and_the_short_one_adds_a_small_signal(tmp_path):
     corner = Corner("tt", 1.2, 27.0, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
-    for kind in measure.SUMMING_DECKS + ("short", "small"):
+    for kind in measure.SUMMING_DECKS + ("short",):
         schedule = measure.Schedule(kind, phase_centre=60e-12)
         deck, _ = measure.summing_deck(corner, schedule, measure.QUIET_CODES, 0.3, 0.06, 0.9, fine_centre=-0.004)
-        sources = ("vinp", "vinn", "vckp") + (("vload",) if schedule.tap_codes else ())
+        sources = ("vinp", "vinn", "vckp") + (("vh2_q0", "vh2_qb5") if schedule.tap_codes else ())
         for source in sources:
             assert np.all(np.diff(pwl_times(deck, source)) > 0), (kind, source)
-        assert ("ac 0.5 pwl(" in deck) == (kind in ("short", "small"))
-        assert ("\ntran " in deck) == (kind != "small")
-    short = measure.Schedule("short")
+        assert ("ac 0.5 pwl(" in deck) == (kind == "short")
+        assert "\ntran " in deck
+    short, fine = measure.Schedule("short"), measure.Schedule("fine")
     assert short.fine_start < short.phase_start < short.stop
-    assert short.stop < 0.6 * measure.Schedule("taps").stop
+    assert fine.fine_start < fine.phase_start < fine.stop
+    assert short.stop < 0.8 * fine.stop
+    with pytest.raises(ValueError):
+        measure.Schedule("small")
 
 
 def test_small_signal_reads_response_and_impedance_and_refuses_a_short(tmp_path):
@@ -147,3 +150,16 @@ def test_small_signal_reads_response_and_impedance_and_refuses_a_short(tmp_path)
         measure.read_small_signal(tmp_path)
     with pytest.raises(SimulationError):
         measure.read_small_signal(tmp_path / "missing")
+
+
+def test_short_sweep_is_centred_on_the_full_sets_boundary(tmp_path):
+    corner = Corner("tt", 1.2, 27.0, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
+    freq = np.array([0.0, 1e9])
+    front = measure.FrontEnd(freq, np.full(2, 0.5 + 0j), np.full(2, 0.5 + 0j), np.full(2, 100.0 + 0j), 96e-12, 97e-12,
+                             0.84, 60e-12)
+    node = measure.SummingNode(None, 27e-12, -0.0014, (8, 56), (0.17, -0.175), 200e-12, 0.95, None, 85e-12, None, 32,
+                               -0.004, 22e-12)
+    schedule = measure.short_deck(corner, front, node)[2]
+    # a step at the full sweep's centre crosses 22 ps behind the edge, so the boundary at 27 ps lies 5 ps later
+    assert np.mean(schedule.phase_steps) == pytest.approx(96e-12 - 60e-12 + 5e-12)
+    assert schedule.phase_centre == pytest.approx(41e-12)
