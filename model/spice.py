@@ -3,6 +3,9 @@
 import os
 import re
 import subprocess
+import sys
+import tempfile
+import threading
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -54,24 +57,61 @@ class Corner:
 
 
 def run(deck, folder, name, minutes=30):
-    """Run one deck in batch mode in its own folder; raise on any error line."""
+    """Run one deck in batch mode in its own folder; raise on any error line.
+
+    The child's user and system seconds go to NAME.cpu beside the log and to stderr.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.sp"
     path.write_text(deck)
-    try:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, timeout=minutes * 60)
-    except subprocess.TimeoutExpired as error:
-        raise SimulationError(f"{name}: ngspice ran past {minutes} minutes") from error
-    log = done.stdout + done.stderr
+    returncode, log, seconds = _ngspice(path, minutes)
     (folder / f"{name}.log").write_text(log)
-    if done.returncode != 0:
-        raise SimulationError(f"{name}: ngspice exited with {done.returncode}; see {folder / (name + '.log')}")
+    (folder / f"{name}.cpu").write_text(f"{seconds:.2f}\n")
+    print(f"ngspice {folder / name}: {seconds:.1f} cpu s", file=sys.stderr, flush=True)
+    if returncode is None:
+        raise SimulationError(f"{name}: ngspice ran past {minutes} minutes")
+    if returncode != 0:
+        raise SimulationError(f"{name}: ngspice exited with {returncode}; see {folder / (name + '.log')}")
     found = ERROR.search(log)
     if found:
         line = log[found.start():].splitlines()[0]
         raise SimulationError(f"{name}: {line.strip()}; see {folder / (name + '.log')}")
     return log
+
+
+def _ngspice(path, minutes):
+    """Exit code (None past the time limit), output and CPU seconds of one batch run.
+
+    The child is reaped with wait4 rather than by Popen, so that its rusage is its own
+    even while other threads run decks of their own.
+    """
+    with tempfile.TemporaryFile("w+") as output, tempfile.TemporaryFile("w+") as errors:
+        child = subprocess.Popen(["ngspice", "-b", path.name], cwd=path.parent, stdout=output, stderr=errors,
+                                 stdin=subprocess.DEVNULL, text=True)
+        expired = threading.Event()
+
+        def stop():
+            expired.set()
+            child.kill()
+
+        timer = threading.Timer(minutes * 60, stop)
+        timer.start()
+        try:
+            _, status, usage = os.wait4(child.pid, 0)
+        finally:
+            timer.cancel()
+        child.returncode = os.waitstatus_to_exitcode(status)
+        output.seek(0)
+        errors.seek(0)
+        log = output.read() + errors.read()
+    returncode = None if expired.is_set() else child.returncode
+    return returncode, log, usage.ru_utime + usage.ru_stime
+
+
+def cpu_seconds(folder):
+    """CPU seconds of every deck run under a folder, from the NAME.cpu files that run writes."""
+    return sum(float(path.read_text()) for path in Path(folder).rglob("*.cpu"))
 
 
 def read_wrdata(path, names):
