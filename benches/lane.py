@@ -202,8 +202,17 @@ def main():
         measure.run_deck(deck, where, "lane", minutes=60)
         return spice.read_wrdata(where / "lane.txt", vectors)
 
-    with ThreadPoolExecutor(max_workers=len(plans)) as pool:
+    def registers():
+        where = folder / "registers"
+        deck, vectors = lane.register_energy_deck(corner, codes_a, codes_b)
+        measure.run_deck(deck, where, "energy")
+        time, wave = spice.read_wrdata(where / "energy.txt", vectors)
+        return lane.register_energy(time, wave, corner.vdd)
+
+    with ThreadPoolExecutor(max_workers=len(plans) + 1) as pool:
+        register_energy = pool.submit(registers)
         runs = list(pool.map(simulate, range(len(plans))))
+        register_energy = register_energy.result()
     thresholds = {"a": node.level_threshold(codes_a["lev"]), "b": node.level_threshold(codes_b["lev"])}
     results = [lane.analyse(time, wave, plan, corner.vdd, node.sampling_offset, thresholds)
                for (time, wave), plan in zip(runs, plans)]
@@ -227,7 +236,7 @@ def main():
     model_eye = min(lane.pooled_eye(model_groups["a"]), lane.pooled_eye(model_groups["b"]))
     eye = min(eyes.values())
     checked_total = sum(result.bits_checked for result in results)
-    energy = sum(result.energy_pj_per_bit * result.bits_checked for result in results) / checked_total
+    energy = sum(result.energy_pj_per_bit * result.bits_checked for result in results) / checked_total + register_energy
 
     figure("lane_clock_delay_ps", np.mean([result.clock_delay_a for result in results]) * 1e12)
     for index, result in enumerate(results):
@@ -241,6 +250,7 @@ def main():
     figure("bits_checked", checked_total)
     figure("bit_errors", sum(result.bit_errors for result in results))
     figure("eye_height_mv", eye * 1e3)
+    figure("register_energy_pj_per_bit", register_energy)
     figure("energy_pj_per_bit", energy)
     if eye > 0:
         figure("model_error_pct", abs(model_eye - eye) / eye * 100)

@@ -8,7 +8,8 @@ import pytest
 from model import lane, measure, spice
 
 ROOT = Path(__file__).resolve().parent.parent
-ASSEMBLIES = ("rx_afe", "front_end", "clocks", "detector", "summing", "summing_core", "summing_node")
+ASSEMBLIES = ("rx_afe", "front_end", "clocks", "detector", "summing", "summing_core", "summing_node",
+              "rx_afe_held", "detector_held_a", "detector_held_b", "summing_held_a", "summing_held_b")
 WIRE = "cparasitic"
 RAILS = {"vdd", "vss", "0"}
 
@@ -215,21 +216,22 @@ def test_garbled_netlists_are_refused():
 # measurement decks
 
 def deck_nets(deck):
-    """The top-level lines of a deck, below the spice/ files it includes."""
+    """The top-level lines of a deck, below the spice/ files it includes and the subcircuits it defines."""
     top, inside = [], False
     for line in logical_lines(deck):
         word = line.split()[0].lower()
-        if word == ".control":
+        if word in (".control", ".subckt"):
             inside = True
-        elif word == ".endc":
+        elif word in (".endc", ".ends"):
             inside = False
         elif not inside and not word.startswith("."):
             top.append(line)
-    return flatten(top, spice_subcircuits())
+    return flatten(top, spice_subcircuits() | subcircuits([deck]))
 
 
 @pytest.fixture
 def corner(tmp_path):
+    (tmp_path / "cells.spice").write_text((ROOT / "spice/code_register.sp").read_text())
     return spice.Corner("tt", 1.2, 27.0, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
 
 
@@ -256,6 +258,7 @@ def test_lane_and_frontend_decks_load_each_net_once(corner):
         nets = deck_nets(deck)
         assert all(count <= 1 for net, (_, count, _) in nets.items())
         assert nets["xafe.xdeta.sump"][1] == 1 and nets["xafe.cka"][1] == 1
+    assert deck_nets(whole)["xafe.lda"][1] == 1
 
 
 def test_a_dropped_summing_node_load_is_caught():

@@ -1,0 +1,131 @@
+"""The transistor lane's deck with held codes, and the registers' energy that it adds back."""
+
+import shutil
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from model import lane, measure, spice
+
+ROOT = Path(__file__).resolve().parent.parent
+REGISTER = (ROOT / "spice/code_register.sp").read_text()
+CODES_A = {"h2": 25, "h3": 28, "h4": 30, "dc": 34, "lev": 50}
+CODES_B = {"h2": 23, "h3": 29, "h4": 31, "dc": 32, "lev": 49}
+
+
+def held_cards(text, name):
+    return lane.subcircuit(lane.cards(text), name)
+
+
+# register stand-in
+
+def test_register_input_keeps_the_devices_on_ld_only():
+    text = lane.register_input(REGISTER)
+    ports, body = held_cards(text, "code_register_input")
+    assert ports == ["ld", "vdd", "vss"]
+    assert [card.split()[0] for card in body] == ["xmi1", "xmi2"]
+    assert all(card.split()[2] == "ld" for card in body)
+
+
+def test_register_input_refuses_ld_anywhere_but_a_gate():
+    changed = REGISTER.replace("xf0 c0 lp lb q0", "xf0 c0 ld lb q0")
+    with pytest.raises(spice.SimulationError):
+        lane.register_input(changed)
+    with pytest.raises(spice.SimulationError):
+        lane.register_input(REGISTER.replace(".subckt code_register ", ".subckt other_register "))
+
+
+# held hierarchy
+
+def test_held_netlist_replaces_each_register_with_its_own_detector_code():
+    text = lane.held_netlist(REGISTER, CODES_A, CODES_B)
+    _, original = held_cards((ROOT / "spice/detector.sp").read_text(), "summing")
+    for side, codes in (("a", CODES_A), ("b", CODES_B)):
+        _, body = held_cards(text, f"summing_held_{side}")
+        assert not [card for card in body if card.endswith("code_register")]
+        values = {card.split()[0]: card.split()[-1] for card in body if "held_code" in card}
+        assert values == {f"x{tap}_code": f"value={codes[tap]}" for tap in measure.TAP_NAMES}
+        inputs = [card for card in body if card.endswith("code_register_input")]
+        assert len(inputs) == 5 and all(card.split()[1] == "ld" for card in inputs)
+        kept = [card for card in original if not card.endswith("code_register")]
+        assert [card for card in body if "held_code" not in card and "code_register_input" not in card] == kept
+
+
+def test_held_netlist_keeps_rx_afe_but_for_its_detectors():
+    text = lane.held_netlist(REGISTER, CODES_A, CODES_B)
+    ports, body = held_cards(text, "rx_afe_held")
+    original_ports, original = held_cards((ROOT / "spice/rx_afe.sp").read_text(), "rx_afe")
+    assert ports == original_ports and len(body) == len(original)
+    changed = [(old, new) for old, new in zip(original, body) if old != new]
+    assert [new.split()[-1] for _, new in changed] == ["detector_held_a", "detector_held_b"]
+    assert all(old.split()[:-1] == new.split()[:-1] for old, new in changed)
+    _, detector = held_cards(text, "detector_held_b")
+    assert sum(card.endswith("summing_held_b") for card in detector) == 1
+
+
+def test_held_netlist_refuses_a_summing_level_short_of_a_register(tmp_path, monkeypatch):
+    (tmp_path / "spice").mkdir()
+    for name in ("detector.sp", "rx_afe.sp"):
+        shutil.copy(ROOT / "spice" / name, tmp_path / "spice" / name)
+    detector = tmp_path / "spice/detector.sp"
+    detector.write_text("\n".join(line for line in detector.read_text().splitlines() if not line.startswith("xlev_register")))
+    monkeypatch.setattr(spice, "ROOT", tmp_path)
+    with pytest.raises(spice.SimulationError):
+        lane.held_netlist(REGISTER, CODES_A, CODES_B)
+
+
+@pytest.fixture
+def corner(tmp_path):
+    (tmp_path / "cells.spice").write_text(REGISTER)
+    return spice.Corner("tt", 1.2, 27.0, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
+
+
+def test_lane_deck_places_the_held_receiver(corner):
+    plan = lane.Plan(np.array([0, 1] * 20), 4e-9, 0.1e-9, 0.1e-9)
+    deck, _ = lane.lane_deck(corner, plan, CODES_A, CODES_B)
+    top = [card for card in lane.cards(deck) if card.startswith("xafe ")]
+    assert len(top) == 1 and top[0].endswith(" rx_afe_held")
+    assert "benches/held_code.sp" in deck and ".subckt rx_afe_held" in deck
+
+
+# registers' own energy
+
+def test_energy_deck_hangs_ten_registers_and_ten_stand_ins_on_their_own_supplies(corner):
+    deck, _ = lane.register_energy_deck(corner, CODES_A, CODES_B)
+    found = lane.cards(deck)
+    full = [card for card in found if card.endswith(" code_register")]
+    held = [card for card in found if card.endswith(" code_register_input") and card.startswith("x")]
+    assert len(full) == 10 and all(card.split()[-3] == "vdd_full" for card in full)
+    assert len(held) == 10 and all(card.split()[2] == "vdd_held" for card in held)
+    assert sorted(card.split()[7] for card in full) == ["lda_full"] * 5 + ["ldb_full"] * 5
+    assert sorted(card.split()[1] for card in held) == ["lda_held"] * 5 + ["ldb_held"] * 5
+    for copy in ("full", "held"):
+        assert sum(card.split()[-1] == "divider" and f"lda_{copy}" in card.split() for card in found) == 1
+        assert sum(card.split()[1:2] == [f"lda_{copy}"] and "cparasitic" in card for card in found) == 1
+    # A's h2 register takes code 25 (bits 0, 3 and 4)
+    assert full[0].split()[1:7] == ["vdd", "vss", "vss", "vdd", "vdd", "vss"]
+
+
+def energy_waves(first_period_ma=3.0, later_ma=1.0, held_ma=0.1, period=4e-9, stop=13e-9):
+    time = np.arange(0.0, stop, 1e-12)
+    ld = np.where((time % period) > period / 2, 1.2, 0.0)
+    full = np.where(time < period, first_period_ma, later_ma) * -1e-3
+    return time, {"v(lda_full)": ld, "i(vregister_full)": full, "i(vregister_held)": np.full(len(time), -held_ma * 1e-3)}
+
+
+def test_register_energy_known_answer_skips_the_first_period():
+    time, wave = energy_waves()
+    # 1.2 V times 0.9 mA over one UI of 0.5 ns
+    assert lane.register_energy(time, wave, 1.2) == pytest.approx(0.54, rel=1e-3)
+
+
+def test_register_energy_sign_follows_the_difference():
+    time, wave = energy_waves(later_ma=0.1, held_ma=1.0)
+    assert lane.register_energy(time, wave, 1.2) == pytest.approx(-0.54, rel=1e-3)
+
+
+def test_register_energy_needs_a_whole_period_after_the_first():
+    time, wave = energy_waves(stop=9e-9)
+    with pytest.raises(spice.SimulationError):
+        lane.register_energy(time, wave, 1.2)
