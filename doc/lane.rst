@@ -40,8 +40,8 @@ Summing node
   summing node far less than the 0.04 mV that the code step bench reads at a
   31 to 32 step. At tt the tap table moved by 0.57% of full scale and the
   model eye at the same codes by 0.8% when the held registers went out of
-  these decks (model bench at tt, schematic). The lane itself keeps all ten
-  registers.
+  these decks (model bench at tt, schematic). The lane holds its codes in the
+  same way (see below).
   The first deck loads the h2 code with 0, 1, 2, 4, 8, 16, 32 and 63 and flips
   the h2 sign 0.1 ns after the sampling edge between two samples, so each tap
   weight is read at the sampling instant one period after the flip. The other
@@ -106,7 +106,29 @@ The source is PRBS7, 800 mVppd into a matched 100 ohm load (EMF 1.6 Vppd,
 edges). It drives the SPICE channel and ``rx_afe``. The clocks are CMOS levels
 through 50 ohm with 40 ps edges, placed so that detector A's sampling instant,
 after the measured clock delay and sampling offset, falls on the model's
-instant for the even bits. Codes are tied to ``vdd`` or ``vss``.
+instant for the even bits.
+
+The ten code registers hold constant codes through a run and carry no data,
+yet they are about a thousand of the lane's 2,591 transistors. The lane deck
+therefore places ``rx_afe_held``, a copy of ``rx_afe`` that ``model/lane.py``
+builds at run time from ``spice/rx_afe.sp`` and ``spice/detector.sp``. In it,
+every register is replaced by ``held_code`` at that detector's trained code
+(``benches/held_code.sp``, the same fixture as in the measurement decks) and
+by the register's own ld input inverter (the two transistors of
+``code_register`` whose gate is ``ld``), so ``lda`` and ``ldb`` see the same
+gates and route as before. Everything else, from the pads to the demux
+outputs, is the netlist that the other benches simulate.
+
+The registers still draw supply current on every ld edge, and the energy row
+must include it. A short deck at the same corner places two copies of
+``rx_afe``'s clock buffers, divider and divided-clock routes, each with its own
+bench clocks. One copy loads ``lda`` and ``ldb`` with the ten real registers
+at the lane's codes, the other with the ten ld input inverters, and each set
+has a supply of its own. The difference of the two supplies' mean current,
+over the second ld period of an 11 ns run, is added to the lane's energy and
+printed as ``register_energy_pj_per_bit`` (0.089 pJ/bit at tt). The first ld
+period draws about twice as much while the registers settle from their start,
+and the second and third periods agreed within 0.2% at tt.
 
 The 32 checked words are shared by two runs that the bench starts side by
 side, one thread each. Each run holds 24 settling bits, so that every checked
@@ -147,7 +169,78 @@ period is odd, so a one-bit slip reads like a shift of 127 bits, and a
 later copy of an offset could compare fewer words. The errors are counted
 over every whole word after the settling bits. The eyes, the error demux
 check and the model's eye are taken over the bits of both runs together;
-energy is the mean of the two runs weighted by their checked bits.
+energy is the mean of the two runs weighted by their checked bits, plus the
+registers' own energy.
+
+Run time
+--------
+
+Every ngspice run writes its user and system CPU seconds to ``NAME.cpu``
+beside its log and prints them on stderr, so each bench log shows what each
+deck cost. The lane decks also end with ngspice's ``rusage`` report (time
+points, Newton iterations, load time).
+
+The tables below come from ``signoff sim signoff/lane.toml lane --corner tt
+-j 3`` on the schematic with the extracted summing node, first on commit
+2689f1b (registers in the deck) and then on commit a5cf9aa (held codes), on a
+machine shared with other runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - CPU seconds at tt
+     - registers in the deck
+     - held codes
+   * - block measurements (five decks)
+     - 215
+     - 206
+   * - register energy deck
+     - none
+     - 52
+   * - two lane decks, 394 bits
+     - 1,413
+     - 836
+   * - per simulated bit
+     - 3.6
+     - 2.1
+   * - whole bench (bench process and ngspice)
+     - 1,653
+     - 1,113
+   * - wall time
+     - 15 min
+     - 10.6 min
+
+A held lane deck at tt solves 6,859 equations over 7,108 accepted time points
+(224 rejected) with 28,378 Newton iterations, and the device evaluation is
+421 of its 422 seconds. The cost is set by the devices and the time points
+that the clock and data edges force, not by the solver.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at tt
+     - registers in the deck
+     - held codes
+   * - ``eye_a_mv``, ``eye_b_mv``
+     - 246.6, 248.2
+     - 245.8, 248.1
+   * - ``model_eye_mv``
+     - 240.06
+     - 240.06
+   * - ``model_error_pct``
+     - 2.66
+     - 2.35
+   * - ``energy_pj_per_bit``
+     - 7.153
+     - 7.150
+   * - ``bit_errors``, ``bits_checked``, ``eout_mismatches``
+     - 0, 288, 0
+     - 0, 288, 0
+
+Over the checked bits of both segments, the summer voltages of the two runs
+differ by 0.25 mV rms and 1.45 mV at most, and by 0.83 mV at most at the
+sampling instants. The runs differ by tens of millivolts only before the
+clocks start, where the registers settle from their start state.
 
 Figures
 -------
@@ -166,7 +259,11 @@ Figures
      - the model's deterministic eye over the same bits, codes and instants,
        against the transistor eye
    * - ``energy_pj_per_bit``
-     - mean supply current times VDD over the checked words, times one UI
+     - mean supply current times VDD over the checked words, times one UI,
+       plus ``register_energy_pj_per_bit``
+   * - ``register_energy_pj_per_bit``
+     - the code registers' own supply energy per bit beyond their ld input
+       inverters, from the register energy deck
    * - ``eout_mismatches``
      - error demux bits that disagree with the summer voltage against the
        measured error threshold, 10 mV margin
