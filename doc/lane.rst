@@ -242,6 +242,13 @@ differ by 0.25 mV rms and 1.45 mV at most, and by 0.83 mV at most at the
 sampling instants. The runs differ by tens of millivolts only before the
 clocks start, where the registers settle from their start state.
 
+At ss on commit a5cf9aa the held lane bench took 952 CPU seconds (739 for the
+two lane decks, 1.9 s a simulated bit, and 42 for the register energy deck)
+and 8.1 minutes of wall time. It met every lane row with an eye of 216.2 mV
+(217.4 mV in the whole run on commit c35940a), 5.80 pJ/bit of which 0.076 are
+the registers', 3.0% model error, and no bit errors or error demux mismatches
+over 272 checked bits.
+
 Figures
 -------
 
