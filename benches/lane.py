@@ -135,7 +135,7 @@ def main():
     corner = spice.Corner.from_environment()
     folder = corner.folder / "lane"
     folder.mkdir(parents=True, exist_ok=True)
-    channel.write_spice(folder / "channel.sp")
+    channel.copy_nominal_spice(folder / "channel.sp")
 
     # blocks at this corner
     front = measure.frontend(corner, measure.QUIET_CODES)
@@ -205,7 +205,7 @@ def main():
     def simulate(index):
         where = folder / f"segment_{index}"
         where.mkdir(parents=True, exist_ok=True)
-        channel.write_spice(where / "channel.sp")
+        channel.copy_nominal_spice(where / "channel.sp")
         deck, vectors = lane.lane_deck(corner, plans[index], codes_a, codes_b)
         measure.run_deck(deck, where, "lane", minutes=60)
         return spice.read_wrdata(where / "lane.txt", vectors)

@@ -5,6 +5,7 @@ import functools
 import math
 import sys
 from dataclasses import dataclass, fields, replace
+from pathlib import Path
 
 import numpy as np
 import skrf
@@ -331,6 +332,18 @@ def plot(path, trace, spice_folder=None):
 def write_spice(path, trace=None, rx_cap=False, **options):
     from . import spice_channel
     return spice_channel.write_spice(path, trace or nominal(), rx_cap=rx_cap, **options)
+
+
+# The nominal channel's ladder as committed. A fit's digits follow the host's floating-point
+# kernels, so every bench takes this one file and a test holds it to a fresh fit.
+NOMINAL_SPICE = Path(__file__).resolve().parent.parent / "tests" / "cases" / "channel_nominal.sp"
+
+
+def copy_nominal_spice(path):
+    """The committed nominal channel subcircuit, without the rx end cap, at `path`."""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(NOMINAL_SPICE.read_text())
 
 
 def main(argv=None):

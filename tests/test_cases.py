@@ -36,3 +36,8 @@ def test_a_wrong_channel_misses_the_case(tmp_path):
     time, committed = spice_channel.spice_pulse(nominal, UI, tmp_path / "case", netlist=(CASES / "channel_nominal.sp").read_text())
     other_time, shorter = spice_channel.spice_pulse(nominal, UI, tmp_path / "other", netlist=other)
     assert np.max(np.abs(committed - np.interp(time, other_time, shorter))) > 0.005 * committed.max()
+
+
+def test_benches_take_the_committed_channel(tmp_path):
+    channel.copy_nominal_spice(tmp_path / "lane" / "channel.sp")
+    assert (tmp_path / "lane" / "channel.sp").read_text() == (CASES / "channel_nominal.sp").read_text()
