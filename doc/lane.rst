@@ -12,8 +12,9 @@ Measurements
 ------------
 
 Front end
-  ``rx_afe`` runs with its bench clocks for 4 ns, with every code register
-  started from ``.ic`` holding its code, and then with both clocks low. The
+  ``rx_afe_held`` (``rx_afe`` with its code registers held, as in the lane
+  deck described below) runs with its bench clocks for 4 ns, and then with
+  both clocks low. The
   buffered clocks follow from the first edge (95.4 to 96.0 ps over the first
   seven edges at tt), so the delay is read on every edge after the first of
   each clock. The step comes 0.8 ns after the clocks stop, so the record that
@@ -144,7 +145,7 @@ instant for the even bits.
 
 The ten code registers hold constant codes through a run and carry no data,
 yet they are about a thousand of the lane's 2,591 transistors. The lane deck
-therefore places ``rx_afe_held``, a copy of ``rx_afe`` that ``model/lane.py``
+therefore places ``rx_afe_held``, a copy of ``rx_afe`` that ``model/measure.py``
 builds at run time from ``spice/rx_afe.sp`` and ``spice/detector.sp``. In it,
 every register is replaced by ``held_code`` at that detector's trained code
 (``benches/held_code.sp``, the same fixture as in the measurement decks) and

@@ -102,15 +102,125 @@ def run_deck(deck, folder, name, minutes=30):
                 raise
 
 
+# the code registers held
+
+def cards(text):
+    """SPICE cards of a netlist: comments dropped, continuations joined."""
+    found = []
+    for raw in text.splitlines():
+        line = raw.split(";")[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not found:
+                raise spice.SimulationError("a continuation line with nothing to continue")
+            found[-1] += " " + line[1:].strip()
+        else:
+            found.append(line)
+    return found
+
+
+def subcircuit(found, name):
+    """Ports and body cards of one subcircuit among `found` cards; it must be there exactly once."""
+    starts = [index for index, card in enumerate(found) if card.split()[:2] == [".subckt", name]]
+    if len(starts) != 1:
+        raise spice.SimulationError(f"subcircuit {name} defined {len(starts)} times")
+    body = []
+    for card in found[starts[0] + 1:]:
+        if card.split()[0].lower() == ".ends":
+            return found[starts[0]].split()[2:], body
+        body.append(card)
+    raise spice.SimulationError(f"subcircuit {name} has no .ends")
+
+
+def register_input(netlist_text):
+    """code_register_input: the devices of code_register whose gate is ld, so that ld keeps its pin load."""
+    ports, body = subcircuit(cards(netlist_text), "code_register")
+    if "ld" not in ports:
+        raise spice.SimulationError("code_register has no ld pin")
+    kept = []
+    for card in body:
+        nodes = [token for token in card.split() if "=" not in token]
+        if "ld" not in nodes[1:-1]:
+            continue
+        if not re.search(r"_(n|p)mos$", nodes[-1]) or len(nodes) != 6 or nodes.index("ld") != 2:
+            raise spice.SimulationError(f"code_register uses ld other than as a transistor gate: {card}")
+        kept.append(card)
+    if not kept:
+        raise spice.SimulationError("no transistor of code_register takes ld at its gate")
+    return ".subckt code_register_input ld vdd vss\n" + "\n".join(kept) + "\n.ends code_register_input\n"
+
+
+def held_netlist(netlist_text, codes_a, codes_b):
+    """rx_afe_held: rx_afe with each code register replaced by its held code and its ld input stage.
+
+    The registers hold constant codes through a lane run and take no part in the data path,
+    but they are about a thousand of the lane's transistors. Each is replaced by held_code at
+    the detector's code, which drives the DAC switch gates through the register's output
+    resistance, and by the register's own ld input devices, so lda and ldb keep their load.
+    The hierarchy is copied from spice/detector.sp and spice/rx_afe.sp as they stand.
+    """
+    detector = cards((spice.ROOT / "spice/detector.sp").read_text())
+    afe = cards((spice.ROOT / "spice/rx_afe.sp").read_text())
+    register_ports, _ = subcircuit(cards(netlist_text), "code_register")
+    text = register_input(netlist_text)
+
+    for side, codes in (("a", codes_a), ("b", codes_b)):
+        ports, body = subcircuit(detector, "summing")
+        lines, replaced = [], set()
+        for card in body:
+            tokens = card.split()
+            if tokens[-1] != "code_register":
+                lines.append(card)
+                continue
+            if len(tokens) != len(register_ports) + 2:
+                raise spice.SimulationError(f"register instance does not match code_register's pins: {card}")
+            pins = dict(zip(register_ports, tokens[1:-1]))
+            tap = tokens[0][1:].removesuffix("_register")
+            if tap not in codes or tap in replaced:
+                raise spice.SimulationError(f"register {tokens[0]} names no tap of its own")
+            outputs = " ".join(pins[f"q{bit}"] for bit in range(CODE_BITS))
+            outputs += " " + " ".join(pins[f"qb{bit}"] for bit in range(CODE_BITS))
+            lines.append(f"x{tap}_input {pins['ld']} {pins['vdd']} {pins['vss']} code_register_input")
+            lines.append(f"x{tap}_code {outputs} {pins['vss']} held_code value={codes[tap]}")
+            replaced.add(tap)
+        if replaced != set(TAP_NAMES):
+            raise spice.SimulationError(f"summing holds registers for {sorted(replaced)}, not every tap")
+        text += f".subckt summing_held_{side} {' '.join(ports)}\n" + "\n".join(lines) + f"\n.ends summing_held_{side}\n"
+
+        ports, body = subcircuit(detector, "detector")
+        lines = [re.sub(r"\bsumming$", f"summing_held_{side}", card) for card in body]
+        if sum(line.endswith(f"summing_held_{side}") for line in lines) != 1:
+            raise spice.SimulationError("detector does not place exactly one summing")
+        text += f".subckt detector_held_{side} {' '.join(ports)}\n" + "\n".join(lines) + f"\n.ends detector_held_{side}\n"
+
+    ports, body = subcircuit(afe, "rx_afe")
+    lines, sides = [], []
+    for card in body:
+        tokens = card.split()
+        if tokens[-1] == "detector":
+            side = tokens[0][-1]
+            if tokens[0] != f"xdet{side}" or side not in "ab" or side in sides:
+                raise spice.SimulationError(f"rx_afe places an unexpected detector: {tokens[0]}")
+            sides.append(side)
+            card = " ".join(tokens[:-1] + [f"detector_held_{side}"])
+        lines.append(card)
+    if sorted(sides) != ["a", "b"]:
+        raise spice.SimulationError("rx_afe does not place detectors A and B")
+    text += f".subckt rx_afe_held {' '.join(ports)}\n" + "\n".join(lines) + "\n.ends rx_afe_held\n"
+    return text
+
+
 LOGIC_INPUT = "2f"
 LOGIC_CLOCK_INPUT = "25f"
 
 
-def rx_afe_instance(codes_a, codes_b, cal=False):
+def rx_afe_instance(codes_a, codes_b, cal=False, held=False):
+    """rx_afe, or with held=True the rx_afe_held that held_netlist defines, with the logic's loads."""
     outputs = [f"dout{index}" for index in range(8)] + [f"eout{index}" for index in range(8)]
     calibration = "vdd" if cal else "vss"
     text = (f"xafe rxp rxn ckp ckn {calibration}\n+ {tied_codes('a', codes_a)}\n+ {tied_codes('b', codes_b)}\n"
-            f"+ {' '.join(outputs)} clk250 vdd vss rx_afe\n")
+            f"+ {' '.join(outputs)} clk250 vdd vss {'rx_afe_held' if held else 'rx_afe'}\n")
     text += "* the logic's flops and clock root\n"
     text += "".join(f"c{net} {net} vss {LOGIC_INPUT}\n" for net in outputs)
     return text + f"cclk250 clk250 vss {LOGIC_CLOCK_INPUT}\n"
@@ -179,11 +289,13 @@ def frontend_deck(corner, codes, step_time, step_volts, clocks_stop):
     cm = common_mode(vdd)
     edges = clock_edges(1e-9, clocks_stop)
     deck = corner.preamble("front end step and clock delay")
+    deck += f".include {spice.ROOT / 'benches/held_code.sp'}\n"
+    deck += held_netlist(corner.netlist.read_text(), codes, codes)
     deck += supply_lines(vdd)
     deck += clock_pwl("ckp", "ckp", vdd, edges)
     deck += clock_pwl("ckn", "ckn", vdd, [edge + HALF_RATE / 2 for edge in edges])
     deck += data_pwl("in", "rx", [0.0, step_time], [-step_volts / 2, step_volts / 2], cm)
-    deck += rx_afe_instance(codes, codes)
+    deck += rx_afe_instance(codes, codes, held=True)
     deck += register_start("xafe.xdeta.xnode", codes) + register_start("xafe.xdetb.xnode", codes)
     stop = step_time + STEP_WINDOW
     vectors = ["v(rxp)", "v(rxn)", "v(rxp_source)", "v(rxn_source)", "v(xafe.xdeta.sump)", "v(xafe.xdeta.sumn)",

@@ -15,13 +15,13 @@ CODES_B = {"h2": 23, "h3": 29, "h4": 31, "dc": 32, "lev": 49}
 
 
 def held_cards(text, name):
-    return lane.subcircuit(lane.cards(text), name)
+    return measure.subcircuit(measure.cards(text), name)
 
 
 # register stand-in
 
 def test_register_input_keeps_the_devices_on_ld_only():
-    text = lane.register_input(REGISTER)
+    text = measure.register_input(REGISTER)
     ports, body = held_cards(text, "code_register_input")
     assert ports == ["ld", "vdd", "vss"]
     assert [card.split()[0] for card in body] == ["xmi1", "xmi2"]
@@ -31,15 +31,15 @@ def test_register_input_keeps_the_devices_on_ld_only():
 def test_register_input_refuses_ld_anywhere_but_a_gate():
     changed = REGISTER.replace("xf0 c0 lp lb q0", "xf0 c0 ld lb q0")
     with pytest.raises(spice.SimulationError):
-        lane.register_input(changed)
+        measure.register_input(changed)
     with pytest.raises(spice.SimulationError):
-        lane.register_input(REGISTER.replace(".subckt code_register ", ".subckt other_register "))
+        measure.register_input(REGISTER.replace(".subckt code_register ", ".subckt other_register "))
 
 
 # held hierarchy
 
 def test_held_netlist_replaces_each_register_with_its_own_detector_code():
-    text = lane.held_netlist(REGISTER, CODES_A, CODES_B)
+    text = measure.held_netlist(REGISTER, CODES_A, CODES_B)
     _, original = held_cards((ROOT / "spice/detector.sp").read_text(), "summing")
     for side, codes in (("a", CODES_A), ("b", CODES_B)):
         _, body = held_cards(text, f"summing_held_{side}")
@@ -53,7 +53,7 @@ def test_held_netlist_replaces_each_register_with_its_own_detector_code():
 
 
 def test_held_netlist_keeps_rx_afe_but_for_its_detectors():
-    text = lane.held_netlist(REGISTER, CODES_A, CODES_B)
+    text = measure.held_netlist(REGISTER, CODES_A, CODES_B)
     ports, body = held_cards(text, "rx_afe_held")
     original_ports, original = held_cards((ROOT / "spice/rx_afe.sp").read_text(), "rx_afe")
     assert ports == original_ports and len(body) == len(original)
@@ -72,7 +72,7 @@ def test_held_netlist_refuses_a_summing_level_short_of_a_register(tmp_path, monk
     detector.write_text("\n".join(line for line in detector.read_text().splitlines() if not line.startswith("xlev_register")))
     monkeypatch.setattr(spice, "ROOT", tmp_path)
     with pytest.raises(spice.SimulationError):
-        lane.held_netlist(REGISTER, CODES_A, CODES_B)
+        measure.held_netlist(REGISTER, CODES_A, CODES_B)
 
 
 @pytest.fixture
@@ -84,7 +84,7 @@ def corner(tmp_path):
 def test_lane_deck_places_the_held_receiver(corner):
     plan = lane.Plan(np.array([0, 1] * 20), 4e-9, 0.1e-9, 0.1e-9)
     deck, _ = lane.lane_deck(corner, plan, CODES_A, CODES_B)
-    top = [card for card in lane.cards(deck) if card.startswith("xafe ")]
+    top = [card for card in measure.cards(deck) if card.startswith("xafe ")]
     assert len(top) == 1 and top[0].endswith(" rx_afe_held")
     assert "benches/held_code.sp" in deck and ".subckt rx_afe_held" in deck
 
@@ -93,7 +93,7 @@ def test_lane_deck_places_the_held_receiver(corner):
 
 def test_energy_deck_hangs_ten_registers_and_ten_stand_ins_on_their_own_supplies(corner):
     deck, _ = lane.register_energy_deck(corner, CODES_A, CODES_B)
-    found = lane.cards(deck)
+    found = measure.cards(deck)
     full = [card for card in found if card.endswith(" code_register")]
     held = [card for card in found if card.endswith(" code_register_input") and card.startswith("x")]
     assert len(full) == 10 and all(card.split()[-3] == "vdd_full" for card in full)
