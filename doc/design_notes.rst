@@ -1032,3 +1032,138 @@ The dac bench read settling as well as the DAC
 
   How fast h2 settles after a code change is still judged by the fbtiming and
   codestep benches.
+
+Logic repairs
+-------------
+
+Force left the summer in calibration (review R18)
+  ``cal`` was simply the CAL state, so a receiver that set force from reset
+  and loaded stored codes through the registers kept its input pair split
+  between the loads and never received data. ``cal`` is now low while force is
+  set and on the edge after the release, and a release in CAL moves the
+  sequencer to FINE, so adaptation resumes from the loaded codes instead of
+  trimming over them. Without the extra flop on the release edge ``cal``
+  pulsed high for one clk250 cycle and the DC trim took one coarse step.
+
+The PRBS checker locks on a run of zeros
+  x^7 + x^6 + 1 is satisfied by an all-zero sequence, so a checker that locks
+  with no error would also pass a summer still in calibration, whose slicers
+  read zeros. The logic bench's stored-codes case therefore compares the
+  decisions with the bits sent as well.
+
+Stale error bits after the level sign changed (review R19)
+  Only one word was discarded after s changed, but the new dLev code reaches
+  every error bit of a word four words later: one in the code flops, one to
+  the ``lda`` or ``ldb`` load, and two in the demux, where the load lands in
+  the middle of a word. The end of CAL moves the dLev code from z to z - s m
+  as well and had the same gap. Four words are now discarded after either.
+  With the discard set back to one word the nominal run made 1,531 of its
+  31,754 counter updates on stale error bits.
+
+The model applied a new code half a word late
+  The harness applied each new code to a whole group of bits three clk250
+  edges on, while the circuit loads it in the middle of a word, so it reaches
+  bits 4 to 7 of the group two edges on and the whole group one edge after
+  that. One run of the demux deck at tt (one divider start state, schematic,
+  114 CPU s) put bit 0 of a word 8.35 ns before the falling clk250 edge that
+  captures it and ``lda`` 0.34 ns after bit 2's cka edge. The harness now
+  splits each group between the two cycles' codes and tags every error bit
+  with the sign of its threshold.
+
+Codes read three edges after trained (review R20)
+  The harness read ``code_a`` and ``code_b`` three clk250 updates after
+  ``trained`` rose, on a frozen input word. It now keeps the codes as they
+  stand just after the edge where ``trained`` first rises, and reads the
+  counters back before the next edge.
+
+Error threshold and sampling boundary
+-------------------------------------
+
+Thresholds carried their ramp's step (review R24)
+  The rising and falling ramps at dLev codes 16 and 40 stepped 15 mV at the
+  summer, so each threshold carried up to 7.5 mV of step error, and every
+  threshold from the line through them was extrapolated at the codes the lane
+  runs (48 to 50). Most of the 3 to 4 mV of eout margin that was left came
+  from the step, not from curvature of the DAC. Three level decks now ramp
+  through the threshold in 2 mV steps at codes 8 and 56, either side of what
+  training sweeps, and at 32 as a check. At codes 8 and 56 the threshold lies
+  near or past the summer's swing at ss, so h3 and h4 are held at codes that
+  move the summer about 116 mV towards it and the input ramps only through the
+  rest. Code 32 lies within 0.2 mV of the line at tt and ss in the runs that
+  developed the decks.
+
+The dLev code moves the data threshold
+  With the fine deck at dLev 32 instead of 16 the data threshold read 1.0 mV
+  higher and the sampling offset 1.5 ps lower at tt, from the error slicer's
+  kickback, which depends on how far the summer is from its threshold. Decks
+  that read no error threshold keep dLev at 16. The lane runs at dLev 48 to
+  50, so its data slicer may sit up to about 1 mV from the measured threshold.
+  This is not corrected.
+
+Sampling offset on a grid (review R21)
+  The ramp's own point took its sampling offset from the full deck's 6 ps grid
+  with h2 at code 32, every other point from the short deck's 10 ps grid with
+  h2 at code 0, so each drift carried up to 8 ps of grid error. The boundary is
+  now placed between the last step that took the new level and the first that
+  did not, from the slicer's resolution times, and the corner's own point is
+  measured with the same short deck as the others. A first fit of the delay
+  against the log of the lag gave 31.0 or 26.8 ps depending on the number of
+  points, because the delay flattens once a step has settled. Fitting against
+  the summer's distance from the threshold at the candidate instant is stable
+  to about 0.2 ps. The fit must group the resolution times by the direction of
+  the output (about 200 ps rising, 150 ps falling), not of the input step.
+
+Short deck's sweep beside the boundary
+  The short deck's phase sweep sat 17 to 20 ps past the boundary, so at ss
+  only two or three steps were fresh and the ramp bench stopped at -40 C and
+  1.14 V (fit residual 3.8 ps against tau of 30 ps). The full set now records
+  the lag of its centre step and the short decks centre their sweep on the
+  boundary through it, and the residual is judged against tau.
+
+Channel
+-------
+
+The channel's ladder depended on the host
+  The unit test that holds the committed nominal channel to the generator
+  compared text, and failed on this host against a case written on another.
+  The ladder comes from a least-squares fit, and its path follows the host's
+  floating-point kernels, so single elements differ by up to 20% between hosts
+  while the pulse response differs by 0.21% of the cursor (0.86 mV). The lane
+  wrote a fresh fit at every run, so the transistor lane depended on the host
+  as well. The lane now takes the committed netlist, as the cal_feedthrough
+  bench already did, and the test compares the committed netlist with a fresh
+  fit by their pulse responses, within 0.5% of the cursor.
+
+CI cost after the review
+------------------------
+
+Code registers in the lane
+  The ten code registers hold constant codes through a lane run and carry no
+  data, but they were about a thousand of the lane's 2,591 transistors. The
+  lane now holds them as the measurement decks do, keeping each register's ld
+  input inverter as the load on ``lda`` and ``ldb``, and a short deck adds the
+  registers' own energy. Its first version failed with an ``.ic`` syntax
+  error, because the register outputs already carried the tap prefix and the
+  deck added it again. The first ld period draws about twice the energy of the
+  later ones while the registers settle from their start state, so the energy
+  is read over the second period, which agreed with the third within 0.2% at
+  tt. On the lane bench at tt (two lane decks, 394 bits) the CPU time fell from
+  1,413 to 836 s, the summer moved by 0.25 mV rms and 0.83 mV at most at the
+  sampling instants, and the energy read 7.150 against 7.153 pJ/bit
+  (``signoff sim`` on commits 2689f1b and a5cf9aa, described in the lane
+  notes). The front-end deck of the measurement set holds its registers in
+  the same way, which took it from 64 to 42 CPU s at tt and moved the
+  front-end response by 0.15% and the model eye by 0.15% at most (model bench
+  at tt on commits f5e996a and 3cf9d0b).
+
+Option changes that looked cheaper but were not
+  Gear integration with trtol 14, tighter abstol and vntol, and a 10 ps time
+  step on the demux deck changed its Newton iterations by -3% to +8%, while
+  its CPU seconds moved by 10 to 16% between runs with the load from other
+  runs. Deck options are compared by their time points and Newton iterations
+  (ngspice's ``rusage``), not by CPU seconds alone.
+
+A missing vector passes silently in batch mode
+  In an ngspice batch run, ``print`` of a vector that does not exist prints
+  nothing and exits 0. The runner's own test forces a failure with an unknown
+  subcircuit instead.

@@ -248,3 +248,108 @@ the plan for the parts not built yet.
        had; the 4 fF route to the slicers stays. The lane bench at every
        corner, on the extracted summing node
 
+
+Review of the trained lane and the drawn summing node
+-----------------------------------------------------
+
+These cases were found by reading the landed logic, model, lane bench, layout
+script and extraction merge, and by working cases across them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 25 33
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R17
+     - The extraction merge added each finger's drain area to its group's
+       drain whichever way round the finger was listed, so junction area moved
+       between nets: 30.2 um2 and 181 um on each summer output after the merge
+       against 23.0 um2 and 130 um in Magic's netlist
+     - high
+     - a finger listed drain for source has its areas and perimeters swapped
+       before they are added, and the merge fails, writing nothing, when any
+       net's totals differ from Magic's (the net of the dropped dummies less
+       their own share)
+     - ``tests/test_merge_parallel.py`` (unequal drain and source areas listed
+       both ways, every net's totals, a merge that moves area must fail, and
+       missing or garbled input). Every ``make extracted``, the faults' builds
+       too, runs the comparison. The figures that moved are in the design
+       notes (Extraction merge and the dac bench); RESULTS_R17
+   * - R18
+     - Force held the sequencer with ``cal`` still following the CAL state,
+       so a receiver started from stored codes stayed in calibration and
+       received nothing
+     - high
+     - while force is set the summer is in mission mode whatever the state,
+       and a release resumes adaptation from the loaded codes (a release in
+       CAL goes on in FINE)
+     - ``logic`` bench case ``stored_codes``: force from reset, the codes that
+       the bench's nominal run trained on the model loaded through the
+       registers, ``cal`` low, the decisions equal to the bits sent and the
+       PRBS7 checker locked with no error; after the release the logic trains
+       again to within one code of the stored taps
+   * - R19
+     - After the level sign changed only one word was discarded, while about
+       three more carried error bits taken against the old threshold
+     - low
+     - four words are discarded after a change of s and after CAL ends, the
+       count set from the code flops, the ld load and the demux
+     - ``logic`` bench prints ``stale_level_updates`` (counter updates made
+       with error bits taken against another threshold than the current one,
+       which the harness tags bit by bit), our own row ``logic_stale_levels``
+       at 0
+   * - R20
+     - The harness read the codes three clk250 updates after ``trained`` rose,
+       while the docs said the lane runs the codes held at that edge
+     - low
+     - the codes are recorded at the clk250 edge where ``trained`` first
+       rises
+     - ``tests/test_harness.py`` (a known trace whose codes change right after
+       ``trained`` rises, and an Icarus run checked against the trace row);
+       the logic and lane notes name the edge
+   * - R21
+     - The ramp's own point took its sampling offset from another deck and
+       grid than its other points, so each drift carried up to 8 ps of grid
+       error
+     - low
+     - the corner's own point is measured with the same short deck, and the
+       sampling boundary is placed between lags from the slicer's resolution
+       times
+     - ``model_ramp`` bench prints ``drift_*_ps`` at every corner, each from
+       the short decks alone; ``tests/test_measure_windows.py`` (a boundary
+       between two lags in either order of the sweep, and a sweep that never
+       crosses, must fail); RESULTS_R21
+   * - R22
+     - The whole run took about 14,000 CPU seconds, which a CI machine with
+       two cores would not finish within CI's two hours once the flow is added
+     - high
+     - a budget of 11,000 CPU seconds for the whole run with the flow, and 30
+       minutes on 8 cores. The lane and the front-end deck hold their code
+       registers with the registers' own energy added from a short deck, the
+       measurement set's decks hold every code at the switch gates, the dac
+       bench is a dc sweep
+     - ``.ci/run`` prints its wall time and the user plus system CPU of all it
+       ran; RESULTS_R22
+   * - R23
+     - The summer configuration's DAC row was judged on the schematic because
+       its bench listed the bias block and a code register as cells
+     - medium
+     - the dac bench lists only the drawn block and includes the bias block
+       (``spice/bias.sp``) and h2's code drive (sources through the register
+       driver's output resistance) itself as fixtures
+     - ``signoff/summer.toml`` row ``dac_full_scale`` on the extracted block at
+       tt, ss and ff; RESULTS_R23
+   * - R24
+     - The model's error threshold per dLev code was a line through codes 16
+       and 40, extrapolated to the codes that training and the lane use, so
+       the eout check passed with 3 to 4 mV to spare
+     - medium
+     - thresholds measured at dLev codes 8 and 56 with code 32 as a check of
+       the line
+     - the model, ramp and lane benches print ``level_check_error_mv`` at
+       every corner, our own row ``level_line`` within 3 mV; ``eout_check``
+       at every corner; RESULTS_R24
