@@ -181,7 +181,9 @@ Lane and model disagreed by 18 to 21%
   of the ff lane in the whole run on commit ad2810b, with that run's codes,
   this gives 234.4 mV against 239.7 mV on transistors (2.2%). The dip itself costs the
   receiver about 8% of its eye; a buffer between summer and slicers would win
-  it back at the cost of its power, and is not in this cut.
+  it back at the cost of its power, and is not in this cut. In the schematic
+  lane runs of ``signoff sim`` on commit 7171b40 the ratio read 0.91 at tt,
+  0.96 at ss and 0.92 at ff.
 
 Lane too slow for a 30-minute CI
   At 4.5 to 6 CPU seconds a simulated bit (2,591 transistors, 1,850 of them in
@@ -191,6 +193,11 @@ Lane too slow for a 30-minute CI
   as the eighth bit reaches the slicers; the offset bench reads 4 decisions
   (was 6) near its trim code and halves the injected differential five times
   (was six), and the demux bench reads 5 words (was 8) in each start state.
+  Each run then held 40 settling bits and was rounded up to whole words, 216
+  bits with the nominal channel. Since commit a2b2110 a run holds 24 settling
+  bits, the model's cursor span, with the clocks started as the sixteenth bit
+  reaches the slicers and no spare word, which made 196 bits with the
+  channel's 11 ns then (197 in the whole run on commit 60d3d76).
 
 Error thresholds read at the clock edge
   With the model's sampling dip in place the tt lane
@@ -228,7 +235,9 @@ Block measurements run 14 times a CI
   on commit 648d311 took 2,218 CPU seconds (2,706 before the merge, with
   longer settling) and met every lane row: no bit errors over 288 checked
   bits, a transistor eye of 244.0 mV, 7.10 pJ/bit and the model within 0.54%
-  of the transistor eye. The lane itself was not cut further and is still
+  of the transistor eye. Before the merge, on commit 648eeff, it had given no
+  bit errors over 272 checked bits, a transistor eye of 242.4 mV and the
+  deterministic model eye within 5.1% of it. The lane itself was not cut further and is still
   about 2 CPU minutes over its 35-minute budget.
 
   ``tools/compare_blocks.py`` compares every field of the two measurements
@@ -285,7 +294,13 @@ DC trim took h2's table
   to twice h2's stops the bench.
   With the h2 sign fault (``tests/faults/h2_sign_swapped.patch``) applied to
   a copy, the model bench at tt still fails, as training ends in FAIL with
-  ``range_h2`` on detector A (535 CPU seconds).
+  ``range_h2`` on detector A (535 CPU seconds). On the reworked summing-node
+  set (fault applied to a copy of commit 76b30ff, ``signoff sim
+  signoff/lane.toml model --corner tt``, schematic, 182 CPU seconds) the taps'
+  weight at code 32 read +0.58 LSB, training failed with ``range_h2``
+  (``training_reason`` 2, h2 at code 0 on detector A), and the bench printed
+  an ``eye_height_mv`` of -49.3 mV, so ``model_eye`` and ``model_trained``
+  were both missed.
 
 Demux bench at 823 CPU seconds a corner
   Each of the four start states simulated 33 ns for five words. With KLU
@@ -307,9 +322,10 @@ Calibration stalled with loaded tap codes
   CAL unless force is set.
 
 Error slicer zero stopped anywhere in its limit cycle
-  In the ss model run, detector B trained to a DC code of 39 against A's 31
-  and lost about 35 mV of eye, while the ramp run at ss, with its own seed,
-  left B at 29. We traced it in the harness on the ss measurement. CAL itself
+  In the ss model run on commit 648eeff, detector B trained to a DC code of 39
+  against A's 31 and lost about 35 mV of eye, while the ramp run at ss on
+  commit 2cc1efd, with its own seed, left B at 29 (both in Model and ramp
+  below). We traced it in the harness on the ss measurement. CAL itself
   put both DC codes within one of the ideal 32. The spread came from z. CAL
   stepped z by half a dLev code a word, and the loop from a code to the vote
   that moves it again is about five words long, so z swung over five codes
@@ -323,7 +339,11 @@ Error slicer zero stopped anywhere in its limit cycle
   measurement z now ends at 31 or 32 and the trained DC codes lie between 31
   and 34. Over the four of those seeds that we also ran before the change, the
   worse detector's eye rose from 142.2 to at least 166.5 mV. CAL takes 180 to
-  250 words instead of about 145.
+  250 words instead of about 145. With the change, the model bench at ss
+  (commit 321791f, schematic, 704 CPU seconds) trained in 4,348 cycles to
+  codes 25 28 29 34 49 (A) and 25 28 30 33 50 (B), with eyes of 178.0 and
+  177.8 mV and a taps' weight at code 32 of -0.59 LSB (``tap_centre_lsb``).
+  The tt and ff model runs, the ramp and the lane were not repeated then.
 
 Positive feedback in calibration
   With the taps' code-32 weight set to +0.6 LSB (the mirror of what the model
@@ -711,7 +731,9 @@ Front-end clock window missed the last ckn edge
   ramp and lane benches stopped there with too few clock edges (whole run on
   commit 7e8fb81, stopped after 18 minutes). The window now runs from
   1.25 ns to a quarter period before the clocks stop, and a test builds both
-  clocks of the short front-end run.
+  clocks of the short front-end run. The buffered clocks follow from the
+  first edge (95.4 to 96.0 ps over the first seven edges at tt), so every edge
+  after the first of each clock is read.
 
 Block benches errored on the new summing node
   The whole run on commit 6124bcd listed summing_node among the cells of the
@@ -758,6 +780,82 @@ Front-end record started on ckn's last edge
 Model and ramp
 --------------
 
+First model runs
+  ``signoff sim signoff/lane.toml model --corner CORNER`` on the schematic
+  netlists gave the figures below, at ss on commit 648eeff and at ff on commit
+  2cc1efd. The tt run was made on the tree just before commit f016e9f, and the
+  lane bench on commit 648eeff printed the same codes, cycles and eyes. Codes
+  are h2, h3, h4, DC and dLev as the logic held them when ``trained`` was
+  asserted, and the eyes are estimates at 1e-12 with 1 mV rms noise and 8 ps
+  rms jitter. The CPU time is the whole bench's, about 95% of it the block
+  measurement and about 10 s the training.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Corner
+       - Cycles to train
+       - Codes A
+       - Codes B
+       - Eye A (mV)
+       - Eye B (mV)
+       - CPU (s)
+     * - tt
+       - 4,257
+       - 25 29 30 29 14
+       - 25 28 30 31 15
+       - 174.8
+       - 186.0
+       - 637
+     * - ss
+       - 4,261
+       - 25 28 30 31 14
+       - 26 28 29 39 17
+       - 177.7
+       - 142.8
+       - 644
+     * - ff
+       - 4,245
+       - 26 30 31 29 13
+       - 26 30 31 32 14
+       - 177.6
+       - 195.2
+       - 721
+
+  Detector B's DC code of 39 at ss came from the error slicer's zero (see
+  Logic). After the netlist repairs were merged (estimated wire loads in the
+  level that routes each net, the summer's own cal inverter), the model bench
+  at tt on commit 9ecc8b6 trained in 4,261 cycles to codes 25 29 30 32 15 (A)
+  and 25 28 30 35 16 (B), with eyes of 193.8 and 183.4 mV (762 CPU seconds).
+
+First ramp run
+  The ramp was first run at ss only (``signoff sim signoff/lane.toml
+  model_ramp --corner ss``, commit 2cc1efd, schematic, 1,069 CPU seconds
+  against a budget of 15 minutes). The corner's own point then took its
+  sampling offset from the full set and every other point from a short deck
+  (see Error threshold and sampling boundary).
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Figure
+       - Value
+     * - least eye while adapting (``eye_height_mv``)
+       - 154.2 mV, at 125 C and 1.20 V, the end of the hot ramp
+     * - eye at the corner before the ramp
+       - 157.3 mV (detector B)
+     * - sampling-instant shift against the corner (125 C, 1.14 V)
+       - -9.6 ps at -40 C and 1.20 V, -15.7 ps at 125 C and 1.20 V, +2.7 ps
+         at -40 C and 1.14 V
+     * - greatest minus least shift over the ramp (``clock_drift_ps``)
+       - 18.4 ps
+     * - cycles to train
+       - 4,257
+
+  The eye before the ramp differs from the ss model bench's 142.8 mV because
+  the ramp's link has its own seed name, and in this run detector B's DC code
+  settled at 29. The ramp at tt and ff was not run on that commit.
+
 Short deck drove its input out of order
   The first short deck for the ramp put its fine threshold ramp after the
   phase sweep in time but listed it first, so the input source's PWL times
@@ -785,16 +883,49 @@ Tap weight from a DC sweep lost the bias
   taps deck does.
 
 Ramp's short deck at ff
-  In the whole run on commit 4152de7 the ``model_ramp`` bench stopped at ff.
+  In the whole run on commit 4152de7 (``.ci/run``, schematic) the
+  ``model_ramp`` bench stopped at ff. That run's model figures, estimates at
+  1e-12 with 1 mV rms noise and 8 ps rms jitter, were:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Corner
+       - Cycles to train
+       - Model eye, worse detector (mV)
+       - Least eye through the ramp (mV)
+       - Clock drift through the ramp (ps)
+     * - tt
+       - 4,360
+       - 180.3
+       - 115.0, at 125 C and 1.14 V
+       - 15.1
+     * - ss
+       - 4,321
+       - 170.9
+       - 166.4, at 125 C and 1.14 V
+       - 21.4
+     * - ff
+       - 4,340
+       - 184.3
+       - no value
+       - no value
+
   At 125 C the data slicer's threshold lay below the start of the short
   deck's +-8 mV fine ramp, so the ramp's first decision was already a one.
-  The ramp now spans +-12 mV in 2.7 mV steps. Run again at ff, the same
+  Commit a9ff60c widened the ramp to +-12 mV in 2.7 mV steps. Run again at
+  ff, the same
   bench then stopped at -40 C and 1.20 V, where the small-signal operating
   point had failed under KLU in the first run too (NaN on the slicers' tail
   nodes, which float with the clock low). ngspice had gone on to the
   transient without an error line, so ``spice.run`` now treats "operating
-  point failed" as an error, and the short and small decks shunt every node
-  by 1 Tohm, which moves the response by 2 ppm (the same deck without KLU).
+  point failed" as an error, and since commit cce2311 the short and small
+  decks shunt every node by 1 Tohm, which moves the response by 2 ppm (the
+  same deck without KLU). Run alone with ``signoff sim signoff/lane.toml
+  model_ramp``, the least eye through the ramp was 114.2 mV at tt (869 CPU
+  seconds) and 166.4 mV at ss (819) on commit a9ff60c, and 98.1 mV at ff
+  (728), at 125 C and 1.20 V, on commit cce2311. Every ramp row was met in
+  those runs.
   In the whole run on commit 4c623be the tt short deck at -40 C and 1.14 V
   failed the same way with the shunt in place. KLU was the common factor:
   the same deck converged with ngspice's own sparse solver and no NaN, so
@@ -808,6 +939,18 @@ Failed training crashed the model bench
   reason in words on stderr, and go on with the codes the logic left. Rows on
   ``trained`` (and on ``range_flagged`` for the ramp) keep the failure from
   passing unseen.
+
+  With the h2 sign fault applied to a copy of commit 321791f, ``signoff sim
+  signoff/lane.toml model --corner tt`` (schematic, 685 CPU seconds) trained
+  to ``failed`` with ``cal_timeout`` (``trained`` 0, ``training_reason`` 1).
+  The model then took the h2 table for every DAC, so the swapped sign reached
+  the DC trim too. The taps' weight at code 32 read +0.59 LSB, the DC
+  counters ran to 63 in CAL, and the bench took the eye with the codes the
+  logic left (32 for the taps and 63 for DC). It printed an
+  ``eye_height_mv`` of -21.9 mV, so ``model_eye`` and ``model_trained`` were
+  both missed with a value. The tap full scale it printed was unchanged
+  (83.4 mV), since the swap flips only the sign. Before this change the same
+  fault stopped the bench with a non-zero exit and the row had no value.
 
 Crossed corners
 ---------------
@@ -1089,8 +1232,50 @@ Thresholds carried their ramp's step (review R24)
   training sweeps, and at 32 as a check. At codes 8 and 56 the threshold lies
   near or past the summer's swing at ss, so h3 and h4 are held at codes that
   move the summer about 116 mV towards it and the input ramps only through the
-  rest. Code 32 lies within 0.2 mV of the line at tt and ss in the runs that
-  developed the decks.
+  rest.
+
+  ``signoff sim signoff/lane.toml model`` on the schematic netlists gave the
+  figures below with the new decks, at tt on commit a49bc2c and at ss on
+  commit 5dc8fb7 (whose level ramps held 24 steps). Codes are h2, h3, h4, DC
+  and dLev, and the eyes are estimates at 1e-12 with 1 mV rms noise and 8 ps
+  rms jitter.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Corner
+       - Cycles to train
+       - Codes A
+       - Codes B
+       - Eye A (mV)
+       - Eye B (mV)
+       - Thresholds at dLev 8 and 56 (mV)
+       - Check error at 32 (mV)
+       - Sampling offset (ps)
+     * - tt
+       - 4,329
+       - 25 29 31 32 50
+       - 26 29 31 33 50
+       - 200.1
+       - 190.6
+       - 168.9, -177.2
+       - 0.16
+       - 26.6
+     * - ss
+       - 4,319
+       - 25 29 29 30 48
+       - 26 28 30 34 49
+       - 178.4
+       - 178.2
+       - 160.9, -168.4
+       - -0.06
+       - 39.0
+
+  The line through codes 16 and 40 put code 50 at -130.0 mV at tt, and the
+  line through codes 8 and 56 puts it at -133.9 mV. Over codes 8 to 56 the
+  old line moved by up to 6.7 mV from its step error alone. The threshold at
+  code 32 lies within 0.2 mV of the new line at both corners, so the dLev DAC
+  and the error slicer are linear over the codes training uses.
 
 The dLev code moves the data threshold
   With the fine deck at dLev 32 instead of 16 the data threshold read 1.0 mV
@@ -1112,6 +1297,8 @@ Sampling offset on a grid (review R21)
   the summer's distance from the threshold at the candidate instant is stable
   to about 0.2 ps. The fit must group the resolution times by the direction of
   the output (about 200 ps rising, 150 ps falling), not of the input step.
+  While the fit was developed (commit 4004ce7), tau came out near 17 ps at tt
+  and the fit left 0.5 ps rms.
 
 Short deck's sweep beside the boundary
   The short deck's phase sweep sat 17 to 20 ps past the boundary, so at ss
@@ -1119,6 +1306,36 @@ Short deck's sweep beside the boundary
   1.14 V (fit residual 3.8 ps against tau of 30 ps). The full set now records
   the lag of its centre step and the short decks centre their sweep on the
   boundary through it, and the residual is judged against tau.
+
+  With that change (commit b966c86), ``signoff sim signoff/lane.toml
+  model_ramp --corner ss`` on the schematic ran the reworked set and four
+  short decks, the corner's own (125 C, 1.14 V) among them, in 295 CPU
+  seconds: 162 for the set, 85 for the short decks (17.6 own, 26.6 at -40 C
+  and 1.20 V, 22.3 at 125 C and 1.20 V, 18.5 at -40 C and 1.14 V) and 48 for
+  training, the ramp and its eyes. The own short deck put the sampling offset
+  at 39.09 ps, where the full set put it at 39.04 ps. Every shift below is a
+  short deck against the own short deck.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Figure
+       - Value
+     * - least eye while adapting (``eye_height_mv``)
+       - 177.3 mV, at 125 C and 1.14 V
+     * - eye at the corner before the ramp
+       - 182.8 mV (detector A)
+     * - sampling-instant shift against the corner (125 C, 1.14 V)
+       - -18.3 ps at -40 C and 1.20 V, -14.9 ps at 125 C and 1.20 V, +3.6 ps
+         at -40 C and 1.14 V
+     * - greatest minus least shift over the ramp (``clock_drift_ps``)
+       - 21.9 ps
+     * - cycles to train
+       - 4,333
+
+  The shift at -40 C and 1.20 V was -9.6 ps on commit 2cc1efd, when the
+  corner's own point came from the full set. The ramp was not run at tt or ff
+  on that commit, and the model bench not at ff.
 
 Channel
 -------
@@ -1137,6 +1354,67 @@ The channel's ladder depended on the host
 CI cost after the review
 ------------------------
 
+Summing-node set reworked
+  After the review the phase sweep moved into the fine deck and is fitted
+  between steps, the error thresholds are measured at dLev codes 8 and 56 with
+  32 as a check, and no summing-node deck has a code register (h2 and DC in
+  the taps deck are stepped at the switch gates). ``tools/compare_blocks.py``
+  compared the blocks of the model bench at tt on commit a49bc2c with those on
+  commit 2e0d1ff, the set before the rework, with both models at the codes
+  that the a49bc2c run trained. The front end moved by 0.03% of its response
+  at most (its record now starts 0.3 ns ahead of the step, not 1 ns). The tap
+  table moved by 0.19% of full scale, with the taps deck's two stepped
+  registers gone, since a register's load kick moves the summing node far less
+  than the 0.04 mV that the code step bench read at a 31 to 32 step. The DC
+  table moved by 0.16%, the data threshold from -1.390 to -1.388 mV, the
+  sampling dip from 0.947 to 0.946, and the sampling offset from 25.8 to 26.6
+  ps, where the old figure was the middle of a 6 ps grid step. The static
+  curve through 20 mV steps stays within 0.2 mV of the one through 15 mV steps
+  out to 170 mV, 0.5 mV at 200 mV and 1.8 mV in saturation. The model eyes at
+  the same codes moved by 0.03% (186.18 to 186.24 mV) and 0.03% (200.72 to
+  200.77 mV).
+
+  CPU seconds of each ngspice run in those two model benches at tt, user plus
+  system, while other benches shared the machine:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Deck
+       - Commit 2e0d1ff
+       - Commit a49bc2c
+     * - front end
+       - 72.9
+       - 58.0
+     * - taps
+       - 64.2 (52 ns, two registers)
+       - 15.5 (25 ns)
+     * - fine and phase sweep
+       - 14.4 (fine ramp only, 24 ns)
+       - 23.7 (42 ns)
+     * - rising ramp at dLev 16, or transfer
+       - 34.5 (48 ns)
+       - 24.5 (38 ns)
+     * - falling ramp at dLev 40
+       - 19.9 (34 ns)
+       - none
+     * - dLev 8, 32 and 56
+       - none
+       - 15.0, 14.1, 13.1 (24 ns each)
+     * - the set
+       - 206.0
+       - 163.9
+     * - whole bench
+       - 223.3
+       - 179.2
+
+  The same decks on commit 4004ce7, with level ramps of 24 steps, cost 196.6
+  CPU seconds at tt (front end 67.6), so a deck's CPU time moves by up to 15%
+  with what else runs on the machine, and figures from different runs compare
+  only roughly. With 24 steps every threshold fell in the same step at tt and
+  ss, since the held offset tracks the threshold, and with 16 steps (commit
+  76b30ff) the thresholds read the same to 0.01 mV.
+
 Code registers in the lane
   The ten code registers hold constant codes through a lane run and carry no
   data, but they were about a thousand of the lane's 2,591 transistors. The
@@ -1147,14 +1425,83 @@ Code registers in the lane
   deck added it again. The first ld period draws about twice the energy of the
   later ones while the registers settle from their start state, so the energy
   is read over the second period, which agreed with the third within 0.2% at
-  tt. On the lane bench at tt (two lane decks, 394 bits) the CPU time fell from
-  1,413 to 836 s, the summer moved by 0.25 mV rms and 0.83 mV at most at the
-  sampling instants, and the energy read 7.150 against 7.153 pJ/bit
-  (``signoff sim`` on commits 2689f1b and a5cf9aa, described in the lane
-  notes). The front-end deck of the measurement set holds its registers in
-  the same way, which took it from 64 to 42 CPU s at tt and moved the
-  front-end response by 0.15% and the model eye by 0.15% at most (model bench
-  at tt on commits f5e996a and 3cf9d0b).
+  tt.
+
+  The tables come from ``signoff sim signoff/lane.toml lane --corner tt -j 3``
+  on the schematic with the extracted summing node, first on commit 2689f1b
+  (registers in the deck) and then on commit a5cf9aa (held codes), on a
+  machine shared with other runs.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - CPU seconds at tt
+       - registers in the deck
+       - held codes
+     * - block measurements (five decks)
+       - 215
+       - 206
+     * - register energy deck
+       - none
+       - 52
+     * - two lane decks, 394 bits
+       - 1,413
+       - 836
+     * - per simulated bit
+       - 3.6
+       - 2.1
+     * - whole bench (bench process and ngspice)
+       - 1,653
+       - 1,113
+     * - wall time
+       - 15 min
+       - 10.6 min
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Figure at tt
+       - registers in the deck
+       - held codes
+     * - ``eye_a_mv``, ``eye_b_mv``
+       - 246.6, 248.2
+       - 245.8, 248.1
+     * - ``model_eye_mv``
+       - 240.06
+       - 240.06
+     * - ``model_error_pct``
+       - 2.66
+       - 2.35
+     * - ``energy_pj_per_bit``
+       - 7.153
+       - 7.150
+     * - ``register_energy_pj_per_bit``
+       - none
+       - 0.089
+     * - ``bit_errors``, ``bits_checked``, ``eout_mismatches``
+       - 0, 288, 0
+       - 0, 288, 0
+
+  Over the checked bits of both segments, the summer voltages of the two runs
+  differ by 0.25 mV rms and 1.45 mV at most, and by 0.83 mV at most at the
+  sampling instants. The runs differ by tens of millivolts only before the
+  clocks start, where the registers settle from their start state. The held
+  lane deck at tt solved 6,859 equations over 7,108 accepted time points (224
+  rejected) with 28,378 Newton iterations, and the device evaluation was 421
+  of its 422 seconds, so the cost is set by the devices and the time points
+  that the clock and data edges force, not by the solver.
+
+  At ss on commit a5cf9aa the held lane bench took 952 CPU seconds (739 for
+  the two lane decks, 1.9 s a simulated bit, and 42 for the register energy
+  deck) and 8.1 minutes of wall time. It met every lane row with an eye of
+  216.2 mV (217.4 mV in the whole run on commit c35940a), 5.80 pJ/bit of which
+  0.076 are the registers', 3.0% model error, and no bit errors or error
+  demux mismatches over 272 checked bits.
+
+  The front-end deck of the measurement set holds its registers in the same
+  way, which took it from 64 to 42 CPU s at tt and moved the front-end
+  response by 0.15% and the model eye by 0.15% at most (model bench at tt on
+  commits f5e996a and 3cf9d0b).
 
 Option changes that looked cheaper but were not
   Gear integration with trtol 14, tighter abstol and vntol, and a 10 ps time

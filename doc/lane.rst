@@ -2,11 +2,13 @@ Lane bench
 ==========
 
 The lane bench (``benches/lane.py``, bench ``lane`` of ``signoff/lane.toml``)
-runs once per corner. It measures the blocks on transistors, sets the tap
-codes from the resulting pulse response, and then simulates the whole
-transistor lane with PRBS7 through the SPICE channel. Everything it simulates
-goes through the corner's ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``, with
-``spice/detector.sp`` and ``spice/rx_afe.sp`` included on top.
+runs once per corner. It measures the blocks on transistors, trains the logic
+on a model built from those measurements, and then simulates the whole
+transistor lane with the trained codes and PRBS7 through the SPICE channel.
+Everything it simulates goes through the corner's ``$SIGNOFF_HEADER`` and
+``$SIGNOFF_NETLIST``, with ``spice/detector.sp`` and ``spice/rx_afe.sp``
+included on top. The benches ``model`` and ``model_ramp`` run the same script
+and stop before the transistor lane (see the model notes).
 
 Measurements
 ------------
@@ -14,20 +16,18 @@ Measurements
 Front end
   ``rx_afe_held`` (``rx_afe`` with its code registers held, as in the lane
   deck described below) runs with its bench clocks for 4 ns, and then with
-  both clocks low. The
-  buffered clocks follow from the first edge (95.4 to 96.0 ps over the first
-  seven edges at tt), so the delay is read on every edge after the first of
-  each clock. The step comes 0.8 ns after the clocks stop, so the record that
-  starts 0.3 ns ahead of it begins 0.5 ns after ckn's last edge and its kick on
-  detector B's summer has died away. A 50 mV differential step
-  behind 50 ohm per side is applied at the pads and simulated for 5 ns, by
-  which time the summer is within 0.07% of its final value at tt. The bench
-  holds each waveform at its last value out to a 16 ns record and fails if the
-  summer still moves by 1% of its step in the last nanosecond. The step
-  responses at the pads and at both summer outputs give the front-end
-  response from pad to each summer, H(f), and the input impedance Z(f), both
-  by the ratio of the spectra of their derivatives. The same run gives the delay from each bench
-  clock edge to ``cka`` and ``ckb`` at the slicers, and the summer common mode.
+  both clocks low. The buffered clocks follow from the first edge, so the
+  delay is read on every edge after the first of each clock. The step comes
+  0.8 ns after the clocks stop, so the record that starts 0.3 ns ahead of it
+  begins 0.5 ns after ckn's last edge, when its kick on detector B's summer
+  has died away. A 50 mV differential step behind 50 ohm per side is applied
+  at the pads and simulated for 5 ns. The bench holds each waveform at its
+  last value out to a 16 ns record and fails if the summer still moves by 1%
+  of its step in the last nanosecond. The step responses at the pads and at
+  both summer outputs give the front-end response from pad to each summer,
+  H(f), and the input impedance Z(f), both by the ratio of the spectra of
+  their derivatives. The same run gives the delay from each bench clock edge
+  to ``cka`` and ``ckb`` at the slicers, and the summer common mode.
 
 Summing node
   Six decks run three at a time, each with the pads, termination, bias, CTLE,
@@ -38,11 +38,10 @@ Summing node
   at one code or, for h2 and DC in the taps deck and h2 in the short deck of
   the ramp, stepped with real edges 0.35 ns after a sampling edge, where a
   register loaded from ``lda`` would change them. That leaves out about two
-  thirds of a deck's transistors. A register's load kick moves the summing
-  node far less than the 0.04 mV that the code step bench reads at a 31 to 32
-  step, and at tt the tap table moved by 0.19% of full scale when the two
-  stepped registers went out of the taps deck. The lane holds its codes in the
-  same way (see below).
+  thirds of a deck's transistors. A register's own load kick on the summing
+  node is far smaller than the glitch that the code step bench reads at a 31
+  to 32 step, so leaving it out hardly moves the tap table (see the design
+  notes). The lane holds its codes in the same way (see below).
 
   The taps deck steps the h2 code through 0, 1, 2, 4, 8, 16, 32 and 63 and
   flips the h2 sign 0.1 ns after the sampling edge between two samples, so
@@ -53,27 +52,25 @@ Summing node
   instant. Their difference is the DC DAC's own span, and the model scales
   h2's table to that span and polarity.
 
-  The fine deck ramps the input slowly through the data slicer's threshold
-  (1 mV a cycle over 16 cycles) and then steps it at phases around the
-  sampling edge, 10 ps apart from 35 ps before the expected instant to 65 ps
-  after it and 30 ps apart out to 150 ps either side. Decisions take the new
-  level while the summer crosses the threshold early enough, and the lag of
-  the crossing behind the slicer clock at which they stop is the slicer's
-  sampling offset. It lies between the last step that took the new level and
-  the first that did not, and we place it there from the slicer's resolution
-  times. Near the boundary the slicer sees little of either level and
-  resolves slowly, as c - tau ln|v| in the summer's distance v from the
-  threshold at the sampling instant, with c for each direction of the output.
-  The three timed steps nearest the boundary on each side are fitted, the
-  instant that fits best is the offset, and the bench fails if the fit leaves
-  more than a quarter of tau rms or tau outside 3 to 80 ps (at tt tau is about
-  17 ps and the fit leaves 0.5 ps). The deck also records the lag of the
-  crossing for a step at the sweep's centre, and the ramp's short decks
-  centre their sweep on the boundary through it. The
-  first step past the boundary repeats the decision before it, so its output
-  does not change and it has no time. The sweep follows the fine ramp because
-  its 100 mV steps leave a tail of several millivolts through the CTLE's low
-  zero for a few nanoseconds.
+  The fine deck ramps the input slowly through the data slicer's threshold (1
+  mV a cycle over 16 cycles) and then steps it at phases around the sampling
+  edge, 10 ps apart from 35 ps before the expected instant to 65 ps after it
+  and 30 ps apart out to 150 ps either side. Decisions take the new level
+  while the summer crosses the threshold early enough, and the lag of the
+  crossing behind the slicer clock at which they stop is the slicer's sampling
+  offset. It lies between the last step that took the new level and the first
+  that did not, and we place it there from the slicer's resolution times. Near
+  the boundary the slicer sees little of either level and resolves slowly, as
+  c - tau ln|v| in the summer's distance v from the threshold at the sampling
+  instant, with c for each direction of the output. The three timed steps
+  nearest the boundary on each side are fitted, the instant that fits best is
+  the offset, and the bench fails if the fit leaves more than a quarter of tau
+  rms or tau outside 3 to 80 ps. The deck also records the lag of the crossing
+  for a step at the sweep's centre, and the ramp's short decks centre their
+  sweep on the boundary through it. The first step past the boundary repeats
+  the decision before it, so its output does not change and it has no time.
+  The sweep follows the fine ramp because its 100 mV steps leave a tail of
+  several millivolts through the CTLE's low zero for a few nanoseconds.
 
   The transfer deck ramps the input over the summer's whole swing in 30 steps
   of 20 mV (at the summer, as the small-signal gain predicts), read 50 ps
@@ -83,18 +80,18 @@ Summing node
   the lane's eout check take the line through codes 8 and 56, and the bench
   prints how far the threshold measured at code 32 lies from that line
   (``level_check_error_mv``). The thresholds at codes 8 and 56 lie near or
-  past the summer's swing at ss (about +-175 mV), so these decks hold h3 and
-  h4 at codes that move the summer about 116 mV towards the threshold (53 for
-  code 8, 10 for code 56, 32 for the check) and the input ramps only through
-  the rest, 16 steps of 2 mV centred where tt put the threshold. The threshold
-  is read at the summer at the sampling instant, where the lane reads it, so
-  the offset only places the ramp. Each ramp deck finds its operating point
-  with the input at zero, steps to its first level at 0.5 ns and holds it for
-  4.5 ns before the first read, and the dLev code is held for the whole deck.
-  The decks that read no error threshold hold dLev at 16. The error slicer's
-  kickback depends on how far the summer is from its threshold, and with dLev
-  at 32 in the fine deck the data threshold read 1.0 mV higher and the
-  sampling offset 1.5 ps lower at tt.
+  past the summer's swing at ss (about +-175 mV in the lane bench at ss on
+  commit 06ad2c5), so these decks hold h3 and h4 at codes that move the summer
+  about 116 mV towards the threshold (53 for code 8, 10 for code 56, 32 for
+  the check) and the input ramps only through the rest, 16 steps of 2 mV
+  centred where tt put the threshold. The threshold is read at the summer at
+  the sampling instant, where the lane reads it, so the offset only places the
+  ramp. Each ramp deck finds its operating point with the input at zero, steps
+  to its first level at 0.5 ns and holds it for 4.5 ns before the first read,
+  and the dLev code is held for the whole deck. The decks that read no error
+  threshold hold dLev at 16, because the error slicer's kickback moves the
+  data threshold and the sampling offset with the dLev code (see the design
+  notes).
 
   The taps deck runs 25 ns, the fine deck 42 ns, the transfer deck 38 ns and
   each level deck 24 ns.
@@ -102,27 +99,26 @@ Summing node
 Model and codes
 ---------------
 
-``model/pulse.py`` cascades the channel from ``model/channel.py`` (without
-the receiver's own pad, which is in Z) with the measured H(f) and Z(f) to
-get the response at each summer output to one +1 symbol (0.8 V of EMF for one
-UI, 30 ps edges). ``model/stateye.py`` picks the sampling instant that
-maximises the worst-case eye with zero-forced, quantised h2 to h4. The codes
-that the lane runs with are the ones the real logic trains on the model at
-the same corner (see the model notes), as ``code_a`` and ``code_b`` stand
-just after the clk250 edge on which ``trained`` first rises. The zero-forced codes (h2 to h4
+``model/pulse.py`` cascades the channel from ``model/channel.py`` (without the
+receiver's own pad, which is in Z) with the measured H(f) and Z(f) to get the
+response at each summer output to one +1 symbol (0.8 V of EMF for one UI, 30
+ps edges). ``model/stateye.py`` picks the sampling instant that maximises the
+worst-case eye with zero-forced, quantised h2 to h4. The codes that the lane
+runs with are the ones the real logic trains on the model at the same corner
+(see the model notes), as ``code_a`` and ``code_b`` stand just after the
+clk250 edge on which ``trained`` first rises. The zero-forced codes (h2 to h4
 nearest minus their cursors, the DC tap nearest the data slicer's threshold,
-the dLev code nearest the data level) are printed as ``zero_forced_*``
-figures for comparison only.
+the dLev code nearest the data level) are printed as ``zero_forced_*`` figures
+for comparison only.
 
 The pulse comes from a run with the clocks stopped, but the slicers' input
-pairs take charge from the summer as they turn on, so the summer's signal
-dips at the sampling instant. The taps deck reads that dip as the ratio r of
-the tap swing between codes 0 and 63 at the sampling instant to the same
-swing 50 ps before the edge (0.91 at tt, 0.96 at ss, 0.92 at ff in the
-schematic lane runs of ``signoff sim`` on commit 7171b40), and the
-pulse is scaled by it. The transfer deck's ramp, read 50 ps before
-each edge, gives the front end's static transfer C against
-the line of its slope at zero. The model's summer sample of bit k is then
+pairs take charge from the summer as they turn on, so the summer's signal dips
+at the sampling instant. The taps deck reads that dip as the ratio r of the
+tap swing between codes 0 and 63 at the sampling instant to the same swing 50
+ps before the edge (``sampling_ratio``), and the pulse is scaled by it. The
+transfer deck's ramp, read 50 ps before each edge, gives the front end's
+static transfer C against the line of its slope at zero. The model's summer
+sample of bit k is then
 
 .. math::
 
@@ -136,23 +132,26 @@ summer.
 Transistor lane
 ---------------
 
-The source is PRBS7, 800 mVppd into a matched 100 ohm load (EMF 1.6 Vppd,
-50 ohm per side, common mode at the termination's 5/6 VDD, 30 ps linear
-edges). It drives the SPICE channel and ``rx_afe``. The clocks are CMOS levels
+The source is PRBS7, 800 mVppd into a matched 100 ohm load (EMF 1.6 Vppd, 50
+ohm per side, common mode at the termination's 5/6 VDD, 30 ps linear edges).
+It drives the committed nominal channel (``tests/cases/channel_nominal.sp``,
+the netlist that the cal_feedthrough bench also takes) and ``rx_afe``. Every
+host therefore simulates the same ladder, whose fitted elements would
+otherwise follow the host's floating-point kernels. The clocks are CMOS levels
 through 50 ohm with 40 ps edges, placed so that detector A's sampling instant,
 after the measured clock delay and sampling offset, falls on the model's
 instant for the even bits.
 
 The ten code registers hold constant codes through a run and carry no data,
-yet they are about a thousand of the lane's 2,591 transistors. The lane deck
-therefore places ``rx_afe_held``, a copy of ``rx_afe`` that ``model/measure.py``
-builds at run time from ``spice/rx_afe.sp`` and ``spice/detector.sp``. In it,
-every register is replaced by ``held_code`` at that detector's trained code
-(``benches/held_code.sp``, the same fixture as in the measurement decks) and
-by the register's own ld input inverter (the two transistors of
-``code_register`` whose gate is ``ld``), so ``lda`` and ``ldb`` see the same
-gates and route as before. Everything else, from the pads to the demux
-outputs, is the netlist that the other benches simulate.
+yet they hold about a thousand of the lane's transistors. The lane deck
+therefore places ``rx_afe_held``, a copy of ``rx_afe`` that
+``model/measure.py`` builds at run time from ``spice/rx_afe.sp`` and
+``spice/detector.sp``. In it, every register is replaced by ``held_code`` at
+that detector's trained code (``benches/held_code.sp``, the same fixture as in
+the measurement decks) and by the register's own ld input inverter (the two
+transistors of ``code_register`` whose gate is ``ld``), so ``lda`` and ``ldb``
+see the same gates and route as before. Everything else, from the pads to the
+demux outputs, is the netlist that the other benches simulate.
 
 The registers still draw supply current on every ld edge, and the energy row
 must include it. A short deck at the same corner places two copies of
@@ -161,38 +160,34 @@ bench clocks. One copy loads ``lda`` and ``ldb`` with the ten real registers
 at the lane's codes, the other with the ten ld input inverters, and each set
 has a supply of its own. The difference of the two supplies' mean current,
 over the second ld period of an 11 ns run, is added to the lane's energy and
-printed as ``register_energy_pj_per_bit`` (0.089 pJ/bit at tt). The first ld
-period draws about twice as much while the registers settle from their start,
-and the second and third periods agreed within 0.2% at tt.
+printed as ``register_energy_pj_per_bit``. The first ld period is left out
+because the registers draw more while they settle from their start state.
 
 The 32 checked words are shared by two runs that the bench starts side by
 side, one thread each. Each run holds 24 settling bits, so that every checked
 bit has the model's whole cursor span of pattern bits behind it, up to 6 more
 bits before the first whole word (a word starts on an even bit), its 16 words
 of 8 bits, and then the channel's delay and an 8 ns allowance for the demux,
-so that the last checked bit reaches a word. With the 11 ns of the nominal
-channel that is 196 bits a run, where it was 216. The second run starts its
-pattern 128 bits further on than the first, so the checked bits of the two
-follow on through the pattern: each detector meets every one of PRBS7's 127
-positions (the bench prints ``pattern_positions_a`` and ``_b`` and fails if
-either is short of 127; the second review's case S2). The clocks start as the
-sixteenth bit reaches the slicers, so that the channel's delay is not
-simulated with every clocked node switching. The 8 clocked bits before the
-first checked one are twice the DFE's reach, so every tap already follows a
-real decision.
+so that the last checked bit reaches a word. With the nominal channel that is
+197 bits a run. The second run starts its pattern 128 bits further on than the
+first, so the checked bits of the two follow on through the pattern: each
+detector meets every one of PRBS7's 127 positions (the bench prints
+``pattern_positions_a`` and ``_b`` and fails if either is short of 127; the
+second review's case S2). The clocks start as the sixteenth bit reaches the
+slicers, so that the channel's delay is not simulated with every clocked node
+switching. The 8 clocked bits before the first checked one are twice the DFE's
+reach, so every tap already follows a real decision.
 
-Every run's operating point goes straight to source stepping. gmin stepping
-fails on this netlist after about 2000 iterations, one to four minutes,
-before source stepping takes over; alone, source stepping needs about 150
-iterations and reaches the same solution to every printed digit (lane deck
-at ff, read by comparing both). Where it fails, the deck is run again in
-ngspice's default order.
+Every run's operating point goes straight to source stepping, because gmin
+stepping fails on this netlist only after minutes of iterations. Where source
+stepping fails, the deck is run again in ngspice's default order, and then on
+ngspice's own sparse solver in place of KLU.
 
 The lane decks integrate with gear's method, since trapezoidal integration
 stopped at the pad's ESD diode at ff, and with twice ngspice's default
-truncation-error factor (trtol 14). On the tt deck that took 16% fewer Newton
-iterations and moved the summer by 0.35 mV rms, and by 1.6 mV at most at the
-sampling instants, against the default (runs by hand, described in the design
+truncation-error factor (trtol 14). That saves Newton iterations and moved
+the summer at the sampling instants by 1.6 mV at most on the tt deck of the
+whole run on commit d7d2a4c, run by hand against the default (see the design
 notes).
 
 The demux outputs are read at every falling edge of ``clk250``, as the logic
@@ -212,77 +207,8 @@ Run time
 
 Every ngspice run writes its user and system CPU seconds to ``NAME.cpu``
 beside its log and prints them on stderr, so each bench log shows what each
-deck cost. The lane decks also end with ngspice's ``rusage`` report (time
-points, Newton iterations, load time).
-
-The tables below come from ``signoff sim signoff/lane.toml lane --corner tt
--j 3`` on the schematic with the extracted summing node, first on commit
-2689f1b (registers in the deck) and then on commit a5cf9aa (held codes), on a
-machine shared with other runs.
-
-.. list-table::
-   :header-rows: 1
-
-   * - CPU seconds at tt
-     - registers in the deck
-     - held codes
-   * - block measurements (five decks)
-     - 215
-     - 206
-   * - register energy deck
-     - none
-     - 52
-   * - two lane decks, 394 bits
-     - 1,413
-     - 836
-   * - per simulated bit
-     - 3.6
-     - 2.1
-   * - whole bench (bench process and ngspice)
-     - 1,653
-     - 1,113
-   * - wall time
-     - 15 min
-     - 10.6 min
-
-A held lane deck at tt solves 6,859 equations over 7,108 accepted time points
-(224 rejected) with 28,378 Newton iterations, and the device evaluation is
-421 of its 422 seconds. The cost is set by the devices and the time points
-that the clock and data edges force, not by the solver.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure at tt
-     - registers in the deck
-     - held codes
-   * - ``eye_a_mv``, ``eye_b_mv``
-     - 246.6, 248.2
-     - 245.8, 248.1
-   * - ``model_eye_mv``
-     - 240.06
-     - 240.06
-   * - ``model_error_pct``
-     - 2.66
-     - 2.35
-   * - ``energy_pj_per_bit``
-     - 7.153
-     - 7.150
-   * - ``bit_errors``, ``bits_checked``, ``eout_mismatches``
-     - 0, 288, 0
-     - 0, 288, 0
-
-Over the checked bits of both segments, the summer voltages of the two runs
-differ by 0.25 mV rms and 1.45 mV at most, and by 0.83 mV at most at the
-sampling instants. The runs differ by tens of millivolts only before the
-clocks start, where the registers settle from their start state.
-
-At ss on commit a5cf9aa the held lane bench took 952 CPU seconds (739 for the
-two lane decks, 1.9 s a simulated bit, and 42 for the register energy deck)
-and 8.1 minutes of wall time. It met every lane row with an eye of 216.2 mV
-(217.4 mV in the whole run on commit c35940a), 5.80 pJ/bit of which 0.076 are
-the registers', 3.0% model error, and no bit errors or error demux mismatches
-over 272 checked bits.
+deck cost. The lane decks and the register energy deck also end with
+ngspice's ``rusage`` report (time points, Newton iterations, load time).
 
 Figures
 -------
@@ -310,7 +236,11 @@ Figures
      - error demux bits that disagree with the summer voltage against the
        measured error threshold, 10 mV margin
    * - ``clock_delay_ps``, ``sampling_offset_ps``, ``summer_cm_v``
-     - clock path delay, slicer sampling offset and summer common mode
+     - clock path delay, slicer sampling offset and summer common mode, from
+       the block measurements
+   * - ``lane_clock_delay_ps``
+     - clock path delay from bench ``ckp`` to ``cka``, averaged over the lane
+       decks
    * - ``sampling_ratio``
      - the summer's signal at the sampling instant over its value 50 ps
        before the edge, from the taps deck
@@ -325,3 +255,87 @@ Figures
        judge them
    * - ``segments``, ``bits_simulated``, ``word_offset_bits_0`` and ``_1``
      - parallel runs, bits simulated in all, and each run's word alignment
+
+Results
+-------
+
+The figures below come from the lane bench of the whole ``.ci/run`` on a clean
+clone of commit 60d3d76, with an empty HOME. Every block was simulated from
+its schematic except the drawn summing node, which was simulated from its
+extraction with parallel devices merged (the run's values table still marks
+the rows "met on the schematic", since the other blocks are not drawn). The
+block measurements and the trained codes were the same as in that run's model
+bench (see the model notes), and every lane row was met at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - ``bits_simulated`` (two runs)
+     - 394
+     - 394
+     - 394
+   * - ``bits_checked``
+     - 288
+     - 272
+     - 288
+   * - ``bit_errors``
+     - 0
+     - 0
+     - 0
+   * - ``eye_a_mv``, ``eye_b_mv``
+     - 245.0, 249.4
+     - 217.6, 216.7
+     - 248.1, 248.1
+   * - ``model_eye_mv``
+     - 241.8
+     - 223.7
+     - 245.6
+   * - ``model_error_pct``
+     - 1.31
+     - 3.22
+     - 1.02
+   * - ``eout_mismatches``
+     - 0
+     - 0
+     - 0
+   * - ``energy_pj_per_bit``
+     - 7.131
+     - 5.746
+     - 8.709
+   * - ``register_energy_pj_per_bit``
+     - 0.089
+     - 0.076
+     - 0.101
+   * - ``lane_clock_delay_ps``
+     - 95.00
+     - 129.41
+     - 73.46
+   * - CPU seconds, two lane decks and register energy deck
+     - 754.3 and 41.1
+     - 714.1 and 36.4
+     - 830.9 and 42.1
+   * - CPU seconds a simulated bit, lane decks
+     - 1.91
+     - 1.81
+     - 2.11
+
+Each detector met all 127 PRBS7 positions at every corner. The energy row
+judges tt only. The CPU seconds are ngspice's user plus system seconds of
+those decks, from their ``NAME.cpu`` files, while the other benches of the run
+shared the machine. With the block measurements the bench's ngspice runs came
+to 944.1, 889.9 and 1,029.1 CPU seconds at tt, ss and ff. At ff the
+``NAME.cpu`` file of the dLev 8 level deck holds only its last attempt, on the
+sparse solver, and the two attempts under KLU took another 8.1 seconds. Every
+lane deck solved 6,827 equations, over 6,971 to 7,104 accepted time points
+with 26,378 to 28,373 Newton iterations at tt and ss, and over 7,341 and 7,351
+with about 31,300 at ff, where it rejected 646 and 660 points against 183 to
+225 elsewhere. Its ``rusage`` report puts nine tenths of the analysis time in
+loading the matrix, which is mostly device evaluation.
+
+These are 394 simulated bits a corner, with no bit error in 272 to 288
+checked bits, so they prove no low error rate. Only the model estimates one
+(see the model notes).

@@ -31,12 +31,12 @@ static curve C at the sampling instant. The error threshold of a dLev code
 lies on the line through the thresholds measured at codes 8 and 56, which
 bracket the codes training sweeps (about 10 to 54). The threshold measured at
 code 32 checks that line. Every bench that measures the blocks prints its
-distance from it as ``level_check_error_mv``, and the row ``level_line``
-holds it within 3 mV at every corner, against the 10 mV that the lane's eout
-check keeps clear of the threshold. The DC DAC is the same cell as the
-taps with its sign tied high. We read its span between codes 0 and 63 in the
-taps deck and scale h2's table to it, so a DC DAC wired or biased apart from
-h2 reaches the model's DC trim (at tt the DC span is 1.7% wider than h2's).
+distance from it as ``level_check_error_mv``, and the row ``level_line`` holds
+it within 3 mV at every corner, against the 10 mV that the lane's eout check
+keeps clear of the threshold. The DC DAC is the same cell as the taps with its
+sign tied high. We read its span between codes 0 and 63 in the taps deck and
+scale h2's table to it, so a DC DAC wired or biased apart from h2 reaches the
+model's DC trim.
 
 Training on the model
 ---------------------
@@ -58,7 +58,9 @@ decision is y above the error threshold of the dLev code. In calibration the
 pair carries no signal and only the DAC terms and noise remain.
 ``model/training.py`` runs ``rx_digital`` in Icarus under cocotb against this
 link through CAL, COARSE, FINE and CHECK. The model bench stops once
-``trained`` or ``failed`` is asserted, or after 16,384 cycles.
+``trained`` or ``failed`` is asserted, or after 16,384 cycles. Its codes are
+those on ``code_a`` and ``code_b`` just after the clk250 edge where
+``trained`` first rises, and ``words_to_train`` is the cycle of that edge.
 
 A training that fails is a result of the design, not of the bench. The bench
 prints ``trained`` (1 or 0) and ``training_reason``, the logic's reason code
@@ -101,25 +103,21 @@ Temperature ramp and supply step
 
 The bench clock stays fixed, and there is no CDR, so the sampling instant
 moves with the clock path's delay as temperature and supply change. The
-``model_ramp`` bench makes the corner's full measurement and then short
-decks at -40 and 125 C at both supplies of the step (1.20 and 1.14 V at tt and
-ss, 1.26 and 1.20 V at ff), each through the corner's own models with its own
-``.temp`` and supply, and one more at the corner's own temperature and
-supply. A short deck is the summing-node deck with an AC analysis of the
-front end, one tap code (0) read at the sampling instant, a 9-cycle ramp
-through the data slicer's threshold, and a 10-step phase sweep 10 ps apart
-whose boundary is fitted between steps from the slicer's resolution times
-(see the lane bench notes). At ss one costs 18 to 27 CPU seconds, against
-about 160 for the full set.
+``model_ramp`` bench makes the corner's full measurement and then short decks
+at -40 and 125 C at both supplies of the step (1.20 and 1.14 V at tt and ss,
+1.26 and 1.20 V at ff), each through the corner's own models with its own
+``.temp`` and supply, and one more at the corner's own temperature and supply
+where that is none of the four (at tt). A short deck is the summing-node deck
+with an AC analysis of the front end, one tap code (0) read at the sampling
+instant, a 9-cycle ramp through the data slicer's threshold, and a 10-step
+phase sweep 10 ps apart whose boundary is fitted between steps from the
+slicer's resolution times (see the lane bench notes).
 
 Every change is taken between two short decks, the point's and the corner's
-own, so both carry the same phase grid, h2 code and ramp. Before, the
-corner's own point took its sampling offset from the full set (a 6 ps grid
-with h2 at code 32) and every other point from the short deck (a 10 ps grid
-with h2 at code 0), and each drift carried up to 8 ps of grid error. The
-short deck's sweep is centred on the boundary that the full set found, and
-the bench prints the own point's offset as ``own_sampling_offset_ps`` beside
-the full set's ``sampling_offset_ps``.
+own, so both carry the same phase grid, h2 code and ramp. The short deck's
+sweep is centred on the boundary that the full set found, and the bench
+prints the own point's offset as ``own_sampling_offset_ps`` beside the full
+set's ``sampling_offset_ps``.
 
 At each temperature and supply the model moves the full measurement by what
 the short decks changed against the corner's own point:
@@ -153,296 +151,184 @@ every 16 cycles for 256 cycles after the step, with the codes the logic held
 then. The bench prints the least of these as ``eye_height_mv``, the
 sampling-instant shift at each point as ``drift_*_ps`` (a short deck against
 the short deck at the corner's own point, at every corner), and the spread of
-the shift over the ramp as ``clock_drift_ps``. It prints ``trained`` as 0 if the logic has not trained
-when the ramp starts, and ``range_flagged`` as 1 if the logic flags a range
-error on the way, and each has a row of its own.
-
-Results
--------
-
-The table gives the model bench's figures from ``signoff sim signoff/lane.toml
-model --corner CORNER`` on the schematic netlists, at ss on commit 648eeff
-and at ff on commit 2cc1efd. The tt run was made on the tree just before
-commit f016e9f, and the lane bench on commit 648eeff printed the same codes,
-cycles and eyes. Codes are h2, h3, h4, DC and dLev as the
-logic held them when ``trained`` was asserted. The eyes are estimates from
-the model at 1e-12 with 1 mV rms noise and 8 ps rms jitter.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Cycles to train
-     - Codes A
-     - Codes B
-     - Eye A (mV)
-     - Eye B (mV)
-     - CPU (s)
-   * - tt
-     - 4,257
-     - 25 29 30 29 14
-     - 25 28 30 31 15
-     - 174.8
-     - 186.0
-     - 637
-   * - ss
-     - 4,261
-     - 25 28 30 31 14
-     - 26 28 29 39 17
-     - 177.7
-     - 142.8
-     - 644
-   * - ff
-     - 4,245
-     - 26 30 31 29 13
-     - 26 30 31 32 14
-     - 177.6
-     - 195.2
-     - 721
-
-Every corner meets the specification's 20 mV with a wide margin. Note that
-at ss detector B's DC code trained to 39, 8 codes above A's, which cost B
-about 35 mV of its eye. CAL had left B's error slicer zero two codes off, and
-the DC loop follows that zero in mission mode. CAL now ends each trim with a
-finer step (see the logic notes). With that change the model bench at ss
-(commit 321791f, 704 CPU seconds) trained in 4,348 cycles to codes 25 28 29
-34 49 (A) and 25 28 30 33 50 (B), with eyes of 178.0 and 177.8 mV. The taps'
-weight at code 32 in that run was -0.59 LSB (``tap_centre_lsb``). The tt and
-ff model runs, the ramp and the lane were not repeated after the change. The CPU time is that of the
-whole bench, and about 95% of it is the block measurement. Training takes
-about 10 CPU seconds.
-
-The lane bench at tt (``signoff sim signoff/lane.toml lane --corner tt``,
-commit 648eeff, 2,706 CPU seconds) trained the same codes and ran the
-transistor lane with them: no bit errors over 272 checked bits, a transistor
-eye of 242.4 mV, and the deterministic model eye within 5.1% of it. A run of
-this length proves no low error rate.
-
-After the netlist repairs were merged (estimated wire loads in the level
-that routes each net, the summer's own cal inverter), the model bench at tt
-on commit 9ecc8b6 trained in 4,261 cycles to codes 25 29 30 32 15 (A) and
-25 28 30 35 16 (B), with eyes of 193.8 and 183.4 mV (762 CPU seconds). The ss
-and ff model runs, the ramp and the lane above were made before that merge.
-
-The whole sign-off run on commit 4152de7 (``.ci/run``, schematic) gave these
-model figures, estimates at 1e-12 with 1 mV rms noise and 8 ps rms jitter:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Cycles to train
-     - Model eye, worse detector (mV)
-     - Least eye through the ramp (mV)
-     - Clock drift through the ramp (ps)
-   * - tt
-     - 4,360
-     - 180.3
-     - 115.0, at 125 C and 1.14 V
-     - 15.1
-   * - ss
-     - 4,321
-     - 170.9
-     - 166.4, at 125 C and 1.14 V
-     - 21.4
-   * - ff
-     - 4,340
-     - 184.3
-     - no value
-     - no value
-
-At ff the ramp bench stopped in its short deck at 125 C, where the data
-slicer's threshold lay below the start of the +-8 mV fine ramp. Commit
-a9ff60c widens that ramp to +-12 mV, and commit cce2311 shunts every node of
-the short decks by 1 Tohm, because their AC operating point failed under KLU
-at ff, -40 C and 1.20 V. Run alone with ``signoff sim signoff/lane.toml
-model_ramp``, the least eye through the ramp was 114.2 mV at tt (869 CPU
-seconds) and 166.4 mV at ss (819) on a9ff60c, and 98.1 mV at ff (728), at
-125 C and 1.20 V, on cce2311. Every ramp row was met in those runs.
-
-``doc/training_tt.png`` shows the codes of both detectors against clk250
-cycles in the tt model run of that whole run, and ``doc/bathtub_ss.png`` the
-bathtub of both detectors with their trained codes in its ss model run. Both
-are drawn by ``make plots`` from the ``model.npz`` that the bench saves in its
-run folder.
-
-The ramp was run at ss only (``signoff sim signoff/lane.toml model_ramp
---corner ss``, commit 2cc1efd, 1,069 CPU seconds, against a budget of 15
-minutes). Its figures:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - Value
-   * - least eye while adapting (``eye_height_mv``)
-     - 154.2 mV, at 125 C and 1.20 V, the end of the hot ramp
-   * - eye at the corner before the ramp
-     - 157.3 mV (detector B)
-   * - sampling-instant shift against the corner (125 C, 1.14 V)
-     - -9.6 ps at -40 C and 1.20 V, -15.7 ps at 125 C and 1.20 V, +2.7 ps at
-       -40 C and 1.14 V
-   * - greatest minus least shift over the ramp (``clock_drift_ps``)
-     - 18.4 ps
-   * - cycles to train
-     - 4,257
-
-The eye before the ramp differs from the ss model bench's 142.8 mV because
-the ramp's link has its own seed name, and in this run detector B's DC code
-settled at 29. The ramp at tt and ff was not run.
-
-The measurement set was then reworked: the phase sweep moved to the fine
-deck and is fitted between steps, the error thresholds are measured at dLev
-codes 8 and 56 with 32 as a check, and no deck has a code register (see the
-lane bench notes). ``signoff sim signoff/lane.toml model`` on the schematic
-netlists gave, at tt on commit a49bc2c and at ss on commit 5dc8fb7 (whose
-level ramps held 24 steps, see below):
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Cycles to train
-     - Codes A
-     - Codes B
-     - Eye A (mV)
-     - Eye B (mV)
-     - Thresholds at dLev 8 and 56 (mV)
-     - Check error at 32 (mV)
-     - Sampling offset (ps)
-   * - tt
-     - 4,329
-     - 25 29 31 32 50
-     - 26 29 31 33 50
-     - 200.1
-     - 190.6
-     - 168.9, -177.2
-     - 0.16
-     - 26.6
-   * - ss
-     - 4,319
-     - 25 29 29 30 48
-     - 26 28 30 34 49
-     - 178.4
-     - 178.2
-     - 160.9, -168.4
-     - -0.06
-     - 39.0
-
-The line through codes 16 and 40 that the model took before put code 50 at
--130.0 mV at tt, and the line through codes 8 and 56 puts it at -133.9 mV.
-The old ramps stepped 15 mV at the summer, so each of the two thresholds
-carried up to 7.5 mV of step error, and the line moved by up to 6.7 mV over
-codes 8 to 56. The level decks step 2 mV, and the threshold at code 32 lies
-within 0.2 mV of the new line at both corners, so the dLev DAC and the error
-slicer are linear over the codes training uses.
-
-``tools/compare_blocks.py`` compared the blocks of the tt run above with those
-of the model bench at tt on commit 2e0d1ff, the set before the rework, with
-both models at the codes that run trained. The front end moved by 0.03% of
-its response at most (its record now starts 0.3 ns ahead of the step, not
-1 ns). The tap table moved by 0.19% of full scale and the DC table by 0.16%,
-the data threshold from -1.390 to -1.388 mV, the sampling dip from 0.947 to
-0.946, and the sampling offset from 25.8 to 26.6 ps, where the old figure was
-the middle of a 6 ps grid step. The static curve through 20 mV steps stays
-within 0.2 mV of the one through 15 mV steps out to 170 mV, 0.5 mV at
-200 mV and 1.8 mV in saturation. The model eyes at the same codes moved by
-0.03% (186.18 to 186.24 mV) and 0.03% (200.72 to 200.77 mV).
-
-CPU seconds of each ngspice run in the model bench at tt, user plus system,
-while other benches shared the machine:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Deck
-     - Before (commit 2e0d1ff)
-     - After (commit a49bc2c)
-   * - front end
-     - 72.9
-     - 58.0
-   * - taps
-     - 64.2 (52 ns, two registers)
-     - 15.5 (25 ns)
-   * - fine and phase sweep
-     - 14.4 (fine ramp only, 24 ns)
-     - 23.7 (42 ns)
-   * - rising ramp at dLev 16, or transfer
-     - 34.5 (48 ns)
-     - 24.5 (38 ns)
-   * - falling ramp at dLev 40
-     - 19.9 (34 ns)
-     - none
-   * - dLev 8, 32 and 56
-     - none
-     - 15.0, 14.1, 13.1 (24 ns each)
-   * - the set
-     - 206.0
-     - 163.9
-   * - whole bench
-     - 223.3
-     - 179.2
-
-The same decks on commit 4004ce7, with level ramps of 24 steps, cost 196.6
-CPU seconds at tt (front end 67.6), so a deck's CPU time moves by up to 15%
-with what else runs on the machine and figures from different runs compare
-only roughly. The level ramps hold 16 steps because the held offset tracks
-the threshold: with 24 steps every threshold fell in the same step at tt and
-ss, and the thresholds read the same to 0.01 mV with 16.
-
-``signoff sim signoff/lane.toml model_ramp --corner ss`` on commit b966c86
-(schematic) ran the reworked set and four short decks, the corner's own
-(125 C, 1.14 V) among them, in 295 CPU seconds: 162 for the set, 85 for the
-short decks (17.6 own, 26.6 at -40 C and 1.20 V, 22.3 at 125 C and 1.20 V,
-18.5 at -40 C and 1.14 V) and 48 for training, the ramp and its eyes. The
-own short deck put the sampling offset at 39.09 ps, where the full set put it
-at 39.04 ps. Every shift below is a short deck against the own short deck.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - Value
-   * - least eye while adapting (``eye_height_mv``)
-     - 177.3 mV, at 125 C and 1.14 V
-   * - eye at the corner before the ramp
-     - 182.8 mV (detector A)
-   * - sampling-instant shift against the corner (125 C, 1.14 V)
-     - -18.3 ps at -40 C and 1.20 V, -14.9 ps at 125 C and 1.20 V, +3.6 ps at
-       -40 C and 1.14 V
-   * - greatest minus least shift over the ramp (``clock_drift_ps``)
-     - 21.9 ps
-   * - cycles to train
-     - 4,333
-
-The shift at -40 C and 1.20 V was -9.6 ps on commit 2cc1efd, when the
-corner's own point came from the full set. The ramp was not run at tt or ff
-on the reworked set, and the model bench not at ff.
+the shift over the ramp as ``clock_drift_ps``. It prints ``trained`` as 0 if
+the logic has not trained when the ramp starts, and ``range_flagged`` as 1 if
+the logic flags a range error on the way, and each has a row of its own. The
+codes it prints are those held in the last cycle before the ramp (8,191), and
+``corner_eye_mv`` is the eye with them at the corner.
 
 Faults
 ------
 
 ``tests/faults/h2_sign_swapped.patch`` swaps the sign pair of the h2 DAC in
 the summing node, so h2 adds to its post-cursor instead of cancelling it.
-Signoff applies it to a copy and reruns the ``model_eye`` row at every
-corner.
+Signoff applies it to a copy, runs ``make extracted`` there and reruns the
+``model_eye`` row at every corner. The swap sits where ``summing_core``
+places the summing node, so the taps deck measures it, and the model's h2
+table and the DC table scaled from it both carry it.
 
-With the patch applied to a copy of commit 321791f,
-``signoff sim signoff/lane.toml model --corner tt`` (685 CPU seconds) trained
-to ``failed`` with ``cal_timeout`` (``trained`` 0, ``training_reason`` 1). The
-model takes the h2 table for every DAC, so the swapped sign reaches the DC
-trim too. The taps' weight at code 32 reads +0.59 LSB, the DC counters ran to
-63 in CAL, and the bench took the eye with the codes the logic left (32 for
-the taps and 63 for DC). It printed an ``eye_height_mv`` of -21.9 mV, so the
-``model_eye`` row was missed with a value, and ``model_trained`` was missed
-too. The tap full scale
-it printed was unchanged (83.4 mV), since the swap flips only the sign.
-Before the benches printed a failed training as a result, the same fault
-stopped the bench with a non-zero exit and the row had no value.
+Results
+-------
 
-With the reworked set, the patch applied to a copy of commit 76b30ff and
-``signoff sim signoff/lane.toml model --corner tt`` (182 CPU seconds) read
-the taps' weight at code 32 as +0.58 LSB, and training failed with
-``range_h2`` (``training_reason`` 2, h2 at code 0 on detector A). The bench
-printed an ``eye_height_mv`` of -49.3 mV, so ``model_eye`` and
-``model_trained`` were both missed.
+The figures below come from the whole ``.ci/run`` on a clean clone of commit
+60d3d76, with an empty HOME. Every block was simulated from its schematic
+except the drawn summing node, which was simulated from its extraction with
+parallel devices merged (``make extracted``). The run's values table marks
+the rows "met on the schematic", because the other blocks are not drawn. The
+run ended with exit 0 after 16 minutes (976 s of wall time, 6,670 CPU
+seconds). Every row of the model and ramp benches was met, and the lane
+configuration stays open only on the six rows of the logic's OpenROAD flow,
+which is not run yet.
+
+The model bench (``model``) measured the blocks and trained the logic at each
+corner as below. Codes are h2, h3, h4, DC and dLev. The eyes are estimates at
+1e-12 with 1 mV rms noise and 8 ps rms jitter, and the row ``model_eye``
+takes the smaller of the two. The sampling instant is on the time axis of the
+pulse, which starts when the symbol leaves the source.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - ``clock_delay_ps``
+     - 95.57
+     - 129.02
+     - 73.99
+   * - ``sampling_offset_ps``
+     - 26.19
+     - 38.57
+     - 19.75
+   * - ``sampling_instant_ps``
+     - 11,217
+     - 11,263
+     - 11,192
+   * - ``cursor_mv``
+     - 135.2
+     - 125.9
+     - 136.7
+   * - ``sampling_ratio``
+     - 0.945
+     - 0.987
+     - 0.942
+   * - error threshold at dLev 8, 32 and 56 (mV)
+     - 170.73, -3.96, -177.10
+     - 160.79, -3.80, -168.28
+     - 181.09, -4.09, -189.87
+   * - ``level_check_error_mv``
+     - -0.78
+     - -0.05
+     - +0.30
+   * - ``words_to_train``
+     - 4,327
+     - 4,285
+     - 4,320
+   * - codes A
+     - 26 29 30 33 50
+     - 25 28 30 33 15
+     - 27 30 31 33 48
+   * - codes B
+     - 25 29 30 33 49
+     - 25 28 29 30 13
+     - 27 29 31 34 48
+   * - statistical eye A, B (mV)
+     - 190.6, 197.2
+     - 188.2, 183.9
+     - 191.0, 187.7
+
+Both detectors trained at every corner (``trained`` 1). The dLev code
+alternates between z + m and z - m with the level sign every 64 words (see the
+logic notes), and the codes held at the trained edge carry the sign that stood
+then. That was the positive data level at ss (dLev 15 and 13) and the negative
+one at tt and ff (48 to 50), so the ss lane checks its error decisions on the
+other side of the threshold line. The ngspice runs of the measurement set took
+148.5, 139.5 and 156.5 CPU seconds at tt, ss and ff (user plus system, from
+the ``NAME.cpu`` files), with the front-end deck about 40 of them. At ff the
+dLev 8 level deck found no operating point under KLU in either order and ran
+through on ngspice's own sparse solver, in the model, ramp and lane benches
+alike.
+
+The ramp bench (``model_ramp``) made the same measurement, trained with its
+own seed, and ran the ramp. The higher and lower supplies are 1.20 and
+1.14 V at tt and ss, and 1.26 and 1.20 V at ff. The corner's own point is
+27 C and 1.20 V at tt, 125 C and 1.14 V at ss, and -40 C and 1.26 V at ff.
+Each drift is a short deck against the short deck at the own point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - ``words_to_train``
+     - 4,306
+     - 4,334
+     - 4,312
+   * - codes A at the ramp's start
+     - 25 29 30 33 50
+     - 25 28 30 33 49
+     - 27 30 32 33 48
+   * - codes B at the ramp's start
+     - 25 29 30 33 50
+     - 25 29 29 30 48
+     - 26 30 31 33 49
+   * - ``corner_eye_mv``
+     - 196.3
+     - 179.0
+     - 185.4
+   * - least eye while adapting (``eye_height_mv``)
+     - 122.8, at 125 C and 1.14 V
+     - 173.0, at 125 C and 1.14 V
+     - 92.0, at 125 C and 1.20 V
+   * - ``sampling_offset_ps``, ``own_sampling_offset_ps``
+     - 26.19, 28.35
+     - 38.57, 39.30
+     - 19.75, 19.85
+   * - drift at -40 C, higher supply (ps)
+     - +1.2
+     - -19.0
+     - 0 (own point)
+   * - drift at 125 C, higher supply (ps)
+     - +1.1
+     - -15.2
+     - +2.5
+   * - drift at -40 C, lower supply (ps)
+     - +17.6
+     - +2.9
+     - +8.0
+   * - drift at 125 C, lower supply (ps)
+     - +12.0
+     - 0 (own point)
+     - +8.9
+   * - ``clock_drift_ps``
+     - 17.6
+     - 21.9
+     - 8.9
+   * - ``range_flagged``
+     - 0
+     - 0
+     - 0
+
+The supply step moves the sampling instant far more than temperature does,
+and the least eye falls where the lower supply and the hot end meet. A short
+deck took 15.8 to 19.8 CPU seconds, against 139.5 to 156.5 for the full set
+in the model bench.
+
+The h2 sign fault was caught at every corner of the same run. Training failed
+in COARSE with ``range_h2`` (``training_reason`` 2, on detector A at tt and B
+at ss and ff, h2 at code 0 on both detectors), the taps' weight at code 32
+read +0.58, +0.64 and +0.56 LSB, and the bench printed an ``eye_height_mv``
+of -71.9, -146.3 and -78.1 mV at tt, ss and ff.
+
+Plots
+-----
+
+``doc/training_tt.png`` shows the codes of both detectors against clk250
+cycles in the tt model run of the whole run on commit 4152de7, and
+``doc/bathtub_ss.png`` the bathtub of both detectors with their trained codes
+in its ss model run. Both are drawn by ``make plots`` from the ``model.npz``
+that the bench saves in its run folder, and were not redrawn from the run on
+commit 60d3d76.
