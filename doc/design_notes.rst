@@ -1074,7 +1074,11 @@ Junction area moved between nets by the merge (review R17)
   deck of that commit and ``-D merged=`` naming the netlist merged before or
   after the fix. The "before" figures equal those of the whole run on c35940a.
   The edges are slightly faster with 7 um2 less junction on each output. The
-  fault bore on no row's verdict.
+  fault bore on no row's verdict. The lane bench was not run on its own for
+  this fix. In the whole run on commit 60d3d76, which also carries the held
+  codes of the lane and the new error thresholds, the worse lane eye at ss
+  read 216.7 mV against 217.4 mV on c35940a (extracted summing node, schematic
+  otherwise), so that figure does not isolate the merge.
 
   .. list-table::
      :header-rows: 1

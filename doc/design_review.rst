@@ -278,7 +278,9 @@ script and extraction merge, and by working cases across them.
        both ways, every net's totals, a merge that moves area must fail, and
        missing or garbled input). Every ``make extracted``, the faults' builds
        too, runs the comparison. The figures that moved are in the design
-       notes (Extraction merge and the dac bench); RESULTS_R17
+       notes (Extraction merge and the dac bench); in the whole run on commit 60d3d76 h2
+       settled in 934.8 ps at ss (935.5 in the run on c35940a, before the
+       fix) and the lane's worse eye at ss read 216.7 mV (217.4)
    * - R18
      - Force held the sequencer with ``cal`` still following the CAL state,
        so a receiver started from stored codes stayed in calibration and
@@ -322,7 +324,9 @@ script and extraction merge, and by working cases across them.
      - ``model_ramp`` bench prints ``drift_*_ps`` at every corner, each from
        the short decks alone; ``tests/test_measure_windows.py`` (a boundary
        between two lags in either order of the sweep, and a sweep that never
-       crosses, must fail); RESULTS_R21
+       crosses, must fail); in
+       the whole run on commit 60d3d76 the clock drift through the ramp and
+       the supply step was 17.6, 21.9 and 8.9 ps at tt, ss and ff
    * - R22
      - The whole run took about 14,000 CPU seconds, which a CI machine with
        two cores would not finish within CI's two hours once the flow is added
@@ -333,7 +337,10 @@ script and extraction merge, and by working cases across them.
        measurement set's decks hold every code at the switch gates, the dac
        bench is a dc sweep
      - ``.ci/run`` prints its wall time and the user plus system CPU of all it
-       ran; RESULTS_R22
+       ran; the
+       whole run on a clean clone of commit 60d3d76 with an empty HOME took
+       16 minutes (976 s) on 8 cores and 6,670 CPU seconds, against 36
+       minutes and 14,030 on c35940a, which leaves the flow its 600
    * - R23
      - The summer configuration's DAC row was judged on the schematic because
        its bench listed the bias block and a code register as cells
@@ -342,7 +349,10 @@ script and extraction merge, and by working cases across them.
        (``spice/bias.sp``) and h2's code drive (sources through the register
        driver's output resistance) itself as fixtures
      - ``signoff/summer.toml`` row ``dac_full_scale`` on the extracted block at
-       tt, ss and ff; RESULTS_R23
+       tt, ss and ff; in the
+       whole run on commit 60d3d76 it read 92.84, 87.18 and 98.06 mV, judged
+       on the extraction, and signoff noted the bias block's 16 kit devices
+       as in no layout
    * - R24
      - The model's error threshold per dLev code was a line through codes 16
        and 40, extrapolated to the codes that training and the lane use, so
@@ -352,4 +362,6 @@ script and extraction merge, and by working cases across them.
        the line
      - the model, ramp and lane benches print ``level_check_error_mv`` at
        every corner, our own row ``level_line`` within 3 mV; ``eout_check``
-       at every corner; RESULTS_R24
+       at every corner. In the whole run on commit 60d3d76
+       the check code lay -0.78, -0.05 and +0.30 mV from the line at tt, ss
+       and ff, and the error demux matched the summer at every checked bit

@@ -327,8 +327,7 @@ Plots
 -----
 
 ``doc/training_tt.png`` shows the codes of both detectors against clk250
-cycles in the tt model run of the whole run on commit 4152de7, and
+cycles in the tt model run of the whole run on commit 60d3d76, and
 ``doc/bathtub_ss.png`` the bathtub of both detectors with their trained codes
 in its ss model run. Both are drawn by ``make plots`` from the ``model.npz``
-that the bench saves in its run folder, and were not redrawn from the run on
-commit 60d3d76.
+that the bench saves in its run folder.

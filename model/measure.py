@@ -694,7 +694,7 @@ SUMMING_WORKERS = 3
 
 
 def summing_node(corner, front, codes):
-    """Tap weights, sampling instant and slicer thresholds from five decks run side by side."""
+    """Tap weights, sampling instant and slicer thresholds from six decks run three at a time."""
     dc_gain = abs(front.response_a[0]) * abs(front.impedance[0]) / (abs(front.impedance[0]) + 2 * SOURCE_OHMS)
     if not dc_gain > 0.01:
         raise spice.SimulationError(f"front-end DC gain {dc_gain:.3g} is too small to drive the slicers")
