@@ -19,22 +19,6 @@ BIAS = "DC bias line; the bias block's own 1 pF at nb swamps a route estimate"
 OWN = "touches one block only, so it is that block's own node"
 
 
-def logical_lines(text):
-    """SPICE lines with comments dropped and continuations joined."""
-    lines = []
-    for raw in text.splitlines():
-        line = raw.split(";")[0].strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not lines:
-                raise ValueError("a continuation line with nothing to continue")
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
-
-
 def instance(line):
     """Name, nodes and subcircuit of an x line; parameters are dropped."""
     tokens = [token for token in line.split() if "=" not in token]
@@ -47,7 +31,7 @@ def subcircuits(texts):
     """Ports and body lines of every subcircuit in the texts."""
     found, current = {}, None
     for text in texts:
-        for line in logical_lines(text):
+        for line in measure.cards(text):
             words = line.lower().split()
             if words[0] == ".subckt":
                 current = words[1]
@@ -209,8 +193,8 @@ def test_garbled_netlists_are_refused():
         flatten(["xc in vdd vss clocks"], cells)
     with pytest.raises(ValueError):
         flatten(["xload out mid vss cparasitic c=5f"], cells)
-    with pytest.raises(ValueError):
-        logical_lines("+ orphan continuation\n")
+    with pytest.raises(spice.SimulationError):
+        measure.cards("+ orphan continuation\n")
 
 
 # measurement decks
@@ -218,7 +202,7 @@ def test_garbled_netlists_are_refused():
 def deck_nets(deck):
     """The top-level lines of a deck, below the spice/ files it includes and the subcircuits it defines."""
     top, inside = [], False
-    for line in logical_lines(deck):
+    for line in measure.cards(deck):
         word = line.split()[0].lower()
         if word in (".control", ".subckt"):
             inside = True
