@@ -42,6 +42,22 @@ class Plan:
         return measure.clock_edges(first, stop)
 
 
+def transient(stop, output, vectors):
+    """Control block of the lane's decks: gear at twice the default trtol, with ngspice's own cost report."""
+    return f""".control
+set num_threads=1
+{measure.SOLVER}
+option method=gear
+option trtol=14
+{measure.OPERATING_POINT}
+tran 10p {stop:.4e} 0 20p
+wrdata {output} {' '.join(vectors)}
+rusage all
+.endc
+.end
+"""
+
+
 def lane_deck(corner, plan, codes_a, codes_b):
     vdd, cm = corner.vdd, measure.common_mode(corner.vdd)
     stop = SOURCE_START + (len(plan.bits) + 2) * UI
@@ -67,18 +83,7 @@ def lane_deck(corner, plan, codes_a, codes_b):
     # into a run at ff, on KLU and on the sparse solver alike; gear integration runs through
     # at the same cost. Twice the default truncation-error factor takes 16% fewer Newton
     # iterations, and moved the summer at the sampling instants by 1.6 mV at most (tt).
-    deck += f""".control
-set num_threads=1
-{measure.SOLVER}
-option method=gear
-option trtol=14
-{measure.OPERATING_POINT}
-tran 10p {stop:.4e} 0 20p
-wrdata lane.txt {' '.join(vectors)}
-rusage all
-.endc
-.end
-"""
+    deck += transient(stop, "lane.txt", vectors)
     return deck, vectors
 
 
@@ -132,18 +137,7 @@ def register_energy_deck(corner, codes_a, codes_b):
                 deck += f"x{side}_{tap}_full {inputs} {ld} {outputs} vdd_{copy} vss code_register\n"
                 starts.append(measure.register_start("", codes, taps=(tap,)).replace("v(", f"v({side}_"))
     deck += "".join(starts)
-    deck += f""".control
-set num_threads=1
-{measure.SOLVER}
-option method=gear
-option trtol=14
-{measure.OPERATING_POINT}
-tran 10p {ENERGY_STOP:.4e} 0 20p
-wrdata energy.txt {' '.join(ENERGY_VECTORS)}
-rusage all
-.endc
-.end
-"""
+    deck += transient(ENERGY_STOP, "energy.txt", ENERGY_VECTORS)
     return deck, ENERGY_VECTORS
 
 
