@@ -99,8 +99,8 @@ faults were caught, three in the lane's configuration (158 s) and the layout
 fault in the summer's. The run took 16 minutes (976 s) on 8 cores and 6,670
 CPU seconds, user plus system of everything it ran, as `.ci/run` prints
 (see the review row R22 in [doc/design_review.rst](doc/design_review.rst)).
-A second whole run on a clean clone of commit f4e5f85, whose later commits
-change only tests, documents and how the lane's deck text is assembled, gave
+A second whole run on a clean clone of commit f4e5f85, which differs from
+60d3d76 only in tests, documents and how the lane's deck text is assembled, gave
 every figure of both configurations to the last digit, in 16 minutes (963 s)
 and 6,417 CPU seconds.
 
