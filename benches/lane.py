@@ -276,7 +276,10 @@ def main():
 
 if __name__ == "__main__":
     try:
-        sys.exit(main())
+        status = main()
+        # ngspice's CPU for every deck of this bench, retries included
+        figure("deck_cpu_seconds", spice.cpu_seconds(spice.Corner.from_environment().folder))
+        sys.exit(status)
     except (spice.SimulationError, training.HarnessError, ValueError) as error:
         print(f"lane bench failed: {error}", file=sys.stderr)
         sys.exit(1)

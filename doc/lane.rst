@@ -206,8 +206,10 @@ Run time
 --------
 
 Every ngspice run writes its user and system CPU seconds to ``NAME.cpu``
-beside its log and prints them on stderr, so each bench log shows what each
-deck cost. The lane decks and the register energy deck also end with
+beside its log, a line for each attempt where a deck is run again in another
+operating-point order or on another solver, and prints them on stderr, so each
+bench log shows what each deck cost. The model, ramp and lane benches print
+the sum over every deck they ran as ``deck_cpu_seconds``. The lane decks and the register energy deck also end with
 ngspice's ``rusage`` report (time points, Newton iterations, load time).
 
 Figures
@@ -328,7 +330,7 @@ judges tt only. The CPU seconds are ngspice's user plus system seconds of
 those decks, from their ``NAME.cpu`` files, while the other benches of the run
 shared the machine. With the block measurements the bench's ngspice runs came
 to 944.1, 889.9 and 1,029.1 CPU seconds at tt, ss and ff. At ff the
-``NAME.cpu`` file of the dLev 8 level deck holds only its last attempt, on the
+``NAME.cpu`` file of the dLev 8 level deck held only its last attempt, on the
 sparse solver, and the two attempts under KLU took another 8.1 seconds. Every
 lane deck solved 6,827 equations, over 6,971 to 7,104 accepted time points
 with 26,378 to 28,373 Newton iterations at tt and ss, and over 7,341 and 7,351

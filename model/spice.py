@@ -59,7 +59,8 @@ class Corner:
 def run(deck, folder, name, minutes=30):
     """Run one deck in batch mode in its own folder; raise on any error line.
 
-    The child's user and system seconds go to NAME.cpu beside the log and to stderr.
+    The child's user and system seconds go to NAME.cpu beside the log, a line for each
+    attempt so that a deck run again in the same folder keeps the cost of both, and to stderr.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -67,7 +68,8 @@ def run(deck, folder, name, minutes=30):
     path.write_text(deck)
     returncode, log, seconds = _ngspice(path, minutes)
     (folder / f"{name}.log").write_text(log)
-    (folder / f"{name}.cpu").write_text(f"{seconds:.2f}\n")
+    with open(folder / f"{name}.cpu", "a") as record:
+        record.write(f"{seconds:.2f}\n")
     print(f"ngspice {folder / name}: {seconds:.1f} cpu s", file=sys.stderr, flush=True)
     if returncode is None:
         raise SimulationError(f"{name}: ngspice ran past {minutes} minutes")
@@ -111,7 +113,7 @@ def _ngspice(path, minutes):
 
 def cpu_seconds(folder):
     """CPU seconds of every deck run under a folder, from the NAME.cpu files that run writes."""
-    return sum(float(path.read_text()) for path in Path(folder).rglob("*.cpu"))
+    return sum(float(line) for path in Path(folder).rglob("*.cpu") for line in path.read_text().split())
 
 
 def read_wrdata(path, names):

@@ -53,6 +53,14 @@ def test_cpu_seconds_add_up_under_a_folder_and_refuse_garbage(tmp_path):
     (tmp_path / "one" / "a.cpu").write_text("1.50\n")
     (tmp_path / "b.cpu").write_text("2.25\n")
     assert spice.cpu_seconds(tmp_path) == pytest.approx(3.75)
+    (tmp_path / "b.cpu").write_text("2.25\n0.50\n")
+    assert spice.cpu_seconds(tmp_path) == pytest.approx(4.25)
     (tmp_path / "c.cpu").write_text("n/a\n")
     with pytest.raises(ValueError):
         spice.cpu_seconds(tmp_path)
+
+
+def test_a_deck_run_again_keeps_the_cost_of_both_attempts(tmp_path):
+    spice.run(DIVIDER, tmp_path, "divider")
+    spice.run(DIVIDER, tmp_path, "divider")
+    assert len((tmp_path / "divider.cpu").read_text().split()) == 2
