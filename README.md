@@ -99,10 +99,13 @@ faults were caught, three in the lane's configuration (158 s) and the layout
 fault in the summer's. The run took 16 minutes (976 s) on 8 cores and 6,670
 CPU seconds, user plus system of everything it ran, as `.ci/run` prints
 (see the review row R22 in [doc/design_review.rst](doc/design_review.rst)).
-A second whole run on a clean clone of commit f4e5f85, which differs from
-60d3d76 only in tests, documents and how the lane's deck text is assembled, gave
-every figure of both configurations to the last digit, in 16 minutes (963 s)
-and 6,417 CPU seconds.
+Two more whole runs on clean clones gave every figure of both configurations
+to the last digit: on commit f4e5f85, which differs from 60d3d76 only in tests,
+documents and how the lane's deck text is assembled, in 16 minutes (963 s) and
+6,417 CPU seconds, and on commit 1ebc645, which adds the benches' printed
+`deck_cpu_seconds`, in 18 minutes (1,105 s) and 7,529 CPU seconds. The same
+decks took up to half as long again in that last run, so CPU seconds on this
+host vary by that much from run to run.
 
 The eye at both summer outputs at tt is in [doc/eye_tt.png](doc/eye_tt.png)
 (drawn by `tools/eye_plot.py` from the lane bench's waveforms of the run
