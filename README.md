@@ -104,8 +104,9 @@ to the last digit: on commit f4e5f85, which differs from 60d3d76 only in tests,
 documents and how the lane's deck text is assembled, in 16 minutes (963 s) and
 6,417 CPU seconds, and on commit 1ebc645, which adds the benches' printed
 `deck_cpu_seconds`, in 18 minutes (1,105 s) and 7,529 CPU seconds. The same
-decks took up to half as long again in that last run, so CPU seconds on this
-host vary by that much from run to run.
+benches took up to two thirds more CPU seconds in that last run (the model
+bench at tt 201 against 121, sampled from /proc), so CPU seconds on this host
+vary by that much from run to run.
 
 The eye at both summer outputs at tt is in [doc/eye_tt.png](doc/eye_tt.png)
 (drawn by `tools/eye_plot.py` from the lane bench's waveforms of the run
