@@ -20,6 +20,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from model import channel, lane, measure, prbs, ramp, spice, stateye, training  # noqa: E402
 from model.lanemodel import LaneModel  # noqa: E402
 
+# 16 UI, so it is scaled with the rate
 DEMUX_LATENCY = 8e-9
 TRAINING_GROUPS = 16384
 BATHTUB_PHASES = np.arange(-300e-12, 301e-12, 5e-12)
@@ -130,16 +131,23 @@ def main():
     parser.add_argument("--bits", type=int, help="override the run length (whole words)")
     parser.add_argument("--model-only", action="store_true", help="stop before the transistor lane")
     parser.add_argument("--ramp", action="store_true", help="model only, through the temperature ramp and supply step")
+    parser.add_argument("--gbps", type=float, help="line rate in Gb/s, 2 unless given")
     args = parser.parse_args()
+    if args.ramp and args.gbps:
+        parser.error("the ramp runs at 2 Gb/s only")
+    rate = measure.Rate.from_gbps(args.gbps) if args.gbps else measure.NOMINAL
 
     corner = spice.Corner.from_environment()
     folder = corner.folder / "lane"
     folder.mkdir(parents=True, exist_ok=True)
     channel.copy_nominal_spice(folder / "channel.sp")
 
+    if args.gbps:
+        figure("unit_interval_ps", rate.ui * 1e12)
+
     # blocks at this corner
-    front = measure.frontend(corner, measure.QUIET_CODES)
-    node = measure.summing_node(corner, front, measure.QUIET_CODES)
+    front = measure.frontend(corner, measure.QUIET_CODES, rate=rate)
+    node = measure.summing_node(corner, front, measure.QUIET_CODES, rate=rate)
     measure.save_blocks(folder / "blocks.npz", front, node)
     figure("clock_delay_ps", front.clock_delay_a * 1e12)
     figure("clock_skew_ps", (front.clock_delay_b - front.clock_delay_a) * 1e12)
@@ -154,7 +162,7 @@ def main():
     figure("level_check_error_mv", node.level_check_error * 1e3)
 
     # model: pulse responses and sampling phase
-    lane_model = LaneModel.from_blocks(front, node)
+    lane_model = LaneModel.from_blocks(front, node, rate)
     pulse_a, pulse_b = lane_model.pulses["a"], lane_model.pulses["b"]
     instant = lane_model.instants["a"]
     cursor = float(pulse_a.at(instant))
@@ -197,10 +205,10 @@ def main():
 
     # transistor lane, in parallel runs that take the pattern up one after another
     peak = pulse_a.time[int(np.argmax(pulse_a.volts))]
-    count = args.bits or lane.bit_count(peak, DEMUX_LATENCY)
+    count = args.bits or lane.bit_count(peak, rate.scaled(DEMUX_LATENCY), rate=rate)
     starts = lane.segment_starts()
     plans = [lane.Plan(lane.segment_bits(start, count), instant, front.clock_delay_a + node.sampling_offset,
-                       front.clock_delay_b + node.sampling_offset) for start in starts]
+                       front.clock_delay_b + node.sampling_offset, rate) for start in starts]
 
     def simulate(index):
         where = folder / f"segment_{index}"
@@ -212,10 +220,10 @@ def main():
 
     def registers():
         where = folder / "registers"
-        deck, vectors = lane.register_energy_deck(corner, codes_a, codes_b)
+        deck, vectors = lane.register_energy_deck(corner, codes_a, codes_b, rate)
         measure.run_deck(deck, where, "energy")
         time, wave = spice.read_wrdata(where / "energy.txt", vectors)
-        return lane.register_energy(time, wave, corner.vdd)
+        return lane.register_energy(time, wave, corner.vdd, rate=rate)
 
     with ThreadPoolExecutor(max_workers=len(plans) + 1) as pool:
         register_energy = pool.submit(registers)
@@ -267,7 +275,7 @@ def main():
         np.savez_compressed(folder / f"segment_{index}" / "eye.npz", time=time,
                             summer_a=wave["v(xafe.xdeta.sump)"] - wave["v(xafe.xdeta.sumn)"],
                             summer_b=wave["v(xafe.xdetb.sump)"] - wave["v(xafe.xdetb.sumn)"], instant_a=result.instant_a,
-                            instant_b=result.instant_b, source_start=lane.SOURCE_START, ui=measure.UI,
+                            instant_b=result.instant_b, source_start=lane.SOURCE_START, ui=rate.ui,
                             checked=result.checked, bits=plan.bits)
     (folder / "summary.json").write_text(json.dumps({"corner": corner.name, "codes_a": codes_a, "codes_b": codes_b,
                                                      "eye_mv": eye * 1e3, "model_eye_mv": model_eye * 1e3}, indent=1))

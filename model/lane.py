@@ -6,7 +6,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from . import measure, prbs, spice, stateye, waves
-from .measure import HALF_RATE, UI
+from .measure import NOMINAL
 
 # The first checked bit has its whole cursor span of real pattern bits behind it, as
 # in the model's eye. The clocks start 8 bits before it, twice the DFE's reach, so
@@ -27,6 +27,7 @@ class Plan:
     sampling_instant: float
     delay_a: float
     delay_b: float
+    rate: measure.Rate = NOMINAL
 
     def clock_edges(self, stop):
         """Rising 50% edges of the bench ckp that bring detector A's sampling instant onto the even bits.
@@ -34,12 +35,13 @@ class Plan:
         Before the data reach the slicers the clocks would only cost simulation time, so they
         start CLOCK_START_BITS bits into the pattern (an even count, so A still takes the even bits).
         """
+        half, ui = self.rate.half_rate, self.rate.ui
         first = SOURCE_START + self.sampling_instant - self.delay_a
-        while first - HALF_RATE > 0.5e-9:
-            first -= HALF_RATE
-        while first < SOURCE_START + self.sampling_instant - self.delay_a + (CLOCK_START_BITS - 2) * UI:
-            first += HALF_RATE
-        return measure.clock_edges(first, stop)
+        while first - half > 0.5e-9:
+            first -= half
+        while first < SOURCE_START + self.sampling_instant - self.delay_a + (CLOCK_START_BITS - 2) * ui:
+            first += half
+        return measure.clock_edges(first, stop, self.rate)
 
 
 def transient(stop, output, vectors):
@@ -59,10 +61,10 @@ rusage all
 
 
 def lane_deck(corner, plan, codes_a, codes_b):
-    vdd, cm = corner.vdd, measure.common_mode(corner.vdd)
-    stop = SOURCE_START + (len(plan.bits) + 2) * UI
+    vdd, cm, ui = corner.vdd, measure.common_mode(corner.vdd), plan.rate.ui
+    stop = SOURCE_START + (len(plan.bits) + 2) * ui
     symbols = 2 * plan.bits - 1
-    times = [0.0] + [SOURCE_START + index * UI for index in range(len(plan.bits))]
+    times = [0.0] + [SOURCE_START + index * ui for index in range(len(plan.bits))]
     levels = [measure.EMF_VOLTS * symbols[0]] + list(measure.EMF_VOLTS * symbols)
     edges = plan.clock_edges(stop)
     deck = corner.preamble("lane: PRBS7 through the channel into rx_afe")
@@ -70,7 +72,7 @@ def lane_deck(corner, plan, codes_a, codes_b):
     deck += measure.held_netlist(corner.netlist.read_text(), codes_a, codes_b)
     deck += measure.supply_lines(vdd)
     deck += measure.clock_pwl("ckp", "ckp", vdd, edges)
-    deck += measure.clock_pwl("ckn", "ckn", vdd, [edge + HALF_RATE / 2 for edge in edges])
+    deck += measure.clock_pwl("ckn", "ckn", vdd, [edge + plan.rate.half_rate / 2 for edge in edges])
     deck += measure.data_pwl("tx", "tx", times, levels, cm)
     deck += "xchannel txp txn rxp rxn channel\n"
     deck += measure.rx_afe_instance(codes_a, codes_b, held=True)
@@ -95,7 +97,7 @@ ENERGY_STOP = 11e-9
 ENERGY_VECTORS = ["v(lda_full)", "i(vregister_full)", "i(vregister_held)"]
 
 
-def register_energy_deck(corner, codes_a, codes_b):
+def register_energy_deck(corner, codes_a, codes_b, rate=NOMINAL):
     """The ten code registers and their held stand-ins on ld edges of their own clock buffer and divider.
 
     Each set hangs on a copy of rx_afe's clocks, divider and ld routes, with its own bench
@@ -111,7 +113,7 @@ def register_energy_deck(corner, codes_a, codes_b):
     divided = set(divider[0].split()[5:-3])
     routes = [card for card in afe if "cparasitic" in card.split() and card.split()[1] in divided]
 
-    edges = measure.clock_edges(0.5e-9, ENERGY_STOP)
+    edges = measure.clock_edges(0.5e-9, ENERGY_STOP, rate)
     deck = corner.preamble("lane: code registers' own supply energy")
     deck += f".include {spice.ROOT / 'benches/held_code.sp'}\n"
     deck += measure.register_input(corner.netlist.read_text())
@@ -122,7 +124,7 @@ def register_energy_deck(corner, codes_a, codes_b):
                                      rf"\1_{copy}", card)
         deck += f"vregister_{copy} vdd_{copy} 0 {vdd}\n"
         deck += measure.clock_pwl(f"ckp_{copy}", f"ckp_{copy}", vdd, edges)
-        deck += measure.clock_pwl(f"ckn_{copy}", f"ckn_{copy}", vdd, [edge + HALF_RATE / 2 for edge in edges])
+        deck += measure.clock_pwl(f"ckn_{copy}", f"ckn_{copy}", vdd, [edge + rate.half_rate / 2 for edge in edges])
         for card in clocks + divider + routes:
             name, rest = card.split(maxsplit=1)
             deck += f"{name}_{copy} {rename(rest)}\n"
@@ -141,7 +143,7 @@ def register_energy_deck(corner, codes_a, codes_b):
     return deck, ENERGY_VECTORS
 
 
-def register_energy(time, wave, vdd, least_periods=1):
+def register_energy(time, wave, vdd, least_periods=1, rate=NOMINAL):
     """Energy per bit that the registers draw beyond their stand-ins, over whole ld periods after the first."""
     edges = waves.crossings(time, wave["v(lda_full)"], vdd / 2, "rise")
     if len(edges) < least_periods + 2:
@@ -149,10 +151,10 @@ def register_energy(time, wave, vdd, least_periods=1):
     window = (time >= edges[1]) & (time <= edges[1 + least_periods])
     span = time[window]
     extra = wave["i(vregister_held)"][window] - wave["i(vregister_full)"][window]
-    return vdd * np.trapezoid(extra, span) / (span[-1] - span[0]) * UI * 1e12
+    return vdd * np.trapezoid(extra, span) / (span[-1] - span[0]) * rate.ui * 1e12
 
 
-def bit_count(channel_delay, demux_latency, words=SEGMENT_WORDS):
+def bit_count(channel_delay, demux_latency, words=SEGMENT_WORDS, rate=NOMINAL):
     """Bits of one run: settling, the checked words and the time the last of them takes to reach a word.
 
     demux_latency runs from a bit's sampling edge to the clk250 edge that captures it. A
@@ -160,7 +162,7 @@ def bit_count(channel_delay, demux_latency, words=SEGMENT_WORDS):
     """
     if channel_delay <= 0 or demux_latency <= 0:
         raise ValueError("channel delay and demux latency must be positive")
-    latency = int(np.ceil((channel_delay + demux_latency) / UI))
+    latency = int(np.ceil((channel_delay + demux_latency) / rate.ui))
     return SETTLING_BITS + WORD_BITS - 2 + words * WORD_BITS + latency
 
 
@@ -222,7 +224,7 @@ def checked_bits(offset, chosen):
     return np.concatenate([offset + WORD_BITS * word + np.arange(WORD_BITS) for word in chosen])
 
 
-def sampling_times(time, wave, clock, offset, vdd, expected):
+def sampling_times(time, wave, clock, offset, vdd, expected, rate=NOMINAL):
     """Effective sampling instant of each bit that a detector takes, from the clock edge nearest its plan.
 
     expected holds the planned instant of each such bit; a bit with no clock edge within a quarter UI is NaN.
@@ -233,7 +235,7 @@ def sampling_times(time, wave, clock, offset, vdd, expected):
         if np.isnan(planned) or not len(edges):
             continue
         nearest = edges[np.argmin(np.abs(edges - planned))]
-        if abs(nearest - planned) < UI / 4:
+        if abs(nearest - planned) < rate.ui / 4:
             instants[index] = nearest
     return instants
 
@@ -254,23 +256,23 @@ class Result:
 
 def timely_offsets(first_capture, plan, least=1e-9, most=20e-9):
     """Even offsets for which the last bit of word 0 is sampled between `least` and `most` before its capture."""
-    sampled = lambda bit: SOURCE_START + plan.sampling_instant + bit * UI
+    sampled = lambda bit: SOURCE_START + plan.sampling_instant + bit * plan.rate.ui
     return [offset for offset in range(-WORD_BITS * len(plan.bits), len(plan.bits), 2)
             if least <= first_capture - sampled(offset + WORD_BITS - 1) <= most]
 
 
 def analyse(time, wave, plan, vdd, sampling_offset, level_threshold):
-    sent = np.asarray(plan.bits)
+    sent, ui = np.asarray(plan.bits), plan.rate.ui
     edges, words = capture_words(time, wave, vdd)
     offset, chosen, errors = align(words["dout"], sent, offsets=timely_offsets(edges[0], plan))
     checked = checked_bits(offset, chosen)
 
     instants = {}
-    launches = SOURCE_START + UI * np.arange(len(sent))
+    launches = SOURCE_START + ui * np.arange(len(sent))
     for name, clock, parity, delay in (("a", "v(xafe.cka)", 0, plan.delay_a), ("b", "v(xafe.ckb)", 1, plan.delay_b)):
         expected = np.full(len(sent), np.nan)
         expected[parity::2] = launches[parity::2] + plan.sampling_instant + (delay - plan.delay_a)
-        instants[name] = sampling_times(time, wave, clock, sampling_offset, vdd, expected)
+        instants[name] = sampling_times(time, wave, clock, sampling_offset, vdd, expected, plan.rate)
     summers, samples_of = {}, {}
     for name, parity in (("a", 0), ("b", 1)):
         bits = checked[checked % 2 == parity]
@@ -293,7 +295,7 @@ def analyse(time, wave, plan, vdd, sampling_offset, level_threshold):
                 continue
             expected_errors.append(int(words["eout"][word, index] != int(value > level_threshold[detector])))
 
-    window = (time >= edges[chosen[0]] - WORD_BITS * UI) & (time <= edges[chosen[-1]])
+    window = (time >= edges[chosen[0]] - WORD_BITS * ui) & (time <= edges[chosen[-1]])
     span = time[window]
     current = -wave["i(vsupply)"][window]
     power = vdd * np.trapezoid(current, span) / (span[-1] - span[0])
@@ -303,7 +305,7 @@ def analyse(time, wave, plan, vdd, sampling_offset, level_threshold):
     slicer_edges = waves.crossings(time, wave["v(xafe.cka)"], vdd / 2, "rise")
     delays = [slicer_edges[slicer_edges > edge][0] - edge for edge in source_edges[2:-2] if np.any(slicer_edges > edge)]
     return Result(errors, int(len(checked)), int(offset), int(sum(expected_errors)),
-                  power * UI * 1e12, relative("a", 0), relative("b", 1), float(np.mean(delays)), checked, samples_of)
+                  power * ui * 1e12, relative("a", 0), relative("b", 1), float(np.mean(delays)), checked, samples_of)
 
 
 def segment_starts(count=SEGMENTS, words=SEGMENT_WORDS):

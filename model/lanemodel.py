@@ -27,12 +27,12 @@ class LaneModel:
     dc_weights: np.ndarray  # the DC DAC's own table
 
     @classmethod
-    def from_blocks(cls, front, node):
+    def from_blocks(cls, front, node, rate=measure.NOMINAL):
         """Pulses from the measured front end, and the sampling instant that the model picks on A's pulse.
 
         Both detectors take A's summing-node measurement. B samples later by the measured clock skew.
         """
-        pulses = dict(zip(DETECTORS, detector_pulses(front, node, channel.differential_abcd, measure.UI, measure.DATA_EDGE)))
+        pulses = dict(zip(DETECTORS, detector_pulses(front, node, channel.differential_abcd, rate.ui, measure.DATA_EDGE)))
         instant = stateye.pick_phase(pulses["a"], {tap: node.taps for tap in stateye.TAPS})[0]
         instants = {"a": instant, "b": instant + front.clock_delay_b - front.clock_delay_a}
         levels = np.array([node.level_threshold(code) for code in range(stateye.CODE_COUNT)])

@@ -10,8 +10,32 @@ import numpy as np
 from . import spice, waves
 from .stateye import TapTable
 
-UI = 500e-12
-HALF_RATE = 2 * UI
+
+@dataclass(frozen=True)
+class Rate:
+    """Line rate of a bench: its unit interval, with half-rate clocks of two UI."""
+
+    ui: float
+
+    @classmethod
+    def from_gbps(cls, gbps):
+        if not gbps > 0:
+            raise ValueError(f"line rate {gbps} Gb/s is not positive")
+        return cls(1e-9 / gbps)
+
+    @property
+    def half_rate(self):
+        return 2 * self.ui
+
+    def scaled(self, time):
+        """A time that spans so many UI at 2 Gb/s, at this rate."""
+        return time * (self.ui / NOMINAL.ui)
+
+
+NOMINAL = Rate(500e-12)
+UI = NOMINAL.ui
+HALF_RATE = NOMINAL.half_rate
+
 SOURCE_OHMS = 50.0
 CLOCK_EDGE = 40e-12
 DATA_EDGE = 30e-12
@@ -237,9 +261,9 @@ def clock_pwl(name, node, vdd, edges, rising_first=True):
     return f"v{name} {node}_source 0 pwl({text})\nr{name} {node}_source {node} {SOURCE_OHMS:g}\n"
 
 
-def clock_edges(first_rise, stop):
-    """50% times of a 1 GHz clock from its first rising edge, rise and fall alternating, ending low."""
-    edges = list(np.arange(first_rise, stop, HALF_RATE / 2))
+def clock_edges(first_rise, stop, rate=NOMINAL):
+    """50% times of a half-rate clock from its first rising edge, rise and fall alternating, ending low."""
+    edges = list(np.arange(first_rise, stop, rate.half_rate / 2))
     return edges[: len(edges) // 2 * 2]
 
 
@@ -284,16 +308,16 @@ class FrontEnd:
     summer_delay: float
 
 
-def frontend_deck(corner, codes, step_time, step_volts, clocks_stop):
+def frontend_deck(corner, codes, step_time, step_volts, clocks_stop, rate=NOMINAL):
     vdd = corner.vdd
     cm = common_mode(vdd)
-    edges = clock_edges(1e-9, clocks_stop)
+    edges = clock_edges(1e-9, clocks_stop, rate)
     deck = corner.preamble("front end step and clock delay")
     deck += f".include {spice.ROOT / 'benches/held_code.sp'}\n"
     deck += held_netlist(corner.netlist.read_text(), codes, codes)
     deck += supply_lines(vdd)
     deck += clock_pwl("ckp", "ckp", vdd, edges)
-    deck += clock_pwl("ckn", "ckn", vdd, [edge + HALF_RATE / 2 for edge in edges])
+    deck += clock_pwl("ckn", "ckn", vdd, [edge + rate.half_rate / 2 for edge in edges])
     deck += data_pwl("in", "rx", [0.0, step_time], [-step_volts / 2, step_volts / 2], cm)
     deck += rx_afe_instance(codes, codes, held=True)
     deck += register_start("xafe.xdeta.xnode", codes) + register_start("xafe.xdetb.xnode", codes)
@@ -312,18 +336,18 @@ wrdata frontend.txt {' '.join(vectors)}
     return deck, vectors
 
 
-def frontend(corner, codes, step_volts=0.05):
+def frontend(corner, codes, step_volts=0.05, rate=NOMINAL):
     """Step at the pad with the clocks stopped. The registers start from .ic holding their codes."""
     clocks_stop = 5e-9
     step_time = clocks_stop + STEP_START + CLOCK_SETTLE
-    deck, vectors = frontend_deck(corner, codes, step_time, step_volts, clocks_stop)
+    deck, vectors = frontend_deck(corner, codes, step_time, step_volts, clocks_stop, rate)
     folder = corner.folder / "frontend"
     run_deck(deck, folder, "frontend")
     time, wave = spice.read_wrdata(folder / "frontend.txt", vectors)
-    return frontend_from_waves(time, wave, step_time, corner.vdd, clocks_stop)
+    return frontend_from_waves(time, wave, step_time, corner.vdd, clocks_stop, rate)
 
 
-def frontend_from_waves(time, wave, step_time, vdd, clocks_stop):
+def frontend_from_waves(time, wave, step_time, vdd, clocks_stop, rate=NOMINAL):
     start = step_time - STEP_START
     if start < clocks_stop + CLOCK_SETTLE:
         raise spice.SimulationError("the front-end record starts before the last clock edge's kick has settled")
@@ -344,7 +368,7 @@ def frontend_from_waves(time, wave, step_time, vdd, clocks_stop):
     cm = 0.5 * (wave["v(xafe.xdeta.sump)"] + wave["v(xafe.xdeta.sumn)"])[settled][-1]
     # The buffered clocks follow from the first edge (95.4 to 96.0 ps over edges 1 to 7 ns
     # at tt), so every edge after the first is read, ckn's half a period later than ckp's.
-    window = dict(after=1.25e-9, before=clocks_stop - HALF_RATE / 4)
+    window = dict(after=1.25e-9, before=clocks_stop - rate.half_rate / 4, rate=rate)
     delay_a = clock_delay(time, wave["v(ckp_source)"], wave["v(xafe.cka)"], vdd, clocks_stop, **window)
     delay_b = clock_delay(time, wave["v(ckn_source)"], wave["v(xafe.ckb)"], vdd, clocks_stop, **window)
     after = time > step_time
@@ -374,7 +398,7 @@ def settled_check(time, summer, step_time):
         raise spice.SimulationError("the summer has not settled by the end of the front-end step")
 
 
-def clock_delay(time, source, buffered, vdd, stop, after=3e-9, before=None):
+def clock_delay(time, source, buffered, vdd, stop, after=3e-9, before=None, rate=NOMINAL):
     """Mean delay from each rising 50% edge of the bench source to the next rising edge at the slicers.
 
     Source edges between `after` and `before` (1 ns ahead of `stop` unless given) are read.
@@ -391,7 +415,7 @@ def clock_delay(time, source, buffered, vdd, stop, after=3e-9, before=None):
     if len(delays) < 3:
         raise spice.SimulationError("too few clock edges to measure the clock delay")
     delays = np.asarray(delays)
-    if np.ptp(delays) > 5e-12 or not 0 < delays.mean() < HALF_RATE / 2:
+    if np.ptp(delays) > 5e-12 or not 0 < delays.mean() < rate.half_rate / 2:
         raise spice.SimulationError(f"clock delay unsteady or out of range: {delays * 1e12} ps")
     return float(delays.mean())
 
@@ -488,6 +512,9 @@ SHORT_PHASE_STEPS = np.arange(-45e-12, 46e-12, 10e-12)
 SHORT_FINE_CYCLES = 9
 SHORT_FINE_VOLTS = 12e-3
 AC_POINTS = "dec 20 1e6 40e9"
+# The clocks start two periods ahead of the first read. The reads start at 4 ns at every
+# rate, so a ramp deck's first level still settles 4.5 ns at 2 Gb/s and 4.3 ns at 2.5 Gb/s.
+READ_START = 4e-9
 
 
 class Schedule:
@@ -500,10 +527,11 @@ class Schedule:
     The short deck reads one tap code, a short fine ramp and a narrow phase sweep.
     """
 
-    def __init__(self, kind, phase_centre=0.0, first_edge=2e-9):
-        self.kind, self.phase_centre = kind, phase_centre
-        self.first_edge = first_edge
-        self.start = first_edge + 2 * HALF_RATE
+    def __init__(self, kind, phase_centre=0.0, rate=NOMINAL):
+        self.kind, self.phase_centre, self.rate = kind, phase_centre, rate
+        half = rate.half_rate
+        self.start = READ_START
+        self.first_edge = READ_START - 2 * half
         self.tap_codes, self.dc_codes, self.phase_steps, self.fine_cycles = (), (), (), 0
         self.fine_start = self.ramp_start = self.phase_start = None
         self.ramp_shares = ()
@@ -511,16 +539,16 @@ class Schedule:
         self.ramp_centre, self.ramp_span = 0.0, TRANSFER_VOLTS
         if kind == "taps":
             self.tap_codes, self.dc_codes = TAP_CODES, DC_CODES
-            self.stop = self.slot_end(self.code_slots - 1) + HALF_RATE
+            self.stop = self.slot_end(self.code_slots - 1) + half
         elif kind in ("fine", "short"):
             # The fine ramp goes ahead of the phase sweep, whose large steps leave a tail of
             # several millivolts through the CTLE's low zero for a few nanoseconds.
             self.tap_codes = SHORT_TAP_CODES if kind == "short" else ()
             self.fine_cycles = SHORT_FINE_CYCLES if kind == "short" else FINE_CYCLES
-            self.fine_start = self.start + (2 * HALF_RATE * (self.code_slots + 1) if self.code_slots else 0.0)
-            self.phase_start = self.fine_start + HALF_RATE * (self.fine_cycles + 2)
+            self.fine_start = self.start + (2 * half * (self.code_slots + 1) if self.code_slots else 0.0)
+            self.phase_start = self.fine_start + half * (self.fine_cycles + 2)
             self.phase_steps = phase_centre + (SHORT_PHASE_STEPS if kind == "short" else PHASE_STEPS)
-            self.stop = self.phase_start + HALF_RATE * (len(self.phase_steps) + 2)
+            self.stop = self.phase_start + half * (len(self.phase_steps) + 2)
         elif kind in ("transfer",) + tuple(LEVEL_DECKS):
             cycles = TRANSFER_CYCLES if kind == "transfer" else LEVEL_CYCLES
             # share of the ramp's span at each cycle; the first is reached before the clocks start
@@ -529,7 +557,7 @@ class Schedule:
                 self.level_code, offset_code, self.ramp_centre = LEVEL_DECKS[kind]
                 self.held, self.ramp_span = {"h3": offset_code, "h4": offset_code}, LEVEL_VOLTS
             self.ramp_start = self.start
-            self.stop = self.ramp_start + HALF_RATE * (len(self.ramp_shares) + 3)
+            self.stop = self.ramp_start + half * (len(self.ramp_shares) + 3)
         else:
             raise ValueError(f"unknown summing-node deck {kind}")
 
@@ -539,17 +567,18 @@ class Schedule:
 
     def slot_end(self, slot):
         """Bench ckp edge that ends a code slot, the slicer edge after which reads its settled level."""
-        return self.start + (slot + 1) * 2 * HALF_RATE
+        return self.start + (slot + 1) * 2 * self.rate.half_rate
 
 
 def summing_deck(corner, schedule, codes, drive_volts, fine_volts, ramp_volts, fine_centre=0.0, ramp_centre=0.0):
     vdd, cm = corner.vdd, common_mode(corner.vdd)
-    edges = clock_edges(schedule.first_edge, schedule.stop)
+    half = schedule.rate.half_rate
+    edges = clock_edges(schedule.first_edge, schedule.stop, schedule.rate)
     deck = corner.preamble(f"summing node: {schedule.kind}")
     deck += f".include {spice.ROOT / 'benches/held_code.sp'}\n"
     deck += supply_lines(vdd)
     deck += clock_pwl("ckp", "ckp", vdd, edges)
-    deck += clock_pwl("ckn", "ckn", vdd, [edge + HALF_RATE / 2 for edge in edges])
+    deck += clock_pwl("ckn", "ckn", vdd, [edge + half / 2 for edge in edges])
 
     # input
     times, levels = [0.0], [0.0]
@@ -561,18 +590,18 @@ def summing_deck(corner, schedule, codes, drive_volts, fine_volts, ramp_volts, f
         levels.append(ramp_centre + ramp_volts * (2 * schedule.ramp_shares[0] - 1))
     if len(schedule.phase_steps):
         # from below the threshold, so that the sweep's first rising step crosses it
-        times.append(schedule.phase_start - HALF_RATE)
+        times.append(schedule.phase_start - half)
         levels.append(-drive_volts)
     sign = 1.0
     for index, step in enumerate(schedule.phase_steps):
-        times.append(schedule.phase_start + index * HALF_RATE + step)
+        times.append(schedule.phase_start + index * half + step)
         levels.append(sign * drive_volts)
         sign = -sign
     for cycle in range(schedule.fine_cycles + 1 if schedule.fine_cycles else 0):
-        times.append(schedule.fine_start + (cycle - 0.5) * HALF_RATE)
+        times.append(schedule.fine_start + (cycle - 0.5) * half)
         levels.append(fine_centre + fine_volts * (2 * cycle / schedule.fine_cycles - 1))
     for cycle, share in enumerate(schedule.ramp_shares):
-        times.append(schedule.ramp_start + (cycle - 0.5) * HALF_RATE)
+        times.append(schedule.ramp_start + (cycle - 0.5) * half)
         levels.append(ramp_centre + ramp_volts * (2 * share - 1))
     order = np.argsort(times, kind="stable")
     times, levels = [times[index] for index in order], [levels[index] for index in order]
@@ -591,12 +620,12 @@ xclocks ckp ckn cka ckab ckb ckbb vdd vss clocks
     sequences = {}
     if schedule.tap_codes:
         # h2 through its slots, 32 after them
-        changes = [schedule.start + slot * 2 * HALF_RATE + CODE_CHANGE for slot in range(len(schedule.tap_codes) + 1)]
+        changes = [schedule.start + slot * 2 * half + CODE_CHANGE for slot in range(len(schedule.tap_codes) + 1)]
         sequences["h2"] = list(zip([0.0] + changes[1:], list(schedule.tap_codes) + [32]))
     if schedule.dc_codes:
         # DC through its own slots after h2's and back to its held code
         first = len(schedule.tap_codes)
-        changes = [schedule.start + (first + slot) * 2 * HALF_RATE + CODE_CHANGE for slot in range(len(schedule.dc_codes) + 1)]
+        changes = [schedule.start + (first + slot) * 2 * half + CODE_CHANGE for slot in range(len(schedule.dc_codes) + 1)]
         sequences["dc"] = list(zip([0.0] + changes, [codes["dc"]] + list(schedule.dc_codes) + [codes["dc"]]))
     for tap in TAP_NAMES:
         if tap in sequences:
@@ -607,8 +636,8 @@ xclocks ckp ckn cka ckab ckb ckbb vdd vss clocks
     # h2 sign: high for the second sample of each slot, switched 0.1 ns after the edge
     steps = [(0.0, 0.0)]
     for slot in range(len(schedule.tap_codes)):
-        rise = schedule.start + slot * 2 * HALF_RATE + HALF_RATE + 0.1e-9
-        steps += [(rise, vdd), (rise + HALF_RATE, 0.0)]
+        rise = schedule.start + slot * 2 * half + half + 0.1e-9
+        steps += [(rise, vdd), (rise + half, 0.0)]
     deck += f"vsign2 sign2_source 0 pwl({logic_points(steps)})\nrsign2 sign2_source sign2 50\n"
     deck += "xguard2 sign2 s2p s2n vdd vss guard\nxguard3 vss s3p s3n vdd vss guard\nxguard4 vss s4p s4n vdd vss guard\n"
     # the detector level's sign-net loads, since the guards are placed here
@@ -693,13 +722,13 @@ SUMMING_DECKS = ("taps", "fine", "transfer") + tuple(LEVEL_DECKS)
 SUMMING_WORKERS = 3
 
 
-def summing_node(corner, front, codes):
+def summing_node(corner, front, codes, rate=NOMINAL):
     """Tap weights, sampling instant and slicer thresholds from six decks run three at a time."""
     dc_gain = abs(front.response_a[0]) * abs(front.impedance[0]) / (abs(front.impedance[0]) + 2 * SOURCE_OHMS)
     if not dc_gain > 0.01:
         raise spice.SimulationError(f"front-end DC gain {dc_gain:.3g} is too small to drive the slicers")
     centre = front.clock_delay_a - front.summer_delay
-    schedules = {kind: Schedule(kind, phase_centre=centre) for kind in SUMMING_DECKS}
+    schedules = {kind: Schedule(kind, phase_centre=centre, rate=rate) for kind in SUMMING_DECKS}
     jobs = []
     for schedule in schedules.values():
         deck, vectors = summing_deck(corner, schedule, codes, 0.1 / dc_gain, FINE_VOLTS / dc_gain, schedule.ramp_span / dc_gain,
@@ -714,24 +743,24 @@ def summing_node(corner, front, codes):
 class Clocked:
     """One summing-node run: its waveforms and the slicer clock edges in it."""
 
-    def __init__(self, time, wave, vdd):
-        self.time, self.wave, self.vdd = time, wave, vdd
+    def __init__(self, time, wave, vdd, rate=NOMINAL):
+        self.time, self.wave, self.vdd, self.half_rate = time, wave, vdd, rate.half_rate
         self.summer = wave["v(sumpa)"] - wave["v(sumna)"]
         self.clock = waves.crossings(time, wave["v(cka)"], vdd / 2, "rise")
 
     def edge(self, bench_edge):
         later = self.clock[self.clock > bench_edge]
-        if not len(later) or later[0] - bench_edge > HALF_RATE / 2:
+        if not len(later) or later[0] - bench_edge > self.half_rate / 2:
             raise spice.SimulationError(f"no slicer clock edge after {bench_edge * 1e9:.3f} ns")
         return later[0]
 
     def decision(self, node, edge):
         """The slicer's decision, read just before the next edge: near its threshold it resolves slowly."""
-        return waves.logic(self.time, self.wave[node], [edge + 0.8 * HALF_RATE], self.vdd)[0]
+        return waves.logic(self.time, self.wave[node], [edge + 0.8 * self.half_rate], self.vdd)[0]
 
     def resolution(self, node, edge):
         """Time from a slicer edge to its output's change, or NaN where the output held its decision."""
-        window = (self.time > edge) & (self.time < edge + 0.8 * HALF_RATE)
+        window = (self.time > edge) & (self.time < edge + 0.8 * self.half_rate)
         found = [waves.crossings(self.time[window], self.wave[node][window], self.vdd / 2, way) for way in ("rise", "fall")]
         changes = np.concatenate(found)
         return float(changes.min() - edge) if len(changes) else np.nan
@@ -764,7 +793,7 @@ def crossing_level(run, node, edges, shift, what):
 
 
 def fine_edges(run, schedule):
-    return [run.edge(schedule.fine_start + cycle * HALF_RATE) for cycle in range(1, schedule.fine_cycles + 1)]
+    return [run.edge(schedule.fine_start + cycle * schedule.rate.half_rate) for cycle in range(1, schedule.fine_cycles + 1)]
 
 
 def fine_threshold(run, schedule):
@@ -776,11 +805,12 @@ def phase_sweep(run, schedule, data_threshold):
     """Sampling offset, where the summer's crossing of the threshold stops reaching the decision, and the
     lag of the crossing behind the edge for a step at the sweep's centre."""
     lags, fresh, delays, rising_steps, edges, steps = [], [], [], [], [], []
+    half = schedule.rate.half_rate
     for index, step in enumerate(schedule.phase_steps):
-        bench = schedule.phase_start + index * HALF_RATE
+        bench = schedule.phase_start + index * half
         edge = run.edge(bench)
         rising = index % 2 == 0
-        window = (run.time > edge - 0.45 * HALF_RATE) & (run.time < edge + 0.45 * HALF_RATE)
+        window = (run.time > edge - 0.45 * half) & (run.time < edge + 0.45 * half)
         found = waves.crossings(run.time[window], run.summer[window], data_threshold, "rise" if rising else "fall")
         if len(found) != 1:
             continue
@@ -798,10 +828,10 @@ def phase_sweep(run, schedule, data_threshold):
 
 def slot_weights(run, schedule, shift):
     """Half the summer's step as the h2 sign flips in each code slot, read `shift` after the slicer edges."""
-    weights = []
+    weights, half = [], schedule.rate.half_rate
     for slot in range(len(schedule.tap_codes)):
-        before = run.edge(schedule.start + slot * 2 * HALF_RATE + HALF_RATE) + shift
-        after = run.edge(schedule.start + (slot + 1) * 2 * HALF_RATE) + shift
+        before = run.edge(schedule.start + slot * 2 * half + half) + shift
+        after = run.edge(schedule.start + (slot + 1) * 2 * half) + shift
         low, high = run.level([before, after])
         weights.append(0.5 * (high - low))
     return weights
@@ -809,7 +839,7 @@ def slot_weights(run, schedule, shift):
 
 def ramp_edges(run, schedule):
     """Slicer edges that read each level of a ramp after its first."""
-    return [run.edge(schedule.ramp_start + cycle * HALF_RATE) for cycle in range(1, len(schedule.ramp_shares))]
+    return [run.edge(schedule.ramp_start + cycle * schedule.rate.half_rate) for cycle in range(1, len(schedule.ramp_shares))]
 
 
 def ramp_threshold(run, schedule, sampling_offset):
@@ -824,18 +854,19 @@ def summing_from_waves(runs, schedules, vdd):
     if missing:
         raise spice.SimulationError(f"summing-node decks {', '.join(missing)} gave no waveforms")
 
-    fine = Clocked(*runs["fine"], vdd)
+    fine = Clocked(*runs["fine"], vdd, schedules["fine"].rate)
     data_threshold = fine_threshold(fine, schedules["fine"])
     sampling_offset, sweep_lag = phase_sweep(fine, schedules["fine"], data_threshold)
 
     # static transfer, read 50 ps before each edge, clear of the slicers' dip
-    rising = Clocked(*runs["transfer"], vdd)
+    rising = Clocked(*runs["transfer"], vdd, schedules["transfer"].rate)
     transfer = static_transfer(rising.level([edge - DIP_CLEARANCE for edge in ramp_edges(rising, schedules["transfer"])]))
 
     # error thresholds, read at the sampling instant as the lane reads the summer
-    low, check, high = [ramp_threshold(Clocked(*runs[kind], vdd), schedules[kind], sampling_offset) for kind in LEVEL_DECKS]
+    low, check, high = [ramp_threshold(Clocked(*runs[kind], vdd, schedules[kind].rate), schedules[kind], sampling_offset)
+                        for kind in LEVEL_DECKS]
 
-    run = Clocked(*runs["taps"], vdd)
+    run = Clocked(*runs["taps"], vdd, schedules["taps"].rate)
     table = TapTable(np.arange(2 ** CODE_BITS), superpose(TAP_CODES, slot_weights(run, schedules["taps"], sampling_offset)))
     dc_table = TapTable(table.codes, dc_weights(table.weights, dc_span(run, schedules["taps"], sampling_offset)))
 
@@ -845,10 +876,11 @@ def summing_from_waves(runs, schedules, vdd):
     sampling_ratio = sampling_dip(run, schedules["taps"], sampling_offset)
 
     outputs = waves.crossings(fine.time, fine.wave["v(dqa)"], vdd / 2, "rise")
-    delays = [later[0] - edge for edge in fine.clock if len(later := outputs[(outputs > edge) & (outputs < edge + HALF_RATE / 2)])]
+    delays = [later[0] - edge for edge in fine.clock if len(later := outputs[(outputs > edge) & (outputs < edge + fine.half_rate / 2)])]
     if not delays:
         raise spice.SimulationError("no data slicer output edge to time")
-    deck_delay = clock_delay(run.time, run.wave["v(ckp_source)"], run.wave["v(cka)"], vdd, schedules["taps"].stop)
+    deck_delay = clock_delay(run.time, run.wave["v(ckp_source)"], run.wave["v(cka)"], vdd, schedules["taps"].stop,
+                             rate=schedules["taps"].rate)
     return SummingNode(table, float(sampling_offset), float(data_threshold), LEVEL_CODES,
                        (float(low), float(high)), float(np.median(delays)),
                        float(sampling_ratio), transfer, deck_delay, dc_table, CHECK_CODE, float(check), sweep_lag)
@@ -925,11 +957,11 @@ def short_point(corner, front, node, label):
 
 
 def short_from_waves(tran, small, schedule, corner):
-    run = Clocked(*tran, corner.vdd)
+    run = Clocked(*tran, corner.vdd, schedule.rate)
     data_threshold = fine_threshold(run, schedule)
     sampling_offset = phase_sweep(run, schedule, data_threshold)[0]
     weight = slot_weights(run, schedule, sampling_offset)[0]
-    delay = clock_delay(run.time, run.wave["v(ckp_source)"], run.wave["v(cka)"], corner.vdd, schedule.stop)
+    delay = clock_delay(run.time, run.wave["v(ckp_source)"], run.wave["v(cka)"], corner.vdd, schedule.stop, rate=schedule.rate)
     return ShortPoint(corner.temp, corner.vdd, *small, delay, float(sampling_offset), float(data_threshold), float(weight))
 
 
@@ -962,14 +994,14 @@ def dc_weights(h2_weights, span):
 
 def sampling_dip(run, taps, sampling_offset):
     """Tap swing between codes 0 and 63 at the sampling instant, over the same swing just before the edge."""
-    swings = {}
+    swings, half = {}, taps.rate.half_rate
     for when in ("instant", "before"):
         shift = sampling_offset if when == "instant" else -DIP_CLEARANCE
         values = []
         for code in (0, 63):
             slot = taps.tap_codes.index(code)
-            before = run.edge(taps.start + slot * 2 * HALF_RATE + HALF_RATE) + shift
-            after = run.edge(taps.start + (slot + 1) * 2 * HALF_RATE) + shift
+            before = run.edge(taps.start + slot * 2 * half + half) + shift
+            after = run.edge(taps.start + (slot + 1) * 2 * half) + shift
             low, high = run.level([before, after])
             values.append(0.5 * (high - low))
         swings[when] = values[0] - values[1]

@@ -226,6 +226,7 @@ class RampRun:
         self.levels = span * (2 * np.asarray(schedule.ramp_shares) - 1)
         self.schedule, self.threshold = schedule, threshold
 
+    half_rate = measure.HALF_RATE
     edge = measure.Clocked.edge
 
     def level_at(self, instant):
