@@ -341,3 +341,112 @@ loading the matrix, which is mostly device evaluation.
 These are 394 simulated bits a corner, with no bit error in 272 to 288
 checked bits, so they prove no low error rate. Only the model estimates one
 (see the model notes).
+
+2.5 Gb/s
+--------
+
+The stretch mode runs the same script at 2.5 Gb/s as bench ``lane_2g5``
+(``python3 benches/lane.py --gbps 2.5``), with the same cells as the lane
+bench. It has ``no_corners``, so signoff runs it once, at tt, and its row
+``prbs_2g5`` (``lane_2g5.bit_errors``, at most 0) is a stretch row that is
+printed and gates nothing. While designing it is run with ``signoff sim
+signoff/lane.toml lane_2g5 --corner tt -j 2``. The bench measures the blocks
+again at the new rate, builds the model with a 400 ps UI, picks the sampling
+phase on that model, trains the logic on it and runs the transistor lane with
+those codes and that phase. It prints every figure of the lane bench and
+``unit_interval_ps``.
+
+The rate is a small ``Rate`` object (``model/measure.py``) that the bench
+hands down to the measurements, the model and the lane deck. Left out, it is
+2 Gb/s, and the decks of the other benches are the same, byte for byte, as
+on commit 673ea57. The half-rate clocks run at 1.25 GHz, so ``ckp`` rises
+every 800 ps and ``ckn`` 400 ps after it, and the demux gives 8-bit words at
+312.5 MHz on ``clk250``. The following scale with the UI:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Where
+     - What scales
+   * - measurement decks
+     - clock edges, code slots, the fine and ramp steps and the phase
+       sweep's steps (one clock period apart), the windows that read slicer
+       edges, decisions and resolution times, the clock delay's limits
+   * - model
+     - the pulse (one UI of EMF), its cursors one UI apart and the phase
+       search from 0.6 UI before the peak to 0.4 UI after it
+   * - lane deck
+     - source bits, clock phase, run length (the demux allowance is 16 UI,
+       6.4 ns), the quarter-UI window that finds each bit's sampling edge,
+       and the register energy deck's clocks
+   * - figures
+     - energy per bit, the mean power times one UI
+
+Circuit delays that the benches stand in for do not scale: a stepped code
+changes 0.35 ns after a sampling edge and the h2 sign 0.1 ns after it, as a
+register loaded from ``lda`` and the retimed decision would. The source
+edges stay at 30 ps and the clock edges at 40 ps. A measurement deck starts
+reading at 4 ns at either rate, with its clocks started two periods earlier,
+so a ramp's first level still settles for 4.3 ns before its first read
+(4.5 ns at 2 Gb/s). The training words and time-outs of the logic are counts
+of words and stand as they are. The logic is not re-timed by this bench:
+Icarus simulates it without delays, and its own timing at the 3.2 ns word
+period is left to the flow, which closes it at 4 ns.
+
+The run below is bench ``lane_2g5`` at tt on commit a8ba18d. Every block was
+simulated from its schematic except the summing node, which was simulated
+from its extraction with parallel devices merged. The logic trained on the
+model in 4,315 words, to codes h2, h3, h4, dc, lev of 26, 29, 30, 32, 48 on
+detector A and 25, 29, 29, 34, 49 on detector B. The model's sampling instant
+is 11,238 ps on A's pulse.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - 2.5 Gb/s, tt
+   * - ``bits_simulated`` (two runs)
+     - 406
+   * - ``bits_checked``
+     - 272
+   * - ``bit_errors``
+     - 0
+   * - ``eye_a_mv``, ``eye_b_mv``
+     - 213.2, 215.3
+   * - ``model_eye_mv``
+     - 211.8
+   * - ``model_error_pct``
+     - 0.65
+   * - ``eout_mismatches``
+     - 0
+   * - ``stat_eye_a_mv``, ``stat_eye_b_mv`` (model, 1e-12)
+     - 163.1, 148.5
+   * - ``model_worst_case_eye_mv``, ``cursor_mv``
+     - 218.9, 128.8
+   * - ``energy_pj_per_bit``
+     - 6.060
+   * - ``register_energy_pj_per_bit``
+     - 0.087
+   * - ``sampling_offset_ps``, ``tap_full_scale_mv``
+     - 28.7, 84.17
+   * - ``lane_clock_delay_ps``
+     - 94.30
+   * - ``deck_cpu_seconds``
+     - 1,029.6
+
+Each detector met all 127 PRBS7 positions. The two lane decks took 413.3
+and 403.1 CPU seconds (2.0 a simulated bit, 6,349 accepted time points each),
+the register energy deck 51.9 and the block measurements 161.3. The whole
+bench took 1,044.6 CPU seconds (user plus system, signoff and everything it
+ran) and 8.6 minutes on two to three cores, while other work shared the
+machine. The model bench at tt on the unchanged tree (commit 673ea57) gave a
+statistical eye of 190.6 mV, a worst-case eye of 257.6 mV and a cursor of
+135.2 mV at 2 Gb/s. The cursor is only 5% lower at 2.5 Gb/s, but the
+cursors lie closer together on the same pulse. Since h1 is not cancelled,
+the picked phase keeps h1 near zero (1.0 mV) and leaves a pre-cursor of
+9.1 mV against 0.2 mV at 2 Gb/s, and the tail past h4 adds 6.4 mV against
+4.7 mV (cursors of the model rebuilt from both runs' block measurements).
+
+These 272 checked bits prove no low error rate at 2.5 Gb/s. Only the model's
+statistical eye estimates one, with its 1 mV rms noise and 8 ps rms jitter,
+and it stays open at 1e-12 by 148.5 mV on detector B.
