@@ -8,7 +8,8 @@ transistor lane with the trained codes and PRBS7 through the SPICE channel.
 Everything it simulates goes through the corner's ``$SIGNOFF_HEADER`` and
 ``$SIGNOFF_NETLIST``, with ``spice/detector.sp`` and ``spice/rx_afe.sp``
 included on top. The benches ``model`` and ``model_ramp`` run the same script
-and stop before the transistor lane (see the model notes).
+and stop before the transistor lane (see the model notes), and ``lane_2g5``
+runs it whole at 2.5 Gb/s (see the last section).
 
 Measurements
 ------------
@@ -434,16 +435,21 @@ is 11,238 ps on A's pulse.
    * - ``deck_cpu_seconds``
      - 1,029.6
 
-Each detector met all 127 PRBS7 positions. The two lane decks took 413.3
-and 403.1 CPU seconds (2.0 a simulated bit, 6,349 accepted time points each),
-the register energy deck 51.9 and the block measurements 161.3. The whole
+Each detector met all 127 PRBS7 positions. In the first lane deck,
+``clk250`` fell every 3.20 ns, ``cka`` rose every 800 ps and ``ckb`` 400 ps
+after it, all within 3 ps. The lane draws 15.2 mW against 14.3 mW at 2 Gb/s
+(7.131 pJ/bit in the lane bench at tt on commit 60d3d76), because the clock
+path and the demux switch more often, so the energy per bit falls by less
+than the UI. The two lane decks took 413.3 and 403.1 CPU seconds (2.0 a
+simulated bit, about 6,350 accepted time points each), the register energy
+deck 51.9 and the block measurements 161.3. The whole
 bench took 1,044.6 CPU seconds (user plus system, signoff and everything it
 ran) and 8.6 minutes on two to three cores, while other work shared the
 machine. The model bench at tt on the unchanged tree (commit 673ea57) gave a
 statistical eye of 190.6 mV, a worst-case eye of 257.6 mV and a cursor of
 135.2 mV at 2 Gb/s. The cursor is only 5% lower at 2.5 Gb/s, but the
 cursors lie closer together on the same pulse. Since h1 is not cancelled,
-the picked phase keeps h1 near zero (1.0 mV) and leaves a pre-cursor of
+the phase that the model picks holds h1 at 1.0 mV and leaves a pre-cursor of
 9.1 mV against 0.2 mV at 2 Gb/s, and the tail past h4 adds 6.4 mV against
 4.7 mV (cursors of the model rebuilt from both runs' block measurements).
 
