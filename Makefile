@@ -11,7 +11,7 @@ EYE ?= $(wildcard build/signoff/lane/spec/lane/tt/lane/segment_*/eye.npz)
 MODEL_TT ?= build/signoff/lane/spec/model/tt/lane/model.npz
 MODEL_SS ?= build/signoff/lane/spec/model/ss/lane/model.npz
 
-.PHONY: setup tables lane bench test unit signoff plots results crossed layout extracted layout-picture clean
+.PHONY: setup tables lane bench test unit signoff plots results power docs-tables crossed layout extracted layout-picture clean
 
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -65,6 +65,20 @@ layout-picture: layout
 
 results:
 	$(PYTHON) tools/results.py README.md build/signoff/lane/report.json build/signoff/summer/report.json
+
+# Power by block at tt: the lane bench's first run at tt of the whole run made in RUN, again,
+# with each block group on a supply of its own (about 420 CPU seconds). It fails unless the
+# groups add up to the lane bench's energy per bit within 3%.
+RUN ?= .
+power:
+	$(PYTHON) tools/power.py $(RUN) --out build/power
+
+build/power/power.json:
+	$(MAKE) power
+
+# the datasheet's and the link budget's tables from the whole run made in RUN
+docs-tables: build/power/power.json
+	$(PYTHON) tools/datasheet_tables.py $(RUN) --power build/power/power.json
 
 # Crossed corners, outside CI, e.g. make -j3 crossed. Every bench runs to its
 # end and its log is kept, failures too; the summary lists every row judged.
