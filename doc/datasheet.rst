@@ -174,8 +174,9 @@ sampling instant. The model picks the instant from the equalised pulse
 response, and the benches delay the clocks so that they reach the slicers at
 that instant, using the clock buffers' delay measured at the corner. The
 instant lies a little ahead of the pulse peak at the summer output, by the
-amount that the link budget gives at each corner. A host that places the clock phase some
-other way must hold it within the bathtub of the plots below.
+amount that the link budget gives at each corner. A host that places the
+clock phase some other way must hold it within the bathtub of the plots
+below.
 
 Registers
 ---------
@@ -327,12 +328,12 @@ restarts at every change of state.
      - step 1, codes follow supply and temperature
      - never
      - a rail sets STATUS bit 10 and the reason, and adaptation goes on
-     -
+     - until reset
    * - FAIL
      - ``failed`` is asserted and the codes hold
      - reset
-     -
-     -
+     - n/a
+     - until reset
 
 With the default registers, training takes CAL's own time plus 1024, 2048
 and at least 1040 words, and a sequencer that has not trained by 6,144 words
@@ -351,8 +352,8 @@ lane figures below, and ``doc/training_tt.png`` shows the codes at tt.
 Performance
 -----------
 
-Every row of the specification is held at every corner by ``signoff run``.
-A transistor figure comes from ngspice on the schematic netlists with
+``signoff run`` holds every row of the specification at each corner that
+the row names. A transistor figure comes from ngspice on the schematic netlists with
 estimated wire loads and detector A's summing node drawn and extracted
 (capacitance only), in both detectors. A model figure is an estimate from
 the statistical eye, which assumes 1 mV rms Gaussian noise and 8 ps rms
@@ -615,7 +616,7 @@ not run is written so.
      - -0.05386
      - 0.2988
      - mV
-     - model (model bench)
+     - schematic with the extracted summing node, transistors (model bench)
      - met
    * - summing-node disturbance at the sampling instants for a 31 to 32 code step with 30 ps of bit skew (review R4)
      - at most 1
@@ -780,13 +781,13 @@ The transistor lane at each corner and the model at the same corner:
      - 4320
      - words
      - model bench, logic on the model
-   * - Time to train at 250 MHz words
+   * - Time to train, 4 ns a word
      - 17.3
      - 17.1
      - 17.3
      - us
      - model bench, logic on the model
-   * - Sampling instant after the source edge (the bench sets the clock)
+   * - Sampling instant after the source's edge, channel delay included
      - 11,217
      - 11,263
      - 11,192

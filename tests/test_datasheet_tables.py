@@ -161,6 +161,9 @@ def make_run(root, lane=LANE, model=MODEL, values=VALUES, flow=None):
             folder = signoff / "lane/spec" / bench / corner
             folder.mkdir(parents=True)
             (folder / "command.log").write_text("".join(f"{name} = {value}\n" for name, value in figures.items()))
+        folder = signoff / "lane/spec/ctle" / corner
+        folder.mkdir(parents=True)
+        (folder / "run.log").write_text("boost_db = 1.37e+01\npeak_ghz            =  1.842083e+00\n")
     if flow is not None:
         folder = signoff / "lane/spec/flow/tt"
         folder.mkdir(parents=True)
@@ -218,12 +221,13 @@ def test_margins_name_the_worst_corner_and_the_distance(tmp_path):
 
 def test_budget_rows_from_known_details(tmp_path):
     run = make_run(tmp_path)
-    detail = {"cursor": 0.135, "pre": 0.0002, "pre2": 0.0, "h1": 0.00004, "before": [-0.020, -0.009, -0.003],
+    detail = {"cursor": 0.135, "peak": 0.141, "pre": 0.0002, "h1": 0.00004, "before": [-0.020, -0.009, -0.003],
               "codes": {"h2": 26, "h3": 29, "h4": 30, "dc": 33, "lev": 50}, "residual": {2: -0.005, 3: -0.002, 4: 0.001},
-              "tail": 0.0047, "lsb": 0.0027, "full_scale": 0.085, "phase": -71e-12, "isi_eye": 0.233,
-              "noise_eye": 0.223, "eye": 0.191, "worse_eye": 0.1906, "threshold": -0.0014}
+              "tail": 0.0047, "lsb": 0.0027, "phase": -71e-12, "isi_eye": 0.233,
+              "noise_eye": 0.223, "eye": 0.191, "worse_eye": 0.1906}
     table = tables.budget_table(run, {corner: detail for corner in tables.CORNERS})
-    assert cells_of(table, "Cursor h0 at the summer output")[:3] == ["135", "135", "135"]
+    assert cells_of(table, "Cursor h0 at the summer output, at the sampling phase")[:3] == ["135", "135", "135"]
+    assert cells_of(table, "CTLE peak frequency")[:3] == ["1.84", "1.84", "1.84"]
     assert cells_of(table, "h2 before its tap, trained code")[0] == "-20 (26)"
     assert cells_of(table, "Worst quantisation of h2 to h4 (half an LSB each)")[0] == "4.05"
     assert cells_of(table, "Residual data-slicer offset after DC trim, worst of 30 samples")[:3] == ["3.1", "3.3", "3.4"]
@@ -237,7 +241,7 @@ def test_datasheet_sections_from_a_whole_run(tmp_path):
     assert cells_of(sections["area"], "Receiver logic, rx_digital")[0] == "not yet run"
     assert cells_of(sections["area"], "Summing node of detector A (summer, four tap DACs, sign switches)")[0] == "15,855"
     assert cells_of(sections["power"], "Total")[:2] == ["10", "14.0"]
-    assert cells_of(sections["lane-figures"], "Time to train at 250 MHz words")[:3] == ["16", "16", "16"]
+    assert cells_of(sections["lane-figures"], "Time to train, 4 ns a word")[:3] == ["16", "16", "16"]
     assert "SIGNOFF OPEN" in sections["datasheet-run"]
 
 

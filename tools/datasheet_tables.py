@@ -27,6 +27,8 @@ CURSOR_CHECK_MV = 0.05
 EYE_CHECK_MV = 0.5
 FLOW_AREA = "area_um2"
 LANE_2G5_FIGURES = ("bit_errors", "bits_checked", "eye_height_mv")
+# figures of the model benches that come from the model itself, not from their block measurement
+MODEL_FIGURES = ("eye_height_mv", "trained", "range_flagged")
 
 
 class TableError(RuntimeError):
@@ -76,7 +78,7 @@ def read_values(path):
 def bench_figures(path):
     """Figures that a command bench printed in its log, as name: value."""
     found = {}
-    for name, value in re.findall(r"(?m)^([a-z][a-z0-9_]*) = (\S+)$", need(path).read_text()):
+    for name, value in re.findall(r"(?m)^([a-z][a-z0-9_]*)[ \t]*=[ \t]*(\S+)[ \t]*$", need(path).read_text()):
         found[name] = number(value, f"{path}: {name}")
     return found
 
@@ -131,6 +133,9 @@ class Run:
 
     def bench(self, bench, corner):
         return bench_figures(self.signoff / "lane/spec" / bench / corner / "command.log")
+
+    def deck(self, bench, corner):
+        return bench_figures(self.signoff / "lane/spec" / bench / corner / "run.log")
 
     def optional_bench(self, bench):
         """Figures of a bench that may not exist yet, from its first run folder, or None."""
@@ -229,8 +234,8 @@ def worst_at(row, entries, corner):
 def source_of(run, config, row):
     if config == "summer":
         return "extracted summing node, dac bench"
-    bench = row["figure"].split(".")[0]
-    if bench in ("model", "model_ramp"):
+    bench, name = row["figure"].split(".", 1)
+    if bench in ("model", "model_ramp") and name in MODEL_FIGURES:
         return f"model ({bench} bench)"
     if bench == "logic":
         return "logic simulation (logic bench)"
@@ -299,10 +304,10 @@ def lane_table(run):
     line("Deterministic model eye over the same bits", "model_eye_mv", "mV", "lane bench, model")
     line("Statistical eye at 1e-12, estimate", "eye_height_mv", "mV", "model bench, model", models)
     line("Words to train on the model", "words_to_train", "words", "model bench, logic on the model", models)
-    rows.append(["Time to train at 250 MHz words"]
+    rows.append(["Time to train, 4 ns a word"]
                 + [fmt(figure(models[corner], "words_to_train", f"the model bench at {corner}") * 4e-3, 3) for corner in CORNERS]
                 + ["us", "model bench, logic on the model"])
-    line("Sampling instant after the source edge (the bench sets the clock)", "sampling_instant_ps", "ps", "model bench, model", models)
+    line("Sampling instant after the source's edge, channel delay included", "sampling_instant_ps", "ps", "model bench, model", models)
     energy = figure(lanes["tt"], "energy_pj_per_bit", where("tt"))
     rows.append(["Energy per bit, pad to demux outputs, clock buffers included", fmt(energy), "n/a", "n/a", "pJ/bit",
                  "lane bench, transistors"])
@@ -381,12 +386,12 @@ def detector_budget(run, corner):
                              f"{what} is {value * 1e3:.2f} mV")
     peak = pulse.time[int(np.argmax(pulse.volts))]
     return {
-        "cursor": cursor[0], "pre": cursor[-1], "pre2": cursor[-2], "h1": cursor[1],
+        "cursor": cursor[0], "peak": float(pulse.volts.max()), "pre": cursor[-1], "h1": cursor[1],
         "before": [cursor[tap] for tap in stateye.TAPS], "codes": codes, "residual": residual,
         "tail": sum(abs(cursor[offset]) for offset in cursor if offset > max(stateye.TAPS)),
-        "lsb": abs(weights[-1] - weights[0]) / 63, "full_scale": 0.5 * abs(weights[-1] - weights[0]),
+        "lsb": abs(weights[-1] - weights[0]) / 63,
         "phase": instant - peak, "isi_eye": isi_eye, "noise_eye": noise_eye, "eye": eye,
-        "worse_eye": figure(figures, "eye_height_mv", where) / 1e3, "threshold": node.data_threshold,
+        "worse_eye": figure(figures, "eye_height_mv", where) / 1e3,
     }
 
 
@@ -399,6 +404,7 @@ def budget_table(run, details):
     for name, values in (("ctle_boost", boost), ("offset", offset)):
         if any(value is None for value in values.values()):
             raise TableError(f"the run has no {name} figure at every corner")
+    peaks = {corner: figure(run.deck("ctle", corner), "peak_ghz", f"the ctle bench at {corner}") for corner in CORNERS}
     loss = channel.loss_db()
     mv = lambda value: fmt(value * 1e3, 3)
     each = lambda key, scale=1e3, digits=3: [fmt(details[corner][key] * scale, digits) for corner in CORNERS]
@@ -406,8 +412,10 @@ def budget_table(run, details):
         ["Launch, differential peak to peak", *[fmt(LAUNCH_MVPPD)] * 3, "mVppd", "bench source, 50 ohm a side, 30 ps edges"],
         ["Channel loss at 1 GHz, pad capacitance included", *[fmt(loss, 3)] * 3, "dB", "channel model (scikit-rf), same at every corner"],
         ["CTLE boost at 1 GHz over DC", *[fmt(boost[corner], 3) for corner in CORNERS], "dB", "ctle bench, schematic"],
+        ["CTLE peak frequency", *[fmt(peaks[corner], 3) for corner in CORNERS], "GHz", "ctle bench, schematic"],
+        ["Pulse peak at the summer output", *each("peak"), "mV", "model bench, model"],
         ["Sampling phase against the pulse peak", *each("phase", 1e12), "ps", "model bench, model"],
-        ["Cursor h0 at the summer output", *each("cursor"), "mV", "model bench, model"],
+        ["Cursor h0 at the summer output, at the sampling phase", *each("cursor"), "mV", "model bench, model"],
         ["Pre-cursor h-1", *each("pre"), "mV", "model bench, model"],
         ["h1, absorbed by the CTLE and the phase", *each("h1"), "mV", "model bench, model"],
     ]

@@ -216,10 +216,14 @@ def main():
 
     source = (args.lane or args.run / "build/signoff/lane/spec/lane/tt").resolve()
     figures, codes_a, codes_b = lane_inputs(source)
-    vdd = 1.2
+    supply = re.findall(r"(?im)^\.param\s+vdd\s*=\s*(\S+)\s*$", (source / "header.spice").read_text())
+    temperature = re.findall(r"(?im)^\.temp\s+(\S+)\s*$", (source / "header.spice").read_text())
+    if len(supply) != 1 or len(temperature) != 1:
+        raise PowerError(f"{source / 'header.spice'} does not set vdd and .temp once each")
+    vdd, temp = float(supply[0]), float(temperature[0])
     out = args.out.resolve()
     out.mkdir(parents=True, exist_ok=True)
-    corner = spice.Corner("tt", vdd, 27.0, source / "header.spice", source / "cells.spice", out)
+    corner = spice.Corner("tt", vdd, temp, source / "header.spice", source / "cells.spice", out)
 
     # the lane bench's first segment, as it planned it
     front, node = measure.load_blocks(source / "lane/blocks.npz")
