@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Supply power of each block group of the transistor lane at tt, each group fed by a supply source of its own in a copy of the lane deck."""
+"""Supply power of each block group of the transistor lane at tt."""
 
 import argparse
 import json
@@ -70,6 +70,10 @@ def inline_includes(deck, files):
     return deck
 
 
+# Zero-volt sources in series with each block's vdd moved the lane deck's operating point
+# onto an unsettled demux latch, and the transient stopped at 14 fs on every solver order
+# that the bench falls back to. A supply source for each group keeps vdd a node held by a
+# source to ground, as in the lane bench, and ran through.
 def probe_deck(deck, vdd, probed=PROBED, blocks=BLOCKS):
     """The deck with every leaf block fed from a supply of its group, and the supplies' current vectors.
 
