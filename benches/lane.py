@@ -23,6 +23,8 @@ from model.lanemodel import LaneModel  # noqa: E402
 DEMUX_LATENCY = 8e-9
 TRAINING_GROUPS = 16384
 BATHTUB_PHASES = np.arange(-300e-12, 301e-12, 5e-12)
+MARGIN_PHASE_STEP = 5e-12
+MARGIN_THRESHOLD_STEP = 1e-3
 
 
 def figure(name, value):
@@ -63,17 +65,45 @@ def report_training(result, before=None):
     return done
 
 
-def save_model(path, corner, result, lane_model, codes, eyes):
-    """Training trace and bathtubs, for the plots."""
+def margin_scans(lane_model, codes):
+    """Each detector over a whole UI about its own instant and over its eye, with its own codes."""
+    ui = lane_model.pulses["a"].ui
+    steps = int(round(ui / 2 / MARGIN_PHASE_STEP))
+    phases = np.arange(-steps, steps + 1) * MARGIN_PHASE_STEP
+    cursor = max(abs(float(lane_model.pulses[name].at(lane_model.instants[name]))) for name in ("a", "b"))
+    reach = 10 * int(np.ceil(1.2 * cursor / 10e-3))
+    thresholds = np.arange(-reach, reach + 1) * MARGIN_THRESHOLD_STEP
+    return {name: stateye.margin_scan(lane_model.detector(name), codes[name], phases, thresholds) for name in ("a", "b")}
+
+
+def report_margins(scans):
+    found = stateye.margins(scans)
+    for name, (phase, _) in found.items():
+        figure(f"margin_phase_{name}_ps", phase.width * 1e12)
+        figure(f"margin_centre_{name}_ps", phase.centre * 1e12)
+    worse = stateye.worse_margins(found)
+    figure("margin_phase_ps", worse.phase.width * 1e12)
+    figure("margin_early_ps", worse.shared.low * 1e12)
+    figure("margin_late_ps", worse.shared.high * 1e12)
+    figure("margin_centre_ps", worse.shared.centre * 1e12)
+    figure("margin_threshold_mv", worse.threshold.width * 1e3)
+    figure("margin_threshold_centre_mv", worse.threshold.centre * 1e3)
+
+
+def save_model(path, corner, result, lane_model, codes, eyes, scans):
+    """Training trace, bathtubs and margin scans, for the plots."""
     columns = {}
     for name in ("a", "b"):
         unpacked = [training.unpack_codes(value) for value in result.trace[f"codes_{name}"]]
         for tap in training.CODE_NAMES:
             columns[f"{tap}_{name}"] = np.array([codes_of[tap] for codes_of in unpacked])
     tubs = {f"bathtub_{name}": stateye.bathtub(lane_model.detector(name), codes[name], BATHTUB_PHASES) for name in ("a", "b")}
+    margins = {f"margin_log10_ber_{name}": scan.log10_ber.astype(np.float32) for name, scan in scans.items()}
     np.savez_compressed(path, corner=corner.name, cycle=result.trace["cycle"], state=result.trace["state"],
                         trained=result.trace["trained"], states=np.array(training.STATES), phases=BATHTUB_PHASES,
-                        eye_a=eyes["a"].height, eye_b=eyes["b"].height, **columns, **tubs)
+                        eye_a=eyes["a"].height, eye_b=eyes["b"].height, **columns, **tubs,
+                        margin_phases=scans["a"].phases, margin_thresholds=scans["a"].thresholds,
+                        margin_noise_rms=stateye.NOISE_RMS, margin_jitter_rms=stateye.JITTER_RMS, **margins)
 
 
 def ramp_model(corner, front, node, lane_model):
@@ -130,7 +160,11 @@ def main():
     parser.add_argument("--bits", type=int, help="override the run length (whole words)")
     parser.add_argument("--model-only", action="store_true", help="stop before the transistor lane")
     parser.add_argument("--ramp", action="store_true", help="model only, through the temperature ramp and supply step")
+    parser.add_argument("--phase-offset-ps", type=float, default=0.0,
+                        help="move the transistor lane's sampling clocks from the model's phase")
     args = parser.parse_args()
+    if args.phase_offset_ps and (args.model_only or args.ramp):
+        parser.error("a phase offset moves only the transistor lane")
 
     corner = spice.Corner.from_environment()
     folder = corner.folder / "lane"
@@ -185,7 +219,9 @@ def main():
         figure("corner_eye_mv", stateye.worst({name: eye.height for name, eye in eyes.items()})[1] * 1e3)
         figure("eye_height_mv", least * 1e3)
         return 0
-    save_model(folder / "model.npz", corner, result, lane_model, codes, eyes)
+    scans = margin_scans(lane_model, codes)
+    report_margins(scans)
+    save_model(folder / "model.npz", corner, result, lane_model, codes, eyes, scans)
     if args.model_only:
         figure("eye_height_mv", stateye.worst({name: eye.height for name, eye in eyes.items()})[1] * 1e3)
         return 0
@@ -194,12 +230,19 @@ def main():
     chosen_b = {tap: (codes_b[f"h{tap}"], float(node.taps.weights[codes_b[f"h{tap}"]])) for tap in stateye.TAPS}
     dc_a, dc_b = float(node.dc_taps.weights[codes_a["dc"]]), float(node.dc_taps.weights[codes_b["dc"]])
     figure("stat_eye_mv", stateye.worst({name: eye.height for name, eye in eyes.items()})[1] * 1e3)
+    shift = args.phase_offset_ps * 1e-12
+    if shift:
+        if not scans["a"].phases[0] <= shift <= scans["a"].phases[-1]:
+            raise ValueError(f"a phase offset of {args.phase_offset_ps} ps lies outside the margin scan")
+        figure("phase_offset_ps", args.phase_offset_ps)
+        for name, scan in scans.items():
+            figure(f"model_log10_ber_{name}", np.interp(shift, scan.phases, scan.phase_cut(0.0)))
 
     # transistor lane, in parallel runs that take the pattern up one after another
     peak = pulse_a.time[int(np.argmax(pulse_a.volts))]
     count = args.bits or lane.bit_count(peak, DEMUX_LATENCY)
     starts = lane.segment_starts()
-    plans = [lane.Plan(lane.segment_bits(start, count), instant, front.clock_delay_a + node.sampling_offset,
+    plans = [lane.Plan(lane.segment_bits(start, count), instant + shift, front.clock_delay_a + node.sampling_offset,
                        front.clock_delay_b + node.sampling_offset) for start in starts]
 
     def simulate(index):

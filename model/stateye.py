@@ -340,3 +340,177 @@ def worst(eyes):
         raise ValueError("an eye height is not finite")
     name = min(heights, key=heights.get)
     return name, heights[name]
+
+
+# margin scan over sampling phase and decision threshold
+
+SCAN_STEP = 100e-6
+LOG10_FLOOR = -30.0
+
+
+@dataclass
+class MarginScan:
+    """log10 of the error rate over phase offsets from the detector's instant and threshold offsets.
+
+    A threshold offset moves the decision level from the trained one (data threshold less the DC
+    weight), referred to the summer output. Rates under 1e-30 read as the floor.
+    """
+
+    phases: np.ndarray
+    thresholds: np.ndarray
+    log10_ber: np.ndarray
+
+    def __post_init__(self):
+        self.phases = np.asarray(self.phases, dtype=float)
+        self.thresholds = np.asarray(self.thresholds, dtype=float)
+        self.log10_ber = np.asarray(self.log10_ber, dtype=float)
+        for name in ("phases", "thresholds"):
+            axis = getattr(self, name)
+            if axis.ndim != 1 or len(axis) < 3 or not np.all(np.isfinite(axis)) or np.any(np.diff(axis) <= 0):
+                raise ValueError(f"scan {name} must be at least 3 finite values rising")
+        if self.log10_ber.shape != (len(self.phases), len(self.thresholds)):
+            raise ValueError("scan grid does not match its axes")
+        if not np.all(np.isfinite(self.log10_ber)) or np.any(self.log10_ber > 0):
+            raise ValueError("scan grid holds a non-finite value or a rate above 1")
+
+    def phase_cut(self, threshold=0.0):
+        """log10 error rate against phase at one threshold offset."""
+        if not self.thresholds[0] <= threshold <= self.thresholds[-1]:
+            raise ValueError("threshold lies outside the scan")
+        return np.array([np.interp(threshold, self.thresholds, row) for row in self.log10_ber])
+
+    def threshold_cut(self, phase=0.0):
+        """log10 error rate against threshold at one phase offset."""
+        if not self.phases[0] <= phase <= self.phases[-1]:
+            raise ValueError("phase lies outside the scan")
+        return np.array([np.interp(phase, self.phases, column) for column in self.log10_ber.T])
+
+
+def rate_on_thresholds(detector, offset, codes, thresholds, noise_rms, step):
+    """Error rate at each threshold offset at one phase offset, noise included, no jitter."""
+    spread = summer_distribution(detector, offset, codes, step)
+    values = np.concatenate([part[0] for part in spread])
+    reach = (NOISE_SIGMAS + 2) * noise_rms
+    low = min(values.min(), thresholds[0]) - reach
+    high = max(values.max(), thresholds[-1]) + reach
+    grid = np.arange(np.floor(low / step), np.ceil(high / step) + 1) * step
+    kernel = gaussian_kernel(noise_rms, step)
+    tails = []
+    for where, probability in spread:
+        position = (where - grid[0]) / step
+        index = np.floor(position).astype(int)
+        share = position - index
+        pdf = np.bincount(index, probability * (1 - share), len(grid))
+        pdf += np.bincount(index + 1, probability * share, len(grid))[: len(grid)]
+        tails.append(np.convolve(pdf, kernel, mode="same"))
+    # A one is wrong below the threshold and a zero above it. Each tail is summed from its far end
+    # and read at its bins' outer edges, half a step from their centres.
+    below = np.cumsum(tails[0])
+    above = np.cumsum(tails[1][::-1])[::-1]
+    logs = [np.interp(thresholds, grid + shift, np.log(np.maximum(tail, 1e-300)))
+            for tail, shift in ((below, step / 2), (above, -step / 2))]
+    return 0.5 * (np.exp(logs[0]) + np.exp(logs[1]))
+
+
+def margin_scan(detector, codes, phases, thresholds, noise_rms=NOISE_RMS, jitter_rms=JITTER_RMS, step=SCAN_STEP):
+    """Statistical error rate over phase offsets and threshold offsets, with Gaussian noise and jitter.
+
+    As in the bathtub, noisy rates are worked out on the jitter grid's spacing and averaged with its
+    weights. The voltage grid is five times coarser than the eye's, which moves the edges of a whole
+    UI's scan by well under a picosecond and keeps it to about a CPU second per detector.
+    """
+    check_codes(codes)
+    if not noise_rms > 0:
+        raise ValueError("noise must be positive")
+    phases, thresholds = np.asarray(phases, dtype=float), np.asarray(thresholds, dtype=float)
+    for name, axis in (("phases", phases), ("thresholds", thresholds)):
+        if axis.ndim != 1 or len(axis) < 3 or not np.all(np.isfinite(axis)) or np.any(np.diff(axis) <= 0):
+            raise ValueError(f"{name} must be at least 3 finite values rising")
+    offsets, chances = jitter_grid(jitter_rms)
+    if len(offsets) == 1:
+        lattice = phases
+    else:
+        spacing = offsets[1] - offsets[0]
+        lattice = np.arange(phases[0] + offsets[0], phases[-1] + offsets[-1] + 1.5 * spacing, spacing)
+    rates = np.array([rate_on_thresholds(detector, phase, codes, thresholds, noise_rms, step) for phase in lattice])
+    if len(offsets) > 1:
+        rates = np.array([[np.sum(chances * np.interp(phase + offsets, lattice, column)) for column in rates.T]
+                          for phase in phases])
+    rates = np.clip(rates, 10 ** LOG10_FLOOR, 1.0)
+    return MarginScan(phases, thresholds, np.log10(rates))
+
+
+@dataclass
+class Opening:
+    low: float
+    high: float
+
+    @property
+    def width(self):
+        return self.high - self.low
+
+    @property
+    def centre(self):
+        return 0.5 * (self.low + self.high)
+
+
+def opening(axis, log10_ber, ber=BER_TARGET, reference=0.0):
+    """Interval of the axis where the error rate stays at or below the target, edges interpolated in log10.
+
+    The interval taken is the one that holds the reference, or else the widest. A closed eye gives a
+    width of zero at the lowest rate; an interval that runs off either end of the axis is an error.
+    """
+    axis, log10_ber = np.asarray(axis, dtype=float), np.asarray(log10_ber, dtype=float)
+    if axis.ndim != 1 or axis.shape != log10_ber.shape or len(axis) < 3:
+        raise ValueError("an opening needs one rate for every point of at least 3")
+    if not (np.all(np.isfinite(axis)) and np.all(np.isfinite(log10_ber))) or np.any(np.diff(axis) <= 0):
+        raise ValueError("an opening needs finite rates on a rising axis")
+    target = np.log10(ber)
+    good = log10_ber <= target
+    if not good.any():
+        lowest = float(axis[np.argmin(log10_ber)])
+        return Opening(lowest, lowest)
+    edges = np.flatnonzero(np.diff(np.concatenate([[0], good.astype(int), [0]])))
+    runs = list(zip(edges[::2], edges[1::2] - 1))
+    holding = [run for run in runs if axis[run[0]] <= reference <= axis[run[1]]]
+    first, last = holding[0] if holding else max(runs, key=lambda run: axis[run[1]] - axis[run[0]])
+    if first == 0 or last == len(axis) - 1:
+        raise ValueError("the opening runs off the end of the scan")
+
+    def crossing(inside, outside):
+        share = (target - log10_ber[inside]) / (log10_ber[outside] - log10_ber[inside])
+        return float(axis[inside] + share * (axis[outside] - axis[inside]))
+
+    return Opening(crossing(first, first - 1), crossing(last, last + 1))
+
+
+def margins(scans, ber=BER_TARGET):
+    """Openings of each detector's scan, at the trained threshold across phase and at its phase across threshold.
+
+    Returns name: (phase Opening, threshold Opening).
+    """
+    if not scans:
+        raise ValueError("no scan to read")
+    return {name: (opening(scan.phases, scan.phase_cut(0.0), ber), opening(scan.thresholds, scan.threshold_cut(0.0), ber))
+            for name, scan in scans.items()}
+
+
+@dataclass
+class Margins:
+    phase_detector: str
+    phase: Opening          # the smaller phase opening of the detectors
+    threshold_detector: str
+    threshold: Opening      # the smaller threshold opening
+    shared: Opening         # phase offsets at which every detector stays open
+
+
+def worse_margins(found):
+    """The smaller openings of several detectors, as margins() gives them, and the phase interval they share."""
+    if not found:
+        raise ValueError("no detector's margins to choose from")
+    phase_detector, _ = worst({name: phase.width for name, (phase, _) in found.items()})
+    threshold_detector, _ = worst({name: threshold.width for name, (_, threshold) in found.items()})
+    low = max(phase.low for phase, _ in found.values())
+    high = min(phase.high for phase, _ in found.values())
+    shared = Opening(low, high) if high > low else Opening(0.5 * (low + high), 0.5 * (low + high))
+    return Margins(phase_detector, found[phase_detector][0], threshold_detector, found[threshold_detector][1], shared)

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Training trace and bathtub from the model.npz that the model bench saves in its run folder."""
+"""Training trace, bathtub and margin scan from the model.npz that the model bench saves in its run folder."""
 
 import argparse
 from pathlib import Path
@@ -42,9 +42,10 @@ def training(data, out, title):
     save(figure, out)
 
 
-def save(figure, out):
+def save(figure, out, tight=True):
     """PNG with a palette of 64 colours, a third of the size of the full-colour one."""
-    figure.tight_layout()
+    if tight:
+        figure.tight_layout()
     figure.savefig(out, dpi=80)
     Image.open(out).convert("RGB").quantize(64).save(out, optimize=True)
 
@@ -64,15 +65,35 @@ def bathtub(data, out, title):
     save(figure, out)
 
 
+def margin(data, out, title):
+    phases, thresholds = data["margin_phases"] * 1e12, data["margin_thresholds"] * 1e3
+    levels = np.arange(-30, 1, 3)
+    figure, axes = plt.subplots(1, 2, sharey=True, figsize=(10, 4.8), layout="constrained")
+    for axis, detector in zip(axes, ("a", "b")):
+        grid = data[f"margin_log10_ber_{detector}"].T
+        filled = axis.contourf(phases, thresholds, grid, levels=levels, cmap="viridis")
+        edge = axis.contour(phases, thresholds, grid, levels=[-12], colors="white", linewidths=1.5, linestyles="solid")
+        axis.clabel(edge, fmt={-12: "1e-12"}, fontsize=7)
+        axis.plot(0, 0, "r+", markersize=12, markeredgewidth=2, label="model's phase and trained threshold")
+        axis.set_title(f"detector {detector.upper()}", fontsize=9)
+        axis.set_xlabel("sampling phase from the model's instant (ps)")
+    axes[0].set_ylabel("threshold from the trained level (mV)")
+    axes[0].legend(fontsize=7, loc="lower left")
+    figure.colorbar(filled, ax=axes, label="log10 bit error rate (estimate)")
+    noise, jitter = float(data["margin_noise_rms"]) * 1e3, float(data["margin_jitter_rms"]) * 1e12
+    figure.suptitle(f"{title}\nModel estimate with {noise:g} mV rms noise and {jitter:g} ps rms jitter", fontsize=10)
+    save(figure, out, tight=False)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("kind", choices=("training", "bathtub"))
+    parser.add_argument("kind", choices=("training", "bathtub", "margin"))
     parser.add_argument("npz")
     parser.add_argument("out")
     parser.add_argument("--title", default="")
     args = parser.parse_args()
     data = load(args.npz)
-    (training if args.kind == "training" else bathtub)(data, args.out, args.title)
+    {"training": training, "bathtub": bathtub, "margin": margin}[args.kind](data, args.out, args.title)
 
 
 if __name__ == "__main__":
