@@ -11,7 +11,7 @@ EYE ?= $(wildcard build/signoff/lane/spec/lane/tt/lane/segment_*/eye.npz)
 MODEL_TT ?= build/signoff/lane/spec/model/tt/lane/model.npz
 MODEL_SS ?= build/signoff/lane/spec/model/ss/lane/model.npz
 
-.PHONY: setup tables lane bench test unit signoff plots results crossed layout extracted layout-picture clean
+.PHONY: setup tables lane bench test unit signoff plots results crossed margin-phases layout extracted layout-picture clean
 
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -47,6 +47,7 @@ plots:
 	$(PYTHON) tools/eye_plot.py --title "$(EYE_TITLE)" $(EYE) doc/eye_tt.png
 	$(PYTHON) tools/model_plots.py training $(MODEL_TT) doc/training_tt.png --title "Training on the model at tt"
 	$(PYTHON) tools/model_plots.py bathtub $(MODEL_SS) doc/bathtub_ss.png --title "Statistical bathtub at ss, trained codes"
+	$(PYTHON) tools/model_plots.py margin $(MODEL_SS) doc/margin_ss.png --title "Margin scan at ss, log10 BER over phase and threshold, trained codes"
 
 # the drawn summing node and its picture
 layout:
@@ -87,6 +88,21 @@ build/crossed/%.log:
 	  signoff sim corners/crossed.toml $(word 1,$(subst ., ,$*)) --corner $(word 2,$(subst ., ,$*)) \
 	  $(if $(filter offset.%,$*),--samples 3) $(if $(filter dac.%,$*),--at temp=$(CROSSED_TEMP_$(word 2,$(subst ., ,$*)))) -j 1 --out build/crossed/$* > $@.partial 2>&1; \
 	  echo "$*: exit status $$?" >> $@.partial; cat build/crossed/$*.time >> $@.partial; mv $@.partial $@
+
+# The transistor lane at tt with the sampling clocks moved from the model's phase, outside CI.
+# Each lane run starts three ngspice runs at a time, so the runs go one after another; each
+# keeps its log, failures too, and the summary fails on any figure missing.
+MARGIN_PHASES ?= lane_phase_early lane_phase_late lane_phase_beyond
+
+margin-phases: extracted $(foreach bench,$(MARGIN_PHASES),build/margin/$(bench).log)
+	$(PYTHON) tools/margin_phases.py $(addprefix build/margin/,$(MARGIN_PHASES)) > build/margin/summary.md
+	cat build/margin/summary.md build/margin/*.time
+
+build/margin/%.log:
+	mkdir -p build/margin
+	/usr/bin/time -f "$*: CPU seconds %U user %S sys" -o build/margin/$*.time \
+	  signoff sim corners/margin.toml $* --corner tt -j 2 --out build/margin/$* > $@.partial 2>&1; \
+	  echo "$*: exit status $$?" >> $@.partial; mv $@.partial $@
 
 clean:
 	rm -rf build
