@@ -47,7 +47,7 @@ plots:
 	$(PYTHON) tools/eye_plot.py --title "$(EYE_TITLE)" $(EYE) doc/eye_tt.png
 	$(PYTHON) tools/model_plots.py training $(MODEL_TT) doc/training_tt.png --title "Training on the model at tt"
 	$(PYTHON) tools/model_plots.py bathtub $(MODEL_SS) doc/bathtub_ss.png --title "Statistical bathtub at ss, trained codes"
-	$(PYTHON) tools/model_plots.py margin $(MODEL_SS) doc/margin_ss.png --title "Margin scan at ss, log10 BER over phase and threshold, trained codes"
+	$(PYTHON) tools/model_plots.py margin $(MODEL_SS) doc/margin_ss.png --title "Model bench at ss: log10 BER over sampling phase and threshold, trained codes"
 
 # the drawn summing node and its picture
 layout:

@@ -1,5 +1,8 @@
 """Known answers of the margin scan over sampling phase and decision threshold."""
 
+import importlib.util
+from pathlib import Path
+
 import numpy as np
 import pytest
 from scipy import special
@@ -143,3 +146,41 @@ def test_garbled_input_fails():
     # an opening that runs off the scan would be understated
     with pytest.raises(ValueError):
         stateye.opening(PHASES, np.full(len(PHASES), -20.0))
+
+
+def lane_bench():
+    spec = importlib.util.spec_from_file_location("lane_bench", Path(__file__).resolve().parent.parent / "benches/lane.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+class TwoTriangles:
+    """The parts of the lane model that the bench's scan takes, with a lone cursor on each detector."""
+
+    def __init__(self, fall_a, fall_b):
+        self.made = {"a": triangle(fall=fall_a), "b": triangle(fall=fall_b)}
+        self.pulses = {name: made.pulse for name, made in self.made.items()}
+        self.instants = {name: 0.0 for name in self.made}
+
+    def detector(self, name):
+        return self.made[name]
+
+
+def test_bench_scans_a_whole_ui_and_prints_the_worse_detector(capsys):
+    bench = lane_bench()
+    for falls, worse in (((200e-12, 150e-12), "b"), ((150e-12, 200e-12), "a")):
+        scans = bench.margin_scans(TwoTriangles(*falls), {"a": QUIET, "b": QUIET})
+        phases, thresholds = scans["a"].phases, scans["a"].thresholds
+        assert phases[0] == pytest.approx(-UI / 2) and phases[-1] == pytest.approx(UI / 2) and 0.0 in phases
+        # 1.2 times the larger cursor, up to the next 10 mV
+        assert thresholds[0] == pytest.approx(-0.12) and thresholds[-1] == pytest.approx(0.12) and 0.0 in thresholds
+        bench.report_margins(scans)
+        printed = printed_figures(capsys.readouterr().out)
+        narrower = stateye.margins(scans)[worse][0].width * 1e12
+        assert printed["margin_phase_ps"] == pytest.approx(narrower, rel=1e-5)
+        assert printed["margin_phase_ps"] < max(printed["margin_phase_a_ps"], printed["margin_phase_b_ps"]) - 10
+
+
+def printed_figures(text):
+    return {name: float(value) for name, value in (line.split(" = ") for line in text.splitlines() if " = " in line)}
