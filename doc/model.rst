@@ -323,6 +323,181 @@ at ss and ff, h2 at code 0 on both detectors), the taps' weight at code 32
 read +0.58, +0.64 and +0.56 LSB, and the bench printed an ``eye_height_mv``
 of -71.9, -146.3 and -78.1 mV at tt, ss and ff.
 
+Margin scan
+-----------
+
+The model bench also works out each detector's error rate over the sampling
+phase and the decision threshold with its trained codes
+(``stateye.margin_scan``), from the same measurement and pulse responses as
+the eye, so it runs no deck of its own. The phase runs over a whole UI about
+the detector's own instant (-250 to +250 ps in 5 ps steps) and the threshold
+over 1.2 times the larger cursor either side of the trained decision level
+(the data threshold less the DC weight, referred to the summer output) in
+1 mV steps. Each point takes the statistical eye's distributions, with the
+decisions fed back taken as correct, 1 mV rms noise and 8 ps rms jitter, and
+reads both error tails at the moved threshold. The voltage grid is 100 uV,
+five times coarser than the eye's, which moves the 1e-12 edges by less than a picosecond
+against the bathtub and keeps the scan to about 3 CPU seconds a corner
+(2.9 s at ss). Rates under 1e-30 read as 1e-30.
+
+The bench prints these figures from the grid:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - ``margin_phase_a_ps``, ``margin_phase_b_ps``
+     - width of the phase interval about the detector's instant in which the
+       rate at the trained threshold stays at or below 1e-12
+   * - ``margin_phase_ps``
+     - the smaller of the two
+   * - ``margin_centre_a_ps``, ``margin_centre_b_ps``
+     - centre of each interval, from the model's phase
+   * - ``margin_early_ps``, ``margin_late_ps``, ``margin_centre_ps``
+     - edges and centre of the interval that both detectors share, which is
+       what a move of the bench clock sees
+   * - ``margin_threshold_mv``
+     - the smaller width of the threshold interval at the model's phase in
+       which the rate stays at or below 1e-12
+   * - ``margin_threshold_centre_mv``
+     - centre of that interval (the same detector's), from the trained level
+
+``margin_threshold_mv`` is not the eye height. The eye height is twice the
+smaller margin of the two contours about the trained level, while the
+threshold interval takes the sum of both tails wherever its centre lies.
+``model.npz`` holds the grid as ``margin_phases`` (s), ``margin_thresholds``
+(V) and ``margin_log10_ber_a``, ``margin_log10_ber_b`` (phase by threshold),
+with ``margin_noise_rms`` and ``margin_jitter_rms``. The lane bench prints
+the same figures, since it runs the model first.
+
+The model bench ran once at each corner on commit 5b225bc
+(``signoff sim signoff/lane.toml model --corner CORNER -j 2``), with the
+drawn summing node from its merged extraction and every other block from its
+schematic. Every figure below comes from the model. The bench's other
+figures, trained codes included, were those of the whole run on commit
+60d3d76 above. At ss every figure that the bench printed on commit 673ea57,
+before the scan was added, came out the same, the ngspice CPU seconds aside.
+The runs took 174, 171 and 191 CPU seconds at tt, ss and ff (user plus system
+of the whole bench, ngspice's share 159, 152 and 172).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - ``margin_phase_a_ps``, ``margin_phase_b_ps``
+     - 339.6, 339.4
+     - 338.8, 333.6
+     - 340.9, 334.7
+   * - ``margin_phase_ps``
+     - 339.4
+     - 333.6
+     - 334.7
+   * - ``margin_centre_a_ps``, ``margin_centre_b_ps``
+     - +40.3, +36.3
+     - +17.4, +13.4
+     - +48.9, +45.2
+   * - ``margin_early_ps``, ``margin_late_ps``
+     - -129.5, +206.1
+     - -152.0, +180.2
+     - -121.5, +212.6
+   * - ``margin_centre_ps``
+     - +38.3
+     - +14.1
+     - +45.5
+   * - ``margin_threshold_mv``
+     - 196.2
+     - 193.2
+     - 197.6
+   * - ``margin_threshold_centre_mv``
+     - -2.3
+     - -2.2
+     - -2.8
+   * - ``eye_height_mv`` (for comparison)
+     - 190.6
+     - 183.9
+     - 187.7
+
+The opening at 1e-12 is about two thirds of the UI at every corner. The
+model's phase maximises the worst-case eye with zero-forced taps, and it lies
+14 to 46 ps ahead of the opening's centre, nearer the early edge, so the
+phase with the tallest eye is not the one with the most timing margin. The
+best threshold lies 2.2 to 2.8 mV below the trained level.
+
+``make margin-phases`` checks the scan on transistors. It runs the lane bench
+at tt through ``corners/margin.toml``, whose benches ``lane_phase_early``,
+``lane_phase_late`` and ``lane_phase_beyond`` pass ``--phase-offset-ps`` to
+``benches/lane.py``. The option moves the bench clocks, and with them both
+detectors' sampling instants, from the model's phase, and everything else
+(measurement, training seed, codes, run length and checks) stays as in the
+lane bench, whose figures keep their names. Each run has its own folder under
+``build/margin/``, and ``tools/margin_phases.py`` writes
+``build/margin/summary.md`` from their figures. The offsets come from the tt
+scan. Its shared opening ran from -129.5 to +206.1 ps, so -110 and +180 ps
+lie inside it about 20 and 26 ps from each edge, and -190 ps lies 60 ps past
+the early edge, where the model's rate is about 1e-1 and its eye over the
+PRBS7 bits that the lane checks is closed.
+
+The three runs were made once on commit c98a629 (``make margin-phases``),
+one after another. Every figure in the table comes from the transistor lane
+at tt, with the drawn summing node from its merged extraction and every other
+block from its schematic, except the model's rate, which is the tt scan read
+at the offset on the trained threshold, and the model's deterministic eye,
+which the lane bench works out over the same bits, codes and measured
+sampling instants with noise and jitter off. Each run simulated 394 bits in
+two segments and checked the words after the settling bits. The runs took
+906, 872 and 845 CPU seconds (user plus system, early, late and beyond).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Offset (ps)
+     - Model log10 BER, A and B
+     - Bits simulated
+     - Bits checked
+     - Bit errors
+     - Transistor eye A, B (mV)
+     - Model deterministic eye (mV)
+   * - ``lane_phase_early``
+     - -110
+     - -24.7, under -30
+     - 394
+     - 288
+     - 0
+     - 121.0, 128.6
+     - 123.2
+   * - ``lane_phase_late``
+     - +180
+     - under -30, under -30
+     - 394
+     - 272
+     - 0
+     - 145.3, 140.6
+     - 138.2
+   * - ``lane_phase_beyond``
+     - -190
+     - -1.0, -1.2
+     - 394
+     - 288
+     - 27
+     - -36.3, -34.0
+     - -14.0
+
+The error slicers agreed with the summer at every checked bit in all three
+runs (``eout_mismatches`` 0). Inside the opening the smaller transistor eye
+lies within 2.5 mV of the model's deterministic eye (121.0 against 123.2 mV
+early and 140.6 against 138.2 mV late), and no bit was wrong. Past the early
+edge the transistor lane made 27 errors in 288 bits, about one in ten, where
+the model's rate is 0.07 to 0.09. Its eye is 22 mV more closed than the
+model's deterministic eye. At that phase the eye moves by about 1.8 mV a
+picosecond, and the circuit feeds its own wrong decisions back through the
+taps where the model feeds back the symbols sent. A few hundred bits show that the eye is open or closed at each phase. They
+prove no low error rate, which rests on the model alone.
+
 Plots
 -----
 
@@ -330,4 +505,8 @@ Plots
 cycles in the tt model run of the whole run on commit 60d3d76, and
 ``doc/bathtub_ss.png`` the bathtub of both detectors with their trained codes
 in its ss model run. Both are drawn by ``make plots`` from the ``model.npz``
-that the bench saves in its run folder.
+that the bench saves in its run folder. ``doc/margin_ss.png`` shows the margin
+scan of both detectors, as contours of log10 BER over phase and threshold
+with the model's sampling point marked, from the ss model run on commit
+5b225bc described above (``tools/model_plots.py margin``, also in ``make
+plots``).
