@@ -1518,3 +1518,39 @@ A missing vector passes silently in batch mode
   In an ngspice batch run, ``print`` of a vector that does not exist prints
   nothing and exits 0. The runner's own test forces a failure with an unknown
   subcircuit instead.
+
+2.5 Gb/s, margin scan and power
+-------------------------------
+
+Ramp levels settled too briefly at 2.5 Gb/s
+  The measurement decks started their clocks at a fixed 2 ns and read from
+  two clock periods later, so at 2.5 Gb/s the first level of a ramp deck
+  settled for only 3.9 ns before its first read, under the 4 ns that the
+  deck's own test asks for. Every measurement deck now starts reading at
+  4 ns at either rate, with its clocks started two periods earlier. The first
+  level settles for 4.3 ns at 2.5 Gb/s and 4.5 ns at 2 Gb/s, and the 2 Gb/s
+  decks came out the same, byte for byte, as before.
+
+Margin scan read its error tails at bin centres
+  The first margin scan summed each cumulative error tail from the centres of
+  the voltage bins rather than from their outer edges, which moved the
+  threshold by half a bin (50 uV) and a rate of 1e-7 by 0.11 in log10. A known
+  answer in the scan's test (one grid point against Q(5)/2) showed it. The
+  tails are now read at the bins' outer edges.
+
+Zero-volt supply probes stopped the lane deck
+  With a zero-volt source in series with each block's supply pin, ngspice's
+  operating point of the lane deck settled on an unresolved demux latch, and
+  the transient stopped with a time step of 14 fs on all three of the runner's
+  fallbacks. Short trials showed it whenever the demux, divider or retiming
+  latches were probed. The power run now gives each block group its own
+  supply source at the same voltage, and fails if the lane's own supply still
+  delivers more than 0.5% of the power, which catches a block left out.
+
+dLev network over its power budget
+  The power run at tt gave 2.07 mW for the two dLev DACs with their threshold
+  loads, against the plan's 0.4 mW. The threshold loads are resistor dividers
+  from vdd that draw about 0.6 mA a detector, and the plan counted the DACs
+  alone. The clock buffers draw 0.8 mW less than planned, so the lane's total
+  stays near the plan's 14 mW. Nothing was changed, since the energy row is
+  met by half.
