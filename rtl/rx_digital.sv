@@ -1,6 +1,6 @@
 // Receiver logic on clk250. It adapts both detectors' codes, trains and deserialises.
-// Data and error bits are captured on the falling edge of clk250 and every
-// counter moves once a word on the rising edge. Detector A owns the even bits and
+// Data and error bits from the demux are taken on the rising edge after they change,
+// where every counter moves once a word. Detector A owns the even bits and
 // B the odd bits, and each tap correlates a detector's errors with the decisions
 // n bits earlier, reaching into the previous word where needed.
 `timescale 1ns / 1ps
@@ -37,17 +37,13 @@ module rx_digital (
         end
     end
 
-    // capture on the falling edge, half a period clear of the demux output change
+    // The demux words are used straight from the ports on the next rising edge. They change
+    // just after each rising clk250 edge, so the flow pads their shortest paths for hold. A
+    // capture on the falling edge left half a period for the counters' update logic, too
+    // little at the slow corner.
     logic [7:0] data_word, error_word, previous_word;
-    always_ff @(negedge clk250 or negedge reset_n) begin
-        if (!reset_n) begin
-            data_word  <= '0;
-            error_word <= '0;
-        end else begin
-            data_word  <= dout;
-            error_word <= eout;
-        end
-    end
+    assign data_word  = dout;
+    assign error_word = eout;
 
     always_ff @(posedge clk250 or negedge reset_n) begin
         if (!reset_n)
