@@ -11,7 +11,7 @@ EYE ?= $(wildcard build/signoff/lane/spec/lane/tt/lane/segment_*/eye.npz)
 MODEL_TT ?= build/signoff/lane/spec/model/tt/lane/model.npz
 MODEL_SS ?= build/signoff/lane/spec/model/ss/lane/model.npz
 
-.PHONY: setup tables lane bench test unit signoff plots results crossed layout extracted layout-picture clean
+.PHONY: setup tables lane bench test unit signoff plots results crossed layout extracted layout-picture flow flow-picture clean
 
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -62,6 +62,16 @@ extracted: layout
 
 layout-picture: layout
 	klayout -zz -rd gds=build/layout/summing_node.gds -rd png=doc/summing_node_layout.png -rd width=900 -r layout/picture.py
+
+# the logic through the stock OpenROAD flow, then timed at its slow and fast Liberty corners
+FLOW_RESULTS = build/flow/results/ihp-sg13g2/rx_digital/base
+
+flow:
+	$(PYTHON) benches/flow.py
+
+flow-picture:
+	test -s $(FLOW_RESULTS)/6_final.gds
+	klayout -zz -rd gds=$(FLOW_RESULTS)/6_final.gds -rd png=doc/flow_layout.png -rd width=900 -r layout/picture.py
 
 results:
 	$(PYTHON) tools/results.py README.md build/signoff/lane/report.json build/signoff/summer/report.json

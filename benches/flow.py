@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Flow bench: rx_digital through the stock OpenROAD flow, then the routed block timed one Liberty corner at a time."""
 
+import argparse
 import os
 import shutil
 import subprocess
@@ -8,7 +9,8 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT))
+# the project's root in place of this script's folder, where 'flow' would be this script
+sys.path[0] = str(ROOT)
 
 from flow import figures  # noqa: E402
 
@@ -42,6 +44,9 @@ def read(path):
 
 
 def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--timing-only", action="store_true", help="time the last run again, without the flow")
+    arguments = parser.parse_args()
     work = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "flow").resolve()
     flow_home = os.environ.get("FLOW_HOME")
     if not flow_home or not Path(flow_home, "Makefile").is_file():
@@ -50,12 +55,15 @@ def main():
         fail("openroad is not on PATH")
 
     # a fresh run, so make rebuilds every step
-    for folder in ("logs", "objects", "reports", "results"):
-        shutil.rmtree(work / folder / DESIGN, ignore_errors=True)
-    work.mkdir(parents=True, exist_ok=True)
-    status, flow_cpu = run([str(ROOT / "flow" / "run.sh")], work / "flow.log", dict(os.environ, FLOW_WORK=str(work)))
-    if status != 0:
-        fail(f"the flow failed with status {status}", work / "flow.log")
+    flow_cpu = None
+    if not arguments.timing_only:
+        for folder in ("logs", "objects", "reports", "results"):
+            shutil.rmtree(work / folder / DESIGN, ignore_errors=True)
+        work.mkdir(parents=True, exist_ok=True)
+        status, flow_cpu = run([str(ROOT / "flow" / "run.sh")], work / "flow.log",
+                               dict(os.environ, FLOW_WORK=str(work)))
+        if status != 0:
+            fail(f"the flow failed with status {status}", work / "flow.log")
 
     results, logs, reports = (work / folder / DESIGN for folder in ("results", "logs", "reports"))
     for name in ("6_final.odb", "6_final.spef", "6_final.gds"):
@@ -97,7 +105,8 @@ def main():
     print(f"cells = {size[0]}")
     print(f"cell_area_um2 = {size[1]:.0f}")
     print(f"core_area_um2 = {size[2]:.0f}")
-    print(f"flow_cpu_seconds = {flow_cpu:.0f}")
+    if flow_cpu is not None:
+        print(f"flow_cpu_seconds = {flow_cpu:.0f}")
     print(f"timing_cpu_seconds = {timing_cpu:.0f}")
 
 

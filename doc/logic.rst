@@ -8,8 +8,12 @@ from the demuxes, moves the adapted counters of both detectors once, and sends
 back 30 code bits per detector and ``cal``. The data words also go to a PRBS7
 checker and are paired into 16-bit words at 125 MHz.
 
-We capture ``dout`` and ``eout`` on the falling edge of clk250, half a cycle
-after the demux outputs change, and everything else runs on the rising edge.
+The demuxes change ``dout`` and ``eout`` just after each rising clk250 edge,
+and we take them straight from the ports on the next rising edge, where
+everything else runs too. The OpenROAD flow pads their shortest paths for hold
+against the clock tree (see the flow's document). An earlier capture on the
+falling edge left the counters' update logic half a cycle, about 2 ns short at
+the slow Liberty corner.
 Bit 0 of a word is the earliest, and detector A owns the even bits. The code
 outputs leave from flops, so they are settled long before ``lda`` (and ``ldb``
 half a period later) loads them into the DAC code registers.
@@ -102,8 +106,8 @@ edge still sees the old code and the next one the new code (``ldb`` does the
 same half a period later). From its latch ranks, the demux presents after edge
 m the A samples taken on the cka edges 6, 5, 4 and 3 ns before edge m, so the
 first new sample is bit 4 of the word presented after edge n + 3. That word is
-half old, and the word after it is the first clean one. The logic captures a
-word on the falling edge and uses it on the next rising edge, so the updates
+half old, and the word after it is the first clean one. The logic uses a
+word on the rising edge after the demux presents it, so the updates
 on edges n + 1 to n + 4 would use old error bits, and those four are
 discarded. With a single word discarded (a copy of the RTL run in the
 nominal case of the logic bench on commit 08f7105, model at tt from the
@@ -351,7 +355,8 @@ as force is set. The demux bench checks the word order but does
 not print the latency, so we ran its deck once more at tt (schematic, divider
 started in state 0 0, on commit 399f117) with the PRBS7 index of each word and
 the time of the ``lda`` edge printed. Bit 0 of a word was decided on the cka
-edge 8.35 ns before the falling clk250 edge that captures it, and ``lda``
+edge 8.35 ns before the falling clk250 edge halfway through the cycle in
+which it is presented, and ``lda``
 rose 0.34 ns after the cka edge of bit 2, so bits 4 to 7 are the first to see
 a new code, as worked out above. That run took 114 CPU seconds.
 

@@ -17,11 +17,12 @@ export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
 export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 export SETUP_SLACK_MARGIN = 0.05
 export HOLD_SLACK_MARGIN = 0.05
+export POST_CTS_SETUP_MARGIN = 0.25
 
 # The power ring needs 20 um outside the core.
-export CORE_UTILIZATION = 45
+export CORE_UTILIZATION = 65
 export CORE_MARGIN = 20
-export PLACE_DENSITY = 0.6
+export PLACE_DENSITY = 0.7
 
 # Liberty's fanout limit of 8 binds the clock tree too.
 export CTS_CLUSTER_SIZE = 8
@@ -38,6 +39,10 @@ export FASTROUTE_TCL = $(PROJECT_DIR)/flow/fastroute.tcl
 
 # Decap cells in the fill break detailed routing.
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
+
+# Routed wires cost the slow corner about 0.25 ns against placement's estimate, so timing is
+# repaired once after the tree with that margin, and not again on global routing's estimate.
+export SKIP_INCREMENTAL_REPAIR = 1
 
 # optional reports left out for CPU time
 export SKIP_REPORT_METRICS = 1

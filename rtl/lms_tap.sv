@@ -28,7 +28,9 @@ module lms_tap #(
 
     logic [3:0] agree, differ;
     logic [2:0] votes_up, votes_down;
-    logic       up, down, at_end;
+    logic       at_end;
+    // kept apart in synthesis, so the counter's next values are mapped beside the votes
+    (* keep *) logic up, down;
     logic       moved, last_up;
     logic [6:0] rail_run;
 

@@ -17,7 +17,10 @@ module prbs7_check (
     logic [14:0] bits;
     logic [7:0]  wrong;
     logic [4:0]  clean_run;
-    logic [3:0]  wrong_count;
+    (* keep *) logic [3:0] wrong_count;
+    logic [4:0]  low_sum;
+    logic [11:0] high_next;
+    logic [15:0] counted;
 
     // Every bit is predicted from the seven received before it, so a wrong bit
     // shows as up to three errors.
@@ -29,6 +32,13 @@ module prbs7_check (
         for (int index = 0; index < 8; index++)
             wrong_count = wrong_count + 4'(wrong[index]);
     end
+
+    // Saturating errors + wrong_count, with the carry into the top twelve bits made ahead,
+    // since wrong_count settles late.
+    assign low_sum   = {1'b0, errors[3:0]} + {1'b0, wrong_count};
+    assign high_next = errors[15:4] + 12'd1;
+    assign counted   = !low_sum[4] ? {errors[15:4], low_sum[3:0]}
+                     : &errors[15:4] ? 16'hffff : {high_next, low_sum[3:0]};
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -53,7 +63,7 @@ module prbs7_check (
             if (clean_run == LOCK_WORDS)
                 locked <= 1'b1;
             if (locked)
-                errors <= (errors > 16'hffff - 16'(wrong_count)) ? 16'hffff : errors + 16'(wrong_count);
+                errors <= counted;
         end
     end
 

@@ -88,7 +88,7 @@ module rx_digital (
     // word four words later: one in the code flops, one to the lda or ldb load and two in
     // the demux, where the load lands mid-word. The four words before that are discarded.
     localparam logic [2:0] STALE_WORDS = 3'd4;
-    logic       level_sign, discard;
+    logic       level_sign;
     logic [5:0] sign_words;
     logic [2:0] stale_words;
     always_ff @(posedge clk250 or negedge reset_n) begin
@@ -102,6 +102,23 @@ module rx_digital (
         end
     end
 
+    // One copy of s and of the discard flag for each detector, from flops, so that both
+    // reach the votes through short trees. They are kept, or synthesis merges them.
+    (* keep *) logic [1:0] detector_sign, detector_discard;
+    always_ff @(posedge clk250 or negedge reset_n) begin
+        if (!reset_n) begin
+            detector_sign    <= 2'b11;
+            detector_discard <= 2'b11;
+        end else begin
+            if (!force_codes && sign_words == 6'd63)
+                detector_sign <= ~detector_sign;
+            if (cal || (!force_codes && sign_words == 6'd63))
+                detector_discard <= 2'b11;
+            else
+                detector_discard <= {2{stale_words > 3'd1}};
+        end
+    end
+
     always_ff @(posedge clk250 or negedge reset_n) begin
         if (!reset_n)
             stale_words <= STALE_WORDS;
@@ -110,7 +127,6 @@ module rx_digital (
         else if (stale_words != '0)
             stale_words <= stale_words - 3'd1;
     end
-    assign discard = stale_words != '0;
 
     // decisions of this word after the last four of the word before
     logic [11:0] decisions;
@@ -119,6 +135,7 @@ module rx_digital (
     logic [29:0] codes [2];
 
     for (genvar detector = 0; detector < 2; detector++) begin : detectors
+        logic       sign;
         logic [3:0] data, errors, adapted;
         logic [3:0] lagged [3];
         logic [9:0] count [6];
@@ -130,11 +147,12 @@ module rx_digital (
         logic [4:0] tap_railed;
         logic [17:0] tap_codes;
 
+        assign sign = detector_sign[detector];
         for (genvar sample = 0; sample < 4; sample++) begin : samples
             localparam int BIT = 2 * sample + detector;
             assign data[sample]    = data_word[BIT];
             assign errors[sample]  = error_word[BIT];
-            assign adapted[sample] = data_word[BIT] == level_sign && !discard;
+            assign adapted[sample] = data_word[BIT] == sign && !detector_discard[detector];
             for (genvar lag = 2; lag <= 4; lag++) begin : lags
                 assign lagged[lag - 2][sample] = decisions[BIT + 4 - lag];
             end
@@ -161,7 +179,7 @@ module rx_digital (
 
         // data level m
         lms_tap #(.INITIAL(10'd256)) data_level (
-            .clk(clk250), .rst_n(reset_n), .enable(adapt), .coarse, .error(errors), .regressor({4{level_sign}}),
+            .clk(clk250), .rst_n(reset_n), .enable(adapt), .coarse, .error(errors), .regressor({4{sign}}),
             .valid(adapted), .load(counter_load[6 * detector + LEVEL]), .load_value, .count(count[LEVEL]),
             .code(code[LEVEL]), .reversed(), .railed(tap_railed[LEVEL])
         );
@@ -176,9 +194,9 @@ module rx_digital (
 
         // dLev code z - s m, clamped
         assign level_code = cal ? {1'b0, code[ZERO]}
-                          : level_sign ? {1'b0, code[ZERO]} - {1'b0, code[LEVEL]}
+                          : sign ? {1'b0, code[ZERO]} - {1'b0, code[LEVEL]}
                           : {1'b0, code[ZERO]} + {1'b0, code[LEVEL]};
-        assign level = !level_code[6] ? level_code[5:0] : level_sign ? 6'd0 : 6'd63;
+        assign level = !level_code[6] ? level_code[5:0] : sign ? 6'd0 : 6'd63;
 
         // In CAL the taps present code 32, their near-zero code. Loaded tap codes would feed
         // the slicer's own decisions back and can hold it toggling two ones in four, a tie

@@ -69,7 +69,16 @@ module rx_regs (
             FINE_WORDS:    reg_rdata = fine_words;
             CHECK_TIMEOUT: reg_rdata = check_timeout;
             CHECK_ERRORS:  reg_rdata = check_errors;
-            default:       reg_rdata = counter_index(reg_addr) >= 0 ? {6'd0, counters[counter_index(reg_addr)]} : 16'd0;
+            default: begin
+                // one compare per counter, a shallower read than indexing by counter_index
+                reg_rdata = 16'd0;
+                for (int index = 0; index < 6; index++) begin
+                    if (reg_addr == COUNTERS_A + 6'(index))
+                        reg_rdata = {6'd0, counters[index]};
+                    if (reg_addr == COUNTERS_B + 6'(index))
+                        reg_rdata = {6'd0, counters[6 + index]};
+                end
+            end
         endcase
     end
 

@@ -18,8 +18,12 @@ module updown_counter #(
 
     localparam logic [WIDTH-1:0] TOP = {WIDTH{1'b1}};
 
-    logic [WIDTH-1:0] step;
+    logic [WIDTH-1:0] step, raised, lowered;
     assign step = coarse ? WIDTH'(8) : WIDTH'(1);
+
+    // Both neighbours are ready before up and down settle, which come late from the votes.
+    assign raised  = (count > TOP - step) ? TOP : count + step;
+    assign lowered = (count < step) ? '0 : count - step;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n)
@@ -27,9 +31,9 @@ module updown_counter #(
         else if (load)
             count <= load_value;
         else if (up && !down)
-            count <= (count > TOP - step) ? TOP : count + step;
+            count <= raised;
         else if (down && !up)
-            count <= (count < step) ? '0 : count - step;
+            count <= lowered;
     end
 
     assign at_rail = (count == '0) || (count == TOP);

@@ -1,0 +1,149 @@
+Logic flow
+==========
+
+``rx_digital`` goes from RTL to a routed block through the stock
+OpenROAD-flow-scripts flow in ``$FLOW_HOME`` with the ihp-sg13g2 platform.
+``flow/run.sh`` runs the flow's make with ``DESIGN_CONFIG`` set to
+``flow/config.mk`` and every output under ``build/flow`` (or the folder that
+signoff gives the bench). Nothing is copied from the flow or written into it.
+The bench ``flow`` (``benches/flow.py``, also ``make flow``) runs the script
+and then times the routed block (``6_final.odb`` with the flow's extracted
+``6_final.spef``) in one OpenROAD session per Liberty corner, as sign-off does,
+reading ``flow/rx_digital.sdc``. ``make flow-picture`` draws
+``doc/flow_layout.png`` from ``6_final.gds``.
+
+.. image:: flow_layout.png
+   :width: 600
+
+Constraints
+-----------
+
+The SDC is read by the flow and, with ``::clock_tree_built`` set, by the
+bench's timing sessions. Before the tree is built the clock is ideal and
+``word_clk`` is held close to clk250 like the other outputs. After the tree
+the flow reads the SDC again in ``flow/post_cts.tcl``, so the port budgets
+count the real tree, and repairs timing against it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Constraint
+     - Why
+   * - ``clk250``
+     - 4 ns, propagated after the tree, uncertainty 0.1 ns setup and
+       0.05 ns hold
+     - the divider's 250 MHz clock
+   * - derate
+     - 0.95 early and 1.05 late on cell and net delays
+     - on-chip variation
+   * - ``dout``, ``eout``
+     - input delay 0.05 to 0.35 ns after the rising edge
+     - the demux changes them 73 to 250 ps after clk250 rises (demux
+       testbench at ss and ff, all four divider starts), plus 0.1 ns of route
+   * - ``code_a``
+     - output delay -max 1.7 ns, -min 0.3 ns
+     - loaded by ``lda``, which rises 0.5 to 1.5 ns before the next rising
+       clk250 edge, with 0.2 ns of setup and hold for the code register
+   * - ``code_b``
+     - output delay -max 1.3 ns, -min -0.2 ns
+     - loaded by ``ldb``, 0.4 to 0.5 ns after ``lda`` (426 to 461 ps in the
+       demux testbench)
+   * - ``cal``
+     - -max 1.7 ns, -min -0.2 ns
+     - steers the summer with the codes, so it keeps both windows
+   * - ``word``
+     - against the generated clock ``word_clk`` on its port, -max 1.0 ns,
+       -min -1.0 ns, hold multicycle 1
+     - a user captures ``word`` on the rising edge of ``word_clk``
+   * - ``reg_addr``, ``reg_wdata``, ``reg_we``
+     - input delay 0.2 to 0.8 ns
+     - register port on clk250
+   * - ``reg_rdata``, ``trained``, ``failed``
+     - output delay -max 0.8 ns, -min 0 ns
+     - register port and status on clk250
+   * - ``rst_n``
+     - ``set_max_delay -ignore_clock_latency`` 2 ns and no hold check
+     - asserted asynchronously, released through the synchroniser
+   * - load and drive
+     - 30 fF on every output, ``sg13g2_buf_4`` on the inputs and
+       ``sg13g2_buf_8`` on ``clk250``
+     - about 100 um of route and a gate on each side
+
+Code outputs (second review S1)
+  The codes leave from flops on a rising clk250 edge at the logic's own clock
+  pins, so the launch includes the clock tree, and the output delays count
+  from clk250 at the divider, which is where ``lda`` and ``ldb`` are timed. The
+  divider raises ``lda`` on the last cka edge before the next rising clk250
+  edge, 500 to 1500 ps ahead of it (our own row ``code_load_lead``, 975 to
+  987 ps in the demux testbench at ss and ff). A code must therefore settle
+  1.5 ns plus the register's 0.2 ns of setup before the next edge. ``ldb``
+  comes up to 0.5 ns after ``lda`` and can reach the next rising edge, so
+  ``code_b`` and ``cal`` must hold for 0.2 ns after the edge that launches
+  them. The 0.2 ns covers two inverter delays from ``ld`` to the code
+  register's switch clocks at ss, and the route.
+
+Forwarded word clock (second review S3)
+  ``word_clk`` is a register toggling on every rising clk250 edge, and
+  ``word`` changes on the edges where ``word_clk`` falls. The SDC makes
+  ``word_clk`` a generated clock (divide by 2) on its output port, so
+  ``word`` is timed against the clock as it leaves the block, with the tree
+  and both output buffers in it. Setup then checks the change against the
+  next rising ``word_clk`` edge, one clk250 period later, which is the real
+  relation. The default hold check would compare a change against the rising
+  ``word_clk`` edge on the same clk250 edge, which never happens, so a hold
+  multicycle of one clk250 period moves it to the rising edge before the
+  change. Both together hold ``word`` within a window around the falling
+  edge of ``word_clk``.
+
+Demux words on the rising edge
+  The logic used to capture ``dout`` and ``eout`` on the falling edge. That
+  left the counters' update logic half a period, and the first run of the
+  flow missed setup by 2.0 ns at the slow corner after the tree. The RTL now
+  takes them straight from the ports on the next rising edge, which gives the
+  same values on every edge, and the flow pads their shortest paths for hold
+  against the tree.
+
+Settings
+--------
+
+These differ from the platform's defaults.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Value
+     - Why
+   * - ``SYNTH_HDL_FRONTEND``
+     - ``slang``
+     - reads the SystemVerilog as the logic bench's Yosys check does
+   * - ``CORNERS``
+     - ``slow fast`` with ``SLOW_LIB_FILES`` and ``FAST_LIB_FILES``
+     - the stock flow repairs one corner otherwise
+   * - ``SETUP_SLACK_MARGIN``, ``HOLD_SLACK_MARGIN``
+     - 0.05 ns, and 0.25 ns of setup margin in the repair after the tree
+     - routed wires cost the slow corner about 0.25 ns against placement's
+       estimate, and the repair on global routing's estimate is left out
+       (``SKIP_INCREMENTAL_REPAIR``)
+   * - ``SKIP_CTS_REPAIR_TIMING``, ``POST_CTS_TCL``
+     - 1, ``flow/post_cts.tcl``
+     - the SDC is read again after the tree, then timing is repaired and the
+       placement legalised
+   * - ``CTS_CLUSTER_SIZE``, ``CTS_BUF_DISTANCE``
+     - 8, 100 um
+     - Liberty's fanout limit of 8 binds the clock tree too
+   * - ``CORE_UTILIZATION``, ``CORE_MARGIN``, ``PLACE_DENSITY``
+     - 55 %, 20 um, 0.6
+     - the power ring needs 20 um outside the core
+   * - ``MAKE_TRACKS``, ``FASTROUTE_TCL``
+     - tracks 0.48 um in x and 0.42 um in y on Metal1 to Metal5, layer
+       adjustment 0.3
+     - the platform's tracks miss the cells' grid
+   * - ``FILL_CELLS``
+     - ``sg13g2_fill_1 sg13g2_fill_2``
+     - no decap cells
+   * - ``SKIP_REPORT_METRICS``, ``PWR_NETS_VOLTAGES``, ``GND_NETS_VOLTAGES``
+     - 1, empty, empty
+     - the flow's own metrics reports and drop analysis are left out for CPU
+       time
