@@ -71,7 +71,8 @@ flow:
 
 flow-picture:
 	test -s $(FLOW_RESULTS)/6_final.gds
-	klayout -zz -rd gds=$(FLOW_RESULTS)/6_final.gds -rd png=doc/flow_layout.png -rd width=900 -r layout/picture.py
+	klayout -zz -rd gds=$(FLOW_RESULTS)/6_final.gds -rd png=build/flow/layout.png -rd width=900 -r layout/picture.py
+	$(PYTHON) flow/picture.py build/flow/layout.png doc/flow_layout.png
 
 results:
 	$(PYTHON) tools/results.py README.md build/signoff/lane/report.json build/signoff/summer/report.json

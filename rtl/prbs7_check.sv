@@ -13,8 +13,8 @@ module prbs7_check (
 
     localparam logic [4:0] LOCK_WORDS = 5'd16;
 
-    logic [6:0]  history;
-    logic [14:0] bits;
+    logic        last_bit;
+    logic [5:0]  history_pairs;
     logic [7:0]  wrong;
     logic [4:0]  clean_run;
     (* keep *) logic [3:0] wrong_count;
@@ -23,11 +23,18 @@ module prbs7_check (
     logic [15:0] counted;
 
     // Every bit is predicted from the seven received before it, so a wrong bit
-    // shows as up to three errors.
-    assign bits = {data, history};
+    // shows as up to three errors. Pairs of the previous word's bits are XORed a word
+    // ahead, since they come from flops and the new word straight from the ports.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            history_pairs <= '0;
+        else
+            history_pairs <= data[7:2] ^ data[6:1];
+    end
+
+    assign wrong = {data[7] ^ data[0] ^ data[1], data[6] ^ last_bit ^ data[0], data[5:0] ^ history_pairs};
+
     always_comb begin
-        for (int index = 0; index < 8; index++)
-            wrong[index] = bits[index + 7] ^ bits[index] ^ bits[index + 1];
         wrong_count = '0;
         for (int index = 0; index < 8; index++)
             wrong_count = wrong_count + 4'(wrong[index]);
@@ -42,19 +49,19 @@ module prbs7_check (
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            history   <= '0;
+            last_bit  <= 1'b0;
             clean_run <= '0;
             locked    <= 1'b0;
             error     <= 1'b0;
             errors    <= '0;
         end else if (!enable) begin
-            history   <= data[7:1];
+            last_bit  <= data[7];
             clean_run <= '0;
             locked    <= 1'b0;
             error     <= 1'b0;
             errors    <= '0;
         end else begin
-            history <= data[7:1];
+            last_bit <= data[7];
             error   <= locked && |wrong;
             if (|wrong)
                 clean_run <= '0;
