@@ -122,20 +122,24 @@ These differ from the platform's defaults.
      - ``slow fast`` with ``SLOW_LIB_FILES`` and ``FAST_LIB_FILES``
      - the stock flow repairs one corner otherwise
    * - ``SETUP_SLACK_MARGIN``, ``HOLD_SLACK_MARGIN``
-     - 0.05 ns, and 0.25 ns of setup margin in the repair after the tree
-     - routed wires cost the slow corner about 0.25 ns against placement's
-       estimate, and the repair on global routing's estimate is left out
-       (``SKIP_INCREMENTAL_REPAIR``)
+     - 0.05 ns and 0.02 ns, and 0.25 ns of setup margin in the repair after
+       the tree
+     - the repair on global routing's estimate, which read 0.2 ns worse than
+       the routed block, is left out (``SKIP_INCREMENTAL_REPAIR``)
+   * - ``DONT_USE_CELLS``
+     - the platform's, and the three ``sg13g2_dlygate4sd*_1``
+     - hold is padded with buffers (see below)
    * - ``SKIP_CTS_REPAIR_TIMING``, ``POST_CTS_TCL``
      - 1, ``flow/post_cts.tcl``
      - the SDC is read again after the tree, then timing is repaired and the
        placement legalised
    * - ``CTS_CLUSTER_SIZE``, ``CTS_BUF_DISTANCE``
-     - 8, 100 um
-     - Liberty's fanout limit of 8 binds the clock tree too
+     - 8, 200 um
+     - Liberty's fanout limit of 8 binds the clock tree too, and the longer
+       distance leaves one buffer less in the tree
    * - ``CORE_UTILIZATION``, ``CORE_MARGIN``, ``PLACE_DENSITY``
-     - 55 %, 20 um, 0.6
-     - the power ring needs 20 um outside the core
+     - 65 %, 20 um, 0.7
+     - short wires, and the power ring needs 20 um outside the core
    * - ``MAKE_TRACKS``, ``FASTROUTE_TCL``
      - tracks 0.48 um in x and 0.42 um in y on Metal1 to Metal5, layer
        adjustment 0.3
@@ -147,3 +151,115 @@ These differ from the platform's defaults.
      - 1, empty, empty
      - the flow's own metrics reports and drop analysis are left out for CPU
        time
+
+Timing closure
+--------------
+
+The slow Liberty corner (1.08 V, 125 C) binds. The counters' update logic
+(the votes of four samples, the comparison and the saturating step) is about
+13 gates deep, and at the slow corner each costs 0.15 to 0.35 ns with its
+wires, against a 4 ns period less 0.36 ns of clock-to-output, 0.2 ns of setup
+and 0.1 ns of uncertainty. Runs on the way, each the whole flow and the bench's
+timing at the slow corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Worst setup slack at slow
+   * - demux words captured on the falling edge, as first written
+     - -2.04 ns after the tree, not routed
+   * - demux words taken on the rising edge (commit 26fdc38)
+     - -0.27 ns
+   * - counters' next values, the checker's sum and the register read made
+       shallower, 0.25 ns of setup margin after the tree, no repair on global
+       routing's estimate
+     - -0.14 ns
+   * - a registered copy of s and of the discard flag for each detector, denser
+       placement (commit 14af882)
+     - -0.13 ns
+   * - history pairs of the checker XORed a word ahead, hold padded with
+       buffers instead of delay gates
+     - -0.06 ns
+   * - hold margin 0.02 ns instead of 0.05 ns (commit a065e6f)
+     - -0.022 ns
+   * - clock tree buffers 200 um apart instead of 100 um (commit ef4cd54)
+     - -0.007 ns
+
+The last run misses setup at the slow corner by 7 ps, on the demux inputs'
+paths into the DC counter of detector B, and the row stays open. Runs of the
+same settings move this figure by a few tens of picoseconds.
+
+Every RTL change after the first is proven equal to the RTL of commit 26fdc38
+by a Yosys equivalence check (``equiv_make``, ``equiv_simple -seq 2``,
+``equiv_induct``), which also fails on a planted change. The logic bench
+passed on the RTL of commits 26fdc38, 14af882 and a065e6f, each time with
+failures 0, ``overrange_flagged`` 1, ``reset_unknowns`` 0 and
+``stale_level_updates`` 0 (``signoff sim signoff/lane.toml logic --corner tt``,
+model at tt from the schematics and the extracted summing node, 258, 182 and
+219 CPU seconds).
+
+The demux inputs must be padded for hold by about the clock tree's latency
+(0.71 ns at slow, 0.32 ns at fast), because the demux changes them only 73 ps
+after the edge. The flow pads them at both corners at once, and the delay gates
+it chose first were 2.6 times slower at the slow corner than at the fast one,
+while the tree's buffers are 2.2 times slower. That left 0.3 ns of hold slack
+on those inputs at slow, which their setup lacked, so the hold repair may use
+buffers only.
+
+Results
+-------
+
+The bench ``flow`` on commit ef4cd54 (``python3 benches/flow.py`` with one
+core for the flow), from the routed logic's static timing at the flow's slow
+and fast Liberty corners with its extracted parasitics:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Row
+   * - ``route_violations``
+     - 0
+     - ``flow_violations``, at most 0
+   * - ``derate_pct``
+     - 5.0
+     - ``flow_derate``, at least 5
+   * - ``setup_slack_slow_ns``
+     - -0.0071
+     - ``setup_slow``, at least 0, missed
+   * - ``hold_slack_slow_ns``
+     - 0.0232
+     - ``hold_slow``, at least 0
+   * - ``setup_slack_fast_ns``
+     - 1.3107
+     - ``setup_fast``, at least 0
+   * - ``hold_slack_fast_ns``
+     - 0.0284
+     - ``hold_fast``, at least 0
+   * - ``cells``
+     - 5,409 standard cells, fill and taps left out
+     -
+   * - ``cell_area_um2``
+     - 73,565 um2 in a core of 93,042 um2
+     -
+
+The flow's own DRC (``make drc``) and ``make lvs`` were not run, the latter
+because it fails as installed. Metal fill and the flow's drop analysis were
+left out too. The SPEF is the flow's single OpenRCX extraction, which both
+corners read.
+
+CPU time
+--------
+
+The flow took 1,570 CPU seconds (user plus system of the whole make, one
+core) in the run above, and the two timing sessions 3 seconds. Detailed routing
+took 1,337 of them. Its first pass leaves about 2,000 spacing and short
+violations on Metal2, and three more passes of two to six CPU minutes each
+clear them. With two cores the earlier runs took 1,383 to 1,750 CPU seconds, so a
+second core saves no CPU. Synthesis, placement and the clock tree take about 90
+seconds and global routing 110. The flow is therefore about 2.6 times its
+budget of 600 CPU seconds in the whole run. The repair on global routing's
+estimate (360 CPU seconds in the first run), the flow's metrics reports and
+its drop analysis are already left out.
