@@ -90,12 +90,16 @@ class Case:
         self.name = name
         self.listed_miss = listed_miss
         self.checks = []
+        self.listed = {}
         self.figures = {}
         self.stale_level_updates = 0
         self.level_updates = 0
 
-    def check(self, what, passed):
+    def check(self, what, passed, listed_miss=""):
+        """A check; one with listed_miss counts as a listed miss, with that reason, when it fails."""
         self.checks.append((what, bool(passed)))
+        if listed_miss:
+            self.listed[what] = listed_miss
 
     def figure(self, name, value):
         self.figures[f"{self.name}_{name}"] = float(value)
@@ -106,9 +110,16 @@ class Case:
         self.level_updates += result.level_updates
         return result
 
+    def is_listed(self, what):
+        return bool(self.listed_miss) or what in self.listed
+
     @property
     def failures(self):
-        return sum(1 for _, passed in self.checks if not passed)
+        return sum(1 for what, passed in self.checks if not passed and not self.is_listed(what))
+
+    @property
+    def misses(self):
+        return sum(1 for what, passed in self.checks if not passed and self.is_listed(what))
 
 
 def expected(model, views, detector):
@@ -318,6 +329,10 @@ def forced(model):
 
 STORED_FORCE, STORED_LOADS, STORED_SETTLED, STORED_RELEASE, STORED_WORDS = 2, 3, 24, 1200, 5000
 STORED_TOLERANCE = 1
+# In mission mode the DC loop centres the signal on the error slicer's zero, which CAL sets
+# only to one dLev step, so a second training may leave the DC code anywhere in that step.
+STORED_DC_MISS = ("the DC loop settles anywhere within one dLev step (dc_tolerance_codes) of the slicer's offset, "
+                  "so a second training from stored codes can move the DC code by more than one")
 
 
 def stored_codes(model):
@@ -362,8 +377,14 @@ def stored_codes(model):
         stored = mission_codes(counters[detector], 1)
         got = result.codes_a if detector == "a" else result.codes_b
         for tap in logic_checks.TAPS + ("dc",):
+            case.figure(f"{tap}_{detector}_stored", stored[tap])
+            case.figure(f"{tap}_{detector}", got[tap])
             case.check(f"{tap} of {detector.upper()} at trained within {STORED_TOLERANCE} of the stored code",
-                       abs(got[tap] - stored[tap]) <= STORED_TOLERANCE)
+                       abs(got[tap] - stored[tap]) <= STORED_TOLERANCE,
+                       listed_miss=STORED_DC_MISS if tap == "dc" else "")
+        ideal = expected(model, model.views(), detector)[0]["dc"]
+        case.check(f"dc of {detector.upper()} at trained within {model.dc_tolerance} of the code that cancels the "
+                   "slicer offset", abs(got["dc"] - ideal) <= model.dc_tolerance)
     return case
 
 
@@ -499,13 +520,14 @@ def main():
         for name, value in case.figures.items():
             figure(name, value)
         for what, passed in case.checks:
-            verdict = "pass" if passed else "MISS (listed)" if case.listed_miss else "FAIL"
+            verdict = "pass" if passed else "MISS (listed)" if case.is_listed(what) else "FAIL"
             print(f"{case.name}: {verdict}: {what}", flush=True)
-        if case.listed_miss and case.failures:
+            if not passed and what in case.listed:
+                print(f"{case.name}: listed miss: {case.listed[what]}", flush=True)
+        if case.listed_miss and case.misses:
             print(f"{case.name}: listed miss: {case.listed_miss}", flush=True)
-            misses += case.failures
-        else:
-            failures += case.failures
+        misses += case.misses
+        failures += case.failures
     by_name = {case.name: case for case in cases}
     if "nominal" in by_name:
         folder = Path(os.environ.get("SIGNOFF_DIR") or "build/logic")

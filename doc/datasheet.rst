@@ -340,7 +340,7 @@ and at least 1040 words, and a sequencer that has not trained by 6,144 words
 (24.6 us) has failed. On the model, CAL takes a few hundred words and
 training ends after about 4,300 words (17 us).
 The updates follow the delayed sign-sign LMS rules once per word, with the
-data level's sign s alternating every 64 words and the four words after each
+data level's sign s alternating every 64 words and the five words after each
 change of s discarded. The time each corner took on the model is in the
 lane figures below, and ``doc/training_tt.png`` shows the codes at tt.
 

@@ -1203,7 +1203,9 @@ Stale error bits after the level sign changed (review R19)
   every error bit of a word four words later: one in the code flops, one to
   the ``lda`` or ``ldb`` load, and two in the demux, where the load lands in
   the middle of a word. The end of CAL moves the dLev code from z to z - s m
-  as well and had the same gap. Four words are now discarded after either.
+  as well and had the same gap. Four words were then discarded after either,
+  and five since the logic retimes the demux words on the rising edge (see
+  the flow notes).
   With the discard set back to one word the nominal run made 1,531 of its
   31,754 counter updates on stale error bits.
 

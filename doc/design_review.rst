@@ -298,8 +298,9 @@ script and extraction merge, and by working cases across them.
      - After the level sign changed only one word was discarded, while about
        three more carried error bits taken against the old threshold
      - low
-     - four words are discarded after a change of s and after CAL ends, the
-       count set from the code flops, the ld load and the demux
+     - five words are discarded after a change of s and after CAL ends, the
+       count set from the code flops, the ld load, the demux and the logic's
+       retiming flops
      - ``logic`` bench prints ``stale_level_updates`` (counter updates made
        with error bits taken against another threshold than the current one,
        which the harness tags bit by bit), our own row ``logic_stale_levels``

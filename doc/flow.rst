@@ -40,7 +40,8 @@ count the real tree, and repairs timing against it.
    * - ``dout``, ``eout``
      - input delay 0.05 to 0.35 ns after the rising edge
      - the demux changes them 73 to 250 ps after clk250 rises (demux
-       testbench at ss and ff, all four divider starts), plus 0.1 ns of route
+       testbench at ss and ff, all four divider starts), plus 0.1 ns of route.
+       The logic captures them on the falling edge
    * - ``code_a``
      - output delay -max 1.7 ns, -min 0.3 ns
      - loaded by ``lda``, which rises 0.5 to 1.5 ns before the next rising
@@ -96,13 +97,14 @@ Forwarded word clock (second review S3)
   change. Both together hold ``word`` within a window around the falling
   edge of ``word_clk``.
 
-Demux words on the rising edge
-  The logic used to capture ``dout`` and ``eout`` on the falling edge. That
-  left the counters' update logic half a period, and the first run of the
-  flow missed setup by 2.0 ns at the slow corner after the tree. The RTL now
-  takes them straight from the ports on the next rising edge, which gives the
-  same values on every edge, and the flow pads their shortest paths for hold
-  against the tree.
+Demux words on the falling edge
+  The logic captures ``dout`` and ``eout`` on the falling edge, half a period
+  clear of their change on either side, and retimes them on the next rising
+  edge before any logic sees them. Without the retiming flops the counters'
+  update logic had only the half period after the capture, and the first run
+  of the flow missed setup by 2.0 ns at the slow corner. The flops cost one
+  word of latency in every loop, so five words are discarded after the level
+  sign changes instead of four (see the logic notes).
 
 Settings
 --------
@@ -122,13 +124,10 @@ These differ from the platform's defaults.
      - ``slow fast`` with ``SLOW_LIB_FILES`` and ``FAST_LIB_FILES``
      - the stock flow repairs one corner otherwise
    * - ``SETUP_SLACK_MARGIN``, ``HOLD_SLACK_MARGIN``
-     - 0.05 ns and 0.02 ns, and 0.25 ns of setup margin in the repair after
+     - 0.05 ns and 0.05 ns, and 0.25 ns of setup margin in the repair after
        the tree
      - the repair on global routing's estimate, which read 0.2 ns worse than
        the routed block, is left out (``SKIP_INCREMENTAL_REPAIR``)
-   * - ``DONT_USE_CELLS``
-     - the platform's, and the three ``sg13g2_dlygate4sd*_1``
-     - hold is padded with buffers (see below)
    * - ``SKIP_CTS_REPAIR_TIMING``, ``POST_CTS_TCL``
      - 1, ``flow/post_cts.tcl``
      - the SDC is read again after the tree, then timing is repaired and the

@@ -8,12 +8,12 @@ from the demuxes, moves the adapted counters of both detectors once, and sends
 back 30 code bits per detector and ``cal``. The data words also go to a PRBS7
 checker and are paired into 16-bit words at 125 MHz.
 
-The demuxes change ``dout`` and ``eout`` just after each rising clk250 edge,
-and we take them straight from the ports on the next rising edge, where
-everything else runs too. The OpenROAD flow pads their shortest paths for hold
-against the clock tree (see the flow's document). An earlier capture on the
-falling edge left the counters' update logic half a cycle, about 2 ns short at
-the slow Liberty corner.
+We capture ``dout`` and ``eout`` on the falling edge of clk250, half a cycle
+after the demux outputs change, and retime them on the next rising edge, where
+everything else runs. The retiming flops cost one word of latency in every
+loop. Without them the counters' update logic had only the half cycle after
+the capture, and the OpenROAD flow missed setup by 2 ns at the slow Liberty
+corner.
 Bit 0 of a word is the earliest, and detector A owns the even bits. The code
 outputs leave from flops, so they are settled long before ``lda`` (and ``ldb``
 half a period later) loads them into the DAC code registers.
@@ -95,8 +95,8 @@ previous word). Only samples with d[k] = s adapt. The level sign s alternates
 every 64 words. The dLev code is z - s m, clamped to 0 to 63, so the error
 threshold sits at +L for s = +1 and at -L for s = -1.
 
-A new threshold needs four words to reach the error bits, so the four words
-after each change of s are discarded, and so are the four after CAL ends,
+A new threshold needs five words to reach the error bits, so the five words
+after each change of s are discarded, and so are the five after CAL ends,
 where the dLev code changes from z to z - s m. We set the count from the path
 that a code takes. Take s changing on rising clk250 edge n. The code flops
 take the new dLev code on edge n + 1. ``lda`` loads it into the DAC's code
@@ -106,10 +106,10 @@ edge still sees the old code and the next one the new code (``ldb`` does the
 same half a period later). From its latch ranks, the demux presents after edge
 m the A samples taken on the cka edges 6, 5, 4 and 3 ns before edge m, so the
 first new sample is bit 4 of the word presented after edge n + 3. That word is
-half old, and the word after it is the first clean one. The logic uses a
-word on the rising edge after the demux presents it, so the updates
-on edges n + 1 to n + 4 would use old error bits, and those four are
-discarded. With a single word discarded (a copy of the RTL run in the
+half old, and the word after it is the first clean one. The logic captures a
+word on the falling edge and retimes it on the next rising edge, where the
+counters use it one edge later still, so the updates on edges n + 1 to n + 5
+would use old error bits, and those five are discarded. With a single word discarded (a copy of the RTL run in the
 nominal case of the logic bench on commit 08f7105, model at tt from the
 schematics and the extracted summing node), 1,531 of the run's 31,754
 counter updates used stale error bits.
@@ -355,8 +355,7 @@ as force is set. The demux bench checks the word order but does
 not print the latency, so we ran its deck once more at tt (schematic, divider
 started in state 0 0, on commit 399f117) with the PRBS7 index of each word and
 the time of the ``lda`` edge printed. Bit 0 of a word was decided on the cka
-edge 8.35 ns before the falling clk250 edge halfway through the cycle in
-which it is presented, and ``lda``
+edge 8.35 ns before the falling clk250 edge that captures it, and ``lda``
 rose 0.34 ns after the cka edge of bit 2, so bits 4 to 7 are the first to see
 a new code, as worked out above. That run took 114 CPU seconds.
 
@@ -410,7 +409,10 @@ from named seeds, and every case is limited by its word count.
      - force set from reset and the nominal run's trained counters loaded.
        While forced, the decisions match the bits sent and the PRBS7 checker
        locks with no error. After the release the logic trains again from FINE,
-       with h2 to h4 and DC within one code of the stored ones
+       with h2 to h4 within one code of the stored ones and DC within
+       ``dc_tolerance_codes`` of the code that cancels the slicer offset.
+       DC within one code of the stored one is checked as well, as a listed
+       miss (see below)
    * - reset_midway
      - reset in FINE returns every code to 32 and the state to CAL at once,
        and training completes afterwards
@@ -479,6 +481,17 @@ positive feedback holds. It failed 2 to 6 of its 16 checks in earlier runs and
 none in the whole run on commit c35940a (``listed_misses`` 0, with the model
 built from measurements that take the summing node from its extraction), so it
 stays a listed miss of the bench and has no pending row while it passes.
+
+Since the logic retimes the demux words on the rising edge, the stored_codes
+case leaves the DC code of B 2 codes from the stored one (30 stored, 32 after
+the second training, 32 cancels the offset), in a run of the bench's cases on
+the model at tt from the measurement of ``signoff sim signoff/lane.toml logic``
+on commit 2e93869 with the retiming added. In mission mode the DC loop centres
+the signal on the error slicer's zero, which CAL sets only to one dLev step
+(``dc_tolerance_codes``, 3 at tt), so a second training can end anywhere in
+that step. The check within one code of the stored DC code therefore stays in
+as a listed miss, and a check within ``dc_tolerance_codes`` of the code that
+cancels the offset gates the case.
 
 These are runs of a few thousand words on the model with 1 mV rms noise. They
 show that the loops converge and the sequencer reports what it should, and

@@ -15,13 +15,8 @@ export ABC_CLOCK_PERIOD_IN_PS = 4000
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
 export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
-# Hold is padded with buffers, which track the clock tree's own buffers between the
-# corners. A delay gate sized at the fast corner pads the demux inputs 0.3 ns too much at
-# the slow one, which their setup cannot spare.
-export DONT_USE_CELLS = sg13g2_dlygate4sd1_1 sg13g2_dlygate4sd2_1 sg13g2_dlygate4sd3_1
-
 export SETUP_SLACK_MARGIN = 0.05
-export HOLD_SLACK_MARGIN = 0.02
+export HOLD_SLACK_MARGIN = 0.05
 export POST_CTS_SETUP_MARGIN = 0.25
 
 # The power ring needs 20 um outside the core.

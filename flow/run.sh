@@ -7,6 +7,9 @@ mkdir -p "$work"
 
 # abc writes its temporary files under TMPDIR
 export TMPDIR=/tmp
+
+# Two threads on any host, so that the routed block and its slack do not follow the
+# machine's core count.
 exec make -C "${FLOW_HOME:?FLOW_HOME is not set}" \
   DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" \
-  NUM_CORES="${FLOW_CORES:-$(nproc)}" "$@"
+  NUM_CORES="${FLOW_CORES:-2}" "$@"

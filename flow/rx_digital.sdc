@@ -23,8 +23,8 @@ set_load 0.03 [all_outputs]
 # demux outputs
 # dout and eout change 73 to 250 ps after clk250 rises at the divider's output (the demux
 # testbench at ss and ff, all four divider starts, from the ck250 latch rank that shares
-# clk250's driver in the divider). With 100 ps for the route on each side, they are taken on
-# the next rising edge, and their shortest paths are padded for hold against the tree.
+# clk250's driver in the divider), with 100 ps for the route on each side. The logic
+# captures them on the falling edge, so each side has half a period.
 set demux [get_ports {dout[*] eout[*]}]
 set_input_delay -clock clk250 -max 0.35 $demux
 set_input_delay -clock clk250 -min 0.05 $demux

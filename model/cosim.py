@@ -21,6 +21,10 @@ READ_STEP_PS = 50
 # the next group take it too.
 GROUP_DELAY = 2
 
+# The logic captures a group on the falling edge of the cycle it is presented in and
+# retimes it on the next rising edge, so its counters move on it one edge later still.
+RETIME_EDGES = 1
+
 OUTPUTS = ("code_a", "code_b", "cal", "word", "word_clk", "reg_rdata", "trained", "failed")
 COUNTER_ADDRESSES = {"a": 0x10, "b": 0x18}
 COUNTER_NAMES = ("h2", "h3", "h4", "dc", "m", "z")
@@ -122,6 +126,7 @@ async def training_run(dut):
                "word_clk", "dout", "eout")
     trace = {column: [] for column in columns}
     pipeline = Pipeline(link)
+    retimed = deque(maxlen=RETIME_EDGES + 1)
     stale = StaleCount()
     record = CodeRecord()
     array = dut.registers.counters
@@ -174,7 +179,8 @@ async def training_run(dut):
         elif release == cycle:
             dut.rst_n.value = 1
             release = None
-        former = (pipeline.presented_signs, sign, cal, bool(queued))
+        retimed.append(pipeline.presented_signs)
+        former = (retimed[0], sign, cal, bool(queued))
         if job["stop"] == "trained" and (trained or failed):
             break
 

@@ -67,21 +67,22 @@ def word_errors(trace):
     """Words that change other than as word_clk falls, or do not hold the two data words before them.
 
     Each traced row is read just after a rising clk250 edge, and dout is what the logic
-    captured on the falling edge of that cycle, so the word made on the edge after cycle
-    n - 1 holds dout of cycle n - 2 in its low byte and of cycle n - 1 in its high byte.
+    captured on the falling edge of that cycle. The capture is retimed on the next rising
+    edge, so the word made on the edge after cycle n - 1 holds dout of cycle n - 3 in its
+    low byte and of cycle n - 2 in its high byte.
     """
     cycles = np.asarray(trace["cycle"])
-    if len(cycles) < 4 or np.any(np.diff(cycles) != 1):
+    if len(cycles) < 5 or np.any(np.diff(cycles) != 1):
         raise ValueError("the word check needs a trace of every cycle")
     word, clock, data = (np.asarray(trace[name], dtype=int) for name in ("word", "word_clk", "dout"))
     errors = changes = 0
-    for n in range(2, len(cycles)):
+    for n in range(3, len(cycles)):
         falling = clock[n - 1] == 1 and clock[n] == 0
         if word[n] != word[n - 1] and not falling:
             errors += 1
         if falling:
             changes += 1
-            if word[n] != (data[n - 2] | data[n - 1] << 8):
+            if word[n] != (data[n - 3] | data[n - 2] << 8):
                 errors += 1
     if changes == 0:
         raise ValueError("word never changed")

@@ -17,14 +17,14 @@ module prbs7_check (
     logic [5:0]  history_pairs;
     logic [7:0]  wrong;
     logic [4:0]  clean_run;
-    (* keep *) logic [3:0] wrong_count;
+    logic [3:0]  wrong_count, counted_last;
     logic [4:0]  low_sum;
     logic [11:0] high_next;
     logic [15:0] counted;
 
     // Every bit is predicted from the seven received before it, so a wrong bit
     // shows as up to three errors. Pairs of the previous word's bits are XORed a word
-    // ahead, since they come from flops and the new word straight from the ports.
+    // ahead, which takes two gates off the counters' path.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n)
             history_pairs <= '0;
@@ -40,37 +40,39 @@ module prbs7_check (
             wrong_count = wrong_count + 4'(wrong[index]);
     end
 
-    // Saturating errors + wrong_count, with the carry into the top twelve bits made ahead,
-    // since wrong_count settles late.
-    assign low_sum   = {1'b0, errors[3:0]} + {1'b0, wrong_count};
+    // Saturating errors + the last word's count, with the carry into the top twelve bits
+    // made ahead. The count is registered first, so errors trails the words by one.
+    assign low_sum   = {1'b0, errors[3:0]} + {1'b0, counted_last};
     assign high_next = errors[15:4] + 12'd1;
     assign counted   = !low_sum[4] ? {errors[15:4], low_sum[3:0]}
                      : &errors[15:4] ? 16'hffff : {high_next, low_sum[3:0]};
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            last_bit  <= 1'b0;
-            clean_run <= '0;
-            locked    <= 1'b0;
-            error     <= 1'b0;
-            errors    <= '0;
+            last_bit     <= 1'b0;
+            clean_run    <= '0;
+            locked       <= 1'b0;
+            error        <= 1'b0;
+            counted_last <= '0;
+            errors       <= '0;
         end else if (!enable) begin
-            last_bit  <= data[7];
-            clean_run <= '0;
-            locked    <= 1'b0;
-            error     <= 1'b0;
-            errors    <= '0;
+            last_bit     <= data[7];
+            clean_run    <= '0;
+            locked       <= 1'b0;
+            error        <= 1'b0;
+            counted_last <= '0;
+            errors       <= '0;
         end else begin
-            last_bit <= data[7];
-            error   <= locked && |wrong;
+            last_bit     <= data[7];
+            error        <= locked && |wrong;
+            counted_last <= locked ? wrong_count : 4'd0;
             if (|wrong)
                 clean_run <= '0;
             else if (clean_run != LOCK_WORDS)
                 clean_run <= clean_run + 5'd1;
             if (clean_run == LOCK_WORDS)
                 locked <= 1'b1;
-            if (locked)
-                errors <= counted;
+            errors <= counted;
         end
     end
 

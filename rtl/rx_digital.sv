@@ -1,6 +1,6 @@
 // Receiver logic on clk250. It adapts both detectors' codes, trains and deserialises.
-// Data and error bits from the demux are taken on the rising edge after they change,
-// where every counter moves once a word. Detector A owns the even bits and
+// Data and error bits are captured on the falling edge of clk250 and retimed on the
+// rising edge, where every counter moves once a word. Detector A owns the even bits and
 // B the odd bits, and each tap correlates a detector's errors with the decisions
 // n bits earlier, reaching into the previous word where needed.
 `timescale 1ns / 1ps
@@ -37,13 +37,27 @@ module rx_digital (
         end
     end
 
-    // The demux words are used straight from the ports on the next rising edge. They change
-    // just after each rising clk250 edge, so the flow pads their shortest paths for hold. A
-    // capture on the falling edge left half a period for the counters' update logic, too
-    // little at the slow corner.
-    logic [7:0] data_word, error_word, previous_word;
-    assign data_word  = dout;
-    assign error_word = eout;
+    // capture on the falling edge, half a period clear of the demux output change
+    // The words are retimed on the next rising edge before any logic sees them, since half a
+    // period is too little for the counters' update logic at the slow corner. This costs
+    // one word of latency in every loop.
+    logic [7:0] data_capture, error_capture, data_word, error_word, previous_word;
+    always_ff @(negedge clk250 or negedge reset_n) begin
+        if (!reset_n) begin
+            data_capture  <= '0;
+            error_capture <= '0;
+        end else begin
+            data_capture  <= dout;
+            error_capture <= eout;
+        end
+    end
+
+    always_ff @(posedge clk250 or negedge reset_n) begin
+        if (!reset_n)
+            {data_word, error_word} <= '0;
+        else
+            {data_word, error_word} <= {data_capture, error_capture};
+    end
 
     always_ff @(posedge clk250 or negedge reset_n) begin
         if (!reset_n)
@@ -85,9 +99,10 @@ module rx_digital (
 
     // level sign s, and the words discarded after the threshold moves
     // A new threshold, from a change of s or the end of CAL, reaches every error bit of a
-    // word four words later: one in the code flops, one to the lda or ldb load and two in
-    // the demux, where the load lands mid-word. The four words before that are discarded.
-    localparam logic [2:0] STALE_WORDS = 3'd4;
+    // word five words later: one in the code flops, one to the lda or ldb load, two in the
+    // demux, where the load lands mid-word, and one in the retiming flops. The five words
+    // before that are discarded.
+    localparam logic [2:0] STALE_WORDS = 3'd5;
     logic       level_sign;
     logic [5:0] sign_words;
     logic [2:0] stale_words;

@@ -101,21 +101,21 @@ def stale_updates(monkeypatch, tmp_path, words):
     shutil.copytree(RTL, copy)
     top = copy / "rx_digital.sv"
     text = top.read_text()
-    assert "STALE_WORDS = 3'd4;" in text
-    top.write_text(text.replace("STALE_WORDS = 3'd4;", f"STALE_WORDS = 3'd{words};"))
+    assert "STALE_WORDS = 3'd5;" in text
+    top.write_text(text.replace("STALE_WORDS = 3'd5;", f"STALE_WORDS = 3'd{words};"))
     monkeypatch.setattr(training, "RTL", copy)
     result = training.train(quiet_link(), 800, name="pytest")
     assert result.state == "COARSE" and result.level_updates > 1000
     return result.stale_level_updates
 
 
-def test_discarding_four_words_leaves_no_stale_update(monkeypatch, tmp_path):
-    assert stale_updates(monkeypatch, tmp_path, 4) == 0
+def test_discarding_five_words_leaves_no_stale_update(monkeypatch, tmp_path):
+    assert stale_updates(monkeypatch, tmp_path, 5) == 0
 
 
 def test_stale_updates_grow_with_each_word_kept(monkeypatch, tmp_path):
     # Deliberate test bug: the RTL discards fewer words than its pipeline takes.
-    one, three = stale_updates(monkeypatch, tmp_path / "one", 3), stale_updates(monkeypatch, tmp_path / "three", 1)
+    one, three = stale_updates(monkeypatch, tmp_path / "one", 4), stale_updates(monkeypatch, tmp_path / "three", 2)
     assert one > 20
     assert 2 * one < three < 4 * one
 

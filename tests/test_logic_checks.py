@@ -44,22 +44,25 @@ def test_level_step_and_zero_code():
     assert logic_checks.zero_code(thresholds[::-1], 0.1) == 44
 
 
-def trace_of(words):
-    """A trace as the harness records it, with word made from dout as the demux makes it."""
+def trace_of(words, latency=1):
+    """A trace as the harness records it, with word made from dout as the demux makes it,
+    `latency` cycles after the falling-edge capture."""
     cycles = np.arange(words)
     data = (cycles * 37 + 5) % 256
     word, clock = np.zeros(words, dtype=int), np.zeros(words, dtype=int)
     for n in range(1, words):
         clock[n] = 1 - clock[n - 1]
         word[n] = word[n - 1]
-        if clock[n - 1] == 1 and n >= 2:
-            word[n] = data[n - 2] | data[n - 1] << 8
+        if clock[n - 1] == 1 and n >= 2 + latency:
+            word[n] = data[n - 2 - latency] | data[n - 1 - latency] << 8
     return {"cycle": cycles, "word": word, "word_clk": clock, "dout": data}
 
 
 def test_word_check_counts_early_changes_and_wrong_order():
     trace = trace_of(40)
     assert logic_checks.word_errors(trace) == 0
+    assert logic_checks.word_errors(trace_of(40, latency=0)) > 0
+    assert logic_checks.word_errors(trace_of(40, latency=2)) > 0
     early = dict(trace, word=trace["word"].copy())
     rising = np.nonzero((trace["word_clk"][:-1] == 0) & (trace["word_clk"][1:] == 1))[0][3] + 1
     early["word"][rising] ^= 1
