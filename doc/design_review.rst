@@ -127,8 +127,10 @@ These cases were found by reading the plan and the specification.
        settle. The logic's code outputs must be constrained for setup and hold
        to that edge in the flow, clock tree included
      - ``demux`` bench prints ``ld_lead_ps``, our own row ``code_load_lead``.
-       The flow constraint comes with the OpenROAD flow, which is not built
-       yet
+       ``flow/rx_digital.sdc`` constrains ``code_a``, ``code_b`` and ``cal``
+       for setup and hold to the ``lda`` and ``ldb`` window with the clock
+       tree propagated, and the ``flow`` bench's setup and hold rows at the
+       slow and fast corners hold them (see the flow notes)
    * - S2
      - PRBS7 has an odd period, so 128 checked bits show each detector only
        about half of the pattern positions
@@ -150,8 +152,10 @@ These cases were found by reading the plan and the specification.
        rising edge. The logic bench must capture that way and the flow must
        constrain the output skew
      - ``logic`` bench, nominal case: every word change is checked against
-       ``word_clk`` and against the two data words before it. The output
-       constraint comes with the OpenROAD flow, which is not built yet
+       ``word_clk`` and against the two data words it must hold. In the flow
+       ``word_clk`` is a generated clock on its port and ``word`` is
+       constrained against it, held by the ``flow`` bench's setup and hold
+       rows
 
 Review after the first lane landed
 ----------------------------------

@@ -157,18 +157,20 @@ Timing closure
 The slow Liberty corner (1.08 V, 125 C) binds. The counters' update logic
 (the votes of four samples, the comparison and the saturating step) is about
 13 gates deep, and at the slow corner each costs 0.15 to 0.35 ns with its
-wires, against a 4 ns period less 0.36 ns of clock-to-output, 0.2 ns of setup
-and 0.1 ns of uncertainty. Runs on the way, each the whole flow and the bench's
-timing at the slow corner:
+wires, against a 4 ns period less 0.35 ns of clock-to-output, 0.2 ns of setup
+and 0.1 ns of uncertainty. Each run below is the whole flow and the bench's
+timing at the slow corner.
 
 .. list-table::
    :header-rows: 1
 
    * - Change
      - Worst setup slack at slow
-   * - demux words captured on the falling edge, as first written
+   * - demux words captured on the falling edge and used by the counters on
+       the next rising edge, as first written
      - -2.04 ns after the tree, not routed
-   * - demux words taken on the rising edge (commit 26fdc38)
+   * - demux words taken from the ports on the rising edge, their inputs
+       padded for hold (commit 26fdc38)
      - -0.27 ns
    * - counters' next values, the checker's sum and the register read made
        shallower, 0.25 ns of setup margin after the tree, no repair on global
@@ -184,27 +186,26 @@ timing at the slow corner:
      - -0.022 ns
    * - clock tree buffers 200 um apart instead of 100 um (commit ef4cd54)
      - -0.007 ns
+   * - falling-edge capture again with rising-edge retiming flops, hold margin
+       0.05 ns, utilisation 50% and density 0.6 (commit 2e93869 with the
+       retiming)
+     - -0.168 ns
+   * - the checker's count of wrong bits registered before it is added, and
+       the repair after the tree without buffering moves
+     - -0.062 ns
+   * - the registered count, buffering moves kept, utilisation 65% and
+       density 0.7 (commit 909a275)
+     - +0.014 ns
 
-The last run misses setup at the slow corner by 7 ps, on the demux inputs'
-paths into the DC counter of detector B, and the row stays open. Runs of the
-same settings move this figure by a few tens of picoseconds.
-
-Every RTL change after the first is proven equal to the RTL of commit 26fdc38
-by a Yosys equivalence check (``equiv_make``, ``equiv_simple -seq 2``,
-``equiv_induct``), which also fails on a planted change. The logic bench
-passed on the RTL of commits 26fdc38, 14af882 and a065e6f, each time with
-failures 0, ``overrange_flagged`` 1, ``reset_unknowns`` 0 and
-``stale_level_updates`` 0 (``signoff sim signoff/lane.toml logic --corner tt``,
-model at tt from the schematics and the extracted summing node, 258, 182 and
-219 CPU seconds).
-
-The demux inputs must be padded for hold by about the clock tree's latency
-(0.71 ns at slow, 0.32 ns at fast), because the demux changes them only 73 ps
-after the edge. The flow pads them at both corners at once, and the delay gates
-it chose first were 2.6 times slower at the slow corner than at the fast one,
-while the tree's buffers are 2.2 times slower. That left 0.3 ns of hold slack
-on those inputs at slow, which their setup lacked, so the hold repair may use
-buffers only.
+With the ports taken on the rising edge, their hold padding of about the
+clock tree's latency (0.71 ns at slow) sat in front of the counters' logic on
+the critical paths. The retiming flops take that padding away, since half a
+period separates the capture from the demux's change on either side. The
+worst paths now run from the registered discard flag through the votes into
+the DC counters, and the checker's error count, which had 14 buffers in a
+row from the repair's buffering on its critical net, is a word behind. The
+last two runs at utilisation 65% gave the same figures to the last digit with
+two and three flow threads, so the result does not follow the thread count.
 
 Results
 -------
