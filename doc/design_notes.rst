@@ -1556,3 +1556,45 @@ dLev network over its power budget
   alone. The clock buffers draw 0.8 mW less than planned, so the lane's total
   stays near the plan's 14 mW. Nothing was changed, since the energy row is
   met by half.
+
+Logic flow
+----------
+
+Counters' logic in half a period
+  The logic first captured ``dout`` and ``eout`` on the falling edge of
+  clk250 and moved its counters on the next rising edge, which left the
+  votes, the comparison and the counters' saturating step half a period. The
+  first run of the OpenROAD flow missed setup by 2.04 ns at the slow Liberty
+  corner. Taking the words from the ports on the rising edge instead needed
+  hold padding of about the clock tree's latency on every demux input, which
+  then sat on the critical paths (best of six runs -0.007 ns). The capture is
+  on the falling edge again and a rank of retiming flops on the rising edge
+  follows it, at the cost of one word of latency in every loop. The stale
+  word count went from four to five and the harness attributes each update to
+  the word presented two edges earlier.
+
+Buffer chains from the timing repair
+  After the tree, the repair's buffering moves put 14 ``sg13g2_buf_1`` in a
+  row on the net from the checker's count of wrong bits, 1.5 ns of the 4 ns
+  period at the slow corner. The count is now registered before it is added
+  to the error counter, which puts the error count one word behind and takes
+  the net off the critical paths.
+
+Delay gates padded hold unevenly
+  With the ports taken on the rising edge, the hold repair chose delay gates
+  that were 2.6 times slower at the slow corner than at the fast one, while
+  the tree's buffers are 2.2 times slower. That left 0.3 ns of extra delay on
+  the demux inputs at slow. The retiming flops removed the need for that
+  padding, and the delay gates are allowed again.
+
+A fault patch went stale
+  A shallower vote logic renamed the level sign that the dLev code uses, and
+  the planted dLev sign fault no longer applied to the RTL. Unit tests do not
+  apply the fault patches, so this showed only with ``git apply --check``.
+  The patch was made again against the new RTL, and its copy of the logic
+  bench's nominal case fails 9 checks.
+
+Bench script shadowed the flow package
+  ``benches/flow.py`` imported itself when it asked for the ``flow`` package,
+  because Python puts the script's own folder first on its path. The bench
+  now puts the project's root there.

@@ -151,6 +151,10 @@ Yosys (with read_slang) and `signoff` installed:
 | `make tables` | rebuilds the gm/ID and FO4 tables |
 | `make plots` | redraws `doc/channel_loss.png` and, after `make test`, `doc/eye_tt.png`, `doc/training_tt.png` and `doc/bathtub_ss.png` from that run's lane and model benches |
 | `make results` | copies the specification tables of the last run of both configurations into this README |
+| `make flow` | runs the logic through the stock OpenROAD flow and times the routed block at the slow and fast Liberty corners, as the `flow` bench does; `make flow-picture` redraws `doc/flow_layout.png` |
+| `make power` | after `make test`, simulates the lane's first segment at tt with each block group on its own supply and writes `build/power/power.json` |
+| `make docs-tables` | after `make test` and `make power`, rewrites the generated tables of [doc/datasheet.rst](doc/datasheet.rst) and [doc/link_budget.rst](doc/link_budget.rst) from that run |
+| `make margin-phases` | runs the transistor lane at tt with its sampling clocks moved from the model's phase (`corners/margin.toml`), outside CI; the results are in [doc/model.rst](doc/model.rst) |
 | `make -j3 crossed` | runs each block bench at the crossed corners of `corners/crossed.toml`, outside CI; the figures are in [doc/crossed_corners.rst](doc/crossed_corners.rst) |
 
 `signoff` is the sign-off tool this project needs. It runs the benches of
