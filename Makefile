@@ -72,6 +72,7 @@ flow:
 
 flow-picture:
 	test -s $(FLOW_RESULTS)/6_final.gds
+	mkdir -p build/flow
 	klayout -zz -rd gds=$(FLOW_RESULTS)/6_final.gds -rd png=build/flow/layout.png -rd width=900 -r layout/picture.py
 	$(PYTHON) flow/picture.py build/flow/layout.png doc/flow_layout.png
 

@@ -53,7 +53,7 @@ shapes the common-mode response.
 
 .. figure:: channel_loss.png
 
-   |Sdd21| of the nominal channel with both end caps, from the scikit-rf model
+   The magnitude of Sdd21 of the nominal channel with both end caps, from the scikit-rf model
    and from an ngspice ac run of the SPICE subcircuit. Made by
    ``python3 -m model.channel --plot doc/channel_loss.png``.
 

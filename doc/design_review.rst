@@ -342,10 +342,14 @@ script and extraction merge, and by working cases across them.
        measurement set's decks hold every code at the switch gates, the dac
        bench is a dc sweep
      - ``.ci/run`` prints its wall time and the user plus system CPU of all it
-       ran; the
-       whole run on a clean clone of commit 60d3d76 with an empty HOME took
-       16 minutes (976 s) on 8 cores and 6,670 CPU seconds, against 36
-       minutes and 14,030 on c35940a, which leaves the flow its 600
+       ran. The whole run on a clean clone of commit 711beab with an empty
+       HOME, with the flow and the 2.5 Gb/s lane in it, took 30 minutes
+       (1,847 s) on 8 cores and 10,260 CPU seconds, against 36 minutes and
+       14,030 on c35940a. The flow took 1,636 of them against the plan's 600,
+       and started only after the model benches, so the run ended 47 s past
+       30 minutes. Its script now gives the flow four threads on a larger
+       host, which routed the same block in 8 minutes by hand. The closing
+       note gives each bench's CPU time
    * - R23
      - The summer configuration's DAC row was judged on the schematic because
        its bench listed the bias block and a code register as cells

@@ -143,6 +143,10 @@ These differ from the platform's defaults.
      - tracks 0.48 um in x and 0.42 um in y on Metal1 to Metal5, layer
        adjustment 0.3
      - the platform's tracks miss the cells' grid
+   * - ``NUM_CORES``
+     - 4, or the host's cores if fewer
+     - the routed block is the same for any count tried (2, 3 and 8), and
+       more threads cost more CPU time
    * - ``FILL_CELLS``
      - ``sg13g2_fill_1 sg13g2_fill_2``
      - no decap cells
@@ -210,9 +214,11 @@ two and three flow threads, so the result does not follow the thread count.
 Results
 -------
 
-The bench ``flow`` on commit ef4cd54 (``python3 benches/flow.py`` with one
-core for the flow), from the routed logic's static timing at the flow's slow
-and fast Liberty corners with its extracted parasitics:
+The bench ``flow`` in the whole ``.ci/run`` on a clean clone of commit
+711beab, with an empty HOME, gave the figures below. They come from the
+routed logic's static timing at the flow's slow and fast Liberty corners with
+its extracted parasitics. The same figures, to the last digit, came from the
+bench run by hand on commit 909a275 with two, three and eight flow threads.
 
 .. list-table::
    :header-rows: 1
@@ -227,39 +233,48 @@ and fast Liberty corners with its extracted parasitics:
      - 5.0
      - ``flow_derate``, at least 5
    * - ``setup_slack_slow_ns``
-     - -0.0071
-     - ``setup_slow``, at least 0, missed
+     - 0.0143
+     - ``setup_slow``, at least 0
    * - ``hold_slack_slow_ns``
-     - 0.0232
+     - 0.0479
      - ``hold_slow``, at least 0
    * - ``setup_slack_fast_ns``
-     - 1.3107
+     - 1.2983
      - ``setup_fast``, at least 0
    * - ``hold_slack_fast_ns``
-     - 0.0284
+     - 0.0717
      - ``hold_fast``, at least 0
    * - ``cells``
-     - 5,409 standard cells, fill and taps left out
+     - 5,071 standard cells, fill and taps left out
      -
    * - ``cell_area_um2``
-     - 73,565 um2 in a core of 93,042 um2
+     - 72,073 um2 in a core of 96,856 um2
      -
 
-The flow's own DRC (``make drc``) and ``make lvs`` were not run, the latter
-because it fails as installed. Metal fill and the flow's drop analysis were
-left out too. The SPEF is the flow's single OpenRCX extraction, which both
-corners read.
+The slow corner's setup slack is 14 ps, so small changes to the logic or the
+flow's settings can take it below zero, as the runs above show. The flow's
+own DRC (``make drc``) and ``make lvs`` were not run, the latter because it
+fails as installed. Metal fill and the flow's drop analysis were left out
+too. The SPEF is the flow's single OpenRCX extraction, which both corners
+read.
 
 CPU time
 --------
 
-The flow took 1,570 CPU seconds (user plus system of the whole make, one
-core) in the run above, and the two timing sessions 3 seconds. Detailed routing
-took 1,337 of them. Its first pass leaves about 2,000 spacing and short
-violations on Metal2, and three more passes of two to six CPU minutes each
-clear them. With two cores the earlier runs took 1,383 to 1,750 CPU seconds, so a
-second core saves no CPU. Synthesis, placement and the clock tree take about 90
-seconds and global routing 110. The flow is therefore about 2.6 times its
-budget of 600 CPU seconds in the whole run. The repair on global routing's
+The flow took 1,636 CPU seconds in the whole run (user plus system of the
+whole make, two threads, while other benches shared the machine), and the two
+timing sessions 4 seconds. By hand on an idle machine it took 1,330 to 1,450
+with two or three threads and 1,809 with eight, in 13 and 8 minutes. Signoff
+starts the flow only after the model benches, about 9 minutes into the whole
+run, so ``flow/run.sh`` now gives it four threads, or as many as a smaller
+host has.
+Detailed routing takes about 1,000 of them. Its first pass leaves about 1,250
+spacing and short violations on Metal2, and three more passes clear them.
+Synthesis, placement and the clock tree take about 90 seconds and global
+routing 110. The flow is therefore about 2.5 times the plan's 600 CPU
+seconds. The whole run stays within its 11,000 because the lane, model,
+ramp and logic benches and the faults came in well under the plan's figures
+for them (the block benches came to about 1,660 against 1,600, and the
+2.5 Gb/s lane, which the plan kept out of CI, to about 1,030). The repair on global routing's
 estimate (360 CPU seconds in the first run), the flow's metrics reports and
-its drop analysis are already left out.
+its drop analysis are left out.

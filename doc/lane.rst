@@ -263,8 +263,10 @@ Results
 -------
 
 The figures below come from the lane bench of the whole ``.ci/run`` on a clean
-clone of commit 60d3d76, with an empty HOME. Every block was simulated from
-its schematic except the drawn summing node, which was simulated from its
+clone of commit 711beab, with an empty HOME. The run took 30 minutes (1,847 s
+of wall time) and 10,260 CPU seconds (user plus system) on 8 cores, and both
+configurations ended SIGNOFF PASS. Every block was simulated from its
+schematic except the drawn summing node, which was simulated from its
 extraction with parallel devices merged (the run's values table still marks
 the rows "met on the schematic", since the other blocks are not drawn). The
 block measurements and the trained codes were the same as in that run's model
@@ -290,53 +292,55 @@ bench (see the model notes), and every lane row was met at every corner.
      - 0
      - 0
    * - ``eye_a_mv``, ``eye_b_mv``
-     - 245.0, 249.4
-     - 217.6, 216.7
-     - 248.1, 248.1
+     - 245.4, 243.2
+     - 216.7, 217.5
+     - 244.2, 244.2
    * - ``model_eye_mv``
-     - 241.8
-     - 223.7
-     - 245.6
+     - 240.6
+     - 223.6
+     - 243.8
    * - ``model_error_pct``
-     - 1.31
+     - 1.07
      - 3.22
-     - 1.02
+     - 0.14
    * - ``eout_mismatches``
      - 0
      - 0
      - 0
    * - ``energy_pj_per_bit``
-     - 7.131
-     - 5.746
-     - 8.709
+     - 7.074
+     - 5.762
+     - 8.718
    * - ``register_energy_pj_per_bit``
-     - 0.089
+     - 0.088
      - 0.076
      - 0.101
    * - ``lane_clock_delay_ps``
-     - 95.00
-     - 129.41
-     - 73.46
+     - 95.40
+     - 129.42
+     - 73.49
    * - CPU seconds, two lane decks and register energy deck
-     - 754.3 and 41.1
-     - 714.1 and 36.4
-     - 830.9 and 42.1
+     - 860.8 and 46.2
+     - 845.1 and 43.0
+     - 951.6 and 48.8
    * - CPU seconds a simulated bit, lane decks
-     - 1.91
-     - 1.81
-     - 2.11
+     - 2.18
+     - 2.14
+     - 2.42
 
 Each detector met all 127 PRBS7 positions at every corner. The energy row
 judges tt only. The CPU seconds are ngspice's user plus system seconds of
 those decks, from their ``NAME.cpu`` files, while the other benches of the run
 shared the machine. With the block measurements the bench's ngspice runs came
-to 944.1, 889.9 and 1,029.1 CPU seconds at tt, ss and ff. At ff the
-``NAME.cpu`` file of the dLev 8 level deck held only its last attempt, on the
-sparse solver, and the two attempts under KLU took another 8.1 seconds. Every
-lane deck solved 6,827 equations, over 6,971 to 7,104 accepted time points
-with 26,378 to 28,373 Newton iterations at tt and ss, and over 7,341 and 7,351
-with about 31,300 at ff, where it rejected 646 and 660 points against 183 to
-225 elsewhere. Its ``rusage`` report puts nine tenths of the analysis time in
+to 1,073.7, 1,041.6 and 1,183.0 CPU seconds at tt, ss and ff
+(``deck_cpu_seconds``). At ff the dLev 8 level deck found no operating point
+under KLU in either order and ran through on ngspice's own sparse solver. Its
+``NAME.cpu`` file holds all three attempts (1.5 and 6.7 s under KLU, 18.6 s on
+the sparse solver), and the sum at ff counts them. Every lane deck solved
+6,827 equations, over 6,971 to 7,111 accepted time points with 26,611 to
+28,571 Newton iterations at tt and ss, and over 7,337 and 7,353 with about
+31,900 at ff, where it rejected 678 and 695 points against 183 to 222
+elsewhere. Its ``rusage`` report puts nine tenths of the analysis time in
 loading the matrix, which is mostly device evaluation.
 
 These are 394 simulated bits a corner, with no bit error in 272 to 288
@@ -456,3 +460,13 @@ the phase that the model picks holds h1 at 1.0 mV and leaves a pre-cursor of
 These 272 checked bits prove no low error rate at 2.5 Gb/s. Only the model's
 statistical eye estimates one, with its 1 mV rms noise and 8 ps rms jitter,
 and it stays open at 1e-12 by 148.5 mV on detector B.
+
+In the whole ``.ci/run`` on a clean clone of commit 711beab (see Results),
+bench ``lane_2g5`` ran at tt with every block from its schematic and the
+summing node from its merged extraction. The logic trained on the model in
+4,350 words, and the transistor lane simulated 406 bits and checked 272 with
+no bit error (``bit_errors`` 0). The eyes were 218.4 and 213.4 mV on detectors
+A and B, the model error 0.46%, the energy 6.055 pJ/bit and
+``deck_cpu_seconds`` 1,020.7. The model's statistical eyes at 1e-12 (1 mV rms
+noise, 8 ps rms jitter) were 166.8 and 151.3 mV. The sampling offset, tap full
+scale, cursor and sampling instant came out as on commit a8ba18d.

@@ -433,14 +433,18 @@ from named seeds, and every case is limited by its word count.
        and to its mirror. The mirror is a listed miss, printed as
        ``listed_misses`` and not counted in ``failures``
 
-Results of ``signoff sim signoff/lane.toml logic -j 2`` (tt) on commit
-e5e3f97, with the model built from the blocks' schematics and the extracted
-summing node at tt: 162 of 164 checks passed and the other two are listed
-misses of the mirrored code-32 weight (``failures`` 0, ``listed_misses`` 2),
-``overrange_flagged`` 1, ``reset_unknowns`` 0 and ``stale_level_updates`` 0
-out of 256,239 counter updates. The bench took 292 CPU seconds (user and
-system of signoff and everything it ran), of which the measurement decks take
-about 225 and the Icarus runs and Yosys the rest.
+Results of the logic bench (``logic``, tt) in the whole ``.ci/run`` on a clean
+clone of commit 711beab, with an empty HOME, with the model built from the
+blocks' schematics and the extracted summing node at tt. The run took 30
+minutes (1,847 s of wall time) and 10,260 CPU seconds (user plus system) on 8
+cores, and both configurations ended SIGNOFF PASS. Of the bench's 166 checks,
+163 passed and three are listed misses (``failures`` 0, ``listed_misses`` 3).
+Two are the DC codes of A and B with the mirrored code-32 weight, which ended
+at 34 on the fourth seed, and the third is the DC code of B in stored_codes
+(see below). The bench also gave ``overrange_flagged`` 1, ``reset_unknowns`` 0
+and ``stale_level_updates`` 0 out of 249,330 counter updates. Its measurement
+decks took 157.8 CPU seconds of ngspice (user plus system, from their
+``NAME.cpu`` files), and the Icarus runs and Yosys come on top.
 
 .. list-table::
    :header-rows: 1
@@ -448,39 +452,39 @@ about 225 and the Icarus runs and Yosys the rest.
    * - Figure
      - Value
    * - cursor, tap full scale
-     - 135.7 mV, 84.8 mV
+     - 135.2 mV, 84.6 mV
    * - nominal h2, h3, h4 of A (zero-forced)
-     - 26, 28, 31 (24, 28, 30)
+     - 25, 29, 30 (24, 28, 30)
    * - nominal m of A and B (model)
-     - 18, 18 (17.6, 17.6)
+     - 17, 17 (17.6, 17.6)
    * - words in CAL, word on which ``trained`` rises, nominal
-     - 185, 4300
+     - 217, 4333
    * - DC code of A after CAL, +20 mV (ideal)
      - 25 (25)
    * - DC code of A trained, +20 mV (ideal)
-     - 27 (25)
+     - 24 (25)
    * - over-range h2 against full scale
-     - 144.2 mV, 1.70 times
+     - 143.9 mV, 1.70 times
    * - words to ``failed``, over-range
-     - 522
+     - 508
    * - h2 of A before and after the 10 mV step (new zero-forced)
-     - 25, 28 (28)
+     - 25, 29 (28)
    * - stored_codes: wrong decisions and CHECK_ERRORS while forced, words
        to ``trained`` after the release at word 1200
      - 0, 0, 4293
-   * - cal_seeds, measured code-32 weight (-1.59 mV): DC and z of both
+   * - cal_seeds, measured code-32 weight (-1.56 mV): DC and z of both
        detectors, four seeds (ideal)
-     - DC 32, z 32 or 33 (32, 32), CAL 196 to 214 words
-   * - cal_seeds at -0.6 LSB (-1.62 mV)
-     - DC 31 or 32, z 31 to 33, CAL 184 to 207 words
-   * - cal_seeds at +0.6 LSB (+1.62 mV), listed miss
-     - DC 32 to 34, z 33 or 34, CAL 432 to 444 words
+     - DC 32, z 31 or 32 (32, 32), CAL 214 to 250 words
+   * - cal_seeds at -0.6 LSB (-1.61 mV)
+     - DC 32, z 31 or 32, CAL 231 to 267 words
+   * - cal_seeds at +0.6 LSB (+1.61 mV), listed miss
+     - DC 33 or 34, z 32 or 33, CAL 467 to 490 words
 
 The mirrored case depends on where the trim lands in the 5 mV band that the
-positive feedback holds. It failed 2 to 6 of its 16 checks in earlier runs and
-none in the whole run on commit c35940a (``listed_misses`` 0, with the model
-built from measurements that take the summing node from its extraction), so it
-stays a listed miss of the bench and has no pending row while it passes.
+positive feedback holds. It failed 2 to 6 of its 16 checks in earlier runs,
+none in the whole run on commit c35940a and 2 in the whole run on commit
+711beab, so it stays a listed miss of the bench. A listed miss is printed and
+counted in ``listed_misses`` and does not fail the row ``logic_bench``.
 
 Since the logic retimes the demux words on the rising edge, the stored_codes
 case leaves the DC code of B 2 codes from the stored one (30 stored, 32 after

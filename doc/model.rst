@@ -171,14 +171,14 @@ Results
 -------
 
 The figures below come from the whole ``.ci/run`` on a clean clone of commit
-60d3d76, with an empty HOME. Every block was simulated from its schematic
+711beab, with an empty HOME. Every block was simulated from its schematic
 except the drawn summing node, which was simulated from its extraction with
 parallel devices merged (``make extracted``). The run's values table marks
 the rows "met on the schematic", because the other blocks are not drawn. The
-run ended with exit 0 after 16 minutes (976 s of wall time, 6,670 CPU
-seconds). Every row of the model and ramp benches was met, and the lane
-configuration stays open only on the six rows of the logic's OpenROAD flow,
-which is not run yet.
+run took 30 minutes (1,847 s of wall time) and 10,260 CPU seconds (user plus
+system) on 8 cores, and both configurations ended SIGNOFF PASS. Every row of
+the model and ramp benches was met, and so were the six rows of the logic's
+OpenROAD flow, which the whole run on commit 60d3d76 had left open.
 
 The model bench (``model``) measured the blocks and trained the logic at each
 corner as below. Codes are h2, h3, h4, DC and dLev. The eyes are estimates at
@@ -222,33 +222,34 @@ pulse, which starts when the symbol leaves the source.
      - -0.05
      - +0.30
    * - ``words_to_train``
-     - 4,327
-     - 4,285
-     - 4,320
+     - 4,380
+     - 4,366
+     - 4,354
    * - codes A
-     - 26 29 30 33 50
-     - 25 28 30 33 15
-     - 27 30 31 33 48
+     - 26 29 30 34 14
+     - 25 28 29 32 14
+     - 27 30 32 33 16
    * - codes B
-     - 25 29 30 33 49
-     - 25 28 29 30 13
-     - 27 29 31 34 48
+     - 26 28 30 32 14
+     - 26 28 30 33 15
+     - 27 30 32 31 15
    * - statistical eye A, B (mV)
-     - 190.6, 197.2
-     - 188.2, 183.9
-     - 191.0, 187.7
+     - 184.9, 198.5
+     - 192.6, 183.5
+     - 185.4, 185.1
 
 Both detectors trained at every corner (``trained`` 1). The dLev code
 alternates between z + m and z - m with the level sign every 64 words (see the
 logic notes), and the codes held at the trained edge carry the sign that stood
-then. That was the positive data level at ss (dLev 15 and 13) and the negative
-one at tt and ff (48 to 50), so the ss lane checks its error decisions on the
-other side of the threshold line. The ngspice runs of the measurement set took
-148.5, 139.5 and 156.5 CPU seconds at tt, ss and ff (user plus system, from
-the ``NAME.cpu`` files), with the front-end deck about 40 of them. At ff the
+then. In this run that was the positive data level at every corner (dLev 14
+to 16), so the lane checked its error decisions on the same side of the
+threshold line at every corner. The ngspice runs of the measurement set took
+162.4, 146.9 and 185.7 CPU seconds at tt, ss and ff (user plus system, from
+the ``NAME.cpu`` files), with the front-end deck 36 to 41 of them. At ff the
 dLev 8 level deck found no operating point under KLU in either order and ran
 through on ngspice's own sparse solver, in the model, ramp and lane benches
-alike.
+alike. Its two attempts under KLU took 10.2 of the 185.7 seconds in the model
+bench.
 
 The ramp bench (``model_ramp``) made the same measurement, trained with its
 own seed, and ran the ramp. The higher and lower supplies are 1.20 and
@@ -264,25 +265,25 @@ Each drift is a short deck against the short deck at the own point.
      - ss
      - ff
    * - ``words_to_train``
-     - 4,306
-     - 4,334
-     - 4,312
+     - 4,371
+     - 4,344
+     - 4,353
    * - codes A at the ramp's start
-     - 25 29 30 33 50
-     - 25 28 30 33 49
-     - 27 30 32 33 48
-   * - codes B at the ramp's start
-     - 25 29 30 33 50
-     - 25 29 29 30 48
+     - 26 29 31 33 50
+     - 25 29 29 33 49
      - 26 30 31 33 49
+   * - codes B at the ramp's start
+     - 25 29 31 32 49
+     - 25 29 29 33 50
+     - 26 30 31 31 48
    * - ``corner_eye_mv``
-     - 196.3
-     - 179.0
-     - 185.4
+     - 188.7
+     - 184.3
+     - 196.2
    * - least eye while adapting (``eye_height_mv``)
-     - 122.8, at 125 C and 1.14 V
-     - 173.0, at 125 C and 1.14 V
-     - 92.0, at 125 C and 1.20 V
+     - 124.1, at 125 C and 1.14 V
+     - 182.5, at 125 C and 1.14 V
+     - 91.1, at 125 C and 1.20 V
    * - ``sampling_offset_ps``, ``own_sampling_offset_ps``
      - 26.19, 28.35
      - 38.57, 39.30
@@ -314,14 +315,14 @@ Each drift is a short deck against the short deck at the own point.
 
 The supply step moves the sampling instant far more than temperature does,
 and the least eye falls where the lower supply and the hot end meet. A short
-deck took 15.8 to 19.8 CPU seconds, against 139.5 to 156.5 for the full set
+deck took 18.5 to 24.4 CPU seconds, against 146.9 to 185.7 for the full set
 in the model bench.
 
 The h2 sign fault was caught at every corner of the same run. Training failed
-in COARSE with ``range_h2`` (``training_reason`` 2, on detector A at tt and B
-at ss and ff, h2 at code 0 on both detectors), the taps' weight at code 32
+in COARSE with ``range_h2`` (``training_reason`` 2, on detector B at tt and ff
+and A at ss, h2 at code 0 on both detectors), the taps' weight at code 32
 read +0.58, +0.64 and +0.56 LSB, and the bench printed an ``eye_height_mv``
-of -71.9, -146.3 and -78.1 mV at tt, ss and ff.
+of -72.9, -131.3 and -83.3 mV at tt, ss and ff.
 
 Margin scan
 -----------
@@ -338,7 +339,8 @@ decisions fed back taken as correct, 1 mV rms noise and 8 ps rms jitter, and
 reads both error tails at the moved threshold. The voltage grid is 100 uV,
 five times coarser than the eye's, which moves the 1e-12 edges by less than a picosecond
 against the bathtub and keeps the scan to about 3 CPU seconds a corner
-(2.9 s at ss). Rates under 1e-30 read as 1e-30.
+(2.9 s at ss in the model bench on commit 5b225bc). Rates under 1e-30 read as
+1e-30.
 
 The bench prints these figures from the grid:
 
@@ -371,15 +373,10 @@ threshold interval takes the sum of both tails wherever its centre lies.
 with ``margin_noise_rms`` and ``margin_jitter_rms``. The lane bench prints
 the same figures, since it runs the model first.
 
-The model bench ran once at each corner on commit 5b225bc
-(``signoff sim signoff/lane.toml model --corner CORNER -j 2``), with the
-drawn summing node from its merged extraction and every other block from its
-schematic. Every figure below comes from the model. The bench's other
-figures, trained codes included, were those of the whole run on commit
-60d3d76 above. At ss every figure that the bench printed on commit 673ea57,
-before the scan was added, came out the same, the ngspice CPU seconds aside.
-The runs took 174, 171 and 191 CPU seconds at tt, ss and ff (user plus system
-of the whole bench, ngspice's share 159, 152 and 172).
+The figures below come from the model bench of the whole run on commit
+711beab described under Results, with the drawn summing node from its merged
+extraction and every other block from its schematic. Every figure comes from
+the model, with the trained codes of that run.
 
 .. list-table::
    :header-rows: 1
@@ -389,43 +386,43 @@ of the whole bench, ngspice's share 159, 152 and 172).
      - ss
      - ff
    * - ``margin_phase_a_ps``, ``margin_phase_b_ps``
-     - 339.6, 339.4
-     - 338.8, 333.6
-     - 340.9, 334.7
+     - 333.0, 343.4
+     - 343.7, 337.2
+     - 336.8, 337.0
    * - ``margin_phase_ps``
-     - 339.4
-     - 333.6
-     - 334.7
+     - 333.0
+     - 337.2
+     - 336.8
    * - ``margin_centre_a_ps``, ``margin_centre_b_ps``
-     - +40.3, +36.3
-     - +17.4, +13.4
-     - +48.9, +45.2
+     - +40.4, +36.8
+     - +14.4, +19.0
+     - +50.2, +49.5
    * - ``margin_early_ps``, ``margin_late_ps``
-     - -129.5, +206.1
-     - -152.0, +180.2
-     - -121.5, +212.6
+     - -126.1, +206.9
+     - -149.6, +186.3
+     - -118.2, +218.0
    * - ``margin_centre_ps``
-     - +38.3
-     - +14.1
-     - +45.5
+     - +40.4
+     - +18.3
+     - +49.9
    * - ``margin_threshold_mv``
      - 196.2
-     - 193.2
-     - 197.6
+     - 188.6
+     - 192.1
    * - ``margin_threshold_centre_mv``
-     - -2.3
+     - -5.2
      - -2.2
-     - -2.8
+     - -2.9
    * - ``eye_height_mv`` (for comparison)
-     - 190.6
-     - 183.9
-     - 187.7
+     - 184.9
+     - 183.5
+     - 185.1
 
 The opening at 1e-12 is about two thirds of the UI at every corner. The
 model's phase maximises the worst-case eye with zero-forced taps, and it lies
-14 to 46 ps ahead of the opening's centre, nearer the early edge, so the
+18 to 50 ps ahead of the opening's centre, nearer the early edge, so the
 phase with the tallest eye is not the one with the most timing margin. The
-best threshold lies 2.2 to 2.8 mV below the trained level.
+best threshold lies 2.2 to 5.2 mV below the trained level.
 
 ``make margin-phases`` checks the scan on transistors. It runs the lane bench
 at tt through ``corners/margin.toml``, whose benches ``lane_phase_early``,
@@ -436,10 +433,10 @@ detectors' sampling instants, from the model's phase, and everything else
 lane bench, whose figures keep their names. Each run has its own folder under
 ``build/margin/``, and ``tools/margin_phases.py`` writes
 ``build/margin/summary.md`` from their figures. The offsets come from the tt
-scan. Its shared opening ran from -129.5 to +206.1 ps, so -110 and +180 ps
-lie inside it about 20 and 26 ps from each edge, and -190 ps lies 60 ps past
-the early edge, where the model's rate is about 1e-1 and its eye over the
-PRBS7 bits that the lane checks is closed.
+scan of the model bench on commit 5b225bc. Its shared opening ran from -129.5
+to +206.1 ps, so -110 and +180 ps lie inside it about 20 and 26 ps from each
+edge, and -190 ps lies 60 ps past the early edge, where the model's rate is
+about 1e-1 and its eye over the PRBS7 bits that the lane checks is closed.
 
 The three runs were made once on commit c98a629 (``make margin-phases``),
 one after another. Every figure in the table comes from the transistor lane
@@ -502,11 +499,9 @@ Plots
 -----
 
 ``doc/training_tt.png`` shows the codes of both detectors against clk250
-cycles in the tt model run of the whole run on commit 60d3d76, and
+cycles in the tt model run of the whole run on commit 711beab, and
 ``doc/bathtub_ss.png`` the bathtub of both detectors with their trained codes
-in its ss model run. Both are drawn by ``make plots`` from the ``model.npz``
-that the bench saves in its run folder. ``doc/margin_ss.png`` shows the margin
-scan of both detectors, as contours of log10 BER over phase and threshold
-with the model's sampling point marked, from the ss model run on commit
-5b225bc described above (``tools/model_plots.py margin``, also in ``make
-plots``).
+in its ss model run. ``doc/margin_ss.png`` shows the margin scan of both
+detectors in the same ss model run, as contours of log10 BER over phase and
+threshold with the model's sampling point marked. All three are drawn by
+``make plots`` from the ``model.npz`` that the bench saves in its run folder.

@@ -8,8 +8,10 @@ mkdir -p "$work"
 # abc writes its temporary files under TMPDIR
 export TMPDIR=/tmp
 
-# Two threads on any host, so that the routed block and its slack do not follow the
-# machine's core count.
+# Four threads, or fewer on a smaller host. The routed block came out the same with two,
+# three and eight, and more than four spend more CPU time than they save.
+threads=$(nproc)
+if [ "$threads" -gt 4 ]; then threads=4; fi
 exec make -C "${FLOW_HOME:?FLOW_HOME is not set}" \
   DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" \
-  NUM_CORES="${FLOW_CORES:-2}" "$@"
+  NUM_CORES="${FLOW_CORES:-$threads}" "$@"
