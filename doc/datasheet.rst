@@ -911,8 +911,8 @@ Area is reported only and carries no limit.
      - 15,855
      - drawn layout (summer run)
    * - Receiver logic, rx_digital
-     - not reported
-     - the flow bench printed no area_um2
+     - 72,073
+     - OpenROAD flow (flow bench), standard cells placed and routed in a core of 96,856 um2
 
 .. end of generated area
 

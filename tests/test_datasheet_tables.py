@@ -246,8 +246,15 @@ def test_datasheet_sections_from_a_whole_run(tmp_path):
 
 
 def test_the_flows_area_is_shown_when_the_flow_ran(tmp_path):
-    run = make_run(tmp_path, flow={"route_violations": 0, "area_um2": 4321.5})
-    assert cells_of(tables.area_table(run), "Receiver logic, rx_digital")[0] == "4,322"
+    run = make_run(tmp_path, flow={"route_violations": 0, "cell_area_um2": 4321.5, "core_area_um2": 6543.2})
+    row = cells_of(tables.area_table(run), "Receiver logic, rx_digital")
+    assert row[0] == "4,322" and "6,543" in row[1]
+
+
+def test_a_flow_run_without_its_area_fails(tmp_path):
+    run = make_run(tmp_path, flow={"route_violations": 0, "core_area_um2": 6543.2})
+    with pytest.raises(tables.TableError):
+        tables.area_table(run)
 
 
 def test_a_missing_figure_or_file_fails(tmp_path):

@@ -25,7 +25,7 @@ TAP_NAMES = ("h2", "h3", "h4", "dc", "lev")
 LAUNCH_MVPPD = measure.EMF_VOLTS * 1e3
 CURSOR_CHECK_MV = 0.05
 EYE_CHECK_MV = 0.5
-FLOW_AREA = "area_um2"
+FLOW_AREA, FLOW_CORE = "cell_area_um2", "core_area_um2"
 LANE_2G5_FIGURES = ("bit_errors", "bits_checked", "eye_height_mv")
 # figures of the model benches that come from the model itself, not from their block measurement
 MODEL_FIGURES = ("eye_height_mv", "trained", "range_flagged")
@@ -341,12 +341,10 @@ def area_table(run):
     if flow is None:
         logic = "not yet run"
         logic_source = "the flow bench is not in this run"
-    elif FLOW_AREA in flow:
-        logic = fmt(flow[FLOW_AREA], 5)
-        logic_source = "OpenROAD flow (flow bench), placed and routed"
     else:
-        logic = "not reported"
-        logic_source = f"the flow bench printed no {FLOW_AREA}"
+        logic = fmt(figure(flow, FLOW_AREA, "the flow bench"), 5)
+        core = fmt(figure(flow, FLOW_CORE, "the flow bench"), 5)
+        logic_source = f"OpenROAD flow (flow bench), standard cells placed and routed in a core of {core} um2"
     rows = [["Summing node of detector A (summer, four tap DACs, sign switches)", fmt(area, 5),
              "drawn layout (summer run)"],
             ["Receiver logic, rx_digital", logic, logic_source]]
