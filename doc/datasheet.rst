@@ -237,7 +237,7 @@ read 0.
    * - 0x01
      - STATUS, bit 12
      - read
-     - 0
+     - 1
      - sign s of the error threshold, 1 for +L
    * - 0x01
      - STATUS, bits 14, 13
@@ -268,7 +268,8 @@ read 0.
      - CHECK_ERRORS
      - read
      - 0
-     - bit errors counted by the PRBS7 checker since it locked, saturating
+     - bit errors counted by the PRBS7 checker since it locked, saturating.
+       The count trails the words by one
    * - 0x10 to 0x15
      - counters of detector A
      - read, write

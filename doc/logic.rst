@@ -169,7 +169,8 @@ Registers
      - CHECK_ERRORS
      - read
      - 0
-     - bit errors the PRBS7 checker counted since it locked, saturating
+     - bit errors the PRBS7 checker counted since it locked, saturating.
+       The count trails the words by one
    * - 0x10 to 0x15
      - A counters
      - read, write
