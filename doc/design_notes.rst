@@ -1598,3 +1598,10 @@ Bench script shadowed the flow package
   ``benches/flow.py`` imported itself when it asked for the ``flow`` package,
   because Python puts the script's own folder first on its path. The bench
   now puts the project's root there.
+
+The flow ran on one thread in CI
+  ``.ci/run`` sets ``OMP_NUM_THREADS=1`` for the benches, and GNU ``nproc``
+  follows it, so a flow script that took its thread count from ``nproc``
+  routed on one thread in the whole run, and detailed routing alone took
+  longer than the rest of the run. The script counts the cores with
+  ``getconf _NPROCESSORS_ONLN`` and gives the flow four of them at most.

@@ -348,8 +348,9 @@ script and extraction merge, and by working cases across them.
        14,030 on c35940a. The flow took 1,636 of them against the plan's 600,
        and started only after the model benches, so the run ended 47 s past
        30 minutes. Its script now gives the flow four threads on a larger
-       host, which routed the same block in 8 minutes by hand. The closing
-       note gives each bench's CPU time
+       host, and the whole run on commit 4362d0e gave the same figures in 22
+       minutes (1,345 s) and 8,684 CPU seconds, with the flow at 1,556 of
+       them. The closing note gives each bench's CPU time
    * - R23
      - The summer configuration's DAC row was judged on the schematic because
        its bench listed the bias block and a code register as cells

@@ -267,7 +267,8 @@ timing sessions 4 seconds. By hand on an idle machine it took 1,330 to 1,450
 with two or three threads and 1,809 with eight, in 13 and 8 minutes. Signoff
 starts the flow only after the model benches, about 9 minutes into the whole
 run, so ``flow/run.sh`` now gives it four threads, or as many as a smaller
-host has.
+host has. In the whole run on commit 4362d0e, with four threads, the flow took
+1,556 CPU seconds and gave the same figures.
 Detailed routing takes about 1,000 of them. Its first pass leaves about 1,250
 spacing and short violations on Metal2, and three more passes clear them.
 Synthesis, placement and the clock tree take about 90 seconds and global

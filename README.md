@@ -100,7 +100,11 @@ met on the extracted block at every corner. All four planted faults were
 caught, three in the lane's configuration and the layout fault in the
 summer's. The run took 30 minutes (1,847 s) on 8 cores and 10,260 CPU
 seconds, user plus system of everything it ran, as `.ci/run` prints (see the
-review row R22 in [doc/design_review.rst](doc/design_review.rst)).
+review row R22 in [doc/design_review.rst](doc/design_review.rst)). A second
+whole run on a clean clone of commit 4362d0e, which gives the flow four
+threads and differs otherwise only in the datasheet's generator, its tests and
+the documents, gave every figure of both configurations to the last digit,
+both SIGNOFF PASS, in 22 minutes (1,345 s) and 8,684 CPU seconds.
 
 The datasheet is [doc/datasheet.rst](doc/datasheet.rst) and the link budget
 [doc/link_budget.rst](doc/link_budget.rst). Their tables are written by
