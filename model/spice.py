@@ -131,6 +131,19 @@ def read_wrdata(path, names):
     return axis[keep], {name: data[keep, 2 * index + 1] for index, name in enumerate(names)}
 
 
+def printed_figures(text):
+    """Every `name = number` line that a command bench printed; the last value of a name stands."""
+    found = {}
+    for name, value in re.findall(r"(?m)^([a-z][a-z0-9_]*)[ \t]*=[ \t]*(\S+)[ \t]*$", text):
+        try:
+            found[name] = float(value)
+        except ValueError as error:
+            raise ValueError(f"figure {name} is not a number: {value!r}") from error
+        if not np.isfinite(found[name]):
+            raise ValueError(f"figure {name} is not finite: {value!r}")
+    return found
+
+
 def measures(log, names):
     """Values of `.meas` results printed in a log; every name must be there."""
     values = {}

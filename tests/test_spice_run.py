@@ -64,3 +64,12 @@ def test_a_deck_run_again_keeps_the_cost_of_both_attempts(tmp_path):
     spice.run(DIVIDER, tmp_path, "divider")
     spice.run(DIVIDER, tmp_path, "divider")
     assert len((tmp_path / "divider.cpu").read_text().split()) == 2
+
+
+def test_printed_figures_read_every_figure_line():
+    text = "lane tt: a=1\neye_height_mv = 243.2\nbit_errors = 0\nnominal: FAIL: x = y\neye_height_mv = 216.7\n"
+    assert spice.printed_figures(text) == {"eye_height_mv": 216.7, "bit_errors": 0.0}
+    with pytest.raises(ValueError):
+        spice.printed_figures("bit_errors = many\n")
+    with pytest.raises(ValueError):
+        spice.printed_figures("eye_height_mv = nan\n")

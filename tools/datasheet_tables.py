@@ -14,7 +14,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from model import channel, measure, stateye  # noqa: E402
+from model import channel, measure, spice, stateye  # noqa: E402
 from model.lanemodel import LaneModel  # noqa: E402
 from tools.power import BUDGET_NOTES, GROUPS  # noqa: E402
 
@@ -77,10 +77,10 @@ def read_values(path):
 
 def bench_figures(path):
     """Figures that a command bench printed in its log, as name: value."""
-    found = {}
-    for name, value in re.findall(r"(?m)^([a-z][a-z0-9_]*)[ \t]*=[ \t]*(\S+)[ \t]*$", need(path).read_text()):
-        found[name] = number(value, f"{path}: {name}")
-    return found
+    try:
+        return spice.printed_figures(need(path).read_text())
+    except ValueError as error:
+        raise TableError(f"{path}: {error}") from error
 
 
 def figure(figures, name, where):

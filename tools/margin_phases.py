@@ -2,12 +2,13 @@
 """Summary of the transistor lane runs with the sampling clocks moved from the model's phase."""
 
 import argparse
-import math
-import re
 import sys
 from pathlib import Path
 
-FIGURE = re.compile(r"^(\w+) = (\S+)$")
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from model import spice  # noqa: E402
+
 COLUMNS = (
     ("phase_offset_ps", "phase offset (ps)", "{:+.0f}"),
     ("model_log10_ber_a", "model log10 BER A", "{:.1f}"),
@@ -25,19 +26,7 @@ COLUMNS = (
 
 def figures(text):
     """Every `name = number` line of a bench's output; the last value of a name stands."""
-    found = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line.strip())
-        if not match:
-            continue
-        try:
-            value = float(match.group(2))
-        except ValueError:
-            value = math.nan
-        if not math.isfinite(value):
-            raise ValueError(f"figure line {line.strip()!r} holds no finite number")
-        found[match.group(1)] = value
-    return found
+    return spice.printed_figures(text)
 
 
 def command_log(folder):

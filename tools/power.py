@@ -170,13 +170,10 @@ def energy_window(time, wave, plan, vdd):
 
 def bench_figures(log):
     """Figures printed by a command bench, as name: value."""
-    found = {}
-    for name, value in re.findall(r"(?m)^([a-z][a-z0-9_]*) = (\S+)$", log):
-        try:
-            found[name] = float(value)
-        except ValueError as error:
-            raise PowerError(f"figure {name} is not a number: {value}") from error
-    return found
+    try:
+        return spice.printed_figures(log)
+    except ValueError as error:
+        raise PowerError(str(error)) from error
 
 
 def lane_inputs(folder):
