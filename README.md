@@ -87,8 +87,9 @@ Runs on commit 711beab at the tt, ss and ff corners. The drawn summing node is s
 <!-- end of results -->
 
 Both configurations ended SIGNOFF PASS in the whole `.ci/run` on a clean
-clone of commit 711beab with an empty HOME, and nothing stands in
-`signoff/pending`. Every row of the lane is met at tt, ss and ff, the six rows
+clone of commit 711beab with an empty HOME. `signoff/pending` holds no row
+of the specification, only our own figure not met: the flow's CPU time
+against the plan's budget. Every row of the lane is met at tt, ss and ff, the six rows
 of the logic's OpenROAD flow included (setup slack 14 ps at the slow Liberty
 corner, see [doc/flow.rst](doc/flow.rst)). The lane checked 288 bits at tt and
 ff and 272 at ss (394 simulated a corner) with no error, which proves no low
