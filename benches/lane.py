@@ -54,22 +54,25 @@ def trained_codes(result, cycle=None):
     return {"a": trace_codes(result.trace, "codes_a", cycle), "b": trace_codes(result.trace, "codes_b", cycle)}
 
 
-def report_training(result, before=None):
-    """Print whether the logic trained, and why not. The bench goes on with the codes the logic left."""
-    done = training.outcome(result, before)
-    figure("trained", int(done.trained))
-    figure("training_reason", done.code)
-    if done.trained:
-        figure("words_to_train", done.words)
-    else:
-        print(f"training on the model {done.reason}; the eye is taken with the codes the logic left", file=sys.stderr)
-    return done
+def report_training(first, second, before=None):
+    """Print whether the logic trained both times, and why not. The bench goes on with the codes the logic left."""
+    done = [training.outcome(first), training.outcome(second, before)]
+    failed = [(which, outcome) for which, outcome in zip(("first", "second"), done) if not outcome.trained]
+    figure("trained", int(not failed))
+    figure("training_reason", failed[0][1].code if failed else 0)
+    for name, outcome in zip(("words_to_train", "words_to_retrain"), done):
+        if outcome.trained:
+            figure(name, outcome.words)
+    for which, outcome in failed:
+        print(f"the {which} training on the model {outcome.reason}; the bench goes on with the codes the logic left",
+              file=sys.stderr)
+    return not failed
 
 
 def margin_scans(lane_model, codes):
-    """Each detector over a whole UI about its own instant and over its eye, with its own codes."""
+    """Each detector over a UI either side of its own instant and over its eye, with its own codes."""
     ui = lane_model.pulses["a"].ui
-    steps = int(round(ui / 2 / MARGIN_PHASE_STEP))
+    steps = int(round(ui / MARGIN_PHASE_STEP))
     phases = np.arange(-steps, steps + 1) * MARGIN_PHASE_STEP
     cursor = max(abs(float(lane_model.pulses[name].at(lane_model.instants[name]))) for name in ("a", "b"))
     reach = 10 * int(np.ceil(1.2 * cursor / 10e-3))
@@ -90,18 +93,46 @@ def report_margins(scans):
     figure("margin_threshold_mv", worse.threshold.width * 1e3)
     figure("margin_threshold_centre_mv", worse.threshold.centre * 1e3)
 
+    # An opening still open at the scan's end is read there, so its width is only a lower bound.
+    ends = {"early": [name for name, (phase, _) in found.items() if phase.low_clipped],
+            "late": [name for name, (phase, _) in found.items() if phase.high_clipped],
+            "threshold": [name for name, (_, threshold) in found.items() if threshold.low_clipped or threshold.high_clipped]}
+    for end, names in ends.items():
+        figure(f"margin_{end}_open", int(bool(names)))
+        if names:
+            detectors = " and ".join(sorted(name.upper() for name in names))
+            print(f"the {end} end of the margin scan still lies inside the opening of detector {detectors}", file=sys.stderr)
+    return worse
 
-def save_model(path, corner, result, lane_model, codes, eyes, scans):
-    """Training trace, bathtubs and margin scans, for the plots."""
+
+def centred(lane_model, scans):
+    """The lane with both instants moved to the centre of the phase opening that the detectors share.
+
+    A closed eye has no centre, so the instants stay where they are.
+    """
+    shared = stateye.worse_margins(stateye.margins(scans)).shared
+    if shared.width <= 0:
+        print("the detectors share no phase opening at 1e-12, so the sampling instant stays where the pulse put it",
+              file=sys.stderr)
+        return lane_model, 0.0
+    return lane_model.moved(shared.centre), shared.centre
+
+
+def save_model(path, corner, trainings, lane_model, codes, eyes, scans):
+    """Both trainings' traces, bathtubs and margin scans for the plots, and the instants the lane runs at."""
+    first, result = trainings
     columns = {}
     for name in ("a", "b"):
-        unpacked = [training.unpack_codes(value) for value in result.trace[f"codes_{name}"]]
-        for tap in training.CODE_NAMES:
-            columns[f"{tap}_{name}"] = np.array([codes_of[tap] for codes_of in unpacked])
+        for prefix, run in (("first_", first), ("", result)):
+            unpacked = [training.unpack_codes(value) for value in run.trace[f"codes_{name}"]]
+            for tap in training.CODE_NAMES:
+                columns[f"{prefix}{tap}_{name}"] = np.array([codes_of[tap] for codes_of in unpacked])
     tubs = {f"bathtub_{name}": stateye.bathtub(lane_model.detector(name), codes[name], BATHTUB_PHASES) for name in ("a", "b")}
     margins = {f"margin_log10_ber_{name}": scan.log10_ber.astype(np.float32) for name, scan in scans.items()}
     np.savez_compressed(path, corner=corner.name, cycle=result.trace["cycle"], state=result.trace["state"],
-                        trained=result.trace["trained"], states=np.array(training.STATES), phases=BATHTUB_PHASES,
+                        trained=result.trace["trained"], first_cycle=first.trace["cycle"],
+                        first_state=first.trace["state"], states=np.array(training.STATES), phases=BATHTUB_PHASES,
+                        instant_a=lane_model.instants["a"], instant_b=lane_model.instants["b"],
                         eye_a=eyes["a"].height, eye_b=eyes["b"].height, **columns, **tubs,
                         margin_phases=scans["a"].phases, margin_thresholds=scans["a"].thresholds,
                         margin_noise_rms=stateye.NOISE_RMS, margin_jitter_rms=stateye.JITTER_RMS, **margins)
@@ -125,12 +156,15 @@ def ramp_model(corner, front, node, lane_model):
     return ramp.RampModel(lane_model, shorts, shorts[0], node.sampling_ratio)
 
 
-def run_ramp(corner, folder, model, lane_model):
-    """Train, then ramp while adapting. Returns the training, its codes at the ramp's start and the least eye."""
+def run_ramp(corner, folder, model, first):
+    """Train again from the first training's counters, then ramp while adapting.
+
+    Returns the training, its codes at the ramp's start and the least eye.
+    """
     profile = ramp.Profile(corner.temp, corner.vdd, ramp.RAMP_START)
-    link = ramp.RampLink(model, profile, stateye.NOISE_RMS, seed_name=f"model_ramp-{corner.name}")
-    result = training.train(link, profile.groups, name="ramp")
-    report_training(result, before=profile.start)
+    link = ramp.RampLink(model, profile, stateye.NOISE_RMS, seed_name=f"model_ramp-{corner.name} centred")
+    result = training.retrain(link, first.counters, profile.groups, stop=None, name="ramp")
+    report_training(first, result, before=profile.start)
     figure("range_flagged", int(result.track_range))
     if result.track_range:
         print(f"the logic flagged {result.reason} on detector {result.detector.upper()} during the ramp", file=sys.stderr)
@@ -163,7 +197,7 @@ def main():
     parser.add_argument("--ramp", action="store_true", help="model only, through the temperature ramp and supply step")
     parser.add_argument("--gbps", type=float, help="line rate in Gb/s, 2 unless given")
     parser.add_argument("--phase-offset-ps", type=float, default=0.0,
-                        help="move the transistor lane's sampling clocks from the model's phase")
+                        help="move the transistor lane's sampling clocks from the centred instant")
     args = parser.parse_args()
     if args.ramp and args.gbps:
         parser.error("the ramp runs at 2 Gb/s only")
@@ -195,27 +229,33 @@ def main():
     figure(f"level_threshold_{int(node.check_code)}_mv", node.check_threshold * 1e3)
     figure("level_check_error_mv", node.level_check_error * 1e3)
 
-    # model: pulse responses and sampling phase
-    lane_model = LaneModel.from_blocks(front, node, rate)
-    pulse_a, pulse_b = lane_model.pulses["a"], lane_model.pulses["b"]
-    instant = lane_model.instants["a"]
-    cursor = float(pulse_a.at(instant))
+    # model: pulse responses and the instant picked from them
+    picked = LaneModel.from_blocks(front, node, rate)
+    pulse_a, pulse_b = picked.pulses["a"], picked.pulses["b"]
     figure("sampling_ratio", node.sampling_ratio)
+    figure("pulse_instant_ps", picked.instants["a"] * 1e12)
+    figure("model_worst_case_eye_mv", stateye.peak_distortion_eye(pulse_a, picked.instants["a"], {tap: node.taps for tap in stateye.TAPS})[0] * 1e3)
+
+    # the real logic trains there, and both instants move to the centre of the phase opening with its codes
+    seed = f"{'model_ramp' if args.ramp else 'model'}-{corner.name}"
+    first = training.train(picked.link(seed), TRAINING_GROUPS, stop="trained", name="model")
+    lane_model, move = centred(picked, margin_scans(picked, trained_codes(first)))
+    instant = lane_model.instants["a"]
+    figure("instant_move_ps", move * 1e12)
     figure("sampling_instant_ps", instant * 1e12)
-    figure("cursor_mv", cursor * 1e3)
-    figure("model_worst_case_eye_mv", stateye.peak_distortion_eye(pulse_a, instant, {tap: node.taps for tap in stateye.TAPS})[0] * 1e3)
+    figure("cursor_mv", float(pulse_a.at(instant)) * 1e3)
     for name, pulse in (("a", pulse_a), ("b", pulse_b)):
         when = lane_model.instants[name]
         for tap, code in zero_forced(node, pulse, when, float(pulse.at(when))).items():
             figure(f"zero_forced_{name}_{tap}", code)
 
-    # the real logic trained on the model, and the statistical eye with its codes
+    # the logic trains again from the codes it holds, and the statistical eye is taken with the codes at trained
     if args.ramp:
         model = ramp_model(corner, front, node, lane_model)
-        result, codes, least = run_ramp(corner, folder, model, lane_model)
+        result, codes, least = run_ramp(corner, folder, model, first)
     else:
-        result = training.train(lane_model.link(f"model-{corner.name}"), TRAINING_GROUPS, stop="trained", name="model")
-        report_training(result)
+        result = training.retrain(lane_model.link(f"{seed} centred"), first.counters, TRAINING_GROUPS, name="model")
+        report_training(first, result)
         codes = trained_codes(result)
     for name in ("a", "b"):
         for tap, code in codes[name].items():
@@ -229,7 +269,7 @@ def main():
         return 0
     scans = margin_scans(lane_model, codes)
     report_margins(scans)
-    save_model(folder / "model.npz", corner, result, lane_model, codes, eyes, scans)
+    save_model(folder / "model.npz", corner, (first, result), lane_model, codes, eyes, scans)
     if args.model_only:
         figure("eye_height_mv", stateye.worst({name: eye.height for name, eye in eyes.items()})[1] * 1e3)
         return 0
@@ -321,7 +361,8 @@ def main():
                             instant_b=result.instant_b, source_start=lane.SOURCE_START, ui=rate.ui,
                             checked=result.checked, bits=plan.bits)
     (folder / "summary.json").write_text(json.dumps({"corner": corner.name, "codes_a": codes_a, "codes_b": codes_b,
-                                                     "eye_mv": eye * 1e3, "model_eye_mv": model_eye * 1e3}, indent=1))
+                                                     "instant_a_s": instant, "eye_mv": eye * 1e3,
+                                                     "model_eye_mv": model_eye * 1e3}, indent=1))
     return 0
 
 

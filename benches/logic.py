@@ -25,8 +25,7 @@ from model.pulse import detector_pulses  # noqa: E402
 NOISE_RMS = 1e-3
 TRAINING_WORDS = 12000
 STATE = {name: index for index, name in enumerate(training.STATES)}
-CONTROL, COUNTERS = 0x00, {"a": 0x10, "b": 0x18}
-COUNTER_NAMES = ("h2", "h3", "h4", "dc", "m", "z")
+CONTROL, COUNTER_NAMES = training.CONTROL, training.COUNTER_NAMES
 WORKERS = 2
 
 
@@ -285,13 +284,6 @@ def mission_codes(counters, sign):
     return codes
 
 
-def loads(start, counters):
-    """Register writes that load all twelve counters, one a cycle from `start`."""
-    return [(start + index, COUNTERS[detector] + offset, counters[detector][name])
-            for index, (detector, (offset, name)) in enumerate(
-                (detector, item) for detector in "ab" for item in enumerate(COUNTER_NAMES))]
-
-
 def traced(trace, column, cycle):
     """A register read in cycle n, which is traced after the next rising edge."""
     return int(trace[column][int(np.searchsorted(trace["cycle"], cycle + 1))])
@@ -301,7 +293,7 @@ def forced(model):
     """Force set during CAL, every counter loaded and read back, then force released."""
     case = Case("forced")
     counters = {detector: {name: code << 4 | 5 for name, code in LOADED[detector].items()} for detector in "ab"}
-    writes = [(FORCE_ON, CONTROL, 1)] + loads(LOAD_START, counters) + [(FORCE_OFF, CONTROL, 0)]
+    writes = [(FORCE_ON, CONTROL, 1)] + training.counter_loads(LOAD_START, counters) + [(FORCE_OFF, CONTROL, 0)]
     reads = [(READ_START + index, address) for index, (_, address, _) in enumerate(writes[1:-1])]
     reads.append((READ_START + len(reads), STATUS))
     result = case.train(model.link("logic forced"), FORCED_WORDS, writes=writes, reads=reads, name="forced")
@@ -341,7 +333,7 @@ def stored_codes(model):
     nominal = model.nominal(case)
     case.check("the nominal run trained, so its codes can be stored", nominal.trained and not nominal.failed)
     counters = {detector: {name: nominal.counters[(detector, name)] for name in COUNTER_NAMES} for detector in "ab"}
-    writes = [(STORED_FORCE, CONTROL, 1)] + loads(STORED_LOADS, counters) + [(STORED_RELEASE, CONTROL, 0)]
+    writes = [(STORED_FORCE, CONTROL, 1)] + training.counter_loads(STORED_LOADS, counters) + [(STORED_RELEASE, CONTROL, 0)]
     reads = [(STORED_RELEASE - 2, STATUS), (STORED_RELEASE - 1, CHECK_ERRORS)]
     result = case.train(model.link("logic stored codes"), STORED_WORDS, writes=writes, reads=reads, stop="trained",
                         name="stored_codes")

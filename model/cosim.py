@@ -10,6 +10,8 @@ from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
 from cocotb.utils import get_sim_time
 
+from .training import COUNTER_ADDRESSES, COUNTER_NAMES
+
 CLOCK_NS = 4
 RESET_CYCLES = 4
 READ_STEP_PS = 50
@@ -26,8 +28,6 @@ GROUP_DELAY = 2
 RETIME_EDGES = 1
 
 OUTPUTS = ("code_a", "code_b", "cal", "word", "word_clk", "reg_rdata", "trained", "failed")
-COUNTER_ADDRESSES = {"a": 0x10, "b": 0x18}
-COUNTER_NAMES = ("h2", "h3", "h4", "dc", "m", "z")
 # counters that error bits move outside CAL, as indices of the register block's array
 ERROR_COUNTERS = tuple(6 * detector + index for detector in range(2) for index in range(5))
 

@@ -1,6 +1,6 @@
 """Both detectors of the lane as the model sees them at one temperature and supply."""
 
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 import numpy as np
 
@@ -38,6 +38,13 @@ class LaneModel:
         levels = np.array([node.level_threshold(code) for code in range(stateye.CODE_COUNT)])
         return cls(pulses, instants, np.array(node.taps.weights), levels, node.data_threshold, node.compress_at_instant,
                    np.array(node.dc_taps.weights))
+
+    def moved(self, shift):
+        """The same lane with both sampling instants later by `shift`, as a move of the bench clock gives."""
+        if not np.isfinite(shift):
+            raise ValueError("a move of the sampling instants must be finite")
+        return replace(self, instants={name: when + shift for name, when in self.instants.items()})
+
     def cursors(self, name):
         return self.pulses[name].cursors(self.instants[name])[1]
 

@@ -444,6 +444,8 @@ def margin_scan(detector, codes, phases, thresholds, noise_rms=NOISE_RMS, jitter
 class Opening:
     low: float
     high: float
+    low_clipped: bool = False     # still open at the scan's first point, so low is that point
+    high_clipped: bool = False    # still open at its last point
 
     @property
     def width(self):
@@ -458,7 +460,8 @@ def opening(axis, log10_ber, ber=BER_TARGET, reference=0.0):
     """Interval of the axis where the error rate stays at or below the target, edges interpolated in log10.
 
     The interval taken is the one that holds the reference, or else the widest. A closed eye gives a
-    width of zero at the lowest rate; an interval that runs off either end of the axis is an error.
+    width of zero at the lowest rate. An interval that runs off an end of the axis is read at that end
+    and flagged, so its width is a lower bound.
     """
     axis, log10_ber = np.asarray(axis, dtype=float), np.asarray(log10_ber, dtype=float)
     if axis.ndim != 1 or axis.shape != log10_ber.shape or len(axis) < 3:
@@ -474,14 +477,14 @@ def opening(axis, log10_ber, ber=BER_TARGET, reference=0.0):
     runs = list(zip(edges[::2], edges[1::2] - 1))
     holding = [run for run in runs if axis[run[0]] <= reference <= axis[run[1]]]
     first, last = holding[0] if holding else max(runs, key=lambda run: axis[run[1]] - axis[run[0]])
-    if first == 0 or last == len(axis) - 1:
-        raise ValueError("the opening runs off the end of the scan")
 
     def crossing(inside, outside):
+        if not 0 <= outside < len(axis):
+            return float(axis[inside])
         share = (target - log10_ber[inside]) / (log10_ber[outside] - log10_ber[inside])
         return float(axis[inside] + share * (axis[outside] - axis[inside]))
 
-    return Opening(crossing(first, first - 1), crossing(last, last + 1))
+    return Opening(crossing(first, first - 1), crossing(last, last + 1), first == 0, last == len(axis) - 1)
 
 
 def margins(scans, ber=BER_TARGET):
@@ -510,7 +513,10 @@ def worse_margins(found):
         raise ValueError("no detector's margins to choose from")
     phase_detector, _ = worst({name: phase.width for name, (phase, _) in found.items()})
     threshold_detector, _ = worst({name: threshold.width for name, (_, threshold) in found.items()})
-    low = max(phase.low for phase, _ in found.values())
-    high = min(phase.high for phase, _ in found.values())
-    shared = Opening(low, high) if high > low else Opening(0.5 * (low + high), 0.5 * (low + high))
+    phases = [phase for phase, _ in found.values()]
+    low, high = max(phase.low for phase in phases), min(phase.high for phase in phases)
+    if high > low:
+        shared = Opening(low, high, all(phase.low_clipped for phase in phases), all(phase.high_clipped for phase in phases))
+    else:
+        shared = Opening(0.5 * (low + high), 0.5 * (low + high))
     return Margins(phase_detector, found[phase_detector][0], threshold_detector, found[threshold_detector][1], shared)

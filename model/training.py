@@ -18,6 +18,12 @@ REASONS = ("", "cal_timeout", "range_h2", "range_h3", "range_h4", "range_dc", "r
            "check_errors")
 CODE_NAMES = ("h2", "h3", "h4", "dc", "lev")
 
+# registers
+CONTROL = 0x00
+COUNTER_ADDRESSES = {"a": 0x10, "b": 0x18}
+COUNTER_NAMES = ("h2", "h3", "h4", "dc", "m", "z")
+STORED_FORCE = 2
+
 
 class HarnessError(RuntimeError):
     pass
@@ -188,6 +194,35 @@ def train(link, groups, writes=(), trace_every=1, stop=None, reads=(), resets=()
                     track_range=bool(result["track_range"]), counters=result["counters"], link=result["link"],
                     trained_at=result["trained_at"], stale_level_updates=int(result["stale_level_updates"]),
                     level_updates=int(result["level_updates"]))
+
+
+def counter_loads(start, counters):
+    """Register writes that load all twelve counters, one a cycle from `start`.
+
+    counters holds the 10-bit values as detector: {name: value} or as (detector, name): value,
+    the form a training reads back.
+    """
+    value = lambda detector, name: counters[(detector, name)] if (detector, name) in counters else counters[detector][name]
+    items = [(detector, offset, name) for detector in "ab" for offset, name in enumerate(COUNTER_NAMES)]
+    writes = []
+    for index, (detector, offset, name) in enumerate(items):
+        count = int(value(detector, name))
+        if not 0 <= count < 1 << 10:
+            raise ValueError(f"counter {name} of {detector.upper()} holds {count}, not a 10-bit value")
+        writes.append((start + index, COUNTER_ADDRESSES[detector] + offset, count))
+    return writes
+
+
+def retrain(link, counters, groups, stop="trained", name="retraining"):
+    """Train again from stored counters: force set after reset, all twelve loaded, force released.
+
+    The release leaves CAL for FINE, so the logic adapts from the loaded codes and then runs CHECK,
+    as a receiver that starts from stored codes does.
+    """
+    loads = counter_loads(STORED_FORCE + 1, counters)
+    release = loads[-1][0] + 1
+    writes = [(STORED_FORCE, CONTROL, 1)] + loads + [(release, CONTROL, 0)]
+    return train(link, groups, writes=writes, stop=stop, name=name)
 
 
 def reset_unknowns(link, cycles=200, name="reset"):

@@ -8,6 +8,7 @@ import pytest
 from scipy import special
 
 from model import stateye
+from model.lanemodel import LaneModel
 
 UI = 500e-12
 FLAT = np.zeros(64)
@@ -91,11 +92,11 @@ def test_scan_at_the_trained_threshold_is_the_bathtub():
     assert from_scan.width < still.width - 40e-12
 
 
-def synthetic(half_phase, half_threshold, centre=0.0):
+def synthetic(half_phase, half_threshold, centre=0.0, phases=PHASES):
     """A grid whose 1e-12 contour is an ellipse of the given half widths about (centre, 0)."""
-    phase, threshold = np.meshgrid(PHASES, THRESHOLDS, indexing="ij")
+    phase, threshold = np.meshgrid(phases, THRESHOLDS, indexing="ij")
     spread = ((phase - centre) / half_phase) ** 2 + (threshold / half_threshold) ** 2
-    return stateye.MarginScan(PHASES, THRESHOLDS, np.minimum(-20 + 8 * spread, 0))
+    return stateye.MarginScan(phases, THRESHOLDS, np.minimum(-20 + 8 * spread, 0))
 
 
 def test_worse_detector_in_both_orders():
@@ -143,9 +144,32 @@ def test_garbled_input_fails():
         stateye.worse_margins({})
     with pytest.raises(ValueError):
         stateye.opening(PHASES, np.full(len(PHASES) - 1, -20.0))
-    # an opening that runs off the scan would be understated
     with pytest.raises(ValueError):
-        stateye.opening(PHASES, np.full(len(PHASES), -20.0))
+        stateye.opening(PHASES, np.full(len(PHASES), np.nan))
+
+
+def test_opening_past_either_end_is_read_there_and_flagged():
+    # the rate crosses 1e-12 at +100 ps, and the other edge lies past the scan's start
+    falling = np.where(np.round(PHASES * 1e12) < 100, -20.0, -4.0)
+    for axis, rates, clipped in ((PHASES, falling, "low"), (-PHASES[::-1], falling[::-1], "high")):
+        found = stateye.opening(axis, rates)
+        assert (found.low_clipped, found.high_clipped) == (clipped == "low", clipped == "high")
+        edge = found.low if clipped == "low" else found.high
+        inner = found.high if clipped == "low" else found.low
+        assert abs(edge) == pytest.approx(250e-12)
+        # log10 runs from -20 to -4 between 95 and 100 ps, so -12 falls half way
+        assert abs(inner) == pytest.approx(97.5e-12, abs=0.01e-12)
+    both = stateye.opening(PHASES, np.full(len(PHASES), -20.0))
+    assert (both.low, both.high, both.low_clipped, both.high_clipped) == (PHASES[0], PHASES[-1], True, True)
+    # the shared interval is clipped only where every detector's is
+    one = stateye.Opening(-250e-12, 90e-12, True, False)
+    other = stateye.Opening(-200e-12, 250e-12, False, True)
+    open_both = stateye.Opening(-250e-12, 250e-12, True, True)
+    for found in ({"a": (one, one), "b": (other, other)}, {"a": (other, other), "b": (one, one)}):
+        shared = stateye.worse_margins(found).shared
+        assert (shared.low, shared.high, shared.low_clipped, shared.high_clipped) == (-200e-12, 90e-12, False, False)
+    shared = stateye.worse_margins({"a": (one, one), "b": (open_both, open_both)}).shared
+    assert (shared.low_clipped, shared.high_clipped) == (True, False)
 
 
 def lane_bench():
@@ -155,24 +179,18 @@ def lane_bench():
     return module
 
 
-class TwoTriangles:
-    """The parts of the lane model that the bench's scan takes, with a lone cursor on each detector."""
-
-    def __init__(self, fall_a, fall_b):
-        self.made = {"a": triangle(fall=fall_a), "b": triangle(fall=fall_b)}
-        self.pulses = {name: made.pulse for name, made in self.made.items()}
-        self.instants = {name: 0.0 for name in self.made}
-
-    def detector(self, name):
-        return self.made[name]
+def two_triangles(fall_a, fall_b, rise=200e-12, instant=0.0):
+    """A lane model with a lone cursor on each detector, both sampled at the same instant."""
+    pulses = {"a": triangle(rise=rise, fall=fall_a).pulse, "b": triangle(rise=rise, fall=fall_b).pulse}
+    return LaneModel(pulses, {"a": instant, "b": instant}, FLAT, FLAT, 0.0, None, FLAT)
 
 
-def test_bench_scans_a_whole_ui_and_prints_the_worse_detector(capsys):
+def test_bench_scans_a_ui_either_side_and_prints_the_worse_detector(capsys):
     bench = lane_bench()
     for falls, worse in (((200e-12, 150e-12), "b"), ((150e-12, 200e-12), "a")):
-        scans = bench.margin_scans(TwoTriangles(*falls), {"a": QUIET, "b": QUIET})
+        scans = bench.margin_scans(two_triangles(*falls), {"a": QUIET, "b": QUIET})
         phases, thresholds = scans["a"].phases, scans["a"].thresholds
-        assert phases[0] == pytest.approx(-UI / 2) and phases[-1] == pytest.approx(UI / 2) and 0.0 in phases
+        assert phases[0] == pytest.approx(-UI) and phases[-1] == pytest.approx(UI) and 0.0 in phases
         # 1.2 times the larger cursor, up to the next 10 mV
         assert thresholds[0] == pytest.approx(-0.12) and thresholds[-1] == pytest.approx(0.12) and 0.0 in thresholds
         bench.report_margins(scans)
@@ -180,6 +198,57 @@ def test_bench_scans_a_whole_ui_and_prints_the_worse_detector(capsys):
         narrower = stateye.margins(scans)[worse][0].width * 1e12
         assert printed["margin_phase_ps"] == pytest.approx(narrower, rel=1e-5)
         assert printed["margin_phase_ps"] < max(printed["margin_phase_a_ps"], printed["margin_phase_b_ps"]) - 10
+        assert (printed["margin_early_open"], printed["margin_late_open"], printed["margin_threshold_open"]) == (0, 0, 0)
+
+
+def test_eye_open_past_the_scan_is_printed_at_its_end_and_flagged(capsys):
+    bench = lane_bench()
+    phases = np.arange(-100, 101) * 5e-12
+    wide = synthetic(600e-12, 80e-3, centre=150e-12, phases=phases)
+    narrow = synthetic(300e-12, 80e-3, centre=-50e-12, phases=phases)
+    beyond = synthetic(800e-12, 80e-3, phases=phases)
+    # the late edge at +750 ps lies past the scan, so it reads +500 ps
+    for order in (("a", "b"), ("b", "a")):
+        bench.report_margins({order[0]: wide, order[1]: beyond})
+        captured = capsys.readouterr()
+        printed = printed_figures(captured.out)
+        assert printed["margin_early_ps"] == pytest.approx(-450, abs=0.5)
+        assert printed["margin_late_ps"] == pytest.approx(500, abs=1e-6)
+        assert printed["margin_centre_ps"] == pytest.approx(25, abs=0.5)
+        assert printed["margin_phase_ps"] == pytest.approx(950, abs=0.5)
+        assert printed[f"margin_phase_{order[1]}_ps"] == pytest.approx(1000, abs=1e-6)
+        assert (printed["margin_early_open"], printed["margin_late_open"], printed["margin_threshold_open"]) == (1, 1, 0)
+        assert "late end of the margin scan still lies inside the opening of detector A and B" in captured.err
+        assert "early end of the margin scan still lies inside the opening of detector " + order[1].upper() in captured.err
+    # inside the scan on both sides, nothing is flagged
+    bench.report_margins({"a": wide, "b": narrow})
+    captured = capsys.readouterr()
+    printed = printed_figures(captured.out)
+    assert (printed["margin_early_ps"], printed["margin_late_ps"]) == (pytest.approx(-350, abs=0.5), pytest.approx(250, abs=0.5))
+    assert printed["margin_late_open"] == 1 and printed["margin_early_open"] == 0
+    assert "detector A" in captured.err and "detector B" not in captured.err
+
+
+def test_centred_lane_samples_at_the_middle_of_the_shared_opening(capsys):
+    bench = lane_bench()
+    # the fast rise puts the pulse's instant near the early edge
+    lane_model = two_triangles(200e-12, 150e-12, rise=80e-12, instant=-10e-12)
+    scans = bench.margin_scans(lane_model, {"a": QUIET, "b": QUIET})
+    moved, move = bench.centred(lane_model, scans)
+    assert move == pytest.approx(stateye.worse_margins(stateye.margins(scans)).shared.centre, rel=1e-9)
+    # jitter eats a little more of the steep edge, so the centre lies within a few ps of the jitter-free one
+    expected = 0.5 * (edge(0.1, 150e-12) - edge(0.1, 80e-12)) + 10e-12
+    assert move == pytest.approx(expected, abs=3e-12)
+    assert moved.instants == {name: pytest.approx(-10e-12 + move) for name in ("a", "b")}
+    assert lane_model.instants == {"a": -10e-12, "b": -10e-12}
+    worse = bench.report_margins(bench.margin_scans(moved, {"a": QUIET, "b": QUIET}))
+    assert worse.shared.centre == pytest.approx(0.0, abs=0.5e-12)
+    # a closed eye has no centre, so the instant stays
+    closed = two_triangles(200e-12, 200e-12)
+    closed.pulses = {name: stateye.Pulse(pulse.time, 0.05 * pulse.volts, UI) for name, pulse in closed.pulses.items()}
+    same, move = bench.centred(closed, bench.margin_scans(closed, {"a": QUIET, "b": QUIET}))
+    assert move == 0.0 and same.instants == closed.instants
+    assert "share no phase opening" in capsys.readouterr().err
 
 
 def printed_figures(text):
