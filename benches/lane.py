@@ -63,6 +63,8 @@ def report_training(first, second, before=None):
     for name, outcome in zip(("words_to_train", "words_to_retrain"), done):
         if outcome.trained:
             figure(name, outcome.words)
+    figure("training_cpu_seconds", first.cpu_seconds)
+    figure("retrain_cpu_seconds", second.cpu_seconds)
     for which, outcome in failed:
         print(f"the {which} training on the model {outcome.reason}; the bench goes on with the codes the logic left",
               file=sys.stderr)

@@ -2,6 +2,7 @@
 
 import os
 import pickle
+import resource
 import tempfile
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -77,6 +78,7 @@ class Training:
     trained_at: object = None    # clk250 cycle where trained first rose, or None
     stale_level_updates: int = 0
     level_updates: int = 0
+    cpu_seconds: float = 0.0     # Icarus build and run, user plus system
 
     def first(self, column, value=True):
         """Clk250 cycle of the first traced word where a trace column reaches a value, or None."""
@@ -181,7 +183,9 @@ def train(link, groups, writes=(), trace_every=1, stop=None, reads=(), resets=()
             raise ValueError(f"reset span {(cycle, length)} is out of range")
     job = {"link": link, "groups": int(groups), "writes": list(writes), "reads": list(reads),
            "resets": list(resets), "trace_every": int(trace_every), "stop": stop}
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     result = run_cosim("training_run", job, name)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
     trace = {key: np.asarray(value) for key, value in result["trace"].items()}
     for detector in "ab":
         for index, code in enumerate(CODE_NAMES):
@@ -193,7 +197,8 @@ def train(link, groups, writes=(), trace_every=1, stop=None, reads=(), resets=()
                     state=STATES[result["state"]], words=int(result["words"]),
                     track_range=bool(result["track_range"]), counters=result["counters"], link=result["link"],
                     trained_at=result["trained_at"], stale_level_updates=int(result["stale_level_updates"]),
-                    level_updates=int(result["level_updates"]))
+                    level_updates=int(result["level_updates"]),
+                    cpu_seconds=after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime)
 
 
 def counter_loads(start, counters):

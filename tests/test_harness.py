@@ -142,3 +142,38 @@ def test_a_result_without_its_fields_fails(monkeypatch, missing):
     monkeypatch.setattr(training, "run_cosim", broken)
     with pytest.raises(KeyError):
         training.train(quiet_link(), 16, name="pytest")
+
+
+STORED = {"a": {"h2": 400, "h3": 452, "h4": 488, "dc": 515, "m": 272, "z": 500},
+          "b": {"h2": 417, "h3": 470, "h4": 503, "dc": 530, "m": 240, "z": 520}}
+
+
+def test_counter_loads_take_either_form_and_refuse_a_wide_value():
+    writes = training.counter_loads(3, STORED)
+    assert [cycle for cycle, _, _ in writes] == list(range(3, 15))
+    assert [address for _, address, _ in writes] == list(range(0x10, 0x16)) + list(range(0x18, 0x1e))
+    assert writes[0][2] == 400 and writes[6][2] == 417 and writes[-1][2] == 520
+    read_back = {(detector, name): value for detector, values in STORED.items() for name, value in values.items()}
+    assert training.counter_loads(3, read_back) == writes
+    with pytest.raises(ValueError):
+        training.counter_loads(3, {**STORED, "b": {**STORED["b"], "z": 1024}})
+    with pytest.raises(KeyError):
+        training.counter_loads(3, {"a": STORED["a"]})
+
+
+def test_retraining_starts_in_fine_from_the_loaded_codes():
+    result = training.retrain(quiet_link(), STORED, 48, stop=None, name="pytest")
+    assert result.cpu_seconds > 0
+    trace = result.trace
+    release = training.STORED_FORCE + 13
+    forced = (trace["cycle"] > training.STORED_FORCE) & (trace["cycle"] <= release)
+    assert np.all(trace["cal"][forced] == 0)
+    assert np.all(trace["state"][forced] == training.STATES.index("CAL"))
+    loaded = int(np.searchsorted(trace["cycle"], release))
+    for detector in "ab":
+        codes = training.unpack_codes(trace[f"codes_{detector}"][loaded])
+        stored = STORED[detector]
+        assert {tap: codes[tap] for tap in ("h2", "h3", "h4", "dc")} == {tap: stored[tap] >> 4 for tap in ("h2", "h3", "h4", "dc")}
+        assert codes["lev"] in ((stored["z"] >> 4) - (stored["m"] >> 4), (stored["z"] >> 4) + (stored["m"] >> 4))
+    after = trace["state"][trace["cycle"] > release + 1]
+    assert len(after) > 20 and np.all(after == training.STATES.index("FINE"))

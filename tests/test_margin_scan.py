@@ -1,13 +1,10 @@
 """Known answers of the margin scan over sampling phase and decision threshold."""
 
-import importlib.util
-from pathlib import Path
-
 import numpy as np
 import pytest
 from scipy import special
 
-from model import stateye
+from model import spice, stateye
 from model.lanemodel import LaneModel
 
 UI = 500e-12
@@ -172,46 +169,37 @@ def test_opening_past_either_end_is_read_there_and_flagged():
     assert (shared.low_clipped, shared.high_clipped) == (True, False)
 
 
-def lane_bench():
-    spec = importlib.util.spec_from_file_location("lane_bench", Path(__file__).resolve().parent.parent / "benches/lane.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
 def two_triangles(fall_a, fall_b, rise=200e-12, instant=0.0):
     """A lane model with a lone cursor on each detector, both sampled at the same instant."""
     pulses = {"a": triangle(rise=rise, fall=fall_a).pulse, "b": triangle(rise=rise, fall=fall_b).pulse}
     return LaneModel(pulses, {"a": instant, "b": instant}, FLAT, FLAT, 0.0, None, FLAT)
 
 
-def test_bench_scans_a_ui_either_side_and_prints_the_worse_detector(capsys):
-    bench = lane_bench()
+def test_bench_scans_a_ui_either_side_and_prints_the_worse_detector(capsys, lane_bench):
     for falls, worse in (((200e-12, 150e-12), "b"), ((150e-12, 200e-12), "a")):
-        scans = bench.margin_scans(two_triangles(*falls), {"a": QUIET, "b": QUIET})
+        scans = lane_bench.margin_scans(two_triangles(*falls), {"a": QUIET, "b": QUIET})
         phases, thresholds = scans["a"].phases, scans["a"].thresholds
         assert phases[0] == pytest.approx(-UI) and phases[-1] == pytest.approx(UI) and 0.0 in phases
         # 1.2 times the larger cursor, up to the next 10 mV
         assert thresholds[0] == pytest.approx(-0.12) and thresholds[-1] == pytest.approx(0.12) and 0.0 in thresholds
-        bench.report_margins(scans)
-        printed = printed_figures(capsys.readouterr().out)
+        lane_bench.report_margins(scans)
+        printed = spice.printed_figures(capsys.readouterr().out)
         narrower = stateye.margins(scans)[worse][0].width * 1e12
         assert printed["margin_phase_ps"] == pytest.approx(narrower, rel=1e-5)
         assert printed["margin_phase_ps"] < max(printed["margin_phase_a_ps"], printed["margin_phase_b_ps"]) - 10
         assert (printed["margin_early_open"], printed["margin_late_open"], printed["margin_threshold_open"]) == (0, 0, 0)
 
 
-def test_eye_open_past_the_scan_is_printed_at_its_end_and_flagged(capsys):
-    bench = lane_bench()
+def test_eye_open_past_the_scan_is_printed_at_its_end_and_flagged(capsys, lane_bench):
     phases = np.arange(-100, 101) * 5e-12
     wide = synthetic(600e-12, 80e-3, centre=150e-12, phases=phases)
     narrow = synthetic(300e-12, 80e-3, centre=-50e-12, phases=phases)
     beyond = synthetic(800e-12, 80e-3, phases=phases)
     # the late edge at +750 ps lies past the scan, so it reads +500 ps
     for order in (("a", "b"), ("b", "a")):
-        bench.report_margins({order[0]: wide, order[1]: beyond})
+        lane_bench.report_margins({order[0]: wide, order[1]: beyond})
         captured = capsys.readouterr()
-        printed = printed_figures(captured.out)
+        printed = spice.printed_figures(captured.out)
         assert printed["margin_early_ps"] == pytest.approx(-450, abs=0.5)
         assert printed["margin_late_ps"] == pytest.approx(500, abs=1e-6)
         assert printed["margin_centre_ps"] == pytest.approx(25, abs=0.5)
@@ -221,35 +209,30 @@ def test_eye_open_past_the_scan_is_printed_at_its_end_and_flagged(capsys):
         assert "late end of the margin scan still lies inside the opening of detector A and B" in captured.err
         assert "early end of the margin scan still lies inside the opening of detector " + order[1].upper() in captured.err
     # inside the scan on both sides, nothing is flagged
-    bench.report_margins({"a": wide, "b": narrow})
+    lane_bench.report_margins({"a": wide, "b": narrow})
     captured = capsys.readouterr()
-    printed = printed_figures(captured.out)
+    printed = spice.printed_figures(captured.out)
     assert (printed["margin_early_ps"], printed["margin_late_ps"]) == (pytest.approx(-350, abs=0.5), pytest.approx(250, abs=0.5))
     assert printed["margin_late_open"] == 1 and printed["margin_early_open"] == 0
     assert "detector A" in captured.err and "detector B" not in captured.err
 
 
-def test_centred_lane_samples_at_the_middle_of_the_shared_opening(capsys):
-    bench = lane_bench()
+def test_centred_lane_samples_at_the_middle_of_the_shared_opening(capsys, lane_bench):
     # the fast rise puts the pulse's instant near the early edge
     lane_model = two_triangles(200e-12, 150e-12, rise=80e-12, instant=-10e-12)
-    scans = bench.margin_scans(lane_model, {"a": QUIET, "b": QUIET})
-    moved, move = bench.centred(lane_model, scans)
+    scans = lane_bench.margin_scans(lane_model, {"a": QUIET, "b": QUIET})
+    moved, move = lane_bench.centred(lane_model, scans)
     assert move == pytest.approx(stateye.worse_margins(stateye.margins(scans)).shared.centre, rel=1e-9)
     # jitter eats a little more of the steep edge, so the centre lies within a few ps of the jitter-free one
     expected = 0.5 * (edge(0.1, 150e-12) - edge(0.1, 80e-12)) + 10e-12
     assert move == pytest.approx(expected, abs=3e-12)
     assert moved.instants == {name: pytest.approx(-10e-12 + move) for name in ("a", "b")}
     assert lane_model.instants == {"a": -10e-12, "b": -10e-12}
-    worse = bench.report_margins(bench.margin_scans(moved, {"a": QUIET, "b": QUIET}))
+    worse = lane_bench.report_margins(lane_bench.margin_scans(moved, {"a": QUIET, "b": QUIET}))
     assert worse.shared.centre == pytest.approx(0.0, abs=0.5e-12)
     # a closed eye has no centre, so the instant stays
     closed = two_triangles(200e-12, 200e-12)
     closed.pulses = {name: stateye.Pulse(pulse.time, 0.05 * pulse.volts, UI) for name, pulse in closed.pulses.items()}
-    same, move = bench.centred(closed, bench.margin_scans(closed, {"a": QUIET, "b": QUIET}))
+    same, move = lane_bench.centred(closed, lane_bench.margin_scans(closed, {"a": QUIET, "b": QUIET}))
     assert move == 0.0 and same.instants == closed.instants
     assert "share no phase opening" in capsys.readouterr().err
-
-
-def printed_figures(text):
-    return {name: float(value) for name, value in (line.split(" = ") for line in text.splitlines() if " = " in line)}

@@ -1,5 +1,7 @@
 """Power by block: each group's supply, its mean power over a window, and the check that nothing goes uncounted."""
 
+import json
+
 import numpy as np
 import pytest
 
@@ -102,3 +104,19 @@ def test_bench_figures_are_read_and_garbage_refused():
     assert power.bench_figures("cursor_mv = 135.2\nnoise\nbits_simulated = 394\n") == {"cursor_mv": 135.2, "bits_simulated": 394.0}
     with pytest.raises(power.PowerError):
         power.bench_figures("cursor_mv = nan-ish\n")
+
+
+def test_lane_inputs_take_the_instant_the_lane_ran_at(tmp_path):
+    (tmp_path / "lane").mkdir()
+    for name in ("header.spice", "cells.spice", "lane/blocks.npz"):
+        (tmp_path / name).write_text("")
+    (tmp_path / "command.log").write_text("bits_simulated = 394\nsegments = 2\nsampling_instant_ps = 11245.5\n"
+                                          "energy_pj_per_bit = 7.1\nregister_energy_pj_per_bit = 0.2\n")
+    summary = {"corner": "tt", "codes_a": {"h2": 26}, "codes_b": {"h2": 25}, "instant_a_s": 11245.5e-12}
+    (tmp_path / "lane/summary.json").write_text(json.dumps(summary))
+    figures, codes_a, codes_b, instant = power.lane_inputs(tmp_path)
+    assert (codes_a["h2"], codes_b["h2"], instant) == (26, 25, pytest.approx(11245.5e-12))
+    del summary["instant_a_s"]
+    (tmp_path / "lane/summary.json").write_text(json.dumps(summary))
+    with pytest.raises(power.PowerError, match="no sampling instant"):
+        power.lane_inputs(tmp_path)

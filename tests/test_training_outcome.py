@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from model import training
+from model import spice, training
 
 STATE = {name: index for index, name in enumerate(training.STATES)}
 
@@ -66,3 +66,25 @@ def test_garbled_results_raise():
         training.outcome(odd)
     with pytest.raises(ValueError):
         training.outcome(run(["CAL", "TRACK"], trained_from=1), before=0)
+
+
+def test_bench_reports_both_trainings(capsys, lane_bench):
+    good = run(["CAL"] * 3 + ["CHECK"] * 4 + ["TRACK"] * 2, trained_from=7)
+    quick = run(["FINE"] * 2 + ["CHECK"] * 3, trained_from=4)
+    assert lane_bench.report_training(good, quick)
+    figures = spice.printed_figures(capsys.readouterr().out)
+    assert (figures["trained"], figures["training_reason"], figures["words_to_train"], figures["words_to_retrain"]) == (1, 0, 7, 4)
+
+    # a failure in either training clears trained and names its reason
+    broken = run(["CAL", "COARSE", "FAIL"], failed=True, reason="range_h3", detector="a")
+    for first, second, which, code in ((broken, quick, "first", 3), (good, broken, "second", 3),
+                                       (good, run(["FINE"] * 5), "second", 0)):
+        assert not lane_bench.report_training(first, second)
+        captured = capsys.readouterr()
+        figures = spice.printed_figures(captured.out)
+        assert (figures["trained"], figures["training_reason"]) == (0, code)
+        assert f"the {which} training on the model" in captured.err
+        assert ("words_to_train" in figures) == (first is good)
+    # retrained too late for the ramp
+    assert not lane_bench.report_training(good, quick, before=3)
+    assert "not before cycle 3" in capsys.readouterr().err

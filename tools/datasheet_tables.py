@@ -361,11 +361,12 @@ def detector_budget(run, corner):
     try:
         front, node = measure.load_blocks(need(folder / "blocks.npz"))
         saved = np.load(need(folder / "model.npz"))
-        saved_eye = float(saved["eye_a"])
+        saved_eye, saved_instant = float(saved["eye_a"]), float(saved["instant_a"])
     except (OSError, ValueError, KeyError, measure.spice.SimulationError) as error:
         raise TableError(f"{folder}: the model bench's saved blocks or model cannot be read ({error})") from error
     codes = {tap: int(figure(figures, f"code_a_{tap}", where)) for tap in TAP_NAMES}
-    lane_model = LaneModel.from_blocks(front, node)
+    picked = LaneModel.from_blocks(front, node)
+    lane_model = picked.moved(saved_instant - picked.instants["a"])
     pulse, instant = lane_model.pulses["a"], lane_model.instants["a"]
     offsets, values = pulse.cursors(instant)
     cursor = dict(zip(offsets.tolist(), values))

@@ -25,20 +25,26 @@ def load(path):
 
 def training(data, out, title):
     figure, axes = plt.subplots(3, 1, sharex=True, figsize=(7, 6), height_ratios=(3, 2, 1))
+
+    # the second training follows the first, from reset with the codes loaded at the centred instant
+    join = int(data["first_cycle"][-1]) + 1
+    joined = lambda key: np.concatenate([data[f"first_{key}"], data[key]])[::STRIDE]
     # every fourth cycle keeps the file small and still shows each code's dither
-    cycle = data["cycle"][::STRIDE]
+    cycle = np.concatenate([data["first_cycle"], join + data["cycle"]])[::STRIDE]
     for axis, taps in ((axes[0], TAPS[:4]), (axes[1], TAPS[4:])):
         for tap in taps:
             for detector, style in (("a", "-"), ("b", ":")):
-                axis.step(cycle, data[f"{tap}_{detector}"][::STRIDE], style, where="post", linewidth=0.8,
+                axis.step(cycle, joined(f"{tap}_{detector}"), style, where="post", linewidth=0.8,
                           label=f"{tap} {detector.upper()}")
         axis.set_ylabel("code")
         axis.legend(ncol=4, fontsize=7, loc="upper right")
     axes[0].set_title(title)
     states = list(data["states"])
-    axes[2].step(cycle, data["state"][::STRIDE], where="post", color="k")
+    axes[2].step(cycle, joined("state"), where="post", color="k")
     axes[2].set_yticks(range(len(states)), states, fontsize=7)
-    axes[2].set_xlabel("clk250 cycle (8 bits each)")
+    axes[2].set_xlabel("clk250 cycle (8 bits each), second training after the line")
+    for axis in axes:
+        axis.axvline(join, color="grey", linestyle="--", linewidth=0.8)
     save(figure, out)
 
 
@@ -58,7 +64,7 @@ def bathtub(data, out, title):
         axis.semilogy(phases, rates, label=f"detector {detector.upper()}")
     axis.axhline(1e-12, color="grey", linestyle="--", linewidth=0.8)
     axis.set_ylim(FLOOR, 1)
-    axis.set_xlabel("sampling phase from the model's instant (ps)")
+    axis.set_xlabel("sampling phase from the centred instant (ps)")
     axis.set_ylabel("bit error rate (estimate)")
     axis.set_title(title)
     axis.legend()
@@ -74,9 +80,9 @@ def margin(data, out, title):
         filled = axis.contourf(phases, thresholds, grid, levels=levels, cmap="viridis")
         edge = axis.contour(phases, thresholds, grid, levels=[-12], colors="white", linewidths=1.5, linestyles="solid")
         axis.clabel(edge, fmt={-12: "1e-12"}, fontsize=7)
-        axis.plot(0, 0, "r+", markersize=12, markeredgewidth=2, label="model's phase and trained threshold")
+        axis.plot(0, 0, "r+", markersize=12, markeredgewidth=2, label="centred instant and trained threshold")
         axis.set_title(f"detector {detector.upper()}", fontsize=9)
-        axis.set_xlabel("sampling phase from the model's instant (ps)")
+        axis.set_xlabel("sampling phase from the centred instant (ps)")
     axes[0].set_ylabel("threshold from the trained level (mV)")
     axes[0].legend(fontsize=7, loc="lower left")
     figure.colorbar(filled, ax=axes, label="log10 bit error rate (estimate)")

@@ -17,7 +17,6 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from model import channel, lane, measure, spice  # noqa: E402
-from model.lanemodel import LaneModel  # noqa: E402
 
 # leaf subcircuit: group of the table
 BLOCKS = {
@@ -190,7 +189,9 @@ def lane_inputs(folder):
     summary = json.loads((folder / "lane/summary.json").read_text())
     if summary.get("corner") != "tt":
         raise PowerError(f"the lane run is at {summary.get('corner')!r}, not tt")
-    return figures, summary["codes_a"], summary["codes_b"]
+    if "instant_a_s" not in summary:
+        raise PowerError("the lane run's summary holds no sampling instant")
+    return figures, summary["codes_a"], summary["codes_b"], float(summary["instant_a_s"])
 
 
 def spice_init(folder):
@@ -216,7 +217,7 @@ def main():
     args = parser.parse_args()
 
     source = (args.lane or args.run / "build/signoff/lane/spec/lane/tt").resolve()
-    figures, codes_a, codes_b = lane_inputs(source)
+    figures, codes_a, codes_b, instant = lane_inputs(source)
     supply = re.findall(r"(?im)^\.param\s+vdd\s*=\s*(\S+)\s*$", (source / "header.spice").read_text())
     temperature = re.findall(r"(?im)^\.temp\s+(\S+)\s*$", (source / "header.spice").read_text())
     if len(supply) != 1 or len(temperature) != 1:
@@ -228,10 +229,8 @@ def main():
 
     # the lane bench's first segment, as it planned it
     front, node = measure.load_blocks(source / "lane/blocks.npz")
-    lane_model = LaneModel.from_blocks(front, node)
-    instant = lane_model.instants["a"]
     if abs(instant * 1e12 - figures["sampling_instant_ps"]) > 0.5:
-        raise PowerError(f"the sampling instant comes out at {instant * 1e12:.1f} ps, the bench printed "
+        raise PowerError(f"the lane run's summary holds the sampling instant {instant * 1e12:.1f} ps, the bench printed "
                          f"{figures['sampling_instant_ps']:.1f} ps")
     count = int(figures["bits_simulated"] // figures["segments"])
     plan = lane.Plan(lane.segment_bits(lane.segment_starts()[0], count), instant,
