@@ -103,11 +103,14 @@ Model and codes
 ``model/pulse.py`` cascades the channel from ``model/channel.py`` (without the
 receiver's own pad, which is in Z) with the measured H(f) and Z(f) to get the
 response at each summer output to one +1 symbol (0.8 V of EMF for one UI, 30
-ps edges). ``model/stateye.py`` picks the sampling instant that maximises the
-worst-case eye with zero-forced, quantised h2 to h4. The codes that the lane
-runs with are the ones the real logic trains on the model at the same corner
-(see the model notes), as ``code_a`` and ``code_b`` stand just after the
-clk250 edge on which ``trained`` first rises. The zero-forced codes (h2 to h4
+ps edges). ``model/stateye.py`` first picks the sampling instant that
+maximises the worst-case eye with zero-forced, quantised h2 to h4. The real
+logic trains there on the model at the same corner, the instant moves to the
+centre of the statistical eye's phase opening with those codes, and the
+logic trains again from the codes it holds (see the model notes). The lane
+runs at the centred instant with the codes of the second training, as
+``code_a`` and ``code_b`` stand just after the clk250 edge on which
+``trained`` first rises. The zero-forced codes (h2 to h4
 nearest minus their cursors, the DC tap nearest the data slicer's threshold,
 the dLev code nearest the data level) are printed as ``zero_forced_*`` figures
 for comparison only.
@@ -141,7 +144,7 @@ host therefore simulates the same ladder, whose fitted elements would
 otherwise follow the host's floating-point kernels. The clocks are CMOS levels
 through 50 ohm with 40 ps edges, placed so that detector A's sampling instant,
 after the measured clock delay and sampling offset, falls on the model's
-instant for the even bits.
+centred instant for the even bits.
 
 The ten code registers hold constant codes through a run and carry no data,
 yet they hold about a thousand of the lane's transistors. The lane deck

@@ -7,7 +7,7 @@ corner from the same block measurements that the lane bench makes
 (``model/measure.py``, described in the lane bench notes), so a change to a
 circuit in ``spice/`` reaches the model through its own measurements. The
 bench ``model`` trains ``rx_digital`` on it and prints the statistical eye
-with the codes the logic found. The bench ``model_ramp`` does the same and
+with the codes the logic found, at the centre of the eye's phase opening. The bench ``model_ramp`` does the same and
 then keeps the logic adapting through a temperature ramp and a supply step.
 The lane bench trains in the same way and then runs the transistor lane with
 those codes.
@@ -18,11 +18,23 @@ Pulse responses and sampling phase
 Each detector's pulse response h(t) at its summer output is the channel from
 ``model/channel.py`` cascaded with the front-end response and input impedance
 measured on transistors, for one symbol of 0.8 V EMF and 30 ps edges, and
-scaled by the summer's sampling dip r (see the lane bench notes). Detector A
-samples at the instant that maximises the worst-case eye with zero-forced,
-quantised h2 to h4 (``stateye.pick_phase``). Detector B samples later by the
-measured skew between ``cka`` and ``ckb``. The cursors h[-2] to h[24] are the
-pulse sampled one UI apart around the instant.
+scaled by the summer's sampling dip r (see the lane bench notes). We first
+place detector A's instant where the worst-case eye with zero-forced,
+quantised h2 to h4 is largest (``stateye.pick_phase``), printed as
+``pulse_instant_ps``. Detector B samples later by the measured skew between
+``cka`` and ``ckb``. The cursors h[-2] to h[24] are the pulse sampled one UI
+apart around the instant.
+
+The pulse's instant favours the cursor over timing margin. On the nominal
+channel it lay 18 to 50 ps ahead of the centre of the phase opening at 1e-12,
+and 143 ps ahead on the short channel variant (review R31). Once the logic
+has trained there, we therefore move both instants by the same amount to the
+centre of the phase opening that the two detectors share with the trained
+codes, and train again from the codes the logic holds (see below). The bench
+prints the move as ``instant_move_ps`` and the instant that the eye, the
+margins and the lane take as ``sampling_instant_ps``, with ``cursor_mv`` and
+the ``zero_forced_*`` codes at that instant. Moving both instants together is
+what a move of the bench clock does.
 
 Both detectors take detector A's summing-node measurement: the tap table w(c)
 (what a DAC adds at the summer for a decision of 1, per code), the data
@@ -57,15 +69,37 @@ Gaussian noise of 1 mV rms from a generator seeded by a readable name
 decision is y above the error threshold of the dLev code. In calibration the
 pair carries no signal and only the DAC terms and noise remain.
 ``model/training.py`` runs ``rx_digital`` in Icarus under cocotb against this
-link through CAL, COARSE, FINE and CHECK. The model bench stops once
-``trained`` or ``failed`` is asserted, or after 16,384 cycles. Its codes are
-those on ``code_a`` and ``code_b`` just after the clk250 edge where
-``trained`` first rises, and ``words_to_train`` is the cycle of that edge.
+link through CAL, COARSE, FINE and CHECK. Each run stops once
+``trained`` or ``failed`` is asserted, or after 16,384 cycles, and reports
+the codes on ``code_a`` and ``code_b`` just after the clk250 edge where
+``trained`` first rises.
+
+The first run trains at the pulse's instant. With its codes the bench works
+out the margin scan below, moves the instants to the centre of the shared
+phase opening, and runs the logic again on a link at the moved instants with
+a seed of its own (``model-tt centred``). The second run starts from reset.
+Force is set on cycle 2, the twelve counters that the first run read back
+are loaded on cycles 3 to 14, and force is released on cycle 15, so the
+sequencer leaves CAL for FINE and adapts from the loaded codes through FINE
+and CHECK, as a receiver that starts from stored codes does (see the logic
+notes). The codes that the eye, the margins and the lane take are those at
+the edge where ``trained`` first rises in the second run.
+
+We restart from the stored codes rather than let the first run go on
+tracking at the moved instant, because only a new CHECK ends in a trained
+report on the codes the lane takes. The second run costs about 3,100 words
+against about 4,400 for the first. ``words_to_train`` and
+``words_to_retrain`` are the cycles of the two trained edges, each counted
+from its own reset, and ``training_cpu_seconds`` and
+``retrain_cpu_seconds`` are the user plus system time of each Icarus run. If
+the detectors share no phase opening at 1e-12 the instants stay at the
+pulse's instant, and the bench says so on stderr.
 
 A training that fails is a result of the design, not of the bench. The bench
-prints ``trained`` (1 or 0) and ``training_reason``, the logic's reason code
-from the STATUS register (0 when it reports none), writes the reason in words
-on stderr, and goes on to the eye with the codes the logic left. The row on
+prints ``trained``, which is 1 only when both runs trained, and
+``training_reason``, the logic's reason code from the STATUS register for the
+first run that did not train (0 when it reports none). It writes the reason
+in words on stderr and goes on to the eye with the codes the logic left. The row on
 ``trained`` then fails alongside whatever the eye row shows. Only a
 simulation or harness that fails stops the bench with a non-zero exit. The
 ramp and lane benches treat training the same way.
@@ -141,6 +175,12 @@ the short decks changed against the corner's own point:
 Between the points the changes are interpolated linearly in temperature at
 each supply and then linearly in supply. The summer's static curve and its
 sampling dip stay as the corner measured them.
+
+The ramp bench makes its first training at the corner with the seed
+``model_ramp-tt`` (at tt), moves the instants in the same way, and then runs
+the second training and the ramp in one Icarus run with the seed
+``model_ramp-tt centred``. The bench clock is placed at the centred instant,
+and the logic must report trained before the ramp starts at cycle 8,192.
 
 After training at the corner's own temperature and supply, the link moves in
 2,048 cycles to -40 C at the higher supply, ramps to 125 C in 4,096 cycles,
@@ -330,17 +370,28 @@ Margin scan
 The model bench also works out each detector's error rate over the sampling
 phase and the decision threshold with its trained codes
 (``stateye.margin_scan``), from the same measurement and pulse responses as
-the eye, so it runs no deck of its own. The phase runs over a whole UI about
-the detector's own instant (-250 to +250 ps in 5 ps steps) and the threshold
+the eye, so it runs no deck of its own. The phase runs over a UI either side
+of the detector's own instant (-500 to +500 ps in 5 ps steps at 2 Gb/s) and
+the threshold
 over 1.2 times the larger cursor either side of the trained decision level
 (the data threshold less the DC weight, referred to the summer output) in
 1 mV steps. Each point takes the statistical eye's distributions, with the
 decisions fed back taken as correct, 1 mV rms noise and 8 ps rms jitter, and
 reads both error tails at the moved threshold. The voltage grid is 100 uV,
-five times coarser than the eye's, which moves the 1e-12 edges by less than a picosecond
-against the bathtub and keeps the scan to about 3 CPU seconds a corner
-(2.9 s at ss in the model bench on commit 5b225bc). Rates under 1e-30 read as
-1e-30.
+five times coarser than the eye's, which moves the 1e-12 edges by less than a
+picosecond against the bathtub. Rates under 1e-30 read as 1e-30. The bench
+scans twice, once with the first training's codes to find the centre and
+once with the codes the lane takes. A scan of both detectors took 8.0 CPU
+seconds on the tt blocks of the model bench on commit b2fd795, against 2.9 s
+for the scan half as wide at ss on commit 5b225bc, with the machine more
+heavily loaded this time.
+
+The scan used to span half a UI either side, and on the short channel the
+opening ran past its end and stopped the bench (review R30). An opening that
+still reaches an end of the scan is now read at that end, so its width is a
+lower bound. The bench then prints ``margin_early_open``,
+``margin_late_open`` or ``margin_threshold_open`` as 1, names the detector
+on stderr, and carries on.
 
 The bench prints these figures from the grid:
 
@@ -356,14 +407,20 @@ The bench prints these figures from the grid:
      - the smaller of the two
    * - ``margin_centre_a_ps``, ``margin_centre_b_ps``
      - centre of each interval, from the model's phase
-   * - ``margin_early_ps``, ``margin_late_ps``, ``margin_centre_ps``
+      * - ``margin_early_ps``, ``margin_late_ps``, ``margin_centre_ps``
      - edges and centre of the interval that both detectors share, which is
-       what a move of the bench clock sees
+       what a move of the bench clock sees. The lane bench's
+       ``margin_centre_ps`` has our own row ``margin_centre``, within 10 ps
+       of zero at every corner (review R31)
+   * - ``margin_early_open``, ``margin_late_open``
+     - 1 where a detector's phase interval reaches that end of the scan
    * - ``margin_threshold_mv``
      - the smaller width of the threshold interval at the model's phase in
        which the rate stays at or below 1e-12
-   * - ``margin_threshold_centre_mv``
+      * - ``margin_threshold_centre_mv``
      - centre of that interval (the same detector's), from the trained level
+   * - ``margin_threshold_open``
+     - 1 where a detector's threshold interval reaches an end of the scan
 
 ``margin_threshold_mv`` is not the eye height. The eye height is twice the
 smaller margin of the two contours about the trained level, while the
@@ -374,9 +431,10 @@ with ``margin_noise_rms`` and ``margin_jitter_rms``. The lane bench prints
 the same figures, since it runs the model first.
 
 The figures below come from the model bench of the whole run on commit
-711beab described under Results, with the drawn summing node from its merged
-extraction and every other block from its schematic. Every figure comes from
-the model, with the trained codes of that run.
+711beab described under Results, before the instant was centred, with the
+drawn summing node from its merged extraction and every other block from its
+schematic. Every figure comes from the model, with the trained codes of that
+run, and the phases are relative to the pulse's instant.
 
 .. list-table::
    :header-rows: 1

@@ -25,8 +25,11 @@ The logic, `rx_digital` in `rtl/` (SystemVerilog), runs on clk250. It
 calibrates both detectors, trains their taps by sign-sign LMS on 10-bit
 counters, checks PRBS7 and then keeps tracking. Training is done on the model,
 a NumPy statistical eye built from the blocks measured at each corner, with the
-real logic in Icarus closing the loop (`model/training.py`). The transistor
-lane then runs with the codes that the logic found.
+real logic in Icarus closing the loop (`model/training.py`). Once the logic
+has trained, the model moves the sampling instant to the centre of the
+statistical eye's phase opening at 1e-12 and the logic trains again from the
+codes it holds. The transistor lane then runs with its bench clocks placed at
+that instant and with the codes of the second training.
 
 ## Results
 
@@ -158,7 +161,7 @@ Yosys (with read_slang) and `signoff` installed:
 | `make flow` | runs the logic through the stock OpenROAD flow and times the routed block at the slow and fast Liberty corners, as the `flow` bench does; `make flow-picture` redraws `doc/flow_layout.png` |
 | `make power` | after `make test`, simulates the lane's first segment at tt with each block group on its own supply and writes `build/power/power.json` |
 | `make docs-tables` | after `make test` and `make power`, rewrites the generated tables of [doc/datasheet.rst](doc/datasheet.rst) and [doc/link_budget.rst](doc/link_budget.rst) from that run |
-| `make margin-phases` | runs the transistor lane at tt with its sampling clocks moved from the model's phase (`corners/margin.toml`), outside CI; the results are in [doc/model.rst](doc/model.rst) |
+| `make margin-phases` | runs the transistor lane at tt with its sampling clocks moved from the centred instant (`corners/margin.toml`), outside CI; the results are in [doc/model.rst](doc/model.rst) |
 | `make -j3 crossed` | runs each block bench at the crossed corners of `corners/crossed.toml`, outside CI; the figures are in [doc/crossed_corners.rst](doc/crossed_corners.rst) |
 
 `signoff` is the sign-off tool this project needs. It runs the benches of
