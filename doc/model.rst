@@ -480,21 +480,29 @@ The opening at 1e-12 is about two thirds of the UI at every corner. The
 model's phase maximises the worst-case eye with zero-forced taps, and it lies
 18 to 50 ps ahead of the opening's centre, nearer the early edge, so the
 phase with the tallest eye is not the one with the most timing margin. The
-best threshold lies 2.2 to 5.2 mV below the trained level.
+best threshold lies 2.2 to 5.2 mV below the trained level. This is why the
+instant is now centred, with the results under Centred instant below.
 
 ``make margin-phases`` checks the scan on transistors. It runs the lane bench
 at tt through ``corners/margin.toml``, whose benches ``lane_phase_early``,
 ``lane_phase_late`` and ``lane_phase_beyond`` pass ``--phase-offset-ps`` to
 ``benches/lane.py``. The option moves the bench clocks, and with them both
-detectors' sampling instants, from the model's phase, and everything else
+detectors' sampling instants, from the centred instant, and everything else
 (measurement, training seed, codes, run length and checks) stays as in the
 lane bench, whose figures keep their names. Each run has its own folder under
 ``build/margin/``, and ``tools/margin_phases.py`` writes
-``build/margin/summary.md`` from their figures. The offsets come from the tt
-scan of the model bench on commit 5b225bc. Its shared opening ran from -129.5
-to +206.1 ps, so -110 and +180 ps lie inside it about 20 and 26 ps from each
-edge, and -190 ps lies 60 ps past the early edge, where the model's rate is
+``build/margin/summary.md`` from their figures.
+
+The runs below were made before the instant was centred, with offsets of
+-110, +180 and -190 ps about the pulse's instant, taken from the tt scan of
+the model bench on commit 5b225bc. Its shared opening ran from -129.5 to
++206.1 ps, so -110 and +180 ps lay inside it about 20 and 26 ps from each
+edge, and -190 ps lay 60 ps past the early edge, where the model's rate is
 about 1e-1 and its eye over the PRBS7 bits that the lane checks is closed.
+About the centred instant the tt opening runs from -169.6 to +167.5 ps
+(model bench on commit b2fd795), so ``corners/margin.toml`` now holds -150,
++145 and -230 ps, the same distances from the edges. Those three runs have
+not been made again.
 
 The three runs were made once on commit c98a629 (``make margin-phases``),
 one after another. Every figure in the table comes from the transistor lane
@@ -553,6 +561,133 @@ picosecond, and the circuit feeds its own wrong decisions back through the
 taps where the model feeds back the symbols sent. A few hundred bits show that the eye is open or closed at each phase. They
 prove no low error rate, which rests on the model alone.
 
+Centred instant
+---------------
+
+We ran the model bench once at each corner, one at a time, with the instant
+centred and the second training in place (``signoff sim signoff/lane.toml
+model --corner X -j 3 --out build/runs/model_X``), at tt on commit b2fd795
+and at ss and ff on commit 5d6fc02, which differs only in printing the
+trainings' CPU seconds. The drawn summing node came from its merged
+extraction and every other block from its schematic. The "before" figures
+are those of the whole run on commit 711beab under Results, whose tree
+equals that of commit 29f61e4 for these benches. The block measurements and
+the first training came out the same, to the word, so every change below
+comes from the move and the second training. Codes are h2, h3, h4, DC and
+dLev. The eyes are estimates at 1e-12 with 1 mV rms noise and 8 ps rms
+jitter, and the margins are phases from the instant that the eye takes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt before
+     - tt
+     - ss before
+     - ss
+     - ff before
+     - ff
+   * - ``sampling_instant_ps``
+     - 11,217
+     - 11,257.4
+     - 11,263
+     - 11,281.3
+     - 11,192
+     - 11,241.9
+   * - ``instant_move_ps``
+     -
+     - +40.4
+     -
+     - +18.3
+     -
+     - +49.9
+   * - ``cursor_mv``
+     - 135.2
+     - 139.9
+     - 125.9
+     - 127.4
+     - 136.7
+     - 143.0
+   * - codes A
+     - 26 29 30 34 14
+     - 26 29 31 32 14
+     - 25 28 29 32 14
+     - 26 28 29 31 13
+     - 27 30 32 33 16
+     - 26 30 32 33 14
+   * - codes B
+     - 26 28 30 32 14
+     - 25 29 31 33 13
+     - 26 28 30 33 15
+     - 25 28 30 34 14
+     - 27 30 32 31 15
+     - 26 30 32 31 13
+   * - ``words_to_train``, ``words_to_retrain``
+     - 4,380
+     - 4,380, 3,107
+     - 4,366
+     - 4,366, 3,107
+     - 4,354
+     - 4,354, 3,107
+   * - statistical eye A, B (mV)
+     - 184.9, 198.5
+     - 220.0, 213.8
+     - 192.6, 183.5
+     - 192.5, 190.3
+     - 185.4, 185.1
+     - 212.8, 209.0
+   * - ``margin_phase_ps``
+     - 333.0
+     - 338.9
+     - 337.2
+     - 331.8
+     - 336.8
+     - 336.7
+   * - ``margin_early_ps``, ``margin_late_ps``
+     - -126.1, +206.9
+     - -169.6, +167.5
+     - -149.6, +186.3
+     - -168.0, +163.8
+     - -118.2, +218.0
+     - -171.0, +164.9
+   * - ``margin_centre_ps``
+     - +40.4
+     - -1.1
+     - +18.3
+     - -2.1
+     - +49.9
+     - -3.0
+   * - ``margin_threshold_mv``
+     - 196.2
+     - 217.5
+     - 188.6
+     - 198.7
+     - 192.1
+     - 217.5
+   * - ``margin_threshold_centre_mv``
+     - -5.2
+     - -1.6
+     - -2.2
+     - +2.8
+     - -2.9
+     - +4.0
+
+Each move equals the first scan's ``margin_centre_ps`` on commit 711beab to
+0.1 ps, since the first training is the same. The worse detector's eye grew
+by 28.9 mV at tt, 6.8 mV at ss and 23.9 mV at ff, because the pulse's instant
+sat where the opening's early edge is steep and the 8 ps of jitter costs most.
+The second training moved each code by at most two, and the opening's centre
+then lay 1.1 to 3.0 ps ahead of the instant, inside the 10 ps that the row
+``margin_centre`` allows. The width of the phase opening hardly changed. The
+second training took 3,107 words at every corner, because FINE lasts 2,048
+words from the release on cycle 15 and CHECK ends 1,024 clean words after its
+lock. It took 2.8 and 2.9 CPU seconds in Icarus at ss and ff against 3.6 and
+3.2 s for the first. The bench as a whole took 282.2, 212.8 and 238.4 CPU
+seconds (user plus system of signoff and everything it ran) at tt, ss and
+ff, of which ngspice took 239.2, 183.9 and 208.6 (``deck_cpu_seconds``),
+with a load average near 38 on the 8 cores. The two margin scans of both
+detectors take about 8 CPU seconds each.
+
 Plots
 -----
 
@@ -563,3 +698,7 @@ in its ss model run. ``doc/margin_ss.png`` shows the margin scan of both
 detectors in the same ss model run, as contours of log10 BER over phase and
 threshold with the model's sampling point marked. All three are drawn by
 ``make plots`` from the ``model.npz`` that the bench saves in its run folder.
+They come from that run, before the instant was centred, and have not been
+redrawn. Drawn from a run with the centred instant, the training plot shows
+the second training after the first, past a dashed line, and the bathtub and
+the scan are about the centred instant.
