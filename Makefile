@@ -11,7 +11,7 @@ EYE ?= $(wildcard build/signoff/lane/spec/lane/tt/lane/segment_*/eye.npz)
 MODEL_TT ?= build/signoff/lane/spec/model/tt/lane/model.npz
 MODEL_SS ?= build/signoff/lane/spec/model/ss/lane/model.npz
 
-.PHONY: setup tables lane bench test unit signoff plots results power docs-tables crossed margin-phases layout extracted layout-picture flow flow-picture clean
+.PHONY: setup tables lane bench test unit signoff plots results power docs-tables crossed margin-phases lane-short layout extracted layout-picture flow flow-picture clean
 
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -132,3 +132,15 @@ build/margin/%.log:
 
 clean:
 	rm -rf build
+
+# The transistor lane on the short channel at CORNER (tt unless given), outside CI. The log
+# is kept, failures too, and the target then fails with the bench.
+lane-short: extracted
+	mkdir -p build/short
+	/usr/bin/time -f "lane_short $(CORNER): CPU seconds %U user %S sys" -o build/short/lane_short.$(CORNER).time \
+	  signoff sim corners/short.toml lane_short --corner $(CORNER) -j 2 --out build/short/$(CORNER) \
+	  > build/short/lane_short.$(CORNER).log.partial 2>&1; status=$$?; \
+	  echo "lane_short $(CORNER): exit status $$status" >> build/short/lane_short.$(CORNER).log.partial; \
+	  cat build/short/lane_short.$(CORNER).time >> build/short/lane_short.$(CORNER).log.partial; \
+	  mv build/short/lane_short.$(CORNER).log.partial build/short/lane_short.$(CORNER).log; \
+	  tail -n 3 build/short/lane_short.$(CORNER).log; exit $$status

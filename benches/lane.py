@@ -164,17 +164,24 @@ def main():
     parser.add_argument("--gbps", type=float, help="line rate in Gb/s, 2 unless given")
     parser.add_argument("--phase-offset-ps", type=float, default=0.0,
                         help="move the transistor lane's sampling clocks from the model's phase")
+    parser.add_argument("--channel", default="nominal", choices=sorted(channel.VARIANT_LOSS_DB),
+                        help="board channel of the model and the transistor lane")
     args = parser.parse_args()
     if args.ramp and args.gbps:
         parser.error("the ramp runs at 2 Gb/s only")
     if args.phase_offset_ps and (args.model_only or args.ramp):
         parser.error("a phase offset moves only the transistor lane")
+    # The ramp's short decks move the pulse through the nominal trace only.
+    if args.ramp and args.channel != "nominal":
+        parser.error("the ramp runs on the nominal channel only")
     rate = measure.Rate.from_gbps(args.gbps) if args.gbps else measure.NOMINAL
 
     corner = spice.Corner.from_environment()
     folder = corner.folder / "lane"
     folder.mkdir(parents=True, exist_ok=True)
-    channel.copy_nominal_spice(folder / "channel.sp")
+    channel.copy_spice(folder / "channel.sp", args.channel)
+    trace = channel.variant(args.channel)
+    figure("channel_loss_db", channel.loss_db(trace))
 
     if args.gbps:
         figure("unit_interval_ps", rate.ui * 1e12)
@@ -196,7 +203,7 @@ def main():
     figure("level_check_error_mv", node.level_check_error * 1e3)
 
     # model: pulse responses and sampling phase
-    lane_model = LaneModel.from_blocks(front, node, rate)
+    lane_model = LaneModel.from_blocks(front, node, rate, trace)
     pulse_a, pulse_b = lane_model.pulses["a"], lane_model.pulses["b"]
     instant = lane_model.instants["a"]
     cursor = float(pulse_a.at(instant))
@@ -256,7 +263,7 @@ def main():
     def simulate(index):
         where = folder / f"segment_{index}"
         where.mkdir(parents=True, exist_ok=True)
-        channel.copy_nominal_spice(where / "channel.sp")
+        channel.copy_spice(where / "channel.sp", args.channel)
         deck, vectors = lane.lane_deck(corner, plans[index], codes_a, codes_b)
         measure.run_deck(deck, where, "lane", minutes=60)
         return spice.read_wrdata(where / "lane.txt", vectors)

@@ -138,7 +138,11 @@ ohm per side, common mode at the termination's 5/6 VDD, 30 ps linear edges).
 It drives the committed nominal channel (``tests/cases/channel_nominal.sp``,
 the netlist that the cal_feedthrough bench also takes) and ``rx_afe``. Every
 host therefore simulates the same ladder, whose fitted elements would
-otherwise follow the host's floating-point kernels. The clocks are CMOS levels
+otherwise follow the host's floating-point kernels. With ``--channel short``
+or ``--channel long`` the bench takes that variant's committed ladder
+(``tests/cases/channel_short.sp``, 7 dB at 1 GHz, or ``channel_long.sp``, 24
+dB) and the model's pulses go through the same trace. Every run prints its
+channel's loss at 1 GHz as ``channel_loss_db``. The clocks are CMOS levels
 through 50 ohm with 40 ps edges, placed so that detector A's sampling instant,
 after the measured clock delay and sampling offset, falls on the model's
 instant for the even bits.

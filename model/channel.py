@@ -334,16 +334,27 @@ def write_spice(path, trace=None, rx_cap=False, **options):
     return spice_channel.write_spice(path, trace or nominal(), rx_cap=rx_cap, **options)
 
 
-# The nominal channel's ladder as committed. A fit's digits follow the host's floating-point
-# kernels, so every bench takes this one file and a test holds it to a fresh fit.
-NOMINAL_SPICE = Path(__file__).resolve().parent.parent / "tests" / "cases" / "channel_nominal.sp"
+# Each variant's ladder as committed. A fit's digits follow the host's floating-point
+# kernels, so every bench takes these files and tests hold them to fresh fits.
+CASES = Path(__file__).resolve().parent.parent / "tests" / "cases"
+NOMINAL_SPICE = CASES / "channel_nominal.sp"
+
+
+def committed_spice(name="nominal"):
+    if name not in VARIANT_LOSS_DB:
+        raise ValueError(f"unknown channel {name}; known: {', '.join(VARIANT_LOSS_DB)}")
+    return CASES / f"channel_{name}.sp"
+
+
+def copy_spice(path, name="nominal"):
+    """The committed channel subcircuit of a variant, without the rx end cap, at `path`."""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(committed_spice(name).read_text())
 
 
 def copy_nominal_spice(path):
-    """The committed nominal channel subcircuit, without the rx end cap, at `path`."""
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(NOMINAL_SPICE.read_text())
+    copy_spice(path, "nominal")
 
 
 def main(argv=None):

@@ -1,5 +1,6 @@
 """Both detectors of the lane as the model sees them at one temperature and supply."""
 
+import functools
 from dataclasses import dataclass
 
 import numpy as np
@@ -27,12 +28,14 @@ class LaneModel:
     dc_weights: np.ndarray  # the DC DAC's own table
 
     @classmethod
-    def from_blocks(cls, front, node, rate=measure.NOMINAL):
-        """Pulses from the measured front end, and the sampling instant that the model picks on A's pulse.
+    def from_blocks(cls, front, node, rate=measure.NOMINAL, trace=None):
+        """Pulses from the measured front end through the board trace (nominal unless given), and the
+        sampling instant that the model picks on A's pulse.
 
         Both detectors take A's summing-node measurement. B samples later by the measured clock skew.
         """
-        pulses = dict(zip(DETECTORS, detector_pulses(front, node, channel.differential_abcd, rate.ui, measure.DATA_EDGE)))
+        board = functools.partial(channel.differential_abcd, trace=trace)
+        pulses = dict(zip(DETECTORS, detector_pulses(front, node, board, rate.ui, measure.DATA_EDGE)))
         instant = stateye.pick_phase(pulses["a"], {tap: node.taps for tap in stateye.TAPS})[0]
         instants = {"a": instant, "b": instant + front.clock_delay_b - front.clock_delay_a}
         levels = np.array([node.level_threshold(code) for code in range(stateye.CODE_COUNT)])

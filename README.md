@@ -159,6 +159,7 @@ Yosys (with read_slang) and `signoff` installed:
 | `make power` | after `make test`, simulates the lane's first segment at tt with each block group on its own supply and writes `build/power/power.json` |
 | `make docs-tables` | after `make test` and `make power`, rewrites the generated tables of [doc/datasheet.rst](doc/datasheet.rst) and [doc/link_budget.rst](doc/link_budget.rst) from that run |
 | `make margin-phases` | runs the transistor lane at tt with its sampling clocks moved from the model's phase (`corners/margin.toml`), outside CI; the results are in [doc/model.rst](doc/model.rst) |
+| `make lane-short CORNER=ss` | runs the transistor lane on the channel's short variant (7 dB at 1 GHz, `corners/short.toml`) at one corner, outside CI, and keeps its log in `build/short/`, failures too |
 | `make -j3 crossed` | runs each block bench at the crossed corners of `corners/crossed.toml`, outside CI; the figures are in [doc/crossed_corners.rst](doc/crossed_corners.rst) |
 
 `signoff` is the sign-off tool this project needs. It runs the benches of
