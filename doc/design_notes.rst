@@ -209,6 +209,26 @@ Error thresholds read at the clock edge
   code 16. The thresholds are now read at the sampling instant. Recomputed on
   the same run's saved waveforms, the check finds no disagreement.
 
+Margin scan stopped the short-channel lane
+  On the channel's short variant the statistical eye's phase opening at
+  1e-12 ran past the end of the margin scan, which spanned half a UI either
+  side of the instant, and the lane bench stopped before the transistor lane
+  with "the opening runs off the end of the scan" (review R30). The pulse's
+  instant sat 27 ps inside the opening's early edge and 312 ps from its late
+  edge. The scan now spans a UI either side, and an opening that still
+  reaches an end is read there and flagged (``margin_early_open``,
+  ``margin_late_open``) rather than stopping the bench.
+
+Sampling instant early in the eye
+  The instant with the largest worst-case eye under zero-forced taps lay 18
+  to 50 ps ahead of the centre of the phase opening at 1e-12 on the nominal
+  channel and 143 ps ahead on the short one, so a bench clock placed there
+  spent its early margin first (review R31). The model now moves the instant
+  to the centre of the opening with the first training's codes and trains
+  again from them, and the lane bench prints what is left as
+  ``margin_centre_ps``. The model bench at tt on commit b2fd795 gave a
+  statistical eye of 213.8 mV against 184.9 mV before.
+
 CI cost
 -------
 
