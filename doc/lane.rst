@@ -256,13 +256,23 @@ Figures
        before the edge, from the taps deck
    * - ``pattern_positions_a``, ``pattern_positions_b``
      - PRBS7 positions that each detector's checked bits cover (127 needed)
-   * - ``code_a_*``, ``code_b_*``, ``words_to_train``, ``stat_eye_mv``
-     - codes trained on the model, the cycles it took, and the model's
+   * - ``pulse_instant_ps``, ``instant_move_ps``, ``sampling_instant_ps``
+     - the instant picked from A's pulse, the move to the centre of the phase
+       opening with the first training's codes, and the instant the lane
+       runs at
+   * - ``code_a_*``, ``code_b_*``, ``stat_eye_mv``
+     - codes of the second training on the model, and the model's
        statistical eye at 1e-12 with those codes
+   * - ``words_to_train``, ``words_to_retrain``
+     - cycles of the first and the second training, each from its own reset
    * - ``trained``, ``training_reason``
-     - 1 if the logic trained on the model, and the logic's reason code if it
-       failed. The lane then runs with the codes the logic left, and its rows
-       judge them
+     - 1 if the logic trained both times on the model, and the logic's reason
+       code if it failed. The lane then runs with the codes the logic left,
+       and its rows judge them
+   * - ``margin_centre_ps``
+     - centre of the phase opening at 1e-12 that both detectors share, from
+       the instant the lane runs at (see the model notes), held within 10 ps
+       by the row ``margin_centre``
    * - ``segments``, ``bits_simulated``, ``word_offset_bits_0`` and ``_1``
      - parallel runs, bits simulated in all, and each run's word alignment
 
