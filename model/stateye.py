@@ -484,7 +484,7 @@ def opening(axis, log10_ber, ber=BER_TARGET, reference=0.0):
         share = (target - log10_ber[inside]) / (log10_ber[outside] - log10_ber[inside])
         return float(axis[inside] + share * (axis[outside] - axis[inside]))
 
-    return Opening(crossing(first, first - 1), crossing(last, last + 1), first == 0, last == len(axis) - 1)
+    return Opening(crossing(first, first - 1), crossing(last, last + 1), bool(first == 0), bool(last == len(axis) - 1))
 
 
 def margins(scans, ber=BER_TARGET):
