@@ -688,6 +688,62 @@ ff, of which ngspice took 239.2, 183.9 and 208.6 (``deck_cpu_seconds``),
 with a load average near 38 on the 8 cores. The two margin scans of both
 detectors take about 8 CPU seconds each.
 
+The lane bench at tt ran on commit b29aa3c, whose code is that of 5d6fc02
+(``signoff sim signoff/lane.toml lane --corner tt -j 3 --out
+build/runs/lane_tt``), after the model benches and alone. It trained as the
+model bench at tt did, to the same codes, instant and margins, and ran the
+transistor lane at the centred instant. The "before" column is the lane
+bench of the whole run on commit 711beab (see the lane notes). Both are from
+the schematic with the extracted summing node.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, lane bench at tt
+     - before
+     - centred
+   * - ``sampling_instant_ps``
+     - 11,217
+     - 11,257.4
+   * - ``bits_simulated``, ``bits_checked``
+     - 394, 288
+     - 394, 288
+   * - ``bit_errors``, ``eout_mismatches``
+     - 0, 0
+     - 0, 0
+   * - ``eye_a_mv``, ``eye_b_mv`` (transistors)
+     - 245.4, 243.2
+     - 239.3, 244.0
+   * - ``model_eye_mv``
+     - 240.6
+     - 239.7
+   * - ``model_error_pct``
+     - 1.07
+     - 0.16
+   * - ``energy_pj_per_bit``, ``register_energy_pj_per_bit``
+     - 7.074, 0.088
+     - 7.106, 0.088
+   * - ``margin_centre_ps`` (model)
+     - +40.4
+     - -1.1
+   * - ``lane_clock_delay_ps``
+     - 95.40
+     - 95.34
+
+The transistor eye of detector A fell by 6.1 mV and B's rose by 0.8 mV. These
+eyes are deterministic, over 288 bits with no noise or jitter, and such an
+eye is tallest nearer the pulse's instant, while the statistical eye at
+1e-12 also pays for the jitter on the steep early edge. The model's
+deterministic eye moved with them and now lies 0.4 mV from the transistor
+eye. No error was found in 288 checked bits, which proves no low error rate.
+
+The bench took 1,475.4 CPU seconds (user plus system of signoff and
+everything it ran), with ngspice 1,433.7 of them and the two trainings 5.1
+and 4.1 s in Icarus. The lane decks took 570.9 and 581.8 s for 7,099 and
+7,102 accepted time points (29,007 and 29,048 Newton iterations), against
+860.8 s for both decks and 6,971 to 7,111 points in the whole run, so the
+extra time comes from the load on the machine rather than from the decks.
+
 Plots
 -----
 
