@@ -364,6 +364,63 @@ These are 394 simulated bits a corner, with no bit error in 272 to 288
 checked bits, so they prove no low error rate. Only the model estimates one
 (see the model notes).
 
+Short channel
+-------------
+
+On the channel's short variant (7 dB at 1 GHz) the lane bench used to stop
+before the transistor lane, because the model's phase opening at 1e-12 ran
+past the end of a margin scan that spanned only half a UI either side of the
+instant (review R30). We ran ``make lane-short CORNER=tt`` on commit dd77ede,
+with the scan spanning a UI either side and the instant centred. Every block
+was simulated from its schematic except the drawn summing node, which came
+from its merged extraction. The bench ran through.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - short channel, tt
+   * - ``channel_loss_db``
+     - 7
+   * - ``pulse_instant_ps``, ``instant_move_ps``, ``sampling_instant_ps``
+     - 5,598, +155.4, 5,753.4
+   * - ``cursor_mv``, ``model_worst_case_eye_mv``
+     - 233.0, 352.2
+   * - ``words_to_train``, ``words_to_retrain``
+     - 4,380, 3,107
+   * - codes A, B (h2, h3, h4, DC, dLev)
+     - 24 31 32 31 10, 23 31 32 33 9
+   * - ``stat_eye_a_mv``, ``stat_eye_b_mv`` (model, 1e-12)
+     - 235.0, 244.5
+   * - ``margin_early_ps``, ``margin_late_ps``, ``margin_centre_ps``
+     - -163.0, +174.1, +5.5
+   * - ``margin_phase_ps``, ``margin_threshold_mv``
+     - 338.7, 242.8
+   * - ``margin_early_open``, ``margin_late_open``, ``margin_threshold_open``
+     - 0, 0, 0
+   * - ``bits_simulated`` (two runs), ``bits_checked``
+     - 372, 272
+   * - ``bit_errors``, ``eout_mismatches``
+     - 0, 0
+   * - ``eye_a_mv``, ``eye_b_mv`` (transistors)
+     - 256.4, 262.3
+   * - ``model_eye_mv``, ``model_error_pct``
+     - 256.3, 0.055
+   * - ``energy_pj_per_bit``, ``register_energy_pj_per_bit``
+     - 7.129, 0.089
+
+The pulse's instant lay 155 ps ahead of the centre of the opening with the
+first training's codes, and after the second training the centre lay 5.5 ps
+after the instant, within the 10 ps of the row ``margin_centre``. With the
+instant centred the opening stays inside the wider scan on both sides, so no
+end was flagged. Each detector met all 127 PRBS7 positions. The two lane decks
+took 570.8 and 569.9 CPU seconds (6,955 and 6,954 accepted time points), and
+the make target 1,457.2 CPU seconds in all (user plus system, from its
+``.time`` file), with ``deck_cpu_seconds`` 1,413.7. No error in 272 checked
+bits proves no low error rate. The eyes at 1e-12 are the model's estimates
+with 1 mV rms noise and 8 ps rms jitter. The short channel was run at tt
+only.
+
 2.5 Gb/s
 --------
 
