@@ -744,6 +744,43 @@ and 4.1 s in Icarus. The lane decks took 570.9 and 581.8 s for 7,099 and
 860.8 s for both decks and 6,971 to 7,111 points in the whole run, so the
 extra time comes from the load on the machine rather than from the decks.
 
+We also ran the ramp bench once at tt (``signoff sim signoff/lane.toml
+model_ramp --corner tt -j 3 --out build/runs/ramp_tt``) on commit cb5fc91,
+whose model code is that of dd77ede, against the ramp bench of the whole run
+on commit 711beab. Its first training took 4,371 words as before. With its
+own seed the first training's codes differ a little from the model bench's,
+so the move came out at +38.3 ps. ss and ff were not run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, ramp bench at tt
+     - before
+     - centred
+   * - ``instant_move_ps``, ``words_to_retrain``
+     -
+     - +38.3, 3,107
+   * - codes A at the ramp's start
+     - 26 29 31 33 50
+     - 26 29 30 33 50
+   * - codes B at the ramp's start
+     - 25 29 31 32 49
+     - 26 29 30 32 50
+   * - ``corner_eye_mv``
+     - 188.7
+     - 215.6
+   * - least eye while adapting (``eye_height_mv``)
+     - 124.1, at 125 C and 1.14 V
+     - 143.0, at 125 C and 1.14 V
+   * - ``clock_drift_ps``, ``range_flagged``
+     - 17.6, 0
+     - 17.6, 0
+
+The drifts at the four points came out as before. The bench took 375.6 CPU
+seconds (user plus system), ngspice 300.7 of them. The first training took
+4.6 s in Icarus and the run that holds the second training and the ramp
+19.1 s.
+
 Plots
 -----
 
