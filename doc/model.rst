@@ -7,8 +7,9 @@ corner from the same block measurements that the lane bench makes
 (``model/measure.py``, described in the lane bench notes), so a change to a
 circuit in ``spice/`` reaches the model through its own measurements. The
 bench ``model`` trains ``rx_digital`` on it and prints the statistical eye
-with the codes the logic found, at the centre of the eye's phase opening. The bench ``model_ramp`` does the same and
-then keeps the logic adapting through a temperature ramp and a supply step.
+with the codes the logic found, at the centre of the eye's phase opening.
+The bench ``model_ramp`` does the same and then keeps the logic adapting
+through a temperature ramp and a supply step.
 The lane bench trains in the same way and then runs the transistor lane with
 those codes.
 
@@ -407,7 +408,7 @@ The bench prints these figures from the grid:
      - the smaller of the two
    * - ``margin_centre_a_ps``, ``margin_centre_b_ps``
      - centre of each interval, from the model's phase
-      * - ``margin_early_ps``, ``margin_late_ps``, ``margin_centre_ps``
+   * - ``margin_early_ps``, ``margin_late_ps``, ``margin_centre_ps``
      - edges and centre of the interval that both detectors share, which is
        what a move of the bench clock sees. The lane bench's
        ``margin_centre_ps`` has our own row ``margin_centre``, within 10 ps
@@ -417,7 +418,7 @@ The bench prints these figures from the grid:
    * - ``margin_threshold_mv``
      - the smaller width of the threshold interval at the model's phase in
        which the rate stays at or below 1e-12
-      * - ``margin_threshold_centre_mv``
+   * - ``margin_threshold_centre_mv``
      - centre of that interval (the same detector's), from the trained level
    * - ``margin_threshold_open``
      - 1 where a detector's threshold interval reaches an end of the scan
