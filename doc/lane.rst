@@ -103,11 +103,14 @@ Model and codes
 ``model/pulse.py`` cascades the channel from ``model/channel.py`` (without the
 receiver's own pad, which is in Z) with the measured H(f) and Z(f) to get the
 response at each summer output to one +1 symbol (0.8 V of EMF for one UI, 30
-ps edges). ``model/stateye.py`` picks the sampling instant that maximises the
-worst-case eye with zero-forced, quantised h2 to h4. The codes that the lane
-runs with are the ones the real logic trains on the model at the same corner
-(see the model notes), as ``code_a`` and ``code_b`` stand just after the
-clk250 edge on which ``trained`` first rises. The zero-forced codes (h2 to h4
+ps edges). ``model/stateye.py`` first picks the sampling instant that
+maximises the worst-case eye with zero-forced, quantised h2 to h4. The real
+logic trains there on the model at the same corner, the instant moves to the
+centre of the statistical eye's phase opening with those codes, and the
+logic trains again from the codes it holds (see the model notes). The lane
+runs at the centred instant with the codes of the second training, as
+``code_a`` and ``code_b`` stand just after the clk250 edge on which
+``trained`` first rises. The zero-forced codes (h2 to h4
 nearest minus their cursors, the DC tap nearest the data slicer's threshold,
 the dLev code nearest the data level) are printed as ``zero_forced_*`` figures
 for comparison only.
@@ -138,10 +141,14 @@ ohm per side, common mode at the termination's 5/6 VDD, 30 ps linear edges).
 It drives the committed nominal channel (``tests/cases/channel_nominal.sp``,
 the netlist that the cal_feedthrough bench also takes) and ``rx_afe``. Every
 host therefore simulates the same ladder, whose fitted elements would
-otherwise follow the host's floating-point kernels. The clocks are CMOS levels
+otherwise follow the host's floating-point kernels. With ``--channel short``
+or ``--channel long`` the bench takes that variant's committed ladder
+(``tests/cases/channel_short.sp``, 7 dB at 1 GHz, or ``channel_long.sp``, 24
+dB) and the model's pulses go through the same trace. Every run prints its
+channel's loss at 1 GHz as ``channel_loss_db``. The clocks are CMOS levels
 through 50 ohm with 40 ps edges, placed so that detector A's sampling instant,
 after the measured clock delay and sampling offset, falls on the model's
-instant for the even bits.
+centred instant for the even bits.
 
 The ten code registers hold constant codes through a run and carry no data,
 yet they hold about a thousand of the lane's transistors. The lane deck
@@ -249,13 +256,23 @@ Figures
        before the edge, from the taps deck
    * - ``pattern_positions_a``, ``pattern_positions_b``
      - PRBS7 positions that each detector's checked bits cover (127 needed)
-   * - ``code_a_*``, ``code_b_*``, ``words_to_train``, ``stat_eye_mv``
-     - codes trained on the model, the cycles it took, and the model's
+   * - ``pulse_instant_ps``, ``instant_move_ps``, ``sampling_instant_ps``
+     - the instant picked from A's pulse, the move to the centre of the phase
+       opening with the first training's codes, and the instant the lane
+       runs at
+   * - ``code_a_*``, ``code_b_*``, ``stat_eye_mv``
+     - codes of the second training on the model, and the model's
        statistical eye at 1e-12 with those codes
+   * - ``words_to_train``, ``words_to_retrain``
+     - cycles of the first and the second training, each from its own reset
    * - ``trained``, ``training_reason``
-     - 1 if the logic trained on the model, and the logic's reason code if it
-       failed. The lane then runs with the codes the logic left, and its rows
-       judge them
+     - 1 if the logic trained both times on the model, and the logic's reason
+       code if it failed. The lane then runs with the codes the logic left,
+       and its rows judge them
+   * - ``margin_centre_ps``
+     - centre of the phase opening at 1e-12 that both detectors share, from
+       the instant the lane runs at (see the model notes), held within 10 ps
+       by the row ``margin_centre``
    * - ``segments``, ``bits_simulated``, ``word_offset_bits_0`` and ``_1``
      - parallel runs, bits simulated in all, and each run's word alignment
 
@@ -346,6 +363,63 @@ loading the matrix, which is mostly device evaluation.
 These are 394 simulated bits a corner, with no bit error in 272 to 288
 checked bits, so they prove no low error rate. Only the model estimates one
 (see the model notes).
+
+Short channel
+-------------
+
+On the channel's short variant (7 dB at 1 GHz) the lane bench used to stop
+before the transistor lane, because the model's phase opening at 1e-12 ran
+past the end of a margin scan that spanned only half a UI either side of the
+instant (review R30). We ran ``make lane-short CORNER=tt`` on commit dd77ede,
+with the scan spanning a UI either side and the instant centred. Every block
+was simulated from its schematic except the drawn summing node, which came
+from its merged extraction. The bench ran through.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - short channel, tt
+   * - ``channel_loss_db``
+     - 7
+   * - ``pulse_instant_ps``, ``instant_move_ps``, ``sampling_instant_ps``
+     - 5,598, +155.4, 5,753.4
+   * - ``cursor_mv``, ``model_worst_case_eye_mv``
+     - 233.0, 352.2
+   * - ``words_to_train``, ``words_to_retrain``
+     - 4,380, 3,107
+   * - codes A, B (h2, h3, h4, DC, dLev)
+     - 24 31 32 31 10, 23 31 32 33 9
+   * - ``stat_eye_a_mv``, ``stat_eye_b_mv`` (model, 1e-12)
+     - 235.0, 244.5
+   * - ``margin_early_ps``, ``margin_late_ps``, ``margin_centre_ps``
+     - -163.0, +174.1, +5.5
+   * - ``margin_phase_ps``, ``margin_threshold_mv``
+     - 338.7, 242.8
+   * - ``margin_early_open``, ``margin_late_open``, ``margin_threshold_open``
+     - 0, 0, 0
+   * - ``bits_simulated`` (two runs), ``bits_checked``
+     - 372, 272
+   * - ``bit_errors``, ``eout_mismatches``
+     - 0, 0
+   * - ``eye_a_mv``, ``eye_b_mv`` (transistors)
+     - 256.4, 262.3
+   * - ``model_eye_mv``, ``model_error_pct``
+     - 256.3, 0.055
+   * - ``energy_pj_per_bit``, ``register_energy_pj_per_bit``
+     - 7.129, 0.089
+
+The pulse's instant lay 155 ps ahead of the centre of the opening with the
+first training's codes, and after the second training the centre lay 5.5 ps
+after the instant, within the 10 ps of the row ``margin_centre``. With the
+instant centred the opening stays inside the wider scan on both sides, so no
+end was flagged. Each detector met all 127 PRBS7 positions. The two lane decks
+took 570.8 and 569.9 CPU seconds (6,955 and 6,954 accepted time points), and
+the make target 1,457.2 CPU seconds in all (user plus system, from its
+``.time`` file), with ``deck_cpu_seconds`` 1,413.7. No error in 272 checked
+bits proves no low error rate. The eyes at 1e-12 are the model's estimates
+with 1 mV rms noise and 8 ps rms jitter. The short channel was run at tt
+only.
 
 2.5 Gb/s
 --------

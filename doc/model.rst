@@ -7,8 +7,9 @@ corner from the same block measurements that the lane bench makes
 (``model/measure.py``, described in the lane bench notes), so a change to a
 circuit in ``spice/`` reaches the model through its own measurements. The
 bench ``model`` trains ``rx_digital`` on it and prints the statistical eye
-with the codes the logic found. The bench ``model_ramp`` does the same and
-then keeps the logic adapting through a temperature ramp and a supply step.
+with the codes the logic found, at the centre of the eye's phase opening.
+The bench ``model_ramp`` does the same and then keeps the logic adapting
+through a temperature ramp and a supply step.
 The lane bench trains in the same way and then runs the transistor lane with
 those codes.
 
@@ -18,11 +19,23 @@ Pulse responses and sampling phase
 Each detector's pulse response h(t) at its summer output is the channel from
 ``model/channel.py`` cascaded with the front-end response and input impedance
 measured on transistors, for one symbol of 0.8 V EMF and 30 ps edges, and
-scaled by the summer's sampling dip r (see the lane bench notes). Detector A
-samples at the instant that maximises the worst-case eye with zero-forced,
-quantised h2 to h4 (``stateye.pick_phase``). Detector B samples later by the
-measured skew between ``cka`` and ``ckb``. The cursors h[-2] to h[24] are the
-pulse sampled one UI apart around the instant.
+scaled by the summer's sampling dip r (see the lane bench notes). We first
+place detector A's instant where the worst-case eye with zero-forced,
+quantised h2 to h4 is largest (``stateye.pick_phase``), printed as
+``pulse_instant_ps``. Detector B samples later by the measured skew between
+``cka`` and ``ckb``. The cursors h[-2] to h[24] are the pulse sampled one UI
+apart around the instant.
+
+The pulse's instant favours the cursor over timing margin. On the nominal
+channel it lay 18 to 50 ps ahead of the centre of the phase opening at 1e-12,
+and 143 ps ahead on the short channel variant (review R31). Once the logic
+has trained there, we therefore move both instants by the same amount to the
+centre of the phase opening that the two detectors share with the trained
+codes, and train again from the codes the logic holds (see below). The bench
+prints the move as ``instant_move_ps`` and the instant that the eye, the
+margins and the lane take as ``sampling_instant_ps``, with ``cursor_mv`` and
+the ``zero_forced_*`` codes at that instant. Moving both instants together is
+what a move of the bench clock does.
 
 Both detectors take detector A's summing-node measurement: the tap table w(c)
 (what a DAC adds at the summer for a decision of 1, per code), the data
@@ -57,15 +70,37 @@ Gaussian noise of 1 mV rms from a generator seeded by a readable name
 decision is y above the error threshold of the dLev code. In calibration the
 pair carries no signal and only the DAC terms and noise remain.
 ``model/training.py`` runs ``rx_digital`` in Icarus under cocotb against this
-link through CAL, COARSE, FINE and CHECK. The model bench stops once
-``trained`` or ``failed`` is asserted, or after 16,384 cycles. Its codes are
-those on ``code_a`` and ``code_b`` just after the clk250 edge where
-``trained`` first rises, and ``words_to_train`` is the cycle of that edge.
+link through CAL, COARSE, FINE and CHECK. Each run stops once
+``trained`` or ``failed`` is asserted, or after 16,384 cycles, and reports
+the codes on ``code_a`` and ``code_b`` just after the clk250 edge where
+``trained`` first rises.
+
+The first run trains at the pulse's instant. With its codes the bench works
+out the margin scan below, moves the instants to the centre of the shared
+phase opening, and runs the logic again on a link at the moved instants with
+a seed of its own (``model-tt centred``). The second run starts from reset.
+Force is set on cycle 2, the twelve counters that the first run read back
+are loaded on cycles 3 to 14, and force is released on cycle 15, so the
+sequencer leaves CAL for FINE and adapts from the loaded codes through FINE
+and CHECK, as a receiver that starts from stored codes does (see the logic
+notes). The codes that the eye, the margins and the lane take are those at
+the edge where ``trained`` first rises in the second run.
+
+We restart from the stored codes rather than let the first run go on
+tracking at the moved instant, because only a new CHECK ends in a trained
+report on the codes the lane takes. The second run costs about 3,100 words
+against about 4,400 for the first. ``words_to_train`` and
+``words_to_retrain`` are the cycles of the two trained edges, each counted
+from its own reset, and ``training_cpu_seconds`` and
+``retrain_cpu_seconds`` are the user plus system time of each Icarus run. If
+the detectors share no phase opening at 1e-12 the instants stay at the
+pulse's instant, and the bench says so on stderr.
 
 A training that fails is a result of the design, not of the bench. The bench
-prints ``trained`` (1 or 0) and ``training_reason``, the logic's reason code
-from the STATUS register (0 when it reports none), writes the reason in words
-on stderr, and goes on to the eye with the codes the logic left. The row on
+prints ``trained``, which is 1 only when both runs trained, and
+``training_reason``, the logic's reason code from the STATUS register for the
+first run that did not train (0 when it reports none). It writes the reason
+in words on stderr and goes on to the eye with the codes the logic left. The row on
 ``trained`` then fails alongside whatever the eye row shows. Only a
 simulation or harness that fails stops the bench with a non-zero exit. The
 ramp and lane benches treat training the same way.
@@ -141,6 +176,12 @@ the short decks changed against the corner's own point:
 Between the points the changes are interpolated linearly in temperature at
 each supply and then linearly in supply. The summer's static curve and its
 sampling dip stay as the corner measured them.
+
+The ramp bench makes its first training at the corner with the seed
+``model_ramp-tt`` (at tt), moves the instants in the same way, and then runs
+the second training and the ramp in one Icarus run with the seed
+``model_ramp-tt centred``. The bench clock is placed at the centred instant,
+and the logic must report trained before the ramp starts at cycle 8,192.
 
 After training at the corner's own temperature and supply, the link moves in
 2,048 cycles to -40 C at the higher supply, ramps to 125 C in 4,096 cycles,
@@ -330,17 +371,28 @@ Margin scan
 The model bench also works out each detector's error rate over the sampling
 phase and the decision threshold with its trained codes
 (``stateye.margin_scan``), from the same measurement and pulse responses as
-the eye, so it runs no deck of its own. The phase runs over a whole UI about
-the detector's own instant (-250 to +250 ps in 5 ps steps) and the threshold
+the eye, so it runs no deck of its own. The phase runs over a UI either side
+of the detector's own instant (-500 to +500 ps in 5 ps steps at 2 Gb/s) and
+the threshold
 over 1.2 times the larger cursor either side of the trained decision level
 (the data threshold less the DC weight, referred to the summer output) in
 1 mV steps. Each point takes the statistical eye's distributions, with the
 decisions fed back taken as correct, 1 mV rms noise and 8 ps rms jitter, and
 reads both error tails at the moved threshold. The voltage grid is 100 uV,
-five times coarser than the eye's, which moves the 1e-12 edges by less than a picosecond
-against the bathtub and keeps the scan to about 3 CPU seconds a corner
-(2.9 s at ss in the model bench on commit 5b225bc). Rates under 1e-30 read as
-1e-30.
+five times coarser than the eye's, which moves the 1e-12 edges by less than a
+picosecond against the bathtub. Rates under 1e-30 read as 1e-30. The bench
+scans twice, once with the first training's codes to find the centre and
+once with the codes the lane takes. A scan of both detectors took 8.0 CPU
+seconds on the tt blocks of the model bench on commit b2fd795, against 2.9 s
+for the scan half as wide at ss on commit 5b225bc, with the machine more
+heavily loaded this time.
+
+The scan used to span half a UI either side, and on the short channel the
+opening ran past its end and stopped the bench (review R30). An opening that
+still reaches an end of the scan is now read at that end, so its width is a
+lower bound. The bench then prints ``margin_early_open``,
+``margin_late_open`` or ``margin_threshold_open`` as 1, names the detector
+on stderr, and carries on.
 
 The bench prints these figures from the grid:
 
@@ -358,12 +410,18 @@ The bench prints these figures from the grid:
      - centre of each interval, from the model's phase
    * - ``margin_early_ps``, ``margin_late_ps``, ``margin_centre_ps``
      - edges and centre of the interval that both detectors share, which is
-       what a move of the bench clock sees
+       what a move of the bench clock sees. The lane bench's
+       ``margin_centre_ps`` has our own row ``margin_centre``, within 10 ps
+       of zero at every corner (review R31)
+   * - ``margin_early_open``, ``margin_late_open``
+     - 1 where a detector's phase interval reaches that end of the scan
    * - ``margin_threshold_mv``
      - the smaller width of the threshold interval at the model's phase in
        which the rate stays at or below 1e-12
    * - ``margin_threshold_centre_mv``
      - centre of that interval (the same detector's), from the trained level
+   * - ``margin_threshold_open``
+     - 1 where a detector's threshold interval reaches an end of the scan
 
 ``margin_threshold_mv`` is not the eye height. The eye height is twice the
 smaller margin of the two contours about the trained level, while the
@@ -374,9 +432,10 @@ with ``margin_noise_rms`` and ``margin_jitter_rms``. The lane bench prints
 the same figures, since it runs the model first.
 
 The figures below come from the model bench of the whole run on commit
-711beab described under Results, with the drawn summing node from its merged
-extraction and every other block from its schematic. Every figure comes from
-the model, with the trained codes of that run.
+711beab described under Results, before the instant was centred, with the
+drawn summing node from its merged extraction and every other block from its
+schematic. Every figure comes from the model, with the trained codes of that
+run, and the phases are relative to the pulse's instant.
 
 .. list-table::
    :header-rows: 1
@@ -422,21 +481,29 @@ The opening at 1e-12 is about two thirds of the UI at every corner. The
 model's phase maximises the worst-case eye with zero-forced taps, and it lies
 18 to 50 ps ahead of the opening's centre, nearer the early edge, so the
 phase with the tallest eye is not the one with the most timing margin. The
-best threshold lies 2.2 to 5.2 mV below the trained level.
+best threshold lies 2.2 to 5.2 mV below the trained level. This is why the
+instant is now centred, with the results under Centred instant below.
 
 ``make margin-phases`` checks the scan on transistors. It runs the lane bench
 at tt through ``corners/margin.toml``, whose benches ``lane_phase_early``,
 ``lane_phase_late`` and ``lane_phase_beyond`` pass ``--phase-offset-ps`` to
 ``benches/lane.py``. The option moves the bench clocks, and with them both
-detectors' sampling instants, from the model's phase, and everything else
+detectors' sampling instants, from the centred instant, and everything else
 (measurement, training seed, codes, run length and checks) stays as in the
 lane bench, whose figures keep their names. Each run has its own folder under
 ``build/margin/``, and ``tools/margin_phases.py`` writes
-``build/margin/summary.md`` from their figures. The offsets come from the tt
-scan of the model bench on commit 5b225bc. Its shared opening ran from -129.5
-to +206.1 ps, so -110 and +180 ps lie inside it about 20 and 26 ps from each
-edge, and -190 ps lies 60 ps past the early edge, where the model's rate is
+``build/margin/summary.md`` from their figures.
+
+The runs below were made before the instant was centred, with offsets of
+-110, +180 and -190 ps about the pulse's instant, taken from the tt scan of
+the model bench on commit 5b225bc. Its shared opening ran from -129.5 to
++206.1 ps, so -110 and +180 ps lay inside it about 20 and 26 ps from each
+edge, and -190 ps lay 60 ps past the early edge, where the model's rate is
 about 1e-1 and its eye over the PRBS7 bits that the lane checks is closed.
+About the centred instant the tt opening runs from -169.6 to +167.5 ps
+(model bench on commit b2fd795), so ``corners/margin.toml`` now holds -150,
++145 and -230 ps, the same distances from the edges. Those three runs have
+not been made again.
 
 The three runs were made once on commit c98a629 (``make margin-phases``),
 one after another. Every figure in the table comes from the transistor lane
@@ -495,6 +562,226 @@ picosecond, and the circuit feeds its own wrong decisions back through the
 taps where the model feeds back the symbols sent. A few hundred bits show that the eye is open or closed at each phase. They
 prove no low error rate, which rests on the model alone.
 
+Centred instant
+---------------
+
+We ran the model bench once at each corner, one at a time, with the instant
+centred and the second training in place (``signoff sim signoff/lane.toml
+model --corner X -j 3 --out build/runs/model_X``), at tt on commit b2fd795
+and at ss and ff on commit 5d6fc02, which differs only in printing the
+trainings' CPU seconds. The drawn summing node came from its merged
+extraction and every other block from its schematic. The "before" figures
+are those of the whole run on commit 711beab under Results, whose tree
+equals that of commit 29f61e4 for these benches. The block measurements and
+the first training came out the same, to the word, so every change below
+comes from the move and the second training. Codes are h2, h3, h4, DC and
+dLev. The eyes are estimates at 1e-12 with 1 mV rms noise and 8 ps rms
+jitter, and the margins are phases from the instant that the eye takes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt before
+     - tt
+     - ss before
+     - ss
+     - ff before
+     - ff
+   * - ``sampling_instant_ps``
+     - 11,217
+     - 11,257.4
+     - 11,263
+     - 11,281.3
+     - 11,192
+     - 11,241.9
+   * - ``instant_move_ps``
+     -
+     - +40.4
+     -
+     - +18.3
+     -
+     - +49.9
+   * - ``cursor_mv``
+     - 135.2
+     - 139.9
+     - 125.9
+     - 127.4
+     - 136.7
+     - 143.0
+   * - codes A
+     - 26 29 30 34 14
+     - 26 29 31 32 14
+     - 25 28 29 32 14
+     - 26 28 29 31 13
+     - 27 30 32 33 16
+     - 26 30 32 33 14
+   * - codes B
+     - 26 28 30 32 14
+     - 25 29 31 33 13
+     - 26 28 30 33 15
+     - 25 28 30 34 14
+     - 27 30 32 31 15
+     - 26 30 32 31 13
+   * - ``words_to_train``, ``words_to_retrain``
+     - 4,380
+     - 4,380, 3,107
+     - 4,366
+     - 4,366, 3,107
+     - 4,354
+     - 4,354, 3,107
+   * - statistical eye A, B (mV)
+     - 184.9, 198.5
+     - 220.0, 213.8
+     - 192.6, 183.5
+     - 192.5, 190.3
+     - 185.4, 185.1
+     - 212.8, 209.0
+   * - ``margin_phase_ps``
+     - 333.0
+     - 338.9
+     - 337.2
+     - 331.8
+     - 336.8
+     - 336.7
+   * - ``margin_early_ps``, ``margin_late_ps``
+     - -126.1, +206.9
+     - -169.6, +167.5
+     - -149.6, +186.3
+     - -168.0, +163.8
+     - -118.2, +218.0
+     - -171.0, +164.9
+   * - ``margin_centre_ps``
+     - +40.4
+     - -1.1
+     - +18.3
+     - -2.1
+     - +49.9
+     - -3.0
+   * - ``margin_threshold_mv``
+     - 196.2
+     - 217.5
+     - 188.6
+     - 198.7
+     - 192.1
+     - 217.5
+   * - ``margin_threshold_centre_mv``
+     - -5.2
+     - -1.6
+     - -2.2
+     - +2.8
+     - -2.9
+     - +4.0
+
+Each move equals the first scan's ``margin_centre_ps`` on commit 711beab to
+0.1 ps, since the first training is the same. The worse detector's eye grew
+by 28.9 mV at tt, 6.8 mV at ss and 23.9 mV at ff, because the pulse's instant
+sat where the opening's early edge is steep and the 8 ps of jitter costs most.
+The second training moved each code by at most two, and the opening's centre
+then lay 1.1 to 3.0 ps ahead of the instant, inside the 10 ps that the row
+``margin_centre`` allows. The width of the phase opening hardly changed. The
+second training took 3,107 words at every corner, because FINE lasts 2,048
+words from the release on cycle 15 and CHECK ends 1,024 clean words after its
+lock. It took 2.8 and 2.9 CPU seconds in Icarus at ss and ff against 3.6 and
+3.2 s for the first. The bench as a whole took 282.2, 212.8 and 238.4 CPU
+seconds (user plus system of signoff and everything it ran) at tt, ss and
+ff, of which ngspice took 239.2, 183.9 and 208.6 (``deck_cpu_seconds``),
+with a load average near 38 on the 8 cores. The two margin scans of both
+detectors take about 8 CPU seconds each.
+
+The lane bench at tt ran on commit b29aa3c, whose code is that of 5d6fc02
+(``signoff sim signoff/lane.toml lane --corner tt -j 3 --out
+build/runs/lane_tt``), after the model benches and alone. It trained as the
+model bench at tt did, to the same codes, instant and margins, and ran the
+transistor lane at the centred instant. The "before" column is the lane
+bench of the whole run on commit 711beab (see the lane notes). Both are from
+the schematic with the extracted summing node.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, lane bench at tt
+     - before
+     - centred
+   * - ``sampling_instant_ps``
+     - 11,217
+     - 11,257.4
+   * - ``bits_simulated``, ``bits_checked``
+     - 394, 288
+     - 394, 288
+   * - ``bit_errors``, ``eout_mismatches``
+     - 0, 0
+     - 0, 0
+   * - ``eye_a_mv``, ``eye_b_mv`` (transistors)
+     - 245.4, 243.2
+     - 239.3, 244.0
+   * - ``model_eye_mv``
+     - 240.6
+     - 239.7
+   * - ``model_error_pct``
+     - 1.07
+     - 0.16
+   * - ``energy_pj_per_bit``, ``register_energy_pj_per_bit``
+     - 7.074, 0.088
+     - 7.106, 0.088
+   * - ``margin_centre_ps`` (model)
+     - +40.4
+     - -1.1
+   * - ``lane_clock_delay_ps``
+     - 95.40
+     - 95.34
+
+The transistor eye of detector A fell by 6.1 mV and B's rose by 0.8 mV. These
+eyes are deterministic, over 288 bits with no noise or jitter, and such an
+eye is tallest nearer the pulse's instant, while the statistical eye at
+1e-12 also pays for the jitter on the steep early edge. The model's
+deterministic eye moved with them and now lies 0.4 mV from the transistor
+eye. No error was found in 288 checked bits, which proves no low error rate.
+
+The bench took 1,475.4 CPU seconds (user plus system of signoff and
+everything it ran), with ngspice 1,433.7 of them and the two trainings 5.1
+and 4.1 s in Icarus. The lane decks took 570.9 and 581.8 s for 7,099 and
+7,102 accepted time points (29,007 and 29,048 Newton iterations), against
+860.8 s for both decks and 6,971 to 7,111 points in the whole run, so the
+extra time comes from the load on the machine rather than from the decks.
+
+We also ran the ramp bench once at tt (``signoff sim signoff/lane.toml
+model_ramp --corner tt -j 3 --out build/runs/ramp_tt``) on commit cb5fc91,
+whose model code is that of dd77ede, against the ramp bench of the whole run
+on commit 711beab. Its first training took 4,371 words as before. With its
+own seed the first training's codes differ a little from the model bench's,
+so the move came out at +38.3 ps. ss and ff were not run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, ramp bench at tt
+     - before
+     - centred
+   * - ``instant_move_ps``, ``words_to_retrain``
+     -
+     - +38.3, 3,107
+   * - codes A at the ramp's start
+     - 26 29 31 33 50
+     - 26 29 30 33 50
+   * - codes B at the ramp's start
+     - 25 29 31 32 49
+     - 26 29 30 32 50
+   * - ``corner_eye_mv``
+     - 188.7
+     - 215.6
+   * - least eye while adapting (``eye_height_mv``)
+     - 124.1, at 125 C and 1.14 V
+     - 143.0, at 125 C and 1.14 V
+   * - ``clock_drift_ps``, ``range_flagged``
+     - 17.6, 0
+     - 17.6, 0
+
+The drifts at the four points came out as before. The bench took 375.6 CPU
+seconds (user plus system), ngspice 300.7 of them. The first training took
+4.6 s in Icarus and the run that holds the second training and the ramp
+19.1 s.
+
 Plots
 -----
 
@@ -505,3 +792,7 @@ in its ss model run. ``doc/margin_ss.png`` shows the margin scan of both
 detectors in the same ss model run, as contours of log10 BER over phase and
 threshold with the model's sampling point marked. All three are drawn by
 ``make plots`` from the ``model.npz`` that the bench saves in its run folder.
+They come from that run, before the instant was centred, and have not been
+redrawn. Drawn from a run with the centred instant, the training plot shows
+the second training after the first, past a dashed line, and the bathtub and
+the scan are about the centred instant.

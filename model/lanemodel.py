@@ -1,6 +1,7 @@
 """Both detectors of the lane as the model sees them at one temperature and supply."""
 
-from dataclasses import dataclass
+import functools
+from dataclasses import dataclass, replace
 
 import numpy as np
 
@@ -27,17 +28,26 @@ class LaneModel:
     dc_weights: np.ndarray  # the DC DAC's own table
 
     @classmethod
-    def from_blocks(cls, front, node, rate=measure.NOMINAL):
-        """Pulses from the measured front end, and the sampling instant that the model picks on A's pulse.
+    def from_blocks(cls, front, node, rate=measure.NOMINAL, trace=None):
+        """Pulses from the measured front end through the board trace (nominal unless given), and the
+        sampling instant that the model picks on A's pulse.
 
         Both detectors take A's summing-node measurement. B samples later by the measured clock skew.
         """
-        pulses = dict(zip(DETECTORS, detector_pulses(front, node, channel.differential_abcd, rate.ui, measure.DATA_EDGE)))
+        board = functools.partial(channel.differential_abcd, trace=trace)
+        pulses = dict(zip(DETECTORS, detector_pulses(front, node, board, rate.ui, measure.DATA_EDGE)))
         instant = stateye.pick_phase(pulses["a"], {tap: node.taps for tap in stateye.TAPS})[0]
         instants = {"a": instant, "b": instant + front.clock_delay_b - front.clock_delay_a}
         levels = np.array([node.level_threshold(code) for code in range(stateye.CODE_COUNT)])
         return cls(pulses, instants, np.array(node.taps.weights), levels, node.data_threshold, node.compress_at_instant,
                    np.array(node.dc_taps.weights))
+
+    def moved(self, shift):
+        """The same lane with both sampling instants later by `shift`, as a move of the bench clock gives."""
+        if not np.isfinite(shift):
+            raise ValueError("a move of the sampling instants must be finite")
+        return replace(self, instants={name: when + shift for name, when in self.instants.items()})
+
     def cursors(self, name):
         return self.pulses[name].cursors(self.instants[name])[1]
 

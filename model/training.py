@@ -2,6 +2,7 @@
 
 import os
 import pickle
+import resource
 import tempfile
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -17,6 +18,12 @@ STATES = ("CAL", "COARSE", "FINE", "CHECK", "TRACK", "FAIL")
 REASONS = ("", "cal_timeout", "range_h2", "range_h3", "range_h4", "range_dc", "range_lev", "check_timeout",
            "check_errors")
 CODE_NAMES = ("h2", "h3", "h4", "dc", "lev")
+
+# registers
+CONTROL = 0x00
+COUNTER_ADDRESSES = {"a": 0x10, "b": 0x18}
+COUNTER_NAMES = ("h2", "h3", "h4", "dc", "m", "z")
+STORED_FORCE = 2
 
 
 class HarnessError(RuntimeError):
@@ -71,6 +78,7 @@ class Training:
     trained_at: object = None    # clk250 cycle where trained first rose, or None
     stale_level_updates: int = 0
     level_updates: int = 0
+    cpu_seconds: float = 0.0     # Icarus build and run, user plus system
 
     def first(self, column, value=True):
         """Clk250 cycle of the first traced word where a trace column reaches a value, or None."""
@@ -175,7 +183,9 @@ def train(link, groups, writes=(), trace_every=1, stop=None, reads=(), resets=()
             raise ValueError(f"reset span {(cycle, length)} is out of range")
     job = {"link": link, "groups": int(groups), "writes": list(writes), "reads": list(reads),
            "resets": list(resets), "trace_every": int(trace_every), "stop": stop}
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     result = run_cosim("training_run", job, name)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
     trace = {key: np.asarray(value) for key, value in result["trace"].items()}
     for detector in "ab":
         for index, code in enumerate(CODE_NAMES):
@@ -187,7 +197,37 @@ def train(link, groups, writes=(), trace_every=1, stop=None, reads=(), resets=()
                     state=STATES[result["state"]], words=int(result["words"]),
                     track_range=bool(result["track_range"]), counters=result["counters"], link=result["link"],
                     trained_at=result["trained_at"], stale_level_updates=int(result["stale_level_updates"]),
-                    level_updates=int(result["level_updates"]))
+                    level_updates=int(result["level_updates"]),
+                    cpu_seconds=after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime)
+
+
+def counter_loads(start, counters):
+    """Register writes that load all twelve counters, one a cycle from `start`.
+
+    counters holds the 10-bit values as detector: {name: value} or as (detector, name): value,
+    the form a training reads back.
+    """
+    value = lambda detector, name: counters[(detector, name)] if (detector, name) in counters else counters[detector][name]
+    items = [(detector, offset, name) for detector in "ab" for offset, name in enumerate(COUNTER_NAMES)]
+    writes = []
+    for index, (detector, offset, name) in enumerate(items):
+        count = int(value(detector, name))
+        if not 0 <= count < 1 << 10:
+            raise ValueError(f"counter {name} of {detector.upper()} holds {count}, not a 10-bit value")
+        writes.append((start + index, COUNTER_ADDRESSES[detector] + offset, count))
+    return writes
+
+
+def retrain(link, counters, groups, stop="trained", name="retraining"):
+    """Train again from stored counters: force set after reset, all twelve loaded, force released.
+
+    The release leaves CAL for FINE, so the logic adapts from the loaded codes and then runs CHECK,
+    as a receiver that starts from stored codes does.
+    """
+    loads = counter_loads(STORED_FORCE + 1, counters)
+    release = loads[-1][0] + 1
+    writes = [(STORED_FORCE, CONTROL, 1)] + loads + [(release, CONTROL, 0)]
+    return train(link, groups, writes=writes, stop=stop, name=name)
 
 
 def reset_unknowns(link, cycles=200, name="reset"):
