@@ -66,6 +66,19 @@ def report_training(result, before=None):
     return done
 
 
+def report_trained_levels(node, levels, measured):
+    """Each detector's error threshold at its trained dLev code, measured, and its error against the
+    interpolation. The eout check takes the measured ones."""
+    errors = {}
+    for name, code in levels.items():
+        errors[name] = measured[code] - node.level_threshold(code)
+        figure(f"trained_level_code_{name}", code)
+        figure(f"trained_level_threshold_{name}_mv", measured[code] * 1e3)
+        figure(f"trained_level_error_{name}_mv", errors[name] * 1e3)
+    figure("trained_level_error_mv", measure.larger_error(errors) * 1e3)
+    return {name: measured[code] for name, code in levels.items()}
+
+
 def margin_scans(lane_model, codes):
     """Each detector over a whole UI about its own instant and over its eye, with its own codes."""
     ui = lane_model.pulses["a"].ui
@@ -199,8 +212,6 @@ def main():
     figure("tap_centre_lsb", node.taps.weights[32] / (abs(node.taps.weights[-1] - node.taps.weights[0]) / 63))
     for code, threshold in zip(node.level_codes, node.level_thresholds):
         figure(f"level_threshold_{int(code)}_mv", threshold * 1e3)
-    figure(f"level_threshold_{int(node.check_code)}_mv", node.check_threshold * 1e3)
-    figure("level_check_error_mv", node.level_check_error * 1e3)
 
     # model: pulse responses and sampling phase
     lane_model = LaneModel.from_blocks(front, node, rate, trace)
@@ -275,11 +286,15 @@ def main():
         time, wave = spice.read_wrdata(where / "energy.txt", vectors)
         return lane.register_energy(time, wave, corner.vdd, rate=rate)
 
+    # the error thresholds at both trained dLev codes queue behind the register deck
     with ThreadPoolExecutor(max_workers=len(plans) + 1) as pool:
         register_energy = pool.submit(registers)
-        runs = list(pool.map(simulate, range(len(plans))))
+        segments = pool.map(simulate, range(len(plans)))
+        measured = pool.submit(measure.trained_levels, corner, front, node, (codes_a["lev"], codes_b["lev"]), rate)
+        runs = list(segments)
         register_energy = register_energy.result()
-    thresholds = {"a": node.level_threshold(codes_a["lev"]), "b": node.level_threshold(codes_b["lev"])}
+        measured = measured.result()
+    thresholds = report_trained_levels(node, {"a": codes_a["lev"], "b": codes_b["lev"]}, measured)
     results = [lane.analyse(time, wave, plan, corner.vdd, node.sampling_offset, thresholds)
                for (time, wave), plan in zip(runs, plans)]
 

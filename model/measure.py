@@ -425,15 +425,13 @@ class SummingNode:
     taps: TapTable
     sampling_offset: float
     data_threshold: float
-    level_codes: tuple
-    level_thresholds: tuple
+    level_codes: tuple      # dLev codes measured, rising
+    level_thresholds: tuple  # error threshold at the summer at each of them
     clock_to_q: float
     sampling_ratio: float   # summer signal at the sampling instant over its value just before the edge
     transfer: tuple         # static summer voltage: linear prediction and measured, from static_transfer
     deck_clock_delay: float  # bench ckp to cka in the taps deck, whose clock buffer drives one detector
     dc_taps: TapTable       # h2's table shape on the DC DAC's own measured span and polarity
-    check_code: int         # dLev code between the two of level_codes, measured to check the line
-    check_threshold: float
     sweep_lag: float        # the summer's crossing behind the slicer edge for a step at the sweep's centre
 
     def compress(self, volts):
@@ -446,22 +444,32 @@ class SummingNode:
         return self.sampling_ratio * self.compress(np.asarray(volts) / self.sampling_ratio)
 
     def level_code(self, volts):
-        """dLev code whose error threshold comes nearest the wanted level, on the line through the two bracketing codes."""
-        (first, second), (low, high) = self.level_codes, self.level_thresholds
-        slope = (high - low) / (second - first)
-        if abs(slope) < 1e-4:
-            raise spice.SimulationError("error threshold does not follow the dLev code")
-        code = int(round(first + (volts - low) / slope))
-        return min(max(code, 0), 2 ** CODE_BITS - 1)
+        """dLev code whose interpolated error threshold comes nearest the wanted level."""
+        every = self.level_threshold(np.arange(2 ** CODE_BITS))
+        return int(np.argmin(np.abs(every - volts)))
 
     def level_threshold(self, code):
-        (first, second), (low, high) = self.level_codes, self.level_thresholds
-        return low + (code - first) * (high - low) / (second - first)
+        """Error threshold of a dLev code, piecewise linear between the measured codes and along the end
+        segments beyond them."""
+        return interpolate_levels(self.level_codes, self.level_thresholds, code)
 
-    @property
-    def level_check_error(self):
-        """Measured error threshold at the check code less the line's."""
-        return self.check_threshold - self.level_threshold(self.check_code)
+
+def interpolate_levels(codes, thresholds, code):
+    codes, thresholds = np.asarray(codes, dtype=float), np.asarray(thresholds, dtype=float)
+    if codes.ndim != 1 or codes.shape != thresholds.shape or len(codes) < 2:
+        raise spice.SimulationError(f"{len(thresholds)} error thresholds for dLev codes {codes.tolist()}")
+    if not (np.all(np.isfinite(codes)) and np.all(np.isfinite(thresholds))):
+        raise spice.SimulationError("an error threshold or its dLev code is not a number")
+    if np.any(np.diff(codes) <= 0):
+        raise spice.SimulationError(f"dLev codes {codes.tolist()} do not rise")
+    # at least 0.1 mV a code, falling or rising throughout
+    slopes = np.diff(thresholds) / np.diff(codes)
+    if not (np.all(slopes < -1e-4) or np.all(slopes > 1e-4)):
+        raise spice.SimulationError("error threshold does not follow the dLev code")
+    code = np.asarray(code, dtype=float)
+    segment = np.clip(np.searchsorted(codes, code, side="right") - 1, 0, len(codes) - 2)
+    found = thresholds[segment] + (code - codes[segment]) * slopes[segment]
+    return float(found) if found.ndim == 0 else found
 
 
 TAP_CODES = (0, 1, 2, 4, 8, 16, 32, 63)
@@ -481,25 +489,27 @@ FINE_VOLTS = 0.008
 TRANSFER_CYCLES = 30
 TRANSFER_VOLTS = 0.3
 RAMP_STEP_TIME = 0.5e-9
-# dLev codes whose error thresholds the model interpolates between, either side of the
-# codes training sweeps (about 10 to 54), and the code between them that checks the line
-LEVEL_CODES = (8, 56)
-CHECK_CODE = 32
 # The decks that read no error threshold hold dLev at 16, where the data threshold and the
 # sampling offset have always been measured. The error slicer's kickback depends on how far
 # the summer is from its threshold: with dLev at 32 the data threshold read 1.0 mV higher
 # and the sampling offset 1.5 ps lower at tt.
 IDLE_LEVEL_CODE = 16
-# The thresholds at codes 8 and 56 (+169 and -177 mV at tt) lie at or past the summer's
-# swing at ss (about +-175 mV), so h3 and h4 are held at codes that move the summer by
-# about 116 mV towards the threshold and the input ramps only through the rest. The
-# threshold is read at the summer, so the offset only places the ramp. Each ramp spans
-# +-16 mV in 2 mV steps around where tt put the threshold, and the offset tracks it: at
-# tt and ss every threshold fell in the same step of a +-24 mV ramp.
-LEVEL_CYCLES = 16
-LEVEL_VOLTS = 0.016
-LEVEL_DECKS = {"low_code": (LEVEL_CODES[0], 53, 0.050), "check_code": (CHECK_CODE, 32, -0.004),
-               "high_code": (LEVEL_CODES[1], 10, -0.064)}
+# The thresholds at codes 8 and 56 (+169 and -178 mV at tt) lie at or past the summer's
+# swing at ss (about +-175 mV). The input therefore stays within 5 mV of zero, and h3 and h4
+# are held at the codes that bring the summer nearest each threshold at tt. The DACs'
+# current and the dLev DAC's move together from corner to corner, so the ramp follows the
+# threshold to about 3 mV at ss and ff, where an input offset would not. Each entry is the
+# dLev code, the h3 and h4 code and the ramp's centre at the summer. The deck starts at code
+# 32, since the operating point of the old deck at code 8 failed under KLU at ff.
+LEVEL_PLACES = ((32, 30, 0.0038), (24, 41, 0.0014), (16, 52, -0.0020), (8, 63, -0.0037), (40, 20, 0.0009),
+                (48, 9, 0.0042), (56, 0, -0.0042))
+LEVEL_CODES = tuple(sorted(code for code, _, _ in LEVEL_PLACES))
+# Every code's ramp reads 8 levels 1.7 mV apart at the input's small-signal gain. The summer
+# moves 1.8 to 1.9 mV a step, so a threshold is read to within 1 mV. A code is held for one
+# more cycle ahead of its first read, since the dLev DAC and the h3 and h4 DACs settle to
+# only about 1% by the next edge.
+LEVEL_STEP = 1.7e-3
+LEVEL_READS = 8
 
 
 # short deck at every point of the ramp, the corner's own included: one tap code, a short
@@ -522,21 +532,23 @@ class Schedule:
 
     The taps deck steps the h2 code and then the DC code. The fine deck ramps slowly
     through the data slicer's threshold and then sweeps the input step's phase. The
-    transfer deck ramps over the summer's whole swing, and the three level decks ramp
-    through the error slicer's threshold at the bracketing dLev codes and the check code.
-    The short deck reads one tap code, a short fine ramp and a narrow phase sweep.
+    transfer deck ramps over the summer's whole swing. The levels deck steps the dLev code
+    with its h3 and h4 codes through `places` and ramps through the error slicer's
+    threshold at each. The short deck reads one tap code, a short fine ramp and a narrow
+    phase sweep.
     """
 
-    def __init__(self, kind, phase_centre=0.0, rate=NOMINAL):
+    def __init__(self, kind, phase_centre=0.0, rate=NOMINAL, places=LEVEL_PLACES, reads=LEVEL_READS):
         self.kind, self.phase_centre, self.rate = kind, phase_centre, rate
         half = rate.half_rate
         self.start = READ_START
         self.first_edge = READ_START - 2 * half
         self.tap_codes, self.dc_codes, self.phase_steps, self.fine_cycles = (), (), (), 0
         self.fine_start = self.ramp_start = self.phase_start = None
-        self.ramp_shares = ()
-        self.level_code, self.held = IDLE_LEVEL_CODE, {}
-        self.ramp_centre, self.ramp_span = 0.0, TRANSFER_VOLTS
+        # input levels at the summer, one a cycle, the first reached before the clocks start
+        self.ramp_levels = ()
+        self.level_code, self.held, self.steps = IDLE_LEVEL_CODE, {}, {}
+        self.level_codes, self.level_reads = (), ()
         if kind == "taps":
             self.tap_codes, self.dc_codes = TAP_CODES, DC_CODES
             self.stop = self.slot_end(self.code_slots - 1) + half
@@ -549,17 +561,39 @@ class Schedule:
             self.phase_start = self.fine_start + half * (self.fine_cycles + 2)
             self.phase_steps = phase_centre + (SHORT_PHASE_STEPS if kind == "short" else PHASE_STEPS)
             self.stop = self.phase_start + half * (len(self.phase_steps) + 2)
-        elif kind in ("transfer",) + tuple(LEVEL_DECKS):
-            cycles = TRANSFER_CYCLES if kind == "transfer" else LEVEL_CYCLES
-            # share of the ramp's span at each cycle; the first is reached before the clocks start
-            self.ramp_shares = tuple(cycle / cycles for cycle in range(cycles + 1))
-            if kind in LEVEL_DECKS:
-                self.level_code, offset_code, self.ramp_centre = LEVEL_DECKS[kind]
-                self.held, self.ramp_span = {"h3": offset_code, "h4": offset_code}, LEVEL_VOLTS
+        elif kind == "transfer":
+            self.ramp_levels = tuple(TRANSFER_VOLTS * (2 * cycle / TRANSFER_CYCLES - 1) for cycle in range(TRANSFER_CYCLES + 1))
             self.ramp_start = self.start
-            self.stop = self.ramp_start + half * (len(self.ramp_shares) + 3)
+            self.stop = self.ramp_start + half * (len(self.ramp_levels) + 3)
+        elif kind == "levels":
+            self.place_levels(places, reads)
         else:
             raise ValueError(f"unknown summing-node deck {kind}")
+
+    def place_levels(self, places, reads):
+        if not places or reads < 2:
+            raise ValueError("a levels deck needs at least one dLev code and two reads a code")
+        half = self.rate.half_rate
+        self.ramp_start = self.start
+        first_code, first_offset = places[0][:2]
+        self.level_code, self.held = first_code, {"h3": first_offset, "h4": first_offset}
+        steps = {"lev": [(0.0, first_code)], "h3": [(0.0, first_offset)], "h4": [(0.0, first_offset)]}
+        levels, cycles = [], []
+        for index, (code, offset, centre) in enumerate(places):
+            ramp = [centre + LEVEL_STEP * (read - (reads - 1) / 2) for read in range(reads)]
+            if index:
+                # after the last read of the code before, a settling cycle ahead of the first read
+                change = self.ramp_start + (len(levels) - 1) * half + CODE_CHANGE
+                for tap, value in (("lev", code), ("h3", offset), ("h4", offset)):
+                    steps[tap].append((change, value))
+            levels.append(ramp[0])
+            cycles.append(tuple(range(len(levels), len(levels) + reads)))
+            levels += ramp
+        self.ramp_levels, self.level_reads = tuple(levels), tuple(cycles)
+        self.level_codes = tuple(code for code, _, _ in places)
+        self.steps = steps if len(places) > 1 else {}
+        # the last decision is read 0.8 of a period after its slicer edge
+        self.stop = self.ramp_start + half * (len(levels) + 0.5)
 
     @property
     def code_slots(self):
@@ -570,7 +604,7 @@ class Schedule:
         return self.start + (slot + 1) * 2 * self.rate.half_rate
 
 
-def summing_deck(corner, schedule, codes, drive_volts, fine_volts, ramp_volts, fine_centre=0.0, ramp_centre=0.0):
+def summing_deck(corner, schedule, codes, drive_volts, fine_volts, ramp_scale, fine_centre=0.0):
     vdd, cm = corner.vdd, common_mode(corner.vdd)
     half = schedule.rate.half_rate
     edges = clock_edges(schedule.first_edge, schedule.stop, schedule.rate)
@@ -582,12 +616,12 @@ def summing_deck(corner, schedule, codes, drive_volts, fine_volts, ramp_volts, f
 
     # input
     times, levels = [0.0], [0.0]
-    if schedule.ramp_shares:
+    if schedule.ramp_levels:
         # The operating point is found with the input at zero: held at its first level from
         # time zero, a falling ramp's operating point failed at ff. The step comes 4.5 ns
         # ahead of the first read.
         times.append(RAMP_STEP_TIME)
-        levels.append(ramp_centre + ramp_volts * (2 * schedule.ramp_shares[0] - 1))
+        levels.append(ramp_scale * schedule.ramp_levels[0])
     if len(schedule.phase_steps):
         # from below the threshold, so that the sweep's first rising step crosses it
         times.append(schedule.phase_start - half)
@@ -600,9 +634,9 @@ def summing_deck(corner, schedule, codes, drive_volts, fine_volts, ramp_volts, f
     for cycle in range(schedule.fine_cycles + 1 if schedule.fine_cycles else 0):
         times.append(schedule.fine_start + (cycle - 0.5) * half)
         levels.append(fine_centre + fine_volts * (2 * cycle / schedule.fine_cycles - 1))
-    for cycle, share in enumerate(schedule.ramp_shares):
+    for cycle, level in enumerate(schedule.ramp_levels):
         times.append(schedule.ramp_start + (cycle - 0.5) * half)
-        levels.append(ramp_centre + ramp_volts * (2 * share - 1))
+        levels.append(ramp_scale * level)
     order = np.argsort(times, kind="stable")
     times, levels = [times[index] for index in order], [levels[index] for index in order]
     deck += data_pwl("in", "rx", times, levels, cm, edge=DATA_EDGE, ac=schedule.kind == "short")
@@ -627,6 +661,7 @@ xclocks ckp ckn cka ckab ckb ckbb vdd vss clocks
         first = len(schedule.tap_codes)
         changes = [schedule.start + (first + slot) * 2 * half + CODE_CHANGE for slot in range(len(schedule.dc_codes) + 1)]
         sequences["dc"] = list(zip([0.0] + changes, [codes["dc"]] + list(schedule.dc_codes) + [codes["dc"]]))
+    sequences.update(schedule.steps)
     for tap in TAP_NAMES:
         if tap in sequences:
             deck += stepped_code(tap, sequences[tap], vdd)
@@ -716,23 +751,28 @@ def logic_points(steps, edge=DATA_EDGE):
     return " ".join(text)
 
 
-SUMMING_DECKS = ("taps", "fine", "transfer") + tuple(LEVEL_DECKS)
-# Three at a time, so the level decks follow the taps and fine decks and run beside the
-# transfer deck.
+SUMMING_DECKS = ("taps", "fine", "transfer", "levels")
+# Three at a time, so the levels deck follows the taps deck and runs beside the fine and
+# transfer decks.
 SUMMING_WORKERS = 3
 
 
-def summing_node(corner, front, codes, rate=NOMINAL):
-    """Tap weights, sampling instant and slicer thresholds from six decks run three at a time."""
+def input_gain(front):
+    """Summer volts per volt of differential source EMF at DC."""
     dc_gain = abs(front.response_a[0]) * abs(front.impedance[0]) / (abs(front.impedance[0]) + 2 * SOURCE_OHMS)
     if not dc_gain > 0.01:
         raise spice.SimulationError(f"front-end DC gain {dc_gain:.3g} is too small to drive the slicers")
+    return dc_gain
+
+
+def summing_node(corner, front, codes, rate=NOMINAL):
+    """Tap weights, sampling instant and slicer thresholds from four decks run three at a time."""
+    dc_gain = input_gain(front)
     centre = front.clock_delay_a - front.summer_delay
     schedules = {kind: Schedule(kind, phase_centre=centre, rate=rate) for kind in SUMMING_DECKS}
     jobs = []
     for schedule in schedules.values():
-        deck, vectors = summing_deck(corner, schedule, codes, 0.1 / dc_gain, FINE_VOLTS / dc_gain, schedule.ramp_span / dc_gain,
-                                     ramp_centre=schedule.ramp_centre / dc_gain)
+        deck, vectors = summing_deck(corner, schedule, codes, 0.1 / dc_gain, FINE_VOLTS / dc_gain, 1 / dc_gain)
         jobs.append((deck, vectors, corner.folder / f"summing_{schedule.kind}", schedule.kind))
     with ThreadPoolExecutor(max_workers=SUMMING_WORKERS) as pool:
         list(pool.map(lambda job: run_deck(job[0], job[2], job[3]), jobs))
@@ -839,13 +879,58 @@ def slot_weights(run, schedule, shift):
 
 def ramp_edges(run, schedule):
     """Slicer edges that read each level of a ramp after its first."""
-    return [run.edge(schedule.ramp_start + cycle * schedule.rate.half_rate) for cycle in range(1, len(schedule.ramp_shares))]
+    return [run.edge(schedule.ramp_start + cycle * schedule.rate.half_rate) for cycle in range(1, len(schedule.ramp_levels))]
 
 
-def ramp_threshold(run, schedule, sampling_offset):
-    """Error slicer threshold where its decisions change along a rising level ramp, read at the sampling instant."""
-    return crossing_level(run, "v(eqa)", ramp_edges(run, schedule), sampling_offset,
-                          f"error slicer at dLev code {schedule.level_code}")
+def level_thresholds(run, schedule, sampling_offset):
+    """Error slicer threshold at each dLev code of a levels deck, where its decisions change along the
+    code's rising ramp, read at the sampling instant."""
+    found = []
+    for code, reads in zip(schedule.level_codes, schedule.level_reads):
+        edges = [run.edge(schedule.ramp_start + cycle * schedule.rate.half_rate) for cycle in reads]
+        found.append(float(crossing_level(run, "v(eqa)", edges, sampling_offset, f"error slicer at dLev code {code}")))
+    return tuple(found)
+
+
+# The lane's own dLev codes are placed from the interpolation and the tap tables rather
+# than from a measured threshold, so their ramps read 13 levels (about +-11 mV).
+TRAINED_LEVEL_READS = 13
+
+
+def trained_places(node, codes):
+    """Levels-deck places for dLev codes between the measured ones.
+
+    h3 and h4 take the code that brings the summer nearest the interpolated threshold, from
+    the tap tables, and the ramp is centred on the rest. The h2 to h4 sign nets are low, so
+    each of these adds the negative of its weight, and the DC tap's sign is tied high.
+    """
+    base = node.dc_taps.weights[QUIET_CODES["dc"]] - node.taps.weights[QUIET_CODES["h2"]]
+    added = base - 2 * np.asarray(node.taps.weights)
+    places = []
+    for code in sorted(set(int(code) for code in codes)):
+        wanted = node.level_threshold(code)
+        offset = int(np.argmin(np.abs(added - wanted)))
+        places.append((code, offset, float(wanted - added[offset])))
+    return tuple(places)
+
+
+def trained_levels(corner, front, node, codes, rate=NOMINAL):
+    """Error threshold measured at each of the given dLev codes in one levels deck, as {code: volts}."""
+    schedule = Schedule("levels", rate=rate, places=trained_places(node, codes), reads=TRAINED_LEVEL_READS)
+    dc_gain = input_gain(front)
+    deck, vectors = summing_deck(corner, schedule, QUIET_CODES, 0.1 / dc_gain, FINE_VOLTS / dc_gain, 1 / dc_gain)
+    folder = corner.folder / "summing_trained_levels"
+    run_deck(deck, folder, "levels")
+    run = Clocked(*spice.read_wrdata(folder / "levels.txt", vectors), corner.vdd, rate)
+    return dict(zip(schedule.level_codes, level_thresholds(run, schedule, node.sampling_offset)))
+
+
+def larger_error(errors):
+    """The error of larger magnitude, with its sign, from {name: error}."""
+    values = list(errors.values())
+    if not values or not np.all(np.isfinite(values)):
+        raise spice.SimulationError(f"threshold errors {errors} are missing or not numbers")
+    return float(max(values, key=abs))
 
 
 def summing_from_waves(runs, schedules, vdd):
@@ -863,8 +948,9 @@ def summing_from_waves(runs, schedules, vdd):
     transfer = static_transfer(rising.level([edge - DIP_CLEARANCE for edge in ramp_edges(rising, schedules["transfer"])]))
 
     # error thresholds, read at the sampling instant as the lane reads the summer
-    low, check, high = [ramp_threshold(Clocked(*runs[kind], vdd, schedules[kind].rate), schedules[kind], sampling_offset)
-                        for kind in LEVEL_DECKS]
+    levels = schedules["levels"]
+    found = level_thresholds(Clocked(*runs["levels"], vdd, levels.rate), levels, sampling_offset)
+    level_codes, thresholds = zip(*sorted(zip(levels.level_codes, found)))
 
     run = Clocked(*runs["taps"], vdd, schedules["taps"].rate)
     table = TapTable(np.arange(2 ** CODE_BITS), superpose(TAP_CODES, slot_weights(run, schedules["taps"], sampling_offset)))
@@ -881,9 +967,8 @@ def summing_from_waves(runs, schedules, vdd):
         raise spice.SimulationError("no data slicer output edge to time")
     deck_delay = clock_delay(run.time, run.wave["v(ckp_source)"], run.wave["v(cka)"], vdd, schedules["taps"].stop,
                              rate=schedules["taps"].rate)
-    return SummingNode(table, float(sampling_offset), float(data_threshold), LEVEL_CODES,
-                       (float(low), float(high)), float(np.median(delays)),
-                       float(sampling_ratio), transfer, deck_delay, dc_table, CHECK_CODE, float(check), sweep_lag)
+    return SummingNode(table, float(sampling_offset), float(data_threshold), level_codes, thresholds,
+                       float(np.median(delays)), float(sampling_ratio), transfer, deck_delay, dc_table, sweep_lag)
 
 
 def save_blocks(path, front, node):
@@ -932,7 +1017,7 @@ class ShortPoint:
 def short_deck(corner, front, node):
     """Deck and schedule of a short measurement, its phase sweep centred on the sampling boundary that the
     corner's full measurement found."""
-    dc_gain = abs(front.response_a[0]) * abs(front.impedance[0]) / (abs(front.impedance[0]) + 2 * SOURCE_OHMS)
+    dc_gain = input_gain(front)
     centre = front.clock_delay_a - front.summer_delay + node.sampling_offset - node.sweep_lag
     schedule = Schedule("short", phase_centre=centre)
     deck, vectors = summing_deck(corner, schedule, QUIET_CODES, 0.1 / dc_gain, SHORT_FINE_VOLTS / dc_gain, 0.0,

@@ -423,7 +423,7 @@ def test_static_transfer_finds_the_small_signal_line_and_keeps_the_compression()
     assert np.interp(0.0, linear, measured) == pytest.approx(0.0, abs=1e-4)
     assert linear[-1] == pytest.approx(0.015 * (39 - 19.4), rel=0.02)
     assert measured[-1] < 0.8 * linear[-1]
-    node = measure.SummingNode(None, 0.0, 0.0, (8, 56), (0.17, -0.175), 0.0, 0.9, (linear, measured), 90e-12, None, 32, 0.0, 20e-12)
+    node = measure.SummingNode(None, 0.0, 0.0, (8, 56), (0.17, -0.175), 0.0, 0.9, (linear, measured), 90e-12, None, 20e-12)
     assert node.compress(0.1) == pytest.approx(0.25 * np.tanh(0.1 / 0.25), rel=0.02)
     assert node.compress_at_instant(0.09) == pytest.approx(0.9 * node.compress(0.1))
     with pytest.raises(spice.SimulationError):

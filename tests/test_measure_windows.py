@@ -94,7 +94,7 @@ def test_taps_deck_steps_the_dc_code_after_h2_and_no_other_deck_steps_it(tmp_pat
     assert np.all(times[volts < VDD / 2] > first - 1e-9) and np.all(times < taps.stop)
     times, volts = pwl_steps(deck, "vdc_q0")
     assert volts[0] == 0 and VDD in volts and volts[-1] == 0
-    for kind in ("fine", "transfer", "low_code", "check_code", "high_code", "short"):
+    for kind in ("fine", "transfer", "levels", "short"):
         deck, _ = measure.summing_deck(corner, measure.Schedule(kind), dict(measure.QUIET_CODES, dc=27), 0.3, 0.06, 0.9)
         assert "vdc_q5" not in deck
         assert "\nxdc_code dc_q0 dc_q1 dc_q2 dc_q3 dc_q4 dc_q5 dc_qb0 " in deck and " held_code value=27\n" in deck
@@ -103,8 +103,7 @@ def test_taps_deck_steps_the_dc_code_after_h2_and_no_other_deck_steps_it(tmp_pat
 def test_stepped_codes_drive_the_switch_gates_and_the_others_are_held(tmp_path):
     corner = Corner("tt", VDD, 27.0, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
     codes = {"h2": 5, "h3": 60, "h4": 3, "dc": 27, "lev": 9}
-    driven = {"taps": {"h2", "dc"}, "short": {"h2"}, "fine": set(), "transfer": set(), "low_code": set(),
-              "check_code": set(), "high_code": set()}
+    driven = {"taps": {"h2", "dc"}, "short": {"h2"}, "fine": set(), "transfer": set(), "levels": {"h3", "h4", "lev"}}
     for kind, expected in driven.items():
         schedule = measure.Schedule(kind)
         deck, _ = measure.summing_deck(corner, schedule, codes, 0.3, 0.06, 0.9)
@@ -113,9 +112,9 @@ def test_stepped_codes_drive_the_switch_gates_and_the_others_are_held(tmp_path):
         assert found == expected, kind
         held = {tap for tap in measure.TAP_NAMES if f"\nx{tap}_code " in deck}
         assert held == set(measure.TAP_NAMES) - expected, kind
-        h3 = schedule.held.get("h3", 60)
-        assert f"xh3_code h3_q0" in deck and f" held_code value={h3}\n" in deck
-        assert f" held_code value={schedule.level_code}\n" in deck
+        if "h3" not in expected:
+            assert "xh3_code h3_q0" in deck and " held_code value=60\n" in deck
+            assert f" held_code value={schedule.level_code}\n" in deck
         if "h2" not in expected:
             assert "xh2_code h2_q0 h2_q1 h2_q2 h2_q3 h2_q4 h2_q5 h2_qb0 h2_qb1 h2_qb2 h2_qb3 h2_qb4 h2_qb5 vss held_code value=32\n" in deck
 
@@ -164,46 +163,122 @@ def test_block_comparison_reads_the_largest_change_in_band():
         compare.change([1.0, 2.0], [1.0, np.nan])
 
 
-def test_ramp_decks_settle_at_their_first_level_and_hold_their_codes(tmp_path):
+def test_transfer_ramp_settles_at_its_first_level_and_holds_its_codes(tmp_path):
     corner = Corner("tt", VDD, 27.0, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
     transfer = measure.Schedule("transfer")
-    assert transfer.ramp_shares[0] == 0 and transfer.ramp_shares[-1] == 1 and len(transfer.ramp_shares) == measure.TRANSFER_CYCLES + 1
-    assert transfer.level_code == measure.IDLE_LEVEL_CODE and not transfer.held
-    expected = {"low_code": (8, 53), "check_code": (32, 32), "high_code": (56, 10)}
-    assert tuple(measure.LEVEL_DECKS) == ("low_code", "check_code", "high_code")
-    for kind, (code, offset) in expected.items():
-        schedule = measure.Schedule(kind)
-        assert schedule.level_code == code and schedule.held == {"h3": offset, "h4": offset}
-        assert len(schedule.ramp_shares) == measure.LEVEL_CYCLES + 1
-        assert schedule.stop <= measure.Schedule("fine").stop
-    for schedule, centre, span in ((transfer, 0.0, 0.9), (measure.Schedule("high_code"), -0.2, 0.072)):
-        deck, _ = measure.summing_deck(corner, schedule, measure.QUIET_CODES, 0.3, 0.06, span, ramp_centre=centre)
-        times, volts = pwl_steps(deck, "vinp")
-        cm = measure.common_mode(VDD)
-        assert volts[0] == pytest.approx(cm, abs=1e-4)
-        assert times[1] == pytest.approx(measure.RAMP_STEP_TIME - measure.DATA_EDGE / 2)
-        assert 2 * (volts[2] - cm) == pytest.approx(centre - span, abs=1e-4)
-        assert 2 * (volts[-1] - cm) == pytest.approx(centre + span, abs=1e-4)
-        assert times[3] > schedule.ramp_start - measure.HALF_RATE
-        assert schedule.ramp_start + measure.HALF_RATE - times[2] >= 4e-9
-        held = f"\nxlev_code lev_q0 lev_q1 lev_q2 lev_q3 lev_q4 lev_q5 lev_qb0 lev_qb1 lev_qb2 lev_qb3 lev_qb4 lev_qb5 vss held_code value={schedule.level_code}\n"
-        assert held in deck
-        for tap, code in schedule.held.items():
-            assert f"\nx{tap}_code {tap}_q0 " in deck and f"{tap}_qb5 vss held_code value={code}\n" in deck
-        assert ".ic " not in deck
+    assert transfer.ramp_levels[0] == -measure.TRANSFER_VOLTS and transfer.ramp_levels[-1] == measure.TRANSFER_VOLTS
+    assert len(transfer.ramp_levels) == measure.TRANSFER_CYCLES + 1
+    assert transfer.level_code == measure.IDLE_LEVEL_CODE and not transfer.held and not transfer.steps
+    deck, _ = measure.summing_deck(corner, transfer, measure.QUIET_CODES, 0.3, 0.06, 3.0)
+    times, volts = pwl_steps(deck, "vinp")
+    cm = measure.common_mode(VDD)
+    assert volts[0] == pytest.approx(cm, abs=1e-4)
+    assert times[1] == pytest.approx(measure.RAMP_STEP_TIME - measure.DATA_EDGE / 2)
+    assert 2 * (volts[2] - cm) == pytest.approx(-0.9, abs=1e-4)
+    assert 2 * (volts[-1] - cm) == pytest.approx(0.9, abs=1e-4)
+    assert transfer.ramp_start + measure.HALF_RATE - times[2] >= 4e-9
+    held = "\nxlev_code lev_q0 lev_q1 lev_q2 lev_q3 lev_q4 lev_q5 lev_qb0 lev_qb1 lev_qb2 lev_qb3 lev_qb4 lev_qb5 vss held_code value=16\n"
+    assert held in deck and ".ic " not in deck
 
 
-def test_level_line_runs_through_the_bracketing_codes_and_the_check_reads_against_it():
-    node = measure.SummingNode(None, 27e-12, -0.001, (8, 56), (0.17, -0.175), 200e-12, 0.95, None, 90e-12, None, 32, -0.0100, 20e-12)
-    assert node.level_threshold(8) == pytest.approx(0.17)
-    assert node.level_threshold(56) == pytest.approx(-0.175)
-    assert node.level_threshold(32) == pytest.approx(-0.0025)
-    assert node.level_check_error == pytest.approx(-0.0075)
-    assert node.level_code(-0.136) == 51
+def code_at(deck, tap, time):
+    bits = [np.interp(time, *pwl_steps(deck, f"v{tap}_q{bit}")) > VDD / 2 for bit in range(6)]
+    inverse = [np.interp(time, *pwl_steps(deck, f"v{tap}_qb{bit}")) > VDD / 2 for bit in range(6)]
+    assert all(bit != other for bit, other in zip(bits, inverse))
+    return sum(int(bit) << index for index, bit in enumerate(bits))
+
+
+def test_levels_deck_holds_each_code_through_its_settling_cycle_and_its_ramp(tmp_path):
+    corner = Corner("tt", VDD, 27.0, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
+    levels = measure.Schedule("levels")
+    assert levels.level_codes == (32, 24, 16, 8, 40, 48, 56)
+    assert measure.LEVEL_CODES == (8, 16, 24, 32, 40, 48, 56)
+    assert [len(reads) for reads in levels.level_reads] == [measure.LEVEL_READS] * 7
+    # one deck shorter than the three level decks of 24 ns that it replaces
+    assert levels.stop <= 3 * 24e-9 - 4e-9
+    deck, _ = measure.summing_deck(corner, levels, measure.QUIET_CODES, 0.3, 0.06, 2.0)
+    times, volts = pwl_steps(deck, "vinp")
+    cm = measure.common_mode(VDD)
+    input_at = lambda time: 2 * (np.interp(time, times, volts) - cm) / 2.0
+    half = measure.HALF_RATE
+    for (code, offset, centre), reads in zip(measure.LEVEL_PLACES, levels.level_reads):
+        settle = levels.ramp_start + (reads[0] - 1) * half
+        for when in (settle + 0.7 * half, levels.ramp_start + reads[-1] * half):
+            assert code_at(deck, "lev", when) == code
+            assert code_at(deck, "h3", when) == offset == code_at(deck, "h4", when)
+        seen = [input_at(levels.ramp_start + read * half) for read in reads]
+        assert np.diff(seen) == pytest.approx([measure.LEVEL_STEP] * (measure.LEVEL_READS - 1), abs=1e-6)
+        assert np.mean(seen) == pytest.approx(centre, abs=1e-6)
+        # the settling cycle already carries the ramp's first level
+        assert input_at(settle) == pytest.approx(seen[0], abs=1e-6)
+    assert levels.stop > levels.ramp_start + levels.level_reads[-1][-1] * half + 0.8 * half + 0.2e-9
+    assert "rlev_q0 lev_q0_source lev_q0 2805\n" in deck
+    with pytest.raises(ValueError):
+        measure.Schedule("levels", places=())
+
+
+def test_one_code_levels_deck_steps_nothing(tmp_path):
+    corner = Corner("tt", VDD, 27.0, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
+    single = measure.Schedule("levels", places=((11, 50, 0.04),))
+    assert single.level_codes == (11,) and single.held == {"h3": 50, "h4": 50} and not single.steps
+    deck, _ = measure.summing_deck(corner, single, measure.QUIET_CODES, 0.3, 0.06, 2.0)
+    assert "lev_qb5 vss held_code value=11\n" in deck and "h3_qb5 vss held_code value=50\n" in deck
+
+
+def cubic(code):
+    return 0.002 - 0.0072 * (code - 32) + 2e-6 * (code - 32) ** 3
+
+
+def node_with_levels(codes, thresholds):
+    return measure.SummingNode(None, 27e-12, -0.001, tuple(codes), tuple(thresholds), 200e-12, 0.95, None, 90e-12, None, 20e-12)
+
+
+def test_thresholds_are_interpolated_piecewise_between_the_measured_codes():
+    codes = measure.LEVEL_CODES
+    node = node_with_levels(codes, [cubic(code) for code in codes])
+    for code in codes:
+        assert node.level_threshold(code) == pytest.approx(cubic(code), abs=1e-12)
+    # between the codes the chord of the cubic, not the cubic and not the line through 8 and 56
+    for low, high in zip(codes[:-1], codes[1:]):
+        for code in range(low + 1, high):
+            share = (code - low) / (high - low)
+            chord = cubic(low) + share * (cubic(high) - cubic(low))
+            assert node.level_threshold(code) == pytest.approx(chord, abs=1e-12)
+    assert node.level_threshold(12) - cubic(12) == pytest.approx(-2e-6 * 3 * 20 * 16, rel=0.2)
+    line = cubic(8) + (11 - 8) * (cubic(56) - cubic(8)) / 48
+    assert abs(node.level_threshold(11) - line) > 0.003
+    # beyond the ends along the end segments
+    assert node.level_threshold(0) == pytest.approx(cubic(8) - 8 * (cubic(16) - cubic(8)) / 8)
+    assert node.level_threshold(63) == pytest.approx(cubic(56) + 7 * (cubic(56) - cubic(48)) / 8)
+    every = node.level_threshold(np.arange(64))
+    assert every.shape == (64,) and np.all(np.diff(every) < 0)
+
+
+def test_level_code_is_the_nearest_interpolated_threshold_in_both_orders():
+    codes = measure.LEVEL_CODES
+    node = node_with_levels(codes, [cubic(code) for code in codes])
+    for code in (0, 9, 11, 31, 50, 63):
+        assert node.level_code(node.level_threshold(code) + 0.0001) == code
+        assert node.level_code(node.level_threshold(code) - 0.0001) == code
     assert node.level_code(0.5) == 0 and node.level_code(-0.5) == 63
-    flat = measure.SummingNode(None, 27e-12, -0.001, (8, 56), (0.01, 0.01), 200e-12, 0.95, None, 90e-12, None, 32, 0.01, 20e-12)
+    rising = node_with_levels(codes, [-cubic(code) for code in codes])
+    assert rising.level_code(-cubic(40)) == 40 and rising.level_code(0.5) == 63
+
+
+@pytest.mark.parametrize("codes, thresholds", [
+    ((8, 16, 24), (0.17, 0.11)),                        # a threshold missing
+    ((8,), (0.17,)),                                     # one code only
+    ((8, 16, 24), (0.17, np.nan, 0.05)),                 # a deck that read nothing
+    ((8, 24, 16), (0.17, 0.05, 0.11)),                   # codes out of order
+    ((8, 16, 24), (0.17, 0.11, 0.115)),                  # the threshold turns back
+    ((8, 16, 24), (0.17, 0.17, 0.11)),                   # flat between two codes
+])
+def test_missing_or_garbled_thresholds_fail(codes, thresholds):
+    node = node_with_levels(codes, thresholds)
     with pytest.raises(spice.SimulationError):
-        flat.level_code(0.0)
+        node.level_threshold(12)
+    with pytest.raises(spice.SimulationError):
+        node.level_code(0.1)
 
 
 def test_resolution_times_the_first_output_change_after_the_edge():
@@ -219,48 +294,68 @@ def test_resolution_times_the_first_output_change_after_the_edge():
 
 
 class RampRun:
-    """Slicer edges 60 ps after the bench's, a summer that steps with the ramp, an error slicer at `threshold`."""
+    """Slicer edges 60 ps after the bench's, a summer that steps with the ramp, an error slicer whose
+    threshold at each cycle is `threshold(cycle)`."""
 
-    def __init__(self, schedule, span, threshold):
-        self.clock = schedule.ramp_start + np.arange(-3, len(schedule.ramp_shares) + 3) * measure.HALF_RATE + 60e-12
-        self.levels = span * (2 * np.asarray(schedule.ramp_shares) - 1)
+    def __init__(self, schedule, scale, threshold):
+        self.clock = schedule.ramp_start + np.arange(-3, len(schedule.ramp_levels) + 3) * measure.HALF_RATE + 60e-12
+        self.levels = scale * np.asarray(schedule.ramp_levels)
         self.schedule, self.threshold = schedule, threshold
 
     half_rate = measure.HALF_RATE
     edge = measure.Clocked.edge
 
-    def level_at(self, instant):
+    def cycle(self, instant):
         cycle = int(np.floor((instant - self.schedule.ramp_start) / measure.HALF_RATE + 0.5))
-        return self.levels[min(max(cycle, 0), len(self.levels) - 1)]
+        return min(max(cycle, 0), len(self.levels) - 1)
 
     def level(self, instants):
-        return np.array([self.level_at(instant) for instant in instants])
+        return np.array([self.levels[self.cycle(instant)] for instant in instants])
 
     def decision(self, node, edge):
         assert node == "v(eqa)"
-        return int(self.level_at(edge + 20e-12) > self.threshold)
+        cycle = self.cycle(edge + 20e-12)
+        return int(self.levels[cycle] > self.threshold(cycle))
 
 
-@pytest.mark.parametrize("kind, threshold", [("transfer", 0.104), ("transfer", -0.052), ("low_code", -0.069),
-                                             ("high_code", 0.031)])
-def test_ramp_threshold_lands_within_half_a_step_on_every_ramp(kind, threshold):
-    schedule = measure.Schedule(kind)
-    found = measure.ramp_threshold(RampRun(schedule, 0.3, threshold), schedule, 20e-12)
-    assert abs(found - threshold) <= 0.3 / (len(schedule.ramp_shares) - 1) + 1e-9
+@pytest.mark.parametrize("threshold", [0.104, -0.052])
+def test_transfer_ramp_threshold_lands_within_half_a_step(threshold):
+    schedule = measure.Schedule("transfer")
+    run = RampRun(schedule, 1.0, lambda cycle: threshold)
+    found = measure.crossing_level(run, "v(eqa)", measure.ramp_edges(run, schedule), 20e-12, "transfer")
+    assert abs(found - threshold) <= measure.TRANSFER_VOLTS / measure.TRANSFER_CYCLES + 1e-9
 
 
-def test_ramp_threshold_refuses_a_ramp_that_never_crosses_or_starts_past_it():
-    for kind, threshold in (("transfer", 0.5), ("transfer", -0.5), ("check_code", -0.5), ("check_code", 0.5)):
-        schedule = measure.Schedule(kind)
-        with pytest.raises(spice.SimulationError):
-            measure.ramp_threshold(RampRun(schedule, 0.3, threshold), schedule, 20e-12)
+def segment_thresholds(schedule, thresholds):
+    """Each cycle's threshold: that of the code whose settling cycle or ramp it belongs to."""
+    owner = {read: index for index, reads in enumerate(schedule.level_reads) for read in [reads[0] - 1] + list(reads)}
+    return lambda cycle: thresholds[owner.get(cycle, 0)]
+
+
+def test_levels_deck_reads_each_code_within_half_a_step_in_its_own_order():
+    schedule = measure.Schedule("levels")
+    centres = [centre for _, _, centre in measure.LEVEL_PLACES]
+    for shifts in ((0.0025, -0.0049, 0.0001, 0.0043, -0.0012, 0.0037, -0.0030), (-0.0030, 0.0037, -0.0012, 0.0043, 0.0001, -0.0049, 0.0025)):
+        wanted = [centre + shift for centre, shift in zip(centres, shifts)]
+        found = measure.level_thresholds(RampRun(schedule, 1.0, segment_thresholds(schedule, wanted)), schedule, 20e-12)
+        assert len(found) == 7
+        for value, expected in zip(found, wanted):
+            assert abs(value - expected) <= measure.LEVEL_STEP / 2 + 1e-9
+
+
+@pytest.mark.parametrize("shift", [0.0075, -0.0075])
+def test_levels_deck_refuses_a_threshold_outside_its_ramp(shift):
+    schedule = measure.Schedule("levels")
+    wanted = [centre for _, _, centre in measure.LEVEL_PLACES]
+    wanted[[code for code, _, _ in measure.LEVEL_PLACES].index(40)] += shift
+    with pytest.raises(spice.SimulationError, match="dLev code 40"):
+        measure.level_thresholds(RampRun(schedule, 1.0, segment_thresholds(schedule, wanted)), schedule, 20e-12)
 
 
 def test_summing_node_needs_every_deck():
     schedules = {kind: measure.Schedule(kind) for kind in measure.SUMMING_DECKS}
-    with pytest.raises(spice.SimulationError, match="high_code"):
-        measure.summing_from_waves({kind: None for kind in ("taps", "fine", "transfer", "low_code", "check_code")},
-                                   schedules, VDD)
+    with pytest.raises(spice.SimulationError, match="levels"):
+        measure.summing_from_waves({kind: None for kind in ("taps", "fine", "transfer")}, schedules, VDD)
 
 
 def test_block_comparison_reads_both_level_lines_per_code():
@@ -268,9 +363,39 @@ def test_block_comparison_reads_both_level_lines_per_code():
     spec = importlib.util.spec_from_file_location("compare_blocks", measure.spice.ROOT / "tools/compare_blocks.py")
     compare = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(compare)
-    old = measure.SummingNode(None, 0.0, 0.0, (16, 40), (0.12, -0.06), 0.0, 0.9, None, 90e-12, None, np.nan, np.nan, np.nan)
-    new = measure.SummingNode(None, 0.0, 0.0, (8, 56), (0.17, -0.178), 0.0, 0.9, None, 90e-12, None, 32, -0.004, 2e-11)
+    old = measure.SummingNode(None, 0.0, 0.0, (16, 40), (0.12, -0.06), 0.0, 0.9, None, 90e-12, None, np.nan)
+    new = measure.SummingNode(None, 0.0, 0.0, (8, 56), (0.17, -0.178), 0.0, 0.9, None, 90e-12, None, 2e-11)
     lines = compare.level_lines(old, new)
     assert min(lines) == 8 and max(lines) == 56
     assert lines[16] == pytest.approx((0.12, 0.17 - 8 * 0.348 / 48))
     assert lines[50] == pytest.approx((-0.06 - 10 * 0.0075, 0.17 - 42 * 0.348 / 48))
+
+
+def test_larger_threshold_error_keeps_its_sign_in_both_orders():
+    assert measure.larger_error({"a": 0.0012, "b": -0.0021}) == -0.0021
+    assert measure.larger_error({"b": -0.0021, "a": 0.0012}) == -0.0021
+    assert measure.larger_error({"a": -0.0009, "b": 0.0016}) == 0.0016
+    assert measure.larger_error({"b": 0.0016, "a": -0.0009}) == 0.0016
+    for garbled in ({}, {"a": 0.001, "b": np.nan}, {"a": np.inf}):
+        with pytest.raises(spice.SimulationError):
+            measure.larger_error(garbled)
+
+
+def test_trained_codes_are_placed_from_the_interpolation_and_the_tap_tables():
+    codes = np.arange(64)
+    taps = measure.TapTable(codes, -0.0027 * (codes - 32) - 0.0008)
+    dc_taps = measure.TapTable(codes, 0.0025 * (codes - 32) - 0.0007)
+    node = measure.SummingNode(taps, 27e-12, -0.001, measure.LEVEL_CODES, tuple(cubic(code) for code in measure.LEVEL_CODES),
+                               200e-12, 0.95, None, 90e-12, dc_taps, 20e-12)
+    places = measure.trained_places(node, (50, 11, 50))
+    assert [place[:2] for place in places] == [(11, 56), (50, 10)]
+    for code, offset, centre in places:
+        added = -taps.weights[32] - 2 * taps.weights[offset] + dc_taps.weights[32]
+        assert centre + added == pytest.approx(node.level_threshold(code))
+        assert abs(centre) <= 0.0027
+    # past what h3 and h4 reach, the input ramps through the rest
+    far = measure.trained_places(node, (0,))[0]
+    assert far[1] == 63 and far[2] > 0.01
+    schedule = measure.Schedule("levels", places=places, reads=measure.TRAINED_LEVEL_READS)
+    assert schedule.level_codes == (11, 50) and [len(reads) for reads in schedule.level_reads] == [13, 13]
+    assert schedule.stop < 33e-9

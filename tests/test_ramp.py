@@ -157,8 +157,7 @@ def test_short_sweep_is_centred_on_the_full_sets_boundary(tmp_path):
     freq = np.array([0.0, 1e9])
     front = measure.FrontEnd(freq, np.full(2, 0.5 + 0j), np.full(2, 0.5 + 0j), np.full(2, 100.0 + 0j), 96e-12, 97e-12,
                              0.84, 60e-12)
-    node = measure.SummingNode(None, 27e-12, -0.0014, (8, 56), (0.17, -0.175), 200e-12, 0.95, None, 85e-12, None, 32,
-                               -0.004, 22e-12)
+    node = measure.SummingNode(None, 27e-12, -0.0014, (8, 56), (0.17, -0.175), 200e-12, 0.95, None, 85e-12, None, 22e-12)
     schedule = measure.short_deck(corner, front, node)[2]
     # a step at the full sweep's centre crosses 22 ps behind the edge, so the boundary at 27 ps lies 5 ps later
     assert np.mean(schedule.phase_steps) == pytest.approx(96e-12 - 60e-12 + 5e-12)

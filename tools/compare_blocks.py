@@ -15,7 +15,7 @@ from model.lanemodel import LaneModel  # noqa: E402
 BAND = 20e9
 # dLev codes that training sweeps
 LEVEL_SPAN = range(8, 57)
-LEVEL_FIELDS = ("level_codes", "level_thresholds", "check_code", "check_threshold")
+LEVEL_FIELDS = ("level_codes", "level_thresholds")
 
 
 def change(old, new, freq=None):
@@ -38,7 +38,7 @@ def trained_codes(path):
 
 
 def level_lines(old_node, new_node, codes=LEVEL_SPAN):
-    """Error threshold of each dLev code on the old and the new line, in volts."""
+    """Error threshold of each dLev code as the old and the new measurement interpolate it, in volts."""
     return {code: (old_node.level_threshold(code), new_node.level_threshold(code)) for code in codes}
 
 
@@ -48,8 +48,8 @@ def main():
     parser.add_argument("new")
     parser.add_argument("--codes", required=True, help="model.npz whose final trained codes both models use")
     args = parser.parse_args()
-    # a measurement made before the check code and the sweep's lag were read lacks them
-    absent = ("check_code", "check_threshold", "sweep_lag")
+    # a measurement made before the sweep's lag was read lacks it
+    absent = ("sweep_lag",)
     (old_front, old_node), (new_front, new_node) = measure.load_blocks(args.old, absent), measure.load_blocks(args.new, absent)
 
     rows = []
@@ -76,9 +76,6 @@ def main():
     rows.append(("node.level_line", change([pair[0] for pair in lines.values()], [pair[1] for pair in lines.values()])))
     for code in (8, 16, 32, 40, 50, 56):
         print(f"level_threshold_{code}_mv old {lines[code][0] * 1e3:.2f} new {lines[code][1] * 1e3:.2f}")
-    for name, node in (("old", old_node), ("new", new_node)):
-        if np.isfinite(node.check_threshold):
-            print(f"level_check_error_mv {name} {node.level_check_error * 1e3:.2f} at code {int(node.check_code)}")
 
     codes = trained_codes(args.codes)
     old_eyes = LaneModel.from_blocks(old_front, old_node).eyes(codes)
