@@ -495,21 +495,22 @@ RAMP_STEP_TIME = 0.5e-9
 # and the sampling offset 1.5 ps lower at tt.
 IDLE_LEVEL_CODE = 16
 # The thresholds at codes 8 and 56 (+169 and -178 mV at tt) lie at or past the summer's
-# swing at ss (about +-175 mV). The input therefore stays within 5 mV of zero, and h3 and h4
-# are held at the codes that bring the summer nearest each threshold at tt. The DACs'
-# current and the dLev DAC's move together from corner to corner, so the ramp follows the
-# threshold to about 3 mV at ss and ff, where an input offset would not. Each entry is the
-# dLev code, the h3 and h4 code and the ramp's centre at the summer. The deck starts at code
-# 32, since the operating point of the old deck at code 8 failed under KLU at ff.
-LEVEL_PLACES = ((32, 30, 0.0038), (24, 41, 0.0014), (16, 52, -0.0020), (8, 63, -0.0037), (40, 20, 0.0009),
-                (48, 9, 0.0042), (56, 0, -0.0042))
-LEVEL_CODES = tuple(sorted(code for code, _, _ in LEVEL_PLACES))
-# Every code's ramp reads 8 levels 1.7 mV apart at the input's small-signal gain. The summer
-# moves 1.8 to 1.9 mV a step, so a threshold is read to within 1 mV. A code is held for one
-# more cycle ahead of its first read, since the dLev DAC and the h3 and h4 DACs settle to
-# only about 1% by the next edge.
+# swing at ss (about +-175 mV). The input therefore stays within 13 mV of zero, and h3 and h4
+# are held at the codes that bring the summer nearest each threshold. The DACs' current and
+# the dLev DAC's move together from corner to corner, so the summer follows the threshold
+# to within 5 mV at tt, ss and ff, where an input offset would not. Each ramp's centre lies
+# midway between where tt, ss and ff put its threshold. Each entry is the dLev code, the h3
+# and h4 code, the ramp's centre at the summer and its number of reads. The deck starts at
+# code 32, since the operating point of the old deck at code 8 failed under KLU at ff.
+LEVEL_PLACES = ((32, 30, 0.0030, 8), (24, 41, 0.0016, 8), (16, 52, -0.0010, 8), (8, 63, -0.0036, 8),
+                (40, 20, -0.0008, 8), (48, 9, 0.0027, 8), (56, 0, -0.0065, 8))
+LEVEL_CODES = tuple(sorted(place[0] for place in LEVEL_PLACES))
+# The ramps step by 1.7 mV at the input's small-signal gain, which the summer follows with
+# 1.6 to 1.9 mV steps, so a threshold is read to within 1 mV. The first step after a code
+# reads 2.5 to 3.5 mV, so the ramps are placed to keep the thresholds off it. A code is held
+# for one more cycle ahead of its first read, since the dLev DAC and the h3 and h4 DACs
+# settle to only about 1% by the next edge.
 LEVEL_STEP = 1.7e-3
-LEVEL_READS = 8
 
 
 # short deck at every point of the ramp, the corner's own included: one tap code, a short
@@ -538,7 +539,7 @@ class Schedule:
     phase sweep.
     """
 
-    def __init__(self, kind, phase_centre=0.0, rate=NOMINAL, places=LEVEL_PLACES, reads=LEVEL_READS):
+    def __init__(self, kind, phase_centre=0.0, rate=NOMINAL, places=LEVEL_PLACES):
         self.kind, self.phase_centre, self.rate = kind, phase_centre, rate
         half = rate.half_rate
         self.start = READ_START
@@ -566,12 +567,12 @@ class Schedule:
             self.ramp_start = self.start
             self.stop = self.ramp_start + half * (len(self.ramp_levels) + 3)
         elif kind == "levels":
-            self.place_levels(places, reads)
+            self.place_levels(places)
         else:
             raise ValueError(f"unknown summing-node deck {kind}")
 
-    def place_levels(self, places, reads):
-        if not places or reads < 2:
+    def place_levels(self, places):
+        if not places or min(place[3] for place in places) < 2:
             raise ValueError("a levels deck needs at least one dLev code and two reads a code")
         half = self.rate.half_rate
         self.ramp_start = self.start
@@ -579,18 +580,21 @@ class Schedule:
         self.level_code, self.held = first_code, {"h3": first_offset, "h4": first_offset}
         steps = {"lev": [(0.0, first_code)], "h3": [(0.0, first_offset)], "h4": [(0.0, first_offset)]}
         levels, cycles = [], []
-        for index, (code, offset, centre) in enumerate(places):
+        for index, (code, offset, centre, reads) in enumerate(places):
             ramp = [centre + LEVEL_STEP * (read - (reads - 1) / 2) for read in range(reads)]
             if index:
                 # after the last read of the code before, a settling cycle ahead of the first read
                 change = self.ramp_start + (len(levels) - 1) * half + CODE_CHANGE
                 for tap, value in (("lev", code), ("h3", offset), ("h4", offset)):
                     steps[tap].append((change, value))
-            levels.append(ramp[0])
+            # The settling cycle carries the step below the ramp, so the first read already
+            # follows a step of the ramp. From a held level the first step read 3 to 4 mV
+            # at ss against 1.7 to 2.0 mV for the later ones, because of the CTLE's tail.
+            levels.append(ramp[0] - LEVEL_STEP)
             cycles.append(tuple(range(len(levels), len(levels) + reads)))
             levels += ramp
         self.ramp_levels, self.level_reads = tuple(levels), tuple(cycles)
-        self.level_codes = tuple(code for code, _, _ in places)
+        self.level_codes = tuple(place[0] for place in places)
         self.steps = steps if len(places) > 1 else {}
         # the last decision is read 0.8 of a period after its slicer edge
         self.stop = self.ramp_start + half * (len(levels) + 0.5)
@@ -910,13 +914,13 @@ def trained_places(node, codes):
     for code in sorted(set(int(code) for code in codes)):
         wanted = node.level_threshold(code)
         offset = int(np.argmin(np.abs(added - wanted)))
-        places.append((code, offset, float(wanted - added[offset])))
+        places.append((code, offset, float(wanted - added[offset]), TRAINED_LEVEL_READS))
     return tuple(places)
 
 
 def trained_levels(corner, front, node, codes, rate=NOMINAL):
     """Error threshold measured at each of the given dLev codes in one levels deck, as {code: volts}."""
-    schedule = Schedule("levels", rate=rate, places=trained_places(node, codes), reads=TRAINED_LEVEL_READS)
+    schedule = Schedule("levels", rate=rate, places=trained_places(node, codes))
     dc_gain = input_gain(front)
     deck, vectors = summing_deck(corner, schedule, QUIET_CODES, 0.1 / dc_gain, FINE_VOLTS / dc_gain, 1 / dc_gain)
     folder = corner.folder / "summing_trained_levels"

@@ -193,7 +193,7 @@ def test_levels_deck_holds_each_code_through_its_settling_cycle_and_its_ramp(tmp
     levels = measure.Schedule("levels")
     assert levels.level_codes == (32, 24, 16, 8, 40, 48, 56)
     assert measure.LEVEL_CODES == (8, 16, 24, 32, 40, 48, 56)
-    assert [len(reads) for reads in levels.level_reads] == [measure.LEVEL_READS] * 7
+    assert [len(reads) for reads in levels.level_reads] == [8] * 7
     # one deck shorter than the three level decks of 24 ns that it replaces
     assert levels.stop <= 3 * 24e-9 - 4e-9
     deck, _ = measure.summing_deck(corner, levels, measure.QUIET_CODES, 0.3, 0.06, 2.0)
@@ -201,16 +201,17 @@ def test_levels_deck_holds_each_code_through_its_settling_cycle_and_its_ramp(tmp
     cm = measure.common_mode(VDD)
     input_at = lambda time: 2 * (np.interp(time, times, volts) - cm) / 2.0
     half = measure.HALF_RATE
-    for (code, offset, centre), reads in zip(measure.LEVEL_PLACES, levels.level_reads):
+    for (code, offset, centre, count), reads in zip(measure.LEVEL_PLACES, levels.level_reads):
         settle = levels.ramp_start + (reads[0] - 1) * half
         for when in (settle + 0.7 * half, levels.ramp_start + reads[-1] * half):
             assert code_at(deck, "lev", when) == code
             assert code_at(deck, "h3", when) == offset == code_at(deck, "h4", when)
         seen = [input_at(levels.ramp_start + read * half) for read in reads]
-        assert np.diff(seen) == pytest.approx([measure.LEVEL_STEP] * (measure.LEVEL_READS - 1), abs=1e-6)
+        assert len(seen) == count
+        assert np.diff(seen) == pytest.approx([measure.LEVEL_STEP] * (count - 1), abs=1e-6)
         assert np.mean(seen) == pytest.approx(centre, abs=1e-6)
-        # the settling cycle already carries the ramp's first level
-        assert input_at(settle) == pytest.approx(seen[0], abs=1e-6)
+        # the settling cycle carries the step below the ramp
+        assert input_at(settle) == pytest.approx(seen[0] - measure.LEVEL_STEP, abs=1e-6)
     assert levels.stop > levels.ramp_start + levels.level_reads[-1][-1] * half + 0.8 * half + 0.2e-9
     assert "rlev_q0 lev_q0_source lev_q0 2805\n" in deck
     with pytest.raises(ValueError):
@@ -219,7 +220,7 @@ def test_levels_deck_holds_each_code_through_its_settling_cycle_and_its_ramp(tmp
 
 def test_one_code_levels_deck_steps_nothing(tmp_path):
     corner = Corner("tt", VDD, 27.0, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
-    single = measure.Schedule("levels", places=((11, 50, 0.04),))
+    single = measure.Schedule("levels", places=((11, 50, 0.04, 5),))
     assert single.level_codes == (11,) and single.held == {"h3": 50, "h4": 50} and not single.steps
     deck, _ = measure.summing_deck(corner, single, measure.QUIET_CODES, 0.3, 0.06, 2.0)
     assert "lev_qb5 vss held_code value=11\n" in deck and "h3_qb5 vss held_code value=50\n" in deck
@@ -334,9 +335,9 @@ def segment_thresholds(schedule, thresholds):
 
 def test_levels_deck_reads_each_code_within_half_a_step_in_its_own_order():
     schedule = measure.Schedule("levels")
-    centres = [centre for _, _, centre in measure.LEVEL_PLACES]
-    for shifts in ((0.0025, -0.0049, 0.0001, 0.0043, -0.0012, 0.0037, -0.0030), (-0.0030, 0.0037, -0.0012, 0.0043, 0.0001, -0.0049, 0.0025)):
-        wanted = [centre + shift for centre, shift in zip(centres, shifts)]
+    for shares in ((0.5, -0.8, 0.1, 0.7, -0.3, 0.6, -0.6), (-0.6, 0.6, -0.3, 0.7, 0.1, -0.8, 0.5)):
+        wanted = [centre + share * measure.LEVEL_STEP * (reads - 1) / 2
+                  for (_, _, centre, reads), share in zip(measure.LEVEL_PLACES, shares)]
         found = measure.level_thresholds(RampRun(schedule, 1.0, segment_thresholds(schedule, wanted)), schedule, 20e-12)
         assert len(found) == 7
         for value, expected in zip(found, wanted):
@@ -346,8 +347,8 @@ def test_levels_deck_reads_each_code_within_half_a_step_in_its_own_order():
 @pytest.mark.parametrize("shift", [0.0075, -0.0075])
 def test_levels_deck_refuses_a_threshold_outside_its_ramp(shift):
     schedule = measure.Schedule("levels")
-    wanted = [centre for _, _, centre in measure.LEVEL_PLACES]
-    wanted[[code for code, _, _ in measure.LEVEL_PLACES].index(40)] += shift
+    wanted = [place[2] for place in measure.LEVEL_PLACES]
+    wanted[[place[0] for place in measure.LEVEL_PLACES].index(40)] += shift
     with pytest.raises(spice.SimulationError, match="dLev code 40"):
         measure.level_thresholds(RampRun(schedule, 1.0, segment_thresholds(schedule, wanted)), schedule, 20e-12)
 
@@ -389,13 +390,14 @@ def test_trained_codes_are_placed_from_the_interpolation_and_the_tap_tables():
                                200e-12, 0.95, None, 90e-12, dc_taps, 20e-12)
     places = measure.trained_places(node, (50, 11, 50))
     assert [place[:2] for place in places] == [(11, 56), (50, 10)]
-    for code, offset, centre in places:
+    for code, offset, centre, reads in places:
+        assert reads == measure.TRAINED_LEVEL_READS
         added = -taps.weights[32] - 2 * taps.weights[offset] + dc_taps.weights[32]
         assert centre + added == pytest.approx(node.level_threshold(code))
         assert abs(centre) <= 0.0027
     # past what h3 and h4 reach, the input ramps through the rest
     far = measure.trained_places(node, (0,))[0]
     assert far[1] == 63 and far[2] > 0.01
-    schedule = measure.Schedule("levels", places=places, reads=measure.TRAINED_LEVEL_READS)
+    schedule = measure.Schedule("levels", places=places)
     assert schedule.level_codes == (11, 50) and [len(reads) for reads in schedule.level_reads] == [13, 13]
     assert schedule.stop < 33e-9
