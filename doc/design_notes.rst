@@ -209,6 +209,33 @@ Error thresholds read at the clock edge
   code 16. The thresholds are now read at the sampling instant. Recomputed on
   the same run's saved waveforms, the check finds no disagreement.
 
+Error threshold off its line on the short channel
+  The model and the eout check took the error threshold of a dLev code on the
+  line through codes 8 and 56, which code 32 checked to within 1 mV. On the
+  short channel at ss, training ran the dLev code to 11, where the summer
+  swings 240 mV, and the error demux disagreed with the line's threshold in
+  10 checked bits, each more than 10 mV from it. The thresholds are now
+  measured at every eighth code from 8 to 56 and interpolated between them,
+  and the lane bench measures the threshold again at each detector's trained
+  code, which the eout check takes.
+
+Levels deck placed from the tap table
+  The first levels deck placed each code's ramp from the tap table, h3 and h4
+  at the code whose weights came nearest the threshold. At tt the threshold
+  at code 56 fell at the last read of its +-6 mV ramp, because at the end
+  codes (0 and 63) what the two DACs add at the summer strays 2 to 4 mV
+  further from the sum of their bit weights than at the middle codes. The
+  ramp centres were then taken from that deck's own
+  reads of the summer at tt, and every threshold fell mid-ramp. At ss the
+  thresholds still moved by up to 5 mV against the summer, and the first
+  step of each code read 3 to 4.5 mV where the later ones read 1.6 mV, so
+  a threshold found in it was known only to about 2 mV. The settling cycle
+  of each code now carries the level one step below its ramp, which brought
+  the first step down to 2 to 3.5 mV, and each centre lies midway between
+  where tt, ss and ff put the threshold, which keeps every threshold off the
+  first step. The lane's trained-code deck still
+  places its ramps from the tables, so its ramps are wider.
+
 CI cost
 -------
 

@@ -369,9 +369,14 @@ script and extraction merge, and by working cases across them.
        the eout check passed with 3 to 4 mV to spare
      - medium
      - thresholds measured at dLev codes 8 and 56 with code 32 as a check of
-       the line
-     - the model, ramp and lane benches print ``level_check_error_mv`` at
-       every corner, our own row ``level_line`` within 3 mV; ``eout_check``
-       at every corner. In the whole run on commit 60d3d76
-       the check code lay -0.78, -0.05 and +0.30 mV from the line at tt, ss
-       and ff, and the error demux matched the summer at every checked bit
+       the line. Since R33 (the line missed by more than 10 mV at code 11 on
+       the short channel at ss) they are measured at every eighth code from 8
+       to 56 and interpolated piecewise, and the lane bench measures them
+       again at both trained codes for its eout check
+     - our own row ``level_line`` holds the lane bench's
+       ``trained_level_error_mv`` (trained codes against the interpolation)
+       within 3 mV; ``eout_check`` at every corner, and ``make lane-short
+       CORNER=ss`` on the short channel (see the lane bench notes). In the
+       whole run on commit 60d3d76, before R33, the check code lay -0.78,
+       -0.05 and +0.30 mV from the line at tt, ss and ff, and the error demux
+       matched the summer at every checked bit

@@ -75,27 +75,52 @@ Summing node
 
   The transfer deck ramps the input over the summer's whole swing in 30 steps
   of 20 mV (at the summer, as the small-signal gain predicts), read 50 ps
-  before each edge, and gives the static transfer. Three level decks ramp it
-  through the error slicer's threshold at dLev codes 8 and 56, either side of
-  the codes that training sweeps, and at code 32 between them. The model and
-  the lane's eout check take the line through codes 8 and 56, and the bench
-  prints how far the threshold measured at code 32 lies from that line
-  (``level_check_error_mv``). The thresholds at codes 8 and 56 lie near or
-  past the summer's swing at ss (about +-175 mV in the lane bench at ss on
-  commit 06ad2c5), so these decks hold h3 and h4 at codes that move the summer
-  about 116 mV towards the threshold (53 for code 8, 10 for code 56, 32 for
-  the check) and the input ramps only through the rest, 16 steps of 2 mV
-  centred where tt put the threshold. The threshold is read at the summer at
-  the sampling instant, where the lane reads it, so the offset only places the
-  ramp. Each ramp deck finds its operating point with the input at zero, steps
-  to its first level at 0.5 ns and holds it for 4.5 ns before the first read,
-  and the dLev code is held for the whole deck. The decks that read no error
-  threshold hold dLev at 16, because the error slicer's kickback moves the
-  data threshold and the sampling offset with the dLev code (see the design
-  notes).
+  before each edge, and gives the static transfer.
+
+  The levels deck reads the error slicer's threshold at every eighth dLev
+  code from 8 to 56, one code after another in the same run (32, 24, 16, 8,
+  40, 48 and 56). Codes 8 and 56 lie either side of the codes that training
+  sweeps. Each code takes 9 cycles, one to settle and 8 reads on a rising
+  input ramp of 1.7 mV steps at the small-signal gain, which the summer
+  follows with 1.6 mV steps. The threshold is taken halfway between
+  the last level read as a zero and the first read as a one, so it is found
+  to within 1 mV. It is read at the summer at the sampling instant, where the
+  lane reads it. The dLev, h3 and h4 codes change together 0.35 ns after the
+  last read of the code before, as a register loaded from ``lda`` would change
+  them, and the first read of the new code comes one period later than it
+  could, because the DACs settle to only about 1% by the next edge. That
+  settling cycle already carries the level one step below the ramp. Even so,
+  the first step of each code reads 2.0 to 2.4 mV at the summer at tt and
+  2.6 to 3.5 mV at ss, because the input falls back by about 14 mV between
+  two codes and the CTLE's low zero leaves a tail of it. The ramps are placed so that no
+  threshold at tt, ss or ff falls in that first step.
+
+  The thresholds at codes 8 and 56 lie near or past the summer's swing at ss
+  (about +-175 mV in the lane bench at ss on commit 06ad2c5). We therefore
+  keep the input within 13 mV of zero and move the summer to each threshold
+  with h3 and h4, held at 30, 41, 52, 63, 20, 9 and 0 for the codes above.
+  The tap DACs and the dLev DAC take their currents from the same bias, so
+  from corner to corner the summer's place follows the threshold to within 5
+  mV, while an offset carried by the input would not follow it. Each ramp's
+  centre lies midway between where tt, ss and ff put its threshold. The deck
+  starts at code 32 with the input at zero, because the old deck at code 8
+  found no operating point under KLU at ff. The input steps to its first
+  level at 0.5 ns and holds it for 4.5 ns before the first read. The decks
+  that read no error threshold hold dLev at 16, because the error slicer's
+  kickback moves the data threshold and the sampling offset with the dLev
+  code (see the design notes).
+
+  The model and the lane take the threshold of any dLev code on straight
+  lines between the seven measured codes, and along the end segments for
+  codes below 8 and above 56. For example, code 11 takes 5/8 of code 8's
+  threshold and 3/8 of code 16's. Every bench that measures the blocks prints
+  the seven thresholds as ``level_threshold_8_mv`` to ``level_threshold_56_mv``,
+  and the interpolation fails the bench if they are not numbers or do not
+  fall by at least 0.1 mV a code.
 
   The taps deck runs 25 ns, the fine deck 42 ns, the transfer deck 38 ns and
-  each level deck 24 ns.
+  the levels deck 67.5 ns, where the three level decks it replaces ran 24 ns
+  each.
 
 Model and codes
 ---------------
@@ -207,6 +232,28 @@ check and the model's eye are taken over the bits of both runs together;
 energy is the mean of the two runs weighted by their checked bits, plus the
 registers' own energy.
 
+Error thresholds at the trained codes
+-------------------------------------
+
+The eout check compares each error demux bit with the summer voltage at its
+sampling instant against the detector's error threshold, and skips bits
+within 10 mV of it. The threshold is measured once more at each detector's
+trained dLev code, in a levels deck of its own that runs beside the lane
+decks, queued behind the register energy deck. Its ramps are placed from the
+interpolation and the tap tables rather than from a measurement at that
+code, so each reads 13 levels (about +-11 mV). h3 and h4 take the code whose
+weights bring the summer nearest the interpolated threshold, and the input
+ramps through the rest. One code serves both detectors when they trained to
+the same one.
+
+The eout check takes these measured thresholds. The bench prints each
+detector's code, threshold and error against the interpolation
+(``trained_level_code_a``, ``trained_level_threshold_a_mv``,
+``trained_level_error_a_mv`` and the same for B), and the error of larger
+magnitude with its sign as ``trained_level_error_mv``. Our own row
+``level_line`` holds that within 3 mV at every corner. The model's eyes take
+no error threshold, so they are the same with either.
+
 Run time
 --------
 
@@ -241,7 +288,11 @@ Figures
        inverters, from the register energy deck
    * - ``eout_mismatches``
      - error demux bits that disagree with the summer voltage against the
-       measured error threshold, 10 mV margin
+       error threshold measured at the detector's trained dLev code, 10 mV
+       margin
+   * - ``trained_level_error_mv``
+     - error threshold measured at the trained dLev code less the
+       interpolated one, the larger of the two detectors with its sign
    * - ``clock_delay_ps``, ``sampling_offset_ps``, ``summer_cm_v``
      - clock path delay, slicer sampling offset and summer common mode, from
        the block measurements

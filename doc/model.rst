@@ -27,13 +27,17 @@ pulse sampled one UI apart around the instant.
 Both detectors take detector A's summing-node measurement: the tap table w(c)
 (what a DAC adds at the summer for a decision of 1, per code), the data
 slicer's threshold T, the error thresholds per dLev code, and the summer's
-static curve C at the sampling instant. The error threshold of a dLev code
-lies on the line through the thresholds measured at codes 8 and 56, which
-bracket the codes training sweeps (about 10 to 54). The threshold measured at
-code 32 checks that line. Every bench that measures the blocks prints its
-distance from it as ``level_check_error_mv``, and the row ``level_line`` holds
-it within 3 mV at every corner, against the 10 mV that the lane's eout check
-keeps clear of the threshold. The DC DAC is the same cell as the taps with its
+static curve C at the sampling instant. The error threshold is measured at
+every eighth dLev code from 8 to 56, which bracket the codes training sweeps
+(about 10 to 54), and the model takes any other code on straight lines
+between them (see the lane bench notes). A line through codes 8 and 56 alone
+missed the transistors by more than 10 mV at code 11 on the short channel at
+ss, where the summer swings 240 mV, so the data level adapted against a
+threshold the circuit does not have. The lane bench measures the threshold
+once more at each detector's trained code and prints its distance from the
+interpolation, and the row ``level_line`` holds the larger of the two within
+3 mV at every corner, against the 10 mV that the lane's eout check keeps
+clear of the threshold. The DC DAC is the same cell as the taps with its
 sign tied high. We read its span between codes 0 and 63 in the taps deck and
 scale h2's table to it, so a DC DAC wired or biased apart from h2 reaches the
 model's DC trim.
@@ -323,6 +327,103 @@ in COARSE with ``range_h2`` (``training_reason`` 2, on detector B at tt and ff
 and A at ss, h2 at code 0 on both detectors), the taps' weight at code 32
 read +0.58, +0.64 and +0.56 LSB, and the bench printed an ``eye_height_mv``
 of -72.9, -131.3 and -83.3 mV at tt, ss and ff.
+
+Error thresholds at every eighth code
+-------------------------------------
+
+The table above comes from the run before the levels deck, when the model
+took the line through codes 8 and 56. The levels deck was then run in the
+model bench at each corner by hand (``signoff sim signoff/lane.toml model
+--corner X -j 3``, commit f9da261), on the same netlists as above: the drawn
+summing node from its merged extraction and every other block from its
+schematic. The thresholds are in mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - dLev code
+     - tt
+     - ss
+     - ff
+   * - 8
+     - 169.12
+     - 160.20
+     - 180.68
+   * - 16
+     - 111.84
+     - 105.69
+     - 120.29
+   * - 24
+     - 55.27
+     - 51.81
+     - 59.12
+   * - 32
+     - -4.16
+     - -3.21
+     - -5.15
+   * - 40
+     - -62.85
+     - -59.58
+     - -66.53
+   * - 48
+     - -120.16
+     - -114.26
+     - -128.42
+   * - 56
+     - -176.25
+     - -166.70
+     - -188.33
+
+At every corner each threshold lies within 1.7 mV of the old line through
+codes 8 and 56 (the whole run on commit 711beab at ss and ff, the model bench
+on commit 29f61e4 at tt), and within 2.1 mV of a line through its own codes
+8 and 56. Measured on a static summer, the threshold is therefore nearly
+straight in the code, and the 10 mV that the short channel showed at code
+11 comes from the lane itself (see the lane bench notes).
+
+The trained codes and eyes moved as below, against the same bench on commit
+29f61e4 at tt and the whole run on commit 711beab at ss and ff. Training
+stops where the logic first reports trained, so a threshold that moves by a
+millivolt can leave a tap one code away, and the statistical eye (an
+estimate at 1e-12 with 1 mV rms noise and 8 ps rms jitter) moves with it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - codes A
+     - 26 29 31 35 14 (was 26 29 30 34 14)
+     - 25 29 30 33 50 (was 25 28 29 32 14)
+     - 26 29 31 33 15 (was 27 30 32 33 16)
+   * - codes B
+     - 25 29 31 31 14 (was 26 28 30 32 14)
+     - 26 28 30 34 49 (was 26 28 30 33 15)
+     - 27 30 31 31 14 (was 27 30 32 31 15)
+   * - statistical eye A, B (mV)
+     - 177.9, 193.0 (was 184.9, 198.5)
+     - 183.2, 178.0 (was 192.6, 183.5)
+     - 198.5, 190.6 (was 185.4, 185.1)
+   * - ``words_to_train``
+     - 4,399 (was 4,380)
+     - 4,340 (was 4,366)
+     - 4,354 (was 4,354)
+
+At ss the logic reported trained while the negative data level stood, so
+both detectors carry dLev 49 and 50 there.
+
+The levels deck replaces three level decks of 24 ns with one of 67.5 ns. Run
+by hand with ``rusage`` at tt on the same netlists, the three old decks took
+20,008 Newton iterations over 5,528 accepted time points (363 rejected), and
+the levels deck 19,360 over 5,417 (334 rejected), so it costs about 3% less.
+The CPU seconds follow the machine's load more than the deck. The old decks
+took 68.2 s in the model bench at tt on commit 29f61e4, and the levels deck
+73.9, 52.9 and 56.4 s at tt, ss and ff on commit f9da261, while the other
+decks of the same tt run took 13% longer than on 29f61e4. The measurement
+set (``deck_cpu_seconds``) came to 225.4 s before and 246.3, 211.4 and 218.2
+s after.
 
 Margin scan
 -----------

@@ -506,8 +506,8 @@ LEVEL_PLACES = ((32, 30, 0.0030, 8), (24, 41, 0.0016, 8), (16, 52, -0.0010, 8), 
                 (40, 20, -0.0008, 8), (48, 9, 0.0027, 8), (56, 0, -0.0065, 8))
 LEVEL_CODES = tuple(sorted(place[0] for place in LEVEL_PLACES))
 # The ramps step by 1.7 mV at the input's small-signal gain, which the summer follows with
-# 1.6 to 1.9 mV steps, so a threshold is read to within 1 mV. The first step after a code
-# reads 2.5 to 3.5 mV, so the ramps are placed to keep the thresholds off it. A code is held
+# 1.6 mV steps, so a threshold is read to within 1 mV. The first step after a code reads 2
+# to 3.5 mV, so the ramps are placed to keep the thresholds off it. A code is held
 # for one more cycle ahead of its first read, since the dLev DAC and the h3 and h4 DACs
 # settle to only about 1% by the next edge.
 LEVEL_STEP = 1.7e-3
