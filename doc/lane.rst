@@ -244,7 +244,8 @@ interpolation and the tap tables rather than from a measurement at that
 code, so each reads 13 levels (about +-11 mV). h3 and h4 take the code whose
 weights bring the summer nearest the interpolated threshold, and the input
 ramps through the rest. One code serves both detectors when they trained to
-the same one.
+the same one. With two codes the deck runs 32.5 ns, and at ss on the short
+channel it took 22.2 CPU seconds.
 
 The eout check takes these measured thresholds. The bench prints each
 detector's code, threshold and error against the interpolation
@@ -525,3 +526,67 @@ A and B, the model error 0.46%, the energy 6.055 pJ/bit and
 ``deck_cpu_seconds`` 1,020.7. The model's statistical eyes at 1e-12 (1 mV rms
 noise, 8 ps rms jitter) were 166.8 and 151.3 mV. The sampling offset, tap full
 scale, cursor and sampling instant came out as on commit a8ba18d.
+
+Short channel
+-------------
+
+``make lane-short CORNER=ss`` runs the lane bench with ``--channel short``
+(7 dB at 1 GHz) at ss, from ``corners/short.toml``, outside CI. It keeps the
+log in ``build/short/lane_short.ss.log``, with the bench's exit status and
+CPU seconds, whether the bench passes or fails. Every block is simulated from
+its schematic and the summing node from its merged extraction.
+
+On commit 37ac33d the logic trained (detector A at dLev 10, B at 11), and
+the bench then stopped before the transistor lane with "the opening runs
+off the end of the scan" (review R30), after 225 CPU seconds. The margin
+scan then spanned one UI, and on this channel the model's instant sat early
+on the pulse, so the opening ran past the scan's early end.
+
+We ran the same target on a merge of commit f9da261 with commit cb5fc91,
+which widens the scan and centres the sampling instant in the eye (reviews
+R30 and R31), and nothing else. That run gave the figures below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss, short channel
+   * - ``channel_loss_db``
+     - 7
+   * - codes A, B (h2 h3 h4 DC dLev)
+     - 28 31 31 34 10, 27 31 32 35 9
+   * - ``trained_level_threshold_a_mv``, ``_b_mv``
+     - 147.69, 154.25
+   * - ``trained_level_error_a_mv``, ``_b_mv``
+     - +1.11, +0.86
+   * - ``trained_level_error_mv``
+     - +1.11
+   * - ``eout_mismatches``
+     - 0
+   * - ``bit_errors``
+     - 0
+   * - ``bits_checked``, ``bits_simulated``
+     - 272, 372
+   * - ``eye_a_mv``, ``eye_b_mv``
+     - 207.8, 207.4
+   * - ``model_eye_mv``, ``model_error_pct``
+     - 214.5, 3.43
+   * - ``stat_eye_a_mv``, ``stat_eye_b_mv`` (estimate at 1e-12, 1 mV rms
+       noise, 8 ps rms jitter)
+     - 189.2, 184.7
+   * - ``energy_pj_per_bit``
+     - 5.855
+   * - ``deck_cpu_seconds``
+     - 1,216.2
+
+The error demux matched the summer against the measured thresholds at every
+checked bit, and each detector met all 127 PRBS7 positions. The thresholds
+measured at codes 10 and 9 lie 1.1 and 0.9 mV above the interpolation, and
+0.6 and 0.3 mV above the old line through codes 8 and 56 at ss. The
+disagreement of more than 10 mV at dLev 11 that review R33 reports therefore
+did not come from the threshold's shape, which is nearly straight on a static
+summer. We did not run the lane on this channel with the old line and the
+early instant, so what caused it is not shown here. The bench took 1,254 CPU
+seconds of user time and 4 of system in all. These 272 bits prove no low
+error rate.
+

@@ -378,8 +378,9 @@ At every corner each threshold lies within 1.7 mV of the old line through
 codes 8 and 56 (the whole run on commit 711beab at ss and ff, the model bench
 on commit 29f61e4 at tt), and within 2.1 mV of a line through its own codes
 8 and 56. Measured on a static summer, the threshold is therefore nearly
-straight in the code, and the 10 mV that the short channel showed at code
-11 comes from the lane itself (see the lane bench notes).
+straight in the code. The lane on the short channel at ss checked every
+error bit against the thresholds measured at its trained codes (see the lane
+bench notes).
 
 The trained codes and eyes moved as below, against the same bench on commit
 29f61e4 at tt and the whole run on commit 711beab at ss and ff. Training
