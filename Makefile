@@ -11,7 +11,7 @@ EYE ?= $(wildcard build/signoff/lane/spec/lane/tt/lane/segment_*/eye.npz)
 MODEL_TT ?= build/signoff/lane/spec/model/tt/lane/model.npz
 MODEL_SS ?= build/signoff/lane/spec/model/ss/lane/model.npz
 
-.PHONY: setup tables lane bench test unit signoff plots results power docs-tables crossed margin-phases layout extracted layout-picture flow flow-picture clean
+.PHONY: setup tables lane lane-full-registers bench test unit signoff plots results power docs-tables crossed margin-phases layout extracted layout-picture flow flow-picture clean
 
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -129,6 +129,14 @@ build/margin/%.log:
 	/usr/bin/time -f "$*: CPU seconds %U user %S sys" -o build/margin/$*.time \
 	  signoff sim corners/margin.toml $* --corner tt -j 2 --out build/margin/$* > $@.partial 2>&1; \
 	  echo "$*: exit status $$?" >> $@.partial; mv $@.partial $@
+
+# The transistor lane with rx_afe's whole code registers in place of the held ones, same codes,
+# phase and pattern, outside CI (about twice the lane's CPU), e.g. make lane-full-registers CORNER=ss
+lane-full-registers: extracted
+	mkdir -p build/registers
+	/usr/bin/time -f "lane_whole_registers $(CORNER): CPU seconds %U user %S sys" -o build/registers/$(CORNER).time \
+	  signoff sim corners/registers.toml lane_whole_registers --corner $(CORNER) -j 3 --out build/registers/$(CORNER) \
+	  > build/registers/$(CORNER).log 2>&1; status=$$?; cat build/registers/$(CORNER).log build/registers/$(CORNER).time; exit $$status
 
 clean:
 	rm -rf build

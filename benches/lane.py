@@ -164,11 +164,13 @@ def main():
     parser.add_argument("--gbps", type=float, help="line rate in Gb/s, 2 unless given")
     parser.add_argument("--phase-offset-ps", type=float, default=0.0,
                         help="move the transistor lane's sampling clocks from the model's phase")
+    parser.add_argument("--whole-registers", action="store_true",
+                        help="run the transistor lane with rx_afe's whole code registers in place of held ones")
     args = parser.parse_args()
     if args.ramp and args.gbps:
         parser.error("the ramp runs at 2 Gb/s only")
-    if args.phase_offset_ps and (args.model_only or args.ramp):
-        parser.error("a phase offset moves only the transistor lane")
+    if (args.phase_offset_ps or args.whole_registers) and (args.model_only or args.ramp):
+        parser.error("a phase offset or whole registers change only the transistor lane")
     rate = measure.Rate.from_gbps(args.gbps) if args.gbps else measure.NOMINAL
 
     corner = spice.Corner.from_environment()
@@ -257,11 +259,14 @@ def main():
         where = folder / f"segment_{index}"
         where.mkdir(parents=True, exist_ok=True)
         channel.copy_nominal_spice(where / "channel.sp")
-        deck, vectors = lane.lane_deck(corner, plans[index], codes_a, codes_b)
+        deck, vectors = lane.lane_deck(corner, plans[index], codes_a, codes_b, args.whole_registers)
         measure.run_deck(deck, where, "lane", minutes=60)
         return spice.read_wrdata(where / "lane.txt", vectors)
 
+    # Whole registers draw their own switching energy in the lane runs.
     def registers():
+        if args.whole_registers:
+            return 0.0
         where = folder / "registers"
         deck, vectors = lane.register_energy_deck(corner, codes_a, codes_b, rate)
         measure.run_deck(deck, where, "energy")
@@ -309,7 +314,10 @@ def main():
     figure("bits_checked", checked_total)
     figure("bit_errors", sum(result.bit_errors for result in results))
     figure("eye_height_mv", eye * 1e3)
-    figure("register_energy_pj_per_bit", register_energy)
+    if args.whole_registers:
+        figure("whole_registers", 1)
+    else:
+        figure("register_energy_pj_per_bit", register_energy)
     figure("energy_pj_per_bit", energy)
     if eye > 0:
         figure("model_error_pct", abs(model_eye - eye) / eye * 100)

@@ -60,7 +60,8 @@ rusage all
 """
 
 
-def lane_deck(corner, plan, codes_a, codes_b):
+def lane_deck(corner, plan, codes_a, codes_b, whole_registers=False):
+    """The lane with held registers, or with whole_registers=True the code registers of rx_afe as drawn."""
     vdd, cm, ui = corner.vdd, measure.common_mode(corner.vdd), plan.rate.ui
     stop = SOURCE_START + (len(plan.bits) + 2) * ui
     symbols = 2 * plan.bits - 1
@@ -68,15 +69,19 @@ def lane_deck(corner, plan, codes_a, codes_b):
     levels = [measure.EMF_VOLTS * symbols[0]] + list(measure.EMF_VOLTS * symbols)
     edges = plan.clock_edges(stop)
     deck = corner.preamble("lane: PRBS7 through the channel into rx_afe")
-    deck += f".include channel.sp\n.include {spice.ROOT / 'benches/held_code.sp'}\n"
-    deck += measure.held_netlist(corner.netlist.read_text(), codes_a, codes_b)
+    deck += ".include channel.sp\n"
+    if not whole_registers:
+        deck += f".include {measure.HELD_REGISTER}\n"
+        deck += measure.held_netlist(corner.netlist.read_text(), codes_a, codes_b)
     deck += measure.supply_lines(vdd)
     deck += measure.clock_pwl("ckp", "ckp", vdd, edges)
     deck += measure.clock_pwl("ckn", "ckn", vdd, [edge + plan.rate.half_rate / 2 for edge in edges])
     deck += measure.data_pwl("tx", "tx", times, levels, cm)
     deck += "xchannel txp txn rxp rxn channel\n"
-    deck += measure.rx_afe_instance(codes_a, codes_b, held=True)
+    deck += measure.rx_afe_instance(codes_a, codes_b, held=not whole_registers)
     deck += measure.register_start("xafe.xdeta.xnode", codes_a) + measure.register_start("xafe.xdetb.xnode", codes_b)
+    if whole_registers:
+        deck += measure.storage_start("xafe.xdeta.xnode", codes_a) + measure.storage_start("xafe.xdetb.xnode", codes_b)
     vectors = (["v(ckp_source)", "v(xafe.cka)", "v(xafe.ckb)", "v(clk250)", "i(vsupply)",
                 "v(xafe.xdeta.sump)", "v(xafe.xdeta.sumn)", "v(xafe.xdetb.sump)", "v(xafe.xdetb.sumn)",
                 "v(xafe.dqa)", "v(xafe.dqb)", "v(xafe.eqa)", "v(xafe.eqb)"]
@@ -98,7 +103,7 @@ ENERGY_VECTORS = ["v(lda_full)", "i(vregister_full)", "i(vregister_held)"]
 
 
 def register_energy_deck(corner, codes_a, codes_b, rate=NOMINAL):
-    """The ten code registers and their held stand-ins on ld edges of their own clock buffer and divider.
+    """The ten code registers and ten held registers on ld edges of their own clock buffer and divider.
 
     Each set hangs on a copy of rx_afe's clocks, divider and ld routes, with its own bench
     clocks and its own supply, so that the energy that the held lane leaves out is the
@@ -106,17 +111,14 @@ def register_energy_deck(corner, codes_a, codes_b, rate=NOMINAL):
     """
     vdd = corner.vdd
     _, afe = measure.subcircuit(measure.cards((spice.ROOT / "spice/rx_afe.sp").read_text()), "rx_afe")
-    divider = [card for card in afe if card.split()[-1] == "divider"]
     clocks = [card for card in afe if card.split()[-1] == "clocks"]
-    if len(divider) != 1 or len(clocks) != 1:
-        raise spice.SimulationError("rx_afe does not place one clocks and one divider")
-    divided = set(divider[0].split()[5:-3])
-    routes = [card for card in afe if "cparasitic" in card.split() and card.split()[1] in divided]
+    if len(clocks) != 1:
+        raise spice.SimulationError("rx_afe does not place one clocks")
+    divider, routes = measure.divider_cards()
 
     edges = measure.clock_edges(0.5e-9, ENERGY_STOP, rate)
     deck = corner.preamble("lane: code registers' own supply energy")
-    deck += f".include {spice.ROOT / 'benches/held_code.sp'}\n"
-    deck += measure.register_input(corner.netlist.read_text())
+    deck += f".include {measure.HELD_REGISTER}\n"
     deck += measure.supply_lines(vdd)
     starts = []
     for copy in ("full", "held"):
@@ -131,13 +133,14 @@ def register_energy_deck(corner, codes_a, codes_b, rate=NOMINAL):
         for side, codes in (("a", codes_a), ("b", codes_b)):
             for tap in measure.TAP_NAMES:
                 ld = f"ld{side}_{copy}"
+                outputs = " ".join(f"{side}_{copy}_{net}" for net in measure.register_outputs(tap).split())
                 if copy == "held":
-                    deck += f"x{side}_{tap}_held {ld} vdd_{copy} vss code_register_input\n"
+                    held = measure.held_register(tap, codes[tap], ld, outputs, vdd=f"vdd_{copy}")
+                    deck += held.replace(f"x{tap}_register ", f"x{side}_{tap}_held ", 1)
                     continue
                 inputs = " ".join("vdd" if bit else "vss" for bit in measure.code_bits(codes[tap]))
-                outputs = " ".join(f"{side}_{net}" for net in measure.register_outputs(tap).split())
                 deck += f"x{side}_{tap}_full {inputs} {ld} {outputs} vdd_{copy} vss code_register\n"
-                starts.append(measure.register_start("", codes, taps=(tap,)).replace("v(", f"v({side}_"))
+                starts.append(measure.register_start("", codes, taps=(tap,)).replace("v(", f"v({side}_{copy}_"))
     deck += "".join(starts)
     deck += transient(ENERGY_STOP, "energy.txt", ENERGY_VECTORS)
     return deck, ENERGY_VECTORS

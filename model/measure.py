@@ -88,7 +88,26 @@ def register_start(path, codes, taps=TAP_NAMES):
         for bit, value in enumerate(code_bits(codes[tap])):
             values.append(f"v({prefix}{tap}_q{bit})={'{vdd}' if value else 0}")
             values.append(f"v({prefix}{tap}_qb{bit})={0 if value else '{vdd}'}")
+    return initial_conditions(values)
+
+
+def initial_conditions(values):
     return "".join(f".ic {' '.join(values[index:index + 12])}\n" for index in range(0, len(values), 12))
+
+
+def storage_start(path, codes, taps=TAP_NAMES):
+    """.ic lines on the storage nodes of whole code registers, x{tap}_register under `path`.
+
+    Starting q and qb alone leaves the keeper free to settle either way, and a register that
+    starts on the wrong side kicks nb when it first loads.
+    """
+    prefix = f"{path}." if path else ""
+    values = []
+    for tap in taps:
+        for bit, value in enumerate(code_bits(codes[tap])):
+            values.append(f"v({prefix}x{tap}_register.xf{bit}.s)={'{vdd}' if value else 0}")
+            values.append(f"v({prefix}x{tap}_register.xf{bit}.sb)={0 if value else '{vdd}'}")
+    return initial_conditions(values)
 
 
 # The operating point goes straight to source stepping. On the whole receiver gmin
@@ -157,37 +176,30 @@ def subcircuit(found, name):
     raise spice.SimulationError(f"subcircuit {name} has no .ends")
 
 
-def register_input(netlist_text):
-    """code_register_input: the devices of code_register whose gate is ld, so that ld keeps its pin load."""
-    ports, body = subcircuit(cards(netlist_text), "code_register")
-    if "ld" not in ports:
-        raise spice.SimulationError("code_register has no ld pin")
-    kept = []
-    for card in body:
-        nodes = [token for token in card.split() if "=" not in token]
-        if "ld" not in nodes[1:-1]:
-            continue
-        if not re.search(r"_(n|p)mos$", nodes[-1]) or len(nodes) != 6 or nodes.index("ld") != 2:
-            raise spice.SimulationError(f"code_register uses ld other than as a transistor gate: {card}")
-        kept.append(card)
-    if not kept:
-        raise spice.SimulationError("no transistor of code_register takes ld at its gate")
-    return ".subckt code_register_input ld vdd vss\n" + "\n".join(kept) + "\n.ends code_register_input\n"
+HELD_REGISTER = spice.ROOT / "spice/held_register.sp"
+
+
+def held_register(tap, code, ld, outputs=None, vdd="vdd", vss="vss"):
+    """One tap's held_register, its storage nodes tied to the rails that the code's bits choose."""
+    bits = code_bits(code)
+    stored = [vdd if bit else vss for bit in bits] + [vss if bit else vdd for bit in bits]
+    outputs = register_outputs(tap) if outputs is None else outputs
+    return f"x{tap}_register {' '.join(stored)} {ld} {outputs} {vdd} {vss} held_register\n"
 
 
 def held_netlist(netlist_text, codes_a, codes_b):
-    """rx_afe_held: rx_afe with each code register replaced by its held code and its ld input stage.
+    """rx_afe_held: rx_afe with each code register replaced by a held_register at its detector's code.
 
     The registers hold constant codes through a lane run and take no part in the data path,
-    but they are about a thousand of the lane's transistors. Each is replaced by held_code at
-    the detector's code, which drives the DAC switch gates through the register's output
-    resistance, and by the register's own ld input devices, so lda and ldb keep their load.
-    The hierarchy is copied from spice/detector.sp and spice/rx_afe.sp as they stand.
+    but they are about a thousand of the lane's transistors. A held register keeps the
+    register's own ld inverters on the same ld net and its own switch drivers, so lda and ldb
+    keep their load and the DAC switch gates their drive. The hierarchy is copied from
+    spice/detector.sp and spice/rx_afe.sp as they stand.
     """
     detector = cards((spice.ROOT / "spice/detector.sp").read_text())
     afe = cards((spice.ROOT / "spice/rx_afe.sp").read_text())
     register_ports, _ = subcircuit(cards(netlist_text), "code_register")
-    text = register_input(netlist_text)
+    text = ""
 
     for side, codes in (("a", codes_a), ("b", codes_b)):
         ports, body = subcircuit(detector, "summing")
@@ -205,8 +217,7 @@ def held_netlist(netlist_text, codes_a, codes_b):
                 raise spice.SimulationError(f"register {tokens[0]} names no tap of its own")
             outputs = " ".join(pins[f"q{bit}"] for bit in range(CODE_BITS))
             outputs += " " + " ".join(pins[f"qb{bit}"] for bit in range(CODE_BITS))
-            lines.append(f"x{tap}_input {pins['ld']} {pins['vdd']} {pins['vss']} code_register_input")
-            lines.append(f"x{tap}_code {outputs} {pins['vss']} held_code value={codes[tap]}")
+            lines.append(held_register(tap, codes[tap], pins["ld"], outputs, pins["vdd"], pins["vss"]).strip())
             replaced.add(tap)
         if replaced != set(TAP_NAMES):
             raise spice.SimulationError(f"summing holds registers for {sorted(replaced)}, not every tap")
@@ -313,7 +324,7 @@ def frontend_deck(corner, codes, step_time, step_volts, clocks_stop, rate=NOMINA
     cm = common_mode(vdd)
     edges = clock_edges(1e-9, clocks_stop, rate)
     deck = corner.preamble("front end step and clock delay")
-    deck += f".include {spice.ROOT / 'benches/held_code.sp'}\n"
+    deck += f".include {HELD_REGISTER}\n"
     deck += held_netlist(corner.netlist.read_text(), codes, codes)
     deck += supply_lines(vdd)
     deck += clock_pwl("ckp", "ckp", vdd, edges)
@@ -515,6 +526,12 @@ AC_POINTS = "dec 20 1e6 40e9"
 # The clocks start two periods ahead of the first read. The reads start at 4 ns at every
 # rate, so a ramp deck's first level still settles 4.5 ns at 2 Gb/s and 4.3 ns at 2.5 Gb/s.
 READ_START = 4e-9
+# A deck that steps codes loads them into whole registers from the divider's lda, once every
+# four half-rate periods, so each code slot lasts that long. Its clocks start one period
+# before the reads start, where the divider started from DIVIDER_START sends lda on the second
+# edge (measured at tt), and every slot then starts on an lda edge.
+SLOT_PERIODS = 4
+DIVIDER_START = {"half": 0, "half_master": 1, "quarter": 0, "quarter_master": 0}
 
 
 class Schedule:
@@ -532,6 +549,7 @@ class Schedule:
         half = rate.half_rate
         self.start = READ_START
         self.first_edge = READ_START - 2 * half
+        self.slot = SLOT_PERIODS * half
         self.tap_codes, self.dc_codes, self.phase_steps, self.fine_cycles = (), (), (), 0
         self.fine_start = self.ramp_start = self.phase_start = None
         self.ramp_shares = ()
@@ -539,13 +557,16 @@ class Schedule:
         self.ramp_centre, self.ramp_span = 0.0, TRANSFER_VOLTS
         if kind == "taps":
             self.tap_codes, self.dc_codes = TAP_CODES, DC_CODES
+            self.first_edge = READ_START - half
             self.stop = self.slot_end(self.code_slots - 1) + half
         elif kind in ("fine", "short"):
             # The fine ramp goes ahead of the phase sweep, whose large steps leave a tail of
             # several millivolts through the CTLE's low zero for a few nanoseconds.
             self.tap_codes = SHORT_TAP_CODES if kind == "short" else ()
             self.fine_cycles = SHORT_FINE_CYCLES if kind == "short" else FINE_CYCLES
-            self.fine_start = self.start + (2 * half * (self.code_slots + 1) if self.code_slots else 0.0)
+            if self.code_slots:
+                self.first_edge = READ_START - half
+            self.fine_start = self.start + (self.slot * self.code_slots + 2 * half if self.code_slots else 0.0)
             self.phase_start = self.fine_start + half * (self.fine_cycles + 2)
             self.phase_steps = phase_centre + (SHORT_PHASE_STEPS if kind == "short" else PHASE_STEPS)
             self.stop = self.phase_start + half * (len(self.phase_steps) + 2)
@@ -565,9 +586,13 @@ class Schedule:
     def code_slots(self):
         return len(self.tap_codes) + len(self.dc_codes)
 
+    def slot_start(self, slot):
+        """Bench ckp edge whose lda loads a slot's code."""
+        return self.start + slot * self.slot
+
     def slot_end(self, slot):
         """Bench ckp edge that ends a code slot, the slicer edge after which reads its settled level."""
-        return self.start + (slot + 1) * 2 * self.rate.half_rate
+        return self.slot_start(slot + 1)
 
 
 def summing_deck(corner, schedule, codes, drive_volts, fine_volts, ramp_volts, fine_centre=0.0, ramp_centre=0.0):
@@ -575,7 +600,7 @@ def summing_deck(corner, schedule, codes, drive_volts, fine_volts, ramp_volts, f
     half = schedule.rate.half_rate
     edges = clock_edges(schedule.first_edge, schedule.stop, schedule.rate)
     deck = corner.preamble(f"summing node: {schedule.kind}")
-    deck += f".include {spice.ROOT / 'benches/held_code.sp'}\n"
+    deck += f".include {HELD_REGISTER}\n"
     deck += supply_lines(vdd)
     deck += clock_pwl("ckp", "ckp", vdd, edges)
     deck += clock_pwl("ckn", "ckn", vdd, [edge + half / 2 for edge in edges])
@@ -609,34 +634,28 @@ def summing_deck(corner, schedule, codes, drive_volts, fine_volts, ramp_volts, f
     deck += """xfront rxp rxn cp cn nb vdd vss front_end
 xclocks ckp ckn cka ckab ckb ckbb vdd vss clocks
 """
-    # Every code register is left out, and its q and qb pins are driven at the DAC switch
-    # gates through the register's output resistance. That leaves out two thirds of the
-    # deck's transistors, and with the two stepped registers in it the taps deck cost twice
-    # as much for each nanosecond as the others. A stepped code changes with a real edge
-    # 0.35 ns after a sampling edge, where a register loaded from lda would change. A
-    # register's load kick is far below the 0.04 mV that the code step bench reads at a 31
-    # to 32 step.
+    # code registers
     held = dict(codes, h2=32, lev=schedule.level_code, **schedule.held)
     sequences = {}
     if schedule.tap_codes:
         # h2 through its slots, 32 after them
-        changes = [schedule.start + slot * 2 * half + CODE_CHANGE for slot in range(len(schedule.tap_codes) + 1)]
-        sequences["h2"] = list(zip([0.0] + changes[1:], list(schedule.tap_codes) + [32]))
+        sequences["h2"] = list(schedule.tap_codes) + [32]
     if schedule.dc_codes:
         # DC through its own slots after h2's and back to its held code
-        first = len(schedule.tap_codes)
-        changes = [schedule.start + (first + slot) * 2 * half + CODE_CHANGE for slot in range(len(schedule.dc_codes) + 1)]
-        sequences["dc"] = list(zip([0.0] + changes, [codes["dc"]] + list(schedule.dc_codes) + [codes["dc"]]))
+        sequences["dc"] = [held["dc"]] * len(schedule.tap_codes) + list(schedule.dc_codes) + [held["dc"]]
+    ld = "lda" if sequences else "vss"
     for tap in TAP_NAMES:
         if tap in sequences:
-            deck += stepped_code(tap, sequences[tap], vdd)
+            deck += stepped_register(tap, sequences[tap], schedule, vdd)
         else:
-            deck += f"x{tap}_code {register_outputs(tap)} vss held_code value={held[tap]}\n"
+            deck += held_register(tap, held[tap], ld)
+    if sequences:
+        deck += divider_lines(vdd)
 
-    # h2 sign: high for the second sample of each slot, switched 0.1 ns after the edge
+    # h2 sign: high for the last sample of each slot, switched 0.1 ns after the edge
     steps = [(0.0, 0.0)]
     for slot in range(len(schedule.tap_codes)):
-        rise = schedule.start + slot * 2 * half + half + 0.1e-9
+        rise = schedule.slot_end(slot) - half + 0.1e-9
         steps += [(rise, vdd), (rise + half, 0.0)]
     deck += f"vsign2 sign2_source 0 pwl({logic_points(steps)})\nrsign2 sign2_source sign2 50\n"
     deck += "xguard2 sign2 s2p s2n vdd vss guard\nxguard3 vss s3p s3n vdd vss guard\nxguard4 vss s4p s4n vdd vss guard\n"
@@ -653,7 +672,7 @@ xb cp cn sumpb sumnb vss nb vdd vss summer
 xwire_dqa dqa vss cparasitic c=21f
 xwire_eqa eqa vss cparasitic c=21f
 """
-    vectors = ["v(ckp_source)", "v(cka)", "v(sumpa)", "v(sumna)", "v(dqa)", "v(eqa)"]
+    vectors = ["v(ckp_source)", "v(cka)", "v(sumpa)", "v(sumna)", "v(dqa)", "v(eqa)"] + (["v(lda)"] if sequences else [])
     small_signal = ""
     if schedule.kind == "short":
         small_signal = f"""ac {AC_POINTS}
@@ -681,28 +700,60 @@ set num_threads=1
     return deck, vectors
 
 
-CODE_CHANGE = 0.35e-9
+# The logic launches each code on clk250, about one period after the lda edge that loaded the
+# last, and drives the register inputs through LOGIC_OHMS with the data edge.
+CODE_LAUNCH = 0.35e-9
+LOGIC_OHMS = 1000
 
 
-def register_ohms(path=spice.ROOT / "benches/held_code.sp"):
-    """Output resistance of each bit's q and qb pins, high and low, as the held-code fixture gives them."""
-    found = re.findall(r"(?m)^rq(\d) q\d_source q\d \{(\d+)\*bit\d\+(\d+)\*\(1-bit\d\)\}", Path(path).read_text())
-    ohms = {int(bit): (float(high), float(low)) for bit, high, low in found}
-    if sorted(ohms) != list(range(CODE_BITS)):
-        raise spice.SimulationError(f"{path} does not give the output resistance of every code bit")
-    return [ohms[bit] for bit in range(CODE_BITS)]
+def divider_cards():
+    """rx_afe's divider and the routes of the nets it drives."""
+    _, afe = subcircuit(cards((spice.ROOT / "spice/rx_afe.sp").read_text()), "rx_afe")
+    divider = [card for card in afe if card.split()[-1] == "divider"]
+    if len(divider) != 1:
+        raise spice.SimulationError("rx_afe does not place one divider")
+    driven = set(divider[0].split()[5:-3])
+    routes = [card for card in afe if "cparasitic" in card.split() and card.split()[1] in driven]
+    return divider, routes
 
 
-def stepped_code(tap, sequence, vdd):
-    """q and qb pins of one tap driven through a code sequence of (time, code), each through the
-    resistance of its starting level as in the held-code fixture."""
+def divider_lines(vdd):
+    """The divider on the deck's clocks, started so that lda rises on the second cka edge.
+
+    Only the routes load its outputs, since the deck places no demux and detector B is a bare summer.
+    """
+    divider, routes = divider_cards()
+    start = " ".join(f"v(xdivider.{node})={vdd * level:g}" for node, level in DIVIDER_START.items())
+    return "\n".join(divider + routes) + f"\n.ic {start}\n"
+
+
+def stepped_register(tap, sequence, schedule, vdd):
+    """A whole code register on lda that holds sequence[k] through slot k, from the logic's pins."""
+    half = schedule.rate.half_rate
     text = ""
-    for bit, (high, low) in enumerate(register_ohms()):
-        for pin, inverted in ((f"{tap}_q{bit}", False), (f"{tap}_qb{bit}", True)):
-            steps = [(time, vdd * (((code >> bit) & 1) ^ inverted)) for time, code in sequence]
-            ohms = high if steps[0][1] > 0 else low
-            text += f"v{pin} {pin}_source 0 pwl({logic_points(steps)})\nr{pin} {pin}_source {pin} {ohms:g}\n"
-    return text
+    for bit in range(CODE_BITS):
+        steps = [(0.0, vdd * ((sequence[0] >> bit) & 1))]
+        steps += [(schedule.slot_start(slot - 1) + half + CODE_LAUNCH, vdd * ((code >> bit) & 1))
+                  for slot, code in enumerate(sequence) if slot]
+        pin = f"{tap}_c{bit}"
+        text += f"v{pin} {pin}_source 0 pwl({logic_points(steps)})\nr{pin} {pin}_source {pin} {LOGIC_OHMS}\n"
+    inputs = " ".join(f"{tap}_c{bit}" for bit in range(CODE_BITS))
+    text += f"x{tap}_register {inputs} lda {register_outputs(tap)} vdd vss code_register\n"
+    # The nodesets start the short deck's small-signal operating point on the same code.
+    start = register_start("", {tap: sequence[0]}, taps=(tap,)) + storage_start("", {tap: sequence[0]}, taps=(tap,))
+    return text + start + start.replace(".ic ", ".nodeset ")
+
+
+def check_loads(run, schedule):
+    """Every code slot, and the one after the last, must start on an lda edge, or the codes sit in the wrong slots."""
+    if "v(lda)" not in run.wave:
+        raise spice.SimulationError(f"the {schedule.kind} deck recorded no lda")
+    edges = waves.crossings(run.time, run.wave["v(lda)"], run.vdd / 2, "rise")
+    half = schedule.rate.half_rate
+    for slot in range(schedule.code_slots + 1):
+        start = schedule.slot_start(slot)
+        if not np.any((edges > start) & (edges < start + half)):
+            raise spice.SimulationError(f"no lda edge within a period after code slot {slot} starts in the {schedule.kind} deck")
 
 
 def logic_points(steps, edge=DATA_EDGE):
@@ -830,8 +881,8 @@ def slot_weights(run, schedule, shift):
     """Half the summer's step as the h2 sign flips in each code slot, read `shift` after the slicer edges."""
     weights, half = [], schedule.rate.half_rate
     for slot in range(len(schedule.tap_codes)):
-        before = run.edge(schedule.start + slot * 2 * half + half) + shift
-        after = run.edge(schedule.start + (slot + 1) * 2 * half) + shift
+        before = run.edge(schedule.slot_end(slot) - half) + shift
+        after = run.edge(schedule.slot_end(slot)) + shift
         low, high = run.level([before, after])
         weights.append(0.5 * (high - low))
     return weights
@@ -867,6 +918,7 @@ def summing_from_waves(runs, schedules, vdd):
                         for kind in LEVEL_DECKS]
 
     run = Clocked(*runs["taps"], vdd, schedules["taps"].rate)
+    check_loads(run, schedules["taps"])
     table = TapTable(np.arange(2 ** CODE_BITS), superpose(TAP_CODES, slot_weights(run, schedules["taps"], sampling_offset)))
     dc_table = TapTable(table.codes, dc_weights(table.weights, dc_span(run, schedules["taps"], sampling_offset)))
 
@@ -958,6 +1010,7 @@ def short_point(corner, front, node, label):
 
 def short_from_waves(tran, small, schedule, corner):
     run = Clocked(*tran, corner.vdd, schedule.rate)
+    check_loads(run, schedule)
     data_threshold = fine_threshold(run, schedule)
     sampling_offset = phase_sweep(run, schedule, data_threshold)[0]
     weight = slot_weights(run, schedule, sampling_offset)[0]
@@ -1000,8 +1053,8 @@ def sampling_dip(run, taps, sampling_offset):
         values = []
         for code in (0, 63):
             slot = taps.tap_codes.index(code)
-            before = run.edge(taps.start + slot * 2 * half + half) + shift
-            after = run.edge(taps.start + (slot + 1) * 2 * half) + shift
+            before = run.edge(taps.slot_end(slot) - half) + shift
+            after = run.edge(taps.slot_end(slot)) + shift
             low, high = run.level([before, after])
             values.append(0.5 * (high - low))
         swings[when] = values[0] - values[1]

@@ -18,24 +18,6 @@ def held_cards(text, name):
     return measure.subcircuit(measure.cards(text), name)
 
 
-# register stand-in
-
-def test_register_input_keeps_the_devices_on_ld_only():
-    text = measure.register_input(REGISTER)
-    ports, body = held_cards(text, "code_register_input")
-    assert ports == ["ld", "vdd", "vss"]
-    assert [card.split()[0] for card in body] == ["xmi1", "xmi2"]
-    assert all(card.split()[2] == "ld" for card in body)
-
-
-def test_register_input_refuses_ld_anywhere_but_a_gate():
-    changed = REGISTER.replace("xf0 c0 lp lb q0", "xf0 c0 ld lb q0")
-    with pytest.raises(spice.SimulationError):
-        measure.register_input(changed)
-    with pytest.raises(spice.SimulationError):
-        measure.register_input(REGISTER.replace(".subckt code_register ", ".subckt other_register "))
-
-
 # held hierarchy
 
 def test_held_netlist_replaces_each_register_with_its_own_detector_code():
@@ -44,12 +26,16 @@ def test_held_netlist_replaces_each_register_with_its_own_detector_code():
     for side, codes in (("a", CODES_A), ("b", CODES_B)):
         _, body = held_cards(text, f"summing_held_{side}")
         assert not [card for card in body if card.endswith("code_register")]
-        values = {card.split()[0]: card.split()[-1] for card in body if "held_code" in card}
-        assert values == {f"x{tap}_code": f"value={codes[tap]}" for tap in measure.TAP_NAMES}
-        inputs = [card for card in body if card.endswith("code_register_input")]
-        assert len(inputs) == 5 and all(card.split()[1] == "ld" for card in inputs)
+        held = {card.split()[0]: card.split() for card in body if card.endswith(" held_register")}
+        assert sorted(held) == sorted(f"x{tap}_register" for tap in measure.TAP_NAMES)
+        for tap in measure.TAP_NAMES:
+            tokens = held[f"x{tap}_register"]
+            stored = ["vdd" if bit else "vss" for bit in measure.code_bits(codes[tap])]
+            assert tokens[1:7] == stored and tokens[7:13] == ["vss" if net == "vdd" else "vdd" for net in stored]
+            assert tokens[13] == "ld" and tokens[14:26] == measure.register_outputs(tap).split()
+            assert tokens[26:28] == ["vdd", "vss"]
         kept = [card for card in original if not card.endswith("code_register")]
-        assert [card for card in body if "held_code" not in card and "code_register_input" not in card] == kept
+        assert [card for card in body if not card.endswith(" held_register")] == kept
 
 
 def test_held_netlist_keeps_rx_afe_but_for_its_detectors():
@@ -86,25 +72,40 @@ def test_lane_deck_places_the_held_receiver(corner):
     deck, _ = lane.lane_deck(corner, plan, CODES_A, CODES_B)
     top = [card for card in measure.cards(deck) if card.startswith("xafe ")]
     assert len(top) == 1 and top[0].endswith(" rx_afe_held")
-    assert "benches/held_code.sp" in deck and ".subckt rx_afe_held" in deck
+    assert "spice/held_register.sp" in deck and ".subckt rx_afe_held" in deck
+    assert ".xf0.s)" not in deck
+
+
+def test_lane_deck_with_whole_registers_places_rx_afe_and_starts_every_flop(corner):
+    plan = lane.Plan(np.array([0, 1] * 20), 4e-9, 0.1e-9, 0.1e-9)
+    deck, vectors = lane.lane_deck(corner, plan, CODES_A, CODES_B, whole_registers=True)
+    top = [card for card in measure.cards(deck) if card.startswith("xafe ")]
+    assert len(top) == 1 and top[0].endswith(" rx_afe")
+    assert "held_register" not in deck and "rx_afe_held" not in deck
+    # A's h2 register holds 25 (bits 0, 3 and 4), B's lev register 49 (bits 0, 4 and 5)
+    assert "v(xafe.xdeta.xnode.xh2_register.xf0.s)={vdd}" in deck and "v(xafe.xdeta.xnode.xh2_register.xf1.s)=0" in deck
+    assert "v(xafe.xdetb.xnode.xlev_register.xf5.sb)=0" in deck and "v(xafe.xdetb.xnode.xlev_register.xf1.sb)={vdd}" in deck
+    assert vectors == lane.lane_deck(corner, plan, CODES_A, CODES_B)[1]
 
 
 # registers' own energy
 
-def test_energy_deck_hangs_ten_registers_and_ten_stand_ins_on_their_own_supplies(corner):
+def test_energy_deck_hangs_ten_registers_and_ten_held_ones_on_their_own_supplies(corner):
     deck, _ = lane.register_energy_deck(corner, CODES_A, CODES_B)
     found = measure.cards(deck)
     full = [card for card in found if card.endswith(" code_register")]
-    held = [card for card in found if card.endswith(" code_register_input") and card.startswith("x")]
+    held = [card for card in found if card.endswith(" held_register") and card.startswith("x")]
     assert len(full) == 10 and all(card.split()[-3] == "vdd_full" for card in full)
-    assert len(held) == 10 and all(card.split()[2] == "vdd_held" for card in held)
+    assert len(held) == 10 and all(card.split()[-3] == "vdd_held" for card in held)
     assert sorted(card.split()[7] for card in full) == ["lda_full"] * 5 + ["ldb_full"] * 5
-    assert sorted(card.split()[1] for card in held) == ["lda_held"] * 5 + ["ldb_held"] * 5
+    assert sorted(card.split()[13] for card in held) == ["lda_held"] * 5 + ["ldb_held"] * 5
     for copy in ("full", "held"):
         assert sum(card.split()[-1] == "divider" and f"lda_{copy}" in card.split() for card in found) == 1
         assert sum(card.split()[1:2] == [f"lda_{copy}"] and "cparasitic" in card for card in found) == 1
-    # A's h2 register takes code 25 (bits 0, 3 and 4)
+    # A's h2 register takes code 25 (bits 0, 3 and 4), and so do the storage nodes of its held one
     assert full[0].split()[1:7] == ["vdd", "vss", "vss", "vdd", "vdd", "vss"]
+    assert held[0].split()[0] == "xa_h2_held" and held[0].split()[1:7] == ["vdd_held", "vss", "vss", "vdd_held", "vdd_held", "vss"]
+    assert "spice/held_register.sp" in deck
 
 
 def energy_waves(first_period_ma=3.0, later_ma=1.0, held_ma=0.1, period=4e-9, stop=13e-9):

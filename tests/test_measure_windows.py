@@ -65,7 +65,7 @@ class SlotRun:
         return bench_edge + 80e-12
 
     def level(self, instants):
-        slots = np.floor((np.asarray(instants) - self.schedule.start - 0.4e-9) / (2 * measure.HALF_RATE)).astype(int)
+        slots = np.floor((np.asarray(instants) - self.schedule.start - 0.4e-9) / self.schedule.slot).astype(int)
         return np.array([self.levels.get(slot, 0.0) for slot in slots])
 
 
@@ -84,69 +84,103 @@ def pwl_steps(deck, source):
     return np.array(values[0::2]), np.array(values[1::2])
 
 
+def register_code(deck, tap, time):
+    """Code at a whole register's inputs at `time`, from the logic's sources."""
+    read = lambda bit: np.interp(time, *pwl_steps(deck, f"v{tap}_c{bit}")) > VDD / 2
+    return sum(int(read(bit)) << bit for bit in range(6))
+
+
 def test_taps_deck_steps_the_dc_code_after_h2_and_no_other_deck_steps_it(tmp_path):
     corner = Corner("tt", VDD, 27.0, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
     taps = measure.Schedule("taps")
     deck, _ = measure.summing_deck(corner, taps, measure.QUIET_CODES, 0.3, 0.06, 0.9)
-    first = taps.start + len(taps.tap_codes) * 2 * measure.HALF_RATE
-    times, volts = pwl_steps(deck, "vdc_q5")
+    first = taps.slot_start(len(taps.tap_codes))
+    times, volts = pwl_steps(deck, "vdc_c5")
     assert volts[0] == VDD and volts[-1] == VDD
-    assert np.all(times[volts < VDD / 2] > first - 1e-9) and np.all(times < taps.stop)
-    times, volts = pwl_steps(deck, "vdc_q0")
+    assert np.all(times[volts < VDD / 2] > first - taps.slot) and np.all(times < taps.stop)
+    times, volts = pwl_steps(deck, "vdc_c0")
     assert volts[0] == 0 and VDD in volts and volts[-1] == 0
     for kind in ("fine", "transfer", "low_code", "check_code", "high_code", "short"):
         deck, _ = measure.summing_deck(corner, measure.Schedule(kind), dict(measure.QUIET_CODES, dc=27), 0.3, 0.06, 0.9)
-        assert "vdc_q5" not in deck
-        assert "\nxdc_code dc_q0 dc_q1 dc_q2 dc_q3 dc_q4 dc_q5 dc_qb0 " in deck and " held_code value=27\n" in deck
+        assert "vdc_c5" not in deck
+        # 27 is bits 0, 1, 3 and 4
+        assert "\nxdc_register vdd vdd vss vdd vdd vss vss vss vdd vss vss vdd " in deck and " held_register\n" in deck
 
 
-def test_stepped_codes_drive_the_switch_gates_and_the_others_are_held(tmp_path):
+def test_stepped_codes_go_through_whole_registers_on_lda_and_the_others_are_held(tmp_path):
     corner = Corner("tt", VDD, 27.0, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
     codes = {"h2": 5, "h3": 60, "h4": 3, "dc": 27, "lev": 9}
     driven = {"taps": {"h2", "dc"}, "short": {"h2"}, "fine": set(), "transfer": set(), "low_code": set(),
               "check_code": set(), "high_code": set()}
     for kind, expected in driven.items():
         schedule = measure.Schedule(kind)
-        deck, _ = measure.summing_deck(corner, schedule, codes, 0.3, 0.06, 0.9)
-        assert "code_register" not in deck and "vload" not in deck and ".ic " not in deck, kind
-        found = {tap for tap in measure.TAP_NAMES if f"\nv{tap}_q0 {tap}_q0_source 0 pwl(" in deck}
-        assert found == expected, kind
-        held = {tap for tap in measure.TAP_NAMES if f"\nx{tap}_code " in deck}
-        assert held == set(measure.TAP_NAMES) - expected, kind
+        deck, vectors = measure.summing_deck(corner, schedule, codes, 0.3, 0.06, 0.9)
+        whole = {card.split()[0] for card in measure.cards(deck) if card.endswith(" code_register")}
+        assert whole == {f"x{tap}_register" for tap in expected}, kind
+        held = {card.split()[0]: card.split() for card in measure.cards(deck) if card.endswith(" held_register")}
+        assert set(held) == {f"x{tap}_register" for tap in set(measure.TAP_NAMES) - expected}, kind
+        # held registers hang on lda where the deck has a divider, on vss where it has none
+        ld = "lda" if expected else "vss"
+        assert all(tokens[13] == ld for tokens in held.values()), kind
+        assert ("xdivider " in deck) == bool(expected) and ("v(lda)" in vectors) == bool(expected), kind
+        assert "vload" not in deck and "held_code" not in deck, kind
         h3 = schedule.held.get("h3", 60)
-        assert f"xh3_code h3_q0" in deck and f" held_code value={h3}\n" in deck
-        assert f" held_code value={schedule.level_code}\n" in deck
+        assert held["xh3_register"][1:7] == ["vdd" if bit else "vss" for bit in measure.code_bits(h3)], kind
+        assert held["xlev_register"][1:7] == ["vdd" if bit else "vss" for bit in measure.code_bits(schedule.level_code)], kind
         if "h2" not in expected:
-            assert "xh2_code h2_q0 h2_q1 h2_q2 h2_q3 h2_q4 h2_q5 h2_qb0 h2_qb1 h2_qb2 h2_qb3 h2_qb4 h2_qb5 vss held_code value=32\n" in deck
+            assert held["xh2_register"][1:7] == ["vss"] * 5 + ["vdd"], kind
+        for tap in expected:
+            assert f".ic v(x{tap}_register.xf0.s)=" in deck and f".nodeset v(x{tap}_register.xf0.s)=" in deck, kind
+        assert (".ic v(xdivider.half)=0 " in deck) == bool(expected), kind
 
 
-def test_stepped_code_walks_its_slots_with_the_pins_resistance(tmp_path):
+def test_stepped_register_takes_each_slots_code_a_period_after_the_last_load(tmp_path):
     corner = Corner("tt", VDD, 27.0, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
     taps = measure.Schedule("taps")
     deck, _ = measure.summing_deck(corner, taps, measure.QUIET_CODES, 0.3, 0.06, 0.9)
-    read = lambda time, pin: np.interp(time, *pwl_steps(deck, f"v{pin}")) > VDD / 2
+    half = measure.HALF_RATE
     for slot, code in enumerate(measure.TAP_CODES):
-        middle = taps.start + slot * 2 * measure.HALF_RATE + measure.HALF_RATE
-        value = sum(int(read(middle, f"h2_q{bit}")) << bit for bit in range(6))
-        inverse = sum(int(read(middle, f"h2_qb{bit}")) << bit for bit in range(6))
-        assert value == code and inverse == 63 - code, slot
-    after = taps.slot_end(len(measure.TAP_CODES) - 1) + measure.HALF_RATE
-    assert sum(int(read(after, f"h2_q{bit}")) << bit for bit in range(6)) == 32
+        # lda loads at the slot's start, so the code must stand at the pins through the period before it
+        assert register_code(deck, "h2", taps.slot_start(slot) - 0.1e-9) == code, slot
+        assert register_code(deck, "h2", taps.slot_start(slot) + 0.2e-9) == code, slot
+    after = taps.slot_end(len(measure.TAP_CODES) - 1)
+    assert register_code(deck, "h2", after) == 32
     for slot, code in enumerate(measure.DC_CODES):
-        middle = taps.start + (len(measure.TAP_CODES) + slot) * 2 * measure.HALF_RATE + measure.HALF_RATE
-        assert sum(int(read(middle, f"dc_q{bit}")) << bit for bit in range(6)) == code
-    assert sum(int(read(taps.stop, f"dc_q{bit}")) << bit for bit in range(6)) == measure.QUIET_CODES["dc"]
-    # h2 starts at code 0, so q0 is low and takes the low resistance, qb0 the high one
-    assert "\nrh2_q0 h2_q0_source h2_q0 2805\n" in deck and "\nrh2_qb0 h2_qb0_source h2_qb0 1296\n" in deck
-    assert "\nrh2_qb5 h2_qb5_source h2_qb5 337\n" in deck
+        assert register_code(deck, "dc", taps.slot_start(len(measure.TAP_CODES) + slot)) == code
+    assert register_code(deck, "dc", taps.stop) == measure.QUIET_CODES["dc"]
+    assert register_code(deck, "dc", taps.slot_start(0)) == measure.QUIET_CODES["dc"]
+    assert "\nrh2_c0 h2_c0_source h2_c0 1000\n" in deck
+    # the register starts on code 0, in .ic and nodeset alike
+    assert ".ic v(h2_q0)=0 v(h2_qb0)={vdd}" in deck and ".nodeset v(xh2_register.xf0.s)=0 v(xh2_register.xf0.sb)={vdd}" in deck
+    # h2's sign is high for the last sample of each slot only
+    sign = lambda time: np.interp(time, *pwl_steps(deck, "vsign2")) > VDD / 2
+    for slot in range(len(measure.TAP_CODES)):
+        assert not sign(taps.slot_end(slot) - half) and sign(taps.slot_end(slot) - 0.05e-9)
 
 
-def test_register_resistance_is_read_from_the_fixture_and_must_be_whole(tmp_path):
-    assert measure.register_ohms()[5] == (337.0, 700.0)
-    text = (measure.spice.ROOT / "benches/held_code.sp").read_text()
-    (tmp_path / "held.sp").write_text(text.replace("rq5 ", "* rq5 "))
+class LoadRun:
+    def __init__(self, edges, stop):
+        self.time = np.arange(0.0, stop, 5e-12)
+        self.vdd = VDD
+        ld = np.zeros_like(self.time)
+        for edge in edges:
+            ld[(self.time >= edge) & (self.time < edge + 2e-9)] = VDD
+        self.wave = {"v(lda)": ld}
+
+
+def test_load_check_wants_an_lda_edge_at_every_slot_start():
+    taps = measure.Schedule("taps")
+    starts = [taps.slot_start(slot) for slot in range(taps.code_slots + 1)]
+    measure.check_loads(LoadRun([start + 0.3e-9 for start in starts], taps.stop), taps)
+    # a divider a period late puts every code in the wrong slot
     with pytest.raises(spice.SimulationError):
-        measure.register_ohms(tmp_path / "held.sp")
+        measure.check_loads(LoadRun([start + 1.3e-9 for start in starts], taps.stop), taps)
+    with pytest.raises(spice.SimulationError):
+        measure.check_loads(LoadRun([start + 0.3e-9 for start in starts[:-1]], taps.stop), taps)
+    run = LoadRun([], taps.stop)
+    del run.wave["v(lda)"]
+    with pytest.raises(spice.SimulationError):
+        measure.check_loads(run, taps)
 
 
 def test_block_comparison_reads_the_largest_change_in_band():
@@ -186,10 +220,9 @@ def test_ramp_decks_settle_at_their_first_level_and_hold_their_codes(tmp_path):
         assert 2 * (volts[-1] - cm) == pytest.approx(centre + span, abs=1e-4)
         assert times[3] > schedule.ramp_start - measure.HALF_RATE
         assert schedule.ramp_start + measure.HALF_RATE - times[2] >= 4e-9
-        held = f"\nxlev_code lev_q0 lev_q1 lev_q2 lev_q3 lev_q4 lev_q5 lev_qb0 lev_qb1 lev_qb2 lev_qb3 lev_qb4 lev_qb5 vss held_code value={schedule.level_code}\n"
-        assert held in deck
+        assert measure.held_register("lev", schedule.level_code, "vss") in deck
         for tap, code in schedule.held.items():
-            assert f"\nx{tap}_code {tap}_q0 " in deck and f"{tap}_qb5 vss held_code value={code}\n" in deck
+            assert measure.held_register(tap, code, "vss") in deck
         assert ".ic " not in deck
 
 
