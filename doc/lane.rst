@@ -34,19 +34,25 @@ Summing node
   Six decks run three at a time, each with the pads, termination, bias, CTLE,
   clock buffer, detector A's summing node (summer, five tap DACs, dLev
   network, data and error slicers) and detector B's summer as the second CTLE
-  load. No deck has a code register. Each DAC's switch gates are driven
-  through the registers' output resistance (``benches/held_code.sp``), held
-  at one code or, for h2 and DC in the taps deck and h2 in the short deck of
-  the ramp, stepped with real edges 0.35 ns after a sampling edge, where a
-  register loaded from ``lda`` would change them. That leaves out about two
-  thirds of a deck's transistors. A register's own load kick on the summing
-  node is far smaller than the glitch that the code step bench reads at a 31
-  to 32 step, so leaving it out hardly moves the tap table (see the design
-  notes). The lane holds its codes in the same way (see below).
+  load. A code that stays put through a deck comes from a held register
+  (``spice/held_register.sp``), the code register's own ld inverters and
+  switch drivers with the same sizes, each bit's storage node tied to
+  ``vdd`` or ``vss`` by the code. Only the taps deck changes codes. It places
+  whole registers (``code_register``) for h2 and DC and the divider block on
+  the deck's own clocks, and all five registers hang on its ``lda``. The
+  logic's code bits reach the whole registers' inputs through 1 kohm with 30
+  ps edges, 0.35 ns after the bench edge one period past the last load, where
+  ``clk250`` launches them in the lane. The other decks have no divider and
+  tie the held registers' ``ld`` to ``vss``. The lane holds its codes in the
+  same way (see below).
 
   The taps deck steps the h2 code through 0, 1, 2, 4, 8, 16, 32 and 63 and
-  flips the h2 sign 0.1 ns after the sampling edge between two samples, so
-  each tap weight is read at the sampling instant one period after the flip.
+  each code holds for one ld period, four half-rate periods. The divider
+  starts from a fixed state, so ``lda`` rises on the second ``cka`` edge and
+  every slot starts on an ``lda`` edge, and the bench fails if a slot has no
+  ``lda`` edge within a period of its start. The h2 sign flips 0.1 ns after
+  the sampling edge before the last sample of each slot, so each tap weight is
+  read at the sampling instant one period after the flip.
   The other codes follow from the bits' weights, and code 63 must agree with
   their sum to 2% of full scale. The deck then steps the DC code through 0
   and 63 (its sign is tied high) and reads the summer at the sampling
@@ -147,19 +153,18 @@ The ten code registers hold constant codes through a run and carry no data,
 yet they hold about a thousand of the lane's transistors. The lane deck
 therefore places ``rx_afe_held``, a copy of ``rx_afe`` that
 ``model/measure.py`` builds at run time from ``spice/rx_afe.sp`` and
-``spice/detector.sp``. In it, every register is replaced by ``held_code`` at
-that detector's trained code (``benches/held_code.sp``, the same fixture as in
-the measurement decks) and by the register's own ld input inverter (the two
-transistors of ``code_register`` whose gate is ``ld``), so ``lda`` and ``ldb``
-see the same gates and route as before. Everything else, from the pads to the
-demux outputs, is the netlist that the other benches simulate.
+``spice/detector.sp``. In it, every register is a ``held_register`` at that
+detector's trained code, on the same ``ld`` net and the same switch gates, so
+``lda`` and ``ldb`` see the same gates and route as before and the DACs get
+the register's own drivers. Everything else, from the pads to the demux
+outputs, is the netlist that the other benches simulate.
 
 The registers still draw supply current on every ld edge, and the energy row
 must include it. A short deck at the same corner places two copies of
 ``rx_afe``'s clock buffers, divider and divided-clock routes, each with its own
 bench clocks. One copy loads ``lda`` and ``ldb`` with the ten real registers
-at the lane's codes, the other with the ten ld input inverters, and each set
-has a supply of its own. The difference of the two supplies' mean current,
+at the lane's codes, the other with ten held registers at the same codes, and
+each set has a supply of its own. The difference of the two supplies' mean current,
 over the second ld period of an 11 ns run, is added to the lane's energy and
 printed as ``register_energy_pj_per_bit``. The first ld period is left out
 because the registers draw more while they settle from their start state.
@@ -233,8 +238,8 @@ Figures
      - mean supply current times VDD over the checked words, times one UI,
        plus ``register_energy_pj_per_bit``
    * - ``register_energy_pj_per_bit``
-     - the code registers' own supply energy per bit beyond their ld input
-       inverters, from the register energy deck
+     - the code registers' own supply energy per bit beyond the held
+       registers, from the register energy deck
    * - ``eout_mismatches``
      - error demux bits that disagree with the summer voltage against the
        measured error threshold, 10 mV margin

@@ -111,7 +111,11 @@ where that is none of the four (at tt). A short deck is the summing-node deck
 with an AC analysis of the front end, one tap code (0) read at the sampling
 instant, a 9-cycle ramp through the data slicer's threshold, and a 10-step
 phase sweep 10 ps apart whose boundary is fitted between steps from the
-slicer's resolution times (see the lane bench notes).
+slicer's resolution times (see the lane bench notes). It holds h2 at code 0
+all through and h3 at 63 against it, so it loads no code and needs neither a
+whole register nor the divider. The pair's centre error leaves a millivolt or
+so on the summer, the same in every short deck, so it drops out of the
+differences below.
 
 Every change is taken between two short decks, the point's and the corner's
 own, so both carry the same phase grid, h2 code and ramp. The short deck's

@@ -82,17 +82,7 @@ def register_start(path, codes, taps=TAP_NAMES):
 
     An empty path names the register outputs at the top level of a deck.
     """
-    prefix = f"{path}." if path else ""
-    values = []
-    for tap in taps:
-        for bit, value in enumerate(code_bits(codes[tap])):
-            values.append(f"v({prefix}{tap}_q{bit})={'{vdd}' if value else 0}")
-            values.append(f"v({prefix}{tap}_qb{bit})={0 if value else '{vdd}'}")
-    return initial_conditions(values)
-
-
-def initial_conditions(values):
-    return "".join(f".ic {' '.join(values[index:index + 12])}\n" for index in range(0, len(values), 12))
+    return code_start(path, codes, taps, lambda tap, bit: (f"{tap}_q{bit}", f"{tap}_qb{bit}"))
 
 
 def storage_start(path, codes, taps=TAP_NAMES):
@@ -101,13 +91,19 @@ def storage_start(path, codes, taps=TAP_NAMES):
     Starting q and qb alone leaves the keeper free to settle either way, and a register that
     starts on the wrong side kicks nb when it first loads.
     """
+    return code_start(path, codes, taps, lambda tap, bit: (f"x{tap}_register.xf{bit}.s", f"x{tap}_register.xf{bit}.sb"))
+
+
+def code_start(path, codes, taps, nodes):
+    """.ic lines that set each bit's pair of `nodes(tap, bit)` to the code and its complement."""
     prefix = f"{path}." if path else ""
     values = []
     for tap in taps:
         for bit, value in enumerate(code_bits(codes[tap])):
-            values.append(f"v({prefix}x{tap}_register.xf{bit}.s)={'{vdd}' if value else 0}")
-            values.append(f"v({prefix}x{tap}_register.xf{bit}.sb)={0 if value else '{vdd}'}")
-    return initial_conditions(values)
+            true, complement = nodes(tap, bit)
+            values.append(f"v({prefix}{true})={'{vdd}' if value else 0}")
+            values.append(f"v({prefix}{complement})={0 if value else '{vdd}'}")
+    return "".join(f".ic {' '.join(values[index:index + 12])}\n" for index in range(0, len(values), 12))
 
 
 # The operating point goes straight to source stepping. On the whole receiver gmin
@@ -517,6 +513,10 @@ LEVEL_DECKS = {"low_code": (LEVEL_CODES[0], 53, 0.050), "check_code": (CHECK_COD
 # threshold ramp and a narrow phase sweep, with the front end from a small-signal analysis
 # ahead of the transient
 SHORT_TAP_CODES = (0,)
+# The short deck runs at every point of the ramp, so it loads no code and needs neither a
+# whole register nor the divider. h2 stays at code 0 all through it, and h3 at 63 takes h2's
+# weight back off the summer outside the slot, within the DACs' centre error.
+SHORT_HELD = {"h2": 0, "h3": 63}
 SHORT_PHASE_STEPS = np.arange(-45e-12, 46e-12, 10e-12)
 # At ff and 125 C the data threshold sat below the start of a +-8 mV ramp, so the
 # ramp spans +-12 mV in 2.7 mV steps.
@@ -526,8 +526,8 @@ AC_POINTS = "dec 20 1e6 40e9"
 # The clocks start two periods ahead of the first read. The reads start at 4 ns at every
 # rate, so a ramp deck's first level still settles 4.5 ns at 2 Gb/s and 4.3 ns at 2.5 Gb/s.
 READ_START = 4e-9
-# A deck that steps codes loads them into whole registers from the divider's lda, once every
-# four half-rate periods, so each code slot lasts that long. Its clocks start one period
+# The taps deck loads its codes into whole registers from the divider's lda, once every four
+# half-rate periods, so each of its code slots lasts that long. Its clocks start one period
 # before the reads start, where the divider started from DIVIDER_START sends lda on the second
 # edge (measured at tt), and every slot then starts on an lda edge.
 SLOT_PERIODS = 4
@@ -549,7 +549,7 @@ class Schedule:
         half = rate.half_rate
         self.start = READ_START
         self.first_edge = READ_START - 2 * half
-        self.slot = SLOT_PERIODS * half
+        self.slot, self.stepped = 2 * half, kind == "taps"
         self.tap_codes, self.dc_codes, self.phase_steps, self.fine_cycles = (), (), (), 0
         self.fine_start = self.ramp_start = self.phase_start = None
         self.ramp_shares = ()
@@ -557,15 +557,14 @@ class Schedule:
         self.ramp_centre, self.ramp_span = 0.0, TRANSFER_VOLTS
         if kind == "taps":
             self.tap_codes, self.dc_codes = TAP_CODES, DC_CODES
-            self.first_edge = READ_START - half
+            self.first_edge, self.slot = READ_START - half, SLOT_PERIODS * half
             self.stop = self.slot_end(self.code_slots - 1) + half
         elif kind in ("fine", "short"):
             # The fine ramp goes ahead of the phase sweep, whose large steps leave a tail of
             # several millivolts through the CTLE's low zero for a few nanoseconds.
             self.tap_codes = SHORT_TAP_CODES if kind == "short" else ()
+            self.held = SHORT_HELD if kind == "short" else {}
             self.fine_cycles = SHORT_FINE_CYCLES if kind == "short" else FINE_CYCLES
-            if self.code_slots:
-                self.first_edge = READ_START - half
             self.fine_start = self.start + (self.slot * self.code_slots + 2 * half if self.code_slots else 0.0)
             self.phase_start = self.fine_start + half * (self.fine_cycles + 2)
             self.phase_steps = phase_centre + (SHORT_PHASE_STEPS if kind == "short" else PHASE_STEPS)
@@ -635,12 +634,11 @@ def summing_deck(corner, schedule, codes, drive_volts, fine_volts, ramp_volts, f
 xclocks ckp ckn cka ckab ckb ckbb vdd vss clocks
 """
     # code registers
-    held = dict(codes, h2=32, lev=schedule.level_code, **schedule.held)
+    held = {**codes, "h2": 32, "lev": schedule.level_code, **schedule.held}
     sequences = {}
-    if schedule.tap_codes:
+    if schedule.stepped:
         # h2 through its slots, 32 after them
         sequences["h2"] = list(schedule.tap_codes) + [32]
-    if schedule.dc_codes:
         # DC through its own slots after h2's and back to its held code
         sequences["dc"] = [held["dc"]] * len(schedule.tap_codes) + list(schedule.dc_codes) + [held["dc"]]
     ld = "lda" if sequences else "vss"
@@ -1010,7 +1008,6 @@ def short_point(corner, front, node, label):
 
 def short_from_waves(tran, small, schedule, corner):
     run = Clocked(*tran, corner.vdd, schedule.rate)
-    check_loads(run, schedule)
     data_threshold = fine_threshold(run, schedule)
     sampling_offset = phase_sweep(run, schedule, data_threshold)[0]
     weight = slot_weights(run, schedule, sampling_offset)[0]

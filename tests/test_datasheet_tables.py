@@ -345,3 +345,27 @@ def test_a_marker_that_begins_another_is_not_taken_for_it():
             "\n.. generated budget: tools/datasheet_tables.py, do not edit by hand\nB\n.. end of generated budget\n")
     out = tables.replace(text, "budget", "new")
     assert "\nA\n" in out and "\nB\n" not in out and "new" in out
+
+
+def test_budget_status_in_either_order_and_refuses_garbage():
+    assert tables.budget_status(0.189, 0.2) == "met"
+    assert tables.budget_status(0.2, 0.189) == "over by 5.8%"
+    assert tables.budget_status(0.46, 0.4) == "over by 15%"
+    assert tables.budget_status(0.4, 0.4) == "met"
+    assert tables.budget_status(0.05, None) == "no budget"
+    with pytest.raises(tables.TableError):
+        tables.budget_status(float("nan"), 0.4)
+    with pytest.raises(tables.TableError):
+        tables.budget_status(0.4, 0.0)
+
+
+def test_registers_have_a_budget_row_of_their_own(tmp_path):
+    run = make_run(tmp_path)
+    path = tmp_path / "build/power/power.json"
+    data = json.loads(path.read_text())
+    path.write_text(json.dumps({**data, "groups": {**data["groups"], "registers": 0.189, "retiming": 0.423}}))
+    table = tables.power_table(run)
+    assert cells_of(table, "Ten code registers") == ["0.189", "0.2", "met"]
+    assert cells_of(table, "Retiming latches and guard delays") == ["0.423", "0.4", "over by 5.7%"]
+    assert cells_of(table, "Total")[1:] == ["14.0", "met"]
+    assert cells_of(table, "Pads and termination (common-mode divider)")[1:] == ["none", "no budget"]

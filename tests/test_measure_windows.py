@@ -110,10 +110,11 @@ def test_taps_deck_steps_the_dc_code_after_h2_and_no_other_deck_steps_it(tmp_pat
 def test_stepped_codes_go_through_whole_registers_on_lda_and_the_others_are_held(tmp_path):
     corner = Corner("tt", VDD, 27.0, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
     codes = {"h2": 5, "h3": 60, "h4": 3, "dc": 27, "lev": 9}
-    driven = {"taps": {"h2", "dc"}, "short": {"h2"}, "fine": set(), "transfer": set(), "low_code": set(),
+    driven = {"taps": {"h2", "dc"}, "short": set(), "fine": set(), "transfer": set(), "low_code": set(),
               "check_code": set(), "high_code": set()}
     for kind, expected in driven.items():
         schedule = measure.Schedule(kind)
+        assert schedule.stepped == bool(expected), kind
         deck, vectors = measure.summing_deck(corner, schedule, codes, 0.3, 0.06, 0.9)
         whole = {card.split()[0] for card in measure.cards(deck) if card.endswith(" code_register")}
         assert whole == {f"x{tap}_register" for tap in expected}, kind
@@ -128,7 +129,8 @@ def test_stepped_codes_go_through_whole_registers_on_lda_and_the_others_are_held
         assert held["xh3_register"][1:7] == ["vdd" if bit else "vss" for bit in measure.code_bits(h3)], kind
         assert held["xlev_register"][1:7] == ["vdd" if bit else "vss" for bit in measure.code_bits(schedule.level_code)], kind
         if "h2" not in expected:
-            assert held["xh2_register"][1:7] == ["vss"] * 5 + ["vdd"], kind
+            h2 = schedule.held.get("h2", 32)
+            assert held["xh2_register"][1:7] == ["vdd" if bit else "vss" for bit in measure.code_bits(h2)], kind
         for tap in expected:
             assert f".ic v(x{tap}_register.xf0.s)=" in deck and f".nodeset v(x{tap}_register.xf0.s)=" in deck, kind
         assert (".ic v(xdivider.half)=0 " in deck) == bool(expected), kind
@@ -166,6 +168,20 @@ class LoadRun:
         for edge in edges:
             ld[(self.time >= edge) & (self.time < edge + 2e-9)] = VDD
         self.wave = {"v(lda)": ld}
+
+
+def test_short_deck_reads_h2_at_code_0_and_holds_h3_at_63_against_it(tmp_path):
+    corner = Corner("tt", VDD, 27.0, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
+    short = measure.Schedule("short")
+    assert short.tap_codes == (0,) and short.held == {"h2": 0, "h3": 63}
+    # one slot of two periods, as long as before, then the fine ramp
+    assert short.slot == 2 * measure.HALF_RATE and short.first_edge == measure.READ_START - 2 * measure.HALF_RATE
+    assert short.fine_start == short.slot_end(0) + 2 * measure.HALF_RATE
+    deck, _ = measure.summing_deck(corner, short, measure.QUIET_CODES, 0.3, 0.06, 0.9)
+    assert measure.held_register("h2", 0, "vss") in deck and measure.held_register("h3", 63, "vss") in deck
+    sign = lambda time: np.interp(time, *pwl_steps(deck, "vsign2")) > VDD / 2
+    assert not sign(short.slot_end(0) - measure.HALF_RATE) and sign(short.slot_end(0) - 0.05e-9)
+    assert not sign(short.fine_start) and not sign(short.stop)
 
 
 def test_load_check_wants_an_lda_edge_at_every_slot_start():

@@ -102,3 +102,9 @@ def test_bench_figures_are_read_and_garbage_refused():
     assert power.bench_figures("cursor_mv = 135.2\nnoise\nbits_simulated = 394\n") == {"cursor_mv": 135.2, "bits_simulated": 394.0}
     with pytest.raises(power.PowerError):
         power.bench_figures("cursor_mv = nan-ish\n")
+
+
+def test_registers_share_the_plans_retiming_budget_and_held_ones_count_as_registers():
+    assert power.BLOCKS["held_register"] == "registers" and "code_register_input" not in power.BLOCKS
+    assert power.GROUPS["registers"][1] + power.GROUPS["retiming"][1] == pytest.approx(0.6)
+    assert sum(budget for _, budget in power.GROUPS.values() if budget is not None) == pytest.approx(14.0)

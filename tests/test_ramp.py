@@ -123,7 +123,7 @@ def test_summing_decks_drive_rising_times_and_the_short_one_adds_a_small_signal(
     for kind in measure.SUMMING_DECKS + ("short",):
         schedule = measure.Schedule(kind, phase_centre=60e-12)
         deck, _ = measure.summing_deck(corner, schedule, measure.QUIET_CODES, 0.3, 0.06, 0.9, fine_centre=-0.004)
-        sources = ("vinp", "vinn", "vckp") + (("vh2_q0", "vh2_qb5") if schedule.tap_codes else ())
+        sources = ("vinp", "vinn", "vckp") + (("vh2_c0", "vh2_c5", "vdc_c0") if schedule.stepped else ())
         for source in sources:
             assert np.all(np.diff(pwl_times(deck, source)) > 0), (kind, source)
         assert ("ac 0.5 pwl(" in deck) == (kind == "short")

@@ -314,17 +314,30 @@ def lane_table(run):
     return list_table(["Figure", "tt", "ss", "ff", "Unit", "Source"], rows, [34, 8, 8, 8, 6, 20])
 
 
+def budget_status(measured, budget):
+    """Whether a measured power is within its budget, and by how much it is over if not."""
+    if budget is None:
+        return "no budget"
+    if not np.isfinite(measured) or not budget > 0:
+        raise TableError(f"cannot judge {measured} mW against a budget of {budget} mW")
+    return "met" if measured <= budget else f"over by {fmt((measured / budget - 1) * 100, 2)}%"
+
+
 def power_table(run):
     data = run.power()
     rows = []
     for key, (words, budget) in GROUPS.items():
         if key not in data["groups"]:
             raise TableError(f"{run.power_path} has no figure for {key}")
-        rows.append([words, fmt(data["groups"][key], 3), f"{budget:.1f}" if budget is not None else BUDGET_NOTES[key]])
+        measured = data["groups"][key]
+        rows.append([words, fmt(measured, 3), f"{budget:.1f}" if budget is not None else BUDGET_NOTES[key],
+                     budget_status(measured, budget)])
     total = sum(budget for _, budget in GROUPS.values() if budget is not None)
-    rows.append(["Total", fmt(data["total_mw"], 3), f"{total:.1f}"])
-    rows.append(["Energy per bit at 2 Gb/s (pJ/bit)", fmt(data["pj_per_bit"], 3), f"{total * 1e-3 * measure.UI * 1e12:.1f}"])
-    table = list_table(["Block", "mW at tt", "Budget, mW"], rows, [40, 12, 14])
+    per_bit = total * 1e-3 * measure.UI * 1e12
+    rows.append(["Total", fmt(data["total_mw"], 3), f"{total:.1f}", budget_status(data["total_mw"], total)])
+    rows.append(["Energy per bit at 2 Gb/s (pJ/bit)", fmt(data["pj_per_bit"], 3), f"{per_bit:.1f}",
+                 budget_status(data["pj_per_bit"], per_bit)])
+    table = list_table(["Block", "mW at tt", "Budget, mW", "Budget met"], rows, [40, 12, 14, 14])
     text = (f"Measured by ``make power`` on the lane bench's first run at tt of this run: "
             f"{fmt(data['bits_checked'])} checked bits of a {fmt(data['bits_simulated'])}-bit PRBS7 run, "
             "schematic with the extracted summing node. The code registers' row includes "

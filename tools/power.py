@@ -24,23 +24,27 @@ BLOCKS = {
     "rx_pad": "termination", "rx_term": "termination", "ctle": "ctle", "bias": "bias",
     "summing_node": "summers", "tap_dac": "levels", "dlev_dac": "levels", "slicer": "slicers",
     "guard": "retiming", "dlatch": "retiming", "divider": "demuxes", "demux": "demuxes",
-    "clkbuf": "clocks", "code_register_input": "registers",
+    "clkbuf": "clocks", "held_register": "registers",
 }
 
 # group: words for the table and its power budget at tt in mW (None where it has none of its own)
+# The plan gives retiming, guard delays and code latches 0.6 mW together, and the registers
+# take 0.2 of it. Their own clock nets lb and lp carry 30 um of gate a register, about 48 fF
+# at 1.6 fF/um, charged once every 4 ns ld period: 10 x 48 fF x (1.2 V)^2 x 250 MHz is
+# 0.17 mW, and we round up for the drains.
 GROUPS = {
     "termination": ("Pads and termination (common-mode divider)", None),
     "ctle": ("CTLE", 2.9),
     "summers": ("Two summers with four tap DACs each", 5.6),
     "levels": ("Two dLev DACs and threshold loads", 0.4),
     "slicers": ("Four slicers and SR latches", 0.8),
-    "retiming": ("Retiming latches and guard delays", 0.6),
-    "registers": ("Ten code registers", None),
+    "retiming": ("Retiming latches and guard delays", 0.4),
+    "registers": ("Ten code registers", 0.2),
     "demuxes": ("Two demuxes with the divider", 1.5),
     "clocks": ("Clock buffers", 2.0),
     "bias": ("Bias", 0.2),
 }
-BUDGET_NOTES = {"termination": "none", "registers": "in the retiming row"}
+BUDGET_NOTES = {"termination": "none"}
 
 # the subcircuits of the lane deck that place leaf blocks
 PROBED = ("front_end", "clocks", "summing_core", "rx_afe_held", "detector_held_a", "detector_held_b",
@@ -258,7 +262,7 @@ def main():
     groups = group_power(time, wave, supplies, vdd, start, stop)
     rest_share = check_supply(groups, rest)
 
-    # The lane runs with held codes, so the registers' own switching comes from the lane bench's register deck.
+    # The lane runs with held registers, so the registers' own switching comes from the lane bench's register deck.
     register_mw = figures["register_energy_pj_per_bit"] / (measure.UI * 1e12) * 1e3
     groups["registers"] = groups.get("registers", 0.0) + register_mw
     total = sum(groups.values())

@@ -134,6 +134,12 @@ itself: the bias block (`spice/bias.sp`, the 16 kit devices that signoff notes
 as in no layout) and the code drive of the four DACs (sources through the code
 register driver's output resistance, as in `benches/held_code.sp`).
 Every other block is simulated from its schematic with estimated wire loads.
+The lane, front-end, measurement and ramp decks hold their fixed codes in held
+registers (`spice/held_register.sp`), each the code register's own ld inverters
+and switch drivers with its storage nodes tied to the rails by the code, since a
+held register carries no data and about 1,000 of the lane's 2,591 transistors sit
+in whole registers. The decks that change codes keep whole registers loaded from
+the divider, and `make lane-full-registers` runs the lane with them.
 A lane run of a few hundred
 bits proves no low error rate: the row counts bits simulated and checked, and
 no bit error rate is claimed from it. What is not met or not built yet is
