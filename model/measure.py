@@ -737,9 +737,7 @@ def stepped_register(tap, sequence, schedule, vdd):
         text += f"v{pin} {pin}_source 0 pwl({logic_points(steps)})\nr{pin} {pin}_source {pin} {LOGIC_OHMS}\n"
     inputs = " ".join(f"{tap}_c{bit}" for bit in range(CODE_BITS))
     text += f"x{tap}_register {inputs} lda {register_outputs(tap)} vdd vss code_register\n"
-    # The nodesets start the short deck's small-signal operating point on the same code.
-    start = register_start("", {tap: sequence[0]}, taps=(tap,)) + storage_start("", {tap: sequence[0]}, taps=(tap,))
-    return text + start + start.replace(".ic ", ".nodeset ")
+    return text + register_start("", {tap: sequence[0]}, taps=(tap,)) + storage_start("", {tap: sequence[0]}, taps=(tap,))
 
 
 def check_loads(run, schedule):

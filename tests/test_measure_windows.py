@@ -132,7 +132,7 @@ def test_stepped_codes_go_through_whole_registers_on_lda_and_the_others_are_held
             h2 = schedule.held.get("h2", 32)
             assert held["xh2_register"][1:7] == ["vdd" if bit else "vss" for bit in measure.code_bits(h2)], kind
         for tap in expected:
-            assert f".ic v(x{tap}_register.xf0.s)=" in deck and f".nodeset v(x{tap}_register.xf0.s)=" in deck, kind
+            assert f".ic v(x{tap}_register.xf0.s)=" in deck, kind
         assert (".ic v(xdivider.half)=0 " in deck) == bool(expected), kind
 
 
@@ -152,8 +152,8 @@ def test_stepped_register_takes_each_slots_code_a_period_after_the_last_load(tmp
     assert register_code(deck, "dc", taps.stop) == measure.QUIET_CODES["dc"]
     assert register_code(deck, "dc", taps.slot_start(0)) == measure.QUIET_CODES["dc"]
     assert "\nrh2_c0 h2_c0_source h2_c0 1000\n" in deck
-    # the register starts on code 0, in .ic and nodeset alike
-    assert ".ic v(h2_q0)=0 v(h2_qb0)={vdd}" in deck and ".nodeset v(xh2_register.xf0.s)=0 v(xh2_register.xf0.sb)={vdd}" in deck
+    # the register starts on code 0, its outputs and storage nodes alike
+    assert ".ic v(h2_q0)=0 v(h2_qb0)={vdd}" in deck and ".ic v(xh2_register.xf0.s)=0 v(xh2_register.xf0.sb)={vdd}" in deck
     # h2's sign is high for the last sample of each slot only
     sign = lambda time: np.interp(time, *pwl_steps(deck, "vsign2")) > VDD / 2
     for slot in range(len(measure.TAP_CODES)):
