@@ -131,7 +131,7 @@ build/margin/%.log:
 	  echo "$*: exit status $$?" >> $@.partial; mv $@.partial $@
 
 # The transistor lane with rx_afe's whole code registers in place of the held ones, same codes,
-# phase and pattern, outside CI (about twice the lane's CPU), e.g. make lane-full-registers CORNER=ss
+# phase and pattern, outside CI (about 1.3 times the lane bench's CPU at tt), e.g. make lane-full-registers CORNER=ss
 lane-full-registers: extracted
 	mkdir -p build/registers
 	/usr/bin/time -f "lane_whole_registers $(CORNER): CPU seconds %U user %S sys" -o build/registers/$(CORNER).time \

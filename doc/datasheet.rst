@@ -367,8 +367,9 @@ each code register there is a held register (``spice/held_register.sp``):
 the register's own ld inverters and switch drivers, with the same devices and
 sizes, and each bit's storage node tied to ``vdd`` or ``vss`` by the code. A
 held register carries no data in a run whose codes are fixed, and about 1,000
-of the lane's 2,591 transistors sit in whole registers, so holding them halves
-the lane's cost. No source but the supply stands in for a register. The decks
+of the lane's 2,591 transistors sit in whole registers. Holding them saves
+about 30% of a lane deck's CPU time and leaves the eyes the same to the printed
+digits at tt. No source but the supply stands in for a register. The decks
 that change codes (the taps measurement deck and the codestep, fbtiming,
 cal_feedthrough and demux benches) keep whole registers loaded from the
 divider. ``make lane-full-registers`` runs the lane with whole registers for

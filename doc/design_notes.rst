@@ -1521,6 +1521,37 @@ A missing vector passes silently in batch mode
   nothing and exits 0. The runner's own test forces a failure with an unknown
   subcircuit instead.
 
+Sources stood in for the held code registers
+  The lane, front-end and measurement decks drove each DAC's switch gates
+  from pulse sources behind the register driver's tt output resistance, at
+  every corner, where the drivers are about 1.4 times weaker at ss. That put
+  an ideal source in place of an IP block. Each such register is now a
+  ``held_register`` (``spice/held_register.sp``): the register's own ld
+  inverters and switch drivers with the same sizes, each bit's storage node
+  tied to a rail by the code. A unit test compares its devices with
+  ``code_register``'s, terminal for terminal. The taps deck, the only
+  measurement deck that loads new codes, places whole registers for h2 and DC
+  on ``lda`` of the divider block. The divider loads once every four
+  half-rate periods, so its code slots grew from two periods to four and the
+  deck from 25 to 45 ns. The ramp's short deck would have needed the divider
+  for one load back to code 32. It now holds h2 at 0 and h3 at 63 instead,
+  so it loads nothing. Run alone at tt on the model bench's blocks of commit
+  29f61e4, that cost 38.2 CPU s against 32.5 (84.4 with a whole h2 register
+  and the divider), and it moved the short deck's data threshold from -1.34
+  to -2.00 mV and its sampling offset from 28.4 to 28.2 ps, which the ramp
+  takes only as differences between short decks.
+
+  The model bench at tt on commit ce546ce against the same bench on commit
+  29f61e4 kept the clock delay, the data and error thresholds (within 0.002
+  mV) and the sampling offset. The tap full scale went from 84.64 to 84.85
+  mV, the sampling dip from 0.945 to 0.947 and the cursor from 135.2 to 135.4
+  mV. Training then ended one code away on most taps, and the model eye at
+  the trained codes went from 184.9 to 194.5 mV. The bench's decks took 322
+  CPU s against 218: taps 91 against 19, fine 49 against 35, transfer 46
+  against 33, the level decks 25 to 29 against 23 each and the front end 56
+  against 62. Every summing-node deck now carries five held registers (140
+  transistors), which is most of the rise outside the taps deck.
+
 2.5 Gb/s, margin scan and power
 -------------------------------
 

@@ -240,6 +240,9 @@ Figures
    * - ``register_energy_pj_per_bit``
      - the code registers' own supply energy per bit beyond the held
        registers, from the register energy deck
+   * - ``whole_registers``
+     - 1 when the lane ran with whole registers (``--whole-registers``), in
+       place of ``register_energy_pj_per_bit``
    * - ``eout_mismatches``
      - error demux bits that disagree with the summer voltage against the
        measured error threshold, 10 mV margin
@@ -351,6 +354,61 @@ loading the matrix, which is mostly device evaluation.
 These are 394 simulated bits a corner, with no bit error in 272 to 288
 checked bits, so they prove no low error rate. Only the model estimates one
 (see the model notes).
+
+Held and whole registers
+------------------------
+
+The lane normally runs with held registers. ``make lane-full-registers``
+(``CORNER=tt`` unless given) runs the same bench with ``--whole-registers``
+through ``corners/registers.toml``: ``rx_afe`` as drawn, with its ten whole
+code registers loaded from ``lda`` and ``ldb``, the same codes, phase and
+pattern, and every flop's storage node started from ``.ic`` at its code. That
+run leaves out the register energy deck, since the registers draw their own
+energy in the lane decks. The two runs below are the lane bench at tt,
+``signoff sim signoff/lane.toml lane --corner tt -j 3`` on commit a45d6fe and
+``make lane-full-registers`` on commit bde9bdf (the same decks but for
+``.nodeset`` lines that the lane never used), one after the other while other
+work shared the machine. Both are schematic with the extracted summing node.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Held registers
+     - Whole registers
+   * - ``bit_errors``, ``bits_checked`` (394 simulated)
+     - 0, 288
+     - 0, 288
+   * - ``eye_a_mv``, ``eye_b_mv``
+     - 248.141, 247.837
+     - 248.141, 247.837
+   * - ``model_eye_mv``, ``model_error_pct``
+     - 245.386, 0.989
+     - 245.390, 0.988
+   * - ``energy_pj_per_bit``
+     - 7.1545 (0.0543 from the register energy deck)
+     - 7.1528
+   * - ``eout_mismatches``
+     - 0
+     - 0
+   * - Equations, accepted time points and Newton iterations, each lane deck
+     - 7,377, 7,099 to 7,100, 28,179 to 28,227
+     - 9,957, 7,096 to 7,100, 28,224 to 28,283
+   * - CPU seconds, two lane decks and register energy deck
+     - 622.2 and 631.1, 79.2
+     - 888.3 and 865.1
+   * - CPU seconds, the bench's ngspice runs (``deck_cpu_seconds``)
+     - 1,646.3
+     - 2,101.6
+   * - CPU seconds, the whole bench (user plus system)
+     - 1,667.6
+     - 2,123.1
+
+Both runs trained the same codes and measured the same blocks. The eyes agree
+to the printed digits and the energy within 0.03%, so a held register leaves
+the data path as the whole register has it. The held lane decks cost about
+30% less for the same time points and iterations, since each whole register
+adds about 70 transistors and their internal nodes.
 
 2.5 Gb/s
 --------
