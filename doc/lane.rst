@@ -360,15 +360,16 @@ Held and whole registers
 
 The lane normally runs with held registers. ``make lane-full-registers``
 (``CORNER=tt`` unless given) runs the same bench with ``--whole-registers``
-through ``corners/registers.toml``: ``rx_afe`` as drawn, with its ten whole
+through ``corners/registers.toml``: ``rx_afe`` as in ``spice/rx_afe.sp``, with its ten whole
 code registers loaded from ``lda`` and ``ldb``, the same codes, phase and
 pattern, and every flop's storage node started from ``.ic`` at its code. That
 run leaves out the register energy deck, since the registers draw their own
 energy in the lane decks. The two runs below are the lane bench at tt,
 ``signoff sim signoff/lane.toml lane --corner tt -j 3`` on commit a45d6fe and
-``make lane-full-registers`` on commit bde9bdf (the same decks but for
-``.nodeset`` lines that the lane never used), one after the other while other
-work shared the machine. Both are schematic with the extracted summing node.
+``make lane-full-registers`` on commit bde9bdf, one after the other while
+other work shared the machine. Between the two commits only ``.nodeset`` lines
+went from the taps deck, which stand beside ``.ic`` lines on the same nodes
+and do nothing in a transient. Both are schematic with the extracted summing node.
 
 .. list-table::
    :header-rows: 1

@@ -61,7 +61,7 @@ rusage all
 
 
 def lane_deck(corner, plan, codes_a, codes_b, whole_registers=False):
-    """The lane with held registers, or with whole_registers=True the code registers of rx_afe as drawn."""
+    """The lane with held registers, or with whole_registers=True rx_afe's own code registers."""
     vdd, cm, ui = corner.vdd, measure.common_mode(corner.vdd), plan.rate.ui
     stop = SOURCE_START + (len(plan.bits) + 2) * ui
     symbols = 2 * plan.bits - 1
