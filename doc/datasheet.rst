@@ -907,6 +907,14 @@ current comes on top. The budget counted the DAC alone. The clock buffers
 draw less than theirs, so the total stays close to the budget and half the
 specification's 14 pJ/bit.
 
+The plan budgets 0.6 mW for retiming, guard delays and code latches
+together. The code registers have a row of their own with 0.2 mW of it, and
+retiming and the guard delays are judged against the other 0.4 mW. The
+registers' share is their clock power: the ``lb`` and ``lp`` nets of a
+register carry 30 um of gate, about 48 fF at 1.6 fF/um, charged once every 4
+ns ld period, which makes 0.17 mW for ten registers at 1.2 V before their
+drains.
+
 Area
 ----
 
