@@ -1539,7 +1539,13 @@ Sources stood in for the held code registers
   29f61e4, that cost 38.2 CPU s against 32.5 (84.4 with a whole h2 register
   and the divider), and it moved the short deck's data threshold from -1.34
   to -2.00 mV and its sampling offset from 28.4 to 28.2 ps, which the ramp
-  takes only as differences between short decks.
+  takes only as differences between short decks. At -40 C and 1.14 V the
+  sampling offset moved from 38.9 to 36.2 ps, so the drift there went from
+  17.6 to 15.0 ps. That comes from the registers' own drivers, not from the
+  held codes: the same deck with h2 at 48 and h3 at 15 read 36.3 ps. The ramp
+  bench at tt on commit 9512f35 then gave a least eye of 120.5 mV at 125 C and
+  1.14 V and a clock drift of 15.0 ps, with its own trained codes, and its
+  decks took 440.7 CPU s (short decks 27.9 to 33.4 each).
 
   The model bench at tt on commit ce546ce against the same bench on commit
   29f61e4 kept the clock delay, the data and error thresholds (within 0.002
