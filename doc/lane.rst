@@ -34,19 +34,25 @@ Summing node
   Six decks run three at a time, each with the pads, termination, bias, CTLE,
   clock buffer, detector A's summing node (summer, five tap DACs, dLev
   network, data and error slicers) and detector B's summer as the second CTLE
-  load. No deck has a code register. Each DAC's switch gates are driven
-  through the registers' output resistance (``benches/held_code.sp``), held
-  at one code or, for h2 and DC in the taps deck and h2 in the short deck of
-  the ramp, stepped with real edges 0.35 ns after a sampling edge, where a
-  register loaded from ``lda`` would change them. That leaves out about two
-  thirds of a deck's transistors. A register's own load kick on the summing
-  node is far smaller than the glitch that the code step bench reads at a 31
-  to 32 step, so leaving it out hardly moves the tap table (see the design
-  notes). The lane holds its codes in the same way (see below).
+  load. A code that stays put through a deck comes from a held register
+  (``spice/held_register.sp``), the code register's own ld inverters and
+  switch drivers with the same sizes, each bit's storage node tied to
+  ``vdd`` or ``vss`` by the code. Only the taps deck changes codes. It places
+  whole registers (``code_register``) for h2 and DC and the divider block on
+  the deck's own clocks, and all five registers hang on its ``lda``. The
+  logic's code bits reach the whole registers' inputs through 1 kohm with 30
+  ps edges, 0.35 ns after the bench edge one period past the last load, where
+  ``clk250`` launches them in the lane. The other decks have no divider and
+  tie the held registers' ``ld`` to ``vss``. The lane holds its codes in the
+  same way (see below).
 
   The taps deck steps the h2 code through 0, 1, 2, 4, 8, 16, 32 and 63 and
-  flips the h2 sign 0.1 ns after the sampling edge between two samples, so
-  each tap weight is read at the sampling instant one period after the flip.
+  each code holds for one ld period, four half-rate periods. The divider
+  starts from a fixed state, so ``lda`` rises on the second ``cka`` edge and
+  every slot starts on an ``lda`` edge, and the bench fails if a slot has no
+  ``lda`` edge within a period of its start. The h2 sign flips 0.1 ns after
+  the sampling edge before the last sample of each slot, so each tap weight is
+  read at the sampling instant one period after the flip.
   The other codes follow from the bits' weights, and code 63 must agree with
   their sum to 2% of full scale. The deck then steps the DC code through 0
   and 63 (its sign is tied high) and reads the summer at the sampling
@@ -179,19 +185,18 @@ The ten code registers hold constant codes through a run and carry no data,
 yet they hold about a thousand of the lane's transistors. The lane deck
 therefore places ``rx_afe_held``, a copy of ``rx_afe`` that
 ``model/measure.py`` builds at run time from ``spice/rx_afe.sp`` and
-``spice/detector.sp``. In it, every register is replaced by ``held_code`` at
-that detector's trained code (``benches/held_code.sp``, the same fixture as in
-the measurement decks) and by the register's own ld input inverter (the two
-transistors of ``code_register`` whose gate is ``ld``), so ``lda`` and ``ldb``
-see the same gates and route as before. Everything else, from the pads to the
-demux outputs, is the netlist that the other benches simulate.
+``spice/detector.sp``. In it, every register is a ``held_register`` at that
+detector's trained code, on the same ``ld`` net and the same switch gates, so
+``lda`` and ``ldb`` see the same gates and route as before and the DACs get
+the register's own drivers. Everything else, from the pads to the demux
+outputs, is the netlist that the other benches simulate.
 
 The registers still draw supply current on every ld edge, and the energy row
 must include it. A short deck at the same corner places two copies of
 ``rx_afe``'s clock buffers, divider and divided-clock routes, each with its own
 bench clocks. One copy loads ``lda`` and ``ldb`` with the ten real registers
-at the lane's codes, the other with the ten ld input inverters, and each set
-has a supply of its own. The difference of the two supplies' mean current,
+at the lane's codes, the other with ten held registers at the same codes, and
+each set has a supply of its own. The difference of the two supplies' mean current,
 over the second ld period of an 11 ns run, is added to the lane's energy and
 printed as ``register_energy_pj_per_bit``. The first ld period is left out
 because the registers draw more while they settle from their start state.
@@ -288,8 +293,11 @@ Figures
      - mean supply current times VDD over the checked words, times one UI,
        plus ``register_energy_pj_per_bit``
    * - ``register_energy_pj_per_bit``
-     - the code registers' own supply energy per bit beyond their ld input
-       inverters, from the register energy deck
+     - the code registers' own supply energy per bit beyond the held
+       registers, from the register energy deck
+   * - ``whole_registers``
+     - 1 when the lane ran with whole registers (``--whole-registers``), in
+       place of ``register_energy_pj_per_bit``
    * - ``eout_mismatches``
      - error demux bits that disagree with the summer voltage against the
        error threshold measured at the detector's trained dLev code, 10 mV
@@ -472,6 +480,62 @@ the make target 1,457.2 CPU seconds in all (user plus system, from its
 bits proves no low error rate. The eyes at 1e-12 are the model's estimates
 with 1 mV rms noise and 8 ps rms jitter. The short channel was run at tt
 only.
+
+Held and whole registers
+------------------------
+
+The lane normally runs with held registers. ``make lane-full-registers``
+(``CORNER=tt`` unless given) runs the same bench with ``--whole-registers``
+through ``corners/registers.toml``: ``rx_afe`` as in ``spice/rx_afe.sp``, with its ten whole
+code registers loaded from ``lda`` and ``ldb``, the same codes, phase and
+pattern, and every flop's storage node started from ``.ic`` at its code. That
+run leaves out the register energy deck, since the registers draw their own
+energy in the lane decks. The two runs below are the lane bench at tt,
+``signoff sim signoff/lane.toml lane --corner tt -j 3`` on commit a45d6fe and
+``make lane-full-registers`` on commit bde9bdf, one after the other while
+other work shared the machine. Between the two commits only ``.nodeset`` lines
+went from the taps deck, which stand beside ``.ic`` lines on the same nodes
+and do nothing in a transient. Both are schematic with the extracted summing node.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Held registers
+     - Whole registers
+   * - ``bit_errors``, ``bits_checked`` (394 simulated)
+     - 0, 288
+     - 0, 288
+   * - ``eye_a_mv``, ``eye_b_mv``
+     - 248.141, 247.837
+     - 248.141, 247.837
+   * - ``model_eye_mv``, ``model_error_pct``
+     - 245.386, 0.989
+     - 245.390, 0.988
+   * - ``energy_pj_per_bit``
+     - 7.1545 (0.0543 from the register energy deck)
+     - 7.1528
+   * - ``eout_mismatches``
+     - 0
+     - 0
+   * - Equations, accepted time points and Newton iterations, each lane deck
+     - 7,377, 7,099 to 7,100, 28,179 to 28,227
+     - 9,957, 7,096 to 7,100, 28,224 to 28,283
+   * - CPU seconds, two lane decks and register energy deck
+     - 622.2 and 631.1, 79.2
+     - 888.3 and 865.1
+   * - CPU seconds, the bench's ngspice runs (``deck_cpu_seconds``)
+     - 1,646.3
+     - 2,101.6
+   * - CPU seconds, the whole bench (user plus system)
+     - 1,667.6
+     - 2,123.1
+
+Both runs trained the same codes and measured the same blocks. The eyes agree
+to the printed digits and the energy within 0.03%, so a held register leaves
+the data path as the whole register has it. The held lane decks cost about
+30% less for the same time points and iterations, since each whole register
+adds about 70 transistors and their internal nodes.
 
 2.5 Gb/s
 --------

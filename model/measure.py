@@ -82,12 +82,27 @@ def register_start(path, codes, taps=TAP_NAMES):
 
     An empty path names the register outputs at the top level of a deck.
     """
+    return code_start(path, codes, taps, lambda tap, bit: (f"{tap}_q{bit}", f"{tap}_qb{bit}"))
+
+
+def storage_start(path, codes, taps=TAP_NAMES):
+    """.ic lines on the storage nodes of whole code registers, x{tap}_register under `path`.
+
+    Starting q and qb alone leaves the keeper free to settle either way, and a register that
+    starts on the wrong side kicks nb when it first loads.
+    """
+    return code_start(path, codes, taps, lambda tap, bit: (f"x{tap}_register.xf{bit}.s", f"x{tap}_register.xf{bit}.sb"))
+
+
+def code_start(path, codes, taps, nodes):
+    """.ic lines that set each bit's pair of `nodes(tap, bit)` to the code and its complement."""
     prefix = f"{path}." if path else ""
     values = []
     for tap in taps:
         for bit, value in enumerate(code_bits(codes[tap])):
-            values.append(f"v({prefix}{tap}_q{bit})={'{vdd}' if value else 0}")
-            values.append(f"v({prefix}{tap}_qb{bit})={0 if value else '{vdd}'}")
+            true, complement = nodes(tap, bit)
+            values.append(f"v({prefix}{true})={'{vdd}' if value else 0}")
+            values.append(f"v({prefix}{complement})={0 if value else '{vdd}'}")
     return "".join(f".ic {' '.join(values[index:index + 12])}\n" for index in range(0, len(values), 12))
 
 
@@ -157,37 +172,30 @@ def subcircuit(found, name):
     raise spice.SimulationError(f"subcircuit {name} has no .ends")
 
 
-def register_input(netlist_text):
-    """code_register_input: the devices of code_register whose gate is ld, so that ld keeps its pin load."""
-    ports, body = subcircuit(cards(netlist_text), "code_register")
-    if "ld" not in ports:
-        raise spice.SimulationError("code_register has no ld pin")
-    kept = []
-    for card in body:
-        nodes = [token for token in card.split() if "=" not in token]
-        if "ld" not in nodes[1:-1]:
-            continue
-        if not re.search(r"_(n|p)mos$", nodes[-1]) or len(nodes) != 6 or nodes.index("ld") != 2:
-            raise spice.SimulationError(f"code_register uses ld other than as a transistor gate: {card}")
-        kept.append(card)
-    if not kept:
-        raise spice.SimulationError("no transistor of code_register takes ld at its gate")
-    return ".subckt code_register_input ld vdd vss\n" + "\n".join(kept) + "\n.ends code_register_input\n"
+HELD_REGISTER = spice.ROOT / "spice/held_register.sp"
+
+
+def held_register(tap, code, ld, outputs=None, vdd="vdd", vss="vss"):
+    """One tap's held_register, its storage nodes tied to the rails that the code's bits choose."""
+    bits = code_bits(code)
+    stored = [vdd if bit else vss for bit in bits] + [vss if bit else vdd for bit in bits]
+    outputs = register_outputs(tap) if outputs is None else outputs
+    return f"x{tap}_register {' '.join(stored)} {ld} {outputs} {vdd} {vss} held_register\n"
 
 
 def held_netlist(netlist_text, codes_a, codes_b):
-    """rx_afe_held: rx_afe with each code register replaced by its held code and its ld input stage.
+    """rx_afe_held: rx_afe with each code register replaced by a held_register at its detector's code.
 
     The registers hold constant codes through a lane run and take no part in the data path,
-    but they are about a thousand of the lane's transistors. Each is replaced by held_code at
-    the detector's code, which drives the DAC switch gates through the register's output
-    resistance, and by the register's own ld input devices, so lda and ldb keep their load.
-    The hierarchy is copied from spice/detector.sp and spice/rx_afe.sp as they stand.
+    but they are about a thousand of the lane's transistors. A held register keeps the
+    register's own ld inverters on the same ld net and its own switch drivers, so lda and ldb
+    keep their load and the DAC switch gates their drive. The hierarchy is copied from
+    spice/detector.sp and spice/rx_afe.sp as they stand.
     """
     detector = cards((spice.ROOT / "spice/detector.sp").read_text())
     afe = cards((spice.ROOT / "spice/rx_afe.sp").read_text())
     register_ports, _ = subcircuit(cards(netlist_text), "code_register")
-    text = register_input(netlist_text)
+    text = ""
 
     for side, codes in (("a", codes_a), ("b", codes_b)):
         ports, body = subcircuit(detector, "summing")
@@ -205,8 +213,7 @@ def held_netlist(netlist_text, codes_a, codes_b):
                 raise spice.SimulationError(f"register {tokens[0]} names no tap of its own")
             outputs = " ".join(pins[f"q{bit}"] for bit in range(CODE_BITS))
             outputs += " " + " ".join(pins[f"qb{bit}"] for bit in range(CODE_BITS))
-            lines.append(f"x{tap}_input {pins['ld']} {pins['vdd']} {pins['vss']} code_register_input")
-            lines.append(f"x{tap}_code {outputs} {pins['vss']} held_code value={codes[tap]}")
+            lines.append(held_register(tap, codes[tap], pins["ld"], outputs, pins["vdd"], pins["vss"]).strip())
             replaced.add(tap)
         if replaced != set(TAP_NAMES):
             raise spice.SimulationError(f"summing holds registers for {sorted(replaced)}, not every tap")
@@ -313,7 +320,7 @@ def frontend_deck(corner, codes, step_time, step_volts, clocks_stop, rate=NOMINA
     cm = common_mode(vdd)
     edges = clock_edges(1e-9, clocks_stop, rate)
     deck = corner.preamble("front end step and clock delay")
-    deck += f".include {spice.ROOT / 'benches/held_code.sp'}\n"
+    deck += f".include {HELD_REGISTER}\n"
     deck += held_netlist(corner.netlist.read_text(), codes, codes)
     deck += supply_lines(vdd)
     deck += clock_pwl("ckp", "ckp", vdd, edges)
@@ -502,14 +509,15 @@ IDLE_LEVEL_CODE = 16
 # midway between where tt, ss and ff put its threshold. Each entry is the dLev code, the h3
 # and h4 code, the ramp's centre at the summer and its number of reads. The deck starts at
 # code 32, since the operating point of the old deck at code 8 failed under KLU at ff.
-LEVEL_PLACES = ((32, 30, 0.0030, 8), (24, 41, 0.0016, 8), (16, 52, -0.0010, 8), (8, 63, -0.0036, 8),
-                (40, 20, -0.0008, 8), (48, 9, 0.0027, 8), (56, 0, -0.0065, 8))
+LEVEL_PLACES = ((32, 30, 0.0030, 7), (24, 41, 0.0016, 7), (16, 52, -0.0010, 7), (8, 63, -0.0036, 7),
+                (40, 20, -0.0008, 7), (48, 9, 0.0027, 7), (56, 0, -0.0065, 7))
 LEVEL_CODES = tuple(sorted(place[0] for place in LEVEL_PLACES))
 # The ramps step by 1.7 mV at the input's small-signal gain, which the summer follows with
 # 1.6 mV steps, so a threshold is read to within 1 mV. The first step after a code reads 2
 # to 3.5 mV, so the ramps are placed to keep the thresholds off it. A code is held
 # for one more cycle ahead of its first read, since the dLev DAC and the h3 and h4 DACs
-# settle to only about 1% by the next edge.
+# settle to only about 1% by the next edge. The codes step through whole registers loaded
+# from lda, once every two load periods, so a code has its settling cycle and seven reads.
 LEVEL_STEP = 1.7e-3
 
 
@@ -517,6 +525,10 @@ LEVEL_STEP = 1.7e-3
 # threshold ramp and a narrow phase sweep, with the front end from a small-signal analysis
 # ahead of the transient
 SHORT_TAP_CODES = (0,)
+# The short deck runs at every point of the ramp, so it loads no code and needs neither a
+# whole register nor the divider. h2 stays at code 0 all through it, and h3 at 63 takes h2's
+# weight back off the summer outside the slot, within the DACs' centre error.
+SHORT_HELD = {"h2": 0, "h3": 63}
 SHORT_PHASE_STEPS = np.arange(-45e-12, 46e-12, 10e-12)
 # At ff and 125 C the data threshold sat below the start of a +-8 mV ramp, so the
 # ramp spans +-12 mV in 2.7 mV steps.
@@ -526,6 +538,12 @@ AC_POINTS = "dec 20 1e6 40e9"
 # The clocks start two periods ahead of the first read. The reads start at 4 ns at every
 # rate, so a ramp deck's first level still settles 4.5 ns at 2 Gb/s and 4.3 ns at 2.5 Gb/s.
 READ_START = 4e-9
+# The taps deck loads its codes into whole registers from the divider's lda, once every four
+# half-rate periods, so each of its code slots lasts that long. Its clocks start one period
+# before the reads start, where the divider started from DIVIDER_START sends lda on the second
+# edge (measured at tt), and every slot then starts on an lda edge.
+SLOT_PERIODS = 4
+DIVIDER_START = {"half": 0, "half_master": 1, "quarter": 0, "quarter_master": 0}
 
 
 class Schedule:
@@ -544,6 +562,7 @@ class Schedule:
         half = rate.half_rate
         self.start = READ_START
         self.first_edge = READ_START - 2 * half
+        self.slot, self.stepped = 2 * half, kind == "taps"
         self.tap_codes, self.dc_codes, self.phase_steps, self.fine_cycles = (), (), (), 0
         self.fine_start = self.ramp_start = self.phase_start = None
         # input levels at the summer, one a cycle, the first reached before the clocks start
@@ -552,13 +571,15 @@ class Schedule:
         self.level_codes, self.level_reads = (), ()
         if kind == "taps":
             self.tap_codes, self.dc_codes = TAP_CODES, DC_CODES
+            self.first_edge, self.slot = READ_START - half, SLOT_PERIODS * half
             self.stop = self.slot_end(self.code_slots - 1) + half
         elif kind in ("fine", "short"):
             # The fine ramp goes ahead of the phase sweep, whose large steps leave a tail of
             # several millivolts through the CTLE's low zero for a few nanoseconds.
             self.tap_codes = SHORT_TAP_CODES if kind == "short" else ()
+            self.held = SHORT_HELD if kind == "short" else {}
             self.fine_cycles = SHORT_FINE_CYCLES if kind == "short" else FINE_CYCLES
-            self.fine_start = self.start + (2 * half * (self.code_slots + 1) if self.code_slots else 0.0)
+            self.fine_start = self.start + (self.slot * self.code_slots + 2 * half if self.code_slots else 0.0)
             self.phase_start = self.fine_start + half * (self.fine_cycles + 2)
             self.phase_steps = phase_centre + (SHORT_PHASE_STEPS if kind == "short" else PHASE_STEPS)
             self.stop = self.phase_start + half * (len(self.phase_steps) + 2)
@@ -578,34 +599,41 @@ class Schedule:
         self.ramp_start = self.start
         first_code, first_offset = places[0][:2]
         self.level_code, self.held = first_code, {"h3": first_offset, "h4": first_offset}
-        steps = {"lev": [(0.0, first_code)], "h3": [(0.0, first_offset)], "h4": [(0.0, first_offset)]}
         levels, cycles = [], []
-        for index, (code, offset, centre, reads) in enumerate(places):
+        if len(places) > 1:
+            # Each code is a slot of whole load periods, so the whole registers take it from
+            # lda at the slot's start, and every slot reads alike.
+            periods = -(-(max(place[3] for place in places) + 1) // SLOT_PERIODS) * SLOT_PERIODS
+            self.first_edge, self.slot, self.stepped = READ_START - half, periods * half, True
+        for code, offset, centre, reads in places:
             ramp = [centre + LEVEL_STEP * (read - (reads - 1) / 2) for read in range(reads)]
-            if index:
-                # after the last read of the code before, a settling cycle ahead of the first read
-                change = self.ramp_start + (len(levels) - 1) * half + CODE_CHANGE
-                for tap, value in (("lev", code), ("h3", offset), ("h4", offset)):
-                    steps[tap].append((change, value))
             # The settling cycle carries the step below the ramp, so the first read already
             # follows a step of the ramp. From a held level the first step read 3 to 4 mV
             # at ss against 1.7 to 2.0 mV for the later ones, because of the CTLE's tail.
             levels.append(ramp[0] - LEVEL_STEP)
             cycles.append(tuple(range(len(levels), len(levels) + reads)))
             levels += ramp
+            # the rest of the slot holds the last level, unread
+            while self.stepped and len(levels) % round(self.slot / half):
+                levels.append(ramp[-1])
         self.ramp_levels, self.level_reads = tuple(levels), tuple(cycles)
         self.level_codes = tuple(place[0] for place in places)
-        self.steps = steps if len(places) > 1 else {}
+        self.steps = {"lev": [place[0] for place in places], "h3": [place[1] for place in places],
+                      "h4": [place[1] for place in places]} if self.stepped else {}
         # the last decision is read 0.8 of a period after its slicer edge
-        self.stop = self.ramp_start + half * (len(levels) + 0.5)
+        self.stop = self.ramp_start + half * (max(cycles[-1]) + 1.5)
 
     @property
     def code_slots(self):
-        return len(self.tap_codes) + len(self.dc_codes)
+        return len(self.tap_codes) + len(self.dc_codes) + (len(self.level_codes) if self.steps else 0)
+
+    def slot_start(self, slot):
+        """Bench ckp edge whose lda loads a slot's code."""
+        return self.start + slot * self.slot
 
     def slot_end(self, slot):
         """Bench ckp edge that ends a code slot, the slicer edge after which reads its settled level."""
-        return self.start + (slot + 1) * 2 * self.rate.half_rate
+        return self.slot_start(slot + 1)
 
 
 def summing_deck(corner, schedule, codes, drive_volts, fine_volts, ramp_scale, fine_centre=0.0):
@@ -613,7 +641,7 @@ def summing_deck(corner, schedule, codes, drive_volts, fine_volts, ramp_scale, f
     half = schedule.rate.half_rate
     edges = clock_edges(schedule.first_edge, schedule.stop, schedule.rate)
     deck = corner.preamble(f"summing node: {schedule.kind}")
-    deck += f".include {spice.ROOT / 'benches/held_code.sp'}\n"
+    deck += f".include {HELD_REGISTER}\n"
     deck += supply_lines(vdd)
     deck += clock_pwl("ckp", "ckp", vdd, edges)
     deck += clock_pwl("ckn", "ckn", vdd, [edge + half / 2 for edge in edges])
@@ -647,35 +675,28 @@ def summing_deck(corner, schedule, codes, drive_volts, fine_volts, ramp_scale, f
     deck += """xfront rxp rxn cp cn nb vdd vss front_end
 xclocks ckp ckn cka ckab ckb ckbb vdd vss clocks
 """
-    # Every code register is left out, and its q and qb pins are driven at the DAC switch
-    # gates through the register's output resistance. That leaves out two thirds of the
-    # deck's transistors, and with the two stepped registers in it the taps deck cost twice
-    # as much for each nanosecond as the others. A stepped code changes with a real edge
-    # 0.35 ns after a sampling edge, where a register loaded from lda would change. A
-    # register's load kick is far below the 0.04 mV that the code step bench reads at a 31
-    # to 32 step.
-    held = dict(codes, h2=32, lev=schedule.level_code, **schedule.held)
+    # code registers
+    held = {**codes, "h2": 32, "lev": schedule.level_code, **schedule.held}
     sequences = {}
-    if schedule.tap_codes:
+    if schedule.tap_codes and schedule.stepped:
         # h2 through its slots, 32 after them
-        changes = [schedule.start + slot * 2 * half + CODE_CHANGE for slot in range(len(schedule.tap_codes) + 1)]
-        sequences["h2"] = list(zip([0.0] + changes[1:], list(schedule.tap_codes) + [32]))
-    if schedule.dc_codes:
+        sequences["h2"] = list(schedule.tap_codes) + [32]
         # DC through its own slots after h2's and back to its held code
-        first = len(schedule.tap_codes)
-        changes = [schedule.start + (first + slot) * 2 * half + CODE_CHANGE for slot in range(len(schedule.dc_codes) + 1)]
-        sequences["dc"] = list(zip([0.0] + changes, [codes["dc"]] + list(schedule.dc_codes) + [codes["dc"]]))
+        sequences["dc"] = [held["dc"]] * len(schedule.tap_codes) + list(schedule.dc_codes) + [held["dc"]]
     sequences.update(schedule.steps)
+    ld = "lda" if sequences else "vss"
     for tap in TAP_NAMES:
         if tap in sequences:
-            deck += stepped_code(tap, sequences[tap], vdd)
+            deck += stepped_register(tap, sequences[tap], schedule, vdd)
         else:
-            deck += f"x{tap}_code {register_outputs(tap)} vss held_code value={held[tap]}\n"
+            deck += held_register(tap, held[tap], ld)
+    if sequences:
+        deck += divider_lines(vdd)
 
-    # h2 sign: high for the second sample of each slot, switched 0.1 ns after the edge
+    # h2 sign: high for the last sample of each slot, switched 0.1 ns after the edge
     steps = [(0.0, 0.0)]
     for slot in range(len(schedule.tap_codes)):
-        rise = schedule.start + slot * 2 * half + half + 0.1e-9
+        rise = schedule.slot_end(slot) - half + 0.1e-9
         steps += [(rise, vdd), (rise + half, 0.0)]
     deck += f"vsign2 sign2_source 0 pwl({logic_points(steps)})\nrsign2 sign2_source sign2 50\n"
     deck += "xguard2 sign2 s2p s2n vdd vss guard\nxguard3 vss s3p s3n vdd vss guard\nxguard4 vss s4p s4n vdd vss guard\n"
@@ -692,7 +713,7 @@ xb cp cn sumpb sumnb vss nb vdd vss summer
 xwire_dqa dqa vss cparasitic c=21f
 xwire_eqa eqa vss cparasitic c=21f
 """
-    vectors = ["v(ckp_source)", "v(cka)", "v(sumpa)", "v(sumna)", "v(dqa)", "v(eqa)"]
+    vectors = ["v(ckp_source)", "v(cka)", "v(sumpa)", "v(sumna)", "v(dqa)", "v(eqa)"] + (["v(lda)"] if sequences else [])
     small_signal = ""
     if schedule.kind == "short":
         small_signal = f"""ac {AC_POINTS}
@@ -720,28 +741,60 @@ set num_threads=1
     return deck, vectors
 
 
-CODE_CHANGE = 0.35e-9
+# The logic launches each code on clk250, about one period after the lda edge that loaded the
+# last, and drives the register inputs through LOGIC_OHMS with the data edge.
+CODE_LAUNCH = 0.35e-9
+LOGIC_OHMS = 1000
 
 
-def register_ohms(path=spice.ROOT / "benches/held_code.sp"):
-    """Output resistance of each bit's q and qb pins, high and low, as the held-code fixture gives them."""
-    found = re.findall(r"(?m)^rq(\d) q\d_source q\d \{(\d+)\*bit\d\+(\d+)\*\(1-bit\d\)\}", Path(path).read_text())
-    ohms = {int(bit): (float(high), float(low)) for bit, high, low in found}
-    if sorted(ohms) != list(range(CODE_BITS)):
-        raise spice.SimulationError(f"{path} does not give the output resistance of every code bit")
-    return [ohms[bit] for bit in range(CODE_BITS)]
+def divider_cards():
+    """rx_afe's divider and the routes of the nets it drives."""
+    _, afe = subcircuit(cards((spice.ROOT / "spice/rx_afe.sp").read_text()), "rx_afe")
+    divider = [card for card in afe if card.split()[-1] == "divider"]
+    if len(divider) != 1:
+        raise spice.SimulationError("rx_afe does not place one divider")
+    driven = set(divider[0].split()[5:-3])
+    routes = [card for card in afe if "cparasitic" in card.split() and card.split()[1] in driven]
+    return divider, routes
 
 
-def stepped_code(tap, sequence, vdd):
-    """q and qb pins of one tap driven through a code sequence of (time, code), each through the
-    resistance of its starting level as in the held-code fixture."""
+def divider_lines(vdd):
+    """The divider on the deck's clocks, started so that lda rises on the second cka edge.
+
+    Only the routes load its outputs, since the deck places no demux and detector B is a bare summer.
+    """
+    divider, routes = divider_cards()
+    start = " ".join(f"v(xdivider.{node})={vdd * level:g}" for node, level in DIVIDER_START.items())
+    return "\n".join(divider + routes) + f"\n.ic {start}\n"
+
+
+def stepped_register(tap, sequence, schedule, vdd):
+    """A whole code register on lda that holds sequence[k] through slot k, from the logic's pins."""
+    half = schedule.rate.half_rate
     text = ""
-    for bit, (high, low) in enumerate(register_ohms()):
-        for pin, inverted in ((f"{tap}_q{bit}", False), (f"{tap}_qb{bit}", True)):
-            steps = [(time, vdd * (((code >> bit) & 1) ^ inverted)) for time, code in sequence]
-            ohms = high if steps[0][1] > 0 else low
-            text += f"v{pin} {pin}_source 0 pwl({logic_points(steps)})\nr{pin} {pin}_source {pin} {ohms:g}\n"
-    return text
+    for bit in range(CODE_BITS):
+        steps = [(0.0, vdd * ((sequence[0] >> bit) & 1))]
+        steps += [(schedule.slot_start(slot - 1) + half + CODE_LAUNCH, vdd * ((code >> bit) & 1))
+                  for slot, code in enumerate(sequence) if slot]
+        pin = f"{tap}_c{bit}"
+        text += f"v{pin} {pin}_source 0 pwl({logic_points(steps)})\nr{pin} {pin}_source {pin} {LOGIC_OHMS}\n"
+    inputs = " ".join(f"{tap}_c{bit}" for bit in range(CODE_BITS))
+    text += f"x{tap}_register {inputs} lda {register_outputs(tap)} vdd vss code_register\n"
+    return text + register_start("", {tap: sequence[0]}, taps=(tap,)) + storage_start("", {tap: sequence[0]}, taps=(tap,))
+
+
+def check_loads(run, schedule):
+    """Every code slot, and the one after the last, must start on an lda edge, or the codes sit in the wrong slots."""
+    if "v(lda)" not in run.wave:
+        raise spice.SimulationError(f"the {schedule.kind} deck recorded no lda")
+    edges = waves.crossings(run.time, run.wave["v(lda)"], run.vdd / 2, "rise")
+    half = schedule.rate.half_rate
+    for slot in range(schedule.code_slots + 1):
+        start = schedule.slot_start(slot)
+        if slot == schedule.code_slots and start + half > schedule.stop:
+            break
+        if not np.any((edges > start) & (edges < start + half)):
+            raise spice.SimulationError(f"no lda edge within a period after code slot {slot} starts in the {schedule.kind} deck")
 
 
 def logic_points(steps, edge=DATA_EDGE):
@@ -874,8 +927,8 @@ def slot_weights(run, schedule, shift):
     """Half the summer's step as the h2 sign flips in each code slot, read `shift` after the slicer edges."""
     weights, half = [], schedule.rate.half_rate
     for slot in range(len(schedule.tap_codes)):
-        before = run.edge(schedule.start + slot * 2 * half + half) + shift
-        after = run.edge(schedule.start + (slot + 1) * 2 * half) + shift
+        before = run.edge(schedule.slot_end(slot) - half) + shift
+        after = run.edge(schedule.slot_end(slot)) + shift
         low, high = run.level([before, after])
         weights.append(0.5 * (high - low))
     return weights
@@ -897,8 +950,9 @@ def level_thresholds(run, schedule, sampling_offset):
 
 
 # The lane's own dLev codes are placed from the interpolation and the tap tables rather
-# than from a measured threshold, so their ramps read 13 levels (about +-11 mV).
-TRAINED_LEVEL_READS = 13
+# than from a measured threshold, so their ramps read 15 levels (about +-12 mV), which with
+# the settling cycle fill four load periods.
+TRAINED_LEVEL_READS = 15
 
 
 def trained_places(node, codes):
@@ -926,6 +980,8 @@ def trained_levels(corner, front, node, codes, rate=NOMINAL):
     folder = corner.folder / "summing_trained_levels"
     run_deck(deck, folder, "levels")
     run = Clocked(*spice.read_wrdata(folder / "levels.txt", vectors), corner.vdd, rate)
+    if schedule.stepped:
+        check_loads(run, schedule)
     return dict(zip(schedule.level_codes, level_thresholds(run, schedule, node.sampling_offset)))
 
 
@@ -953,10 +1009,13 @@ def summing_from_waves(runs, schedules, vdd):
 
     # error thresholds, read at the sampling instant as the lane reads the summer
     levels = schedules["levels"]
-    found = level_thresholds(Clocked(*runs["levels"], vdd, levels.rate), levels, sampling_offset)
+    stepped = Clocked(*runs["levels"], vdd, levels.rate)
+    check_loads(stepped, levels)
+    found = level_thresholds(stepped, levels, sampling_offset)
     level_codes, thresholds = zip(*sorted(zip(levels.level_codes, found)))
 
     run = Clocked(*runs["taps"], vdd, schedules["taps"].rate)
+    check_loads(run, schedules["taps"])
     table = TapTable(np.arange(2 ** CODE_BITS), superpose(TAP_CODES, slot_weights(run, schedules["taps"], sampling_offset)))
     dc_table = TapTable(table.codes, dc_weights(table.weights, dc_span(run, schedules["taps"], sampling_offset)))
 
@@ -1089,8 +1148,8 @@ def sampling_dip(run, taps, sampling_offset):
         values = []
         for code in (0, 63):
             slot = taps.tap_codes.index(code)
-            before = run.edge(taps.start + slot * 2 * half + half) + shift
-            after = run.edge(taps.start + (slot + 1) * 2 * half) + shift
+            before = run.edge(taps.slot_end(slot) - half) + shift
+            after = run.edge(taps.slot_end(slot)) + shift
             low, high = run.level([before, after])
             values.append(0.5 * (high - low))
         swings[when] = values[0] - values[1]

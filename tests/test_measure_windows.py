@@ -65,7 +65,7 @@ class SlotRun:
         return bench_edge + 80e-12
 
     def level(self, instants):
-        slots = np.floor((np.asarray(instants) - self.schedule.start - 0.4e-9) / (2 * measure.HALF_RATE)).astype(int)
+        slots = np.floor((np.asarray(instants) - self.schedule.start - 0.4e-9) / self.schedule.slot).astype(int)
         return np.array([self.levels.get(slot, 0.0) for slot in slots])
 
 
@@ -84,68 +84,120 @@ def pwl_steps(deck, source):
     return np.array(values[0::2]), np.array(values[1::2])
 
 
+def register_code(deck, tap, time):
+    """Code at a whole register's inputs at `time`, from the logic's sources."""
+    read = lambda bit: np.interp(time, *pwl_steps(deck, f"v{tap}_c{bit}")) > VDD / 2
+    return sum(int(read(bit)) << bit for bit in range(6))
+
+
 def test_taps_deck_steps_the_dc_code_after_h2_and_no_other_deck_steps_it(tmp_path):
     corner = Corner("tt", VDD, 27.0, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
     taps = measure.Schedule("taps")
     deck, _ = measure.summing_deck(corner, taps, measure.QUIET_CODES, 0.3, 0.06, 0.9)
-    first = taps.start + len(taps.tap_codes) * 2 * measure.HALF_RATE
-    times, volts = pwl_steps(deck, "vdc_q5")
+    first = taps.slot_start(len(taps.tap_codes))
+    times, volts = pwl_steps(deck, "vdc_c5")
     assert volts[0] == VDD and volts[-1] == VDD
-    assert np.all(times[volts < VDD / 2] > first - 1e-9) and np.all(times < taps.stop)
-    times, volts = pwl_steps(deck, "vdc_q0")
+    assert np.all(times[volts < VDD / 2] > first - taps.slot) and np.all(times < taps.stop)
+    times, volts = pwl_steps(deck, "vdc_c0")
     assert volts[0] == 0 and VDD in volts and volts[-1] == 0
     for kind in ("fine", "transfer", "levels", "short"):
         deck, _ = measure.summing_deck(corner, measure.Schedule(kind), dict(measure.QUIET_CODES, dc=27), 0.3, 0.06, 0.9)
-        assert "vdc_q5" not in deck
-        assert "\nxdc_code dc_q0 dc_q1 dc_q2 dc_q3 dc_q4 dc_q5 dc_qb0 " in deck and " held_code value=27\n" in deck
+        assert "vdc_c5" not in deck
+        # 27 is bits 0, 1, 3 and 4
+        assert "\nxdc_register vdd vdd vss vdd vdd vss vss vss vdd vss vss vdd " in deck and " held_register\n" in deck
 
 
-def test_stepped_codes_drive_the_switch_gates_and_the_others_are_held(tmp_path):
+def test_stepped_codes_go_through_whole_registers_on_lda_and_the_others_are_held(tmp_path):
     corner = Corner("tt", VDD, 27.0, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
     codes = {"h2": 5, "h3": 60, "h4": 3, "dc": 27, "lev": 9}
-    driven = {"taps": {"h2", "dc"}, "short": {"h2"}, "fine": set(), "transfer": set(), "levels": {"h3", "h4", "lev"}}
+    driven = {"taps": {"h2", "dc"}, "short": set(), "fine": set(), "transfer": set(),
+              "levels": {"h3", "h4", "lev"}}
     for kind, expected in driven.items():
         schedule = measure.Schedule(kind)
-        deck, _ = measure.summing_deck(corner, schedule, codes, 0.3, 0.06, 0.9)
-        assert "code_register" not in deck and "vload" not in deck and ".ic " not in deck, kind
-        found = {tap for tap in measure.TAP_NAMES if f"\nv{tap}_q0 {tap}_q0_source 0 pwl(" in deck}
-        assert found == expected, kind
-        held = {tap for tap in measure.TAP_NAMES if f"\nx{tap}_code " in deck}
-        assert held == set(measure.TAP_NAMES) - expected, kind
+        assert schedule.stepped == bool(expected), kind
+        deck, vectors = measure.summing_deck(corner, schedule, codes, 0.3, 0.06, 0.9)
+        whole = {card.split()[0] for card in measure.cards(deck) if card.endswith(" code_register")}
+        assert whole == {f"x{tap}_register" for tap in expected}, kind
+        held = {card.split()[0]: card.split() for card in measure.cards(deck) if card.endswith(" held_register")}
+        assert set(held) == {f"x{tap}_register" for tap in set(measure.TAP_NAMES) - expected}, kind
+        # held registers hang on lda where the deck has a divider, on vss where it has none
+        ld = "lda" if expected else "vss"
+        assert all(tokens[13] == ld for tokens in held.values()), kind
+        assert ("xdivider " in deck) == bool(expected) and ("v(lda)" in vectors) == bool(expected), kind
+        assert "vload" not in deck and "held_code" not in deck, kind
         if "h3" not in expected:
-            assert "xh3_code h3_q0" in deck and " held_code value=60\n" in deck
-            assert f" held_code value={schedule.level_code}\n" in deck
+            h3 = schedule.held.get("h3", 60)
+            assert held["xh3_register"][1:7] == ["vdd" if bit else "vss" for bit in measure.code_bits(h3)], kind
+            assert held["xlev_register"][1:7] == ["vdd" if bit else "vss" for bit in measure.code_bits(schedule.level_code)], kind
         if "h2" not in expected:
-            assert "xh2_code h2_q0 h2_q1 h2_q2 h2_q3 h2_q4 h2_q5 h2_qb0 h2_qb1 h2_qb2 h2_qb3 h2_qb4 h2_qb5 vss held_code value=32\n" in deck
+            h2 = schedule.held.get("h2", 32)
+            assert held["xh2_register"][1:7] == ["vdd" if bit else "vss" for bit in measure.code_bits(h2)], kind
+        for tap in expected:
+            assert f".ic v(x{tap}_register.xf0.s)=" in deck, kind
+        assert (".ic v(xdivider.half)=0 " in deck) == bool(expected), kind
 
 
-def test_stepped_code_walks_its_slots_with_the_pins_resistance(tmp_path):
+def test_stepped_register_takes_each_slots_code_a_period_after_the_last_load(tmp_path):
     corner = Corner("tt", VDD, 27.0, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
     taps = measure.Schedule("taps")
     deck, _ = measure.summing_deck(corner, taps, measure.QUIET_CODES, 0.3, 0.06, 0.9)
-    read = lambda time, pin: np.interp(time, *pwl_steps(deck, f"v{pin}")) > VDD / 2
+    half = measure.HALF_RATE
     for slot, code in enumerate(measure.TAP_CODES):
-        middle = taps.start + slot * 2 * measure.HALF_RATE + measure.HALF_RATE
-        value = sum(int(read(middle, f"h2_q{bit}")) << bit for bit in range(6))
-        inverse = sum(int(read(middle, f"h2_qb{bit}")) << bit for bit in range(6))
-        assert value == code and inverse == 63 - code, slot
-    after = taps.slot_end(len(measure.TAP_CODES) - 1) + measure.HALF_RATE
-    assert sum(int(read(after, f"h2_q{bit}")) << bit for bit in range(6)) == 32
+        # lda loads at the slot's start, so the code must stand at the pins through the period before it
+        assert register_code(deck, "h2", taps.slot_start(slot) - 0.1e-9) == code, slot
+        assert register_code(deck, "h2", taps.slot_start(slot) + 0.2e-9) == code, slot
+    after = taps.slot_end(len(measure.TAP_CODES) - 1)
+    assert register_code(deck, "h2", after) == 32
     for slot, code in enumerate(measure.DC_CODES):
-        middle = taps.start + (len(measure.TAP_CODES) + slot) * 2 * measure.HALF_RATE + measure.HALF_RATE
-        assert sum(int(read(middle, f"dc_q{bit}")) << bit for bit in range(6)) == code
-    assert sum(int(read(taps.stop, f"dc_q{bit}")) << bit for bit in range(6)) == measure.QUIET_CODES["dc"]
-    # h2 starts at code 0, so q0 is low and takes the low resistance, qb0 the high one
-    assert "\nrh2_q0 h2_q0_source h2_q0 2805\n" in deck and "\nrh2_qb0 h2_qb0_source h2_qb0 1296\n" in deck
-    assert "\nrh2_qb5 h2_qb5_source h2_qb5 337\n" in deck
+        assert register_code(deck, "dc", taps.slot_start(len(measure.TAP_CODES) + slot)) == code
+    assert register_code(deck, "dc", taps.stop) == measure.QUIET_CODES["dc"]
+    assert register_code(deck, "dc", taps.slot_start(0)) == measure.QUIET_CODES["dc"]
+    assert "\nrh2_c0 h2_c0_source h2_c0 1000\n" in deck
+    # the register starts on code 0, its outputs and storage nodes alike
+    assert ".ic v(h2_q0)=0 v(h2_qb0)={vdd}" in deck and ".ic v(xh2_register.xf0.s)=0 v(xh2_register.xf0.sb)={vdd}" in deck
+    # h2's sign is high for the last sample of each slot only
+    sign = lambda time: np.interp(time, *pwl_steps(deck, "vsign2")) > VDD / 2
+    for slot in range(len(measure.TAP_CODES)):
+        assert not sign(taps.slot_end(slot) - half) and sign(taps.slot_end(slot) - 0.05e-9)
 
 
-def test_register_resistance_is_read_from_the_fixture_and_must_be_whole(tmp_path):
-    assert measure.register_ohms()[5] == (337.0, 700.0)
-    text = (measure.spice.ROOT / "benches/held_code.sp").read_text()
-    (tmp_path / "held.sp").write_text(text.replace("rq5 ", "* rq5 "))
+class LoadRun:
+    def __init__(self, edges, stop):
+        self.time = np.arange(0.0, stop, 5e-12)
+        self.vdd = VDD
+        ld = np.zeros_like(self.time)
+        for edge in edges:
+            ld[(self.time >= edge) & (self.time < edge + 2e-9)] = VDD
+        self.wave = {"v(lda)": ld}
+
+
+def test_short_deck_reads_h2_at_code_0_and_holds_h3_at_63_against_it(tmp_path):
+    corner = Corner("tt", VDD, 27.0, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
+    short = measure.Schedule("short")
+    assert short.tap_codes == (0,) and short.held == {"h2": 0, "h3": 63}
+    # one slot of two periods, as long as before, then the fine ramp
+    assert short.slot == 2 * measure.HALF_RATE and short.first_edge == measure.READ_START - 2 * measure.HALF_RATE
+    assert short.fine_start == short.slot_end(0) + 2 * measure.HALF_RATE
+    deck, _ = measure.summing_deck(corner, short, measure.QUIET_CODES, 0.3, 0.06, 0.9)
+    assert measure.held_register("h2", 0, "vss") in deck and measure.held_register("h3", 63, "vss") in deck
+    sign = lambda time: np.interp(time, *pwl_steps(deck, "vsign2")) > VDD / 2
+    assert not sign(short.slot_end(0) - measure.HALF_RATE) and sign(short.slot_end(0) - 0.05e-9)
+    assert not sign(short.fine_start) and not sign(short.stop)
+
+
+def test_load_check_wants_an_lda_edge_at_every_slot_start():
+    taps = measure.Schedule("taps")
+    starts = [taps.slot_start(slot) for slot in range(taps.code_slots + 1)]
+    measure.check_loads(LoadRun([start + 0.3e-9 for start in starts], taps.stop), taps)
+    # a divider a period late puts every code in the wrong slot
     with pytest.raises(spice.SimulationError):
-        measure.register_ohms(tmp_path / "held.sp")
+        measure.check_loads(LoadRun([start + 1.3e-9 for start in starts], taps.stop), taps)
+    with pytest.raises(spice.SimulationError):
+        measure.check_loads(LoadRun([start + 0.3e-9 for start in starts[:-1]], taps.stop), taps)
+    run = LoadRun([], taps.stop)
+    del run.wave["v(lda)"]
+    with pytest.raises(spice.SimulationError):
+        measure.check_loads(run, taps)
 
 
 def test_block_comparison_reads_the_largest_change_in_band():
@@ -177,35 +229,31 @@ def test_transfer_ramp_settles_at_its_first_level_and_holds_its_codes(tmp_path):
     assert 2 * (volts[2] - cm) == pytest.approx(-0.9, abs=1e-4)
     assert 2 * (volts[-1] - cm) == pytest.approx(0.9, abs=1e-4)
     assert transfer.ramp_start + measure.HALF_RATE - times[2] >= 4e-9
-    held = "\nxlev_code lev_q0 lev_q1 lev_q2 lev_q3 lev_q4 lev_q5 lev_qb0 lev_qb1 lev_qb2 lev_qb3 lev_qb4 lev_qb5 vss held_code value=16\n"
-    assert held in deck and ".ic " not in deck
+    held = {card.split()[0]: card.split() for card in measure.cards(deck) if card.endswith(" held_register")}
+    assert held["xlev_register"][1:7] == ["vdd" if bit else "vss" for bit in measure.code_bits(16)]
+    assert ".ic " not in deck
 
 
-def code_at(deck, tap, time):
-    bits = [np.interp(time, *pwl_steps(deck, f"v{tap}_q{bit}")) > VDD / 2 for bit in range(6)]
-    inverse = [np.interp(time, *pwl_steps(deck, f"v{tap}_qb{bit}")) > VDD / 2 for bit in range(6)]
-    assert all(bit != other for bit, other in zip(bits, inverse))
-    return sum(int(bit) << index for index, bit in enumerate(bits))
-
-
-def test_levels_deck_holds_each_code_through_its_settling_cycle_and_its_ramp(tmp_path):
+def test_levels_deck_loads_each_code_at_its_slot_and_holds_it_through_the_ramp(tmp_path):
     corner = Corner("tt", VDD, 27.0, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
     levels = measure.Schedule("levels")
     assert levels.level_codes == (32, 24, 16, 8, 40, 48, 56)
     assert measure.LEVEL_CODES == (8, 16, 24, 32, 40, 48, 56)
-    assert [len(reads) for reads in levels.level_reads] == [8] * 7
-    # one deck shorter than the three level decks of 24 ns that it replaces
-    assert levels.stop <= 3 * 24e-9 - 4e-9
+    assert [len(reads) for reads in levels.level_reads] == [7] * 7
+    assert levels.stepped and levels.slot == 2 * measure.SLOT_PERIODS * measure.HALF_RATE
     deck, _ = measure.summing_deck(corner, levels, measure.QUIET_CODES, 0.3, 0.06, 2.0)
     times, volts = pwl_steps(deck, "vinp")
     cm = measure.common_mode(VDD)
     input_at = lambda time: 2 * (np.interp(time, times, volts) - cm) / 2.0
     half = measure.HALF_RATE
-    for (code, offset, centre, count), reads in zip(measure.LEVEL_PLACES, levels.level_reads):
+    for slot, ((code, offset, centre, count), reads) in enumerate(zip(measure.LEVEL_PLACES, levels.level_reads)):
+        # lda loads at the slot's start, and the settling cycle and every read lie inside the slot
+        start = levels.slot_start(slot)
+        for tap, wanted in (("lev", code), ("h3", offset), ("h4", offset)):
+            assert register_code(deck, tap, start - 0.1e-9) == wanted, slot
+            assert register_code(deck, tap, start + 0.2e-9) == wanted, slot
         settle = levels.ramp_start + (reads[0] - 1) * half
-        for when in (settle + 0.7 * half, levels.ramp_start + reads[-1] * half):
-            assert code_at(deck, "lev", when) == code
-            assert code_at(deck, "h3", when) == offset == code_at(deck, "h4", when)
+        assert start <= settle and levels.ramp_start + reads[-1] * half < levels.slot_end(slot)
         seen = [input_at(levels.ramp_start + read * half) for read in reads]
         assert len(seen) == count
         assert np.diff(seen) == pytest.approx([measure.LEVEL_STEP] * (count - 1), abs=1e-6)
@@ -213,7 +261,6 @@ def test_levels_deck_holds_each_code_through_its_settling_cycle_and_its_ramp(tmp
         # the settling cycle carries the step below the ramp
         assert input_at(settle) == pytest.approx(seen[0] - measure.LEVEL_STEP, abs=1e-6)
     assert levels.stop > levels.ramp_start + levels.level_reads[-1][-1] * half + 0.8 * half + 0.2e-9
-    assert "rlev_q0 lev_q0_source lev_q0 2805\n" in deck
     with pytest.raises(ValueError):
         measure.Schedule("levels", places=())
 
@@ -223,7 +270,10 @@ def test_one_code_levels_deck_steps_nothing(tmp_path):
     single = measure.Schedule("levels", places=((11, 50, 0.04, 5),))
     assert single.level_codes == (11,) and single.held == {"h3": 50, "h4": 50} and not single.steps
     deck, _ = measure.summing_deck(corner, single, measure.QUIET_CODES, 0.3, 0.06, 2.0)
-    assert "lev_qb5 vss held_code value=11\n" in deck and "h3_qb5 vss held_code value=50\n" in deck
+    held = {card.split()[0]: card.split() for card in measure.cards(deck) if card.endswith(" held_register")}
+    assert held["xlev_register"][1:7] == ["vdd" if bit else "vss" for bit in measure.code_bits(11)]
+    assert held["xh3_register"][1:7] == ["vdd" if bit else "vss" for bit in measure.code_bits(50)]
+    assert "code_register" not in deck and "xdivider " not in deck
 
 
 def cubic(code):
@@ -399,5 +449,5 @@ def test_trained_codes_are_placed_from_the_interpolation_and_the_tap_tables():
     far = measure.trained_places(node, (0,))[0]
     assert far[1] == 63 and far[2] > 0.01
     schedule = measure.Schedule("levels", places=places)
-    assert schedule.level_codes == (11, 50) and [len(reads) for reads in schedule.level_reads] == [13, 13]
-    assert schedule.stop < 33e-9
+    assert schedule.level_codes == (11, 50) and [len(reads) for reads in schedule.level_reads] == [15, 15]
+    assert schedule.stop < 37e-9 and schedule.stepped
