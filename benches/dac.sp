@@ -1,13 +1,13 @@
 * dac bench
 * The drawn summing node is the bench's one cell. Its fixtures are schematic and
 * included by the deck itself, so that a configuration lists only summing_node:
-* the bias block (spice/bias.sp), which sets nb and follows the loads' rppd, and the
-* code drive of its four DACs, sources through the code register driver's output
-* resistance as in benches/held_code.sp (h2 stepped through every code, h3, h4 and
-* dc held at code 32).
+* the bias block (spice/bias.sp), which sets nb and follows the loads' rppd, and a
+* held code register (spice/held_register.sp) in front of each DAC, whose storage
+* nodes are tied to the rails by the code (h2 stepped through every code, h3, h4
+* and dc held at code 32).
 .include $ROOT/spice/bias.sp
-.include $ROOT/benches/held_code.sp
-.param sign=1
+.include $ROOT/spice/held_register.sp
+.include $ROOT/benches/code_tie.sp
 .csparam supply={vdd}
 
 * supplies, the summer and its DACs metered apart
@@ -28,82 +28,101 @@ vmetern in xn 0
 
 * summer and taps in calibration (cal high) while the codes are swept
 vcal cal 0 {vdd}
-xnode xp xn cal nb sgn sgnb hi 0 hi 0
+xnode xp xn cal nb sgn sgnb vdd 0 vdd 0
 + h2_q0 h2_q1 h2_q2 h2_q3 h2_q4 h2_q5 h2_qb0 h2_qb1 h2_qb2 h2_qb3 h2_qb4 h2_qb5
 + h3_q0 h3_q1 h3_q2 h3_q3 h3_q4 h3_q5 h3_qb0 h3_qb1 h3_qb2 h3_qb3 h3_qb4 h3_qb5
 + h4_q0 h4_q1 h4_q2 h4_q3 h4_q4 h4_q5 h4_qb0 h4_qb1 h4_qb2 h4_qb3 h4_qb4 h4_qb5
 + dc_q0 dc_q1 dc_q2 dc_q3 dc_q4 dc_q5 dc_qb0 dc_qb1 dc_qb2 dc_qb3 dc_qb4 dc_qb5
 + sump sumn vddsum 0 summing_node
-xh3_code h3_q0 h3_q1 h3_q2 h3_q3 h3_q4 h3_q5 h3_qb0 h3_qb1 h3_qb2 h3_qb3 h3_qb4 h3_qb5 0 held_code value=32
-xh4_code h4_q0 h4_q1 h4_q2 h4_q3 h4_q4 h4_q5 h4_qb0 h4_qb1 h4_qb2 h4_qb3 h4_qb4 h4_qb5 0 held_code value=32
-xdc_code dc_q0 dc_q1 dc_q2 dc_q3 dc_q4 dc_q5 dc_qb0 dc_qb1 dc_qb2 dc_qb3 dc_qb4 dc_qb5 0 held_code value=32
 csump sump 0 18f ; two slicer inputs of 7 fF, plus 20 um to them outside the summing node
 csumn sumn 0 18f ; as csump
 
-* h2's code: vcode holds the code as a voltage (0 to 63), which the dc sweep steps,
-* and each switch gate is its bit at vdd or 0 through the register driver's
-* output resistance for code 0 (held_code.sp), the code of the ac run. The gates
-* draw no current, so the operating points do not depend on the resistances.
-vcode code 0 dc 0
-bh2q0 h2_q0_source 0 v={vdd}*(floor((v(code)+0.5)/1)-2*floor((v(code)+0.5)/2))
-bh2q1 h2_q1_source 0 v={vdd}*(floor((v(code)+0.5)/2)-2*floor((v(code)+0.5)/4))
-bh2q2 h2_q2_source 0 v={vdd}*(floor((v(code)+0.5)/4)-2*floor((v(code)+0.5)/8))
-bh2q3 h2_q3_source 0 v={vdd}*(floor((v(code)+0.5)/8)-2*floor((v(code)+0.5)/16))
-bh2q4 h2_q4_source 0 v={vdd}*(floor((v(code)+0.5)/16)-2*floor((v(code)+0.5)/32))
-bh2q5 h2_q5_source 0 v={vdd}*(floor((v(code)+0.5)/32)-2*floor((v(code)+0.5)/64))
-bh2qb0 h2_qb0_source 0 v={vdd}-v(h2_q0_source)
-bh2qb1 h2_qb1_source 0 v={vdd}-v(h2_q1_source)
-bh2qb2 h2_qb2_source 0 v={vdd}-v(h2_q2_source)
-bh2qb3 h2_qb3_source 0 v={vdd}-v(h2_q3_source)
-bh2qb4 h2_qb4_source 0 v={vdd}-v(h2_q4_source)
-bh2qb5 h2_qb5_source 0 v={vdd}-v(h2_q5_source)
-rh2q0 h2_q0_source h2_q0 2805
-rh2q1 h2_q1_source h2_q1 2805
-rh2q2 h2_q2_source h2_q2 2805
-rh2q3 h2_q3_source h2_q3 2805
-rh2q4 h2_q4_source h2_q4 1480
-rh2q5 h2_q5_source h2_q5 700
-rh2qb0 h2_qb0_source h2_qb0 1296
-rh2qb1 h2_qb1_source h2_qb1 1296
-rh2qb2 h2_qb2_source h2_qb2 1296
-rh2qb3 h2_qb3_source h2_qb3 1296
-rh2qb4 h2_qb4_source h2_qb4 663
-rh2qb5 h2_qb5_source h2_qb5 337
+* code registers, h2's storage nodes tied by its code and the others at 32
+xh2_tie h2_s0 h2_s1 h2_s2 h2_s3 h2_s4 h2_s5 h2_sb0 h2_sb1 h2_sb2 h2_sb3 h2_sb4 h2_sb5 vdd 0 code_tie value=0
+xh2_register h2_s0 h2_s1 h2_s2 h2_s3 h2_s4 h2_s5 h2_sb0 h2_sb1 h2_sb2 h2_sb3 h2_sb4 h2_sb5 0
++ h2_q0 h2_q1 h2_q2 h2_q3 h2_q4 h2_q5 h2_qb0 h2_qb1 h2_qb2 h2_qb3 h2_qb4 h2_qb5 vdd 0 held_register
+xh3_register 0 0 0 0 0 vdd vdd vdd vdd vdd vdd 0 0
++ h3_q0 h3_q1 h3_q2 h3_q3 h3_q4 h3_q5 h3_qb0 h3_qb1 h3_qb2 h3_qb3 h3_qb4 h3_qb5 vdd 0 held_register
+xh4_register 0 0 0 0 0 vdd vdd vdd vdd vdd vdd 0 0
++ h4_q0 h4_q1 h4_q2 h4_q3 h4_q4 h4_q5 h4_qb0 h4_qb1 h4_qb2 h4_qb3 h4_qb4 h4_qb5 vdd 0 held_register
+xdc_register 0 0 0 0 0 vdd vdd vdd vdd vdd vdd 0 0
++ dc_q0 dc_q1 dc_q2 dc_q3 dc_q4 dc_q5 dc_qb0 dc_qb1 dc_qb2 dc_qb3 dc_qb4 dc_qb5 vdd 0 held_register
 
-* h2's sign through the 50 ohm of its driver
-vhi hi 0 {vdd}
-vsgn sgnsource 0 {vdd*sign}
-vsgnb sgnbsource 0 {vdd*(1-sign)}
-rsgn sgnsource sgn 50
-rsgnb sgnbsource sgnb 50
+* h2's sign, tied high as its guard's drivers would hold it
+xhigh_sgn sgn vdd rparasitic r=1
+xlow_sgn sgn 0 rparasitic r=1e12
+xhigh_sgnb sgnb vdd rparasitic r=1e12
+xlow_sgnb sgnb 0 rparasitic r=1
+
+* The DAC steering nodes of the extracted block start near their working point,
+* so the operating point needs about 40 Newton iterations in place of 1,600 in
+* gmin and source stepping. The schematic's nodes are named xnode.xh2.ia and
+* so on, and there these are ignored with a warning.
+.nodeset v(nb)=0.42 v(xnode.xh2_ia)={0.47*vdd} v(xnode.xh2_ib)={0.47*vdd}
+.nodeset v(xnode.xh3_ia)={0.47*vdd} v(xnode.xh3_ib)={0.47*vdd} v(xnode.xh4_ia)={0.47*vdd}
+.nodeset v(xnode.xh4_ib)={0.47*vdd} v(xnode.xdc_ia)={0.47*vdd} v(xnode.xdc_ib)={0.47*vdd}
 
 .control
 set num_threads=1
 
-* A dc sweep of all 64 codes for each sign, every code at its operating point.
+* All 64 codes for each sign, each read 2 ns after its ties move
+* An operating point of its own for every code costs gmin stepping and scatters
+* the steps by 0.4 mV, since each converges only to reltol. The run therefore
+* stops after each read, moves h2's ties (and at the half its sign's) with
+* alter, and carries the circuit to the next operating point in a quiet
+* transient, where the register's drivers make the gate edges. The bias line
+* takes a few nanoseconds to recover from a code change. At tt, reads 1, 2 and
+* 3 ns after it were up to 90, 34 and 21 uV from a dc sweep of the same codes
+* with their gates driven from sources.
 let read = vector(128)
 let summer_cm_v = 0
 let supply_ma = 0
-let sweep = 0
-while sweep < 2
-  if sweep eq 1
-    alter vsgn dc=0
-    alter vsgnb dc=$&supply
+let n = 0
+let code = 0
+let b = 0
+let bit = 0
+let to_vdd = 0
+let to_vss = 0
+let next = 0
+let slot = 2e-9
+let last = 0
+stop when time > $&slot
+tran 10p 262n 0 250p
+while n < 128
+  let last = length(v(sump)) - 1
+  let read[n] = 1000*(v(sump)[last] - v(sumn)[last])
+  if n eq 32
+    let summer_cm_v[0] = (v(sump)[last] + v(sumn)[last])/2
+    let supply_ma[0] = 1000*i(vmeter)[last]
   end
-  dc vcode 0 63 1
-  let summer = 1000*(v(sump)-v(sumn))
-  let k = 0
-  while k < 64
-    let read[64*sweep + k] = summer[k]
-    let k = k + 1
+  let n = n + 1
+  if n < 128
+    let code = n - 64*floor(n/64)
+    let b = 0
+    while b < 6
+      let bit = floor(code/2^b) - 2*floor(code/2^(b+1))
+      let to_vdd = 1 + 1e12*(1 - bit)
+      let to_vss = 1 + 1e12*bit
+      alter r.xh2_tie.xhigh_s{$&b}.r1 = $&to_vdd
+      alter r.xh2_tie.xlow_s{$&b}.r1 = $&to_vss
+      alter r.xh2_tie.xhigh_sb{$&b}.r1 = $&to_vss
+      alter r.xh2_tie.xlow_sb{$&b}.r1 = $&to_vdd
+      let b = b + 1
+    end
+    if n eq 64
+      alter r.xhigh_sgn.r1 = 1e12
+      alter r.xlow_sgn.r1 = 1
+      alter r.xhigh_sgnb.r1 = 1
+      alter r.xlow_sgnb.r1 = 1e12
+    end
+    delete all
+    let next = (n + 1)*slot
+    if n ge 64
+      let next = next + 2*slot
+    end
+    stop when time > $&next
+    resume
   end
-  if sweep eq 0
-    let common = (v(sump)+v(sumn))/2
-    let current = 1000*i(vmeter)
-    let summer_cm_v[0] = common[32]
-    let supply_ma[0] = current[32]
-  end
-  let sweep = sweep + 1
 end
 
 * full scale is half the differential span, each sign on its own; an LSB is one
@@ -140,9 +159,18 @@ echo "lsb_mv = $&lsb_mv"
 echo "summer_cm_v = $&summer_cm_v"
 echo "supply_ma = $&supply_ma"
 
-* mission mode (cal low), small-signal gain and input capacitance, with h2 at code 0
-* and its sign low, as the sweep leaves them
+* mission mode (cal low), small-signal gain and input capacitance, with h2 back at
+* code 0 and its sign low
+let b = 0
+while b < 6
+  alter r.xh2_tie.xhigh_s{$&b}.r1 = 1e12
+  alter r.xh2_tie.xlow_s{$&b}.r1 = 1
+  alter r.xh2_tie.xhigh_sb{$&b}.r1 = 1
+  alter r.xh2_tie.xlow_sb{$&b}.r1 = 1e12
+  let b = b + 1
+end
 alter vcal dc=0
+delete all
 ac dec 20 1meg 10g
 let gain = abs((v(sump)-v(sumn))/(v(xp)-v(xn)))
 let admittance = i(vmeterp)/v(xp)

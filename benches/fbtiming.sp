@@ -40,13 +40,22 @@ csumn sumn 0 4f ; as csump
 * decision and the data slicer decides on 25 to 40 mV, as at the inner eye.
 * With the detector's sign it would see 200 mV and answer sooner.
 
-* Codes change only between runs, so no register is loaded and the DACs'
-* switches are held from sources as a loaded register would hold them.
-.include $ROOT/benches/held_code.sp
-xh2_code h2_q0 h2_q1 h2_q2 h2_q3 h2_q4 h2_q5 h2_qb0 h2_qb1 h2_qb2 h2_qb3 h2_qb4 h2_qb5 0 held_code value={c2}
-xh3_code h3_q0 h3_q1 h3_q2 h3_q3 h3_q4 h3_q5 h3_qb0 h3_qb1 h3_qb2 h3_qb3 h3_qb4 h3_qb5 0 held_code value={c3}
-xh4_code h4_q0 h4_q1 h4_q2 h4_q3 h4_q4 h4_q5 h4_qb0 h4_qb1 h4_qb2 h4_qb3 h4_qb4 h4_qb5 0 held_code value={c4}
-xdc_code dc_q0 dc_q1 dc_q2 dc_q3 dc_q4 dc_q5 dc_qb0 dc_qb1 dc_qb2 dc_qb3 dc_qb4 dc_qb5 0 held_code value=32
+* Codes change only between runs, so the registers are held ones, each with its
+* storage nodes tied by its code. The ties follow c2, c3 and c4 through
+* alterparam and reset.
+.include $ROOT/spice/held_register.sp
+.include $ROOT/benches/code_tie.sp
+xh2_tie h2_s0 h2_s1 h2_s2 h2_s3 h2_s4 h2_s5 h2_sb0 h2_sb1 h2_sb2 h2_sb3 h2_sb4 h2_sb5 vdd 0 code_tie value={c2}
+xh2_register h2_s0 h2_s1 h2_s2 h2_s3 h2_s4 h2_s5 h2_sb0 h2_sb1 h2_sb2 h2_sb3 h2_sb4 h2_sb5 0
++ h2_q0 h2_q1 h2_q2 h2_q3 h2_q4 h2_q5 h2_qb0 h2_qb1 h2_qb2 h2_qb3 h2_qb4 h2_qb5 vdd 0 held_register
+xh3_tie h3_s0 h3_s1 h3_s2 h3_s3 h3_s4 h3_s5 h3_sb0 h3_sb1 h3_sb2 h3_sb3 h3_sb4 h3_sb5 vdd 0 code_tie value={c3}
+xh3_register h3_s0 h3_s1 h3_s2 h3_s3 h3_s4 h3_s5 h3_sb0 h3_sb1 h3_sb2 h3_sb3 h3_sb4 h3_sb5 0
++ h3_q0 h3_q1 h3_q2 h3_q3 h3_q4 h3_q5 h3_qb0 h3_qb1 h3_qb2 h3_qb3 h3_qb4 h3_qb5 vdd 0 held_register
+xh4_tie h4_s0 h4_s1 h4_s2 h4_s3 h4_s4 h4_s5 h4_sb0 h4_sb1 h4_sb2 h4_sb3 h4_sb4 h4_sb5 vdd 0 code_tie value={c4}
+xh4_register h4_s0 h4_s1 h4_s2 h4_s3 h4_s4 h4_s5 h4_sb0 h4_sb1 h4_sb2 h4_sb3 h4_sb4 h4_sb5 0
++ h4_q0 h4_q1 h4_q2 h4_q3 h4_q4 h4_q5 h4_qb0 h4_qb1 h4_qb2 h4_qb3 h4_qb4 h4_qb5 vdd 0 held_register
+xdc_register 0 0 0 0 0 vdd vdd vdd vdd vdd vdd 0 0
++ dc_q0 dc_q1 dc_q2 dc_q3 dc_q4 dc_q5 dc_qb0 dc_qb1 dc_qb2 dc_qb3 dc_qb4 dc_qb5 vdd 0 held_register
 
 * thresholds
 xthreshold thp thn thd vdd 0 dlev_dac

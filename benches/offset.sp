@@ -1,5 +1,5 @@
 * offset bench
-.param code=32 robust_op=0
+.param robust_op=0
 .csparam supply={vdd}
 .csparam robust={robust_op}
 
@@ -20,20 +20,26 @@ xnode ip in vdd nb vdd 0 0 vdd vdd 0
 csump sump 0 4f ; 20 um to the two slicers, outside the summing node
 csumn sumn 0 4f ; as csump
 
-* h2, h3 and h4 at code 32 with a fixed sign, DC tap under search
-* No register is loaded here, so every DAC's switches are held from sources as a
-* loaded register would hold them.
-.include $ROOT/benches/held_code.sp
-xh2_code h2_q0 h2_q1 h2_q2 h2_q3 h2_q4 h2_q5 h2_qb0 h2_qb1 h2_qb2 h2_qb3 h2_qb4 h2_qb5 0 held_code value=32
-xh3_code h3_q0 h3_q1 h3_q2 h3_q3 h3_q4 h3_q5 h3_qb0 h3_qb1 h3_qb2 h3_qb3 h3_qb4 h3_qb5 0 held_code value=32
-xh4_code h4_q0 h4_q1 h4_q2 h4_q3 h4_q4 h4_q5 h4_qb0 h4_qb1 h4_qb2 h4_qb3 h4_qb4 h4_qb5 0 held_code value=32
-xdc_code dc_q0 dc_q1 dc_q2 dc_q3 dc_q4 dc_q5 dc_qb0 dc_qb1 dc_qb2 dc_qb3 dc_qb4 dc_qb5 0 held_code value={code}
+* code registers, h2, h3 and h4 held at code 32 with a fixed sign, the DC tap's
+* storage nodes tied by its code under search
+.include $ROOT/spice/held_register.sp
+.include $ROOT/benches/code_tie.sp
+xh2_register 0 0 0 0 0 vdd vdd vdd vdd vdd vdd 0 0
++ h2_q0 h2_q1 h2_q2 h2_q3 h2_q4 h2_q5 h2_qb0 h2_qb1 h2_qb2 h2_qb3 h2_qb4 h2_qb5 vdd 0 held_register
+xh3_register 0 0 0 0 0 vdd vdd vdd vdd vdd vdd 0 0
++ h3_q0 h3_q1 h3_q2 h3_q3 h3_q4 h3_q5 h3_qb0 h3_qb1 h3_qb2 h3_qb3 h3_qb4 h3_qb5 vdd 0 held_register
+xh4_register 0 0 0 0 0 vdd vdd vdd vdd vdd vdd 0 0
++ h4_q0 h4_q1 h4_q2 h4_q3 h4_q4 h4_q5 h4_qb0 h4_qb1 h4_qb2 h4_qb3 h4_qb4 h4_qb5 vdd 0 held_register
+xdc_tie dc_s0 dc_s1 dc_s2 dc_s3 dc_s4 dc_s5 dc_sb0 dc_sb1 dc_sb2 dc_sb3 dc_sb4 dc_sb5 vdd 0 code_tie value=32
+xdc_register dc_s0 dc_s1 dc_s2 dc_s3 dc_s4 dc_s5 dc_sb0 dc_sb1 dc_sb2 dc_sb3 dc_sb4 dc_sb5 0
++ dc_q0 dc_q1 dc_q2 dc_q3 dc_q4 dc_q5 dc_qb0 dc_qb1 dc_qb2 dc_qb3 dc_qb4 dc_qb5 vdd 0 held_register
 
-* Each code read after the search changes the DC DAC's switches 0.2 ns into its
-* slot, with 40 ps edges, and reads the summer 1 ns after that. The settling time
-* comes from runs with the register in place, where reads 0.8 and 3 ns after the
-* load gave the same residual within 1 uV on sample 1 and 0.6 ns picked the wrong
-* code.
+* Each code read after the search moves the DC register's ties with alter at a
+* stop, and the summer is read 1.24 ns later. An operating point for each code
+* would cost gmin stepping and scatter the reads by reltol, so the run carries
+* the circuit to each code in a quiet transient. The settling time comes from runs
+* with a whole register in place, where reads 0.8 and 3 ns after the load gave
+* the same residual within 1 uV on sample 1 and 0.6 ns picked the wrong code.
 .param first_read=7.04n settle=1n read_step={0.24n+settle}
 .csparam first_read={first_read}
 .csparam read_step={read_step}
@@ -109,7 +115,9 @@ let known = vector(64)*0
 let known_value = vector(64)*0
 let reads = 0
 let code = 32
-let pin_level = supply*(floor(code/weight) - 2*floor(code/(2*weight)))
+let level_now = 0
+let to_vdd = 0
+let to_vss = 0
 let step = 0.003
 let low = 0
 let pair = 0
@@ -193,29 +201,23 @@ end
 * Summer at the codes either side of the threshold, read with the clock
 * stopped. Codes count down the summer voltage, so the trim dithers between
 * the last code above the threshold (lo) and the next. The first guess uses
-* a 3 mV step, later ones the step seen so far. Each read changes the DC
-* DAC's switches and reads the summer a settling time later.
+* a 3 mV step, later ones the step seen so far. Each read moves the DC
+* register's ties and reads the summer a settling time later.
 let code = 32 + floor((untrimmed[0] - vos)/step + 0.5)
 while (reads lt 4) & (bracketed eq 0) & inrange
   if (code lt 0) | (code gt 63)
     let inrange = 0
     break
   end
-  let edge = first_read + reads*read_step + 0.2e-9
-  set edge = $&edge
   let bit = 0
   while bit lt 6
-    let level_now = supply*(floor(code/weight[bit]) - 2*floor(code/(2*weight[bit])))
-    let inverse_now = supply - level_now
-    let level_was = pin_level[bit]
-    let inverse_was = supply - level_was
-    set now = $&level_now
-    set was = $&level_was
-    alter v.xdc_code.vq$&bit pulse = [ $was $now $edge 40p 40p 1 2 ]
-    set now = $&inverse_now
-    set was = $&inverse_was
-    alter v.xdc_code.vqb$&bit pulse = [ $was $now $edge 40p 40p 1 2 ]
-    let pin_level[bit] = level_now
+    let level_now = floor(code/weight[bit]) - 2*floor(code/(2*weight[bit]))
+    let to_vdd = 1 + 1e12*(1 - level_now)
+    let to_vss = 1 + 1e12*level_now
+    alter r.xdc_tie.xhigh_s{$&bit}.r1 = $&to_vdd
+    alter r.xdc_tie.xlow_s{$&bit}.r1 = $&to_vss
+    alter r.xdc_tie.xhigh_sb{$&bit}.r1 = $&to_vss
+    alter r.xdc_tie.xlow_sb{$&bit}.r1 = $&to_vdd
     let bit = bit + 1
   end
   delete all
