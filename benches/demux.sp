@@ -23,11 +23,14 @@ xdata da db cka ckab ckb ckbb ck500 ck500b ck250 ck250b
 xerror ea eb cka ckab ckb ckbb ck500 ck500b ck250 ck250b
 + eout0 eout1 eout2 eout3 eout4 eout5 eout6 eout7 vdd_logic 0 demux
 
-* clock routes
-ccka cka 0 45f     ; 5 fF plus 200 um to detector A, divider and demuxes
-cckab ckab 0 45f   ; 5 fF plus 200 um
-cckb ckb 0 45f     ; 5 fF plus 200 um to detector B and demuxes
-cckbb ckbb 0 45f   ; 5 fF plus 200 um
+* Clock routes, with the slicers' clocks and the feedback latches of both
+* detectors as gate capacitance (1.80 fF/um nmos, 1.48 fF/um pmos): a slicer is
+* 35.5 fF on clk, a dlatch 4.0 fF on ck and 6.5 fF on ckb. They only load these
+* nets, and as devices they were a quarter of the deck.
+ccka cka 0 131f    ; 5 fF plus 200 um, A's slicers 71 fF and latches 14.5 fF
+cckab ckab 0 62f   ; 5 fF plus 200 um, A's latches 17 fF
+cckb ckb 0 131f    ; 5 fF plus 200 um, B's slicers 71 fF and latches 14.5 fF
+cckbb ckbb 0 62f   ; 5 fF plus 200 um, B's latches 17 fF
 cck500 ck500 0 25f   ; 5 fF plus 100 um to both demuxes
 cck500b ck500b 0 25f ; 5 fF plus 100 um
 cck250 ck250 0 25f   ; 5 fF plus 100 um
@@ -35,48 +38,6 @@ cck250b ck250b 0 25f ; 5 fF plus 100 um
 cclk250 clk250 0 50f ; logic clock input and wire
 clda lda 0 67f ; five code_register ld pins at 6.4 fF (charge per edge), plus 5 fF and 150 um
 cldb ldb 0 67f ; as clda, for detector B
-
-* slicers as clock load, inputs held
-vsump sump_source 0 0.91
-vsumn sumn_source 0 0.89
-vthd thd_source 0 0.9
-rsump sump_source sump 300
-rsumn sumn_source sumn 300
-rthd thd_source thd 300
-xslicer_a_data sump sumn thd thd cka slice1 slice1b vdd_bench 0 slicer
-xslicer_a_error sump sumn thd thd cka slice2 slice2b vdd_bench 0 slicer
-xslicer_b_data sump sumn thd thd ckb slice3 slice3b vdd_bench 0 slicer
-xslicer_b_error sump sumn thd thd ckb slice4 slice4b vdd_bench 0 slicer
-
-* feedback retiming and guards in both detectors
-xh3_a db cka ckab h3_a h3_ab vdd_bench 0 dlatch
-xh4_master_a da ckab cka h4_master_a h4_master_ab vdd_bench 0 dlatch
-xh4_a h4_master_a cka ckab h4_a h4_ab vdd_bench 0 dlatch
-xh3_b da ckb ckbb h3_b h3_bb vdd_bench 0 dlatch
-xh4_master_b db ckbb ckb h4_master_b h4_master_bb vdd_bench 0 dlatch
-xh4_b h4_master_b ckb ckbb h4_b h4_bb vdd_bench 0 dlatch
-xguard2_a da s2p_a s2n_a vdd_bench 0 guard
-xguard3_a h3_a s3p_a s3n_a vdd_bench 0 guard
-xguard4_a h4_a s4p_a s4n_a vdd_bench 0 guard
-xguard2_b db s2p_b s2n_b vdd_bench 0 guard
-xguard3_b h3_b s3p_b s3n_b vdd_bench 0 guard
-xguard4_b h4_b s4p_b s4n_b vdd_bench 0 guard
-cs2p_a s2p_a 0 37f ; sign switch and route
-cs2n_a s2n_a 0 37f
-cs3p_a s3p_a 0 37f
-cs3n_a s3n_a 0 37f
-cs4p_a s4p_a 0 37f
-cs4n_a s4n_a 0 37f
-cs2p_b s2p_b 0 37f
-cs2n_b s2n_b 0 37f
-cs3p_b s3p_b 0 37f
-cs3n_b s3n_b 0 37f
-cs4p_b s4p_b 0 37f
-cs4n_b s4n_b 0 37f
-ch3_a h3_a 0 10f ; 5 fF plus 25 um to the guard
-ch4_a h4_a 0 10f
-ch3_b h3_b 0 10f
-ch4_b h4_b 0 10f
 
 * decisions
 * PRBS7 (x^7 + x^6 + 1, all-ones seed) through the output stage of the slicer's
@@ -107,9 +68,9 @@ xpb db bits_b vdd_bench vdd_bench sg13_lv_pmos w=2u l=0.13u
 xnb db bits_b 0 0 sg13_lv_nmos w=1u l=0.13u
 xpeb eb bits_b vdd_bench vdd_bench sg13_lv_pmos w=2u l=0.13u
 xneb eb bits_b 0 0 sg13_lv_nmos w=1u l=0.13u
-cda da 0 15f ; 5 fF plus 50 um from the slicer
-cdb db 0 15f
-cea ea 0 15f
+cda da 0 51f ; 5 fF plus 50 um from the slicer, B's h3 latch and A's h4 latch at 9.5 fF, A's h2 guard 17 fF
+cdb db 0 51f ; as cda
+cea ea 0 15f ; 5 fF plus 50 um from the slicer
 ceb eb 0 15f
 
 * logic inputs

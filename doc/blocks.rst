@@ -42,13 +42,62 @@ slicer, the h3 retiming latch, the h4 flip-flop (two latches) and three guard
 delays. ``summing_core`` holds the summer, the five DACs, the dLev network and
 the slicers, and takes each DAC's switch drive (``h2_q0`` to ``h2_qb5`` and so
 on). ``summing`` puts a code register in front of each DAC. The split lets a
-block bench hold a DAC still without simulating its register, and the drawn
-summing node will replace part of ``summing_core`` while the registers stay
-schematic. The offset, fbtiming, cal_feedthrough and dac benches drive the
-switch gates from ``benches/held_code.sp``, a source for each pin through the
-register driver's output resistance, and so cost about a third to a half of the
-CPU time they took with the registers. The dac bench steps h2's sources through
-every code in a dc sweep. Benches that load a code keep the register.
+block bench put a held register in front of a DAC that keeps its code.
+``held_register`` (``spice/held_register.sp``) is a ``code_register`` without
+its flops: the same load-clock inverters on ``ld`` and the same switch drivers
+for each bit, with the storage nodes ``s0`` to ``s5`` and ``sb0`` to ``sb5``
+brought out. The deck ties them to the rails its code chooses, so the switch
+gates are driven by the register's own transistors and only the supply stands
+in for the flops. A held register has 28 devices against the 100 of a whole
+one.
+
+Where a bench moves a code within a run, the register is a whole one, loaded
+through ``ld`` from code pins that the logic drives. Where it moves a code only
+between operating points, the storage nodes are tied through the kit's wiring
+resistance (``benches/code_tie.sp``, 1 ohm to the chosen rail and 1 Tohm to the
+other). Those ties follow a parameter through ``alterparam`` and ``reset``, or
+are moved with ``alter`` while a run is stopped. We move them in a stopped run
+where a reset per code would cost a parse of the kit's libraries, and an
+operating point per code from scratch needs gmin stepping and scatters the
+results by the Newton tolerance (0.4 mV in the dac bench). A quiet transient
+then carries the circuit to the next operating point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Registers
+     - Load clock
+   * - dac
+     - four held, h2's ties moved with ``alter`` through all 64 codes of each
+       sign, each read 2 ns later
+     - ``ld`` tied low
+   * - offset
+     - four held, the DC tap's ties moved with ``alter`` for each code read
+       after the threshold search, read 1.24 ns later
+     - ``ld`` tied low
+   * - fbtiming
+     - four held, ties of h2, h3 and h4 following ``c2``, ``c3`` and ``c4``
+       through ``alterparam`` and ``reset`` between its four runs
+     - ``ld`` tied low
+   * - codestep
+     - h2 and dLev whole, h3, h4 and dc held
+     - ``lda`` from the divider, clocked through the clock buffer
+   * - cal_feedthrough
+     - dc whole, h2, h3, h4 and dLev held
+     - ``lda`` from the divider, clocked through the clock buffer
+
+In codestep and cal_feedthrough the bench clocks drive ``ckp`` and ``ckn``
+through 50 ohm with 40 ps edges into ``clkbuf``, which feeds the divider as in
+``rx_afe``. The blocks that these benches leave out load the clock and divider
+outputs as gate capacitance plus their routes. The logic's code outputs are
+sources through 4 kohm (the typical Liberty's ``sg13g2_dfrbp_1``) into 100 um of
+route, launched on the rising ``clk250`` edge, so a code reaches the registers
+about 330 ps after that edge at tt and is taken by the next ``lda`` edge, about
+2.5 ns later. The divider starts in the state that raises ``lda`` on the ``cka``
+edges at 1.5 ns and every 4 ns after, and the registers and the load latch
+start from ``.ic`` on their storage nodes. The plain operating point keeps
+those states, where ``optran`` did not.
 
 .. list-table::
    :header-rows: 1
@@ -313,11 +362,10 @@ It also judges one row on the extracted block, the DAC full scale, from
 ``benches/dac.sp``. The bench lists ``summing_node`` as its only cell, so
 signoff judges the row on the extraction. Around the block it holds schematic
 fixtures that the deck includes itself: the bias block (``spice/bias.sp``,
-which sets ``nb`` and follows the loads' rppd; its 16 kit devices are the ones
-signoff notes as in no layout) and the code drive of the four DACs, a source
-for each switch gate through the code register driver's output resistance as in
-``benches/held_code.sp`` (h2 stepped through all 64 codes for each sign in a dc
-sweep, h3, h4 and dc held at code 32). The lane's configuration runs the same
+which sets ``nb`` and follows the loads' rppd) and a held code register in front
+of each of the four DACs (``spice/held_register.sp``, h2 stepped through all 64
+codes for each sign, h3, h4 and dc held at code 32). Their 128 kit devices are
+the ones signoff notes as in no layout. The lane's configuration runs the same
 deck with the same single cell for its rows ``dac_full_scale``,
 ``dac_monotonic`` and ``dac_full_scale_temps``; there ``bias`` is a schematic
 cell of the configuration, so signoff reports those rows on the schematic.
