@@ -196,19 +196,19 @@ meas tran thd_v find v(thd) at=17.45n
 let dlev_span_mv = abs(level_high - level_low)
 set dlev_span = $&dlev_span_mv
 
-* summing node at the sampling instants from 4.5 ns, 31 loaded until 9.5 ns
-meas tran first_instant when v(cka)=$&half rise=5
-set first = $&first_instant
-linearize summer
-let step = 2e-12
+* summing node 20 ps before each of the twelve sampling edges from 4.5 ns, 31
+* loaded until 9.5 ns; the slicers' own kickback starts at the edge, and the
+* buffered clock's edges move by a few picoseconds with its load
 let values = vector(12)
 let k = 0
 while k < 12
-  let index = floor(($first + k*1e-9)/step + 0.5)
-  let values[k] = summer[index]
+  let rank = k + 5
+  meas tran instant when v(cka)=$&half rise=$&rank
+  let before_edge = instant - 20e-12
+  meas tran reading find summer at=$&before_edge
+  let values[k] = reading
   let k = k + 1
 end
-print values
 let before = values[2]
 let after = values[11]
 let code_step_glitch_mv = 0

@@ -1605,3 +1605,23 @@ The flow ran on one thread in CI
   routed on one thread in the whole run, and detailed routing alone took
   longer than the rest of the run. The script counts the cores with
   ``getconf _NPROCESSORS_ONLN`` and gives the flow four of them at most.
+
+Held code registers
+-------------------
+
+Registers and the divider lost their .ic under optran
+  With ``lda`` from the divider, codestep's summer drifted by 0.1 mV over the
+  twelve sampling instants at tt. The transient operating point of ``optran``
+  had not kept the ``.ic`` states: ``lda`` started high and both loaded
+  registers held other codes, so the first load moved them and kicked ``nb``
+  by 0.2 mV, which took tens of nanoseconds to recover. The bench now sets
+  ``.ic`` on the flops' storage nodes and the divider's load latch and uses the
+  plain operating point, which keeps them. cal_feedthrough does the same.
+
+An operating point per DAC code scattered the steps
+  With held registers, the dac bench first found each of the 128 codes from
+  its own operating point. Each needed gmin stepping (about 1,600 Newton
+  iterations) and converged only to reltol, so adjacent steps scattered by up
+  to 0.4 mV around those of the former dc sweep. The bench now moves h2's ties
+  with ``alter`` in a stopped transient and reads each code 2 ns later. Steps
+  agree with the dc sweep within 34 uV at tt.

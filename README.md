@@ -130,9 +130,9 @@ simulate its extracted netlist (capacitance only, parallel devices merged, each
 net's junction area and perimeter checked against Magic's). The dac bench of
 `signoff/summer.toml` (and the same deck in `signoff/lane.toml`) lists the drawn
 block as its only cell. Its fixtures are schematic and included by the deck
-itself: the bias block (`spice/bias.sp`, the 16 kit devices that signoff notes
-as in no layout) and the code drive of the four DACs (sources through the code
-register driver's output resistance, as in `benches/held_code.sp`).
+itself: the bias block (`spice/bias.sp`) and a held code register in front of each of
+the four DACs (`spice/held_register.sp`, the register's own ld inverters and
+switch drivers with its storage nodes tied to the rails by the code).
 Every other block is simulated from its schematic with estimated wire loads.
 A lane run of a few hundred
 bits proves no low error rate: the row counts bits simulated and checked, and
