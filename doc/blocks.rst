@@ -99,6 +99,37 @@ edges at 1.5 ns and every 4 ns after, and the registers and the load latch
 start from ``.ic`` on their storage nodes. The plain operating point keeps
 those states, where ``optran`` did not.
 
+With ``lda`` from the divider, the code that codestep loads reaches detector A's
+DACs later than the 100 ps pulse of the former bench gave it, and the summer is
+read 20 ps before each sampling edge. The table gives the figures of
+``signoff sim signoff/lane.toml codestep --corner C`` on commit 613acb9
+(schematic with the extracted summing node). At ss the step misses the
+``code_step`` row (at most 1 mV).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ``lda`` to the gates (``ld_to_q_ps``)
+     - Gates move after the edge (``code_change_start_ps`` to ``code_change_after_edge_ps``)
+     - Left before the next edge (``code_change_margin_ps``)
+     - ``code_step_glitch_mv``
+   * - tt
+     - 235 ps
+     - 432 to 523 ps
+     - 477 ps
+     - 0.113
+   * - ss
+     - 329 ps
+     - 606 to 735 ps
+     - 265 ps
+     - 2.147
+   * - ff
+     - 172 ps
+     - 315 to 383 ps
+     - 617 ps
+     - 0.008
+
 .. list-table::
    :header-rows: 1
 

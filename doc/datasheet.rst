@@ -163,8 +163,12 @@ code pins are named by tap and bit (``a_h2_0`` is ``code_a[0]``).
      - inside the slice
      - load clocks from the divider. Each loads one detector's code
        registers on the last clock edge of that detector before a rising
-       ``clk250`` edge, so all six bits of a code change together just after
-       a sampling edge
+       ``clk250`` edge, so all six bits of a code change together after a
+       sampling edge. At ss the switch gates of detector A's h2 DAC move from
+       606 to 735 ps after that edge, 265 ps before the next (codestep bench,
+       ``signoff sim signoff/lane.toml codestep --corner ss`` on commit
+       613acb9, schematic with the extracted summing node; 432 to 523 ps at tt
+       and 315 to 383 ps at ff)
 
 Clocks
 ~~~~~~

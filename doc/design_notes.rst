@@ -1625,3 +1625,19 @@ An operating point per DAC code scattered the steps
   to 0.4 mV around those of the former dc sweep. The bench now moves h2's ties
   with ``alter`` in a stopped transient and reads each code 2 ns later. Steps
   agree with the dc sweep within 34 uV at tt.
+
+Code step at ss with the load from the divider
+  Once codestep took ``lda`` from the divider, the 31 to 32 step of h2 missed
+  the ``code_step`` row at ss by 2.15 mV against 1 mV (0.11 mV at tt and
+  0.008 mV at ff). ``lda`` rises 0.31 ns after the sampling edge there, the
+  register takes another 0.33 ns, and its weak pull-downs bring the last gate
+  down 735 ps after the edge, so the summing node has 265 ps to settle before
+  the next. This is not fixed yet. The load has to reach the gates earlier at
+  ss, for example with ``lda`` gated from ``cka`` rather than retimed through a
+  latch and two inverters, and the demux bench's ``code_load_lead`` row and the
+  lane must then be run again.
+
+Demux bench spent a quarter of its devices on loads
+  The four slicers, six feedback latches and six guards of the demux bench
+  only loaded the clocks and the decisions, and were 280 of its devices. They
+  are now capacitors of their gate capacitance on those nets.
