@@ -395,8 +395,8 @@ signoff judges the row on the extraction. Around the block it holds schematic
 fixtures that the deck includes itself: the bias block (``spice/bias.sp``,
 which sets ``nb`` and follows the loads' rppd) and a held code register in front
 of each of the four DACs (``spice/held_register.sp``, h2 stepped through all 64
-codes for each sign, h3, h4 and dc held at code 32). Their 128 kit devices are
-the ones signoff notes as in no layout. The lane's configuration runs the same
+codes for each sign, h3, h4 and dc held at code 32). Their kit devices are the
+ones signoff notes as in no layout. The lane's configuration runs the same
 deck with the same single cell for its rows ``dac_full_scale``,
 ``dac_monotonic`` and ``dac_full_scale_temps``; there ``bias`` is a schematic
 cell of the configuration, so signoff reports those rows on the schematic.
