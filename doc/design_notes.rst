@@ -1689,3 +1689,39 @@ The flow ran on one thread in CI
   routed on one thread in the whole run, and detailed routing alone took
   longer than the rest of the run. The script counts the cores with
   ``getconf _NPROCESSORS_ONLN`` and gives the flow four of them at most.
+
+Held code registers
+-------------------
+
+Registers and the divider lost their .ic under optran
+  With ``lda`` from the divider, codestep's summer drifted by 0.1 mV over the
+  twelve sampling instants at tt. The transient operating point of ``optran``
+  had not kept the ``.ic`` states: ``lda`` started high and both loaded
+  registers held other codes, so the first load moved them and kicked ``nb``
+  by 0.2 mV, which took tens of nanoseconds to recover. The bench now sets
+  ``.ic`` on the flops' storage nodes and the divider's load latch and uses the
+  plain operating point, which keeps them. cal_feedthrough does the same.
+
+An operating point per DAC code scattered the steps
+  With held registers, the dac bench first found each of the 128 codes from
+  its own operating point. Each needed gmin stepping (about 1,600 Newton
+  iterations) and converged only to reltol, so adjacent steps scattered by up
+  to 0.4 mV around those of the former dc sweep. The bench now moves h2's ties
+  with ``alter`` in a stopped transient and reads each code 2 ns later. Steps
+  agree with the dc sweep within 34 uV at tt.
+
+Code step at ss with the load from the divider
+  Once codestep took ``lda`` from the divider, the 31 to 32 step of h2 missed
+  the ``code_step`` row at ss by 2.15 mV against 1 mV (0.11 mV at tt and
+  0.008 mV at ff). ``lda`` rises 0.31 ns after the sampling edge there, the
+  register takes another 0.33 ns, and its weak pull-downs bring the last gate
+  down 735 ps after the edge, so the summing node has 265 ps to settle before
+  the next. This is not fixed yet. The load has to reach the gates earlier at
+  ss, for example with ``lda`` gated from ``cka`` rather than retimed through a
+  latch and two inverters, and the demux bench's ``code_load_lead`` row and the
+  lane must then be run again.
+
+Demux bench spent a quarter of its devices on loads
+  The four slicers, six feedback latches and six guards of the demux bench
+  only loaded the clocks and the decisions, and were 280 of its devices. They
+  are now capacitors of their gate capacitance on those nets.
