@@ -17,8 +17,12 @@ from flow import figures  # noqa: E402
 DESIGN = Path("ihp-sg13g2") / "rx_digital" / "base"
 LIBERTY = {
     "slow": "sg13g2_stdcell_slow_1p08V_125C.lib",
+    "typ": "sg13g2_stdcell_typ_1p20V_25C.lib",
     "fast": "sg13g2_stdcell_fast_1p32V_m40C.lib",
 }
+
+# clk250 at 2 Gb/s, whose figures carry no suffix, then at 2.5 and 3.2 Gb/s
+PERIODS = ("4.0", "3.2", "2.5")
 
 
 def run(command, log, env=None):
@@ -41,6 +45,10 @@ def read(path):
     if not path.is_file() or path.stat().st_size == 0:
         fail(f"{path} is missing or empty")
     return path.read_text(errors="replace")
+
+
+def suffix(period):
+    return "" if period == PERIODS[0] else "_" + period.replace(".", "p")
 
 
 def main():
@@ -74,15 +82,18 @@ def main():
     if drc_report.exists() and figures.drc_report_violations(drc_report.read_text()) != violations:
         fail(f"{drc_report} and the router's log disagree")
 
-    # one Liberty corner a session, as sign-off times it
+    # One Liberty corner a session, as sign-off times it, because with several corners loaded
+    # word_clk's latency mixes them. Each session times every period in turn.
     timing_cpu = 0.0
     slack, derates = {}, []
     for corner, liberty in LIBERTY.items():
         folder = work / "timing" / corner
-        folder.mkdir(parents=True, exist_ok=True)
+        shutil.rmtree(folder, ignore_errors=True)
+        folder.mkdir(parents=True)
         env = dict(os.environ, FLOW_ODB=str(results / "6_final.odb"), FLOW_SPEF=str(results / "6_final.spef"),
                    FLOW_LIB=str(Path(flow_home) / "platforms" / "ihp-sg13g2" / "lib" / liberty),
-                   FLOW_SDC=str(ROOT / "flow" / "rx_digital.sdc"), FLOW_REPORTS=str(folder))
+                   FLOW_SDC=str(ROOT / "flow" / "rx_digital.sdc"), FLOW_REPORTS=str(folder),
+                   FLOW_PERIODS=" ".join(PERIODS))
         log = folder / "timing.log"
         status, seconds = run(["openroad", "-exit", "-no_init", "-no_splash", str(ROOT / "flow" / "timing.tcl")],
                               log, env)
@@ -91,17 +102,20 @@ def main():
             fail(f"the {corner} timing session failed with status {status}", log)
         text = read(log)
         try:
-            slack[corner] = figures.slacks(text)
-            derates.append(figures.derate_pct(read(folder / "applied.sdc")))
+            for period, part in figures.periods(text, PERIODS).items():
+                slack[corner, period] = figures.slacks(part)
+                derates.append(figures.derate_pct(read(folder / f"{period}-applied.sdc")))
             size = figures.design_size(text)
         except figures.ReportError as error:
             fail(f"{corner} timing: {error}", log)
 
     print(f"route_violations = {violations}")
     print(f"derate_pct = {min(derates)}")
-    for corner, (setup, hold) in slack.items():
-        print(f"setup_slack_{corner}_ns = {setup}")
-        print(f"hold_slack_{corner}_ns = {hold}")
+    for period in PERIODS:
+        for corner in LIBERTY:
+            setup, hold = slack[corner, period]
+            print(f"setup_slack_{corner}{suffix(period)}_ns = {setup}")
+            print(f"hold_slack_{corner}{suffix(period)}_ns = {hold}")
     print(f"cells = {size[0]}")
     print(f"cell_area_um2 = {size[1]:.0f}")
     print(f"core_area_um2 = {size[2]:.0f}")

@@ -8,7 +8,7 @@ ENDPOINT_ROW = re.compile(
 WORST = re.compile(r"^worst slack (?P<side>max|min) (?P<slack>\S+)\s*$")
 VIOLATIONS = re.compile(r"\[INFO DRT-0199\]\s+Number of violations = (\d+)\.")
 COMPLETE = "[INFO DRT-0198] Complete detail routing."
-MARKERS = {"== setup", "== hold", "== worst", "== size"}
+PERIOD = re.compile(r"^== period (?P<period>\S+)\s*$")
 SIZE = re.compile(r"^(?P<name>cells|cell_area_um2|core_area_um2) (?P<value>\d+(?:\.\d+)?)\s*$")
 DERATE = re.compile(r"^set_timing_derate\s+(?P<options>(?:-\S+\s+)*)(?P<value>\d+(?:\.\d*)?)\s*(?P<objects>.*)$")
 
@@ -17,15 +17,39 @@ class ReportError(ValueError):
     """A report that is missing, cut short or not in the expected form."""
 
 
-def section(text, title, following):
-    """Lines between the marker '== title' and the next marker in `following`."""
+def section(text, title):
+    """Lines between the marker '== title' and the next line that begins with '== '."""
     lines = text.splitlines()
     try:
         start = lines.index(f"== {title}") + 1
     except ValueError:
         raise ReportError(f"no '== {title}' section") from None
-    end = next((index for index in range(start, len(lines)) if lines[index] in following), len(lines))
+    end = next((index for index in range(start, len(lines)) if lines[index].startswith("== ")), len(lines))
     return lines[start:end]
+
+
+def periods(text, expected):
+    """Each clock period's part of a timing session, from its '== period' marker to the next.
+
+    Every period in `expected` must appear exactly once, and no other.
+    """
+    parts, current = {}, None
+    for line in text.splitlines():
+        found = PERIOD.match(line)
+        if found:
+            current = found["period"]
+            if current in parts:
+                raise ReportError(f"period {current} timed twice")
+            parts[current] = []
+        elif current is not None:
+            parts[current].append(line)
+    missing = [period for period in expected if period not in parts]
+    if missing:
+        raise ReportError(f"no timing at period {', '.join(missing)}")
+    extra = sorted(set(parts) - set(expected))
+    if extra:
+        raise ReportError(f"timing at unexpected period {', '.join(extra)}")
+    return {period: "\n".join(lines) for period, lines in parts.items()}
 
 
 def least_slack(lines):
@@ -45,16 +69,15 @@ def least_slack(lines):
 
 
 def slacks(text):
-    """Worst setup and hold slack in ns of one corner's timing session.
+    """Worst setup and hold slack in ns of one corner's timing session at one period.
 
     The least over every path group's endpoints must equal the timer's own worst slack, so a
     report cut short or a group left out fails.
     """
-    markers = MARKERS
-    setup = least_slack(section(text, "setup", markers))
-    hold = least_slack(section(text, "hold", markers))
+    setup = least_slack(section(text, "setup"))
+    hold = least_slack(section(text, "hold"))
     worst = {}
-    for line in section(text, "worst", markers):
+    for line in section(text, "worst"):
         found = WORST.match(line)
         if found:
             try:
@@ -72,7 +95,7 @@ def slacks(text):
 def design_size(text):
     """Standard cells (fill and taps left out), their area and the core area in um2."""
     found = {}
-    for line in section(text, "size", MARKERS):
+    for line in section(text, "size"):
         row = SIZE.match(line)
         if row:
             found[row["name"]] = float(row["value"])

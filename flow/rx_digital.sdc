@@ -3,7 +3,10 @@
 set built [expr {[info exists ::clock_tree_built] && $::clock_tree_built}]
 
 # clocks
-create_clock -name clk250 -period 4.0 [get_ports clk250]
+# clk250 is 4 ns at 2 Gb/s and 3.2 ns in the 2.5 Gb/s mode. The flow bench's timing sets
+# ::clk250_period to time the routed block at the other modes' periods.
+set period [expr {[info exists ::clk250_period] ? $::clk250_period : 4.0}]
+create_clock -name clk250 -period $period [get_ports clk250]
 set_clock_uncertainty -setup 0.1 [get_clocks clk250]
 set_clock_uncertainty -hold 0.05 [get_clocks clk250]
 
@@ -44,18 +47,30 @@ set_max_delay -ignore_clock_latency -from [get_ports rst_n] 2.0
 set_false_path -hold -from [get_ports rst_n]
 
 # code outputs against the lda and ldb loads
-# lda rises 0.5 to 1.5 ns ahead of the next rising clk250 edge at the divider's output, and
-# ldb 0.4 to 0.5 ns after lda (the demux testbench: 426 to 461 ps at ss and ff). The code
-# register needs 0.2 ns of setup and of hold around ld, two inverter delays to its switch
-# clocks at ss and the route. So code_a must settle 1.7 ns ahead of the next edge and code_b
-# 1.3 ns, and code_b must not move until 0.2 ns after the edge that launches it. cal steers
-# the summer together with the codes, so it keeps both windows.
-set_output_delay -clock clk250 -max 1.7 [get_ports {code_a[*]}]
-set_output_delay -clock clk250 -min 0.3 [get_ports {code_a[*]}]
-set_output_delay -clock clk250 -max 1.3 [get_ports {code_b[*]}]
-set_output_delay -clock clk250 -min -0.2 [get_ports {code_b[*]}]
-set_output_delay -clock clk250 -max 1.7 [get_ports cal]
-set_output_delay -clock clk250 -min -0.2 [get_ports cal]
+# lda rises on the last cka edge before the next rising clk250 edge, which we bound at an
+# eighth to three eighths of a period ahead of it at the divider's output (0.5 to 1.5 ns at
+# 4 ns). ldb rises on the ckb edge after lda, a tenth to an eighth of a period later (the
+# demux testbench: 426 to 461 ps at ss and ff at 4 ns). The code register needs 0.2 ns of
+# setup and of hold around ld, two inverter delays to its switch clocks at ss and the route.
+# At 4 ns code_a must settle 1.7 ns ahead of the next edge and code_b 1.3 ns, and code_b
+# must not move until 0.2 ns after the edge that launches it. cal steers the summer
+# together with the codes, so it keeps both windows.
+set lead_min [expr {$period / 8}]
+set lead_max [expr {$period * 3 / 8}]
+set ldb_min [expr {$period / 10}]
+set ldb_max [expr {$period / 8}]
+set ld_setup 0.2
+set ld_hold 0.2
+set code_a_max [expr {$lead_max + $ld_setup}]
+set code_a_min [expr {$lead_min - $ld_hold}]
+set code_b_max [expr {$lead_max - $ldb_min + $ld_setup}]
+set code_b_min [expr {$lead_min - $ldb_max - $ld_hold}]
+set_output_delay -clock clk250 -max $code_a_max [get_ports {code_a[*]}]
+set_output_delay -clock clk250 -min $code_a_min [get_ports {code_a[*]}]
+set_output_delay -clock clk250 -max $code_b_max [get_ports {code_b[*]}]
+set_output_delay -clock clk250 -min $code_b_min [get_ports {code_b[*]}]
+set_output_delay -clock clk250 -max $code_a_max [get_ports cal]
+set_output_delay -clock clk250 -min $code_b_min [get_ports cal]
 
 # word and word_clk
 # A user captures word on the rising edge of word_clk with 1 ns of setup and of hold,

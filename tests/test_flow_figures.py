@@ -78,6 +78,51 @@ def test_garbled_worst_slack_fails():
         figures.slacks(text.replace("worst slack max 0.1600", "worst slack max INF"))
 
 
+def timed(*blocks):
+    """A session as the timing script writes it: the size, then each period's reports."""
+    text = SESSION[SESSION.index("== size"):]
+    for period, first, second in blocks:
+        text += f"== period {period}\n" + session(first, second).split("== size")[0]
+    return text
+
+
+PERIODS = ("4.0", "3.2", "2.5")
+
+
+def test_each_period_is_read_apart_in_both_orders():
+    blocks = [("4.0", 0.0143, 1.2000), ("3.2", -0.7757, 0.4000), ("2.5", -1.4757, -0.3000)]
+    for order in (blocks, blocks[::-1]):
+        parts = figures.periods(timed(*order), PERIODS)
+        assert {period: figures.slacks(part) for period, part in parts.items()} == {
+            "4.0": (0.0143, 0.0310), "3.2": (-0.7757, 0.0310), "2.5": (-1.4757, 0.0310)}
+    assert figures.design_size(timed(*blocks)) == (5377, 74087.0, 135694.0)
+
+
+def test_a_missing_twice_or_unexpected_period_fails():
+    with pytest.raises(figures.ReportError, match="no timing at period 2.5"):
+        figures.periods(timed(("4.0", 0.1, 0.2), ("3.2", 0.1, 0.2)), PERIODS)
+    with pytest.raises(figures.ReportError, match="twice"):
+        figures.periods(timed(("4.0", 0.1, 0.2), ("3.2", 0.1, 0.2), ("3.2", 0.1, 0.2), ("2.5", 0.1, 0.2)), PERIODS)
+    with pytest.raises(figures.ReportError, match="unexpected period 5.0"):
+        figures.periods(timed(("4.0", 0.1, 0.2), ("3.2", 0.1, 0.2), ("2.5", 0.1, 0.2), ("5.0", 0.1, 0.2)), PERIODS)
+    with pytest.raises(figures.ReportError, match="no timing"):
+        figures.periods("", PERIODS)
+
+
+def test_a_garbled_period_marker_fails():
+    text = timed(("4.0", 0.1, 0.2), ("3.2", 0.1, 0.2), ("2.5", 0.1, 0.2)).replace("== period 3.2", "== period")
+    with pytest.raises(figures.ReportError, match="no timing at period 3.2"):
+        figures.periods(text, PERIODS)
+
+
+def test_a_period_cut_short_fails():
+    text = timed(("4.0", 0.1, 0.2), ("3.2", -0.6, 0.2), ("2.5", -1.1, 0.2))
+    cut = text[:text.index("worst slack max -1.1000")]
+    part = figures.periods(cut, PERIODS)["2.5"]
+    with pytest.raises(figures.ReportError, match="no worst max slack"):
+        figures.slacks(part)
+
+
 def test_size():
     assert figures.design_size(session(0.16, 0.29)) == (5377, 74087.0, 135694.0)
     with pytest.raises(figures.ReportError, match="core_area_um2"):
