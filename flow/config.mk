@@ -40,6 +40,10 @@ export FASTROUTE_TCL = $(PROJECT_DIR)/flow/fastroute.tcl
 # Decap cells in the fill break detailed routing.
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 
+# Two threads cost the least CPU time, and a fixed seed keeps the routed block repeatable.
+export NUM_CORES = 2
+export OR_SEED = 1
+
 # Routed wires cost the slow corner about 0.25 ns against placement's estimate, so timing is
 # repaired once after the tree with that margin, and not again on global routing's estimate.
 export SKIP_INCREMENTAL_REPAIR = 1
