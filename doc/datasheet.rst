@@ -726,6 +726,12 @@ not run is written so.
 
 .. end of generated performance
 
+In the 2.5 Gb/s mode the logic runs on a 3.2 ns ``clk250``. The routed
+logic closes at that period at the typical and fast Liberty corners and
+misses setup by 0.79 ns at the slow corner (flow bench on commit 3fc4f70,
+extracted parasitics), so the mode holds at ss only once the logic is
+pipelined.
+
 The transistor lane at each corner and the model at the same corner:
 
 .. generated lane-figures: tools/datasheet_tables.py, do not edit by hand

@@ -1603,5 +1603,15 @@ The flow ran on one thread in CI
   ``.ci/run`` sets ``OMP_NUM_THREADS=1`` for the benches, and GNU ``nproc``
   follows it, so a flow script that took its thread count from ``nproc``
   routed on one thread in the whole run, and detailed routing alone took
-  longer than the rest of the run. The script counts the cores with
-  ``getconf _NPROCESSORS_ONLN`` and gives the flow four of them at most.
+  longer than the rest of the run. The script then counted the cores with
+  ``getconf _NPROCESSORS_ONLN`` and gave the flow four of them at most. The
+  thread count is now fixed at two in the flow's config, which costs the
+  least CPU time on any host.
+
+A lower utilisation missed setup
+  At 55 % core utilisation and a placement density of 0.62 the wires grew
+  with the core (18 % larger), and the slow corner's setup slack fell from
+  +14 ps to -98 ps. Detailed routing's first pass left 1,726 violations
+  against 1,807 at 65 % and 0.7, which saved no pass, and one
+  antenna violation needed a diode and a second routing. The flow stays at
+  65 % and 0.7.

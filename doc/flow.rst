@@ -8,9 +8,12 @@ OpenROAD-flow-scripts flow in ``$FLOW_HOME`` with the ihp-sg13g2 platform.
 signoff gives the bench). Nothing is copied from the flow or written into it.
 The bench ``flow`` (``benches/flow.py``, also ``make flow``) runs the script
 and then times the routed block (``6_final.odb`` with the flow's extracted
-``6_final.spef``) in one OpenROAD session per Liberty corner, as sign-off does,
-reading ``flow/rx_digital.sdc``. ``make flow-picture`` draws
-``doc/flow_layout.png`` from ``6_final.gds``.
+``6_final.spef``) in one OpenROAD session per Liberty corner (slow, typical
+and fast), as sign-off does, reading ``flow/rx_digital.sdc``. Each session
+times the block at the clk250 periods of the three modes, 4 ns, 3.2 ns and
+2.5 ns, one after the other. Only the 4 ns figures at the slow and fast
+corners are rows. ``make flow-picture`` draws ``doc/flow_layout.png`` from
+``6_final.gds``.
 
 .. image:: flow_layout.png
    :width: 600
@@ -43,11 +46,11 @@ count the real tree, and repairs timing against it.
        testbench at ss and ff, all four divider starts), plus 0.1 ns of route.
        The logic captures them on the falling edge
    * - ``code_a``
-     - output delay -max 1.7 ns, -min 0.3 ns
+     - output delay -max 1.7 ns, -min 0.3 ns at 4 ns
      - loaded by ``lda``, which rises 0.5 to 1.5 ns before the next rising
        clk250 edge, with 0.2 ns of setup and hold for the code register
    * - ``code_b``
-     - output delay -max 1.3 ns, -min -0.2 ns
+     - output delay -max 1.3 ns, -min -0.2 ns at 4 ns
      - loaded by ``ldb``, 0.4 to 0.5 ns after ``lda`` (426 to 461 ps in the
        demux testbench)
    * - ``cal``
@@ -97,6 +100,47 @@ Forwarded word clock (second review S3)
   change. Both together hold ``word`` within a window around the falling
   edge of ``word_clk``.
 
+Other clock periods
+  The SDC takes the period from ``::clk250_period`` and is 4 ns when it is
+  not set, so the flow always builds the block for 2 Gb/s. ``lda`` comes on a
+  ``cka`` edge and ``ldb`` on the ``ckb`` edge after it, so we scale their
+  window with the period. ``lda`` leads the next rising edge by an eighth to
+  three eighths of a period, and ``ldb`` follows ``lda`` by a tenth to an
+  eighth. The code register's 0.2 ns of setup and hold stays. The demux
+  words' input delays, the register port, the ``word`` window, the reset
+  bound and the uncertainty are delays of circuits and routes and stay too.
+  The falling-edge capture moves with the clock by itself.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Output delay (ns)
+       - 4 ns
+       - 3.2 ns
+       - 2.5 ns
+     * - ``code_a``, ``cal`` -max
+       - 1.7
+       - 1.4
+       - 1.1375
+     * - ``code_a`` -min
+       - 0.3
+       - 0.2
+       - 0.1125
+     * - ``code_b`` -max
+       - 1.3
+       - 1.08
+       - 0.8875
+     * - ``code_b``, ``cal`` -min
+       - -0.2
+       - -0.2
+       - -0.2
+
+  Sourcing the SDC again replaces each of its constraints, so one session
+  can time the periods in turn. A fresh session for 3.2 ns alone and for
+  2.5 ns alone gave the same slack to the last digit at the slow and fast
+  corners. The bench keeps one Liberty corner a session, because with
+  several loaded the latency of the generated ``word_clk`` mixes them.
+
 Demux words on the falling edge
   The logic captures ``dout`` and ``eout`` on the falling edge, half a period
   clear of their change on either side, and retimes them on the next rising
@@ -138,15 +182,17 @@ These differ from the platform's defaults.
        distance leaves one buffer less in the tree
    * - ``CORE_UTILIZATION``, ``CORE_MARGIN``, ``PLACE_DENSITY``
      - 65 %, 20 um, 0.7
-     - short wires, and the power ring needs 20 um outside the core
+     - short wires, and the power ring needs 20 um outside the core. At 55 %
+       and 0.62 the slow corner missed setup (see CPU time below)
    * - ``MAKE_TRACKS``, ``FASTROUTE_TCL``
      - tracks 0.48 um in x and 0.42 um in y on Metal1 to Metal5, layer
        adjustment 0.3
      - the platform's tracks miss the cells' grid
-   * - ``NUM_CORES``
-     - 4, or the host's cores if fewer
-     - the routed block is the same for any count tried (2, 3 and 8), and
-       more threads cost more CPU time
+   * - ``NUM_CORES``, ``OR_SEED``
+     - 2, 1
+     - two threads cost the least CPU time, and every count tried (2, 3, 4
+       and 8) gave the same figures. The router's seed is fixed so that a run
+       can be repeated
    * - ``FILL_CELLS``
      - ``sg13g2_fill_1 sg13g2_fill_2``
      - no decap cells
@@ -214,11 +260,11 @@ two and three flow threads, so the result does not follow the thread count.
 Results
 -------
 
-The bench ``flow`` in the whole ``.ci/run`` on a clean clone of commit
-711beab, with an empty HOME, gave the figures below. They come from the
-routed logic's static timing at the flow's slow and fast Liberty corners with
-its extracted parasitics. The same figures, to the last digit, came from the
-bench run by hand on commit 909a275 with two, three and eight flow threads.
+The bench ``flow`` run by hand (``python3 benches/flow.py`` with its own
+output folder) on commit 3fc4f70 gave the figures below. They come from the
+routed logic's static timing with its extracted parasitics, one Liberty
+corner a session. The 4 ns figures are the same, to the last digit, as those
+of the whole run on commit 711beab with four threads and no fixed seed.
 
 .. list-table::
    :header-rows: 1
@@ -255,27 +301,107 @@ The slow corner's setup slack is 14 ps, so small changes to the logic or the
 flow's settings can take it below zero, as the runs above show. The flow's
 own DRC (``make drc``) and ``make lvs`` were not run, the latter because it
 fails as installed. Metal fill and the flow's drop analysis were left out
-too. The SPEF is the flow's single OpenRCX extraction, which both corners
-read.
+too. The SPEF is the flow's single OpenRCX extraction, which every corner
+reads.
+
+Faster modes
+~~~~~~~~~~~~
+
+The same run timed the block at the other modes' periods. These are printed
+figures, not rows (for example ``setup_slack_slow_3p2_ns``). Slack is in ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Period
+     - Corner
+     - Setup slack
+     - Hold slack
+   * - 4 ns
+     - typical
+     - 0.8658
+     - 0.0608
+   * - 3.2 ns
+     - slow
+     - -0.7857
+     - 0.0479
+   * - 3.2 ns
+     - typical
+     - 0.1749
+     - 0.0608
+   * - 3.2 ns
+     - fast
+     - 0.6255
+     - 0.0717
+   * - 2.5 ns
+     - slow
+     - -1.4857
+     - 0.0479
+   * - 2.5 ns
+     - typical
+     - -0.5251
+     - 0.0608
+   * - 2.5 ns
+     - fast
+     - -0.0745
+     - 0.0717
+
+At 3.2 ns the logic closes at the typical and fast corners and misses setup
+by 0.79 ns at the slow corner, on 192 endpoints. The worst are the DC
+counters' next values (``detectors[0].dc_trim``), the same paths that bind
+at 4 ns, followed by the register read to ``reg_rdata`` (-0.53 ns) and the
+``code_a`` flops. Hold does not depend on the period and stays met. At
+2.5 ns the logic misses at every corner, and at the fast corner only
+``reg_rdata`` misses, because its 0.8 ns output delay takes a third of the
+period. The 2.5 Gb/s mode therefore needs the logic pipelined for 3.2 ns
+before it can hold at the slow corner.
 
 CPU time
 --------
 
-The flow took 1,636 CPU seconds in the whole run (user plus system of the
-whole make, two threads, while other benches shared the machine), and the two
-timing sessions 4 seconds. By hand on an idle machine it took 1,330 to 1,450
-with two or three threads and 1,809 with eight, in 13 and 8 minutes. Signoff
-starts the flow only after the model benches, about 9 minutes into the whole
-run, so ``flow/run.sh`` now gives it four threads, or as many as a smaller
-host has. In the whole run on commit 4362d0e, with four threads, the flow took
-1,556 CPU seconds and gave the same figures.
-Detailed routing takes about 1,000 of them. Its first pass leaves about 1,250
-spacing and short violations on Metal2, and three more passes clear them.
-Synthesis, placement and the clock tree take about 90 seconds and global
-routing 110. The flow is therefore about 2.5 times the plan's 600 CPU
-seconds. The whole run stays within its 11,000 because the lane, model,
-ramp and logic benches and the faults came in well under the plan's figures
-for them (the block benches came to about 1,660 against 1,600, and the
-2.5 Gb/s lane, which the plan kept out of CI, to about 1,030). The repair on global routing's
-estimate (360 CPU seconds in the first run), the flow's metrics reports and
-its drop analysis are left out.
+Detailed routing is most of the flow's CPU time. Its first pass leaves about
+1,800 spacing and short violations, nearly all on Metal2 where the cells'
+pins are reached. The next two passes take about as long as the first
+whatever the count (8.2, 6.9 and 8.6 CPU minutes in run 1 below), and only
+the fourth, which repairs what is left (3.0 minutes for 667), follows the
+count. Each run below is the whole bench on this machine, one flow at a
+time, while other work held the load average between 6 and 37 on its 8
+cores. The CPU seconds are user plus system of the flow's make. Under that
+load run 2 took 1.8 to 2 times the CPU seconds that the same routed block
+took on an idle machine, so runs are compared by their violations and passes
+rather than by seconds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Settings
+     - Route violations after each pass
+     - Flow CPU s (detailed routing)
+     - Setup and hold slack at slow, ns
+   * - 1 (commit 064f45b with the settings)
+     - 55 %, density 0.62, two threads, seed 1
+     - 1,726, 785, 667, 15, 0, and a second routing of 7 and 0 after one
+       antenna diode
+     - about 2,655 (2,204)
+     - -0.0979, 0.0952
+   * - 2 (commit 3fc4f70)
+     - 65 %, density 0.7, two threads, seed 1
+     - 1,807, 846, 826, 2, 0
+     - 2,636 (2,220)
+     - 0.0143, 0.0479
+
+The lower utilisation left only 4 % fewer violations after the first pass,
+gave a core 18 % larger with longer wires, missed setup at the slow corner by
+98 ps, and left one antenna violation whose diode cost a second pin access
+and routing (about 390 of its CPU seconds). We therefore keep 65 % and 0.7.
+Run 2 took 45 minutes of wall time and run 1 31 minutes.
+
+Two threads are the cheapest setting. On an idle machine the flow took 1,330
+to 1,450 CPU seconds with two or three threads and 1,809 with eight, and the
+whole run on a fresh clone of commit 29f61e4 spent 3,221 on the flow with four
+threads (detailed routing alone 2,483). The thread count is fixed at two in
+``flow/config.mk``, so the flow takes the same two threads on a 2-core CI
+machine and on a larger one. The repair on global routing's estimate (360
+CPU seconds in the first run), the flow's metrics reports and its drop
+analysis are left out.

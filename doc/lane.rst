@@ -394,9 +394,12 @@ edges stay at 30 ps and the clock edges at 40 ps. A measurement deck starts
 reading at 4 ns at either rate, with its clocks started two periods earlier,
 so a ramp's first level still settles for 4.3 ns before its first read
 (4.5 ns at 2 Gb/s). The training words and time-outs of the logic are counts
-of words and stand as they are. The logic is not re-timed by this bench:
-Icarus simulates it without delays, and its own timing at the 3.2 ns word
-period is left to the flow, which closes it at 4 ns.
+of words and stand as they are. The logic is not re-timed by this bench,
+since Icarus simulates it without delays. The flow bench times the routed
+logic at the 3.2 ns word period from its extracted parasitics (commit
+3fc4f70). It closes at the typical and fast Liberty corners, with 0.175 and
+0.626 ns of setup slack, and misses setup by 0.786 ns at the slow corner, so
+the logic does not yet hold this mode at ss (see the flow notes).
 
 The run below is bench ``lane_2g5`` at tt on commit a8ba18d. Every block was
 simulated from its schematic except the summing node, which was simulated
