@@ -64,7 +64,7 @@ extracted: layout
 layout-picture: layout
 	klayout -zz -rd gds=build/layout/summing_node.gds -rd png=doc/summing_node_layout.png -rd width=900 -r layout/picture.py
 
-# the logic through the stock OpenROAD flow, then timed at its slow and fast Liberty corners
+# the logic through the stock OpenROAD flow, then timed at its slow, typical and fast Liberty corners
 FLOW_RESULTS = build/flow/results/ihp-sg13g2/rx_digital/base
 
 flow:

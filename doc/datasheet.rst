@@ -728,7 +728,7 @@ not run is written so.
 
 In the 2.5 Gb/s mode the logic runs on a 3.2 ns ``clk250``. The routed
 logic closes at that period at the typical and fast Liberty corners and
-misses setup by 0.79 ns at the slow corner (flow bench on commit 3fc4f70,
+misses setup by 0.76 ns at the slow corner (flow bench on commit f949ce7,
 extracted parasitics), so the mode holds at ss only once the logic is
 pipelined.
 

@@ -18,6 +18,8 @@ corners are rows. ``make flow-picture`` draws ``doc/flow_layout.png`` from
 .. image:: flow_layout.png
    :width: 600
 
+The picture is the routed block of commit f949ce7 (run 3 under CPU time).
+
 Constraints
 -----------
 
@@ -137,8 +139,7 @@ Other clock periods
 
   Sourcing the SDC again replaces each of its constraints, so one session
   can time the periods in turn. A fresh session for 3.2 ns alone and for
-  2.5 ns alone gave the same slack to the last digit at the slow and fast
-  corners. The bench keeps one Liberty corner a session, because with
+  2.5 ns alone gave the same slack to the last digit at all three corners. The bench keeps one Liberty corner a session, because with
   several loaded the latency of the generated ``word_clk`` mixes them.
 
 Demux words on the falling edge
@@ -186,8 +187,10 @@ These differ from the platform's defaults.
        and 0.62 the slow corner missed setup (see CPU time below)
    * - ``MAKE_TRACKS``, ``FASTROUTE_TCL``
      - tracks 0.48 um in x and 0.42 um in y on Metal1 to Metal5, layer
-       adjustment 0.3
-     - the platform's tracks miss the cells' grid
+       adjustment 0.3, and 0.5 on Metal2
+     - the platform's tracks miss the cells' grid, and global routes kept off
+       Metal2 leave it to the pins, where detailed routing's first pass
+       leaves most of its violations
    * - ``NUM_CORES``, ``OR_SEED``
      - 2, 1
      - two threads cost the least CPU time, and every count tried (2, 3, 4
@@ -261,10 +264,10 @@ Results
 -------
 
 The bench ``flow`` run by hand (``python3 benches/flow.py`` with its own
-output folder) on commit 3fc4f70 gave the figures below. They come from the
+output folder) on commit f949ce7 gave the figures below. They come from the
 routed logic's static timing with its extracted parasitics, one Liberty
-corner a session. The 4 ns figures are the same, to the last digit, as those
-of the whole run on commit 711beab with four threads and no fixed seed.
+corner a session. The same bench was not run through ``signoff``, nor in a
+whole run.
 
 .. list-table::
    :header-rows: 1
@@ -279,16 +282,16 @@ of the whole run on commit 711beab with four threads and no fixed seed.
      - 5.0
      - ``flow_derate``, at least 5
    * - ``setup_slack_slow_ns``
-     - 0.0143
+     - 0.0441
      - ``setup_slow``, at least 0
    * - ``hold_slack_slow_ns``
-     - 0.0479
+     - 0.0443
      - ``hold_slow``, at least 0
    * - ``setup_slack_fast_ns``
-     - 1.2983
+     - 1.3053
      - ``setup_fast``, at least 0
    * - ``hold_slack_fast_ns``
-     - 0.0717
+     - 0.0676
      - ``hold_fast``, at least 0
    * - ``cells``
      - 5,071 standard cells, fill and taps left out
@@ -297,8 +300,8 @@ of the whole run on commit 711beab with four threads and no fixed seed.
      - 72,073 um2 in a core of 96,856 um2
      -
 
-The slow corner's setup slack is 14 ps, so small changes to the logic or the
-flow's settings can take it below zero, as the runs above show. The flow's
+The slow corner's setup slack is 44 ps, so small changes to the logic or the
+flow's settings can take it below zero, as the runs above and below show. The flow's
 own DRC (``make drc``) and ``make lvs`` were not run, the latter because it
 fails as installed. Metal fill and the flow's drop analysis were left out
 too. The SPEF is the flow's single OpenRCX extraction, which every corner
@@ -319,57 +322,56 @@ figures, not rows (for example ``setup_slack_slow_3p2_ns``). Slack is in ns.
      - Hold slack
    * - 4 ns
      - typical
-     - 0.8658
-     - 0.0608
+     - 0.8692
+     - 0.0555
    * - 3.2 ns
      - slow
-     - -0.7857
-     - 0.0479
+     - -0.7559
+     - 0.0443
    * - 3.2 ns
      - typical
-     - 0.1749
-     - 0.0608
+     - 0.1020
+     - 0.0555
    * - 3.2 ns
      - fast
-     - 0.6255
-     - 0.0717
+     - 0.5726
+     - 0.0676
    * - 2.5 ns
      - slow
-     - -1.4857
-     - 0.0479
+     - -1.4559
+     - 0.0443
    * - 2.5 ns
      - typical
-     - -0.5251
-     - 0.0608
+     - -0.5980
+     - 0.0555
    * - 2.5 ns
      - fast
-     - -0.0745
-     - 0.0717
+     - -0.1274
+     - 0.0676
 
 At 3.2 ns the logic closes at the typical and fast corners and misses setup
-by 0.79 ns at the slow corner, on 192 endpoints. The worst are the DC
+by 0.76 ns at the slow corner, on 169 endpoints. The worst are the DC
 counters' next values (``detectors[0].dc_trim``), the same paths that bind
-at 4 ns, followed by the register read to ``reg_rdata`` (-0.53 ns) and the
-``code_a`` flops. Hold does not depend on the period and stays met. At
-2.5 ns the logic misses at every corner, and at the fast corner only
-``reg_rdata`` misses, because its 0.8 ns output delay takes a third of the
-period. The 2.5 Gb/s mode therefore needs the logic pipelined for 3.2 ns
+at 4 ns, followed by the register read to ``reg_rdata`` (-0.74 ns), the
+code flops and the sequencer. Hold does not depend on the period and stays
+met. At 2.5 ns the logic misses at every corner, and at the fast corner only
+the 15 ``reg_rdata`` outputs miss, because their 0.8 ns output delay takes a
+third of the period. The 2.5 Gb/s mode therefore needs the logic pipelined for 3.2 ns
 before it can hold at the slow corner.
 
 CPU time
 --------
 
-Detailed routing is most of the flow's CPU time. Its first pass leaves about
-1,800 spacing and short violations, nearly all on Metal2 where the cells'
-pins are reached. The next two passes take about as long as the first
-whatever the count (8.2, 6.9 and 8.6 CPU minutes in run 1 below), and only
-the fourth, which repairs what is left (3.0 minutes for 667), follows the
-count. Each run below is the whole bench on this machine, one flow at a
+Detailed routing is most of the flow's CPU time. Its first pass leaves well
+over a thousand spacing and short violations, nearly all on Metal2 where the
+cells' pins are reached. The next two passes take about as long as the first
+whatever the count, and only the fourth, which repairs what is left, follows
+the count. Each run below is the whole bench on this machine, one flow at a
 time, while other work held the load average between 6 and 37 on its 8
-cores. The CPU seconds are user plus system of the flow's make. Under that
-load run 2 took 1.8 to 2 times the CPU seconds that the same routed block
-took on an idle machine, so runs are compared by their violations and passes
-rather than by seconds.
+cores. The CPU seconds are user plus system of the flow's make, and of its
+detailed routing step in parentheses. Under that load run 2 took 1.8 to 2
+times the CPU seconds that the same routed block took on an idle machine, so
+we compare runs by their violations and passes first.
 
 .. list-table::
    :header-rows: 1
@@ -377,31 +379,53 @@ rather than by seconds.
    * - Run
      - Settings
      - Route violations after each pass
-     - Flow CPU s (detailed routing)
+     - CPU minutes of the first four passes
+     - Flow CPU s
      - Setup and hold slack at slow, ns
-   * - 1 (commit 064f45b with the settings)
-     - 55 %, density 0.62, two threads, seed 1
-     - 1,726, 785, 667, 15, 0, and a second routing of 7 and 0 after one
+   * - 1 (commit 064f45b with these settings)
+     - 55 %, density 0.62, Metal2 adjustment 0.3
+     - 1,726, 785, 667, 15, 0, then 7 and 0 in a second routing after one
        antenna diode
+     - 8.2, 6.9, 8.6, 3.0
      - about 2,655 (2,204)
      - -0.0979, 0.0952
    * - 2 (commit 3fc4f70)
-     - 65 %, density 0.7, two threads, seed 1
+     - 65 %, density 0.7, Metal2 adjustment 0.3
      - 1,807, 846, 826, 2, 0
+     - 13.5, 9.6, 8.8, 2.2
      - 2,636 (2,220)
      - 0.0143, 0.0479
+   * - 3 (commit f949ce7)
+     - 65 %, density 0.7, Metal2 adjustment 0.5
+     - 1,388, 638, 533, 3, 0
+     - 6.8, 6.7, 6.3, 1.8
+     - 1,852 (1,476)
+     - 0.0441, 0.0443
 
-The lower utilisation left only 4 % fewer violations after the first pass,
-gave a core 18 % larger with longer wires, missed setup at the slow corner by
-98 ps, and left one antenna violation whose diode cost a second pin access
-and routing (about 390 of its CPU seconds). We therefore keep 65 % and 0.7.
-Run 2 took 45 minutes of wall time and run 1 31 minutes.
+Every run had two threads and the router's seed 1. Run 2 gave the same
+figures as the earlier runs with four threads and no fixed seed, and its
+first pass left the same 1,807 violations as the whole run on 29f61e4.
 
-Two threads are the cheapest setting. On an idle machine the flow took 1,330
+The lower utilisation of run 1 left only 4 % fewer violations after the
+first pass. It gave a core 18 % larger with longer wires, missed setup at the
+slow corner by 98 ps, and left one antenna violation whose diode cost a
+second pin access and routing (about 390 CPU seconds). A lower density is
+therefore not the way to fewer violations in this block. Run 3 keeps run 2's
+placement, which came out the same to the repair's last figure, and only
+raises the global router's adjustment on Metal2, so global routes move to
+Metal4 (demand 2,026 against 1,078) and Metal2's drops by 11 %. The first
+pass then left 23 % fewer violations and every pass after it fewer too, and
+the slow corner's setup slack grew by 30 ps. We keep run 3. It also took the
+fewest CPU seconds and 22 minutes of wall time against 45 for run 2, though
+the load differed between the runs, so that saving is not proven by these
+runs alone.
+
+Two threads are the cheapest count. On an idle machine the flow took 1,330
 to 1,450 CPU seconds with two or three threads and 1,809 with eight, and the
 whole run on a fresh clone of commit 29f61e4 spent 3,221 on the flow with four
 threads (detailed routing alone 2,483). The thread count is fixed at two in
 ``flow/config.mk``, so the flow takes the same two threads on a 2-core CI
-machine and on a larger one. The repair on global routing's estimate (360
-CPU seconds in the first run), the flow's metrics reports and its drop
-analysis are left out.
+machine and on a larger one. The whole run was not repeated with these
+settings, so its CPU time against commit 29f61e4 is not measured here. The
+repair on global routing's estimate (360 CPU seconds in the first run), the
+flow's metrics reports and its drop analysis are left out.

@@ -397,8 +397,8 @@ so a ramp's first level still settles for 4.3 ns before its first read
 of words and stand as they are. The logic is not re-timed by this bench,
 since Icarus simulates it without delays. The flow bench times the routed
 logic at the 3.2 ns word period from its extracted parasitics (commit
-3fc4f70). It closes at the typical and fast Liberty corners, with 0.175 and
-0.626 ns of setup slack, and misses setup by 0.786 ns at the slow corner, so
+f949ce7). It closes at the typical and fast Liberty corners, with 0.102 and
+0.573 ns of setup slack, and misses setup by 0.756 ns at the slow corner, so
 the logic does not yet hold this mode at ss (see the flow notes).
 
 The run below is bench ``lane_2g5`` at tt on commit a8ba18d. Every block was
