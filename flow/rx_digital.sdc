@@ -5,7 +5,7 @@ set built [expr {[info exists ::clock_tree_built] && $::clock_tree_built}]
 # clocks
 # clk250 is 4 ns at 2 Gb/s and 3.2 ns in the 2.5 Gb/s mode. The flow bench's timing sets
 # ::clk250_period to time the routed block at the other modes' periods.
-set period [expr {[info exists ::clk250_period] ? $::clk250_period : 4.0}]
+set period [expr {[info exists ::clk250_period] ? double($::clk250_period) : 4.0}]
 create_clock -name clk250 -period $period [get_ports clk250]
 set_clock_uncertainty -setup 0.1 [get_clocks clk250]
 set_clock_uncertainty -hold 0.05 [get_clocks clk250]

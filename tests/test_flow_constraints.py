@@ -37,7 +37,7 @@ def constraints(period=None):
 
 
 def test_the_nominal_period_keeps_the_4_ns_budgets():
-    assert constraints() == constraints(4.0) == {
+    assert constraints() == constraints(4.0) == constraints(4) == {
         ("clock",): 4.0,
         ("code_a[*]", "-max"): 1.7, ("code_a[*]", "-min"): 0.3,
         ("code_b[*]", "-max"): 1.3, ("code_b[*]", "-min"): -0.2,
