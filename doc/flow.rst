@@ -266,8 +266,9 @@ Results
 The bench ``flow`` run by hand (``python3 benches/flow.py`` with its own
 output folder) on commit f949ce7 gave the figures below. They come from the
 routed logic's static timing with its extracted parasitics, one Liberty
-corner a session. The same bench was not run through ``signoff``, nor in a
-whole run.
+corner a session. ``signoff sim signoff/lane.toml flow --corner tt -j 2`` on
+commit 8c8edd8 repeated every figure to the last digit and judged the six
+rows met. The bench was not run in a whole run.
 
 .. list-table::
    :header-rows: 1
@@ -401,6 +402,12 @@ we compare runs by their violations and passes first.
      - 6.8, 6.7, 6.3, 1.8
      - 1,852 (1,476)
      - 0.0441, 0.0443
+   * - 4 (commit 8c8edd8, through ``signoff sim``)
+     - as run 3
+     - as run 3
+     - not read
+     - 1,985 (1,569)
+     - as run 3
 
 Every run had two threads and the router's seed 1. Run 2 gave the same
 figures as the earlier runs with four threads and no fixed seed, and its
@@ -418,7 +425,8 @@ pass then left 23 % fewer violations and every pass after it fewer too, and
 the slow corner's setup slack grew by 30 ps. We keep run 3. It also took the
 fewest CPU seconds and 22 minutes of wall time against 45 for run 2, though
 the load differed between the runs, so that saving is not proven by these
-runs alone.
+runs alone. Run 4 repeated run 3 with the same seed and gave the same
+violations after every pass and the same figures, in 18 minutes.
 
 Two threads are the cheapest count. On an idle machine the flow took 1,330
 to 1,450 CPU seconds with two or three threads and 1,809 with eight, and the
