@@ -509,15 +509,14 @@ IDLE_LEVEL_CODE = 16
 # midway between where tt, ss and ff put its threshold. Each entry is the dLev code, the h3
 # and h4 code, the ramp's centre at the summer and its number of reads. The deck starts at
 # code 32, since the operating point of the old deck at code 8 failed under KLU at ff.
-LEVEL_PLACES = ((32, 30, 0.0030, 7), (24, 41, 0.0016, 7), (16, 52, -0.0010, 7), (8, 63, -0.0036, 7),
-                (40, 20, -0.0008, 7), (48, 9, 0.0027, 7), (56, 0, -0.0065, 7))
+LEVEL_PLACES = ((32, 30, 0.0030, 8), (24, 41, 0.0016, 8), (16, 52, -0.0010, 8), (8, 63, -0.0036, 8),
+                (40, 20, -0.0008, 8), (48, 9, 0.0027, 8), (56, 0, -0.0065, 8))
 LEVEL_CODES = tuple(sorted(place[0] for place in LEVEL_PLACES))
 # The ramps step by 1.7 mV at the input's small-signal gain, which the summer follows with
-# 1.6 mV steps, so a threshold is read to within 1 mV. The first step after a code reads 2
-# to 3.5 mV, so the ramps are placed to keep the thresholds off it. A code is held
+# 1.6 to 1.9 mV steps, so a threshold is read to within 1 mV. The first step after a code
+# reads 2 to 3.5 mV, so the ramps are placed to keep the thresholds off it. A code is held
 # for one more cycle ahead of its first read, since the dLev DAC and the h3 and h4 DACs
-# settle to only about 1% by the next edge. The codes step through whole registers loaded
-# from lda, once every two load periods, so a code has its settling cycle and seven reads.
+# settle to only about 1% by the next edge.
 LEVEL_STEP = 1.7e-3
 
 
@@ -525,9 +524,9 @@ LEVEL_STEP = 1.7e-3
 # threshold ramp and a narrow phase sweep, with the front end from a small-signal analysis
 # ahead of the transient
 SHORT_TAP_CODES = (0,)
-# The short deck runs at every point of the ramp, so it loads no code and needs neither a
-# whole register nor the divider. h2 stays at code 0 all through it, and h3 at 63 takes h2's
-# weight back off the summer outside the slot, within the DACs' centre error.
+# The short deck runs at every point of the ramp, so it moves no code. h2 stays at code 0
+# all through it, and h3 at 63 takes h2's weight back off the summer outside the slot,
+# within the DACs' centre error.
 SHORT_HELD = {"h2": 0, "h3": 63}
 SHORT_PHASE_STEPS = np.arange(-45e-12, 46e-12, 10e-12)
 # At ff and 125 C the data threshold sat below the start of a +-8 mV ramp, so the
@@ -538,12 +537,11 @@ AC_POINTS = "dec 20 1e6 40e9"
 # The clocks start two periods ahead of the first read. The reads start at 4 ns at every
 # rate, so a ramp deck's first level still settles 4.5 ns at 2 Gb/s and 4.3 ns at 2.5 Gb/s.
 READ_START = 4e-9
-# The taps deck loads its codes into whole registers from the divider's lda, once every four
-# half-rate periods, so each of its code slots lasts that long. Its clocks start one period
-# before the reads start, where the divider started from DIVIDER_START sends lda on the second
-# edge (measured at tt), and every slot then starts on an lda edge.
-SLOT_PERIODS = 4
-DIVIDER_START = {"half": 0, "half_master": 1, "quarter": 0, "quarter_master": 0}
+# A stepped code moves its ties 0.35 ns after the bench edge that reads the slot before it,
+# and its switch gates follow about 20 ps later at tt. A register loaded from lda moves them
+# 0.43 to 0.52 ns after the slicer edge at tt, so a tied code has about 0.2 ns longer to
+# settle before the next read.
+CODE_CHANGE = 0.35e-9
 
 
 class Schedule:
@@ -562,16 +560,18 @@ class Schedule:
         half = rate.half_rate
         self.start = READ_START
         self.first_edge = READ_START - 2 * half
-        self.slot, self.stepped = 2 * half, kind == "taps"
+        self.slot = 2 * half
         self.tap_codes, self.dc_codes, self.phase_steps, self.fine_cycles = (), (), (), 0
         self.fine_start = self.ramp_start = self.phase_start = None
         # input levels at the summer, one a cycle, the first reached before the clocks start
         self.ramp_levels = ()
-        self.level_code, self.held, self.steps = IDLE_LEVEL_CODE, {}, {}
+        self.level_code, self.held = IDLE_LEVEL_CODE, {}
         self.level_codes, self.level_reads = (), ()
+        # codes of the stepped registers in each slot; a register a slot leaves out keeps its code
+        self.slot_codes = ()
         if kind == "taps":
             self.tap_codes, self.dc_codes = TAP_CODES, DC_CODES
-            self.first_edge, self.slot = READ_START - half, SLOT_PERIODS * half
+            self.slot_codes = tuple({"h2": code} for code in TAP_CODES) + tuple({"h2": 32, "dc": code} for code in DC_CODES)
             self.stop = self.slot_end(self.code_slots - 1) + half
         elif kind in ("fine", "short"):
             # The fine ramp goes ahead of the phase sweep, whose large steps leave a tail of
@@ -600,11 +600,6 @@ class Schedule:
         first_code, first_offset = places[0][:2]
         self.level_code, self.held = first_code, {"h3": first_offset, "h4": first_offset}
         levels, cycles = [], []
-        if len(places) > 1:
-            # Each code is a slot of whole load periods, so the whole registers take it from
-            # lda at the slot's start, and every slot reads alike.
-            periods = -(-(max(place[3] for place in places) + 1) // SLOT_PERIODS) * SLOT_PERIODS
-            self.first_edge, self.slot, self.stepped = READ_START - half, periods * half, True
         for code, offset, centre, reads in places:
             ramp = [centre + LEVEL_STEP * (read - (reads - 1) / 2) for read in range(reads)]
             # The settling cycle carries the step below the ramp, so the first read already
@@ -613,27 +608,54 @@ class Schedule:
             levels.append(ramp[0] - LEVEL_STEP)
             cycles.append(tuple(range(len(levels), len(levels) + reads)))
             levels += ramp
-            # the rest of the slot holds the last level, unread
-            while self.stepped and len(levels) % round(self.slot / half):
-                levels.append(ramp[-1])
         self.ramp_levels, self.level_reads = tuple(levels), tuple(cycles)
         self.level_codes = tuple(place[0] for place in places)
-        self.steps = {"lev": [place[0] for place in places], "h3": [place[1] for place in places],
-                      "h4": [place[1] for place in places]} if self.stepped else {}
+        if len(places) > 1:
+            self.slot_codes = tuple({"lev": code, "h3": offset, "h4": offset} for code, offset, _, _ in places)
         # the last decision is read 0.8 of a period after its slicer edge
-        self.stop = self.ramp_start + half * (max(cycles[-1]) + 1.5)
+        self.stop = self.ramp_start + half * (len(levels) + 0.5)
+
+    @property
+    def stepped(self):
+        return bool(self.slot_codes)
+
+    @property
+    def stepped_taps(self):
+        return tuple(tap for tap in TAP_NAMES if any(tap in codes for codes in self.slot_codes))
 
     @property
     def code_slots(self):
-        return len(self.tap_codes) + len(self.dc_codes) + (len(self.level_codes) if self.steps else 0)
+        return len(self.slot_codes) if self.level_reads else len(self.tap_codes) + len(self.dc_codes)
 
     def slot_start(self, slot):
-        """Bench ckp edge whose lda loads a slot's code."""
+        """Bench ckp edge that reads the last level of the slot before, CODE_CHANGE ahead of the slot's code."""
+        half = self.rate.half_rate
+        if self.level_reads:
+            if slot == len(self.level_reads):
+                return self.ramp_start + self.level_reads[-1][-1] * half
+            # one edge for the settling cycle ahead of the first read
+            return self.ramp_start + (self.level_reads[slot][0] - 2) * half
         return self.start + slot * self.slot
 
     def slot_end(self, slot):
         """Bench ckp edge that ends a code slot, the slicer edge after which reads its settled level."""
         return self.slot_start(slot + 1)
+
+    def read_edges(self, slot):
+        """Bench ckp edges that read a slot's levels, its settling cycle included."""
+        half = self.rate.half_rate
+        return list(np.arange(self.slot_start(slot) + half, self.slot_end(slot) + half / 2, half))
+
+    def code_changes(self, held):
+        """(time, tap, old code, new code) of every stepped code change, from the codes in `held`."""
+        current = {tap: self.slot_codes[0].get(tap, held[tap]) for tap in self.stepped_taps} if self.stepped else {}
+        changes = []
+        for slot, codes in enumerate(self.slot_codes[1:], start=1):
+            for tap, code in codes.items():
+                if code != current[tap]:
+                    changes.append((self.slot_start(slot) + CODE_CHANGE, tap, current[tap], code))
+                    current[tap] = code
+        return changes
 
 
 def summing_deck(corner, schedule, codes, drive_volts, fine_volts, ramp_scale, fine_centre=0.0):
@@ -677,21 +699,13 @@ xclocks ckp ckn cka ckab ckb ckbb vdd vss clocks
 """
     # code registers
     held = {**codes, "h2": 32, "lev": schedule.level_code, **schedule.held}
-    sequences = {}
-    if schedule.tap_codes and schedule.stepped:
-        # h2 through its slots, 32 after them
-        sequences["h2"] = list(schedule.tap_codes) + [32]
-        # DC through its own slots after h2's and back to its held code
-        sequences["dc"] = [held["dc"]] * len(schedule.tap_codes) + list(schedule.dc_codes) + [held["dc"]]
-    sequences.update(schedule.steps)
-    ld = "lda" if sequences else "vss"
+    if schedule.stepped:
+        deck += f".include {CODE_TIE}\n"
     for tap in TAP_NAMES:
-        if tap in sequences:
-            deck += stepped_register(tap, sequences[tap], schedule, vdd)
+        if tap in schedule.stepped_taps:
+            deck += tied_register(tap, schedule.slot_codes[0].get(tap, held[tap]))
         else:
-            deck += held_register(tap, held[tap], ld)
-    if sequences:
-        deck += divider_lines(vdd)
+            deck += held_register(tap, held[tap], "vss")
 
     # h2 sign: high for the last sample of each slot, switched 0.1 ns after the edge
     steps = [(0.0, 0.0)]
@@ -713,7 +727,8 @@ xb cp cn sumpb sumnb vss nb vdd vss summer
 xwire_dqa dqa vss cparasitic c=21f
 xwire_eqa eqa vss cparasitic c=21f
 """
-    vectors = ["v(ckp_source)", "v(cka)", "v(sumpa)", "v(sumna)", "v(dqa)", "v(eqa)"] + (["v(lda)"] if sequences else [])
+    vectors = ["v(ckp_source)", "v(cka)", "v(sumpa)", "v(sumna)", "v(dqa)", "v(eqa)"]
+    vectors += [f"v({tap}_q{bit})" for tap in schedule.stepped_taps for bit in range(CODE_BITS)]
     small_signal = ""
     if schedule.kind == "short":
         small_signal = f"""ac {AC_POINTS}
@@ -726,7 +741,8 @@ let impedance_re = real(pad / current)
 let impedance_im = imag(pad / current)
 wrdata ac.txt response_re response_im impedance_re impedance_im
 """
-    transient = f"tran 10p {schedule.stop:.4e} 0 20p\nwrdata {schedule.kind}.txt {' '.join(vectors)}\n"
+    transient = stopped_transient(f"tran 10p {schedule.stop:.4e} 0 20p", schedule.code_changes(held))
+    transient += f"wrdata {schedule.kind}.txt {' '.join(vectors)}\n"
     # The small-signal operating point failed under KLU at ff, -40 C and 1.20 V (NaN on
     # the slicers' tail nodes, floating with the clock low), and 1 Tohm to ground at every
     # node fixed it, moving the response by 2 ppm. At tt, -40 C and 1.14 V it failed under
@@ -741,12 +757,6 @@ set num_threads=1
     return deck, vectors
 
 
-# The logic launches each code on clk250, about one period after the lda edge that loaded the
-# last, and drives the register inputs through LOGIC_OHMS with the data edge.
-CODE_LAUNCH = 0.35e-9
-LOGIC_OHMS = 1000
-
-
 def divider_cards():
     """rx_afe's divider and the routes of the nets it drives."""
     _, afe = subcircuit(cards((spice.ROOT / "spice/rx_afe.sp").read_text()), "rx_afe")
@@ -758,43 +768,63 @@ def divider_cards():
     return divider, routes
 
 
-def divider_lines(vdd):
-    """The divider on the deck's clocks, started so that lda rises on the second cka edge.
-
-    Only the routes load its outputs, since the deck places no demux and detector B is a bare summer.
-    """
-    divider, routes = divider_cards()
-    start = " ".join(f"v(xdivider.{node})={vdd * level:g}" for node, level in DIVIDER_START.items())
-    return "\n".join(divider + routes) + f"\n.ic {start}\n"
+CODE_TIE = spice.ROOT / "benches/code_tie.sp"
 
 
-def stepped_register(tap, sequence, schedule, vdd):
-    """A whole code register on lda that holds sequence[k] through slot k, from the logic's pins."""
-    half = schedule.rate.half_rate
-    text = ""
-    for bit in range(CODE_BITS):
-        steps = [(0.0, vdd * ((sequence[0] >> bit) & 1))]
-        steps += [(schedule.slot_start(slot - 1) + half + CODE_LAUNCH, vdd * ((code >> bit) & 1))
-                  for slot, code in enumerate(sequence) if slot]
-        pin = f"{tap}_c{bit}"
-        text += f"v{pin} {pin}_source 0 pwl({logic_points(steps)})\nr{pin} {pin}_source {pin} {LOGIC_OHMS}\n"
-    inputs = " ".join(f"{tap}_c{bit}" for bit in range(CODE_BITS))
-    text += f"x{tap}_register {inputs} lda {register_outputs(tap)} vdd vss code_register\n"
-    return text + register_start("", {tap: sequence[0]}, taps=(tap,)) + storage_start("", {tap: sequence[0]}, taps=(tap,))
+def tied_register(tap, code):
+    """A held_register whose storage nodes hang on a code_tie, so that alter can move its code."""
+    stored = " ".join([f"{tap}_s{bit}" for bit in range(CODE_BITS)] + [f"{tap}_sb{bit}" for bit in range(CODE_BITS)])
+    return (f"x{tap}_tie {stored} vdd vss code_tie value={code}\n"
+            f"x{tap}_register {stored} vss {register_outputs(tap)} vdd vss held_register\n")
 
 
-def check_loads(run, schedule):
-    """Every code slot, and the one after the last, must start on an lda edge, or the codes sit in the wrong slots."""
-    if "v(lda)" not in run.wave:
-        raise spice.SimulationError(f"the {schedule.kind} deck recorded no lda")
-    edges = waves.crossings(run.time, run.wave["v(lda)"], run.vdd / 2, "rise")
-    half = schedule.rate.half_rate
-    for slot in range(schedule.code_slots + 1):
-        start = schedule.slot_start(slot)
-        if slot == schedule.code_slots and start + half > schedule.stop:
-            break
-        if not np.any((edges > start) & (edges < start + half)):
-            raise spice.SimulationError(f"no lda edge within a period after code slot {slot} starts in the {schedule.kind} deck")
+def tie_alters(tap, old, new):
+    """alter lines that move a code_tie's 1 ohm and 1 Tohm from one code to another, changed bits only."""
+    lines = []
+    for bit, (was, value) in enumerate(zip(code_bits(old), code_bits(new))):
+        if was == value:
+            continue
+        high, low = ("1", "1e12") if value else ("1e12", "1")
+        lines += [f"alter r.x{tap}_tie.xhigh_s{bit}.r1 = {high}", f"alter r.x{tap}_tie.xlow_s{bit}.r1 = {low}",
+                  f"alter r.x{tap}_tie.xhigh_sb{bit}.r1 = {low}", f"alter r.x{tap}_tie.xlow_sb{bit}.r1 = {high}"]
+    return lines
+
+
+def stopped_transient(tran, changes):
+    """The transient, stopped at each code change to move the ties, and resumed."""
+    times = sorted(set(time for time, *_ in changes))
+    if not times:
+        return tran + "\n"
+    text = f"stop when time > {times[0]:.5e}\n{tran}\n"
+    for index, time in enumerate(times):
+        for _, tap, old, new in (change for change in changes if change[0] == time):
+            text += "\n".join(tie_alters(tap, old, new)) + "\n"
+        text += "delete all\n"
+        if index + 1 < len(times):
+            text += f"stop when time > {times[index + 1]:.5e}\n"
+        text += "resume\n"
+    return text
+
+
+def check_codes(run, schedule):
+    """Every stepped register's switch gates must show the slot's code at each slicer edge that reads
+    it, or a stop or an alter went astray."""
+    vdd = run.vdd
+    for slot, codes in enumerate(schedule.slot_codes):
+        for tap, code in codes.items():
+            names = [f"v({tap}_q{bit})" for bit in range(CODE_BITS)]
+            if any(name not in run.wave for name in names):
+                raise spice.SimulationError(f"the {schedule.kind} deck recorded no switch gates of {tap}")
+            for bench in schedule.read_edges(slot):
+                edge = run.edge(bench)
+                gates = np.array([np.interp(edge, run.time, run.wave[name]) for name in names])
+                if np.any((gates > 0.1 * vdd) & (gates < 0.9 * vdd)):
+                    raise spice.SimulationError(f"{tap}'s switch gates are between the rails at {edge * 1e9:.3f} ns "
+                                                f"in the {schedule.kind} deck")
+                found = sum(1 << bit for bit in range(CODE_BITS) if gates[bit] > vdd / 2)
+                if found != code:
+                    raise spice.SimulationError(f"{tap} holds code {found}, not {code}, at {edge * 1e9:.3f} ns "
+                                                f"in slot {slot} of the {schedule.kind} deck")
 
 
 def logic_points(steps, edge=DATA_EDGE):
@@ -950,9 +980,8 @@ def level_thresholds(run, schedule, sampling_offset):
 
 
 # The lane's own dLev codes are placed from the interpolation and the tap tables rather
-# than from a measured threshold, so their ramps read 15 levels (about +-12 mV), which with
-# the settling cycle fill four load periods.
-TRAINED_LEVEL_READS = 15
+# than from a measured threshold, so their ramps read 13 levels (about +-11 mV).
+TRAINED_LEVEL_READS = 13
 
 
 def trained_places(node, codes):
@@ -981,7 +1010,7 @@ def trained_levels(corner, front, node, codes, rate=NOMINAL):
     run_deck(deck, folder, "levels")
     run = Clocked(*spice.read_wrdata(folder / "levels.txt", vectors), corner.vdd, rate)
     if schedule.stepped:
-        check_loads(run, schedule)
+        check_codes(run, schedule)
     return dict(zip(schedule.level_codes, level_thresholds(run, schedule, node.sampling_offset)))
 
 
@@ -1010,12 +1039,12 @@ def summing_from_waves(runs, schedules, vdd):
     # error thresholds, read at the sampling instant as the lane reads the summer
     levels = schedules["levels"]
     stepped = Clocked(*runs["levels"], vdd, levels.rate)
-    check_loads(stepped, levels)
+    check_codes(stepped, levels)
     found = level_thresholds(stepped, levels, sampling_offset)
     level_codes, thresholds = zip(*sorted(zip(levels.level_codes, found)))
 
     run = Clocked(*runs["taps"], vdd, schedules["taps"].rate)
-    check_loads(run, schedules["taps"])
+    check_codes(run, schedules["taps"])
     table = TapTable(np.arange(2 ** CODE_BITS), superpose(TAP_CODES, slot_weights(run, schedules["taps"], sampling_offset)))
     dc_table = TapTable(table.codes, dc_weights(table.weights, dc_span(run, schedules["taps"], sampling_offset)))
 

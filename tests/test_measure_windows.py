@@ -84,47 +84,65 @@ def pwl_steps(deck, source):
     return np.array(values[0::2]), np.array(values[1::2])
 
 
-def register_code(deck, tap, time):
-    """Code at a whole register's inputs at `time`, from the logic's sources."""
-    read = lambda bit: np.interp(time, *pwl_steps(deck, f"v{tap}_c{bit}")) > VDD / 2
-    return sum(int(read(bit)) << bit for bit in range(6))
+def tie_code(deck, tap, time):
+    """Code of a tied register at `time`, from its code_tie's value and the alter lines of the stopped transient."""
+    tie = next(card for card in measure.cards(deck) if card.startswith(f"x{tap}_tie "))
+    code = int(tie.split("value=")[1])
+    pending = now = None
+    for line in deck.splitlines():
+        if line.startswith("stop when time > "):
+            pending = float(line.split()[-1])
+        elif line.startswith(("tran ", "resume")):
+            now = pending
+        elif line.startswith(f"alter r.x{tap}_tie.") and now is not None and now < time:
+            node, value = line.split(".")[2], float(line.split("=")[1])
+            bit = int(node[-1])
+            high = {"xhigh_s": value == 1, "xlow_s": value != 1, "xhigh_sb": value != 1, "xlow_sb": value == 1}[node[:-1]]
+            code = code | (1 << bit) if high else code & ~(1 << bit)
+    return code
 
 
 def test_taps_deck_steps_the_dc_code_after_h2_and_no_other_deck_steps_it(tmp_path):
     corner = Corner("tt", VDD, 27.0, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
     taps = measure.Schedule("taps")
-    deck, _ = measure.summing_deck(corner, taps, measure.QUIET_CODES, 0.3, 0.06, 0.9)
-    first = taps.slot_start(len(taps.tap_codes))
-    times, volts = pwl_steps(deck, "vdc_c5")
-    assert volts[0] == VDD and volts[-1] == VDD
-    assert np.all(times[volts < VDD / 2] > first - taps.slot) and np.all(times < taps.stop)
-    times, volts = pwl_steps(deck, "vdc_c0")
-    assert volts[0] == 0 and VDD in volts and volts[-1] == 0
+    deck, _ = measure.summing_deck(corner, taps, dict(measure.QUIET_CODES, dc=27), 0.3, 0.06, 0.9)
+    first = len(taps.tap_codes)
+    for slot in range(first):
+        assert tie_code(deck, "dc", taps.slot_end(slot)) == 27, slot
+    assert [tie_code(deck, "dc", taps.slot_end(first + slot)) for slot in range(2)] == list(measure.DC_CODES)
     for kind in ("fine", "transfer", "levels", "short"):
         deck, _ = measure.summing_deck(corner, measure.Schedule(kind), dict(measure.QUIET_CODES, dc=27), 0.3, 0.06, 0.9)
-        assert "vdc_c5" not in deck
+        assert "xdc_tie" not in deck
         # 27 is bits 0, 1, 3 and 4
         assert "\nxdc_register vdd vdd vss vdd vdd vss vss vss vdd vss vss vdd " in deck and " held_register\n" in deck
 
 
-def test_stepped_codes_go_through_whole_registers_on_lda_and_the_others_are_held(tmp_path):
+def test_stepped_codes_go_through_tied_registers_and_the_others_are_held(tmp_path):
     corner = Corner("tt", VDD, 27.0, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
     codes = {"h2": 5, "h3": 60, "h4": 3, "dc": 27, "lev": 9}
     driven = {"taps": {"h2", "dc"}, "short": set(), "fine": set(), "transfer": set(),
               "levels": {"h3", "h4", "lev"}}
     for kind, expected in driven.items():
         schedule = measure.Schedule(kind)
-        assert schedule.stepped == bool(expected), kind
+        assert schedule.stepped == bool(expected) and set(schedule.stepped_taps) == expected, kind
         deck, vectors = measure.summing_deck(corner, schedule, codes, 0.3, 0.06, 0.9)
-        whole = {card.split()[0] for card in measure.cards(deck) if card.endswith(" code_register")}
-        assert whole == {f"x{tap}_register" for tap in expected}, kind
-        held = {card.split()[0]: card.split() for card in measure.cards(deck) if card.endswith(" held_register")}
-        assert set(held) == {f"x{tap}_register" for tap in set(measure.TAP_NAMES) - expected}, kind
-        # held registers hang on lda where the deck has a divider, on vss where it has none
-        ld = "lda" if expected else "vss"
-        assert all(tokens[13] == ld for tokens in held.values()), kind
-        assert ("xdivider " in deck) == bool(expected) and ("v(lda)" in vectors) == bool(expected), kind
+        found = measure.cards(deck)
+        assert not [card for card in found if card.endswith(" code_register")], kind
+        held = {card.split()[0]: card.split() for card in found if card.endswith(" held_register")}
+        assert set(held) == {f"x{tap}_register" for tap in measure.TAP_NAMES}, kind
+        # no deck has a divider, so every register's ld sits on vss
+        assert all(tokens[13] == "vss" for tokens in held.values()), kind
+        assert "xdivider" not in deck and "lda" not in deck and ".ic " not in deck, kind
         assert "vload" not in deck and "held_code" not in deck, kind
+        ties = {card.split()[0]: card.split() for card in found if " code_tie " in card}
+        assert set(ties) == {f"x{tap}_tie" for tap in expected}, kind
+        assert ("benches/code_tie.sp" in deck) == bool(expected), kind
+        for tap in expected:
+            stored = [f"{tap}_s{bit}" for bit in range(6)] + [f"{tap}_sb{bit}" for bit in range(6)]
+            assert held[f"x{tap}_register"][1:13] == stored and ties[f"x{tap}_tie"][1:13] == stored, kind
+            first = schedule.slot_codes[0].get(tap, codes[tap])
+            assert ties[f"x{tap}_tie"][13:] == ["vdd", "vss", "code_tie", f"value={first}"], kind
+            assert [name for name in vectors if name.startswith(f"v({tap}_q")] == [f"v({tap}_q{bit})" for bit in range(6)]
         if "h3" not in expected:
             h3 = schedule.held.get("h3", 60)
             assert held["xh3_register"][1:7] == ["vdd" if bit else "vss" for bit in measure.code_bits(h3)], kind
@@ -132,43 +150,85 @@ def test_stepped_codes_go_through_whole_registers_on_lda_and_the_others_are_held
         if "h2" not in expected:
             h2 = schedule.held.get("h2", 32)
             assert held["xh2_register"][1:7] == ["vdd" if bit else "vss" for bit in measure.code_bits(h2)], kind
-        for tap in expected:
-            assert f".ic v(x{tap}_register.xf0.s)=" in deck, kind
-        assert (".ic v(xdivider.half)=0 " in deck) == bool(expected), kind
+        assert ("stop when time" in deck) == bool(expected) and ("\nresume\n" in deck) == bool(expected), kind
 
 
-def test_stepped_register_takes_each_slots_code_a_period_after_the_last_load(tmp_path):
+def test_tied_register_takes_each_slots_code_after_the_read_before_it(tmp_path):
     corner = Corner("tt", VDD, 27.0, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
     taps = measure.Schedule("taps")
     deck, _ = measure.summing_deck(corner, taps, measure.QUIET_CODES, 0.3, 0.06, 0.9)
     half = measure.HALF_RATE
+    assert taps.slot == 2 * half and taps.stop == pytest.approx(measure.READ_START + 21 * half)
     for slot, code in enumerate(measure.TAP_CODES):
-        # lda loads at the slot's start, so the code must stand at the pins through the period before it
-        assert register_code(deck, "h2", taps.slot_start(slot) - 0.1e-9) == code, slot
-        assert register_code(deck, "h2", taps.slot_start(slot) + 0.2e-9) == code, slot
-    after = taps.slot_end(len(measure.TAP_CODES) - 1)
-    assert register_code(deck, "h2", after) == 32
-    for slot, code in enumerate(measure.DC_CODES):
-        assert register_code(deck, "dc", taps.slot_start(len(measure.TAP_CODES) + slot)) == code
-    assert register_code(deck, "dc", taps.stop) == measure.QUIET_CODES["dc"]
-    assert register_code(deck, "dc", taps.slot_start(0)) == measure.QUIET_CODES["dc"]
-    assert "\nrh2_c0 h2_c0_source h2_c0 1000\n" in deck
-    # the register starts on code 0, its outputs and storage nodes alike
-    assert ".ic v(h2_q0)=0 v(h2_qb0)={vdd}" in deck and ".ic v(xh2_register.xf0.s)=0 v(xh2_register.xf0.sb)={vdd}" in deck
+        # the code moves 0.35 ns after the edge that reads the slot before, and holds through both reads
+        change = taps.slot_start(slot) + measure.CODE_CHANGE
+        assert tie_code(deck, "h2", change + 1e-12) == code, slot
+        assert tie_code(deck, "h2", taps.slot_end(slot) + 0.3e-9) == code, slot
+        if slot:
+            assert tie_code(deck, "h2", change - 1e-12) == measure.TAP_CODES[slot - 1], slot
+    assert tie_code(deck, "h2", taps.stop) == 32
+    # every stop lies inside the transient, later than the one before
+    stops = [float(line.split()[-1]) for line in deck.splitlines() if line.startswith("stop when time > ")]
+    assert len(stops) == taps.code_slots - 1 and np.all(np.diff(stops) > 0) and stops[-1] < taps.stop
+    assert deck.count("\nresume\n") == len(stops) and deck.count("\ndelete all\n") == len(stops)
     # h2's sign is high for the last sample of each slot only
     sign = lambda time: np.interp(time, *pwl_steps(deck, "vsign2")) > VDD / 2
     for slot in range(len(measure.TAP_CODES)):
         assert not sign(taps.slot_end(slot) - half) and sign(taps.slot_end(slot) - 0.05e-9)
 
 
-class LoadRun:
-    def __init__(self, edges, stop):
-        self.time = np.arange(0.0, stop, 5e-12)
-        self.vdd = VDD
-        ld = np.zeros_like(self.time)
-        for edge in edges:
-            ld[(self.time >= edge) & (self.time < edge + 2e-9)] = VDD
-        self.wave = {"v(lda)": ld}
+def test_tie_alters_move_only_the_changed_bits():
+    assert measure.tie_alters("h2", 5, 4) == ["alter r.xh2_tie.xhigh_s0.r1 = 1e12", "alter r.xh2_tie.xlow_s0.r1 = 1",
+                                              "alter r.xh2_tie.xhigh_sb0.r1 = 1", "alter r.xh2_tie.xlow_sb0.r1 = 1e12"]
+    assert len(measure.tie_alters("lev", 0, 63)) == 24 and measure.tie_alters("dc", 17, 17) == []
+    assert measure.stopped_transient("tran 10p 9n 0 20p", []) == "tran 10p 9n 0 20p\n"
+
+
+class GateRun(measure.Clocked):
+    """Slicer edges 85 ps after each bench edge, and switch gates that take each code `lag` after its
+    change, with `stuck` gates held low."""
+
+    def __init__(self, schedule, lag=20e-12, stuck=(), vdd=VDD):
+        half = schedule.rate.half_rate
+        time = np.arange(0.0, schedule.stop, 2e-12)
+        clock = np.where(((time - schedule.first_edge - 85e-12) % half) < half / 2, vdd, 0.0)
+        wave = {"v(sumpa)": np.zeros_like(time), "v(sumna)": np.zeros_like(time), "v(cka)": clock}
+        held = dict(measure.QUIET_CODES, **schedule.slot_codes[0])
+        codes = {tap: np.full(len(time), held[tap]) for tap in schedule.stepped_taps}
+        for when, tap, _, code in schedule.code_changes(held):
+            codes[tap][time >= when + lag] = code
+        for tap in schedule.stepped_taps:
+            for bit in range(6):
+                wave[f"v({tap}_q{bit})"] = vdd * ((codes[tap] >> bit) & 1).astype(float)
+                if f"{tap}_q{bit}" in stuck:
+                    wave[f"v({tap}_q{bit})"][:] = 0.0
+        super().__init__(time, wave, vdd, schedule.rate)
+
+
+@pytest.mark.parametrize("kind", ["taps", "levels"])
+def test_code_check_reads_every_slots_code_at_its_slicer_edges(kind):
+    schedule = measure.Schedule(kind)
+    measure.check_codes(GateRun(schedule), schedule)
+    # a stop that came a period late leaves the code before at the slot's first read
+    with pytest.raises(spice.SimulationError, match="holds code"):
+        measure.check_codes(GateRun(schedule, lag=measure.HALF_RATE), schedule)
+    # an alter that missed one bit
+    tap = schedule.stepped_taps[-1]
+    with pytest.raises(spice.SimulationError, match="holds code"):
+        measure.check_codes(GateRun(schedule, stuck=(f"{tap}_q5",)), schedule)
+    run = GateRun(schedule)
+    del run.wave[f"v({tap}_q3)"]
+    with pytest.raises(spice.SimulationError, match="recorded no switch gates"):
+        measure.check_codes(run, schedule)
+
+
+def test_code_check_refuses_gates_between_the_rails():
+    taps = measure.Schedule("taps")
+    run = GateRun(taps)
+    edge = run.edge(taps.read_edges(3)[0])
+    run.wave["v(h2_q2)"][np.abs(run.time - edge) < 10e-12] = VDD / 2
+    with pytest.raises(spice.SimulationError, match="between the rails"):
+        measure.check_codes(run, taps)
 
 
 def test_short_deck_reads_h2_at_code_0_and_holds_h3_at_63_against_it(tmp_path):
@@ -183,21 +243,6 @@ def test_short_deck_reads_h2_at_code_0_and_holds_h3_at_63_against_it(tmp_path):
     sign = lambda time: np.interp(time, *pwl_steps(deck, "vsign2")) > VDD / 2
     assert not sign(short.slot_end(0) - measure.HALF_RATE) and sign(short.slot_end(0) - 0.05e-9)
     assert not sign(short.fine_start) and not sign(short.stop)
-
-
-def test_load_check_wants_an_lda_edge_at_every_slot_start():
-    taps = measure.Schedule("taps")
-    starts = [taps.slot_start(slot) for slot in range(taps.code_slots + 1)]
-    measure.check_loads(LoadRun([start + 0.3e-9 for start in starts], taps.stop), taps)
-    # a divider a period late puts every code in the wrong slot
-    with pytest.raises(spice.SimulationError):
-        measure.check_loads(LoadRun([start + 1.3e-9 for start in starts], taps.stop), taps)
-    with pytest.raises(spice.SimulationError):
-        measure.check_loads(LoadRun([start + 0.3e-9 for start in starts[:-1]], taps.stop), taps)
-    run = LoadRun([], taps.stop)
-    del run.wave["v(lda)"]
-    with pytest.raises(spice.SimulationError):
-        measure.check_loads(run, taps)
 
 
 def test_block_comparison_reads_the_largest_change_in_band():
@@ -220,7 +265,7 @@ def test_transfer_ramp_settles_at_its_first_level_and_holds_its_codes(tmp_path):
     transfer = measure.Schedule("transfer")
     assert transfer.ramp_levels[0] == -measure.TRANSFER_VOLTS and transfer.ramp_levels[-1] == measure.TRANSFER_VOLTS
     assert len(transfer.ramp_levels) == measure.TRANSFER_CYCLES + 1
-    assert transfer.level_code == measure.IDLE_LEVEL_CODE and not transfer.held and not transfer.steps
+    assert transfer.level_code == measure.IDLE_LEVEL_CODE and not transfer.held and not transfer.stepped
     deck, _ = measure.summing_deck(corner, transfer, measure.QUIET_CODES, 0.3, 0.06, 3.0)
     times, volts = pwl_steps(deck, "vinp")
     cm = measure.common_mode(VDD)
@@ -234,26 +279,30 @@ def test_transfer_ramp_settles_at_its_first_level_and_holds_its_codes(tmp_path):
     assert ".ic " not in deck
 
 
-def test_levels_deck_loads_each_code_at_its_slot_and_holds_it_through_the_ramp(tmp_path):
+def test_levels_deck_moves_each_code_ahead_of_its_settling_cycle_and_holds_it_through_the_ramp(tmp_path):
     corner = Corner("tt", VDD, 27.0, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
     levels = measure.Schedule("levels")
     assert levels.level_codes == (32, 24, 16, 8, 40, 48, 56)
     assert measure.LEVEL_CODES == (8, 16, 24, 32, 40, 48, 56)
-    assert [len(reads) for reads in levels.level_reads] == [7] * 7
-    assert levels.stepped and levels.slot == 2 * measure.SLOT_PERIODS * measure.HALF_RATE
+    assert [len(reads) for reads in levels.level_reads] == [8] * 7
+    # a settling cycle and 8 reads a code, one after the other
+    assert levels.stepped and levels.stop == pytest.approx(67.5e-9)
     deck, _ = measure.summing_deck(corner, levels, measure.QUIET_CODES, 0.3, 0.06, 2.0)
     times, volts = pwl_steps(deck, "vinp")
     cm = measure.common_mode(VDD)
     input_at = lambda time: 2 * (np.interp(time, times, volts) - cm) / 2.0
     half = measure.HALF_RATE
     for slot, ((code, offset, centre, count), reads) in enumerate(zip(measure.LEVEL_PLACES, levels.level_reads)):
-        # lda loads at the slot's start, and the settling cycle and every read lie inside the slot
-        start = levels.slot_start(slot)
-        for tap, wanted in (("lev", code), ("h3", offset), ("h4", offset)):
-            assert register_code(deck, tap, start - 0.1e-9) == wanted, slot
-            assert register_code(deck, tap, start + 0.2e-9) == wanted, slot
+        # the code moves after the last read of the code before and holds through its own reads
         settle = levels.ramp_start + (reads[0] - 1) * half
-        assert start <= settle and levels.ramp_start + reads[-1] * half < levels.slot_end(slot)
+        assert levels.slot_start(slot) == pytest.approx(settle - half)
+        assert levels.slot_end(slot) == pytest.approx(levels.ramp_start + reads[-1] * half)
+        for tap, wanted in (("lev", code), ("h3", offset), ("h4", offset)):
+            assert tie_code(deck, tap, settle - half + measure.CODE_CHANGE + 1e-12) == wanted, slot
+            assert tie_code(deck, tap, levels.slot_end(slot) + 0.3e-9) == wanted, slot
+            if slot:
+                before = measure.LEVEL_PLACES[slot - 1][0 if tap == "lev" else 1]
+                assert tie_code(deck, tap, settle - half + measure.CODE_CHANGE - 1e-12) == before, slot
         seen = [input_at(levels.ramp_start + read * half) for read in reads]
         assert len(seen) == count
         assert np.diff(seen) == pytest.approx([measure.LEVEL_STEP] * (count - 1), abs=1e-6)
@@ -268,12 +317,12 @@ def test_levels_deck_loads_each_code_at_its_slot_and_holds_it_through_the_ramp(t
 def test_one_code_levels_deck_steps_nothing(tmp_path):
     corner = Corner("tt", VDD, 27.0, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
     single = measure.Schedule("levels", places=((11, 50, 0.04, 5),))
-    assert single.level_codes == (11,) and single.held == {"h3": 50, "h4": 50} and not single.steps
+    assert single.level_codes == (11,) and single.held == {"h3": 50, "h4": 50} and not single.stepped
     deck, _ = measure.summing_deck(corner, single, measure.QUIET_CODES, 0.3, 0.06, 2.0)
     held = {card.split()[0]: card.split() for card in measure.cards(deck) if card.endswith(" held_register")}
     assert held["xlev_register"][1:7] == ["vdd" if bit else "vss" for bit in measure.code_bits(11)]
     assert held["xh3_register"][1:7] == ["vdd" if bit else "vss" for bit in measure.code_bits(50)]
-    assert "code_register" not in deck and "xdivider " not in deck
+    assert "code_tie" not in deck and "alter " not in deck and "xdivider " not in deck
 
 
 def cubic(code):
@@ -449,5 +498,6 @@ def test_trained_codes_are_placed_from_the_interpolation_and_the_tap_tables():
     far = measure.trained_places(node, (0,))[0]
     assert far[1] == 63 and far[2] > 0.01
     schedule = measure.Schedule("levels", places=places)
-    assert schedule.level_codes == (11, 50) and [len(reads) for reads in schedule.level_reads] == [15, 15]
-    assert schedule.stop < 37e-9 and schedule.stepped
+    assert schedule.level_codes == (11, 50) and [len(reads) for reads in schedule.level_reads] == [13, 13]
+    assert schedule.stop == pytest.approx(measure.READ_START + 28.5 * measure.HALF_RATE) and schedule.stepped
+    assert schedule.slot_codes == ({"lev": 11, "h3": 56, "h4": 56}, {"lev": 50, "h3": 10, "h4": 10})

@@ -123,10 +123,10 @@ def test_summing_decks_drive_rising_times_and_the_short_one_adds_a_small_signal(
     for kind in measure.SUMMING_DECKS + ("short",):
         schedule = measure.Schedule(kind, phase_centre=60e-12)
         deck, _ = measure.summing_deck(corner, schedule, measure.QUIET_CODES, 0.3, 0.06, 0.9, fine_centre=-0.004)
-        stepped = ("vh2_c0", "vh2_c5", "vdc_c0") if kind == "taps" else ("vlev_c0", "vlev_c5", "vh3_c0")
-        sources = ("vinp", "vinn", "vckp") + (stepped if schedule.stepped else ())
-        for source in sources:
+        for source in ("vinp", "vinn", "vckp"):
             assert np.all(np.diff(pwl_times(deck, source)) > 0), (kind, source)
+        stops = [float(line.split()[-1]) for line in deck.splitlines() if line.startswith("stop when time > ")]
+        assert bool(stops) == schedule.stepped and np.all(np.diff(stops) > 0) and all(0 < stop < schedule.stop for stop in stops)
         assert ("ac 0.5 pwl(" in deck) == (kind == "short")
         assert "\ntran " in deck
     short, fine = measure.Schedule("short"), measure.Schedule("fine")

@@ -121,11 +121,9 @@ def test_summing_decks_step_on_the_half_rate_period(corner):
     for kind in measure.SUMMING_DECKS:
         nominal, stretch = measure.Schedule(kind), measure.Schedule(kind, rate=STRETCH)
         assert stretch.start == nominal.start == measure.READ_START
-        # a deck that steps codes starts its clocks a period ahead, so lda comes at the start
-        periods = 1 if stretch.stepped else 2
-        assert stretch.start - stretch.first_edge == pytest.approx(periods * 0.8e-9)
+        assert stretch.start - stretch.first_edge == pytest.approx(2 * 0.8e-9)
     taps = measure.Schedule("taps", rate=STRETCH)
-    assert taps.slot_end(3) - taps.slot_end(2) == pytest.approx(3.2e-9)
+    assert taps.slot_end(3) - taps.slot_end(2) == pytest.approx(1.6e-9)
 
     fine = measure.Schedule("fine", phase_centre=60e-12, rate=STRETCH)
     deck, _ = measure.summing_deck(corner, fine, measure.QUIET_CODES, 0.3, 0.06, 0.9)
