@@ -373,10 +373,11 @@ sizes, and each bit's storage node tied to ``vdd`` or ``vss`` by the code. A
 held register carries no data in a run whose codes are fixed, and about 1,000
 of the lane's 2,591 transistors sit in whole registers. Holding them saves
 about 30% of a lane deck's CPU time and leaves the eyes the same to the printed
-digits at tt. No source but the supply stands in for a register. The decks
-that change codes (the taps measurement deck and the codestep, fbtiming,
-cal_feedthrough and demux benches) keep whole registers loaded from the
-divider. ``make lane-full-registers`` runs the lane with whole registers for
+digits at tt. No source but the supply stands in for a register. The taps
+and levels measurement decks change codes between reads by moving a held
+register's storage-node ties in a stopped transient. The benches that judge
+a code change (codestep, fbtiming, cal_feedthrough and demux) keep whole
+registers loaded from the divider. ``make lane-full-registers`` runs the lane with whole registers for
 comparison (see the lane bench notes).
 
 .. generated datasheet-run: tools/datasheet_tables.py, do not edit by hand

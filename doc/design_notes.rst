@@ -1725,3 +1725,88 @@ Demux bench spent a quarter of its devices on loads
   The four slicers, six feedback latches and six guards of the demux bench
   only loaded the clocks and the decisions, and were 280 of its devices. They
   are now capacitors of their gate capacitance on those nets.
+
+Whole registers in the measurement decks
+  The taps and levels decks took their stepped codes into whole registers
+  loaded from the divider's ``lda``, so each code slot had to be a whole
+  number of load periods: 4 ns in the taps deck, and 8 ns with seven reads a
+  code in the levels deck. The logic's code bits were launched one period
+  after the start of the slot before, which suits a slot of one load period
+  only. In the 8 ns slots the ``lda`` edge halfway through a slot loaded the
+  next code in the middle of the reads, so code 40 read -120.94 mV (the
+  threshold of code 48) and the model bench at tt on commit c829a6d failed
+  with "error threshold does not follow the dLev code". The two decks also
+  took 82.0 and 126.8 CPU s in that run.
+
+  Every register of the measurement decks is now a held register. A stepped
+  one has its storage nodes on ``code_tie``, and the deck stops its transient
+  at each code change, moves the ties with ``alter`` and resumes. The taps
+  deck is back to 2 ns slots (25 ns), the levels deck to a settling cycle and
+  8 reads a code (67.5 ns), and the trained-level deck to 13 reads. The decks
+  record the stepped registers' switch gates, and the bench fails on a wrong
+  or half-switched code at any slicer edge that reads a slot. Note that
+  ngspice reports the first stop after source stepping as "Too many
+  iterations without convergence" and then carries on, and the waveforms run
+  on without a gap.
+
+  The model bench (``signoff sim signoff/lane.toml model --corner C -j 3``)
+  ran on commit 88bef0e at tt and ss, schematic with the extracted summing
+  node. The whole-register figures are from the failed run on c829a6d above,
+  read from its waveforms where the bench stopped before printing them.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Figure
+       - tt, held and tied
+       - tt, whole (c829a6d)
+       - ss, held and tied
+     * - h2 weight at codes 0 and 63 (mV)
+       - 84.761, -84.578
+       - 84.961, -84.906
+       - 81.747, -81.594
+     * - ``tap_full_scale_mv``
+       - 84.638
+       - 84.853
+       - 81.983
+     * - DC DAC span (mV)
+       - -171.61
+       - -171.27
+       - -159.24
+     * - ``sampling_ratio``
+       - 0.94538
+       - 0.94704
+       - 0.98672
+     * - error thresholds at dLev 8 to 56 (mV)
+       - 169.11, 111.84, 55.27, -4.16, -62.85, -120.16, -176.25
+       - 170.00, 112.66, 54.44, -4.99, -120.94, -121.01, -177.21
+       - 160.20, 105.69, 51.81, -3.21, -59.58, -114.26, -166.70
+     * - codes A, codes B
+       - 26 30 31 32 14, 25 29 31 31 13
+       - not reached
+       - 26 29 30 32 14, 26 28 29 33 15
+     * - ``stat_eye_a_mv``, ``stat_eye_b_mv``
+       - 216.06, 209.85
+       - not reached
+       - 195.34, 193.36
+     * - CPU s, taps and levels decks in the bench
+       - 37.4, 85.5
+       - 82.0, 126.8
+       - 27.6, 74.0
+     * - ``deck_cpu_seconds``
+       - 302.7
+       - not reached
+       - 234.5
+
+  The thresholds at tt and ss agree within 0.01 mV with those of commit
+  f9da261, whose levels deck had the same layout with the switch gates driven
+  from sources. The tap full scale and the sampling ratio at tt are those of
+  commit 29f61e4, whose taps deck had the same 2 ns slots, so the 0.25% that
+  the whole registers added is most likely the longer settling of their 4 ns
+  slots. The lane's trained-level deck, run alone on the tt blocks above at
+  dLev 13 and 14, read 133.73 and 126.64 mV against 133.32 and 126.16 mV
+  interpolated, in 39.0 CPU s. Run one after the other by hand at tt with
+  ``rusage``, the taps deck took 35.5 CPU s (1,611 equations, 2,035 time
+  points, 6,971 Newton iterations) against 98.8 s (2,667, 3,521 and 13,258)
+  with whole registers, and the levels deck 69.2 s (1,623, 5,754 and 19,271)
+  against 137.9 s (2,943, 5,250 and 18,785).

@@ -37,20 +37,28 @@ Summing node
   load. A code that stays put through a deck comes from a held register
   (``spice/held_register.sp``), the code register's own ld inverters and
   switch drivers with the same sizes, each bit's storage node tied to
-  ``vdd`` or ``vss`` by the code. Only the taps deck changes codes. It places
-  whole registers (``code_register``) for h2 and DC and the divider block on
-  the deck's own clocks, and all five registers hang on its ``lda``. The
-  logic's code bits reach the whole registers' inputs through 1 kohm with 30
-  ps edges, 0.35 ns after the bench edge one period past the last load, where
-  ``clk250`` launches them in the lane. The other decks have no divider and
-  tie the held registers' ``ld`` to ``vss``. The lane holds its codes in the
-  same way (see below).
+  ``vdd`` or ``vss`` by the code. The taps and levels decks also change
+  codes, and there the stepped registers are held registers too, with their
+  storage nodes on ``code_tie`` (``benches/code_tie.sp``, 1 ohm of the kit's
+  wiring to the chosen rail and 1 Tohm to the other). The deck stops its
+  transient at each code change, moves the ties with ``alter`` and resumes,
+  so a code stays put between stops and the register's own drivers give the
+  switch gates their edges. The ties move 0.35 ns after the bench edge that
+  reads the slot before, and the gates follow 0.28 to 0.31 ns after the
+  slicer edge at tt (0.25 to 0.31 ns at ss). A register loaded from ``lda``
+  moves them 0.43 to 0.52 ns after it at tt and 0.61 to 0.74 ns at ss (see
+  the datasheet), so a tied code settles 0.15 to 0.4 ns longer before the
+  next read. No measurement deck has a divider, and every register's
+  ``ld`` is tied to ``vss``. The decks record the stepped registers' switch
+  gates, and the bench fails unless each gate sits within 10% of a rail and
+  shows the slot's code at every slicer edge that reads the slot, so a stop
+  or an alter that went astray cannot pass. These decks read static weights
+  and thresholds after settling. The dynamics of a code change are judged by
+  codestep, fbtiming and cal_feedthrough, which load whole registers from the
+  divider. The lane holds its codes in the same way (see below).
 
-  The taps deck steps the h2 code through 0, 1, 2, 4, 8, 16, 32 and 63 and
-  each code holds for one ld period, four half-rate periods. The divider
-  starts from a fixed state, so ``lda`` rises on the second ``cka`` edge and
-  every slot starts on an ``lda`` edge, and the bench fails if a slot has no
-  ``lda`` edge within a period of its start. The h2 sign flips 0.1 ns after
+  The taps deck steps the h2 code through 0, 1, 2, 4, 8, 16, 32 and 63, and
+  each code holds for two half-rate periods. The h2 sign flips 0.1 ns after
   the sampling edge before the last sample of each slot, so each tap weight is
   read at the sampling instant one period after the flip.
   The other codes follow from the bits' weights, and code 63 must agree with
@@ -88,13 +96,13 @@ Summing node
   40, 48 and 56). Codes 8 and 56 lie either side of the codes that training
   sweeps. Each code takes 9 cycles, one to settle and 8 reads on a rising
   input ramp of 1.7 mV steps at the small-signal gain, which the summer
-  follows with 1.6 mV steps. The threshold is taken halfway between
+  follows with 1.6 to 1.9 mV steps. The threshold is taken halfway between
   the last level read as a zero and the first read as a one, so it is found
   to within 1 mV. It is read at the summer at the sampling instant, where the
   lane reads it. The dLev, h3 and h4 codes change together 0.35 ns after the
-  last read of the code before, as a register loaded from ``lda`` would change
-  them, and the first read of the new code comes one period later than it
-  could, because the DACs settle to only about 1% by the next edge. That
+  last read of the code before, and the first read of the new code comes one
+  period later than it could, because the DACs settle to only about 1% by the
+  next edge. That
   settling cycle already carries the level one step below the ramp. Even so,
   the first step of each code reads 2.0 to 2.4 mV at the summer at tt and
   2.6 to 3.5 mV at ss, because the input falls back by about 14 mV between

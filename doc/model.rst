@@ -53,7 +53,11 @@ interpolation, and the row ``level_line`` holds the larger of the two within
 clear of the threshold. The DC DAC is the same cell as the taps with its
 sign tied high. We read its span between codes 0 and 63 in the taps deck and
 scale h2's table to it, so a DC DAC wired or biased apart from h2 reaches the
-model's DC trim.
+model's DC trim. Every code register of these decks is a held register. The
+taps and levels decks move their stepped codes by moving the registers'
+storage-node ties with ``alter`` in a stopped transient, with no divider and
+no whole register, because they read static weights and thresholds after the
+codes have settled (see the lane bench notes).
 
 Training on the model
 ---------------------
@@ -151,8 +155,8 @@ with an AC analysis of the front end, one tap code (0) read at the sampling
 instant, a 9-cycle ramp through the data slicer's threshold, and a 10-step
 phase sweep 10 ps apart whose boundary is fitted between steps from the
 slicer's resolution times (see the lane bench notes). It holds h2 at code 0
-all through and h3 at 63 against it, so it loads no code and needs neither a
-whole register nor the divider. The pair's centre error leaves a millivolt or
+all through and h3 at 63 against it, so it moves no code and every register
+is held at its code. The pair's centre error leaves a millivolt or
 so on the summer, the same in every short deck, so it drops out of the
 differences below.
 

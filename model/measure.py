@@ -537,10 +537,10 @@ AC_POINTS = "dec 20 1e6 40e9"
 # The clocks start two periods ahead of the first read. The reads start at 4 ns at every
 # rate, so a ramp deck's first level still settles 4.5 ns at 2 Gb/s and 4.3 ns at 2.5 Gb/s.
 READ_START = 4e-9
-# A stepped code moves its ties 0.35 ns after the bench edge that reads the slot before it,
-# and its switch gates follow about 20 ps later at tt. A register loaded from lda moves them
-# 0.43 to 0.52 ns after the slicer edge at tt, so a tied code has about 0.2 ns longer to
-# settle before the next read.
+# A stepped code moves its ties 0.35 ns after the bench edge that reads the slot before it.
+# Its switch gates then move 0.28 to 0.31 ns after the slicer edge at tt and 0.25 to 0.31 ns
+# at ss, where a register loaded from lda moves them 0.43 to 0.52 and 0.61 to 0.74 ns after
+# it, so a tied code settles 0.15 to 0.4 ns longer before the next read.
 CODE_CHANGE = 0.35e-9
 
 
