@@ -18,21 +18,28 @@ xquarter_slave quarter_master ck500b ck500 quarter quarterb vdd vss dlatch
 xp5 quarter_next quarter vdd vdd sg13_lv_pmos w=2u l=0.13u         ; FO4 inverter 1.0/2.0u (FO4 table), fan-out 5 into two latch inputs
 xn5 quarter_next quarter vss vss sg13_lv_nmos w=1u l=0.13u         ; as xp5
 
-* detector A code load, retimed on cka
+* detector A code load, cka gated by the master latch
+* lda is cka itself, let through by load_a_master, so it rises two gates after
+* cka where a retimed load_a took four. The latch is transparent only while cka
+* is low, so the enable never moves while the gate is open and lda has no runt.
+* load_a still feeds the B path and the 250 MHz clocks.
 xload_a_master quarter_next ckab cka load_a_master load_a_masterb vdd vss dlatch
 xload_a_slave load_a_master cka ckab load_a load_ab vdd vss dlatch
-xp6 load_a_drive load_a vdd vdd sg13_lv_pmos w=3u l=0.13u          ; 7 fF in, fan-out 3 into the driver
-xn6 load_a_drive load_a vss vss sg13_lv_nmos w=1.5u l=0.13u        ; as xp6
-xp7 lda load_a_drive vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4        ; 19 fF in, fan-out 3.5 into 67 fF, as fast as the clk250 driver
-xn7 lda load_a_drive vss vss sg13_lv_nmos w=4u l=0.13u ng=2        ; as xp7
+xn6 load_a_gate cka load_a_stack vss sg13_lv_nmos w=3u l=0.13u    ; two in series as strong as the old 1.5u inverter, fan-out 3 into the driver
+xn15 load_a_stack load_a_master vss vss sg13_lv_nmos w=3u l=0.13u ; as xn6, at the rail because the enable settles before cka rises
+xp6 load_a_gate cka vdd vdd sg13_lv_pmos w=2u l=0.13u             ; FO4 pull-up (FO4 table), lda's fall is not timed, 8.4 fF on cka
+xp15 load_a_gate load_a_master vdd vdd sg13_lv_pmos w=2u l=0.13u  ; as xp6
+xp7 lda load_a_gate vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4        ; 19 fF in, fan-out 3.5 into 67 fF, as fast as the clk250 driver
+xn7 lda load_a_gate vss vss sg13_lv_nmos w=4u l=0.13u ng=2        ; as xp7
 
 * detector B code load, half a period later on ckb
 xload_b_master load_a ckbb ckb load_b_master load_b_masterb vdd vss dlatch
-xload_b_slave load_b_master ckb ckbb load_b load_bb vdd vss dlatch
-xp8 load_b_drive load_b vdd vdd sg13_lv_pmos w=3u l=0.13u          ; as xp6
-xn8 load_b_drive load_b vss vss sg13_lv_nmos w=1.5u l=0.13u        ; as xp6
-xp9 ldb load_b_drive vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4        ; as xp7
-xn9 ldb load_b_drive vss vss sg13_lv_nmos w=4u l=0.13u ng=2        ; as xp7
+xn8 load_b_gate ckb load_b_stack vss sg13_lv_nmos w=3u l=0.13u    ; as xn6
+xn16 load_b_stack load_b_master vss vss sg13_lv_nmos w=3u l=0.13u ; as xn6
+xp8 load_b_gate ckb vdd vdd sg13_lv_pmos w=2u l=0.13u             ; as xp6
+xp16 load_b_gate load_b_master vdd vdd sg13_lv_pmos w=2u l=0.13u  ; as xp6
+xp9 ldb load_b_gate vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4        ; as xp7
+xn9 ldb load_b_gate vss vss sg13_lv_nmos w=4u l=0.13u ng=2        ; as xp7
 
 * 250 MHz clocks
 * Retimed on cka one period after load_a. The logic clock and the last demux
