@@ -18,26 +18,33 @@ xquarter_slave quarter_master ck500b ck500 quarter quarterb vdd vss dlatch
 xp5 quarter_next quarter vdd vdd sg13_lv_pmos w=2u l=0.13u         ; FO4 inverter 1.0/2.0u (FO4 table), fan-out 5 into two latch inputs
 xn5 quarter_next quarter vss vss sg13_lv_nmos w=1u l=0.13u         ; as xp5
 
-* detector A code load, cka gated by the master latch
-* lda is cka itself, let through by load_a_master, so it rises two gates after
-* cka where a retimed load_a took four. The latch is transparent only while cka
-* is low, so the enable never moves while the gate is open and lda has no runt.
-* load_a still feeds the B path and the 250 MHz clocks.
+* detector A code load, cka gated for one period in four
+* lda is cka let through by load_a_enable, so it rises two gates after cka
+* where a retimed load_a took four. The enable is load_a_master without
+* logic_master, high for the one cka period before logic_master follows
+* load_a. Both are latches transparent while cka is low, so the enable never
+* moves while cka is high and lda has no runt.
 xload_a_master quarter_next ckab cka load_a_master load_a_masterb vdd vss dlatch
 xload_a_slave load_a_master cka ckab load_a load_ab vdd vss dlatch
-xn6 load_a_gate cka load_a_stack vss sg13_lv_nmos w=3u l=0.13u    ; two in series as strong as the old 1.5u inverter, fan-out 3 into the driver
-xn15 load_a_stack load_a_master vss vss sg13_lv_nmos w=3u l=0.13u ; as xn6, at the rail because the enable settles before cka rises
+xp15 load_a_stage load_a_masterb vdd vdd sg13_lv_pmos w=4u l=0.13u ; NOR2 of the FO4 inverter (FO4 table), into both gates' enables, 27 fF
+xp16 load_a_enable logic_master load_a_stage vdd sg13_lv_pmos w=4u l=0.13u ; as xp15
+xn15 load_a_enable load_a_masterb vss vss sg13_lv_nmos w=1u l=0.13u ; as xp15
+xn16 load_a_enable logic_master vss vss sg13_lv_nmos w=1u l=0.13u ; as xp15
+xn6 load_a_gate cka load_a_stack vss sg13_lv_nmos w=3u l=0.13u    ; two in series as strong as the former 1.5u inverter, fan-out 3 into the driver
+xn17 load_a_stack load_a_enable vss vss sg13_lv_nmos w=3u l=0.13u ; as xn6, at the rail because the enable settles before cka rises
 xp6 load_a_gate cka vdd vdd sg13_lv_pmos w=2u l=0.13u             ; FO4 pull-up (FO4 table), lda's fall is not timed, 8.4 fF on cka
-xp15 load_a_gate load_a_master vdd vdd sg13_lv_pmos w=2u l=0.13u  ; as xp6
+xp17 load_a_gate load_a_enable vdd vdd sg13_lv_pmos w=2u l=0.13u  ; as xp6
 xp7 lda load_a_gate vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4        ; 19 fF in, fan-out 3.5 into 67 fF, as fast as the clk250 driver
 xn7 lda load_a_gate vss vss sg13_lv_nmos w=4u l=0.13u ng=2        ; as xp7
 
 * detector B code load, half a period later on ckb
-xload_b_master load_a ckbb ckb load_b_master load_b_masterb vdd vss dlatch
+* load_b_master takes A's enable while ckb is low and holds it over the ckb
+* edge half a period after lda rises.
+xload_b_master load_a_enable ckbb ckb load_b_master load_b_masterb vdd vss dlatch
 xn8 load_b_gate ckb load_b_stack vss sg13_lv_nmos w=3u l=0.13u    ; as xn6
-xn16 load_b_stack load_b_master vss vss sg13_lv_nmos w=3u l=0.13u ; as xn6
+xn18 load_b_stack load_b_master vss vss sg13_lv_nmos w=3u l=0.13u ; as xn6
 xp8 load_b_gate ckb vdd vdd sg13_lv_pmos w=2u l=0.13u             ; as xp6
-xp16 load_b_gate load_b_master vdd vdd sg13_lv_pmos w=2u l=0.13u  ; as xp6
+xp18 load_b_gate load_b_master vdd vdd sg13_lv_pmos w=2u l=0.13u  ; as xp6
 xp9 ldb load_b_gate vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4        ; as xp7
 xn9 ldb load_b_gate vss vss sg13_lv_nmos w=4u l=0.13u ng=2        ; as xp7
 
