@@ -99,36 +99,97 @@ edges at 1.5 ns and every 4 ns after, and the registers and the load latch
 start from ``.ic`` on their storage nodes. The plain operating point keeps
 those states, where ``optran`` did not.
 
-With ``lda`` from the divider, the code that codestep loads reaches detector A's
-DACs later than the 100 ps pulse of the former bench gave it, and the summer is
-read 20 ps before each sampling edge. The table gives the figures of
-``signoff sim signoff/lane.toml codestep --corner C`` on commit 613acb9
-(schematic with the extracted summing node). At ss the step misses the
-``code_step`` row (at most 1 mV).
+The divider raises ``lda`` by gating ``cka`` itself. A NAND of ``cka`` and an
+enable drives the same 8/4 um inverter as before, and the enable is high for
+exactly one ``cka`` period in four. It comes from the load and logic master
+latches, which are open only while ``cka`` is low, so it never moves while the
+gate is open. ``lda`` therefore rises two gates after ``cka`` and is high for
+about half a period. ``ldb`` is ``ckb`` gated the same way by a latch that
+takes A's enable while ``ckb`` is low. Before this, ``lda`` was retimed
+through a latch and two inverters and rose 0.23 ns (tt) to 0.32 ns (ss) after
+``cka``.
+
+The code that codestep loads reaches detector A's DACs some time after the
+sampling edge, and the summer is read 20 ps before each sampling edge. The
+table gives the figures of ``signoff sim signoff/lane.toml codestep --corner
+C`` (schematic with the extracted summing node) with the retimed load (commit
+613acb9, and c829a6d at ss with the same figures) and with the gated load
+(commit 98d3c69). The ``code_step`` row allows at most 1 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner and load
+     - ``lda`` to the gates (``ld_to_q_ps``)
+     - Gates move after the edge (``code_change_start_ps`` to ``code_change_after_edge_ps``)
+     - Left before the next edge (``code_change_margin_ps``)
+     - ``code_step_glitch_mv``
+   * - tt, retimed
+     - 235 ps
+     - 432 to 523 ps
+     - 477 ps
+     - 0.113
+   * - tt, gated
+     - 237 ps
+     - 304 to 396 ps
+     - 604 ps
+     - 0.021
+   * - ss, retimed
+     - 329 ps
+     - 606 to 735 ps
+     - 265 ps
+     - 2.147
+   * - ss, gated
+     - 329 ps
+     - 430 to 559 ps
+     - 441 ps
+     - 0.324
+   * - ff, retimed
+     - 172 ps
+     - 315 to 383 ps
+     - 617 ps
+     - 0.008
+   * - ff, gated
+     - 171 ps
+     - 222 to 291 ps
+     - 709 ps
+     - 0.007
+
+The gated load moves the codes' edge against ``clk250``. The demux bench
+(``signoff sim signoff/lane.toml demux --corner C``, four divider start states
+each, schematic) gives ``ld_lead_ps`` from ``lda`` to the rising ``clk250``
+edge and ``ldb_delay_ps`` from ``lda`` to ``ldb``. The row ``code_load_lead``
+allows 500 to 1500 ps.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - ``lda`` to the gates (``ld_to_q_ps``)
-     - Gates move after the edge (``code_change_start_ps`` to ``code_change_after_edge_ps``)
-     - Left before the next edge (``code_change_margin_ps``)
-     - ``code_step_glitch_mv``
+     - ``ld_lead_ps``, retimed (c829a6d)
+     - ``ld_lead_ps``, gated (98d3c69)
+     - ``ldb_delay_ps``, retimed
+     - ``ldb_delay_ps``, gated
    * - tt
-     - 235 ps
-     - 432 to 523 ps
-     - 477 ps
-     - 0.113
+     - 979.6 to 981.0
+     - 1108.7 to 1109.2
+     - 446 to 449
+     - 497 to 501
    * - ss
-     - 329 ps
-     - 606 to 735 ps
-     - 265 ps
-     - 2.147
+     - 973.4 to 975.5
+     - 1153.5 to 1154.8
+     - 426 to 432
+     - 497 to 500
    * - ff
-     - 172 ps
-     - 315 to 383 ps
-     - 617 ps
-     - 0.008
+     - 986.3 to 987.4
+     - 1079.5 to 1080.0
+     - 461 to 463
+     - 499 to 500
+
+The NAND's input adds 8 fF to ``cka``, and 4 fF to ``ckb`` where B's load
+slave latch went, and the clock buffer's delay (``clock_delay_ps``) grows by
+1.1 ps at tt and 1.4 ps at ss. At ss the
+enable is high 175 ps before ``cka`` rises and falls 237 ps after ``cka``
+falls (codestep deck at ss on 98d3c69, probed at ``load_a_enable``).
 
 .. list-table::
    :header-rows: 1
@@ -190,8 +251,9 @@ Clocking and demux
    * - divider
      - ``cka ckab ckb ckbb ck500 ck500b ck250 ck250b clk250 lda ldb vdd vss``
      - one /2 and /4 chain from ``cka`` for both demuxes and all code
-       registers. ``lda`` rises on the last ``cka`` rising edge before each
-       rising edge of ``clk250``, ``ldb`` rises on the ``ckb`` edge after it
+       registers. ``lda`` is ``cka`` gated on the last ``cka`` rising edge
+       before each rising edge of ``clk250``, ``ldb`` is ``ckb`` gated on the
+       edge after it. Both are high for about half a period
    * - demux
      - ``da db cka ckab ckb ckbb ck500 ck500b ck250 ck250b q0 ... q7 vdd vss``
      - latch tree from one bit per detector at 1 GHz to 8 bits at 250 MHz.

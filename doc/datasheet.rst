@@ -165,10 +165,10 @@ code pins are named by tap and bit (``a_h2_0`` is ``code_a[0]``).
        registers on the last clock edge of that detector before a rising
        ``clk250`` edge, so all six bits of a code change together after a
        sampling edge. At ss the switch gates of detector A's h2 DAC move from
-       606 to 735 ps after that edge, 265 ps before the next (codestep bench,
+       430 to 559 ps after that edge, 441 ps before the next (codestep bench,
        ``signoff sim signoff/lane.toml codestep --corner ss`` on commit
-       613acb9, schematic with the extracted summing node; 432 to 523 ps at tt
-       and 315 to 383 ps at ff)
+       98d3c69, schematic with the extracted summing node). At tt they move
+       304 to 396 ps after it and at ff 222 to 291 ps
 
 Clocks
 ~~~~~~

@@ -1712,14 +1712,28 @@ An operating point per DAC code scattered the steps
 
 Code step at ss with the load from the divider
   Once codestep took ``lda`` from the divider, the 31 to 32 step of h2 missed
-  the ``code_step`` row at ss by 2.15 mV against 1 mV (0.11 mV at tt and
-  0.008 mV at ff). ``lda`` rises 0.31 ns after the sampling edge there, the
-  register takes another 0.33 ns, and its weak pull-downs bring the last gate
-  down 735 ps after the edge, so the summing node has 265 ps to settle before
-  the next. This is not fixed yet. The load has to reach the gates earlier at
-  ss, for example with ``lda`` gated from ``cka`` rather than retimed through a
-  latch and two inverters, and the demux bench's ``code_load_lead`` row and the
-  lane must then be run again.
+  the ``code_step`` row at ss with 2.147 mV against 1 mV (0.113 mV at tt and
+  0.008 mV at ff). ``lda`` was retimed through the load slave latch and two
+  inverters and rose 0.31 ns after the sampling edge at ss. The register took
+  another 0.33 ns, and its weak pull-downs brought the last gate down 735 ps
+  after the edge, which left the summing node 265 ps to settle before the
+  next. We now gate ``cka`` with a one-period enable from the load and logic
+  master latches, so ``lda`` rises two gates after ``cka`` (``ldb`` likewise
+  on ``ckb``). At ss the gates now move 430 to 559 ps after the edge and the
+  step disturbs the summer by 0.324 mV (``signoff sim signoff/lane.toml
+  codestep --corner ss`` on 98d3c69). ``code_load_lead`` grows from 973 to
+  1155 ps at ss and stays inside its 500 to 1500 ps. Blocks and ports
+  (Detector) gives the figures at every corner.
+
+Gated load clock pulsed twice per load
+  The first gate took ``load_a_master`` alone as its enable, as a clock gate
+  usually does. That latch is high for two ``cka`` periods in four, so ``lda``
+  pulsed on two successive ``cka`` edges, the second 160 ps before the
+  ``clk250`` edge that launches the next code (codestep deck at ss on
+  4433c65, probed).
+  The enable is now ``load_a_master`` without ``logic_master``, which is high
+  for exactly one period, and B's latch takes that enable rather than
+  ``load_a``, which is also two periods wide.
 
 Demux bench spent a quarter of its devices on loads
   The four slicers, six feedback latches and six guards of the demux bench

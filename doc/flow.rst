@@ -76,12 +76,12 @@ Code outputs (second review S1)
   pins, so the launch includes the clock tree, and the output delays count
   from clk250 at the divider, which is where ``lda`` and ``ldb`` are timed. The
   divider raises ``lda`` on the last cka edge before the next rising clk250
-  edge, 500 to 1500 ps ahead of it (our own row ``code_load_lead``, 975 to
-  987 ps in the demux testbench at ss and ff). A code must therefore settle
-  1.5 ns plus the register's 0.2 ns of setup before the next edge. ``ldb``
-  comes up to 0.5 ns after ``lda`` and can reach the next rising edge, so
-  ``code_b`` and ``cal`` must hold for 0.2 ns after the edge that launches
-  them. The 0.2 ns covers two inverter delays from ``ld`` to the code
+  edge, 500 to 1500 ps ahead of it (our own row ``code_load_lead``, 1080 to
+  1155 ps in the demux testbench at ff and ss on commit 98d3c69). A code must
+  therefore settle 1.5 ns plus the register's 0.2 ns of setup before the next
+  edge. ``ldb`` comes up to 0.5 ns after ``lda`` and can reach the next rising
+  edge, so ``code_b`` and ``cal`` must hold for 0.2 ns after the edge that
+  launches them. The 0.2 ns covers two inverter delays from ``ld`` to the code
   register's switch clocks at ss, and the route.
 
 Forwarded word clock (second review S3)

@@ -101,12 +101,13 @@ where the dLev code changes from z to z - s m. We set the count from the path
 that a code takes. Take s changing on rising clk250 edge n. The code flops
 take the new dLev code on edge n + 1. ``lda`` loads it into the DAC's code
 register on the last cka edge before edge n + 2 (the demux bench's
-``ld_lead_ps`` is 983 ps at tt, one cka period), so A's sample on that very
-edge still sees the old code and the next one the new code (``ldb`` does the
-same half a period later). From its latch ranks, the demux presents after edge
-m the A samples taken on the cka edges 6, 5, 4 and 3 ns before edge m, so the
-first new sample is bit 4 of the word presented after edge n + 3. That word is
-half old, and the word after it is the first clean one. The logic captures a
+``ld_lead_ps`` is 1109 ps at tt, one cka period and the longer path from cka
+to clk250), so A's sample on that very edge still sees the old code and the
+next one the new code (``ldb`` does the same half a period later). From its
+latch ranks, the demux presents after edge m the A samples taken on the cka
+edges 6, 5, 4 and 3 ns before edge m, so the first new sample is bit 4 of the
+word presented after edge n + 3. That word is half old, and the word after it
+is the first clean one. The logic captures a
 word on the falling edge and retimes it on the next rising edge, where the
 counters use it one edge later still, so the updates on edges n + 1 to n + 5
 would use old error bits, and those five are discarded. With a single word discarded (a copy of the RTL run in the
