@@ -187,9 +187,25 @@ allows 500 to 1500 ps.
 
 The NAND's input adds 8 fF to ``cka``, and 4 fF to ``ckb`` where B's load
 slave latch went, and the clock buffer's delay (``clock_delay_ps``) grows by
-1.1 ps at tt and 1.4 ps at ss. At ss the
-enable is high 175 ps before ``cka`` rises and falls 237 ps after ``cka``
-falls (codestep deck at ss on 98d3c69, probed at ``load_a_enable``).
+1.1 ps at tt and 1.4 ps at ss. The enable's margins come from the codestep
+deck on 98d3c69, probed at ``load_a_enable``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Enable high before ``cka`` rises
+     - Enable low after ``cka`` falls
+   * - ss
+     - 175 ps
+     - 237 ps
+   * - ff
+     - 341 ps
+     - 125 ps
+
+B's load latch takes the same enable and closes as ``ckb`` rises, which is at
+most 17 ps ahead of the ``cka`` fall, so its hold margin is at least the second
+column.
 
 .. list-table::
    :header-rows: 1
