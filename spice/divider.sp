@@ -26,7 +26,7 @@ xn5 quarter_next quarter vss vss sg13_lv_nmos w=1u l=0.13u         ; as xp5
 * moves while cka is high and lda has no runt.
 xload_a_master quarter_next ckab cka load_a_master load_a_masterb vdd vss dlatch
 xload_a_slave load_a_master cka ckab load_a load_ab vdd vss dlatch
-xp15 load_a_stage load_a_masterb vdd vdd sg13_lv_pmos w=4u l=0.13u ; NOR2 of the FO4 inverter (FO4 table), into both gates' enables, 27 fF
+xp15 load_a_stage load_a_masterb vdd vdd sg13_lv_pmos w=4u l=0.13u ; NOR2 of the FO4 inverter (FO4 table), into 18 fF of A's gate and B's latch
 xp16 load_a_enable logic_master load_a_stage vdd sg13_lv_pmos w=4u l=0.13u ; as xp15
 xn15 load_a_enable load_a_masterb vss vss sg13_lv_nmos w=1u l=0.13u ; as xp15
 xn16 load_a_enable logic_master vss vss sg13_lv_nmos w=1u l=0.13u ; as xp15
