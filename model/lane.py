@@ -49,6 +49,7 @@ def transient(stop, output, vectors):
     return f""".control
 set num_threads=1
 {measure.SOLVER}
+{measure.TOLERANCES}
 option method=gear
 option trtol=14
 {measure.OPERATING_POINT}

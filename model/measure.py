@@ -101,6 +101,10 @@ def register_start(path, codes, taps=TAP_NAMES):
 # sparse solver is kept as a fallback only, because it costs about 30% more on the lane.
 OPERATING_POINT = "option gminsteps=0"
 SOLVER = "option klu"
+# Newton stops at 100 pA and 10 uV, where the defaults ask for 1 pA and 1 uV. At tt that
+# took 4% fewer iterations in the lane deck and 6% fewer in the fine deck, and moved the
+# summer at the sampling instants by 0.13 mV at most and the fine deck's threshold by 0.3 uV.
+TOLERANCES = "option abstol=1e-10 vntol=1e-5"
 OPERATING_POINT_FAILURES = ("stepping failed", "Transient solution failed", "DC solution failed", "iteration limit reached",
                             "operating point failed")
 
@@ -327,9 +331,11 @@ def frontend_deck(corner, codes, step_time, step_volts, clocks_stop, rate=NOMINA
     deck += f""".control
 set num_threads=1
 {SOLVER}
+{TOLERANCES}
 {OPERATING_POINT}
 tran 10p {stop:.4e} 0 20p
 wrdata frontend.txt {' '.join(vectors)}
+rusage all
 .endc
 .end
 """
@@ -674,8 +680,10 @@ wrdata ac.txt response_re response_im impedance_re impedance_im
     solver = "option rshunt=1e12\n" if small_signal else f"{SOLVER}\n"
     deck += f""".control
 set num_threads=1
-{solver}{OPERATING_POINT}
-{small_signal}{transient}.endc
+{solver}{TOLERANCES}
+{OPERATING_POINT}
+{small_signal}{transient}rusage all
+.endc
 .end
 """
     return deck, vectors
