@@ -13,7 +13,9 @@ from .measure import NOMINAL
 # every tap already follows a real decision.
 SETTLING_BITS = stateye.POST_CURSORS
 CHECKED_WORDS = 32          # in all; PRBS7's 127 bits twice over, so each detector meets every position
-SEGMENTS = 2                # runs in parallel, each carrying its share of the checked words
+# One run carries every checked word. Two parallel runs each paid for their own settling
+# bits and demux latency, 69 of the 394 bits simulated at tt.
+SEGMENTS = 1
 SEGMENT_WORDS = CHECKED_WORDS // SEGMENTS
 WORD_BITS = 8
 SOURCE_START = 2e-9
