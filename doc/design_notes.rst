@@ -1605,3 +1605,125 @@ The flow ran on one thread in CI
   routed on one thread in the whole run, and detailed routing alone took
   longer than the rest of the run. The script counts the cores with
   ``getconf _NPROCESSORS_ONLN`` and gives the flow four of them at most.
+
+Deck cost for the review's CPU budget (review R28)
+--------------------------------------------------
+
+Newton iterations to 1 pA and 1 uV
+  Most of every transient deck's time points are set by its 20 ps largest
+  step (the lane deck at tt makes 70 a nanosecond against a floor of 50), and
+  nearly all of its CPU is device evaluation, so what an option can still
+  save is Newton iterations. Every deck asked for ngspice's defaults of 1 pA
+  and 1 uV, far below anything a bench reads. The decks now stop at 100 pA
+  and 10 uV (``abstol``, ``vntol``), and the front-end and summing-node decks
+  print ngspice's ``rusage`` as the lane decks do. We compared copies of the
+  29f61e4 run's decks, on the same machine, before and after:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Deck
+       - Newton iterations
+       - What moved
+     * - lane, tt, first 33 ns
+       - 6,537 to 6,304 (-3.6%)
+       - summer at the slicer edges 0.13 mV at most, no decision
+     * - lane, ss, first 38 ns
+       - 7,794 to 7,558 (-3.0%)
+       - summer at the slicer edges 0.002 mV at most, no decision
+     * - fine, tt
+       - 11,901 to 11,216 (-5.8%)
+       - data threshold 0.3 uV, sampling offset 0.002 ps
+     * - register energy, tt
+       - 3,522 to 3,457 (-1.8%)
+       -
+     * - front end, tt
+       - 1,950 to 1,901 in the transient
+       - response 0.006% of its peak
+
+  The time points stayed the same in every deck. ``tools/compare_blocks.py``
+  found every field of the tt measurement set within 0.02% of the 29f61e4
+  run's (lane bench at tt on commit 89fa48c against the whole run on
+  29f61e4), and the statistical eyes at the same codes within 0.006 mV. At
+  ss, on copies of the whole run's decks, every field moved by 0.08% at most
+  (the taps deck's clock delay, 0.09 ps) and the eyes by 0.006 mV.
+
+Two lane runs paid twice for settling
+  The lane ran as two parallel runs of 16 checked words, and each carried its
+  own 24 settling bits, the 21 ns before the clocks start and the demux
+  latency behind its last word: 394 bits simulated for 256 checked at tt.
+  Before the clocks start a nanosecond costs about 125 Newton iterations, and
+  about 315 once they run. The lane is now one run of 32 words, 325 bits.
+
+  We ran the 29f61e4 run's lane at tt and at ss again as one run on commit
+  89fa48c, with the same blocks, codes, phase and pattern, and compared it
+  with that run's two segments bit by bit:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Figure
+       - tt, two runs
+       - tt, one run
+       - ss, two runs
+       - ss, one run
+     * - Newton iterations
+       - 57,114
+       - 47,792
+       - 53,251
+       - 44,581
+     * - CPU seconds
+       - 1,043
+       - 786
+       - 994
+       - 746
+     * - bit errors, error demux mismatches
+       - 0, 0
+       - 0, 0
+       - 0, 0
+       - 0, 0
+     * - eye A, B (mV)
+       - 245.37, 243.22
+       - 245.37, 244.56
+       - 216.67, 217.47
+       - 216.77, 217.49
+     * - energy per bit without the registers (pJ)
+       - 6.985
+       - 6.986
+       - 5.686
+       - 5.683
+
+  The bits that the first segment checked agree within 0.53 mV at the
+  sampling instants at tt and 0.002 mV at ss. Those of the second segment
+  differ by up to 1.3 mV (tt) and 1.7 mV (ss), most in its first 64 bits,
+  because 24 bits of pattern ahead of them did not settle the front end as
+  the longer run does, so the one run is the better reference. The iteration
+  count fell by 16% at both corners (the Newton floors above take about 3%
+  of it). On a core of its own the single run takes about 13 minutes against
+  about 9 for each of the two parallel ones, which lengthens the lane bench's
+  wall time by about 4 minutes.
+
+Other deck options
+  We tried these on copies of the 29f61e4 run's decks at tt, compared by
+  Newton iterations and by the summer at the slicer edges. None is in the
+  decks.
+
+  * A 40 ps largest step took 29% fewer time points but only 10% fewer
+    iterations, with 157 rejected points against 34, and moved the summer by
+    1.8 mV.
+  * ``reltol`` of 2e-3 saved 5% and moved the summer by 0.66 mV. ``chgtol``
+    of 1e-13 saved 4.5% and moved it by 1.4 mV.
+  * Gear integration with ``trtol`` 14 on the fine deck took 4% more
+    iterations and moved the sampling offset by 2.3 ps.
+  * Clock sources without PWL corners (a tanh of a sine with the same 50%
+    times and slope) took 7% fewer iterations but moved the slicer edges by
+    6 ps.
+  * Without the ``.ic`` lines of the held registers the front end's
+    operating point took 145 iterations instead of 338 (8% of the deck) with
+    every figure the same, but the lane deck's took more (270 against 185). The slicers'
+    latches are bistable with the clocks stopped, and a different start left
+    the summer 31 mV apart until the first clock edge, with no change after
+    it.
+  * An ac analysis at the front end's operating point with a 4.6 ns
+    transient for the clock delay cost 33 CPU s against 49, but its response
+    differed from the 50 mV step's by 1.4% of the peak between 1 and 4 GHz.

@@ -164,20 +164,22 @@ over the second ld period of an 11 ns run, is added to the lane's energy and
 printed as ``register_energy_pj_per_bit``. The first ld period is left out
 because the registers draw more while they settle from their start state.
 
-The 32 checked words are shared by two runs that the bench starts side by
-side, one thread each. Each run holds 24 settling bits, so that every checked
-bit has the model's whole cursor span of pattern bits behind it, up to 6 more
-bits before the first whole word (a word starts on an even bit), its 16 words
-of 8 bits, and then the channel's delay and an 8 ns allowance for the demux,
-so that the last checked bit reaches a word. With the nominal channel that is
-197 bits a run. The second run starts its pattern 128 bits further on than the
-first, so the checked bits of the two follow on through the pattern: each
-detector meets every one of PRBS7's 127 positions (the bench prints
-``pattern_positions_a`` and ``_b`` and fails if either is short of 127; the
-second review's case S2). The clocks start as the sixteenth bit reaches the
-slicers, so that the channel's delay is not simulated with every clocked node
-switching. The 8 clocked bits before the first checked one are twice the DFE's
-reach, so every tap already follows a real decision.
+The 32 checked words come from one run on one thread. It holds 24 settling
+bits, so that every checked bit has the model's whole cursor span of pattern
+bits behind it, up to 6 more bits before the first whole word (a word starts
+on an even bit), its 32 words of 8 bits, and then the channel's delay and an
+8 ns allowance for the demux, so that the last checked bit reaches a word.
+With the nominal channel that is 325 bits. The 256 checked bits cover PRBS7's
+127 bits twice over, so each detector meets every one of its 127 positions
+(the bench prints ``pattern_positions_a`` and ``_b`` and fails if either is
+short of 127; the second review's case S2). The lane used to run as two
+parallel runs of 16 words, 394 bits in all, each with its own settling bits
+and demux allowance. One run costs 16% fewer Newton iterations and about 4
+minutes more wall time (see the design notes). The clocks start as the
+sixteenth bit reaches the slicers, so that the channel's delay is not
+simulated with every clocked node switching. The 8 clocked bits before the
+first checked one are twice the DFE's reach, so every tap already follows a
+real decision.
 
 Every run's operating point goes straight to source stepping, because gmin
 stepping fails on this netlist only after minutes of iterations. Where source
@@ -199,9 +201,8 @@ last bit of the first word 1 to 20 ns before its capture are tried: PRBS7's
 period is odd, so a one-bit slip reads like a shift of 127 bits, and a
 later copy of an offset could compare fewer words. The errors are counted
 over every whole word after the settling bits. The eyes, the error demux
-check and the model's eye are taken over the bits of both runs together;
-energy is the mean of the two runs weighted by their checked bits, plus the
-registers' own energy.
+check and the model's eye are taken over every checked bit, and the energy
+over the checked words, plus the registers' own energy.
 
 Run time
 --------
@@ -210,8 +211,11 @@ Every ngspice run writes its user and system CPU seconds to ``NAME.cpu``
 beside its log, a line for each attempt where a deck is run again in another
 operating-point order or on another solver, and prints them on stderr, so each
 bench log shows what each deck cost. The model, ramp and lane benches print
-the sum over every deck they ran as ``deck_cpu_seconds``. The lane decks and the register energy deck also end with
-ngspice's ``rusage`` report (time points, Newton iterations, load time).
+the sum over every deck they ran as ``deck_cpu_seconds``. Every deck of the
+lane and of the measurement set ends with ngspice's ``rusage`` report (time
+points, Newton iterations, load time). Newton iterations stop at 100 pA and
+10 uV (``abstol``, ``vntol``), since no bench reads anything near the
+defaults of 1 pA and 1 uV.
 
 Figures
 -------
@@ -256,8 +260,8 @@ Figures
      - 1 if the logic trained on the model, and the logic's reason code if it
        failed. The lane then runs with the codes the logic left, and its rows
        judge them
-   * - ``segments``, ``bits_simulated``, ``word_offset_bits_0`` and ``_1``
-     - parallel runs, bits simulated in all, and each run's word alignment
+   * - ``segments``, ``bits_simulated``, ``word_offset_bits_0``
+     - runs (one), bits simulated in all, and the run's word alignment
 
 Results
 -------
