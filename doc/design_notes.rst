@@ -1694,7 +1694,9 @@ Two lane runs paid twice for settling
        - 5.683
 
   The bits that the first segment checked agree within 0.53 mV at the
-  sampling instants at tt and 0.002 mV at ss. Those of the second segment
+  sampling instants at tt and 0.002 mV at ss, which is what the Newton floors
+  above move over a whole run, since the deck is the same up to the first
+  segment's end. Those of the second segment
   differ by up to 1.3 mV (tt) and 1.7 mV (ss), most in its first 64 bits,
   because 24 bits of pattern ahead of them did not settle the front end as
   the longer run does, so the one run is the better reference. The iteration

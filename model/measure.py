@@ -103,7 +103,8 @@ OPERATING_POINT = "option gminsteps=0"
 SOLVER = "option klu"
 # Newton stops at 100 pA and 10 uV, where the defaults ask for 1 pA and 1 uV. At tt that
 # took 4% fewer iterations in the lane deck and 6% fewer in the fine deck, and moved the
-# summer at the sampling instants by 0.13 mV at most and the fine deck's threshold by 0.3 uV.
+# lane's summer at the sampling instants by 0.5 mV at most and the fine deck's threshold
+# by 0.3 uV.
 TOLERANCES = "option abstol=1e-10 vntol=1e-5"
 OPERATING_POINT_FAILURES = ("stepping failed", "Transient solution failed", "DC solution failed", "iteration limit reached",
                             "operating point failed")
