@@ -1710,6 +1710,11 @@ Other deck options
   Newton iterations and by the summer at the slicer edges. None is in the
   decks.
 
+  * Floors of 1 nA and 100 uV took 6.4% fewer iterations than the defaults on
+    the lane copy and 11% on the fine deck, against 3.6% and 5.8% for the
+    floors in use. They moved the summer at the slicer edges by 0.35 mV on the
+    33 ns lane copy and every field of the tt measurement set by 0.02% at most,
+    and were not run over a whole lane or at ss.
   * A 40 ps largest step took 29% fewer time points but only 10% fewer
     iterations, with 157 rejected points against 34, and moved the summer by
     1.8 mV.
