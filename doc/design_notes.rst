@@ -1696,14 +1696,16 @@ Two lane runs paid twice for settling
   The bits that the first segment checked agree within 0.53 mV at the
   sampling instants at tt and 0.002 mV at ss, which is what the Newton floors
   above move over a whole run, since the deck is the same up to the first
-  segment's end. Those of the second segment
-  differ by up to 1.3 mV (tt) and 1.7 mV (ss), most in its first 64 bits,
-  because 24 bits of pattern ahead of them did not settle the front end as
-  the longer run does, so the one run is the better reference. The iteration
-  count fell by 16% at both corners (the Newton floors above take about 3%
-  of it). On a core of its own the single run takes about 13 minutes against
-  about 9 for each of the two parallel ones, which lengthens the lane bench's
-  wall time by about 4 minutes.
+  segment's end. Those of the second segment differ by up to 1.3 mV (tt) and
+  1.7 mV (ss), most in its first 64 bits, because 24 bits of pattern ahead of
+  them did not settle the front end as the longer run does, so the one run is
+  the better reference. The iteration count fell by 16% at both corners (the
+  Newton floors above take about 3% of it). The CPU seconds come from
+  different loads on the same machine (about 23 on 8 cores for the whole run
+  and 12 for ours), so the iterations are the fair measure. On a core of its
+  own the single run takes about 13 minutes against about 9 for each of the
+  two parallel ones, which lengthens the lane bench's wall time by about 4
+  minutes.
 
 Other deck options
   We tried these on copies of the 29f61e4 run's decks at tt, compared by
@@ -1727,10 +1729,10 @@ Other deck options
     6 ps.
   * Without the ``.ic`` lines of the held registers the front end's
     operating point took 145 iterations instead of 338 (8% of the deck) with
-    every figure the same, but the lane deck's took more (270 against 185). The slicers'
-    latches are bistable with the clocks stopped, and a different start left
-    the summer 31 mV apart until the first clock edge, with no change after
-    it.
+    every figure the same, but the lane deck's took more (270 against 185).
+    The slicers' latches are bistable with the clocks stopped, and a
+    different start left the summer 31 mV apart until the first clock edge,
+    with no change after it.
   * An ac analysis at the front end's operating point with a 4.6 ns
     transient for the clock delay cost 33 CPU s against 49, but its response
     differed from the 50 mV step's by 1.4% of the peak between 1 and 4 GHz.
