@@ -1614,39 +1614,73 @@ Newton iterations to 1 pA and 1 uV
   step (the lane deck at tt makes 70 a nanosecond against a floor of 50), and
   nearly all of its CPU is device evaluation, so what an option can still
   save is Newton iterations. Every deck asked for ngspice's defaults of 1 pA
-  and 1 uV, far below anything a bench reads. The decks now stop at 100 pA
-  and 10 uV (``abstol``, ``vntol``), and the front-end and summing-node decks
+  and 1 uV, far below anything a bench reads. The decks now stop at 1 nA and
+  100 uV (``abstol``, ``vntol``), and the front-end and summing-node decks
   print ngspice's ``rusage`` as the lane decks do. We compared copies of the
-  29f61e4 run's decks, on the same machine, before and after:
+  29f61e4 run's decks, on the same machine, at the defaults, at 100 pA and
+  10 uV, and at 1 nA and 100 uV (a dash where we did not run it):
 
   .. list-table::
      :header-rows: 1
 
      * - Deck
-       - Newton iterations
-       - What moved
+       - Defaults
+       - 100 pA, 10 uV
+       - 1 nA, 100 uV
+       - What 1 nA and 100 uV moved
      * - lane, tt, first 33 ns
-       - 6,537 to 6,304 (-3.6%)
-       - summer at the slicer edges 0.13 mV at most, no decision
+       - 6,537
+       - 6,304
+       - 6,118
+       - summer at the slicer edges 0.35 mV, no decision
      * - lane, ss, first 38 ns
-       - 7,794 to 7,558 (-3.0%)
-       - summer at the slicer edges 0.002 mV at most, no decision
-     * - fine, tt
-       - 11,901 to 11,216 (-5.8%)
-       - data threshold 0.3 uV, sampling offset 0.002 ps
-     * - register energy, tt
-       - 3,522 to 3,457 (-1.8%)
+       - 7,794
+       - 7,558
+       - -
        -
-     * - front end, tt
-       - 1,950 to 1,901 in the transient
-       - response 0.006% of its peak
+     * - lane as one run, tt
+       - -
+       - 47,792
+       - 46,371
+       - summer at the first segment's sampling instants 0.40 mV
+     * - lane as one run, ss
+       - -
+       - 44,581
+       - 43,150
+       - the same, 0.11 mV
+     * - fine, tt
+       - 11,901
+       - 11,216
+       - 10,559
+       - data threshold 0.6 uV, sampling offset 0.008 ps
+     * - measurement set, tt
+       - -
+       - 48,889
+       - 45,916
+       - every field 0.04% at most
+     * - measurement set, ss
+       - -
+       - 45,522
+       - 43,556
+       - every field 0.10% at most (sampling offset 0.04 ps)
+     * - register energy, tt
+       - 3,522
+       - 3,457
+       - -
+       -
+     * - front end, tt, transient
+       - 1,950
+       - 1,901
+       - 1,838
+       - response 0.018% of its peak
 
   The time points stayed the same in every deck. ``tools/compare_blocks.py``
-  found every field of the tt measurement set within 0.02% of the 29f61e4
-  run's (lane bench at tt on commit 89fa48c against the whole run on
-  29f61e4), and the statistical eyes at the same codes within 0.006 mV. At
-  ss, on copies of the whole run's decks, every field moved by 0.08% at most
-  (the taps deck's clock delay, 0.09 ps) and the eyes by 0.006 mV.
+  gave every field of the measurement set within 0.04% (tt) and 0.10% (ss)
+  of the 29f61e4 run's, the largest being the data threshold (about 1 uV)
+  and the sampling offset, and the statistical eyes at the same codes within
+  0.012 mV. The lane bench at tt and the model bench at tt were run on
+  commit 89fa48c with the floors at 100 pA and 10 uV (below), and the looser
+  floors on copies of the decks only.
 
 Two lane runs paid twice for settling
   The lane ran as two parallel runs of 16 checked words, and each carried its
@@ -1694,13 +1728,14 @@ Two lane runs paid twice for settling
        - 5.683
 
   The bits that the first segment checked agree within 0.53 mV at the
-  sampling instants at tt and 0.002 mV at ss, which is what the Newton floors
-  above move over a whole run, since the deck is the same up to the first
-  segment's end. Those of the second segment differ by up to 1.3 mV (tt) and
+  sampling instants at tt and 0.002 mV at ss, which is what the floors of
+  100 pA and 10 uV move over a whole run, since the deck is the same up to
+  the first segment's end. Those of the second segment differ by up to 1.3 mV (tt) and
   1.7 mV (ss), most in its first 64 bits, because 24 bits of pattern ahead of
   them did not settle the front end as the longer run does, so the one run is
-  the better reference. The iteration count fell by 16% at both corners (the
-  Newton floors above take about 3% of it). The CPU seconds come from
+  the better reference. The iteration count fell by 16% at both corners, of
+  which the floors of 100 pA and 10 uV take about 3%. With the floors now in
+  use the one run takes 46,371 (tt) and 43,150 (ss), 19% fewer than the two. The CPU seconds come from
   different loads on the same machine (about 23 on 8 cores for the whole run
   and 12 for ours), so the iterations are the fair measure. On a core of its
   own the single run takes about 13 minutes against about 9 for each of the
@@ -1712,11 +1747,6 @@ Other deck options
   Newton iterations and by the summer at the slicer edges. None is in the
   decks.
 
-  * Floors of 1 nA and 100 uV took 6.4% fewer iterations than the defaults on
-    the lane copy and 11% on the fine deck, against 3.6% and 5.8% for the
-    floors in use. They moved the summer at the slicer edges by 0.35 mV on the
-    33 ns lane copy and every field of the tt measurement set by 0.02% at most,
-    and were not run over a whole lane or at ss.
   * A 40 ps largest step took 29% fewer time points but only 10% fewer
     iterations, with 157 rejected points against 34, and moved the summer by
     1.8 mV.

@@ -213,8 +213,8 @@ operating-point order or on another solver, and prints them on stderr, so each
 bench log shows what each deck cost. The model, ramp and lane benches print
 the sum over every deck they ran as ``deck_cpu_seconds``. Every deck of the
 lane and of the measurement set ends with ngspice's ``rusage`` report (time
-points, Newton iterations, load time). Newton iterations stop at 100 pA and
-10 uV (``abstol``, ``vntol``), since no bench reads anything near the
+points, Newton iterations, load time). Newton iterations stop at 1 nA and
+100 uV (``abstol``, ``vntol``), since no bench reads anything near the
 defaults of 1 pA and 1 uV.
 
 Figures

@@ -101,11 +101,11 @@ def register_start(path, codes, taps=TAP_NAMES):
 # sparse solver is kept as a fallback only, because it costs about 30% more on the lane.
 OPERATING_POINT = "option gminsteps=0"
 SOLVER = "option klu"
-# Newton stops at 100 pA and 10 uV, where the defaults ask for 1 pA and 1 uV. At tt that
-# took 4% fewer iterations in the lane deck and 6% fewer in the fine deck, and moved the
-# lane's summer at the sampling instants by 0.5 mV at most and the fine deck's threshold
-# by 0.3 uV.
-TOLERANCES = "option abstol=1e-10 vntol=1e-5"
+# Newton stops at 1 nA and 100 uV, where the defaults ask for 1 pA and 1 uV. At tt and ss
+# that took 19% fewer iterations in the lane (with one run in place of two) and 4 to 11%
+# fewer in the measurement decks. It moved the lane's summer at the sampling instants by
+# 0.4 mV at most and no measured block figure by more than 0.1%.
+TOLERANCES = "option abstol=1e-9 vntol=1e-4"
 OPERATING_POINT_FAILURES = ("stepping failed", "Transient solution failed", "DC solution failed", "iteration limit reached",
                             "operating point failed")
 
