@@ -1742,6 +1742,18 @@ Two lane runs paid twice for settling
   two parallel ones, which lengthens the lane bench's wall time by about 4
   minutes.
 
+Lane bench with both changes
+  ``signoff sim signoff/lane.toml lane --corner tt -j 3`` on commit 031c0ba
+  (schematic, drawn summing node from its extraction) took 1,070 CPU s, of
+  which 1,048 in the decks (1,312 in the 29f61e4 run, at a higher load) and
+  803 in the one lane run (46,560 Newton iterations against 57,114 for the
+  two). It met every lane row: no bit errors over 272 checked bits, every
+  PRBS7 position met by both detectors, no error demux mismatch, an eye of
+  244.3 mV (243.2), 7.15 pJ/bit (7.07) and the model within 1.6% (1.1%).
+  Training stopped at other codes for detector A (h3 28, DC 33 and dLev 15,
+  against 29, 34 and 14), which moves the energy and the eyes. With the
+  29f61e4 run's codes the one run gives the same energy to 0.03%.
+
 Other deck options
   We tried these on copies of the 29f61e4 run's decks at tt, compared by
   Newton iterations and by the summer at the slicer edges. None is in the
