@@ -1835,3 +1835,176 @@ Whole registers in the measurement decks
   points, 6,971 Newton iterations) against 98.8 s (2,667, 3,521 and 13,258)
   with whole registers, and the levels deck 69.2 s (1,623, 5,754 and 19,271)
   against 137.9 s (2,943, 5,250 and 18,785).
+
+Deck cost for the review's CPU budget (review R28)
+--------------------------------------------------
+
+Newton iterations to 1 pA and 1 uV
+  Most of every transient deck's time points are set by its 20 ps largest
+  step (the lane deck at tt makes 70 a nanosecond against a floor of 50), and
+  nearly all of its CPU is device evaluation, so what an option can still
+  save is Newton iterations. Every deck asked for ngspice's defaults of 1 pA
+  and 1 uV, far below anything a bench reads. The decks now stop at 1 nA and
+  100 uV (``abstol``, ``vntol``), and the front-end and summing-node decks
+  print ngspice's ``rusage`` as the lane decks do. We compared copies of the
+  29f61e4 run's decks, on the same machine, at the defaults, at 100 pA and
+  10 uV, and at 1 nA and 100 uV (a dash where we did not run it):
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Deck
+       - Defaults
+       - 100 pA, 10 uV
+       - 1 nA, 100 uV
+       - What 1 nA and 100 uV moved
+     * - lane, tt, first 33 ns
+       - 6,537
+       - 6,304
+       - 6,118
+       - summer at the slicer edges 0.35 mV, no decision
+     * - lane, ss, first 38 ns
+       - 7,794
+       - 7,558
+       - -
+       -
+     * - lane as one run, tt
+       - -
+       - 47,792
+       - 46,371
+       - summer at the first segment's sampling instants 0.40 mV
+     * - lane as one run, ss
+       - -
+       - 44,581
+       - 43,150
+       - the same, 0.11 mV
+     * - fine, tt
+       - 11,901
+       - 11,216
+       - 10,559
+       - data threshold 0.6 uV, sampling offset 0.008 ps
+     * - measurement set, tt
+       - -
+       - 48,889
+       - 45,916
+       - every field 0.04% at most
+     * - measurement set, ss
+       - -
+       - 45,522
+       - 43,556
+       - every field 0.10% at most (sampling offset 0.04 ps)
+     * - register energy, tt
+       - 3,522
+       - 3,457
+       - -
+       -
+     * - front end, tt, transient
+       - 1,950
+       - 1,901
+       - 1,838
+       - response 0.018% of its peak
+
+  The time points stayed the same in every deck. ``tools/compare_blocks.py``
+  gave every field of the measurement set within 0.04% (tt) and 0.10% (ss)
+  of the 29f61e4 run's, the largest being the data threshold (about 1 uV)
+  and the sampling offset, and the statistical eyes at the same codes within
+  0.012 mV. The lane bench at tt and the model bench at tt were run on
+  commit 89fa48c with the floors at 100 pA and 10 uV (below), and the looser
+  floors on copies of the decks only.
+
+Two lane runs paid twice for settling
+  The lane ran as two parallel runs of 16 checked words, and each carried its
+  own 24 settling bits, the 21 ns before the clocks start and the demux
+  latency behind its last word: 394 bits simulated for 256 checked at tt.
+  Before the clocks start a nanosecond costs about 125 Newton iterations, and
+  about 315 once they run. The lane is now one run of 32 words, 325 bits.
+
+  We ran the 29f61e4 run's lane at tt and at ss again as one run on commit
+  89fa48c, with the same blocks, codes, phase and pattern, and compared it
+  with that run's two segments bit by bit:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Figure
+       - tt, two runs
+       - tt, one run
+       - ss, two runs
+       - ss, one run
+     * - Newton iterations
+       - 57,114
+       - 47,792
+       - 53,251
+       - 44,581
+     * - CPU seconds
+       - 1,043
+       - 786
+       - 994
+       - 746
+     * - bit errors, error demux mismatches
+       - 0, 0
+       - 0, 0
+       - 0, 0
+       - 0, 0
+     * - eye A, B (mV)
+       - 245.37, 243.22
+       - 245.37, 244.56
+       - 216.67, 217.47
+       - 216.77, 217.49
+     * - energy per bit without the registers (pJ)
+       - 6.985
+       - 6.986
+       - 5.686
+       - 5.683
+
+  The bits that the first segment checked agree within 0.53 mV at the
+  sampling instants at tt and 0.002 mV at ss, which is what the floors of
+  100 pA and 10 uV move over a whole run, since the deck is the same up to
+  the first segment's end. Those of the second segment differ by up to 1.3 mV (tt) and
+  1.7 mV (ss), most in its first 64 bits, because 24 bits of pattern ahead of
+  them did not settle the front end as the longer run does, so the one run is
+  the better reference. The iteration count fell by 16% at both corners, of
+  which the floors of 100 pA and 10 uV take about 3%. With the floors now in
+  use the one run takes 46,371 (tt) and 43,150 (ss), 19% fewer than the two. The CPU seconds come from
+  different loads on the same machine (about 23 on 8 cores for the whole run
+  and 12 for ours), so the iterations are the fair measure. On a core of its
+  own the single run takes about 13 minutes against about 9 for each of the
+  two parallel ones, which lengthens the lane bench's wall time by about 4
+  minutes.
+
+Lane bench with both changes
+  ``signoff sim signoff/lane.toml lane --corner tt -j 3`` on commit 031c0ba
+  (schematic, drawn summing node from its extraction) took 1,070 CPU s, of
+  which 1,048 in the decks (1,312 in the 29f61e4 run, at a higher load) and
+  803 in the one lane run (46,560 Newton iterations against 57,114 for the
+  two). It met every lane row: no bit errors over 272 checked bits, every
+  PRBS7 position met by both detectors, no error demux mismatch, an eye of
+  244.3 mV (243.2), 7.15 pJ/bit (7.07) and the model within 1.6% (1.1%).
+  Training stopped at other codes for detector A (h3 28, DC 33 and dLev 15,
+  against 29, 34 and 14), which moves the energy and the eyes. With the
+  29f61e4 run's codes the one run gives the same energy to 0.03%.
+
+Other deck options
+  We tried these on copies of the 29f61e4 run's decks at tt, compared by
+  Newton iterations and by the summer at the slicer edges. None is in the
+  decks.
+
+  * A 40 ps largest step took 29% fewer time points but only 10% fewer
+    iterations, with 157 rejected points against 34, and moved the summer by
+    1.8 mV.
+  * ``reltol`` of 2e-3 saved 5% and moved the summer by 0.66 mV. ``chgtol``
+    of 1e-13 saved 4.5% and moved it by 1.4 mV.
+  * Gear integration with ``trtol`` 14 on the fine deck took 4% more
+    iterations and moved the sampling offset by 2.3 ps.
+  * Clock sources without PWL corners (a tanh of a sine with the same 50%
+    times and slope) took 7% fewer iterations but moved the slicer edges by
+    6 ps.
+  * Without the ``.ic`` lines of the held registers the front end's
+    operating point took 145 iterations instead of 338 (8% of the deck) with
+    every figure the same, but the lane deck's took more (270 against 185).
+    The slicers' latches are bistable with the clocks stopped, and a
+    different start left the summer 31 mV apart until the first clock edge,
+    with no change after it.
+  * An ac analysis at the front end's operating point with a 4.6 ns
+    transient for the clock delay cost 33 CPU s against 49, but its response
+    differed from the 50 mV step's by 1.4% of the peak between 1 and 4 GHz.

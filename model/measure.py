@@ -116,6 +116,11 @@ def code_start(path, codes, taps, nodes):
 # sparse solver is kept as a fallback only, because it costs about 30% more on the lane.
 OPERATING_POINT = "option gminsteps=0"
 SOLVER = "option klu"
+# Newton stops at 1 nA and 100 uV, where the defaults ask for 1 pA and 1 uV. At tt and ss
+# that took 19% fewer iterations in the lane (with one run in place of two) and 4 to 11%
+# fewer in the measurement decks. It moved the lane's summer at the sampling instants by
+# 0.4 mV at most and no measured block figure by more than 0.1%.
+TOLERANCES = "option abstol=1e-9 vntol=1e-4"
 OPERATING_POINT_FAILURES = ("stepping failed", "Transient solution failed", "DC solution failed", "iteration limit reached",
                             "operating point failed")
 
@@ -334,9 +339,11 @@ def frontend_deck(corner, codes, step_time, step_volts, clocks_stop, rate=NOMINA
     deck += f""".control
 set num_threads=1
 {SOLVER}
+{TOLERANCES}
 {OPERATING_POINT}
 tran 10p {stop:.4e} 0 20p
 wrdata frontend.txt {' '.join(vectors)}
+rusage all
 .endc
 .end
 """
@@ -750,8 +757,10 @@ wrdata ac.txt response_re response_im impedance_re impedance_im
     solver = "option rshunt=1e12\n" if small_signal else f"{SOLVER}\n"
     deck += f""".control
 set num_threads=1
-{solver}{OPERATING_POINT}
-{small_signal}{transient}.endc
+{solver}{TOLERANCES}
+{OPERATING_POINT}
+{small_signal}{transient}rusage all
+.endc
 .end
 """
     return deck, vectors
