@@ -512,12 +512,14 @@ IDLE_LEVEL_CODE = 16
 # swing at ss (about +-175 mV). The input therefore stays within 13 mV of zero, and h3 and h4
 # are held at the codes that bring the summer nearest each threshold. The DACs' current and
 # the dLev DAC's move together from corner to corner, so the summer follows the threshold
-# to within 5 mV at tt, ss and ff, where an input offset would not. Each ramp's centre lies
-# midway between where tt, ss and ff put its threshold. Each entry is the dLev code, the h3
-# and h4 code, the ramp's centre at the summer and its number of reads. The deck starts at
-# code 32, since the operating point of the old deck at code 8 failed under KLU at ff.
-LEVEL_PLACES = ((32, 30, 0.0030, 8), (24, 41, 0.0016, 8), (16, 52, -0.0010, 8), (8, 63, -0.0036, 8),
-                (40, 20, -0.0008, 8), (48, 9, 0.0027, 8), (56, 0, -0.0065, 8))
+# to within 5 mV at tt, ss and ff, where an input offset would not. Each entry is the dLev
+# code, the h3 and h4 code, the ramp's centre at the summer and its number of reads. Each ramp
+# reaches two steps below and five above the middle of where tt, ss and ff put its threshold,
+# because with h2's sign pair crossed (the h2_sign_swapped fault) the thresholds moved up by
+# two to three steps, and at ff code 56's ran off the top of an 8-read ramp. The deck starts
+# at code 32, since the operating point of the old deck at code 8 failed under KLU at ff.
+LEVEL_PLACES = ((32, 30, 0.0064, 10), (24, 41, 0.0050, 10), (16, 52, 0.0024, 10), (8, 63, -0.0002, 10),
+                (40, 20, 0.0026, 10), (48, 9, 0.0061, 10), (56, 0, -0.0031, 10))
 LEVEL_CODES = tuple(sorted(place[0] for place in LEVEL_PLACES))
 # The ramps step by 1.7 mV at the input's small-signal gain, which the summer follows with
 # 1.6 to 1.9 mV steps, so a threshold is read to within 1 mV. The first step after a code

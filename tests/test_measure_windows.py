@@ -284,9 +284,9 @@ def test_levels_deck_moves_each_code_ahead_of_its_settling_cycle_and_holds_it_th
     levels = measure.Schedule("levels")
     assert levels.level_codes == (32, 24, 16, 8, 40, 48, 56)
     assert measure.LEVEL_CODES == (8, 16, 24, 32, 40, 48, 56)
-    assert [len(reads) for reads in levels.level_reads] == [8] * 7
+    assert [len(reads) for reads in levels.level_reads] == [10] * 7
     # a settling cycle and 8 reads a code, one after the other
-    assert levels.stepped and levels.stop == pytest.approx(67.5e-9)
+    assert levels.stepped and levels.stop == pytest.approx(81.5e-9)
     deck, _ = measure.summing_deck(corner, levels, measure.QUIET_CODES, 0.3, 0.06, 2.0)
     times, volts = pwl_steps(deck, "vinp")
     cm = measure.common_mode(VDD)
@@ -443,7 +443,7 @@ def test_levels_deck_reads_each_code_within_half_a_step_in_its_own_order():
             assert abs(value - expected) <= measure.LEVEL_STEP / 2 + 1e-9
 
 
-@pytest.mark.parametrize("shift", [0.0075, -0.0075])
+@pytest.mark.parametrize("shift", [0.0095, -0.0095])
 def test_levels_deck_refuses_a_threshold_outside_its_ramp(shift):
     schedule = measure.Schedule("levels")
     wanted = [place[2] for place in measure.LEVEL_PLACES]
