@@ -375,10 +375,12 @@ of the lane's 2,591 transistors sit in whole registers. Holding them saves
 about 30% of a lane deck's CPU time and leaves the eyes the same to the printed
 digits at tt. No source but the supply stands in for a register. The taps
 and levels measurement decks change codes between reads by moving a held
-register's storage-node ties in a stopped transient. The benches that judge
-a code change (codestep, fbtiming, cal_feedthrough and demux) keep whole
-registers loaded from the divider. ``make lane-full-registers`` runs the lane with whole registers for
-comparison (see the lane bench notes).
+register's storage-node ties in a stopped transient, as the dac and offset
+benches do, and fbtiming sets the ties for each run. The two benches that judge
+a code change (codestep and cal_feedthrough) keep whole registers loaded from
+the divider's ``lda``. The demux bench has no register and loads ``lda`` and
+``ldb`` with the registers' ld pins. ``make lane-full-registers`` runs the lane
+with whole registers for comparison (see the lane bench notes).
 
 .. generated datasheet-run: tools/datasheet_tables.py, do not edit by hand
 

@@ -380,3 +380,120 @@ script and extraction merge, and by working cases across them.
        whole run on commit 60d3d76, before R33, the check code lay -0.78,
        -0.05 and +0.30 mV from the line at tt, ss and ff, and the error demux
        matched the summer at every checked bit
+
+Review of the standing specification
+------------------------------------
+
+These cases were found by reading the landed work with the decks, logs and
+waveforms of a whole run on a clean clone of commit 29f61e4, and by lane runs
+on changed benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 25 33
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R25
+     - The lane, front-end and measurement decks replaced the ten code
+       registers with ideal pulse sources behind fixed resistors, so an ideal
+       source stood in for an IP block in rows called transistors
+     - high
+     - ``spice/held_register.sp``: the register's own ld inverters and switch
+       drivers, the same devices and sizes as ``spice/code_register.sp``, with
+       each storage node tied to a rail by the code. The lane, front-end,
+       measurement, ramp and block decks hold fixed codes so. A deck that
+       moves a code between reads (taps, levels, dac, offset) moves the ties
+       with ``alter`` in a stopped transient, and the two benches that judge
+       a code change (codestep, cal_feedthrough) keep whole registers loaded
+       from the divider's ``lda``
+     - ``tests/test_held_register.py`` compares the held register's devices
+       with ``code_register``'s and fails on a garbled copy.
+       ``make lane-full-registers`` runs the lane at tt with the ten whole
+       registers: on commit bde9bdf it gave the held lane's eyes to every printed digit (248.141 and 247.837 mV), no error in 288 checked bits of 394 simulated, and 7.1528 against 7.1545 pJ/bit (see the lane bench notes)
+   * - R26
+     - codestep and cal_feedthrough loaded their registers 100 ps after cka
+       from a source, where the divider's ``lda`` comes 0.23 to 0.32 ns after
+       it, so a code change reached the DACs later than the bench said
+     - medium
+     - both benches take ``lda`` from ``spice/divider.sp`` through the clock
+       buffer. With it the 31 to 32 step read 2.15 mV at ss against the 1 mV
+       row, because the code reached the switch gates 606 to 735 ps after the
+       edge. ``lda`` and ``ldb`` are now cka and ckb gated by an enable from
+       latches that are open while the clock is low, which brings the code to
+       the gates 430 to 559 ps after the ss edge
+     - ``codestep`` at tt, ss and ff, our own row ``code_step``, with
+       ``code_change_after_edge_ps`` printed; ``tests/test_divider.py``; the
+       datasheet's sentence on when codes change. In the whole run the step read 0.021, 0.324 and 0.007 mV at tt, ss and ff, with the code at the gates 396, 559 and 291 ps after the edge
+   * - R27
+     - In the 2.5 Gb/s mode the logic runs on a 3.2 ns clk250 that the flow
+       never timed
+     - medium
+     - the ``flow`` bench times the routed block from its final database at
+       3.2 and 2.5 ns at the slow, typical and fast Liberty corners and prints
+       each setup and hold slack; the lane notes and the datasheet state where
+       the logic closes at 3.2 ns
+     - ``flow`` bench figures ``setup_slack_<corner>_3p2_ns`` and
+       ``_2p5_ns``. In the whole run the block closes 3.2 ns at typical (setup slack 0.102 ns) and fast (0.573 ns) but not at slow (-0.756 ns), and 2.5 ns at none (-1.456, -0.598 and -0.127 ns); hold is met at every corner and period Pipelining the logic for 3.2 ns at the slow
+       corner is later work (R32)
+   * - R28
+     - A whole run took 16,327 CPU seconds and 44 minutes on an 8-core
+       machine, and a 2-core CI machine would stop it at 120 minutes
+     - high
+     - the budget is a ratio on one machine: at most 60% of commit 29f61e4's
+       CPU seconds, and 30 minutes on 8 cores. The flow runs on two threads
+       with Metal2 kept freer in global routing, the lane runs once with 32
+       words instead of twice with 16, the transient decks iterate to 1 nA
+       and 100 uV, the demux bench loads its clocks with the gate capacitance
+       of the slicers and latches, and the measurement set moves codes with
+       ties in place of whole registers
+     - ``.ci/run`` prints its wall and CPU time. @R28_FINAL@
+   * - R29
+     - The registers' 0.189 mW was budgeted inside the retiming row of the
+       power table and judged without it
+     - low
+     - the code registers have a budget row of their own (0.2 mW of the
+       plan's 0.6 mW for retiming and registers)
+     - the power table of the datasheet, from ``make power``. @R29_FINAL@
+   * - R30
+     - On a channel with less loss than nominal the statistical eye's phase
+       opening ran past the end of the one-UI margin scan, and the lane bench
+       stopped before the transistor lane
+     - high
+     - the scan spans a UI either side of the instant, and an opening that
+       still reaches an end is read there and flagged
+       (``margin_early_open``, ``margin_late_open``), never ending the bench
+     - ``tests/test_margin_scan.py`` (an eye open past a one-UI scan, both
+       detector orders); ``make lane-short CORNER=tt``. On commit dd77ede at tt the opening ran from -163 to +174 ps of the centred instant, no end was flagged, and the lane had no error in 272 checked bits of 372 simulated (see the lane bench notes); it was not run again on the final commit
+   * - R31
+     - The model's instant lay 18 to 50 ps ahead of the centre of the 1e-12
+       phase opening on the nominal channel and 143 ps ahead on a short one
+     - medium
+     - the logic trains at the pulse's instant, the instant moves to the
+       centre of the opening that both detectors share, and the logic trains
+       again from the codes it holds (force, load, release)
+     - lane bench ``margin_centre_ps``, our own row ``margin_centre`` within
+       10 ps at every corner. @R31_FINAL@
+   * - R32
+     - At 2.5 Gb/s at ss and 3.2 Gb/s at tt the slicers decide every bit
+       right but the demux words carry about a quarter of wrong bits
+     - high
+     - the divider, demux and retiming timed for the fastest mode at ss, and
+       the demux bench at every rate the datasheet offers
+     - not built yet: it is the work of the 2.5 Gb/s and 3.2 Gb/s modes that
+       follows the drawn slicer
+   * - R33
+     - The error threshold was a line through dLev codes 8 and 56. On the
+       short channel at ss training ran the dLev code to 11 and the error
+       demux disagreed with the line's threshold in 10 checked bits
+     - medium
+     - thresholds measured at every eighth code from 8 to 56 and interpolated
+       piecewise, and measured again at each detector's trained code in the
+       lane bench, which the eout check and the model's eye use
+     - ``tests/test_measure_windows.py`` (a cubic through the seven codes
+       checked between them); our own row ``level_line`` on the lane's
+       ``trained_level_error_mv`` within 3 mV; ``eout_check`` at every
+       corner; ``make lane-short CORNER=ss``. On a merge of the threshold and margin-scan work (f9da261 with cb5fc91) at ss the lane on the short channel trained dLev codes 10 and 9, measured them 1.11 and 0.86 mV from the interpolation, and had no error-demux mismatch and no bit error in 272 checked bits of 372 simulated; it was not run again on the final commit, whose levels deck reads ten levels a code

@@ -141,8 +141,12 @@ The lane, front-end, measurement and ramp decks hold their fixed codes in held
 registers (`spice/held_register.sp`), each the code register's own ld inverters
 and switch drivers with its storage nodes tied to the rails by the code, since a
 held register carries no data and about 1,000 of the lane's 2,591 transistors sit
-in whole registers. The decks that change codes keep whole registers loaded from
-the divider, and `make lane-full-registers` runs the lane with them.
+in whole registers. The two benches that judge a code change (codestep and
+cal_feedthrough) keep whole registers loaded from the divider's `lda`. The decks
+that read a static figure at several codes (the measurement set's taps and
+levels decks, dac and offset) move a held register's ties with `alter` between
+stopped stretches of the transient, and fbtiming sets them for each run. `make
+lane-full-registers` runs the lane with the ten whole registers.
 A lane run of a few hundred
 bits proves no low error rate: the row counts bits simulated and checked, and
 no bit error rate is claimed from it. What is not met or not built yet is
