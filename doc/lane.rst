@@ -436,8 +436,8 @@ These are 394 simulated bits a corner, with no bit error in 272 to 288
 checked bits, so they prove no low error rate. Only the model estimates one
 (see the model notes).
 
-Short channel
--------------
+Short channel at tt
+-------------------
 
 On the channel's short variant (7 dB at 1 GHz) the lane bench used to stop
 before the transistor lane, because the model's phase opening at 1e-12 ran
@@ -676,8 +676,8 @@ A and B, the model error 0.46%, the energy 6.055 pJ/bit and
 noise, 8 ps rms jitter) were 166.8 and 151.3 mV. The sampling offset, tap full
 scale, cursor and sampling instant came out as on commit a8ba18d.
 
-Short channel
--------------
+Short channel at ss
+-------------------
 
 ``make lane-short CORNER=ss`` runs the lane bench with ``--channel short``
 (7 dB at 1 GHz) at ss, from ``corners/short.toml``, outside CI. It keeps the
