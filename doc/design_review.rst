@@ -450,14 +450,23 @@ on changed benches.
        and 100 uV, the demux bench loads its clocks with the gate capacitance
        of the slicers and latches, and the measurement set moves codes with
        ties in place of whole registers
-     - ``.ci/run`` prints its wall and CPU time. @R28_FINAL@
+     - ``.ci/run`` prints its wall and CPU time. Not met: the whole run on
+       commit 00d74ee took 16,555 CPU seconds and 50 minutes on 8 cores,
+       against 13,264 and 39 minutes for 29f61e4 on the same machine (125%
+       against 60%); it stands in ``signoff/pending``. The README's note on
+       CI time gives each bench's CPU in both runs. The held registers' own
+       transistors (R25) and the seven-code thresholds (R33) added more than
+       the cuts took off
    * - R29
      - The registers' 0.189 mW was budgeted inside the retiming row of the
        power table and judged without it
      - low
      - the code registers have a budget row of their own (0.2 mW of the
        plan's 0.6 mW for retiming and registers)
-     - the power table of the datasheet, from ``make power``. @R29_FINAL@
+     - the power table of the datasheet, from ``make power`` on the whole
+       run of commit 00d74ee: the registers draw 0.186 mW against their
+       0.2 mW, and the retiming latches and guard delays 0.420 mW against
+       their 0.4 mW, which stands in ``signoff/pending``
    * - R30
      - On a channel with less loss than nominal the statistical eye's phase
        opening ran past the end of the one-UI margin scan, and the lane bench
@@ -476,7 +485,7 @@ on changed benches.
        centre of the opening that both detectors share, and the logic trains
        again from the codes it holds (force, load, release)
      - lane bench ``margin_centre_ps``, our own row ``margin_centre`` within
-       10 ps at every corner. @R31_FINAL@
+       10 ps at every corner. In the whole run on commit 00d74ee it read +0.83, -0.86 and -3.43 ps at tt, ss and ff (+0.55 ps in the 2.5 Gb/s lane at tt), after moves of the instant of 38.6, 19.4 and 50.2 ps from the pulse's pick; the model notes record which figures moved
    * - R32
      - At 2.5 Gb/s at ss and 3.2 Gb/s at tt the slicers decide every bit
        right but the demux words carry about a quarter of wrong bits
