@@ -994,7 +994,7 @@ def input_gain(front):
 
 
 def summing_node(corner, front, codes, rate=NOMINAL):
-    """Tap weights, sampling instant and slicer thresholds from four decks run three at a time."""
+    """Tap weights, sampling instant and slicer thresholds from the taps deck, then three more run together."""
     dc_gain = input_gain(front)
     centre = front.clock_delay_a - front.summer_delay
     schedules = {kind: Schedule(kind, phase_centre=centre, rate=rate) for kind in SUMMING_DECKS}
@@ -1003,10 +1003,23 @@ def summing_node(corner, front, codes, rate=NOMINAL):
         deck, vectors = summing_deck(corner, schedule, codes, 0.1 / dc_gain, FINE_VOLTS / dc_gain, 1 / dc_gain,
                                      fine_centre=FINE_CENTRE / dc_gain)
         jobs.append((deck, vectors, corner.folder / f"summing_{schedule.kind}", schedule.kind))
+
+    # The taps deck runs alone first, since a reversed h2 table ends the measurement and the
+    # other three decks would be wasted.
+    taps = next(job for job in jobs if job[3] == "taps")
+    run_deck(taps[0], taps[2], taps[3])
+    h2_sign(spice.read_wrdata(taps[2] / "taps.txt", taps[1]), schedules["taps"], corner.vdd)
+    rest = [job for job in jobs if job is not taps]
     with ThreadPoolExecutor(max_workers=SUMMING_WORKERS) as pool:
-        list(pool.map(lambda job: run_deck(job[0], job[2], job[3]), jobs))
+        list(pool.map(lambda job: run_deck(job[0], job[2], job[3]), rest))
     runs = {kind: spice.read_wrdata(folder / f"{kind}.txt", vectors) for _, vectors, folder, kind in jobs}
     return summing_from_waves(runs, schedules, corner.vdd)
+
+
+def h2_sign(taps_wave, schedule, vdd):
+    """The h2 table's sign, read ahead of the edge, since a reversed DAC also moves the data and
+    error thresholds off the ramps that the corners need."""
+    falling(superpose(TAP_CODES, slot_weights(Clocked(*taps_wave, vdd, schedule.rate), schedule, -DIP_CLEARANCE)))
 
 
 class Clocked:
@@ -1185,10 +1198,7 @@ def summing_from_waves(runs, schedules, vdd):
     if missing:
         raise spice.SimulationError(f"summing-node decks {', '.join(missing)} gave no waveforms")
 
-    # The h2 table's sign comes first, read ahead of the edge, since a reversed DAC also moves
-    # the data and error thresholds off the ramps that the corners need.
-    run = Clocked(*runs["taps"], vdd, schedules["taps"].rate)
-    falling(superpose(TAP_CODES, slot_weights(run, schedules["taps"], -DIP_CLEARANCE)))
+    h2_sign(runs["taps"], schedules["taps"], vdd)
 
     fine = Clocked(*runs["fine"], vdd, schedules["fine"].rate)
     data_threshold = fine_threshold(fine, schedules["fine"])
