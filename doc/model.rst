@@ -224,7 +224,13 @@ drive h2 to a rail (``range_h2``). The model bench prints that fall as
 ``h2_table_fall_mv`` (about 170 mV at tt, read at the sampling instant). It
 reads the sign first, from the taps deck ahead of the edge, because the
 reversed DAC also moves the data threshold off the fine ramp and the error
-thresholds off their ramps, which read only what tt, ss and ff need. With
+thresholds off their ramps, which read only what tt, ss and ff need. The
+taps deck therefore runs alone after the front end, and the fine, levels
+and transfer decks start only once the sign is read. Under the fault the
+bench at tt then takes 39 CPU s against 84 with all four decks run together
+(``signoff sim signoff/lane.toml model --corner tt`` on a patched copy of
+this commit's parent and child), and the bench without the fault takes the
+same time as before (96 CPU s). With
 the fault the bench prints the fall it found there and ends with a plain
 message and no eye, so ``h2_table_falls`` fails at every corner.
 
