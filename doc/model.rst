@@ -227,10 +227,10 @@ reversed DAC also moves the data threshold off the fine ramp and the error
 thresholds off their ramps, which read only what tt, ss and ff need. The
 taps deck therefore runs alone after the front end, and the fine, levels
 and transfer decks start only once the sign is read. Under the fault the
-bench at tt then takes 39 CPU s against 84 with all four decks run together
-(``signoff sim signoff/lane.toml model --corner tt`` on a patched copy of
-this commit's parent and child), and the bench without the fault takes the
-same time as before (96 CPU s). With
+bench at tt takes 39 CPU s (``signoff sim signoff/lane.toml model --corner
+tt`` on a patched copy), against 84 with all four decks run together in the
+whole run of b896232. Without the fault the bench took 96 CPU s at tt, as
+before (98 in that run). With
 the fault the bench prints the fall it found there and ends with a plain
 message and no eye, so ``h2_table_falls`` fails at every corner.
 
