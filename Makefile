@@ -34,14 +34,18 @@ unit:
 	mkdir -p build/cpu
 	$(call TIMED,unit) $(PYTHON) -m pytest -q -n 4 tests
 
-# The drawn block's configuration is short, so it runs beside the lane's.
+# The drawn blocks' configurations are short, so they run beside the lane's.
 signoff:
 	mkdir -p build/cpu
 	$(call TIMED,extracted) $(MAKE) extracted
 	$(call TIMED,summer) signoff run signoff/summer.toml > build/signoff_summer.log 2>&1 & summer=$$!; \
+	  $(call TIMED,slicer) signoff run signoff/slicer.toml > build/signoff_slicer.log 2>&1 & slicer=$$!; \
 	  $(call TIMED,lane) signoff run signoff/lane.toml | tee build/signoff.log; \
-	  wait $$summer; echo "== signoff/summer.toml"; cat build/signoff_summer.log
+	  wait $$summer; wait $$slicer; \
+	  echo "== signoff/summer.toml"; cat build/signoff_summer.log; \
+	  echo "== signoff/slicer.toml"; cat build/signoff_slicer.log
 	tail -n 1 build/signoff_summer.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
+	tail -n 1 build/signoff_slicer.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
 	tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
 
 # CPU seconds by bench, corner and fault of the last make test

@@ -23,7 +23,9 @@ def run(tmp_path):
           "bench_cpu_seconds = 60\n")
     write(tmp_path / "signoff" / "summer" / "spec" / "dac" / "tt" / "run.log", "deck_cpu_seconds = 20\n")
     (tmp_path / "signoff" / "summer" / "faults" / "crossed").mkdir(parents=True)
-    for name, seconds in (("unit", "30.5 1.5"), ("extracted", "4 1"), ("summer", "100 20"), ("lane", "2500 100")):
+    write(tmp_path / "signoff" / "slicer" / "spec" / "offset" / "ss_sample_3" / "run.log", "deck_cpu_seconds = 6\n")
+    for name, seconds in (("unit", "30.5 1.5"), ("extracted", "4 1"), ("summer", "100 20"), ("slicer", "40 2"),
+                          ("lane", "2500 100")):
         write(tmp_path / "cpu" / f"{name}.seconds", seconds + "\n")
     return tmp_path
 
@@ -38,8 +40,10 @@ def test_runs_add_up_by_bench_and_corner(run):
     assert rows["lane: signoff itself, builds and checks outside the benches"][-1] == pytest.approx(2600 - 2275.5)
     assert rows["summer: signoff itself, builds and checks outside the benches"][-1] == pytest.approx(100)
     assert rows["summer: fault crossed (no bench; counted with signoff itself)"] == (None, None, None, None)
+    assert rows["slicer: offset"] == (None, 6.0, None, 6.0)
+    assert rows["slicer: signoff itself, builds and checks outside the benches"][-1] == pytest.approx(36)
     assert rows["unit tests"][-1] == pytest.approx(32)
-    assert rows[".ci/run outside make test (installs, this table)"][-1] == pytest.approx(3000 - 2757)
+    assert rows[".ci/run outside make test (installs, this table)"][-1] == pytest.approx(3000 - 2799)
     assert rows["whole run"][-1] == 3000
 
 

@@ -111,6 +111,15 @@ unit = "mV"
 about = "DAC full scale on the extracted block"
 """
 
+SLICER_LIMITS = """
+[[spec]]
+name = "offset"
+figure = "offset.residual_mv"
+max = 12
+unit = "mV"
+about = "residual data-slicer offset after DC-tap trim, on the extracted slicer"
+"""
+
 # values of each row at tt, ss and ff; the offset's samples and the eye in both orders of worst
 VALUES = {
     "eye_height": {"tt": [245.0], "ss": [216.7], "ff": [248.1]},
@@ -146,16 +155,21 @@ def make_run(root, lane=LANE, model=MODEL, values=VALUES, flow=None):
     (root / "signoff/lane.limits.toml").write_text(LIMITS)
     (root / "signoff/summer.toml").write_text('include = "signoff/summer.limits.toml"\n')
     (root / "signoff/summer.limits.toml").write_text(SUMMER_LIMITS)
+    (root / "signoff/slicer.toml").write_text('include = "signoff/slicer.limits.toml"\n')
+    (root / "signoff/slicer.limits.toml").write_text(SLICER_LIMITS)
     signoff = root / "build/signoff"
     items = [{"name": name, "status": "pass"} for name in values]
     items.append({"name": "flow_violations", "status": "fail", "pending": "not run yet"})
-    for name in ("lane", "summer"):
+    for name in tables.CONFIGS:
         (signoff / name / "spec").mkdir(parents=True)
     (signoff / "lane/report.json").write_text(json.dumps({"verdict": "OPEN", "checks": {"spec": {"items": items}}}))
     (signoff / "summer/report.json").write_text(json.dumps({"verdict": "PASS", "figures": {"summing_node.area_um2": 15854.6},
                                                              "checks": {"spec": {"items": [{"name": "dac_full_scale", "status": "pass"}]}}}))
     (signoff / "lane/spec/values.csv").write_text(values_csv(values))
     (signoff / "summer/spec/values.csv").write_text(values_csv({"dac_full_scale": {"tt": [92.8], "ss": [87.2], "ff": [98.1]}}))
+    (signoff / "slicer/report.json").write_text(json.dumps({"verdict": "PASS", "figures": {"slicer.area_um2": 96.4},
+                                                             "checks": {"spec": {"items": [{"name": "offset", "status": "pass"}]}}}))
+    (signoff / "slicer/spec/values.csv").write_text(values_csv({"offset": {"tt": [1.2, -0.8], "ss": [2.1, 0.4], "ff": [0.9, 1.1]}}))
     for corner in tables.CORNERS:
         for bench, figures in (("lane", lane), ("model", model)):
             folder = signoff / "lane/spec" / bench / corner

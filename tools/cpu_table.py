@@ -14,8 +14,9 @@ LOGS = ("run.log", "command.log")
 # the parts of make test that are not sign-off benches, as the Makefile times them
 STEPS = {
     "unit": "unit tests",
-    "extracted": "summing node drawn, extracted and merged",
+    "extracted": "summing node and slicer drawn, extracted and merged",
     "summer": "signoff/summer.toml whole (DRC, LVS, extraction, dac bench, layout fault)",
+    "slicer": "signoff/slicer.toml whole (DRC, LVS, extraction, its benches, layout fault)",
     "lane": "signoff/lane.toml whole",
 }
 
@@ -62,7 +63,7 @@ def rows(run, steps, total=None):
     """Table rows (name, tt, ss, ff, sum) and the seconds that no row owns."""
     out = []
     owned = 0.0
-    for config in ("lane", "summer"):
+    for config in ("lane", "summer", "slicer"):
         benches = bench_seconds(run / config / "spec")
         for bench, corners in benches.items():
             out.append((f"{config}: {bench}", *(corners.get(corner) for corner in CORNERS), sum(corners.values())))
