@@ -91,7 +91,7 @@ flow-picture:
 	$(PYTHON) flow/picture.py build/flow/layout.png doc/flow_layout.png
 
 results:
-	$(PYTHON) tools/results.py README.md build/signoff/lane/report.json build/signoff/summer/report.json
+	$(PYTHON) tools/results.py README.md build/signoff/lane/report.json build/signoff/summer/report.json build/signoff/slicer/report.json
 
 # Power by block at tt: the lane bench's first run at tt of the whole run made in RUN, again,
 # with each block group on a supply of its own (about 420 CPU seconds). It fails unless the

@@ -27,8 +27,8 @@ def section(parts, commit):
     """The results section from (report, table, configuration) of each run of one commit."""
     if not parts:
         raise ValueError("no run to copy")
-    text = [BEGIN, f"Runs on commit {commit} at the tt, ss and ff corners. The drawn summing node is simulated "
-                   "from its extracted netlist (capacitance only) and every other block from its schematic. "
+    text = [BEGIN, f"Runs on commit {commit} at the tt, ss and ff corners. The drawn summing node and slicer are "
+                   "simulated from their extracted netlists (capacitance only) and every other block from its schematic. "
                    "Rows marked open are in `signoff/pending`.", ""]
     for report, table, config in parts:
         text += part(report, table, config) + [""]
