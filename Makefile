@@ -59,9 +59,10 @@ plots:
 	$(PYTHON) tools/model_plots.py bathtub $(MODEL_SS) doc/bathtub_ss.png --title "Statistical bathtub at ss, trained codes"
 	$(PYTHON) tools/model_plots.py margin $(MODEL_SS) doc/margin_ss.png --title "Model bench at ss: log10 BER over sampling phase and threshold, trained codes"
 
-# the drawn summing node and its picture
+# the drawn summing node and slicer, and their pictures
 layout:
 	$(PYTHON) layout/summing_node.py build/layout/summing_node.gds
+	$(PYTHON) layout/slicer.py build/layout/slicer.gds
 
 # Magic's extraction through signoff, then each group of parallel units as one device with
 # m and the shorted dummies out, which both configurations simulate. The merge compares every
@@ -70,9 +71,12 @@ layout:
 extracted: layout
 	signoff extract signoff/summer.toml summing_node -D merged= --to build/extracted/magic
 	$(PYTHON) tools/merge_parallel.py build/extracted/magic/summing_node.spice build/extracted/summing_node_merged.spice
+	signoff extract signoff/slicer.toml slicer -D merged= --to build/extracted/magic
+	$(PYTHON) tools/merge_parallel.py build/extracted/magic/slicer.spice build/extracted/slicer_merged.spice
 
 layout-picture: layout
 	klayout -zz -rd gds=build/layout/summing_node.gds -rd png=doc/summing_node_layout.png -rd width=900 -r layout/picture.py
+	klayout -zz -rd gds=build/layout/slicer.gds -rd png=doc/slicer_layout.png -rd width=600 -r layout/picture.py
 
 # the logic through the stock OpenROAD flow, then timed at its slow, typical and fast Liberty corners
 FLOW_RESULTS = build/flow/results/ihp-sg13g2/rx_digital/base

@@ -431,18 +431,18 @@ def neutralisation(top, devices, x, centre, y, line, outward):
     return stack
 
 
-def build_devices():
+def build_devices(table=DEVICES, stem="devices"):
     BUILD.mkdir(parents=True, exist_ok=True)
-    spec = BUILD / "devices.json"
-    gds = BUILD / "devices.gds"
-    spec.write_text(json.dumps(DEVICES))
+    spec = BUILD / f"{stem}.json"
+    gds = BUILD / f"{stem}.gds"
+    spec.write_text(json.dumps(table))
     environment = dict(os.environ)
     environment["KLAYOUT_PATH"] = f"{os.environ['PDK_ROOT']}/ihp-sg13g2/libs.tech/klayout"
     subprocess.run(["klayout", "-zz", "-t", "-rd", f"spec={spec}", "-rd", f"out={gds}", "-r", str(ROOT / "layout" / "devices.py")],
                    check=True, env=environment)
     library = gdstk.read_gds(str(gds))
     cells = {cell.name: cell for cell in library.cells}
-    return {name: Device(cells[name]) for name in DEVICES}
+    return {name: Device(cells[name]) for name in table}
 
 
 def main(out):
