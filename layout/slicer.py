@@ -31,9 +31,10 @@ MIRROR = {"on": "op", "fn": "fp", "sb": "rb", "sbb": "rbb", "q": "qb", "vdd": "v
 MIRROR.update({value: key for key, value in MIRROR.items()})
 
 # matched pairs: the same drawn length, on neighbouring tracks
-MATCHED = (("fn", "fp"), ("on", "op"), ("inp", "inn"), ("thn", "thp"))
+MATCHED = (("fn", "fp"), ("on", "op"), ("inp", "inn"), ("thn", "thp"), ("q", "qb"))
 
 UP, DOWN = 1, -1
+STRAPS = {"vss": 8.6, "vdd": 7.8}
 # the gate's poly bar and contact, measured from the active's edge
 BAR = (0.15, 0.48)
 PAD = 0.315
@@ -56,7 +57,7 @@ class Rail:
     def __init__(self, net, y0, y1):
         self.net, self.y0, self.y1 = net, y0, y1
 
-    def tap(self, cell, net, x):
+    def tap(self, cell, net, x, reach=None):
         if net != self.net:
             raise ValueError(f"{net} can't end on the {self.net} rail")
         return (self.y0 + self.y1) / 2
@@ -76,7 +77,10 @@ class Channel:
         self.bottom, self.top = bottom, bottom + (len(tracks) - 1) * pitch
         self.taps = {net: [] for net in self.y}
 
-    def tap(self, cell, net, x, top=2):
+    def tap(self, cell, net, x, top=2, reach=None):
+        """A via onto the track of net (a shield is named net:place). Returns where a wire
+        arriving in direction reach must end: a matched net's wire runs on to its mate's
+        track when that lies farther, so both nets of a pair carry the same metal."""
         if net not in self.y:
             # a supply stub runs on through the channel to the rail beyond it
             for rail in self.rails:
@@ -85,7 +89,11 @@ class Channel:
             raise ValueError(f"no track for {net}")
         via(cell, x, self.y[net], 1 if top == 2 else 2, top if top > 2 else 2)
         self.taps[net].append(x)
-        return self.y[net]
+        ends = [self.y[net]]
+        for pair in MATCHED:
+            if net in pair and reach is not None:
+                ends += [self.y[mate] for mate in pair if mate in self.y]
+        return max(ends) if reach == UP else min(ends)
 
     def draw(self, cell, ledger):
         spans = {net: (min(taps) - 0.35, max(taps) + 0.35) for net, taps in self.taps.items() if taps}
@@ -98,7 +106,7 @@ class Channel:
                 spans.update({net: union for net in pair})
         for net, (start, end) in spans.items():
             box(cell, METAL2, start, self.y[net] - 0.15, end, self.y[net] + 0.15)
-            ledger.wire(net, end - start)
+            ledger.wire(net.split(":")[0], end - start)
 
 
 def finger(cell, device, x, y, stripes, gate, below, above, ledger, pads=None):
@@ -114,7 +122,7 @@ def finger(cell, device, x, y, stripes, gate, below, above, ledger, pads=None):
         if direction not in (UP, DOWN):
             raise ValueError(f"stripe direction {direction}")
         edge = y + device.height if direction == UP else y
-        target = (above if direction == UP else below).tap(cell, net, middle)
+        target = (above if direction == UP else below).tap(cell, net, middle, reach=direction)
         box(cell, METAL1, x + stripe[0][0], edge, x + stripe[1][0], target)
         ledger.wire(net, target - edge)
 
@@ -132,7 +140,7 @@ def finger(cell, device, x, y, stripes, gate, below, above, ledger, pads=None):
     centre = edge + direction * PAD
     for place in places:
         poly_contact(cell, place, centre)
-        target = (above if direction == UP else below).tap(cell, net, place)
+        target = (above if direction == UP else below).tap(cell, net, place, reach=direction)
         box(cell, METAL1, place - 0.08, centre, place + 0.08, target)
         ledger.wire(net, target - centre)
 
@@ -155,7 +163,13 @@ def centred(cell, device, y, stripes, gate, below, above, ledger, name, pads=Non
     ledger.centres[name] = (0.0, y)
 
 
-def riser(cell, x, bottom, top, net, ledger):
+def riser(cell, net, x, low, high, ledger):
+    """A Metal3 wire up from channel low (or a height) to channel high (or a height)."""
+    if isinstance(low, Channel):
+        low = low.tap(cell, net, x, top=3, reach=DOWN)
+    if isinstance(high, Channel):
+        high = high.tap(cell, net, x, top=3, reach=UP)
+    bottom, top = low, high
     box(cell, METAL3, x - 0.15, bottom, x + 0.15, top)
     ledger.wire(net, top - bottom)
 
@@ -184,7 +198,9 @@ def draw(devices):
     bottom = substrate_tie_rail(cell, "vss", 0.0, half)
     rails.append(bottom)
     y = bottom.y1 + 0.8
-    c1 = Channel(y + tail.height + 0.85, ["clk", "sm", "inp", "inn"])
+    # The inputs lie between vss shields, so each sees the same neighbours and neither
+    # couples more to the tail node than the other.
+    c1 = Channel(y + tail.height + 0.85, ["clk", "sm", "vss:low", "inp", "inn", "vss:high"])
     centred(cell, tail, y, [("vss", DOWN), ("sm", UP), ("vss", DOWN)], ("clk", UP), bottom, c1, ledger, "xmt")
 
     # main pair, drains up; dummies straight down to the rail
@@ -197,7 +213,7 @@ def draw(devices):
 
     # auxiliary pair, its mirror image in y
     y = c2.top + 0.6
-    c3 = Channel(y + pair.height + 0.85, ["thp", "thn", "sa", "clk"])
+    c3 = Channel(y + pair.height + 0.85, ["vss:low", "thp", "thn", "vss:high", "sa", "clk"])
     mirrored(cell, pair, a, y, [("fn", DOWN), ("sa", UP)], ("thn", UP), c2, c3, ledger, ("xm1a.left", "xm1a.right"), swap=False)
     mirrored(cell, pair, b, y, [("fp", DOWN), ("sa", UP)], ("thp", UP), c2, c3, ledger, ("xm2a.left", "xm2a.right"), swap=False)
     dummy_y = y
@@ -209,6 +225,12 @@ def draw(devices):
     centred(cell, tail, y, [("vss", UP), ("sa", DOWN), ("vss", UP)], ("clk", DOWN), c3, middle, ledger, "xmta")
     mirrored(cell, pair, dummy, dummy_y, [("vss", UP), ("vss", UP)], ("vss", UP), middle, middle, ledger,
              ("dummy.aux.left", "dummy.aux.right"), swap=False, pads=[-0.4])
+
+    # shields onto the dummies' stubs
+    for channel in (c1, c3):
+        for x in (-dummy - 0.255, -dummy + 0.255, dummy - 0.255, dummy + 0.255):
+            channel.tap(cell, "vss:low", x)
+            channel.tap(cell, "vss:high", x)
 
     # fn/fp reset, in a well of its own under the latch
     low_vdd = ntap_rail(cell, devices, "vdd", middle.y1 + 1.2, -half, half)
@@ -244,7 +266,8 @@ def draw(devices):
     invp, invn, drivep, driven = devices["invp"], devices["invn"], devices["drivep"], devices["driven"]
     y = high_vdd.y1 + 0.5
     pmos_top = y + max(invp.height, drivep.height)
-    c7 = Channel(pmos_top + 0.85, [("sbb", "rbb"), "sb", "rb", "q", "qb", ("on", "op")])
+    # on/op see only the shield beside them, which the straps tie to vss
+    c7 = Channel(pmos_top + 0.85, [("sbb", "rbb"), "sb", "q", "qb", "rb", "vss:shield", ("on", "op")])
     nmos_y = c7.top + 0.9
     top = substrate_tie_rail(cell, "vss", nmos_y + max(invn.height, driven.height) + 0.8, half)
     rails.append(top)
@@ -267,39 +290,36 @@ def draw(devices):
 
     # fn/fp up to the latch, on/op up to the SR stage, q/qb out of the top
     for net, x in (("fn", -3.6), ("fp", 3.6)):
-        c2.tap(cell, net, x, top=3)
-        c4.tap(cell, net, x, top=3)
-        riser(cell, x, c2.y[net], c4.y[net], net, ledger)
+        riser(cell, net, x, c2, c4, ledger)
     for net, x in (("on", -4.0), ("op", 4.0)):
-        c5.tap(cell, net, x, top=3)
-        c7.tap(cell, net, x, top=3)
-        riser(cell, x, c5.y[net], c7.y[net], net, ledger)
+        riser(cell, net, x, c5, c7, ledger)
     for net, x in (("q", -1.755), ("qb", 1.755)):
-        c7.tap(cell, net, x, top=3)
-        riser(cell, x, c7.y[net], top.y1, net, ledger)
+        riser(cell, net, x, c7, top.y1, ledger)
         label(cell, METAL3, net, x, top.y1 - 0.2)
 
     # inputs and clock out of the bottom
     for net, x, channel in (("inp", -3.3, c1), ("inn", 3.3, c1), ("thn", -1.6, c3), ("thp", 1.6, c3)):
-        channel.tap(cell, net, x, top=3)
-        riser(cell, x, bottom.y0, channel.y[net], net, ledger)
+        riser(cell, net, x, bottom.y0, channel, ledger)
         label(cell, METAL3, net, x, bottom.y0 + 0.2)
-    for channel in (c1, c3, reset_clk, c6):
+    for channel in (c1, c3, reset_clk):
         channel.tap(cell, "clk", 0.0, top=3)
-    riser(cell, 0.0, bottom.y0, c6.y["clk"], "clk", ledger)
+    riser(cell, "clk", 0.0, bottom.y0, c6, ledger)
     label(cell, METAL3, "clk", 0.0, bottom.y0 + 0.2)
+
+    # supply straps at both edges, vss outside
+    for net, x in (("vss", STRAPS["vss"]), ("vdd", STRAPS["vdd"])):
+        for side in (-1, 1):
+            box(cell, METAL3, side * x - 0.2, bottom.y0, side * x + 0.2, top.y1)
+            for rail in rails:
+                if rail.net == net:
+                    via(cell, side * x, (rail.y0 + rail.y1) / 2, 1, 3)
+        label(cell, METAL3, net, -x, top.y1 - 0.2)
+    for side in (-1, 1):
+        c7.tap(cell, "vss:shield", side * STRAPS["vss"], top=3)
 
     for channel in (c1, c2, c3, reset_clk, c4, c5, c6, c7):
         channel.draw(cell, ledger)
 
-    # supply straps at both edges, vss outside
-    for net, x in (("vss", half - 0.4), ("vdd", half - 1.2)):
-        for side in (-1, 1):
-            box(cell, METAL2, side * x - 0.2, bottom.y0, side * x + 0.2, top.y1)
-            for rail in rails:
-                if rail.net == net:
-                    via(cell, side * x, (rail.y0 + rail.y1) / 2, 1, 2)
-        label(cell, METAL2, net, -x, top.y1 - 0.2)
     return cell, ledger
 
 
