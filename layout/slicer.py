@@ -8,8 +8,8 @@ import gdstk
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from layout.summing_node import (BUILD, GATPOLY, METAL1, METAL2, METAL3, NWELL, TRACK, box, build_devices,  # noqa: E402
-                                 label, poly_contact, substrate_tie, via)
+from layout.summing_node import (ACTIV, BUILD, GATPOLY, METAL1, METAL2, METAL3, NWELL, PSD, TRACK, box,  # noqa: E402
+                                 build_devices, contact, label, poly_contact, via)
 
 # kit devices, as sized in the slicer schematic; the pairs are split into single fingers
 DEVICES = {
@@ -41,11 +41,17 @@ PAD = 0.315
 
 
 class Ledger:
-    """Drawn wire length of each net and the centre of each placed device, for the checks."""
+    """Drawn wire length of each net, and the centre and kit device of each placed one."""
 
     def __init__(self):
         self.length = defaultdict(float)
-        self.centres = {}
+        self.centres, self.devices, self.mirrors = {}, {}, []
+
+    def place(self, name, device, x, y):
+        if name in self.centres:
+            raise ValueError(f"{name} placed twice")
+        self.centres[name] = (x, y)
+        self.devices[name] = device
 
     def wire(self, net, length):
         self.length[net] += abs(length)
@@ -154,13 +160,14 @@ def mirrored(cell, device, centre, y, stripes, gate, below, above, ledger, names
     right = [(image(net), direction) for net, direction in reversed(stripes)]
     right_pads = None if pads is None else [device.width - pad for pad in pads]
     finger(cell, device, centre - device.width / 2, y, right, (image(gate[0]), gate[1]), below, above, ledger, right_pads)
-    ledger.centres[names[0]] = (-centre, y)
-    ledger.centres[names[1]] = (centre, y)
+    ledger.place(names[0], device, -centre, y)
+    ledger.place(names[1], device, centre, y)
+    ledger.mirrors.append(names)
 
 
 def centred(cell, device, y, stripes, gate, below, above, ledger, name, pads=None):
     finger(cell, device, -device.width / 2, y, stripes, gate, below, above, ledger, pads)
-    ledger.centres[name] = (0.0, y)
+    ledger.place(name, device, 0.0, y)
 
 
 def riser(cell, net, x, low, high, ledger):
@@ -324,8 +331,15 @@ def draw(devices):
 
 
 def substrate_tie_rail(cell, net, y0, half):
-    substrate_tie(cell, -half, half, y0, y0 + 0.62)
-    return Rail(net, y0, y0 + 0.62)
+    """A substrate tie across the cell, its contacts placed symmetric about the axis."""
+    y1 = y0 + 0.62
+    box(cell, ACTIV, -half, y0, half, y1)
+    box(cell, PSD, -half - 0.03, y0 - 0.03, half + 0.03, y1 + 0.03)
+    box(cell, METAL1, -half, y0, half, y1)
+    steps = int((half - 0.2) / 0.36)
+    for step in range(-steps, steps + 1):
+        contact(cell, round(step * 0.36, 3), (y0 + y1) / 2)
+    return Rail(net, y0, y1)
 
 
 def main(out):
