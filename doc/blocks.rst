@@ -477,3 +477,79 @@ ones signoff notes as in no layout. The lane's configuration runs the same
 deck with the same single cell for its rows ``dac_full_scale``,
 ``dac_monotonic`` and ``dac_full_scale_temps``; there ``bias`` is a schematic
 cell of the configuration, so signoff reports those rows on the schematic.
+
+Drawn slicer
+------------
+
+One drawn ``slicer`` serves the data and error slicers of both detectors.
+``layout/slicer.py`` takes the kit's PCells as the summing node's script does
+and places them by hand about a vertical axis, and ``make layout`` writes
+``build/layout/slicer.gds``. The inputs ``inp``, ``inn``, ``thp``, ``thn`` and
+``clk`` leave at the bottom edge on Metal3, ``q`` and ``qb`` at the top, and
+``vdd`` and ``vss`` run as Metal3 straps up both sides, tying the rails
+together.
+
+.. image:: slicer_layout.png
+   :width: 300
+
+Bottom to top, the cell holds the main tail ``xmt``, the main pair, the
+``fn``/``fp`` channel, the auxiliary pair, the auxiliary tail ``xmta``, the
+``fn``/``fp`` reset row in its own well (``xm9``, ``xm10`` and the equaliser
+``xmeqf``), the latch nmos, the latch pmos with the ``on``/``op`` reset and
+equaliser, and the SR stage as one pmos row and one nmos row facing a shared
+channel. Each row faces a channel of horizontal Metal2 tracks, and every
+source, drain and gate contact drops straight onto its track on Metal1.
+
+Each pair is split into single fingers of 2 um and drawn A B B A, the first
+device outside (``xm1``, ``xm1a``) and the second inside (``xm2``, ``xm2a``), with
+a shorted dummy at each end of the row. The two pair rows face each other
+across the ``fn``/``fp`` channel, so both pairs' drains land on the same two
+tracks. The tails and both equalisers are centred on the axis. Every other
+device, the reset devices ``xm7`` to ``xm10`` among them, has its mirror image
+on the other side of the axis, with the mirror net (``on`` for ``op``, ``sb`` for ``rb``, ``q`` for ``qb``).
+In the SR stage each column is one inverter, its pmos and nmos sharing drain
+and gate tracks. Only the crossings that the circuit needs (``sb`` and ``rb``
+to the opposite output driver, ``q`` and ``qb`` to the opposite keeper) break
+the mirror, on tracks of equal span.
+
+The matched nets (``fn``/``fp``, ``on``/``op``, ``q``/``qb``, ``inp``/``inn``,
+``thp``/``thn``) lie on neighbouring tracks over the same span, and each wire of
+one runs on to the farther of the two tracks, so both nets of a pair carry
+exactly the same drawn length (``tests/test_slicer_layout.py`` checks it, with
+the mirror positions, the A B B A order and the schematic's widths). ``fn`` and
+``fp`` rise to the latch on mirrored Metal3 risers, as do ``on`` and ``op`` to
+the SR stage. The input tracks lie between vss shields, and a vss shield runs
+beside ``on``/``op`` in the SR channel, so neither net of a pair has a
+neighbour that the other lacks.
+
+Magic lists 50 devices (every finger, and the 4 dummies), which
+``tools/merge_parallel.py`` merges into the schematic's 32.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - area (bounding box)
+     - 914 um2 (18.1 by 50.6 um)
+   * - wiring capacitance on ``fn``, ``fp``
+     - 7.94 fF, 7.91 fF (3.09 fF of it between them)
+   * - wiring capacitance on ``on``, ``op``
+     - 8.30 fF, 8.27 fF (3.23 fF between them)
+   * - wiring capacitance on ``q``, ``qb``
+     - 7.11 fF, 7.33 fF
+   * - wiring capacitance on ``inp``, ``inn``
+     - 4.46 fF, 4.41 fF
+   * - wiring capacitance on ``thp``, ``thn``
+     - 4.89 fF, 4.98 fF
+   * - total wiring capacitance
+     - 87.1 fF
+
+The figures are from ``signoff run signoff/slicer.toml --only drc,lvs,pex`` on
+commit ac48de1 (``slicer.area_um2``, ``slicer.wiring_fF``), where DRC finds no
+violation and LVS matches 32 devices and 9 ports, and the capacitances are the
+sums of the capacitors on each net in ``build/extracted/slicer_merged.spice``
+from ``make extracted`` on the same commit, capacitance only.
+signoff/slicer.toml judges DRC, LVS and extraction of the cell, and a planted
+slip in the script (``tests/faults/slicer_aux_drains_crossed.patch``, the
+auxiliary pair's drains crossed) must fail its LVS.

@@ -1094,6 +1094,33 @@ A layout fault cannot reach a simulated row
   cal_feedthrough bench sees 109.8 LSB at tt (0.040 LSB without the fault, on
   the extracted block, run by hand).
 
+Drawn slicer
+------------
+
+Well taps and reset devices too close
+  The first drawing spread four ntap1 cells evenly over each vdd rail. Their
+  places fell off the 5 nm grid, and the two at the rail ends, under the
+  supply straps' via stacks, gave NBL.a errors. They now sit at 2 and 6 um
+  either side of the axis. The ``on`` reset pmos ``xm7`` stood 0.535 um from
+  the latch pmos, so the two PCells' pSD lay 0.175 um apart (pSD.b, 0.31 um).
+  It moved 0.2 um out.
+
+Input and latch nets with unequal neighbours
+  On the first clean drawing (commit f7de7e0) ``fn``/``fp`` had 7.80 and
+  7.77 fF of wiring and ``on``/``op`` 7.69 and 7.60 fF, but ``inp`` had 3.88 fF
+  against 3.12 fF on ``inn``, because the ``inp`` track lay beside the tail
+  node's (1.20 fF to ``sm`` against 0.41 fF for ``inn``). ``thn`` and ``thp``
+  were 4.42 and 3.55 fF for the same reason. The tail node moves at every
+  clock edge, so the difference would couple the clock into the summing node
+  differentially. The input tracks now lie between vss shields.
+  Moving the SR channel's tracks then put ``rb`` beside ``op`` alone (7.70 and
+  7.94 fF on ``on`` and ``op``), so a vss shield now runs beside ``on``/``op``
+  there too. Each wire of a matched net also runs on to the farther of its
+  pair's two tracks, which makes the drawn lengths exactly equal. On commit
+  ac48de1 ``inp``/``inn`` have 4.46 and 4.41 fF, ``thn``/``thp`` 4.98 and
+  4.89 fF, ``fn``/``fp`` 7.94 and 7.91 fF and ``on``/``op`` 8.30 and 8.27 fF
+  (extraction, capacitance only).
+
 Extraction merge and the dac bench
 ----------------------------------
 
