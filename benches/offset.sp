@@ -1,4 +1,14 @@
 * offset bench
+* The deck includes its own fixtures around the slicers, so that a configuration can
+* list slicer alone: the extracted summing node (build/extracted/summing_node_merged.spice,
+* written by make extracted), the dLev network (spice/dlev_dac.sp), the bias block
+* (spice/bias.sp) and the code drive (spice/held_register.sp, benches/code_tie.sp).
+* Where a configuration lists any of these as cells, its own netlist replaces the include.
+.include $ROOT/build/extracted/summing_node_merged.spice
+.include $ROOT/spice/dlev_dac.sp
+.include $ROOT/spice/bias.sp
+.include $ROOT/spice/held_register.sp
+.include $ROOT/benches/code_tie.sp
 .param robust_op=0
 .csparam supply={vdd}
 .csparam robust={robust_op}
@@ -22,8 +32,6 @@ csumn sumn 0 4f ; as csump
 
 * code registers, h2, h3 and h4 held at code 32 with a fixed sign, the DC tap's
 * storage nodes tied by its code under search
-.include $ROOT/spice/held_register.sp
-.include $ROOT/benches/code_tie.sp
 xh2_register 0 0 0 0 0 vdd vdd vdd vdd vdd vdd 0 0
 + h2_q0 h2_q1 h2_q2 h2_q3 h2_q4 h2_q5 h2_qb0 h2_qb1 h2_qb2 h2_qb3 h2_qb4 h2_qb5 vdd 0 held_register
 xh3_register 0 0 0 0 0 vdd vdd vdd vdd vdd vdd 0 0
