@@ -49,7 +49,7 @@ xdc_register dc_s0 dc_s1 dc_s2 dc_s3 dc_s4 dc_s5 dc_sb0 dc_sb1 dc_sb2 dc_sb3 dc_
 * the summer then settles with a time constant of about 0.1 ns. Reads 0.74 ns
 * after the stop give every sample the trim code of reads 1.24 ns after it,
 * with the residual within 6 uV at tt, 33 uV at ss and 3 uV at ff.
-.param first_read=7.04n settle=0.5n read_step={0.24n+settle}
+.param first_read=7.0n settle=0.5n read_step={0.24n+settle}
 .csparam first_read={first_read}
 .csparam read_step={read_step}
 
@@ -105,7 +105,6 @@ end
 
 * Vectors made after an analysis belong to its plot and vanish with the next
 * one, so every vector the search carries is made here first.
-let half = supply/2
 let middle = 0.75*supply
 let decisions = 7
 let span = 1.56
@@ -146,14 +145,17 @@ let below = 0
 let when = 0
 
 * Successive approximation on the injected differential inside one run: the
-* run stops as each falling clock edge ends, reads the decision from the SR
-* latch and sets the next level, since a reset and a new operating point for
-* every step cost most of the bench's time. The stop lands on the edge's own
-* breakpoint, where the time step restarts small anyway. A one means the
-* summer is above the threshold.
+* run stops as each falling clock edge begins, reads the decision from the
+* data slicer's latch nodes and sets the next level, since a reset and a new
+* operating point for every step cost most of the bench's time. The stop lands
+* on the edge's own breakpoint, where the time step restarts small anyway. A
+* one means the summer is above the threshold (on below op).
+* The SR stage is not read here. On the extracted slicer at ss its q crossed
+* VDD/2 only about 545 ps after the clock edge with 18 mV at the input, after
+* the falling edge, so a read of q took the previous decision.
 let tstop = first_read + 4*read_step + 0.1e-9
 set tstop = $&tstop
-stop when time > 1.04n
+stop when time > 1.0n
 tran 5p $tstop 0 20p
 
 * untrimmed summer at code 32 with nothing injected, from the operating point
@@ -163,9 +165,9 @@ let known[32] = 1
 let known_value[32] = untrimmed[0]
 
 while k lt decisions
-  let q = v(dq)[length(v(dq)) - 1]
+  let q = v(xdata.op)[length(v(xdata.op)) - 1] - v(xdata.on)[length(v(xdata.on)) - 1]
   let level[k] = x
-  if q gt half
+  if q gt 0
     let answer[k] = 1
     let hi = x
   else
@@ -183,7 +185,7 @@ while k lt decisions
   let k = k + 1
   if k lt decisions
     delete all
-    let next = 1.04e-9 + k*1e-9
+    let next = 1.0e-9 + k*1e-9
     stop when time > $&next
     resume
   end
