@@ -84,7 +84,8 @@ class Channel:
         self.taps = {net: [] for net in self.y}
 
     def tap(self, cell, net, x, top=2, reach=None):
-        """A via onto the track of net (a shield is named net:place). Returns where a wire
+        """A via from the metal below top onto the track of net (a shield is named
+        net:place). Returns where a wire
         arriving in direction reach must end: a matched net's wire runs on to its mate's
         track when that lies farther, so both nets of a pair carry the same metal."""
         if net not in self.y:
@@ -93,7 +94,7 @@ class Channel:
                 if rail.net == net:
                     return rail.tap(cell, net, x)
             raise ValueError(f"no track for {net}")
-        via(cell, x, self.y[net], 1 if top == 2 else 2, top if top > 2 else 2)
+        via(cell, x, self.y[net], top - 1, top)
         self.taps[net].append(x)
         ends = [self.y[net]]
         for pair in MATCHED:
@@ -176,9 +177,8 @@ def riser(cell, net, x, low, high, ledger):
         low = low.tap(cell, net, x, top=3, reach=DOWN)
     if isinstance(high, Channel):
         high = high.tap(cell, net, x, top=3, reach=UP)
-    bottom, top = low, high
-    box(cell, METAL3, x - 0.15, bottom, x + 0.15, top)
-    ledger.wire(net, top - bottom)
+    box(cell, METAL3, x - 0.15, low, x + 0.15, high)
+    ledger.wire(net, high - low)
 
 
 def ntap_rail(cell, devices, net, y0, x0, x1):
@@ -199,7 +199,7 @@ def draw(devices):
     # dummy at each end. The drains face the fn/fp channel between the two pair rows.
     a, b, dummy = 2.4, 0.8, 4.0
     half = 9.0
-    rails, channels, tracks = [], [], {}
+    rails = []
 
     # main tail
     bottom = substrate_tie_rail(cell, "vss", 0.0, half)
