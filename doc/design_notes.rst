@@ -1121,6 +1121,107 @@ Input and latch nets with unequal neighbours
   4.89 fF, ``fn``/``fp`` 7.94 and 7.91 fF and ``on``/``op`` 8.30 and 8.27 fF
   (extraction, capacitance only).
 
+Offset decisions read from the latch nodes
+  The offset deck read each decision from the data slicer's q at the stop
+  that ends the falling clock edge, 540 ps after the rising one. On the
+  extracted slicer at ss q crossed VDD/2 about 545 ps after the edge with
+  18 mV at the summer (ss sample 5), so the search took the previous decision
+  and 28 of the 30 samples ended on one of two thresholds (untrimmed offsets
+  within 0.1 mV of 0.4 or 24.9 mV). The deck now stops as the
+  falling edge begins and reads the sign of ``op`` less ``on``, which the SR
+  stage only copies. On the schematic at ss the old read had been late too
+  for the decisions next to the threshold: 10 of 30 samples now end one step
+  of the search (0.77 mV) lower, and the worst residual stays 2.92 mV. At tt
+  and ff no schematic sample moved by 10 uV. On the extracted slicer at tt
+  (the lane configuration's offset bench, which now runs the same netlist)
+  samples 2 and 3 moved by one step, residuals 1.55 and 2.35 mV before and
+  2.24 and 2.60 mV after. The search costs the same, 58,606 Newton iterations
+  for 30 samples at tt against 58,615. Runs: ``signoff sim signoff/slicer.toml
+  offset --samples 30`` at each corner with the deck of commit 0d691e3
+  (before) and of 62e49fe (after), and ``signoff sim signoff/lane.toml offset
+  --corner tt --samples 3`` with both decks in 62e49fe's tree.
+
+Slicer rows on the schematic and the extraction
+  The slicer configuration's own rows, from ``signoff sim signoff/slicer.toml
+  BENCH --corner C``, with ``--schematic`` for the first figure of each pair
+  (the summing node is extracted in both). The offset rows ran on commit
+  62e49fe with 30 mismatch samples, the others on 0d691e3, whose resolve and
+  kickback decks are the same.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Figure (limit)
+       - tt
+       - ss
+       - ff
+     * - worst residual offset, mV (12)
+       - 3.24, 2.76
+       - 2.92, 3.23
+       - 3.49, 3.42
+     * - sigma of the untrimmed offset, mV (16)
+       - 12.68, 15.96
+       - 12.72, 16.42
+       - 13.22, 16.30
+     * - time to resolve 1 mV, ps (150)
+       - 214.3, 235.7
+       - 299.7, 318.3
+       - 153.1, 162.7
+     * - kickback left at the next edge, mV (1.6)
+       - 0.039, 0.131
+       - 0.064, 0.156
+       - 0.010, 0.035
+     * - kickback in the aperture, mV
+       - 2.32, 2.06
+       - 1.76, 1.66
+       - 2.80, 2.48
+     * - clock to q with 1 mV, ps
+       - 356.7, none
+       - 499.8, none
+       - 252.5, none
+
+  The extracted slicer decides both 1 mV inputs the same way (see the next
+  entry), so its q does not move and clock to q is not printed.
+
+Systematic offset of the drawn slicer
+  The extracted slicer's threshold sits at -5.9 mV of differential input at
+  tt with no mismatch, against +0.02 mV for the schematic (bisection of the
+  input in a copy of the resolve deck). It comes from the wiring's coupling
+  capacitors, not from the devices: without them the threshold is the
+  schematic's. The latch and integration nodes couple unequally to their
+  neighbours. ``clk`` has 0.20 fF to ``on`` and 0.32 fF to ``op``, ``fp``
+  has 0.26 fF to ``on`` where ``fn`` has 0.11 fF to ``op``, and ``fn`` and
+  ``fp`` differ by 0.1 to 0.3 fF in what they see of ``vss``, ``vdd``, ``sm``
+  and ``sa``. Made equal alone, the clock's pair moves the threshold to
+  +1.0 mV and the cross pair to -0.7 mV, both together to +6.2 mV, so each
+  is worth about 6 mV and the rest pulls the other way. The DC trim absorbs
+  the shift (about two codes). Over the 30 offset samples at tt the
+  capacitors move the untrimmed offset's mean by -5.1 mV and its sigma from
+  14.46 to 15.96 mV, with the same mismatch draws (the run's decks rerun by
+  hand with the capacitors taken out). With each net's wiring lumped to
+  ground the sigma is 14.53 mV. A coupling worth 1.5 mV of sigma at tt is
+  about what takes the row past 16 mV at ss and ff, where it was not
+  separated. The rest of the difference from the schematic
+  cannot be separated from the draws, which change with the netlist. At tt
+  seeds 1, 2 and 3 give 15.96, 13.39 and 15.08 mV extracted against 12.68,
+  12.11 and 9.99 mV on the schematic. The row stays open until the coupling
+  is made symmetric.
+
+Resolution time over the plan's budget
+  The plan budgets 150 ps to resolve 1 mV at ss. The resolve deck times from
+  the clock pin's VDD/2 crossing until ``on`` and ``op`` are VDD/2 apart,
+  with 1 mV from a 310 ohm, 170 fF source (the summer's output impedance at
+  1 GHz from an ac run of the extracted summing node). The schematic takes
+  214 ps at tt and 300 ps at ss. At ss ``fn`` and ``fp`` are down to 80 mV
+  within 60 ps of the edge, when the latch nodes are only 1.8 mV apart, and
+  from there the difference grows by 1.6 times every 20 ps, a regeneration
+  time constant of about 42 ps (30 ps at tt). Another decade of input takes
+  about 66 ps off at tt (146 ps for 10 mV, 82 ps for 100 mV). Meeting 150 ps
+  at ss needs a regeneration about 2.7 times faster, or more gain ahead of the
+  latch. Input capacitance plays no part: with 1 fF in place of the 170 fF
+  the time was 216 ps at tt. The extraction adds 10 to 21 ps. The row is not
+  met yet.
+
 Extraction merge and the dac bench
 ----------------------------------
 
