@@ -1144,9 +1144,8 @@ Offset decisions read from the latch nodes
 Slicer rows on the schematic and the extraction
   The slicer configuration's own rows, from ``signoff sim signoff/slicer.toml
   BENCH --corner C``, with ``--schematic`` for the first figure of each pair
-  (the summing node is extracted in both). The offset rows ran on commit
-  62e49fe with 30 mismatch samples, the others on 0d691e3, whose resolve and
-  kickback decks are the same.
+  (the summing node is extracted in both), on commit 4f314f5 (the offset rows
+  on 62e49fe, with 30 mismatch samples). The decks are the same in both.
 
   .. list-table::
      :header-rows: 1
