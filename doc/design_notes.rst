@@ -1182,29 +1182,36 @@ Slicer rows on the schematic and the extraction
   The extracted slicer decides both 1 mV inputs the same way (see the next
   entry), so its q does not move and clock to q is not printed.
 
-Systematic offset of the drawn slicer
+Systematic offset and offset spread of the drawn slicer
   The extracted slicer's threshold sits at -5.9 mV of differential input at
   tt with no mismatch, against +0.02 mV for the schematic (bisection of the
   input in a copy of the resolve deck). It comes from the wiring's coupling
   capacitors, not from the devices: without them the threshold is the
-  schematic's. The latch and integration nodes couple unequally to their
-  neighbours. ``clk`` has 0.20 fF to ``on`` and 0.32 fF to ``op``, ``fp``
-  has 0.26 fF to ``on`` where ``fn`` has 0.11 fF to ``op``, and ``fn`` and
-  ``fp`` differ by 0.1 to 0.3 fF in what they see of ``vss``, ``vdd``, ``sm``
-  and ``sa``. Made equal alone, the clock's pair moves the threshold to
-  +1.0 mV and the cross pair to -0.7 mV, both together to +6.2 mV, so each
-  is worth about 6 mV and the rest pulls the other way. The DC trim absorbs
-  the shift (about two codes). Over the 30 offset samples at tt the
-  capacitors move the untrimmed offset's mean by -5.1 mV and its sigma from
-  14.46 to 15.96 mV, with the same mismatch draws (the run's decks rerun by
-  hand with the capacitors taken out). With each net's wiring lumped to
-  ground the sigma is 14.53 mV. A coupling worth 1.5 mV of sigma at tt is
-  about what takes the row past 16 mV at ss and ff, where it was not
-  separated. The rest of the difference from the schematic
-  cannot be separated from the draws, which change with the netlist. At tt
-  seeds 1, 2 and 3 give 15.96, 13.39 and 15.08 mV extracted against 12.68,
-  12.11 and 9.99 mV on the schematic. The row stays open until the coupling
-  is made symmetric.
+  schematic's, and with every mirrored pair of them made equal it is 0.0 mV.
+  The latch and integration nodes couple unequally to their neighbours.
+  ``clk`` has 0.20 fF to ``on`` and 0.32 fF to ``op``, ``fp`` has 0.26 fF to
+  ``on`` where ``fn`` has 0.11 fF to ``op``, and ``fn`` and ``fp`` differ by
+  0.1 to 0.3 fF in what they see of ``vss``, ``vdd``, ``sm`` and ``sa``. Made
+  equal alone, the clock's pair moves the threshold to +1.0 mV and the cross
+  pair to -0.7 mV, both together to +6.2 mV, so each is worth about 6 mV and
+  the rest pulls the other way. The DC trim absorbs the shift (about two
+  codes).
+
+  The untrimmed offset's sigma grows on the extraction for another reason.
+  We reran the 30 ss samples of the slicer configuration by hand, with the
+  same mismatch draws and the slicer's wiring changed. The sigma is 14.63 mV
+  with no wiring capacitance, 16.42 mV as extracted and 16.49 mV with every
+  mirrored pair made equal, so the asymmetry plays no part there. What does
+  is the capacitance between the two wires of each matched pair, 3.1 fF from
+  ``fn`` to ``fp`` and 3.2 fF from ``on`` to ``op``, which a differential
+  signal sees twice. Put to ground instead, each side keeping its total, it
+  brings the sigma to 14.97 mV (15.12 and 15.23 mV for either pair alone).
+  A vss shield between the two wires of each pair would do the same in the
+  drawing. At tt the same draws give 14.46 mV without wiring and 15.96 mV as
+  extracted. The rest of the difference from the schematic cannot be told
+  from the draws, which change with the netlist: at tt seeds 1, 2 and 3 give
+  15.96, 13.39 and 15.08 mV extracted against 12.68, 12.11 and 9.99 mV on the
+  schematic. The sigma row misses at ss and ff until the pairs are shielded.
 
 Resolution time over the plan's budget
   The plan budgets 150 ps to resolve 1 mV at ss. The resolve deck times from
