@@ -2411,3 +2411,154 @@ cores) failed twice, and both were mended before the run on 289cea1.
   where a row goes from met to missed with a value. The bench now prints the
   h2 table's fall (``h2_table_fall_mv``) and exits normally, and the fault
   is aimed at our own row ``h2_table_falls`` on that figure.
+
+Slicer resolution at ss
+-----------------------
+
+The plan's Blocks table gives the slicer 150 ps to resolve 1 mV at ss. On
+the schematic of commit 9434b33 the ``resolve`` row of signoff/slicer.toml
+reads 214.3 ps at tt, 299.7 ps at ss and 153.1 ps at ff, so it is missed at
+every corner. We probed the latch in the resolve bench at ss, worked out what
+any sizing of this topology can reach, and tried three sizings. None comes
+near 150 ps, and spice/slicer.sp is left as it was.
+
+Where the 300 ps go
+  Sixty picoseconds after the clock's VDD/2 crossing ``fn`` and ``fp`` are
+  down, the latch nMOS are on, and the 1 mV input has put 1.8 mV between
+  ``on`` and ``op`` (common mode 0.72 V). The other 240 ps are regeneration
+  from 1.8 mV to 577 mV, 5.8 time constants of 42 ps. At the metastable point
+  ``on`` and ``op`` sit at 0.53 V with ``fn`` at 8 mV, and each side carries
+  only 23 uA: the latch nMOS has 63 mV of overdrive (gm 0.28 mS), the pMOS
+  gm is 0.19 mS, so each node carries about 20 fF. The same latch devices
+  cross-coupled with no other load regenerate with 32 ps at ss (30 ps at the
+  best nMOS to pMOS ratio, 22 ps at tt), so the SR inverters, the precharge
+  and equaliser devices and the stack under the latch add the remaining
+  quarter. The auxiliary pair's common-mode current, which dilutes the main
+  pair's differential during integration, costs nothing measurable: with its
+  tail cut to 0.3 um the bench read 305 ps.
+
+What is within reach
+  Even with the bare latch's 30 ps, 60 ps of integration and 1.8 mV at the
+  start give 60 + 30 x 5.8 = 234 ps. Resolving in 150 ps at ss needs either
+  a time constant of 15 ps, half what the kit's low-voltage devices give at
+  1.14 V and 125 C at any width, or about 30 mV on ``on``/``op`` when
+  regeneration starts, a gain of 30 ahead of the latch that this topology
+  has no stage for. Latch widths from 1 to 3 um (nMOS) and 2 to 6 um (pMOS)
+  all read between 292 and 430 ps at ss. A 6 um nMOS read 354 ps, and 9 um
+  nMOS with 6 um pMOS kept its previous decision against the 1 mV.
+
+The three attempts each add one idea to the one before:
+
+1. faster integration: tails ``xmt`` and ``xmta`` 8 to 16 um
+2. more current at the trip point: latch pMOS ``xm5`` and ``xm6`` 2 to 3 um
+3. lighter load on ``on``/``op``: SR inverter inputs ``xm11``/``xm13`` 1 to
+   0.8 um and ``xm12``/``xm14`` 0.5 to 0.4 um
+
+All figures are on the schematic, from ``signoff sim signoff/slicer.toml
+BENCH --corner C --schematic`` with the attempt's sizes in spice/slicer.sp
+(offset rows with 30 samples). Clock to q for 50 mV is the resolve deck
+with 25 mV a side in place of 0.5 mV. The input capacitance is read from an
+ac run at 1 GHz on ``inp`` with the clock held low (tracking) and held high
+with 20 mV applied (decided), the clock pin's with the clock low, and the
+supply current from the resolve deck with the slicer on a supply of its own,
+averaged over its two timed periods at 1 GHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Now
+     - 1
+     - 2
+     - 3
+   * - resolve at tt, ss, ff (ps)
+     - 214.3, 299.7, 153.1
+     - 210.1, 294.4, 148.9
+     - 203.3, 286.6, 144.3
+     - 199.0, 281.4, 141.1
+   * - regeneration time constant at ss (ps)
+     - 42.3
+     - 42.1
+     - 39.3
+     - 38.3
+   * - clock to q for 50 mV at tt, ss, ff (ps)
+     - 256.2, 355.2, 185.7
+     - 252.1, 349.7, 181.6
+     - 256.4, 356.1, 184.7
+     - 267.7, 371.3, 192.5
+   * - kickback residue at tt, ss, ff (mV, at most 1.6)
+     - 0.039, 0.064, 0.010
+     - 0.111, 0.088, 0.099
+     - 0.111, 0.089, 0.099
+     - 0.111, 0.088, 0.097
+   * - worst residual offset at tt, ss, ff (mV, at most 12)
+     - 3.24, 2.92, 3.49
+     - 3.25, 2.92, 3.49
+     - 3.25, 2.77, 3.49
+     - 3.25, 2.77, 3.49
+   * - untrimmed offset sigma at tt, ss, ff (mV, at most 16)
+     - 12.68, 12.72, 13.22
+     - 12.79, 12.76, 13.24
+     - 12.77, 12.86, 13.29
+     - 12.72, 12.84, 13.29
+   * - input capacitance at tt, clock low and high (fF)
+     - 3.88, 6.94
+     - 4.00, 6.97
+     - 4.00, 6.98
+     - 4.00, 6.98
+   * - clock pin capacitance at tt (fF)
+     - 21.9
+     - 34.6
+     - 34.6
+     - 34.6
+   * - supply current at tt, 50 mV and 1 mV inputs (uA)
+     - 129.7, 140.2
+     - 134.8, 145.4
+     - 137.6, 149.1
+     - 137.1, 147.8
+
+Four slicers draw 0.62 mW at tt now (50 mV inputs, 0.67 mW with 1 mV) and
+0.66 mW (0.72 mW) with attempt 2, inside their 0.8 mW. Attempt 2 is the best
+that holds every figure, so the lane's fbtiming bench was run on it at ss
+and ff, on the extracted summing node with the schematic slicer (lane.toml
+with the slicer's layout keys taken out, since ``--schematic`` also swaps
+in the summing node's schematic, whose nodes the deck's nodesets don't
+name).
+
+.. list-table::
+   :header-rows: 1
+
+   * - fbtiming figure
+     - Now, ss
+     - Attempt 2, ss
+     - Now, ff
+     - Attempt 2, ff
+   * - ``h2_settle_ps``
+     - 934.8
+     - 934.5
+     - 607.6
+     - 618.7
+   * - ``h3_settle_ps``
+     - 762.9
+     - 772.1
+     - 628.2
+     - 639.3
+   * - ``h4_settle_ps``
+     - 793.9
+     - 801.9
+     - 650.7
+     - 666.5
+   * - ``aperture_guard_ps``
+     - 218.6
+     - 222.3
+     - 118.0
+     - 117.1
+
+Attempt 2 gains 13 ps at ss (4%), well short of the 150 ps and well inside
+the 10 to 50% that the drawn cell adds. For that it triples the kickback at
+tt, puts 13 fF more on each slicer's clock, and makes h3 and h4 settle 8 to
+9 ps later at ss without moving h2, so it is not taken. Attempt 3 buys 5 ps
+more with 15 ps of clock to q at ss, which h2 pays in full. The ``resolve``
+row therefore stays open at every corner. For h2 the larger lever is the SR
+stage rather than the latch: with 50 mV at ss ``on`` and ``op`` are VDD/2
+apart 136 ps after the clock, and q follows 220 ps later.
