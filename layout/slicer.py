@@ -27,17 +27,46 @@ DEVICES = {
 }
 
 # each net and its mirror image about the axis
-MIRROR = {"on": "op", "fn": "fp", "sb": "rb", "sbb": "rbb", "q": "qb", "vdd": "vdd", "vss": "vss", "clk": "clk"}
+MIRROR = {"on": "op", "fn": "fp", "sb": "rb", "sbb": "rbb", "q": "qb", "sm": "sa", "vdd": "vdd", "vss": "vss", "clk": "clk"}
 MIRROR.update({value: key for key, value in MIRROR.items()})
 
 # matched pairs: the same drawn length, on neighbouring tracks
-MATCHED = (("fn", "fp"), ("on", "op"), ("inp", "inn"), ("thn", "thp"), ("q", "qb"))
+MATCHED = (("fn", "fp"), ("on", "op"), ("inp", "inn"), ("thn", "thp"))
 
 UP, DOWN = 1, -1
-STRAPS = {"vss": 8.6, "vdd": 7.8}
 # the gate's poly bar and contact, measured from the active's edge
 BAR = (0.15, 0.48)
 PAD = 0.315
+
+# floorplan, as distances from the axis (um)
+HALF = 7.4
+STRAPS = {"vss": 7.1, "vdd": 6.4}
+TAPS = (-6.0, -2.0, 2.0, 6.0)
+TAIL = 2.745
+# both pairs in one row, outward from the axis: name, drain, source, gate, centre
+PAIRS = (("xm1a", "fn", "sa", "thn", 0.6), ("xm2", "fp", "sm", "inn", 1.8),
+         ("xm2a", "fp", "sa", "thp", 3.0), ("xm1", "fn", "sm", "inp", 4.2))
+DUMMY = 5.4
+LATCH = 2.055
+LATCHP = 1.365
+RESET = 3.0
+RESETF = 4.11
+# SR stage, outward from the axis: centre, device, drain, gate and names left and right.
+# Each output driver takes its gates from its own side (xm15 from sbb, xm18 from sb), so
+# only q and qb cross the axis. The drivers' pmos and nmos sit one stripe apart, since
+# their drains differ.
+SR_PMOS = ((1.2, "invp", "sb", "on", ("xm11", "xm13")), (2.4, "invp", "sbb", "sb", ("xm23", "xm25")),
+           (4.25, "drivep", "q", "sbb", ("xm15", "xm17")), (5.65, "invp", "q", "qb", ("xm19", "xm21")))
+SR_NMOS = ((1.2, "invn", "sb", "on", ("xm12", "xm14")), (2.4, "invn", "sbb", "sb", ("xm24", "xm26")),
+           (3.74, "driven", "qb", "sb", ("xm18", "xm16")), (5.65, "invn", "q", "qb", ("xm20", "xm22")))
+# inverters whose gates one poly strip joins across the channel, and the side of its contact
+SHARED = {1.2: UP, 2.4: DOWN, 5.65: DOWN}
+SR_TRACKS = [("on", "op"), ("sbb", "rbb"), "q", "qb", ("sb", "rb")]
+FAST = 0.6
+WIDE = 0.9
+RISER = 1.455
+OUTPUT = 4.25
+INPUTS = (4.455, 3.255)
 
 
 class Ledger:
@@ -62,6 +91,7 @@ class Rail:
 
     def __init__(self, net, y0, y1):
         self.net, self.y0, self.y1 = net, y0, y1
+        self.nets = {net}
 
     def tap(self, cell, net, x, reach=None):
         if net != self.net:
@@ -82,6 +112,14 @@ class Channel:
                 self.y[net] = bottom + index * pitch
         self.bottom, self.top = bottom, bottom + (len(tracks) - 1) * pitch
         self.taps = {net: [] for net in self.y}
+
+    def stretch(self, net, x):
+        """Runs the track of net over x, without a via."""
+        self.taps[net].append(x)
+
+    @property
+    def nets(self):
+        return set(self.y) | {rail.net for rail in self.rails}
 
     def tap(self, cell, net, x, top=2, reach=None):
         """A via from the metal below top onto the track of net (a shield is named
@@ -133,6 +171,8 @@ def finger(cell, device, x, y, stripes, gate, below, above, ledger, pads=None):
         box(cell, METAL1, x + stripe[0][0], edge, x + stripe[1][0], target)
         ledger.wire(net, target - edge)
 
+    if gate is None:
+        return
     net, direction = gate
     if pads is None:
         places = [middle for (_, way), middle in zip(stripes, middles) if way != direction]
@@ -160,7 +200,8 @@ def mirrored(cell, device, centre, y, stripes, gate, below, above, ledger, names
     image = (lambda net: MIRROR[net]) if swap else (lambda net: net)
     right = [(image(net), direction) for net, direction in reversed(stripes)]
     right_pads = None if pads is None else [device.width - pad for pad in pads]
-    finger(cell, device, centre - device.width / 2, y, right, (image(gate[0]), gate[1]), below, above, ledger, right_pads)
+    right_gate = None if gate is None else (image(gate[0]), gate[1])
+    finger(cell, device, centre - device.width / 2, y, right, right_gate, below, above, ledger, right_pads)
     ledger.place(names[0], device, -centre, y)
     ledger.place(names[1], device, centre, y)
     ledger.mirrors.append(names)
@@ -181,10 +222,23 @@ def riser(cell, net, x, low, high, ledger):
     ledger.wire(net, high - low)
 
 
+class Join:
+    """Plain Metal1 up or down to a height, for a stripe that meets another stripe in its
+    column instead of a track."""
+
+    def __init__(self, nets, y):
+        self.nets, self.y = set(nets), y
+
+    def tap(self, cell, net, x, top=2, reach=None):
+        if net not in self.nets:
+            raise ValueError(f"{net} does not join here")
+        return self.y
+
+
 def ntap_rail(cell, devices, net, y0, x0, x1):
-    """A Metal1 strip over four ntap1 cells, 1 um wide for NBL.a and clear of the straps."""
+    """A Metal1 strip over ntap1 cells, 1 um wide for NBL.a."""
     tap = devices["ntap"]
-    for centre in (-6.0, -2.0, 2.0, 6.0):
+    for centre in TAPS:
         tap.place(cell, centre - 0.5, y0)
     box(cell, METAL1, x0, y0 + 0.03, x1, y0 + 0.97)
     return Rail(net, y0 + 0.03, y0 + 0.97)
@@ -194,123 +248,108 @@ def draw(devices):
     """The slicer as a gdstk cell, with the ledger of its wiring."""
     cell, ledger = gdstk.Cell("slicer"), Ledger()
     pair, tail = devices["pair"], devices["tail"]
-
-    # Every pair finger is 1.6 um from the next, A B B A about the axis with a shorted
-    # dummy at each end. The drains face the fn/fp channel between the two pair rows.
-    a, b, dummy = 2.4, 0.8, 4.0
-    half = 9.0
     rails = []
 
-    # main tail
-    bottom = substrate_tie_rail(cell, "vss", 0.0, half)
+    # tails, mirrored about the axis, sm left and sa right
+    bottom = substrate_tie_rail(cell, "vss", 0.0, HALF)
     rails.append(bottom)
     y = bottom.y1 + 0.8
-    # The inputs lie between vss shields, so each sees the same neighbours and neither
-    # couples more to the tail node than the other.
-    c1 = Channel(y + tail.height + 0.85, ["clk", "sm", "vss:low", "inp", "inn", "vss:high"])
-    centred(cell, tail, y, [("vss", DOWN), ("sm", UP), ("vss", DOWN)], ("clk", UP), bottom, c1, ledger, "xmt")
+    # Each input track has a shield on its far side, so inp and inn (and thp and thn)
+    # see the same neighbours; sm and sa sit either side of the clock.
+    c1 = Channel(y + tail.height + 0.85, ["vss:a", "sm", "clk", "sa", "vss:b", "inp", "inn", "vss:c", "thp", "thn", "vss:d"])
+    mirrored(cell, tail, TAIL, y, [("vss", DOWN), ("sm", UP), ("vss", DOWN)], ("clk", UP), bottom, c1, ledger, ("xmt", "xmta"))
 
-    # main pair, drains up; dummies straight down to the rail
+    # One row holds both pairs, each A B B A about the axis, with a shorted dummy at each
+    # end. All drains face the fn/fp channel, right under the latch.
     y = c1.top + 0.9
-    c2 = Channel(y + pair.height + 0.6, ["fn", "fp"])
-    mirrored(cell, pair, a, y, [("fn", UP), ("sm", DOWN)], ("inp", DOWN), c1, c2, ledger, ("xm1.left", "xm1.right"), swap=False)
-    mirrored(cell, pair, b, y, [("fp", UP), ("sm", DOWN)], ("inn", DOWN), c1, c2, ledger, ("xm2.left", "xm2.right"), swap=False)
-    mirrored(cell, pair, dummy, y, [("vss", DOWN), ("vss", DOWN)], ("vss", DOWN), bottom, bottom, ledger,
-             ("dummy.main.left", "dummy.main.right"), swap=False, pads=[-0.4])
+    c2 = Channel(y + pair.height + 0.6, ["fn", "fp"], pitch=WIDE)
+    for name, net, source, gate, centre in PAIRS:
+        mirrored(cell, pair, centre, y, [(net, UP), (source, DOWN)], (gate, DOWN), c1, c2, ledger,
+                 (f"{name}.left", f"{name}.right"), swap=False)
+    mirrored(cell, pair, DUMMY, y, [("vss", DOWN), ("vss", DOWN)], ("vss", DOWN), bottom, bottom, ledger,
+             ("dummy.left", "dummy.right"), swap=False, pads=[-0.4])
+    for x in (-DUMMY - 0.255, -DUMMY + 0.255, DUMMY - 0.255, DUMMY + 0.255):
+        for shield in ("vss:a", "vss:b", "vss:c", "vss:d"):
+            c1.tap(cell, shield, x)
+    # sa as long as sm
+    for x in c1.taps["sm"]:
+        c1.stretch("sa", x)
 
-    # auxiliary pair, its mirror image in y
+    # latch nmos, with the fn/fp equaliser between its halves in a well of its own
+    latchn, latchp, reset, resetf = devices["latchn"], devices["latchp"], devices["reset"], devices["resetf"]
     y = c2.top + 0.6
-    c3 = Channel(y + pair.height + 0.85, ["vss:low", "thp", "thn", "vss:high", "sa", "clk"])
-    mirrored(cell, pair, a, y, [("fn", DOWN), ("sa", UP)], ("thn", UP), c2, c3, ledger, ("xm1a.left", "xm1a.right"), swap=False)
-    mirrored(cell, pair, b, y, [("fp", DOWN), ("sa", UP)], ("thp", UP), c2, c3, ledger, ("xm2a.left", "xm2a.right"), swap=False)
-    dummy_y = y
+    latch_top = y + latchn.height
+    c5 = Channel(latch_top + 0.85, ["on", "op"], pitch=WIDE)
+    p1 = c5.top + 0.9
+    mirrored(cell, latchn, LATCH, y, [("fn", DOWN), ("on", UP), ("fn", DOWN)], ("op", UP), c2, c5, ledger, ("xm3", "xm4"), pads=[0.15])
+    gate = y + resetf.height + PAD
+    centred(cell, resetf, y, [("fn", DOWN), ("fp", DOWN)], ("clk", UP), c2, Join(("clk",), gate + 0.1), ledger, "xmeqf", pads=[resetf.width / 2])
+    via(cell, 0.0, gate + 0.1, 1, 3)
+    well_bottom = p1 - 0.31
+    box(cell, NWELL, -resetf.width / 2 - 0.31, y - 0.31, resetf.width / 2 + 0.31, well_bottom)
 
-    # auxiliary tail
-    y = c3.top + 0.9
-    middle = substrate_tie_rail(cell, "vss", y + tail.height + 0.8, half)
-    rails.append(middle)
-    centred(cell, tail, y, [("vss", UP), ("sa", DOWN), ("vss", UP)], ("clk", DOWN), c3, middle, ledger, "xmta")
-    mirrored(cell, pair, dummy, dummy_y, [("vss", UP), ("vss", UP)], ("vss", UP), middle, middle, ledger,
-             ("dummy.aux.left", "dummy.aux.right"), swap=False, pads=[-0.4])
-
-    # shields onto the dummies' stubs
-    for channel in (c1, c3):
-        for x in (-dummy - 0.255, -dummy + 0.255, dummy - 0.255, dummy + 0.255):
-            channel.tap(cell, "vss:low", x)
-            channel.tap(cell, "vss:high", x)
-
-    # fn/fp reset, in a well of its own under the latch
-    low_vdd = ntap_rail(cell, devices, "vdd", middle.y1 + 1.2, -half, half)
-    rails.append(low_vdd)
-    reset_clk = Channel(low_vdd.y1 + 0.6, ["clk"], rails=[low_vdd])
-    y = reset_clk.top + 0.9
-    resetf = devices["resetf"]
-    c4 = Channel(y + resetf.height + 0.6, ["fn", "fp"])
-    centred(cell, resetf, y, [("fn", UP), ("fp", UP)], ("clk", DOWN), reset_clk, c4, ledger, "xmeqf", pads=[resetf.width / 2])
-    mirrored(cell, resetf, 1.655, y, [("fn", UP), ("vdd", DOWN)], ("clk", DOWN), reset_clk, c4, ledger, ("xm9", "xm10"))
-    box(cell, NWELL, -half, low_vdd.y0 - 0.3, half, y + resetf.height + 0.31)
-
-    # latch nmos
-    latchn, latchp, reset = devices["latchn"], devices["latchp"], devices["reset"]
-    y = c4.top + 0.6
-    c5 = Channel(y + latchn.height + 0.85, ["on", "op"])
-    mirrored(cell, latchn, 1.4, y, [("fn", DOWN), ("on", UP), ("fn", DOWN)], ("op", UP), c4, c5, ledger, ("xm3", "xm4"))
-
-    # latch pmos, on/op reset and equaliser
-    y = c5.top + 0.9
-    row_top = y + max(latchp.height, reset.height)
+    # latch pmos row: on/op equaliser, latch pmos, on/op reset and the fn/fp reset, whose
+    # drains drop past the latch to the fn/fp tracks
+    row_top = p1 + max(latchp.height, resetf.height, reset.height)
     c6 = Channel(row_top + 0.85, ["clk"])
-    high_vdd = ntap_rail(cell, devices, "vdd", c6.top + 0.5, -half, half)
+    high_vdd = ntap_rail(cell, devices, "vdd", c6.top + 0.5, -HALF, HALF)
     c6.rails.append(high_vdd)
     rails.append(high_vdd)
-    mirrored(cell, latchp, 1.4, y, [("vdd", UP), ("on", DOWN), ("vdd", UP)], ("op", DOWN), c5, high_vdd, ledger, ("xm5", "xm6"))
-    mirrored(cell, reset, 3.2, y, [("vdd", UP), ("on", DOWN)], ("clk", UP), c5, c6, ledger, ("xm7", "xm8"))
-    centred(cell, reset, y, [("on", DOWN), ("op", DOWN)], ("clk", UP), c5, c6, ledger, "xmeq", pads=[reset.width / 2])
-    well_bottom = y - 0.31
+    centred(cell, reset, p1, [("on", DOWN), ("op", DOWN)], ("clk", UP), c5, c6, ledger, "xmeq", pads=[reset.width / 2])
+    mirrored(cell, latchp, LATCHP, p1, [("vdd", UP), ("on", DOWN), ("vdd", UP)], ("op", DOWN), c5, high_vdd, ledger, ("xm5", "xm6"), pads=[1.17])
+    mirrored(cell, reset, RESET, p1, [("on", DOWN), ("vdd", UP)], ("clk", UP), c5, c6, ledger, ("xm7", "xm8"))
+    mirrored(cell, resetf, RESETF, p1, [("vdd", UP), ("fn", DOWN)], ("clk", UP), c2, c6, ledger, ("xm9", "xm10"))
+    edge = RESETF + resetf.width / 2 + 0.18
+    box(cell, PSD, -edge, p1 - 0.3, edge, row_top + 0.3)
 
-    # SR stage: pmos row on the upper vdd rail, nmos row under the top vss rail, each column
-    # an inverter whose pmos and nmos share the channel between them
+    # SR stage: pmos row on the vdd rail, nmos row under the top vss rail, facing a shared
+    # channel
     invp, invn, drivep, driven = devices["invp"], devices["invn"], devices["drivep"], devices["driven"]
     y = high_vdd.y1 + 0.5
     pmos_top = y + max(invp.height, drivep.height)
-    # on/op see only the shield beside them, which the straps tie to vss
-    c7 = Channel(pmos_top + 0.85, [("sbb", "rbb"), "sb", "q", "qb", "rb", "vss:shield", ("on", "op")])
-    nmos_y = c7.top + 0.9
-    top = substrate_tie_rail(cell, "vss", nmos_y + max(invn.height, driven.height) + 0.8, half)
+    c7 = Channel(pmos_top + 0.6, SR_TRACKS, pitch=FAST)
+    nmos_y = c7.top + 0.85
+    top = substrate_tie_rail(cell, "vss", nmos_y + max(invn.height, driven.height) + 0.8, HALF)
     rails.append(top)
-    columns = (
-        ("keeper", 0.9, invp, invn, "qb", "qb", "q", ("xm19", "xm21"), ("xm20", "xm22")),
-        ("driver", 2.865, drivep, driven, "sbb", "rb", "q", ("xm15", "xm17"), ("xm16", "xm18")),
-        ("second", 4.83, invp, invn, "sb", "sb", "sbb", ("xm23", "xm25"), ("xm24", "xm26")),
-        ("first", 6.54, invp, invn, "on", "on", "sb", ("xm11", "xm13"), ("xm12", "xm14")),
-    )
-    for _, centre, pmos, nmos, pgate, ngate, drain, pnames, nnames in columns:
-        if pmos is drivep:
-            pstripes = [("vdd", DOWN), (drain, UP), ("vdd", DOWN)]
-            nstripes = [("vss", UP), (drain, DOWN), ("vss", UP)]
-        else:
-            pstripes = [("vdd", DOWN), (drain, UP)]
-            nstripes = [("vss", UP), (drain, DOWN)]
-        mirrored(cell, pmos, centre, y, pstripes, (pgate, UP), high_vdd, c7, ledger, pnames)
-        mirrored(cell, nmos, centre, nmos_y, nstripes, (ngate, DOWN), c7, top, ledger, nnames)
-    box(cell, NWELL, -half, well_bottom, half, pmos_top + 0.31)
+    for row, power, way, row_y, below, above in ((SR_PMOS, "vdd", UP, y, high_vdd, c7), (SR_NMOS, "vss", DOWN, nmos_y, c7, top)):
+        for centre, name, drain, gate, names in row:
+            device = devices[name]
+            pads = None
+            if len(device.stripes) == 3:
+                stripes = [(power, -way), (drain, way), (power, -way)]
+                # pmos contact under the outer stripe, nmos under the inner one
+                stripe = device.stripes[0 if way == UP else 2]
+                pads = [(stripe[0][0] + stripe[1][0]) / 2]
+            else:
+                stripes = [(power, -way), (drain, way)]
+            shared = SHARED.get(centre)
+            mirrored(cell, device, centre, row_y, stripes, None if shared not in (None, way) else (gate, way),
+                     below, above, ledger, names, pads=pads)
+    for centre in SHARED:
+        # one poly strip from gate to gate
+        pmos = devices[[name for x, name, *_ in SR_PMOS if x == centre][0]]
+        for side in (-1, 1):
+            left = side * centre - pmos.width / 2
+            box(cell, GATPOLY, left + pmos.gates[0][0][0], y + pmos.height, left + pmos.gates[0][1][0], nmos_y)
+    box(cell, NWELL, -HALF, well_bottom, HALF, pmos_top + 0.31)
+    edge = max(centre + devices[name].width / 2 for centre, name, *_ in SR_PMOS) + 0.18
+    box(cell, PSD, -edge, y - 0.3, edge, pmos_top + 0.3)
 
-    # fn/fp up to the latch, on/op up to the SR stage, q/qb out of the top
-    for net, x in (("fn", -3.6), ("fp", 3.6)):
-        riser(cell, net, x, c2, c4, ledger)
-    for net, x in (("on", -4.0), ("op", 4.0)):
+    # on/op up to the SR stage, q/qb out of the top
+    for net, x in (("on", -RISER), ("op", RISER)):
         riser(cell, net, x, c5, c7, ledger)
-    for net, x in (("q", -1.755), ("qb", 1.755)):
+    for net, x in (("q", -OUTPUT), ("qb", OUTPUT)):
         riser(cell, net, x, c7, top.y1, ledger)
         label(cell, METAL3, net, x, top.y1 - 0.2)
 
-    # inputs and clock out of the bottom
-    for net, x, channel in (("inp", -3.3, c1), ("inn", 3.3, c1), ("thn", -1.6, c3), ("thp", 1.6, c3)):
-        riser(cell, net, x, bottom.y0, channel, ledger)
+    # inputs and the clock spine out of the bottom
+    for net, x in (("inp", -INPUTS[0]), ("inn", INPUTS[0]), ("thn", -INPUTS[1]), ("thp", INPUTS[1])):
+        riser(cell, net, x, bottom.y0, c1, ledger)
         label(cell, METAL3, net, x, bottom.y0 + 0.2)
-    for channel in (c1, c3, reset_clk):
-        channel.tap(cell, "clk", 0.0, top=3)
-    riser(cell, "clk", 0.0, bottom.y0, c6, ledger)
+    c1.tap(cell, "clk", 0.0, top=3)
+    c6.tap(cell, "clk", 0.0, top=3)
+    box(cell, METAL3, -0.15, bottom.y0, 0.15, c6.y["clk"])
+    ledger.wire("clk", c6.y["clk"] - bottom.y0)
     label(cell, METAL3, "clk", 0.0, bottom.y0 + 0.2)
 
     # supply straps at both edges, vss outside
@@ -321,10 +360,8 @@ def draw(devices):
                 if rail.net == net:
                     via(cell, side * x, (rail.y0 + rail.y1) / 2, 1, 3)
         label(cell, METAL3, net, -x, top.y1 - 0.2)
-    for side in (-1, 1):
-        c7.tap(cell, "vss:shield", side * STRAPS["vss"], top=3)
 
-    for channel in (c1, c2, c3, reset_clk, c4, c5, c6, c7):
+    for channel in (c1, c2, c5, c6, c7):
         channel.draw(cell, ledger)
 
     return cell, ledger

@@ -77,19 +77,23 @@ def test_mirrored_devices_sit_symmetric_about_the_axis(drawn):
         (xl, yl), (xr, yr) = ledger.centres[left], ledger.centres[right]
         assert xl < 0 < xr
         assert abs(xl + xr) < GRID and abs(yl - yr) < GRID
-    for name in ("xmt", "xmta", "xmeq", "xmeqf"):
+    assert ("xmt", "xmta") in ledger.mirrors
+    for name in ("xmeq", "xmeqf"):
         assert abs(ledger.centres[name][0]) < GRID
 
 
 def test_pairs_are_common_centroid_with_dummies_at_the_ends(drawn):
     _, ledger = drawn
-    for first, second, dummy in (("xm1", "xm2", "dummy.main"), ("xm1a", "xm2a", "dummy.aux")):
-        row = {name: ledger.centres[name] for name in ledger.centres if name.split(".")[0] in (first, second) or name.startswith(dummy)}
-        assert len(row) == 6
-        assert len({y for _, y in row.values()}) == 1
-        order = [name.rsplit(".", 1)[0] for name, _ in sorted(row.items(), key=lambda item: item[1][0])]
-        # A B B A with a dummy at each end
-        assert order == [dummy, first, second, second, first, dummy]
+    names = ("xm1", "xm2", "xm1a", "xm2a", "dummy")
+    row = {name: ledger.centres[name] for name in ledger.centres if name.split(".")[0] in names}
+    assert len(row) == 10
+    assert len({y for _, y in row.values()}) == 1
+    order = [name.split(".")[0] for name, _ in sorted(row.items(), key=lambda item: item[1][0])]
+    assert order[0] == order[-1] == "dummy"
+    for first, second in (("xm1", "xm2"), ("xm1a", "xm2a")):
+        # A B B A, each device and its twin mirrored about the axis
+        pair = [name for name in order if name in (first, second)]
+        assert len(pair) == 4 and pair[0] == pair[3] != pair[1] == pair[2]
         for device in (first, second):
             assert abs(ledger.centres[f"{device}.left"][0] + ledger.centres[f"{device}.right"][0]) < GRID
 
