@@ -8,7 +8,7 @@ import gdstk
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from layout.summing_node import (ACTIV, BUILD, GATPOLY, METAL1, METAL2, METAL3, NWELL, PSD, TRACK, box,  # noqa: E402
+from layout.summing_node import (ACTIV, BUILD, GATPOLY, METAL1, METAL2, METAL3, NWELL, PSD, TRACK, VIA, VIA1, box,  # noqa: E402
                                  build_devices, contact, label, poly_contact, via)
 
 # kit devices, as sized in the slicer schematic; the pairs are split into single fingers
@@ -43,14 +43,16 @@ HALF = 7.4
 STRAPS = {"vss": 7.1, "vdd": 6.4}
 TAPS = (-6.0, -2.0, 2.0, 6.0)
 TAIL = 2.745
-# both pairs in one row, outward from the axis: name, drain, source, gate, centre
-PAIRS = (("xm1a", "fn", "sa", "thn", 0.6), ("xm2", "fp", "sm", "inn", 1.8),
-         ("xm2a", "fp", "sa", "thp", 3.0), ("xm1", "fn", "sm", "inp", 4.2))
+# both pairs in one row, outward from the axis: name, drain, source, gate, centre and
+# whether the drain is the outer stripe. xm1's drain faces inward, so the dummy beside
+# it meets a source as it does on fp's side.
+PAIRS = (("xm1a", "fn", "sa", "thn", 0.6, True), ("xm2", "fp", "sm", "inn", 1.8, True),
+         ("xm2a", "fp", "sa", "thp", 3.0, True), ("xm1", "fn", "sm", "inp", 4.2, False))
 DUMMY = 5.4
 LATCH = 2.055
 LATCHP = 1.365
 RESET = 3.0
-RESETF = 4.11
+RESETF = 4.71
 # SR stage, outward from the axis: centre, device, drain, gate and names left and right.
 # Each output driver takes its gates from its own side (xm15 from sbb, xm18 from sb), so
 # only q and qb cross the axis. The drivers' pmos and nmos sit one stripe apart, since
@@ -65,8 +67,9 @@ SR_TRACKS = [("on", "op"), ("sbb", "rbb"), "q", "qb", ("sb", "rb")]
 FAST = 0.6
 WIDE = 0.9
 RISER = 1.455
+BRANCH = 5.0
 OUTPUT = 4.25
-INPUTS = (4.455, 3.255)
+INPUTS = (3.945, 3.255)
 
 
 class Ledger:
@@ -152,6 +155,74 @@ class Channel:
         for net, (start, end) in spans.items():
             box(cell, METAL2, start, self.y[net] - 0.15, end, self.y[net] + 0.15)
             ledger.wire(net.split(":")[0], end - start)
+
+
+class Twist(Channel):
+    """The on/op tracks, crossed over at the axis: on takes the lower track left of the axis
+    and the upper one right of it, op the reverse, so each sees on its side what the other
+    sees on the other. Near the axis the vias take narrow Metal2 pads."""
+
+    NEAR = 1.0
+
+    def __init__(self, bottom, pitch):
+        super().__init__(bottom, [("on", "op"), ("op:upper", "on:upper")], pitch=pitch)
+        self.margins = {net: [] for net in self.y}
+
+    def key(self, net, x):
+        if net not in ("on", "op"):
+            raise ValueError(f"no track for {net}")
+        return net if (net == "on") == (x < 0) else f"{net}:upper"
+
+    def tap(self, cell, net, x, top=2, reach=None):
+        key = self.key(net, x)
+        y = self.y[key]
+        if top == 2 and abs(x) < self.NEAR:
+            box(cell, VIA1, x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
+            box(cell, METAL1, x - 0.15, y - 0.16, x + 0.15, y + 0.16)
+            box(cell, METAL2, x - 0.145, y - 0.15, x + 0.145, y + 0.15)
+            margin = 0.145
+        else:
+            via(cell, x, y, top - 1, top)
+            margin = 0.35
+        self.taps[key].append(x)
+        self.margins[key].append(margin)
+        return y
+
+    def draw(self, cell, ledger):
+        lower, upper = self.y["on"], self.y["on:upper"]
+        below = lower - 0.45
+
+        # on steps up in Metal2 just left of the axis
+        jump = (-0.4, -0.11)
+        box(cell, METAL2, jump[0], lower - 0.15, jump[1], upper + 0.15)
+        # op passes under in Metal1, from the upper track's last via down and across to
+        # the on/op equaliser's op via on the lower track
+        start = max(x for x in self.taps["op:upper"])
+        end = min(x for x in self.taps["op"])
+        box(cell, METAL1, start - 0.08, below - 0.08, start + 0.08, upper)
+        box(cell, METAL1, start - 0.08, below - 0.08, end + 0.08, below + 0.08)
+        box(cell, METAL1, end - 0.08, below - 0.08, end + 0.08, lower)
+
+        spans = {}
+        for key, taps in self.taps.items():
+            if not taps:
+                raise ValueError(f"track with nothing on it: {key}")
+            margins = self.margins[key]
+            spans[key] = [min(x - m for x, m in zip(taps, margins)), max(x + m for x, m in zip(taps, margins))]
+        spans["on"][1] = jump[1]
+        spans["on:upper"][0] = jump[0]
+        length = {net: sum(spans[key][1] - spans[key][0] for key in spans if key.split(":")[0] == net) for net in ("on", "op")}
+        length["on"] += upper - lower + jump[1] - jump[0]
+        length["op"] += (upper - below) + (end - start) + (lower - below)
+        # the shorter net's upper track runs on at its outer end, so both carry the same metal
+        if length["on"] < length["op"]:
+            spans["on:upper"][1] += length["op"] - length["on"]
+        else:
+            spans["op:upper"][0] -= length["on"] - length["op"]
+        for key, (first, last) in spans.items():
+            box(cell, METAL2, first, self.y[key] - 0.15, last, self.y[key] + 0.15)
+        for net in ("on", "op"):
+            ledger.wire(net, max(length.values()))
 
 
 def finger(cell, device, x, y, stripes, gate, below, above, ledger, pads=None):
@@ -263,8 +334,9 @@ def draw(devices):
     # end. All drains face the fn/fp channel, right under the latch.
     y = c1.top + 0.9
     c2 = Channel(y + pair.height + 0.6, ["fn", "fp"], pitch=WIDE)
-    for name, net, source, gate, centre in PAIRS:
-        mirrored(cell, pair, centre, y, [(net, UP), (source, DOWN)], (gate, DOWN), c1, c2, ledger,
+    for name, net, source, gate, centre, outer in PAIRS:
+        stripes = [(net, UP), (source, DOWN)] if outer else [(source, DOWN), (net, UP)]
+        mirrored(cell, pair, centre, y, stripes, (gate, DOWN), c1, c2, ledger,
                  (f"{name}.left", f"{name}.right"), swap=False)
     mirrored(cell, pair, DUMMY, y, [("vss", DOWN), ("vss", DOWN)], ("vss", DOWN), bottom, bottom, ledger,
              ("dummy.left", "dummy.right"), swap=False, pads=[-0.4])
@@ -279,12 +351,13 @@ def draw(devices):
     latchn, latchp, reset, resetf = devices["latchn"], devices["latchp"], devices["reset"], devices["resetf"]
     y = c2.top + 0.6
     latch_top = y + latchn.height
-    c5 = Channel(latch_top + 0.85, ["on", "op"], pitch=WIDE)
+    c5 = Twist(latch_top + 0.85, WIDE)
     p1 = c5.top + 0.9
     mirrored(cell, latchn, LATCH, y, [("fn", DOWN), ("on", UP), ("fn", DOWN)], ("op", UP), c2, c5, ledger, ("xm3", "xm4"), pads=[0.15])
     gate = y + resetf.height + PAD
     centred(cell, resetf, y, [("fn", DOWN), ("fp", DOWN)], ("clk", UP), c2, Join(("clk",), gate + 0.1), ledger, "xmeqf", pads=[resetf.width / 2])
-    via(cell, 0.0, gate + 0.1, 1, 3)
+    spine = gate + 0.1
+    via(cell, 0.0, spine, 1, 3)
     well_bottom = p1 - 0.31
     box(cell, NWELL, -resetf.width / 2 - 0.31, y - 0.31, resetf.width / 2 + 0.31, well_bottom)
 
@@ -347,9 +420,12 @@ def draw(devices):
         riser(cell, net, x, bottom.y0, c1, ledger)
         label(cell, METAL3, net, x, bottom.y0 + 0.2)
     c1.tap(cell, "clk", 0.0, top=3)
-    c6.tap(cell, "clk", 0.0, top=3)
-    box(cell, METAL3, -0.15, bottom.y0, 0.15, c6.y["clk"])
-    ledger.wire("clk", c6.y["clk"] - bottom.y0)
+    # The spine stops at the fn/fp equaliser; two mirrored branches outside the on/op
+    # tracks carry the clock on to the pmos row, so neither on nor op crosses it.
+    box(cell, METAL3, -0.15, bottom.y0, 0.15, spine + 0.15)
+    ledger.wire("clk", spine + 0.15 - bottom.y0)
+    for x in (-BRANCH, BRANCH):
+        riser(cell, "clk", x, c1, c6, ledger)
     label(cell, METAL3, "clk", 0.0, bottom.y0 + 0.2)
 
     # supply straps at both edges, vss outside

@@ -166,3 +166,14 @@ def test_matched_wire_runs_to_its_mates_track():
     assert channel.tap(cell, "fp", 1.0, reach=slicer.DOWN) == pytest.approx(1.0)
     assert channel.tap(cell, "clk", 2.0, reach=slicer.DOWN) == pytest.approx(2.2)
     assert channel.tap(cell, "fp", 3.0) == pytest.approx(1.6)
+
+
+def test_on_and_op_swap_tracks_at_the_axis():
+    cell = gdstk.Cell("scratch")
+    channel = slicer.Twist(1.0, 0.9)
+    assert channel.tap(cell, "on", -2.0) == pytest.approx(1.0)
+    assert channel.tap(cell, "on", 2.0) == pytest.approx(1.9)
+    assert channel.tap(cell, "op", -2.0) == pytest.approx(1.9)
+    assert channel.tap(cell, "op", 2.0) == pytest.approx(1.0)
+    with pytest.raises(ValueError):
+        channel.tap(cell, "fn", 2.0)
