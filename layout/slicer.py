@@ -63,7 +63,7 @@ SR_NMOS = ((1.2, "invn", "sb", "on", ("xm12", "xm14")), (2.4, "invn", "sbb", "sb
            (3.74, "driven", "qb", "sb", ("xm18", "xm16")), (5.65, "invn", "q", "qb", ("xm20", "xm22")))
 # inverters whose gates one poly strip joins across the channel, and the side of its contact
 SHARED = {1.2: UP, 2.4: DOWN, 5.65: DOWN}
-SR_TRACKS = [("on", "op"), ("sbb", "rbb"), "q", "qb", ("sb", "rb")]
+SR_TRACKS = [("on", "op"), "q", ("sbb", "rbb"), "qb", ("sb", "rb")]
 FAST = 0.6
 WIDE = 0.9
 RISER = 1.455
