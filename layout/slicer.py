@@ -192,8 +192,8 @@ class Twist(Channel):
         lower, upper = self.y["on"], self.y["on:upper"]
         below = lower - 0.45
 
-        # on steps up in Metal2 just left of the axis
-        jump = (-0.4, -0.11)
+        # on steps up in Metal2 just right of the axis
+        jump = (0.11, 0.4)
         box(cell, METAL2, jump[0], lower - 0.15, jump[1], upper + 0.15)
         # op passes under in Metal1, from the upper track's last via down and across to
         # the on/op equaliser's op via on the lower track
@@ -368,7 +368,7 @@ def draw(devices):
     high_vdd = ntap_rail(cell, devices, "vdd", c6.top + 0.5, -HALF, HALF)
     c6.rails.append(high_vdd)
     rails.append(high_vdd)
-    centred(cell, reset, p1, [("on", DOWN), ("op", DOWN)], ("clk", UP), c5, c6, ledger, "xmeq", pads=[reset.width / 2])
+    centred(cell, reset, p1, [("op", DOWN), ("on", DOWN)], ("clk", UP), c5, c6, ledger, "xmeq", pads=[reset.width / 2])
     mirrored(cell, latchp, LATCHP, p1, [("vdd", UP), ("on", DOWN), ("vdd", UP)], ("op", DOWN), c5, high_vdd, ledger, ("xm5", "xm6"), pads=[1.17])
     mirrored(cell, reset, RESET, p1, [("on", DOWN), ("vdd", UP)], ("clk", UP), c5, c6, ledger, ("xm7", "xm8"))
     mirrored(cell, resetf, RESETF, p1, [("vdd", UP), ("fn", DOWN)], ("clk", UP), c2, c6, ledger, ("xm9", "xm10"))
