@@ -487,42 +487,51 @@ and places them by hand about a vertical axis, and ``make layout`` writes
 ``build/layout/slicer.gds``. The inputs ``inp``, ``inn``, ``thp``, ``thn`` and
 ``clk`` leave at the bottom edge on Metal3, ``q`` and ``qb`` at the top, and
 ``vdd`` and ``vss`` run as Metal3 straps up both sides, tying the rails
-together.
+together. The device sizes sit in one table at the top of the script.
 
 .. image:: slicer_layout.png
    :width: 300
 
-Bottom to top, the cell holds the main tail ``xmt``, the main pair, the
-``fn``/``fp`` channel, the auxiliary pair, the auxiliary tail ``xmta``, the
-``fn``/``fp`` reset row in its own well (``xm9``, ``xm10`` and the equaliser
-``xmeqf``), the latch nmos, the latch pmos with the ``on``/``op`` reset and
-equaliser, and the SR stage as one pmos row and one nmos row facing a shared
-channel. Each row faces a channel of horizontal Metal2 tracks, and every
-source, drain and gate contact drops straight onto its track on Metal1.
+Bottom to top, the cell holds the two tails (``xmt`` left, ``xmta`` right),
+the input channel, one row with both pairs, the ``fn``/``fp`` channel, the
+latch nmos with the ``fn``/``fp`` equaliser ``xmeqf`` between its halves in a
+well of its own, the ``on``/``op`` channel, the pmos row (the ``on``/``op``
+equaliser ``xmeq`` on the axis, the latch pmos, the ``on``/``op`` reset
+``xm7``/``xm8`` and the ``fn``/``fp`` reset ``xm9``/``xm10``), the clock channel,
+the vdd tap rail and the SR stage. Each row faces a channel of horizontal
+Metal2 tracks, and the contacts drop onto them on Metal1.
 
-Each pair is split into single fingers of 2 um and drawn A B B A, the first
-device outside (``xm1``, ``xm1a``) and the second inside (``xm2``, ``xm2a``), with
-a shorted dummy at each end of the row. The two pair rows face each other
-across the ``fn``/``fp`` channel, so both pairs' drains land on the same two
-tracks. The tails and both equalisers are centred on the axis. Every other
-device, the reset devices ``xm7`` to ``xm10`` among them, has its mirror image
-on the other side of the axis, with the mirror net (``on`` for ``op``, ``sb`` for ``rb``, ``q`` for ``qb``).
-In the SR stage each column is one inverter, its pmos and nmos sharing drain
-and gate tracks. Only the crossings that the circuit needs (``sb`` and ``rb``
-to the opposite output driver, ``q`` and ``qb`` to the opposite keeper) break
-the mirror, on tracks of equal span.
+Each pair is split into single fingers of 2 um. From the dummy inwards each
+half of the row holds ``xm1``, ``xm2a``, ``xm2`` and ``xm1a``, so both pairs are
+A B B A about the axis, with a shorted dummy at each end of the row, and the
+``fn`` drains (``xm1``, ``xm1a``) have the same centroid as the ``fp`` drains.
+``xm1``'s drain faces inward, so the dummy beside it meets a source. All pair
+drains face the ``fn``/``fp`` channel, the latch's sources drop onto it from
+above, and the ``fn``/``fp`` reset drops past the latch onto it. Every device
+off the axis has its mirror image on the other side, with the mirror net
+(``on`` for ``op``, ``sm`` for ``sa``, ``sb`` for ``rb``, ``q`` for ``qb``).
 
-The matched nets (``fn``/``fp``, ``on``/``op``, ``q``/``qb``, ``inp``/``inn``,
-``thp``/``thn``) lie on neighbouring tracks over the same span, and each wire of
-one runs on to the farther of the two tracks, so both nets of a pair carry
-exactly the same drawn length (``tests/test_slicer_layout.py`` checks it, with
-the mirror positions, the A B B A order and the schematic's widths). ``fn`` and
-``fp`` rise to the latch on mirrored Metal3 risers, as do ``on`` and ``op`` to
-the SR stage. The input tracks lie between vss shields, and a vss shield runs
-beside ``on``/``op`` in the SR channel, so neither net of a pair has a
-neighbour that the other lacks.
+``on`` and ``op`` swap tracks at the axis (``on`` on the lower track left of
+it and on the upper one right of it), so each sees on its own side what the
+other sees on the other, and ``op`` passes the crossing in Metal1. The clock
+comes up a spine on the axis to ``xmeqf``'s gate, with branches to both tails
+along the input channel and two mirrored risers outside the ``on``/``op``
+tracks to the pmos row, so neither ``on`` nor ``op`` crosses it. In the SR
+stage each output driver takes its gates from its own side (``xm15`` from
+``sbb`` and ``xm18`` from ``sb``, mirrored by ``xm17`` and ``xm16``), so only ``q``
+and ``qb`` cross the axis. The drivers' pmos and nmos sit one stripe apart
+because their drains differ, and each inverter joins its two gates with one
+poly strip across the channel. ``on`` and ``op`` rise to the SR stage on
+mirrored Metal3 risers.
 
-Magic lists 50 devices (every finger, and the 4 dummies), which
+``fn``/``fp``, ``inp``/``inn`` and ``thp``/``thn`` lie on neighbouring tracks,
+and each wire of one runs on to the farther of the two, so both nets of a pair
+carry the same drawn length. ``on`` and ``op`` get the same by the crossover
+(the shorter one's upper track runs on at its outer end).
+``tests/test_slicer_layout.py`` checks the lengths, the mirror positions, the
+A B B A order and the schematic's widths.
+
+Magic lists 48 devices (every finger, and the 2 dummies), which
 ``tools/merge_parallel.py`` merges into the schematic's 32.
 
 .. list-table::
@@ -531,25 +540,54 @@ Magic lists 50 devices (every finger, and the 4 dummies), which
    * - Figure
      - Value
    * - area (bounding box)
-     - 914 um2 (18.1 by 50.6 um)
+     - 506 um2 (14.9 by 34.1 um)
    * - wiring capacitance on ``fn``, ``fp``
-     - 7.94 fF, 7.91 fF (3.09 fF of it between them)
+     - 5.78 fF, 5.74 fF (2.26 fF of it between them)
    * - wiring capacitance on ``on``, ``op``
-     - 8.30 fF, 8.27 fF (3.23 fF between them)
+     - 5.54 fF, 5.56 fF (1.94 fF between them)
+   * - wiring capacitance on ``sb``, ``rb`` and ``sbb``, ``rbb``
+     - 2.73 fF, 2.74 fF and 2.74 fF, 2.79 fF
    * - wiring capacitance on ``q``, ``qb``
-     - 7.11 fF, 7.33 fF
-   * - wiring capacitance on ``inp``, ``inn``
-     - 4.46 fF, 4.41 fF
-   * - wiring capacitance on ``thp``, ``thn``
-     - 4.89 fF, 4.98 fF
+     - 6.28 fF, 6.62 fF
+   * - wiring capacitance on ``inp``, ``inn`` and ``thp``, ``thn``
+     - 6.64 fF, 6.69 fF and 5.65 fF, 5.55 fF
+   * - clock to ``on``, ``op``
+     - 0.334 fF, 0.320 fF
    * - total wiring capacitance
-     - 87.1 fF
+     - 83.6 fF
 
 The figures are from ``signoff run signoff/slicer.toml --only drc,lvs,pex`` on
-commit ac48de1 (``slicer.area_um2``, ``slicer.wiring_fF``), where DRC finds no
+commit a50288e (``slicer.area_um2``, ``slicer.wiring_fF``), where DRC finds no
 violation and LVS matches 32 devices and 9 ports, and the capacitances are the
 sums of the capacitors on each net in ``build/extracted/slicer_merged.spice``
 from ``make extracted`` on the same commit, capacitance only.
 signoff/slicer.toml judges DRC, LVS and extraction of the cell, and a planted
 slip in the script (``tests/faults/slicer_aux_drains_crossed.patch``, the
 auxiliary pair's drains crossed) must fail its LVS.
+
+The resolve bench's deck, and the same deck with a 50 mV step in place of
+1 mV, give these figures on the same commit (``signoff sim`` of one bench,
+schematic against extraction; clock-to-q to ``q`` at VDD/2, resolution until
+``on`` and ``op`` are VDD/2 apart):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Schematic
+     - Extraction
+   * - clock-to-q, 50 mV, ss
+     - 355 ps
+     - 421 ps
+   * - resolution, 50 mV, ss
+     - 136 ps
+     - 171 ps
+   * - clock-to-q, 50 mV, tt
+     - 256 ps
+     - 298 ps
+   * - resolution, 50 mV, tt
+     - 100 ps
+     - 122 ps
+   * - decisions right, 1 mV, tt
+     - 1
+     - 1

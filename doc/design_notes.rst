@@ -1121,6 +1121,45 @@ Input and latch nets with unequal neighbours
   4.89 fF, ``fn``/``fp`` 7.94 and 7.91 fF and ``on``/``op`` 8.30 and 8.27 fF
   (extraction, capacitance only).
 
+Loose first drawing slowed the latch and SR stage
+  The first drawing (commit 9434b33) stacked every row on the axis in a cell
+  of 914 um2 (18.1 by 50.6 um), with the ``fn``/``fp`` reset in its own well
+  between the auxiliary tail and the latch and long Metal3 risers between
+  the rows. Its wiring was 7.9 fF on each of ``fn``/``fp``, 8.3 fF on
+  ``on``/``op``, 6.5 fF on ``sb``/``rb`` and 7.1 and 7.3 fF on ``q``/``qb``, and
+  the output drivers took ``sb`` and ``rb`` from the far side of the axis. With
+  the resolve deck at a 50 mV step, clock-to-q at ss was 482 ps against 355 ps
+  on the schematic and resolution 206 against 136 ps (339 against 256 ps
+  clock-to-q at tt), and the lane's h2 feedback no longer settled within 1 ns
+  at ss. Clock to ``on`` was 0.20 fF against 0.32 fF to ``op``, so at tt the
+  extraction decided -1 mV as a one.
+
+  The cell is now 506 um2 (14.9 by 34.1 um). Both pairs share one row whose
+  drains face the ``fn``/``fp`` channel right under the latch, ``xmeqf`` sits
+  between the latch halves, and each output driver takes its gates from its own
+  side, so only ``q`` and ``qb`` cross the axis. Removing the capacitors of one
+  group of nets at a time showed where the rest goes: on commit c23adb7,
+  without those of ``on``/``op`` resolution at ss fell from 178 to 133 ps, and
+  without those of ``sb``, ``rb``, ``sbb`` and ``rbb`` clock-to-q fell from 430 to
+  374 ps. The systematic offset followed the order of the ``on``/``op`` tracks.
+  With ``on`` on the lower track (commit c6ec7d1) the extraction decided steps
+  of 1, 3 and even 6 mV either way all as a one, and with the two tracks
+  swapped it decided the 1 mV step as a zero both ways. With the tracks
+  crossed at the axis it still got 2 mV wrong and 3 mV right, until the clock
+  was taken off them. Now 0.334 and 0.320 fF of clock reach ``on`` and ``op``
+  and steps of 0.5 mV either way are decided right at tt. Vss shields beside
+  ``fn``/``fp`` were tried and left out, since they added 1.2 fF to each and the
+  extraction then got 3 mV wrong.
+
+  On commit a50288e the wiring is 5.78 and 5.74 fF on ``fn``/``fp``, 5.54 and
+  5.56 fF on ``on``/``op``, 2.73 and 2.74 fF on ``sb``/``rb``, 2.74 and 2.79 fF on
+  ``sbb``/``rbb`` and 6.28 and 6.62 fF on ``q``/``qb``. At ss with the 50 mV step
+  clock-to-q is 421 ps and resolution 171 ps (extraction), at tt 298 and
+  122 ps. That is still 19% and 26% above the schematic at ss, and ``on`` to
+  ``op`` (1.94 fF) and ``sb``/``sbb`` are what remain. ``sm`` carries 10.6 fF against
+  8.97 fF on ``sa``, because the pair's sources drop to the farther of the two
+  tail tracks.
+
 Extraction merge and the dac bench
 ----------------------------------
 
