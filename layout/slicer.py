@@ -64,7 +64,7 @@ SR_NMOS = ((1.2, "invn", "sb", "on", ("xm12", "xm14")), (2.4, "invn", "sbb", "sb
 # inverters whose gates one poly strip joins across the channel, and the side of its contact
 SHARED = {1.2: UP, 2.4: DOWN, 5.65: DOWN}
 SR_TRACKS = [("on", "op"), "q", ("sbb", "rbb"), "qb", ("sb", "rb")]
-FAST = 0.6
+SR_PITCH = 0.8
 WIDE = 0.9
 RISER = 1.455
 BRANCH = 5.0
@@ -380,7 +380,7 @@ def draw(devices):
     invp, invn, drivep, driven = devices["invp"], devices["invn"], devices["drivep"], devices["driven"]
     y = high_vdd.y1 + 0.5
     pmos_top = y + max(invp.height, drivep.height)
-    c7 = Channel(pmos_top + 0.6, SR_TRACKS, pitch=FAST)
+    c7 = Channel(pmos_top + 0.6, SR_TRACKS, pitch=SR_PITCH)
     nmos_y = c7.top + 0.85
     top = substrate_tie_rail(cell, "vss", nmos_y + max(invn.height, driven.height) + 0.8, HALF)
     rails.append(top)
