@@ -540,24 +540,24 @@ Magic lists 48 devices (every finger, and the 2 dummies), which
    * - Figure
      - Value
    * - area (bounding box)
-     - 506 um2 (14.9 by 34.1 um)
+     - 518 um2 (14.9 by 34.9 um)
    * - wiring capacitance on ``fn``, ``fp``
      - 5.78 fF, 5.74 fF (2.26 fF of it between them)
    * - wiring capacitance on ``on``, ``op``
-     - 5.54 fF, 5.56 fF (1.94 fF between them)
+     - 5.59 fF, 5.60 fF (1.94 fF between them)
    * - wiring capacitance on ``sb``, ``rb`` and ``sbb``, ``rbb``
-     - 2.73 fF, 2.74 fF and 2.74 fF, 2.79 fF
+     - 2.71 fF, 2.71 fF and 2.46 fF, 2.53 fF
    * - wiring capacitance on ``q``, ``qb``
-     - 6.28 fF, 6.62 fF
+     - 6.15 fF, 6.14 fF
    * - wiring capacitance on ``inp``, ``inn`` and ``thp``, ``thn``
      - 6.64 fF, 6.69 fF and 5.65 fF, 5.55 fF
    * - clock to ``on``, ``op``
      - 0.334 fF, 0.320 fF
    * - total wiring capacitance
-     - 83.6 fF
+     - 83.7 fF
 
 The figures are from ``signoff run signoff/slicer.toml --only drc,lvs,pex`` on
-commit a50288e (``slicer.area_um2``, ``slicer.wiring_fF``), where DRC finds no
+commit e8fe6f9 (``slicer.area_um2``, ``slicer.wiring_fF``), where DRC finds no
 violation and LVS matches 32 devices and 9 ports, and the capacitances are the
 sums of the capacitors on each net in ``build/extracted/slicer_merged.spice``
 from ``make extracted`` on the same commit, capacitance only.
@@ -578,13 +578,13 @@ schematic against extraction; clock-to-q to ``q`` at VDD/2, resolution until
      - Extraction
    * - clock-to-q, 50 mV, ss
      - 355 ps
-     - 421 ps
+     - 419 ps
    * - resolution, 50 mV, ss
      - 136 ps
-     - 171 ps
+     - 172 ps
    * - clock-to-q, 50 mV, tt
      - 256 ps
-     - 298 ps
+     - 297 ps
    * - resolution, 50 mV, tt
      - 100 ps
      - 122 ps

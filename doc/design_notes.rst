@@ -1134,7 +1134,7 @@ Loose first drawing slowed the latch and SR stage
   at ss. Clock to ``on`` was 0.20 fF against 0.32 fF to ``op``, so at tt the
   extraction decided -1 mV as a one.
 
-  The cell is now 506 um2 (14.9 by 34.1 um). Both pairs share one row whose
+  The cell is now 518 um2 (14.9 by 34.9 um). Both pairs share one row whose
   drains face the ``fn``/``fp`` channel right under the latch, ``xmeqf`` sits
   between the latch halves, and each output driver takes its gates from its own
   side, so only ``q`` and ``qb`` cross the axis. Removing the capacitors of one
@@ -1151,11 +1151,11 @@ Loose first drawing slowed the latch and SR stage
   ``fn``/``fp`` were tried and left out, since they added 1.2 fF to each and the
   extraction then got 3 mV wrong.
 
-  On commit a50288e the wiring is 5.78 and 5.74 fF on ``fn``/``fp``, 5.54 and
-  5.56 fF on ``on``/``op``, 2.73 and 2.74 fF on ``sb``/``rb``, 2.74 and 2.79 fF on
-  ``sbb``/``rbb`` and 6.28 and 6.62 fF on ``q``/``qb``. At ss with the 50 mV step
-  clock-to-q is 421 ps and resolution 171 ps (extraction), at tt 298 and
-  122 ps. That is still 19% and 26% above the schematic at ss, and ``on`` to
+  On commit e8fe6f9 the wiring is 5.78 and 5.74 fF on ``fn``/``fp``, 5.59 and
+  5.60 fF on ``on``/``op``, 2.71 fF on each of ``sb``/``rb``, 2.46 and 2.53 fF on
+  ``sbb``/``rbb`` and 6.15 and 6.14 fF on ``q``/``qb``. At ss with the 50 mV step
+  clock-to-q is 419 ps and resolution 172 ps (extraction), at tt 297 and
+  122 ps. That is still 18% and 26% above the schematic at ss, and ``on`` to
   ``op`` (1.94 fF) and ``sb``/``sbb`` are what remain. ``sm`` carries 10.6 fF against
   8.97 fF on ``sa``, because the pair's sources drop to the farther of the two
   tail tracks.
