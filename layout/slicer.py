@@ -69,7 +69,7 @@ WIDE = 0.9
 RISER = 1.455
 BRANCH = 5.0
 OUTPUT = 4.25
-INPUTS = (3.945, 3.255)
+INPUTS = (3.945, 2.235)
 
 
 class Ledger:
