@@ -550,14 +550,14 @@ Magic lists 48 devices (every finger, and the 2 dummies), which
    * - wiring capacitance on ``q``, ``qb``
      - 6.15 fF, 6.14 fF
    * - wiring capacitance on ``inp``, ``inn`` and ``thp``, ``thn``
-     - 6.64 fF, 6.69 fF and 5.65 fF, 5.55 fF
+     - 5.93 fF, 5.98 fF and 4.95 fF, 4.86 fF
    * - clock to ``on``, ``op``
      - 0.334 fF, 0.320 fF
    * - total wiring capacitance
-     - 83.7 fF
+     - 82.4 fF
 
 The figures are from ``signoff run signoff/slicer.toml --only drc,lvs,pex`` on
-commit e8fe6f9 (``slicer.area_um2``, ``slicer.wiring_fF``), where DRC finds no
+commit 58ffa8b (``slicer.area_um2``, ``slicer.wiring_fF``), where DRC finds no
 violation and LVS matches 32 devices and 9 ports, and the capacitances are the
 sums of the capacitors on each net in ``build/extracted/slicer_merged.spice``
 from ``make extracted`` on the same commit, capacitance only.

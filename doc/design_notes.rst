@@ -1151,9 +1151,10 @@ Loose first drawing slowed the latch and SR stage
   ``fn``/``fp`` were tried and left out, since they added 1.2 fF to each and the
   extraction then got 3 mV wrong.
 
-  On commit e8fe6f9 the wiring is 5.78 and 5.74 fF on ``fn``/``fp``, 5.59 and
+  On commit 58ffa8b the wiring is 5.78 and 5.74 fF on ``fn``/``fp``, 5.59 and
   5.60 fF on ``on``/``op``, 2.71 fF on each of ``sb``/``rb``, 2.46 and 2.53 fF on
-  ``sbb``/``rbb`` and 6.15 and 6.14 fF on ``q``/``qb``. At ss with the 50 mV step
+  ``sbb``/``rbb``, 6.15 and 6.14 fF on ``q``/``qb`` and 5.93 and 5.98 fF on
+  ``inp``/``inn`` (4.46 and 4.41 fF before). At ss with the 50 mV step
   clock-to-q is 419 ps and resolution 172 ps (extraction), at tt 297 and
   122 ps. That is still 18% and 26% above the schematic at ss, and ``on`` to
   ``op`` (1.94 fF) and ``sb``/``sbb`` are what remain. ``sm`` carries 10.6 fF against
