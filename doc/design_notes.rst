@@ -1157,8 +1157,8 @@ Loose first drawing slowed the latch and SR stage
   ``inp``/``inn`` (4.46 and 4.41 fF before). At ss with the 50 mV step
   clock-to-q is 419 ps and resolution 172 ps (extraction), at tt 297 and
   122 ps. That is still 18% and 26% above the schematic at ss, and ``on`` to
-  ``op`` (1.94 fF) and ``sb``/``sbb`` are what remain. ``sm`` carries 10.6 fF against
-  8.97 fF on ``sa``, because the pair's sources drop to the farther of the two
+  ``op`` (1.94 fF) and ``sb``/``sbb`` are what remain. ``sm`` carries 10.7 fF against
+  9.00 fF on ``sa``, because the pair's sources drop to the farther of the two
   tail tracks.
 
 Extraction merge and the dac bench
