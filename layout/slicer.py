@@ -19,9 +19,13 @@ DEVICES = {
     "latchp": ("pmos", {"w": "2u", "l": "0.13u", "ng": "2"}),
     "reset": ("pmos", {"w": "0.5u", "l": "0.13u", "ng": "1"}),
     "resetf": ("pmos", {"w": "1u", "l": "0.13u", "ng": "1"}),
-    "invp": ("pmos", {"w": "1u", "l": "0.13u", "ng": "1"}),
-    "invn": ("nmos", {"w": "0.5u", "l": "0.13u", "ng": "1"}),
-    "drivep": ("pmos", {"w": "3u", "l": "0.13u", "ng": "2"}),
+    "detectp": ("pmos", {"w": "1.5u", "l": "0.13u", "ng": "1"}),
+    "detectn": ("nmos", {"w": "0.75u", "l": "0.13u", "ng": "1"}),
+    "bufferp": ("pmos", {"w": "2u", "l": "0.13u", "ng": "1"}),
+    "buffern": ("nmos", {"w": "1u", "l": "0.13u", "ng": "1"}),
+    "keepp": ("pmos", {"w": "1u", "l": "0.13u", "ng": "1"}),
+    "keepn": ("nmos", {"w": "0.5u", "l": "0.13u", "ng": "1"}),
+    "drivep": ("pmos", {"w": "6u", "l": "0.13u", "ng": "2"}),
     "driven": ("nmos", {"w": "4u", "l": "0.13u", "ng": "2"}),
     "ntap": ("ntap1", {"w": "1u", "l": "1u"}),
 }
@@ -57,10 +61,10 @@ RESETF = 4.71
 # Each output driver takes its gates from its own side (xm15 from sbb, xm18 from sb), so
 # only q and qb cross the axis. The drivers' pmos and nmos sit one stripe apart, since
 # their drains differ.
-SR_PMOS = ((1.2, "invp", "sb", "on", ("xm11", "xm13")), (2.4, "invp", "sbb", "sb", ("xm23", "xm25")),
-           (4.25, "drivep", "q", "sbb", ("xm15", "xm17")), (5.65, "invp", "q", "qb", ("xm19", "xm21")))
-SR_NMOS = ((1.2, "invn", "sb", "on", ("xm12", "xm14")), (2.4, "invn", "sbb", "sb", ("xm24", "xm26")),
-           (3.74, "driven", "qb", "sb", ("xm18", "xm16")), (5.65, "invn", "q", "qb", ("xm20", "xm22")))
+SR_PMOS = ((1.2, "detectp", "sb", "on", ("xm11", "xm13")), (2.4, "bufferp", "sbb", "sb", ("xm23", "xm25")),
+           (4.25, "drivep", "q", "sbb", ("xm15", "xm17")), (5.65, "keepp", "q", "qb", ("xm19", "xm21")))
+SR_NMOS = ((1.2, "detectn", "sb", "on", ("xm12", "xm14")), (2.4, "buffern", "sbb", "sb", ("xm24", "xm26")),
+           (3.74, "driven", "qb", "sb", ("xm18", "xm16")), (5.65, "keepn", "q", "qb", ("xm20", "xm22")))
 # inverters whose gates one poly strip joins across the channel, and the side of its contact
 SHARED = {1.2: UP, 2.4: DOWN, 5.65: DOWN}
 SR_TRACKS = [("on", "op"), "q", ("sbb", "rbb"), "qb", ("sb", "rb")]
@@ -377,12 +381,11 @@ def draw(devices):
 
     # SR stage: pmos row on the vdd rail, nmos row under the top vss rail, facing a shared
     # channel
-    invp, invn, drivep, driven = devices["invp"], devices["invn"], devices["drivep"], devices["driven"]
     y = high_vdd.y1 + 0.5
-    pmos_top = y + max(invp.height, drivep.height)
+    pmos_top = y + max(devices[name].height for _, name, *_ in SR_PMOS)
     c7 = Channel(pmos_top + 0.6, SR_TRACKS, pitch=SR_PITCH)
     nmos_y = c7.top + 0.85
-    top = substrate_tie_rail(cell, "vss", nmos_y + max(invn.height, driven.height) + 0.8, HALF)
+    top = substrate_tie_rail(cell, "vss", nmos_y + max(devices[name].height for _, name, *_ in SR_NMOS) + 0.8, HALF)
     rails.append(top)
     for row, power, way, row_y, below, above in ((SR_PMOS, "vdd", UP, y, high_vdd, c7), (SR_NMOS, "vss", DOWN, nmos_y, c7, top)):
         for centre, name, drain, gate, names in row:

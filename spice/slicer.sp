@@ -39,23 +39,23 @@ xmeqf fn clk fp vdd sg13_lv_pmos w=1u l=0.13u    ; as xm9
 * set and reset detectors
 * An inverter keeps the load on on/op the same whatever q holds. Driving the output pmos
 * from on directly made that load follow q and gave 5 mV of hysteresis.
-xm11 sb on vdd vdd sg13_lv_pmos w=1u l=0.13u    ; pmos 70.6 against nmos 158.6 uA/um (gm/ID 4, table tt) puts the trip point near the latch's VDD/2
-xm12 sb on vss vss sg13_lv_nmos w=0.5u l=0.13u  ; as xm11
-xm13 rb op vdd vdd sg13_lv_pmos w=1u l=0.13u    ; as xm11
-xm14 rb op vss vss sg13_lv_nmos w=0.5u l=0.13u  ; as xm11
-xm23 sbb sb vdd vdd sg13_lv_pmos w=1u l=0.13u   ; as xm11, drives the 3u output pmos
-xm24 sbb sb vss vss sg13_lv_nmos w=0.5u l=0.13u ; as xm11
-xm25 rbb rb vdd vdd sg13_lv_pmos w=1u l=0.13u   ; as xm23
-xm26 rbb rb vss vss sg13_lv_nmos w=0.5u l=0.13u ; as xm24
+xm11 sb on vdd vdd sg13_lv_pmos w=1.5u l=0.13u  ; pmos 70.6 against nmos 158.6 uA/um (gm/ID 4, table tt) puts the trip point near the latch's VDD/2; 1.5x for sb's drawn wire and xm18's gate
+xm12 sb on vss vss sg13_lv_nmos w=0.75u l=0.13u ; as xm11
+xm13 rb op vdd vdd sg13_lv_pmos w=1.5u l=0.13u  ; as xm11
+xm14 rb op vss vss sg13_lv_nmos w=0.75u l=0.13u ; as xm11
+xm23 sbb sb vdd vdd sg13_lv_pmos w=2u l=0.13u   ; as xm11, drives the 6u output pmos
+xm24 sbb sb vss vss sg13_lv_nmos w=1u l=0.13u   ; as xm23
+xm25 rbb rb vdd vdd sg13_lv_pmos w=2u l=0.13u   ; as xm23
+xm26 rbb rb vss vss sg13_lv_nmos w=1u l=0.13u   ; as xm23
 
 * output latch
 * rb pulls q down and sbb pulls it up, two gates and three after on/op; the weak
 * cross-coupled pair only holds the decision while clk is low.
-xm15 q  sbb vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2  ; gm/ID 4 at L=0.13u gives 70.6 uA/um (table tt), drives the 68 fF of guard, two latches, demux and route
+xm15 q  sbb vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2  ; 70.6 uA/um at gm/ID 4 (table tt), 6u so q rises through the 68 fF of guard, two latches, demux and route within about 80 ps at ss
 xm16 q  rb  vss vss sg13_lv_nmos w=4u l=0.13u ng=2  ; gm/ID 4 at L=0.13u gives 158.6 uA/um (table tt), overrides the keeper pmos
-xm17 qb rbb vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2  ; as xm15
+xm17 qb rbb vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2  ; as xm15
 xm18 qb sb  vss vss sg13_lv_nmos w=4u l=0.13u ng=2  ; as xm16
-xm19 q  qb vdd vdd sg13_lv_pmos w=1u l=0.13u     ; keeper, a third of xm15
+xm19 q  qb vdd vdd sg13_lv_pmos w=1u l=0.13u     ; keeper, a sixth of xm15
 xm20 q  qb vss vss sg13_lv_nmos w=0.5u l=0.13u   ; keeper, an eighth of xm16
 xm21 qb q  vdd vdd sg13_lv_pmos w=1u l=0.13u     ; as xm19
 xm22 qb q  vss vss sg13_lv_nmos w=0.5u l=0.13u   ; as xm20
