@@ -547,13 +547,13 @@ DC_CODES = (0, 63)
 # and is interpolated from the slicer's resolution times, three steps either side, so the
 # sweep reaches one timed step past those at every corner.
 PHASE_STEPS = np.arange(-35e-12, 56e-12, 10e-12)
-# The fine ramp reads the summer at 7, 6, 5 and 4 mV below zero input, in 1 mV steps. With
-# dLev at 16 and the DC DAC at 32 the summer sits about 4 mV above the data threshold at zero
-# input, so at tt, ss and ff the threshold (-1.26 to -1.40 mV) falls between the second and
-# third reads, with one read past it on either side.
-FINE_CYCLES = 4
-FINE_VOLTS = 0.002
-FINE_CENTRE = -0.006
+# The fine ramp reads the summer at 7, 6, 5, 4 and 3 mV below zero input, in 1 mV steps.
+# With dLev at 16 and the DC DAC at 32 and the drawn slicer, the data threshold falls between
+# the second and third reads at ff and between the third and fourth at tt and ss (a scan of
+# 12 reads on ea310f5), so there is one read past it on either side at every corner.
+FINE_CYCLES = 5
+FINE_VOLTS = 0.0025
+FINE_CENTRE = -0.0055
 # 20 mV steps over the summer's whole swing. At tt the curve through them stays within
 # 0.2 mV of one through 15 mV steps out to +-170 mV of the small-signal prediction, 0.5 mV
 # at +-200 mV and 1.8 mV where the summer saturates beyond.
@@ -565,18 +565,18 @@ RAMP_STEP_TIME = 0.5e-9
 # the summer is from its threshold: with dLev at 32 the data threshold read 1.0 mV higher
 # and the sampling offset 1.5 ps lower at tt.
 IDLE_LEVEL_CODE = 16
-# The thresholds at codes 8 and 56 (+169 and -178 mV at tt) lie at or past the summer's
-# swing at ss (about +-175 mV). The input therefore stays within 13 mV of zero, and h3 and h4
-# are held at the codes that bring the summer nearest each threshold. The DACs' current and
-# the dLev DAC's move together from corner to corner, so the summer follows the threshold
-# to within 5 mV at tt, ss and ff, where an input offset would not. Each entry is the dLev
-# code, the h3 and h4 code, the ramp's centre at the summer and its number of reads. Each ramp
-# reaches one step past the lowest and the highest threshold that tt, ss and ff put on it, so
-# a code's thresholds at the three corners spread over one to four steps and it takes four to
-# seven reads. The deck starts at code 32, since the operating point of an older deck at code
-# 8 failed under KLU at ff.
-LEVEL_PLACES = ((32, 30, 0.0030, 4), (24, 41, 0.0016, 4), (16, 52, -0.00185, 5), (8, 63, -0.00445, 7),
-                (40, 20, -0.0008, 6), (48, 9, 0.00185, 7), (56, 0, -0.00565, 7))
+# The thresholds at codes 8 and 56 lie at or past the summer's swing at ss (about +-175 mV),
+# so h3 and h4 are held at the codes that bring the summer nearest each threshold and the
+# input stays within 16 mV of zero. The DACs' current and the dLev DAC's move together from
+# corner to corner, so the summer follows the threshold at tt, ss and ff, where an input
+# offset would not. Each entry is the dLev code, the h3 and h4 code, the ramp's centre at the
+# summer and its number of reads. The places come from a scan of 17 reads a code at tt, ss
+# and ff with the drawn slicer (on ea310f5, whose error thresholds span about 5% more than
+# the schematic slicer's): each ramp is centred on the thresholds found there and reaches at
+# least one read past them on either side, four to six reads a code. The deck starts at code
+# 32, since the operating point of an older deck at code 8 failed under KLU at ff.
+LEVEL_PLACES = ((32, 30, 0.0047, 5), (24, 41, 0.00415, 4), (16, 52, 0.0041, 4), (8, 63, 0.00405, 5),
+                (40, 20, -0.0008, 5), (48, 9, -0.0007, 6), (56, 0, -0.01245, 5))
 LEVEL_CODES = tuple(sorted(place[0] for place in LEVEL_PLACES))
 # The ramps step by 1.7 mV at the input's small-signal gain, which the summer follows with
 # 1.6 to 1.9 mV steps, so a threshold is read to within 1 mV. The first step after a code

@@ -373,9 +373,9 @@ def test_levels_deck_moves_each_code_ahead_of_its_settling_cycle_and_holds_it_th
     levels = measure.Schedule("levels")
     assert levels.level_codes == (32, 24, 16, 8, 40, 48, 56)
     assert measure.LEVEL_CODES == (8, 16, 24, 32, 40, 48, 56)
-    assert [len(reads) for reads in levels.level_reads] == [4, 4, 5, 7, 6, 7, 7]
-    # a settling cycle and four to seven reads a code, one after the other
-    assert levels.stepped and levels.stop == pytest.approx(measure.READ_START + 47.5 * measure.HALF_RATE)
+    assert [len(reads) for reads in levels.level_reads] == [5, 4, 4, 5, 5, 6, 5]
+    # a settling cycle and four to six reads a code, one after the other
+    assert levels.stepped and levels.stop == pytest.approx(measure.READ_START + 41.5 * measure.HALF_RATE)
     deck, _ = measure.summing_deck(corner, levels, measure.QUIET_CODES, 0.3, 0.06, 2.0)
     times, volts = pwl_steps(deck, "vinp")
     cm = measure.common_mode(VDD)
