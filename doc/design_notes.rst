@@ -2709,3 +2709,60 @@ more with 15 ps of clock to q at ss, which h2 pays in full. The ``resolve``
 row therefore stays open at every corner. For h2 the larger lever is the SR
 stage rather than the latch: with 50 mV at ss ``on`` and ``op`` are VDD/2
 apart 136 ps after the clock, and q follows 220 ps later.
+
+SR stage sized for the drawn wiring
+-----------------------------------
+
+With the compact drawing (58ffa8b) the lane's fbtiming bench still missed
+``feedback_settling_h2`` at ss: h2 had 2.24 mV left at the next sampling edge
+against the 1.62 mV that 1% of its 161.7 mV step allows (``signoff sim
+signoff/lane.toml fbtiming --corner ss`` on 468ffc9). The slicer's clock to q
+was the cause. A copy of the resolve deck with a 50 mV input, timing each
+node of the SR stage from the clock's VDD/2 crossing at ss, gave these
+crossings (ps):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - Schematic, before
+     - Extracted, before
+     - Schematic, after
+     - Extracted, after
+   * - on/op VDD/2 apart
+     - 136
+     - 172
+     - 140
+     - 177
+   * - sb rises
+     - 167
+     - 207
+     - 167
+     - 203
+   * - sbb falls
+     - 241
+     - 292
+     - 232
+     - 270
+   * - qb falls
+     - 216
+     - 264
+     - 215
+     - 258
+   * - q rises
+     - 355
+     - 419
+     - 314
+     - 358
+
+The 3 um output pmos took about 125 ps to lift q through its 68 fF load at
+ss, and the 1u/0.5u inverters were slowed by 2.5 to 3 fF of drawn wire on
+sb, rb, sbb and rbb, where xm18's 4 um gate also sits on sb. The output
+pmos xm15 and xm17 are now 6 um, the buffer inverters xm23 to xm26 2u/1u and
+the detector inverters xm11 to xm14 1.5u/0.75u. The wider detectors add a
+little load on on and op (4 ps on the latch at ss), which the resolve row,
+already open, pays. On the extraction fbtiming then gives h2, h3 and h4
+settled in 686.7, 661.0 and 694.7 ps at tt, 914.6, 775.9 and 803.8 ps at ss
+and 461.8, 637.9 and 663.7 ps at ff, with the aperture guard at 153.7, 210.4
+and 113.8 ps (ea310f5, one run a corner). DRC and LVS of the slicer pass
+with the new sizes.
