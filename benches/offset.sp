@@ -60,7 +60,9 @@ cthn thn 0 15f ; 5 fF plus 50 um
 cthd thd 0 15f ; 5 fF plus 50 um
 
 * known differential for the search, 10 kohm against the 310 ohm loads, so
-* plus and minus 1.56 V reach about 48 mV at the summer
+* plus and minus 2.4 V reach about 74 mV at the summer at tt and 52 mV at ff.
+* With 1.56 V the search reached only 34 mV at ff, short of one sample's
+* untrimmed offset with the drawn slicer.
 vxp xp 0 {0.75*vdd}
 vxn xn 0 {0.75*vdd}
 rxp xp sump 10k
@@ -107,7 +109,7 @@ end
 * one, so every vector the search carries is made here first.
 let middle = 0.75*supply
 let decisions = 7
-let span = 1.56
+let span = 2.4
 let lo = -span
 let hi = span
 let x = 0
