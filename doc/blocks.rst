@@ -351,11 +351,11 @@ so they see the same loads, and a drawn block drops exactly its own.
      - 25 um
      - 10 fF
 
-The summing node is drawn, so its own wiring comes from extraction and its
-schematic carries no estimate (see below). Only the route from the drawn block
-to the two slicers stays in ``summing_core``, with the threshold and
-slicer-complement loads, since the dLev network and the slicers are still
-schematic there.
+The summing node and the slicer are drawn, so their own wiring comes from
+extraction and their schematics carry no estimate (see below). The slicer's
+schematic never had one. The routes between the blocks of ``summing_core``
+(summing node to the slicers, the dLev network's thresholds, the slicer
+complements) stay estimated there, since the detector itself is not drawn.
 The lane deck also loads the outputs with the logic's inputs (2 fF a flop, and
 25 fF of clock root on ``clk250``).
 
