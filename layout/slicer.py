@@ -36,6 +36,9 @@ MIRROR.update({value: key for key, value in MIRROR.items()})
 
 # matched pairs: the same drawn length, on neighbouring tracks
 MATCHED = (("fn", "fp"), ("on", "op"), ("inp", "inn"), ("thn", "thp"))
+# The pair sources drop to the tail tracks, which lie one above the other, so an sa drop
+# runs on to the lower sm track, except where a tail's via sits under it or its mirror image.
+DROPS = (("sm", "sa"),)
 
 UP, DOWN = 1, -1
 # the gate's poly bar and contact, measured from the active's edge
@@ -145,6 +148,10 @@ class Channel:
         for pair in MATCHED:
             if net in pair and reach is not None:
                 ends += [self.y[mate] for mate in pair if mate in self.y]
+        for pair in DROPS if reach == DOWN else ():
+            mates = [mate for mate in pair if mate != net and mate in self.y]
+            if net in pair and not any(abs(abs(x) - abs(other)) < 0.6 for mate in mates for other in self.taps[mate]):
+                ends += [self.y[mate] for mate in mates]
         return max(ends) if reach == UP else min(ends)
 
     def draw(self, cell, ledger):
