@@ -211,11 +211,17 @@ bench that trains it on the model are described in [doc/logic.rst](doc/logic.rst
 Design failures met on the way are in [doc/design_notes.rst](doc/design_notes.rst)
 and the review findings with their tests in [doc/design_review.rst](doc/design_review.rst).
 
-All figures above are from ngspice. Detector A's summing node is drawn (see
-[doc/blocks.rst](doc/blocks.rst) and [doc/summing_node_layout.png](doc/summing_node_layout.png)),
-and both detectors of the lane, the model's measurements and every block bench
-simulate its extracted netlist (capacitance only, parallel devices merged, each
-net's junction area and perimeter checked against Magic's). The dac bench of
+All figures above are from ngspice. Detector A's summing node and the slicer are
+drawn (see [doc/blocks.rst](doc/blocks.rst), [doc/summing_node_layout.png](doc/summing_node_layout.png)
+and [doc/slicer_layout.png](doc/slicer_layout.png)). Both detectors of the lane, the
+model's measurements and every block bench simulate their extracted netlists
+(capacitance only, parallel devices merged, each net's junction area and perimeter
+checked against Magic's), the slicer in all four places. The offset, resolve and
+kickback benches of `signoff/slicer.toml` list the drawn slicer as their only cell.
+Their fixtures are included by the decks themselves: the extracted summing node, the
+dLev network (`spice/dlev_dac.sp`), the bias block and the held code registers (the
+resolve bench has a source of the summer's output impedance in place of the summing
+node). The dac bench of
 `signoff/summer.toml` (and the same deck in `signoff/lane.toml`) lists the drawn
 block as its only cell. Its fixtures are schematic and included by the deck
 itself: the bias block (`spice/bias.sp`) and a held code register in front of each of
@@ -245,14 +251,14 @@ Yosys (with read_slang) and `signoff` installed:
 | Command | What it does |
 |---|---|
 | `make lane` | installs the Python packages and runs the transistor lane at tt (`CORNER=ss` or `ff` for the others) |
-| `make test` | unit tests, then the drawn summing node and its extraction, then `signoff run signoff/summer.toml` beside `signoff run signoff/lane.toml` over every bench and corner; this is what `.ci/run` calls, and it prints its time |
+| `make test` | unit tests, then the drawn summing node and slicer and their extraction, then `signoff run signoff/summer.toml` and `signoff run signoff/slicer.toml` beside `signoff run signoff/lane.toml` over every bench and corner; this is what `.ci/run` calls, and it prints its time |
 | `make bench BENCH=ctle CORNER=ss` | one block bench at one corner |
-| `make layout` | draws the summing node from the PDK's PCells into `build/layout/summing_node.gds` (needs gdstk and KLayout) |
-| `make layout-picture` | redraws `doc/summing_node_layout.png` from that GDS |
-| `make extracted` | extracts the drawn summing node through `signoff extract` and merges its parallel devices into `build/extracted/summing_node_merged.spice`, which both configurations simulate; the merge fails if any net's junction area or perimeter differs from Magic's |
+| `make layout` | draws the summing node and the slicer from the PDK's PCells into `build/layout/summing_node.gds` and `build/layout/slicer.gds` (needs gdstk and KLayout) |
+| `make layout-picture` | redraws `doc/summing_node_layout.png` and `doc/slicer_layout.png` from those GDS files |
+| `make extracted` | extracts both drawn blocks through `signoff extract` and merges their parallel devices into `build/extracted/summing_node_merged.spice` and `build/extracted/slicer_merged.spice`, which every configuration simulates; the merge fails if any net's junction area or perimeter differs from Magic's |
 | `make tables` | rebuilds the gm/ID and FO4 tables |
 | `make plots` | redraws `doc/channel_loss.png` and, after `make test`, `doc/eye_tt.png`, `doc/training_tt.png` and `doc/bathtub_ss.png` from that run's lane and model benches |
-| `make results` | copies the specification tables of the last run of both configurations into this README |
+| `make results` | copies the specification tables of the last run of the three configurations into this README |
 | `make flow` | runs the logic through the stock OpenROAD flow and times the routed block at the slow and fast Liberty corners, as the `flow` bench does; `make flow-picture` redraws `doc/flow_layout.png` |
 | `make power` | after `make test`, simulates the lane's first segment at tt with each block group on its own supply and writes `build/power/power.json` |
 | `make docs-tables` | after `make test` and `make power`, rewrites the generated tables of [doc/datasheet.rst](doc/datasheet.rst) and [doc/link_budget.rst](doc/link_budget.rst) from that run |
@@ -262,9 +268,11 @@ Yosys (with read_slang) and `signoff` installed:
 
 `signoff` is the sign-off tool this project needs. It runs the benches of
 `signoff/lane.toml` with the PDK's corner models and holds each figure to the
-limits in `signoff/lane.limits.toml`, and judges the drawn summing node's DRC,
+limits in `signoff/lane.limits.toml`. It judges the drawn summing node's DRC,
 LVS, extraction and DAC row in `signoff/summer.toml` against
-`signoff/summer.limits.toml`. Only a run whose last line is `SIGNOFF PASS` is
+`signoff/summer.limits.toml`, and the drawn slicer's DRC, LVS, extraction,
+offset row and our own slicer rows in `signoff/slicer.toml` against
+`signoff/slicer.limits.toml`. Only a run whose last line is `SIGNOFF PASS` is
 signed off. `SIGNOFF OPEN` means every miss is on the pending list.
 
 The bench source is 800 mVppd into a matched 100 ohm load (1.6 Vppd EMF behind
