@@ -349,22 +349,14 @@ def draw(devices):
         stripes = [(net, UP), (source, DOWN)] if outer else [(source, DOWN), (net, UP)]
         mirrored(cell, pair, centre, y, stripes, (gate, DOWN), c1, c2, ledger,
                  (f"{name}.left", f"{name}.right"), swap=False)
-    # Each dummy's inner stripe ends on the nearest shield, so no vss wire runs down beside
-    # xm1's outer sm drop; the outer stripe carries the shields down to the rail.
-    c1.rails.append(bottom)
-    mirrored(cell, pair, DUMMY, y, [("vss", DOWN), ("vss:d", DOWN)], ("vss", DOWN), c1, c2, ledger,
+    mirrored(cell, pair, DUMMY, y, [("vss", DOWN), ("vss", DOWN)], ("vss", DOWN), bottom, bottom, ledger,
              ("dummy.left", "dummy.right"), swap=False, pads=[-0.4])
-    for x in (-DUMMY - 0.255, DUMMY + 0.255):
+    for x in (-DUMMY - 0.255, -DUMMY + 0.255, DUMMY - 0.255, DUMMY + 0.255):
         for shield in ("vss:a", "vss:b", "vss:c", "vss:d"):
             c1.tap(cell, shield, x)
     # sa as long as sm
     for x in c1.taps["sm"]:
         c1.stretch("sa", x)
-    # and on past the pair row's ends, beside its own shield, until the extracted tails
-    # match (sm 10.45 fF, sa 10.34 fF): sm's drops cross more tracks than sa's
-    for x in (-6.6, 6.6):
-        c1.stretch("sa", x)
-        c1.stretch("vss:b", x)
 
     # latch nmos, with the fn/fp equaliser between its halves in a well of its own
     latchn, latchp, reset, resetf = devices["latchn"], devices["latchp"], devices["reset"], devices["resetf"]
