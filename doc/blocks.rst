@@ -540,35 +540,49 @@ Magic lists 48 devices (every finger, and the 2 dummies), which
    * - Figure
      - Value
    * - area (bounding box)
-     - 518 um2 (14.9 by 34.9 um)
+     - 540 um2 (540.46, ``slicer.area_um2``)
    * - wiring capacitance on ``fn``, ``fp``
      - 5.78 fF, 5.74 fF (2.26 fF of it between them)
    * - wiring capacitance on ``on``, ``op``
-     - 5.59 fF, 5.60 fF (1.94 fF between them)
+     - 5.97 fF, 5.99 fF (1.97 fF between them)
    * - wiring capacitance on ``sb``, ``rb`` and ``sbb``, ``rbb``
-     - 2.71 fF, 2.71 fF and 2.46 fF, 2.53 fF
+     - 3.07 fF, 3.08 fF and 2.88 fF, 2.95 fF
    * - wiring capacitance on ``q``, ``qb``
-     - 6.15 fF, 6.14 fF
+     - 6.84 fF, 6.83 fF
    * - wiring capacitance on ``inp``, ``inn`` and ``thp``, ``thn``
      - 5.93 fF, 5.98 fF and 4.95 fF, 4.86 fF
+   * - wiring capacitance on the tails ``sm``, ``sa``
+     - 10.70 fF, 9.18 fF
    * - clock to ``on``, ``op``
-     - 0.334 fF, 0.320 fF
+     - 0.332 fF, 0.319 fF
    * - total wiring capacitance
-     - 82.4 fF
+     - 86.0 fF
 
-The figures are from ``signoff run signoff/slicer.toml --only drc,lvs,pex`` on
-commit 58ffa8b (``slicer.area_um2``, ``slicer.wiring_fF``), where DRC finds no
-violation and LVS matches 32 devices and 9 ports, and the capacitances are the
-sums of the capacitors on each net in ``build/extracted/slicer_merged.spice``
-from ``make extracted`` on the same commit, capacitance only.
-signoff/slicer.toml judges DRC, LVS and extraction of the cell, and a planted
-slip in the script (``tests/faults/slicer_aux_drains_crossed.patch``, the
-auxiliary pair's drains crossed) must fail its LVS.
+The capacitances are the sums of the capacitors on each net in
+``build/extracted/slicer_merged.spice`` from ``make extracted`` on commit
+9381229, capacitance only, and the area is ``slicer.area_um2`` of
+``signoff run signoff/slicer.toml --only drc,lvs,pex`` on the same commit
+(not of a whole run: the whole run on it was cut off), where DRC finds no violation and LVS matches 32 devices
+and 9 ports. signoff/slicer.toml judges DRC, LVS and extraction of the cell,
+and a planted slip in the script (``tests/faults/slicer_aux_drains_crossed.patch``,
+the auxiliary pair's drains crossed) must fail its LVS.
 
-The resolve bench's deck, and the same deck with a 50 mV step in place of
-1 mV, give these figures on the same commit (``signoff sim`` of one bench,
-schematic against extraction; clock-to-q to ``q`` at VDD/2, resolution until
-``on`` and ``op`` are VDD/2 apart):
+The tails are not balanced yet: ``sm`` carries 1.5 fF more than ``sa``, of
+which 1.1 fF is to vss and the rest to the input gates (``sm`` 0.91 and 0.86 fF
+to ``inp`` and ``inn``, ``sa`` 0.21 and 0.57 fF). One attempt balanced them
+(sm 10.45 fF, sa 10.34 fF: the dummies' inner stripes ended on the nearest
+shield, and ``sa`` ran on past the pair row beside its shield); DRC and LVS
+passed, but the lane bench at ss (``signoff sim``) then stopped at the error
+slicer's threshold at dLev code 56, whose ramp window no longer held the
+crossing, so the drawing went back to 9381229's (design notes, balanced slicer
+tails). The error slicer's threshold then follows a moving summer
+a few millivolts differently from a static one (see the pending row on the
+error bits at ss).
+
+A copy of the resolve bench's deck with a 50 mV step in place of 1 mV gives
+these figures on the same commit (``signoff sim`` of one bench, schematic
+against extraction; clock-to-q to ``q`` at VDD/2, resolution until ``on``
+and ``op`` are VDD/2 apart):
 
 .. list-table::
    :header-rows: 1
@@ -577,17 +591,14 @@ schematic against extraction; clock-to-q to ``q`` at VDD/2, resolution until
      - Schematic
      - Extraction
    * - clock-to-q, 50 mV, ss
-     - 355 ps
-     - 419 ps
+     - 314 ps
+     - 358 ps
    * - resolution, 50 mV, ss
-     - 136 ps
-     - 172 ps
+     - 140 ps
+     - 177 ps
    * - clock-to-q, 50 mV, tt
-     - 256 ps
-     - 297 ps
+     - 226 ps
+     - 253 ps
    * - resolution, 50 mV, tt
-     - 100 ps
-     - 122 ps
-   * - decisions right, 1 mV, tt
-     - 1
-     - 1
+     - 103 ps
+     - 126 ps

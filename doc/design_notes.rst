@@ -2766,3 +2766,33 @@ settled in 686.7, 661.0 and 694.7 ps at tt, 914.6, 775.9 and 803.8 ps at ss
 and 461.8, 637.9 and 663.7 ps at ff, with the aperture guard at 153.7, 210.4
 and 113.8 ps (ea310f5, one run a corner). DRC and LVS of the slicer pass
 with the new sizes.
+
+Balanced slicer tails
+---------------------
+
+Failure: with the drawn slicer the lane bench at ss finds 3 to 6 error bits
+that disagree with the summer against the measured error threshold (the
+pending row on the error bits at ss). On 9381229 the extracted tails differ:
+``sm`` 10.70 fF and ``sa`` 9.18 fF of wiring (sums of the capacitors on each
+net in ``build/extracted/slicer_merged.spice``). The lane bench at ss on
+9381229's extraction (``signoff sim signoff/lane.toml lane --corner ss``, run
+again on a fresh machine, 856 CPU s) again gave 6 mismatches, with every other
+row met: eye 219.5 mV, energy 5.94 pJ/bit, model agreement 2.80%, level line
+0.70 mV, margin centre 1.80 ps, 256 PRBS7 bits without error.
+
+Attempt: the dummies' inner stripes end on the nearest shield (vss:d), so no
+vss wire runs beside xm1's outer sm drop (sm 10.70 to 10.44 fF), and ``sa``
+runs on past the pair row to 6.95 um from the axis beside a lengthened vss:b
+shield (sa 9.18 to 10.34 fF). DRC, LVS and extraction of the slicer passed
+(``signoff run signoff/slicer.toml --only drc,lvs,pex``, area unchanged at
+540.46 um2) and the layout tests passed.
+
+Result: the same lane bench at ss on that extraction stopped after 107 CPU s,
+before the transistor lane: the error slicer's threshold at dLev code 56 left
+the window of its fine ramp (``LEVEL_PLACES`` in the measurement set, placed
+from a wide scan of 9381229's extraction), "the ramp never crossed the
+threshold". Balancing the tails moves the error slicer's threshold at the
+code ends, so the windows must be placed again from a wide scan before the
+error bits can be judged. The commit was reverted, so the drawing is
+9381229's. Next: a wide level scan of the balanced cell at tt, ss and ff, new
+windows, then the lane at ss.
