@@ -562,8 +562,8 @@ The capacitances are the sums of the capacitors on each net in
 ``build/extracted/slicer_merged.spice`` from ``make extracted`` on commit
 9381229, capacitance only, and the area is ``slicer.area_um2`` of
 ``signoff run signoff/slicer.toml --only drc,lvs,pex`` on the same commit
-(not of a whole run: the whole run on it was cut off), where DRC finds no violation and LVS matches 32 devices
-and 9 ports. signoff/slicer.toml judges DRC, LVS and extraction of the cell,
+(not of a whole run: the whole run on it was cut off), where DRC finds no
+violation and LVS matches 32 devices and 9 ports. signoff/slicer.toml judges DRC, LVS and extraction of the cell,
 and a planted slip in the script (``tests/faults/slicer_aux_drains_crossed.patch``,
 the auxiliary pair's drains crossed) must fail its LVS.
 
@@ -575,9 +575,9 @@ shield, and ``sa`` ran on past the pair row beside its shield); DRC and LVS
 passed, but the lane bench at ss (``signoff sim``) then stopped at the error
 slicer's threshold at dLev code 56, whose ramp window no longer held the
 crossing, so the drawing went back to 9381229's (design notes, balanced slicer
-tails). The error slicer's threshold then follows a moving summer
-a few millivolts differently from a static one (see the pending row on the
-error bits at ss).
+tails). With the tails unbalanced, the error slicer's threshold follows a
+moving summer a few millivolts differently from a static one (see the
+pending row on the error bits at ss).
 
 A copy of the resolve bench's deck with a 50 mV step in place of 1 mV gives
 these figures on the same commit (``signoff sim`` of one bench, schematic
